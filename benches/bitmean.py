@@ -1,0 +1,82 @@
+"""Rail estimate from the modulator's bits, for the dc_track bench.
+
+The deck writes one row per clk200 period, taken 3.5 ns after the rising
+edge: the four comparator clocks, the four path bits, the rail pin and
+VDDA.  The path whose clock is high holds the sample of that period.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+OFFSET = 1.30
+FULL_SCALE = 1.00
+COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_rows(path):
+    """Values of a wrdata file as columns, without its time columns."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if table.shape[1] != 2 * len(COLUMNS):
+        raise BenchError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds a value that is not a number")
+    return {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+
+
+def bit_sequence(columns):
+    """Bits in sampling order; exactly one comparator clock must be high in each row."""
+    half = columns["vdda"] / 2
+    clocks = np.stack([columns[f"ck{k}"] > half for k in range(4)], axis=1)
+    bits = np.stack([columns[f"b{k}"] > half for k in range(4)], axis=1)
+    high = clocks.sum(axis=1)
+    if np.any(high != 1):
+        row = int(np.argmax(high != 1))
+        raise BenchError(f"row {row} has {int(high[row])} comparator clocks high, not one")
+    path = np.argmax(clocks, axis=1)
+    return bits[np.arange(len(path)), path].astype(float)
+
+
+def sinc3_weights(length):
+    """Triple box convolution over about length samples, summing to one."""
+    box = np.ones(max(1, length // 3))
+    weights = np.convolve(np.convolve(box, box), box)
+    return weights / weights.sum()
+
+
+def rail_estimate(bits):
+    if len(bits) < 48:
+        raise BenchError(f"{len(bits)} samples are too few for a sinc-cubed mean")
+    weights = sinc3_weights(len(bits))
+    mean = float(np.dot(bits[:len(weights)], weights))
+    return OFFSET + FULL_SCALE * mean, mean
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        columns = read_rows(os.path.join(folder, "bits.txt"))
+        bits = bit_sequence(columns)
+        estimate, mean = rail_estimate(bits)
+    except BenchError as error:
+        print(f"bitmean: {error}", file=sys.stderr)
+        return 1
+    rail = float(columns["vrail"].mean())
+    print(f"bit_mean = {mean:.6f}")
+    print(f"rail_estimate_v = {estimate:.6f}")
+    print(f"error_mv = {abs(estimate - rail) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

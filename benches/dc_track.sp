@@ -1,0 +1,33 @@
+dc_track: core_droop converting a DC rail
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
+.include $ROOT/cells/core_droop.spice
+.include $ROOT/benches/sources.spice
+
+xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail}
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
+
+* decimator inputs, standard-cell pins and wire
+cb0 b0 0 8f
+cb1 b1 0 8f
+cb2 b2 0 8f
+cb3 b3 0 8f
+cclk50 clk50 0 8f
+
+* integrators start at vcm, as after a reset, so the loop does not start from a railed state
+.ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9
+
+* 80 periods to settle, then 400 samples of 5 ns
+.tran 5n 2404.5n 404.5n
+
+.control
+set num_threads=1
+run
+meas tran idda avg i(v.xsrc.vsupply)
+let vdda_mw = -1e3 * idda * {vdd}
+print vdda_mw
+linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+.endc
+.end

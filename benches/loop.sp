@@ -1,0 +1,99 @@
+loop: stability of both integrator loops with their own networks and next stages
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
+
+* bench sources
+vsupply vdda 0 {vdd}
+vrail_src rail_src 0 1.8
+rrail rail_src vrail 1
+vcm_src vcm_src 0 0.9
+rvcm vcm_src vcm 5
+vrefp_src vrefp_src 0 1.5
+rvrefp vrefp_src vrefp 5
+vrefn_src vrefn_src 0 0.3
+rvrefn vrefn_src vrefn 5
+ibias iin 0 20u
+
+* every window and dump closed, so s sees rin and roff alone, the loop's lightest load
+vhigh high 0 {vdd}
+vlow low 0 0
+xquant vrail vrefp vrefn vcm s out2
++ low low low low low low low low high high high high low low low low high high high high
++ b0 b1 b2 b3 vdda 0 quantizer
+
+* loop breaks, each a 0 V source in series and a current source into its load side
+* t = (tv ti - 1) / (tv + ti + 2), from one voltage and one current injection
+xbias iin ib1 ib2 vdda 0 bias
+xota1 vcm s amp1 ib1 vdda 0 ota
+vinj1 out1 amp1 dc 0 ac 0
+iinj1 0 out1 dc 0 ac 0
+xnet1 out1 mid1 s 0 integrator1_network
+xota2 vcm s2 amp2 ib2 vdda 0 ota
+vinj2 out2 amp2 dc 0 ac 0
+iinj2 0 out2 dc 0 ac 0
+xnet2 out1 out2 mid2 s2 0 integrator2_network
+
+* bench only: dc paths across c1 and c2 so that the operating point exists
+xrdc1 mid1 s 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
+
+.control
+set num_threads=1
+op
+let s_offset_mv = 1000 * (v(s) - v(vcm))
+let out1_v = v(out1)
+let out2_v = v(out2)
+print s_offset_mv out1_v out2_v
+set held = 0
+if abs(s_offset_mv) < 1 & out1_v > 0.5 & out1_v < 1.3 & out2_v > 0.5 & out2_v < 1.3
+  set held = 1
+end
+
+alter vinj1 ac = 1
+ac dec 40 10k 10g
+alter vinj1 ac = 0
+alter iinj1 ac = 1
+ac dec 40 10k 10g
+alter iinj1 ac = 0
+alter vinj2 ac = 1
+ac dec 40 10k 10g
+alter vinj2 ac = 0
+alter iinj2 ac = 1
+ac dec 40 10k 10g
+
+* loop gains, and each amplifier's gain with its real load as t over the network's transfer
+let tv1 = -ac1.v(amp1) / ac1.v(out1)
+let ti1 = ac2.i(vinj1) / (1 - ac2.i(vinj1))
+let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
+let tv2 = -ac3.v(amp2) / ac3.v(out2)
+let ti2 = ac4.i(vinj2) / (1 - ac4.i(vinj2))
+let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
+let t1_db = db(t1)
+let t2_db = db(t2)
+let t1_deg = 180 / pi * cph(t1)
+let t2_deg = 180 / pi * cph(t2)
+let a1_db = db(t1 * ac1.v(out1) / (ac1.v(s) - ac1.v(vcm)))
+let a2_db = db(t2 * ac3.v(out2) / (ac3.v(s2) - ac3.v(vcm)))
+meas ac fc1 when t1_db=0 fall=last
+meas ac phase1 find t1_deg at=fc1
+meas ac fc2 when t2_db=0 fall=last
+meas ac phase2 find t2_deg at=fc2
+meas ac unity1 when a1_db=0 fall=last
+meas ac unity2 when a2_db=0 fall=last
+meas ac gain1 find a1_db at=10k
+meas ac gain2 find a2_db at=10k
+
+if $held = 1
+  let pm1_deg = 180 + phase1
+  let pm2_deg = 180 + phase2
+  let fc1_mhz = fc1 / 1e6
+  let fc2_mhz = fc2 / 1e6
+  let gbw1_mhz = unity1 / 1e6
+  let gbw2_mhz = unity2 / 1e6
+  let gain1_db = gain1
+  let gain2_db = gain2
+  print pm1_deg pm2_deg fc1_mhz fc2_mhz gbw1_mhz gbw2_mhz gain1_db gain2_db
+end
+.endc
+.end

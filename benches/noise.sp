@@ -1,0 +1,63 @@
+noise: quantizer resistors and both integrators at a 1.80 V rail, two windows open
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
+
+* bench sources, the rail source carries the noise input
+vsupply vdda 0 {vdd}
+vrail_src rail_src 0 dc 1.8 ac 1
+rrail rail_src vrail 1
+vcm_src vcm_src 0 0.9
+rvcm vcm_src vcm 5
+vrefp_src vrefp_src 0 1.5
+rvrefp vrefp_src vrefp 5
+vrefn_src vrefn_src 0 0.3
+rvrefn vrefn_src vrefn 5
+ibias iin 0 20u
+
+* path 0 open to vrefn (bit 1), path 1 open to vrefp (bit 0), no dump, comparators in reset
+vhigh high 0 {vdd}
+vlow low 0 0
+xquant vrail vrefp vrefn vcm s out2
++ low low low low high high low low low low high high low low low low high high high high
++ b0 b1 b2 b3 vdda 0 quantizer
+vbit0 bit0 0 {vdd}
+rbit0 bit0 b0 1k
+vbit1 bit1 0 0
+rbit1 bit1 b1 1k
+.nodeset v(b0)={vdd} v(b1)=0
+
+* integrators, built from their parts so that the bench resistors reach c1 and c2
+xbias iin ib1 ib2 vdda 0 bias
+xota1 vcm s out1 ib1 vdda 0 ota
+xnet1 out1 mid1 s 0 integrator1_network
+xota2 vcm s2 out2 ib2 vdda 0 ota
+xnet2 out1 out2 mid2 s2 0 integrator2_network
+
+* bench only: dc paths across c1 and c2 so that the operating point exists
+xrdc1 mid1 s 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
+
+.options sparse
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+let s_offset_mv = 1000 * (v(s) - v(vcm))
+let out1_v = v(out1)
+let out2_v = v(out2)
+print s_offset_mv out1_v out2_v
+set held = 0
+if abs(s_offset_mv) < 1 & out1_v > 0.5 & out1_v < 1.3 & out2_v > 0.5 & out2_v < 1.3
+  set held = 1
+end
+noise v(out2) vrail_src dec 50 10k 1.5625meg 1
+setplot noise2
+if $held = 1
+  let vn_uv = 1e6 * inoise_total
+  print vn_uv
+  write noise_totals.raw
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+offset: ota and bias as unity-gain followers at vcm
+vsupply vdda 0 {vdd}
+ibias iin 0 20u
+vcm_src vcm_src 0 0.9
+rvcm vcm_src vcm 5
+
+xbias iin ib1 ib2 vdda 0 bias
+xota1 vcm out1 out1 ib1 vdda 0 ota
+xota2 vcm out2 out2 ib2 vdda 0 ota
+
+* r3 and the second integrator's lead as loads
+xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=1 l=306.7
+xr3b out2 vcm 0 sky130_fd_pr__res_high_po w=1 l=306.7
+cw_out1 out1 0 20f
+cw_out2 out2 0 30f
+
+.control
+set num_threads=1
+op
+let vos_mv = 1000 * (v(out1) - v(vcm))
+print vos_mv
+.endc
+.end

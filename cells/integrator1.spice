@@ -1,0 +1,21 @@
+* first integrator: ota1 with C1 in series with R2 from out to s, and a lead capacitor across R2
+* the loop and noise benches build it from ota and integrator1_network, so that they can reach mid
+
+.subckt integrator1 s out vcm ib vdda vssa
+xota vcm s out ib vdda vssa ota
+xnet out mid s vssa integrator1_network
+.ends integrator1
+
+.subckt integrator1_network out mid s vssa
+* r2 = 3.3 kOhm, r2 c1 = 1.32 T
+xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=9
+* c1 = 2.0 pF
+xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* lead capacitor, 0.15 pF, cancels part of the pole that R2 makes with the s node
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* wire estimates
+cw_s s vssa 40f
+cw_out out vssa 20f
+cw_mid mid vssa 10f
+.ends integrator1_network

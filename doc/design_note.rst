@@ -1,0 +1,52 @@
+Design note
+===========
+
+core-droop carries the continuous-time K-Delta-1-Sigma modulator of *Design and Analysis
+of First and Second Order K-Delta-1-Sigma Modulators in Multiple Fabrication Processes*
+(S. Sharif, M.S. thesis, University of Nevada, Las Vegas, 2018; Chapters 4 and 5) from
+3.3 V devices to the 1.8 V devices of SKY130. The changes below are deliberate, and each
+has the reason that drove it.
+
+Four paths
+----------
+
+The published modulator interleaves eight comparator paths whose phases come from a
+current-starved ring (Section 4.1). core-droop uses four paths. A two-stage Johnson
+counter on the 200 MHz bench clock has exactly four states, every one of them legal, so
+the phase generator needs no reset and no state can be lost. Four paths at 50 MHz each
+give the 200 MS/s that OSR 64 needs for a 1.5625 MHz band.
+
+Phases from the bench clock
+---------------------------
+
+The ring's frequency follows process, supply and temperature (the thesis tabulates it
+against supply in Section 4.1). Here the phases are decoded from the bench clock, so the
+sampling instants and the window length follow a crystal. Only gate delays remain, and
+they enter the conversion through the window gap alone.
+
+Feedback levels from reference pins
+-----------------------------------
+
+The published feedback resistors are switched to the supply rails (Section 4.4). In
+core-droop they are switched to VREFP (1.5 V) and VREFN (0.3 V), which the bench supplies
+through 5 Ohm. The supply is the quantity being watched, so its droop must not set the
+full scale. A fixed resistor Roff from VREFN carries the constant part of the rail
+current, which centres the 1.50 to 2.10 V span on the feedback levels.
+
+Dump after each window
+----------------------
+
+Each feedback resistor has a third transmission gate that ties its far end to VCM for
+1 to 2.5 ns after its window. Without it the charge held on the far end (about 15 fF)
+drains into the summing node after the window closes and moves the full scale by several
+percent. After the dump the end is left open, so the resistor stays out of the noise
+gain until its next window.
+
+Second series resistor
+----------------------
+
+The feedback pulse starts half a sample after each decision and lasts one sample. A zero
+in the first integrator alone (R2 with C1) cannot give a second-order noise transfer with
+that delay. R4 in series with C2 gives a second zero, and together the two zeros form the
+direct path that the delay needs. The behavioural loop in model/ sets R2 C1 = 1.3 T and
+R4 C2 = 0.7 T (T = 5 ns).
