@@ -18,14 +18,17 @@ cclk50 clk50 0 8f
 * integrators start at vcm, as after a reset, so the loop does not start from a railed state
 .ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9
 
-* 80 periods to settle, then 400 samples of 5 ns
-.tran 5n 2404.5n 404.5n
+* 40 periods to settle, then 400 samples of 5 ns
+* reltol is relaxed to 3e-3 to keep a run within CI time, which moved the 1.50 V result by 1.4 mV
+.options reltol=3e-3
+.tran 5n 2204.5n 204.5n
 
 .control
 set num_threads=1
 run
-meas tran idda avg i(v.xsrc.vsupply)
-let vdda_mw = -1e3 * idda * {vdd}
+let pdda = v(vdda) * i(v.xsrc.vsupply)
+meas tran pavg avg pdda
+let vdda_mw = -1e3 * pavg
 print vdda_mw
 linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)

@@ -5,7 +5,7 @@ droop: 100 mV rail step tracked by the modulator and the decimator
 .include $ROOT/cells/core_droop.spice
 .include $ROOT/benches/sources.spice
 
-xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80 step=-0.10 step_at=700n
+xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80 step=-0.10 step_at=600n
 xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
 
 * decimator reset, released after the phase generator has settled
@@ -31,7 +31,8 @@ cclk50 clk50 0 8f
 .ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9
 
 * saved from before the step for the plot; words count from 1.5 us after it
-.tran 0.1n 2600n 300n
+.options reltol=3e-3
+.tran 5n 2450n 300n
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ import numpy as np
 OFFSET = 1.30
 FULL_SCALE = 1.00
 WORD_BITS = 13
-# the step starts at 700 ns, and words count from 1.5 us later
-MEASURE_FROM = 2.2e-6
+# the step starts at 600 ns, and words count from 1.5 us later
+MEASURE_FROM = 2.1e-6
 COLUMNS = ["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
 
 

@@ -48,5 +48,14 @@ Second series resistor
 The feedback pulse starts half a sample after each decision and lasts one sample. A zero
 in the first integrator alone (R2 with C1) cannot give a second-order noise transfer with
 that delay. R4 in series with C2 gives a second zero, and together the two zeros form the
-direct path that the delay needs. The behavioural loop in model/ sets R2 C1 = 1.3 T and
-R4 C2 = 0.7 T (T = 5 ns).
+direct path that the delay needs.
+
+The zeros were chosen with the behavioural loop in model/ (`python3 model/choose.py`),
+with ideal amplifiers, the lead capacitors of both integrators (R2 x Clead1 = 0.49 ns,
+R4 x Clead2 = 1.44 ns) and no noise floor. The model's SQNR for the 200 mV-peak 100 kHz
+tone at OSR 64 lies between 63 and 64.5 dB for R2 C1 from 1.1 to 1.5 T and R4 C2 from
+0.6 to 0.8 T, so the design sits in the middle of that plateau at R2 C1 = 1.3 T and
+R4 C2 = 0.7 T (T = 5 ns). At x = 0.8 the model keeps OTA1's output within -0.28 to
++0.18 V of VCM and OTA2's within -0.03 to +0.06 V. Without the lead capacitors the same
+loop reaches 69.5 dB, so the lead capacitors, which the amplifiers need for phase margin,
+cost about 5 dB of SQNR. These figures are from the model, not from transistors.

@@ -68,3 +68,32 @@ Start from a railed state
    The loop then needed about 1.2 us of decaying long runs of ones and zeros before it
    converted normally. The transient benches now start both integrator outputs and S at
    VCM with .ic, as after a reset, so 400 ns of settling is enough.
+
+Comparator and feedback paths
+-----------------------------
+
+Comparator hysteresis
+   The NAND SR latch loaded the two StrongARM outputs unequally, depending on the state it
+   held, so the comparator kept its old decision for inputs up to 10 mV. Equal inverters
+   between the StrongARM outputs and the latch removed it.
+
+Dump injection
+   A strong dump gate held on for the whole dump left about 0.13 V on the floating far end
+   of Rf when it turned off, and that charge drained through Rf into S (about 8 % of a
+   window). The dump is now a short strong pulse followed by a weak gate that turns off
+   slowly.
+
+Late dump pulse
+   The phase generator's dump pulse rises only when the next window opens, so a dump
+   driven by it alone left the far end at the reference through the gap. Each fbpath now
+   fires its strong dump pulse from the falling edge of its own window.
+
+Window overlap at the switches (open)
+   The far end of Rf carries about 160 fF of switch junctions and dump channel, not the
+   15 fF of the plan, because the reference switches are wide enough to hold their
+   resistance spread within 23 Ohm. The far-end current therefore stays above 1 % of its
+   on-value for 0.25 to 0.4 ns after the reference gate opens, and a 120 ps gap at the
+   phase generator becomes an overlap of 80 to 270 ps at the switches. S also moves by
+   about 40 mV at each window edge (the step divided by OTA1's gm and feedback factor),
+   which keeps the dump current above 1 % and lowers the window charge. The windows row
+   stays pending.

@@ -10,7 +10,7 @@ SCRIPT = os.path.join(ROOT, "benches", "droop_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def write_words(folder, values, rails, vdda=1.8, first_rise=2.205e-6, unknown_at=None):
+def write_words(folder, values, rails, vdda=1.8, first_rise=2.105e-6, unknown_at=None):
     """clk50 at 50 MHz, one word every fourth cycle, sampled every 1 ns."""
     step = 1e-9
     cycles = 4 * len(values) + 2
@@ -75,8 +75,8 @@ def test_error_is_taken_against_the_rail_pin(tmp_path):
 
 
 def test_words_before_the_start_are_ignored(tmp_path):
-    # the first word falls before 2.2 us and is far off
-    write_words(tmp_path, [0, 1638, 1638, 1638], [1.70] * 4, first_rise=2.135e-6)
+    # the first word falls before 2.1 us and is far off
+    write_words(tmp_path, [0, 1638, 1638, 1638], [1.70] * 4, first_rise=2.035e-6)
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["words_read"] == 3
