@@ -97,3 +97,20 @@ Window overlap at the switches (open)
    about 40 mV at each window edge (the step divided by OTA1's gm and feedback factor),
    which keeps the dump current above 1 % and lowers the window charge. The windows row
    stays pending.
+
+Benches
+-------
+
+Simulation time
+   A dc_track run first took over 30 minutes of CPU with eight runs at once and timed
+   out. The circuit has about 650 MOSFETs, of which the phase generator holds 250 and the
+   four fbpaths 232, and each time point needs about six Newton iterations. The settling
+   time was cut from 400 to 200 ns (the integrators start at VCM) and reltol relaxed to
+   3e-3, which moved the 1.50 V result by 1.4 mV in a side-by-side run at tt. A run now
+   takes 16 to 22 minutes, still far above the 3 minutes of the plan. A looser trtol of 20
+   halved the time again but moved the same result by 5 mV, so it was not used.
+
+Droop run voided (open)
+   d_cosim prints 'time reversal in Icarus Shim VPI' each time ngspice rejects a time step
+   after the decimator has advanced, and signoff voids a run with any such error. The
+   droop row stays pending until the co-simulation runs without them.

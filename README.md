@@ -17,7 +17,64 @@ simulates the loop between events.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one whole run of `signoff run signoff/core_droop.toml` on this
+tree, which `make check` repeats, on schematic netlists with junction areas and estimated
+wire loads. No block is drawn yet, so no figure is from an extracted layout, and the
+behavioural model in model/ gives no row yet. Worst of the runs at each corner.
+
+| Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | State |
+|---|---|---|---|---|---|
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 11.36 | | | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 11.36 | 12.06 | 7.64 | met |
+| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 7.69 | 5.96 | 3.85 | met |
+| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 2.69 | | | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 6.4, voided run | | | pending |
+| windows, windows.gap_ps | at least 0 ps | -4991 | -4275 | -136 | pending |
+| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 61.5 | 61.2 | 67.8 | met |
+| pm_int1, loop.pm1_deg | at least 55 deg | 84.2 | 79.1 | 95.6 | met |
+| pm_int2, loop.pm2_deg | at least 55 deg | 65.6 | 63.5 | 69.8 | met |
+| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.36 | | | met |
+| sndr, model.sndr_db | at least 58 dB | | | | pending, no model bench |
+| agreement, agreement.delta_mv | at most 4 mV | | | | pending, no agreement bench |
+| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, or no negative slack | | | | pending, not built |
+
+The DC error has the shape of a gain error. The estimate sits about 4 mV low at 1.50 V
+and 11 mV high at 2.10 V at tt, which is a window charge about 2.5 % below its design
+value of D = 0.972 plus an offset of about 3.5 mV. The windows bench shows the cause: S moves by about
+40 mV at each window edge, and the far ends of Rf are slow to settle, so the window
+charge is 0.86 to 0.98 of its ideal value and consecutive windows overlap on the Rf
+currents. signoff/pending gives the reason for every open row.
+
+The droop run is voided by errors that d_cosim prints ('time reversal in Icarus Shim
+VPI') when ngspice rejects a time step after the decimator has advanced. Its words, read
+from the same run by benches/droop_post.py, are within 6.4 mV of the rail pin over the
+five words from 1.5 us after the step, which is not a signed-off figure.
+
+The other figures of the same run, for reference: loop.gbw1_mhz 705, 712 and 615 and
+loop.gbw2_mhz 638, 646 and 561 (tt, ss, ff), OTA1's loaded gain 46.7, 48.2 and 43.5 dB,
+windows.d_vrefn 0.916, 0.915 and 0.907, windows.d_vrefp 0.928, 0.917 and 0.927, and
+dc_track.vdda_mw 2.69, 2.48 and 2.99 mW at 1.80 V.
+
+## Run time
+
+The whole run of `signoff run signoff/core_droop.toml` took 66 minutes of wall time and
+329 minutes of CPU on 8 cores. report.json gives 3915 s for the spec check and 25 s for
+the planted fault, but no time for each bench, so the times below are taken from the file
+times of each run folder. They are wall times with up to eight runs at once, each run on
+one thread.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| dc_track | 15 | 16 to 22 |
+| droop | 1 | 29 |
+| windows | 3 | 7 |
+| loop | 3 | under 0.5 |
+| noise | 3 | under 0.5 |
+| offset | 30 | under 0.1 |
+
+A dc_track run simulates about 650 MOSFETs for 2.2 us and takes five to seven times the
+3 minutes that the plan allows. The decks relax reltol to 3e-3 to keep a whole run well
+inside CI's two hours.
 
 ## Use
 
