@@ -10,28 +10,15 @@ import sys
 
 import numpy as np
 
+from wrdata import BenchError, read_wrdata
+
 OFFSET = 1.30
 FULL_SCALE = 1.00
 COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_rows(path):
-    """Values of a wrdata file as columns, without its time columns."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    if table.shape[1] != 2 * len(COLUMNS):
-        raise BenchError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    return {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return read_wrdata(path, COLUMNS)
 
 
 def bit_sequence(columns):

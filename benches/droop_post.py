@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from wrdata import BenchError, read_wrdata
+
 OFFSET = 1.30
 FULL_SCALE = 1.00
 WORD_BITS = 13
@@ -18,24 +20,8 @@ MEASURE_FROM = 2.1e-6
 COLUMNS = ["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_columns(path):
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    if table.shape[1] != 2 * len(COLUMNS):
-        raise BenchError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    columns = {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
-    columns["time"] = table[:, 0]
-    return columns
+    return read_wrdata(path, COLUMNS)
 
 
 def words(columns, start=MEASURE_FROM):

@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from wrdata import BenchError, read_wrdata
+
 COLUMNS = ["i0", "i1", "i2", "i3", "iref"]
 FRAME = 20e-9
 WINDOW = 5e-9
@@ -20,26 +22,9 @@ OPEN_FRACTION = 0.01
 DATA_FILE = "windows.txt"
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_columns(path):
     """Values of a wrdata file as named columns, with the time of the first."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    if table.shape[1] != 2 * len(COLUMNS):
-        raise BenchError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
-    if table.shape[0] < 100:
-        raise BenchError(f"{path} has only {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    columns = {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
-    columns["time"] = table[:, 0]
+    columns = read_wrdata(path, COLUMNS, least_rows=100)
     steps = np.diff(columns["time"])
     if np.any(steps < 0):
         raise BenchError(f"{path} has a time column that falls")

@@ -1,12 +1,11 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from postrun import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "bitmean.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
@@ -27,13 +26,7 @@ def write_bits(folder, bits, rail, vdda=1.8, first_path=0, extra_clock=None):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post("bitmean.py", folder)
 
 
 def pattern(ones, length, period=4):

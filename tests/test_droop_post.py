@@ -1,12 +1,11 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from postrun import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "droop_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
@@ -36,13 +35,7 @@ def write_words(folder, values, rails, vdda=1.8, first_rise=2.105e-6, unknown_at
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post("droop_post.py", folder)
 
 
 def test_exact_words_give_no_error(tmp_path):

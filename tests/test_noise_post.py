@@ -1,23 +1,16 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
+from postrun import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "noise_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post("noise_post.py", folder)
 
 
 def place(folder, case, text=None):
