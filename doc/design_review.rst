@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements
-and the plan. They worked concrete cases by hand and with small behavioural loop models,
-and simulated no circuit. Each finding below was fixed in the plan. The last two columns
+The architecture was reviewed before design work by reviewers who had only the requirements
+and the architecture. They worked concrete cases by hand and with small behavioural loop models,
+and simulated no circuit. Each finding below was fixed in the architecture. The last two columns
 name the bench, test or run that covers the finding and where it stands in this tree.
 
 .. list-table::
@@ -88,7 +88,7 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - The model bench is separate from agreement, and no planted fault reruns
        dc_track; dc_track is settling plus 2 us.
-     - CPU time of every bench from report.json, recorded in the README. A dc_track run takes 16 to 22 minutes, far more than the plan's 3.
+     - CPU time of every bench from report.json, recorded in the README. A dc_track run takes 16 to 22 minutes, far more than its 3-minute budget.
    * - R11
      - VREFP on the PMOS drain forward-biases the VDDA well if the reference comes up
        first.

@@ -90,7 +90,7 @@ Late dump pulse
 
 Window overlap at the switches (open)
    The far end of Rf carries about 160 fF of switch junctions and dump channel, not the
-   15 fF of the plan, because the reference switches are wide enough to hold their
+   15 fF that the budget assumed, because the reference switches are wide enough to hold their
    resistance spread within 23 Ohm. The far-end current therefore stays above 1 % of its
    on-value for 0.25 to 0.4 ns after the reference gate opens, and a 120 ps gap at the
    phase generator becomes an overlap of 80 to 270 ps at the switches. S also moves by
@@ -107,7 +107,7 @@ Simulation time
    four fbpaths 232, and each time point needs about six Newton iterations. The settling
    time was cut from 400 to 200 ns (the integrators start at VCM) and reltol relaxed to
    3e-3, which moved the 1.50 V result by 1.4 mV in a side-by-side run at tt. A run now
-   takes 16 to 22 minutes, still far above the 3 minutes of the plan. A looser trtol of 20
+   takes 16 to 22 minutes, still far above its 3-minute budget. A looser trtol of 20
    halved the time again but moved the same result by 5 mV, so it was not used.
 
 Droop run voided (open)

@@ -86,7 +86,7 @@ one thread.
 | offset | 30 | under 0.1 |
 
 A dc_track run simulates about 650 MOSFETs for 2.2 us and takes five to seven times the
-3 minutes that the plan allows. The decks relax reltol to 3e-3 to keep a whole run well
+3-minute budget of a dc_track run. The decks relax reltol to 3e-3 to keep a whole run well
 inside CI's two hours.
 
 ## Use
