@@ -28,7 +28,7 @@ def case_text(case):
 
 
 def test_groups_add_in_power(tmp_path):
-    place(tmp_path, "noise_totals_small.raw")
+    place(tmp_path, "noise_totals_small.txt")
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["noise_ota1_input_pair_uv"] == pytest.approx(5.0, abs=1e-3)
@@ -37,7 +37,7 @@ def test_groups_add_in_power(tmp_path):
 
 
 def test_partial_sources_are_not_counted_twice(tmp_path):
-    place(tmp_path, "noise_totals_small.raw")
+    place(tmp_path, "noise_totals_small.txt")
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["noise_ota1_flicker_uv"] == pytest.approx(2.0, abs=1e-3)
@@ -46,7 +46,7 @@ def test_partial_sources_are_not_counted_twice(tmp_path):
 
 
 def test_input_pair_is_not_taken_for_bias(tmp_path):
-    text = case_text("noise_totals_small.raw").replace("xota1.xmib.", "xota1.xmnr.")
+    text = case_text("noise_totals_small.txt").replace("xota1.xmib.", "xota1.xmnr.")
     place(tmp_path, None, text)
     code, figures = run(tmp_path)
     assert code == 0
@@ -55,14 +55,14 @@ def test_input_pair_is_not_taken_for_bias(tmp_path):
 
 
 def test_groups_that_miss_the_total_fail(tmp_path):
-    text = case_text("noise_totals_small.raw").replace("1.300000000000000e-05", "2.600000000000000e-05")
+    text = case_text("noise_totals_small.txt").replace("1.300000000000000e-05", "2.600000000000000e-05")
     place(tmp_path, None, text)
     code, _ = run(tmp_path)
     assert code != 0
 
 
 def test_garbled_file_fails(tmp_path):
-    place(tmp_path, "noise_totals_garbled.raw")
+    place(tmp_path, "noise_totals_garbled.txt")
     code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
@@ -75,7 +75,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_without_total_fails(tmp_path):
-    text = case_text("noise_totals_small.raw").replace("v(inoise_total)", "v(inoise_sum)")
+    text = case_text("noise_totals_small.txt").replace("v(inoise_total)", "v(inoise_sum)")
     place(tmp_path, None, text)
     code, _ = run(tmp_path)
     assert code != 0
