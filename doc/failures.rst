@@ -112,5 +112,7 @@ Simulation time
 
 Droop run voided (open)
    d_cosim prints 'time reversal in Icarus Shim VPI' each time ngspice rejects a time step
-   after the decimator has advanced, and signoff voids a run with any such error. The
-   droop row stays pending until the co-simulation runs without them.
+   after the decimator has advanced, and signoff voids a run with any such error. A trial
+   of the same deck with the Verilator back end (the wrapper built by ngspice vlnggen)
+   reported the same 56 events as messages, with no error, and gave the same words
+   (6.4 mV). The droop row stays pending until the co-simulation runs without errors.
