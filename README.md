@@ -71,7 +71,8 @@ dc_track.vdda_mw 2.69, 2.48 and 2.99 mW at 1.80 V.
 ## Run time
 
 The whole run of `signoff run signoff/core_droop.toml` took 66 minutes of wall time and
-329 minutes of CPU on 8 cores. report.json gives 3915 s for the spec check and 25 s for
+329 minutes of CPU on 8 cores. `.ci/run` on a clean clone with an empty HOME took 73
+minutes with one more simulation sharing the machine, and gave the same figures. report.json gives 3915 s for the spec check and 25 s for
 the planted fault, but no time for each bench, so the times below are taken from the file
 times of each run folder. They are wall times with up to eight runs at once, each run on
 one thread.
