@@ -17,10 +17,6 @@ FULL_SCALE = 1.00
 COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
 
 
-def read_rows(path):
-    return read_wrdata(path, COLUMNS)
-
-
 def bit_sequence(columns):
     """Bits in sampling order; exactly one comparator clock must be high in each row."""
     half = columns["vdda"] / 2
@@ -52,7 +48,7 @@ def rail_estimate(bits):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        columns = read_rows(os.path.join(folder, "bits.txt"))
+        columns = read_wrdata(os.path.join(folder, "bits.txt"), COLUMNS)
         bits = bit_sequence(columns)
         estimate, mean = rail_estimate(bits)
     except BenchError as error:

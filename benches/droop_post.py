@@ -20,10 +20,6 @@ MEASURE_FROM = 2.1e-6
 COLUMNS = ["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
 
 
-def read_columns(path):
-    return read_wrdata(path, COLUMNS)
-
-
 def words(columns, start=MEASURE_FROM):
     """(time, word, rail) for every valid word read after start."""
     time = columns["time"]
@@ -58,7 +54,7 @@ def worst_error_mv(found):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        found = words(read_columns(os.path.join(folder, "words.txt")))
+        found = words(read_wrdata(os.path.join(folder, "words.txt"), COLUMNS))
     except BenchError as error:
         print(f"droop_post: {error}", file=sys.stderr)
         return 1

@@ -10,10 +10,11 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import droop_post
+from wrdata import read_wrdata
 
 
 def main(run_folder, output):
-    columns = droop_post.read_columns(os.path.join(run_folder, "words.txt"))
+    columns = read_wrdata(os.path.join(run_folder, "words.txt"), droop_post.COLUMNS)
     found = droop_post.words(columns, start=0.0)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(columns["time"] * 1e6, columns["vrail"], color="tab:gray", label="vrail pin")

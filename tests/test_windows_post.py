@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import windows_post  # noqa: E402
+from postrun import run_post  # noqa: E402
 
 UNIT = 25.7e-6
 STEP = 1e-12
@@ -88,25 +87,18 @@ def test_missing_bit_pairs_fail():
         windows_post.analyse(synthetic(frames=["0101", "1010"] + ["0101"] * 6))
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "windows_post.py")],
-                          env=environment, capture_output=True, text=True)
-
-
 def test_command_prints_figures(tmp_path):
     write(synthetic(), tmp_path / "windows.txt")
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["gap_ps"]) == pytest.approx(74, abs=4)
+    code, figures = run_post("windows_post.py", tmp_path)
+    assert code == 0
+    assert figures["gap_ps"] == pytest.approx(74, abs=4)
 
 
 def test_missing_file_fails(tmp_path):
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("windows_post.py", tmp_path)[0] != 0
 
 
 def test_garbled_file_fails(tmp_path):
     text = (ROOT / "tests" / "cases" / "windows_garbled.txt").read_text()
     (tmp_path / "windows.txt").write_text(text)
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("windows_post.py", tmp_path)[0] != 0
