@@ -2,19 +2,41 @@ BUILD := build
 PYDEPS := $(BUILD)/pydeps
 RTL := rtl/decimator.sv rtl/decimator_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON_PACKAGES := pytest matplotlib
+PYTHON_PACKAGES := pytest matplotlib gdstk
 
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
-.PHONY: all rtl deps check test signoff demo tables delay gmid clean
+.PHONY: all rtl cosim deps check test signoff demo tables delay gmid clean
+.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol
 
-all: rtl
+all: rtl cosim layout
 
 rtl: $(BUILD)/decimator_cosim.vvp
 
 $(BUILD)/decimator_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s decimator_cosim -o $@ $(RTL)
+
+# decimator library for d_cosim, built by ngspice's vlnggen script
+cosim: $(BUILD)/decimator_cosim.so
+
+# vlnggen names its library after the first .v source, so with .sv sources it writes ".so";
+# ngspice exits 0 even when verilator fails, which the mv then catches
+$(BUILD)/decimator_cosim.so: $(RTL)
+	rm -rf $(BUILD)/verilator
+	mkdir -p $(BUILD)/verilator
+	cd $(BUILD)/verilator && ngspice -- vlnggen --top-module decimator_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	mv $(BUILD)/verilator/.so $@
+
+# drawn quantizer, devices from the kit's magic generators, gds in build/layout
+.PHONY: layout
+LAYOUT := layout/quantizer.py layout/devices.tcl cells/quantizer.spice cells/comparator.spice cells/fbpath.spice
+
+layout: $(BUILD)/layout/quantizer.gds
+
+$(BUILD)/layout/quantizer.gds: $(LAYOUT) $(PYDEPS)/.installed
+	rm -rf $(BUILD)/layout
+	python3 layout/quantizer.py
 
 # python packages that the tests and plots import, kept inside the tree
 deps: $(PYDEPS)/.installed
@@ -37,11 +59,45 @@ check: all test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the droop run is still voided by d_cosim errors (signoff/pending), so the plot is drawn anyway
+# the plot is drawn whatever the droop row's verdict
 demo: all deps
 	-signoff sim signoff/core_droop.toml droop --corner tt_1v80_27c
 	mkdir -p $(BUILD)/demo
 	python3 scripts/plot_droop.py $(BUILD)/signoff/core_droop.sim.droop/spec/droop/tt_1v80_27c $(BUILD)/demo/droop.png
+
+# project runs at the typical corner, outside CI, recorded in doc/project_runs.rst
+# RUN_FLAGS=--schematic keeps the quantizer's schematic where its layout would be simulated
+RUNS := $(BUILD)/runs
+RUN_JOBS ?= 2
+RUN_FLAGS ?=
+SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
+TYPICAL := --corner tt_1v80_27c
+
+project-runs: run-droop-budget run-reference run-startup run-reltol
+
+# signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
+run-droop-budget: all
+	mkdir -p $(RUNS)
+	-$(SIM) dc_track $(TYPICAL) --at vrail=1.70 --out $(RUNS)/droop_budget -j 1 > $(RUNS)/droop_budget.log 2>&1
+	python3 scripts/dc_runs.py $(RUNS)/droop_budget > $(RUNS)/droop_budget.md
+	cat $(RUNS)/droop_budget.md
+
+run-reference: all
+	mkdir -p $(RUNS)
+	-$(SIM) dc_track $(TYPICAL) --at vrail=1.65,1.80 --at vref_ohm=5,50 --out $(RUNS)/reference -j $(RUN_JOBS) > $(RUNS)/reference.log 2>&1
+	python3 scripts/dc_runs.py $(RUNS)/reference > $(RUNS)/reference.md
+	cat $(RUNS)/reference.md
+
+run-reltol: all
+	mkdir -p $(RUNS)
+	-$(SIM) dc_track $(TYPICAL) --at vrail=1.65 --at tolerance=1e-3,3e-3 --out $(RUNS)/reltol -j $(RUN_JOBS) > $(RUNS)/reltol.log 2>&1
+	python3 scripts/dc_runs.py $(RUNS)/reltol > $(RUNS)/reltol.md
+	cat $(RUNS)/reltol.md
+
+run-startup: all
+	mkdir -p $(RUNS)
+	$(SIM) startup $(TYPICAL) --out $(RUNS)/startup -j 1 > $(RUNS)/startup.log 2>&1 || (cat $(RUNS)/startup.log; exit 1)
+	cat $(RUNS)/startup.log
 
 # sizing tables, committed with their generators
 tables: gmid delay

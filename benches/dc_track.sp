@@ -5,7 +5,12 @@ dc_track: core_droop converting a DC rail
 .include $ROOT/cells/core_droop.spice
 .include $ROOT/benches/sources.spice
 
-xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail}
+* reference source impedance and transient tolerance, both set by the project runs
+.param vref_ohm = 5
+.param tolerance = 3e-3
+.csparam tolerance = {tolerance}
+
+xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail} vref_ohm={vref_ohm}
 xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
 
 * decimator inputs, standard-cell pins and wire
@@ -18,14 +23,20 @@ cclk50 clk50 0 8f
 * integrators start at vcm, as after a reset, so the loop does not start from a railed state
 .ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9
 
-* 40 periods to settle, then 400 samples of 5 ns
-* reltol is relaxed to 3e-3 to keep a run within CI time, which moved the 1.50 V result by 1.4 mV
-.options reltol=3e-3
-.tran 5n 2204.5n 204.5n
+.options klu
+
+* 200 ns to settle, then 200 samples of 5 ns for the sinc-cubed mean
+.save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
++ i(v.xsrc.vsupply)
+.tran 5n 1204.5n 204.5n
 
 .control
 set num_threads=1
+* reltol 3e-3 keeps a run within CI time
+option reltol = $&tolerance
+echo reltol $&tolerance
 run
+rusage time traniter tranpoints rejected loadtime
 let pdda = v(vdda) * i(v.xsrc.vsupply)
 meas tran pavg avg pdda
 let vdda_mw = -1e3 * pavg

@@ -1,8 +1,11 @@
 """Worst word error after the droop step, for the droop bench.
 
 The deck writes clk50, valid, the word bits (w12 first, as dac_bridge
-levels of 0 and 1 V), the rail pin and VDDA.  A word is read in the middle
-of each clk50 cycle in which valid is high.
+levels of 0 and 1 V), the rail pin, VDDA and the path bits b0 to b3.  A word
+is read in the middle of each clk50 cycle in which valid is high.  Every
+word from the step on must equal the sinc-cubed sum of the 46 path bits up
+to the clk50 edge that registered it, since the co-simulated decimator
+cannot step back when ngspice rejects a time point.
 """
 
 import os
@@ -15,21 +18,30 @@ from wrdata import BenchError, read_wrdata
 OFFSET = 1.30
 FULL_SCALE = 1.00
 WORD_BITS = 13
-# the step starts at 600 ns, and words count from 1.5 us later
-MEASURE_FROM = 2.1e-6
-COLUMNS = ["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
+STEP_AT = 450e-9
+STEP_EDGE = 50e-9
+MEASURE_FROM = STEP_AT + 1.5e-6
+PATHS = 4
+BOX = 16
+COLUMNS = (["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
+           + [f"b{path}" for path in range(PATHS)])
 
 
-def words(columns, start=MEASURE_FROM):
-    """(time, word, rail) for every valid word read after start."""
-    time = columns["time"]
+def rising_edges(columns):
     clock = columns["clk50"] > columns["vdda"] / 2
     rises = np.flatnonzero(clock[1:] & ~clock[:-1]) + 1
     if len(rises) < 2:
         raise BenchError("clk50 has fewer than two rising edges")
+    return rises
+
+
+def words(columns, start=MEASURE_FROM):
+    """(time, word, rail, edge) for every valid word read after start; edge counts clk50 rises."""
+    time = columns["time"]
+    rises = rising_edges(columns)
     cycle = float(np.median(np.diff(time[rises])))
     found = []
-    for rise in rises:
+    for edge, rise in enumerate(rises):
         middle = time[rise] + cycle / 2
         if middle < start or middle > time[-1]:
             continue
@@ -40,25 +52,63 @@ def words(columns, start=MEASURE_FROM):
         if np.any(np.abs(levels - 0.5) < 0.25):
             raise BenchError(f"word at {middle * 1e9:.1f} ns has an unknown bit")
         value = int("".join("1" if level > 0.5 else "0" for level in levels), 2)
-        found.append((middle, value, float(columns["vrail"][index])))
+        found.append((middle, value, float(columns["vrail"][index]), edge))
     if not found:
         raise BenchError("no valid word after the measurement start")
     return found
 
 
+def check_step(columns):
+    """The rail must step by about 100 mV, crossing its midpoint on the deck's edge."""
+    rail = columns["vrail"]
+    size = rail[-1] - rail[0]
+    if not 0.05 < abs(size) < 0.15:
+        raise BenchError(f"the rail moves by {size * 1e3:.1f} mV, not by a 100 mV step")
+    crossed = np.flatnonzero(np.sign(rail - (rail[0] + size / 2)) == np.sign(size))
+    middle = float(columns["time"][crossed[0]])
+    if not STEP_AT < middle < STEP_AT + STEP_EDGE:
+        raise BenchError(f"the rail crosses the middle of its step at {middle * 1e9:.1f} ns, "
+                         f"not within the edge from {STEP_AT * 1e9:.0f} ns")
+
+
+def sinc3_taps():
+    box = np.ones(BOX, dtype=np.int64)
+    return np.convolve(np.convolve(box, box), box)
+
+
+def check_words(columns, found):
+    """Compare each word with the sum of the path bits sampled at the clk50 edges up to its own."""
+    half = columns["vdda"] / 2
+    rises = rising_edges(columns)
+    samples = np.stack([columns[f"b{path}"][rises] > half[rises] for path in range(PATHS)], axis=1).ravel()
+    taps = sinc3_taps()
+    for middle, value, _, edge in found:
+        last = PATHS * edge + PATHS - 1
+        if last + 1 < len(taps):
+            raise BenchError(f"word at {middle * 1e9:.1f} ns has too few bits before it to check")
+        expected = int(np.dot(taps, samples[last::-1][:len(taps)])) % (1 << WORD_BITS)
+        if value != expected:
+            raise BenchError(f"word at {middle * 1e9:.1f} ns is {value}, but the path bits give {expected}")
+    return len(found)
+
+
 def worst_error_mv(found):
-    errors = [abs(OFFSET + FULL_SCALE * value / 4096 - rail) * 1e3 for _, value, rail in found]
+    errors = [abs(OFFSET + FULL_SCALE * value / 4096 - rail) * 1e3 for _, value, rail, _ in found]
     return max(errors), len(errors)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        found = words(read_wrdata(os.path.join(folder, "words.txt"), COLUMNS))
+        columns = read_wrdata(os.path.join(folder, "words.txt"), COLUMNS)
+        check_step(columns)
+        checked = check_words(columns, words(columns, start=STEP_AT))
+        found = words(columns)
     except BenchError as error:
         print(f"droop_post: {error}", file=sys.stderr)
         return 1
     worst, count = worst_error_mv(found)
+    print(f"words_checked = {checked}")
     print(f"words_read = {count}")
     print(f"track_error_mv = {worst:.3f}")
     return 0

@@ -15,10 +15,10 @@ vrefn_src vrefn_src 0 0.3
 rvrefn vrefn_src vrefn 5
 ibias iin 0 20u
 
-* every window and dump closed, so s sees rin and roff alone, the loop's lightest load
+* every window closed and every hold off, so s sees rin and roff with the four rf floating, the loop's lightest load
 vhigh high 0 {vdd}
 vlow low 0 0
-xquant vrail vrefp vrefn vcm s out2
+xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s out2
 + low low low low low low low low high high high high low low low low high high high high
 + b0 b1 b2 b3 vdda 0 quantizer
 

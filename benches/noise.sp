@@ -15,11 +15,12 @@ vrefn_src vrefn_src 0 0.3
 rvrefn vrefn_src vrefn 5
 ibias iin 0 20u
 
-* path 0 open to vrefn (bit 1), path 1 open to vrefp (bit 0), no dump, comparators in reset
+* path 0 open to vrefn (bit 1), path 1 open to vrefp (bit 0), paths 2 and 3 held at vcm, so that every
+* rf reaches s as in the running loop, where the far ends are held between windows; comparators in reset
 vhigh high 0 {vdd}
 vlow low 0 0
-xquant vrail vrefp vrefn vcm s out2
-+ low low low low high high low low low low high high low low low low high high high high
+xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s out2
++ low low low low high high low low low low high high low low high high high high low low
 + b0 b1 b2 b3 vdda 0 quantizer
 vbit0 bit0 0 {vdd}
 rbit0 bit0 b0 1k
@@ -35,7 +36,8 @@ xota2 vcm s2 out2 ib2 vdda 0 ota
 xnet2 out1 out2 mid2 s2 0 integrator2_network
 
 * bench only: dc paths across c1 and c2 so that the operating point exists
-xrdc1 mid1 s 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995
+vdc1 dc1 s 0
 xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
 
 .options sparse
@@ -43,6 +45,15 @@ xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
 .control
 set num_threads=1
 set filetype=ascii
+op
+
+* the references' and rail's small errors leave some nA into s, which would move out2 by about
+* 10 mV each through the dc paths, so the rail is trimmed by that current times rin in one step
+let rin_ohm = (v(vrail) - v(s)) / ((v(rail_src) - v(vrail)) / 1)
+let trim_mv = 1000 * i(vdc1) * rin_ohm
+let rail_trimmed = 1.8 + trim_mv / 1000
+print trim_mv
+alter vrail_src dc = rail_trimmed
 op
 let s_offset_mv = 1000 * (v(s) - v(vcm))
 let out1_v = v(out1)
@@ -52,8 +63,8 @@ set held = 0
 if abs(s_offset_mv) < 1 & out1_v > 0.5 & out1_v < 1.3 & out2_v > 0.5 & out2_v < 1.3
   set held = 1
 end
+* the integrated plot is the current one after the analysis
 noise v(out2) vrail_src dec 50 10k 1.5625meg 1
-setplot noise2
 if $held = 1
   let vn_uv = 1e6 * inoise_total
   print vn_uv

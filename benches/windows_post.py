@@ -1,10 +1,21 @@
-"""Window gaps and window charges for the windows bench.
+"""Window gaps, widths and charges for the windows bench.
 
-The deck writes, at the simulator's own time points, the current from the far end of
-each feedback resistor into S (i0 to i3) and the current of a replica of
-Rf with 0.6 V across it (iref).  A window is open while its current
-exceeds 1 % of its own on-value.  The charge of a window is taken over its
-own slot and compared with 0.6 V x 5 ns / Rf, which is iref x 5 ns.
+The deck writes, at the simulator's own time points, the current into each path's
+reference pins (ip0 to ip3 from VREFP, in0 to in3 from VREFN), the voltages at the
+S-side tap (vr0 to vr3) and at the far end (vf0 to vf3) of each feedback resistor,
+S (vs), VCM (vcm), and the current of a replica of Rf with 0.6 V across it (iref).
+
+A window is open while its path draws current from VREFP or VREFN above 1 % of its
+on-value.  Its charge is what its far end drives into S: the far end's voltage above
+VCM over Rf, from BEFORE ahead of the opening to AFTER past the close.  For a linear
+RC line that is all of the charge the far end sends to S, whatever the line's delay.
+S's own excursion drives a current through every Rf that the far end does not, and the
+loop sees it through all of S's conductance at once, so it is left out of the charge,
+with the part of the held far end's voltage that follows S; the charge that crossed
+the S-side tap over one frame is printed beside it (_at_s).
+The lag and the tail are taken from the S-side current less S's own share, (S - VCM)
+over Rf: the lag as its centroid after the window's centre, the tail as its charge
+after the close.  Charges are ratios of 0.6 V x 5 ns / Rf, which is iref x 5 ns.
 """
 
 import os
@@ -14,9 +25,18 @@ import numpy as np
 
 from wrdata import BenchError, read_wrdata
 
-COLUMNS = ["i0", "i1", "i2", "i3", "iref"]
+PATHS = 4
+UNITS = 7
+VOLTS = 0.6
+COLUMNS = ([f"ip{path}" for path in range(PATHS)] + [f"in{path}" for path in range(PATHS)]
+           + [f"vr{path}" for path in range(PATHS)] + ["vs", "iref"]
+           + [f"vf{path}" for path in range(PATHS)] + ["vcm"])
 FRAME = 20e-9
 WINDOW = 5e-9
+LEAD = 0.25 * FRAME
+BEFORE = 0.5e-9
+AFTER = 4e-9
+DIP = 20e-12
 SETTLE_FRAMES = 2
 OPEN_FRACTION = 0.01
 DATA_FILE = "windows.txt"
@@ -41,16 +61,53 @@ def crossing(time, magnitude, index, level):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
-def windows_of(time, current, unit):
-    """Open intervals of one path, each as (start, end, charge, on_value).
+def integral(time, values, low, high):
+    """Trapezoidal integral of values from low to high, with the ends interpolated."""
+    inside = (time > low) & (time < high)
+    knots = np.concatenate([[low], time[inside], [high]])
+    samples = np.interp(knots, time, values)
+    return float(np.trapezoid(samples, knots))
 
-    A coarse pass at half the nominal current finds each window, its
-    plateau gives the on-value, and the edges are then taken where the
-    current crosses 1 % of that on-value, searching outwards.  The charge
-    is integrated from the previous window's slot end to the next one's.
+
+def outer_edge(time, magnitude, index, level, direction):
+    """Last crossing of level going outwards from index, across dips shorter than DIP.
+
+    A gate edge couples into its reference pin before the channel conducts, and the
+    pin current changes sign between the two, so a short dip below the level does
+    not close the window.
     """
-    magnitude = np.abs(current)
-    coarse = magnitude > 0.5 * unit
+    last = index
+    below_since = None
+    step = index
+    while 0 < step < len(time) - 1:
+        step += direction
+        if magnitude[step] > level:
+            last = step
+            below_since = None
+        elif below_since is None:
+            below_since = time[step]
+        elif abs(time[step] - below_since) > DIP:
+            break
+    else:
+        return None
+    if direction < 0:
+        return crossing(time, magnitude, last - 1, level)
+    return crossing(time, magnitude, last, level)
+
+
+def pin_windows(time, p_current, n_current, unit, settle):
+    """Open intervals of one path's reference pins, each as (start, end, bit).
+
+    A coarse pass finds each window and its reference where a pin carries more than
+    half the unit current for at least half a window, in the direction of that
+    reference's plateau, so that the spikes of the gate edges are not taken for
+    windows.  The plateau gives the on-value, and the edges are then taken where the
+    larger pin current crosses 1 % of that on-value, searching outwards.
+    """
+    p_magnitude = np.abs(p_current)
+    n_magnitude = np.abs(n_current)
+    magnitude = np.maximum(p_magnitude, n_magnitude)
+    coarse = (p_current > 0.5 * unit) | (n_current < -0.5 * unit)
     rises = np.flatnonzero(~coarse[:-1] & coarse[1:]) + 1
     falls = np.flatnonzero(coarse[:-1] & ~coarse[1:]) + 1
     found = []
@@ -59,34 +116,23 @@ def windows_of(time, current, unit):
         if len(later) == 0:
             break
         fall = later[0]
-        if time[fall] - time[rise] < 0.5 * WINDOW:
-            raise BenchError(f"window at {time[rise] * 1e9:.2f} ns lasts only "
-                             f"{(time[fall] - time[rise]) * 1e9:.2f} ns")
-        inner = (time > time[rise] + 0.25 * WINDOW) & (time < time[fall] - 0.25 * WINDOW)
-        on_value = float(np.median(magnitude[inner]))
-        level = OPEN_FRACTION * on_value
-        start = rise
-        while start > 0 and magnitude[start - 1] > level:
-            start -= 1
-        end = fall
-        while end < len(time) - 1 and magnitude[end] > level:
-            end += 1
-        if start == 0 or end == len(time) - 1:
+        if time[fall] < settle:
             continue
-        found.append([crossing(time, magnitude, start - 1, level), crossing(time, magnitude, end - 1, level),
-                      on_value, np.sign(np.median(current[inner]))])
-    result = []
-    for index, (start, end, on_value, sign) in enumerate(found):
-        low = start - 0.5 * (FRAME - WINDOW)
-        high = end + 0.5 * (FRAME - WINDOW)
-        if index > 0:
-            low = max(low, 0.5 * (found[index - 1][1] + start))
-        if index + 1 < len(found):
-            high = min(high, 0.5 * (end + found[index + 1][0]))
-        span = (time >= low) & (time <= high)
-        charge = float(np.trapezoid(current[span], time[span]))
-        result.append((start, end, charge, on_value, sign))
-    return result
+        if time[fall] - time[rise] < 0.5 * WINDOW:
+            continue
+        inner = (time > time[rise] + 0.25 * WINDOW) & (time < time[fall] - 0.25 * WINDOW)
+        p_on = float(np.median(p_magnitude[inner]))
+        n_on = float(np.median(n_magnitude[inner]))
+        if min(p_on, n_on) > 0.5 * unit:
+            raise BenchError(f"both references conduct in the window at {time[rise] * 1e9:.2f} ns")
+        bit = 1 if n_on > p_on else 0
+        level = OPEN_FRACTION * max(p_on, n_on)
+        start = outer_edge(time, magnitude, rise, level, -1)
+        end = outer_edge(time, magnitude, fall - 1, level, 1)
+        if start is None or end is None:
+            continue
+        found.append((start, end, bit))
+    return found
 
 
 def analyse(columns, settle=SETTLE_FRAMES * FRAME):
@@ -94,41 +140,101 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     unit = float(np.median(np.abs(columns["iref"])))
     if not unit > 0:
         raise BenchError("the replica current is zero")
+    unit_charge = unit * WINDOW
+    conductance = unit / VOLTS
+    excursion = columns["vs"] - columns["vcm"]
     events = []
-    for path in range(4):
-        for start, end, charge, on_value, sign in windows_of(time, columns[f"i{path}"], unit):
-            if start < settle:
-                continue
-            bit = 1 if sign < 0 else 0
-            events.append((start, end, path, bit, charge / (unit * WINDOW)))
-    if len(events) < 8:
+    for path in range(PATHS):
+        far = columns[f"vf{path}"] - columns["vcm"]
+        s_current = (columns[f"vr{path}"] - columns["vs"]) * UNITS * conductance
+        from_far = s_current + excursion * conductance
+        windows = [window for window in pin_windows(time, columns[f"ip{path}"], columns[f"in{path}"], unit, settle)
+                   if window[0] - LEAD + FRAME <= time[-1]]
+
+        # while held, the far end follows S by the hold gate's share of its divider with Rf,
+        # and the current that this part drives is S's own, so the share is fitted over the
+        # settled holds and taken off
+        settled = np.zeros(len(time), dtype=bool)
+        for start, end, _ in windows:
+            settled |= (time > end + AFTER) & (time < start + FRAME - BEFORE)
+        power = float(np.sum(excursion[settled] ** 2))
+        share = float(np.sum(far[settled] * excursion[settled])) / power if power > 0 else 0.0
+
+        for start, end, bit in windows:
+            sign = -1.0 if bit else 1.0
+            held = (time < start) | (time > end)
+            drive = (far - np.where(held, share, 0.0) * excursion) * conductance
+            charge = sign * integral(time, drive, start - BEFORE, end + AFTER)
+            tail = sign * integral(time, from_far, end, end + AFTER)
+            at_s = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME)
+            weight = sign * integral(time, from_far, start - LEAD, end + AFTER)
+            moment = sign * integral(time, from_far * time, start - LEAD, end + AFTER)
+            events.append({"start": start, "end": end, "path": path, "bit": bit,
+                           "charge": charge / unit_charge, "tail": tail / unit_charge,
+                           "at_s": at_s / unit_charge, "lag": moment / weight - 0.5 * (start + end)})
+    if len(events) < 2 * PATHS:
         raise BenchError(f"only {len(events)} windows were found after settling")
-    events.sort()
+    events.sort(key=lambda event: event["start"])
     gaps = []
     pairs = set()
     for before, after in zip(events[:-1], events[1:]):
-        if after[2] != (before[2] + 1) % 4:
-            raise BenchError(f"window of path {after[2]} at {after[0] * 1e9:.2f} ns "
-                             f"follows path {before[2]}")
-        gaps.append(after[0] - before[1])
-        pairs.add((before[2], before[3], after[3]))
-    missing = [(p, a, b) for p in range(4) for a in (0, 1) for b in (0, 1) if (p, a, b) not in pairs]
+        if after["path"] != (before["path"] + 1) % PATHS:
+            raise BenchError(f"window of path {after['path']} at {after['start'] * 1e9:.2f} ns "
+                             f"follows path {before['path']}")
+        gaps.append(after["start"] - before["end"])
+        pairs.add((before["path"], before["bit"], after["bit"]))
+        after["before"] = before["bit"]
+        before["after"] = after["bit"]
+    missing = [(path, first, second) for path in range(PATHS) for first in (0, 1) for second in (0, 1)
+               if (path, first, second) not in pairs]
     if missing:
         raise BenchError(f"boundaries without every bit pair: {missing}")
-    ratios = np.array([abs(event[4]) for event in events])
-    bits = np.array([event[3] for event in events])
-    d_vrefn = float(np.mean(ratios[bits == 1]))
-    d_vrefp = float(np.mean(ratios[bits == 0]))
-    return {
-        "gap_ps": 1e12 * min(gaps),
-        "gap_max_ps": 1e12 * max(gaps),
-        "charge_min_ratio": float(ratios.min()),
-        "charge_max_ratio": float(ratios.max()),
-        "d_vrefn": d_vrefn,
-        "d_vrefp": d_vrefp,
-        "d_mismatch_pct": 100 * abs(d_vrefp - d_vrefn) / (0.5 * (d_vrefp + d_vrefn)),
-        "windows": len(events),
-    }
+
+    figures = {"gap_ps": 1e12 * min(gaps), "gap_max_ps": 1e12 * max(gaps)}
+    charges = np.array([event["charge"] for event in events])
+    bits = np.array([event["bit"] for event in events])
+    if not (np.any(bits == 0) and np.any(bits == 1)):
+        raise BenchError("the windows do not use both references")
+    figures["d_vrefp"] = float(np.mean(charges[bits == 0]))
+    figures["d_vrefn"] = float(np.mean(charges[bits == 1]))
+    figures["d_mismatch_pct"] = 100 * abs(figures["d_vrefp"] - figures["d_vrefn"]) / (
+        0.5 * (figures["d_vrefp"] + figures["d_vrefn"]))
+    at_s = np.array([event["at_s"] for event in events])
+    figures["d_vrefp_at_s"] = float(np.mean(at_s[bits == 0]))
+    figures["d_vrefn_at_s"] = float(np.mean(at_s[bits == 1]))
+    inside = time > settle
+    figures["s_swing_mv"] = 1e3 * float(np.max(np.abs(excursion[inside])))
+    figures["charge_min_ratio"] = float(charges.min())
+    figures["charge_max_ratio"] = float(charges.max())
+
+    means = []
+    spread = 0.0
+    for path in range(PATHS):
+        own = [event for event in events if event["path"] == path]
+        if not own:
+            raise BenchError(f"path {path} has no window after settling")
+        path_charges = np.array([event["charge"] for event in own])
+        means.append(float(np.mean(path_charges)))
+        figures[f"width{path}_ns"] = 1e9 * float(np.mean([event["end"] - event["start"] for event in own]))
+        figures[f"charge{path}"] = means[-1]
+        figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
+        figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
+        for bit in (0, 1):
+            same = path_charges[[event["bit"] == bit for event in own]]
+            if len(same) > 1:
+                spread = max(spread, 100 * float(same.max() - same.min()) / float(np.mean(same)))
+        neighbours = {}
+        for event in own:
+            if "before" in event and "after" in event:
+                key = f"{event['before']}{event['bit']}{event['after']}"
+                neighbours.setdefault(key, []).append(event["charge"])
+        for key in sorted(neighbours):
+            figures[f"charge{path}_{key}"] = float(np.mean(neighbours[key]))
+    means = np.array(means)
+    figures["neighbour_spread_pct"] = spread
+    figures["path_spread_pct"] = 100 * float(np.sqrt(np.mean((means - means.mean()) ** 2)) / means.mean())
+    figures["windows"] = len(events)
+    return figures
 
 
 def main():

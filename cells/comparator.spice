@@ -42,9 +42,4 @@ xsp4 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsn3 qb q sqb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn4 sqb r2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* internal wires, wire estimate
-cw_o1 o1 vssa 1f
-cw_o2 o2 vssa 1f
-cw_q q vssa 2f
-cw_qb qb vssa 2f
 .ends comparator

@@ -88,31 +88,117 @@ Late dump pulse
    driven by it alone left the far end at the reference through the gap. Each fbpath now
    fires its strong dump pulse from the falling edge of its own window.
 
-Window overlap at the switches (open)
-   The far end of Rf carries about 160 fF of switch junctions and dump channel, not the
-   15 fF that the budget assumed, because the reference switches are wide enough to hold their
-   resistance spread within 23 Ohm. The far-end current therefore stays above 1 % of its
-   on-value for 0.25 to 0.4 ns after the reference gate opens, and a 120 ps gap at the
-   phase generator becomes an overlap of 80 to 270 ps at the switches. S also moves by
-   about 40 mV at each window edge (the step divided by OTA1's gm and feedback factor),
-   which keeps the dump current above 1 % and lowers the window charge. The windows row
-   stays pending.
+Window overlap at the switches
+   The far end of Rf carried about 160 fF of switch junctions and dump channel, not the
+   15 fF that the budget assumed, because the reference switches were 72 um wide to hold
+   their resistance within 23 Ohm. Its current stayed above 1 % of the on-value for 0.25 to
+   0.4 ns after the gate opened, and the reference supplied 274 fC a window against 125 fC
+   into S. The reference gates are now about 300 Ohm (PMOS 14 um, NMOS 3.25 um), folded
+   into the unit counts, and the far end carries 28 fF on the schematic. Windows are now
+   taken from the reference-pin currents, on which the schematic's least gap is 80 ps at
+   tt.
+
+Floating far end
+   With a weak dump to VCM the floating far end stayed charged and drained into S, so D
+   read 1.08 to 1.16. Each far end is now held at VCM by a low-threshold transmission gate
+   from the close of its window until about 50 ps before the next opening.
+
+Early VREFN close
+   The VREFN gate closed 75 ps before the VREFP gate because the complement window was
+   passed from the weak NAND3 of the ring. A pass gate and inverter now build both
+   polarities from the same node.
+
+Neighbour-bit dependence
+   The window charge moved by 0.16 to 0.38 % with the neighbours' bits because the ring
+   input was loaded by the bit gating. The ring now takes its input ahead of the window
+   drivers, and the spread is 0.036 to 0.043 % at the three corners.
+
+Gate coupling into the reference pins
+   The reference gates' overlap capacitance put current into the pins at every gate edge,
+   and the 1 % windows overlapped by 120 ps. Each transmission gate's complement is now
+   sized so that the two overlap currents cancel, with its own gate driven in step.
+
+Shoot-through in the complement gate
+   The first complement drive let both halves of a gate conduct at once for part of an
+   edge. A stronger NOR pull-down removed it.
+
+Hold release
+   The two halves of the hold gate switched 50 ps apart, and a far end left floating for
+   0.5 ns before its window picked up -100 mV from the release, which put 1.5 % between
+   D for VREFN and VREFP. A pass gate and inverter pair now drives both halves together,
+   and the hold is released from the ring one gate ahead of the reference gate. D for the
+   two references still differs by 0.35 to 0.6 %, against 0.3 % in the budget.
+
+Lag of the resistor units
+   Units of 5.73 um, chosen for path matching, made the current at S lag the reference
+   gate by 1.16 to 1.68 ns over the corners. The transistor loop then limit-cycled: the
+   first circuit with only its units changed gave runs of 16 equal bits and 16-sample
+   sinc-cubed means 78 mV off the rail at 1.70 V, against 9 bits and 11 mV with its own
+   1.41 um units. The units are now 2.85 um (l = 28.0 um), with a lag of 0.42 ns at tt.
+
+Comparator kickback in the windows bench
+   In one mismatch sample comparator 2 decided 0 with in2 50 mV above VCM, because the
+   four StrongARM inputs pull in2 by about 35 mV through the bench's 2 kOhm at each clock
+   edge. The bench now forces in2 100 mV either side of VCM through 500 Ohm.
+
+Layout
+------
+
+Strap names
+   The layout script stripped the letter b with the digits when it named a path's straps,
+   so b and bb shared one strap. LVS found the short once the fbpath used both. Only the
+   digits are stripped now.
+
+Wire load of full-width tracks
+   Tracks drawn across the whole block loaded the far ends with 39 to 44 fF and the
+   comparator nodes with about 19 fF. Tracks now end at their last drop, nets are kept
+   local by the device order, and the far-end tracks sit nearest the blocks, which gives
+   about 31 fF on each far end.
+
+Extra windows on the extracted netlist
+   Dump and bit edges coupled into the reference pins through neighbouring straps, and
+   the extracted windows bench found windows of 0.24 and 0.07 ns. The reference straps now
+   run at the column edges, clear of every block, and reach only the fbpath's drain
+   tracks, which cut one such coupling from 4 fF to 0.03 fF.
+
+Drain-source coupling of the reference gates (open)
+   On the extracted quantizer every far-end swing after a window couples into that path's
+   own reference pins through the reference gates' drain-source capacitance (6.5 fF to
+   VREFP and 2.1 fF to VREFN, about 0.18 fF per um of gate width inside the finger). A
+   0.5 V swing in 0.4 ns is about 8 uA against a 1 % threshold of 0.26 uA, so the windows
+   read about 6.2 ns wide and windows_drawn reads -1047 to -1422 ps at the three corners.
 
 Benches
 -------
 
 Simulation time
-   A dc_track run first took over 30 minutes of CPU with eight runs at once and timed
-   out. The circuit has about 650 MOSFETs, of which the phase generator holds 250 and the
-   four fbpaths 232, and each time point needs about six Newton iterations. The settling
-   time was cut from 400 to 200 ns (the integrators start at VCM) and reltol relaxed to
-   3e-3, which moved the 1.50 V result by 1.4 mV in a side-by-side run at tt. A run now
-   takes 16 to 22 minutes, still far above its 3-minute budget. A looser trtol of 20
-   halved the time again but moved the same result by 5 mV, so it was not used.
+   A dc_track run of the first circuit took 16 to 22 minutes (about 650 MOSFETs, six
+   Newton iterations a time point). KLU, 200 ns of settling with 1 us of sinc-cubed
+   weighting, and a core of 398 MOSFETs (phase generator 250 to 163, each fbpath 58 to 22)
+   brought it to about 3 minutes with the extracted quantizer. reltol stays relaxed to
+   3e-3, which moved the 1.65 V estimate by 0.7 mV against 1e-3.
 
-Droop run voided (open)
-   d_cosim prints 'time reversal in Icarus Shim VPI' each time ngspice rejects a time step
-   after the decimator has advanced, and signoff voids a run with any such error. A trial
-   of the same deck with the Verilator back end (the wrapper built by ngspice vlnggen)
-   reported the same 56 events as messages, with no error, and gave the same words
-   (6.4 mV). The droop row stays pending until the co-simulation runs without errors.
+Droop co-simulation
+   d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
+   rejected a time step after the decimator had advanced, and signoff voids a run with any
+   error. The decimator now runs through Verilator (ngspice vlnggen), which reports no
+   error. ngspice lowers trtol to 1 with XSPICE devices, which took a droop run to 15
+   minutes with 56 'XSPICE time is behind vtime' messages, so the deck sets xtrtol=7. The
+   post script checks every word against the sinc-cubed sum of the path bits at the clk50
+   edges, so a decimator that steps twice on a rejected time point cannot go unseen.
+
+vlnggen build
+   ngspice took --top-module as its own option, and with .sv sources vlnggen wrote its
+   library as a hidden file named .so while ngspice exited 0 even when Verilator failed.
+   The build calls ``ngspice --``, renames the output and fails if there is none.
+
+Start-up settling
+   A 10 mV settling limit on the sliding sinc-cubed mean gave 1489 and 2304 ns for the same
+   circuit in runs of 2.0 and 2.5 us, because a settled loop's sliding mean still peaks
+   near 21 mV. The limit is 30 mV. The reference-pin currents rang by 1 to 2 mA from one
+   time point to the next under the trapezoidal rule, so peaks are taken over 1 ns.
+
+Loop limit cycle (open)
+   The transistor loop's bits at 1.70 V come in a period of about 15 samples, with runs of
+   9 to 10 equal bits on the first circuit, where the behavioural loop gives at most 5.
+   The droop row read 7.76 mV on the first circuit and 22.8 mV on the redesigned paths.

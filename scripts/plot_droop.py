@@ -18,8 +18,8 @@ def main(run_folder, output):
     found = droop_post.words(columns, start=0.0)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(columns["time"] * 1e6, columns["vrail"], color="tab:gray", label="vrail pin")
-    axes.step([time * 1e6 for time, _, _ in found],
-              [droop_post.OFFSET + droop_post.FULL_SCALE * value / 4096 for _, value, _ in found],
+    axes.step([time * 1e6 for time, _, _, _ in found],
+              [droop_post.OFFSET + droop_post.FULL_SCALE * value / 4096 for _, value, _, _ in found],
               where="post", color="tab:blue", label="word, 1.30 V + word/4096 V")
     axes.axvline(droop_post.MEASURE_FROM * 1e6, color="tab:red", linestyle=":", label="error counted from here")
     axes.set_xlabel("time (us)")

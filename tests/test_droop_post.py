@@ -7,77 +7,154 @@ from postrun import run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+STEP_AT = 450e-9
 
 
-def write_words(folder, values, rails, vdda=1.8, first_rise=2.105e-6, unknown_at=None):
-    """clk50 at 50 MHz, one word every fourth cycle, sampled every 1 ns."""
-    step = 1e-9
-    cycles = 4 * len(values) + 2
-    time = np.arange(first_rise - 5e-9, first_rise + 20e-9 * cycles, step)
-    phase = (time - first_rise) % 20e-9
-    clock = np.where(phase < 10e-9, vdda, 0.0)
-    cycle_index = np.floor((time - first_rise) / 20e-9).astype(int)
+def decimate(bits):
+    """Words of the decimator's register transfer: three 13-bit integrators per sample,
+    three combs and the word register every 16 samples."""
+    mask = (1 << 13) - 1
+    integrators = [0, 0, 0]
+    combs = [0, 0, 0]
+    words = []
+    for sample, bit in enumerate(bits):
+        integrators[0] = (integrators[0] + bit) & mask
+        integrators[1] = (integrators[1] + integrators[0]) & mask
+        integrators[2] = (integrators[2] + integrators[1]) & mask
+        if sample % 16 == 15:
+            value = integrators[2]
+            for stage in range(3):
+                value, combs[stage] = (value - combs[stage]) & mask, value
+            words.append(value)
+    return words
+
+
+def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, corrupt=None, shift=0):
+    """clk50 rising at 5 ns + 20 ns k, sampled every 1 ns, with a word every fourth edge.
+
+    pattern(k) gives the four path bits that edge k registers; they change at the falling
+    edges.  rails are the rail pin while each word from 1.95 us is read, after a step at
+    step_at.  corrupt flips bit 0 of one of those words, and shift makes the words from
+    the bits that many edges later than those written.
+    """
+    first = 99
+    cycles = first + 4 * len(rails) - 2
+    time = np.arange(0, 5e-9 + 20e-9 * cycles, 1e-9)
+    edge = np.floor((time - 5e-9) / 20e-9).astype(int)
+    clock = np.where((time >= 5e-9) & ((time - 5e-9) % 20e-9 < 10e-9), vdda, 0.0)
+    held = np.clip(np.floor((time + 5e-9) / 20e-9).astype(int), 0, cycles - 1)
+    path_bits = np.array([pattern(k) for k in range(cycles)])[held].T * vdda
+    made = decimate([bit for k in range(cycles) for bit in pattern(k + shift)])
     valid = np.zeros_like(time)
     word_bits = np.zeros((13, len(time)))
-    rail = np.full_like(time, rails[0])
-    for n, (value, level) in enumerate(zip(values, rails)):
-        held = (cycle_index >= 4 * n) & (cycle_index < 4 * n + 4)
-        first = cycle_index == 4 * n
-        valid[first] = 1.0
+    rail = rails[0] - step + step * np.clip((time - step_at) / 50e-9, 0, 1)
+    for k in range(3, cycles, 4):
+        value = made[k // 4]
+        if corrupt is not None and k == first + 4 * corrupt:
+            value ^= 1
+        now = (edge >= k) & (edge < k + 4)
+        valid[edge == k] = 1.0
         for bit in range(13):
-            word_bits[12 - bit, held] = (value >> bit) & 1
-        rail[held] = level
-    if unknown_at is not None:
-        word_bits[5, cycle_index == 4 * unknown_at] = 0.5
-    columns = [clock, valid] + list(word_bits) + [rail, np.full_like(time, vdda)]
+            word_bits[12 - bit, now] = (value >> bit) & 1
+        if k >= first:
+            rail[now] = rails[(k - first) // 4]
+    columns = [clock, valid] + list(word_bits) + [rail, np.full_like(time, vdda)] + list(path_bits)
     rows = [" ".join(f"{t:.6e} {column[i]:.6e}" for column in columns) for i, t in enumerate(time)]
     (folder / "words.txt").write_text("\n".join(rows) + "\n")
+
+
+def steady(ones):
+    return lambda cycle: [1 if path < ones else 0 for path in range(4)]
+
+
+def random_bits(seed=3):
+    generator = np.random.default_rng(seed)
+    table = generator.integers(0, 2, size=(400, 4))
+    return lambda cycle: list(table[cycle % 400])
 
 
 def run(folder):
     return run_post("droop_post.py", folder)
 
 
-def test_exact_words_give_no_error(tmp_path):
-    # 1.70 V is word 1638.4, so 1638 reads 0.1 mV low
-    write_words(tmp_path, [1638] * 5, [1.70] * 5)
+def test_half_scale_reads_1v80_exactly(tmp_path):
+    # two ones in four is word 2048, 1.30 V + 0.50 V
+    write_run(tmp_path, steady(2), [1.80] * 4)
     code, figures = run(tmp_path)
     assert code == 0
-    assert figures["words_read"] == 5
-    assert figures["track_error_mv"] == pytest.approx(0.098, abs=0.01)
+    assert figures["words_read"] == 4
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_worst_word_is_found_in_either_order(tmp_path):
-    # one word 41 counts high is 9.9 mV off, whether it comes first or last
-    for values in ([1679, 1638, 1638, 1638], [1638, 1638, 1638, 1679]):
-        write_words(tmp_path, values, [1.70] * 4)
-        code, figures = run(tmp_path)
-        assert code == 0
-        assert figures["track_error_mv"] == pytest.approx(9.91, abs=0.05)
-
-
-def test_low_word_counts_as_much_as_high(tmp_path):
-    write_words(tmp_path, [1597, 1638, 1638], [1.70] * 3)
-    assert run(tmp_path)[1]["track_error_mv"] == pytest.approx(10.11, abs=0.05)
+def test_quarter_scale_reads_1v55(tmp_path):
+    write_run(tmp_path, steady(1), [1.55] * 4)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_error_is_taken_against_the_rail_pin(tmp_path):
     # a word for 1.80 V against a rail of 1.70 V is 100 mV off, not half or twice that
-    write_words(tmp_path, [2048] * 4, [1.70] * 4)
+    write_run(tmp_path, steady(2), [1.70] * 4)
     assert run(tmp_path)[1]["track_error_mv"] == pytest.approx(100, abs=0.05)
 
 
+def test_worst_word_is_found_in_either_order(tmp_path):
+    for rails in ([1.79, 1.80, 1.80, 1.80], [1.80, 1.80, 1.80, 1.79]):
+        write_run(tmp_path, steady(2), rails)
+        code, figures = run(tmp_path)
+        assert code == 0
+        assert figures["track_error_mv"] == pytest.approx(10, abs=0.05)
+
+
+def test_high_rail_counts_as_much_as_low(tmp_path):
+    write_run(tmp_path, steady(2), [1.80, 1.81, 1.80, 1.80])
+    assert run(tmp_path)[1]["track_error_mv"] == pytest.approx(10, abs=0.05)
+
+
 def test_words_before_the_start_are_ignored(tmp_path):
-    # the first word falls before 2.1 us and is far off
-    write_words(tmp_path, [0, 1638, 1638, 1638], [1.70] * 4, first_rise=2.035e-6)
+    # three ones in four (2.05 V) until 300 ns before the window, against a 1.80 V rail
+    def pattern(cycle):
+        return steady(3)(cycle) if cycle < 80 else steady(2)(cycle)
+    write_run(tmp_path, pattern, [1.80] * 4)
     code, figures = run(tmp_path)
     assert code == 0
-    assert figures["words_read"] == 3
-    assert figures["track_error_mv"] < 1
+    assert figures["track_error_mv"] < 0.01
 
 
-def test_unknown_bit_fails(tmp_path):
-    write_words(tmp_path, [1638] * 4, [1.70] * 4, unknown_at=2)
+def test_varying_bits_give_the_words_that_were_written(tmp_path):
+    write_run(tmp_path, random_bits(), [1.80] * 4)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["words_checked"] >= 20
+
+
+def test_word_that_disagrees_with_the_bits_fails(tmp_path):
+    write_run(tmp_path, random_bits(), [1.80] * 4, corrupt=1)
+    assert run(tmp_path)[0] != 0
+
+
+def test_words_one_cycle_off_the_bits_fail(tmp_path):
+    # what a clk50 edge taken twice after a rejected time point would do
+    write_run(tmp_path, random_bits(), [1.80] * 4, shift=1)
+    assert run(tmp_path)[0] != 0
+
+
+def test_rising_step_is_read_as_well(tmp_path):
+    write_run(tmp_path, steady(2), [1.80] * 4, step=0.10)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_away_from_the_deck_time_fails(tmp_path):
+    # a step 100 ns late would give the loop 100 ns less than the row allows
+    write_run(tmp_path, steady(2), [1.80] * 4, step_at=550e-9)
+    assert run(tmp_path)[0] != 0
+
+
+def test_missing_step_fails(tmp_path):
+    write_run(tmp_path, steady(2), [1.80] * 4, step=0.0)
     assert run(tmp_path)[0] != 0
 
 

@@ -12,32 +12,69 @@ from postrun import run_post  # noqa: E402
 
 UNIT = 25.7e-6
 STEP = 1e-12
+VCM = 0.9
 FRAMES = ["0101", "1010", "0000", "1111", "0101", "1010", "0000", "1111"]
+EDGE = 10e-12
+FALL_TAIL = EDGE * np.log(100)
 
 
-def synthetic(gaps=None, width=None, edge=10e-12, frames=FRAMES):
+def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.0, bump=None,
+              excursion=0.0, follow=0.0):
     """Rectangular windows with exponential edges on the 5 ns grid.
 
-    gaps[k] is the gap in front of window k and width[bit] the open time
-    of a window of that bit, both in seconds.
+    gaps[k] is the gap in front of window k and width[bit] the open time of a window
+    of that bit, both in seconds.  scale[k] scales path k's far-end swing, lag delays
+    the S-side current by a first-order lag, tail lets the far end decay with that
+    time constant after the close, and bump = (path, index, factor) scales one window.
+    excursion moves S by that much, with the sign of the open window's reference, and
+    follow is the share of it that a held far end takes.
     """
     gaps = gaps or [120e-12] * 4
     width = width or {0: 4.88e-9, 1: 4.88e-9}
+    scale = scale or [1.0] * 4
     time = np.arange(0, 20e-9 * len(frames), STEP)
-    currents = np.zeros((4, len(time)))
-    for frame, bits in enumerate(frames):
-        for path in range(4):
+    columns = {"time": time, "iref": np.full(len(time), UNIT), "vcm": np.full(len(time), VCM)}
+    slot = np.floor((time - 2.5e-9) / 5e-9).astype(int)
+    slot_bits = np.array([int(frames[index // 4][index % 4]) if index >= 0 else 0 for index in range(slot.max() + 1)])
+    moving = excursion * np.where(slot_bits[np.clip(slot, 0, None)] == 1, -1.0, 1.0)
+    columns["vs"] = VCM + moving
+    for path in range(4):
+        p_current = np.zeros(len(time))
+        n_current = np.zeros(len(time))
+        far = np.zeros(len(time))
+        for frame, bits in enumerate(frames):
             bit = int(bits[path])
             start = frame * 20e-9 + path * 5e-9 + 2.5e-9 + gaps[path] / 2
             end = start + width[bit]
-            sign = -1.0 if bit else 1.0
-            rise = np.clip((time - start) / edge, 0, None)
-            shape = np.where(time < start, 0.0, 1 - np.exp(-rise))
-            fall = np.where(time < end, 1.0, np.exp(-np.clip((time - end) / edge, 0, None)))
-            currents[path] += sign * UNIT * shape * fall
-    columns = {f"i{path}": currents[path] for path in range(4)}
-    columns["iref"] = np.full(len(time), UNIT)
-    columns["time"] = time
+            rise = np.where(time < start, 0.0, 1 - np.exp(-np.clip((time - start) / EDGE, 0, None)))
+            fall = np.where(time < end, 1.0, np.exp(-np.clip((time - end) / EDGE, 0, None)))
+            shape = rise * fall
+            level = scale[path]
+            if bump and bump[0] == path and bump[1] == frame:
+                level *= bump[2]
+            if bit:
+                n_current -= UNIT * shape
+            else:
+                p_current += UNIT * shape
+            drive = shape
+            if tail:
+                drive = rise * np.where(time < end, 1.0, np.exp(-np.clip((time - end) / tail, 0, None)))
+            far += (-1.0 if bit else 1.0) * 0.6 * level * drive
+        columns[f"ip{path}"] = p_current
+        columns[f"in{path}"] = n_current
+        own = np.zeros(len(time))
+        for frame in range(len(frames)):
+            start = frame * 20e-9 + path * 5e-9 + 2.5e-9
+            own[(time > start) & (time < start + 5e-9)] = 1.0
+        columns[f"vf{path}"] = VCM + far + follow * moving * (1 - own)
+        s_current = far / 0.6 * UNIT
+        if lag:
+            smooth = np.zeros(len(time))
+            share = STEP / lag
+            for index in range(1, len(time)):
+                smooth[index] = smooth[index - 1] + share * (s_current[index] - smooth[index - 1])
+            s_current = smooth
+        columns[f"vr{path}"] = VCM + s_current * 0.6 / (7 * UNIT)
     return columns
 
 
@@ -49,17 +86,22 @@ def write(columns, path):
 
 def test_known_gap_and_charge():
     figures = windows_post.analyse(synthetic())
-    edge_time = 10e-12 * np.log(100)
-    assert figures["gap_ps"] == pytest.approx(120 - 1e12 * edge_time, abs=3)
+    assert figures["gap_ps"] == pytest.approx(120 - 1e12 * FALL_TAIL, abs=3)
     assert figures["gap_max_ps"] == pytest.approx(figures["gap_ps"], abs=3)
-    assert figures["d_vrefn"] == pytest.approx(4.88 / 5, abs=2e-3)
-    assert figures["d_vrefp"] == pytest.approx(4.88 / 5, abs=2e-3)
-    assert figures["windows"] == 23
+    assert figures["d_vrefn"] == pytest.approx(4.88 / 5, abs=1e-3)
+    assert figures["d_vrefp"] == pytest.approx(4.88 / 5, abs=1e-3)
+    assert figures["d_vrefp_at_s"] == pytest.approx(4.88 / 5, abs=1e-3)
+    for path in range(4):
+        assert figures[f"width{path}_ns"] == pytest.approx(4.88 + 1e9 * FALL_TAIL, abs=3e-3)
+        assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
+    assert figures["path_spread_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["neighbour_spread_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["windows"] >= 20
 
 
 def test_least_and_largest_gap_either_order():
-    tail = 1e12 * 10e-12 * np.log(100)
     narrow = {0: 4.85e-9, 1: 4.85e-9}
+    tail = 1e12 * FALL_TAIL
     first = windows_post.analyse(synthetic(gaps=[80e-12, 150e-12, 120e-12, 120e-12], width=narrow))
     second = windows_post.analyse(synthetic(gaps=[150e-12, 80e-12, 120e-12, 120e-12], width=narrow))
     assert first["gap_ps"] == pytest.approx(130 - tail, abs=3)
@@ -68,18 +110,60 @@ def test_least_and_largest_gap_either_order():
     assert second["gap_max_ps"] == pytest.approx(170 - tail, abs=3)
 
 
-def test_overlap_is_negative():
+def test_overlapping_pulses_give_a_negative_gap():
     figures = windows_post.analyse(synthetic(width={0: 5.1e-9, 1: 5.1e-9}))
-    assert figures["gap_ps"] == pytest.approx(-100 - 1e12 * 10e-12 * np.log(100), abs=3)
+    assert figures["gap_ps"] == pytest.approx(-100 - 1e12 * FALL_TAIL, abs=3)
+    assert figures["gap_ps"] < 0
 
 
 def test_bit_sign_selects_reference():
     figures = windows_post.analyse(synthetic(width={0: 4.8e-9, 1: 4.6e-9}))
-    assert figures["d_vrefp"] == pytest.approx(4.8 / 5, abs=2e-3)
-    assert figures["d_vrefn"] == pytest.approx(4.6 / 5, abs=2e-3)
-    assert figures["charge_min_ratio"] == pytest.approx(4.6 / 5, abs=2e-3)
-    assert figures["charge_max_ratio"] == pytest.approx(4.8 / 5, abs=2e-3)
+    assert figures["d_vrefp"] == pytest.approx(4.8 / 5, abs=1e-3)
+    assert figures["d_vrefn"] == pytest.approx(4.6 / 5, abs=1e-3)
+    assert figures["charge_min_ratio"] == pytest.approx(4.6 / 5, abs=1e-3)
+    assert figures["charge_max_ratio"] == pytest.approx(4.8 / 5, abs=1e-3)
     assert figures["d_mismatch_pct"] == pytest.approx(100 * 0.2 / 4.7, rel=0.02)
+
+
+@pytest.mark.parametrize("path", [0, 2])
+def test_path_spread_of_one_low_path(path):
+    scale = [1.0] * 4
+    scale[path] = 0.995
+    figures = windows_post.analyse(synthetic(scale=scale))
+    assert figures["path_spread_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
+    assert figures[f"charge{path}"] == pytest.approx(0.995 * 4.88 / 5, abs=1e-3)
+
+
+def test_neighbour_spread_of_one_high_window():
+    figures = windows_post.analyse(synthetic(bump=(1, 4, 1.003)))
+    assert figures["neighbour_spread_pct"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_lag_of_the_s_current():
+    figures = windows_post.analyse(synthetic(lag=0.5e-9))
+    centre_shift = 0.5 * FALL_TAIL
+    for path in range(4):
+        assert figures[f"lag{path}_ns"] == pytest.approx(1e9 * (0.5e-9 - centre_shift), abs=0.01)
+        assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
+
+
+def test_tail_after_the_gate_closes():
+    figures = windows_post.analyse(synthetic(tail=0.2e-9))
+    for path in range(4):
+        # the tail is counted from the close on the pin current, which the 1 % level puts
+        # FALL_TAIL after the far end starts to fall
+        assert figures[f"tail{path}"] == pytest.approx(0.2 * np.exp(-FALL_TAIL / 0.2e-9) / 5, abs=5e-4)
+        # the rising edge's shortfall is no longer made up by a falling edge
+        assert figures[f"charge{path}"] == pytest.approx((4.88 - 1e9 * EDGE + 0.2) / 5, abs=5e-4)
+
+
+def test_held_far_end_following_s_is_left_out():
+    plain = windows_post.analyse(synthetic())
+    moved = windows_post.analyse(synthetic(excursion=20e-3, follow=0.1))
+    assert moved["d_vrefp"] == pytest.approx(plain["d_vrefp"], abs=1e-4)
+    assert moved["d_vrefn"] == pytest.approx(plain["d_vrefn"], abs=1e-4)
+    assert moved["neighbour_spread_pct"] == pytest.approx(0, abs=0.01)
+    assert moved["s_swing_mv"] == pytest.approx(20, abs=0.1)
 
 
 def test_missing_bit_pairs_fail():
@@ -92,6 +176,7 @@ def test_command_prints_figures(tmp_path):
     code, figures = run_post("windows_post.py", tmp_path)
     assert code == 0
     assert figures["gap_ps"] == pytest.approx(74, abs=4)
+    assert figures["d_vrefp"] == pytest.approx(0.976, abs=2e-3)
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,0 +1,53 @@
+Path spread attempts
+====================
+
+The path-spread row holds the rms spread of the four paths' window charges, about their
+mean, to at most 0.1 % in every one of 10 fixed-seed mismatch samples at tt_1v80_27c. Each
+attempt below names the cells it ran on and where its figures came from.
+
+Attempt 1
+---------
+
+Cells: the redesigned feedback paths and phase generator (far ends held at VCM, reference
+gates of about 300 Ohm), with resistor units of 5.73 x 57.55 um. Windows bench on the
+schematic, ``signoff sim`` with ``--samples 10`` at tt_1v80_27c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.056
+     - 0.082
+     - no figure
+     - 0.097
+     - 0.284
+     - 0.148
+     - 0.156
+     - 0.103
+     - 0.133
+     - 0.087
+
+Four of the nine measured samples meet the row, and the worst is 0.284 %. Sample 3 gave no
+figure because one comparator's offset and the bench's kickback left it without every bit
+pair, which the bench now avoids with a stiffer forcing source. Without mismatch the spread
+is 0.05 %. The spread follows the window widths, which differ by up to 28 ps between paths
+in sample 5, while the resistor units account for about 0.04 %. An earlier version of the
+same cells, with a minimum-length hold inverter, gave 0.21 to 0.41 %, and the long-channel
+inverter halved it.
+
+Analysis. 0.1 % of a 4.9 ns window is 4.9 ps, so each path's window edges must match to
+about 3 ps rms. The edges are set by minimum-size devices in the window register, the ring
+NAND3, the drivers and the fbpath gates, whose threshold mismatch gives several ps each.
+Larger gate area in that chain, about four times for half the spread, or all four windows
+timed from one common edge, are the levers left.

@@ -1,0 +1,232 @@
+Project runs
+============
+
+The project runs answer design review findings R8, R9 and R11 and measure the effect of the
+relaxed transient tolerance. They are too long or too specific for CI and are run by make
+targets, each at the typical corner through ``signoff sim``, with every result in its own
+folder under build/runs/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Target
+     - Runs
+     - Result
+   * - ``make run-droop-budget``
+     - dc_track at 1.70 V (R8)
+     - build/runs/droop_budget.md
+   * - ``make run-reference``
+     - dc_track at 1.65 and 1.80 V with 5 and 50 Ohm reference sources (R9)
+     - build/runs/reference.md, with the slope in mV per Ohm
+   * - ``make run-startup``
+     - the startup bench (R11)
+     - build/runs/startup.log
+   * - ``make run-reltol``
+     - dc_track at 1.65 V with reltol 1e-3 and 3e-3
+     - build/runs/reltol.md
+   * - ``make project-runs``
+     - all of the above
+     -
+
+``signoff run`` runs no bench that no row uses and lists such benches in a note, so the
+startup bench, which has no row, adds nothing to CI. The dc_track runs change the rail, the
+reference impedance (``vref_ohm``) and the tolerance (``tolerance``, which sets reltol) with
+``--at``. The deck holds its own defaults (5 Ohm, 3e-3) as ``.param`` lines. signoff places
+the values of ``--at`` after the deck, and ngspice keeps the last ``.param`` of a name.
+``RUN_JOBS`` (default 2) sets how many runs go at once. Where the configuration gives the
+quantizer a layout, the runs simulate its extracted netlist, and ``RUN_FLAGS=--schematic``
+keeps its schematic. scripts/dc_runs.py reads the run folders, fails on a
+missing figure or an ngspice error, and prints the table, the run times and the slopes.
+
+Every figure below is from the schematic netlists with junction areas and estimated wire
+loads, at tt_1v80_27c. None is from an extracted layout or from the model.
+
+Start-up bench
+--------------
+
+VDDA ramps from 0 to 1.80 V in 200 ns through 1 Ohm, with the 20 uA bias current ramped
+alongside it. The 200 MHz clock runs from the start, its buffer on VDDA. VREFP, VREFN and
+VCM ramp from 0 V between 250 and 450 ns, each through 5 Ohm, and the rail is at 1.80 V
+throughout. Every node starts at 0 V (``uic``) and no initial condition resets the
+integrators. The post script prints for each reference pin the largest current over the
+whole run, the largest current before the references are up, both averaged over 1 ns, and
+the largest 20 ns mean before then, which is what a forward-biased junction would draw.
+The source currents ring from one time point to the next under the trapezoidal rule (up to
+2 mA at tt), so the raw peak is no measure. The bits have settled once every sliding
+sinc-cubed mean of the path bits (16-sample boxes, as in the decimator) from then on is
+within 30 mV of the rail pin. A settled loop's sliding mean still peaks near 21 mV at tt,
+which is why the limit is not 10 mV.
+
+Results on the first circuit
+----------------------------
+
+These runs used the cells of commit ede1a55 (629 MOSFETs in core_droop) with the benches of
+this tree, from a copy of that tree, with up to eight ngspice runs sharing the machine's eight
+cores. Times are wall minutes of each run, from its run folder.
+
+.. list-table:: Droop budget (R8), dc_track at 1.70 V
+   :header-rows: 1
+
+   * - Rail estimate
+     - error_mv
+     - Minutes
+   * - 1.700372 V
+     - 0.41
+     - 5.0
+
+The systematic part of the droop budget is met with margin at 1.70 V. The words of the droop
+bench on the same cells scatter by up to 7.8 mV about the rail over the five words from
+1.5 us after the step, which is the quantization peak of the budget and about twice its
+4 mV line.
+
+.. list-table:: Reference impedance (R9), dc_track with 5 and 50 Ohm sources
+   :header-rows: 1
+
+   * - Rail
+     - Estimate at 5 Ohm
+     - Estimate at 50 Ohm
+     - Slope
+   * - 1.65 V
+     - 1.649152 V
+     - 1.650482 V
+     - 0.030 mV per Ohm
+   * - 1.80 V
+     - 1.803287 V
+     - 1.806562 V
+     - 0.073 mV per Ohm
+
+The estimate rises with the reference impedance at both rails, by less than the 0.1 mV per
+Ohm that finding R9 expects. At the 5 Ohm of every bench the drop is 0.4 mV at most, inside the
+0.6 mV line of the DC budget.
+
+.. list-table:: Transient tolerance, dc_track at 1.65 V
+   :header-rows: 1
+
+   * - reltol
+     - Rail estimate
+     - error_mv
+     - Minutes
+   * - 1e-3
+     - 1.648713 V
+     - 1.25
+     - 5.5
+   * - 3e-3 (CI)
+     - 1.649152 V
+     - 0.81
+     - 4.3
+
+The relaxed tolerance moves the estimate by 0.44 mV and saves about a fifth of the run
+time.
+
+.. list-table:: Start-up (R11), largest current of each reference pin in uA
+   :header-rows: 1
+
+   * - Pin
+     - 1 ns peak, whole run
+     - 1 ns peak before the references are up
+     - 20 ns mean before then
+   * - VREFP
+     - 252
+     - 140
+     - 38.5
+   * - VREFN
+     - 142
+     - 142
+     - 74.7
+   * - VCM
+     - 264
+     - 133
+     - 26.4
+
+The references are up at 448 ns, and the bits settle at 1065 ns, 615 ns after the
+references. Before the references ramp, the rail drives about 54 uA through Rin and Roff into
+the VREFN pin, which is then at 0 V, and smaller currents through the Rf paths into VREFP and
+VCM. None of these means exceeds what the pins carry in normal operation, where VREFN
+averages 63 uA and reaches 81 uA over 20 ns. In this order no reference rises above VDDA,
+so the drain junctions of the VREFP gates stay reverse-biased. The run took 8.3 minutes.
+
+Results on the redesigned paths
+-------------------------------
+
+These runs used the redesigned feedback paths, comparator and phase generator, with reference
+pins for each path on the quantizer (398 MOSFETs in core_droop), before those cells were
+committed, and the quantizer's schematic (``RUN_FLAGS=--schematic``). Up to seven ngspice
+runs shared the machine, and the same deck took from 1.1 to 4.0 minutes as the load changed.
+
+.. list-table:: dc_track runs
+   :header-rows: 1
+
+   * - Run
+     - Rail
+     - vref_ohm
+     - reltol
+     - Rail estimate
+     - error_mv
+     - Minutes
+   * - droop budget (R8)
+     - 1.70 V
+     - 5
+     - 3e-3
+     - 1.698523 V
+     - 1.44
+     - 2.8
+   * - reference (R9)
+     - 1.65 V
+     - 5
+     - 3e-3
+     - 1.650558 V
+     - 0.60
+     - 1.1
+   * - reference (R9)
+     - 1.65 V
+     - 50
+     - 3e-3
+     - 1.651433 V
+     - 1.47
+     - 1.2
+   * - reference (R9)
+     - 1.80 V
+     - 5
+     - 3e-3
+     - 1.799420 V
+     - 0.54
+     - 2.3
+   * - reference (R9)
+     - 1.80 V
+     - 50
+     - 3e-3
+     - 1.804656 V
+     - 4.70
+     - 2.4
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 1e-3
+     - 1.649199 V
+     - 0.76
+     - 4.0
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 3e-3 (CI)
+     - 1.650558 V
+     - 0.60
+     - 4.0
+
+The slope against the reference impedance is 0.019 mV per Ohm at 1.65 V and 0.116 mV per
+Ohm at 1.80 V. The tolerance moves the 1.65 V estimate by 1.36 mV.
+
+These figures hide a fault that the droop and start-up benches show. On these cells the loop
+breaks into bursts of a low-frequency oscillation. In the droop run the bits come in runs of
+up to 19 equal bits (10 on the first circuit), and the decimated words swing by up to 165 mV
+between 1.1 and 1.3 us and by 24 mV in the words that the row counts (droop.track_error_mv
+23.7 mV against 10 mV, with all 24 words from the step on equal to the sum of the path bits).
+The 1 us mean of dc_track averages the bursts out. In the R8 run above, sinc-cubed means of
+its own bits taken every 16 samples stray up to 38.6 mV from the rail (11.2 mV on the first
+circuit), while the 1 us mean is within 1.44 mV. In the start-up run the references are up
+at 448 ns, but the sliding mean stays more than 30 mV off the rail in bursts until 1810 ns,
+against 1065 ns on the first circuit. Its reference pins peak at 93 (VREFP), 126 (VREFN) and
+236 uA (VCM) over 1 ns, and at 74 uA (VREFN) and 76 uA (VCM) over 20 ns before the
+references are up, which is again the rail current through the resistors. The droop run took
+3.7 minutes and the start-up run 4.4 minutes.
