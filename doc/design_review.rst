@@ -23,7 +23,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - A third transmission gate dumps the far end to VCM for 1 to 2.5 ns after the
        window, break-before-make, then leaves it open. D is the charge delivered into S.
      - windows bench (charge of every window for each bit against 0.6 V x T/Rf) and
-       dc_track at 1.50, 1.65, 1.95 and 2.10 V. Both run. The window charge is 0.885 to 0.965 of its ideal value at tt and 0.859 to 0.975 at ff, because S moves. dc_track meets the function rows at every corner on the schematic.
+       dc_track at 1.50, 1.65, 1.95 and 2.10 V. Both run. The far end is now held at VCM
+       between windows, and the window charge is 0.966 to 0.972 of its ideal value at tt on
+       the schematic. dc_track runs on the extracted quantizer.
    * - R2
      - A one-sample pulse delayed by half a sample and the R2 zero alone cannot give a
        second-order noise transfer; SNDR falls to 57.7 dB at the slow corner.
@@ -32,7 +34,8 @@ name the bench, test or run that covers the finding and where it stands in this 
        behavioural loop; t_w - t_pg is bounded to 0.2 ns.
      - behavioural loop SQNR (model/choose.py) and integrator swings at x = 0.8.
        The model sweep is run. The transistor transient at x = 0.8 with the swings
-       printed is not run yet.
+       printed is not run yet. The transistor loop limit-cycles where the behavioural
+       loop does not (Design failures, loop limit cycle), which is open.
    * - R3
      - With one window held open the DC current into S is 10 to 41 uA, so both amplifiers
        rail in the operating point and .noise and AC loop gain are meaningless.
@@ -40,28 +43,32 @@ name the bench, test or run that covers the finding and where it stands in this 
      - The noise bench holds two windows open, one to each reference. The noise and loop
        benches give C1 and C2 a bench-only 1 MOhm res_high_po.
      - noise and loop decks print v(s) - vcm, out1 and out2 and give no figure unless the
-       operating point is valid. In place. A copy of each deck without the DC paths gave no figure when it was run during design.
+       operating point is valid. In place. A copy of each deck without the DC paths gave no
+       figure when it was run during the first design.
    * - R4
      - Gaps of 50 to 250 ps move D from 0.990 to 0.950 and the DC budget to 9.3 mV.
      - major
      - Gap about 120 ps at tt and 90 to 190 ps over the corners with matched gating
        delays; VREFP and VREFN on-times within 0.3 %.
      - windows bench (least and largest gap, D for each reference) at every corner,
-       dc_track at 1.65 and 1.95 V at ss_1v71_0c. Run. D is 0.906 to 0.928 in the windows bench, not 0.972, and the gap is negative, so the windows row is pending.
+       dc_track at 1.65 and 1.95 V at ss_1v71_0c. Run. Superseded by R15.
    * - R5
      - The fbpath gate falls up to 94 ps later than it rises, so a 50 ps gap at the phase
        generator becomes an overlap at the switches. A 4-frame bench misses it.
      - major
      - gap_ps is measured on the four Rf currents (open above 1 % of the on-value).
      - windows bench, at least 8 frames with a forced bit sequence that gives every
-       boundary all four bit pairs, at every corner. Run. The least gap is negative at every corner, so the windows row is pending.
+       boundary all four bit pairs, at every corner. Run. The gap is now taken on the
+       reference-pin currents (R12).
    * - R6
      - OTA1 sinks sized for swing alone give 102 uV rms of noise at ff_1v89_100c with
        flicker included.
      - major
      - A flicker line for each device group in the noise budget; OTA1 sinks have L of
        4 um or more.
-     - noise bench at every corner, with each device group's share. Run at every corner with the shares printed. OTA1's sinks have L = 6 um.
+     - noise bench at every corner, with each device group's share. Run at every corner
+       with the shares printed. OTA1's sinks have L = 6 um. With the far ends held at VCM
+       the noise rose to 76 to 86 uV rms (.noise estimate), within the row.
    * - R7
      - R2 and the S node capacitance make a pole near 318 MHz; the first loop has 48 to
        53 degrees of margin.
@@ -76,22 +83,134 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - Word peak error at most 4 mV and systematic error at 1.70 V at most 4 mV; rail
        from a 1 Ohm source, error taken against the vrail pin.
-     - droop bench; dc_track at 1.70 V at tt as a project run. The droop run is voided by co-simulation errors and pending. The 1.70 V dc_track run is not run yet.
+     - droop bench; dc_track at 1.70 V at tt as a project run (Project runs). Both run.
+       The droop run is no longer voided, and dc_track at 1.70 V is within 1.5 mV, but the
+       droop row misses because the loop limit-cycles, and it stays pending.
    * - R9
      - VREFN sinks 45 uA plus pulses, and each Ohm of source impedance costs about 0.1 mV.
      - minor
      - References come from 5 Ohm sources; a budget line for the drop.
      - every bench feeds the references through 5 Ohm (benches/sources.spice); the
-       10-times run at 1.65 and 1.80 V is a project run. Every bench uses 5 Ohm. The 50 Ohm run is not run yet.
+       10-times run at 1.65 and 1.80 V is a project run (Project runs). Run. The slope is
+       0.02 to 0.12 mV per Ohm.
    * - R10
      - The rows imply about 75 ngspice runs, not 30.
      - major
      - The model bench is separate from agreement, and no planted fault reruns
        dc_track; dc_track is settling plus 2 us.
-     - CPU time of every bench from report.json, recorded in the README. A dc_track run takes 16 to 22 minutes, far more than its 3-minute budget.
+     - CPU time of every bench, recorded in the README from the run folders of a whole
+       run. Superseded by R19.
    * - R11
      - VREFP on the PMOS drain forward-biases the VDDA well if the reference comes up
        first.
      - minor
      - The datasheet states the power-up order, VDDA first.
-     - start-up transient ramping VDDA with the clock running, a project run. The start-up run and the datasheet are not done yet.
+     - start-up transient ramping VDDA with the clock running, a project run (Project
+       runs). Run. No reference rises above VDDA in the stated order, and the largest 20 ns
+       pin current before the references are up is 76 uA. The datasheet is not written
+       yet.
+   * - R12
+     - The windows bench took a window from the Rf current at S. S moves by -47 to +36 mV
+       at each window edge, so a dumped far end keeps every Rf above 1 % of its
+       on-current and the bench read -4991 ps, while the reference-gate currents of the
+       same windows had a 230 to 250 ps gap.
+     - major
+     - A window is open while its path draws current from VREFP or VREFN above 1 % of
+       its on-value. The Rf current outside the window is printed apart as tail charge.
+     - windows bench on the reference-pin currents, with the tail charge printed apart,
+       and a post-script test in which two overlapping pulses must fail. Met on the
+       schematic at every corner (80 to 101 ps). On the extracted quantizer the
+       reference gates' drain-source coupling makes it read -798 ps at tt, pending
+       (Extracted window gap attempts).
+   * - R13
+     - Each far end carried about 160 fF of reference and dump gate junctions. The
+       reference supplied 274 fC a window against 125 fC into S, and D was 0.916 and
+       0.928 against 0.972.
+     - major
+     - Reference gates of about 300 Ohm, folded into the unit counts, at most 50 fF on each
+       far end, and D re-centred on the charge delivered at tt.
+     - windows bench prints the reference charge, the charge into S and D for each
+       reference. Gates of 322 and 283 Ohm, 28 fF on the schematic far end and about 31
+       fF of extracted wiring. D is 0.959 and 0.972 on the extracted quantizer at tt.
+   * - R14
+     - Path charges with a four-periodic error fold the shaped noise at fs/4 and fs/2 into
+       the band. With Rf errors of 0.18 % rms the behavioural loop falls from 64.3 dB to
+       59.1 to 62.5 dB, and the SNDR row ran with four equal paths.
+     - blocker
+     - Path spread at most 0.1 % rms over mismatch samples, Rf and window width together,
+       with resistor units sized for it. The model takes each path's charge from the
+       mismatch samples and reports the worst.
+     - path-spread row with 10 mismatch samples at tt, and the model's SNDR over
+       samples. The row runs and misses (Path spread attempts). The model's part is not
+       built yet.
+   * - R15
+     - A window lasts the period less the gap. A 240 ps gap at tt becomes about 380 ps at
+       ss_1v71_0c and 180 ps at ff_1v89_100c, which moves D by -2.9 and +1.3 % and the
+       DC error at 1.65 and 1.95 V to 9.2 mV at the slow corner.
+     - major
+     - Gap about 80 ps at tt and within 50 ps of that at every corner, so D stays within
+       1 % of its tt value.
+     - windows bench at every corner. On the schematic the gap is 80, 101 and 97 ps and
+       D moves by at most 0.14 % from tt. dc_error runs at every corner on the extracted
+       quantizer.
+   * - R16
+     - Through the noise bench's 1 MOhm DC paths out2 moves about 10 mV for each nA into
+       S. With 300 Ohm gates the VREFN gate gains about 36 Ohm against the VREFP gate at
+       1.71 V, out2 passes 1.3 V and the noise deck gives no figure at ss.
+     - major
+     - The noise deck trims the rail from its first operating point in one linear step and
+       prints the trim before .noise.
+     - the noise deck prints its trim, -0.29 to -0.73 mV, and the row is met at every
+       corner.
+   * - R17
+     - The four paths shared one VREFP and one VREFN pin, the extracted netlist renumbers
+       devices, and a layout-fault run probes only top-cell labels, so windows_drawn could
+       not run on the extracted quantizer.
+     - major
+     - Reference pins for each path (vrefp0 to vrefp3, vrefn0 to vrefn3), joined in
+       core_droop with a wire estimate, and a top-cell label on every probed net.
+     - the quantizer has pins vrefp0 to vrefp3, vrefn0 to vrefn3 and vroff, and labels
+       on far0 to far3, rf0_6 to rf3_6 and s. windows_drawn runs on the extracted
+       quantizer and misses (R12). The planted layout fault is caught by LVS.
+   * - R18
+     - The kit's cell model gives res_high_po 1.7 times the body mismatch of the sign-off
+       models, and the body capacitance makes the current at S lag the reference gate.
+       Units sized for one coefficient can miss the path budget under the other, and the
+       lag is extra loop delay.
+     - major
+     - Units sized for the sign-off coefficient with margin toward the cell model's. The
+       windows bench prints the lag, and every resistor is halved if the lag costs more
+       than 1 dB.
+     - resistor units of 2.85 x 28.0 um. The windows bench prints the lag, 0.42 to 0.49
+       ns at tt. Units of 5.73 um, with 1.2 to 1.7 ns of lag, made the loop limit-cycle
+       and were dropped. The model's part is not built yet.
+   * - R19
+     - KLU and 1 us of weighting alone leave dc_track at 6 to 8 minutes a run and droop at
+       20, and a whole run at 230 to 280 CPU-minutes, over two hours on two cores.
+     - major
+     - Fewer MOSFETs in the phase generator and the fbpaths, the droop step as early as
+       the word allows, mismatch rows of at most 10 samples, and a whole run of at most
+       200 CPU-minutes.
+     - README run-time table from the run folders of a whole run, with its CPU time.
+       core_droop has 398 MOSFETs, and every transient deck uses KLU.
+   * - R20
+     - The decimator adds bits[3:0] before its flops. Bit 3 is valid about 1.3 ns before
+       clk50 rises, so a slow adder path misses setup while a flow constrained by the
+       period alone reports slack.
+     - major
+     - bits[3:0] go straight into flops, and the flow constrains them to a maximum input
+       delay of 19 ns and a minimum of 1 ns against clk50.
+     - the interface table in the README states the input delays. The RTL still adds the
+       bits ahead of its flops and the flow is not built yet, so the finding stays open
+       in the pending list.
+   * - R21
+     - In the windows bench at tt single windows delivered 0.885 to 0.965 of the ideal
+       charge and the four paths averaged 0.944, 0.941, 0.897 and 0.911, a spread of about
+       2 % rms with no mismatch, which depended on the neighbours' bits.
+     - blocker
+     - The windows bench prints each window's charge by path and by the bits before and
+       after it. The neighbour-bit spread is held within 0.1 % and the path spread within
+       0.1 % rms.
+     - windows bench prints each window's charge by path and neighbour bits. On the
+       schematic the neighbour-bit spread is 0.036 to 0.043 % and the path spread
+       without mismatch 0.04 to 0.05 %. The path-spread row over mismatch misses (R14).
