@@ -33,14 +33,22 @@ through 5 Ohm. The supply is the quantity being watched, so its droop must not s
 full scale. A fixed resistor Roff from VREFN carries the constant part of the rail
 current, which centres the 1.50 to 2.10 V span on the feedback levels.
 
-Dump after each window
-----------------------
+Far ends held at VCM
+--------------------
 
-Each feedback resistor has a third transmission gate that ties its far end to VCM for
-1 to 2.5 ns after its window. Without it the charge held on the far end (about 15 fF)
-drains into the summing node after the window closes and moves the full scale by several
-percent. After the dump the end is left open, so the resistor stays out of the noise
-gain until its next window.
+In the published design each feedback resistor is connected through transmission gates
+while its path is clocked and is left open otherwise (Section 4.4). In core-droop the far
+end of each feedback resistor is connected to VREFP or VREFN during its own window and is
+held at VCM by a low-threshold transmission gate from the close of that window until about
+50 ps before the next one opens. A far end left open after its window kept its charge and
+drained it into the summing node, which moved the window charge by 8 to 19 %. Holding it
+at VCM sends that charge to the VCM pin. The cost is noise, because every Rf is then tied
+to the summing node for most of the frame, and the .noise estimate rose from 61 to 77 uV
+rms at tt, inside the 100 uV row.
+
+Each path has its own reference pins on the quantizer (vrefp0 to vrefp3, vrefn0 to
+vrefn3, and vroff for Roff), joined in core_droop, so that the windows can be measured on
+the extracted layout from the current each path draws.
 
 Second series resistor
 ----------------------

@@ -129,9 +129,10 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - Reference gates of about 300 Ohm, folded into the unit counts, at most 50 fF on each
        far end, and D re-centred on the charge delivered at tt.
-     - windows bench prints the reference charge, the charge into S and D for each
-       reference. Gates of 322 and 283 Ohm, 28 fF on the schematic far end and about 31
-       fF of extracted wiring. D is 0.959 and 0.972 on the extracted quantizer at tt.
+     - windows bench prints the reference charge, the charge into S and D for each reference.
+       Gates of 322 and 283 Ohm, 28 fF on the schematic far end and about 31 fF of
+       extracted wiring. D is 0.953 to 0.962 (VREFP) and 0.968 to 0.974 (VREFN) on the
+       extracted quantizer over the corners.
    * - R14
      - Path charges with a four-periodic error fold the shaped noise at fs/4 and fs/2 into
        the band. With Rf errors of 0.18 % rms the behavioural loop falls from 64.3 dB to
@@ -140,9 +141,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - Path spread at most 0.1 % rms over mismatch samples, Rf and window width together,
        with resistor units sized for it. The model takes each path's charge from the
        mismatch samples and reports the worst.
-     - path-spread row with 10 mismatch samples at tt, and the model's SNDR over
-       samples. The row runs and misses (Path spread attempts). The model's part is not
-       built yet.
+     - path-spread row with 10 mismatch samples at tt on the extracted quantizer, and the
+       model's SNDR over samples. The row runs and misses, 0.084 to 0.363 % (Path spread
+       attempts). The model's part is not built yet.
    * - R15
      - A window lasts the period less the gap. A 240 ps gap at tt becomes about 380 ps at
        ss_1v71_0c and 180 ps at ff_1v89_100c, which moves D by -2.9 and +1.3 % and the

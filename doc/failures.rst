@@ -202,3 +202,14 @@ Loop limit cycle (open)
    The transistor loop's bits at 1.70 V come in a period of about 15 samples, with runs of
    9 to 10 equal bits on the first circuit, where the behavioural loop gives at most 5.
    The droop row read 7.76 mV on the first circuit and 22.8 mV on the redesigned paths.
+   The runs below were made on an intermediate version of the feedback paths, whose window
+   charge was about 0.85. The cycle stays with reltol at 1e-4 and with the step capped at
+   20 ps, so it is not numerical. Quartering the comparators' input pair, giving their VCM or the fbpaths'
+   VCM a source of its own, moving both zeros (R2 C1 = 1.6 T, R4 C2 = 1.1 T), doubling C1
+   and raising the bias to 40 uA each left runs of 11 to 15. Four times the swing at out2
+   gave runs of 8 but cost phase margin in the second loop. In the loop a comparator
+   decided 0 with out2 12 to 20 mV above VCM after a 0, and 1 at -5 mV after a 1, while
+   the same four comparators on a bench showed a few mV at most. A threshold that moves
+   20 mV against the last bit gives the behavioural loop runs of 14 and means 52 mV off
+   the rail, close to the transistors. OTA1 reaches its output limit (0.46 to 1.34 V)
+   during the cycle, and out2 swings -191 to +157 mV. The cause is not found.

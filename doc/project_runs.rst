@@ -149,9 +149,11 @@ so the drain junctions of the VREFP gates stay reverse-biased. The run took 8.3 
 Results on the redesigned paths
 -------------------------------
 
-These runs used the redesigned feedback paths, comparator and phase generator, with reference
-pins for each path on the quantizer (398 MOSFETs in core_droop), before those cells were
-committed, and the quantizer's schematic (``RUN_FLAGS=--schematic``). Up to seven ngspice
+These runs used the redesigned feedback paths and phase generator, with reference pins for
+each path on the quantizer (398 MOSFETs in core_droop) and the quantizer's schematic
+(``RUN_FLAGS=--schematic``). Their resistor units were 5.73 x 57.55 um, which were replaced
+by 2.85 x 28.0 um units before the cells were committed, so these runs do not describe the
+committed quantizer. Up to seven ngspice
 runs shared the machine, and the same deck took from 1.1 to 4.0 minutes as the load changed.
 
 .. list-table:: dc_track runs

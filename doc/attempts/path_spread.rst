@@ -51,3 +51,41 @@ about 3 ps rms. The edges are set by minimum-size devices in the window register
 NAND3, the drivers and the fbpath gates, whose threshold mismatch gives several ps each.
 Larger gate area in that chain, about four times for half the spread, or all four windows
 timed from one common edge, are the levers left.
+
+Committed cells
+---------------
+
+Cells: the same feedback paths and phase generator with resistor units of 2.85 x 28.0 um,
+which were chosen for the loop's sake (the lag of the 5.73 um units made the loop
+limit-cycle). Windows bench on the extracted quantizer in the whole run of the clean clone,
+10 samples at tt_1v80_27c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.102
+     - 0.134
+     - 0.156
+     - 0.084
+     - 0.363
+     - 0.157
+     - 0.162
+     - 0.098
+     - 0.134
+     - 0.157
+
+Two of the ten samples meet the row. Without mismatch the extracted quantizer already reads
+0.098 %, against 0.05 % on the schematic, so the layout itself adds about as much as the
+budget allows, and the 2.85 um units add about 0.07 % of resistor mismatch.
