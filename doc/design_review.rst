@@ -84,15 +84,15 @@ name the bench, test or run that covers the finding and where it stands in this 
      - Word peak error at most 4 mV and systematic error at 1.70 V at most 4 mV; rail
        from a 1 Ohm source, error taken against the vrail pin.
      - droop bench; dc_track at 1.70 V at tt as a project run (Project runs). Both run.
-       The droop run is no longer voided, and dc_track at 1.70 V is within 1.5 mV, but the
-       droop row misses because the loop limit-cycles, and it stays pending.
+       The droop run is no longer voided, and dc_track at 1.70 V is within 2.9 mV, but the
+       droop row misses (17.9 mV) because the loop limit-cycles, and it stays pending.
    * - R9
      - VREFN sinks 45 uA plus pulses, and each Ohm of source impedance costs about 0.1 mV.
      - minor
      - References come from 5 Ohm sources; a budget line for the drop.
      - every bench feeds the references through 5 Ohm (benches/sources.spice); the
        10-times run at 1.65 and 1.80 V is a project run (Project runs). Run. The slope is
-       0.02 to 0.12 mV per Ohm.
+       0.079 and 0.109 mV per Ohm on the committed cells.
    * - R10
      - The rows imply about 75 ngspice runs, not 30.
      - major
@@ -107,7 +107,7 @@ name the bench, test or run that covers the finding and where it stands in this 
      - The datasheet states the power-up order, VDDA first.
      - start-up transient ramping VDDA with the clock running, a project run (Project
        runs). Run. No reference rises above VDDA in the stated order, and the largest 20 ns
-       pin current before the references are up is 76 uA. The datasheet is not written
+       pin current before the references are up is 72 uA. The datasheet is not written
        yet.
    * - R12
      - The windows bench took a window from the Rf current at S. S moves by -47 to +36 mV

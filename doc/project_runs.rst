@@ -232,3 +232,83 @@ against 1065 ns on the first circuit. Its reference pins peak at 93 (VREFP), 126
 236 uA (VCM) over 1 ns, and at 74 uA (VREFN) and 76 uA (VCM) over 20 ns before the
 references are up, which is again the rail current through the resistors. The droop run took
 3.7 minutes and the start-up run 4.4 minutes.
+
+Results on the committed cells
+------------------------------
+
+These runs used the cells of commit c0ae476 (the redesigned paths with 2.85 x 28.0 um units)
+from a clean copy of that tree, with the extracted quantizer, at tt_1v80_27c, three runs at
+a time while one other simulation shared the machine. ``make project-runs RUN_JOBS=3``
+made them.
+
+.. list-table:: dc_track runs
+   :header-rows: 1
+
+   * - Run
+     - Rail
+     - vref_ohm
+     - reltol
+     - Rail estimate
+     - error_mv
+     - Minutes
+   * - droop budget (R8)
+     - 1.70 V
+     - 5
+     - 3e-3
+     - 1.697083 V
+     - 2.88
+     - 3.0
+   * - reference (R9)
+     - 1.65 V
+     - 5
+     - 3e-3
+     - 1.645943 V
+     - 4.02
+     - 2.5
+   * - reference (R9)
+     - 1.65 V
+     - 50
+     - 3e-3
+     - 1.649481 V
+     - 0.48
+     - 2.3
+   * - reference (R9)
+     - 1.80 V
+     - 5
+     - 3e-3
+     - 1.798462 V
+     - 1.49
+     - 2.4
+   * - reference (R9)
+     - 1.80 V
+     - 50
+     - 3e-3
+     - 1.803353 V
+     - 3.40
+     - 2.3
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 1e-3
+     - 1.646209 V
+     - 3.75
+     - 1.4
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 3e-3 (CI)
+     - 1.645943 V
+     - 4.02
+     - 1.1
+
+The systematic error at 1.70 V is 2.9 mV, inside the 4 mV line of the droop budget. The
+slope against the reference impedance is 0.079 mV per Ohm at 1.65 V and 0.109 mV per Ohm at
+1.80 V, as finding R9 expects, so the 5 Ohm of every bench costs at most 0.5 mV. The relaxed
+tolerance moves the 1.65 V estimate by 0.27 mV.
+
+In the start-up run the references are up at 448.5 ns and the bits settle at 1724.5 ns,
+1.28 us after the references. The reference pins peak at 85 (VREFP), 118 (VREFN) and 204 uA
+(VCM) over 1 ns, and the largest 20 ns mean before the references are up is 72 uA (VREFN),
+the rail's current through Rin and Roff into the unpowered pin, below the 81 uA that VREFN
+carries over 20 ns in normal operation on the first circuit. No reference rises above
+VDDA in this order.
