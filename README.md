@@ -70,7 +70,7 @@ build/layout/quantizer.gds doc/quantizer_layout.png` from the built layout.
 | clk | in | 1 | clk50 from the phase generator, 20 ns |
 | rst_n | in | 1 | synchronous, active low |
 | bits | in | 4 | b0 to b3, bits[0] the oldest sample of the frame; input delay against the rising edge of clk at most 19 ns and at least 1 ns |
-| word | out | 13 | sinc-cubed sum of the last 48 samples, Vrail = 1.30 V + word/4096 x 1.00 V |
+| word | out | 13 | sinc-cubed sum of the last 46 samples, Vrail = 1.30 V + word/4096 x 1.00 V |
 | valid | out | 1 | high for one clk cycle in four, with each new word |
 
 The input delays are the constraint that the decimator's flow must meet. The present RTL
