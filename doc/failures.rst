@@ -212,4 +212,18 @@ Loop limit cycle (open)
    the same four comparators on a bench showed a few mV at most. A threshold that moves
    20 mV against the last bit gives the behavioural loop runs of 14 and means 52 mV off
    the rail, close to the transistors. OTA1 reaches its output limit (0.46 to 1.34 V)
-   during the cycle, and out2 swings -191 to +157 mV. The cause is not found.
+   during the cycle, and out2 swings -191 to +157 mV.
+
+   A second look, on the committed cells with the quantizer's schematic, traced 60
+   decisions at 1.70 V. Each followed the sign of in2 - vcm averaged from the clock edge to
+   the decision, so the comparator has no hysteresis there. The kick of the comparator
+   that resets and the one that samples on the same edge leaves in2 7 to 9 mV low during
+   every decision, a fixed offset. On copies of the deck, an ideal comparator that samples
+   at the clock edge cut the 16-sample means from 31.6 to 3.8 mV rms (runs of 9), and an
+   ideal OTA1 with it gave 1.7 mV rms (runs of 6), close to the behavioural loop. Ideal
+   buffers on the real comparators' inputs, or between their latches and the fbpaths, did
+   not help, and neither did a stronger SR latch. An ideal OTA1 limited to its real output
+   current brought the degradation back. S dips 47 mV after the first 1 that follows a run
+   of 0s and recovers at about 5 mV/ns. The real comparator and OTA1's large-signal
+   response to the window edges are the two factors found, and the mechanism by which the
+   comparator degrades the loop is not found.
