@@ -119,8 +119,8 @@ name the bench, test or run that covers the finding and where it stands in this 
        its on-value. The Rf current outside the window is printed apart as tail charge.
      - windows bench on the reference-pin currents, with the tail charge printed apart,
        and a post-script test in which two overlapping pulses must fail. Met on the
-       schematic at every corner (80 to 101 ps). On the extracted quantizer the
-       reference gates' drain-source coupling makes it read -798 ps at tt, pending
+       schematic at every corner (86 to 103 ps). On the extracted quantizer the
+       reference gates' drain-source coupling makes it read -694 to -1079 ps, pending
        (Extracted window gap attempts).
    * - R13
      - Each far end carried about 160 fF of reference and dump gate junctions. The
@@ -151,9 +151,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - Gap about 80 ps at tt and within 50 ps of that at every corner, so D stays within
        1 % of its tt value.
-     - windows bench at every corner. On the schematic the gap is 80, 101 and 97 ps and
-       D moves by at most 0.14 % from tt. dc_error runs at every corner on the extracted
-       quantizer.
+     - windows bench at every corner. On the schematic the gap is 86, 103 and 101 ps (tt, ss,
+       ff) and D moves by at most 0.4 % from tt, and by at most 0.6 % on the extracted
+       quantizer. dc_error is met at every corner on the extracted quantizer.
    * - R16
      - Through the noise bench's 1 MOhm DC paths out2 moves about 10 mV for each nA into
        S. With 300 Ohm gates the VREFN gate gains about 36 Ohm against the VREFP gate at
@@ -182,9 +182,10 @@ name the bench, test or run that covers the finding and where it stands in this 
      - Units sized for the sign-off coefficient with margin toward the cell model's. The
        windows bench prints the lag, and every resistor is halved if the lag costs more
        than 1 dB.
-     - resistor units of 2.85 x 28.0 um. The windows bench prints the lag, 0.42 to 0.49
-       ns at tt. Units of 5.73 um, with 1.2 to 1.7 ns of lag, made the loop limit-cycle
-       and were dropped. The model's part is not built yet.
+     - resistor units of 2.85 x 28.0 um. The windows bench prints the lag, 0.34 to 0.53 ns on
+       the schematic and 0.40 to 0.55 ns on the extracted quantizer. Units of 5.73 um,
+       with 1.2 to 1.7 ns of lag, made the loop limit-cycle and were dropped. The
+       model's part is not built yet.
    * - R19
      - KLU and 1 us of weighting alone leave dc_track at 6 to 8 minutes a run and droop at
        20, and a whole run at 230 to 280 CPU-minutes, over two hours on two cores.
@@ -212,6 +213,7 @@ name the bench, test or run that covers the finding and where it stands in this 
      - The windows bench prints each window's charge by path and by the bits before and
        after it. The neighbour-bit spread is held within 0.1 % and the path spread within
        0.1 % rms.
-     - windows bench prints each window's charge by path and neighbour bits. On the
-       schematic the neighbour-bit spread is 0.036 to 0.043 % and the path spread
-       without mismatch 0.04 to 0.05 %. The path-spread row over mismatch misses (R14).
+     - windows bench prints each window's charge by path and neighbour bits. On the schematic
+       the neighbour-bit spread is 0.055 to 0.060 % and the path spread without mismatch
+       0.034 to 0.050 %, and on the extracted quantizer 0.10 to 0.11 % and 0.09 to 0.11
+       %. The path-spread row over mismatch misses (R14).

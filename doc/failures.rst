@@ -95,7 +95,7 @@ Window overlap at the switches
    0.4 ns after the gate opened, and the reference supplied 274 fC a window against 125 fC
    into S. The reference gates are now about 300 Ohm (PMOS 14 um, NMOS 3.25 um), folded
    into the unit counts, and the far end carries 28 fF on the schematic. Windows are now
-   taken from the reference-pin currents, on which the schematic's least gap is 80 ps at
+   taken from the reference-pin currents, on which the schematic's least gap is 86 ps at
    tt.
 
 Floating far end

@@ -12,7 +12,8 @@ Attempt 1
 
 Cells: far ends held at VCM between windows by a low-threshold transmission gate, reference
 gates of about 300 Ohm (PMOS 14 um, NMOS 3.25 um) with complements sized to cancel gate
-overlap. On the schematic the least gap is 80, 101 and 97 ps (tt, ss, ff).
+overlap. On the schematic the least gap is 86, 103 and 101 ps (tt, ss, ff) with the 2.85 um
+units.
 
 .. list-table::
    :header-rows: 1

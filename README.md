@@ -45,7 +45,7 @@ estimates. The model gives no row yet. Worst of the runs at each corner.
 The open rows and their reasons are in signoff/pending. On the extracted quantizer every
 far-end swing after a window reaches that path's own reference pins through the reference
 gates' drain-source capacitance, so the windows read about 5.7 ns wide there, while the
-schematic's least gap is 80 ps at tt. The transistor loop limit-cycles at 1.70 V with a
+schematic's least gap is 86 ps at tt. The transistor loop limit-cycles at 1.70 V with a
 period of about 15 samples, so the decimated words scatter by tens of mV after the droop
 step. Both are described in the design failures in doc/, and the attempts at the window
 gap and the path spread in doc/attempts/.
