@@ -81,8 +81,12 @@ flow, which is not built yet.
 
 The whole run of `.ci/run` on the clean clone took 11.1 minutes of wall time and 65.3
 CPU-minutes (user and system time of the run and every process under it) on 8 cores,
-against a budget of 200 CPU-minutes. The times below are wall minutes of each run, from the
-file times of its run folder, with up to eight runs at once, each on one thread.
+against a budget of 200 CPU-minutes. A second run on a later commit with the same cells,
+decks and configurations gave the same figures in 15.3 minutes and 62.4 CPU-minutes, with
+two other simulations sharing the machine, and its runs took up to three times as long
+(dc_track up to 7.0 minutes, windows up to 6.1, droop 10.5). The times below are wall
+minutes of each run of the first, from the file times of its run folder, with up to eight
+runs at once, each on one thread.
 
 | Bench | Configuration | Runs | Minutes a run |
 |---|---|---|---|
