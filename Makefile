@@ -69,30 +69,30 @@ demo: all deps
 # RUN_FLAGS=--schematic keeps the quantizer's schematic where its layout would be simulated
 RUNS := $(BUILD)/runs
 RUN_JOBS ?= 2
+comma := ,
 RUN_FLAGS ?=
 SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
 project-runs: run-droop-budget run-reference run-startup run-reltol
 
+# dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
-run-droop-budget: all
+define dc_runs
 	mkdir -p $(RUNS)
-	-$(SIM) dc_track $(TYPICAL) --at vrail=1.70 --out $(RUNS)/droop_budget -j 1 > $(RUNS)/droop_budget.log 2>&1
-	python3 scripts/dc_runs.py $(RUNS)/droop_budget > $(RUNS)/droop_budget.md
-	cat $(RUNS)/droop_budget.md
+	-$(SIM) dc_track $(TYPICAL) $(2) --out $(RUNS)/$(1) -j $(RUN_JOBS) > $(RUNS)/$(1).log 2>&1
+	python3 scripts/dc_runs.py $(RUNS)/$(1) > $(RUNS)/$(1).md
+	cat $(RUNS)/$(1).md
+endef
+
+run-droop-budget: all
+	$(call dc_runs,droop_budget,--at vrail=1.70)
 
 run-reference: all
-	mkdir -p $(RUNS)
-	-$(SIM) dc_track $(TYPICAL) --at vrail=1.65,1.80 --at vref_ohm=5,50 --out $(RUNS)/reference -j $(RUN_JOBS) > $(RUNS)/reference.log 2>&1
-	python3 scripts/dc_runs.py $(RUNS)/reference > $(RUNS)/reference.md
-	cat $(RUNS)/reference.md
+	$(call dc_runs,reference,--at vrail=1.65$(comma)1.80 --at vref_ohm=5$(comma)50)
 
 run-reltol: all
-	mkdir -p $(RUNS)
-	-$(SIM) dc_track $(TYPICAL) --at vrail=1.65 --at tolerance=1e-3,3e-3 --out $(RUNS)/reltol -j $(RUN_JOBS) > $(RUNS)/reltol.log 2>&1
-	python3 scripts/dc_runs.py $(RUNS)/reltol > $(RUNS)/reltol.md
-	cat $(RUNS)/reltol.md
+	$(call dc_runs,reltol,--at vrail=1.65 --at tolerance=1e-3$(comma)3e-3)
 
 run-startup: all
 	mkdir -p $(RUNS)

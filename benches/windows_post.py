@@ -214,7 +214,13 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         if not own:
             raise BenchError(f"path {path} has no window after settling")
         path_charges = np.array([event["charge"] for event in own])
-        means.append(float(np.mean(path_charges)))
+        path_bits = np.array([event["bit"] for event in own])
+        if not (np.any(path_bits == 0) and np.any(path_bits == 1)):
+            raise BenchError(f"path {path} does not use both references after settling")
+
+        # the two references weigh equally, because the bits after settling are not split
+        # evenly in every path and VREFP and VREFN deliver different charges
+        means.append(0.5 * float(np.mean(path_charges[path_bits == 0]) + np.mean(path_charges[path_bits == 1])))
         figures[f"width{path}_ns"] = 1e9 * float(np.mean([event["end"] - event["start"] for event in own]))
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))

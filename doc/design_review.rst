@@ -142,7 +142,7 @@ name the bench, test or run that covers the finding and where it stands in this 
        with resistor units sized for it. The model takes each path's charge from the
        mismatch samples and reports the worst.
      - path-spread row with 10 mismatch samples at tt on the extracted quantizer, and the
-       model's SNDR over samples. The row runs and misses, 0.084 to 0.363 % (Path spread
+       model's SNDR over samples. The row runs and misses, 0.090 to 0.279 % (Path spread
        attempts). The model's part is not built yet.
    * - R15
      - A window lasts the period less the gap. A 240 ps gap at tt becomes about 380 ps at
@@ -215,5 +215,5 @@ name the bench, test or run that covers the finding and where it stands in this 
        0.1 % rms.
      - windows bench prints each window's charge by path and neighbour bits. On the schematic
        the neighbour-bit spread is 0.055 to 0.060 % and the path spread without mismatch
-       0.034 to 0.050 %, and on the extracted quantizer 0.10 to 0.11 % and 0.09 to 0.11
-       %. The path-spread row over mismatch misses (R14).
+       0.034 to 0.050 % (first definition), and on the extracted quantizer 0.10 to 0.11 % and 0.023 to
+       0.028 %. The path-spread row over mismatch misses (R14).

@@ -134,6 +134,13 @@ def test_path_spread_of_one_low_path(path):
     assert figures[f"charge{path}"] == pytest.approx(0.995 * 4.88 / 5, abs=1e-3)
 
 
+def test_uneven_bits_with_unequal_references_give_no_path_spread():
+    # the last frame is cut, so paths 0 and 1 keep more windows of one bit than the other
+    figures = windows_post.analyse(synthetic(width={0: 4.9e-9, 1: 4.8e-9}, frames=FRAMES[:-1]))
+    assert figures["d_mismatch_pct"] > 1.5
+    assert figures["path_spread_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
 def test_neighbour_spread_of_one_high_window():
     figures = windows_post.analyse(synthetic(bump=(1, 4, 1.003)))
     assert figures["neighbour_spread_pct"] == pytest.approx(0.3, abs=0.01)

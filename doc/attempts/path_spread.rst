@@ -57,8 +57,13 @@ Committed cells
 
 Cells: the same feedback paths and phase generator with resistor units of 2.85 x 28.0 um,
 which were chosen for the loop's sake (the lag of the 5.73 um units made the loop
-limit-cycle). Windows bench on the extracted quantizer in the whole run of the clean clone,
-10 samples at tt_1v80_27c.
+limit-cycle). Windows bench on the extracted quantizer, 10 samples at tt_1v80_27c, from the
+second whole run of the clean clone. The figures were then taken again by the present post
+script from the same runs' windows.txt, because the first definition averaged each path
+over its windows of both bits. The forced bits leave paths 0 and 1 with uneven counts of
+the two bits after settling, and VREFP and VREFN deliver charges about 1.4 % apart on the
+extracted quantizer, so that mix alone read as 0.098 % of spread without mismatch. Each
+path's charge is now the mean of its VREFP and VREFN charges.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +79,7 @@ limit-cycle). Windows bench on the extracted quantizer in the whole run of the c
      - 8
      - 9
      - 10
-   * - path_spread_pct
+   * - path_spread_pct, first definition
      - 0.102
      - 0.134
      - 0.156
@@ -85,7 +90,18 @@ limit-cycle). Windows bench on the extracted quantizer in the whole run of the c
      - 0.098
      - 0.134
      - 0.157
+   * - path_spread_pct, present definition
+     - 0.090
+     - 0.093
+     - 0.142
+     - 0.094
+     - 0.279
+     - 0.114
+     - 0.174
+     - 0.123
+     - 0.105
+     - 0.104
 
-Two of the ten samples meet the row. Without mismatch the extracted quantizer already reads
-0.098 %, against 0.05 % on the schematic, so the layout itself adds about as much as the
-budget allows, and the 2.85 um units add about 0.07 % of resistor mismatch.
+Three of the ten samples meet the row, and the worst is 0.279 %. Without mismatch the
+extracted quantizer reads 0.024 % (0.023 to 0.028 % over the corners), so what remains is
+mismatch: the 2.85 um units give about 0.07 % and the timing devices the rest.

@@ -23,7 +23,9 @@ an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the other blocks from their
 schematics with junction areas and estimated wire loads. Noise figures are .noise
-estimates. The model gives no row yet. Worst of the runs at each corner.
+estimates. The model gives no row yet. Worst of the runs at each corner. The path-spread
+figure was taken again by the present post script from the same run's windows.txt, after
+the path charge was redefined as the mean of its two references (Path spread attempts).
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -38,7 +40,7 @@ estimates. The model gives no row yet. Worst of the runs at each corner.
 | pm_int1, loop.pm1_deg | at least 55 deg | 86.9 | 81.9 | 98.5 | extracted quantizer | met |
 | pm_int2, loop.pm2_deg | at least 55 deg | 65.4 | 63.5 | 70.1 | extracted quantizer | met |
 | offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.36 | | | schematic | met |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.363 | | | extracted quantizer | pending |
+| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.279 | | | extracted quantizer | pending |
 | sndr, sndr_stretch, agreement | 58 dB, 62 dB, 4 mV | | | | | pending, not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, or no negative slack | | | | | pending, not built |
 
