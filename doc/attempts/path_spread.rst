@@ -57,10 +57,10 @@ Committed cells
 
 Cells: the same feedback paths and phase generator with resistor units of 2.85 x 28.0 um,
 which were chosen for the loop's sake (the lag of the 5.73 um units made the loop
-limit-cycle). Windows bench on the extracted quantizer, 10 samples at tt_1v80_27c, from the
-second whole run of the clean clone. The figures were then taken again by the present post
-script from the same runs' windows.txt, because the first definition averaged each path
-over its windows of both bits. The forced bits leave paths 0 and 1 with uneven counts of
+limit-cycle). Windows bench on the extracted quantizer, 10 samples at tt_1v80_27c, from
+whole runs of the clean clone. The first row is from the second whole run. The second row
+is from a later whole run with the present post script, because the first definition
+averaged each path over its windows of both bits. The forced bits leave paths 0 and 1 with uneven counts of
 the two bits after settling, and VREFP and VREFN deliver charges about 1.4 % apart on the
 extracted quantizer, so that mix alone read as 0.098 % of spread without mismatch. Each
 path's charge is now the mean of its VREFP and VREFN charges.

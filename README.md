@@ -24,8 +24,9 @@ signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Ma
 capacitance only) in every bench that instantiates it, and the other blocks from their
 schematics with junction areas and estimated wire loads. Noise figures are .noise
 estimates. The model gives no row yet. Worst of the runs at each corner. The path-spread
-figure was taken again by the present post script from the same run's windows.txt, after
-the path charge was redefined as the mean of its two references (Path spread attempts).
+figure is from a later whole run of `.ci/run` on a clean clone, after the path charge was
+redefined as the mean of its two references (Path spread attempts); every other figure of
+that run was the same.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -86,7 +87,8 @@ CPU-minutes (user and system time of the run and every process under it) on 8 co
 against a budget of 200 CPU-minutes. A second run on a later commit with the same cells,
 decks and configurations gave the same figures in 15.3 minutes and 62.4 CPU-minutes, with
 two other simulations sharing the machine, and its runs took up to three times as long
-(dc_track up to 7.0 minutes, windows up to 6.1, droop 10.5). The times below are wall
+(dc_track up to 7.0 minutes, windows up to 6.1, droop 10.5). The last run, on the commit
+that redefined the path charge, took 15.0 minutes and 62.8 CPU-minutes. The times below are wall
 minutes of each run of the first, from the file times of its run folder, with up to eight
 runs at once, each on one thread.
 
