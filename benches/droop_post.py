@@ -2,10 +2,12 @@
 
 The deck writes clk50, valid, the word bits (w12 first, as dac_bridge
 levels of 0 and 1 V), the rail pin, VDDA and the path bits b0 to b3.  A word
-is read in the middle of each clk50 cycle in which valid is high.  Every
-word from the step on must equal the sinc-cubed sum of the 46 path bits up
-to the clk50 edge that registered it, since the co-simulated decimator
-cannot step back when ngspice rejects a time point.
+is read in the middle of each clk50 cycle in which valid is high.  The
+decimator registers the bits before it integrates them, so every word from
+the step on must equal the sinc-cubed sum of the 46 path bits up to the
+clk50 edge before the one that registered the word.  The co-simulated
+decimator cannot step back when ngspice rejects a time point, and this
+check catches an edge that it took twice.
 """
 
 import os
@@ -77,13 +79,13 @@ def sinc3_taps():
 
 
 def check_words(columns, found):
-    """Compare each word with the sum of the path bits sampled at the clk50 edges up to its own."""
+    """Compare each word with the sum of the path bits sampled at the clk50 edges before its own."""
     half = columns["vdda"] / 2
     rises = rising_edges(columns)
     samples = np.stack([columns[f"b{path}"][rises] > half[rises] for path in range(PATHS)], axis=1).ravel()
     taps = sinc3_taps()
     for middle, value, _, edge in found:
-        last = PATHS * edge + PATHS - 1
+        last = PATHS * edge - 1
         if last + 1 < len(taps):
             raise BenchError(f"word at {middle * 1e9:.1f} ns has too few bits before it to check")
         expected = int(np.dot(taps, samples[last::-1][:len(taps)])) % (1 << WORD_BITS)

@@ -11,18 +11,23 @@ module decimator (
   // sinc3 over 16 samples has a gain of 4096, so 13 bits hold every result and
   // modulo arithmetic in the integrators and combs is exact
 
+  logic [3:0]  sample;
   logic [12:0] integ1, integ2, integ3;
   logic [12:0] next1, next2, next3;
   logic [12:0] comb1, comb2, comb3;
   logic [12:0] diff1, diff2, diff3;
   logic [1:0]  phase;
 
-  // four integrator steps a cycle in closed form, bits[0] first, to keep the adder depth at three
+  // the bits arrive late in the cycle, so they go straight into flops; these take no
+  // reset, which would put a gate ahead of them
+  always_ff @(posedge clk) sample <= bits;
+
+  // four integrator steps a cycle in closed form, sample[0] first
   logic [12:0] weight1, weight2, weight3;
 
-  assign weight1 = 13'(bits[0]) + 13'(bits[1]) + 13'(bits[2]) + 13'(bits[3]);
-  assign weight2 = 13'(4 * bits[0]) + 13'(3 * bits[1]) + 13'(2 * bits[2]) + 13'(bits[3]);
-  assign weight3 = 13'(10 * bits[0]) + 13'(6 * bits[1]) + 13'(3 * bits[2]) + 13'(bits[3]);
+  assign weight1 = 13'(sample[0]) + 13'(sample[1]) + 13'(sample[2]) + 13'(sample[3]);
+  assign weight2 = 13'(4 * sample[0]) + 13'(3 * sample[1]) + 13'(2 * sample[2]) + 13'(sample[3]);
+  assign weight3 = 13'(10 * sample[0]) + 13'(6 * sample[1]) + 13'(3 * sample[2]) + 13'(sample[3]);
 
   assign next1 = integ1 + weight1;
   assign next2 = integ2 + (integ1 << 2) + weight2;

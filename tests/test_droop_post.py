@@ -33,11 +33,12 @@ def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, cor
     """clk50 rising at 5 ns + 20 ns k, sampled every 1 ns, with a word every fourth edge.
 
     pattern(k) gives the four path bits that edge k registers; they change at the falling
-    edges.  rails are the rail pin while each word from 1.95 us is read, after a step at
-    step_at.  corrupt flips bit 0 of one of those words, and shift makes the words from
-    the bits that many edges later than those written.
+    edges.  The word that edge k registers holds the bits of the edges before it.  rails are
+    the rail pin while each word from 1.95 us is read, after a step at step_at.  corrupt
+    flips bit 0 of one of those words, and shift makes the words from the bits that many
+    edges later than those written.
     """
-    first = 99
+    first = 100
     cycles = first + 4 * len(rails) - 2
     time = np.arange(0, 5e-9 + 20e-9 * cycles, 1e-9)
     edge = np.floor((time - 5e-9) / 20e-9).astype(int)
@@ -48,8 +49,8 @@ def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, cor
     valid = np.zeros_like(time)
     word_bits = np.zeros((13, len(time)))
     rail = rails[0] - step + step * np.clip((time - step_at) / 50e-9, 0, 1)
-    for k in range(3, cycles, 4):
-        value = made[k // 4]
+    for k in range(4, cycles, 4):
+        value = made[k // 4 - 1]
         if corrupt is not None and k == first + 4 * corrupt:
             value ^= 1
         now = (edge >= k) & (edge < k + 4)
@@ -137,6 +138,12 @@ def test_word_that_disagrees_with_the_bits_fails(tmp_path):
 def test_words_one_cycle_off_the_bits_fail(tmp_path):
     # what a clk50 edge taken twice after a rejected time point would do
     write_run(tmp_path, random_bits(), [1.80] * 4, shift=1)
+    assert run(tmp_path)[0] != 0
+
+
+def test_words_a_cycle_later_than_the_bits_fail(tmp_path):
+    # a second input register would do this, and leaving the bits unregistered gives shift=1
+    write_run(tmp_path, random_bits(), [1.80] * 4, shift=-1)
     assert run(tmp_path)[0] != 0
 
 

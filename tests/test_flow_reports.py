@@ -1,0 +1,91 @@
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+spec = importlib.util.spec_from_file_location("flow_bench", os.path.join(ROOT, "benches", "flow.py"))
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_route_report_with_three_violations_counts_three():
+    assert flow.route_drc_violations(case("flow_route_drc_three.rpt"), case("flow_route_three.log")) == 3
+
+
+def test_empty_route_report_of_a_clean_route_counts_none():
+    assert flow.route_drc_violations("", case("flow_route_clean.log")) == 0
+
+
+def test_route_report_that_disagrees_with_the_log_fails():
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_violations(case("flow_route_drc_three.rpt"), case("flow_route_clean.log"))
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_violations("", case("flow_route_three.log"))
+
+
+def test_garbled_route_report_fails():
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_violations(case("flow_route_drc_garbled.rpt"), case("flow_route_three.log"))
+
+
+def test_unfinished_route_fails():
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_violations("", case("flow_route_unfinished.log"))
+
+
+def test_antenna_count_is_the_nets():
+    assert flow.antenna_violations(case("flow_sta_known.log")) == 2
+    assert flow.antenna_violations(case("flow_sta_swapped.log")) == 0
+
+
+def test_missing_antenna_check_fails():
+    text = "\n".join(line for line in case("flow_sta_known.log").splitlines() if "ANT-0002" not in line)
+    with pytest.raises(flow.FlowError):
+        flow.antenna_violations(text)
+
+
+def test_known_slacks_and_their_corners():
+    worst = flow.worst_slacks(flow.slack_values(case("flow_sta_known.log"), ""))
+    assert worst["setup"] == (pytest.approx(0.1730), "slow")
+    assert worst["hold"] == (pytest.approx(0.1840), "fast")
+
+
+def test_worst_is_found_at_either_corner_and_keeps_its_sign():
+    worst = flow.worst_slacks(flow.slack_values(case("flow_sta_swapped.log"), ""))
+    assert worst["setup"] == (pytest.approx(-0.0500), "fast")
+    assert worst["hold"] == (pytest.approx(-0.0200), "slow")
+
+
+def test_input_slacks_are_read_apart():
+    values = flow.slack_values(case("flow_sta_known.log"), "input_")
+    assert values[("setup", "slow")] == pytest.approx(0.2110)
+    assert values[("hold", "fast")] == pytest.approx(0.6422)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(case("flow_sta_no_fast.log"), "")
+
+
+def test_unconstrained_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(case("flow_sta_unconstrained.log"), "")
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(case("flow_sta_garbled.log"), "")
+
+
+def test_slack_printed_twice_fails():
+    text = case("flow_sta_known.log") + "setup_slack_slow_ns = 0.5000\n"
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(text, "")
