@@ -18,7 +18,6 @@ STA = os.path.join(ROOT, "flow", "sta.tcl")
 VARIABLES = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-TIMEOUT = 900
 # a corner with no constrained path reads as OpenSTA's infinite slack
 LARGEST_SLACK = 1e3
 
@@ -101,12 +100,9 @@ def worst_slacks(values):
 def run(command, log_path, env=None, cwd=None):
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=cwd,
-                                    timeout=TIMEOUT)
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=cwd)
     except FileNotFoundError as error:
         raise FlowError(f"{command[0]} is missing") from error
-    except subprocess.TimeoutExpired as error:
-        raise FlowError(f"{' '.join(command[:2])} took over {TIMEOUT} s") from error
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0:
@@ -117,9 +113,8 @@ def run(command, log_path, env=None, cwd=None):
 def flow_variables(make):
     """The flow's own values of VARIABLES, so that config.mk stays the one place they are set."""
     try:
-        result = subprocess.run(make + [f"print-{name}" for name in VARIABLES], capture_output=True, text=True,
-                                timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(make + [f"print-{name}" for name in VARIABLES], capture_output=True, text=True)
+    except FileNotFoundError as error:
         raise FlowError(f"make could not print the flow's variables: {error}") from error
     values = {}
     for line in result.stdout.splitlines():

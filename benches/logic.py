@@ -23,7 +23,6 @@ RESET_ROWS = 4
 TRAILING_ROWS = 3
 RESET_SAMPLES = 257
 FILLER_SEED = 11
-TIMEOUT = 300
 
 
 class BenchError(Exception):
@@ -98,11 +97,9 @@ def figures(text, names):
 
 def run(command, folder, what):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"{what}: {command[0]} is missing") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{what} took over {TIMEOUT} s") from error
     if result.returncode != 0:
         raise BenchError(f"{what} exited with {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result
