@@ -11,7 +11,7 @@ xnet out mid s vssa integrator1_network
 xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=15.76
 * c1 = 2.0 pF
 xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* lead capacitor, 0.09 pF (0.49 ns with r2), cancels part of the pole that r2 makes with the s node
+* lead capacitor, 0.09 pF (0.48 ns with r2), cancels part of the pole that r2 makes with the s node
 xclead out mid sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * wire estimates

@@ -13,7 +13,7 @@ xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.35 l=99.5
 xr4 out mid vssa sky130_fd_pr__res_high_po w=1 l=38.85
 * c2 = 0.5 pF
 xc2 mid s2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* lead capacitor, 0.11 pF (1.42 ns with r4), against the pole that r4 makes with the s2 node
+* lead capacitor, 0.11 pF (1.4 ns with r4), against the pole that r4 makes with the s2 node
 xclead out mid sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * wire estimates

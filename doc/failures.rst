@@ -198,32 +198,35 @@ Start-up settling
    near 21 mV. The limit is 30 mV. The reference-pin currents rang by 1 to 2 mA from one
    time point to the next under the trapezoidal rule, so peaks are taken over 1 ns.
 
-Loop limit cycle (open)
-   The transistor loop's bits at 1.70 V come in a period of about 15 samples, with runs of
-   9 to 10 equal bits on the first circuit, where the behavioural loop gives at most 5.
-   The droop row read 7.76 mV on the first circuit and 22.8 mV on the redesigned paths.
-   The runs below were made on an intermediate version of the feedback paths, whose window
-   charge was about 0.85. The cycle stays with reltol at 1e-4 and with the step capped at
-   20 ps, so it is not numerical. Quartering the comparators' input pair, giving their VCM or the fbpaths'
-   VCM a source of its own, moving both zeros (R2 C1 = 1.6 T, R4 C2 = 1.1 T), doubling C1
-   and raising the bias to 40 uA each left runs of 11 to 15. Four times the swing at out2
-   gave runs of 8 but cost phase margin in the second loop. In the loop a comparator
-   decided 0 with out2 12 to 20 mV above VCM after a 0, and 1 at -5 mV after a 1, while
-   the same four comparators on a bench showed a few mV at most. A threshold that moves
-   20 mV against the last bit gives the behavioural loop runs of 14 and means 52 mV off
-   the rail, close to the transistors. OTA1 reaches its output limit (0.46 to 1.34 V)
-   during the cycle, and out2 swings -191 to +157 mV.
+Loop limit cycle
+   The transistor loop's bits at 1.70 V came in a period of about 15 samples, with runs of
+   9 to 15 equal bits, where the behavioural loop gives at most 5, and the droop row read
+   7.76 to 34.5 mV over the versions of the feedback paths. OTA1 reached its output limit
+   (0.46 to 1.34 V) during the cycle and out2 swung -191 to +157 mV. The cycle stayed with
+   reltol at 1e-4 and with the step capped at 20 ps, so it was not numerical. Earlier
+   looks ruled out comparator hysteresis and kickback (ideal buffers on the comparators'
+   inputs and outputs did not help) and found that an ideal comparator, and with it an
+   ideal OTA1, brought the bits close to the behavioural loop.
 
-   A second look, on the committed cells with the quantizer's schematic, traced 60
-   decisions at 1.70 V. Each followed the sign of in2 - vcm averaged from the clock edge to
-   the decision, so the comparator has no hysteresis there. The kick of the comparator
-   that resets and the one that samples on the same edge leaves in2 7 to 9 mV low during
-   every decision, a fixed offset. On copies of the deck, an ideal comparator that samples
-   at the clock edge cut the 16-sample means from 31.6 to 3.8 mV rms (runs of 9), and an
-   ideal OTA1 with it gave 1.7 mV rms (runs of 6), close to the behavioural loop. Ideal
-   buffers on the real comparators' inputs, or between their latches and the fbpaths, did
-   not help, and neither did a stronger SR latch. An ideal OTA1 limited to its real output
-   current brought the degradation back. S dips 47 mV after the first 1 that follows a run
-   of 0s and recovers at about 5 mV/ns. The real comparator and OTA1's large-signal
-   response to the window edges are the two factors found, and the mechanism by which the
-   comparator degrades the loop is not found.
+   The cause is excess loop delay. After each bit change the OTA1 summing node S moves by
+   about 48 mV and takes several nanoseconds to recover, and out1 reaches the step that
+   the R2 zero should give only after 2 to 5 ns. The amplifier's transconductance is
+   2.6 mS up to a few MHz but 1.0 mS from 100 MHz on, because the mirror sinks (L = 6 um)
+   put the mirror pole near 20 MHz, so part of every current step reaches the output
+   through the slow mirror. With the crossovers of both loops, the lag of Rf and the
+   gating delay, the loop acts as if its feedback came 2.5 to 3.5 ns later than the
+   behavioural loop assumed. Shifting every window of the behavioural loop by 2.5 ns at
+   the old zeros (R2 C1 = 1.3 T, R4 C2 = 0.7 T) gives runs of 14, word errors of 28 mV
+   and out1 at about 0.45 V from VCM, as in the transistors, and its SQNR falls from 64.3
+   to 51.3 dB.
+
+   Faster mirror sinks (19 x 1 um with 0.5 to 1 kOhm of degeneration, 48 x 3 um and
+   60 x 3.5 um) flattened the transconductance to 100 MHz and more, but moved the mirror
+   doublet next to the crossover. The second loop's phase margin fell to 18 to 40 degrees
+   when both amplifiers changed, and with OTA1 alone changed the droop deck showed bursts
+   of 100 to 150 mV in the words. The zeros were moved instead. At R2 C1 = 2.2 T and
+   R4 C2 = 1.3 T, with the lead time constants kept near 0.48 and 1.4 ns, the behavioural
+   loop with 3.0 to 3.5 ns of extra delay keeps runs of 5 and about 61 dB of SQNR. On the
+   transistors with the extracted quantizer the runs at 1.70 V are at most 6 (mean 3.0),
+   the words from 1 us after the step stay within 6.4 mV (3.1 mV rms), and the droop row
+   reads 5.9 mV. The attempts are recorded in Droop step attempts.
