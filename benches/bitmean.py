@@ -1,9 +1,4 @@
-"""Rail estimate from the modulator's bits, for the dc_track bench.
-
-The deck writes one row per clk200 period, taken 3.5 ns after the rising
-edge: the four comparator clocks, the four path bits, the rail pin and
-VDDA.  The path whose clock is high holds the sample of that period.
-"""
+"""Rail estimate from the modulator's bits, for the dc_track bench."""
 
 import os
 import sys
@@ -18,7 +13,10 @@ COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
 
 
 def bit_sequence(columns):
-    """Bits in sampling order; exactly one comparator clock must be high in each row."""
+    """Bits in sampling order, from rows taken 3.5 ns after each clk200 edge.
+
+    The path whose clock is high holds the sample of its row, so exactly one clock must be high.
+    """
     half = columns["vdda"] / 2
     clocks = np.stack([columns[f"ck{k}"] > half for k in range(4)], axis=1)
     bits = np.stack([columns[f"b{k}"] > half for k in range(4)], axis=1)

@@ -1,14 +1,4 @@
-"""Worst word error after the droop step, for the droop bench.
-
-The deck writes clk50, valid, the word bits (w12 first, as dac_bridge
-levels of 0 and 1 V), the rail pin, VDDA and the path bits b0 to b3.  A word
-is read in the middle of each clk50 cycle in which valid is high.  The
-decimator registers the bits before it integrates them, so every word from
-the step on must equal the sinc-cubed sum of the 46 path bits up to the
-clk50 edge before the one that registered the word.  The co-simulated
-decimator cannot step back when ngspice rejects a time point, and this
-check catches an edge that it took twice.
-"""
+"""Worst word error after the droop step, for the droop bench."""
 
 import os
 import sys
@@ -79,7 +69,11 @@ def sinc3_taps():
 
 
 def check_words(columns, found):
-    """Compare each word with the sum of the path bits sampled at the clk50 edges before its own."""
+    """Compare each word with the sum of the path bits sampled at the clk50 edges before its own.
+
+    The co-simulated decimator cannot step back when ngspice rejects a time point, so a
+    clk50 edge that it took twice shows up here as a wrong word.
+    """
     half = columns["vdda"] / 2
     rises = rising_edges(columns)
     samples = np.stack([columns[f"b{path}"][rises] > half[rises] for path in range(PATHS)], axis=1).ravel()

@@ -1,9 +1,4 @@
-"""Device-group shares of the rail-referred noise, for the noise bench.
-
-The deck writes ngspice's integrated noise plot as an ASCII raw file.  Each
-generator's rail-referred total is taken from it and the totals are summed
-in power by device group.  The groups must add up to the plot's own total.
-"""
+"""Device-group shares of the rail-referred noise, for the noise bench."""
 
 import math
 import os

@@ -1,14 +1,4 @@
-"""Reference-pin currents and bit settling time, for the start-up bench.
-
-pins.txt holds VDDA, the currents of the VREFP, VREFN and VCM sources and
-their source voltages at every time point.  The references are up once all
-three sources are within 1 % of their last value.  A source current into the
-switched capacitance rings from one time point to the next under the
-trapezoidal rule, so peaks are taken over 1 ns.  bits.txt has the layout
-of the dc_track bench, one row 3.5 ns after each clk200 edge.  The bits have
-settled once every sinc-cubed mean of 16-sample boxes from then on reads
-the rail pin within TOLERANCE.
-"""
+"""Reference-pin currents and bit settling time, for the start-up bench."""
 
 import os
 import sys
@@ -23,6 +13,7 @@ FULL_SCALE = 1.00
 # of start-up and not the word noise
 TOLERANCE = 0.030
 BOX = 16
+# the source currents ring from one time point to the next under the trapezoidal rule
 PEAK = 1e-9
 AVERAGE = 20e-9
 REFERENCES = ["vrefp", "vrefn", "vcm"]

@@ -71,14 +71,14 @@ build/layout/quantizer.gds doc/quantizer_layout.png` from the built layout.
 | Port | Direction | Width | Timing |
 |---|---|---|---|
 | clk | in | 1 | clk50 from the phase generator, 20 ns |
-| rst_n | in | 1 | synchronous, active low |
-| bits | in | 4 | b0 to b3, bits[0] the oldest sample of the frame; input delay against the rising edge of clk at most 19 ns and at least 1 ns |
-| word | out | 13 | sinc-cubed sum of the last 46 samples, Vrail = 1.30 V + word/4096 x 1.00 V |
+| rst_n | in | 1 | synchronous, active low; input delay as for bits |
+| bits | in | 4 | b0 to b3, bits[0] the oldest sample of the frame, registered in flops with no logic ahead; input delay against the rising edge of clk at most 19 ns and at least 1 ns |
+| word | out | 13 | sinc-cubed sum of the 46 samples registered up to the edge before the one that registers the word, Vrail = 1.30 V + word/4096 x 1.00 V |
 | valid | out | 1 | high for one clk cycle in four, with each new word |
 
-The input delays are the constraint that the decimator's flow must meet. The present RTL
-still adds the four bits ahead of its flops, and registering them directly comes with the
-flow, which is not built yet.
+The frame registered at the last edge with rst_n low is the first one integrated, and the
+first word comes four edges after rst_n goes high. The flow constrains bits and rst_n to
+the input delays above and the outputs to at most 10 ns and at least 0 ns.
 
 ## Run time
 
@@ -133,8 +133,9 @@ the locked files that are not edited here. The path-spread row is the project's 
 |---|---|
 | cells/ | one subcircuit a file: leaves ota, bias, phasegen and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
-| benches/ | ngspice decks and their measurement scripts |
+| benches/ | ngspice decks and their measurement scripts, the decimator's testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator and its d_cosim wrapper |
+| flow/ | the decimator's OpenROAD flow configuration, constraints and timing script |
 | model/ | behavioural loop model |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
