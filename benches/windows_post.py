@@ -16,6 +16,9 @@ the S-side tap over one frame is printed beside it (_at_s).
 The lag and the tail are taken from the S-side current less S's own share, (S - VCM)
 over Rf: the lag as its centroid after the window's centre, the tail as its charge
 after the close.  Charges are ratios of 0.6 V x 5 ns / Rf, which is iref x 5 ns.
+Each path's resistance is the far end's voltage above S over its pin current in the
+middle half of the window, as a ratio of the replica's Rf, and each window's start is
+given as its place in the deck's 20 ns frame.
 """
 
 import os
@@ -169,9 +172,15 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
             at_s = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME)
             weight = sign * integral(time, from_far, start - LEAD, end + AFTER)
             moment = sign * integral(time, from_far * time, start - LEAD, end + AFTER)
+            middle = (time > start + 0.25 * (end - start)) & (time < end - 0.25 * (end - start))
+            pin = columns[f"in{path}"] if bit else columns[f"ip{path}"]
+            if not np.all(np.abs(pin[middle]) > 0.5 * unit):
+                raise BenchError(f"path {path} pin current sags in the window at {start * 1e9:.2f} ns")
+            resistance = float(np.median((columns[f"vf{path}"][middle] - columns["vs"][middle]) / pin[middle]))
             events.append({"start": start, "end": end, "path": path, "bit": bit,
                            "charge": charge / unit_charge, "tail": tail / unit_charge,
-                           "at_s": at_s / unit_charge, "lag": moment / weight - 0.5 * (start + end)})
+                           "at_s": at_s / unit_charge, "lag": moment / weight - 0.5 * (start + end),
+                           "rf": resistance * conductance})
     if len(events) < 2 * PATHS:
         raise BenchError(f"only {len(events)} windows were found after settling")
     events.sort(key=lambda event: event["start"])
@@ -221,7 +230,12 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         # the two references weigh equally, because the bits after settling are not split
         # evenly in every path and VREFP and VREFN deliver different charges
         means.append(0.5 * float(np.mean(path_charges[path_bits == 0]) + np.mean(path_charges[path_bits == 1])))
+        # unwrapped about the first window, so that a start near the frame's end does not average with one near its beginning
+        starts = np.array([event["start"] for event in own])
+        starts -= FRAME * np.round((starts - starts[0]) / FRAME)
+        figures[f"start{path}_ns"] = 1e9 * float(np.mean(starts) % FRAME)
         figures[f"width{path}_ns"] = 1e9 * float(np.mean([event["end"] - event["start"] for event in own]))
+        figures[f"rf{path}"] = float(np.mean([event["rf"] for event in own]))
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))

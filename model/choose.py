@@ -1,37 +1,71 @@
-"""Sweep the two zero time constants of the loop and print SQNR and swings.
+"""Sweep the two zero time constants and the R4 lead with the full model, print SQNR and swings.
 
-Run from the project root: python3 model/choose.py.  The amplifiers are
-ideal and the noise floor is off, so the SQNR is the loop's own.
+Run from the project root on the log of one model bench run, which holds the block
+figures of its corner:
+
+    python3 model/choose.py build/work/model/tt/spec/model/tt_1v80_27c/command.log
+
+C1 and C2 are held, R2 and R4 set each zero, and the R2 lead keeps its time constant.
+The noise estimate is left out, so the figure is the loop's own SQNR, the power mean
+over three tone frequencies.  Swings are the extremes about VCM at x = 0.8.
 """
 
 import itertools
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kd1s
+import blocks  # noqa: E402
+import kd1s  # noqa: E402
 
-ZERO1 = (1.1, 1.2, 1.3, 1.4, 1.5)
-ZERO2 = (0.5, 0.6, 0.7, 0.8, 0.9)
-SEEDS = 3
+ZERO1 = (1.3, 1.5, 1.7, 1.9)
+ZERO2 = (0.7, 0.9, 1.1, 1.3)
+LEAD2 = (1.44e-9, 0.7e-9, 0.35e-9, 0.0)
+FREQUENCIES = (85e3, 100e3, 115e3)
+SAMPLES = 1 << 15
+WORKERS = 2
+
+
+def read_figures(path):
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name.strip()] = float(value)
+    return figures
+
+
+def variant(base, zero1, zero2, lead2):
+    r2 = zero1 * kd1s.PERIOD / base.c1
+    r4 = zero2 * kd1s.PERIOD / base.c2
+    return base.with_values(r2=r2, clead1=base.clead1 * base.r2 / r2, r4=r4, clead2=lead2 / r4)
+
+
+def evaluate(arguments):
+    base, zero1, zero2, lead2 = arguments
+    loop = variant(base, zero1, zero2, lead2)
+    results = [kd1s.tone_sndr(loop, samples=SAMPLES, frequency=frequency)[0] for frequency in FREQUENCIES]
+    sqnr = -10 * np.log10(np.mean(10 ** (-np.array(results) / 10)))
+    _, out1, out2 = kd1s.simulate(loop, 2.10, 4000)
+    return zero1, zero2, lead2, sqnr, max(map(abs, out1)), max(map(abs, out2))
 
 
 def main():
-    base = kd1s.Loop()
-    print("r2c1_T  r4c2_T  sqnr_db  out1_min  out1_max  out2_min  out2_max   (swings at x = 0.8)")
-    for zero1, zero2 in itertools.product(ZERO1, ZERO2):
-        loop = base.with_values(r2=zero1 * kd1s.PERIOD / base.c1, r4=zero2 * kd1s.PERIOD / base.c2)
-        # three tone phases average out the estimate's spread
-        results = []
-        for seed in range(SEEDS):
-            sqnr, _, _ = kd1s.tone_sndr(loop, samples=1 << 15, frequency=100e3 * (1 + 0.01 * seed))
-            results.append(sqnr)
-        _, out1, out2 = kd1s.simulate(loop, 2.10, 4000)
-        print(f"{zero1:6.2f}  {zero2:6.2f}  {np.mean(results):7.1f}  {out1[0]:8.3f}  {out1[1]:8.3f}"
-              f"  {out2[0]:8.3f}  {out2[1]:8.3f}")
+    if len(sys.argv) != 2:
+        print("usage: python3 model/choose.py MODEL_BENCH_LOG", file=sys.stderr)
+        return 1
+    base = blocks.loop_from_figures(read_figures(sys.argv[1]), noise=False)
+    cases = [(base, *case) for case in itertools.product(ZERO1, ZERO2, LEAD2)]
+    print("r2c1_T  r4c2_T  lead2_ns  sqnr_db  out1_v  out2_v")
+    with ProcessPoolExecutor(WORKERS) as pool:
+        for zero1, zero2, lead2, sqnr, out1, out2 in pool.map(evaluate, cases):
+            print(f"{zero1:6.2f}  {zero2:6.2f}  {1e9 * lead2:8.2f}  {sqnr:7.1f}  {out1:6.3f}  {out2:6.3f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,17 +1,26 @@
 """Event-driven model of the four-path continuous-time KD1S loop.
 
-Between events every current into the summing node is constant, so the
-integrators, with the lead capacitors across R2 and R4, are stepped exactly
-by the matrix exponential of their linear state equations.  Each path has its own sampling instant, comparator delay,
-window edges and feedback resistance.
+Between events every input of the loop is constant, so the integrators, their lead
+capacitors, the amplifiers' poles and the lag of each path's current at S are stepped
+exactly by the matrix exponential of one linear state equation.  Each path samples at
+its own instant, its comparator resolves after a delay that grows as the overdrive
+shrinks, and its window has its own start, width, charge and resistance.
 """
 
+import heapq
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 PERIOD = 5e-9
 PATHS = 4
+FRAME = PATHS * PERIOD
+OVERDRIVE_REFERENCE = 0.1
+LEAST_LEAD = 1e-17
+
+
+class ModelError(Exception):
+    pass
 
 
 @dataclass
@@ -19,6 +28,7 @@ class Loop:
     vcm: float = 0.900
     vrefp: float = 1.500
     vrefn: float = 0.300
+    vref_ohm: float = 0.0
     unit: float = 20e3 / 6
     rin_units: float = 6
     roff_units: float = 4
@@ -31,13 +41,28 @@ class Loop:
     clead1: float = 0.15e-12
     clead2: float = 0.21e-12
 
-    # per-path timing after the clk200 edge of the path's state
+    # amplifiers as single poles, infinite for an ideal one
+    gain1: float = np.inf
+    gbw1: float = np.inf
+    gain2: float = np.inf
+    gbw2: float = np.inf
+    s_offset: float = 0.0
+
+    # per path, times after the clk200 edge that starts the path's state
     sample_delay: np.ndarray = field(default_factory=lambda: np.full(PATHS, 0.3e-9))
+    decision_delay: np.ndarray = field(default_factory=lambda: np.zeros((PATHS, 2)))
+    regeneration: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
     window_open: np.ndarray = field(default_factory=lambda: np.full(PATHS, 2.5e-9 + 0.40e-9))
     window_width: np.ndarray = field(default_factory=lambda: np.full(PATHS, 0.972 * PERIOD))
+    depth: np.ndarray = field(default_factory=lambda: np.full((PATHS, 2), 0.972))
     rf_error: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
+    lag: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
     comparator_offset: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
-    input_offset: float = 0.0
+
+    # rail-referred noise in the band, a .noise estimate, white at the rail
+    noise_rms: float = 0.0
+    noise_band: float = 1.5625e6
+    noise_seed: int = 1
 
     @property
     def rin(self):
@@ -50,60 +75,164 @@ class Loop:
     def rf(self, path):
         return self.rf_units * self.unit * (1.0 + self.rf_error[path])
 
+    def reference(self, bit):
+        return self.vrefn if bit else self.vrefp
+
+    def drive(self, path, bit):
+        """Current that the far end of path's Rf drives into S while its window is open."""
+        charge = self.depth[path, bit] * (self.reference(bit) - self.vcm) * PERIOD / self.rf(path)
+        return charge / self.window_width[path]
+
+    def decision_time(self, path, overdrive):
+        """Comparator delay after the sampling edge, a regenerative log law in the overdrive."""
+        if overdrive == 0.0:
+            return np.inf
+        bit = 1 if overdrive > 0 else 0
+        delay = self.decision_delay[path, bit] + self.regeneration[path] * np.log(OVERDRIVE_REFERENCE / abs(overdrive))
+        return max(0.0, delay)
+
     def with_values(self, **values):
         return replace(self, **values)
 
 
 def ideal_rail(loop, x):
-    """Rail voltage that the conversion law gives for a bitstream mean x."""
-    depth = loop.window_width.mean() / PERIOD
-    span = depth * (loop.vrefp - loop.vrefn) / 2 / (loop.rf_units * loop.unit)
-    bias = (loop.vcm - loop.vrefn) / loop.roff
-    current = bias - span * (1 - 2 * x)
+    """Rail voltage that the conversion law gives for a bitstream mean x, each path's charge averaged."""
+    current = (loop.vcm - loop.vrefn) / loop.roff
+    for path in range(PATHS):
+        for bit, share in ((0, 1 - x), (1, x)):
+            current -= share * loop.depth[path, bit] * (loop.reference(bit) - loop.vcm) / loop.rf(path) / PATHS
     return loop.vcm + current * loop.rin
 
 
-def state_matrices(loop):
-    """dx/dt = A x + B i for x = (q1, v_lead1, q2, v_lead2) and i the current into S.
+class Equations:
+    """dx/dt = A x + B u for one set of open windows, with u = (i0, d0..d3, 1).
 
-    out1 - vcm = -(v_lead1 + q1/C1); OTA2 holds S2 at vcm, so R3 carries
-    i2 = (out1 - vcm)/R3 into C2 and the R4 lead network.
+    The states are the voltages on C1, C2 and the lead capacitors, the amplifier
+    outputs that have a pole, and the lagging currents at S.
+    i0 is the current into S with S at VCM, dk the far-end drive of path k, and the
+    last input carries OTA1's offset.  Voltages are taken about VCM.  An amplifier is
+    a single pole (gain, gbw) into its network, or holds its input at its offset when
+    ideal.  A lead capacitor of zero leaves R2 or R4 alone in series with C1 or C2.
     """
-    a = np.zeros((4, 4))
-    b = np.zeros(4)
-    b[0] = 1.0
-    a[1, 1] = -1.0 / (loop.r2 * loop.clead1)
-    b[1] = 1.0 / loop.clead1
-    i2 = np.array([-1.0 / (loop.c1 * loop.r3), -1.0 / loop.r3, 0.0, 0.0])
-    a[2] = i2
-    a[3] = i2 / loop.clead2
-    a[3, 3] -= 1.0 / (loop.r4 * loop.clead2)
-    return a, b
 
+    def __init__(self, loop, active):
+        self.loop = loop
+        names = ["c1"]
+        if loop.clead1 > 0:
+            names.append("v1")
+        if np.isfinite(loop.gbw1):
+            names.append("o1")
+        names.append("c2")
+        if loop.clead2 > 0:
+            names.append("v2")
+        if np.isfinite(loop.gbw2):
+            names.append("o2")
+        names += [f"l{k}" for k in range(PATHS) if loop.lag[k] > 0]
+        self.names = names
+        self.size = len(names)
+        self.inputs = PATHS + 2
+        self.index = {name: position for position, name in enumerate(names)}
 
-def outputs(loop, state):
-    out1 = -(state[1] + state[0] / loop.c1)
-    out2 = -(state[3] + state[2] / loop.c2)
-    return out1, out2
+        conductance = 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS) if active[k])
+        at_s = sum(self.state(f"l{k}") if loop.lag[k] > 0 else self.source(1 + k) for k in range(PATHS))
+        offset = loop.s_offset * self.source(PATHS + 1)
+        rows = {}
+
+        # first integrator
+        w1 = self.state("c1")
+        if np.isfinite(loop.gbw1):
+            o1 = self.state("o1")
+            if loop.clead1 > 0:
+                e1 = o1 + self.state("v1") + w1
+                i1 = self.source(0) + at_s - conductance * e1
+            else:
+                i1 = (self.source(0) + at_s - conductance * (o1 + w1)) / (1 + conductance * loop.r2)
+                e1 = o1 + loop.r2 * i1 + w1
+            pole = 2 * np.pi * loop.gbw1 / loop.gain1
+            rows["o1"] = -pole * o1 - 2 * np.pi * loop.gbw1 * (e1 - offset)
+        else:
+            e1 = offset
+            i1 = self.source(0) + at_s - conductance * e1
+            v1 = self.state("v1") if loop.clead1 > 0 else loop.r2 * i1
+            o1 = e1 - v1 - w1
+        rows["c1"] = i1 / loop.c1
+        if loop.clead1 > 0:
+            rows["v1"] = (i1 - self.state("v1") / loop.r2) / loop.clead1
+
+        # second integrator, r3 from out1 to s2
+        w2 = self.state("c2")
+        if np.isfinite(loop.gbw2):
+            o2 = self.state("o2")
+            if loop.clead2 > 0:
+                e2 = o2 + self.state("v2") + w2
+                i2 = (o1 - e2) / loop.r3
+            else:
+                i2 = (o1 - o2 - w2) / (loop.r3 + loop.r4)
+                e2 = o2 + loop.r4 * i2 + w2
+            pole = 2 * np.pi * loop.gbw2 / loop.gain2
+            rows["o2"] = -pole * o2 - 2 * np.pi * loop.gbw2 * e2
+        else:
+            e2 = 0.0 * o1
+            i2 = o1 / loop.r3
+            v2 = self.state("v2") if loop.clead2 > 0 else loop.r4 * i2
+            o2 = e2 - v2 - w2
+        rows["c2"] = i2 / loop.c2
+        if loop.clead2 > 0:
+            rows["v2"] = (i2 - self.state("v2") / loop.r4) / loop.clead2
+
+        # each path's current at S lags its far-end drive
+        for k in range(PATHS):
+            if loop.lag[k] > 0:
+                rows[f"l{k}"] = (self.source(1 + k) - self.state(f"l{k}")) / loop.lag[k]
+
+        table = np.array([rows[name] for name in names])
+        self.a = table[:, :self.size]
+        self.b = table[:, self.size:]
+        self.out1 = o1
+        self.out2 = o2
+
+    def state(self, name):
+        form = np.zeros(self.size + self.inputs)
+        form[self.index[name]] = 1.0
+        return form
+
+    def source(self, position):
+        form = np.zeros(self.size + self.inputs)
+        form[self.size + position] = 1.0
+        return form
 
 
 class Stepper:
-    """Exact step of the linear integrators over an interval with a constant input."""
+    """Exact steps of the loop's state over intervals with constant inputs."""
 
     def __init__(self, loop):
-        self.a, self.b = state_matrices(loop)
+        self.loop = loop
+        self.equations = {}
         self.cache = {}
 
-    def step(self, state, current, span):
-        key = round(span * 1e15)
+    def system(self, active):
+        if active not in self.equations:
+            self.equations[active] = Equations(self.loop, active)
+        return self.equations[active]
+
+    def step(self, active, state, inputs, span):
+        key = (active, round(span * 1e15))
         if key not in self.cache:
-            # augmented exponential gives e^{Ah} and the integral of e^{As} B together
-            augmented = np.zeros((5, 5))
-            augmented[:4, :4] = self.a * span
-            augmented[:4, 4] = self.b * span
-            self.cache[key] = expm(augmented)
-        block = self.cache[key]
-        return block[:4, :4] @ state + block[:4, 4] * current
+            system = self.system(active)
+            size = system.size
+            # the augmented exponential gives e^{Ah} and the integral of e^{As} B together
+            augmented = np.zeros((size + system.inputs, size + system.inputs))
+            augmented[:size, :size] = system.a * span
+            augmented[:size, size:] = system.b * span
+            block = expm(augmented)
+            self.cache[key] = (block[:size, :size], block[:size, size:])
+        transition, gain = self.cache[key]
+        return transition @ state + gain @ inputs
+
+    def outputs(self, active, state, inputs):
+        system = self.system(active)
+        vector = np.concatenate([state, inputs])
+        return float(system.out1 @ vector), float(system.out2 @ vector)
 
 
 def expm(matrix, terms=24):
@@ -121,56 +250,100 @@ def expm(matrix, terms=24):
     return result
 
 
+SAMPLE, DECIDE, OPEN, CLOSE = 0, 1, 2, 3
+
+
+def rail_samples(loop, rail, samples):
+    """Rail held over each sample period, with the noise estimate added when it is set."""
+    count = samples + 2 * PATHS
+    if np.ndim(rail) == 0:
+        values = np.full(count, float(rail))
+    else:
+        values = np.asarray(rail, dtype=float).copy()
+        if len(values) < count:
+            values = np.concatenate([values, np.full(count - len(values), values[-1])])
+    if loop.noise_rms > 0:
+        # white per sample, with noise_rms inside noise_band
+        spread = loop.noise_rms * np.sqrt(0.5 / PERIOD / loop.noise_band)
+        values = values + spread * np.random.default_rng(loop.noise_seed).standard_normal(len(values))
+    return values
+
+
 def simulate(loop, rail, samples, start=None):
     """Run the loop on a rail given per sample (a sequence) or as one DC value.
 
     Returns the bits in sampling order and the extremes of both integrator
     outputs about VCM.
     """
-    rail_values = np.broadcast_to(np.asarray(rail, dtype=float), (samples + 8,)) \
-        if np.ndim(rail) == 0 else np.asarray(rail, dtype=float)
-
+    rails = rail_samples(loop, rail, samples)
     events = []
-    for n in range(samples + 4):
+    for n in range(samples + PATHS):
         path = n % PATHS
         base = n * PERIOD
-        events.append((base + loop.sample_delay[path], 0, path, n))
-        events.append((base + loop.window_open[path], 1, path, n))
-        events.append((base + loop.window_open[path] + loop.window_width[path], 2, path, n))
-    events.sort()
+        events.append((base + loop.sample_delay[path], SAMPLE, path, n))
+        events.append((base + loop.window_open[path], OPEN, path, n))
+        events.append((base + loop.window_open[path] + loop.window_width[path], CLOSE, path, n))
+    heapq.heapify(events)
 
     stepper = Stepper(loop)
-    state = np.zeros(4) if start is None else np.asarray(start, dtype=float)
-    time = 0.0
-    bits = np.zeros(samples + 4, dtype=np.int8)
-    window_current = np.zeros(PATHS)
-    decided = np.zeros(PATHS, dtype=np.int8)
+    size = stepper.system((False,) * PATHS).size
+    state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
+    inputs = np.zeros(PATHS + 2)
+    inputs[PATHS + 1] = 1.0
+    active = [False] * PATHS
+    held = np.zeros(PATHS, dtype=np.int8)
+    pending = [None] * PATHS
+    bits = np.zeros(samples + PATHS, dtype=np.int8)
     out1_range = [0.0, 0.0]
     out2_range = [0.0, 0.0]
-    static_current = (loop.vrefn - loop.vcm + loop.input_offset) / loop.roff
+    time = 0.0
 
-    for when, kind, path, n in events:
+    while events:
+        when, kind, path, n = heapq.heappop(events)
         if n >= samples:
             break
-        sample_rail = rail_values[min(int(when / PERIOD), len(rail_values) - 1)]
-        current = (sample_rail - loop.vcm + loop.input_offset) / loop.rin + static_current \
-            + window_current.sum()
         span = when - time
         if span > 0:
-            state = stepper.step(state, current, span)
+            slot = min(int(0.5 * (when + time) / PERIOD), len(rails) - 1)
+            vrefn = loop.vrefn
+            if loop.vref_ohm > 0:
+                # vrefn's source carries roff's current and the open vrefn windows
+                sunk = (loop.vcm - loop.vrefn) / loop.roff - sum(inputs[1 + k] for k in range(PATHS)
+                                                                 if active[k] and inputs[1 + k] < 0)
+                vrefn += loop.vref_ohm * sunk
+            inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
+            state = stepper.step(tuple(active), state, inputs, span)
             time = when
-        out1, out2 = outputs(loop, state)
+        out1, out2 = stepper.outputs(tuple(active), state, inputs)
         out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
         out2_range = [min(out2_range[0], out2), max(out2_range[1], out2)]
 
-        if kind == 0:
-            decided[path] = 1 if out2 > loop.comparator_offset[path] else 0
-            bits[n] = decided[path]
-        elif kind == 1:
-            level = loop.vrefn if decided[path] else loop.vrefp
-            window_current[path] = (level - loop.vcm + loop.input_offset) / loop.rf(path)
+        if kind == SAMPLE:
+            overdrive = out2 - loop.comparator_offset[path]
+            bit = 1 if overdrive > 0 else 0
+            decided = when + loop.decision_time(path, overdrive)
+            opens = n * PERIOD + loop.window_open[path]
+            if decided <= opens:
+                held[path] = bit
+            else:
+                # a late decision switches the window's reference when it lands, and one
+                # after the close never reaches the loop, as the latch keeps the last bit
+                pending[path] = (bit, n)
+                if decided < opens + loop.window_width[path]:
+                    heapq.heappush(events, (decided, DECIDE, path, n))
+            bits[n] = held[path]
+        elif kind == DECIDE:
+            bit, sample = pending[path]
+            held[path] = bit
+            bits[sample] = bit
+            inputs[1 + path] = loop.drive(path, bit)
+        elif kind == OPEN:
+            active[path] = True
+            inputs[1 + path] = loop.drive(path, held[path])
         else:
-            window_current[path] = 0.0
+            active[path] = False
+            inputs[1 + path] = 0.0
+            pending[path] = None
 
     return bits[:samples], out1_range, out2_range
 
@@ -188,7 +361,8 @@ def weighted_mean(bits, settle):
     return float(np.dot(tail[:len(weights)], weights))
 
 
-def dc_error_mv(loop, rail, samples=2048, settle=400):
+def dc_error_mv(loop, rail, samples=8192, settle=400):
+    """Rail estimate from the bits' sinc-cubed mean less the rail, in mV, signed."""
     bits, _, _ = simulate(loop, rail, samples)
     x = weighted_mean(bits, settle)
     return 1e3 * (1.30 + x * 1.00 - rail)
@@ -205,13 +379,27 @@ def sndr_db(bits, band_bins, signal_bin):
     return 10 * np.log10(signal / noise)
 
 
+def tone_gain(bits, wave):
+    """Bitstream tone over the rail's tone, 1 V of full scale giving one."""
+    data = np.asarray(bits, dtype=float)
+    reference = np.asarray(wave, dtype=float)[:len(data)]
+    return float(np.dot(data - data.mean(), reference) / np.dot(reference, reference))
+
+
 def tone_sndr(loop, samples=1 << 15, amplitude=0.200, centre=1.80, frequency=100e3,
               osr=64):
-    """SNDR of a sine about centre; the tone sits on a whole FFT bin."""
+    """SNDR of a sine about centre; the tone sits on a whole FFT bin.
+
+    The bits must carry the tone with the gain of the conversion law, about one per
+    volt, so that a loop of the wrong polarity or full scale gives no figure.
+    """
     duration = samples * PERIOD
     signal_bin = max(1, round(frequency * duration))
     tone = signal_bin / duration
-    rail = centre + amplitude * np.sin(2 * np.pi * tone * (np.arange(samples + 8) + 0.5) * PERIOD)
-    bits, out1, out2 = simulate(loop, rail, samples)
+    wave = amplitude * np.sin(2 * np.pi * tone * (np.arange(samples + 2 * PATHS) + 0.5) * PERIOD)
+    bits, out1, out2 = simulate(loop, centre + wave, samples)
+    gain = tone_gain(bits, wave)
+    if not 0.8 < gain < 1.25:
+        raise ModelError(f"the bits carry the tone with a gain of {gain:.3f} per volt, not about 1")
     band_bins = samples // (2 * osr)
     return sndr_db(bits, band_bins, signal_bin), out1, out2

@@ -194,3 +194,18 @@ def test_garbled_file_fails(tmp_path):
     text = (ROOT / "tests" / "cases" / "windows_garbled.txt").read_text()
     (tmp_path / "windows.txt").write_text(text)
     assert run_post("windows_post.py", tmp_path)[0] != 0
+
+
+def test_window_start_and_path_resistance():
+    scale = [1.0, 0.99, 1.0, 1.02]
+    figures = windows_post.analyse(synthetic(gaps=[120e-12, 200e-12, 120e-12, 120e-12], scale=scale))
+    for path in range(4):
+        gap = 200e-12 if path == 1 else 120e-12
+        assert figures[f"start{path}_ns"] == pytest.approx(2.5 + 5 * path + 1e9 * gap / 2, abs=2e-3)
+        assert figures[f"rf{path}"] == pytest.approx(scale[path], abs=1e-4)
+
+
+def test_path_resistance_follows_s():
+    # s above vcm in a vrefp window lowers the far end's drop across rf by the same amount
+    figures = windows_post.analyse(synthetic(excursion=20e-3))
+    assert figures["rf0"] == pytest.approx(1.0 - 0.02 / 0.6, abs=1e-4)

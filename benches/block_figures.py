@@ -1,0 +1,182 @@
+"""Measurements of the block simulations that feed the model bench.
+
+Printed figures are read from an ngspice log.  Clock timing is taken from the
+comparator clocks and clk200 of the windows deck, and comparator delay from the
+delay deck, where in2 is forced about VCM between sampling edges.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from wrdata import BenchError, read_wrdata
+
+PATHS = 4
+PERIOD = 5e-9
+FRAME = PATHS * PERIOD
+CLOCK_COLUMNS = ["clk200", "ck0", "ck1", "ck2", "ck3", "vdda"]
+DELAY_COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "in2", "vcm", "vdda"]
+DELAY_SETTLE = FRAME
+OVERDRIVE_REFERENCE = 0.1
+AHEAD = 0.1e-9
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path, names):
+    """Values that an ngspice log prints as 'name = value', for each of names.
+
+    A name that is missing, or whose value is not a finite number, raises BenchError.
+    A name printed more than once keeps its last value.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path} can't be read: {error}") from error
+    found = {}
+    for line in lines:
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"{path} prints {match.group(1)} as {match.group(2)!r}") from error
+            if not math.isfinite(value):
+                raise BenchError(f"{path} prints {match.group(1)} as {match.group(2)!r}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def rising_edges(time, values, level):
+    """Times at which values rise through level, interpolated."""
+    above = values > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def crossings(time, values, level):
+    """Times at which values cross level either way, interpolated, with the new level's sign."""
+    above = values > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index]), above[index + 1]
+
+
+def phase(times, period):
+    """Mean place of times in a grid of period, unwrapped about the first."""
+    if len(times) == 0:
+        raise BenchError("no edge to take a phase from")
+    offsets = times - period * np.round((times - times[0]) / period)
+    return float(np.mean(offsets) % period)
+
+
+def clock_timing(columns, starts, widths):
+    """Sampling edge and window start of each path after the clk200 edge of its state.
+
+    starts and widths are the windows bench's start{p}_ns and width{p}_ns (in ns, a
+    start being its place in the 20 ns frame).  Returns sample{p}_ns, the comparator
+    clock's rise after clk200's, and open{p}_ns, the window's start after the same
+    clk200 edge.
+    """
+    time = columns["time"]
+    half = 0.5 * float(np.median(columns["vdda"]))
+    clock = phase(rising_edges(time, columns["clk200"], half), PERIOD)
+    figures = {}
+    for path in range(PATHS):
+        edges = rising_edges(time, columns[f"ck{path}"], half)
+        if len(edges) < 2:
+            raise BenchError(f"ck{path} rises {len(edges)} times")
+        if np.any(np.abs(np.diff(edges) - FRAME) > 0.1 * PERIOD):
+            raise BenchError(f"ck{path} does not rise once a frame")
+        place = phase(edges, FRAME)
+        sample = (place - clock) % PERIOD
+        if sample > 0.5 * PERIOD:
+            raise BenchError(f"ck{path} rises {sample * 1e9:.2f} ns after clk200, not after its rising edge")
+        state = place - sample
+        opens = (1e-9 * starts[path] - state) % FRAME
+        if not 0 < opens < PERIOD:
+            raise BenchError(f"window {path} starts {opens * 1e9:.2f} ns after its state's clk200 edge")
+        if not 0.5 * PERIOD < 1e-9 * widths[path] < 1.5 * PERIOD:
+            raise BenchError(f"window {path} is {widths[path]:.3f} ns wide")
+        figures[f"sample{path}_ns"] = 1e9 * sample
+        figures[f"open{path}_ns"] = 1e9 * opens
+    return figures
+
+
+def comparator_delays(columns, settle=DELAY_SETTLE):
+    """Delay from each comparator clock's rise to its bit's change, and in2 - VCM ahead of it.
+
+    Returns, for each path, a list of (overdrive in V, new bit, delay in s).  A
+    sample that leaves its bit unchanged gives no delay.
+    """
+    time = columns["time"]
+    half = 0.5 * float(np.median(columns["vdda"]))
+    overdrive = columns["in2"] - columns["vcm"]
+    result = []
+    for path in range(PATHS):
+        edges = rising_edges(time, columns[f"ck{path}"], half)
+        changes, levels = crossings(time, columns[f"b{path}"], half)
+        points = []
+        for change, level in zip(changes, levels):
+            if change <= settle:
+                continue
+            before = edges[edges < change]
+            if len(before) == 0:
+                raise BenchError(f"b{path} changes at {change * 1e9:.2f} ns before any clock")
+            edge = before[-1]
+            if change - edge > PERIOD:
+                raise BenchError(f"b{path} changes {1e9 * (change - edge):.2f} ns after its clock")
+            points.append((float(np.interp(edge - AHEAD, time, overdrive)), int(level), float(change - edge)))
+        result.append(points)
+    return result
+
+
+def fit_delay(points):
+    """Delay at OVERDRIVE_REFERENCE to a bit of 0 and of 1, and the growth per e-fold.
+
+    Least squares of delay = base[bit] + slope ln(OVERDRIVE_REFERENCE / |overdrive|),
+    because the SR latch sets and resets through different gates.  Both bits must be
+    seen, and the points must span two overdrives a factor of two apart.
+    """
+    if not points:
+        raise BenchError("no comparator delay was measured")
+    magnitude = np.array([abs(point[0]) for point in points])
+    bit = np.array([point[1] for point in points])
+    delay = np.array([point[2] for point in points])
+    if np.any(magnitude < 1e-4):
+        raise BenchError("a bit changed at an overdrive below 0.1 mV")
+    if np.any((bit == 1) != (np.array([point[0] for point in points]) > 0)):
+        raise BenchError("a bit changed against the sign of its overdrive")
+    if not (np.any(bit == 0) and np.any(bit == 1)):
+        raise BenchError("the delays cover one bit only")
+    if magnitude.max() < 2 * magnitude.min():
+        raise BenchError("the delays span less than a factor of two in overdrive")
+    design = np.column_stack([bit == 0, bit == 1, np.log(OVERDRIVE_REFERENCE / magnitude)]).astype(float)
+    (zero, one, slope), *_ = np.linalg.lstsq(design, delay, rcond=None)
+    return float(zero), float(one), float(slope)
+
+
+def delay_figures(columns):
+    """delay{p}_bit0_ns and delay{p}_bit1_ns at 100 mV, and regeneration{p}_ps per e-fold."""
+    figures = {}
+    for path, points in enumerate(comparator_delays(columns)):
+        zero, one, slope = fit_delay(points)
+        if slope < 0:
+            raise BenchError(f"comparator {path} is faster at smaller overdrive")
+        figures[f"delay{path}_bit0_ns"] = 1e9 * zero
+        figures[f"delay{path}_bit1_ns"] = 1e9 * one
+        figures[f"regeneration{path}_ps"] = 1e12 * slope
+    return figures
+
+
+def read_clocks(path):
+    return read_wrdata(path, CLOCK_COLUMNS, least_rows=100)
+
+
+def read_delays(path):
+    return read_wrdata(path, DELAY_COLUMNS, least_rows=100)

@@ -1,0 +1,46 @@
+delay: comparator delay against overdrive, phase generator and quantizer with in2 forced
+.include $ROOT/benches/sources.spice
+
+xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.8
+xphase clk200 ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b
++ clk50 vdda 0 phasegen
+xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s in2
++ ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b b0 b1 b2 b3 vdda 0 quantizer
+
+* no amplifier takes the bias current here
+ribias ibias 0 10k
+
+* s is held near vcm by rin and roff alone, which balance at a 1.80 V rail
+* decimator inputs, standard-cell pins and wire
+cb0 b0 0 8f
+cb1 b1 0 8f
+cb2 b2 0 8f
+cb3 b3 0 8f
+cclk50 clk50 0 8f
+
+* in2 about vcm, changed between sampling edges: a settling frame at 100 mV, then two frames
+* each at 100, 30 and 10 mV; the sign alternates from slot to slot and from frame to frame,
+* so every path flips at every sample and sees both signs of each overdrive
+vforce force 0 pwl(
++ 0n 1.000 3.45n 1.000 3.55n 0.800 8.45n 0.800 8.55n 1.000 13.45n 1.000
++ 13.55n 0.800 18.45n 0.800 18.55n 0.800 23.45n 0.800 23.55n 1.000 28.45n 1.000
++ 28.55n 0.800 33.45n 0.800 33.55n 1.000 38.45n 1.000 38.55n 1.000 43.45n 1.000
++ 43.55n 0.800 48.45n 0.800 48.55n 1.000 53.45n 1.000 53.55n 0.800 58.45n 0.800
++ 58.55n 0.870 63.45n 0.870 63.55n 0.930 68.45n 0.930 68.55n 0.870 73.45n 0.870
++ 73.55n 0.930 78.45n 0.930 78.55n 0.930 83.45n 0.930 83.55n 0.870 88.45n 0.870
++ 88.55n 0.930 93.45n 0.930 93.55n 0.870 98.45n 0.870 98.55n 0.890 103.45n 0.890
++ 103.55n 0.910 108.45n 0.910 108.55n 0.890 113.45n 0.890 113.55n 0.910 118.45n 0.910
++ 118.55n 0.910 123.45n 0.910 123.55n 0.890 128.45n 0.890 128.55n 0.910 133.45n 0.910
++ 133.55n 0.890 138.45n 0.890 138.55n 0.890)
+rforce force in2 500
+
+.options klu method=gear
+.tran 10p 140n
+
+.control
+set num_threads=1
+save v(ck0) v(ck1) v(ck2) v(ck3) v(b0) v(b1) v(b2) v(b3) v(in2) v(vcm) v(vdda)
+run
+wrdata delay.txt v(ck0) v(ck1) v(ck2) v(ck3) v(b0) v(b1) v(b2) v(b3) v(in2) v(vcm) v(vdda)
+.endc
+.end

@@ -1,0 +1,153 @@
+"""Model bench: block simulations at one corner or mismatch sample, then the model's SNDR.
+
+signoff runs it once for each corner and sample, in $SIGNOFF_DIR, with the corner's
+models in $SIGNOFF_HEADER and the listed cells (the quantizer from its extracted
+layout) in $SIGNOFF_NETLIST.  The decks are the project's windows, loop and noise
+decks and the delay and passives decks, each given those two files in place of its
+own cell includes.  Every figure is printed as 'name = value'.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import block_figures  # noqa: E402
+import blocks  # noqa: E402
+import kd1s  # noqa: E402
+import windows_post  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen)\.spice\s*$",
+                          re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+CLOCK_SAVE = "save v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
+CLOCK_WRITE = "wrdata clocks.txt v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
+SIMULTANEOUS = 2
+SAMPLES = 1 << 16
+NOISE_SEEDS = (1, 2, 3)
+SWING_RAIL = 2.10
+SWING_SAMPLES = 4000
+DC_RAILS = (1.65, 1.80, 1.95)
+
+
+def write_deck(template, folder, name, header, netlist, before_run=(), before_end=()):
+    """A copy of a bench deck that takes its cells from the netlist and its models from the header."""
+    with open(os.path.join(ROOT, "benches", template)) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if LEAF_INCLUDE.match(line):
+            continue
+        stripped = line.strip().lower()
+        if stripped == "run":
+            body.extend(before_run)
+        if stripped == ".endc":
+            body.extend(before_end)
+        body.append(line.replace("$ROOT", ROOT))
+    if before_run and "run" not in [line.strip().lower() for line in lines]:
+        raise BenchError(f"{template} has no run line")
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    return path
+
+
+def simulate(folder, name):
+    """Run one deck in ngspice, one thread, and fail on its exit code or any error line."""
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
+    with open(log) as handle:
+        for line in handle:
+            if ERROR_LINE.match(line):
+                raise BenchError(f"{name}.sp: {line.strip()}")
+    return log
+
+
+def block_simulations(folder, header, netlist):
+    """Every block figure that the model takes, from the decks at this corner."""
+    write_deck("windows.sp", folder, "windows", header, netlist, [CLOCK_SAVE], [CLOCK_WRITE])
+    write_deck("delay.sp", folder, "delay", header, netlist)
+    write_deck("passives.sp", folder, "passives", header, netlist)
+    write_deck("loop.sp", folder, "loop", header, netlist)
+    write_deck("noise.sp", folder, "noise", header, netlist)
+    names = ["windows", "delay", "passives", "loop", "noise"]
+    with ThreadPoolExecutor(SIMULTANEOUS) as pool:
+        logs = dict(zip(names, pool.map(lambda name: simulate(folder, name), names)))
+
+    figures = {}
+    windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))
+    for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct", "neighbour_spread_pct"]:
+        figures[name] = windows[name]
+    for path in range(kd1s.PATHS):
+        for name in ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "tail{}"]:
+            figures[name.format(path)] = windows[name.format(path)]
+    starts = [windows[f"start{path}_ns"] for path in range(kd1s.PATHS)]
+    widths = [windows[f"width{path}_ns"] for path in range(kd1s.PATHS)]
+    clocks = block_figures.read_clocks(os.path.join(folder, "clocks.txt"))
+    figures.update(block_figures.clock_timing(clocks, starts, widths))
+    figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
+    figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
+                                                                 "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm"]))
+    figures.update(block_figures.read_printed(logs["loop"], ["s_offset_mv", "pm1_deg", "pm2_deg", "gain1_db",
+                                                             "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
+    noise = block_figures.read_printed(logs["noise"], ["vn_uv"])
+    figures["noise_estimate_uv"] = noise["vn_uv"]
+    return figures
+
+
+def model_figures(figures):
+    """SNDR with the noise estimate, SQNR without it, swings at x = 0.8 and DC errors.
+
+    The model takes the figures as printed, so that the same figures give the same
+    SNDR wherever they are read back.
+    """
+    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    result = {}
+    loop = blocks.loop_from_figures(figures)
+    # one run's figure moves by a few tenths of a dB with the noise draw, so three fixed draws are averaged in power
+    runs = [kd1s.tone_sndr(loop.with_values(noise_seed=seed), samples=SAMPLES)[0] for seed in NOISE_SEEDS]
+    result["sndr_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
+    quiet = blocks.loop_from_figures(figures, noise=False)
+    result["sqnr_db"], _, _ = kd1s.tone_sndr(quiet, samples=SAMPLES)
+    _, out1, out2 = kd1s.simulate(quiet, SWING_RAIL, SWING_SAMPLES)
+    result["out1_swing_v"] = max(abs(value) for value in out1)
+    result["out2_swing_v"] = max(abs(value) for value in out2)
+    for rail in DC_RAILS:
+        result[f"dc_error_{rail:.2f}_mv".replace(".", "v", 1)] = kd1s.dc_error_mv(quiet, rail)
+    return result
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model_bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = block_simulations(folder, header, netlist)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        for name, value in model_figures(figures).items():
+            print(f"{name} = {value:.6g}")
+    except (BenchError, blocks.FigureError, kd1s.ModelError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+"""The loop of the model from the block figures of one corner or mismatch sample.
+
+The figures are those that the model bench prints: the integrator networks and one
+resistor unit from the passives deck, each path's charge, resistance, start, width
+and lag from the windows deck, its sampling edge from the same deck's clocks, its
+comparator delay from the delay deck, the amplifiers from the loop deck and the
+rail-referred noise from the noise deck (a .noise estimate).
+"""
+
+import math
+
+import numpy as np
+
+import kd1s
+
+PATHS = kd1s.PATHS
+REFERENCE_SOURCE_OHM = 5.0
+
+PER_PATH = ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "sample{}_ns", "open{}_ns",
+            "delay{}_bit0_ns", "delay{}_bit1_ns", "regeneration{}_ps"]
+SHARED = ["unit_kohm", "r2_kohm", "c1_pf", "clead1_pf", "r3_kohm", "c2_pf", "r4_kohm", "clead2_pf",
+          "d_vrefp", "d_vrefn", "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz", "s_offset_mv",
+          "noise_estimate_uv"]
+
+# bounds that any figure of a working block lies within, so that a garbled one fails
+RANGES = {
+    "unit_kohm": (1, 10), "r2_kohm": (0.3, 30), "c1_pf": (0.1, 20), "clead1_pf": (0, 5),
+    "r3_kohm": (10, 1000), "c2_pf": (0.05, 10), "r4_kohm": (0.3, 50), "clead2_pf": (0, 5),
+    "d_vrefp": (0.7, 1.2), "d_vrefn": (0.7, 1.2), "gain1_db": (20, 120), "gbw1_mhz": (10, 1e4),
+    "gain2_db": (20, 120), "gbw2_mhz": (10, 1e4), "s_offset_mv": (-20, 20), "noise_estimate_uv": (0, 1000),
+    "charge{}": (0.7, 1.2), "rf{}": (0.8, 1.25), "start{}_ns": (0, 20), "width{}_ns": (2.5, 7.5),
+    "lag{}_ns": (-1, 3), "sample{}_ns": (0, 2.5), "open{}_ns": (0, 5), "delay{}_bit0_ns": (0, 5),
+    "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
+}
+NAMES = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(PATHS) for name in PER_PATH]
+
+
+class FigureError(Exception):
+    pass
+
+
+def checked(figures):
+    """Every figure that the loop needs, as a float inside its range."""
+    values = {}
+    for name, kind in NAMES:
+        if name not in figures:
+            raise FigureError(f"block figure {name} is missing")
+        try:
+            value = float(figures[name])
+        except (TypeError, ValueError) as error:
+            raise FigureError(f"block figure {name} is {figures[name]!r}") from error
+        low, high = RANGES[kind]
+        if not (math.isfinite(value) and low <= value <= high):
+            raise FigureError(f"block figure {name} = {value} is outside {low} to {high}")
+        values[name] = value
+    return values
+
+
+def loop_from_figures(figures, noise=True):
+    """The model's loop at the blocks' figures, with the .noise estimate or without it."""
+    value = checked(figures)
+    path = range(PATHS)
+    unit = 1e3 * value["unit_kohm"]
+    rf = np.array([value[f"rf{k}"] for k in path])
+
+    # a window's charge over 0.6 V x T / Rf of the replica, for each reference, about the path's mean
+    skew = 0.5 * (value["d_vrefn"] - value["d_vrefp"])
+    charge = np.array([[value[f"charge{k}"] - skew, value[f"charge{k}"] + skew] for k in path])
+    depth = charge * rf[:, None]
+    width = depth.mean(axis=1) * kd1s.PERIOD
+
+    # the rectangle sits so that, through its lag, its charge reaches S at the measured centroid
+    centre = 1e-9 * np.array([value[f"open{k}_ns"] + 0.5 * value[f"width{k}_ns"] for k in path])
+    measured_lag = 1e-9 * np.array([value[f"lag{k}_ns"] for k in path])
+    lag = np.maximum(measured_lag, 0.0)
+    opens = centre + measured_lag - lag - 0.5 * width
+
+    regeneration = 1e-12 * np.array([value[f"regeneration{k}_ps"] for k in path])
+    decision = 1e-9 * np.array([[value[f"delay{k}_bit0_ns"], value[f"delay{k}_bit1_ns"]] for k in path])
+
+    return kd1s.Loop(
+        vref_ohm=REFERENCE_SOURCE_OHM,
+        unit=unit,
+        c1=1e-12 * value["c1_pf"], r2=1e3 * value["r2_kohm"], clead1=1e-12 * value["clead1_pf"],
+        r3=1e3 * value["r3_kohm"],
+        c2=1e-12 * value["c2_pf"], r4=1e3 * value["r4_kohm"], clead2=1e-12 * value["clead2_pf"],
+        gain1=10 ** (value["gain1_db"] / 20), gbw1=1e6 * value["gbw1_mhz"],
+        gain2=10 ** (value["gain2_db"] / 20), gbw2=1e6 * value["gbw2_mhz"],
+        s_offset=1e-3 * value["s_offset_mv"],
+        sample_delay=1e-9 * np.array([value[f"sample{k}_ns"] for k in path]),
+        decision_delay=decision,
+        regeneration=regeneration,
+        window_open=opens,
+        window_width=width,
+        depth=depth,
+        rf_error=rf - 1.0,
+        lag=lag,
+        noise_rms=1e-6 * value["noise_estimate_uv"] if noise else 0.0,
+    )
+
+
+def dc_error_mv(figures, rail, samples=8192, settle=400):
+    """The model's DC tracking error at a DC rail, in mV and signed (estimate less rail).
+
+    The noise estimate is left out, as in the transistor dc_track bench.
+    """
+    return kd1s.dc_error_mv(loop_from_figures(figures, noise=False), rail, samples, settle)

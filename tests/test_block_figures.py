@@ -1,0 +1,153 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import block_figures  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEP = 5e-12
+VDD = 1.8
+EDGE = 40e-12
+CLOCK_AT = 1.0e-9
+SAMPLE = [0.30e-9, 0.32e-9, 0.28e-9, 0.31e-9]
+OPENS = 2.9e-9
+MAGNITUDES = [0.1] * 4 + [0.1] * 8 + [0.03] * 8 + [0.01] * 8
+
+
+def ramp(time, at, rising=True):
+    share = np.clip((time - at) / EDGE + 0.5, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def clock_columns(sample=SAMPLE, frames=7, rotate=1):
+    time = np.arange(0, frames * 20e-9, STEP)
+    columns = {"time": time, "vdda": np.full(len(time), VDD)}
+    clock = ((time - CLOCK_AT) % 5e-9) < 2.5e-9
+    columns["clk200"] = np.where(time < CLOCK_AT, 0.0, VDD * clock)
+    for path in range(4):
+        level = np.zeros(len(time))
+        for frame in range(frames):
+            rise = CLOCK_AT + 5e-9 * (4 * frame + (path + rotate) % 4) + sample[path]
+            level = np.maximum(level, ramp(time, rise) - ramp(time, rise + 5e-9))
+        columns[f"ck{path}"] = level
+    return columns
+
+
+def expected_delay(overdrive, base, slope):
+    bit = 1 if overdrive > 0 else 0
+    return base[bit] + slope * math.log(0.1 / abs(overdrive))
+
+
+def delay_columns(base=(1.45e-9, 0.95e-9), slope=90e-12, invert=False):
+    columns = clock_columns()
+    time = columns["time"]
+    in2 = np.full(len(time), 0.9)
+    for slot, magnitude in enumerate(MAGNITUDES):
+        sign = (-1) ** (slot + slot // 4)
+        start = CLOCK_AT + 5e-9 * slot - 2.5e-9
+        in2[(time >= start) & (time < start + 5e-9)] = 0.9 + sign * magnitude
+    columns["in2"] = in2
+    columns["vcm"] = np.full(len(time), 0.9)
+    for path in range(4):
+        level = np.zeros(len(time))
+        edges = block_figures.rising_edges(time, columns[f"ck{path}"], VDD / 2)
+        for edge in edges:
+            overdrive = float(np.interp(edge - 0.1e-9, time, in2)) - 0.9
+            bit = (overdrive > 0) != invert
+            at = edge + expected_delay(overdrive, base, slope)
+            level = np.where(time < at - EDGE, level, ramp(time, at, bit))
+        columns[f"b{path}"] = level
+    return columns
+
+
+def test_printed_figures_are_read():
+    figures = block_figures.read_printed(CASES / "printed_loop.txt", ["pm2_deg", "gbw1_mhz", "s_offset_mv"])
+    assert figures == {"pm2_deg": pytest.approx(65.3991), "gbw1_mhz": pytest.approx(688.0),
+                       "s_offset_mv": pytest.approx(5.9479e-3)}
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_a_figure_printed_twice_keeps_its_last_value(tmp_path, order):
+    (tmp_path / "log").write_text(f"vn_uv = {order[0]}\nvn_uv = {order[1]}\n")
+    assert block_figures.read_printed(tmp_path / "log", ["vn_uv"])["vn_uv"] == order[1]
+
+
+def test_missing_printed_figure_fails():
+    with pytest.raises(BenchError, match="gain9_db"):
+        block_figures.read_printed(CASES / "printed_loop.txt", ["gain1_db", "gain9_db"])
+
+
+@pytest.mark.parametrize("name", ["pm1_deg", "pm2_deg"])
+def test_garbled_printed_figure_fails(name):
+    with pytest.raises(BenchError, match=name):
+        block_figures.read_printed(CASES / "printed_garbled.txt", [name])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError):
+        block_figures.read_printed(tmp_path / "none.log", ["vn_uv"])
+
+
+def test_clock_timing_known_answer():
+    starts = [1e9 * ((CLOCK_AT + 5e-9 * ((path + 1) % 4) + OPENS) % 20e-9) for path in range(4)]
+    figures = block_figures.clock_timing(clock_columns(), starts, [5.0] * 4)
+    for path in range(4):
+        assert figures[f"sample{path}_ns"] == pytest.approx(1e9 * SAMPLE[path], abs=2e-3)
+        assert figures[f"open{path}_ns"] == pytest.approx(1e9 * OPENS, abs=2e-3)
+
+
+def test_window_start_past_the_frame_end_wraps():
+    late = 4.5e-9
+    starts = [1e9 * ((CLOCK_AT + 5e-9 * path + late) % 20e-9) for path in range(4)]
+    assert starts[3] < 1
+    figures = block_figures.clock_timing(clock_columns(rotate=0), starts, [5.0] * 4)
+    assert figures["open3_ns"] == pytest.approx(1e9 * late, abs=2e-3)
+
+
+def test_window_a_state_away_fails():
+    starts = [1e9 * ((CLOCK_AT + 5e-9 * path + OPENS + 5e-9) % 20e-9) for path in range(4)]
+    with pytest.raises(BenchError, match="starts"):
+        block_figures.clock_timing(clock_columns(rotate=0), starts, [5.0] * 4)
+
+
+def test_clock_on_the_falling_edge_fails():
+    late = [value + 2.5e-9 for value in SAMPLE]
+    with pytest.raises(BenchError, match="rising edge"):
+        block_figures.clock_timing(clock_columns(sample=late), [5.0, 10.0, 15.0, 0.5], [5.0] * 4)
+
+
+def test_comparator_delay_known_answer():
+    figures = block_figures.delay_figures(delay_columns())
+    for path in range(4):
+        assert figures[f"delay{path}_bit0_ns"] == pytest.approx(1.45, abs=0.005)
+        assert figures[f"delay{path}_bit1_ns"] == pytest.approx(0.95, abs=0.005)
+        assert figures[f"regeneration{path}_ps"] == pytest.approx(90, abs=3)
+
+
+def test_comparator_delay_twice_the_slope():
+    figures = block_figures.delay_figures(delay_columns(slope=180e-12))
+    assert figures["regeneration2_ps"] == pytest.approx(180, abs=3)
+
+
+def test_bits_against_their_overdrive_fail():
+    with pytest.raises(BenchError, match="against the sign"):
+        block_figures.delay_figures(delay_columns(invert=True))
+
+
+def test_garbled_delay_file_fails(tmp_path):
+    target = tmp_path / "delay.txt"
+    target.write_text((CASES / "delay_garbled.txt").read_text())
+    with pytest.raises(BenchError):
+        block_figures.read_delays(target)
+
+
+def test_missing_delay_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        block_figures.read_delays(tmp_path / "delay.txt")
