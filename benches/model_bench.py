@@ -27,6 +27,7 @@ from wrdata import BenchError  # noqa: E402
 LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen)\.spice\s*$",
                           re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 CLOCK_SAVE = "save v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 CLOCK_WRITE = "wrdata clocks.txt v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 SIMULTANEOUS = 2
@@ -75,13 +76,31 @@ def simulate(folder, name):
     return log
 
 
+def without_mismatch(folder, header):
+    """The header with the kit's mismatch switched off, or the header itself when it is off."""
+    with open(header) as handle:
+        text = handle.read()
+    if not MISMATCH_ON.search(text):
+        return header
+    path = os.path.join(folder, "header_nominal.spice")
+    with open(path, "w") as handle:
+        handle.write(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
+    return path
+
+
 def block_simulations(folder, header, netlist):
-    """Every block figure that the model takes, from the decks at this corner."""
+    """Every block figure that the model takes, from the decks at this corner.
+
+    In a mismatch sample the loop and noise decks run without mismatch, because their
+    1 MOhm DC paths let the amplifiers' random offsets rail OTA2 and they then print
+    no figure; the paths, comparators and passives keep the sample's mismatch.
+    """
+    nominal = without_mismatch(folder, header)
     write_deck("windows.sp", folder, "windows", header, netlist, [CLOCK_SAVE], [CLOCK_WRITE])
     write_deck("delay.sp", folder, "delay", header, netlist)
     write_deck("passives.sp", folder, "passives", header, netlist)
-    write_deck("loop.sp", folder, "loop", header, netlist)
-    write_deck("noise.sp", folder, "noise", header, netlist)
+    write_deck("loop.sp", folder, "loop", nominal, netlist)
+    write_deck("noise.sp", folder, "noise", nominal, netlist)
     names = ["windows", "delay", "passives", "loop", "noise"]
     with ThreadPoolExecutor(SIMULTANEOUS) as pool:
         logs = dict(zip(names, pool.map(lambda name: simulate(folder, name), names)))

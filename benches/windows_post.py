@@ -230,7 +230,7 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         # the two references weigh equally, because the bits after settling are not split
         # evenly in every path and VREFP and VREFN deliver different charges
         means.append(0.5 * float(np.mean(path_charges[path_bits == 0]) + np.mean(path_charges[path_bits == 1])))
-        # unwrapped about the first window, so that a start near the frame's end does not average with one near its beginning
+        # unwrapped about the first window, as a start can lie either side of the frame's end
         starts = np.array([event["start"] for event in own])
         starts -= FRAME * np.round((starts - starts[0]) / FRAME)
         figures[f"start{path}_ns"] = 1e9 * float(np.mean(starts) % FRAME)
