@@ -1,9 +1,4 @@
-"""Measurements of the block simulations that feed the model bench.
-
-Printed figures are read from an ngspice log.  Clock timing is taken from the
-comparator clocks and clk200 of the windows deck, and comparator delay from the
-delay deck, where in2 is forced about VCM between sampling edges.
-"""
+"""Measurements of the block simulations that feed the model bench."""
 
 import math
 import re

@@ -1,11 +1,4 @@
-"""Model bench: block simulations at one corner or mismatch sample, then the model's SNDR.
-
-signoff runs it once for each corner and sample, in $SIGNOFF_DIR, with the corner's
-models in $SIGNOFF_HEADER and the listed cells (the quantizer from its extracted
-layout) in $SIGNOFF_NETLIST.  The decks are the project's windows, loop and noise
-decks and the delay and passives decks, each given those two files in place of its
-own cell includes.  Every figure is printed as 'name = value'.
-"""
+"""Model bench: block simulations at one corner or mismatch sample, then the model's SNDR."""
 
 import math
 import os
