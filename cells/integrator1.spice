@@ -7,12 +7,12 @@ xnet out mid s vssa integrator1_network
 .ends integrator1
 
 .subckt integrator1_network out mid s vssa
-* r2 = 5.5 kOhm, r2 c1 = 2.2 T, which the loop needs with its 3 ns of excess delay
-xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=15.76
+* r2 = 4.5 kOhm, r2 c1 = 1.8 T, which the loop needs with its 3 ns of excess delay
+xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=12.68
 * c1 = 2.0 pF
 xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* lead capacitor, 0.09 pF (0.48 ns with r2), cancels part of the pole that r2 makes with the s node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* lead capacitor, 0.107 pF (0.48 ns with r2), cancels part of the pole that r2 makes with the s node
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
 * wire estimates
 cw_s s vssa 40f

@@ -9,12 +9,12 @@ xnet in out mid s2 vssa integrator2_network
 .subckt integrator2_network in out mid s2 vssa
 * r3 = 100 kOhm, narrow to keep its capacitance off s2
 xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.35 l=99.5
-* r4 = 13 kOhm, r4 c2 = 1.3 T
-xr4 out mid vssa sky130_fd_pr__res_high_po w=1 l=38.85
+* r4 = 12 kOhm, r4 c2 = 1.2 T
+xr4 out mid vssa sky130_fd_pr__res_high_po w=1 l=35.78
 * c2 = 0.5 pF
 xc2 mid s2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* lead capacitor, 0.11 pF (1.4 ns with r4), against the pole that r4 makes with the s2 node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+* lead capacitor, 0.117 pF (1.4 ns with r4), against the pole that r4 makes with the s2 node
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=7.64 l=7.64
 
 * wire estimates
 cw_s2 s2 vssa 20f

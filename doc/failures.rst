@@ -224,9 +224,8 @@ Loop limit cycle
    60 x 3.5 um) flattened the transconductance to 100 MHz and more, but moved the mirror
    doublet next to the crossover. The second loop's phase margin fell to 18 to 40 degrees
    when both amplifiers changed, and with OTA1 alone changed the droop deck showed bursts
-   of 100 to 150 mV in the words. The zeros were moved instead. At R2 C1 = 2.2 T and
-   R4 C2 = 1.3 T, with the lead time constants kept near 0.48 and 1.4 ns, the behavioural
-   loop with 3.0 to 3.5 ns of extra delay keeps runs of 5 and about 61 dB of SQNR. On the
-   transistors with the extracted quantizer the runs at 1.70 V are at most 6 (mean 3.0),
-   the words from 1 us after the step stay within 6.4 mV (3.1 mV rms), and the droop row
-   reads 5.9 mV. The attempts are recorded in Droop step attempts.
+   of 100 to 150 mV in the words. The zeros were moved instead. At R2 C1 = 1.8 T and
+   R4 C2 = 1.2 T, with the lead time constants kept near 0.48 and 1.4 ns, the runs at
+   1.70 V on the transistors with the extracted quantizer are at most 6 equal bits, the
+   words from 1 us after the step stay within 7.9 mV of the rail pin, and the droop row
+   reads 7.9 mV. The attempts are recorded in Droop step attempts.

@@ -139,9 +139,41 @@ The last column is the worst word error from 1 us after the step, over 17 words.
      - 60.5 / 59.9 / 65.7
      - 5.92
      - 6.4
+   * - 1.8 T, 1.0 T
+     - 0.48, 1.40
+     - extracted
+     - 63.5 / 62.2 / not run
+     - 14.7
+     - 14.7
+   * - 1.8 T, 1.2 T
+     - 0.48, 1.40
+     - extracted
+     - 62.0 / 61.1 / 67.2
+     - 7.87
+     - 7.9
 
-The last version is kept (R2 = 5.5 kOhm, R4 = 13 kOhm, leads of 0.09 and 0.11 pF). On the
-extracted quantizer its runs at 1.70 V in the droop deck are at most 6 equal bits (mean
-3.0, against 2.4 in the behavioural loop without extra delay) and the words from 1 us
-after the step have 3.1 mV rms. pm1_deg is 82.7, 78.2 and 94.1 and vn_uv 77.0, 75.7 and
-86.0 (.noise estimates) at tt, ss and ff. The droop row is met with these cells.
+The zeros also set the model's SNDR, which the product model gives from the block
+simulations of each corner (model bench, extracted quantizer, .noise estimate added). Both
+resistors and capacitors move with the corner, so the zeros at ss_1v71_0c are about
+1.25 times, and at ff_1v89_100c about 0.8 times, their tt values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2 C1, R4 C2 at tt
+     - sndr_db (tt / ss / ff)
+   * - 1.32 T, 0.70 T
+     - 55.7 / 58.7 / 47.7
+   * - 2.2 T, 1.3 T
+     - 58.5 / 56.7 / 60.0
+   * - 1.8 T, 1.0 T
+     - 60.1 / 59.0 / not run
+   * - 1.8 T, 1.2 T
+     - 60.1 / 58.7 / 60.3
+
+The kept version is R2 C1 = 1.8 T and R4 C2 = 1.2 T (R2 = 4.5 kOhm, R4 = 12 kOhm, leads of
+0.107 and 0.117 pF), which meets the droop row on the extracted quantizer at 7.87 mV, with
+its words from 1 us after the step within 7.9 mV (2.2 mV rms about a mean of -3.1 mV) and
+runs of at most 6 equal bits, and keeps the model's SNDR at 58 dB or more at every corner.
+The stronger zeros of 2.2 T and 1.3 T track the droop better but leave 56.7 dB at
+ss_1v71_0c.
