@@ -7,6 +7,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -119,7 +121,7 @@ def block_simulations(folder, header, netlist):
     return figures
 
 
-def model_figures(figures):
+def model_figures(figures, record=None):
     """SNDR with the noise estimate, SQNR without it, swings at x = 0.8 and DC errors.
 
     The model takes the figures as printed, so that the same figures give the same
@@ -129,7 +131,8 @@ def model_figures(figures):
     result = {}
     loop = blocks.loop_from_figures(figures)
     # one run's figure moves by a few tenths of a dB with the noise draw, so three fixed draws are averaged in power
-    runs = [kd1s.tone_sndr(loop.with_values(noise_seed=seed), samples=SAMPLES)[0] for seed in NOISE_SEEDS]
+    runs = [kd1s.tone_sndr(loop.with_values(noise_seed=seed), samples=SAMPLES, record=record)[0]
+            for seed in NOISE_SEEDS]
     result["sndr_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
     quiet = blocks.loop_from_figures(figures, noise=False)
     result["sqnr_db"], _, _ = kd1s.tone_sndr(quiet, samples=SAMPLES)
@@ -153,8 +156,11 @@ def main():
         figures = block_simulations(folder, header, netlist)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        for name, value in model_figures(figures).items():
+        tones = []
+        for name, value in model_figures(figures, tones).items():
             print(f"{name} = {value:.6g}")
+        # the first noise draw's bits, for the datasheet's spectrum
+        np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
     except (BenchError, blocks.FigureError, kd1s.ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -387,7 +387,7 @@ def tone_gain(bits, wave):
 
 
 def tone_sndr(loop, samples=1 << 15, amplitude=0.200, centre=1.80, frequency=100e3,
-              osr=64):
+              osr=64, record=None):
     """SNDR of a sine about centre; the tone sits on a whole FFT bin.
 
     The bits must carry the tone with the gain of the conversion law, about one per
@@ -398,6 +398,8 @@ def tone_sndr(loop, samples=1 << 15, amplitude=0.200, centre=1.80, frequency=100
     tone = signal_bin / duration
     wave = amplitude * np.sin(2 * np.pi * tone * (np.arange(samples + 2 * PATHS) + 0.5) * PERIOD)
     bits, out1, out2 = simulate(loop, centre + wave, samples)
+    if record is not None:
+        record.append(bits)
     gain = tone_gain(bits, wave)
     if not 0.8 < gain < 1.25:
         raise ModelError(f"the bits carry the tone with a gain of {gain:.3f} per volt, not about 1")
