@@ -67,3 +67,11 @@ R4 C2 = 0.7 T (T = 5 ns). At x = 0.8 the model keeps OTA1's output within -0.28 
 +0.18 V of VCM and OTA2's within -0.03 to +0.06 V. Without the lead capacitors the same
 loop reaches 69.5 dB, so the lead capacitors, which the amplifiers need for phase margin,
 cost about 5 dB of SQNR. These figures are from the model, not from transistors.
+
+The two zeros are placed well above what an ideal loop needs. The amplifiers' finite
+crossover, their slow mirror path, the lag of each Rf and the gating delay make the loop
+act as if its feedback came about 3 ns later than the half sample, and with the zeros of
+an ideal loop (R2 C1 = 1.3 T, R4 C2 = 0.7 T) the transistor loop limit-cycled. R2 C1 is
+1.8 T and R4 C2 is 1.2 T, chosen with the product model, which takes each path's timing,
+charge and lag and both amplifiers' gain and bandwidth from block simulations, and checked
+with the droop bench on the transistors.
