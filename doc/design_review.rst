@@ -32,10 +32,11 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - R4 in series with C2 adds the second zero; R2 C1 and R4 C2 are set by the
        behavioural loop; t_w - t_pg is bounded to 0.2 ns.
-     - behavioural loop SQNR (model/choose.py) and integrator swings at x = 0.8.
-       The model sweep is run. The transistor transient at x = 0.8 with the swings
-       printed is not run yet. The transistor loop limit-cycles where the behavioural
-       loop does not (Design failures, loop limit cycle), which is open.
+     - model bench, which prints the SQNR with the noise estimate off and both
+       integrator swings at x = 0.8 from each corner's block figures, and model/choose.py.
+       Run at every corner. With the amplifiers' excess delay the zeros are 1.8 T and 1.2 T
+       (Design failures, loop limit cycle). The transistor transient at x = 0.8 is
+       dc_track at 2.10 V, run at every corner for the function row.
    * - R3
      - With one window held open the DC current into S is 10 to 41 uA, so both amplifiers
        rail in the operating point and .noise and AC loop gain are meaningless.
@@ -84,8 +85,8 @@ name the bench, test or run that covers the finding and where it stands in this 
      - Word peak error at most 4 mV and systematic error at 1.70 V at most 4 mV; rail
        from a 1 Ohm source, error taken against the vrail pin.
      - droop bench; dc_track at 1.70 V at tt as a project run (Project runs). Both run.
-       The droop run is no longer voided, and dc_track at 1.70 V is within 2.9 mV, but the
-       droop row misses (17.9 mV) because the loop limit-cycles, and it stays pending.
+       With the zeros moved for the loop's excess delay the droop row is met on the
+       extracted quantizer (Droop step attempts).
    * - R9
      - VREFN sinks 45 uA plus pulses, and each Ohm of source impedance costs about 0.1 mV.
      - minor
@@ -142,8 +143,10 @@ name the bench, test or run that covers the finding and where it stands in this 
        with resistor units sized for it. The model takes each path's charge from the
        mismatch samples and reports the worst.
      - path-spread row with 10 mismatch samples at tt on the extracted quantizer, and the
-       model's SNDR over samples. The row runs and misses, 0.090 to 0.279 % (Path spread
-       attempts). The model's part is not built yet.
+       model's SNDR over samples. The path-spread row runs and misses (Path spread
+       attempts). The model bench takes each path's charge, start, width and lag from
+       the windows deck, and the project row sndr_mismatch holds each of 5 mismatch
+       samples at tt to 58 dB.
    * - R15
      - A window lasts the period less the gap. A 240 ps gap at tt becomes about 380 ps at
        ss_1v71_0c and 180 ps at ff_1v89_100c, which moves D by -2.9 and +1.3 % and the
@@ -184,8 +187,9 @@ name the bench, test or run that covers the finding and where it stands in this 
        than 1 dB.
      - resistor units of 2.85 x 28.0 um. The windows bench prints the lag, 0.34 to 0.53 ns on
        the schematic and 0.40 to 0.55 ns on the extracted quantizer. Units of 5.73 um,
-       with 1.2 to 1.7 ns of lag, made the loop limit-cycle and were dropped. The
-       model's part is not built yet.
+       with 1.2 to 1.7 ns of lag, made the loop limit-cycle and were dropped. The model
+       carries each path's lag as a first-order delay of its current at S, and its SNDR
+       with the lag is the sndr row at every corner.
    * - R19
      - KLU and 1 us of weighting alone leave dc_track at 6 to 8 minutes a run and droop at
        20, and a whole run at 230 to 280 CPU-minutes, over two hours on two cores.
@@ -202,9 +206,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - bits[3:0] go straight into flops, and the flow constrains them to a maximum input
        delay of 19 ns and a minimum of 1 ns against clk50.
-     - the interface table in the README states the input delays. The RTL still adds the
-       bits ahead of its flops and the flow is not built yet, so the finding stays open
-       in the pending list.
+     - rtl/decimator.sv registers bits[3:0] with no logic ahead, and flow/decimator.sdc
+       sets the 19 ns and 1 ns input delays on bits and rst_n. The flow bench's setup and
+       hold rows run with those delays at the slow and fast corners with a 5 % derate.
    * - R21
      - In the windows bench at tt single windows delivered 0.885 to 0.965 of the ideal
        charge and the four paths averaged 0.944, 0.941, 0.897 and 0.911, a spread of about
