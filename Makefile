@@ -6,7 +6,7 @@ PYTHON_PACKAGES := pytest matplotlib gdstk
 
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
-.PHONY: all rtl cosim deps check test signoff demo tables delay gmid clean
+.PHONY: all rtl cosim deps check test signoff demo tables delay gmid match clean
 .PHONY: project-runs run-droop-budget run-reference run-startup run-reltol
 
 all: rtl cosim layout
@@ -100,13 +100,16 @@ run-startup: all
 	cat $(RUNS)/startup.log
 
 # sizing tables, committed with their generators
-tables: gmid delay
+tables: gmid delay match
 
 gmid:
 	python3 sizing/gmid.py
 
 delay:
 	python3 sizing/delay.py
+
+match:
+	python3 sizing/match.py
 
 clean:
 	rm -rf $(BUILD)

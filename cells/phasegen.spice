@@ -20,12 +20,13 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 .ends
 
 * input c is the ring input and sits at the top of the stack, its length lc sets the gap
-.subckt pg_nand3 a b c y vdd vss wn=2.0 wp=2.0 lc=0.15
+* the pull-up of b closes the window, so it has its own width wpb, wide for matching
+.subckt pg_nand3 a b c y vdd vss wn=2.0 wp=2.0 wpb=2.0 lc=0.15
 xn1 y c m1 vss sky130_fd_pr__nfet_01v8 w={wn} l={lc} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xn3 m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={wpb*0.29} as={wpb*0.29} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
@@ -44,23 +45,25 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 .ends
 
 * true single-phase flip-flop, rising edge of ck, output qb is the inverted sample and is dynamic while ck is low
-.subckt pg_tspc d ck qb vdd vss
+.subckt pg_tspc d ck qb vdd vss s=1
 * stage two and the output pull-up are widened so that the two-stage rising output is not much slower than the falling one
-xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 x1 d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp4 qb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* s scales every width, for the window register's matching
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*s} l=0.15 ad={0.29*s} as={0.29*s} pd={2*(1.0*s+0.29)} ps={2*(1.0*s+0.29)}
+xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w={1.0*s} l=0.15 ad={0.29*s} as={0.29*s} pd={2*(1.0*s+0.29)} ps={2*(1.0*s+0.29)}
+xn1 x1 d vss vss sky130_fd_pr__nfet_01v8 w={0.5*s} l=0.15 ad={0.145*s} as={0.145*s} pd={2*(0.5*s+0.29)} ps={2*(0.5*s+0.29)}
+xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*s} l=0.15 ad={0.29*s} as={0.29*s} pd={2*(1.0*s+0.29)} ps={2*(1.0*s+0.29)}
+xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w={1.5*s} l=0.15 ad={0.435*s} as={0.435*s} pd={2*(1.5*s+0.29)} ps={2*(1.5*s+0.29)}
+xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w={1.5*s} l=0.15 ad={0.435*s} as={0.435*s} pd={2*(1.5*s+0.29)} ps={2*(1.5*s+0.29)}
+xp4 qb x2 vdd vdd sky130_fd_pr__pfet_01v8 w={3.0*s} l=0.15 ad={0.87*s} as={0.87*s} pd={2*(3.0*s+0.29)} ps={2*(3.0*s+0.29)}
+xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
+xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
 .ends
 
-.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 hold_w=1.33
+.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 hold_w=1.33 close_wp=6.0 register_s=2
 
 * clock, the counter takes the pin and the window register its inverse
-xclkn clk clkn vdda vssa pg_inv wn=1.5 wp=3.0
+* the inverter is sized for the widened window register
+xclkn clk clkn vdda vssa pg_inv wn={1.5*register_s} wp={3.0*register_s}
 
 * wire estimates
 cw_clk clk vssa 5f
@@ -86,18 +89,21 @@ cw_ck3 ck3 vssa 10f
 
 * window register, the counter state half a clock later
 * one flop for each literal, so that every window closes on the falling edge of a flop output
-xwin1 q1 clkn p1b vdda vssa pg_tspc
-xwin2 q1b clkn p1 vdda vssa pg_tspc
-xwin3 q2b clkn p2 vdda vssa pg_tspc
-xwin4 q2 clkn p2b vdda vssa pg_tspc
+* these flops time both edges of every window, so they are widened by register_s against mismatch
+xwin1 q1 clkn p1b vdda vssa pg_tspc s={register_s}
+xwin2 q1b clkn p1 vdda vssa pg_tspc s={register_s}
+xwin3 q2b clkn p2 vdda vssa pg_tspc s={register_s}
+xwin4 q2 clkn p2b vdda vssa pg_tspc s={register_s}
 
 * window ring, window k waits for window k-1 to close
 * the ring input is taken ahead of the w and wb drivers, whose fbpath loads change with the bit
 * the literal that closes a window sits in the middle of the stack, so every window closes through the same input
-xn0 p2b p1b wa3 n0 vdda vssa pg_nand3 wn=2.0 wp=1.5 lc={ring_l}
-xn1 p1 p2b wa0 n1 vdda vssa pg_nand3 wn=2.0 wp=1.5 lc={ring_l}
-xn2 p2 p1 wa1 n2 vdda vssa pg_nand3 wn=2.0 wp=1.5 lc={ring_l}
-xn3 p1b p2 wa2 n3 vdda vssa pg_nand3 wn=2.0 wp=1.5 lc={ring_l}
+* the closing pull-up, close_wp, times the close of one window and the opening of the next, and at 1.5 um it set
+* most of the path spread, sizing/match_windows.txt gives the spread of the sizes tried
+xn0 p2b p1b wa3 n0 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
+xn1 p1 p2b wa0 n1 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
+xn2 p2 p1 wa1 n2 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
+xn3 p1b p2 wa2 n3 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 
 * window drivers, pass gate and inverter of equal delay so that w and wb cross together
 xwa0 n0 wa0 vdda vssa pg_pass wn=2.0 wp=4.0

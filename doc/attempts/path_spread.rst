@@ -105,3 +105,89 @@ path's charge is now the mean of its VREFP and VREFN charges.
 Three of the ten samples meet the row, and the worst is 0.279 %. Without mismatch the
 extracted quantizer reads 0.024 % (0.023 to 0.028 % over the corners), so what remains is
 mismatch: the 2.85 um units give about 0.07 % and the timing devices the rest.
+
+Attempt 2
+---------
+
+Cells: the committed feedback paths and resistor units, with a phase generator whose
+timing devices were widened where the window matching table (``python3 sizing/match.py``,
+phase generator and feedback paths with the kit's mismatch, Rf ideal, six seeds) showed
+the spread to come from. The pull-up of each window NAND3's closing literal, 1.5 um wide
+before, set most of the spread and is now 6 um (close_wp), and the four window-register
+flops and the clock inverter that drives them are twice as wide (register_s = 2). No
+device was added. Windows bench on the extracted quantizer, ``signoff sim`` with
+``--samples 10`` at tt_1v80_27c, run attempt2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.129
+     - 0.066
+     - 0.003
+     - 0.023
+     - 0.034
+     - 0.056
+     - 0.049
+     - 0.039
+     - 0.077
+     - 0.030
+
+Nine of the ten samples meet the row, and the worst is 0.129 % in sample 1, whose paths 2
+and 3 differ by 0.29 %. Without mismatch the extracted quantizer reads 0.024 %, as before.
+On the mismatch table the timing spread fell from 0.130 to 0.067 % rms over its six seeds.
+The samples are not paired with those of the committed cells: operating points of each
+sample's own deck and seed give other resistor values than before (the Rf spread of
+sample 2 reads 0.105 % with the committed cells and 0.048 % with these), so the kit's
+random draws moved with the new expressions.
+
+The bench takes each window's charge as its far end's voltage over the replica's Rf, so
+the mismatch of a path's own Rf reaches the figure only through the reference gate's
+divider. Read from those operating points, the four Rf of these ten samples spread by
+0.034 to 0.156 % (0.102 % and 0.156 % in samples 5 and 6). Folded into the bench's charges
+by their ratios, the spread would read 0.034 to 0.199 %, and four samples would miss.
+
+The cells are kept. At every corner the extracted quantizer's D stays within 0.7 % of its
+tt value, and the schematic's least gap is 75 ps at tt. The neighbour-bit spread exceeds
+0.1 % at tt and ss, as it did with the committed cells (0.104 and 0.110 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_vrefp
+     - d_vrefn
+     - neighbour_spread_pct
+     - gap_ps, schematic
+   * - tt_1v80_27c
+     - 0.9523
+     - 0.9683
+     - 0.101
+     - 75
+   * - ss_1v71_0c
+     - 0.9458
+     - 0.9637
+     - 0.110
+     - 100
+   * - ff_1v89_100c
+     - 0.9569
+     - 0.9697
+     - 0.095
+     - 54
+
+The dc_track bench with the extracted quantizer at tt_1v80_27c reads 3.7 mV at 1.65 V and
+6.7 mV at 1.95 V (run a2_dc), against 0.7 mV at 1.95 V with the committed cells. At 1.94
+and 1.96 V the same cells read 2.5 and 2.4 mV (run a2_dc_near), so most of the 1.95 V
+figure belongs to that rail's bit pattern and not to the 0.2 mV that the change of D
+accounts for.
