@@ -250,9 +250,11 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
                 neighbours.setdefault(key, []).append(event["charge"])
         for key in sorted(neighbours):
             figures[f"charge{path}_{key}"] = float(np.mean(neighbours[key]))
-    means = np.array(means)
+    # the charges are taken over the replica's resistance, so each path's own Rf enters here
+    delivered = np.array(means) / np.array([figures[f"rf{path}"] for path in range(PATHS)])
     figures["neighbour_spread_pct"] = spread
-    figures["path_spread_pct"] = 100 * float(np.sqrt(np.mean((means - means.mean()) ** 2)) / means.mean())
+    figures["path_spread_pct"] = 100 * float(np.sqrt(np.mean((delivered - delivered.mean()) ** 2))
+                                             / delivered.mean())
     figures["windows"] = len(events)
     return figures
 

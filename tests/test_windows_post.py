@@ -19,11 +19,12 @@ FALL_TAIL = EDGE * np.log(100)
 
 
 def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.0, bump=None,
-              excursion=0.0, follow=0.0):
+              excursion=0.0, follow=0.0, resistance=None):
     """Rectangular windows with exponential edges on the 5 ns grid.
 
     gaps[k] is the gap in front of window k and width[bit] the open time of a window
-    of that bit, both in seconds.  scale[k] scales path k's far-end swing, lag delays
+    of that bit, both in seconds.  scale[k] scales path k's far-end swing and current,
+    resistance[k] its Rf against the replica's, lag delays
     the S-side current by a first-order lag, tail lets the far end decay with that
     time constant after the close, and bump = (path, index, factor) scales one window.
     excursion moves S by that much, with the sign of the open window's reference, and
@@ -32,6 +33,7 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     gaps = gaps or [120e-12] * 4
     width = width or {0: 4.88e-9, 1: 4.88e-9}
     scale = scale or [1.0] * 4
+    resistance = resistance or [1.0] * 4
     time = np.arange(0, 20e-9 * len(frames), STEP)
     columns = {"time": time, "iref": np.full(len(time), UNIT), "vcm": np.full(len(time), VCM)}
     slot = np.floor((time - 2.5e-9) / 5e-9).astype(int)
@@ -52,10 +54,11 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
             level = scale[path]
             if bump and bump[0] == path and bump[1] == frame:
                 level *= bump[2]
+            current = UNIT * level / resistance[path]
             if bit:
-                n_current -= UNIT * shape
+                n_current -= current * shape
             else:
-                p_current += UNIT * shape
+                p_current += current * shape
             drive = shape
             if tail:
                 drive = rise * np.where(time < end, 1.0, np.exp(-np.clip((time - end) / tail, 0, None)))
@@ -67,7 +70,7 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
             start = frame * 20e-9 + path * 5e-9 + 2.5e-9
             own[(time > start) & (time < start + 5e-9)] = 1.0
         columns[f"vf{path}"] = VCM + far + follow * moving * (1 - own)
-        s_current = far / 0.6 * UNIT
+        s_current = far / 0.6 * UNIT / resistance[path]
         if lag:
             smooth = np.zeros(len(time))
             share = STEP / lag
@@ -197,12 +200,21 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_window_start_and_path_resistance():
-    scale = [1.0, 0.99, 1.0, 1.02]
-    figures = windows_post.analyse(synthetic(gaps=[120e-12, 200e-12, 120e-12, 120e-12], scale=scale))
+    resistance = [1.0, 0.99, 1.0, 1.02]
+    figures = windows_post.analyse(synthetic(gaps=[120e-12, 200e-12, 120e-12, 120e-12], resistance=resistance))
     for path in range(4):
         gap = 200e-12 if path == 1 else 120e-12
         assert figures[f"start{path}_ns"] == pytest.approx(2.5 + 5 * path + 1e9 * gap / 2, abs=2e-3)
-        assert figures[f"rf{path}"] == pytest.approx(scale[path], abs=1e-4)
+        assert figures[f"rf{path}"] == pytest.approx(resistance[path], abs=1e-4)
+
+
+@pytest.mark.parametrize("path", [1, 3])
+def test_path_spread_of_one_high_resistance(path):
+    resistance = [1.0] * 4
+    resistance[path] = 1.005
+    figures = windows_post.analyse(synthetic(resistance=resistance))
+    assert figures["path_spread_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
+    assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
 
 
 def test_path_resistance_follows_s():
