@@ -191,3 +191,52 @@ The dc_track bench with the extracted quantizer at tt_1v80_27c reads 3.7 mV at 1
 and 1.96 V the same cells read 2.5 and 2.4 mV (run a2_dc_near), so most of the 1.95 V
 figure belongs to that rail's bit pattern and not to the 0.2 mV that the change of D
 accounts for.
+
+The windows bench now divides each path's charge by that path's own Rf (printed as rf0 to
+rf3, the far end's drop over the pin current against the replica), so the row holds Rf
+and window width together. The same cells with the loop's zeros at 1.8 T and 1.2 T, read
+that way (windows bench, extracted quantizer, 10 samples at tt_1v80_27c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.211
+     - 0.041
+     - 0.042
+     - 0.067
+     - 0.117
+     - 0.195
+     - 0.081
+     - 0.086
+     - 0.074
+     - 0.119
+
+Six of the ten samples meet the row, and the worst is 0.211 %. Without mismatch it reads
+0.022 %.
+
+Analysis after attempt 2
+------------------------
+
+Seven 2.85 x 28.0 um units give each Rf about 0.09 % of body mismatch with the sign-off
+models' coefficient, and the rms spread of four such paths exceeds 0.1 % in about one
+sample in four from the resistors alone. The timing devices now add about 0.07 % rms. To
+hold every one of ten samples within 0.1 %, each path must match to about 0.045 % rms,
+which needs about four times the resistor area. The body capacitance grows with it, and
+the lag of the current at S (0.43 to 0.49 ns at tt now) would reach about 1.8 ns, or about
+0.9 ns with every resistor halved and C1 and C2 doubled (design review R18). Lags near
+1 ns made this loop limit-cycle before its zeros were moved, so that change must be taken
+through the product model and the droop bench together. It has not been made. The model's
+SNDR over the same mismatch samples is held by the project row sndr_mismatch, which is
+what the path spread threatens.
