@@ -60,6 +60,19 @@ Window driver load
    about 70 fF (45 fF on the complement). The gap on the Rf currents was then 20 to 33 ps.
    Larger drivers and a 0.6 um trim inverter give 110 to 125 ps over the corners.
 
+Path spread from the closing pull-up
+   The 1.5 um pull-up on each window NAND3's closing literal times both the close of one
+   window and the opening of the next, and its mismatch gave 0.13 % rms of timing spread
+   between paths in the window matching table (phase generator and fbpaths with the
+   kit's mismatch, ideal Rf, six seeds). A 6 um pull-up and a window register twice as
+   wide bring the table to 0.067 %.
+
+Widening without a target
+   Doubling the window drivers or the ring's pass gates and inverters left the timing
+   spread where it was, and doubling the hold inverter in W and L raised it from 0.067 to
+   0.093 % and cut the window charge by 1 %. Only the devices that the matching table
+   shows to set the spread are widened.
+
 Modulator
 ---------
 
@@ -140,6 +153,13 @@ Comparator kickback in the windows bench
    In one mismatch sample comparator 2 decided 0 with in2 50 mV above VCM, because the
    four StrongARM inputs pull in2 by about 35 mV through the bench's 2 kOhm at each clock
    edge. The bench now forces in2 100 mV either side of VCM through 500 Ohm.
+
+Path resistance left out of the path spread
+   The windows bench took each window's charge as the far end's voltage over the
+   replica's Rf, so a path's own Rf mismatch reached the path spread only through the
+   reference gate's share of the divider, and the row read 0.003 to 0.129 % where the
+   paths differed by up to 0.21 %. The bench now divides each path's charge by its own
+   Rf, measured as the far end's drop over the pin current in the middle of the window.
 
 Layout
 ------
