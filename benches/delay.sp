@@ -19,19 +19,20 @@ cb3 b3 0 8f
 cclk50 clk50 0 8f
 
 * in2 about vcm, changed between sampling edges: a settling frame at 100 mV, then two frames
-* each at 100, 30 and 10 mV; the sign alternates from slot to slot and from frame to frame,
+* each at 100, 50 and 25 mV; the sign alternates from slot to slot and from frame to frame,
 * so every path flips at every sample and sees both signs of each overdrive
+* the least overdrive stays clear of the comparators' mismatch offsets, so that every sample flips
 vforce force 0 pwl(
 + 0n 1.000 3.45n 1.000 3.55n 0.800 8.45n 0.800 8.55n 1.000 13.45n 1.000
 + 13.55n 0.800 18.45n 0.800 18.55n 0.800 23.45n 0.800 23.55n 1.000 28.45n 1.000
 + 28.55n 0.800 33.45n 0.800 33.55n 1.000 38.45n 1.000 38.55n 1.000 43.45n 1.000
 + 43.55n 0.800 48.45n 0.800 48.55n 1.000 53.45n 1.000 53.55n 0.800 58.45n 0.800
-+ 58.55n 0.870 63.45n 0.870 63.55n 0.930 68.45n 0.930 68.55n 0.870 73.45n 0.870
-+ 73.55n 0.930 78.45n 0.930 78.55n 0.930 83.45n 0.930 83.55n 0.870 88.45n 0.870
-+ 88.55n 0.930 93.45n 0.930 93.55n 0.870 98.45n 0.870 98.55n 0.890 103.45n 0.890
-+ 103.55n 0.910 108.45n 0.910 108.55n 0.890 113.45n 0.890 113.55n 0.910 118.45n 0.910
-+ 118.55n 0.910 123.45n 0.910 123.55n 0.890 128.45n 0.890 128.55n 0.910 133.45n 0.910
-+ 133.55n 0.890 138.45n 0.890 138.55n 0.890)
++ 58.55n 0.850 63.45n 0.850 63.55n 0.950 68.45n 0.950 68.55n 0.850 73.45n 0.850
++ 73.55n 0.950 78.45n 0.950 78.55n 0.950 83.45n 0.950 83.55n 0.850 88.45n 0.850
++ 88.55n 0.950 93.45n 0.950 93.55n 0.850 98.45n 0.850 98.55n 0.875 103.45n 0.875
++ 103.55n 0.925 108.45n 0.925 108.55n 0.875 113.45n 0.875 113.55n 0.925 118.45n 0.925
++ 118.55n 0.925 123.45n 0.925 123.55n 0.875 128.45n 0.875 128.55n 0.925 133.45n 0.925
++ 133.55n 0.875 138.45n 0.875 138.55n 0.875)
 rforce force in2 500
 
 .options klu method=gear
