@@ -93,7 +93,7 @@ name the bench, test or run that covers the finding and where it stands in this 
      - References come from 5 Ohm sources; a budget line for the drop.
      - every bench feeds the references through 5 Ohm (benches/sources.spice); the
        10-times run at 1.65 and 1.80 V is a project run (Project runs). Run. The slope is
-       0.079 and 0.109 mV per Ohm on the committed cells.
+       0.084 and 0.120 mV per Ohm on the cells of 27a4c77.
    * - R10
      - The rows imply about 75 ngspice runs, not 30.
      - major
@@ -107,9 +107,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - minor
      - The datasheet states the power-up order, VDDA first.
      - start-up transient ramping VDDA with the clock running, a project run (Project
-       runs). Run. No reference rises above VDDA in the stated order, and the largest 20 ns
-       pin current before the references are up is 72 uA. The datasheet is not written
-       yet.
+       runs). Run on the cells of 27a4c77. No reference rises above VDDA in the stated
+       order, and the largest 20 ns pin current before the references are up is 72 uA. The
+       datasheet states the order.
    * - R12
      - The windows bench took a window from the Rf current at S. S moves by -47 to +36 mV
        at each window edge, so a dumped far end keeps every Rf above 1 % of its
@@ -120,8 +120,8 @@ name the bench, test or run that covers the finding and where it stands in this 
        its on-value. The Rf current outside the window is printed apart as tail charge.
      - windows bench on the reference-pin currents, with the tail charge printed apart,
        and a post-script test in which two overlapping pulses must fail. Met on the
-       schematic at every corner (86 to 103 ps). On the extracted quantizer the
-       reference gates' drain-source coupling makes it read -694 to -1079 ps, pending
+       schematic at every corner (54 to 100 ps). On the extracted quantizer the
+       reference gates' drain-source coupling makes it read -677 to -1066 ps, pending
        (Extracted window gap attempts).
    * - R13
      - Each far end carried about 160 fF of reference and dump gate junctions. The
@@ -132,7 +132,7 @@ name the bench, test or run that covers the finding and where it stands in this 
        far end, and D re-centred on the charge delivered at tt.
      - windows bench prints the reference charge, the charge into S and D for each reference.
        Gates of 322 and 283 Ohm, 28 fF on the schematic far end and about 31 fF of
-       extracted wiring. D is 0.953 to 0.962 (VREFP) and 0.968 to 0.974 (VREFN) on the
+       extracted wiring. D is 0.946 to 0.957 (VREFP) and 0.964 to 0.970 (VREFN) on the
        extracted quantizer over the corners.
    * - R14
      - Path charges with a four-periodic error fold the shaped noise at fs/4 and fs/2 into
@@ -154,9 +154,9 @@ name the bench, test or run that covers the finding and where it stands in this 
      - major
      - Gap about 80 ps at tt and within 50 ps of that at every corner, so D stays within
        1 % of its tt value.
-     - windows bench at every corner. On the schematic the gap is 86, 103 and 101 ps (tt, ss,
-       ff) and D moves by at most 0.4 % from tt, and by at most 0.6 % on the extracted
-       quantizer. dc_error is met at every corner on the extracted quantizer.
+     - windows bench at every corner. On the schematic the gap is 75, 100 and 54 ps (tt, ss,
+       ff), and on the extracted quantizer D moves by at most 0.7 % from tt. dc_error is
+       met at every corner on the extracted quantizer.
    * - R16
      - Through the noise bench's 1 MOhm DC paths out2 moves about 10 mV for each nA into
        S. With 300 Ohm gates the VREFN gate gains about 36 Ohm against the VREFP gate at
@@ -198,7 +198,9 @@ name the bench, test or run that covers the finding and where it stands in this 
        the word allows, mismatch rows of at most 10 samples, and a whole run of at most
        200 CPU-minutes.
      - README run-time table from the run folders of a whole run, with its CPU time.
-       core_droop has 398 MOSFETs, and every transient deck uses KLU.
+       core_droop has 398 MOSFETs, and every transient deck uses KLU. The whole run of
+       .ci/run on a clean clone of 27a4c77, with the model, agreement, logic and flow
+       benches, took 145.5 CPU-minutes and 26.7 minutes on 8 cores.
    * - R20
      - The decimator adds bits[3:0] before its flops. Bit 3 is valid about 1.3 ns before
        clk50 rises, so a slow adder path misses setup while a flow constrained by the
@@ -218,6 +220,7 @@ name the bench, test or run that covers the finding and where it stands in this 
        after it. The neighbour-bit spread is held within 0.1 % and the path spread within
        0.1 % rms.
      - windows bench prints each window's charge by path and neighbour bits. On the schematic
-       the neighbour-bit spread is 0.055 to 0.060 % and the path spread without mismatch
-       0.034 to 0.050 % (first definition), and on the extracted quantizer 0.10 to 0.11 % and 0.023 to
-       0.028 %. The path-spread row over mismatch misses (R14).
+       the neighbour-bit spread was 0.055 to 0.060 % before the window register was widened.
+       On the extracted quantizer the neighbour-bit spread is 0.099 to 0.113 %, just over
+       the 0.1 % aim at tt and ss, and the path spread without mismatch 0.015 to 0.039 %.
+       The path-spread row over mismatch misses (R14).

@@ -39,8 +39,10 @@ quantizer a layout, the runs simulate its extracted netlist, and ``RUN_FLAGS=--s
 keeps its schematic. scripts/dc_runs.py reads the run folders, fails on a
 missing figure or an ngspice error, and prints the table, the run times and the slopes.
 
-Every figure below is from the schematic netlists with junction areas and estimated wire
-loads, at tt_1v80_27c. None is from an extracted layout or from the model.
+Every figure below is at tt_1v80_27c and from the transistors, never from the model. The
+amplifiers, bias and phase generator are schematics with junction areas and estimated wire
+loads, and each section says whether the quantizer was its schematic or its extracted
+layout.
 
 Start-up bench
 --------------
@@ -233,8 +235,8 @@ against 1065 ns on the first circuit. Its reference pins peak at 93 (VREFP), 126
 references are up, which is again the rail current through the resistors. The droop run took
 3.7 minutes and the start-up run 4.4 minutes.
 
-Results on the committed cells
-------------------------------
+Results on the cells of c0ae476
+-------------------------------
 
 These runs used the cells of commit c0ae476 (the redesigned paths with 2.85 x 28.0 um units)
 from a clean copy of that tree, with the extracted quantizer, at tt_1v80_27c, three runs at
@@ -312,3 +314,82 @@ In the start-up run the references are up at 448.5 ns and the bits settle at 172
 the rail's current through Rin and Roff into the unpowered pin, below the 81 uA that VREFN
 carries over 20 ns in normal operation on the first circuit. No reference rises above
 VDDA in this order.
+
+Results on the retuned loop
+---------------------------
+
+These runs used the cells of commit 27a4c77: the extracted quantizer, the loop's zeros at
+R2 C1 = 1.8 T and R4 C2 = 1.2 T, and the phase generator with the widened window
+register. They were made with ``make project-runs RUN_JOBS=3`` in the clean clone of that
+commit after its whole CI run, with no other simulation on the machine.
+
+.. list-table:: dc_track runs
+   :header-rows: 1
+
+   * - Run
+     - Rail
+     - vref_ohm
+     - reltol
+     - Rail estimate
+     - error_mv
+     - Minutes
+   * - droop budget (R8)
+     - 1.70 V
+     - 5
+     - 3e-3
+     - 1.696778 V
+     - 3.18
+     - 1.8
+   * - reference (R9)
+     - 1.65 V
+     - 5
+     - 3e-3
+     - 1.645648 V
+     - 4.32
+     - 1.7
+   * - reference (R9)
+     - 1.65 V
+     - 50
+     - 3e-3
+     - 1.649408 V
+     - 0.55
+     - 1.6
+   * - reference (R9)
+     - 1.80 V
+     - 5
+     - 3e-3
+     - 1.798645 V
+     - 1.31
+     - 1.6
+   * - reference (R9)
+     - 1.80 V
+     - 50
+     - 3e-3
+     - 1.804061 V
+     - 4.11
+     - 1.7
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 1e-3
+     - 1.645332 V
+     - 4.63
+     - 2.1
+   * - tolerance
+     - 1.65 V
+     - 5
+     - 3e-3 (CI)
+     - 1.645648 V
+     - 4.32
+     - 1.3
+
+The systematic error at 1.70 V is 3.2 mV, inside the 4 mV line of the droop budget. The
+slope against the reference impedance is 0.084 mV per Ohm at 1.65 V and 0.120 mV per Ohm at
+1.80 V, so the 5 Ohm of every bench costs at most 0.6 mV, the line of the DC budget. The
+relaxed tolerance moves the 1.65 V estimate by 0.32 mV.
+
+In the start-up run the references are up at 448.2 ns and the bits settle at 919.5 ns,
+471 ns after the references. The reference pins peak at 83 (VREFP), 119 (VREFN) and 190 uA
+(VCM) over 1 ns, and the largest 20 ns mean before the references are up is 72 uA (VREFN),
+the rail's current through Rin and Roff into the unpowered pin, with 68 uA into VCM. No
+reference rises above VDDA in this order. The run took 3.9 minutes.
