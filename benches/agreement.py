@@ -47,13 +47,7 @@ def agreement(model_errors, transistor_errors):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"agreement: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = model_bench.signoff_files()
         figures = model_bench.block_simulations(folder, header, netlist)
         model_errors = {rail: blocks.dc_error_mv(figures, rail) for rail in RAILS}
         transistor_errors = {rail: transistor_error_mv(folder, header, netlist, rail) for rail in RAILS}

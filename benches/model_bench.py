@@ -144,15 +144,17 @@ def model_figures(figures, record=None):
     return result
 
 
+def signoff_files():
+    """Run folder, model header and cell netlist that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set") from error
+
+
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_bench: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = signoff_files()
         figures = block_simulations(folder, header, netlist)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -1,11 +1,4 @@
-"""The loop of the model from the block figures of one corner or mismatch sample.
-
-The figures are those that the model bench prints: the integrator networks and one
-resistor unit from the passives deck, each path's charge, resistance, start, width
-and lag from the windows deck, its sampling edge from the same deck's clocks, its
-comparator delay from the delay deck, the amplifiers from the loop deck and the
-rail-referred noise from the noise deck (a .noise estimate).
-"""
+"""The model's loop from the block figures that the model bench prints for one corner or sample."""
 
 import math
 

@@ -1,13 +1,6 @@
-"""Sweep the two zero time constants and the R4 lead with the full model, print SQNR and swings.
-
-Run from the project root on the log of one model bench run, which holds the block
-figures of its corner:
+"""Sweep of the two zeros and the R4 lead with the full model, from one model bench log.
 
     python3 model/choose.py build/work/model/tt/spec/model/tt_1v80_27c/command.log
-
-C1 and C2 are held, R2 and R4 set each zero, and the R2 lead keeps its time constant.
-The noise estimate is left out, so the figure is the loop's own SQNR, the power mean
-over three tone frequencies.  Swings are the extremes about VCM at x = 0.8.
 """
 
 import itertools
