@@ -320,7 +320,7 @@ Results on the retuned loop
 
 These runs used the cells of commit 27a4c77: the extracted quantizer, the loop's zeros at
 R2 C1 = 1.8 T and R4 C2 = 1.2 T, and the phase generator with the widened window
-register. They were made with ``make project-runs RUN_JOBS=3`` in the clean clone of that
+register, the same cells and decks as commit 612d504. They were made with ``make project-runs RUN_JOBS=3`` in the clean clone of that
 commit after its whole CI run, with no other simulation on the machine.
 
 .. list-table:: dc_track runs
