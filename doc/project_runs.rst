@@ -318,10 +318,11 @@ VDDA in this order.
 Results on the retuned loop
 ---------------------------
 
-These runs used the cells of commit 27a4c77: the extracted quantizer, the loop's zeros at
-R2 C1 = 1.8 T and R4 C2 = 1.2 T, and the phase generator with the widened window
-register, the same cells and decks as commit 612d504. They were made with ``make project-runs RUN_JOBS=3`` in the clean clone of that
-commit after its whole CI run, with no other simulation on the machine.
+These runs used the cells of commit 27a4c77, which are those of 612d504: the extracted
+quantizer, the loop's zeros at R2 C1 = 1.8 T and R4 C2 = 1.2 T, and the phase generator
+with the widened window register. They were made with ``make project-runs RUN_JOBS=3`` in
+the clean clone of 27a4c77 after its whole CI run, with no other simulation on the
+machine.
 
 .. list-table:: dc_track runs
    :header-rows: 1
