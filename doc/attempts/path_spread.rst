@@ -240,3 +240,63 @@ the lag of the current at S (0.43 to 0.49 ns at tt now) would reach about 1.8 ns
 through the product model and the droop bench together. It has not been made. The model's
 SNDR over the same mismatch samples is held by the project row sndr_mismatch, which is
 what the path spread threatens.
+
+Attempt 3
+---------
+
+Cells: the cells of 612d504 with every resistor unit of the quantizer at 5.73 x 57.55 um
+(about four times the area, the same resistance) and the window register three times as
+wide (register_s = 3). Windows bench on the quantizer's schematic, ``signoff sim`` with
+``--schematic --samples 10`` at tt_1v80_27c, in a copy of the tree. The cells were not
+drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.358
+     - 0.368
+     - 0.297
+     - 0.361
+     - 0.389
+     - 0.328
+     - 0.370
+     - 0.361
+     - 0.303
+     - 0.352
+   * - each sample's charges over the nominal run's
+     - 0.021
+     - 0.044
+     - 0.069
+     - 0.044
+     - 0.062
+     - 0.034
+     - 0.019
+     - 0.009
+     - 0.118
+     - 0.078
+
+Without mismatch the row reads 0.359 %. With these units the current at S lags the
+reference gate by 1.14 to 1.29 ns, and in the middle of a window the far end's drop over
+the pin current is not yet the resistance, so the bench reads each Rf 6 to 7 % low and
+1 % apart between paths. The row then measures the bench, not the paths. The second row of
+the table takes that pattern out by dividing each sample's four delivered charges by the
+nominal run's. On that reading nine of the ten samples are within 0.1 % and the worst is
+0.118 %, against 0.191 % for the 2.85 um units of 612d504 read the same way.
+
+The cells are not kept. Their lag is more than twice that of the committed units, and the
+loop has not been checked with it, and the windows bench would need a DC measurement of
+each Rf to read such lines. With these three attempts the row is out of reach in this tree:
+the resistor area that brings the mismatch near 0.1 % gives a lag that the loop and its
+zeros were not chosen for.
