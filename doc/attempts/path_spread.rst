@@ -265,16 +265,16 @@ drawn.
      - 9
      - 10
    * - path_spread_pct
-     - 0.358
-     - 0.368
-     - 0.297
-     - 0.361
+     - 0.363
+     - 0.377
+     - 0.329
+     - 0.325
      - 0.389
-     - 0.328
-     - 0.370
-     - 0.361
-     - 0.303
+     - 0.342
      - 0.352
+     - 0.359
+     - 0.297
+     - 0.315
    * - each sample's charges over the nominal run's
      - 0.021
      - 0.044
