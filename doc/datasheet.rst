@@ -312,8 +312,10 @@ windows_drawn row.
 
 The path spread reads up to 0.211 % over 10 mismatch samples at tt, against the
 project's own limit of 0.1 %. Each path's Rf of seven 2.85 x 28.0 um units carries about
-0.09 % of mismatch and the timing devices about 0.07 % rms. The model's SNDR over 5
-mismatch samples stays at 59.35 dB or more.
+0.09 % of mismatch and the timing devices about 0.07 % rms. Three attempts are recorded
+in Path spread attempts, and the resistor area that would meet the limit more than doubles
+the lag of each path's current at S. The model's SNDR over 5 mismatch samples stays at
+59.35 dB or more.
 
 The SNDR stretch of 62 dB is not reached at any corner (58.2 to 60.2 dB).
 

@@ -143,8 +143,8 @@ name the bench, test or run that covers the finding and where it stands in this 
        with resistor units sized for it. The model takes each path's charge from the
        mismatch samples and reports the worst.
      - path-spread row with 10 mismatch samples at tt on the extracted quantizer, and the
-       model's SNDR over samples. The path-spread row runs and misses (Path spread
-       attempts). The model bench takes each path's charge, start, width and lag from
+       model's SNDR over samples. The path-spread row runs and misses, 0.211 % worst,
+       after three recorded attempts (Path spread attempts). The model bench takes each path's charge, start, width and lag from
        the windows deck, and the project row sndr_mismatch holds each of 5 mismatch
        samples at tt to 58 dB.
    * - R15
