@@ -20,18 +20,12 @@ RAIL_LINE = re.compile(r"^xsrc .*\brail=\{vrail\}", re.MULTILINE)
 
 def transistor_error_mv(folder, header, netlist, rail):
     """Signed DC error of the whole modulator at one rail, from its own dc_track run."""
+    with open(os.path.join(ROOT, "benches", "dc_track.sp")) as handle:
+        if not RAIL_LINE.search(handle.read()):
+            raise BenchError("dc_track.sp no longer sets its rail from {vrail}")
     run = os.path.join(folder, f"dc_track_{rail:.2f}")
     os.makedirs(run, exist_ok=True)
-    path = model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist)
-    with open(path) as handle:
-        deck = handle.read()
-    if not RAIL_LINE.search(deck):
-        raise BenchError("dc_track.sp no longer sets its rail from {vrail}")
-    lines = deck.splitlines()
-    lines.insert(3, f".param vrail = {rail}")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
+    model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist, parameters=[f".param vrail = {rail}"])
     model_bench.simulate(run, "dc_track")
     columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS)
     estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns))

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,7 +24,6 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 CLOCK_SAVE = "save v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 CLOCK_WRITE = "wrdata clocks.txt v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
-SIMULTANEOUS = 1
 SAMPLES = 1 << 16
 NOISE_SEEDS = (1, 2, 3)
 SWING_RAIL = 2.10
@@ -33,8 +31,11 @@ SWING_SAMPLES = 4000
 DC_RAILS = (1.65, 1.80, 1.95)
 
 
-def write_deck(template, folder, name, header, netlist, before_run=(), before_end=()):
-    """A copy of a bench deck that takes its cells from the netlist and its models from the header."""
+def write_deck(template, folder, name, header, netlist, before_run=(), before_end=(), parameters=()):
+    """A copy of a bench deck that takes its cells from the netlist and its models from the header.
+
+    parameters are .param lines placed after the includes, for decks whose rows set them.
+    """
     with open(os.path.join(ROOT, "benches", template)) as handle:
         lines = handle.read().splitlines()
     body = []
@@ -49,7 +50,7 @@ def write_deck(template, folder, name, header, netlist, before_run=(), before_en
         body.append(line.replace("$ROOT", ROOT))
     if before_run and "run" not in [line.strip().lower() for line in lines]:
         raise BenchError(f"{template} has no run line")
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + list(parameters) + body
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
@@ -96,9 +97,7 @@ def block_simulations(folder, header, netlist):
     write_deck("passives.sp", folder, "passives", header, netlist)
     write_deck("loop.sp", folder, "loop", nominal, netlist)
     write_deck("noise.sp", folder, "noise", nominal, netlist)
-    names = ["windows", "delay", "passives", "loop", "noise"]
-    with ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        logs = dict(zip(names, pool.map(lambda name: simulate(folder, name), names)))
+    logs = {name: simulate(folder, name) for name in ["windows", "delay", "passives", "loop", "noise"]}
 
     figures = {}
     windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))

@@ -1,25 +1,4 @@
-"""Window gaps, widths and charges for the windows bench.
-
-The deck writes, at the simulator's own time points, the current into each path's
-reference pins (ip0 to ip3 from VREFP, in0 to in3 from VREFN), the voltages at the
-S-side tap (vr0 to vr3) and at the far end (vf0 to vf3) of each feedback resistor,
-S (vs), VCM (vcm), and the current of a replica of Rf with 0.6 V across it (iref).
-
-A window is open while its path draws current from VREFP or VREFN above 1 % of its
-on-value.  Its charge is what its far end drives into S: the far end's voltage above
-VCM over Rf, from BEFORE ahead of the opening to AFTER past the close.  For a linear
-RC line that is all of the charge the far end sends to S, whatever the line's delay.
-S's own excursion drives a current through every Rf that the far end does not, and the
-loop sees it through all of S's conductance at once, so it is left out of the charge,
-with the part of the held far end's voltage that follows S; the charge that crossed
-the S-side tap over one frame is printed beside it (_at_s).
-The lag and the tail are taken from the S-side current less S's own share, (S - VCM)
-over Rf: the lag as its centroid after the window's centre, the tail as its charge
-after the close.  Charges are ratios of 0.6 V x 5 ns / Rf, which is iref x 5 ns.
-Each path's resistance is the far end's voltage above S over its pin current in the
-middle half of the window, as a ratio of the replica's Rf, and each window's start is
-given as its place in the deck's 20 ns frame.
-"""
+"""Window gaps, widths, charges, lags and path resistances for the windows bench."""
 
 import os
 import sys
@@ -166,6 +145,9 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         for start, end, bit in windows:
             sign = -1.0 if bit else 1.0
             held = (time < start) | (time > end)
+            # the charge is the far end's drive into S over the replica's Rf, which for a linear
+            # RC line is all that the far end sends to S whatever the line's delay; S's own
+            # excursion reaches the loop through all of S's conductance, so it is left out
             drive = (far - np.where(held, share, 0.0) * excursion) * conductance
             charge = sign * integral(time, drive, start - BEFORE, end + AFTER)
             tail = sign * integral(time, from_far, end, end + AFTER)
@@ -176,6 +158,7 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
             pin = columns[f"in{path}"] if bit else columns[f"ip{path}"]
             if not np.all(np.abs(pin[middle]) > 0.5 * unit):
                 raise BenchError(f"path {path} pin current sags in the window at {start * 1e9:.2f} ns")
+            # the path's own Rf, far end above S over the pin current in the window's middle half
             resistance = float(np.median((columns[f"vf{path}"][middle] - columns["vs"][middle]) / pin[middle]))
             events.append({"start": start, "end": end, "path": path, "bit": bit,
                            "charge": charge / unit_charge, "tail": tail / unit_charge,

@@ -170,6 +170,14 @@ resistors and capacitors move with the corner, so the zeros at ss_1v71_0c are ab
      - 60.1 / 59.0 / not run
    * - 1.8 T, 1.2 T
      - 60.1 / 58.7 / 60.3
+   * - 1.8 T, 1.2 T, widened window register, whole run of 612d504
+     - 59.2 / 58.2 / 60.2
+
+The first two rows come from ``signoff sim``. The two rows at 1.8 T before the last ran the
+model bench's command directly on the block netlists of earlier signoff runs, without
+signoff's ngspice settings (ngbehavior=hsa and the others of its .spiceinit), which moved
+the SNDR by up to 0.4 dB against a run through signoff on the same cells. The last row is
+the whole run of 612d504, on the cells that are kept.
 
 The kept version is R2 C1 = 1.8 T and R4 C2 = 1.2 T (R2 = 4.5 kOhm, R4 = 12 kOhm, leads of
 0.107 and 0.117 pF), which meets the droop row on the extracted quantizer at 7.87 mV, with
