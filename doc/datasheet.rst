@@ -158,7 +158,7 @@ VDDA, the largest 20 ns mean of a reference-pin current before the references ar
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 612d504,
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 21cae39,
 except where its row names another run, at the corners
 tt_1v80_27c, ss_1v71_0c (slow process, 1.71 V, 0 C) and ff_1v89_100c (fast process,
 1.89 V, 100 C). Minimum and maximum are over the three corners. The source column says

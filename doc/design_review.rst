@@ -199,8 +199,8 @@ name the bench, test or run that covers the finding and where it stands in this 
        200 CPU-minutes.
      - README run-time table from the run folders of a whole run, with its CPU time.
        core_droop has 398 MOSFETs, and every transient deck uses KLU. The whole run of
-       .ci/run on a clean clone of 612d504, with the model, agreement, logic and flow
-       benches, took 145.8 CPU-minutes and 27.8 minutes on 8 cores.
+       .ci/run on a clean clone of 21cae39, with the model, agreement, logic and flow
+       benches, took 154.4 CPU-minutes and 28.0 minutes on 8 cores.
    * - R20
      - The decimator adds bits[3:0] before its flops. Bit 3 is valid about 1.3 ns before
        clk50 rises, so a slow adder path misses setup while a flow constrained by the

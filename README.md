@@ -18,7 +18,7 @@ simulates the loop between events.
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 612d504
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 21cae39
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias and phase
@@ -66,25 +66,26 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 612d504 took 27.8 minutes of wall time
-and 145.8 CPU-minutes (user and system time of the run and every process under it) on 8
-cores, against a budget of 200 CPU-minutes. The times below are wall minutes of each run,
-from the file times of its run folder, with up to eight runs at once, each ngspice run on
-one thread. The flow runs OpenROAD on as many threads as the machine has, and took 8 to 9
-CPU-minutes in runs outside CI.
+The whole run of `.ci/run` on the clean clone of 21cae39 took 28.0 minutes of wall time
+and 154.4 CPU-minutes (user and system time of the run and every process under it) on 8
+cores, against a budget of 200 CPU-minutes. An earlier whole run of 612d504, with the same
+cells and decks and the same figures, took 27.8 minutes and 145.8 CPU-minutes. The times
+below are wall minutes of each run of 21cae39, from the file times of its run folder, with
+up to eight runs at once, each ngspice run on one thread. The flow runs OpenROAD on as many
+threads as the machine has, and took 8 to 9 CPU-minutes in runs outside CI.
 
 | Bench | Configuration | Runs | Minutes a run |
 |---|---|---|---|
-| dc_track | core_droop | 15 | 1.9 to 2.3 |
-| windows | core_droop | 13 (3 corners, 10 mismatch samples) | 1.5 to 1.9 |
-| model | core_droop | 8 (3 corners, 5 mismatch samples), and 3 more for the planted fault | 3.5 to 4.0 |
-| agreement | core_droop | 3 | 10.2 to 10.6 |
-| droop | core_droop | 1 | 5.2 |
-| flow | core_droop | 1 | 3.2 |
+| dc_track | core_droop | 15 | 2.2 to 2.8 |
+| windows | core_droop | 13 (3 corners, 10 mismatch samples) | 1.1 to 2.2 |
+| model | core_droop | 8 (3 corners, 5 mismatch samples), and 3 more for the planted fault | 3.8 to 4.6 |
+| agreement | core_droop | 3 | 11.8 to 12.2 |
+| droop | core_droop | 1 | 5.7 |
+| flow | core_droop | 1 | 3.3 |
 | logic | core_droop | 1, and 1 more for the planted fault | 0.3 |
 | loop, noise | core_droop | 3 each | under 0.2 |
 | offset | core_droop | 30, and 30 more for the planted fault | under 0.1 |
-| windows | quantizer | 3 | 2.2 |
+| windows | quantizer | 3 | 1.5 to 1.7 |
 | DRC, LVS, extraction | quantizer | 1 each | under 0.2 |
 
 ## Use
