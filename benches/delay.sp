@@ -36,7 +36,8 @@ vforce force 0 pwl(
 rforce force in2 500
 
 .options klu method=gear
-.tran 10p 140n
+* steps up to 20 ps move the fitted delays by about 1 ps and take 40 % less time than 10 ps
+.tran 10p 140n 0 20p
 
 .control
 set num_threads=1
