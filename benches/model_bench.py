@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
+import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
@@ -92,7 +93,8 @@ def block_simulations(folder, header, netlist):
     no figure; the paths, comparators and passives keep the sample's mismatch.
     """
     nominal = without_mismatch(folder, header)
-    write_deck("windows.sp", folder, "windows", header, netlist, [CLOCK_SAVE], [CLOCK_WRITE])
+    gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist))
+    write_deck("windows.sp", folder, "windows", header, netlist, gate_saves + [CLOCK_SAVE], gate_writes + [CLOCK_WRITE])
     write_deck("delay.sp", folder, "delay", header, netlist)
     write_deck("passives.sp", folder, "passives", header, netlist)
     write_deck("loop.sp", folder, "loop", nominal, netlist)

@@ -1,10 +1,11 @@
-"""Window gaps, widths, charges, lags and path resistances for the windows bench."""
+"""Window gaps, widths, charges, lags, path resistances and hold overlaps for the windows bench."""
 
 import os
 import sys
 
 import numpy as np
 
+import windows_gates
 from wrdata import BenchError, read_wrdata
 
 PATHS = 4
@@ -21,12 +22,23 @@ AFTER = 4e-9
 DIP = 20e-12
 SETTLE_FRAMES = 2
 OPEN_FRACTION = 0.01
+OVERLAP_STEP = 1e-12
 DATA_FILE = "windows.txt"
+GATE_COLUMNS = windows_gates.columns()
 
 
-def read_columns(path):
-    """Values of a wrdata file as named columns, with the time of the first."""
+def read_columns(path, gates_path=None):
+    """Values of the wrdata files as named columns, with the time of the first.
+
+    The gates file (by default beside the first) holds each gate's channel current and
+    must share the first file's time points.
+    """
     columns = read_wrdata(path, COLUMNS, least_rows=100)
+    gates = read_wrdata(gates_path or os.path.join(os.path.dirname(path), windows_gates.GATES_FILE),
+                        GATE_COLUMNS, least_rows=100)
+    if len(gates["time"]) != len(columns["time"]) or np.any(np.abs(gates["time"] - columns["time"]) > 1e-15):
+        raise BenchError("the gates file and the pin file were not written at the same time points")
+    columns.update({name: gates[name] for name in GATE_COLUMNS})
     steps = np.diff(columns["time"])
     if np.any(steps < 0):
         raise BenchError(f"{path} has a time column that falls")
@@ -54,9 +66,9 @@ def integral(time, values, low, high):
 def outer_edge(time, magnitude, index, level, direction):
     """Last crossing of level going outwards from index, across dips shorter than DIP.
 
-    A gate edge couples into its reference pin before the channel conducts, and the
-    pin current changes sign between the two, so a short dip below the level does
-    not close the window.
+    A gate edge couples into the far end and turns the channel current round before the
+    channel closes, and its magnitude passes through zero between the two, so a short
+    dip below the level does not close the window.
     """
     last = index
     below_since = None
@@ -77,22 +89,20 @@ def outer_edge(time, magnitude, index, level, direction):
     return crossing(time, magnitude, last, level)
 
 
-def pin_windows(time, p_current, n_current, unit, settle):
-    """Open intervals of one path's reference pins, each as (start, end, bit).
+def gate_windows(time, p_gate, n_gate, unit, settle):
+    """Conduction intervals of one path's reference gates, each as (start, end, bit, on-current).
 
-    A coarse pass finds each window and its reference where a pin carries more than
-    half the unit current for at least half a window, in the direction of that
-    reference's plateau, so that the spikes of the gate edges are not taken for
-    windows.  The plateau gives the on-value, and the edges are then taken where the
-    larger pin current crosses 1 % of that on-value, searching outwards.
+    A coarse pass finds each window where a gate carries more than half the unit current,
+    and the middle half of it gives the on-current.  The edges are then taken where the
+    larger of the two gates' channel currents crosses 1 % of that on-current, searching
+    outwards.
     """
-    p_magnitude = np.abs(p_current)
-    n_magnitude = np.abs(n_current)
-    magnitude = np.maximum(p_magnitude, n_magnitude)
-    coarse = (p_current > 0.5 * unit) | (n_current < -0.5 * unit)
+    magnitude = np.maximum(p_gate, n_gate)
+    coarse = magnitude > 0.5 * unit
     rises = np.flatnonzero(~coarse[:-1] & coarse[1:]) + 1
     falls = np.flatnonzero(coarse[:-1] & ~coarse[1:]) + 1
     found = []
+    short = []
     for rise in rises:
         later = falls[falls > rise]
         if len(later) == 0:
@@ -101,20 +111,41 @@ def pin_windows(time, p_current, n_current, unit, settle):
         if time[fall] < settle:
             continue
         if time[fall] - time[rise] < 0.5 * WINDOW:
+            short.append(time[rise])
             continue
         inner = (time > time[rise] + 0.25 * WINDOW) & (time < time[fall] - 0.25 * WINDOW)
-        p_on = float(np.median(p_magnitude[inner]))
-        n_on = float(np.median(n_magnitude[inner]))
+        p_on = float(np.median(p_gate[inner]))
+        n_on = float(np.median(n_gate[inner]))
         if min(p_on, n_on) > 0.5 * unit:
             raise BenchError(f"both references conduct in the window at {time[rise] * 1e9:.2f} ns")
         bit = 1 if n_on > p_on else 0
-        level = OPEN_FRACTION * max(p_on, n_on)
+        on = max(p_on, n_on)
+        level = OPEN_FRACTION * on
         start = outer_edge(time, magnitude, rise, level, -1)
         end = outer_edge(time, magnitude, fall - 1, level, 1)
         if start is None or end is None:
             continue
-        found.append((start, end, bit))
+        found.append((start, end, bit, on))
+    # the lobe after a turned-round channel current lies inside its window, but a
+    # conduction anywhere else is a gate that opened out of turn
+    for moment in short:
+        if not any(start <= moment <= end for start, end, _, _ in found) and moment < time[-1] - WINDOW:
+            raise BenchError(f"a reference gate conducts outside its windows at {moment * 1e9:.2f} ns")
     return found
+
+
+def longest_overlap(time, hold, reference, level, low, high):
+    """Longest stretch between low and high in which both currents exceed level, and the weaker's peak there."""
+    grid = np.arange(low, high, OVERLAP_STEP)
+    both = np.minimum(np.interp(grid, time, hold), np.interp(grid, time, reference))
+    above = both > level
+    if not np.any(above):
+        return 0.0, 0.0
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], above.astype(int), [0]])))
+    longest = 0.0
+    for first, last in zip(edges[::2], edges[1::2]):
+        longest = max(longest, (last - first) * OVERLAP_STEP)
+    return longest, float(both[above].max())
 
 
 def analyse(columns, settle=SETTLE_FRAMES * FRAME):
@@ -125,24 +156,29 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     unit_charge = unit * WINDOW
     conductance = unit / VOLTS
     excursion = columns["vs"] - columns["vcm"]
+    missing = [name for name in GATE_COLUMNS if name not in columns]
+    if missing:
+        raise BenchError(f"no channel current for the gates {', '.join(missing)}")
     events = []
     for path in range(PATHS):
         far = columns[f"vf{path}"] - columns["vcm"]
         s_current = (columns[f"vr{path}"] - columns["vs"]) * UNITS * conductance
         from_far = s_current + excursion * conductance
-        windows = [window for window in pin_windows(time, columns[f"ip{path}"], columns[f"in{path}"], unit, settle)
+        pins = columns[f"ip{path}"] + columns[f"in{path}"]
+        p_gate, n_gate, hold = columns[f"vrefp{path}"], columns[f"vrefn{path}"], columns[f"hold{path}"]
+        windows = [window for window in gate_windows(time, p_gate, n_gate, unit, settle)
                    if window[0] - LEAD + FRAME <= time[-1]]
 
         # while held, the far end follows S by the hold gate's share of its divider with Rf,
         # and the current that this part drives is S's own, so the share is fitted over the
         # settled holds and taken off
         settled = np.zeros(len(time), dtype=bool)
-        for start, end, _ in windows:
+        for start, end, _, _ in windows:
             settled |= (time > end + AFTER) & (time < start + FRAME - BEFORE)
         power = float(np.sum(excursion[settled] ** 2))
         share = float(np.sum(far[settled] * excursion[settled])) / power if power > 0 else 0.0
 
-        for start, end, bit in windows:
+        for start, end, bit, on in windows:
             sign = -1.0 if bit else 1.0
             held = (time < start) | (time > end)
             # the charge is the far end's drive into S over the replica's Rf, which for a linear
@@ -152,18 +188,30 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
             charge = sign * integral(time, drive, start - BEFORE, end + AFTER)
             tail = sign * integral(time, from_far, end, end + AFTER)
             at_s = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME)
+            # the pins' charge over the window's frame outside the window itself, mostly the
+            # off gates' drain-source capacitance as the far end swings back to VCM
+            coupled = sign * (integral(time, pins, start - LEAD, start - LEAD + FRAME)
+                              - integral(time, pins, start, end))
+            # the hold gate carries no steady current of its own, so it is held to the
+            # reference gate's level; both edges lie within a window's length of the window
+            overlap, overlap_current = longest_overlap(time, hold, np.maximum(p_gate, n_gate),
+                                                       OPEN_FRACTION * on, start - WINDOW, end + WINDOW)
             weight = sign * integral(time, from_far, start - LEAD, end + AFTER)
             moment = sign * integral(time, from_far * time, start - LEAD, end + AFTER)
             middle = (time > start + 0.25 * (end - start)) & (time < end - 0.25 * (end - start))
             pin = columns[f"in{path}"] if bit else columns[f"ip{path}"]
             if not np.all(np.abs(pin[middle]) > 0.5 * unit):
                 raise BenchError(f"path {path} pin current sags in the window at {start * 1e9:.2f} ns")
-            # the path's own Rf, far end above S over the pin current in the window's middle half
-            resistance = float(np.median((columns[f"vf{path}"][middle] - columns["vs"][middle]) / pin[middle]))
+            # the path's own Rf, far end above S over the pin current; Rf's body takes about half
+            # the window to settle to 0.01 %, so the ratio is taken over the second half, clear of the close
+            settled_part = (time > start + 0.55 * (end - start)) & (time < end - 0.1 * (end - start))
+            resistance = float(np.median((columns[f"vf{path}"][settled_part] - columns["vs"][settled_part])
+                                         / pin[settled_part]))
             events.append({"start": start, "end": end, "path": path, "bit": bit,
                            "charge": charge / unit_charge, "tail": tail / unit_charge,
                            "at_s": at_s / unit_charge, "lag": moment / weight - 0.5 * (start + end),
-                           "rf": resistance * conductance})
+                           "rf": resistance * conductance, "coupled": coupled / unit_charge,
+                           "overlap": overlap, "overlap_current": overlap_current})
     if len(events) < 2 * PATHS:
         raise BenchError(f"only {len(events)} windows were found after settling")
     events.sort(key=lambda event: event["start"])
@@ -222,6 +270,9 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
+        figures[f"pin{path}"] = float(np.mean([event["coupled"] for event in own]))
+        figures[f"hold_overlap{path}_ps"] = 1e12 * max(event["overlap"] for event in own)
+        figures[f"hold_current{path}_ua"] = 1e6 * max(event["overlap_current"] for event in own)
         for bit in (0, 1):
             same = path_charges[[event["bit"] == bit for event in own]]
             if len(same) > 1:

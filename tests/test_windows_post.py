@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from postrun import run_post  # noqa: E402
 
@@ -16,10 +17,11 @@ VCM = 0.9
 FRAMES = ["0101", "1010", "0000", "1111", "0101", "1010", "0000", "1111"]
 EDGE = 10e-12
 FALL_TAIL = EDGE * np.log(100)
+HOLD = 2e-6
 
 
 def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.0, bump=None,
-              excursion=0.0, follow=0.0, resistance=None):
+              excursion=0.0, follow=0.0, resistance=None, coupled=None, hold=(-50e-12, -50e-12), dip=None):
     """Rectangular windows with exponential edges on the 5 ns grid.
 
     gaps[k] is the gap in front of window k and width[bit] the open time of a window
@@ -29,6 +31,13 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     time constant after the close, and bump = (path, index, factor) scales one window.
     excursion moves S by that much, with the sign of the open window's reference, and
     follow is the share of it that a held far end takes.
+
+    The gates' channel currents follow the pin currents' magnitude.  coupled = (amps,
+    seconds) adds a decaying current to the window's pin after the close, in the pin
+    alone.  The hold gate carries HOLD outside each window; hold = (release, take) lets
+    it go that long after the open and take over that long before the channel falls
+    below 1 %, negative for a margin.  dip = seconds before the close drops the
+    channel's magnitude to zero for 5 ps, as a turned-round current does.
     """
     gaps = gaps or [120e-12] * 4
     width = width or {0: 4.88e-9, 1: 4.88e-9}
@@ -43,6 +52,9 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     for path in range(4):
         p_current = np.zeros(len(time))
         n_current = np.zeros(len(time))
+        p_pin = np.zeros(len(time))
+        n_pin = np.zeros(len(time))
+        held = np.ones(len(time))
         far = np.zeros(len(time))
         for frame, bits in enumerate(frames):
             bit = int(bits[path])
@@ -55,16 +67,28 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
             if bump and bump[0] == path and bump[1] == frame:
                 level *= bump[2]
             current = UNIT * level / resistance[path]
+            channel = current * shape
+            if dip:
+                channel[(time > end - dip) & (time < end - dip + 5e-12)] = 0.0
+            extra = np.zeros(len(time))
+            if coupled:
+                extra = coupled[0] * np.where(time < end, 0.0, np.exp(-np.clip((time - end) / coupled[1], 0, None)))
             if bit:
-                n_current -= current * shape
+                n_current -= channel
+                n_pin -= current * shape + extra
             else:
-                p_current += current * shape
+                p_current += channel
+                p_pin += current * shape + extra
+            held[(time > start + hold[0]) & (time < end + FALL_TAIL - hold[1])] = 0.0
             drive = shape
             if tail:
                 drive = rise * np.where(time < end, 1.0, np.exp(-np.clip((time - end) / tail, 0, None)))
             far += (-1.0 if bit else 1.0) * 0.6 * level * drive
-        columns[f"ip{path}"] = p_current
-        columns[f"in{path}"] = n_current
+        columns[f"ip{path}"] = p_pin
+        columns[f"in{path}"] = n_pin
+        columns[f"vrefp{path}"] = np.abs(p_current)
+        columns[f"vrefn{path}"] = np.abs(n_current)
+        columns[f"hold{path}"] = HOLD * held
         own = np.zeros(len(time))
         for frame in range(len(frames)):
             start = frame * 20e-9 + path * 5e-9 + 2.5e-9
@@ -81,10 +105,10 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     return columns
 
 
-def write(columns, path):
-    names = windows_post.COLUMNS
-    table = np.column_stack([x for name in names for x in (columns["time"], columns[name])])
-    np.savetxt(path, table[::4], fmt="%.9e")
+def write(columns, folder, gate_names=None):
+    for names, file in [(windows_post.COLUMNS, "windows.txt"), (gate_names or windows_post.GATE_COLUMNS, "gates.txt")]:
+        table = np.column_stack([x for name in names for x in (columns["time"], columns[name])])
+        np.savetxt(folder / file, table[::4], fmt="%.9e")
 
 
 def test_known_gap_and_charge():
@@ -160,7 +184,7 @@ def test_lag_of_the_s_current():
 def test_tail_after_the_gate_closes():
     figures = windows_post.analyse(synthetic(tail=0.2e-9))
     for path in range(4):
-        # the tail is counted from the close on the pin current, which the 1 % level puts
+        # the tail is counted from the close on the channel current, which the 1 % level puts
         # FALL_TAIL after the far end starts to fall
         assert figures[f"tail{path}"] == pytest.approx(0.2 * np.exp(-FALL_TAIL / 0.2e-9) / 5, abs=5e-4)
         # the rising edge's shortfall is no longer made up by a falling edge
@@ -182,7 +206,7 @@ def test_missing_bit_pairs_fail():
 
 
 def test_command_prints_figures(tmp_path):
-    write(synthetic(), tmp_path / "windows.txt")
+    write(synthetic(), tmp_path)
     code, figures = run_post("windows_post.py", tmp_path)
     assert code == 0
     assert figures["gap_ps"] == pytest.approx(74, abs=4)
@@ -221,3 +245,138 @@ def test_path_resistance_follows_s():
     # s above vcm in a vrefp window lowers the far end's drop across rf by the same amount
     figures = windows_post.analyse(synthetic(excursion=20e-3))
     assert figures["rf0"] == pytest.approx(1.0 - 0.02 / 0.6, abs=1e-4)
+
+
+def test_capacitive_tail_on_a_pin_is_no_window():
+    plain = windows_post.analyse(synthetic())
+    coupled = windows_post.analyse(synthetic(coupled=(8e-6, 0.3e-9)))
+    assert coupled["gap_ps"] == pytest.approx(plain["gap_ps"], abs=1)
+    assert coupled["gap_max_ps"] == pytest.approx(plain["gap_max_ps"], abs=1)
+    for path in range(4):
+        assert coupled[f"width{path}_ns"] == pytest.approx(plain[f"width{path}_ns"], abs=1e-3)
+        assert plain[f"pin{path}"] == pytest.approx(0, abs=1e-4)
+        # the first FALL_TAIL of the coupled current still lies inside the window
+        expected = 8e-6 * 0.3e-9 * np.exp(-FALL_TAIL / 0.3e-9) / (UNIT * 5e-9)
+        assert coupled[f"pin{path}"] == pytest.approx(expected, abs=5e-4)
+
+
+@pytest.mark.parametrize("path", [1, 3])
+def test_channels_conducting_together_read_as_an_overlap(path):
+    gaps = [120e-12] * 4
+    gaps[path] = -200e-12
+    figures = windows_post.analyse(synthetic(gaps=gaps, coupled=(8e-6, 0.3e-9)))
+    # window path - 1 closes 60 ps after its slot and this one opens 100 ps before it,
+    # and the next one opens 160 ps after this one's early close
+    assert figures["gap_ps"] == pytest.approx(-40 - 1e12 * FALL_TAIL, abs=3)
+    assert figures["gap_max_ps"] == pytest.approx(120 + 160 - 1e12 * FALL_TAIL, abs=3)
+
+
+def test_turned_round_channel_current_keeps_the_window_open():
+    plain = windows_post.analyse(synthetic())
+    dipped = windows_post.analyse(synthetic(dip=20e-12))
+    assert dipped["gap_ps"] == pytest.approx(plain["gap_ps"], abs=1)
+    assert dipped["width0_ns"] == pytest.approx(plain["width0_ns"], abs=1e-3)
+
+
+@pytest.mark.parametrize("hold, overlap, current", [((60e-12, -50e-12), 60, 2.0),
+                                                    ((-50e-12, 20e-12), 20, 0.01 * UNIT * 1e6 * np.exp(2)),
+                                                    ((30e-12, 60e-12), 60, 2.0),
+                                                    ((60e-12, 30e-12), 60, 2.0)])
+def test_hold_overlap_with_the_reference_gate(hold, overlap, current):
+    figures = windows_post.analyse(synthetic(hold=hold))
+    for path in range(4):
+        assert figures[f"hold_overlap{path}_ps"] == pytest.approx(overlap, abs=2)
+        # the hold's step takes one sample, by which the falling channel has lost a tenth
+        assert figures[f"hold_current{path}_ua"] == pytest.approx(current, rel=0.12)
+
+
+def test_break_before_make_gives_no_overlap():
+    figures = windows_post.analyse(synthetic())
+    for path in range(4):
+        assert figures[f"hold_overlap{path}_ps"] == 0
+        assert figures[f"hold_current{path}_ua"] == 0
+
+
+def test_missing_gate_current_fails():
+    columns = synthetic()
+    del columns["vrefp1"]
+    with pytest.raises(windows_post.BenchError, match="vrefp1"):
+        windows_post.analyse(columns)
+
+
+def test_gate_that_never_conducts_fails():
+    columns = synthetic()
+    columns["vrefn2"] = np.zeros(len(columns["time"]))
+    with pytest.raises(windows_post.BenchError):
+        windows_post.analyse(columns)
+
+
+def test_gate_conducting_between_its_windows_fails():
+    columns = synthetic()
+    time = columns["time"]
+    # path 2's hold stretch in the fifth frame
+    columns["vrefp2"][(time > 102e-9) & (time < 102.5e-9)] = UNIT
+    with pytest.raises(windows_post.BenchError, match="outside"):
+        windows_post.analyse(columns)
+
+
+def test_missing_gates_file_fails(tmp_path):
+    write(synthetic(), tmp_path)
+    (tmp_path / "gates.txt").unlink()
+    assert run_post("windows_post.py", tmp_path)[0] != 0
+
+
+def test_gates_file_short_of_a_column_fails(tmp_path):
+    write(synthetic(), tmp_path, windows_post.GATE_COLUMNS[:-1])
+    assert run_post("windows_post.py", tmp_path)[0] != 0
+
+
+def gates_of(case):
+    found = windows_gates.find_gates_in(ROOT / "tests" / "cases" / case)
+    return {key: sorted(".".join(path) for path, _ in fingers) for key, fingers in found.items()}
+
+
+def test_finder_on_a_flat_extracted_netlist():
+    found = gates_of("gates_flat.spice")
+    assert found[("vrefp", 0)] == ["x1", "x2", "x3"]
+    assert found[("vrefn", 0)] == ["x0", "x6"]
+    assert found[("hold", 0)] == ["x4", "x5"]
+    assert found[("vrefp", 1)] == ["x10", "x9"]
+    assert found[("vrefn", 1)] == ["x11"]
+    assert found[("hold", 1)] == ["x12"]
+    assert found[("hold", 2)] == ["x15"]
+    # x19 joins vrefp2 to far3, which is no gate of either path
+    assert found[("vrefp", 3)] == ["x16"]
+    assert found[("vrefp", 2)] == ["x13"]
+
+
+def test_finder_through_the_schematic_hierarchy():
+    found = gates_of("gates_hierarchical.spice")
+    for path in range(4):
+        assert found[("vrefp", path)] == [f"xfb{path}.xsp", f"xfb{path}.xsp_c"]
+        assert found[("vrefn", path)] == [f"xfb{path}.xsn", f"xfb{path}.xsn_c"]
+        assert found[("hold", path)] == [f"xfb{path}.xsd", f"xfb{path}.xsd_c"]
+
+
+def test_finder_fails_without_a_hold_gate():
+    with pytest.raises(windows_gates.BenchError, match="hold gate of path 2"):
+        windows_gates.find_gates_in(ROOT / "tests" / "cases" / "gates_missing.spice")
+
+
+def test_finder_fails_without_the_top_cell():
+    with pytest.raises(windows_gates.BenchError, match="quantizer"):
+        windows_gates.find_gates("* empty\n.subckt other a b\n.ends\n")
+
+
+def test_deck_lines_sum_every_finger_in_the_gates_file_order():
+    found = windows_gates.find_gates_in(ROOT / "tests" / "cases" / "gates_hierarchical.spice")
+    saves, writes = windows_gates.deck_lines(found)
+    saved = " ".join(saves).split()
+    assert saved.count("save") == len(saves)
+    assert "@m.xquant.xfb2.xsd_c.msky130_fd_pr__pfet_01v8_lvt[id]" in saved
+    assert len([name for name in saved if name.startswith("@m.")]) == 24
+    sums = {line.split()[1]: line for line in writes if line.startswith("let ")}
+    assert sums["gate_vrefp1"] == ("let gate_vrefp1 = abs(@m.xquant.xfb1.xsp.msky130_fd_pr__pfet_01v8[id])"
+                                   " + abs(@m.xquant.xfb1.xsp_c.msky130_fd_pr__nfet_01v8[id])")
+    assert writes[-1].split()[:2] == ["wrdata", "gates.txt"]
+    assert writes[-1].split()[2:] == [f"gate_{name}" for name in windows_post.GATE_COLUMNS]
