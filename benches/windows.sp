@@ -68,6 +68,8 @@ xrep6 rep6 rep7 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
 .options klu method=gear
 .tran 10p 166n
 
+* the windows bench adds the save and wrdata lines of the reference and hold gates' channel
+* currents, whose devices it finds in the netlist by their terminals
 .control
 set num_threads=1
 save i(vip0) i(vip1) i(vip2) i(vip3) i(vin0) i(vin1) i(vin2) i(vin3)

@@ -270,7 +270,7 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
-        figures[f"pin{path}"] = float(np.mean([event["coupled"] for event in own]))
+        figures[f"coupled{path}"] = float(np.mean([event["coupled"] for event in own]))
         figures[f"hold_overlap{path}_ps"] = 1e12 * max(event["overlap"] for event in own)
         figures[f"hold_current{path}_ua"] = 1e6 * max(event["overlap_current"] for event in own)
         for bit in (0, 1):

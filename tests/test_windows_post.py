@@ -254,10 +254,10 @@ def test_capacitive_tail_on_a_pin_is_no_window():
     assert coupled["gap_max_ps"] == pytest.approx(plain["gap_max_ps"], abs=1)
     for path in range(4):
         assert coupled[f"width{path}_ns"] == pytest.approx(plain[f"width{path}_ns"], abs=1e-3)
-        assert plain[f"pin{path}"] == pytest.approx(0, abs=1e-4)
+        assert plain[f"coupled{path}"] == pytest.approx(0, abs=1e-4)
         # the first FALL_TAIL of the coupled current still lies inside the window
         expected = 8e-6 * 0.3e-9 * np.exp(-FALL_TAIL / 0.3e-9) / (UNIT * 5e-9)
-        assert coupled[f"pin{path}"] == pytest.approx(expected, abs=5e-4)
+        assert coupled[f"coupled{path}"] == pytest.approx(expected, abs=5e-4)
 
 
 @pytest.mark.parametrize("path", [1, 3])
