@@ -34,19 +34,20 @@ cb3 b3 0 8f
 cclk50 clk50 0 8f
 
 * forced bits, in2 held 100 mV above vcm (bit 1) or below it across each sampling edge
-* frame 1010 to settle, then 0000 1111 0101 1010 0000 1111, so every boundary sees all four pairs
+* frames 0101 1010 to settle, then 0000 1111 0101 1010 0000 1111, so every boundary sees all four pairs
 * whatever state the counter starts in
 vforce force 0 pwl(
-+ 0n 1.00 3.45n 1.00 3.55n 0.80 8.45n 0.80 8.55n 1.00 13.45n 1.00
-+ 13.55n 0.80 18.45n 0.80 18.55n 0.80 23.45n 0.80 23.55n 0.80 28.45n 0.80
-+ 28.55n 0.80 33.45n 0.80 33.55n 0.80 38.45n 0.80 38.55n 1.00 43.45n 1.00
-+ 43.55n 1.00 48.45n 1.00 48.55n 1.00 53.45n 1.00 53.55n 1.00 58.45n 1.00
-+ 58.55n 0.80 63.45n 0.80 63.55n 1.00 68.45n 1.00 68.55n 0.80 73.45n 0.80
-+ 73.55n 1.00 78.45n 1.00 78.55n 1.00 83.45n 1.00 83.55n 0.80 88.45n 0.80
-+ 88.55n 1.00 93.45n 1.00 93.55n 0.80 98.45n 0.80 98.55n 0.80 103.45n 0.80
-+ 103.55n 0.80 108.45n 0.80 108.55n 0.80 113.45n 0.80 113.55n 0.80 118.45n 0.80
-+ 118.55n 1.00 123.45n 1.00 123.55n 1.00 128.45n 1.00 128.55n 1.00 133.45n 1.00
-+ 133.55n 1.00)
++ 0n 0.80 3.45n 0.80 3.55n 1.00 8.45n 1.00 8.55n 0.80 13.45n 0.80
++ 13.55n 1.00 18.45n 1.00 18.55n 1.00 23.45n 1.00 23.55n 0.80 28.45n 0.80
++ 28.55n 1.00 33.45n 1.00 33.55n 0.80 38.45n 0.80 38.55n 0.80 43.45n 0.80
++ 43.55n 0.80 48.45n 0.80 48.55n 0.80 53.45n 0.80 53.55n 0.80 58.45n 0.80
++ 58.55n 1.00 63.45n 1.00 63.55n 1.00 68.45n 1.00 68.55n 1.00 73.45n 1.00
++ 73.55n 1.00 78.45n 1.00 78.55n 0.80 83.45n 0.80 83.55n 1.00 88.45n 1.00
++ 88.55n 0.80 93.45n 0.80 93.55n 1.00 98.45n 1.00 98.55n 1.00 103.45n 1.00
++ 103.55n 0.80 108.45n 0.80 108.55n 1.00 113.45n 1.00 113.55n 0.80 118.45n 0.80
++ 118.55n 0.80 123.45n 0.80 123.55n 0.80 128.45n 0.80 128.55n 0.80 133.45n 0.80
++ 133.55n 0.80 138.45n 0.80 138.55n 1.00 143.45n 1.00 143.55n 1.00 148.45n 1.00
++ 148.55n 1.00 153.45n 1.00 153.55n 1.00)
 rforce force in2 500
 
 * replica of rf with 0.6 V across it, for the unit current
@@ -65,9 +66,7 @@ xrep6 rep6 rep7 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
 
 * gear integration, the trapezoidal rule rings on the ammeter currents after each gate edge
 .options klu method=gear
-* one settle frame is enough, a second moves the gap, D and the spreads by at most 0.01 ps and 0.003 %
-* the 10 ps step holds the gap to a picosecond, and a 12 ps step moved it by 2.4 ps at ss
-.tran 10p 146n
+.tran 10p 166n
 
 * the windows bench adds the save and wrdata lines of the reference and hold gates' channel
 * currents, whose devices it finds in the netlist by their terminals
