@@ -119,3 +119,16 @@ charge injection into D, or be isolated from the pin by a node whose own swing s
 inside that edge. Lower coupling needs narrower reference gates, which the 0.4 % spread
 of their resistance over the corners does not allow at 300 Ohm, or a higher on-current,
 which halving every resistor (C1 and C2 doubled) would give.
+
+Conduction of the reference gates
+---------------------------------
+
+The three attempts above read each window from the reference-pin currents, where the off
+gates' drain-source capacitance carries the far end's swing after every window. The row
+now takes each window from the channel currents of its path's reference gates, found by
+their terminals in the extracted netlist, which carry no capacitive current. The windows
+bench of the landed cells then reads 233.7, 298.4 and 204.7 ps at tt, ss and ff on the
+extracted quantizer (largest gaps 317.2, 390.9 and 277.1 ps), and the row is met at every
+corner with the first attempt's cells. The pin current outside each window is printed
+apart as that window's pin-coupled charge (coupledK), 0.041 to 0.061 of the unit charge
+over the corners, and its effect on the other paths is held by the neighbour-bit spread.
