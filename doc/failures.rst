@@ -208,6 +208,26 @@ Simulation time
    brought it to about 3 minutes with the extracted quantizer. reltol stays relaxed to
    3e-3, which moved the 1.65 V estimate by 0.7 mV against 1e-3.
 
+Window gap on the pin currents
+   On the extracted quantizer each reference pin carries the off gates' drain-source
+   current while its far end swings back to VCM, so the windows read about 5.7 ns wide on
+   the pin currents and the gap read -677 to -1066 ps, although the gates never conduct
+   together. The windows are now taken from the gates' channel currents, whose devices
+   the bench finds by their terminals in the netlist of each run.
+
+Channel current through zero at the close
+   The saved channel current of a gate is a magnitude, and the gate's own edge pushes the
+   far end past the reference just before the channel shuts, so the current dips through
+   zero and split each window in two. Dips shorter than 20 ps are bridged, and any
+   conduction outside the windows fails the bench.
+
+Rf read while its body settles
+   Each path's Rf was the median of far end over pin current across the window's middle
+   half, where the resistor's body capacitance is still charging (the ratio is 0.955 at a
+   quarter of the window). The reading then followed the window edges and raised the path
+   spread from 0.022 to 0.054 % with conduction windows. Rf is taken over 55 to 90 % of
+   the window.
+
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
    rejected a time step after the decimator had advanced, and signoff voids a run with any
