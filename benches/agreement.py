@@ -8,28 +8,108 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import amplifier  # noqa: E402
 import bitmean  # noqa: E402
+import block_figures  # noqa: E402
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
 from wrdata import BenchError, read_wrdata  # noqa: E402
 
+import numpy as np  # noqa: E402
+
 RAILS = (1.65, 1.80, 1.95)
+# a latch reads as its sample's bit from 4.5 ns after its comparator clock rises to the next rise
+BIT_AFTER = 4.5e-9
+LEAST_SAMPLES = 100
 RAIL_LINE = re.compile(r"^xsrc .*\brail=\{vrail\}", re.MULTILINE)
+REPLAY_SAVE = ".save v(xdut.out2) v(xdut.out1)"
+REPLAY_NODES = ["xdut.out2", "xdut.out1", "xdut.ck0", "xdut.ck1", "xdut.ck2", "xdut.ck3", "b0", "b1", "b2", "b3", "vdda"]
+REPLAY_COLUMNS = ["out2", "out1", "ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vdda"]
+# the transient's own time points, not the linearized plot that the bit mean reads
+REPLAY_WRITE = ["setplot tran1", "wrdata replay.txt " + " ".join(f"v({node})" for node in REPLAY_NODES)]
 
 
-def transistor_error_mv(folder, header, netlist, rail):
-    """Signed DC error of the whole modulator at one rail, from its own dc_track run."""
+def transistor_run(folder, header, netlist, rail):
+    """Run the whole modulator at one rail and return its run folder."""
     with open(os.path.join(ROOT, "benches", "dc_track.sp")) as handle:
         if not RAIL_LINE.search(handle.read()):
             raise BenchError("dc_track.sp no longer sets its rail from {vrail}")
     run = os.path.join(folder, f"dc_track_{rail:.2f}")
     os.makedirs(run, exist_ok=True)
-    model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist, parameters=[f".param vrail = {rail}"])
+    model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist, before_end=REPLAY_WRITE,
+                           parameters=[f".param vrail = {rail}", REPLAY_SAVE])
     model_bench.simulate(run, "dc_track")
+    return run
+
+
+def transistor_error_mv(run):
+    """Signed DC error of the whole modulator from its dc_track run."""
     columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS)
     estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns))
-    return 1e3 * (estimate - float(columns["vrail"].mean()))
+    rail = float(columns["vrail"].mean())
+    return 1e3 * (estimate - rail), rail
+
+
+def read_replay(path):
+    return read_wrdata(path, REPLAY_COLUMNS, least_rows=LEAST_SAMPLES)
+
+
+def transistor_samples(columns):
+    """Sampling instants, bits and out2 of a whole-modulator run, in sampling order from a path 0 sample.
+
+    Each comparator clock's rise is a sample of its path, and the paths must take
+    their turns 0, 1, 2, 3 about 5 ns apart.  The bit is read BIT_AFTER the rise.
+    """
+    time = columns["time"]
+    half = 0.5 * float(np.median(columns["vdda"]))
+    rises = []
+    for path in range(kd1s.PATHS):
+        rises += [(when, path) for when in block_figures.rising_edges(time, columns[f"ck{path}"], half)]
+    rises.sort()
+    if len(rises) < LEAST_SAMPLES:
+        raise BenchError(f"the run has {len(rises)} comparator clock rises, too few to replay")
+    instants = np.array([when for when, _ in rises])
+    paths = np.array([path for _, path in rises])
+    first = int(np.argmax(paths == 0))
+    instants, paths = instants[first:], paths[first:]
+    ends = instants + BIT_AFTER < time[-1]
+    instants, paths = instants[ends], paths[ends]
+    if np.any(paths != np.arange(len(paths)) % kd1s.PATHS):
+        raise BenchError("the comparator clocks do not take their turns in path order")
+    if np.any(np.abs(np.diff(instants) - kd1s.PERIOD) > 0.1 * kd1s.PERIOD):
+        raise BenchError("the comparator clocks are not 5 ns apart")
+    bits = np.array([np.interp(when + BIT_AFTER, time, columns[f"b{path}"]) > half
+                     for when, path in zip(instants, paths)]).astype(int)
+    return instants, bits, np.interp(instants, time, columns["out2"])
+
+
+def replay_error_pct(model_out2, transistor_out2, instants):
+    """rms difference of out2 against the transistors' rms swing about its mean, in %.
+
+    The loop runs open in a replay, so a constant charge difference builds up as a
+    quadratic in time, and the difference's best-fitting quadratic is removed first.
+    """
+    model_out2 = np.asarray(model_out2, dtype=float)
+    transistor_out2 = np.asarray(transistor_out2, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if not len(model_out2) == len(transistor_out2) == len(instants) or len(instants) < LEAST_SAMPLES:
+        raise BenchError(f"the replay has {len(model_out2)} model and {len(transistor_out2)} transistor samples")
+    if not (np.all(np.isfinite(model_out2)) and np.all(np.isfinite(transistor_out2))):
+        raise BenchError("the replay holds a value that is not a number")
+    difference = model_out2 - transistor_out2
+    scale = instants - instants.mean()
+    residual = difference - np.polyval(np.polyfit(scale, difference, 2), scale)
+    swing = np.sqrt(np.mean((transistor_out2 - transistor_out2.mean()) ** 2))
+    if swing <= 0:
+        raise BenchError("the transistors' out2 does not move")
+    return 100 * float(np.sqrt(np.mean(residual ** 2)) / swing)
+
+
+def replay(loop, run, rail):
+    """The model's loop driven by a whole-modulator run's own bits, its error in % of out2's swing."""
+    instants, bits, out2 = transistor_samples(read_replay(os.path.join(run, "replay.txt")))
+    return replay_error_pct(kd1s.replay(loop, rail, bits), out2 - loop.vcm, instants)
 
 
 def agreement(model_errors, transistor_errors):
@@ -46,7 +126,7 @@ def main():
         model_errors = {rail: blocks.dc_error_mv(figures, rail) for rail in RAILS}
         transistor_errors = {rail: transistor_error_mv(folder, header, netlist, rail) for rail in RAILS}
         delta = agreement(model_errors, transistor_errors)
-    except (BenchError, blocks.FigureError, kd1s.ModelError, OSError) as error:
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     for rail in RAILS:

@@ -15,11 +15,11 @@ vrefn_src vrefn_src 0 0.3
 rvrefn vrefn_src vrefn 5
 ibias iin 0 20u
 
-* every window closed and every hold off, so s sees rin and roff with the four rf floating, the loop's lightest load
+* every window closed and every hold on, so s sees rin, roff and the four rf held at vcm, as between windows
 vhigh high 0 {vdd}
 vlow low 0 0
 xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s out2
-+ low low low low low low low low high high high high low low low low high high high high
++ low low low low low low low low high high high high high high high high low low low low
 + b0 b1 b2 b3 vdda 0 quantizer
 
 * loop breaks, each a 0 V source in series and a current source into its load side
@@ -35,11 +35,22 @@ iinj2 0 out2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 0 integrator2_network
 
 * bench only: dc paths across c1 and c2 so that the operating point exists
-xrdc1 mid1 s 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995
+vdc1 dc1 s 0
 xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
 
 .control
 set num_threads=1
+set filetype=ascii
+op
+
+* the references' and rail's small errors leave some nA into s, which would move out2 by about
+* 10 mV each through the dc paths, so the rail is trimmed by that current times rin in one step
+let rin_ohm = (v(vrail) - v(s)) / ((v(rail_src) - v(vrail)) / 1)
+let trim_mv = 1000 * i(vdc1) * rin_ohm
+let rail_trimmed = 1.8 + trim_mv / 1000
+print trim_mv
+alter vrail_src dc = rail_trimmed
 op
 let s_offset_mv = 1000 * (v(s) - v(vcm))
 let out1_v = v(out1)
@@ -62,19 +73,22 @@ alter vinj2 ac = 0
 alter iinj2 ac = 1
 ac dec 40 10k 10g
 
+* ngspice numbers plots in one count, so after the two operating points the sweeps are ac2 to ac5
 * loop gains, and each amplifier's gain with its real load as t over the network's transfer
-let tv1 = -ac1.v(amp1) / ac1.v(out1)
-let ti1 = ac2.i(vinj1) / (1 - ac2.i(vinj1))
+let tv1 = -ac2.v(amp1) / ac2.v(out1)
+let ti1 = ac3.i(vinj1) / (1 - ac3.i(vinj1))
 let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tv2 = -ac3.v(amp2) / ac3.v(out2)
-let ti2 = ac4.i(vinj2) / (1 - ac4.i(vinj2))
+let tv2 = -ac4.v(amp2) / ac4.v(out2)
+let ti2 = ac5.i(vinj2) / (1 - ac5.i(vinj2))
 let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
 let t1_db = db(t1)
 let t2_db = db(t2)
 let t1_deg = 180 / pi * cph(t1)
 let t2_deg = 180 / pi * cph(t2)
-let a1_db = db(t1 * ac1.v(out1) / (ac1.v(s) - ac1.v(vcm)))
-let a2_db = db(t2 * ac3.v(out2) / (ac3.v(s2) - ac3.v(vcm)))
+let a1 = t1 * ac2.v(out1) / (ac2.v(s) - ac2.v(vcm))
+let a2 = t2 * ac4.v(out2) / (ac4.v(s2) - ac4.v(vcm))
+let a1_db = db(a1)
+let a2_db = db(a2)
 meas ac fc1 when t1_db=0 fall=last
 meas ac phase1 find t1_deg at=fc1
 meas ac fc2 when t2_db=0 fall=last
@@ -94,6 +108,8 @@ if $held = 1
   let gain1_db = gain1
   let gain2_db = gain2
   print pm1_deg pm2_deg fc1_mhz fc2_mhz gbw1_mhz gbw2_mhz gain1_db gain2_db
+  * loaded responses for the model's amplifier fits, over the whole sweep
+  wrdata amplifiers.txt a1 a2
 end
 .endc
 .end

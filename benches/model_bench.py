@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import amplifier  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
@@ -29,6 +30,7 @@ NOISE_SEEDS = (1, 2, 3)
 SWING_RAIL = 2.10
 SWING_SAMPLES = 4000
 DC_RAILS = (1.65, 1.80, 1.95)
+DECKS = ("windows", "delay", "passives", "loop", "noise")
 
 
 def write_deck(template, folder, name, header, netlist, before_run=(), before_end=(), parameters=()):
@@ -97,8 +99,14 @@ def block_simulations(folder, header, netlist):
     write_deck("passives.sp", folder, "passives", header, netlist)
     write_deck("loop.sp", folder, "loop", nominal, netlist)
     write_deck("noise.sp", folder, "noise", nominal, netlist)
-    logs = {name: simulate(folder, name) for name in ["windows", "delay", "passives", "loop", "noise"]}
+    for name in DECKS:
+        simulate(folder, name)
+    return read_block_figures(folder)
 
+
+def read_block_figures(folder):
+    """The block figures from the decks' tables and logs in folder."""
+    logs = {name: os.path.join(folder, f"{name}.log") for name in DECKS}
     figures = {}
     windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))
     for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct", "neighbour_spread_pct"]:
@@ -113,10 +121,24 @@ def block_simulations(folder, header, netlist):
     figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
     figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm"]))
-    figures.update(block_figures.read_printed(logs["loop"], ["s_offset_mv", "pm1_deg", "pm2_deg", "gain1_db",
-                                                             "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
+    figures.update(block_figures.read_printed(logs["loop"], ["trim_mv", "s_offset_mv", "pm1_deg", "pm2_deg",
+                                                             "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
+    figures.update(amplifier_figures(os.path.join(folder, "amplifiers.txt")))
     noise = block_figures.read_printed(logs["noise"], ["vn_uv"])
     figures["noise_estimate_uv"] = noise["vn_uv"]
+    return figures
+
+
+def amplifier_figures(table):
+    """Each amplifier's fitted response and the fit's worst errors over the loop deck's table."""
+    figures = {}
+    for column, name in enumerate(blocks.AMPLIFIERS):
+        frequency, measured = amplifier.read_table(table, column)
+        response = amplifier.fit(frequency, measured)
+        gain_error, phase_error = amplifier.errors(response, frequency, measured)
+        figures.update(blocks.response_figures(response, name))
+        figures[f"fit{column + 1}_db"] = gain_error
+        figures[f"fit{column + 1}_deg"] = phase_error
     return figures
 
 
@@ -162,7 +184,7 @@ def main():
             print(f"{name} = {value:.6g}")
         # the first noise draw's bits, for the datasheet's spectrum
         np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
-    except (BenchError, blocks.FigureError, kd1s.ModelError, OSError) as error:
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0

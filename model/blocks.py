@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+import amplifier
 import kd1s
 
 PATHS = kd1s.PATHS
@@ -12,20 +13,22 @@ REFERENCE_SOURCE_OHM = 5.0
 PER_PATH = ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "sample{}_ns", "open{}_ns",
             "delay{}_bit0_ns", "delay{}_bit1_ns", "regeneration{}_ps"]
 SHARED = ["unit_kohm", "r2_kohm", "c1_pf", "clead1_pf", "r3_kohm", "c2_pf", "r4_kohm", "clead2_pf",
-          "d_vrefp", "d_vrefn", "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz", "s_offset_mv",
-          "noise_estimate_uv"]
+          "d_vrefp", "d_vrefn", "s_offset_mv", "noise_estimate_uv"]
+AMPLIFIERS = ("amp1", "amp2")
 
 # bounds that any figure of a working block lies within, so that a garbled one fails
 RANGES = {
     "unit_kohm": (1, 10), "r2_kohm": (0.3, 30), "c1_pf": (0.1, 20), "clead1_pf": (0, 5),
     "r3_kohm": (10, 1000), "c2_pf": (0.05, 10), "r4_kohm": (0.3, 50), "clead2_pf": (0, 5),
-    "d_vrefp": (0.7, 1.2), "d_vrefn": (0.7, 1.2), "gain1_db": (20, 120), "gbw1_mhz": (10, 1e4),
-    "gain2_db": (20, 120), "gbw2_mhz": (10, 1e4), "s_offset_mv": (-20, 20), "noise_estimate_uv": (0, 1000),
+    "d_vrefp": (0.7, 1.2), "d_vrefn": (0.7, 1.2), "s_offset_mv": (-20, 20), "noise_estimate_uv": (0, 1000),
     "charge{}": (0.7, 1.2), "rf{}": (0.8, 1.25), "start{}_ns": (0, 20), "width{}_ns": (2.5, 7.5),
     "lag{}_ns": (-1, 3), "sample{}_ns": (0, 2.5), "open{}_ns": (0, 5), "delay{}_bit0_ns": (0, 5),
     "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
 }
 NAMES = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(PATHS) for name in PER_PATH]
+GAIN_DB = (20, 120)
+CORNER_MHZ = (1e-3, 1e5)
+MOST_POLES = 8
 
 
 class FigureError(Exception):
@@ -34,19 +37,50 @@ class FigureError(Exception):
 
 def checked(figures):
     """Every figure that the loop needs, as a float inside its range."""
-    values = {}
-    for name, kind in NAMES:
-        if name not in figures:
-            raise FigureError(f"block figure {name} is missing")
-        try:
-            value = float(figures[name])
-        except (TypeError, ValueError) as error:
-            raise FigureError(f"block figure {name} is {figures[name]!r}") from error
-        low, high = RANGES[kind]
-        if not (math.isfinite(value) and low <= value <= high):
-            raise FigureError(f"block figure {name} = {value} is outside {low} to {high}")
-        values[name] = value
-    return values
+    return {name: number(figures, name, *RANGES[kind]) for name, kind in NAMES}
+
+
+def number(figures, name, low, high):
+    if name not in figures:
+        raise FigureError(f"block figure {name} is missing")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError) as error:
+        raise FigureError(f"block figure {name} is {figures[name]!r}") from error
+    if not (math.isfinite(value) and low <= value <= high):
+        raise FigureError(f"block figure {name} = {value} is outside {low} to {high}")
+    return value
+
+
+def response_from_figures(figures, name):
+    """An amplifier's fitted response from {name}_gain_db, {name}_poles, {name}_pole{j}_mhz and the zeros.
+
+    A zero's frequency is negative in the right half plane.
+    """
+    counts = [number(figures, f"{name}_{kind}", 0, MOST_POLES) for kind in ("poles", "zeros")]
+    if any(count != int(count) for count in counts):
+        raise FigureError(f"block figures {name}_poles and {name}_zeros are not whole numbers")
+    if not 0 < counts[0] > counts[1]:
+        raise FigureError(f"block figures {name}_poles and {name}_zeros give {counts[1]:g} zeros to {counts[0]:g} poles")
+    poles = [number(figures, f"{name}_pole{j}_mhz", *CORNER_MHZ) for j in range(int(counts[0]))]
+    zeros = [number(figures, f"{name}_zero{j}_mhz", -CORNER_MHZ[1], CORNER_MHZ[1]) for j in range(int(counts[1]))]
+    if any(abs(zero) < CORNER_MHZ[0] for zero in zeros):
+        raise FigureError(f"block figures of {name} put a zero at the origin")
+    try:
+        return amplifier.Response(10 ** (number(figures, f"{name}_gain_db", *GAIN_DB) / 20),
+                                  tuple(2e6 * math.pi * pole for pole in poles),
+                                  tuple(2e6 * math.pi * zero for zero in zeros))
+    except amplifier.FitError as error:
+        raise FigureError(f"block figures of {name}: {error}") from error
+
+
+def response_figures(response, name):
+    """The figures that response_from_figures reads back."""
+    figures = {f"{name}_gain_db": 20 * math.log10(response.gain), f"{name}_poles": len(response.poles),
+               f"{name}_zeros": len(response.zeros)}
+    figures.update({f"{name}_pole{j}_mhz": pole / 2e6 / math.pi for j, pole in enumerate(response.poles)})
+    figures.update({f"{name}_zero{j}_mhz": zero / 2e6 / math.pi for j, zero in enumerate(response.zeros)})
+    return figures
 
 
 def loop_from_figures(figures, noise=True):
@@ -77,8 +111,8 @@ def loop_from_figures(figures, noise=True):
         c1=1e-12 * value["c1_pf"], r2=1e3 * value["r2_kohm"], clead1=1e-12 * value["clead1_pf"],
         r3=1e3 * value["r3_kohm"],
         c2=1e-12 * value["c2_pf"], r4=1e3 * value["r4_kohm"], clead2=1e-12 * value["clead2_pf"],
-        gain1=10 ** (value["gain1_db"] / 20), gbw1=1e6 * value["gbw1_mhz"],
-        gain2=10 ** (value["gain2_db"] / 20), gbw2=1e6 * value["gbw2_mhz"],
+        amplifier1=response_from_figures(figures, "amp1"),
+        amplifier2=response_from_figures(figures, "amp2"),
         s_offset=1e-3 * value["s_offset_mv"],
         sample_delay=1e-9 * np.array([value[f"sample{k}_ns"] for k in path]),
         decision_delay=decision,

@@ -12,6 +12,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from amplifier import Response
+
 PERIOD = 5e-9
 PATHS = 4
 FRAME = PATHS * PERIOD
@@ -41,7 +43,9 @@ class Loop:
     clead1: float = 0.15e-12
     clead2: float = 0.21e-12
 
-    # amplifiers as single poles, infinite for an ideal one
+    # amplifiers as fitted responses, or else single poles, infinite for an ideal one
+    amplifier1: Response = None
+    amplifier2: Response = None
     gain1: float = np.inf
     gbw1: float = np.inf
     gain2: float = np.inf
@@ -91,6 +95,12 @@ class Loop:
         delay = self.decision_delay[path, bit] + self.regeneration[path] * np.log(OVERDRIVE_REFERENCE / abs(overdrive))
         return max(0.0, delay)
 
+    def response1(self):
+        return self.amplifier1 or (Response.single_pole(self.gain1, self.gbw1) if np.isfinite(self.gbw1) else None)
+
+    def response2(self):
+        return self.amplifier2 or (Response.single_pole(self.gain2, self.gbw2) if np.isfinite(self.gbw2) else None)
+
     def with_values(self, **values):
         return replace(self, **values)
 
@@ -105,51 +115,53 @@ def ideal_rail(loop, x):
 
 
 class Equations:
-    """dx/dt = A x + B u for one set of open windows, with u = (i0, d0..d3, 1).
+    """dx/dt = A x + B u, with u = (i0, d0..d3, 1).
 
-    The states are the voltages on C1, C2 and the lead capacitors, the amplifier
-    outputs that have a pole, and the lagging currents at S.
-    i0 is the current into S with S at VCM, dk the far-end drive of path k, and the
-    last input carries OTA1's offset.  Voltages are taken about VCM.  An amplifier is
-    a single pole (gain, gbw) into its network, or holds its input at its offset when
+    The states are the voltages on C1, C2 and the lead capacitors, the amplifiers'
+    states, and the lagging currents at S.  i0 is the current into S with S at VCM,
+    dk the far-end drive of path k, and the last input carries OTA1's offset.
+    Voltages are taken about VCM.  Every Rf loads S at every instant, held at VCM
+    outside its window, so the equations are the same whichever windows are open
+    and a window only sets its drive.  An amplifier follows its response (a cascade
+    of real poles and zeros) into its network, or holds its input at its offset when
     ideal.  A lead capacitor of zero leaves R2 or R4 alone in series with C1 or C2.
     """
 
-    def __init__(self, loop, active):
+    def __init__(self, loop):
         self.loop = loop
+        first, second = loop.response1(), loop.response2()
         names = ["c1"]
         if loop.clead1 > 0:
             names.append("v1")
-        if np.isfinite(loop.gbw1):
-            names.append("o1")
+        if first is not None:
+            names += [f"a1_{j}" for j in range(len(first.poles))]
         names.append("c2")
         if loop.clead2 > 0:
             names.append("v2")
-        if np.isfinite(loop.gbw2):
-            names.append("o2")
+        if second is not None:
+            names += [f"a2_{j}" for j in range(len(second.poles))]
         names += [f"l{k}" for k in range(PATHS) if loop.lag[k] > 0]
         self.names = names
         self.size = len(names)
         self.inputs = PATHS + 2
         self.index = {name: position for position, name in enumerate(names)}
 
-        conductance = 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS) if active[k])
+        conductance = self.s_conductance()
         at_s = sum(self.state(f"l{k}") if loop.lag[k] > 0 else self.source(1 + k) for k in range(PATHS))
         offset = loop.s_offset * self.source(PATHS + 1)
         rows = {}
 
         # first integrator
         w1 = self.state("c1")
-        if np.isfinite(loop.gbw1):
-            o1 = self.state("o1")
+        if first is not None:
+            o1, feeds1 = self.amplifier(first, "a1")
             if loop.clead1 > 0:
                 e1 = o1 + self.state("v1") + w1
                 i1 = self.source(0) + at_s - conductance * e1
             else:
                 i1 = (self.source(0) + at_s - conductance * (o1 + w1)) / (1 + conductance * loop.r2)
                 e1 = o1 + loop.r2 * i1 + w1
-            pole = 2 * np.pi * loop.gbw1 / loop.gain1
-            rows["o1"] = -pole * o1 - 2 * np.pi * loop.gbw1 * (e1 - offset)
+            self.amplifier_rows(rows, first, "a1", feeds1, e1 - offset)
         else:
             e1 = offset
             i1 = self.source(0) + at_s - conductance * e1
@@ -161,16 +173,15 @@ class Equations:
 
         # second integrator, r3 from out1 to s2
         w2 = self.state("c2")
-        if np.isfinite(loop.gbw2):
-            o2 = self.state("o2")
+        if second is not None:
+            o2, feeds2 = self.amplifier(second, "a2")
             if loop.clead2 > 0:
                 e2 = o2 + self.state("v2") + w2
                 i2 = (o1 - e2) / loop.r3
             else:
                 i2 = (o1 - o2 - w2) / (loop.r3 + loop.r4)
                 e2 = o2 + loop.r4 * i2 + w2
-            pole = 2 * np.pi * loop.gbw2 / loop.gain2
-            rows["o2"] = -pole * o2 - 2 * np.pi * loop.gbw2 * e2
+            self.amplifier_rows(rows, second, "a2", feeds2, e2)
         else:
             e2 = 0.0 * o1
             i2 = o1 / loop.r3
@@ -190,6 +201,29 @@ class Equations:
         self.b = table[:, self.size:]
         self.out1 = o1
         self.out2 = o2
+        self.s = e1
+
+    def s_conductance(self):
+        """Conductance at S: rin, roff and every Rf, in its window or held."""
+        loop = self.loop
+        return 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS))
+
+    def amplifier(self, response, prefix):
+        """Output of an inverting amplifier from its states, and the rows that its input completes.
+
+        The output depends on the states alone, so the network can be solved for the
+        input afterwards.
+        """
+        a, b, c = response.realization()
+        states = [self.state(f"{prefix}_{j}") for j in range(len(b))]
+        output = -response.gain * sum(weight * state for weight, state in zip(c, states))
+        rows = [sum(weight * state for weight, state in zip(line, states)) for line in a]
+        return output, (rows, b)
+
+    def amplifier_rows(self, rows, response, prefix, feeds, error):
+        lines, b = feeds
+        for j, line in enumerate(lines):
+            rows[f"{prefix}_{j}"] = line + b[j] * error
 
     def state(self, name):
         form = np.zeros(self.size + self.inputs)
@@ -207,18 +241,13 @@ class Stepper:
 
     def __init__(self, loop):
         self.loop = loop
-        self.equations = {}
+        self.system = Equations(loop)
         self.cache = {}
 
-    def system(self, active):
-        if active not in self.equations:
-            self.equations[active] = Equations(self.loop, active)
-        return self.equations[active]
-
-    def step(self, active, state, inputs, span):
-        key = (active, round(span * 1e15))
+    def step(self, state, inputs, span):
+        key = round(span * 1e15)
         if key not in self.cache:
-            system = self.system(active)
+            system = self.system
             size = system.size
             # the augmented exponential gives e^{Ah} and the integral of e^{As} B together
             augmented = np.zeros((size + system.inputs, size + system.inputs))
@@ -229,10 +258,9 @@ class Stepper:
         transition, gain = self.cache[key]
         return transition @ state + gain @ inputs
 
-    def outputs(self, active, state, inputs):
-        system = self.system(active)
+    def outputs(self, state, inputs):
         vector = np.concatenate([state, inputs])
-        return float(system.out1 @ vector), float(system.out2 @ vector)
+        return float(self.system.out1 @ vector), float(self.system.out2 @ vector)
 
 
 def expm(matrix, terms=24):
@@ -269,12 +297,18 @@ def rail_samples(loop, rail, samples):
     return values
 
 
-def simulate(loop, rail, samples, start=None):
+def simulate(loop, rail, samples, start=None, forced=None, sampled=None):
     """Run the loop on a rail given per sample (a sequence) or as one DC value.
 
     Returns the bits in sampling order and the extremes of both integrator
-    outputs about VCM.
+    outputs about VCM.  forced gives every sample's bit in place of the
+    comparators, each taken before its window opens, so that the loop runs open.
+    sampled, a list, collects out2 about VCM at each sampling instant.
     """
+    if forced is not None:
+        forced = np.asarray(forced)
+        if len(forced) < samples or not np.all((forced == 0) | (forced == 1)):
+            raise ModelError(f"the forced bits are not {samples} values of 0 or 1")
     rails = rail_samples(loop, rail, samples)
     events = []
     for n in range(samples + PATHS):
@@ -286,7 +320,7 @@ def simulate(loop, rail, samples, start=None):
     heapq.heapify(events)
 
     stepper = Stepper(loop)
-    size = stepper.system((False,) * PATHS).size
+    size = stepper.system.size
     state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
     inputs = np.zeros(PATHS + 2)
     inputs[PATHS + 1] = 1.0
@@ -312,13 +346,17 @@ def simulate(loop, rail, samples, start=None):
                                                                  if active[k] and inputs[1 + k] < 0)
                 vrefn += loop.vref_ohm * sunk
             inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
-            state = stepper.step(tuple(active), state, inputs, span)
+            state = stepper.step(state, inputs, span)
             time = when
-        out1, out2 = stepper.outputs(tuple(active), state, inputs)
+        out1, out2 = stepper.outputs(state, inputs)
         out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
         out2_range = [min(out2_range[0], out2), max(out2_range[1], out2)]
 
-        if kind == SAMPLE:
+        if kind == SAMPLE and sampled is not None:
+            sampled.append(out2)
+        if kind == SAMPLE and forced is not None:
+            held[path] = bits[n] = forced[n]
+        elif kind == SAMPLE:
             overdrive = out2 - loop.comparator_offset[path]
             bit = 1 if overdrive > 0 else 0
             decided = when + loop.decision_time(path, overdrive)
@@ -346,6 +384,13 @@ def simulate(loop, rail, samples, start=None):
             pending[path] = None
 
     return bits[:samples], out1_range, out2_range
+
+
+def replay(loop, rail, bits):
+    """out2 about VCM at each sampling instant, with the loop driven open by bits in sampling order."""
+    sampled = []
+    simulate(loop, rail, len(bits), forced=bits, sampled=sampled)
+    return np.array(sampled[:len(bits)])
 
 
 def sinc3_weights(length):

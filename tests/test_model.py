@@ -13,12 +13,18 @@ import kd1s  # noqa: E402
 T = kd1s.PERIOD
 SAMPLES = 1 << 15
 
-# block figures of one corner, as the model bench prints them (extracted quantizer, tt_1v80_27c)
+# block figures of one corner, as the model bench prints them (extracted quantizer, tt_1v80_27c); the
+# amplifiers are the fits to the loop deck with the holds on
 FIGURES = {
     "unit_kohm": 3.33244, "r2_kohm": 3.30315, "c1_pf": 2.00345, "clead1_pf": 0.149645,
     "r3_kohm": 99.9601, "c2_pf": 0.502445, "r4_kohm": 7.00618, "clead2_pf": 0.206045,
-    "d_vrefp": 0.958501, "d_vrefn": 0.972162, "gain1_db": 46.68, "gbw1_mhz": 688.0,
-    "gain2_db": 61.637, "gbw2_mhz": 565.44, "s_offset_mv": 0.0059479, "noise_estimate_uv": 76.934,
+    "d_vrefp": 0.958501, "d_vrefn": 0.972162, "s_offset_mv": 0.0059479, "noise_estimate_uv": 76.934,
+    "amp1_gain_db": 46.6687, "amp1_poles": 4, "amp1_zeros": 3, "amp1_pole0_mhz": 0.832096,
+    "amp1_pole1_mhz": 19.2807, "amp1_pole2_mhz": 530.685, "amp1_pole3_mhz": 530.685,
+    "amp1_zero0_mhz": 8.01625, "amp1_zero1_mhz": 155.438, "amp1_zero2_mhz": -1966.43,
+    "amp2_gain_db": 62.0661, "amp2_poles": 5, "amp2_zeros": 4, "amp2_pole0_mhz": 0.415691,
+    "amp2_pole1_mhz": 2.92686, "amp2_pole2_mhz": 15.3936, "amp2_pole3_mhz": 528.717, "amp2_pole4_mhz": 528.707,
+    "amp2_zero0_mhz": 1.12304, "amp2_zero1_mhz": 42.8108, "amp2_zero2_mhz": 236.425, "amp2_zero3_mhz": -1912.85,
 }
 for _path, (_charge, _rf, _lag) in enumerate([(0.965055, 1.00121, 0.490003), (0.965576, 1.0015, 0.45322),
                                               (0.965539, 1.00164, 0.443295), (0.965122, 1.00113, 0.434388)]):
@@ -125,7 +131,7 @@ def test_dc_error_from_block_figures_follows_the_conversion_law():
         assert blocks.dc_error_mv(FIGURES, rail, samples=4096) == pytest.approx(law, abs=0.8)
 
 
-@pytest.mark.parametrize("name", ["gbw2_mhz", "charge3", "noise_estimate_uv"])
+@pytest.mark.parametrize("name", ["amp2_pole4_mhz", "amp1_zeros", "charge3", "noise_estimate_uv"])
 def test_missing_block_figure_fails(name):
     figures = {key: value for key, value in FIGURES.items() if key != name}
     with pytest.raises(blocks.FigureError, match=name):
@@ -133,7 +139,8 @@ def test_missing_block_figure_fails(name):
 
 
 @pytest.mark.parametrize("name, value", [("charge1", "0.9x"), ("lag2_ns", float("nan")),
-                                         ("gbw1_mhz", 688e6), ("c1_pf", -2.0)])
+                                         ("amp1_pole0_mhz", -0.83), ("amp1_poles", 2.5), ("amp2_zeros", 5),
+                                         ("c1_pf", -2.0)])
 def test_garbled_block_figure_fails(name, value):
     with pytest.raises(blocks.FigureError, match=name):
         blocks.loop_from_figures({**FIGURES, name: value})

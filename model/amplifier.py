@@ -1,0 +1,243 @@
+"""Amplifier responses as a gain with a few real poles and zeros, fitted to an AC table."""
+
+import itertools
+import math
+import os
+from dataclasses import dataclass
+
+import numpy as np
+
+DB = 20 / math.log(10)
+DEGREES = 180 / math.pi
+LOW = 1e4
+HIGH = 1e9
+TOLERANCE_DB = 1.0
+TOLERANCE_DEG = 5.0
+MOST_POLES = 5
+LEAST_POINTS = 40
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Response:
+    """gain (1 + s/z1)...(1 + s/zm) / ((1 + s/p1)...(1 + s/pn)), in rad/s.
+
+    Poles are positive, so the response is stable.  A zero is positive in the left
+    half plane and negative in the right.  There are fewer zeros than poles, so the
+    amplifier has no direct path from input to output.
+    """
+
+    gain: float
+    poles: tuple
+    zeros: tuple = ()
+
+    def __post_init__(self):
+        if not (math.isfinite(self.gain) and self.gain > 0):
+            raise FitError(f"gain {self.gain} is not a positive number")
+        if not self.poles or any(not (math.isfinite(pole) and pole > 0) for pole in self.poles):
+            raise FitError(f"poles {self.poles} are not all positive")
+        if any(not math.isfinite(zero) or zero == 0 for zero in self.zeros):
+            raise FitError(f"zeros {self.zeros} are not all finite and nonzero")
+        if len(self.zeros) >= len(self.poles):
+            raise FitError(f"{len(self.zeros)} zeros need more than {len(self.poles)} poles")
+
+    @classmethod
+    def single_pole(cls, gain, gbw):
+        """A dc gain and a unity-gain frequency in Hz."""
+        return cls(gain, (2 * math.pi * gbw / gain,))
+
+    def log_at(self, frequency):
+        """Natural log of the response at frequency in Hz, its phase continuous from zero."""
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        value = np.full(s.shape, math.log(self.gain), dtype=complex)
+        for zero in self.zeros:
+            value += np.log1p(s / zero)
+        for pole in self.poles:
+            value -= np.log1p(s / pole)
+        return value
+
+    def at(self, frequency):
+        return np.exp(self.log_at(frequency))
+
+    def realization(self):
+        """dx/dt = A x + B u, y = C x, a cascade of first-order sections with unit dc gain.
+
+        The first section is a bare pole and each later one a pole with a zero, so y
+        has no direct path from u and the gain is left to the caller.
+        """
+        plain = len(self.poles) - len(self.zeros)
+        sections = [(pole, None) for pole in self.poles[:plain]] + list(zip(self.poles[plain:], self.zeros))
+        size = len(sections)
+        a = np.zeros((size, size))
+        b = np.zeros(size)
+        b[0] = sections[0][0]
+        signal = np.zeros(size)
+        for j, (pole, zero) in enumerate(sections):
+            if j:
+                a[j] += pole * signal
+            a[j, j] -= pole
+            state = np.zeros(size)
+            state[j] = 1.0
+            signal = state if zero is None else (pole / zero) * signal + (1 - pole / zero) * state
+        return a, b, signal
+
+
+def read_table(path, column):
+    """Frequency and complex response of one amplifier from the loop deck's wrdata table.
+
+    The table holds, for each amplifier, its frequency, real and imaginary columns.
+    column counts the amplifiers from zero.  A missing, garbled or short table, or
+    one that does not span LOW to HIGH, raises FitError.
+    """
+    if not os.path.exists(path):
+        raise FitError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path} is garbled: {error}") from error
+    if table.shape[1] % 3 or table.shape[1] < 3 * (column + 1):
+        raise FitError(f"{path} has {table.shape[1]} columns, not three for each amplifier")
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{path} holds a value that is not a number")
+    frequency = table[:, 3 * column]
+    response = table[:, 3 * column + 1] + 1j * table[:, 3 * column + 2]
+    if np.any(table[:, 0::3] != frequency[:, None]):
+        raise FitError(f"{path} gives its amplifiers different frequencies")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError(f"{path} does not rise in frequency")
+    if frequency[0] > LOW * 1.001 or frequency[-1] < HIGH * 0.999:
+        raise FitError(f"{path} spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {LOW:.3g} to {HIGH:.3g}")
+    band = (frequency >= LOW * 0.999) & (frequency <= HIGH * 1.001)
+    if band.sum() < LEAST_POINTS:
+        raise FitError(f"{path} has only {band.sum()} points from {LOW:.3g} to {HIGH:.3g} Hz")
+    if np.any(response[band] == 0):
+        raise FitError(f"{path} gives amplifier {column} a gain of zero")
+    return frequency[band], response[band]
+
+
+def data_log(frequency, response):
+    """Log of the measured response with its phase unwrapped from the lowest frequency."""
+    phase = np.unwrap(np.angle(response))
+    if abs(phase[0]) > math.pi / 4:
+        raise FitError(f"the response starts at {DEGREES * phase[0]:.1f} degrees, not near zero")
+    return np.log(np.abs(response)) + 1j * phase
+
+
+def errors(response, frequency, measured):
+    """Worst gain error in dB and phase error in degrees of response against measured."""
+    difference = response.log_at(frequency) - data_log(frequency, measured)
+    return float(np.max(np.abs(difference.real)) * DB), float(np.max(np.abs(difference.imag)) * DEGREES)
+
+
+def _parts(theta, poles, signs):
+    gain = math.exp(theta[0])
+    pole = np.exp(theta[1:1 + poles])
+    zero = signs * np.exp(theta[1 + poles:])
+    return gain, pole, zero
+
+
+def _residual(theta, poles, signs, s, target, weight):
+    gain, pole, zero = _parts(theta, poles, signs)
+    value = np.full(s.shape, math.log(gain), dtype=complex)
+    columns = [np.ones(s.shape, dtype=complex)]
+    for p in pole:
+        ratio = s / p
+        value -= np.log1p(ratio)
+        columns.append(ratio / (1 + ratio))
+    for z in zero:
+        ratio = s / z
+        value += np.log1p(ratio)
+        columns.append(-ratio / (1 + ratio))
+    difference = value - target
+    residual = np.concatenate([difference.real * DB / TOLERANCE_DB, difference.imag * DEGREES / TOLERANCE_DEG])
+    jacobian = np.array(columns).T
+    jacobian = np.vstack([jacobian.real * DB / TOLERANCE_DB, jacobian.imag * DEGREES / TOLERANCE_DEG])
+    return residual * weight, jacobian * weight[:, None]
+
+
+def _solve(theta, poles, signs, s, target, iterations=150):
+    """Levenberg-Marquardt on the log of the gain, poles and zeros, then reweighted toward the worst point.
+
+    The weights grow where the error is largest, so that the fit leans toward the
+    worst-case error that it is judged by rather than the mean square.
+    """
+    weight = np.ones(2 * len(s))
+    damping = 1e-2
+    for round_ in range(4):
+        residual, jacobian = _residual(theta, poles, signs, s, target, weight)
+        cost = residual @ residual
+        for _ in range(iterations):
+            normal = jacobian.T @ jacobian
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-9), -jacobian.T @ residual)
+            trial = theta + np.clip(step, -2, 2)
+            trial_residual, trial_jacobian = _residual(trial, poles, signs, s, target, weight)
+            trial_cost = trial_residual @ trial_residual
+            if trial_cost < cost:
+                done = cost - trial_cost < 1e-10 * cost
+                theta, residual, jacobian, cost = trial, trial_residual, trial_jacobian, trial_cost
+                damping = max(damping / 3, 1e-9)
+                if done:
+                    break
+            else:
+                damping *= 4
+                if damping > 1e9:
+                    break
+        plain, _ = _residual(theta, poles, signs, s, target, np.ones(2 * len(s)))
+        worst = np.abs(plain)
+        weight = np.sqrt(weight ** 2 * (1 + 4 * (worst / worst.max()) ** 4))
+        weight /= weight.mean()
+    return theta
+
+
+def _starts(frequency, measured, poles, zeros):
+    """Starting points: the first pole where the gain has fallen 3 dB, the rest spread above it."""
+    magnitude = np.abs(measured)
+    below = np.flatnonzero(magnitude < magnitude[0] / math.sqrt(2))
+    corner = frequency[below[0]] if len(below) else frequency[-1]
+    top = frequency[-1]
+    result = []
+    for spread in (1.0, 0.5, 2.0):
+        pole = [corner] + list(np.geomspace(corner * 10 ** spread, top * 2, poles)[1:] if poles > 1 else [])
+        zero = list(np.geomspace(corner * 3 * 10 ** spread, top * 3, zeros)) if zeros else []
+        result.append((2 * math.pi * np.array(pole), 2 * math.pi * np.array(zero)))
+    return result
+
+
+def fit(frequency, measured, most_poles=MOST_POLES):
+    """The simplest response, by count of poles and zeros, within the tolerance over the table.
+
+    When no shape meets the tolerance, the one of least worst error is returned, so
+    that the bench prints an honest error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    measured = np.asarray(measured, dtype=complex)
+    target = data_log(frequency, measured)
+    s = 2j * math.pi * frequency
+    best = None
+    for poles in range(1, most_poles + 1):
+        found = None
+        for zeros in range(poles):
+            for signs in set(itertools.product((1.0, -1.0), repeat=zeros)):
+                signs = np.array(sorted(signs, reverse=True))
+                if zeros and np.sum(signs < 0) > 1:
+                    continue
+                for pole, zero in _starts(frequency, measured, poles, zeros):
+                    theta = np.concatenate([[math.log(abs(measured[0]))], np.log(pole), np.log(zero)])
+                    theta = _solve(theta, poles, signs, s, target)
+                    gain, pole_fit, zero_fit = _parts(theta, poles, signs)
+                    try:
+                        candidate = Response(gain, tuple(pole_fit), tuple(zero_fit))
+                    except FitError:
+                        continue
+                    gain_error, phase_error = errors(candidate, frequency, measured)
+                    score = max(gain_error / TOLERANCE_DB, phase_error / TOLERANCE_DEG)
+                    if best is None or score < best[0]:
+                        best = (score, candidate)
+                    if score <= 1 and (found is None or score < found[0]):
+                        found = (score, candidate)
+        if found is not None:
+            return found[1]
+    return best[1]
