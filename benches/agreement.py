@@ -21,6 +21,10 @@ import numpy as np  # noqa: E402
 RAILS = (1.65, 1.80, 1.95)
 # a latch reads as its sample's bit from 4.5 ns after its comparator clock rises to the next rise
 BIT_AFTER = 4.5e-9
+# out2 is compared ahead of each comparator clock's rise, because the previous comparator's
+# reset and this one's clock kick out2 by about 10 mV for half a nanosecond, which the model
+# does not carry
+READ_AHEAD = 0.3e-9
 LEAST_SAMPLES = 100
 RAIL_LINE = re.compile(r"^xsrc .*\brail=\{vrail\}", re.MULTILINE)
 REPLAY_SAVE = ".save v(xdut.out2) v(xdut.out1)"
@@ -55,11 +59,12 @@ def read_replay(path):
     return read_wrdata(path, REPLAY_COLUMNS, least_rows=LEAST_SAMPLES)
 
 
-def transistor_samples(columns):
+def transistor_samples(columns, ahead=READ_AHEAD):
     """Sampling instants, bits and out2 of a whole-modulator run, in sampling order from a path 0 sample.
 
     Each comparator clock's rise is a sample of its path, and the paths must take
-    their turns 0, 1, 2, 3 about 5 ns apart.  The bit is read BIT_AFTER the rise.
+    their turns 0, 1, 2, 3 about 5 ns apart.  The bit is read BIT_AFTER the rise
+    and out2 ahead of it.
     """
     time = columns["time"]
     half = 0.5 * float(np.median(columns["vdda"]))
@@ -81,7 +86,7 @@ def transistor_samples(columns):
         raise BenchError("the comparator clocks are not 5 ns apart")
     bits = np.array([np.interp(when + BIT_AFTER, time, columns[f"b{path}"]) > half
                      for when, path in zip(instants, paths)]).astype(int)
-    return instants, bits, np.interp(instants, time, columns["out2"])
+    return instants, bits, np.interp(instants - ahead, time, columns["out2"])
 
 
 def replay_error_pct(model_out2, transistor_out2, instants):
@@ -106,10 +111,10 @@ def replay_error_pct(model_out2, transistor_out2, instants):
     return 100 * float(np.sqrt(np.mean(residual ** 2)) / swing)
 
 
-def replay(loop, run, rail):
+def replay(loop, run, rail, ahead=READ_AHEAD):
     """The model's loop driven by a whole-modulator run's own bits, its error in % of out2's swing."""
-    instants, bits, out2 = transistor_samples(read_replay(os.path.join(run, "replay.txt")))
-    return replay_error_pct(kd1s.replay(loop, rail, bits), out2 - loop.vcm, instants)
+    instants, bits, out2 = transistor_samples(read_replay(os.path.join(run, "replay.txt")), ahead)
+    return replay_error_pct(kd1s.replay(loop, rail, bits, ahead), out2 - loop.vcm, instants)
 
 
 def agreement(model_errors, transistor_errors):
@@ -119,21 +124,36 @@ def agreement(model_errors, transistor_errors):
     return max(abs(model_errors[rail] - transistor_errors[rail]) for rail in model_errors)
 
 
+def compare(figures, runs):
+    """Figures of the model against the transistors' runs, one run folder for each rail."""
+    loop = blocks.loop_from_figures(figures, noise=False)
+    result = {}
+    transistor_errors, model_errors, replays = {}, {}, {}
+    for rail, run in runs.items():
+        transistor_errors[rail], measured_rail = transistor_error_mv(run)
+        model_errors[rail] = blocks.dc_error_mv(figures, rail)
+        replays[rail] = replay(loop, run, measured_rail)
+    for rail in runs:
+        label = f"{rail:.2f}".replace(".", "v")
+        result[f"model_error_{label}_mv"] = model_errors[rail]
+        result[f"transistor_error_{label}_mv"] = transistor_errors[rail]
+        result[f"replay_error_{label}_pct"] = replays[rail]
+    result["delta_mv"] = agreement(model_errors, transistor_errors)
+    result["replay_error_pct"] = max(replays.values())
+    return result
+
+
 def main():
     try:
         folder, header, netlist = model_bench.signoff_files()
         figures = model_bench.block_simulations(folder, header, netlist)
-        model_errors = {rail: blocks.dc_error_mv(figures, rail) for rail in RAILS}
-        transistor_errors = {rail: transistor_error_mv(folder, header, netlist, rail) for rail in RAILS}
-        delta = agreement(model_errors, transistor_errors)
+        runs = {rail: transistor_run(folder, header, netlist, rail) for rail in RAILS}
+        result = compare(figures, runs)
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    for rail in RAILS:
-        label = f"{rail:.2f}".replace(".", "v")
-        print(f"model_error_{label}_mv = {model_errors[rail]:.4f}")
-        print(f"transistor_error_{label}_mv = {transistor_errors[rail]:.4f}")
-    print(f"delta_mv = {delta:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -15,6 +15,8 @@ DELAY_COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "in2", "vcm
 DELAY_SETTLE = FRAME
 OVERDRIVE_REFERENCE = 0.1
 AHEAD = 0.1e-9
+NODE_BAND = (30e6, 300e6)
+NODE_SPREAD = 0.25
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -175,3 +177,26 @@ def read_clocks(path):
 
 def read_delays(path):
     return read_wrdata(path, DELAY_COLUMNS, least_rows=100)
+
+
+def node_capacitance(frequency, transfer, resistor, lead, capacitor, band=NODE_BAND):
+    """Capacitance at a summing node, from its network's transfer out to the node in the loop deck.
+
+    The network is R2 (or R4) with its lead capacitor, in series with C1 (or C2).
+    The node's admittance to ground is the network's admittance times (1/transfer - 1),
+    and its capacitance is the median of that admittance's susceptance over the
+    angular frequency in band, which must stay within NODE_SPREAD of it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 5:
+        raise BenchError(f"the table has {inside.sum()} points from {band[0]:.3g} to {band[1]:.3g} Hz")
+    omega = 2 * np.pi * frequency[inside]
+    network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
+    node = network * (1 / np.asarray(transfer)[inside] - 1)
+    capacitance = node.imag / omega
+    middle = float(np.median(capacitance))
+    if not middle > 0 or np.any(np.abs(capacitance - middle) > NODE_SPREAD * middle):
+        raise BenchError(f"the summing node is not a capacitance from {band[0]:.3g} to {band[1]:.3g} Hz "
+                         f"({1e15 * capacitance.min():.0f} to {1e15 * capacitance.max():.0f} fF)")
+    return middle

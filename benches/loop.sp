@@ -87,6 +87,8 @@ let t1_deg = 180 / pi * cph(t1)
 let t2_deg = 180 / pi * cph(t2)
 let a1 = t1 * ac2.v(out1) / (ac2.v(s) - ac2.v(vcm))
 let a2 = t2 * ac4.v(out2) / (ac4.v(s2) - ac4.v(vcm))
+let h1 = (ac2.v(s) - ac2.v(vcm)) / ac2.v(out1)
+let h2 = (ac4.v(s2) - ac4.v(vcm)) / ac4.v(out2)
 let a1_db = db(a1)
 let a2_db = db(a2)
 meas ac fc1 when t1_db=0 fall=last
@@ -108,8 +110,8 @@ if $held = 1
   let gain1_db = gain1
   let gain2_db = gain2
   print pm1_deg pm2_deg fc1_mhz fc2_mhz gbw1_mhz gbw2_mhz gain1_db gain2_db
-  * loaded responses for the model's amplifier fits, over the whole sweep
-  wrdata amplifiers.txt a1 a2
+  * loaded responses for the model's amplifier fits and each network's transfer to its summing node
+  wrdata amplifiers.txt a1 a2 h1 h2
 end
 .endc
 .end

@@ -123,15 +123,20 @@ def read_block_figures(folder):
                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm"]))
     figures.update(block_figures.read_printed(logs["loop"], ["trim_mv", "s_offset_mv", "pm1_deg", "pm2_deg",
                                                              "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
-    figures.update(amplifier_figures(os.path.join(folder, "amplifiers.txt")))
+    figures.update(amplifier_figures(os.path.join(folder, "amplifiers.txt"), figures))
     noise = block_figures.read_printed(logs["noise"], ["vn_uv"])
     figures["noise_estimate_uv"] = noise["vn_uv"]
     return figures
 
 
-def amplifier_figures(table):
-    """Each amplifier's fitted response and the fit's worst errors over the loop deck's table."""
+def amplifier_figures(table, passives):
+    """Each amplifier's fitted response, the fit's worst errors and each summing node's capacitance.
+
+    The loop deck's table holds both amplifiers' loaded responses and then both
+    networks' transfers to their summing nodes.  passives gives the networks.
+    """
     figures = {}
+    networks = [("r2_kohm", "clead1_pf", "c1_pf"), ("r4_kohm", "clead2_pf", "c2_pf")]
     for column, name in enumerate(blocks.AMPLIFIERS):
         frequency, measured = amplifier.read_table(table, column)
         response = amplifier.fit(frequency, measured)
@@ -139,6 +144,10 @@ def amplifier_figures(table):
         figures.update(blocks.response_figures(response, name))
         figures[f"fit{column + 1}_db"] = gain_error
         figures[f"fit{column + 1}_deg"] = phase_error
+        frequency, transfer = amplifier.read_table(table, len(blocks.AMPLIFIERS) + column)
+        resistor, lead, capacitor = (passives[figure] for figure in networks[column])
+        figures[f"cs{column + 1}_ff"] = 1e15 * block_figures.node_capacitance(
+            frequency, transfer, 1e3 * resistor, 1e-12 * lead, 1e-12 * capacitor)
     return figures
 
 

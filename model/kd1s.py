@@ -42,6 +42,9 @@ class Loop:
     r4: float = 7.0e3
     clead1: float = 0.15e-12
     clead2: float = 0.21e-12
+    # summing node capacitances, which matter only with real amplifiers
+    cs1: float = 0.0
+    cs2: float = 0.0
 
     # amplifiers as fitted responses, or else single poles, infinite for an ideal one
     amplifier1: Response = None
@@ -118,13 +121,15 @@ class Equations:
     """dx/dt = A x + B u, with u = (i0, d0..d3, 1).
 
     The states are the voltages on C1, C2 and the lead capacitors, the amplifiers'
-    states, and the lagging currents at S.  i0 is the current into S with S at VCM,
-    dk the far-end drive of path k, and the last input carries OTA1's offset.
-    Voltages are taken about VCM.  Every Rf loads S at every instant, held at VCM
-    outside its window, so the equations are the same whichever windows are open
-    and a window only sets its drive.  An amplifier follows its response (a cascade
-    of real poles and zeros) into its network, or holds its input at its offset when
-    ideal.  A lead capacitor of zero leaves R2 or R4 alone in series with C1 or C2.
+    states, the lagging currents at S, and the summing nodes where their
+    capacitance is not already fixed by the others.  i0 is the current into S with
+    S at VCM, dk the far-end drive of path k, and the last input carries OTA1's
+    offset.  Voltages are taken about VCM.  Every Rf loads S at every instant, held
+    at VCM outside its window, so the equations are the same whichever windows are
+    open and a window only sets its drive.  An amplifier follows its response (a
+    cascade of real poles and zeros) into its network, or holds its input at its
+    offset when ideal.  A lead capacitor of zero leaves R2 or R4 alone in series
+    with C1 or C2.
     """
 
     def __init__(self, loop):
@@ -135,11 +140,15 @@ class Equations:
             names.append("v1")
         if first is not None:
             names += [f"a1_{j}" for j in range(len(first.poles))]
+            if loop.cs1 > 0 and loop.clead1 == 0:
+                names.append("s1")
         names.append("c2")
         if loop.clead2 > 0:
             names.append("v2")
         if second is not None:
             names += [f"a2_{j}" for j in range(len(second.poles))]
+            if loop.cs2 > 0 and loop.clead2 == 0:
+                names.append("s2")
         names += [f"l{k}" for k in range(PATHS) if loop.lag[k] > 0]
         self.names = names
         self.size = len(names)
@@ -152,41 +161,29 @@ class Equations:
         rows = {}
 
         # first integrator
-        w1 = self.state("c1")
         if first is not None:
             o1, feeds1 = self.amplifier(first, "a1")
-            if loop.clead1 > 0:
-                e1 = o1 + self.state("v1") + w1
-                i1 = self.source(0) + at_s - conductance * e1
-            else:
-                i1 = (self.source(0) + at_s - conductance * (o1 + w1)) / (1 + conductance * loop.r2)
-                e1 = o1 + loop.r2 * i1 + w1
-            self.amplifier_rows(rows, first, "a1", feeds1, e1 - offset)
+            e1, i1 = self.network(rows, "1", o1, lambda e: self.source(0) + at_s - conductance * e,
+                                  conductance, first, feeds1, -offset)
+            self.amplifier_rows(rows, "a1", feeds1, e1 - offset)
         else:
             e1 = offset
             i1 = self.source(0) + at_s - conductance * e1
             v1 = self.state("v1") if loop.clead1 > 0 else loop.r2 * i1
-            o1 = e1 - v1 - w1
+            o1 = e1 - v1 - self.state("c1")
         rows["c1"] = i1 / loop.c1
         if loop.clead1 > 0:
             rows["v1"] = (i1 - self.state("v1") / loop.r2) / loop.clead1
 
         # second integrator, r3 from out1 to s2
-        w2 = self.state("c2")
         if second is not None:
             o2, feeds2 = self.amplifier(second, "a2")
-            if loop.clead2 > 0:
-                e2 = o2 + self.state("v2") + w2
-                i2 = (o1 - e2) / loop.r3
-            else:
-                i2 = (o1 - o2 - w2) / (loop.r3 + loop.r4)
-                e2 = o2 + loop.r4 * i2 + w2
-            self.amplifier_rows(rows, second, "a2", feeds2, e2)
+            e2, i2 = self.network(rows, "2", o2, lambda e: (o1 - e) / loop.r3, 1 / loop.r3, second, feeds2, 0.0)
+            self.amplifier_rows(rows, "a2", feeds2, e2)
         else:
-            e2 = 0.0 * o1
             i2 = o1 / loop.r3
             v2 = self.state("v2") if loop.clead2 > 0 else loop.r4 * i2
-            o2 = e2 - v2 - w2
+            o2 = -v2 - self.state("c2")
         rows["c2"] = i2 / loop.c2
         if loop.clead2 > 0:
             rows["v2"] = (i2 - self.state("v2") / loop.r4) / loop.clead2
@@ -202,6 +199,39 @@ class Equations:
         self.out1 = o1
         self.out2 = o2
         self.s = e1
+
+    def network(self, rows, stage, output, into, conductance, response, feeds, shift):
+        """Summing-node voltage and the current on through C1 or C2, with a real amplifier.
+
+        into(e) is the current that reaches the node at voltage e, with the given
+        conductance.  With a lead capacitor the node is the amplifier's output plus
+        the lead's and the capacitor's voltages, so its own capacitance takes the
+        rate of all three.  Without a lead the node is a state of its own when it
+        has capacitance, or else is solved from R2 or R4.
+        """
+        loop = self.loop
+        resistor, lead, capacitor, node = ((loop.r2, loop.clead1, loop.c1, loop.cs1) if stage == "1"
+                                           else (loop.r4, loop.clead2, loop.c2, loop.cs2))
+        held = self.state(f"c{stage}")
+        if lead > 0:
+            across = self.state(f"v{stage}")
+            voltage = output + across + held
+            current = into(voltage)
+            if node > 0:
+                lines, b = feeds
+                _, _, c = response.realization()
+                error = voltage + shift
+                slope = -response.gain * sum(weight * (line + b[j] * error)
+                                             for j, (weight, line) in enumerate(zip(c, lines)))
+                current = (current - node * slope + node * across / (resistor * lead)) / (1 + node / lead + node / capacitor)
+            return voltage, current
+        if node > 0:
+            voltage = self.state(f"s{stage}")
+            current = (voltage - output - held) / resistor
+            rows[f"s{stage}"] = (into(voltage) - current) / node
+            return voltage, current
+        current = (into(output + held)) / (1 + conductance * resistor)
+        return output + resistor * current + held, current
 
     def s_conductance(self):
         """Conductance at S: rin, roff and every Rf, in its window or held."""
@@ -220,7 +250,7 @@ class Equations:
         rows = [sum(weight * state for weight, state in zip(line, states)) for line in a]
         return output, (rows, b)
 
-    def amplifier_rows(self, rows, response, prefix, feeds, error):
+    def amplifier_rows(self, rows, prefix, feeds, error):
         lines, b = feeds
         for j, line in enumerate(lines):
             rows[f"{prefix}_{j}"] = line + b[j] * error
@@ -278,7 +308,7 @@ def expm(matrix, terms=24):
     return result
 
 
-SAMPLE, DECIDE, OPEN, CLOSE = 0, 1, 2, 3
+READ, SAMPLE, DECIDE, OPEN, CLOSE = -1, 0, 1, 2, 3
 
 
 def rail_samples(loop, rail, samples):
@@ -297,13 +327,13 @@ def rail_samples(loop, rail, samples):
     return values
 
 
-def simulate(loop, rail, samples, start=None, forced=None, sampled=None):
+def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0.0):
     """Run the loop on a rail given per sample (a sequence) or as one DC value.
 
     Returns the bits in sampling order and the extremes of both integrator
     outputs about VCM.  forced gives every sample's bit in place of the
     comparators, each taken before its window opens, so that the loop runs open.
-    sampled, a list, collects out2 about VCM at each sampling instant.
+    sampled, a list, collects out2 about VCM ahead of each sampling instant.
     """
     if forced is not None:
         forced = np.asarray(forced)
@@ -315,6 +345,8 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None):
         path = n % PATHS
         base = n * PERIOD
         events.append((base + loop.sample_delay[path], SAMPLE, path, n))
+        if sampled is not None:
+            events.append((base + loop.sample_delay[path] - ahead, READ, path, n))
         events.append((base + loop.window_open[path], OPEN, path, n))
         events.append((base + loop.window_open[path] + loop.window_width[path], CLOSE, path, n))
     heapq.heapify(events)
@@ -352,9 +384,9 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None):
         out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
         out2_range = [min(out2_range[0], out2), max(out2_range[1], out2)]
 
-        if kind == SAMPLE and sampled is not None:
+        if kind == READ:
             sampled.append(out2)
-        if kind == SAMPLE and forced is not None:
+        elif kind == SAMPLE and forced is not None:
             held[path] = bits[n] = forced[n]
         elif kind == SAMPLE:
             overdrive = out2 - loop.comparator_offset[path]
@@ -386,10 +418,10 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None):
     return bits[:samples], out1_range, out2_range
 
 
-def replay(loop, rail, bits):
-    """out2 about VCM at each sampling instant, with the loop driven open by bits in sampling order."""
+def replay(loop, rail, bits, ahead=0.0):
+    """out2 about VCM ahead of each sampling instant, with the loop driven open by bits in sampling order."""
     sampled = []
-    simulate(loop, rail, len(bits), forced=bits, sampled=sampled)
+    simulate(loop, rail, len(bits), forced=bits, sampled=sampled, ahead=ahead)
     return np.array(sampled[:len(bits)])
 
 

@@ -151,3 +151,27 @@ def test_garbled_delay_file_fails(tmp_path):
 def test_missing_delay_file_fails(tmp_path):
     with pytest.raises(BenchError):
         block_figures.read_delays(tmp_path / "delay.txt")
+
+
+def network_transfer(frequency, node, resistor=4.5e3, lead=0.111e-12, capacitor=2.0e-12, conductance=300e-6):
+    omega = 2 * np.pi * frequency
+    network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
+    return network / (network + conductance + 1j * omega * node)
+
+
+@pytest.mark.parametrize("node", [0.45e-12, 0.9e-12])
+def test_node_capacitance_from_the_network_transfer(node):
+    frequency = np.geomspace(1e4, 1e10, 241)
+    measured = block_figures.node_capacitance(frequency, network_transfer(frequency, node), 4.5e3, 0.111e-12, 2.0e-12)
+    assert measured == pytest.approx(node, rel=1e-6)
+
+
+def test_node_that_is_no_capacitance_fails():
+    frequency = np.geomspace(1e4, 1e10, 241)
+    # a susceptance that grows with frequency, as a transfer of the wrong network would give
+    growing = network_transfer(frequency, 0.45e-12 * frequency / 30e6)
+    with pytest.raises(BenchError, match="capacitance"):
+        block_figures.node_capacitance(frequency, growing, 4.5e3, 0.111e-12, 2.0e-12)
+    with pytest.raises(BenchError, match="points"):
+        block_figures.node_capacitance(frequency[:100], network_transfer(frequency[:100], 0.45e-12),
+                                       4.5e3, 0.111e-12, 2.0e-12)

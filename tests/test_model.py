@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import amplifier  # noqa: E402
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
 
@@ -14,11 +15,12 @@ T = kd1s.PERIOD
 SAMPLES = 1 << 15
 
 # block figures of one corner, as the model bench prints them (extracted quantizer, tt_1v80_27c); the
-# amplifiers are the fits to the loop deck with the holds on
+# amplifiers and summing nodes are from the loop deck with the holds on
 FIGURES = {
     "unit_kohm": 3.33244, "r2_kohm": 3.30315, "c1_pf": 2.00345, "clead1_pf": 0.149645,
     "r3_kohm": 99.9601, "c2_pf": 0.502445, "r4_kohm": 7.00618, "clead2_pf": 0.206045,
     "d_vrefp": 0.958501, "d_vrefn": 0.972162, "s_offset_mv": 0.0059479, "noise_estimate_uv": 76.934,
+    "cs1_ff": 451.47, "cs2_ff": 254.777,
     "amp1_gain_db": 46.6687, "amp1_poles": 4, "amp1_zeros": 3, "amp1_pole0_mhz": 0.832096,
     "amp1_pole1_mhz": 19.2807, "amp1_pole2_mhz": 530.685, "amp1_pole3_mhz": 530.685,
     "amp1_zero0_mhz": 8.01625, "amp1_zero1_mhz": 155.438, "amp1_zero2_mhz": -1966.43,
@@ -144,3 +146,131 @@ def test_missing_block_figure_fails(name):
 def test_garbled_block_figure_fails(name, value):
     with pytest.raises(blocks.FigureError, match=name):
         blocks.loop_from_figures({**FIGURES, name: value})
+
+
+def two_pole_table(path, gain=300.0, poles=(1.5e6, 120e6), stop=10e9):
+    frequency = np.geomspace(1e4, stop, 1 + round(40 * np.log10(stop / 1e4)))
+    known = amplifier.Response(gain, tuple(2 * np.pi * pole for pole in poles))
+    values = known.at(frequency)
+    columns = [frequency, values.real, values.imag]
+    np.savetxt(path, np.column_stack(columns + columns))
+    return known
+
+
+def test_known_two_pole_response_is_fitted(tmp_path):
+    known = two_pole_table(tmp_path / "amplifiers.txt")
+    frequency, measured = amplifier.read_table(tmp_path / "amplifiers.txt", 1)
+    assert frequency[0] == pytest.approx(1e4) and frequency[-1] == pytest.approx(1e9)
+    fitted = amplifier.fit(frequency, measured)
+    gain_error, phase_error = amplifier.errors(fitted, frequency, measured)
+    assert gain_error < 0.05 and phase_error < 0.3
+    assert len(fitted.poles) == 2 and not fitted.zeros
+    assert fitted.gain == pytest.approx(300.0, rel=0.01)
+    assert sorted(fitted.poles) == pytest.approx([2 * np.pi * 1.5e6, 2 * np.pi * 120e6], rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(40, 150), (150, 40)])
+def test_fit_error_is_the_worst_point(first, second):
+    frequency = np.geomspace(1e4, 1e9, 201)
+    known = amplifier.Response(300.0, (2 * np.pi * 1.5e6,))
+    measured = known.at(frequency)
+    measured[first] *= 10 ** (2.0 / 20) * np.exp(1j * np.radians(3.0))
+    measured[second] *= 10 ** (-0.5 / 20) * np.exp(1j * np.radians(-7.0))
+    gain_error, phase_error = amplifier.errors(known, frequency, measured)
+    assert gain_error == pytest.approx(2.0) and phase_error == pytest.approx(7.0)
+
+
+def test_garbled_or_short_amplifier_table_fails(tmp_path):
+    with pytest.raises(amplifier.FitError, match="missing"):
+        amplifier.read_table(tmp_path / "none.txt", 0)
+    with pytest.raises(amplifier.FitError, match="garbled"):
+        amplifier.read_table(ROOT / "tests" / "cases" / "amplifiers_garbled.txt", 0)
+    two_pole_table(tmp_path / "short.txt", stop=500e6)
+    with pytest.raises(amplifier.FitError, match="spans"):
+        amplifier.read_table(tmp_path / "short.txt", 0)
+    two_pole_table(tmp_path / "whole.txt")
+    table = np.loadtxt(tmp_path / "whole.txt")
+    np.savetxt(tmp_path / "columns.txt", table[:, :5])
+    with pytest.raises(amplifier.FitError, match="columns"):
+        amplifier.read_table(tmp_path / "columns.txt", 0)
+    # an inverted response starts at 180 degrees
+    table[:, 1:3] *= -1
+    np.savetxt(tmp_path / "inverted.txt", table)
+    frequency, measured = amplifier.read_table(tmp_path / "inverted.txt", 0)
+    with pytest.raises(amplifier.FitError, match="degrees"):
+        amplifier.fit(frequency, measured)
+
+
+def test_realization_follows_the_response():
+    response = amplifier.Response(215.0, tuple(2 * np.pi * np.array([0.83e6, 19e6, 530e6, 600e6])),
+                                  tuple(2 * np.pi * np.array([8e6, 155e6, -1970e6])))
+    a, b, c = response.realization()
+    assert np.all(np.linalg.eigvals(a).real < 0)
+    for frequency in (1e4, 3e6, 2e7, 2e8, 1e9):
+        s = 2j * np.pi * frequency
+        value = response.gain * c @ np.linalg.solve(s * np.eye(len(b)) - a, b)
+        assert value == pytest.approx(complex(response.at(frequency)), rel=1e-9)
+
+
+def test_single_pole_response_matches_the_gain_and_gbw_pole():
+    loop = kd1s.Loop()
+    poles = loop.with_values(gain1=200.0, gbw1=700e6, gain2=1000.0, gbw2=600e6)
+    fitted = loop.with_values(amplifier1=amplifier.Response.single_pole(200.0, 700e6),
+                              amplifier2=amplifier.Response.single_pole(1000.0, 600e6))
+    bits, out1, out2 = kd1s.simulate(poles, 1.95, 2000)
+    again, out1_again, out2_again = kd1s.simulate(fitted, 1.95, 2000)
+    assert np.array_equal(bits, again)
+    assert out1 == pytest.approx(out1_again) and out2 == pytest.approx(out2_again)
+
+
+def test_every_rf_loads_s_whatever_window_is_open():
+    # an offset at S drives current through rin, roff and all four Rf, held at VCM or at a reference
+    loop = kd1s.Loop(s_offset=1e-3)
+    equations = kd1s.Equations(loop)
+    four = 1 / loop.rin + 1 / loop.roff + sum(1 / loop.rf(k) for k in range(4))
+    assert equations.s_conductance() == pytest.approx(four)
+    assert four > 1 / loop.rin + 1 / loop.roff + 1 / loop.rf(0) + 1e-5
+    row = equations.index["c1"]
+    assert equations.b[row, kd1s.PATHS + 1] == pytest.approx(-four * 1e-3 / loop.c1)
+    # so that with every window closed c1 is charged by the offset alone
+    state = np.zeros(equations.size)
+    inputs = np.zeros(kd1s.PATHS + 2)
+    inputs[kd1s.PATHS + 1] = 1.0
+    after = kd1s.Stepper(loop).step(state, inputs, 1e-9)
+    assert after[row] == pytest.approx(-four * 1e-3 * 1e-9 / loop.c1, rel=1e-6)
+
+
+def test_forced_bits_replay_the_loop():
+    loop = blocks.loop_from_figures(FIGURES, noise=False)
+    sampled = []
+    bits, _, _ = kd1s.simulate(loop, 1.72, 400, sampled=sampled)
+    replayed = kd1s.replay(loop, 1.72, bits)
+    assert replayed == pytest.approx(np.array(sampled), abs=1e-9)
+    flipped = bits.copy()
+    flipped[2::4] ^= 1
+    assert np.sqrt(np.mean((kd1s.replay(loop, 1.72, flipped) - sampled) ** 2)) > 0.05
+    with pytest.raises(kd1s.ModelError):
+        kd1s.replay(loop, 1.72, np.where(bits, 2, 0))
+
+
+def test_summing_node_capacitance_with_and_without_a_lead():
+    # a lead that is next to nothing must give the loop of the node as a state of its own
+    loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(cs1=0.45e-12, cs2=0.25e-12)
+    tiny = loop.with_values(clead1=1e-20, clead2=1e-20)
+    bare = loop.with_values(clead1=0.0, clead2=0.0)
+    assert "s1" in kd1s.Equations(bare).names and "s1" not in kd1s.Equations(tiny).names
+    _, tiny_out1, tiny_out2 = kd1s.simulate(tiny, 1.9, 300)
+    _, bare_out1, bare_out2 = kd1s.simulate(bare, 1.9, 300)
+    assert tiny_out1 == pytest.approx(bare_out1, rel=1e-3) and tiny_out2 == pytest.approx(bare_out2, rel=1e-3)
+    # and a larger node slows the first integrator's answer to a window
+    sampled, heavier = [], []
+    bits, _, _ = kd1s.simulate(loop, 1.9, 200, sampled=sampled)
+    kd1s.simulate(loop.with_values(cs1=2e-12), 1.9, 200, forced=bits, sampled=heavier)
+    assert np.sqrt(np.mean((np.array(heavier) - sampled) ** 2)) > 1e-3
+
+
+def test_summing_node_capacitance_is_idle_with_ideal_amplifiers():
+    loop = kd1s.Loop()
+    bits, out1, out2 = kd1s.simulate(loop, 1.9, 1000)
+    again, out1_again, out2_again = kd1s.simulate(loop.with_values(cs1=1e-12, cs2=1e-12), 1.9, 1000)
+    assert np.array_equal(bits, again) and out2 == pytest.approx(out2_again)

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -35,3 +36,46 @@ def test_mismatch_is_switched_off_for_the_amplifier_decks(tmp_path):
     assert nominal.read_text() == "* tt sample 2\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=2\n"
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
     assert Path(model_bench.without_mismatch(tmp_path, header)) == header
+
+
+def loop_table(path, garble=False):
+    import numpy as np
+    sys.path.insert(0, str(ROOT / "model"))
+    import amplifier
+    frequency = np.geomspace(1e4, 1e10, 241)
+    omega = 2 * np.pi * frequency
+    columns = []
+    for gain, poles in ((200.0, (1e6, 300e6)), (1200.0, (0.5e6, 150e6))):
+        values = amplifier.Response(gain, tuple(2 * np.pi * pole for pole in poles)).at(frequency)
+        columns += [frequency, values.real, values.imag]
+    for resistor, lead, capacitor, node, conductance in ((4.5e3, 0.111e-12, 2e-12, 0.45e-12, 300e-6),
+                                                         (12e3, 0.121e-12, 0.5e-12, 0.25e-12, 10e-6)):
+        network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
+        values = network / (network + conductance + 1j * omega * node)
+        columns += [frequency, values.real, values.imag]
+    table = np.column_stack(columns)
+    if garble:
+        table[100, 4] = np.nan
+    np.savetxt(str(path), table)
+
+
+PASSIVES = {"r2_kohm": 4.5, "clead1_pf": 0.111, "c1_pf": 2.0, "r4_kohm": 12.0, "clead2_pf": 0.121, "c2_pf": 0.5}
+
+
+def test_amplifier_figures_from_the_loop_table(tmp_path):
+    loop_table(tmp_path / "amplifiers.txt")
+    figures = model_bench.amplifier_figures(str(tmp_path / "amplifiers.txt"), PASSIVES)
+    assert figures["amp1_gain_db"] == pytest.approx(20 * math.log10(200.0), abs=0.05)
+    assert figures["amp2_pole1_mhz"] == pytest.approx(150.0, rel=0.02)
+    assert max(figures["fit1_db"], figures["fit2_db"]) < 0.05
+    assert max(figures["fit1_deg"], figures["fit2_deg"]) < 0.3
+    assert figures["cs1_ff"] == pytest.approx(450.0, rel=1e-3)
+    assert figures["cs2_ff"] == pytest.approx(250.0, rel=1e-3)
+
+
+def test_garbled_loop_table_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import amplifier
+    loop_table(tmp_path / "amplifiers.txt", garble=True)
+    with pytest.raises(amplifier.FitError, match="not a number"):
+        model_bench.amplifier_figures(str(tmp_path / "amplifiers.txt"), PASSIVES)
