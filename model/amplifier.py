@@ -1,6 +1,5 @@
 """Amplifier responses as a gain with a few real poles and zeros, fitted to an AC table."""
 
-import itertools
 import math
 import os
 from dataclasses import dataclass
@@ -15,6 +14,8 @@ TOLERANCE_DB = 1.0
 TOLERANCE_DEG = 5.0
 MOST_POLES = 5
 LEAST_POINTS = 40
+REWEIGHTS = 4
+RANDOM_STARTS = 3
 
 
 class FitError(Exception):
@@ -141,24 +142,17 @@ def _parts(theta, poles, signs):
 
 def _residual(theta, poles, signs, s, target, weight):
     gain, pole, zero = _parts(theta, poles, signs)
-    value = np.full(s.shape, math.log(gain), dtype=complex)
-    columns = [np.ones(s.shape, dtype=complex)]
-    for p in pole:
-        ratio = s / p
-        value -= np.log1p(ratio)
-        columns.append(ratio / (1 + ratio))
-    for z in zero:
-        ratio = s / z
-        value += np.log1p(ratio)
-        columns.append(-ratio / (1 + ratio))
+    ratio = s[:, None] / np.concatenate([pole, zero])[None, :]
+    sign = np.concatenate([-np.ones(poles), np.ones(len(zero))])
+    value = math.log(gain) + np.log1p(ratio) @ sign
+    jacobian = np.column_stack([np.ones(s.shape, dtype=complex), -sign * ratio / (1 + ratio)])
     difference = value - target
     residual = np.concatenate([difference.real * DB / TOLERANCE_DB, difference.imag * DEGREES / TOLERANCE_DEG])
-    jacobian = np.array(columns).T
     jacobian = np.vstack([jacobian.real * DB / TOLERANCE_DB, jacobian.imag * DEGREES / TOLERANCE_DEG])
     return residual * weight, jacobian * weight[:, None]
 
 
-def _solve(theta, poles, signs, s, target, iterations=150):
+def _solve(theta, poles, signs, s, target, iterations=80):
     """Levenberg-Marquardt on the log of the gain, poles and zeros, then reweighted toward the worst point.
 
     The weights grow where the error is largest, so that the fit leans toward the
@@ -166,7 +160,7 @@ def _solve(theta, poles, signs, s, target, iterations=150):
     """
     weight = np.ones(2 * len(s))
     damping = 1e-2
-    for round_ in range(4):
+    for _ in range(REWEIGHTS):
         residual, jacobian = _residual(theta, poles, signs, s, target, weight)
         cost = residual @ residual
         for _ in range(iterations):
@@ -192,8 +186,13 @@ def _solve(theta, poles, signs, s, target, iterations=150):
     return theta
 
 
-def _starts(frequency, measured, poles, zeros):
-    """Starting points: the first pole where the gain has fallen 3 dB, the rest spread above it."""
+def _starts(frequency, measured, poles, zeros, right, grown, seed):
+    """Starting points for a shape of poles and zeros, right of them in the right half plane.
+
+    The first pole goes where the gain has fallen 3 dB and the rest spread above it.
+    A fit of one pole fewer is grown by a pole, or by a pole and a zero, on either
+    side of its worst point, and a few random points follow from a fixed seed.
+    """
     magnitude = np.abs(measured)
     below = np.flatnonzero(magnitude < magnitude[0] / math.sqrt(2))
     corner = frequency[below[0]] if len(below) else frequency[-1]
@@ -203,28 +202,52 @@ def _starts(frequency, measured, poles, zeros):
         pole = [corner] + list(np.geomspace(corner * 10 ** spread, top * 2, poles)[1:] if poles > 1 else [])
         zero = list(np.geomspace(corner * 3 * 10 ** spread, top * 3, zeros)) if zeros else []
         result.append((2 * math.pi * np.array(pole), 2 * math.pi * np.array(zero)))
+    for parent_zeros, added in ((zeros, None), (zeros - 1, 1.0), (zeros - 1, -1.0)):
+        parent = grown.get((poles - 1, parent_zeros, right - (added == -1.0)))
+        if parent is None or parent_zeros < 0:
+            continue
+        response, worst = parent
+        left = [zero for zero in response.zeros if zero > 0]
+        rights = [-zero for zero in response.zeros if zero < 0]
+        for ratio in (0.5, 2.0):
+            pole = list(response.poles) + [2 * math.pi * worst * ratio]
+            if added == 1.0:
+                left_new, right_new = left + [2 * math.pi * worst / ratio], rights
+            elif added == -1.0:
+                left_new, right_new = left, rights + [2 * math.pi * worst / ratio]
+            else:
+                left_new, right_new = left, rights
+            result.append((np.array(pole), np.array(left_new + right_new)))
+    rng = np.random.default_rng(seed)
+    for _ in range(RANDOM_STARTS):
+        pole = 10 ** rng.uniform(math.log10(frequency[0]) + 1, math.log10(top) + 0.5, poles)
+        pole[0] = corner
+        zero = 10 ** rng.uniform(math.log10(corner), math.log10(top) + 0.5, zeros)
+        result.append((2 * math.pi * pole, 2 * math.pi * zero))
     return result
 
 
 def fit(frequency, measured, most_poles=MOST_POLES):
     """The simplest response, by count of poles and zeros, within the tolerance over the table.
 
-    When no shape meets the tolerance, the one of least worst error is returned, so
-    that the bench prints an honest error.
+    At most one zero lies in the right half plane.  When no shape meets the
+    tolerance, the one of least worst error is returned, so that the bench prints an
+    honest error.
     """
     frequency = np.asarray(frequency, dtype=float)
     measured = np.asarray(measured, dtype=complex)
     target = data_log(frequency, measured)
     s = 2j * math.pi * frequency
     best = None
+    grown = {}
     for poles in range(1, most_poles + 1):
         found = None
-        for zeros in range(poles):
-            for signs in set(itertools.product((1.0, -1.0), repeat=zeros)):
-                signs = np.array(sorted(signs, reverse=True))
-                if zeros and np.sum(signs < 0) > 1:
-                    continue
-                for pole, zero in _starts(frequency, measured, poles, zeros):
+        for zeros in range(max(0, poles - 2), poles):
+            for right in range(min(zeros, 1) + 1):
+                signs = np.array([1.0] * (zeros - right) + [-1.0] * right)
+                shape = None
+                starts = _starts(frequency, measured, poles, zeros, right, grown, 100 * poles + 10 * zeros + right)
+                for pole, zero in starts:
                     theta = np.concatenate([[math.log(abs(measured[0]))], np.log(pole), np.log(zero)])
                     theta = _solve(theta, poles, signs, s, target)
                     gain, pole_fit, zero_fit = _parts(theta, poles, signs)
@@ -232,12 +255,19 @@ def fit(frequency, measured, most_poles=MOST_POLES):
                         candidate = Response(gain, tuple(pole_fit), tuple(zero_fit))
                     except FitError:
                         continue
-                    gain_error, phase_error = errors(candidate, frequency, measured)
-                    score = max(gain_error / TOLERANCE_DB, phase_error / TOLERANCE_DEG)
-                    if best is None or score < best[0]:
-                        best = (score, candidate)
-                    if score <= 1 and (found is None or score < found[0]):
-                        found = (score, candidate)
+                    difference = candidate.log_at(frequency) - target
+                    share = np.maximum(np.abs(difference.real) * DB / TOLERANCE_DB,
+                                       np.abs(difference.imag) * DEGREES / TOLERANCE_DEG)
+                    score = float(share.max())
+                    if shape is None or score < shape[0]:
+                        shape = (score, candidate, float(frequency[np.argmax(share)]))
+                if shape is None:
+                    continue
+                grown[(poles, zeros, right)] = (shape[1], shape[2])
+                if best is None or shape[0] < best[0]:
+                    best = shape
+                if shape[0] <= 1 and (found is None or shape[0] < found[0]):
+                    found = shape
         if found is not None:
             return found[1]
     return best[1]
