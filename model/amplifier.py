@@ -165,7 +165,10 @@ def _solve(theta, poles, signs, s, target, iterations=80):
         cost = residual @ residual
         for _ in range(iterations):
             normal = jacobian.T @ jacobian
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-9), -jacobian.T @ residual)
+            try:
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-9), -jacobian.T @ residual)
+            except np.linalg.LinAlgError:
+                break
             trial = theta + np.clip(step, -2, 2)
             trial_residual, trial_jacobian = _residual(trial, poles, signs, s, target, weight)
             trial_cost = trial_residual @ trial_residual

@@ -1,10 +1,11 @@
 """Event-driven model of the four-path continuous-time KD1S loop.
 
 Between events every input of the loop is constant, so the integrators, their lead
-capacitors, the amplifiers' poles and the lag of each path's current at S are stepped
-exactly by the matrix exponential of one linear state equation.  Each path samples at
-its own instant, its comparator resolves after a delay that grows as the overdrive
-shrinks, and its window has its own start, width, charge and resistance.
+capacitors, the amplifiers' fitted responses, the summing nodes and the lag of each
+path's current at S are stepped exactly by the matrix exponential of one linear state
+equation.  Each path samples at its own instant, its comparator resolves after a delay
+that grows as the overdrive shrinks, and its window has its own start, width, charge
+and resistance.
 """
 
 import heapq
