@@ -48,7 +48,7 @@ def transistor_run(folder, header, netlist, rail):
 
 
 def transistor_error_mv(run):
-    """Signed DC error of the whole modulator from its dc_track run."""
+    """Signed DC error in mV of the whole modulator from its dc_track run, and the rail it ran at."""
     columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS)
     estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns))
     rail = float(columns["vrail"].mean())
