@@ -1,16 +1,19 @@
 """Event-driven model of the four-path continuous-time KD1S loop.
 
 Between events every input of the loop is constant, so the integrators, their lead
-capacitors, the amplifiers' poles and the lag of each path's current at S are stepped
-exactly by the matrix exponential of one linear state equation.  Each path samples at
-its own instant, its comparator resolves after a delay that grows as the overdrive
-shrinks, and its window has its own start, width, charge and resistance.
+capacitors, the amplifiers' fitted responses, the summing nodes and the lag of each
+path's current at S are stepped exactly by the matrix exponential of one linear state
+equation.  Each path samples at its own instant, its comparator resolves after a delay
+that grows as the overdrive shrinks, and its window has its own start, width, charge
+and resistance.
 """
 
 import heapq
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+
+from amplifier import Response
 
 PERIOD = 5e-9
 PATHS = 4
@@ -40,8 +43,13 @@ class Loop:
     r4: float = 7.0e3
     clead1: float = 0.15e-12
     clead2: float = 0.21e-12
+    # summing node capacitances, which matter only with real amplifiers
+    cs1: float = 0.0
+    cs2: float = 0.0
 
-    # amplifiers as single poles, infinite for an ideal one
+    # amplifiers as fitted responses, or else single poles, infinite for an ideal one
+    amplifier1: Response = None
+    amplifier2: Response = None
     gain1: float = np.inf
     gbw1: float = np.inf
     gain2: float = np.inf
@@ -91,6 +99,12 @@ class Loop:
         delay = self.decision_delay[path, bit] + self.regeneration[path] * np.log(OVERDRIVE_REFERENCE / abs(overdrive))
         return max(0.0, delay)
 
+    def response1(self):
+        return self.amplifier1 or (Response.single_pole(self.gain1, self.gbw1) if np.isfinite(self.gbw1) else None)
+
+    def response2(self):
+        return self.amplifier2 or (Response.single_pole(self.gain2, self.gbw2) if np.isfinite(self.gbw2) else None)
+
     def with_values(self, **values):
         return replace(self, **values)
 
@@ -105,77 +119,72 @@ def ideal_rail(loop, x):
 
 
 class Equations:
-    """dx/dt = A x + B u for one set of open windows, with u = (i0, d0..d3, 1).
+    """dx/dt = A x + B u, with u = (i0, d0..d3, 1).
 
-    The states are the voltages on C1, C2 and the lead capacitors, the amplifier
-    outputs that have a pole, and the lagging currents at S.
-    i0 is the current into S with S at VCM, dk the far-end drive of path k, and the
-    last input carries OTA1's offset.  Voltages are taken about VCM.  An amplifier is
-    a single pole (gain, gbw) into its network, or holds its input at its offset when
-    ideal.  A lead capacitor of zero leaves R2 or R4 alone in series with C1 or C2.
+    The states are the voltages on C1, C2 and the lead capacitors, the amplifiers'
+    states, the lagging currents at S, and the summing nodes where their
+    capacitance is not already fixed by the others.  i0 is the current into S with
+    S at VCM, dk the far-end drive of path k, and the last input carries OTA1's
+    offset.  Voltages are taken about VCM.  Every Rf loads S at every instant, held
+    at VCM outside its window, so the equations are the same whichever windows are
+    open and a window only sets its drive.  An amplifier follows its response (a
+    cascade of real poles and zeros) into its network, or holds its input at its
+    offset when ideal.  A lead capacitor of zero leaves R2 or R4 alone in series
+    with C1 or C2.
     """
 
-    def __init__(self, loop, active):
+    def __init__(self, loop):
         self.loop = loop
+        first, second = loop.response1(), loop.response2()
         names = ["c1"]
         if loop.clead1 > 0:
             names.append("v1")
-        if np.isfinite(loop.gbw1):
-            names.append("o1")
+        if first is not None:
+            names += [f"a1_{j}" for j in range(len(first.poles))]
+            if loop.cs1 > 0 and loop.clead1 == 0:
+                names.append("s1")
         names.append("c2")
         if loop.clead2 > 0:
             names.append("v2")
-        if np.isfinite(loop.gbw2):
-            names.append("o2")
+        if second is not None:
+            names += [f"a2_{j}" for j in range(len(second.poles))]
+            if loop.cs2 > 0 and loop.clead2 == 0:
+                names.append("s2")
         names += [f"l{k}" for k in range(PATHS) if loop.lag[k] > 0]
         self.names = names
         self.size = len(names)
         self.inputs = PATHS + 2
         self.index = {name: position for position, name in enumerate(names)}
 
-        conductance = 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS) if active[k])
+        conductance = self.s_conductance()
         at_s = sum(self.state(f"l{k}") if loop.lag[k] > 0 else self.source(1 + k) for k in range(PATHS))
         offset = loop.s_offset * self.source(PATHS + 1)
         rows = {}
 
         # first integrator
-        w1 = self.state("c1")
-        if np.isfinite(loop.gbw1):
-            o1 = self.state("o1")
-            if loop.clead1 > 0:
-                e1 = o1 + self.state("v1") + w1
-                i1 = self.source(0) + at_s - conductance * e1
-            else:
-                i1 = (self.source(0) + at_s - conductance * (o1 + w1)) / (1 + conductance * loop.r2)
-                e1 = o1 + loop.r2 * i1 + w1
-            pole = 2 * np.pi * loop.gbw1 / loop.gain1
-            rows["o1"] = -pole * o1 - 2 * np.pi * loop.gbw1 * (e1 - offset)
+        if first is not None:
+            o1, feeds1 = self.amplifier(first, "a1")
+            e1, i1 = self.network(rows, "1", o1, lambda e: self.source(0) + at_s - conductance * e,
+                                  conductance, first, feeds1, -offset)
+            self.amplifier_rows(rows, "a1", feeds1, e1 - offset)
         else:
             e1 = offset
             i1 = self.source(0) + at_s - conductance * e1
             v1 = self.state("v1") if loop.clead1 > 0 else loop.r2 * i1
-            o1 = e1 - v1 - w1
+            o1 = e1 - v1 - self.state("c1")
         rows["c1"] = i1 / loop.c1
         if loop.clead1 > 0:
             rows["v1"] = (i1 - self.state("v1") / loop.r2) / loop.clead1
 
         # second integrator, r3 from out1 to s2
-        w2 = self.state("c2")
-        if np.isfinite(loop.gbw2):
-            o2 = self.state("o2")
-            if loop.clead2 > 0:
-                e2 = o2 + self.state("v2") + w2
-                i2 = (o1 - e2) / loop.r3
-            else:
-                i2 = (o1 - o2 - w2) / (loop.r3 + loop.r4)
-                e2 = o2 + loop.r4 * i2 + w2
-            pole = 2 * np.pi * loop.gbw2 / loop.gain2
-            rows["o2"] = -pole * o2 - 2 * np.pi * loop.gbw2 * e2
+        if second is not None:
+            o2, feeds2 = self.amplifier(second, "a2")
+            e2, i2 = self.network(rows, "2", o2, lambda e: (o1 - e) / loop.r3, 1 / loop.r3, second, feeds2, 0.0)
+            self.amplifier_rows(rows, "a2", feeds2, e2)
         else:
-            e2 = 0.0 * o1
             i2 = o1 / loop.r3
             v2 = self.state("v2") if loop.clead2 > 0 else loop.r4 * i2
-            o2 = e2 - v2 - w2
+            o2 = -v2 - self.state("c2")
         rows["c2"] = i2 / loop.c2
         if loop.clead2 > 0:
             rows["v2"] = (i2 - self.state("v2") / loop.r4) / loop.clead2
@@ -190,6 +199,62 @@ class Equations:
         self.b = table[:, self.size:]
         self.out1 = o1
         self.out2 = o2
+        self.s = e1
+
+    def network(self, rows, stage, output, into, conductance, response, feeds, shift):
+        """Summing-node voltage and the current on through C1 or C2, with a real amplifier.
+
+        into(e) is the current that reaches the node at voltage e, with the given
+        conductance.  With a lead capacitor the node is the amplifier's output plus
+        the lead's and the capacitor's voltages, so its own capacitance takes the
+        rate of all three.  Without a lead the node is a state of its own when it
+        has capacitance, or else is solved from R2 or R4.
+        """
+        loop = self.loop
+        resistor, lead, capacitor, node = ((loop.r2, loop.clead1, loop.c1, loop.cs1) if stage == "1"
+                                           else (loop.r4, loop.clead2, loop.c2, loop.cs2))
+        held = self.state(f"c{stage}")
+        if lead > 0:
+            across = self.state(f"v{stage}")
+            voltage = output + across + held
+            current = into(voltage)
+            if node > 0:
+                lines, b = feeds
+                _, _, c = response.realization()
+                error = voltage + shift
+                slope = -response.gain * sum(weight * (line + b[j] * error)
+                                             for j, (weight, line) in enumerate(zip(c, lines)))
+                current = (current - node * slope + node * across / (resistor * lead)) / (1 + node / lead + node / capacitor)
+            return voltage, current
+        if node > 0:
+            voltage = self.state(f"s{stage}")
+            current = (voltage - output - held) / resistor
+            rows[f"s{stage}"] = (into(voltage) - current) / node
+            return voltage, current
+        current = (into(output + held)) / (1 + conductance * resistor)
+        return output + resistor * current + held, current
+
+    def s_conductance(self):
+        """Conductance at S: rin, roff and every Rf, in its window or held."""
+        loop = self.loop
+        return 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS))
+
+    def amplifier(self, response, prefix):
+        """Output of an inverting amplifier from its states, and the rows that its input completes.
+
+        The output depends on the states alone, so the network can be solved for the
+        input afterwards.
+        """
+        a, b, c = response.realization()
+        states = [self.state(f"{prefix}_{j}") for j in range(len(b))]
+        output = -response.gain * sum(weight * state for weight, state in zip(c, states))
+        rows = [sum(weight * state for weight, state in zip(line, states)) for line in a]
+        return output, (rows, b)
+
+    def amplifier_rows(self, rows, prefix, feeds, error):
+        lines, b = feeds
+        for j, line in enumerate(lines):
+            rows[f"{prefix}_{j}"] = line + b[j] * error
 
     def state(self, name):
         form = np.zeros(self.size + self.inputs)
@@ -207,18 +272,13 @@ class Stepper:
 
     def __init__(self, loop):
         self.loop = loop
-        self.equations = {}
+        self.system = Equations(loop)
         self.cache = {}
 
-    def system(self, active):
-        if active not in self.equations:
-            self.equations[active] = Equations(self.loop, active)
-        return self.equations[active]
-
-    def step(self, active, state, inputs, span):
-        key = (active, round(span * 1e15))
+    def step(self, state, inputs, span):
+        key = round(span * 1e15)
         if key not in self.cache:
-            system = self.system(active)
+            system = self.system
             size = system.size
             # the augmented exponential gives e^{Ah} and the integral of e^{As} B together
             augmented = np.zeros((size + system.inputs, size + system.inputs))
@@ -229,10 +289,9 @@ class Stepper:
         transition, gain = self.cache[key]
         return transition @ state + gain @ inputs
 
-    def outputs(self, active, state, inputs):
-        system = self.system(active)
+    def outputs(self, state, inputs):
         vector = np.concatenate([state, inputs])
-        return float(system.out1 @ vector), float(system.out2 @ vector)
+        return float(self.system.out1 @ vector), float(self.system.out2 @ vector)
 
 
 def expm(matrix, terms=24):
@@ -250,7 +309,7 @@ def expm(matrix, terms=24):
     return result
 
 
-SAMPLE, DECIDE, OPEN, CLOSE = 0, 1, 2, 3
+READ, SAMPLE, DECIDE, OPEN, CLOSE = -1, 0, 1, 2, 3
 
 
 def rail_samples(loop, rail, samples):
@@ -269,24 +328,32 @@ def rail_samples(loop, rail, samples):
     return values
 
 
-def simulate(loop, rail, samples, start=None):
+def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0.0):
     """Run the loop on a rail given per sample (a sequence) or as one DC value.
 
     Returns the bits in sampling order and the extremes of both integrator
-    outputs about VCM.
+    outputs about VCM.  forced gives every sample's bit in place of the
+    comparators, each taken before its window opens, so that the loop runs open.
+    sampled, a list, collects out2 about VCM ahead of each sampling instant.
     """
+    if forced is not None:
+        forced = np.asarray(forced)
+        if len(forced) < samples or not np.all((forced == 0) | (forced == 1)):
+            raise ModelError(f"the forced bits are not {samples} values of 0 or 1")
     rails = rail_samples(loop, rail, samples)
     events = []
     for n in range(samples + PATHS):
         path = n % PATHS
         base = n * PERIOD
         events.append((base + loop.sample_delay[path], SAMPLE, path, n))
+        if sampled is not None:
+            events.append((base + loop.sample_delay[path] - ahead, READ, path, n))
         events.append((base + loop.window_open[path], OPEN, path, n))
         events.append((base + loop.window_open[path] + loop.window_width[path], CLOSE, path, n))
     heapq.heapify(events)
 
     stepper = Stepper(loop)
-    size = stepper.system((False,) * PATHS).size
+    size = stepper.system.size
     state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
     inputs = np.zeros(PATHS + 2)
     inputs[PATHS + 1] = 1.0
@@ -312,13 +379,17 @@ def simulate(loop, rail, samples, start=None):
                                                                  if active[k] and inputs[1 + k] < 0)
                 vrefn += loop.vref_ohm * sunk
             inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
-            state = stepper.step(tuple(active), state, inputs, span)
+            state = stepper.step(state, inputs, span)
             time = when
-        out1, out2 = stepper.outputs(tuple(active), state, inputs)
+        out1, out2 = stepper.outputs(state, inputs)
         out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
         out2_range = [min(out2_range[0], out2), max(out2_range[1], out2)]
 
-        if kind == SAMPLE:
+        if kind == READ:
+            sampled.append(out2)
+        elif kind == SAMPLE and forced is not None:
+            held[path] = bits[n] = forced[n]
+        elif kind == SAMPLE:
             overdrive = out2 - loop.comparator_offset[path]
             bit = 1 if overdrive > 0 else 0
             decided = when + loop.decision_time(path, overdrive)
@@ -346,6 +417,13 @@ def simulate(loop, rail, samples, start=None):
             pending[path] = None
 
     return bits[:samples], out1_range, out2_range
+
+
+def replay(loop, rail, bits, ahead=0.0):
+    """out2 about VCM ahead of each sampling instant, with the loop driven open by bits in sampling order."""
+    sampled = []
+    simulate(loop, rail, len(bits), forced=bits, sampled=sampled, ahead=ahead)
+    return np.array(sampled[:len(bits)])
 
 
 def sinc3_weights(length):
