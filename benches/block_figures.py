@@ -159,7 +159,8 @@ def fit_delay(points):
 
 
 def delay_figures(columns):
-    """delay{p}_bit0_ns and delay{p}_bit1_ns at 100 mV, and regeneration{p}_ps per e-fold."""
+    """delay{p}_bit0_ns and delay{p}_bit1_ns at 100 mV, regeneration{p}_ps per e-fold, and
+    decision_1mv_ns, the slowest path and bit at 1 mV by the fitted law."""
     figures = {}
     for path, points in enumerate(comparator_delays(columns)):
         zero, one, slope = fit_delay(points)
@@ -168,7 +169,23 @@ def delay_figures(columns):
         figures[f"delay{path}_bit0_ns"] = 1e9 * zero
         figures[f"delay{path}_bit1_ns"] = 1e9 * one
         figures[f"regeneration{path}_ps"] = 1e12 * slope
+    figures["decision_1mv_ns"] = decision_delay_ns(figures, 1e-3)
     return figures
+
+
+def decision_delay_ns(figures, overdrive):
+    """Slowest comparator delay at an overdrive in V, over every path and both bits."""
+    worst = None
+    for path in range(PATHS):
+        for bit in (0, 1):
+            try:
+                base = figures[f"delay{path}_bit{bit}_ns"]
+                slope = figures[f"regeneration{path}_ps"]
+            except KeyError as error:
+                raise BenchError(f"no comparator figure {error.args[0]}") from error
+            delay = base + 1e-3 * slope * math.log(OVERDRIVE_REFERENCE / overdrive)
+            worst = delay if worst is None else max(worst, delay)
+    return worst
 
 
 def read_clocks(path):

@@ -175,3 +175,35 @@ def test_node_that_is_no_capacitance_fails():
     with pytest.raises(BenchError, match="points"):
         block_figures.node_capacitance(frequency[:100], network_transfer(frequency[:100], 0.45e-12),
                                        4.5e3, 0.111e-12, 2.0e-12)
+
+
+def comparator_figures(delays, slopes):
+    figures = {}
+    for path in range(4):
+        figures[f"delay{path}_bit0_ns"] = delays[path][0]
+        figures[f"delay{path}_bit1_ns"] = delays[path][1]
+        figures[f"regeneration{path}_ps"] = slopes[path]
+    return figures
+
+
+def test_decision_delay_at_one_millivolt():
+    # 1 mV is ln(100) e-folds below the 100 mV reference
+    figures = comparator_figures([(0.5, 0.4)] * 4, [100.0] * 4)
+    assert block_figures.decision_delay_ns(figures, 1e-3) == pytest.approx(0.5 + 0.1 * math.log(100))
+    assert block_figures.decision_delay_ns(figures, 0.1) == pytest.approx(0.5)
+
+
+def test_decision_delay_takes_the_slowest_in_either_order():
+    slow_path = comparator_figures([(0.5, 0.4), (0.5, 0.4), (0.5, 0.9), (0.5, 0.4)], [60.0] * 4)
+    assert block_figures.decision_delay_ns(slow_path, 1e-3) == pytest.approx(0.9 + 0.06 * math.log(100))
+    steep = comparator_figures([(0.6, 0.4)] * 4, [60.0, 60.0, 60.0, 120.0])
+    assert block_figures.decision_delay_ns(steep, 1e-3) == pytest.approx(0.6 + 0.12 * math.log(100))
+    first = comparator_figures([(0.9, 0.4)] + [(0.5, 0.4)] * 3, [60.0] * 4)
+    assert block_figures.decision_delay_ns(first, 1e-3) == pytest.approx(0.9 + 0.06 * math.log(100))
+
+
+def test_decision_delay_without_a_figure_fails():
+    figures = comparator_figures([(0.5, 0.4)] * 4, [100.0] * 4)
+    del figures["regeneration2_ps"]
+    with pytest.raises(block_figures.BenchError):
+        block_figures.decision_delay_ns(figures, 1e-3)
