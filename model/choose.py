@@ -1,6 +1,10 @@
-"""Sweep of the two zeros and the R4 lead with the full model, from one model bench log.
+"""Sweep of the two zeros and the R4 lead with the full model, over the corners at once.
 
-    python3 model/choose.py build/work/model/tt/spec/model/tt_1v80_27c/command.log
+    python3 model/choose.py TT_LOG SS_LOG FF_LOG
+
+Each log is the command.log of a model bench run at one corner.  A case scales R2 and R4
+by the same factor at every corner, as a change of the drawn values would, so that each
+corner keeps its own RC spread; the first log's corner names the zeros.
 """
 
 import itertools
@@ -14,12 +18,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
 
-ZERO1 = (1.3, 1.5, 1.7, 1.9)
-ZERO2 = (0.7, 0.9, 1.1, 1.3)
-LEAD2 = (1.44e-9, 0.7e-9, 0.35e-9, 0.0)
+ZERO1 = (1.2, 1.4, 1.6, 1.8)
+ZERO2 = (0.8, 1.0, 1.2)
+LEAD2 = (1.0, 0.7, 0.5)
 FREQUENCIES = (85e3, 100e3, 115e3)
 SAMPLES = 1 << 15
-WORKERS = 2
+WORKERS = 4
 
 
 def read_figures(path):
@@ -28,35 +32,51 @@ def read_figures(path):
         for line in handle:
             name, equals, value = line.partition(" = ")
             if equals:
-                figures[name.strip()] = float(value)
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    continue
     return figures
 
 
-def variant(base, zero1, zero2, lead2):
-    r2 = zero1 * kd1s.PERIOD / base.c1
-    r4 = zero2 * kd1s.PERIOD / base.c2
-    return base.with_values(r2=r2, clead1=base.clead1 * base.r2 / r2, r4=r4, clead2=lead2 / r4)
+def variant(base, scale1, scale2, lead_scale2):
+    """R2 and R4 scaled with their lead time constants kept, the R4 lead scaled apart."""
+    r2 = base.r2 * scale1
+    r4 = base.r4 * scale2
+    return base.with_values(r2=r2, clead1=base.clead1 / scale1, r4=r4,
+                            clead2=base.clead2 * lead_scale2 / scale2)
 
 
 def evaluate(arguments):
-    base, zero1, zero2, lead2 = arguments
-    loop = variant(base, zero1, zero2, lead2)
+    base, scale1, scale2, lead_scale2 = arguments
+    loop = variant(base, scale1, scale2, lead_scale2)
     results = [kd1s.tone_sndr(loop, samples=SAMPLES, frequency=frequency)[0] for frequency in FREQUENCIES]
     sqnr = -10 * np.log10(np.mean(10 ** (-np.array(results) / 10)))
     _, out1, out2 = kd1s.simulate(loop, 2.10, 4000)
-    return zero1, zero2, lead2, sqnr, max(map(abs, out1)), max(map(abs, out2))
+    return sqnr, max(map(abs, out1)), max(map(abs, out2))
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 model/choose.py MODEL_BENCH_LOG", file=sys.stderr)
+    if len(sys.argv) < 2:
+        print("usage: python3 model/choose.py MODEL_BENCH_LOG [MODEL_BENCH_LOG ...]", file=sys.stderr)
         return 1
-    base = blocks.loop_from_figures(read_figures(sys.argv[1]), noise=False)
-    cases = [(base, *case) for case in itertools.product(ZERO1, ZERO2, LEAD2)]
-    print("r2c1_T  r4c2_T  lead2_ns  sqnr_db  out1_v  out2_v")
+    bases = [blocks.loop_from_figures(read_figures(path), noise=False) for path in sys.argv[1:]]
+    first = bases[0]
+    cases = []
+    for zero1, zero2, lead2 in itertools.product(ZERO1, ZERO2, LEAD2):
+        scale1 = zero1 * kd1s.PERIOD / (first.r2 * first.c1)
+        scale2 = zero2 * kd1s.PERIOD / (first.r4 * first.c2)
+        lead_scale2 = lead2 * 1e-9 / (first.r4 * first.clead2)
+        cases.append((zero1, zero2, lead2, [(base, scale1, scale2, lead_scale2) for base in bases]))
+    print("r2c1_T  r4c2_T  lead2_ns  " + "  ".join(f"sqnr{k}_db" for k in range(len(bases))) + "  worst_db  out1_v  out2_v")
     with ProcessPoolExecutor(WORKERS) as pool:
-        for zero1, zero2, lead2, sqnr, out1, out2 in pool.map(evaluate, cases):
-            print(f"{zero1:6.2f}  {zero2:6.2f}  {1e9 * lead2:8.2f}  {sqnr:7.1f}  {out1:6.3f}  {out2:6.3f}")
+        for zero1, zero2, lead2, runs in cases:
+            results = list(pool.map(evaluate, runs))
+            sqnrs = [result[0] for result in results]
+            out1 = max(result[1] for result in results)
+            out2 = max(result[2] for result in results)
+            print(f"{zero1:6.2f}  {zero2:6.2f}  {lead2:8.2f}  " + "  ".join(f"{value:8.1f}" for value in sqnrs)
+                  + f"  {min(sqnrs):8.1f}  {out1:6.3f}  {out2:6.3f}", flush=True)
     return 0
 
 
