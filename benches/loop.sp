@@ -29,7 +29,7 @@ xota1 vcm s amp1 ib1 vdda 0 ota
 vinj1 out1 amp1 dc 0 ac 0
 iinj1 0 out1 dc 0 ac 0
 xnet1 out1 mid1 s 0 integrator1_network
-xota2 vcm s2 amp2 ib2 vdda 0 ota
+xota2 vcm s2 amp2 ib2 vdda 0 ota2
 vinj2 out2 amp2 dc 0 ac 0
 iinj2 0 out2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 0 integrator2_network

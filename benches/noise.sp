@@ -32,7 +32,7 @@ rbit1 bit1 b1 1k
 xbias iin ib1 ib2 vdda 0 bias
 xota1 vcm s out1 ib1 vdda 0 ota
 xnet1 out1 mid1 s 0 integrator1_network
-xota2 vcm s2 out2 ib2 vdda 0 ota
+xota2 vcm s2 out2 ib2 vdda 0 ota2
 xnet2 out1 out2 mid2 s2 0 integrator2_network
 
 * bench only: dc paths across c1 and c2 so that the operating point exists

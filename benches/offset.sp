@@ -1,4 +1,4 @@
-offset: ota and bias as unity-gain followers at vcm
+offset: ota, ota2 and bias as unity-gain followers at vcm
 vsupply vdda 0 {vdd}
 ibias iin 0 20u
 vcm_src vcm_src 0 0.9
@@ -6,7 +6,7 @@ rvcm vcm_src vcm 5
 
 xbias iin ib1 ib2 vdda 0 bias
 xota1 vcm out1 out1 ib1 vdda 0 ota
-xota2 vcm out2 out2 ib2 vdda 0 ota
+xota2 vcm out2 out2 ib2 vdda 0 ota2
 
 * r3 and the second integrator's lead as loads
 xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=1 l=306.7
@@ -18,6 +18,7 @@ cw_out2 out2 0 30f
 set num_threads=1
 op
 let vos_mv = 1000 * (v(out1) - v(vcm))
-print vos_mv
+let vos2_mv = 1000 * (v(out2) - v(vcm))
+print vos_mv vos2_mv
 .endc
 .end

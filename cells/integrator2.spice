@@ -1,8 +1,8 @@
 * second integrator: R3 from in to s2, ota2 with C2 in series with R4 from out to s2, lead capacitor across R4
-* the loop and noise benches build it from ota and integrator2_network, so that they can reach mid
+* the loop and noise benches build it from ota2 and integrator2_network, so that they can reach mid
 
 .subckt integrator2 in out vcm ib vdda vssa
-xota vcm s2 out ib vdda vssa ota
+xota vcm s2 out ib vdda vssa ota2
 xnet in out mid s2 vssa integrator2_network
 .ends integrator2
 
