@@ -11,8 +11,8 @@ xnet out mid s vssa integrator1_network
 xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=12.68
 * c1 = 2.0 pF
 xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* lead capacitor, 0.107 pF (0.48 ns with r2), cancels part of the pole that r2 makes with the s node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+* lead capacitor, 0.067 pF (0.30 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 
 * wire estimates
 cw_s s vssa 40f
