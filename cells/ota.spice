@@ -1,5 +1,5 @@
 * single-stage folded cascode with an nfet_01v8_lvt input pair
-* every current is a ratio of the 20 uA that ib takes, 0.58 mA in all
+* every current is a ratio of the 20 uA that ib takes, 0.83 mA in all
 .subckt ota inp inn out ib vdda vssa
 
 * reference diode and half-current copies, l 2 against flicker
@@ -27,41 +27,44 @@ xrcp vdda pcr vssa sky130_fd_pr__res_high_po w=1 l=74
 xmpcd pcr vcp vcp vdda sky130_fd_pr__pfet_01v8 w=10.3 l=0.5
 + ad={10.3*0.29} as={10.3*0.29} pd={2*(10.3+0.29)} ps={2*(10.3+0.29)}
 
-* tail, 310 uA at gm/id 11.7 (gmid_nfet_01v8, l 2, vds 0.4)
-xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=183 l=2
-+ ad={183*0.29} as={183*0.29} pd={2*(183+0.29)} ps={2*(183+0.29)}
+* tail, 620 uA at gm/id 11.7 (gmid_nfet_01v8, l 2, vds 0.4)
+xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=366 l=2
++ ad={366*0.29} as={366*0.29} pd={2*(366+0.29)} ps={2*(366+0.29)}
 
-* input pair, w l of 45 um2 for 1.15 mV pair sigma, gm/id 18 at 155 uA (gmid_nfet_01v8_lvt, l 0.5)
+* input pair, w l of 45 um2 for 1.15 mV pair sigma, gm/id 15 at 310 uA (gmid_nfet_01v8_lvt, l 0.5)
+* twice ota2's current, so that the sources' noise is divided by a larger gm
 xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
 + ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}
 xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
 + ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}
 
-* top sources, 265 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), area for 0.6 mV of pair offset
-xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=221 l=1
-+ ad={221*0.29} as={221*0.29} pd={2*(221+0.29)} ps={2*(221+0.29)}
-xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=221 l=1
-+ ad={221*0.29} as={221*0.29} pd={2*(221+0.29)} ps={2*(221+0.29)}
+* top sources, 390 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), area for 0.6 mV of pair offset
+* with the sinks they give 24 uV at tt and 29 uV at ff of the rail noise (noise bench)
+xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
++ ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
+xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
++ ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
 
-* pfet cascodes, 108 uA at gm/id 13 (gmid_pfet_01v8, l 0.5), wide for the top of the swing
-xmpca mirror vcp folda vdda sky130_fd_pr__pfet_01v8 w=108 l=0.5
-+ ad={108*0.29} as={108*0.29} pd={2*(108+0.29)} ps={2*(108+0.29)}
-xmpcb out vcp foldb vdda sky130_fd_pr__pfet_01v8 w=108 l=0.5
-+ ad={108*0.29} as={108*0.29} pd={2*(108+0.29)} ps={2*(108+0.29)}
+* pfet cascodes, 80 uA at gm/id 13 (gmid_pfet_01v8, l 0.5), wide for the top of the swing
+* 80 uA covers the 41 uA that the output carries at the span ends, and less keeps noise off the sinks
+xmpca mirror vcp folda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5
++ ad={80*0.29} as={80*0.29} pd={2*(80+0.29)} ps={2*(80+0.29)}
+xmpcb out vcp foldb vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5
++ ad={80*0.29} as={80*0.29} pd={2*(80+0.29)} ps={2*(80+0.29)}
 
-* nfet cascodes, 108 uA at gm/id 14 (gmid_nfet_01v8, l 0.5)
-xmnca mirror vcn sinka vssa sky130_fd_pr__nfet_01v8 w=29 l=0.5
-+ ad={29*0.29} as={29*0.29} pd={2*(29+0.29)} ps={2*(29+0.29)}
-xmncb out vcn sinkb vssa sky130_fd_pr__nfet_01v8 w=29 l=0.5
-+ ad={29*0.29} as={29*0.29} pd={2*(29+0.29)} ps={2*(29+0.29)}
+* nfet cascodes, 80 uA at gm/id 14 (gmid_nfet_01v8, l 0.5)
+xmnca mirror vcn sinka vssa sky130_fd_pr__nfet_01v8 w=21.5 l=0.5
++ ad={21.5*0.29} as={21.5*0.29} pd={2*(21.5+0.29)} ps={2*(21.5+0.29)}
+xmncb out vcn sinkb vssa sky130_fd_pr__nfet_01v8 w=21.5 l=0.5
++ ad={21.5*0.29} as={21.5*0.29} pd={2*(21.5+0.29)} ps={2*(21.5+0.29)}
 
-* mirror sinks, 108 uA at gm/id 8 (gmid_nfet_01v8, between l 4 and l 8)
+* mirror sinks, 80 uA at gm/id 8 (gmid_nfet_01v8, between l 4 and l 8)
 * l 6 keeps their flicker low and puts the mirror pole near 20 MHz, well below the loop crossover,
 * but near enough that the mirror still cancels common-mode bias noise across the band
-xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=96 l=6
-+ ad={96*0.29} as={96*0.29} pd={2*(96+0.29)} ps={2*(96+0.29)}
-xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=96 l=6
-+ ad={96*0.29} as={96*0.29} pd={2*(96+0.29)} ps={2*(96+0.29)}
+xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=71.1 l=6
++ ad={71.1*0.29} as={71.1*0.29} pd={2*(71.1+0.29)} ps={2*(71.1+0.29)}
+xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=71.1 l=6
++ ad={71.1*0.29} as={71.1*0.29} pd={2*(71.1+0.29)} ps={2*(71.1+0.29)}
 
 * wire estimates
 cw_folda folda vssa 5f
