@@ -13,8 +13,8 @@ xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.35 l=99.5
 xr4 out mid vssa sky130_fd_pr__res_high_po w=1 l=35.78
 * c2 = 0.5 pF
 xc2 mid s2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* lead capacitor, 0.070 pF (0.84 ns with r4 at tt), the least that keeps pm2 near 58 degrees at ss
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+* lead capacitor, 0.076 pF (0.91 ns with r4 at tt), the least that keeps pm2 near 58 degrees at ss
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * wire estimates
 cw_s2 s2 vssa 20f
