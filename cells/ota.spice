@@ -38,7 +38,7 @@ xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
 xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
 + ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}
 
-* top sources, 390 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), area for 0.6 mV of pair offset
+* top sources, 390 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), area for 1.3 mV of offset sigma with the pair
 * with the sinks they give 24 uV at tt and 29 uV at ff of the rail noise (noise bench)
 xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
 + ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
@@ -46,7 +46,7 @@ xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
 + ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
 
 * pfet cascodes, 80 uA at gm/id 13 (gmid_pfet_01v8, l 0.5), wide for the top of the swing
-* 80 uA covers the 41 uA that the output carries at the span ends, and less keeps noise off the sinks
+* 80 uA is about twice the output current at the span ends, and less current keeps noise off the sinks
 xmpca mirror vcp folda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5
 + ad={80*0.29} as={80*0.29} pd={2*(80+0.29)} ps={2*(80+0.29)}
 xmpcb out vcp foldb vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5
