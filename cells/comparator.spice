@@ -1,15 +1,15 @@
-* strongarm latch comparator, output drivers and a state keeper
+* strongarm latch comparator, nand sr latch and output drivers
 .subckt comparator inp inn clk q qb vdda vssa
 
 * tail and input pair
-* pair w 12 and tail w 16: 1 mV resolved to q in 0.74 to 0.80 ns at ss_1v71_0c on the extracted
-* quantizer (delay deck, the 100 mV delay plus ln 100 regenerations), at most 0.65 ns at tt
+* pair w 12 and tail w 16: 1 mV resolved to q in 0.75 to 0.88 ns at ss_1v71_0c on the extracted
+* quantizer (delay deck, the 100 mV delay plus ln 100 regenerations), 0.45 to 0.56 ns at ff and tt
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinp x1 inp tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinn x2 inn tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled latch
-* nmos w 6, pmos w 3: 47 to 62 ps per e-fold at ss_1v71_0c (delay deck)
+* nmos w 6, pmos w 3: 48 to 75 ps per e-fold at ss_1v71_0c, 37 to 40 ps at tt (delay deck)
 xln1 o1 o2 x1 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xln2 o2 o1 x2 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -22,7 +22,7 @@ xr2 o2 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xr3 x1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 x2 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* equal inverters isolate the latch from the output state, which would otherwise
+* equal inverters isolate the latch from the sr state, which would otherwise
 * load o1 and o2 unequally and give the comparator a hysteresis of a few mV
 * the first is pmos-heavy to rise early on the falling o edge, the second nmos-heavy to fall early,
 * because only those edges carry a decision
@@ -35,17 +35,21 @@ xc1n r1 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xc2p r2 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2n r2 s2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* state keeper, two inverters of the delay table's x1 size between q and qb
-* the drivers overpower it, and it holds the bits while the strongarm resets
-xhp1 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhn1 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhp2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhn2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* nand sr latch, r1 falls when inp > inn and sets q
+* its 1 um devices only hold the state while the strongarm resets, the drivers below set it
+xsp1 q r1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn1 q qb sq vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 sq r1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp3 qb r2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp4 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn3 qb q sqb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn4 sqb r2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output drivers into the fbpath gates and the decimator pin, off while the strongarm resets
-* q rises from r1 (inp > inn) and falls from s2, qb likewise, so that neither bit waits for the other output
-* pmos 8, nmos 4 into about 38 fF of extracted strap and 10.5 or 18 um of fbpath gate: at 100 mV both
-* bits land 0.49 to 0.53 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the sr latch
+* q rises from r1 and falls from s2, qb likewise, so that bit 0 no longer waits for qb
+* pmos 8, nmos 4 into about 38 fF of strap and 10.5 or 18 um of fbpath gate: at 100 mV both bits
+* land 0.50 to 0.54 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the latch alone
 xdqp q r1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdqn q s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbp qb r2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -50,11 +50,12 @@ STRAP_SPACE = 1.0
 STRAP_CLEARANCE = 3.0
 JOIN_SPACE = 2.0
 
-# output drivers with the keeper, buffers, their pmos, then the latch and input pair, so that every
+# output drivers, sr latch and buffers, their pmos, then the latch and input pair, so that every
 # net stays local
 COMPARATOR_ROW = [
-    ["xdqn", "xhn1", "xhn2", "xdbn", "xc1n", "xc2n", "xb1n", "xb2n"],
-    ["xdqp", "xhp1", "xhp2", "xdbp", "xc1p", "xc2p", "xb1p", "xb2p", "xlp1", "xlp2", "xr1", "xr2", "xr3", "xr4"],
+    ["xdqn", "xsn1", "xsn2", "xsn4", "xsn3", "xdbn", "xc1n", "xc2n", "xb1n", "xb2n"],
+    ["xdqp", "xsp1", "xsp2", "xsp4", "xsp3", "xdbp", "xc1p", "xc2p", "xb1p", "xb2p", "xlp1", "xlp2",
+     "xr1", "xr2", "xr3", "xr4"],
     ["xln1", "xln2", "xinp", "xtail", "xinn"],
 ]
 
