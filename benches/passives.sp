@@ -24,7 +24,7 @@ xnet2b 0 0 mid2b s2b 0 integrator2_network
 * one unit of the resistor array
 vunit unit 0 dc 0 ac 1
 vunit_end unit_end 0 dc 0
-xunit unit unit_end 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
+xunit unit unit_end 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 .control
 set num_threads=1

@@ -53,13 +53,13 @@ rforce force in2 500
 * replica of rf with 0.6 V across it, for the unit current
 vrep_top rep0 0 1.5
 vrep_bottom rep7 0 0.9
-xrep0 rep0 rep1 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep1 rep1 rep2 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep2 rep2 rep3 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep3 rep3 rep4 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep4 rep4 rep5 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep5 rep5 rep6 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
-xrep6 rep6 rep7 0 sky130_fd_pr__res_high_po w=2.85 l=28.0
+xrep0 rep0 rep1 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep1 rep1 rep2 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep2 rep2 rep3 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep3 rep3 rep4 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep4 rep4 rep5 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep5 rep5 rep6 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrep6 rep6 rep7 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * the first integrator starts at vcm, as after a reset, so that its output stays in range under the forced bits
 .ic v(out1)=0.9 v(s)=0.9

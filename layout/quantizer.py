@@ -65,9 +65,10 @@ PROBED = [f"far{k}" for k in range(4)] + [f"rf{k}_6" for k in range(4)]
 # resistor array, one row of units, slots counted from the centre unit; every resistor has its
 # centroid on the centre slot and a mean square offset of 130 slots squared, so that linear and
 # quadratic gradients cancel in every ratio, and rf0, rf3 and rf1, rf2 are mirror images
-UNIT_W = 2.85
+UNIT_GENERATOR = "res_high_po_5p73"
+UNIT_W = 5.73
 UNIT_L = 28.0
-UNIT_PITCH = 3.33
+UNIT_PITCH = 6.21
 SLOTS = 20
 # dummies at both edges and in the centre, each strapped top and bottom to vssa
 DUMMIES = {-20: ("vssa", "vssa"), 0: ("vssa", "vssa"), 20: ("vssa", "vssa")}
@@ -483,8 +484,8 @@ def main():
         generator = model.replace("sky130_fd_pr__", "")
         count, finger_width = split_fingers(width)
         variants[variant_name(generator, finger_width, length)] = (generator, finger_width, length)
-    unit_name = variant_name("res_high_po_2p85", UNIT_W, UNIT_L)
-    variants[unit_name] = ("res_high_po_2p85", UNIT_W, UNIT_L)
+    unit_name = variant_name(UNIT_GENERATOR, UNIT_W, UNIT_L)
+    variants[unit_name] = (UNIT_GENERATOR, UNIT_W, UNIT_L)
     cells = generate_devices(variants)
 
     # the fbpath's output devices meet at the well gap, to keep the far end short, with the
