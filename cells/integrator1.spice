@@ -7,12 +7,13 @@ xnet out mid s vssa integrator1_network
 .ends integrator1
 
 .subckt integrator1_network out mid s vssa
-* r2 = 4.5 kOhm, r2 c1 = 1.8 T, which the loop needs with its 3 ns of excess delay
-xr2 out mid vssa sky130_fd_pr__res_high_po w=1 l=12.68
-* c1 = 2.0 pF
-xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* lead capacitor, 0.067 pF (0.30 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+* r2 = 2.2 kOhm, r2 c1 = 1.8 T, which the loop needs with its 3 ns of excess delay
+* r2 and c1 follow the array, half its first impedance and twice the capacitance, so every time constant holds
+xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=12.68
+* c1 = 4.0 pF
+xc1 mid s sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* lead capacitor, 0.134 pF (0.30 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02
 
 * wire estimates
 cw_s s vssa 40f
