@@ -35,11 +35,25 @@ iinj2 0 out2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 0 integrator2_network
 
 * bench only: dc paths across c1 and c2 so that the operating point exists
-xrdc1 mid1 s 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995
+vdc1 dc1 s 0
 xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
 
 .control
 set num_threads=1
+op
+
+* the dc current into s moves out2 through the dc paths by the square of the impedance scaling, so
+* the rail is trimmed in one linear step, its slope from a second operating point 1 mV up
+let dc_before = i(vdc1)
+set dc_before = "$&dc_before"
+alter vrail_src dc = 1.801
+op
+let slope = (i(vdc1) - $dc_before) / 1e-3
+let trim_mv = -1000 * $dc_before / slope
+let rail_trimmed = 1.8 + trim_mv / 1000
+print trim_mv
+alter vrail_src dc = rail_trimmed
 op
 let s_offset_mv = 1000 * (v(s) - v(vcm))
 let out1_v = v(out1)
@@ -50,31 +64,36 @@ if abs(s_offset_mv) < 1 & out1_v > 0.5 & out1_v < 1.3 & out2_v > 0.5 & out2_v < 
   set held = 1
 end
 
+* the trim's operating points come first, so each injection's plot is named as it is made
 alter vinj1 ac = 1
 ac dec 40 10k 10g
+set plot_vinj1 = $curplot
 alter vinj1 ac = 0
 alter iinj1 ac = 1
 ac dec 40 10k 10g
+set plot_iinj1 = $curplot
 alter iinj1 ac = 0
 alter vinj2 ac = 1
 ac dec 40 10k 10g
+set plot_vinj2 = $curplot
 alter vinj2 ac = 0
 alter iinj2 ac = 1
 ac dec 40 10k 10g
+set plot_iinj2 = $curplot
 
 * loop gains, and each amplifier's gain with its real load as t over the network's transfer
-let tv1 = -ac1.v(amp1) / ac1.v(out1)
-let ti1 = ac2.i(vinj1) / (1 - ac2.i(vinj1))
+let tv1 = -{$plot_vinj1}.v(amp1) / {$plot_vinj1}.v(out1)
+let ti1 = {$plot_iinj1}.i(vinj1) / (1 - {$plot_iinj1}.i(vinj1))
 let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tv2 = -ac3.v(amp2) / ac3.v(out2)
-let ti2 = ac4.i(vinj2) / (1 - ac4.i(vinj2))
+let tv2 = -{$plot_vinj2}.v(amp2) / {$plot_vinj2}.v(out2)
+let ti2 = {$plot_iinj2}.i(vinj2) / (1 - {$plot_iinj2}.i(vinj2))
 let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
 let t1_db = db(t1)
 let t2_db = db(t2)
 let t1_deg = 180 / pi * cph(t1)
 let t2_deg = 180 / pi * cph(t2)
-let a1_db = db(t1 * ac1.v(out1) / (ac1.v(s) - ac1.v(vcm)))
-let a2_db = db(t2 * ac3.v(out2) / (ac3.v(s2) - ac3.v(vcm)))
+let a1_db = db(t1 * {$plot_vinj1}.v(out1) / ({$plot_vinj1}.v(s) - {$plot_vinj1}.v(vcm)))
+let a2_db = db(t2 * {$plot_vinj2}.v(out2) / ({$plot_vinj2}.v(s2) - {$plot_vinj2}.v(vcm)))
 meas ac fc1 when t1_db=0 fall=last
 meas ac phase1 find t1_deg at=fc1
 meas ac fc2 when t2_db=0 fall=last

@@ -48,9 +48,15 @@ set filetype=ascii
 op
 
 * the references' and rail's small errors leave some nA into s, which would move out2 by about
-* 10 mV each through the dc paths, so the rail is trimmed by that current times rin in one step
-let rin_ohm = (v(vrail) - v(s)) / ((v(rail_src) - v(vrail)) / 1)
-let trim_mv = 1000 * i(vdc1) * rin_ohm
+* 10 mV each through the dc paths, so the rail is trimmed in one linear step; the step's slope is
+* taken from a second operating point 1 mV up, because ota1's finite gain lets s move and the
+* array's conductance at s then takes most of a step sized by rin alone
+let dc_before = i(vdc1)
+set dc_before = "$&dc_before"
+alter vrail_src dc = 1.801
+op
+let slope = (i(vdc1) - $dc_before) / 1e-3
+let trim_mv = -1000 * $dc_before / slope
 let rail_trimmed = 1.8 + trim_mv / 1000
 print trim_mv
 alter vrail_src dc = rail_trimmed
