@@ -27,7 +27,7 @@ cclk50 clk50 0 8f
 
 * 200 ns to settle, then 200 samples of 5 ns for the sinc-cubed mean
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
-+ i(v.xsrc.vsupply)
++ i(v.xsrc.vsupply) v(xdut.out1) v(xdut.out2)
 .tran 5n 1204.5n 204.5n
 
 .control
@@ -41,6 +41,16 @@ let pdda = v(vdda) * i(v.xsrc.vsupply)
 meas tran pavg avg pdda
 let vdda_mw = -1e3 * pavg
 print vdda_mw
+* integrator output swing over the weighted stretch
+meas tran out1_min min v(xdut.out1)
+meas tran out1_max max v(xdut.out1)
+meas tran out2_min min v(xdut.out2)
+meas tran out2_max max v(xdut.out2)
+let out1_min_v = out1_min
+let out1_max_v = out1_max
+let out2_min_v = out2_min
+let out2_max_v = out2_max
+print out1_min_v out1_max_v out2_min_v out2_max_v
 linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 .endc

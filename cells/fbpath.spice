@@ -15,16 +15,23 @@ xcp2 ngp winb cp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xcp3 ngp winb vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcp4 ngp q vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* vrefn enable, ngn = nor(winb, qb)
+* vrefn enable, ngn = nor(winb, qb, dmp)
+* the hold input lets the vrefn gate make only after the hold gate's nmos has let go, because the
+* phase generator's hold release reaches the far end about 55 ps after winb at tt; it sits next to
+* the output as the last input to arrive
 xgn1 gn qb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgn2 ngn winb gn vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgn2 gn2 winb gn vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xgn5 ngn dmp gn2 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xgn3 ngn winb vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xgn4 ngn qb vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xgn6 ngn dmp vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* complement of the vrefn gate, pgn = nand(win, q), in step with ngn
+* complement of the vrefn gate, pgn = nand(win, q, dmpb), in step with ngn
 xcn1 pgn win vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcn2 pgn q vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcn3 pgn win cn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn5 pgn dmpb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcn3 pgn dmpb cn2 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcn6 cn2 win cn vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcn4 cn q vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vrefp gate, twice the first drawn core's width for the half-impedance rf, about 160 Ohm at tt
