@@ -16,9 +16,9 @@ xcp3 ngp winb vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 xcp4 ngp q vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vrefn enable, ngn = nor(winb, qb, dmp)
-* the hold input lets the vrefn gate make only after the hold gate's nmos has let go, because the
-* phase generator's hold release reaches the far end about 55 ps after winb at tt; it sits next to
-* the output as the last input to arrive
+* the hold input lets the vrefn gate make only after the hold gate's nmos has let go, because dmp
+* falls about 55 ps after a two-input enable rises (schematic, tt); it sits next to the output as the
+* last input to arrive, and the windows bench then reads no hold overlap at any vrefn opening
 xgn1 gn qb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgn2 gn2 winb gn vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xgn5 ngn dmp gn2 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -34,12 +34,12 @@ xcn3 pgn dmpb cn2 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xcn6 cn2 win cn vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcn4 cn q vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vrefp gate, twice the first drawn core's width for the half-impedance rf, about 160 Ohm at tt
+* vrefp gate, twice the first drawn core's width for the half-impedance rf, so its share of rf holds
 * the nmos half barely conducts at 1.5 V and is sized so that its overlap matches the pmos
 xsp out pgp vrefp vdda sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xsp_c out ngp vrefp vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* vrefn gate, w 6.5 matches the vrefp gate within 0.1 % of rf over the corners, pmos half sized as at vrefp
+* vrefn gate, twice the first drawn core's width as at vrefp, pmos half sized as at vrefp
 xsn out ngn vrefn vssa sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsn_c out pgn vrefn vdda sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
