@@ -44,10 +44,14 @@ set num_threads=1
 set filetype=ascii
 op
 
-* the references' and rail's small errors leave some nA into s, which would move out2 by about
-* 10 mV each through the dc paths, so the rail is trimmed by that current times rin in one step
-let rin_ohm = (v(vrail) - v(s)) / ((v(rail_src) - v(vrail)) / 1)
-let trim_mv = 1000 * i(vdc1) * rin_ohm
+* the dc current into s moves out2 through the dc paths by the square of the impedance scaling, so
+* the rail is trimmed in one linear step, its slope from a second operating point 1 mV up
+let dc_before = i(vdc1)
+set dc_before = "$&dc_before"
+alter vrail_src dc = 1.801
+op
+let slope = (i(vdc1) - $dc_before) / 1e-3
+let trim_mv = -1000 * $dc_before / slope
 let rail_trimmed = 1.8 + trim_mv / 1000
 print trim_mv
 alter vrail_src dc = rail_trimmed
@@ -61,34 +65,38 @@ if abs(s_offset_mv) < 1 & out1_v > 0.5 & out1_v < 1.3 & out2_v > 0.5 & out2_v < 
   set held = 1
 end
 
+* the trim's operating points come first, so each injection's plot is named as it is made
 alter vinj1 ac = 1
 ac dec 40 10k 10g
+set plot_vinj1 = $curplot
 alter vinj1 ac = 0
 alter iinj1 ac = 1
 ac dec 40 10k 10g
+set plot_iinj1 = $curplot
 alter iinj1 ac = 0
 alter vinj2 ac = 1
 ac dec 40 10k 10g
+set plot_vinj2 = $curplot
 alter vinj2 ac = 0
 alter iinj2 ac = 1
 ac dec 40 10k 10g
+set plot_iinj2 = $curplot
 
-* ngspice numbers plots in one count, so after the two operating points the sweeps are ac2 to ac5
 * loop gains, and each amplifier's gain with its real load as t over the network's transfer
-let tv1 = -ac2.v(amp1) / ac2.v(out1)
-let ti1 = ac3.i(vinj1) / (1 - ac3.i(vinj1))
+let tv1 = -{$plot_vinj1}.v(amp1) / {$plot_vinj1}.v(out1)
+let ti1 = {$plot_iinj1}.i(vinj1) / (1 - {$plot_iinj1}.i(vinj1))
 let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tv2 = -ac4.v(amp2) / ac4.v(out2)
-let ti2 = ac5.i(vinj2) / (1 - ac5.i(vinj2))
+let tv2 = -{$plot_vinj2}.v(amp2) / {$plot_vinj2}.v(out2)
+let ti2 = {$plot_iinj2}.i(vinj2) / (1 - {$plot_iinj2}.i(vinj2))
 let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
 let t1_db = db(t1)
 let t2_db = db(t2)
 let t1_deg = 180 / pi * cph(t1)
 let t2_deg = 180 / pi * cph(t2)
-let a1 = t1 * ac2.v(out1) / (ac2.v(s) - ac2.v(vcm))
-let a2 = t2 * ac4.v(out2) / (ac4.v(s2) - ac4.v(vcm))
-let h1 = (ac2.v(s) - ac2.v(vcm)) / ac2.v(out1)
-let h2 = (ac4.v(s2) - ac4.v(vcm)) / ac4.v(out2)
+let a1 = t1 * {$plot_vinj1}.v(out1) / ({$plot_vinj1}.v(s) - {$plot_vinj1}.v(vcm))
+let a2 = t2 * {$plot_vinj2}.v(out2) / ({$plot_vinj2}.v(s2) - {$plot_vinj2}.v(vcm))
+let h1 = ({$plot_vinj1}.v(s) - {$plot_vinj1}.v(vcm)) / {$plot_vinj1}.v(out1)
+let h2 = ({$plot_vinj2}.v(s2) - {$plot_vinj2}.v(vcm)) / {$plot_vinj2}.v(out2)
 let a1_db = db(a1)
 let a2_db = db(a2)
 meas ac fc1 when t1_db=0 fall=last
