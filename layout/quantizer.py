@@ -27,7 +27,9 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
-FINGER_MAX = 4.0
+# fingers up to 8 um keep the extracted quantizer at 300 MOSFETs in place of 448 with 4 um, which the
+# simulation time of every bench that instantiates it follows
+FINGER_MAX = 8.0
 FINGER_GAP = 0.4
 WELL_GAP = 2.5
 TRACK_SPACE = 0.5
