@@ -75,3 +75,25 @@ an ideal loop (R2 C1 = 1.3 T, R4 C2 = 0.7 T) the transistor loop limit-cycled. R
 1.8 T and R4 C2 is 1.2 T, chosen with the product model, which takes each path's timing,
 charge and lag and both amplifiers' gain and bandwidth from block simulations, and checked
 with the droop bench on the transistors.
+
+The lead capacitors were then cut to what stability needs. OTA2 has its own cell with a
+36 x 0.5 um pair, 0.4 of OTA1's width, so that S2 carries less capacitance, and the
+lead across R2 is 0.30 ns and the lead across R4 0.91 ns at tt. With the amplifiers in the
+model as fits to their loaded responses, the zeros were chosen again over the three corners
+at once, because the RC products move by about +25 and -20 % at ss and ff. A lower R2 C1
+raises the SNDR at ss and lowers it at ff, where the loop's zeros fall with the RC
+products, so R2 C1 stays at 1.8 T and R4 C2 at 1.2 T (model/choose.py, three corners).
+
+Array impedance
+---------------
+
+The feedback resistors are held at VCM between windows, so every Rf is in the noise gain
+of the summing node, and the array's thermal noise was the largest share of the estimate.
+The array is drawn at half its first impedance: res_high_po units of 5.73 x 28.0 um in
+place of 2.85 x 28.0 um give Rin of about 10 kOhm and each Rf about 11.6 kOhm. Units of
+the same length keep the lag of each Rf's current at S, which goes with the square of the
+unit's length and not with its width, and their wider area halves each Rf's own
+mismatch. C1 is doubled to 4 pF, the reference, hold and enable gates of the feedback
+paths are twice as wide, so that their share of Rf stays as it was, and OTA1 carries
+twice its first pair current for its own noise and for the larger output current at the
+span ends.

@@ -5,6 +5,11 @@ The architecture was reviewed before design work by reviewers who had only the r
 and the architecture. They worked concrete cases by hand and with small behavioural loop models,
 and simulated no circuit. Each finding below was fixed in the architecture. The last two columns
 name the bench, test or run that covers the finding and where it stands in this tree.
+R12 to R21 come from simulations of the first circuit and a second reading of the plan. R22 to
+R33 come from a whole run of the drawn core with the model, copies of its decks with more
+probes, the model with one non-ideality removed at a time, a second whole run on another
+machine, and a reading of the revised plan with copies of the loop and noise decks at lower
+impedances.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +229,106 @@ name the bench, test or run that covers the finding and where it stands in this 
        On the extracted quantizer the neighbour-bit spread is 0.099 to 0.113 %, just over
        the 0.1 % aim at tt and ss, and the path spread without mismatch 0.015 to 0.039 %.
        The path-spread row over mismatch misses (R14).
+   * - R22
+     - On the extracted quantizer each reference pin carries 5 to 10 uA after every window,
+       through the off gates' drain-source capacitance, while the far end swings to VCM. On
+       the pin currents at 1 % the windows overlapped by 677 to 1066 ps, although the gates'
+       channels never conducted together.
+     - major
+     - A window is open while its path's reference gate conducts above 1 % of its
+       on-value, from the channel currents of that gate's devices. The pin current outside
+       the window is printed as the pin-coupled charge, and the overlap of each hold gate
+       with its own reference gates is printed too.
+     - windows bench, which finds the gates by their terminals in the netlist of each run,
+       and its tests (a capacitive pin tail is no window, consecutive paths that conduct
+       together give a negative gap, a missing gate current fails). STATE_R22
+   * - R23
+     - The model's amplifiers were single poles from the 10 kHz gain and the unity-gain
+       frequency, 3.5 to 7 dB stronger than OTA1's loaded response from 1 to 100 MHz
+       because of its mirror pole near 20 MHz. A replay of a transistor run through the
+       model differed by 18.8 % of out2's rms swing.
+     - blocker
+     - Each amplifier follows a fit of real poles and zeros to its loaded response from the
+       loop deck, within 1 dB and 5 degrees from 10 kHz to 1 GHz. The agreement bench
+       replays its own whole-modulator runs through the model, quadratic drift removed, with
+       an aim of 10 %.
+     - model tests (a known two-pole response is fitted, a garbled table fails, an inverted
+       bit raises the replay error); project rows amplifier_fit_gain, amplifier_fit_phase,
+       amplifier2_fit_gain, amplifier2_fit_phase and replay. STATE_R23
+   * - R24
+     - The model's SQNR was 60.0, 60.7 and 63.0 dB at ss, tt and ff and was set by the two
+       lead capacitors (0.63 and 1.85 ns at ss), which R2 and R4 need against the S and S2
+       node capacitances. OTA2 was OTA1's cell with a 90 um pair on S2.
+     - major
+     - OTA2 in its own cell with a smaller pair, the lead across R2 at about 0.3 ns, the
+       lead across R4 the least that holds pm_int2, and the zeros chosen again over the three
+       corners with the fitted amplifiers.
+     - cells/ota2.spice (36 x 0.5 um pair), leads of 0.30 and 0.90 ns at tt, zeros of
+       1.8 T and 1.0 T from model/choose.py over the three corners. STATE_R24
+   * - R25
+     - The sndr row was met by 0.2 dB at ss, and the noise estimate of 76 to 86 uV alone
+       capped the SNDR near 65 dB.
+     - major
+     - Noise at most 60 uV at every corner, the SNDR at least 60 dB at every corner for
+       margin and 62 dB for the stretch.
+     - project rows noise_budget and sndr_margin, stretch row sndr_stretch. STATE_R25
+   * - R26
+     - Path-spread attempt 3 quadrupled the unit area by doubling width and length, which
+       quadrupled the lag at S, because the lag goes with the square of the length.
+     - major
+     - Units of the same 28 um length at twice or four times the width.
+     - STATE_R26
+   * - R27
+     - The comparator's SR latch of 1 um devices drove about 18 um of fbpath gate and the
+       decimator pin. Bit 0 came 2.04 ns after the clock at ss for 100 mV, and decisions on
+       less than about 0.3 mV landed after their window opened.
+     - minor
+     - Output drivers sized for the load, 1 mV resolved within 0.8 ns at ss on the extracted
+       quantizer, sizing comments that state measured figures.
+     - four output drivers from the inverter chain with the NAND SR latch behind them as the
+       keeper, a 12 um input pair; the model bench prints decision_1mv_ns for the project row
+       comparator_delay. STATE_R27
+   * - R28
+     - With a 0.3 ns lead across R4 and a pair small enough for pm_int2, the second amplifier
+       breaks the offset row, and with a pair that meets it, pm_int2 falls below 55 degrees
+       at ss.
+     - major
+     - The lead across R4 is the least that holds pm_int2 with margin at ss, and OTA2's
+       offset is held to 3 mV in the offset bench.
+     - offset bench prints vos2_mv for the project row offset2_sigma; loop deck at every
+       corner. STATE_R28
+   * - R29
+     - Through the loop deck's 1 MOhm bench paths a DC error current into S offsets out2 in
+       proportion to the square of the impedance scaling, which takes out2 past the deck's
+       1.3 V gate at lower impedance.
+     - major
+     - The loop deck trims the rail from its first operating point and prints the trim.
+     - loop deck at every corner prints trim_mv. STATE_R29
+   * - R30
+     - The loop deck ran with every hold off, so the four Rf floated, and the model counted
+       each Rf at S only while its window was open.
+     - major
+     - The loop deck runs with the holds on, and the model puts every Rf at S at every
+       instant, to a reference in its window and to VCM outside it.
+     - loop deck with d0 to d3 high; model test with four held Rf. Done.
+   * - R31
+     - The noise budget was set at tt for a target at every corner, and ff read 86.0 uV
+       against 77.0 at tt.
+     - major
+     - The noise budget is set at ff_1v89_100c, and the array goes to half or a quarter of
+       its impedance.
+     - noise row and noise_budget at every corner with their shares. STATE_R31
+   * - R32
+     - At a quarter impedance VREFN carries about 230 uA, so the 5 Ohm drop and 300 Ohm gates
+       take the DC lines past the 9 mV row.
+     - major
+     - The reference gates scale with Rf, and the DC budget is recomputed at the chosen
+       impedance with the 5 Ohm reference sources.
+     - STATE_R32
+   * - R33
+     - The whole run of 21cae39 took 154.4 CPU-minutes on one machine and 270 on another of
+       the same kind, which on two cores of the slower kind would pass CI's 120 minutes.
+     - major
+     - A whole run is held to 150 CPU-minutes on the machine that measures it.
+     - README run-time table from the run folders of the whole run, drawn by
+       scripts/run_times.py. STATE_R33

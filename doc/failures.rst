@@ -33,6 +33,30 @@ Output swing at ss
    cascodes. W = 108 um and a new current split gave 1.30 V and 1.5 dB more gain at
    ff_1v89_100c.
 
+OTA1 current-source noise at fixed headroom
+   OTA1's top sources and mirror sinks sit at the edge of saturation at ff_1v89_100c
+   (0.20 and 0.27 V across them), so a lower gm/ID for them would cost output swing. The
+   pair current was doubled to 310 uA a side and the output branch cut to 80 uA, which
+   took the current sources' noise from 36.7 to 24.0 uV at tt (28.6 uV at ff).
+
+Summing-node capacitance in the model
+   The fitted amplifier gain is the loop gain over the network's transfer, measured with
+   about 450 fF at S and 150 to 255 fF at S2. A model network without those capacitances
+   overstated the loop gain at high frequency. The loop deck's network transfers now give
+   each node's capacitance, and the model carries it.
+
+Amplifier fit in a local minimum
+   Fixed starting points left OTA2's fit at ff in a poor minimum (1.38 dB, 9.0 degrees).
+   Each shape is now grown from the best fit with one pole fewer, at its worst point,
+   plus three seeded random starts, which gave 0.22 dB and 1.36 degrees.
+
+Zeros at half impedance
+   With the array at half impedance and R2 C1 at 1.8 T, the single-pole model read 57.8 dB
+   at ss, and 1.45 T met it but left the droop step at 11.5 mV, so 1.6 T was taken. With
+   the fitted amplifiers the same 1.6 T gave 57.6 dB at ff, where the zeros fall with the
+   RC products, and a sweep over the three corners at once put R2 C1 back at 1.8 T with
+   R4 C2 at 1.2 T (58.0 to 59.6 dB, droop 7.6 mV).
+
 Phase generator
 ---------------
 
@@ -89,6 +113,35 @@ Comparator hysteresis
    The NAND SR latch loaded the two StrongARM outputs unequally, depending on the state it
    held, so the comparator kept its old decision for inputs up to 10 mV. Equal inverters
    between the StrongARM outputs and the latch removed it.
+
+Comparator wire load
+   On the schematic the comparator resolved 1 mV in 0.77 ns at ss_1v71_0c, but on the
+   extracted quantizer it took 2.03 ns, because every inner comparator net carries 14 to
+   18 fF of wire and the q and qb straps about 30 fF. Four output drivers from the inverter
+   chain, a 12 um pair and a larger latch give 0.74 to 0.88 ns at ss, with the NAND SR
+   latch behind the drivers holding the bits.
+
+Kickback through the delay deck's source
+   The 12 um pair pulls in2 down by 15 to 20 mV at each sampling edge through the delay
+   deck's 500 Ohm, which acts as an offset toward bit 0 and slows bit-1 decisions near
+   25 mV, so paths 2 and 3 fit 60 to 75 ps per e-fold against 48 to 52 ps for paths 0 and
+   1 at ss. Clocked MOS capacitors on the inputs cured it on the schematic but not on the
+   extracted layout and cost 2.4 degrees of pm2, and moving the input tracks made paths 2
+   and 3 worse, so neither was kept.
+
+Keeper in place of the SR latch
+   With the output drivers in place, a keeper of two small inverters in place of the NAND
+   SR latch resolved 1 mV in 0.80 ns at ss with 16 fewer MOSFETs, but the droop row read
+   12.5 mV and the model's SNDR 57.9 dB at ss. The NAND SR latch was kept.
+
+Hold overlap at the VREFN opening
+   The hold signal crossed mid-swing about 65 ps after the window signal, while the VREFN
+   enable crossed 9 ps after it, because the complementary window line leads by about
+   40 ps. The hold gate and the VREFN gate then both conducted for 68 ps with 22.8 uA on
+   the schematic at tt. The VREFN enable and its complement take the hold input as a
+   third input, and no path's hold overlaps its VREFN gate at any corner. At the VREFP
+   close the phase generator's skewed inverter restarts the hold up to 50 ps early at ff
+   (5.2 uA), which the feedback path cannot delay without a driver of its own.
 
 Dump injection
    A strong dump gate held on for the whole dump left about 0.13 V on the floating far end
@@ -227,6 +280,23 @@ Rf read while its body settles
    quarter of the window). The reading then followed the window edges and raised the path
    spread from 0.022 to 0.054 % with conduction windows. Rf is taken over 55 to 90 % of
    the window.
+
+Plot names in the loop deck
+   The trim adds an operating point, and ngspice numbers every plot in one count, so the
+   fixed names ac1 to ac4 pointed at the wrong sweeps ('no such function as ac1.v'). The
+   deck takes each sweep's plot name as it is made.
+
+Comparator kickback in the replay
+   At each comparator clock's rise the previous comparator's reset and this one's clock
+   kick out2 by about 10 mV for about 0.5 ns. Read at the clock edge, the replay differed
+   by about 21 % at tt. Both the transistors' out2 and the model's are now read 0.3 ns
+   ahead of the edge.
+
+Rail trim at half impedance
+   A trim step sized by Rin alone removed only 27 % of the DC current into S at ff,
+   because OTA1's finite gain lets S move and the array at S takes the rest, and the noise
+   and loop decks gave no figure with out2 at 1.35 to 1.40 V. Both decks take the trim's
+   slope from a second operating point 1 mV up.
 
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
