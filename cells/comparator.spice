@@ -2,14 +2,14 @@
 .subckt comparator inp inn clk q qb vdda vssa
 
 * tail and input pair
-* pair w 12 and tail w 16: 1 mV resolved to q in 0.74 to 0.88 ns at ss_1v71_0c on the extracted
-* quantizer (delay deck, the 100 mV delay plus ln 100 regenerations), at most 0.56 ns at tt
+* pair w 12 and tail w 16: 1 mV resolved to q in 0.58 to 0.71 ns at ss_1v71_0c on the extracted
+* quantizer (delay deck, the 100 mV delay plus ln 100 regenerations), at most 0.55 ns at tt
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinp x1 inp tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinn x2 inn tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled latch
-* nmos w 6, pmos w 3: 48 to 75 ps per e-fold at ss_1v71_0c, 17 to 40 ps at tt (delay deck)
+* nmos w 6, pmos w 3: 19 to 48 ps per e-fold at ss_1v71_0c, 16 to 41 ps at tt (delay deck)
 xln1 o1 o2 x1 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xln2 o2 o1 x2 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -48,8 +48,8 @@ xsn4 sqb r2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * output drivers into the fbpath gates and the decimator pin, off while the strongarm resets
 * q rises from r1 and falls from s2, qb likewise, so that bit 0 no longer waits for qb
-* pmos 8, nmos 4 into about 38 fF of extracted strap and 10.5 or 18 um of fbpath gate: at 100 mV
-* both bits land 0.50 to 0.54 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the latch
+* pmos 8, nmos 4 into the extracted strap and the fbpath gates: at 100 mV
+* both bits land 0.47 to 0.49 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the latch
 xdqp q r1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdqn q s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbp qb r2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

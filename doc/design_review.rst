@@ -241,7 +241,7 @@ impedances.
        with its own reference gates is printed too.
      - windows bench, which finds the gates by their terminals in the netlist of each run,
        and its tests (a capacitive pin tail is no window, consecutive paths that conduct
-       together give a negative gap, a missing gate current fails). STATE_R22
+       together give a negative gap, a missing gate current fails). In the whole run of 57259f5 the gap is 183.8, 228.1 and 160.9 ps at tt, ss and ff on the extracted quantizer, the pin-coupled charge 0.033 to 0.057 of the unit charge, and the hold overlap 0 to 38 ps with at most 3.78 uA (ff). windows and windows_drawn are met.
    * - R23
      - The model's amplifiers were single poles from the 10 kHz gain and the unity-gain
        frequency, 3.5 to 7 dB stronger than OTA1's loaded response from 1 to 100 MHz
@@ -254,7 +254,7 @@ impedances.
        an aim of 10 %.
      - model tests (a known two-pole response is fitted, a garbled table fails, an inverted
        bit raises the replay error); project rows amplifier_fit_gain, amplifier_fit_phase,
-       amplifier2_fit_gain, amplifier2_fit_phase and replay. STATE_R23
+       amplifier2_fit_gain, amplifier2_fit_phase and replay. In the whole run of 57259f5 the fits are within 0.18 dB and 1.17 degrees at every corner, and the replay reads 13.5, 11.1 and 11.4 % at tt, ss and ff against the 10 % aim, pending.
    * - R24
      - The model's SQNR was 60.0, 60.7 and 63.0 dB at ss, tt and ff and was set by the two
        lead capacitors (0.63 and 1.85 ns at ss), which R2 and R4 need against the S and S2
@@ -264,20 +264,20 @@ impedances.
        lead across R4 the least that holds pm_int2, and the zeros chosen again over the three
        corners with the fitted amplifiers.
      - cells/ota2.spice (36 x 0.5 um pair), leads of 0.30 and 0.90 ns at tt, zeros of
-       1.8 T and 1.0 T from model/choose.py over the three corners. STATE_R24
+       1.8 T and 1.0 T from model/choose.py over the three corners. In the whole run of 57259f5 the model's SQNR is 60.9, 58.3 and 60.5 dB at tt, ss and ff. A lower R2 C1 raises ss and lowers ff, so the loop filter's spread over the corners, not the leads, now sets the worst corner (Margin and budget attempts).
    * - R25
      - The sndr row was met by 0.2 dB at ss, and the noise estimate of 76 to 86 uV alone
        capped the SNDR near 65 dB.
      - major
      - Noise at most 60 uV at every corner, the SNDR at least 60 dB at every corner for
        margin and 62 dB for the stretch.
-     - project rows noise_budget and sndr_margin, stretch row sndr_stretch. STATE_R25
+     - project rows noise_budget and sndr_margin, stretch row sndr_stretch. In the whole run of 57259f5 the noise estimate is 57.0, 56.4 and 63.9 uV and the SNDR 59.84, 58.06 and 59.51 dB at tt, ss and ff; noise_budget and sndr_margin are pending, sndr_stretch is printed.
    * - R26
      - Path-spread attempt 3 quadrupled the unit area by doubling width and length, which
        quadrupled the lag at S, because the lag goes with the square of the length.
      - major
      - Units of the same 28 um length at twice or four times the width.
-     - STATE_R26
+     - Units of 5.73 x 28.0 um, half the first drawn core's impedance, with the lag of each Rf's current at S at 0.61 to 0.63 ns at tt, as before. path_spread over 10 samples reads 0.035 to 0.140 % in the whole run of 57259f5, pending (Path spread attempts, attempt 4).
    * - R27
      - The comparator's SR latch of 1 um devices drove about 18 um of fbpath gate and the
        decimator pin. Bit 0 came 2.04 ns after the clock at ss for 100 mV, and decisions on
@@ -287,7 +287,7 @@ impedances.
        quantizer, sizing comments that state measured figures.
      - four output drivers from the inverter chain with the NAND SR latch behind them as the
        keeper, a 12 um input pair; the model bench prints decision_1mv_ns for the project row
-       comparator_delay. STATE_R27
+       comparator_delay. In the whole run of 57259f5 the slowest path and bit resolve 1 mV in 0.55, 0.71 and 0.49 ns at tt, ss and ff on the extracted quantizer, with the quantizer drawn in fingers of up to 8 um. Met.
    * - R28
      - With a 0.3 ns lead across R4 and a pair small enough for pm_int2, the second amplifier
        breaks the offset row, and with a pair that meets it, pm_int2 falls below 55 degrees
@@ -296,14 +296,14 @@ impedances.
      - The lead across R4 is the least that holds pm_int2 with margin at ss, and OTA2's
        offset is held to 3 mV in the offset bench.
      - offset bench prints vos2_mv for the project row offset2_sigma; loop deck at every
-       corner. STATE_R28
+       corner. In the whole run of 57259f5 pm_int2 is 59.1, 58.4 and 64.6 degrees with a 0.91 ns lead and R4 at 12 kOhm, and OTA2's offset sigma is 2.00 mV. Met.
    * - R29
      - Through the loop deck's 1 MOhm bench paths a DC error current into S offsets out2 in
        proportion to the square of the impedance scaling, which takes out2 past the deck's
        1.3 V gate at lower impedance.
      - major
      - The loop deck trims the rail from its first operating point and prints the trim.
-     - loop deck at every corner prints trim_mv. STATE_R29
+     - loop deck at every corner prints trim_mv. The trim takes its slope from a second operating point, because at half impedance OTA1's finite gain let a step sized by Rin alone leave out2 above 1.3 V at ff. Both decks give figures at every corner.
    * - R30
      - The loop deck ran with every hold off, so the four Rf floated, and the model counted
        each Rf at S only while its window was open.
@@ -317,18 +317,18 @@ impedances.
      - major
      - The noise budget is set at ff_1v89_100c, and the array goes to half or a quarter of
        its impedance.
-     - noise row and noise_budget at every corner with their shares. STATE_R31
+     - noise row and noise_budget at every corner with their shares. The array is at half impedance. In the whole run of 57259f5 the shares at ff are the array 41.4, OTA1's pair 34.6 and its current sources 28.6 uV, 63.9 uV in all against 60, pending.
    * - R32
      - At a quarter impedance VREFN carries about 230 uA, so the 5 Ohm drop and 300 Ohm gates
        take the DC lines past the 9 mV row.
      - major
      - The reference gates scale with Rf, and the DC budget is recomputed at the chosen
        impedance with the 5 Ohm reference sources.
-     - STATE_R32
+     - The reference, hold and enable gates are twice as wide at half impedance. The DC budget at half impedance, from a copy of the operating-point deck of the reference gates and the windows bench, is 7.9 mV against 9 (gate resistance 1.7 mV, reference drop 1.3 mV, D 1.7 mV). In the whole run of 57259f5 dc_error reads at most 4.37 mV and the function rows at most 4.45 mV.
    * - R33
      - The whole run of 21cae39 took 154.4 CPU-minutes on one machine and 270 on another of
        the same kind, which on two cores of the slower kind would pass CI's 120 minutes.
      - major
      - A whole run is held to 150 CPU-minutes on the machine that measures it.
      - README run-time table from the run folders of the whole run, drawn by
-       scripts/run_times.py. STATE_R33
+       scripts/run_times.py. The whole run of .ci/run on a clean clone of 57259f5 took 133.7 CPU-minutes and 22.4 minutes on 8 cores. The quantizer's fingers of up to 8 um (300 MOSFETs in place of 448) and a planted fault aimed at a typical-corner row brought it down from 179.7 CPU-minutes.

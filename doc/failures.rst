@@ -298,6 +298,13 @@ Rail trim at half impedance
    and loop decks gave no figure with out2 at 1.35 to 1.40 V. Both decks take the trim's
    slope from a second operating point 1 mV up.
 
+Whole run over its CPU budget
+   With the comparators' output drivers and the feedback gates doubled for the
+   half-impedance array, the extracted quantizer grew from 244 to 448 MOSFETs, because the
+   layout split every device into fingers of at most 4 um, and a whole run took
+   179.7 CPU-minutes against 150. Fingers of up to 8 um give 300 MOSFETs, a smaller
+   quantizer with shorter inner wires, and the same rows.
+
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
    rejected a time step after the decimator had advanced, and signoff voids a run with any

@@ -300,3 +300,45 @@ loop has not been checked with it, and the windows bench would need a DC measure
 each Rf to read such lines. With these three attempts the row is out of reach in this tree:
 the resistor area that brings the mismatch near 0.1 % gives a lag that the loop and its
 zeros were not chosen for.
+
+Attempt 4
+---------
+
+Cells: the array at half impedance, every unit 5.73 x 28.0 um at the same length as the
+first drawn core's, so that the lag of each Rf's current at S stays at 0.61 to 0.63 ns at
+tt, with the reference, hold and enable gates of each path twice as wide and the quantizer
+drawn in fingers of up to 8 um. Windows bench on the extracted quantizer, whole run of
+57259f5, 10 fixed-seed samples at tt_1v80_27c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - path_spread_pct
+     - 0.102
+     - 0.140
+     - 0.120
+     - 0.056
+     - 0.125
+     - 0.092
+     - 0.086
+     - 0.066
+     - 0.035
+     - 0.134
+
+Five of the ten samples are within 0.1 %, the worst is 0.140 %, and the nominal run reads
+0.016 %. The wider units halve each Rf's own mismatch, and what is left is mostly the
+window edges, which the phase generator sets through its window register, rings and
+drivers. Those are still a schematic with estimated wire loads, and their edges are to be
+drawn alike for the four paths, so the row waits for the drawn phase generator.
+

@@ -1,0 +1,89 @@
+Margin and budget attempts
+==========================
+
+The project holds the modulator to margins beyond the specification's rows: an SNDR of
+60 dB at every corner and over the mismatch samples (sndr_margin, sndr_mismatch), a noise
+estimate of at most 60 uV at every corner (noise_budget), the slowest comparator decision
+on 1 mV within 0.8 ns (comparator_delay), and the model's out2 within 10 % of the
+transistors' when the transistors' bits drive it (replay). Each attempt names the cells it
+ran on and where its figures came from. Every figure is from the model or from the
+transistors with the extracted quantizer, as its row says.
+
+SNDR margin
+-----------
+
+Attempt 1. OTA2 in its own cell with a 36 x 0.5 um pair, the lead across R2 cut from 0.48
+to 0.30 ns and the lead across R4 from 1.4 to 0.91 ns, OTA1 at twice its pair current, and
+the comparator with output drivers, on the first drawn array (model bench at each corner
+in a work tree, with the fitted amplifiers). The SNDR read 59.14, 57.87 and 60.64 dB at tt,
+ss and ff, so the shorter leads did not raise the worst corner, and the ss figure missed
+the specification's 58 dB.
+
+Attempt 2. The zeros chosen over the three corners at once with model/choose.py, which
+scales R2 and R4 alike at every corner so that each corner keeps its own RC spread. With
+the first array the worst corner of a three-tone sweep was near 59.9 dB at R2 C1 = 1.8 T
+and R4 C2 = 1.0 T. The model bench read 59.85, 58.12 and 58.75 dB, but the droop row
+read 9.82 mV against 7.87 mV at 1.2 T, so R4 C2 stayed at 1.2 T.
+
+Attempt 3. The array at half impedance, its gates doubled and C1 at 4 pF. With R2 C1 at
+1.6 T the fitted model read 60.57, 58.46 and 57.58 dB, because the loop's zeros fall with
+the RC products at ff. A sweep over the three corners at once put the zeros back at 1.8 T
+and 1.2 T. In the whole run of 57259f5, with the quantizer drawn in fingers of up to 8 um, the model reads 59.84, 58.06 and 59.51 dB at tt, ss and ff (SQNR 60.86, 58.25 and 60.46 dB), and the droop row 8.29 mV.
+
+Analysis. The RC products are 25 % higher at ss and 20 % lower at ff than at tt. A lower
+R2 C1 or R4 C2 raises the in-band loop gain at ss and loses stability margin at ff, so
+every pair of zeros in the sweep leaves one of those corners near 58 to 59 dB. The SQNR
+of the single 100 kHz tone also moves by about 0.5 dB with sub-percent changes of any block
+figure. A loop filter whose coefficients follow the corner (a trimmed C1 and C2) is the
+lever left, and it is not built.
+
+SNDR over mismatch samples
+--------------------------
+
+In the whole run of 57259f5 the five samples at tt read 57.63 to 59.61 dB, so the worst sample is 2.2 dB below the nominal run. The limit is that of the SNDR
+margin above.
+
+Noise budget
+------------
+
+Attempt 1. OTA1's pair current doubled, which took its current sources from 36.7 to
+24.0 uV at tt and the estimate from 77.0 to 69.4 uV (69.0 at ss, 76.2 at ff).
+
+Attempt 2. The array at half impedance, res_high_po units of 5.73 x 28.0 um. The array's
+share fell from 55.8 to 39.4 uV at tt. In the whole run of 57259f5 the estimate is 57.0, 56.4 and 63.9 uV at tt, ss and ff, with the array at 39.4, 39.7 and 41.4 uV, OTA1's pair at 28.6, 26.5 and 34.6 uV and its current sources at 24.0, 22.5 and 28.6 uV.
+
+Analysis. At ff the OTA1 pair and current sources read about 35 and 29 uV against 20 uV
+lines at half impedance. A larger pair puts more capacitance on S, and the current
+sources sit at the edge of saturation at ff, so the next lever is the array at a quarter
+of its impedance (about 30 uV), which needs OTA1 to carry about 164 uA at the span ends.
+
+Comparator delay
+----------------
+
+Attempt 1. Four output drivers from the inverter chain with the NAND SR latch behind them,
+a 12 um pair and a larger latch: 0.74 to 0.88 ns at ss on the extracted quantizer.
+
+Attempt 2. A keeper of two small inverters in place of the NAND SR latch: 0.80 ns at ss,
+but the droop row read 12.5 mV and the SNDR 57.9 dB at ss, so it was not kept.
+
+Attempt 3. The quantizer drawn with fingers of up to 8 um in place of 4 um, which shortens
+the comparators' inner wires. In the whole run of 57259f5 the slowest path and bit resolve 1 mV in 0.55, 0.71 and 0.49 ns at tt, ss and ff, and the row is met.
+
+Replay
+------
+
+Attempt 1. The model with the fitted amplifiers, every Rf at S and each summing node's
+capacitance, on the first array: 10.2 to 10.8 % at tt, 7.8 to 8.8 % at ss and 11.5 to
+22.8 % at ff (agreement bench in a work tree). Doubling the lag of each Rf's current gave
+6 to 8 % at tt, and opening the windows 0.2 ns later 8 to 9 %, so most of what is left at tt
+and ss is in how each Rf's current reaches S, which the model carries as a first-order lag
+of a distributed line. The lag was not tuned to the replay.
+
+Attempt 2. The array at half impedance with the drawn gates and drivers of the final cells.
+In the whole run of 57259f5 the worst rail reads 13.5 % at tt, 11.1 % at ss and 11.4 % at ff (8.0 to 13.5 % over the three rails at tt).
+
+Analysis. At ff about 55 % of the leftover power is below 5 MHz, and a cubic in place of a
+quadratic gives 7.8 to 12.4 %, so the model's slow states (amplifier poles near 0.7 to
+1.4 MHz and the integrators' leak) still settle from a zero start within the 1 us run. A
+warm-up of the model in closed loop before the replay was not stable (8 to 29 % with its
+length) and was not kept.

@@ -18,7 +18,7 @@ simulates the loop between events.
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 21cae39
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 57259f5
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias and phase
@@ -28,35 +28,43 @@ parameters from block simulations at the same corner. Worst of the runs at each 
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 6.88 | | | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 6.88 | 8.82 | 3.92 | extracted quantizer | met |
-| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 4.31 | 5.68 | 1.94 | extracted quantizer | met |
-| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 2.58 | | | extracted quantizer | met |
-| droop_step, droop.track_error_mv | at most 10 mV | 7.87 | | | extracted quantizer, decimator in Verilator | met |
-| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 77.0 | 75.7 | 86.0 | extracted quantizer | met |
-| pm_int1, loop.pm1_deg | at least 55 deg | 84.8 | 80.1 | 96.2 | extracted quantizer as load | met |
-| pm_int2, loop.pm2_deg | at least 55 deg | 62.0 | 61.1 | 67.2 | extracted quantizer as load | met |
-| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.36 | | | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 59.2 | 58.2 | 60.2 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.2 | 58.2 | 60.2 | model, extracted quantizer | printed |
-| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 58 dB | 59.35 | | | model, extracted quantizer | met |
-| agreement, agreement.delta_mv | at most 4 mV | 3.48 | 1.58 | 3.69 | model and extracted quantizer | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.61 | | | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.61 | 3.58 | 4.45 | extracted quantizer | met |
+| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 1.23 | 1.87 | 4.37 | extracted quantizer | met |
+| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 3.21 | | | extracted quantizer | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 8.29 | | | extracted quantizer, decimator in Verilator | met |
+| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 57.0 | 56.4 | 63.9 | extracted quantizer | met |
+| pm_int1, loop.pm1_deg | at least 55 deg | 86.8 | 79.6 | 106.8 | extracted quantizer as load | met |
+| pm_int2, loop.pm2_deg | at least 55 deg | 59.1 | 58.4 | 64.6 | extracted quantizer as load | met |
+| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.30 | | | schematic | met |
+| sndr, model.sndr_db | at least 58 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.84 | 58.06 | 59.51 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 2.36 | 2.48 | 3.53 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD, sky130_fd_sc_hd | met |
 | flow_setup, flow.setup_slack_ns | at least 0 ns | 0.173 | | | OpenROAD, slow and fast corners, 5 % derate | met |
 | flow_hold, flow.hold_slack_ns | at least 0 ns | 0.184 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| windows, windows.gap_ps | at least 0 ps | -783 | -1066 | -677 | extracted quantizer | pending |
-| windows_drawn, windows.gap_ps | at least 0 ps | -783 | -1066 | -677 | extracted quantizer | pending |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.211 | | | extracted quantizer | pending |
+| windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
+| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
+| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.140 | | | extracted quantizer | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 59.84 | | | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | pending |
+| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 57.63 | | | model, extracted quantizer | pending |
+| noise_budget, noise.vn_uv | at most 60 uV | 57.0 | 56.4 | 63.9 | extracted quantizer | pending |
+| power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.21 | | | extracted quantizer | met |
+| comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.55 | 0.71 | 0.49 | extracted quantizer | met |
+| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.00 | | | schematic | met |
+| amplifier fits, model.fit1_db, fit1_deg, fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.11, 0.74 | 0.12, 0.72 | 0.18, 1.17 | model from the loop deck | met |
+| replay, agreement.replay_error_pct | at most 10 % | 13.5 | 11.1 | 11.4 | model and extracted quantizer | pending |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. The logic and flow rows run at one corner because the flow times its own slow
-and fast corners. The quantizer passes DRC and LVS. The planted faults are caught: OTA1's
-input pair at a tenth of its width by offset_sigma (4.09 mV), the second comb subtracting
-in the wrong order by logic_bench (3584 mismatches), path 2's window-ring NAND without its
-long ring input by sndr (46.6 to 47.0 dB) and the centre dummy of the resistor array
-strapped to S by LVS.
+datasheet. Every row of the specification is met. The logic and flow rows run at one
+corner because the flow times its own slow and fast corners. The quantizer passes DRC and
+LVS. The planted faults are caught: OTA1's input pair at a tenth of its width by
+offset_sigma (4.14 mV), the second comb subtracting in the wrong order by logic_bench (3584
+mismatches), path 2's window-ring NAND without its long ring input by sndr_typical
+(45.2 dB) and the centre dummy of the resistor array strapped to S by LVS.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the decimator
 interface, the power-up order, the conversion law, the electrical characteristics over
@@ -66,27 +74,32 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 21cae39 took 28.0 minutes of wall time
-and 154.4 CPU-minutes (user and system time of the run and every process under it) on 8
-cores, against a budget of 200 CPU-minutes. An earlier whole run of 612d504, with the same
-cells and decks and the same figures, took 27.8 minutes and 145.8 CPU-minutes. The times
-below are wall minutes of each run of 21cae39, from the file times of its run folder, with
-up to eight runs at once, each ngspice run on one thread. The flow runs OpenROAD on as many
-threads as the machine has, and took 8 to 9 CPU-minutes in runs outside CI.
+The whole run of `.ci/run` on the clean clone of 57259f5 took 22.4 minutes of wall time and
+133.7 CPU-minutes (user and system time of the run and every process under it) on 8
+cores, against a budget of 150 CPU-minutes. The table is drawn by
+`python3 scripts/run_times.py build/signoff` from the file times of that run's folders.
+It gives wall minutes of each run, with up to eight runs at once and each ngspice run on
+one thread, so a run's minutes are close to its CPU minutes. The flow runs OpenROAD on as
+many threads as the machine has, and the pip install, the layout and the tests took the
+rest.
 
-| Bench | Configuration | Runs | Minutes a run |
-|---|---|---|---|
-| dc_track | core_droop | 15 | 2.2 to 2.8 |
-| windows | core_droop | 13 (3 corners, 10 mismatch samples) | 1.1 to 2.2 |
-| model | core_droop | 8 (3 corners, 5 mismatch samples), and 3 more for the planted fault | 3.8 to 4.6 |
-| agreement | core_droop | 3 | 11.8 to 12.2 |
-| droop | core_droop | 1 | 5.7 |
-| flow | core_droop | 1 | 3.3 |
-| logic | core_droop | 1, and 1 more for the planted fault | 0.3 |
-| loop, noise | core_droop | 3 each | under 0.2 |
-| offset | core_droop | 30, and 30 more for the planted fault | under 0.1 |
-| windows | quantizer | 3 | 1.5 to 1.7 |
-| DRC, LVS, extraction | quantizer | 1 each | under 0.2 |
+| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|---|---|
+| agreement | core_droop | - | 3 | 9.4 to 11.1 | 31.0 |
+| dc_track | core_droop | - | 15 | 1.9 to 2.7 | 36.7 |
+| droop | core_droop | - | 1 | 5.4 to 5.4 | 5.4 |
+| flow | core_droop | - | 1 | 2.8 to 2.8 | 2.8 |
+| logic | core_droop | - | 1 | 0.2 to 0.2 | 0.2 |
+| logic | core_droop | faults/comb_order/run | 1 | 0.2 to 0.2 | 0.2 |
+| loop | core_droop | - | 3 | 0.1 to 0.1 | 0.2 |
+| model | core_droop | - | 8 | 2.7 to 3.5 | 24.9 |
+| model | core_droop | faults/window_ring_length/run | 1 | 2.3 to 2.3 | 2.3 |
+| noise | core_droop | - | 3 | 0.1 to 0.1 | 0.2 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.2 |
+| windows | core_droop | - | 13 | 1.6 to 2.5 | 26.2 |
+| windows | quantizer | - | 3 | 1.5 to 1.6 | 4.6 |
+| all | | | 113 | | 135.0 |
 
 ## Use
 
@@ -113,20 +126,35 @@ signoff/core_droop.toml (kind models) holds every row of the specification and r
 modulator with the extracted quantizer. signoff/quantizer.toml (kind analog) checks the
 drawn quantizer with DRC, LVS and extraction and holds its window row. The locked rows and
 corners are in signoff/core_droop.limits.toml and signoff/quantizer.limits.toml, copies of
-the locked files that are not edited here. The rows path_spread and sndr_mismatch are the
-project's own.
+the locked files that are not edited here. signoff/phasegen.limits.toml is the locked copy
+for the phase generator's layout, which no configuration includes yet. The project's own
+rows hold margins and budgets beyond the specification's rows:
+
+| Row | Figure | Limit |
+|---|---|---|
+| path_spread | windows.path_spread_pct, 10 mismatch samples at tt | at most 0.1 % |
+| sndr_mismatch | model.sndr_db, 5 mismatch samples at tt | at least 60 dB |
+| sndr_margin | model.sndr_db, every corner | at least 60 dB |
+| sndr_typical | model.sndr_db at tt, which the phase generator's planted fault reruns | at least 58 dB |
+| noise_budget | noise.vn_uv, every corner | at most 60 uV |
+| power_budget | dc_track.vdda_mw at 1.80 V, tt | at most 5.0 mW |
+| comparator_delay | model.decision_1mv_ns, slowest path and bit at 1 mV | at most 0.8 ns |
+| offset2_sigma | offset.vos2_mv, OTA2, 30 samples | sigma at most 3 mV |
+| amplifier_fit_gain, amplifier_fit_phase, amplifier2_fit_gain, amplifier2_fit_phase | model.fit1_db, fit1_deg, fit2_db, fit2_deg | at most 1 dB and 5 degrees |
+| replay | agreement.replay_error_pct | at most 10 % |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, bias, phasegen and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the decimator's testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator and its d_cosim wrapper |
 | flow/ | the decimator's OpenROAD flow configuration, constraints and timing script |
-| model/ | the product model, its block-figure loader, the loop sweep and the sinc-cubed reference decimator |
+| model/ | the product model, its block-figure loader, the amplifier fit, the zero sweep and the sinc-cubed reference decimator |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
+| scripts/ | the datasheet's plots, the project runs' table and the run-time table of a whole run |
 | tests/ | tests of the measurement scripts, planted faults, test inputs |
 | doc/ | design note, design review, design failures, project runs, attempts |
