@@ -344,7 +344,9 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns
 
-The noise estimate's shares, in uV rms over 10 kHz to 1.56 MHz (noise bench, same run):
+The model's SNDR is 59.84, 58.06 and 59.51 dB and its SQNR 60.86, 58.25 and 60.46 dB at
+tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
+to 1.56 MHz (noise bench, same run):
 
 .. list-table::
    :header-rows: 1
