@@ -131,7 +131,7 @@ def compare(figures, runs):
     transistor_errors, model_errors, replays = {}, {}, {}
     for rail, run in runs.items():
         transistor_errors[rail], measured_rail = transistor_error_mv(run)
-        model_errors[rail] = blocks.dc_error_mv(figures, rail)
+        model_errors[rail] = kd1s.dc_error_mv(loop, rail)
         replays[rail] = replay(loop, run, measured_rail)
     for rail in runs:
         label = f"{rail:.2f}".replace(".", "v")

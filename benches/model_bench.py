@@ -22,7 +22,8 @@ from wrdata import BenchError  # noqa: E402
 
 LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen)\.spice\s*$",
                           re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 CLOCK_SAVE = "save v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 CLOCK_WRITE = "wrdata clocks.txt v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
@@ -60,6 +61,13 @@ def write_deck(template, folder, name, header, netlist, before_run=(), before_en
     return path
 
 
+def write_windows_deck(folder, header, netlist, before_run=(), before_end=()):
+    """The windows deck with the channel currents of the gates that the netlist holds."""
+    gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist))
+    return write_deck("windows.sp", folder, "windows", header, netlist, gate_saves + list(before_run),
+                      gate_writes + list(before_end))
+
+
 def simulate(folder, name):
     """Run one deck in ngspice, one thread, and fail on its exit code or any error line."""
     log = os.path.join(folder, f"{name}.log")
@@ -70,8 +78,8 @@ def simulate(folder, name):
         raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
     with open(log) as handle:
         for line in handle:
-            if ERROR_LINE.match(line):
-                raise BenchError(f"{name}.sp: {line.strip()}")
+            if ERROR_LINE.search(line):
+                raise BenchError(f"{name}.sp: {line.strip()[-200:]}")
     return log
 
 
@@ -95,8 +103,7 @@ def block_simulations(folder, header, netlist):
     no figure; the paths, comparators and passives keep the sample's mismatch.
     """
     nominal = without_mismatch(folder, header)
-    gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist))
-    write_deck("windows.sp", folder, "windows", header, netlist, gate_saves + [CLOCK_SAVE], gate_writes + [CLOCK_WRITE])
+    write_windows_deck(folder, header, netlist, [CLOCK_SAVE], [CLOCK_WRITE])
     write_deck("delay.sp", folder, "delay", header, netlist)
     write_deck("passives.sp", folder, "passives", header, netlist)
     write_deck("loop.sp", folder, "loop", nominal, netlist)

@@ -79,3 +79,11 @@ def test_garbled_loop_table_fails(tmp_path):
     loop_table(tmp_path / "amplifiers.txt", garble=True)
     with pytest.raises(amplifier.FitError, match="not a number"):
         model_bench.amplifier_figures(str(tmp_path / "amplifiers.txt"), PASSIVES)
+
+
+def test_error_lines_anywhere_in_a_log():
+    assert model_bench.ERROR_LINE.search("Error: no such vector @m.xquant.x9.msky130_fd_pr__nfet_01v8[id]")
+    assert model_bench.ERROR_LINE.search("Reference value :  1.66e-07\r  error: vector @m.x1[id] not found")
+    assert model_bench.ERROR_LINE.search("fatal: out of memory")
+    assert not model_bench.ERROR_LINE.search("model_error_1v65_mv = 0.4692")
+    assert not model_bench.ERROR_LINE.search("dc_error_1v80_mv = -0.7291")
