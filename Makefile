@@ -1,6 +1,7 @@
 BUILD := build
 PYDEPS := $(BUILD)/pydeps
 RTL := rtl/decimator.sv rtl/decimator_cosim.sv
+TUNER_RTL := rtl/rctune.sv rtl/rctune_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_PACKAGES := pytest matplotlib gdstk
 
@@ -18,7 +19,7 @@ $(BUILD)/decimator_cosim.vvp: $(RTL)
 	iverilog -g2012 -Wall -s decimator_cosim -o $@ $(RTL)
 
 # decimator library for d_cosim, built by ngspice's vlnggen script
-cosim: $(BUILD)/decimator_cosim.so
+cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so
 
 # vlnggen names its library after the first .v source, so with .sv sources it writes ".so";
 # ngspice exits 0 even when verilator fails, which the mv then catches
@@ -27,6 +28,12 @@ $(BUILD)/decimator_cosim.so: $(RTL)
 	mkdir -p $(BUILD)/verilator
 	cd $(BUILD)/verilator && ngspice -- vlnggen --top-module decimator_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
 	mv $(BUILD)/verilator/.so $@
+
+$(BUILD)/rctune_cosim.so: $(TUNER_RTL)
+	rm -rf $(BUILD)/verilator_rctune
+	mkdir -p $(BUILD)/verilator_rctune
+	cd $(BUILD)/verilator_rctune && ngspice -- vlnggen --top-module rctune_cosim $(abspath $(TUNER_RTL)) > vlnggen.log 2>&1
+	mv $(BUILD)/verilator_rctune/.so $@
 
 # drawn quantizer, devices from the kit's magic generators, gds in build/layout
 .PHONY: layout
