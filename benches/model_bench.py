@@ -20,7 +20,7 @@ import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen)\.spice\s*$",
+LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen|rctune)\.spice\s*$",
                           re.IGNORECASE)
 # ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)

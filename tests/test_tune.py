@@ -1,0 +1,101 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tune  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def log_with(tmp_path, text):
+    path = tmp_path / "tune.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_code_and_time_from_a_tuned_run():
+    assert tune.read_tune(str(CASES / "tune_known.log")) == (13, pytest.approx(295.1027))
+
+
+def test_a_run_that_never_tuned_fails():
+    with pytest.raises(BenchError, match="tuned_ns"):
+        tune.read_tune(str(CASES / "tune_untuned.log"))
+
+
+def test_a_garbled_code_fails():
+    with pytest.raises(BenchError):
+        tune.read_tune(str(CASES / "tune_garbled.log"))
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError):
+        tune.read_tune(str(tmp_path / "tune.log"))
+
+
+@pytest.mark.parametrize("code", ["13.5", "32", "-1"])
+def test_a_code_off_the_range_fails(tmp_path, code):
+    with pytest.raises(BenchError, match="code"):
+        tune.read_tune(log_with(tmp_path, f"code = {code}\ntuned_ns = 295.1\n"))
+
+
+def test_tuned_before_the_release_fails(tmp_path):
+    with pytest.raises(BenchError, match="tuned_ns"):
+        tune.read_tune(log_with(tmp_path, "code = 13\ntuned_ns = -5.0\n"))
+
+
+def test_residuals_known_answer():
+    products = {"rin_c1": tune.TARGET_NS["rin_c1"] * 1.02, "r3_c2": tune.TARGET_NS["r3_c2"] * 0.99,
+                "r4_c2": tune.TARGET_NS["r4_c2"] * 2}
+    result = tune.residuals(products)
+    assert result["residual_rin_c1_pct"] == pytest.approx(2.0)
+    assert result["residual_r3_c2_pct"] == pytest.approx(-1.0)
+    assert result["residual_r4_c2_pct"] == pytest.approx(100.0)
+    assert result["residual_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.975, 1.01), (1.01, 0.975)])
+def test_worst_residual_is_the_largest_magnitude_in_either_order(low, high):
+    targets = {"rin_c1": 10.0, "r3_c2": 20.0, "r4_c2": 5.0}
+    products = {"rin_c1": 10.0 * low, "r3_c2": 20.0 * high, "r4_c2": 5.0}
+    assert tune.residuals(products, targets)["residual_pct"] == pytest.approx(2.5)
+
+
+def test_a_missing_product_fails():
+    with pytest.raises(BenchError, match="r4_c2"):
+        tune.residuals({"rin_c1": 39.5, "r3_c2": 50.0})
+
+
+@pytest.mark.parametrize("value", [0.0, -39.5, float("nan")])
+def test_a_product_that_is_not_positive_fails(value):
+    with pytest.raises(BenchError):
+        tune.residuals({"rin_c1": value, "r3_c2": 50.0, "r4_c2": 6.1})
+
+
+def test_products_from_the_printed_values():
+    values = {"rin_kohm": 10.0, "r3_kohm": 50.0, "r4_kohm": 6.0, "c1_pf": 4.0, "c2_pf": 1.0}
+    assert tune.products_from(values) == {"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0}
+
+
+def units(lines, name):
+    pattern = re.compile(rf"^x{name}_\w+ {name} {name}_end sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=(\d+) m=(\d+)$")
+    total = 0
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            assert match.group(1) == match.group(2)
+            total += int(match.group(1))
+    return total
+
+
+@pytest.mark.parametrize("code", range(tune.CODES))
+def test_banks_follow_the_code_law(code):
+    lines = tune.passive_lines(code)
+    assert units(lines, "c1") == 4 * (37 + code)
+    assert units(lines, "c2") == 37 + code
+    assert sum(line.startswith("xrin_") for line in lines) == 6
