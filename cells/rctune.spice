@@ -1,8 +1,7 @@
 * rc tuner: replica resistor and capacitor bank, threshold divider and strongarm
 .subckt rctune vrefp vrefn reset charge strobe tuned code0 code1 code2 code3 code4 cmp cmpb vdda vssa
 
-* charge switch drivers
-* the switch gate is the third stage, the overlap dummy's gate the second, so that both swing together
+* charge switch drivers, one stage more than the reset's, so that the reset lets go first
 xcd1p chg1 charge vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd1n chg1 charge vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcd2p chg2 chg1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -12,8 +11,6 @@ xcd3n chgb chg2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 
 * charge switch, 28 ohm at tt and 32 ohm at ss, 0.28 % of the replica resistor at every corner
 xsc rtop chgb vrefp vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* the nmos half never conducts at vrefp, it only cancels the pmos overlap charge on rtop at turn-off
-xsc_c rtop chg2 vrefp vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * replica resistor, six units of the loop's res_high_po
 xrr_0 rtop rr_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
@@ -24,24 +21,24 @@ xrr_4 rr_4 rr_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrr_5 rr_5 rep vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * replica capacitor, the loop's 3 um unit cell
-* fixed part 77 units in place of the plan's 73 (twice c2's fixed part less the half step that rounds)
-* the unit measures 1.659 kohm at tt, 2 % below the 1.693 kohm that set the divider's tap, and the
-* charge left in the resistor's body and on rtop reaches the replica after the switch lets go;
-* 4 more units put the typical corner's decision between codes 13 and 14 again
-xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=77 m=77
+* fixed part 76 units, the plan's 73 (twice c2's fixed part less the half step that rounds) and three
+* more for the charge that rtop and the resistor's body hand to the replica after the switch lets go
+xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=76 m=76
 
 * replica bank, 2 to 32 units on code0..code4, switched on the vssa side
-* nmos 0.5 um a unit, 30 ps with its units at tt and 35 ps at ff, the same for every bit
+* nmos 0.25 um a unit, 60 ps with its units at tt, the same for every bit
+* an off unit then adds 1.2 % of a unit through its switch's junction, 2.3 % at 0.5 um, which shrank
+* the replica's code step against the loop's and moved the codes at ss and ff apart by a further 0.3
 xcr0 rep rb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xcr1 rep rb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xcr2 rep rb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=8 m=8
 xcr3 rep rb3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=16 m=16
 xcr4 rep rb4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=32 m=32
-xsr0 rb0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr1 rb1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsr2 rb2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsr3 rb3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsr4 rb4 code4 vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsr0 rb0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsr1 rb1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr2 rb2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr3 rb3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr4 rb4 code4 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset switch to vrefn, 0.5 to 0.6 kohm, 1.5 ns with the replica at most
 * small, because its channel charge lands on the replica as it lets go
@@ -51,55 +48,54 @@ xrd2p rstg rst1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrd2n rstg rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrst rep rstg vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold divider, 17 of 27 positions above vrefn, each four units in parallel
-* the low impedance settles the tap's bank within the two frames after a code change, about 6 ns a time constant
-xrd_0 vrefp rd_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_1 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_2 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_3 rd_3 rd_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_4 rd_4 rd_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_5 rd_5 rd_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_6 rd_6 rd_7 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_7 rd_7 rd_8 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_8 rd_8 rd_9 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_9 rd_9 tap vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_10 tap rd_11 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_11 rd_11 rd_12 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_12 rd_12 rd_13 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_13 rd_13 rd_14 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_14 rd_14 rd_15 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_15 rd_15 rd_16 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_16 rd_16 rd_17 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_17 rd_17 rd_18 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_18 rd_18 rd_19 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_19 rd_19 rd_20 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_20 rd_20 rd_21 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_21 rd_21 rd_22 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_22 rd_22 rd_23 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_23 rd_23 rd_24 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_24 rd_24 rd_25 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_25 rd_25 rd_26 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
-xrd_26 rd_26 rdoff vssa sky130_fd_pr__res_high_po w=5.73 l=28.0 mult=4 m=4
+* threshold divider, 14 of 22 positions above vrefn, each three units in parallel
+* 0.6364 of the span is 1 - exp(-20 ns / 19.77 ns), the replica's 100 units at tt with the unit's 1.659 kohm;
+* 17 of 27 assumed 1.693 kohm and put the typical corner's code at 14
+* the low impedance settles the tap's bank within the two frames after a code change (11 ns a time constant)
+* 1.41 um units carry a sixteenth of the 5.73 um units' body capacitance, which left the tap about 1 pF
+* heavier than the replica at 1 GHz and made the kickback a 5 mV offset
+xrd_0 vrefp rd_1 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_1 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_2 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_3 rd_3 rd_4 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_4 rd_4 rd_5 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_5 rd_5 rd_6 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_6 rd_6 rd_7 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_7 rd_7 tap vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_8 tap rd_9 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_9 rd_9 rd_10 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_10 rd_10 rd_11 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_11 rd_11 rd_12 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_12 rd_12 rd_13 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_13 rd_13 rd_14 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_14 rd_14 rd_15 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_15 rd_15 rd_16 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_16 rd_16 rd_17 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_17 rd_17 rd_18 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_18 rd_18 rd_19 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_19 rd_19 rd_20 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_20 rd_20 rd_21 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+xrd_21 rd_21 rdoff vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
 
 * divider off once tuned, an nmos at the vrefn end
-* 8 to 9 ohm against the divider's 11.2 kohm, a threshold shift of about 0.1 % of the product
+* 9 ohm against the divider's 13.7 kohm, a threshold shift of 0.07 % of the product
 xtd1p tunedb tuned vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtd1n tunedb tuned vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd rdoff tunedb vrefn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
 * tap capacitance, a copy of the replica's capacitor on the same code, so that kickback
 * is common mode at every code
-xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=77 m=77
+xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=76 m=76
 xct0 tap tb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xct1 tap tb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xct2 tap tb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=8 m=8
 xct3 tap tb3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=16 m=16
 xct4 tap tb4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=32 m=32
-xst0 tb0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xst1 tb1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xst2 tb2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xst3 tb3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xst4 tb4 code4 vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xst0 tb0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xst1 tb1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst2 tb2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst3 tb3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xst4 tb4 code4 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * comparator clock, strobe delayed by about 8 ns through an rc
 * the comparator then decides after the charge left in the replica resistor has reached the

@@ -224,6 +224,38 @@ Path resistance left out of the path spread
    paths differed by up to 0.21 %. The bench now divides each path's charge by its own
    Rf, measured as the far end's drop over the pin current in the middle of the window.
 
+RC tuner
+--------
+
+Threshold set for another unit resistance
+   The 17 of 27 tap was derived from a unit of 1.693 kOhm, but the unit measures
+   1.659 kOhm at tt_1v80_27c on the sign-off models, so the replica's 100 units give
+   19.75 ns and not 20.15 ns. The tuner found code 14 or 15 at tt. The divider now has its
+   tap 14 of 22 positions above VREFN (0.6364 of the span, 19.77 ns). Trimming the
+   replica's fixed part instead would have shifted the code by a constant, which the
+   tuner's step does not follow at ss and ff.
+
+Charge left behind the charge switch
+   After the charge switch lets go, the charge on rtop (about 80 fF of PMOS junction and
+   overlap) and in the replica resistor's body reaches the replica within a few ns, about
+   15 mV at the threshold. With the comparator clocked on the strobe edge the replica was
+   still moving at the decision (5 mV/ns at ss). The comparator's clock now follows the
+   strobe by about 8 ns, the overlap dummy on rtop was removed because its own capacitance
+   added more than its charge cancelled (6 mV), and three more fixed units take the rest.
+
+Kickback against a heavier tap
+   With the divider made of 5.73 um units the tap carried about 3.2 pF at 1 GHz against
+   the replica's 2.3 pF, because the divider's body capacitance sits on the tap through
+   400 Ohm segments. The common kickback of the 32 um2 pair then left a 5 mV offset. The
+   divider is now made of 1.41 x 6.9 um units, three in parallel, and the tap reads 2.28 pF
+   at 1 GHz.
+
+Off units shrink the code step
+   An off bank unit still adds its switch's junction in series, 2.3 % of a unit with
+   0.5 um of NMOS per unit. The replica's code step was then 2.3 % smaller than the loop's
+   ideal step, which spread the tuner's error from ss to ff by about 0.3 code. The switches
+   are now 0.25 um a unit (1.2 %, 60 ps with their units at tt).
+
 Layout
 ------
 
