@@ -21,9 +21,10 @@ xrr_4 rr_4 rr_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrr_5 rr_5 rep vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * replica capacitor, the loop's 3 um unit cell
-* fixed part 76 units, the plan's 73 (twice c2's fixed part less the half step that rounds) and three
-* more for the charge that rtop and the resistor's body hand to the replica after the switch lets go
-xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=76 m=76
+* fixed part 72 units, one fewer than the plan's 73 (twice c2's fixed part less the half step that
+* rounds), because the comparator's input gate slows the replica a little more than the charge that
+* rtop and the resistor's body hand to it after the switch lets go speeds it
+xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
 
 * replica bank, 2 to 32 units on code0..code4, switched on the vssa side
 * nmos 0.25 um a unit, 60 ps with its units at tt, the same for every bit
@@ -85,7 +86,7 @@ xsd rdoff tunedb vrefn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=
 
 * tap capacitance, a copy of the replica's capacitor on the same code, so that kickback
 * is common mode at every code
-xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=76 m=76
+xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
 xct0 tap tb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xct1 tap tb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xct2 tap tb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=8 m=8
@@ -112,16 +113,18 @@ xkd4p clk stb4 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 xkd4n clk stb4 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * strongarm, replica on the positive input
-* pair w 16 l 2, 32 um2 for 0.61 mv of offset sigma (sizing/match_pair.txt), 0.5 % of the product at 3 sigma
-xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinp x1 rep tail vssa sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn x2 tap tail vssa sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pair w 64 l 1, 64 um2 for 0.44 mv of pair offset sigma (sizing/match_pair.txt); with the latch
+* the comparator reads 0.73 mv (sizing/match_strongarm.txt), 0.5 % of the product at 3 sigma
+* w 32 l 2 read 0.91 mv, because the latch's mismatch then met less of the pair's gain
+xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp x1 rep tail vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xinn x2 tap tail vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* latch at l 0.5, so that its own mismatch stays small behind the pair's gain
-xln1 o1 o2 x1 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln2 o2 o1 x2 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp2 o2 o1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch at l 0.5 and a quarter of the pair's width, so that its mismatch stays behind the pair's gain
+xln1 o1 o2 x1 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xln2 o2 o1 x2 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp2 o2 o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset while clk is low, pair drains too
 xr1 o1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -240,8 +240,9 @@ Charge left behind the charge switch
    overlap) and in the replica resistor's body reaches the replica within a few ns, about
    15 mV at the threshold. With the comparator clocked on the strobe edge the replica was
    still moving at the decision (5 mV/ns at ss). The comparator's clock now follows the
-   strobe by about 8 ns, the overlap dummy on rtop was removed because its own capacitance
-   added more than its charge cancelled (6 mV), and three more fixed units take the rest.
+   strobe by about 8 ns, and the overlap dummy on rtop was removed because its own
+   capacitance added more than its charge cancelled (6 mV). The rest is taken by the fixed
+   part of the replica, together with the load of the comparator's input gate.
 
 Kickback against a heavier tap
    With the divider made of 5.73 um units the tap carried about 3.2 pF at 1 GHz against
@@ -249,6 +250,12 @@ Kickback against a heavier tap
    400 Ohm segments. The common kickback of the 32 um2 pair then left a 5 mV offset. The
    divider is now made of 1.41 x 6.9 um units, three in parallel, and the tap reads 2.28 pF
    at 1 GHz.
+
+Latch mismatch behind a long pair
+   A 16 x 2 um pair gave the tuner's StrongARM 0.96 mV of offset sigma and a 32 x 2 um pair
+   0.91 mV, against 0.61 and 0.43 mV for the pairs alone, because at L = 2 um the pair's
+   gain left the latch's mismatch in front. A 64 x 1 um pair of the same area reads
+   0.73 mV over 20 instances (sizing/match_strongarm.txt).
 
 Off units shrink the code step
    An off bank unit still adds its switch's junction in series, 2.3 % of a unit with

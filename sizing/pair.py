@@ -15,7 +15,7 @@ LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/co
 
 PAIRS = 60
 # width, length in um
-SIZES = [(4, 1), (8, 2), (12, 2), (12, 4), (16, 4), (24, 4), (32, 4)]
+SIZES = [(4, 1), (8, 2), (12, 2), (16, 2), (12, 4), (32, 2), (64, 1), (16, 4), (24, 4), (32, 4)]
 # pair current per um of width, as the tuner's strongarm draws it early in its decision
 CURRENT_PER_UM = 2e-6
 # gate at the tuner's threshold, the tail node below it
