@@ -21,15 +21,14 @@ xrr_4 rr_4 rr_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrr_5 rr_5 rep vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * replica capacitor, the loop's 3 um unit cell
-* fixed part 72 units, one fewer than the plan's 73 (twice c2's fixed part less the half step that
-* rounds), because the comparator's input gate slows the replica a little more than the charge that
-* rtop and the resistor's body hand to it after the switch lets go speeds it
+* fixed part 72 units: twice c2's fixed part less the half step that rounds is 73, and the
+* comparator's input gate slows the replica by about one unit more than the charge that rtop and
+* the resistor's body hand to it after the switch opens speeds it
 xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
 
 * replica bank, 2 to 32 units on code0..code4, switched on the vssa side
 * nmos 0.25 um a unit, 60 ps with its units at tt, the same for every bit
-* an off unit then adds 1.2 % of a unit through its switch's junction, 2.3 % at 0.5 um, which shrank
-* the replica's code step against the loop's and moved the codes at ss and ff apart by a further 0.3
+* small, because an off unit still adds its switch's junction (1.2 % of a unit), which shrinks the code step
 xcr0 rep rb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xcr1 rep rb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xcr2 rep rb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=8 m=8
@@ -50,11 +49,10 @@ xrd2n rstg rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsrst rep rstg vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold divider, 14 of 22 positions above vrefn, each three units in parallel
-* 0.6364 of the span is 1 - exp(-20 ns / 19.77 ns), the replica's 100 units at tt with the unit's 1.659 kohm;
-* 17 of 27 assumed 1.693 kohm and put the typical corner's code at 14
-* the low impedance settles the tap's bank within the two frames after a code change (11 ns a time constant)
-* 1.41 um units carry a sixteenth of the 5.73 um units' body capacitance, which left the tap about 1 pF
-* heavier than the replica at 1 GHz and made the kickback a 5 mV offset
+* 0.6364 of the span is 1 - exp(-20 ns / 19.77 ns), the replica's 100 units at tt with the unit's 1.659 kohm
+* the low impedance settles the tap's bank within the two frames after a code change (11 ns)
+* 1.41 um units keep the divider's body capacitance off the tap, so that at 1 GHz the tap carries
+* what the replica carries and the comparator's kickback stays common mode
 xrd_0 vrefp rd_1 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
 xrd_1 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
 xrd_2 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
@@ -100,7 +98,7 @@ xst4 tb4 code4 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 
 * comparator clock, strobe delayed by about 8 ns through an rc
 * the comparator then decides after the charge left in the replica resistor has reached the
-* replica (a 2 ns time constant at ss), and its outputs still hold at the strobe's falling clock edge
+* replica (a 2 ns time constant at ss), and its outputs still hold at the clock edge that ends the frame
 xkd1p stb1 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkd1n stb1 strobe vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrk stb1 stb2 vssa sky130_fd_pr__res_high_po w=0.35 l=67
@@ -115,7 +113,6 @@ xkd4n clk stb4 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * strongarm, replica on the positive input
 * pair w 64 l 1, 64 um2 for 0.44 mv of pair offset sigma (sizing/match_pair.txt); with the latch
 * the comparator reads 0.73 mv (sizing/match_strongarm.txt), 0.5 % of the product at 3 sigma
-* w 32 l 2 read 0.91 mv, because the latch's mismatch then met less of the pair's gain
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinp x1 rep tail vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xinn x2 tap tail vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
