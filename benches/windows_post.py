@@ -148,6 +148,11 @@ def longest_overlap(time, hold, reference, level, low, high):
     return longest, float(both[above].max())
 
 
+def rms_spread_pct(values):
+    """rms spread of values about their mean, in % of the mean."""
+    return 100 * float(np.sqrt(np.mean((values - values.mean()) ** 2)) / values.mean())
+
+
 def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     time = columns["time"]
     unit = float(np.median(np.abs(columns["iref"])))
@@ -285,10 +290,12 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         for key in sorted(neighbours):
             figures[f"charge{path}_{key}"] = float(np.mean(neighbours[key]))
     # the charges are taken over the replica's resistance, so each path's own Rf enters here
-    delivered = np.array(means) / np.array([figures[f"rf{path}"] for path in range(PATHS)])
+    charges = np.array(means)
+    conductances = 1 / np.array([figures[f"rf{path}"] for path in range(PATHS)])
     figures["neighbour_spread_pct"] = spread
-    figures["path_spread_pct"] = 100 * float(np.sqrt(np.mean((delivered - delivered.mean()) ** 2))
-                                             / delivered.mean())
+    figures["path_spread_pct"] = rms_spread_pct(charges * conductances)
+    figures["path_spread_charge_pct"] = rms_spread_pct(charges)
+    figures["path_spread_rf_pct"] = rms_spread_pct(conductances)
     figures["windows"] = len(events)
     return figures
 

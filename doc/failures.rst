@@ -39,6 +39,19 @@ OTA1 current-source noise at fixed headroom
    pair current was doubled to 310 uA a side and the output branch cut to 80 uA, which
    took the current sources' noise from 36.7 to 24.0 uV at tt (28.6 uV at ff).
 
+OTA1 noise at twice the pair's gm
+   With the pair at 620 uA a side (W = 180 um) and the top sources at 700 uA, the noise
+   estimate fell from 63.9 to 54.3 uV at ff_1v89_100c, but pm_int1 fell from 79.6 to
+   59.4 degrees at ss_1v71_0c with the lead across R2 unchanged, because the pair doubles
+   the capacitance at S and the crossover moves up to about 290 MHz. The lead across R2
+   is chosen again with the C1 bank.
+
+Planted input-pair fault no longer caught
+   The planted fault that drew OTA1's pair at a tenth of its width read 2.97 mV of offset
+   sigma with the 180 um pair (W = 18 um), under the 3 mV row, and the pair drawn as
+   nfet_01v8 read 2.23 mV. The planted fault is now OTA1's top sources drawn at the
+   minimum length, which the offset row catches at 11.1 mV.
+
 Summing-node capacitance in the model
    The fitted amplifier gain is the loop gain over the network's transfer, measured with
    about 450 fF at S and 150 to 255 fF at S2. A model network without those capacitances

@@ -158,6 +158,8 @@ def test_path_spread_of_one_low_path(path):
     scale[path] = 0.995
     figures = windows_post.analyse(synthetic(scale=scale))
     assert figures["path_spread_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
+    assert figures["path_spread_charge_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
+    assert figures["path_spread_rf_pct"] == pytest.approx(0.0, abs=2e-4)
     assert figures[f"charge{path}"] == pytest.approx(0.995 * 4.88 / 5, abs=1e-3)
 
 
@@ -238,7 +240,21 @@ def test_path_spread_of_one_high_resistance(path):
     resistance[path] = 1.005
     figures = windows_post.analyse(synthetic(resistance=resistance))
     assert figures["path_spread_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
+    assert figures["path_spread_rf_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4 / 1.005, abs=2e-3)
+    assert figures["path_spread_charge_pct"] == pytest.approx(0.0, abs=2e-4)
     assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
+
+
+def test_charge_and_resistance_parts_of_the_path_spread():
+    # a low charge and a high resistance on different paths, each part seeing only its own
+    scale = [1.0, 0.99, 1.0, 1.0]
+    resistance = [1.0, 1.0, 1.0, 1.02]
+    figures = windows_post.analyse(synthetic(scale=scale, resistance=resistance))
+    assert figures["path_spread_charge_pct"] == pytest.approx(np.sqrt(3) / 4, rel=0.02)
+    assert figures["path_spread_rf_pct"] == pytest.approx(2 * np.sqrt(3) / 4 / 1.02, rel=0.02)
+    delivered = np.array([1.0, 0.99, 1.0, 1 / 1.02])
+    whole = 100 * np.sqrt(np.mean((delivered - delivered.mean()) ** 2)) / delivered.mean()
+    assert figures["path_spread_pct"] == pytest.approx(whole, rel=0.02)
 
 
 def test_path_resistance_follows_s():
