@@ -2,6 +2,7 @@ BUILD := build
 PYDEPS := $(BUILD)/pydeps
 RTL := rtl/decimator.sv rtl/decimator_cosim.sv
 TUNER_RTL := rtl/rctune.sv rtl/rctune_cosim.sv
+TOP_RTL := rtl/decimator.sv rtl/rctune.sv rtl/core_logic.sv rtl/core_logic_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_PACKAGES := pytest matplotlib gdstk
 
@@ -18,8 +19,8 @@ $(BUILD)/decimator_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s decimator_cosim -o $@ $(RTL)
 
-# decimator library for d_cosim, built by ngspice's vlnggen script
-cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so
+# d_cosim libraries, built by ngspice's vlnggen script
+cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_cosim.so
 
 # vlnggen names its library after the first .v source, so with .sv sources it writes ".so";
 # ngspice exits 0 even when verilator fails, which the mv then catches
@@ -34,6 +35,12 @@ $(BUILD)/rctune_cosim.so: $(TUNER_RTL)
 	mkdir -p $(BUILD)/verilator_rctune
 	cd $(BUILD)/verilator_rctune && ngspice -- vlnggen --top-module rctune_cosim $(abspath $(TUNER_RTL)) > vlnggen.log 2>&1
 	mv $(BUILD)/verilator_rctune/.so $@
+
+$(BUILD)/core_logic_cosim.so: $(TOP_RTL)
+	rm -rf $(BUILD)/verilator_core_logic
+	mkdir -p $(BUILD)/verilator_core_logic
+	cd $(BUILD)/verilator_core_logic && ngspice -- vlnggen --top-module core_logic_cosim $(abspath $(TOP_RTL)) > vlnggen.log 2>&1
+	mv $(BUILD)/verilator_core_logic/.so $@
 
 # drawn quantizer, devices from the kit's magic generators, gds in build/layout
 .PHONY: layout

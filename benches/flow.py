@@ -1,4 +1,4 @@
-"""Decimator through the stock OpenROAD flow on sky130_fd_sc_hd, then one OpenSTA session on the routed layout.
+"""The logic top, decimator and tuner, through the stock OpenROAD flow on sky130_fd_sc_hd, then one OpenSTA session on the routed layout.
 
 Run from the project's root.  The flow works in $SIGNOFF_DIR, or in the folder given as the argument.
 """
@@ -160,6 +160,7 @@ def main():
         antenna = antenna_violations(timing)
         slacks = slack_values(timing, "")
         inputs = slack_values(timing, "input_")
+        comparator = slack_values(timing, "comparator_")
         worst = worst_slacks(slacks)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -175,6 +176,8 @@ def main():
         print(f"{check}_slack_{corner}_ns = {value:.4f}")
     for check in CHECKS:
         print(f"input_{check}_slack_ns = {min(inputs[(check, corner)] for corner in CORNERS):.4f}")
+    for check in CHECKS:
+        print(f"comparator_{check}_slack_ns = {min(comparator[(check, corner)] for corner in CORNERS):.4f}")
     print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
     print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
     return 0

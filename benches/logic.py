@@ -1,4 +1,4 @@
-"""Decimator bench on the model's bit streams in Icarus and Verilator, and its reset test in Icarus.
+"""Decimator, tuner and logic top benches in Icarus and Verilator, and the reset test of all three in Icarus.
 
 Run from the project's root, in $SIGNOFF_DIR or the folder given as the argument.
 """
@@ -16,13 +16,29 @@ import kd1s  # noqa: E402
 import sinc3  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "decimator.sv")
+TUNER_RTL = os.path.join(ROOT, "rtl", "rctune.sv")
+TOP_RTL = os.path.join(ROOT, "rtl", "core_logic.sv")
 BENCH = os.path.join(ROOT, "benches", "logic", "decimator_tb.sv")
+TUNER_BENCH = os.path.join(ROOT, "benches", "logic", "rctune_tb.sv")
+TOP_BENCH = os.path.join(ROOT, "benches", "logic", "core_logic_tb.sv")
+COMPARATOR = os.path.join(ROOT, "benches", "logic", "replica_comparator.sv")
 RESET_BENCH = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
 PATHS = 4
 RESET_ROWS = 4
 TRAILING_ROWS = 3
 RESET_SAMPLES = 257
 FILLER_SEED = 11
+
+CODES = 32
+CODE_BITS = 5
+START_CODE = 16
+EIGHTHS = 8
+FRAMES_PER_TRIAL = 3
+NEVER = 1 << 20
+TUNER_RESET_ROWS = 2
+TUNER_TAIL_ROWS = 6
+TOP_SAMPLES = 1024
+RESET_PARTS = ["reset_unknown_decimator", "reset_unknown_tuner", "reset_unknown_top"]
 
 
 class BenchError(Exception):
@@ -76,6 +92,133 @@ def vectors(bit_streams, seed=FILLER_SEED):
     return stimulus, expected
 
 
+def nearest_code(target):
+    """The code that the search must end on for a target in eighths of a code, ties rounding down."""
+    return min(CODES - 1, max(0, (target + EIGHTHS // 2 - 1) // EIGHTHS))
+
+
+def trials(target, skip_at=0, skip_count=0, limit=NEVER):
+    """Trial codes from a release in the order that the comparator sees them, and the code found.
+
+    The replica at trial code c holds half a step less than the loop's capacitors, so its
+    product is short, and the trial bit stays, while 8 c - 4 < target.  Strobes skip_at to
+    skip_at + skip_count - 1 give no decision and repeat their trial.  The code found is
+    None while bit 0 is undecided after limit trials.
+    """
+    code = START_CODE
+    bit = CODE_BITS - 1
+    codes = []
+    while len(codes) < limit:
+        strobe = len(codes)
+        codes.append(code)
+        if skip_at <= strobe < skip_at + skip_count:
+            continue
+        if EIGHTHS * code - EIGHTHS // 2 >= target:
+            code -= 1 << bit
+        if bit == 0:
+            return codes, code
+        bit -= 1
+        code += 1 << bit
+    return codes, None
+
+
+def tuner_outputs(tuned, code, strobe, charge, reset):
+    return (tuned << 8) | (code << 3) | (strobe << 2) | (charge << 1) | reset
+
+
+def tuner_rows(resets, target, skip_at=0, skip_count=0):
+    """Expected {tuned, code, strobe, charge, reset} after each edge, for rst_n given a row each.
+
+    Every trial takes three frames from the edge after the one that ends the last: reset,
+    charge and strobe.  After the trial that decides bit 0, reset stays high with tuned.
+    """
+    if not resets or resets[0]:
+        raise ValueError("a tuner case must start in reset")
+    codes, found = trials(target, skip_at, skip_count, limit=len(resets) // FRAMES_PER_TRIAL + 1)
+    rows = []
+    edges = 0
+    for released in resets:
+        edges = edges + 1 if released else 0
+        trial, frame = divmod(edges, FRAMES_PER_TRIAL)
+        if found is not None and trial >= len(codes):
+            rows.append(tuner_outputs(1, found, 0, 0, 1))
+        else:
+            rows.append(tuner_outputs(0, codes[trial], int(frame == 2), int(frame == 1), int(frame == 0)))
+    return rows
+
+
+def tune_length(target, skip_at=0, skip_count=0):
+    return FRAMES_PER_TRIAL * len(trials(target, skip_at, skip_count)[0])
+
+
+def tuner_cases():
+    """(target, skip_at, skip_count, rst_n rows) of each case.
+
+    Targets run from two codes below code 0 to two above code 31 in eighths of a code,
+    so that every code boundary (8 c + 4) and every code centre are met.  A comparator
+    gives no decision once at each strobe, twice and three times running, and never.  Two
+    cases release again, one during the search and one after tuned.
+    """
+    cases = []
+
+    def add(target, skip_at=0, skip_count=0, resets=None):
+        if resets is None:
+            resets = [0] * TUNER_RESET_ROWS + [1] * (tune_length(target, skip_at, skip_count) + TUNER_TAIL_ROWS)
+        cases.append((target, skip_at, skip_count, resets))
+
+    for target in range(-2 * EIGHTHS, (CODES + 1) * EIGHTHS + 1):
+        add(target)
+    for target in (0, 13 * EIGHTHS, 13 * EIGHTHS + EIGHTHS // 2, (CODES - 1) * EIGHTHS):
+        for skip_at in range(CODE_BITS + 1):
+            add(target, skip_at, 1)
+    for skip_count in (2, 3):
+        add(13 * EIGHTHS + 1, 2, skip_count)
+    for target in (13 * EIGHTHS, (CODES + 1) * EIGHTHS):
+        add(target, 0, NEVER, [0] * TUNER_RESET_ROWS + [1] * 60)
+    add(5 * EIGHTHS, resets=[0, 0] + [1] * 7 + [0] + [1] * 21)
+    add(27 * EIGHTHS, 1, 1, resets=[0, 0] + [1] * 20 + [0, 0] + [1] * 24)
+    return cases
+
+
+def top_rows(resets, frames, target, skip_at=0, skip_count=0):
+    """Expected {tuner outputs, valid, word} of the logic top, whose decimator is held in
+    reset until tuned, so that the edge which raises tuned registers its first frame."""
+    tuner = tuner_rows(resets, target, skip_at, skip_count)
+    rows = []
+    start = None
+    streams = {}
+    word = 0
+    for row, released in enumerate(resets):
+        valid = 0
+        if not (released and row and tuner[row - 1] >> 8):
+            start = row
+            word = 0
+        else:
+            index = row - start
+            if index % PATHS == 0:
+                if start not in streams:
+                    samples = [(frame >> path) & 1 for frame in frames[start:] for path in range(PATHS)]
+                    streams[start] = sinc3.words(samples)
+                word = int(streams[start][index // PATHS - 1]) % (1 << sinc3.WORD_BITS)
+                valid = 1
+        rows.append((tuner[row] << (sinc3.WORD_BITS + 1)) | (valid << sinc3.WORD_BITS) | word)
+    return rows
+
+
+def top_cases(bits):
+    """(target, skip_at, skip_count, rst_n rows, frames) of each case of the logic top."""
+    frames = [int(np.dot(frame, 1 << np.arange(PATHS))) for frame in np.asarray(bits).reshape(-1, PATHS)]
+    typical = tune_length(13 * EIGHTHS)
+    cases = [(13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 120)),
+             (EIGHTHS, 1, 1, [0] * 2 + [1] * (tune_length(EIGHTHS, 1, 1) + 64)),
+             (13 * EIGHTHS, 0, NEVER, [0] * 2 + [1] * 80),
+             (30 * EIGHTHS, 0, 0, [0] * 2 + [1] * (typical + 41) + [0] + [1] * (typical + 40))]
+    if max(len(resets) for *_, resets in cases) > len(frames):
+        raise ValueError("the model stream is shorter than a top case")
+    return [(target, skip_at, skip_count, resets, frames[:len(resets)])
+            for target, skip_at, skip_count, resets in cases]
+
+
 def figures(text, names):
     """Integer figures printed as 'name = N', each exactly once."""
     found = {}
@@ -116,7 +259,7 @@ def icarus(folder, sources, top, plusargs=(), name="icarus"):
 
 
 def verilator(folder, sources, top, plusargs=()):
-    build = os.path.join(folder, "verilator")
+    build = os.path.join(folder, f"verilator_{top}")
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", build,
          "--top-module", top, "-o", top] + list(sources), folder, f"verilator {top}")
     return run([os.path.join(build, top)] + list(plusargs), folder, f"verilated {top}").stdout
@@ -141,6 +284,59 @@ def mismatches(output, rows, words, simulator):
     return found["mismatches"]
 
 
+def write_cases(folder, name, cases, stimulus, expected):
+    """Case lines 'target skip_at skip_count rows' with the stimulus and expected rows of every case in order."""
+    paths = [os.path.join(folder, f"{name}_{part}") for part in ("cases.txt", "stimulus.hex", "expected.hex")]
+    with open(paths[0], "w") as handle:
+        handle.write("".join(f"{target} {skip_at} {skip_count} {length}\n"
+                             for target, skip_at, skip_count, length in cases))
+    with open(paths[1], "w") as handle:
+        handle.write("".join(f"{row:02x}\n" for row in stimulus))
+    with open(paths[2], "w") as handle:
+        handle.write("".join(f"{row:06x}\n" for row in expected))
+    return [f"+cases={paths[0]}", f"+stimulus={paths[1]}", f"+expected={paths[2]}", f"+rows={len(stimulus)}"]
+
+
+def tuner_vectors():
+    """Case lines, stimulus rows ({rst_n, 4'b0}) and expected rows of the tuner bench."""
+    cases, stimulus, expected = [], [], []
+    for target, skip_at, skip_count, resets in tuner_cases():
+        cases.append((target, skip_at, skip_count, len(resets)))
+        stimulus += [released << PATHS for released in resets]
+        expected += tuner_rows(resets, target, skip_at, skip_count)
+    return cases, stimulus, expected
+
+
+def top_vectors(bits):
+    """Case lines, stimulus rows ({rst_n, bits}) and expected rows of the logic top bench."""
+    cases, stimulus, expected = [], [], []
+    for target, skip_at, skip_count, resets, frames in top_cases(bits):
+        cases.append((target, skip_at, skip_count, len(resets)))
+        stimulus += [(released << PATHS) | frame for released, frame in zip(resets, frames)]
+        expected += top_rows(resets, frames, target, skip_at, skip_count)
+    return cases, stimulus, expected
+
+
+def case_mismatches(output, cases, rows, simulator):
+    """The mismatch count of a case bench, once it has run every case and checked every row."""
+    found = figures(output, ["cases", "checked", "mismatches"])
+    if found["cases"] != cases or found["checked"] != rows:
+        raise BenchError(f"{simulator} ran {found['cases']} of {cases} cases and checked {found['checked']} of {rows} rows")
+    return found["mismatches"]
+
+
+def check_replica():
+    """The search's own result against the nearest code, over every target of the sweep."""
+    for target, skip_at, skip_count, _ in tuner_cases():
+        found = trials(target, skip_at, skip_count)[1] if skip_count < NEVER else None
+        if skip_count < NEVER and found != nearest_code(target):
+            raise BenchError(f"the replica ends on code {found} for target {target}, not {nearest_code(target)}")
+
+
+def reset_sources(decimator=RTL, tuner=TUNER_RTL, top=TOP_RTL):
+    return [RESET_BENCH, decimator, tuner, top]
+
+
 def unknown_bits(output):
     found = figures(output, ["reset_samples", "reset_unknown"])
     if found["reset_samples"] != RESET_SAMPLES:
@@ -163,14 +359,40 @@ def main():
         icarus_failures = mismatches(icarus(folder, sources, "decimator_tb", plusargs), len(stimulus), words, "icarus")
         verilator_failures = mismatches(verilator(folder, sources, "decimator_tb", plusargs), len(stimulus), words,
                                         "verilator")
-        unknown = unknown_bits(icarus(folder, [RESET_BENCH, RTL], "reset_tb", name="reset"))
+
+        check_replica()
+        cases, stimulus, expected = tuner_vectors()
+        plusargs = write_cases(folder, "tuner", cases, stimulus, expected)
+        sources = [TUNER_BENCH, COMPARATOR, TUNER_RTL]
+        tuner_failures = [case_mismatches(simulate(folder, sources, "rctune_tb", plusargs), len(cases), len(stimulus),
+                                          f"{simulate.__name__} rctune_tb")
+                          for simulate in (icarus, verilator)]
+
+        loop = kd1s.Loop()
+        cases, stimulus, expected = top_vectors(kd1s.simulate(loop, 1.63, TOP_SAMPLES)[0])
+        plusargs = write_cases(folder, "top", cases, stimulus, expected)
+        sources = [TOP_BENCH, COMPARATOR, RTL, TUNER_RTL, TOP_RTL]
+        top_failures = [case_mismatches(simulate(folder, sources, "core_logic_tb", plusargs), len(cases),
+                                        len(stimulus), f"{simulate.__name__} core_logic_tb")
+                        for simulate in (icarus, verilator)]
+
+        reset = icarus(folder, reset_sources(), "reset_tb", name="reset")
+        unknown = unknown_bits(reset)
+        parts = figures(reset, RESET_PARTS)
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"words_compared = {words}")
     print(f"icarus_failures = {icarus_failures}")
     print(f"verilator_failures = {verilator_failures}")
-    print(f"failures = {icarus_failures + verilator_failures}")
+    print(f"tuner_cases = {len(tuner_cases())}")
+    print(f"tuner_icarus_failures = {tuner_failures[0]}")
+    print(f"tuner_verilator_failures = {tuner_failures[1]}")
+    print(f"top_icarus_failures = {top_failures[0]}")
+    print(f"top_verilator_failures = {top_failures[1]}")
+    print(f"failures = {icarus_failures + verilator_failures + sum(tuner_failures) + sum(top_failures)}")
+    for name in RESET_PARTS:
+        print(f"{name} = {parts[name]}")
     print(f"reset_unknown = {unknown}")
     return 0
 

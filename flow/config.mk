@@ -1,8 +1,8 @@
-export DESIGN_NAME = decimator
+export DESIGN_NAME = core_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/decimator.sv
-export SDC_FILE = $(DESIGN_DIR)/decimator.sdc
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/decimator.sv $(DESIGN_DIR)/../rtl/rctune.sv $(DESIGN_DIR)/../rtl/core_logic.sv
+export SDC_FILE = $(DESIGN_DIR)/core_logic.sdc
 
 # the stock flow repairs one corner unless it is given both
 export CORNERS = slow fast

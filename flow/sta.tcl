@@ -20,6 +20,7 @@ proc worst_from {ports corner delay} {
 }
 
 set inputs [get_ports {bits[*] rst_n}]
+set comparator [get_ports {cmp cmpb}]
 foreach corner {slow fast} {
   report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 3 > $::env(REPORTS_DIR)/sta_setup_$corner.rpt
   report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 3 > $::env(REPORTS_DIR)/sta_hold_$corner.rpt
@@ -27,6 +28,8 @@ foreach corner {slow fast} {
   puts [format "hold_slack_%s_ns = %.4f" $corner [worst_slack -min -corner $corner]]
   puts [format "input_setup_slack_%s_ns = %.4f" $corner [worst_from $inputs $corner max]]
   puts [format "input_hold_slack_%s_ns = %.4f" $corner [worst_from $inputs $corner min]]
+  puts [format "comparator_setup_slack_%s_ns = %.4f" $corner [worst_from $comparator $corner max]]
+  puts [format "comparator_hold_slack_%s_ns = %.4f" $corner [worst_from $comparator $corner min]]
 }
 
 check_antennas -report_file $::env(REPORTS_DIR)/sta_antennas.log

@@ -70,6 +70,19 @@ def test_input_slacks_are_read_apart():
     assert values[("hold", "fast")] == pytest.approx(0.6422)
 
 
+def test_comparator_slacks_are_read_apart_from_the_bits():
+    values = flow.slack_values(case("flow_sta_known.log"), "comparator_")
+    assert values[("setup", "slow")] == pytest.approx(7.9310)
+    assert values[("hold", "slow")] == pytest.approx(0.8820)
+    assert values[("hold", "fast")] == pytest.approx(0.7561)
+    assert flow.slack_values(case("flow_sta_known.log"), "input_")[("hold", "slow")] == pytest.approx(0.3416)
+
+
+def test_missing_comparator_slack_fails():
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(case("flow_sta_swapped.log"), "comparator_")
+
+
 def test_missing_corner_fails():
     with pytest.raises(flow.FlowError):
         flow.slack_values(case("flow_sta_no_fast.log"), "")

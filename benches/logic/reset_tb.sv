@@ -9,14 +9,33 @@ module reset_tb;
   logic        clk;
   logic        rst_n;
   logic [3:0]  bits;
+  logic        cmp;
+  logic        cmpb;
+
   logic [12:0] word;
   logic        valid;
 
-  int seed = 7;
-  int unknown = 0;
-  int samples = 0;
+  logic        tuner_reset;
+  logic        tuner_charge;
+  logic        tuner_strobe;
+  logic [4:0]  tuner_code;
+  logic        tuner_tuned;
 
-  decimator dut (
+  logic [12:0] top_word;
+  logic        top_valid;
+  logic        top_reset;
+  logic        top_charge;
+  logic        top_strobe;
+  logic [4:0]  top_code;
+  logic        top_tuned;
+
+  int seed = 7;
+  int samples = 0;
+  int decimator_unknown = 0;
+  int tuner_unknown = 0;
+  int top_unknown = 0;
+
+  decimator decimator (
       .clk  (clk),
       .rst_n(rst_n),
       .bits (bits),
@@ -24,28 +43,68 @@ module reset_tb;
       .valid(valid)
   );
 
+  rctune tuner (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .cmp   (cmp),
+      .cmpb  (cmpb),
+      .reset (tuner_reset),
+      .charge(tuner_charge),
+      .strobe(tuner_strobe),
+      .code  (tuner_code),
+      .tuned (tuner_tuned)
+  );
+
+  core_logic top (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .bits  (bits),
+      .cmp   (cmp),
+      .cmpb  (cmpb),
+      .word  (top_word),
+      .valid (top_valid),
+      .code  (top_code),
+      .charge(top_charge),
+      .reset (top_reset),
+      .strobe(top_strobe),
+      .tuned (top_tuned)
+  );
+
   initial begin
     clk = 1'b0;
     forever #10 clk = ~clk;
   end
 
-  task automatic count_unknown;
-    logic [13:0] outputs;
-    outputs = {valid, word};
-    for (int index = 0; index < 14; index++) begin
-      if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown++;
+  function automatic int unknown(input logic [31:0] value, input int width);
+    int count = 0;
+    for (int index = 0; index < width; index++) begin
+      if (value[index] === 1'bx || value[index] === 1'bz) count++;
     end
+    return count;
+  endfunction
+
+  task automatic count_unknown;
+    decimator_unknown += unknown(32'({valid, word}), 14);
+    tuner_unknown += unknown(32'({tuner_tuned, tuner_code, tuner_strobe, tuner_charge, tuner_reset}), 9);
+    top_unknown += unknown(32'({top_tuned, top_code, top_strobe, top_charge, top_reset, top_valid, top_word}), 23);
     samples++;
   endtask
 
+  // random inputs, the comparator's pair included, so that a decision can come at any strobe
+  task automatic shuffle;
+    bits = 4'($random(seed));
+    {cmp, cmpb} = 2'($random(seed));
+  endtask
+
   initial begin
-    // registers start as x, and rst_n too for the first edges
+    // registers start as x, and rst_n and the comparator too for the first edges
     rst_n = 1'bx;
     bits = 4'($random(seed));
+    {cmp, cmpb} = 2'bxx;
     repeat (UNKNOWN_EDGES) @(negedge clk) bits = 4'($random(seed));
 
     rst_n = 1'b0;
-    repeat (RESET_EDGES) @(negedge clk) bits = 4'($random(seed));
+    repeat (RESET_EDGES) @(negedge clk) shuffle();
 
     // the first count is of the outputs that the last reset edge left
     rst_n = 1'b1;
@@ -53,11 +112,14 @@ module reset_tb;
     repeat (CYCLES) begin
       @(negedge clk);
       count_unknown();
-      bits = 4'($random(seed));
+      shuffle();
     end
 
     $display("reset_samples = %0d", samples);
-    $display("reset_unknown = %0d", unknown);
+    $display("reset_unknown_decimator = %0d", decimator_unknown);
+    $display("reset_unknown_tuner = %0d", tuner_unknown);
+    $display("reset_unknown_top = %0d", top_unknown);
+    $display("reset_unknown = %0d", decimator_unknown + tuner_unknown + top_unknown);
     $finish;
   end
 

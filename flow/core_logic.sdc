@@ -1,4 +1,4 @@
-current_design decimator
+current_design core_logic
 
 create_clock -name clk -period 20.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
@@ -13,7 +13,15 @@ set inputs [get_ports {bits[*] rst_n}]
 set_input_delay -clock clk -max 19.0 $inputs
 set_input_delay -clock clk -min 1.0 $inputs
 
-# half the period is left to the logic that reads the word
+# cmp and cmpb are launched by strobe, which leaves on a clk edge within the 10 ns output
+# budget below, and the comparator decides within 1 ns of its rise. they hold until strobe
+# falls after the next edge, the one that reads them, and the comparator's reset takes at
+# least another half nanosecond, so they are timed from clk with a 1 ns minimum.
+set comparator [get_ports {cmp cmpb}]
+set_input_delay -clock clk -max 11.0 $comparator
+set_input_delay -clock clk -min 1.0 $comparator
+
+# half the period is left to the logic that reads the word, and to the tuner's analog side
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
