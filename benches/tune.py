@@ -8,9 +8,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import block_figures  # noqa: E402
 import model_bench  # noqa: E402
+from bank_code import CODES  # noqa: E402
 from wrdata import BenchError  # noqa: E402
-
-CODES = 32
 
 RESISTOR_UNIT = "w=5.73 l=28.0"
 CAPACITOR_UNIT = "w=3 l=3"
@@ -30,6 +29,11 @@ PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_
 
 
 def find_code(folder, header, netlist):
+    """The code that the tuner-only deck finds, run in folder with the bench's header and netlist."""
+    return run_tuner(folder, header, netlist)[0]
+
+
+def run_tuner(folder, header, netlist):
     """Code and time from the release of rst_n to tuned, from the tuner-only deck run in folder."""
     model_bench.write_deck("tune.sp", folder, "tune", header, netlist)
     log = model_bench.simulate(folder, "tune")
@@ -96,7 +100,7 @@ def residuals(products, targets=TARGET_NS):
 def main():
     try:
         folder, header, netlist = model_bench.signoff_files()
-        code, tuned_ns = find_code(folder, header, netlist)
+        code, tuned_ns = run_tuner(folder, header, netlist)
         products = measure_products(folder, header, netlist, code)
         print(f"code = {code}")
         print(f"tuned_ns = {tuned_ns:.6g}")
