@@ -11,7 +11,8 @@ dc_track: core_droop converting a DC rail
 .csparam tolerance = {tolerance}
 
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail} vref_ohm={vref_ohm}
-xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4 vdda 0 core_droop
 
 * decimator inputs, standard-cell pins and wire
 cb0 b0 0 8f

@@ -7,7 +7,8 @@ droop: 100 mV rail step tracked by the modulator and the decimator
 
 * the step time is also in droop_post.py
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80 step=-0.10 step_at=450n
-xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4 vdda 0 core_droop
 
 * decimator reset, released after the phase generator has settled
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})

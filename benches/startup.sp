@@ -3,6 +3,7 @@ startup: VDDA ramped with the clock running, references after it
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/core_droop.spice
+.include $ROOT/benches/sources.spice
 
 * vdda from 0 to 200 ns, bias current with it
 vsupply_src supply_src 0 pwl(0 0 200n {vdd})
@@ -29,7 +30,8 @@ xna clka clkin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xpb clk200 clka vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnb clk200 clka 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4 vdda 0 core_droop
 
 * decimator inputs, standard-cell pins and wire
 cb0 b0 0 8f
