@@ -38,8 +38,9 @@ xb4 s mid code4 vdda vssa integrator1_bank_bit units=64
 .subckt integrator1_bank_bit s mid on vdda vssa units=4
 xc s bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mf={units}
 
-* least lvt gate, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss), 2.8 fF at mid when on and
-* 0.7 fF on each side when off (sizing/switch_tg.txt); a wider gate would cost more at mid than it saves in r
+* least lvt nfet with a pfet twice as wide, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss) at 0.9 V
+* (sizing/switch_tg.txt); about 5 fF a unit at mid when on and 0.7 fF on each side when off. A wider gate
+* costs more at mid than it saves in resistance, and a 0.42 um pfet took the droop step to 27 mV
 xn bottom on mid vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 m={units}
 + ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xp bottom off mid vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m={units}

@@ -39,9 +39,9 @@ xb4 s2 mid code4 vdda vssa integrator2_bank_bit units=16
 .subckt integrator2_bank_bit s2 mid on vdda vssa units=1
 xc s2 bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mf={units}
 
-* least lvt gate, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss), against the 0.96 ns lead;
-* 2.8 fF at mid when on and 0.7 fF on each side when off (sizing/switch_tg.txt), so mid carries about
-* 50 fF at code 13 and s2 about 20 fF at code 1
+* least lvt nfet with a pfet twice as wide, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss) at 0.9 V,
+* against the 0.96 ns lead (sizing/switch_tg.txt); about 5 fF a unit at mid when on and 0.7 fF on each side
+* when off, so mid carries 78 fF at code 13 at tt and s2 21 fF at code 1 at ss
 xn bottom on mid vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 m={units}
 + ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xp bottom off mid vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m={units}

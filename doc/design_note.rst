@@ -84,6 +84,115 @@ at once, because the RC products move by about +25 and -20 % at ss and ff. A low
 raises the SNDR at ss and lowers it at ff, where the loop's zeros fall with the RC
 products, so R2 C1 stays at 1.8 T and R4 C2 at 1.2 T (model/choose.py, three corners).
 
+Capacitor banks
+---------------
+
+C1 and C2 are tuned at power-up on one 5-bit code, so that every product of a resistor
+unit and C1 or C2 stays at its typical value at every corner. Both are built from one
+cap_mim_m3_1 cell of 3 x 3 um (19.85 fF at tt), because the kit's edge term moves a small
+plate differently from a large one and one code must serve both. C1 is 4 x (37 + code)
+units and C2 is 37 + code units, which gives C = Cnom (0.74 + 0.02 code) with code 13 at
+the typical products. The fixed parts and each bank bit are one instance with m and mf
+equal, so that a group takes the mismatch of one plate of its area. The lead capacitors
+are whole units as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Units
+     - Value at tt, code 13
+   * - C1 fixed part, bank bits
+     - 148; 4, 8, 16, 32, 64
+     - 3.97 pF
+   * - Lead across R2
+     - 7
+     - 0.139 pF, 0.32 ns with R2
+   * - C2 fixed part, bank bits
+     - 37; 1, 2, 4, 8, 16
+     - 0.99 pF
+   * - Lead across R4
+     - 8
+     - 0.159 pF, 0.96 ns with R4
+   * - R2, R3, R4
+     - res_high_po
+     - 2.28, 50.6 and 6.08 kOhm
+
+C2 is twice its earlier 0.5 pF so that one step is one unit, and R3 and R4 are halved to
+keep R3 C2 at 50 ns and R4 C2 at 1.2 T. The top plates face S and S2. Each unit's bottom
+plate reaches mid through a low-threshold transmission gate of its own (nfet_01v8_lvt
+0.42/0.42, pfet_01v8_lvt 0.84/0.35), so that the switch resistance times the unit
+capacitance is the same for every unit, and an off unit floats on its switch. Each bit has
+a local inverter for the gate's complement.
+
+The nfet is the least the kit models, because the switches' capacitance at mid costs the
+loop more than their resistance. An on gate adds about 5 fF at mid, most of it the
+channel's gate capacitance, and an off one about 0.7 fF at each side. Its resistance is
+9.2 kOhm at 0.9 V at tt (sizing/switch_tg.txt), 0.18 ns with one unit. A pfet as narrow as
+the nfet took a third off mid's capacitance and raised the model's SNDR, but its
+resistance took the droop step on transistors from 9.8 to 27.3 mV, so the model, which
+carries the switches' capacitance and not their resistance, must be checked against the
+droop bench for any change of the switches. The passives deck
+prints each network's capacitance to ground at mid (cmid1_ff, cmid2_ff), and the model
+carries it, with the bank's share at S and S2 inside the summing-node capacitances that
+the loop deck's transfers give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - cmid1_ff
+     - cmid2_ff
+     - bank at S2 (fF)
+     - C1 (pF)
+     - C2 (pF)
+   * - tt_1v80_27c, 13
+     - 322
+     - 88.6
+     - 11.5
+     - 3.969
+     - 0.992
+   * - ss_1v71_0c, 1
+     - 116
+     - 37.2
+     - 20.5
+     - 3.569
+     - 0.892
+   * - ff_1v89_100c, 30
+     - 628
+     - 165
+     - 0.6
+     - 4.452
+     - 1.113
+
+At these codes R2 C1 is 9.04, 9.09 and 9.06 ns and R4 C2 6.03, 6.03 and 6.08 ns at tt, ss
+and ff, so the corners lie within 0.6 % of the typical products before the tuner's own
+residual.
+
+The loop deck takes both phase margins at the bench's code and at codes 0 and 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm1, code / 0 / 31 (deg)
+     - pm2, code / 0 / 31 (deg)
+   * - tt_1v80_27c, code 13
+     - 89.7 / 89.3 / 89.2
+     - 63.5 / 65.8 / 60.9
+   * - ss_1v71_0c, code 1
+     - 80.9 / 80.9 / 80.9
+     - 64.6 / 64.8 / 61.0
+   * - ff_1v89_100c, code 30
+     - 110.5 / 112.7 / 110.3
+     - 67.2 / 70.4 / 67.1
+
+The zeros stay at R2 C1 = 1.8 T and R4 C2 = 1.2 T. With every corner at its ideal code
+the model's SNDR is 58.98, 59.98 and 59.86 dB at tt, ss and ff, against 59.84, 58.06 and
+59.51 dB with fixed C1 and C2, and the droop row reads 9.78 mV at tt. Lower zeros raise
+the model's SQNR at every corner (61.2 dB at the worst corner for 1.6 T and 1.0 T), but
+the droop row bounds them.
+
 Array impedance
 ---------------
 

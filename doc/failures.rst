@@ -57,6 +57,17 @@ Zeros at half impedance
    RC products, and a sweep over the three corners at once put R2 C1 back at 1.8 T with
    R4 C2 at 1.2 T (58.0 to 59.6 dB, droop 7.6 mV).
 
+Switch capacitance at mid
+   With one low-threshold transmission gate per bank unit (pfet 0.84 um), the banks put
+   322 fF on the node between R2 and C1 and 89 fF between R4 and C2 at code 13 at tt,
+   mostly the channels' gate capacitance of the on units. The model's SNDR at tt fell from
+   59.84 to 58.98 dB and the droop step rose from 8.29 to 9.78 mV. The model without the
+   switches' capacitance read 60.6 dB of SQNR against 59.8. A 0.42 um pfet took a third off
+   both nodes and raised the model's SNDR to 59.26 dB at tt and 60.48 dB at ss, but its
+   resistance (16 kOhm at 1.3 V at tt against 8 kOhm) took the droop step to 27.3 mV,
+   which the model, without the switches' resistance, does not show. The 0.84 um pfet
+   was kept.
+
 Phase generator
 ---------------
 
@@ -356,3 +367,10 @@ Loop limit cycle
    1.70 V on the transistors with the extracted quantizer are at most 6 equal bits, the
    words from 1 us after the step stay within 7.9 mV of the rail pin, and the droop row
    reads 7.9 mV. The attempts are recorded in Droop step attempts.
+
+DC path across C2 with R3 halved
+   With R3 at 50 kOhm the bench-only 1 MOhm path across C2 doubled the DC gain from out1's
+   offset to out2, and the noise deck at ff gave no figure with out2 at 1.40 V. The
+   path across C2 is 0.5 MOhm in the noise and loop decks, which keeps the gain and the
+   pole it makes with C2 as before.
+

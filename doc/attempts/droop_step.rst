@@ -185,3 +185,15 @@ its words from 1 us after the step within 7.9 mV (2.2 mV rms about a mean of -3.
 runs of at most 6 equal bits, and keeps the model's SNDR at 58 dB or more at every corner.
 The stronger zeros of 2.2 T and 1.3 T track the droop better but leave 56.7 dB at
 ss_1v71_0c.
+
+Attempt 4: narrower bank switches
+---------------------------------
+
+With C1 and C2 as banks on the tuner's code (code 13, static), the zeros at 1.8 T and
+1.2 T and one transmission gate of nfet_01v8_lvt 0.42/0.42 and pfet_01v8_lvt 0.84/0.35 per
+unit, the droop bench read 9.78 mV (``signoff sim`` with ``--at code=13``, extracted
+quantizer, 650 CPU seconds), against 8.29 mV with fixed C1 and C2. The pfet was cut to
+0.42 um to take a third of the switches' capacitance off mid, which raised the model's
+SNDR at tt from 58.98 to 59.26 dB. On transistors the droop row then read 27.328 mV (603
+CPU seconds). The narrower pfet doubles the gate's resistance near 1.3 V (16 kOhm against
+8 kOhm at tt), which the model does not carry, so the 0.84 um pfet is kept.

@@ -30,6 +30,21 @@ Attempt 3. The array at half impedance, its gates doubled and C1 at 4 pF. With R
 the RC products at ff. A sweep over the three corners at once put the zeros back at 1.8 T
 and 1.2 T. In the whole run of 57259f5, with the quantizer drawn in fingers of up to 8 um, the model reads 59.84, 58.06 and 59.51 dB at tt, ss and ff (SQNR 60.86, 58.25 and 60.46 dB), and the droop row 8.29 mV.
 
+Attempt 4. C1 and C2 as banks of 3 x 3 um units on the tuner's code, R3 and R4 halved,
+both leads in whole units, each corner at its ideal code (13, 1 and 30 at tt, ss and ff,
+static), with the zeros kept at 1.8 T and 1.2 T (model bench through ``signoff sim`` with
+``--samples 0``, extracted quantizer). With one transmission gate of a 0.84 um pfet per unit
+the model read 58.98, 59.98 and 59.86 dB (SQNR 59.82, 60.56 and 60.92 dB), so the worst
+corner rose from 58.06 to 58.98 dB and moved to tt. A 0.42 um pfet gave 59.26, 60.48 and
+59.43 dB but failed the droop row (Droop step attempts), so it was not kept. At tt the
+model without the switches' capacitance at mid reads 60.56 dB of SQNR, with ideal
+amplifiers 59.64 dB, without the lag at S 59.28 dB and with instant comparators 59.82 dB,
+so of the blocks none holds the SQNR back and the switches' capacitance is the lever.
+A sweep of the zeros over the three corners at their codes (model/choose.py) gave 61.2 dB
+at the worst corner for R2 C1 = 1.6 T and R4 C2 = 1.0 T, but lower zeros took the droop
+step to 24.7 mV before (R38), and the droop row at 1.8 T and 1.2 T already reads 9.78 mV
+with the banks, so the zeros stay.
+
 Analysis. The RC products are 25 % higher at ss and 20 % lower at ff than at tt. A lower
 R2 C1 or R4 C2 raises the in-band loop gain at ss and loses stability margin at ff, so
 every pair of zeros in the sweep leaves one of those corners near 58 to 59 dB. The SQNR
