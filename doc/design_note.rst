@@ -178,14 +178,14 @@ The loop deck takes both phase margins at the bench's code and at codes 0 and 31
      - pm1, code / 0 / 31 (deg)
      - pm2, code / 0 / 31 (deg)
    * - tt_1v80_27c, code 13
-     - 89.7 / 89.3 / 89.2
-     - 63.5 / 65.8 / 60.9
+     - 89.8 / 89.3 / 89.3
+     - 64.4 / 66.4 / 61.8
    * - ss_1v71_0c, code 1
-     - 80.9 / 80.9 / 80.9
-     - 64.6 / 64.8 / 61.0
+     - 80.9 / 80.9 / 81.0
+     - 65.3 / 65.4 / 61.9
    * - ff_1v89_100c, code 30
      - 110.5 / 112.7 / 110.3
-     - 67.2 / 70.4 / 67.1
+     - 67.8 / 70.4 / 67.7
 
 The zeros stay at R2 C1 = 1.8 T and R4 C2 = 1.2 T. With every corner at its ideal code
 the model's SNDR is 58.98, 59.98 and 59.86 dB at tt, ss and ff, against 59.84, 58.06 and
