@@ -42,10 +42,18 @@ vbmid2b bmid2b 0 dc 0.9
 vbs2b bs2b 0 dc 0.9 ac 1
 xbank2b bs2b bmid2b code0 code1 code2 code3 code4 vdda 0 integrator2_bank
 
-* one unit of the resistor array
+* one unit of the resistor array, and rin as its six units in series
 vunit unit 0 dc 0 ac 1
 vunit_end unit_end 0 dc 0
 xunit unit unit_end 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+vrin rin 0 dc 0 ac 1
+vrin_end rin_end 0 dc 0
+xrin_0 rin rin_1 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrin_1 rin_1 rin_2 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrin_2 rin_2 rin_3 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrin_3 rin_3 rin_4 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrin_4 rin_4 rin_5 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrin_5 rin_5 rin_end 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 .control
 set num_threads=1
@@ -59,7 +67,8 @@ let r4_kohm = 1e-3 / real(i(vmid2))
 let clead2_pf = 1e12 * imag(i(vmid2)) / omega
 let c2_pf = 1e12 * imag(i(vs2b)) / omega
 let unit_kohm = 1e-3 / real(i(vunit_end))
-print r2_kohm clead1_pf c1_pf r3_kohm r4_kohm clead2_pf c2_pf unit_kohm
+let rin_kohm = 1e-3 / real(i(vrin_end))
+print r2_kohm clead1_pf c1_pf r3_kohm r4_kohm clead2_pf c2_pf unit_kohm rin_kohm
 
 * capacitance to ground at each internal node, whole network, for the model
 let cmid1_ff = 1e15 * imag(-i(vdrive1) - i(vout1b) - i(vs1b)) / omega

@@ -33,3 +33,11 @@ vbit2 code2 vssa {vdd*(floor(code/4)-2*floor(code/8))}
 vbit3 code3 vssa {vdd*(floor(code/8)-2*floor(code/16))}
 vbit4 code4 vssa {vdd*(floor(code/16)-2*floor(code/32))}
 .ends static_code
+
+* the tuner's controls after tuned, the replica held at vrefn and the comparator and divider off
+.subckt tuner_idle reset charge strobe tuned vssa
+vreset reset vssa {vdd}
+vcharge charge vssa 0
+vstrobe strobe vssa 0
+vtuned tuned vssa {vdd}
+.ends tuner_idle

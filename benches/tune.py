@@ -8,22 +8,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import block_figures  # noqa: E402
 import model_bench  # noqa: E402
-from bank_code import CODES  # noqa: E402
+from bank_code import CODES, code_parameters  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-RESISTOR_UNIT = "w=5.73 l=28.0"
-CAPACITOR_UNIT = "w=3 l=3"
-RIN_UNITS = 6
-C1_FIXED = 148
-C1_BANK = (4, 8, 16, 32, 64)
-C2_FIXED = 37
-C2_BANK = (1, 2, 4, 8, 16)
-# stand-ins until the banks settle the second integrator's resistors
-R3 = "w=0.35 l=49.7"
-R4 = "w=1 l=17.9"
-
-# typical corner's products at code 13, without mismatch, from this bench's products deck at tt_1v80_27c
-TARGET_NS = {"rin_c1": 39.5012, "r3_c2": 50.0213, "r4_c2": 6.14611}
+# typical corner's products at code 13, without mismatch, from this bench's passives deck at tt_1v80_27c
+TARGET_NS = {"rin_c1": 39.503, "r3_c2": 50.196, "r4_c2": 6.0297}
 
 PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_c2": ("r4_kohm", "c2_pf")}
 
@@ -51,32 +40,10 @@ def read_tune(log):
     return int(code), tuned_ns
 
 
-def passive_lines(code):
-    """Rin, C1, R3, C2 and R4 at code, each from a driven node into a held one."""
-    bits = [(code >> bit) & 1 for bit in range(len(C1_BANK))]
-    lines = ["vrin rin 0 dc 0 ac 1", "vrin_end rin_end 0 dc 0"]
-    nodes = ["rin"] + [f"rin_{unit}" for unit in range(1, RIN_UNITS)] + ["rin_end"]
-    for unit in range(RIN_UNITS):
-        lines.append(f"xrin_{unit} {nodes[unit]} {nodes[unit + 1]} 0 sky130_fd_pr__res_high_po {RESISTOR_UNIT}")
-    lines += ["vr3 r3 0 dc 0 ac 1", "vr3_end r3_end 0 dc 0", f"xr3 r3 r3_end 0 sky130_fd_pr__res_high_po {R3}",
-              "vr4 r4 0 dc 0 ac 1", "vr4_end r4_end 0 dc 0", f"xr4 r4 r4_end 0 sky130_fd_pr__res_high_po {R4}"]
-
-    # the banks' units as separate instances, so that each part draws its own mismatch
-    for name, fixed, bank in [("c1", C1_FIXED, C1_BANK), ("c2", C2_FIXED, C2_BANK)]:
-        lines += [f"v{name} {name} 0 dc 0 ac 1", f"v{name}_end {name}_end 0 dc 0",
-                  f"x{name}_fixed {name} {name}_end sky130_fd_pr__cap_mim_m3_1 {CAPACITOR_UNIT} mult={fixed} m={fixed}"]
-        for bit, units in enumerate(bank):
-            if bits[bit]:
-                lines.append(f"x{name}_{bit} {name} {name}_end sky130_fd_pr__cap_mim_m3_1 {CAPACITOR_UNIT}"
-                             f" mult={units} m={units}")
-    return lines
-
-
 def measure_products(folder, header, netlist, code):
-    """Rin C1, R3 C2 and R4 C2 in ns at code, from the products deck run in folder."""
-    model_bench.write_deck("tune_products.sp", folder, "tune_products", header, netlist,
-                           parameters=passive_lines(code))
-    log = model_bench.simulate(folder, "tune_products")
+    """Rin C1, R3 C2 and R4 C2 in ns at code, from the passives deck of the loop's own cells run in folder."""
+    model_bench.write_deck("passives.sp", folder, "passives", header, netlist, parameters=code_parameters(code))
+    log = model_bench.simulate(folder, "passives")
     return products_from(block_figures.read_printed(log, ["rin_kohm", "r3_kohm", "r4_kohm", "c1_pf", "c2_pf"]))
 
 

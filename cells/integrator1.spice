@@ -13,11 +13,11 @@ xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=12.8
 
 * c1 = 4 x (37 + code) units of 3 x 3 um, 3.97 pF at code 13 at tt
 * fixed 148 units, top plates on s; one draw, as one plate would have
-xc1 s mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=148 mf=148
+xc1 s mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=148 mult=148
 xbank s mid code0 code1 code2 code3 code4 vdda vssa integrator1_bank
 
 * lead capacitor, 7 units, 0.139 pF (0.32 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=7 mf=7
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=7 mult=7
 
 * wire estimates
 cw_s s vssa 40f
@@ -36,7 +36,7 @@ xb4 s mid code4 vdda vssa integrator1_bank_bit units=64
 
 * one bit: its units with one switch finger each, so that every unit sees the same switch
 .subckt integrator1_bank_bit s mid on vdda vssa units=4
-xc s bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mf={units}
+xc s bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mult={units}
 
 * least lvt nfet with a pfet twice as wide, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss) at 0.9 V
 * (sizing/switch_tg.txt); about 5 fF a unit at mid when on and 0.7 fF on each side when off. A wider gate

@@ -7,18 +7,20 @@ xnet in out mid s2 code0 code1 code2 code3 code4 vdda vssa integrator2_network
 .ends integrator2
 
 .subckt integrator2_network in out mid s2 code0 code1 code2 code3 code4 vdda vssa
-* r3 = 50.6 kOhm, narrow to keep its capacitance off s2, r3 c2 = 50 ns at code 13 as before the banks
-xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.35 l=49.9
-* r4 = 6.08 kOhm, r4 c2 = 1.2 T at code 13, chosen with r2 c1 over the three corners at once on the fitted model
-xr4 out mid vssa sky130_fd_pr__res_high_po w=1 l=17.54
+* r3 = 50.6 kOhm, r3 c2 = 50 ns at code 13; w 0.69 follows the unit resistor over the corners within 1.5 %
+* (0.35 was 3.3 % off at ff), and is still narrow enough to keep its capacitance off s2
+xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.69 l=106.3
+* r4 = 6.08 kOhm, r4 c2 = 1.2 T at code 13, chosen with r2 c1 over the three corners at once on the fitted model;
+* w 2 for 72 um2, so that its mismatch stays within the tuner's residual (w 1 read up to 3.4 % over 10 samples)
+xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=36.2
 
 * c2 = 37 + code units of 3 x 3 um, 0.99 pF at code 13 at tt, so that one step is one unit
 * fixed 37 units, top plates on s2
-xc2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=37 mf=37
+xc2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=37 mult=37
 xbank s2 mid code0 code1 code2 code3 code4 vdda vssa integrator2_bank
 
 * lead capacitor, 8 units, 0.159 pF (0.96 ns with r4 at tt), the least that keeps pm2 near 58 degrees at ss
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8 mf=8
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8 mult=8
 
 * wire estimates
 cw_s2 s2 vssa 20f
@@ -37,7 +39,7 @@ xb4 s2 mid code4 vdda vssa integrator2_bank_bit units=16
 
 * one bit: its units with one switch finger each, so that every unit sees the same switch
 .subckt integrator2_bank_bit s2 mid on vdda vssa units=1
-xc s2 bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mf={units}
+xc s2 bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={units} mult={units}
 
 * least lvt nfet with a pfet twice as wide, 9.2 kOhm with 19.85 fF is 0.18 ns at tt (0.40 ns at ss) at 0.9 V,
 * against the 0.96 ns lead (sizing/switch_tg.txt); about 5 fF a unit at mid when on and 0.7 fF on each side

@@ -82,23 +82,18 @@ def test_products_from_the_printed_values():
     assert tune.products_from(values) == {"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0}
 
 
-def units(lines, name):
-    pattern = re.compile(rf"^x{name}_\w+ {name} {name}_end sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=(\d+) m=(\d+)$")
-    total = 0
-    for line in lines:
-        match = pattern.match(line)
-        if match:
-            assert match.group(1) == match.group(2)
-            total += int(match.group(1))
-    return total
+@pytest.mark.parametrize("code", [0, 13, 31])
+def test_products_come_from_the_loops_cells_at_the_code(monkeypatch, tmp_path, code):
+    written = {}
 
+    def write(template, folder, name, header, netlist, **keywords):
+        written.update(template=template, parameters=keywords.get("parameters"))
 
-@pytest.mark.parametrize("code", range(tune.CODES))
-def test_banks_follow_the_code_law(code):
-    lines = tune.passive_lines(code)
-    assert units(lines, "c1") == 4 * (37 + code)
-    assert units(lines, "c2") == 37 + code
-    assert sum(line.startswith("xrin_") for line in lines) == 6
+    monkeypatch.setattr(tune.model_bench, "write_deck", write)
+    monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_products_known.log"))
+    products = tune.measure_products(str(tmp_path), "header.spice", "cells.spice", code)
+    assert written == {"template": "passives.sp", "parameters": [f".param code = {code}"]}
+    assert products == pytest.approx({"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0})
 
 
 def deck_that_logs(monkeypatch, case):
