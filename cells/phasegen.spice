@@ -59,7 +59,7 @@ xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s}
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
 .ends
 
-.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 hold_w=1.33 close_wp=6.0 register_s=2
+.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
 
 * clock, the counter takes the pin and the window register its inverse
 * the inverter is sized for the widened window register
@@ -99,7 +99,7 @@ xwin4 q2 clkn p2b vdda vssa pg_tspc s={register_s}
 * the ring input is taken ahead of the w and wb drivers, whose fbpath loads change with the bit
 * the literal that closes a window sits in the middle of the stack, so every window closes through the same input
 * the closing pull-up, close_wp, times the close of one window and the opening of the next, and at 1.5 um it set
-* most of the path spread, sizing/match_windows.txt gives the spread of the sizes tried
+* most of the path spread, 0.13 % rms against 0.067 % at 6 um in path-spread attempt 2
 xn0 p2b p1b wa3 n0 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn1 p1 p2b wa0 n1 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn2 p2 p1 wa1 n2 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
@@ -138,14 +138,16 @@ cw_w3b w3b vssa 10f
 * reference gate, and its weak pull-down starts the hold again some time after the reference gate is off;
 * that delay sets the far end's float and so the window charge, and its pull-down is long for matching
 * pass gate and inverter of equal delay, so that both halves of the hold gate switch together
-xe0 wa0 e0 vdda vssa pg_skew wn={hold_w}
-xe1 wa1 e1 vdda vssa pg_skew wn={hold_w}
-xe2 wa2 e2 vdda vssa pg_skew wn={hold_w}
-xe3 wa3 e3 vdda vssa pg_skew wn={hold_w}
-xd0 e0 d0 vdda vssa pg_inv wn=1.5 wp=3.0
-xd1 e1 d1 vdda vssa pg_inv wn=1.5 wp=3.0
-xd2 e2 d2 vdda vssa pg_inv wn=1.5 wp=3.0
-xd3 e3 d3 vdda vssa pg_inv wn=1.5 wp=3.0
+* the inverter senses the skewed inverter's slow edge, so its threshold mismatch moves the hold's start and
+* with it the far end's tail charge; hold_s scales its w and l together (path-spread attempts 5 and 6)
+xe0 wa0 e0 vdda vssa pg_skew wn={hold_w} lpd={hold_l}
+xe1 wa1 e1 vdda vssa pg_skew wn={hold_w} lpd={hold_l}
+xe2 wa2 e2 vdda vssa pg_skew wn={hold_w} lpd={hold_l}
+xe3 wa3 e3 vdda vssa pg_skew wn={hold_w} lpd={hold_l}
+xd0 e0 d0 vdda vssa pg_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
+xd1 e1 d1 vdda vssa pg_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
+xd2 e2 d2 vdda vssa pg_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
+xd3 e3 d3 vdda vssa pg_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
 xd0b e0 d0b vdda vssa pg_pass wn=1.5 wp=3.0
 xd1b e1 d1b vdda vssa pg_pass wn=1.5 wp=3.0
 xd2b e2 d2b vdda vssa pg_pass wn=1.5 wp=3.0

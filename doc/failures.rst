@@ -110,6 +110,22 @@ Widening without a target
    0.093 % and cut the window charge by 1 %. Only the devices that the matching table
    shows to set the spread are widened.
 
+Path spread from the hold's start
+   Over the 10 windows samples of 7048c63 at tt the charge part of the path spread was
+   0.078 % rms, of which the window widths explained 0.066 % and the far ends' tail charge
+   0.079 %, the two partly cancelling. The tail is about 15 % of a window's charge and
+   follows the moment at which the hold gate takes the far end after the close, about
+   0.02 % per ps. That moment is set where the hold inverter, of 0.225 and 0.45 um2
+   devices, senses the skewed inverter's slow edge. That inverter twice as wide and twice
+   as long (hold_s = 2), the same drive with four times the area, brought the window
+   matching table from 0.073 to 0.063 %, but its gate slowed the edge, the hold started
+   later and D rose by 0.9 % (VREFP) and 2.5 % (VREFN) at tt. A skewed inverter pull-down
+   of 1.6 um in place of 1.33 um brought D back within 0.8 % and four samples in place of
+   six missed the row, but the hold then overlapped the reference gate by 47 ps with
+   16 uA at ff, and VREFP and VREFN delivered 2.1 % apart at tt in place of 0.74 %. The
+   cells keep the old sizes. A skewed inverter four times the area at the same W/L raised
+   the table to 0.089 %.
+
 Modulator
 ---------
 

@@ -15,8 +15,8 @@ vsum sum 0 0.9
 
 .subckt match_path win winb dmp dmpb vrefp vrefn vcm q qb sum vdda vssa
 xfb q qb win winb dmp dmpb vrefp vrefn vcm far vdda vssa fbpath
-* far-end wire, as extracted
-cfar far vssa 25f
-rf far tap 23.3k
+* far-end wire, as extracted, and the half-impedance rf
+cfar far vssa 30f
+rf far tap 11.6k
 vtap tap sum 0
 .ends

@@ -342,3 +342,302 @@ window edges, which the phase generator sets through its window register, rings 
 drivers. Those are still a schematic with estimated wire loads, and their edges are to be
 drawn alike for the four paths, so the row waits for the drawn phase generator.
 
+
+Split of the charge part
+------------------------
+
+The windows bench prints each sample's spread in two parts: the charge part, from each
+path's window charge over the replica's Rf, and the Rf part, from each path's own Rf. The
+charge part is split further by ``python3 scripts/spread_split.py FOLDER``. A path whose
+window is longer than the mean by dt delivers dt over the 5 ns period more of the
+replica's charge, and that share of each path's charge deviation is the width part. The
+rest comes from the reference gates and the far ends. The tail part is the spread of the
+charge that reaches S after the reference gate has closed (tail0 to tail3). It is taken at
+S and also carries each Rf's lag, so it is a guide to the rest and not a share of it. Each
+part is the rms over the four paths in % of the mean charge.
+
+The cells of 7048c63 (those of attempt 4 after the OTA1 and bank changes of main), windows
+bench on the extracted quantizer, ``signoff sim`` with ``--samples 10`` at tt_1v80_27c, run
+spread0 (41 CPU-minutes for the nominal run and the 10 samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - rms
+   * - path_spread_pct
+     - 0.088
+     - 0.161
+     - 0.132
+     - 0.053
+     - 0.107
+     - 0.104
+     - 0.106
+     - 0.058
+     - 0.035
+     - 0.152
+     - 0.107
+   * - charge part
+     - 0.084
+     - 0.133
+     - 0.094
+     - 0.061
+     - 0.080
+     - 0.055
+     - 0.032
+     - 0.051
+     - 0.033
+     - 0.099
+     - 0.078
+   * - width part
+     - 0.076
+     - 0.041
+     - 0.045
+     - 0.061
+     - 0.068
+     - 0.076
+     - 0.015
+     - 0.088
+     - 0.078
+     - 0.081
+     - 0.066
+   * - rest
+     - 0.034
+     - 0.126
+     - 0.093
+     - 0.028
+     - 0.028
+     - 0.126
+     - 0.037
+     - 0.069
+     - 0.058
+     - 0.061
+     - 0.075
+   * - tail part
+     - 0.031
+     - 0.124
+     - 0.079
+     - 0.058
+     - 0.024
+     - 0.134
+     - 0.055
+     - 0.064
+     - 0.083
+     - 0.070
+     - 0.079
+   * - Rf part
+     - 0.046
+     - 0.032
+     - 0.052
+     - 0.028
+     - 0.037
+     - 0.063
+     - 0.088
+     - 0.033
+     - 0.049
+     - 0.064
+     - 0.052
+
+Six samples miss the row, and the nominal run reads 0.036 % (charge part 0.033 %, Rf
+part 0.045 %, which is the extracted layout's own difference between the four Rf). The
+rest is the larger share, and it follows the tail: the rest less the tail reads 0.033 %
+rms. In samples 6, 8 and 9 the rest and the width part are of opposite sign in
+most paths, as a reference gate that closes late would give, with a wider window and a
+shorter float of the far end before the hold takes it. The tail is about 0.148 of the replica's window
+charge, and right after the close the far end still drives about 45 uA into S, so each ps
+by which a path's hold starts late adds about 0.02 % to its charge. The hold starts where
+the phase generator's hold inverter (xd0 to xd3, 1.5 and 3 um at 0.15 um) senses the
+skewed inverter's slow falling edge, so that inverter's threshold mismatch is the first
+lever. The width part comes from the window register, ring and drivers as before.
+
+Attempt 5
+---------
+
+Cells: those of 7048c63 with the phase generator's hold inverters (xd0 to xd3) twice as
+wide and twice as long (hold_s = 2, 3 x 0.3 um and 6 x 0.3 um), the same drive with four
+times the area. On the window matching table (``python3 sizing/match.py``, now with the
+half-impedance Rf of 11.6 kOhm and 30 fF on each far end) the spread fell from 0.073 to
+0.063 % rms over its six seeds. Windows bench on the extracted quantizer, ``signoff sim``
+with ``--samples 10`` at tt_1v80_27c, run spread5, stopped after three samples (16
+CPU-minutes for the nominal run, three samples and two unfinished ones).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - nominal
+     - 1
+     - 2
+     - 3
+   * - path_spread_pct
+     - 0.040
+     - 0.107
+     - 0.138
+     - 0.115
+   * - charge part
+     - 0.040
+     - 0.106
+     - 0.114
+     - 0.072
+   * - Rf part
+     - 0.043
+     - 0.046
+     - 0.031
+     - 0.053
+   * - gap_ps
+     - 185
+     - 183
+     - 180
+     - 167
+
+The larger gate of the hold inverter slows the skewed inverter's edge, so the hold starts
+later and the tail grows from 0.148 to 0.163 of the replica's charge. D at tt rose from
+0.9766 to 0.9852 (VREFP) and from 0.9839 to 1.0084 (VREFN), 2.5 %, which moves the full
+scale, and sample 1 read 0.107 % against 0.088 % before. The run was stopped there and
+the cells are not kept. The table's mean charges rose as well, by 1.0 % (VREFP) and 1.4 %
+(VREFN), so part of its gain may come from the later hold, which takes a far end that has
+drained further.
+
+Attempt 6
+---------
+
+Cells: those of attempt 5 with the skewed inverter's pull-down 1.6 um wide in place of
+1.33 um (hold_w), which brings the hold's start back so that D at tt stays within 0.8 % of
+that of 7048c63 (on one seed of the window matching table the mean charges moved by
+-0.05 % and +0.24 %). The table reads 0.062 % rms over its six seeds. Windows bench on the extracted quantizer, ``signoff sim`` with
+``--samples 10`` at tt_1v80_27c, run spread6 (43 CPU-minutes for the nominal run and the
+10 samples). The resistor draws are paired with those of the split above, as the Rf parts
+show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - rms
+   * - path_spread_pct
+     - 0.105
+     - 0.126
+     - 0.097
+     - 0.023
+     - 0.133
+     - 0.073
+     - 0.095
+     - 0.024
+     - 0.072
+     - 0.139
+     - 0.097
+   * - charge part
+     - 0.101
+     - 0.102
+     - 0.059
+     - 0.039
+     - 0.108
+     - 0.040
+     - 0.044
+     - 0.022
+     - 0.073
+     - 0.083
+     - 0.073
+   * - width part
+     - 0.117
+     - 0.042
+     - 0.029
+     - 0.044
+     - 0.072
+     - 0.107
+     - 0.040
+     - 0.089
+     - 0.069
+     - 0.043
+     - 0.071
+   * - rest
+     - 0.048
+     - 0.118
+     - 0.073
+     - 0.043
+     - 0.037
+     - 0.124
+     - 0.029
+     - 0.079
+     - 0.065
+     - 0.065
+     - 0.075
+   * - Rf part
+     - 0.046
+     - 0.032
+     - 0.053
+     - 0.029
+     - 0.037
+     - 0.063
+     - 0.090
+     - 0.033
+     - 0.050
+     - 0.064
+     - 0.053
+
+Four of the ten samples miss the row, against six before, the worst is 0.139 % against
+0.161 % and the rms over the samples is 0.097 % against 0.107 %. The split does not show
+the gain where it was aimed: the rest stays at 0.075 % rms and the width part rises from
+0.066 to 0.071 %. The tail part reads 0.148 % rms, and 0.125 % in the nominal run of
+attempt 5, so with the later hold the tail no longer tracks the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, nominal run
+     - gap_ps
+     - d_vrefp
+     - d_vrefn
+     - d_mismatch_pct
+     - hold_overlap_ps, worst path
+     - hold_current_ua, worst path
+   * - tt_1v80_27c
+     - 195
+     - 0.9710
+     - 0.9918
+     - 2.12
+     - 5
+     - 0.61
+   * - ss_1v71_0c
+     - 237
+     - 0.9653
+     - 0.9998
+     - 3.50
+     - 0
+     - 0
+   * - ff_1v89_100c
+     - 172
+     - 0.9738
+     - 0.9827
+     - 0.91
+     - 47
+     - 16.3
+
+The gap holds at every corner and D stays within 0.92 % of its tt value (VREFN at ff). At
+tt the cells of 7048c63 read a gap of 184 ps, D of 0.9766 and 0.9839 (0.74 % apart) and
+hold overlaps of 6 to 7 ps with 0.72 uA. The stronger pull-down restarts the hold early
+at ff, where every path's hold now overlaps its reference gate by 46 to 47 ps with about
+16 uA, against the 50 ps and 5.2 uA recorded in the failure notes, and VREFP and VREFN
+deliver 2.1 % apart at tt, a difference that the error at 1.80 V follows (dc_track was not
+run). The cells are not kept. The next attempt must add the hold inverter's area without
+moving the hold's start at any corner.
