@@ -9,7 +9,9 @@ R12 to R21 come from simulations of the first circuit and a second reading of th
 R33 come from a whole run of the drawn core with the model, copies of its decks with more
 probes, the model with one non-ideality removed at a time, a second whole run on another
 machine, and a reading of the revised plan with copies of the loop and noise decks at lower
-impedances.
+impedances. R34 to R38 come from a whole run of the loop redesign and its model rerun with one
+change at a time, and R39 to R43 from a reading of the plan for the RC tuning by hand and small
+scripts.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +215,7 @@ impedances.
      - major
      - bits[3:0] go straight into flops, and the flow constrains them to a maximum input
        delay of 19 ns and a minimum of 1 ns against clk50.
-     - rtl/decimator.sv registers bits[3:0] with no logic ahead, and flow/decimator.sdc
+     - rtl/decimator.sv registers bits[3:0] with no logic ahead, and the flow's constraint file
        sets the 19 ns and 1 ns input delays on bits and rst_n. The flow bench's setup and
        hold rows run with those delays at the slow and fast corners with a 5 % derate.
    * - R21
@@ -332,3 +334,82 @@ impedances.
      - A whole run is held to 150 CPU-minutes on the machine that measures it.
      - README run-time table from the run folders of the whole run, drawn by
        scripts/run_times.py. The whole run of .ci/run on a clean clone of 57259f5 took 133.7 CPU-minutes and 22.4 minutes on 8 cores. The quantizer's fingers of up to 8 um (300 MOSFETs in place of 448) and a planted fault aimed at a typical-corner row brought it down from 179.7 CPU-minutes.
+   * - R34
+     - Every loop coefficient is a unit resistor times C1 or C2, and those products are 25.6 %
+       higher at ss and 21.1 % lower at ff than at tt. Fixed zeros gave 59.84, 58.06 and
+       59.51 dB, so the sndr row held at ss by 0.06 dB.
+     - blocker
+     - C1 and C2 are a fixed part and a bank on one 5-bit code that the tuner sets at
+       power-up against clk50, and the zeros are chosen for the typical products.
+     - tune bench and the project rows tune_residual (every corner) and
+       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner
+       with each bench's own tuned code. {R34}
+   * - R35
+     - With mismatch the worst of 5 samples read 57.63 dB. Over the 10 windows samples the
+       charge part of the path spread was 0.079 % rms and the Rf part 0.046 %, and the worst
+       sample (0.140 %) was almost all charge.
+     - major
+     - The windows bench prints both parts of each sample's spread, and each part is
+       reduced at its source.
+     - windows bench prints path_spread_charge_pct and path_spread_rf_pct; path_spread and
+       sndr_mismatch with each sample's own tuned code. {R35}
+   * - R36
+     - OTA1's pair and current sources reach the rail through a noise gain that the array's
+       impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.
+     - major
+     - Twice the pair's gm, with the current sources' noise divided by it.
+     - noise row and noise_budget at every corner with the shares; power_budget. {R36}
+   * - R37
+     - At 1.80 V the DC error ran from -0.60 mV at ss (0 C) to +4.26 mV at ff (100 C), most
+       of it a temperature term of about +50 uV/C that the DC budget did not carry.
+     - minor
+     - A temperature line in the DC budget, named by D for each reference and the S offset.
+     - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C, each tuned at
+       its own temperature). {R37}
+   * - R38
+     - Zeros chosen for tt alone reached 62 dB in the model, but on transistors the droop
+       step read 24.7 mV with the word alternating by about 20 mV at 6.25 MHz.
+     - major
+     - The zeros stay near 1.8 T and 1.2 T, and any change of the zeros or the switches is
+       judged on the droop bench on transistors.
+     - droop row at tt, powered up through the tuner. {R38}
+   * - R39
+     - A successive approximation with its threshold at the target product truncates, which
+       leaves up to one whole step of one sign.
+     - blocker
+     - The replica's capacitor is twice C2 less one unit, half a step, so that the search
+       rounds to the nearest code.
+     - tune bench at every corner and sample; a logic-bench sweep in eighths of a code
+       that covers every code boundary. {R39}
+   * - R40
+     - Half a step, the comparator's offset, the kit's edge term on small plates and
+       kickback on a floating replica added up to about 7 % against the 3 % residual.
+     - major
+     - C1, C2, the banks, the replica and the leads from one 3 x 3 um unit cell, a copy of
+       the replica's capacitor on the divider's tap, the comparator sized for its offset at
+       3 sigma, and the residuals of Rin C1, R3 C2 and R4 C2 printed apart.
+     - tune bench prints the three residuals at every corner and sample. {R40}
+   * - R41
+     - A tuner released while the references ramp decides its top bit near 0 V and caps
+       the code until the next release.
+     - major
+     - rst_n is released after VDDA, the clock and the references have settled, and a
+       comparison that gives no decision is repeated.
+     - start-up bench releases rst_n at 500 ns and prints the code; logic-bench cases with
+       a comparator that decides late or never. {R41}
+   * - R42
+     - Powering every transient up through the tuner would take the whole run to about
+       285 CPU-minutes.
+     - blocker
+     - Each bench that holds C1 or C2 runs a tuner-only deck at its corner and sample and
+       sets that code statically; only the droop and start-up benches power up through
+       the tuner.
+     - benches/tuned.py and benches/bank_code.py; README run-time table. {R42}
+   * - R43
+     - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2
+       and about 45 fF more on S2, which takes pm_int2 to 53 to 55 degrees at ss.
+     - major
+     - The switches' capacitance is budgeted and carried in the model, and the loop deck
+       takes the phase margins at the tuned code and at both ends of the code.
+     - passives deck prints cmid1_ff, cmid2_ff and the banks' share at S and S2; loop deck
+       prints pm1 and pm2 at the code and at codes 0 and 31. {R43}
