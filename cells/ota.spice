@@ -1,5 +1,5 @@
 * single-stage folded cascode with an nfet_01v8_lvt input pair
-* every current is a ratio of the 20 uA that ib takes, 1.45 mA in all
+* every current is a ratio of the 20 uA that ib takes, 0.83 mA in all
 .subckt ota inp inn out ib vdda vssa
 
 * reference diode and half-current copies, l 2 against flicker
@@ -27,23 +27,23 @@ xrcp vdda pcr vssa sky130_fd_pr__res_high_po w=1 l=74
 xmpcd pcr vcp vcp vdda sky130_fd_pr__pfet_01v8 w=10.3 l=0.5
 + ad={10.3*0.29} as={10.3*0.29} pd={2*(10.3+0.29)} ps={2*(10.3+0.29)}
 
-* tail, 1.24 mA at gm/id 11.7 (gmid_nfet_01v8, l 2, vds 0.4)
-xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=732 l=2
-+ ad={732*0.29} as={732*0.29} pd={2*(732+0.29)} ps={2*(732+0.29)}
+* tail, 620 uA at gm/id 11.7 (gmid_nfet_01v8, l 2, vds 0.4)
+xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=366 l=2
++ ad={366*0.29} as={366*0.29} pd={2*(366+0.29)} ps={2*(366+0.29)}
 
-* input pair, gm/id 15 at 620 uA (gmid_nfet_01v8_lvt, l 0.5), twice the gm of the first drawn core's pair
-* so that its own noise and the sources' reach the rail halved in power: 54 uV at ff (noise bench)
-xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5
-+ ad={180*0.29} as={180*0.29} pd={2*(180+0.29)} ps={2*(180+0.29)}
-xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5
-+ ad={180*0.29} as={180*0.29} pd={2*(180+0.29)} ps={2*(180+0.29)}
+* input pair, w l of 45 um2 for 1.15 mV pair sigma, gm/id 15 at 310 uA (gmid_nfet_01v8_lvt, l 0.5)
+* twice ota2's current, so that the sources' noise is divided by a larger gm
+xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
++ ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}
+xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5
++ ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}
 
-* top sources, 700 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), 0.92 mV of offset sigma with the pair
-* with the tail and sinks they give 19 uV of the rail noise at ff (noise bench)
-xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=587 l=1
-+ ad={587*0.29} as={587*0.29} pd={2*(587+0.29)} ps={2*(587+0.29)}
-xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=587 l=1
-+ ad={587*0.29} as={587*0.29} pd={2*(587+0.29)} ps={2*(587+0.29)}
+* top sources, 390 uA at gm/id 9.4 (gmid_pfet_01v8, l 1, vds 0.4), area for 1.3 mV of offset sigma with the pair
+* with the sinks they give 24 uV at tt and 29 uV at ff of the rail noise (noise bench)
+xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
++ ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
+xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=327 l=1
++ ad={327*0.29} as={327*0.29} pd={2*(327+0.29)} ps={2*(327+0.29)}
 
 * pfet cascodes, 80 uA at gm/id 13 (gmid_pfet_01v8, l 0.5), wide for the top of the swing
 * 80 uA is about twice the output current at the span ends, and less current keeps noise off the sinks
