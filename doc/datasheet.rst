@@ -66,7 +66,7 @@ Pins
      - supply
      - analog supply and ground
 
-The decimator's ports:
+The logic top, which holds the decimator and the tuner's logic, has these ports:
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +96,28 @@ The decimator's ports:
    * - valid
      - out
      - 1
-     - high for one clk cycle in four, with each new word
+     - high for one clk cycle in four, with each new word, and low until tuned
+   * - cmp, cmpb
+     - in
+     - 1 each
+     - the tuner's comparator, read at the edge that ends each strobe frame; input delay at
+       most 11 ns and at least 1 ns
+   * - code
+     - out
+     - 5
+     - 16 in reset, then the search's trial code, static once tuned
+   * - reset, charge, strobe
+     - out
+     - 1 each
+     - the tuner's frames, one clk cycle each
+   * - tuned
+     - out
+     - 1
+     - high from the edge that decides the last bit until the next reset
 
-The frame registered at the last edge with rst_n low is the first one integrated, and the
-first word comes four edges after rst_n goes high. The flow constrains the outputs to at
-most 10 ns and at least 0 ns.
+The decimator is held in reset until tuned. The frame registered at the edge that raises
+tuned is the first one integrated, and the first word comes four edges later. The flow
+constrains the outputs to at most 10 ns and at least 0 ns.
 
 Operating conditions
 --------------------
@@ -149,13 +166,67 @@ delay and path skew move it only through D.
 Power-up order
 --------------
 
-VDDA must come up before VREFP, VREFN and VCM, because VREFP sits on the p+ drain of the
+VDDA must come up before VREFP, VREFN and VCM, and rst_n is released after all of them and
+the clock have settled. VDDA comes first because VREFP sits on the p+ drain of the
 VREFP gates, whose n-well is VDDA. In the start-up run (design review R11) VDDA ramps in
 200 ns with the clock running and the references follow between 250 and 450 ns. On the
 cells of 27a4c77 (project run, extracted quantizer, tt_1v80_27c) no reference rises above
 VDDA, the largest 20 ns mean of a reference-pin current before the references are up is
 72 uA (the rail's current through Rin and Roff into VREFN), and the bits settle at 920 ns,
 470 ns after the references are up.
+
+RC tuner
+--------
+
+The RC products of the loop (a res_high_po unit times C1 or C2) are 25 % higher at
+ss_1v71_0c and 21 % lower at ff_1v89_100c than at tt. The tuner measures the same product
+on a replica against one clk50 period and finds a 5-bit code, by successive approximation
+from the most significant bit, that would set C1 and C2 to C = Cnom (0.74 + 0.02 code) in
+units of one 3 x 3 um cap_mim_m3_1 cell. The replica is six resistor units and a capacitor
+bank twice C2's less one unit, so that the search rounds to the nearest code. It is reset
+to VREFN, charged toward VREFP for exactly one clk50 period, and compared on a StrongARM of
+its own with the tap of a res_high_po divider (14 of 22 positions above VREFN). The tap
+carries a copy of the replica's capacitor on the same code, so that the comparator's
+kickback is common mode. The divider and the comparator's clock are off once tuned.
+
+The tuner is built and verified, but the loop of this release keeps a fixed C1 and C2,
+because with C1 and C2 as banks on the code the droop step and the agreement rows failed on
+transistors. The code therefore drives nothing yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rctune pin
+     - Direction
+     - Description
+   * - vrefp, vrefn
+     - in
+     - the modulator's references, charge source and divider ends
+   * - reset, charge, strobe
+     - in
+     - from the tuner's logic: replica held at VREFN, replica charged for one clk50 period,
+       comparator clocked about 8 ns after strobe rises
+   * - tuned
+     - in
+     - from the tuner's logic; high turns the divider off
+   * - code0 to code4
+     - in
+     - the replica's bank and its copy on the tap
+   * - cmp, cmpb
+     - out
+     - both low while the comparator resets; cmp high when the replica is still above the tap
+   * - vdda, vssa
+     - supply
+     -
+
+The tuner's logic (rtl/rctune.sv) takes three clk50 frames a bit: reset, charge and strobe.
+A comparison that gives no decision is repeated. tuned rises on the 15th clk50 edge after
+rst_n is released when no comparison is repeated (300 ns), and each repeat adds three
+frames. rst_n must be released after VDDA, the clock and the references have settled, as
+the power-up order states, because a top bit decided while VREFP rises caps the code until
+the next release. The logic top (rtl/core_logic.sv) holds the decimator in reset until
+tuned, so its first valid word comes 4 clk50 edges (80 ns) after tuned and its first
+settled word 12 edges (240 ns) after tuned.
 
 Electrical characteristics
 --------------------------

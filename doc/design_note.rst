@@ -87,12 +87,16 @@ products, so R2 C1 stays at 1.8 T and R4 C2 at 1.2 T (model/choose.py, three cor
 Capacitor banks
 ---------------
 
-C1 and C2 are tuned at power-up on one 5-bit code, so that every product of a resistor
-unit and C1 or C2 stays at its typical value at every corner. Both are built from one
+C1 and C2 are to be tuned at power-up on one 5-bit code, so that every product of a resistor
+unit and C1 or C2 stays at its typical value at every corner. The banks below were designed
+and run in the cells of dce42b5 to 1c28663, but the loop of this tree keeps a fixed C1 of
+4 pF and C2 of 0.5 pF, because with the banks the droop step and agreement rows failed on
+transistors (Design failures, Bank switches on transistors). The tuner (cells/rctune.spice,
+rtl/rctune.sv) and its tune bench are in the tree and find the code. Both banks are built from one
 cap_mim_m3_1 cell of 3 x 3 um (19.85 fF at tt), because the kit's edge term moves a small
 plate differently from a large one and one code must serve both. C1 is 4 x (37 + code)
 units and C2 is 37 + code units, which gives C = Cnom (0.74 + 0.02 code) with code 13 at
-the typical products. The fixed parts and each bank bit are one instance with m and mf
+the typical products. The fixed parts and each bank bit are one instance with m and the kit's mult
 equal, so that a group takes the mismatch of one plate of its area. The lead capacitors
 are whole units as well.
 
@@ -189,9 +193,12 @@ The loop deck takes both phase margins at the bench's code and at codes 0 and 31
 
 The zeros stay at R2 C1 = 1.8 T and R4 C2 = 1.2 T. With every corner at its ideal code
 the model's SNDR is 58.98, 59.98 and 59.86 dB at tt, ss and ff, against 59.84, 58.06 and
-59.51 dB with fixed C1 and C2, and the droop row reads 9.78 mV at tt. Lower zeros raise
-the model's SQNR at every corner (61.2 dB at the worst corner for 1.6 T and 1.0 T), but
-the droop row bounds them.
+59.51 dB with fixed C1 and C2. Lower zeros raise the model's SQNR at every corner (61.2 dB
+at the worst corner for 1.6 T and 1.0 T), but the droop row bounds them. These figures are
+from the model bench and the loop deck through ``signoff sim`` in a work tree, with R3 and R4
+at their first widths. On transistors the droop row read 9.78 to 25.6 mV over small
+variants of these cells (Droop step attempts, attempts 4 and 5), and the model, which
+carries the switches' capacitance but not their resistance, does not show that spread.
 
 Array impedance
 ---------------

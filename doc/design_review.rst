@@ -342,8 +342,7 @@ scripts.
      - C1 and C2 are a fixed part and a bank on one 5-bit code that the tuner sets at
        power-up against clk50, and the zeros are chosen for the typical products.
      - tune bench and the project rows tune_residual (every corner) and
-       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner
-       with each bench's own tuned code. {R34}
+       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner. In the whole run of c0d76a7 the tuner finds codes 13, 1 and 30 at tt, ss and ff, but C1 and C2 are not yet banks in the loop, so tune_residual reads the untuned loop's 25.6 % at ss and 21.1 % at ff and is pending, and sndr_margin with it. With the banks in a work tree the model read 58.98, 59.98 and 59.86 dB, and the droop row failed on transistors (Droop step attempts, attempts 4 and 5).
    * - R35
      - With mismatch the worst of 5 samples read 57.63 dB. Over the 10 windows samples the
        charge part of the path spread was 0.079 % rms and the Rf part 0.046 %, and the worst
@@ -352,27 +351,27 @@ scripts.
      - The windows bench prints both parts of each sample's spread, and each part is
        reduced at its source.
      - windows bench prints path_spread_charge_pct and path_spread_rf_pct; path_spread and
-       sndr_mismatch with each sample's own tuned code. {R35}
+       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). path_spread and sndr_mismatch are pending.
    * - R36
      - OTA1's pair and current sources reach the rail through a noise gain that the array's
        impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.
      - major
      - Twice the pair's gm, with the current sources' noise divided by it.
-     - noise row and noise_budget at every corner with the shares; power_budget. {R36}
+     - noise row and noise_budget at every corner with the shares; power_budget. OTA1 at twice the pair's gm read 48.6, 47.8 and 54.2 uV at tt, ss and ff with the banks, and went out of the loop with them (Margin and budget attempts, noise budget attempt 3). In the whole run of c0d76a7 noise_budget reads 63.9 uV at ff and is pending.
    * - R37
      - At 1.80 V the DC error ran from -0.60 mV at ss (0 C) to +4.26 mV at ff (100 C), most
        of it a temperature term of about +50 uV/C that the DC budget did not carry.
      - minor
      - A temperature line in the DC budget, named by D for each reference and the S offset.
      - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C, each tuned at
-       its own temperature). {R37}
+       its own temperature). On c0d76a7 the error at 1.80 V is -0.80, +1.05 and +4.43 mV at 0, 27 and 100 C, about +52 uV/C (Project runs, DC error over temperature), and the DC budget carries a 5.2 mV temperature line.
    * - R38
      - Zeros chosen for tt alone reached 62 dB in the model, but on transistors the droop
        step read 24.7 mV with the word alternating by about 20 mV at 6.25 MHz.
      - major
      - The zeros stay near 1.8 T and 1.2 T, and any change of the zeros or the switches is
        judged on the droop bench on transistors.
-     - droop row at tt, powered up through the tuner. {R38}
+     - droop row at tt on transistors for any change of the zeros or the banks. In the whole run of c0d76a7 the droop row reads 8.29 mV with fixed C1 and C2. With the banks it read 9.78 to 31.3 mV over small variants of the cells, so the banks are not in the loop.
    * - R39
      - A successive approximation with its threshold at the target product truncates, which
        leaves up to one whole step of one sign.
@@ -380,7 +379,7 @@ scripts.
      - The replica's capacitor is twice C2 less one unit, half a step, so that the search
        rounds to the nearest code.
      - tune bench at every corner and sample; a logic-bench sweep in eighths of a code
-       that covers every code boundary. {R39}
+       that covers every code boundary. The logic bench sweeps the target in eighths of a code from two codes below 0 to two above 31 in Icarus and Verilator, and the tune bench finds the codes of the kit's products at every corner. Met for the tuner.
    * - R40
      - Half a step, the comparator's offset, the kit's edge term on small plates and
        kickback on a floating replica added up to about 7 % against the 3 % residual.
@@ -388,15 +387,15 @@ scripts.
      - C1, C2, the banks, the replica and the leads from one 3 x 3 um unit cell, a copy of
        the replica's capacitor on the divider's tap, the comparator sized for its offset at
        3 sigma, and the residuals of Rin C1, R3 C2 and R4 C2 printed apart.
-     - tune bench prints the three residuals at every corner and sample. {R40}
+     - tune bench prints the three residuals at every corner and sample. The tuner's StrongARM reads 0.73 mV of offset sigma over 20 instances (sizing/match_strongarm.txt). With the banks in a work tree the residuals were 0.00, 0.89 and 1.38 % at tt, ss and ff and 0.15 to 0.72 % over 10 samples at tt (Tune residual attempts, attempt 4). In this tree the products are those of the fixed loop.
    * - R41
      - A tuner released while the references ramp decides its top bit near 0 V and caps
        the code until the next release.
      - major
      - rst_n is released after VDDA, the clock and the references have settled, and a
        comparison that gives no decision is repeated.
-     - start-up bench releases rst_n at 500 ns and prints the code; logic-bench cases with
-       a comparator that decides late or never. {R41}
+     - logic-bench cases with a comparator that decides late or never; the droop bench
+       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). Open, and the tap is to be held during the comparison.
    * - R42
      - Powering every transient up through the tuner would take the whole run to about
        285 CPU-minutes.
@@ -404,12 +403,13 @@ scripts.
      - Each bench that holds C1 or C2 runs a tuner-only deck at its corner and sample and
        sets that code statically; only the droop and start-up benches power up through
        the tuner.
-     - benches/tuned.py and benches/bank_code.py; README run-time table. {R42}
+     - the tune bench's find_code, for each bench that will hold the banks; README
+       run-time table. No bench of this tree holds a tuned C1 or C2, so only the tune bench runs the tuner-only deck. A runner that sets each bench's code from its own tuner deck was built and run with the banks (benches/tuned.py of 0f1b535) and goes back in with them. README run-time table from the whole run of c0d76a7.
    * - R43
      - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2
        and about 45 fF more on S2, which takes pm_int2 to 53 to 55 degrees at ss.
      - major
      - The switches' capacitance is budgeted and carried in the model, and the loop deck
        takes the phase margins at the tuned code and at both ends of the code.
-     - passives deck prints cmid1_ff, cmid2_ff and the banks' share at S and S2; loop deck
-       prints pm1 and pm2 at the code and at codes 0 and 31. {R43}
+     - the passives deck's capacitance at each internal node and the loop deck's phase
+       margins at the code and both code ends, with the banks. With the banks in a work tree the passives deck read 322, 116 and 628 fF at mid1 at tt, ss and ff (codes 13, 1 and 30) and the loop deck pm2 of 61.4 to 70.5 degrees at the codes and at codes 0 and 31. The model carried that capacitance but not the switches' resistance, which the droop and agreement rows then showed (Design failures, Bank switches on transistors). Not in this tree.

@@ -41,16 +41,14 @@ OTA1 current-source noise at fixed headroom
 
 OTA1 noise at twice the pair's gm
    With the pair at 620 uA a side (W = 180 um) and the top sources at 700 uA, the noise
-   estimate fell from 63.9 to 54.3 uV at ff_1v89_100c, but pm_int1 fell from 79.6 to
-   59.4 degrees at ss_1v71_0c with the lead across R2 unchanged, because the pair doubles
-   the capacitance at S and the crossover moves up to about 290 MHz. The lead across R2
-   is chosen again with the C1 bank.
-
-Planted input-pair fault no longer caught
-   The planted fault that drew OTA1's pair at a tenth of its width read 2.97 mV of offset
-   sigma with the 180 um pair (W = 18 um), under the 3 mV row, and the pair drawn as
-   nfet_01v8 read 2.23 mV. The planted fault is now OTA1's top sources drawn at the
-   minimum length, which the offset row catches at 11.1 mV.
+   estimate fell from 63.9 to 54.2 uV at ff_1v89_100c, and pm_int1 fell from 79.6 to
+   61.5 degrees at ss_1v71_0c, because the pair doubles the capacitance at S and the
+   crossover moves up to about 290 MHz. With the C1 and C2 banks the model's SQNR read 59.5,
+   59.9 and 60.0 dB at tt, ss and ff, 0.3 to 0.9 dB below the old OTA1's with the banks (which
+   had R3 and R4 at their first widths), and the droop step read 20.5 mV. The pair was also
+   too large for the planted input-pair fault: at a tenth of its width (18 um) the offset
+   sigma read 2.97 mV, under the 3 mV row. The change was tried only with the banks, which
+   are not in the loop, so OTA1 keeps its 90 um pair.
 
 Summing-node capacitance in the model
    The fitted amplifier gain is the loop gain over the network's transfer, measured with
@@ -120,6 +118,18 @@ Widening without a target
    spread where it was, and doubling the hold inverter in W and L raised it from 0.067 to
    0.093 % and cut the window charge by 1 %. Only the devices that the matching table
    shows to set the spread are widened.
+
+Bank switches on transistors
+   With C1 and C2 as banks of 3 x 3 um units and one transmission gate per unit, the droop
+   step at tt read 10.7 to 25.6 mV over small variants (OTA1 old or doubled, R3 and R4
+   at their first or final widths, a static code or the power-up through the tuner), against
+   8.29 mV with fixed capacitors, with the words alternating by 10 to 20 mV at 1.70 V. The
+   agreement bench at ff read 5.85 mV against 4, the transistors' DC error at 1.80 V having
+   risen to 5.75 mV while the model read 0.95 mV, and the replay error 28 %. The model
+   carries the switches' capacitance at mid but not their resistance (9.2 kOhm a unit at
+   tt), which changes with the node's voltage. Gates four times as wide made mid's
+   capacitance too large for the agreement bench's node fit (234 to 767 fF from 30 to
+   300 MHz). The loop keeps its fixed C1 and C2 until the banks meet both rows.
 
 Path spread from the hold's start
    Over the 10 windows samples of 7048c63 at tt the charge part of the path spread was
@@ -442,3 +452,12 @@ DC path across C2 with R3 halved
    path across C2 is 0.5 MOhm in the noise and loop decks, which keeps the gain and the
    pole it makes with C2 as before.
 
+First decision in the running modulator
+   In the droop bench, which powers up through the tuner with the modulator running, the
+   tuner ended at code 16 in 3 of 7 runs of nearly the same cells, although its first
+   comparison had 18 to 21 mV of margin, and the same deck with a few more saved nodes gave
+   code 13. Around the comparator's clock the replica less the tap swung from -229 to -19 mV:
+   the kickback lands on both inputs alike, but the tap recovers through the divider within
+   a few ns while the floating replica holds it, so the difference moves while the
+   StrongARM resolves. The tap must be held on its own capacitor during the comparison, as
+   the replica is, before the tuner drives the loop's banks.

@@ -1,7 +1,7 @@
 Project runs
 ============
 
-The project runs answer design review findings R8, R9 and R11 and measure the effect of the
+The project runs answer design review findings R8, R9, R11 and R37 and measure the effect of the
 relaxed transient tolerance. They are too long or too specific for CI and are run by make
 targets, each at the typical corner through ``signoff sim``, with every result in its own
 folder under build/runs/.
@@ -25,6 +25,9 @@ folder under build/runs/.
    * - ``make run-reltol``
      - dc_track at 1.65 V with reltol 1e-3 and 3e-3
      - build/runs/reltol.md
+   * - ``make run-temperature``
+     - dc_track at 1.80 V at 0, 27 and 100 C (R37)
+     - build/runs/temperature.md
    * - ``make project-runs``
      - all of the above
      -
@@ -394,3 +397,40 @@ In the start-up run the references are up at 448.2 ns and the bits settle at 919
 (VCM) over 1 ns, and the largest 20 ns mean before the references are up is 72 uA (VREFN),
 the rail's current through Rin and Roff into the unpowered pin, with 68 uA into VCM. No
 reference rises above VDDA in this order. The run took 3.9 minutes.
+
+DC error over temperature
+-------------------------
+
+This run used the cells of c0d76a7, the extracted quantizer with fixed C1 and C2, through
+``signoff sim signoff/core_droop.toml dc_track --corner tt_1v80_27c --at vrail=1.80 --at
+temp=0,27,100`` in the main tree, three runs at once (the target ``make run-temperature``
+makes the same runs). Only the temperature changes, with the process and VDDA of tt.
+
+.. list-table:: dc_track at 1.80 V, tt process and supply
+   :header-rows: 1
+
+   * - Temperature
+     - Rail estimate
+     - Error against the rail pin
+     - Minutes
+   * - 0 C
+     - 1.799111 V
+     - -0.80 mV
+     - 4.4
+   * - 27 C
+     - 1.800963 V
+     - +1.05 mV
+     - 4.1
+   * - 100 C
+     - 1.804347 V
+     - +4.43 mV
+     - 3.8
+
+The error at 1.80 V rises by about 52 uV/C at the typical process, as design review R37
+found at each corner, so the spread of the 1.80 V error over the corners (+1.05 mV at tt)
+is mostly temperature. A 1.80 V error is not a D error, which pivots there, but a
+difference between VREFP's and VREFN's charge, the S offset, or the Rin to Roff ratio. The
+windows bench prints D for each reference, and the model bench prints the S offset at each
+corner.
+The DC budget's temperature line is 5.2 mV over 0 to 100 C.
+

@@ -197,3 +197,51 @@ quantizer, 650 CPU seconds), against 8.29 mV with fixed C1 and C2. The pfet was 
 SNDR at tt from 58.98 to 59.26 dB. On transistors the droop row then read 27.328 mV (603
 CPU seconds). The narrower pfet doubles the gate's resistance near 1.3 V (16 kOhm against
 8 kOhm at tt), which the model does not carry, so the 0.84 um pfet is kept.
+
+Attempt 5: the banks with the tuner
+-----------------------------------
+
+The banked loop of attempt 4 with R3 and R4 at widths that follow the unit resistor
+(w = 0.69 and 2 um), the tuner in core_droop and the decimator held in reset until tuned,
+the step at 800 ns after the first settled word (``signoff sim`` at tt in copies of the
+main tree, extracted quantizer). The droop row read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Code
+     - track_error_mv
+   * - OTA1 at twice the pair's gm, power-up through the tuner
+     - 13
+     - 20.5
+   * - the same, lead across R2 of 10 units
+     - 13
+     - 15.2
+   * - the same, R4 C2 at 1.4 T
+     - 13
+     - 19.3
+   * - the same, R2 C1 at 2.0 T
+     - 16
+     - 12.7
+   * - landed OTA1, power-up through the tuner
+     - 16
+     - 31.3
+   * - OTA1 at twice the pair's gm, static code 13
+     - 13
+     - 12.7
+   * - landed OTA1, static code 13
+     - 13
+     - 12.9
+   * - landed OTA1, static code 13, first R3 and R4 widths
+     - 13
+     - 25.6
+   * - OTA1 at twice the pair's gm, static code 13, first R3 and R4 widths
+     - 13
+     - 10.7
+
+The words at 1.70 V alternate by 10 to 20 mV, and the figure moves by more than the row's
+margin with changes that the model barely sees, so none of these is kept. Code 16 is the
+tuner's wrong first decision (design failures, First decision in the running modulator).
+The loop keeps its fixed C1 and C2, with which the droop bench is that of the whole run of
+57259f5.

@@ -43,14 +43,19 @@ so of the blocks none holds the SQNR back and the switches' capacitance is the l
 A sweep of the zeros over the three corners at their codes (model/choose.py) gave 61.2 dB
 at the worst corner for R2 C1 = 1.6 T and R4 C2 = 1.0 T, but lower zeros took the droop
 step to 24.7 mV before (R38), and the droop row at 1.8 T and 1.2 T already reads 9.78 mV
-with the banks, so the zeros stay.
+with the banks, so the zeros stay. With R3 and R4 at widths that follow the unit resistor
+(w = 0.69 and 2 um) the droop step on transistors read 12.7 to 25.6 mV at tt with a static
+code and 19.3 to 31.3 mV through the tuner's power-up, and the agreement bench 5.85 mV at
+ff, so the banks are not in the loop (design failures, Bank switches on transistors), and
+the whole run keeps fixed C1 and C2.
 
 Analysis. The RC products are 25 % higher at ss and 20 % lower at ff than at tt. A lower
 R2 C1 or R4 C2 raises the in-band loop gain at ss and loses stability margin at ff, so
 every pair of zeros in the sweep leaves one of those corners near 58 to 59 dB. The SQNR
 of the single 100 kHz tone also moves by about 0.5 dB with sub-percent changes of any block
-figure. A loop filter whose coefficients follow the corner (a trimmed C1 and C2) is the
-lever left, and it is not built.
+figure. A loop filter whose coefficients follow the corner (C1 and C2 tuned on a code) is
+the lever left. The tuner and its code are built, and banks whose switches the droop and
+agreement rows accept are what it still needs.
 
 SNDR over mismatch samples
 --------------------------
@@ -67,10 +72,18 @@ Attempt 1. OTA1's pair current doubled, which took its current sources from 36.7
 Attempt 2. The array at half impedance, res_high_po units of 5.73 x 28.0 um. The array's
 share fell from 55.8 to 39.4 uV at tt. In the whole run of 57259f5 the estimate is 57.0, 56.4 and 63.9 uV at tt, ss and ff, with the array at 39.4, 39.7 and 41.4 uV, OTA1's pair at 28.6, 26.5 and 34.6 uV and its current sources at 24.0, 22.5 and 28.6 uV.
 
+Attempt 3. OTA1's pair at twice its gm (620 uA a side, W = 180 um, tail 1.24 mA) and its
+top sources at 700 uA, with the C1 and C2 banks (noise bench through ``signoff sim`` in the
+main tree at each corner's code). The estimate read 48.6, 47.8 and 54.2 uV at tt, ss and
+ff, the pair at 24.5 uV and the current sources at 18.6 uV at ff, and VDDA power 4.34 mW
+at tt. The row was met, but pm_int1 fell to 61.5 degrees at ss, the model's SNDR read
+58.60, 59.49 and 59.19 dB, and the droop step 20.5 mV, and the change went out of the loop
+with the banks (design failures, OTA1 noise at twice the pair's gm).
+
 Analysis. At ff the OTA1 pair and current sources read about 35 and 29 uV against 20 uV
-lines at half impedance. A larger pair puts more capacitance on S, and the current
-sources sit at the edge of saturation at ff, so the next lever is the array at a quarter
-of its impedance (about 30 uV), which needs OTA1 to carry about 164 uA at the span ends.
+lines at half impedance. Twice the pair's gm meets the budget with 6 uV to spare, but it
+has not been run with fixed C1 and C2, and its larger pair moves the first loop's crossover
+and the planted input-pair fault's figure. It is the lever to take again with the banks.
 
 Comparator delay
 ----------------

@@ -1,11 +1,12 @@
 Tune residual attempts
 ======================
 
-The tune_residual row holds the worst residual of Rin C1, R3 C2 and R4 C2 at the code
-that the tuner finds, against the typical corner's products at code 13, to at most 3 % at
-every corner. The tune bench takes the code from the tuner-only deck and the products from
-the kit's resistors and capacitors at that code. R3 is res_high_po w=0.35 l=49.7 and R4
-w=1 l=17.9, the stand-ins for the second integrator until its banks are built.
+The tune_residual row holds the worst residual of Rin C1, R3 C2 and R4 C2 after the tuner
+has found its code, against the typical corner's products, to at most 3 % at every corner.
+The tune bench takes the code from the tuner-only deck and the products from the loop's
+own cells through the passives deck. In attempts 1 to 3 the products were those of stand-in
+passives at the code (R3 res_high_po w=0.35 l=49.7, R4 w=1 l=17.9, C1 and C2 as the banks'
+units), against targets at code 13.
 
 Attempt 1
 ---------
@@ -37,3 +38,17 @@ of R4 C2 0.00, -0.02 and +0.80 %, so the row met at tt and ss and missed at ff o
 alone. Over 10 mismatch samples at tt the code was 13 in every sample and the worst
 residual 1.54 %. Three samples at ss kept code 1 (worst 2.57 %), and three at ff kept
 code 30 (worst 3.80 %, R3 C2).
+
+Attempt 4
+---------
+
+Cells: the banked integrators (dce42b5 to 1c28663), R3 of w=0.69 um and R4 of w=2 um, whose
+corner spreads follow the 5.73 um unit within 1.5 %, and the products taken from the loop's
+own cells at the code (``signoff sim`` of the tune bench in the main tree). The residuals
+were 0.00, 0.89 and 1.38 % at tt, ss and ff, and over 10 mismatch samples 0.15 to 0.72 % at
+tt. With mismatch at ss the code came out 0 or 1 (the ss products need code 0.6) and the
+worst sample read 3.19 % in R3 C2. The row was met, but the banks failed the droop and
+agreement rows on transistors (design failures, Bank switches on transistors), so the loop
+keeps its fixed C1 and C2. The tune bench now measures the fixed loop's products, whose
+residuals follow the corners, and the row stays pending until the banks are in the loop.
+

@@ -14,7 +14,15 @@ simulates the loop between events.
  vrefn ─ Roff ┼─ S ─[-OTA1+ vcm]──────────┴─ R3 ─ S2 ─[-OTA2+ vcm]─┴─► 4 x StrongARM ─ SR ─► b0..b3
  path k ─ Rf ─┘   far end: vrefn (bit 1) or vrefp (bit 0) in window k, then held at vcm
  clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3 ─► word[12:0], valid
+ rst_n ─► rctune (replica R and C bank, threshold divider, StrongARM) ◄─► tuner logic ─► code[4:0], tuned
 ```
+
+The RC tuner finds the 5-bit code that would bring C1 and C2 to the typical RC products at
+every corner. It is built and verified on its own (cells/rctune.spice, rtl/rctune.sv and the
+tune bench), and its logic sits beside the decimator under one top (rtl/core_logic.sv) in the
+logic bench and the flow. The loop itself still has a fixed C1 and C2: C1 and C2 as banks on
+the code failed the droop step and agreement rows on transistors, as the design failures
+and signoff/pending record.
 
 ## Results
 
@@ -133,6 +141,8 @@ rows hold margins and budgets beyond the specification's rows:
 | Row | Figure | Limit |
 |---|---|---|
 | path_spread | windows.path_spread_pct, 10 mismatch samples at tt | at most 0.1 % |
+| tune_residual | tune.residual_pct, worst of Rin C1, R3 C2 and R4 C2 against the typical products, every corner | at most 3 % |
+| tune_residual_mismatch | tune.residual_pct, 10 mismatch samples at tt | at most 3 % |
 | sndr_mismatch | model.sndr_db, 5 mismatch samples at tt | at least 60 dB |
 | sndr_margin | model.sndr_db, every corner | at least 60 dB |
 | sndr_typical | model.sndr_db at tt, which the phase generator's planted fault reruns | at least 58 dB |
@@ -147,14 +157,14 @@ rows hold margins and budgets beyond the specification's rows:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
-| benches/ | ngspice decks and their measurement scripts, the decimator's testbenches (benches/logic/) and the flow and logic commands |
-| rtl/ | sinc-cubed decimator and its d_cosim wrapper |
-| flow/ | the decimator's OpenROAD flow configuration, constraints and timing script |
+| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the logic testbenches (benches/logic/) and the flow and logic commands |
+| rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers |
+| flow/ | the logic top's OpenROAD flow configuration, constraints and timing script |
 | model/ | the product model, its block-figure loader, the amplifier fit, the zero sweep and the sinc-cubed reference decimator |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| scripts/ | the datasheet's plots, the project runs' table and the run-time table of a whole run |
+| scripts/ | the datasheet's plots, the project runs' table, the path spread's split and the run-time table of a whole run |
 | tests/ | tests of the measurement scripts, planted faults, test inputs |
 | doc/ | design note, design review, design failures, project runs, attempts |
