@@ -231,7 +231,8 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 57259f5, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d4b4aa2, whose
+modulator cells and decks are those of 57259f5 and gave the same figures, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -390,6 +391,12 @@ the three corners. The source column says what was simulated.
      -
      - %
      - windows bench, extracted quantizer, tt only; project limit 0.1, not met (below)
+   * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
+     -
+     - 0.079, 0.046
+     -
+     - %
+     - same
    * - Comparator delay at 100 mV overdrive, fastest and slowest path and bit
      - 0.23, 0.30
      - 0.33, 0.37
@@ -402,18 +409,36 @@ the three corners. The source column says what was simulated.
      - 0.71
      - ns
      - same, by the fitted regeneration; project limit 0.8
-   * - Decimator bench mismatches and unknown outputs after reset
+   * - Tuner code found from the release of rst_n
+     - 1
+     - 13
+     - 30
+     -
+     - tune bench, tuner's schematic with its logic in Verilator; the same code in every mismatch sample at tt
+   * - Time from the release of rst_n to tuned
+     - 295.1
+     - 295.1
+     - 295.1
+     - ns
+     - same, rst_n released 15 ns before a clk50 edge
+   * - Residual of the loop's RC products against the typical ones
+     - 0.00
+     - 0.00
+     - 25.6
+     - %
+     - same, with the loop's fixed C1 and C2 (below); 1.16 % worst of 10 mismatch samples at tt
+   * - Logic bench mismatches and unknown outputs after reset
      -
      - 0, 0
      -
      -
-     - RTL in Icarus and Verilator, reset test in Icarus; limit 0
-   * - Decimator flow: violations, setup slack, hold slack
+     - decimator, tuner's logic and logic top in Icarus and Verilator, reset test in Icarus; limit 0
+   * - Logic top's flow: violations, setup slack, hold slack
      -
-     - 0, 0.173, 0.184
+     - 0, 0.176, 0.183
      -
      - ns
-     - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns
+     - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
 
 The model's SNDR is 59.84, 58.06 and 59.51 dB and its SQNR 60.86, 58.25 and 60.46 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
@@ -473,20 +498,28 @@ Not met
 -------
 
 Every figure that is not met stays in the project's pending list with its reason, and
-the attempts are recorded in Path spread attempts and in Margin and budget attempts. Every
+the attempts are recorded in Path spread attempts, Margin and budget attempts, Droop step
+attempts and Tune residual attempts. Every
 row of the specification is met.
 
 The path spread reads up to 0.140 % over 10 mismatch samples at tt, with five samples
-above the project's limit of 0.1 %. The half-impedance units halve each Rf's own mismatch,
-and the rest comes from the window edges of the phase generator, which is still a
-schematic.
+above the project's limit of 0.1 %. Its charge part, 0.079 % rms, follows the window widths
+and the far ends' tail charge, whose start the phase generator's hold inverter sets, and
+its Rf part is 0.046 % rms.
 
 The SNDR is 58.06 dB at ss against the project's margin of 60 dB, and 57.63 dB in the worst
 of the five mismatch samples. The RC products move by about +25 and -20 % at ss and ff,
 and no pair of zeros lifts both corners. The stretch of 62 dB is not reached at any corner.
 
 The noise estimate is 63.9 uV at ff against the project's budget of 60 uV, from OTA1's pair
-and current sources at that corner.
+and current sources at that corner. OTA1 at twice the pair's gm read 54.2 uV at ff, but it
+was run only with the C1 and C2 banks and left the loop with them.
+
+C1 and C2 are still fixed. The tuner finds its code at every corner, but with C1 and C2 as
+banks on the code the droop step read 9.8 to 31.3 mV on transistors and the agreement
+5.85 mV at ff, and the tuner's first decision in the running modulator was upset by
+kickback against the divider's tap. The residual of the loop's products is therefore the
+loop's own spread, 25.6 % at ss and 21.1 % at ff, against the project's 3 %.
 
 The replay differs from the transistors by 11.1 to 13.5 % of out2's rms against an aim of
 10 %.

@@ -342,7 +342,7 @@ scripts.
      - C1 and C2 are a fixed part and a bank on one 5-bit code that the tuner sets at
        power-up against clk50, and the zeros are chosen for the typical products.
      - tune bench and the project rows tune_residual (every corner) and
-       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner. In the whole run of c0d76a7 the tuner finds codes 13, 1 and 30 at tt, ss and ff, but C1 and C2 are not yet banks in the loop, so tune_residual reads the untuned loop's 25.6 % at ss and 21.1 % at ff and is pending, and sndr_margin with it. With the banks in a work tree the model read 58.98, 59.98 and 59.86 dB, and the droop row failed on transistors (Droop step attempts, attempts 4 and 5).
+       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner. In the whole run of d4b4aa2 the tuner finds codes 13, 1 and 30 at tt, ss and ff, but C1 and C2 are not yet banks in the loop, so tune_residual reads the untuned loop's 25.6 % at ss and 21.1 % at ff and is pending, and sndr_margin with it. With the banks in a work tree the model read 58.98, 59.98 and 59.86 dB, and the droop row failed on transistors (Droop step attempts, attempts 4 and 5).
    * - R35
      - With mismatch the worst of 5 samples read 57.63 dB. Over the 10 windows samples the
        charge part of the path spread was 0.079 % rms and the Rf part 0.046 %, and the worst
@@ -357,21 +357,20 @@ scripts.
        impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.
      - major
      - Twice the pair's gm, with the current sources' noise divided by it.
-     - noise row and noise_budget at every corner with the shares; power_budget. OTA1 at twice the pair's gm read 48.6, 47.8 and 54.2 uV at tt, ss and ff with the banks, and went out of the loop with them (Margin and budget attempts, noise budget attempt 3). In the whole run of c0d76a7 noise_budget reads 63.9 uV at ff and is pending.
+     - noise row and noise_budget at every corner with the shares; power_budget. OTA1 at twice the pair's gm read 48.6, 47.8 and 54.2 uV at tt, ss and ff with the banks, and went out of the loop with them (Margin and budget attempts, noise budget attempt 3). In the whole run of d4b4aa2 noise_budget reads 63.9 uV at ff and is pending.
    * - R37
      - At 1.80 V the DC error ran from -0.60 mV at ss (0 C) to +4.26 mV at ff (100 C), most
        of it a temperature term of about +50 uV/C that the DC budget did not carry.
      - minor
      - A temperature line in the DC budget, named by D for each reference and the S offset.
-     - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C, each tuned at
-       its own temperature). On c0d76a7 the error at 1.80 V is -0.80, +1.05 and +4.43 mV at 0, 27 and 100 C, about +52 uV/C (Project runs, DC error over temperature), and the DC budget carries a 5.2 mV temperature line.
+     - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C). On c0d76a7 the error at 1.80 V is -0.80, +1.05 and +4.43 mV at 0, 27 and 100 C, about +52 uV/C (Project runs, DC error over temperature), and the DC budget carries a 5.2 mV temperature line.
    * - R38
      - Zeros chosen for tt alone reached 62 dB in the model, but on transistors the droop
        step read 24.7 mV with the word alternating by about 20 mV at 6.25 MHz.
      - major
      - The zeros stay near 1.8 T and 1.2 T, and any change of the zeros or the switches is
        judged on the droop bench on transistors.
-     - droop row at tt on transistors for any change of the zeros or the banks. In the whole run of c0d76a7 the droop row reads 8.29 mV with fixed C1 and C2. With the banks it read 9.78 to 31.3 mV over small variants of the cells, so the banks are not in the loop.
+     - droop row at tt on transistors for any change of the zeros or the banks. In the whole run of d4b4aa2 the droop row reads 8.29 mV with fixed C1 and C2. With the banks it read 9.78 to 31.3 mV over small variants of the cells, so the banks are not in the loop.
    * - R39
      - A successive approximation with its threshold at the target product truncates, which
        leaves up to one whole step of one sign.
@@ -404,7 +403,7 @@ scripts.
        sets that code statically; only the droop and start-up benches power up through
        the tuner.
      - the tune bench's find_code, for each bench that will hold the banks; README
-       run-time table. No bench of this tree holds a tuned C1 or C2, so only the tune bench runs the tuner-only deck. A runner that sets each bench's code from its own tuner deck was built and run with the banks (benches/tuned.py of 0f1b535) and goes back in with them. README run-time table from the whole run of c0d76a7.
+       run-time table. No bench of this tree holds a tuned C1 or C2, so only the tune bench runs the tuner-only deck. A runner that sets each bench's code from its own tuner deck was built and run with the banks (benches/tuned.py of 0f1b535) and goes back in with them. README run-time table from the whole run of d4b4aa2.
    * - R43
      - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2
        and about 45 fF more on S2, which takes pm_int2 to 53 to 55 degrees at ss.

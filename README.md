@@ -26,9 +26,10 @@ and signoff/pending record.
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 57259f5
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit d4b4aa2
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
-signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
+signoff/quantizer.toml. The modulator's cells and decks are those of the whole run of
+57259f5, and every figure of the modulator came out the same. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias and phase
 generator from their schematics with junction areas and estimated wire loads. Noise
 figures are .noise estimates, and the SNDR figures come from the model, which takes its
@@ -48,14 +49,14 @@ parameters from block simulations at the same corner. Worst of the runs at each 
 | sndr, model.sndr_db | at least 58 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | met |
 | sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.84 | 58.06 | 59.51 | model, extracted quantizer | printed |
 | agreement, agreement.delta_mv | at most 4 mV | 2.36 | 2.48 | 3.53 | model and extracted quantizer | met |
-| logic_bench, logic.failures | 0 | 0 | | | RTL, Icarus and Verilator | met |
+| logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
-| flow_drc, flow.violations | 0 | 0 | | | OpenROAD, sky130_fd_sc_hd | met |
-| flow_setup, flow.setup_slack_ns | at least 0 ns | 0.173 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| flow_hold, flow.hold_slack_ns | at least 0 ns | 0.184 | | | OpenROAD, slow and fast corners, 5 % derate | met |
+| flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
+| flow_setup, flow.setup_slack_ns | at least 0 ns | 0.176 | | | OpenROAD, slow and fast corners, 5 % derate | met |
+| flow_hold, flow.hold_slack_ns | at least 0 ns | 0.183 | | | OpenROAD, slow and fast corners, 5 % derate | met |
 | windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
 | windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.140 | | | extracted quantizer | pending |
+| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.140 | | | extracted quantizer; 0.079 % rms of charge and 0.046 % of Rf over the samples | pending |
 | sndr_typical, model.sndr_db | at least 58 dB | 59.84 | | | model, extracted quantizer | met |
 | sndr_margin, model.sndr_db | at least 60 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | pending |
 | sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 57.63 | | | model, extracted quantizer | pending |
@@ -65,49 +66,59 @@ parameters from block simulations at the same corner. Worst of the runs at each 
 | offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.00 | | | schematic | met |
 | amplifier fits, model.fit1_db, fit1_deg, fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.11, 0.74 | 0.12, 0.72 | 0.18, 1.17 | model from the loop deck | met |
 | replay, agreement.replay_error_pct | at most 10 % | 13.5 | 11.1 | 11.4 | model and extracted quantizer | pending |
+| tune_residual, tune.residual_pct | at most 3 % | 0.00 | 25.6 | 21.1 | tuner's schematic, then the fixed loop's passives | pending, the code drives no bank yet |
+| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 1.16 | | | tuner's schematic, then the fixed loop's passives | met |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. The logic and flow rows run at one
+datasheet. Every row of the specification is met. The tuner finds codes 13, 1 and 30 at tt,
+ss and ff, 295 ns after the release of rst_n, but C1 and C2 are still fixed, so the
+residuals at ss and ff are the loop's own RC spread. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
 LVS. The planted faults are caught: OTA1's input pair at a tenth of its width by
-offset_sigma (4.14 mV), the second comb subtracting in the wrong order by logic_bench (3584
+offset_sigma (4.14 mV), the second comb subtracting in the wrong order by logic_bench (4090
 mismatches), path 2's window-ring NAND without its long ring input by sndr_typical
 (45.2 dB) and the centre dummy of the resistor array strapped to S by LVS.
 
-The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the decimator
-interface, the power-up order, the conversion law, the electrical characteristics over
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the logic top's
+interface, the RC tuner, the power-up order, the conversion law, the electrical characteristics over
 the corners and the main curves.
 
 ![Rail pin and decimated word across the 100 mV droop step](doc/droop_step.png)
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 57259f5 took 22.4 minutes of wall time and
-133.7 CPU-minutes (user and system time of the run and every process under it) on 8
-cores, against a budget of 150 CPU-minutes. The table is drawn by
-`python3 scripts/run_times.py build/signoff` from the file times of that run's folders.
-It gives wall minutes of each run, with up to eight runs at once and each ngspice run on
-one thread, so a run's minutes are close to its CPU minutes. The flow runs OpenROAD on as
-many threads as the machine has, and the pip install, the layout and the tests took the
-rest.
+The whole run of `.ci/run` on the clean clone of d4b4aa2 took 48.7 minutes of wall time and
+288.9 CPU-minutes (user and system time of the run and every process under it) on 8 cores.
+That misses the budget of 150 CPU-minutes. The modulator's benches are those of the whole
+run of 57259f5, which took 133.7 CPU-minutes, and gave the same figures, but every run took
+about 1.7 to 2.2 times as long on this machine this time (dc_track 5.2 to 6.1 minutes a run
+against 1.9 to 2.7, agreement 20.4 to 22.0 against 9.4 to 11.1), as design review R33 found
+between two machines of one kind. The tune bench, the longer logic bench and the flow on the
+logic top add about 3 minutes. On two cores of this speed the run would take about two and
+a half hours, past CI's two hours. The table is drawn by `python3 scripts/run_times.py
+build/signoff` from the file times of that run's folders. It gives wall minutes of each run,
+with up to eight runs at once and each ngspice run on one thread, so a run's minutes are
+close to its CPU minutes. The flow runs OpenROAD on as many threads as the machine has, and
+the pip install, the layout and the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 9.4 to 11.1 | 31.0 |
-| dc_track | core_droop | - | 15 | 1.9 to 2.7 | 36.7 |
-| droop | core_droop | - | 1 | 5.4 to 5.4 | 5.4 |
-| flow | core_droop | - | 1 | 2.8 to 2.8 | 2.8 |
-| logic | core_droop | - | 1 | 0.2 to 0.2 | 0.2 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.2 to 0.2 | 0.2 |
-| loop | core_droop | - | 3 | 0.1 to 0.1 | 0.2 |
-| model | core_droop | - | 8 | 2.7 to 3.5 | 24.9 |
-| model | core_droop | faults/window_ring_length/run | 1 | 2.3 to 2.3 | 2.3 |
-| noise | core_droop | - | 3 | 0.1 to 0.1 | 0.2 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.2 |
-| windows | core_droop | - | 13 | 1.6 to 2.5 | 26.2 |
-| windows | quantizer | - | 3 | 1.5 to 1.6 | 4.6 |
-| all | | | 113 | | 135.0 |
+| agreement | core_droop | - | 3 | 20.4 to 22.0 | 63.6 |
+| dc_track | core_droop | - | 15 | 5.2 to 6.1 | 83.7 |
+| droop | core_droop | - | 1 | 10.6 to 10.6 | 10.6 |
+| flow | core_droop | - | 1 | 4.8 to 4.8 | 4.8 |
+| logic | core_droop | - | 1 | 1.0 to 1.0 | 1.0 |
+| logic | core_droop | faults/comb_order/run | 1 | 0.9 to 0.9 | 0.9 |
+| loop | core_droop | - | 3 | 0.2 to 0.3 | 0.8 |
+| model | core_droop | - | 8 | 6.2 to 7.9 | 57.9 |
+| model | core_droop | faults/window_ring_length/run | 1 | 5.6 to 5.6 | 5.6 |
+| noise | core_droop | - | 3 | 0.2 to 0.2 | 0.6 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.4 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
+| tune | core_droop | - | 13 | 0.1 to 0.1 | 1.1 |
+| windows | core_droop | - | 13 | 3.2 to 4.8 | 48.5 |
+| windows | quantizer | - | 3 | 3.5 to 3.8 | 10.9 |
+| all | | | 126 | | 290.7 |
 
 ## Use
 
