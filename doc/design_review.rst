@@ -363,7 +363,7 @@ scripts.
        of it a temperature term of about +50 uV/C that the DC budget did not carry.
      - minor
      - A temperature line in the DC budget, named by D for each reference and the S offset.
-     - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C). On c0d76a7 the error at 1.80 V is -0.80, +1.05 and +4.43 mV at 0, 27 and 100 C, about +52 uV/C (Project runs, DC error over temperature), and the DC budget carries a 5.2 mV temperature line.
+     - ``make run-temperature`` (dc_track at 1.80 V at tt at 0, 27 and 100 C). On c0d76a7 the error at 1.80 V is -0.80, +1.05 and +4.43 mV at 0, 27 and 100 C, about +52 uV/C (Project runs, DC error over temperature), 5.2 mV over 0 to 100 C against the 5.0 mV temperature line of the DC budget.
    * - R38
      - Zeros chosen for tt alone reached 62 dB in the model, but on transistors the droop
        step read 24.7 mV with the word alternating by about 20 mV at 6.25 MHz.

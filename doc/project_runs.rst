@@ -432,5 +432,5 @@ is mostly temperature. A 1.80 V error is not a D error, which pivots there, but 
 difference between VREFP's and VREFN's charge, the S offset, or the Rin to Roff ratio. The
 windows bench prints D for each reference, and the model bench prints the S offset at each
 corner.
-The DC budget's temperature line is 5.2 mV over 0 to 100 C.
+Over 0 to 100 C that is 5.2 mV, against the 5.0 mV temperature line of the DC budget.
 
