@@ -24,23 +24,22 @@ cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_
 
 # vlnggen names its library after the first .v source, so with .sv sources it writes ".so";
 # ngspice exits 0 even when verilator fails, which the mv then catches
+# $(call vlnggen,TOP,SOURCES) builds $(BUILD)/TOP.so in its own folder
+define vlnggen
+	rm -rf $(BUILD)/verilator_$(1)
+	mkdir -p $(BUILD)/verilator_$(1)
+	cd $(BUILD)/verilator_$(1) && ngspice -- vlnggen --top-module $(1) $(abspath $(2)) > vlnggen.log 2>&1
+	mv $(BUILD)/verilator_$(1)/.so $@
+endef
+
 $(BUILD)/decimator_cosim.so: $(RTL)
-	rm -rf $(BUILD)/verilator
-	mkdir -p $(BUILD)/verilator
-	cd $(BUILD)/verilator && ngspice -- vlnggen --top-module decimator_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
-	mv $(BUILD)/verilator/.so $@
+	$(call vlnggen,decimator_cosim,$(RTL))
 
 $(BUILD)/rctune_cosim.so: $(TUNER_RTL)
-	rm -rf $(BUILD)/verilator_rctune
-	mkdir -p $(BUILD)/verilator_rctune
-	cd $(BUILD)/verilator_rctune && ngspice -- vlnggen --top-module rctune_cosim $(abspath $(TUNER_RTL)) > vlnggen.log 2>&1
-	mv $(BUILD)/verilator_rctune/.so $@
+	$(call vlnggen,rctune_cosim,$(TUNER_RTL))
 
 $(BUILD)/core_logic_cosim.so: $(TOP_RTL)
-	rm -rf $(BUILD)/verilator_core_logic
-	mkdir -p $(BUILD)/verilator_core_logic
-	cd $(BUILD)/verilator_core_logic && ngspice -- vlnggen --top-module core_logic_cosim $(abspath $(TOP_RTL)) > vlnggen.log 2>&1
-	mv $(BUILD)/verilator_core_logic/.so $@
+	$(call vlnggen,core_logic_cosim,$(TOP_RTL))
 
 # drawn quantizer, devices from the kit's magic generators, gds in build/layout
 .PHONY: layout

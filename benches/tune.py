@@ -18,11 +18,6 @@ TARGET_NS = {"rin_c1": 39.864, "r3_c2": 50.224, "r4_c2": 6.0304}
 PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_c2": ("r4_kohm", "c2_pf")}
 
 
-def find_code(folder, header, netlist):
-    """The code that the tuner-only deck finds, run in folder with the bench's header and netlist."""
-    return run_tuner(folder, header, netlist)[0]
-
-
 def run_tuner(folder, header, netlist):
     """Code and time from the release of rst_n to tuned, from the tuner-only deck run in folder."""
     model_bench.write_deck("tune.sp", folder, "tune", header, netlist)

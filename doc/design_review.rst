@@ -402,7 +402,7 @@ scripts.
      - Each bench that holds C1 or C2 runs a tuner-only deck at its corner and sample and
        sets that code statically; only the droop and start-up benches power up through
        the tuner.
-     - the tune bench's find_code, for each bench that will hold the banks; README
+     - the tune bench's tuner-only deck, for each bench that will hold the banks; README
        run-time table. No bench of this tree holds a tuned C1 or C2, so only the tune bench runs the tuner-only deck. A runner that sets each bench's code from its own tuner deck was built and run with the banks (benches/tuned.py of 0f1b535) and goes back in with them. README run-time table from the whole run of d4b4aa2.
    * - R43
      - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2

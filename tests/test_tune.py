@@ -100,13 +100,12 @@ def deck_that_logs(monkeypatch, case):
     monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / case))
 
 
-def test_find_code_gives_the_code_alone(monkeypatch, tmp_path):
+def test_run_tuner_gives_the_code_and_the_time(monkeypatch, tmp_path):
     deck_that_logs(monkeypatch, "tune_known.log")
-    assert tune.find_code(str(tmp_path), "header.spice", "cells.spice") == 13
     assert tune.run_tuner(str(tmp_path), "header.spice", "cells.spice") == (13, pytest.approx(295.1027))
 
 
-def test_find_code_fails_when_the_deck_never_tunes(monkeypatch, tmp_path):
+def test_run_tuner_fails_when_the_deck_never_tunes(monkeypatch, tmp_path):
     deck_that_logs(monkeypatch, "tune_untuned.log")
     with pytest.raises(BenchError):
-        tune.find_code(str(tmp_path), "header.spice", "cells.spice")
+        tune.run_tuner(str(tmp_path), "header.spice", "cells.spice")
