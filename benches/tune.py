@@ -11,6 +11,14 @@ import model_bench  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 CODES = 32
+BITS = 5
+
+# decision search: the charge's lead in ns moves by at least LEAD_STEP_NS (about 5 mV at the
+# replica's end) until the comparison turns, then halves until the two readings are RESOLUTION_MV apart
+LEAD_STEP_NS = 0.25
+RESOLUTION_MV = 0.1
+DECISION_TRIALS = 20
+DECISION_FIGURES = ["excess_mv", "drift_mv", "resolve_ns", "swing_low_mv", "swing_high_mv", "above"]
 
 # typical corner's products without mismatch, from this bench's passives deck at tt_1v80_27c
 TARGET_NS = {"rin_c1": 39.864, "r3_c2": 50.224, "r4_c2": 6.0304}
@@ -34,6 +42,86 @@ def read_tune(log):
     if tuned_ns <= 0:
         raise BenchError(f"{log} prints tuned_ns {tuned_ns:g}, so tuned did not rise after the release")
     return int(code), tuned_ns
+
+
+def run_decision(folder, header, netlist, code, lead_ns):
+    """The decision deck's figures for one trial at code, with the charge started lead_ns early."""
+    bits = [f".param bit{bit} = {(code >> bit) & 1}" for bit in range(BITS)]
+    model_bench.write_deck("tune_decision.sp", folder, "tune_decision", header, netlist,
+                           parameters=bits + [f".param lead = {lead_ns:.6f}"])
+    return read_decision(model_bench.simulate(folder, "tune_decision"))
+
+
+def read_decision(log):
+    """Figures of one decision trial; a comparison with no decision raises BenchError."""
+    figures = block_figures.read_printed(log, DECISION_FIGURES)
+    if figures["above"] not in (1, -1):
+        raise BenchError(f"{log} prints above {figures['above']:g}, so the comparator did not decide")
+    return figures
+
+
+def decision_error(trial, step_ns=LEAD_STEP_NS, resolution_mv=RESOLUTION_MV, limit=DECISION_TRIALS):
+    """Replica less tap in mV at which the comparison turns, and the trials as (lead_ns, figures).
+
+    trial(lead_ns) gives one trial's figures, excess_mv before the comparator's clock and above
+    as +1 or -1.  A comparator without error turns at 0 mV.
+    """
+    trials = []
+
+    def run(lead):
+        if len(trials) == limit:
+            raise BenchError(f"the comparison did not settle on a threshold within {limit} trials")
+        figures = trial(lead)
+        if figures["above"] not in (1, -1):
+            raise BenchError(f"no decision at a lead of {lead:g} ns")
+        trials.append((lead, figures))
+        return figures
+
+    # step away from the first reading until the decision turns, jumping to where the last two
+    # readings put the tap and half a step beyond once they give a slope
+    lead = 0.0
+    first = run(lead)
+    direction = -1 if first["above"] > 0 else 1
+    near, far = (lead, first), None
+    lead = direction * step_ns
+    while far is None:
+        figures = run(lead)
+        if figures["above"] != first["above"]:
+            far = (lead, figures)
+            break
+        slope = (figures["excess_mv"] - near[1]["excess_mv"]) / (lead - near[0])
+        near = (lead, figures)
+        jump = step_ns
+        if slope > 0:
+            jump = max(step_ns, abs(figures["excess_mv"]) / slope + step_ns / 2)
+        lead += direction * jump
+
+    # halve between the last reading of each side
+    while abs(far[1]["excess_mv"] - near[1]["excess_mv"]) > resolution_mv:
+        lead = (near[0] + far[0]) / 2
+        figures = run(lead)
+        if figures["above"] == first["above"]:
+            near = (lead, figures)
+        else:
+            far = (lead, figures)
+    return (near[1]["excess_mv"] + far[1]["excess_mv"]) / 2, trials
+
+
+def measure_decision(folder, header, netlist, code):
+    """The decision error at code and the lead-free trial's figures, each trial in folder/decision/N."""
+    count = []
+
+    def trial(lead):
+        trial_folder = os.path.join(folder, "decision", str(len(count)))
+        os.makedirs(trial_folder, exist_ok=True)
+        count.append(lead)
+        return run_decision(trial_folder, header, netlist, code, lead)
+
+    error_mv, trials = decision_error(trial)
+    first = trials[0][1]
+    return {"decision_error_mv": error_mv, "decision_trials": len(trials), "drift_mv": first["drift_mv"],
+            "resolve_ns": first["resolve_ns"], "swing_low_mv": first["swing_low_mv"],
+            "swing_high_mv": first["swing_high_mv"]}
 
 
 def measure_products(folder, header, netlist):
@@ -67,9 +155,12 @@ def main():
     try:
         folder, header, netlist = model_bench.signoff_files()
         code, tuned_ns = run_tuner(folder, header, netlist)
+        decision = measure_decision(folder, header, netlist, code)
         products = measure_products(folder, header, netlist)
         print(f"code = {code}")
         print(f"tuned_ns = {tuned_ns:.6g}")
+        for name, value in decision.items():
+            print(f"{name} = {value:.6g}")
         for name, value in products.items():
             print(f"{name}_ns = {value:.6g}")
         for name, value in residuals(products).items():

@@ -109,3 +109,90 @@ def test_run_tuner_fails_when_the_deck_never_tunes(monkeypatch, tmp_path):
     deck_that_logs(monkeypatch, "tune_untuned.log")
     with pytest.raises(BenchError):
         tune.run_tuner(str(tmp_path), "header.spice", "cells.spice")
+
+
+def test_decision_figures_from_a_trial():
+    figures = tune.read_decision(str(CASES / "tune_decision_known.log"))
+    assert figures["excess_mv"] == pytest.approx(3.225861)
+    assert figures["drift_mv"] == pytest.approx(-2.07583)
+    assert figures["swing_low_mv"] == pytest.approx(-107.332)
+    assert figures["above"] == 1
+
+
+def test_a_trial_with_no_decision_fails():
+    with pytest.raises(BenchError, match="above"):
+        tune.read_decision(str(CASES / "tune_decision_undecided.log"))
+
+
+def test_a_trial_without_its_figures_fails(tmp_path):
+    with pytest.raises(BenchError, match="swing_low_mv"):
+        tune.read_decision(log_with(tmp_path, "excess_mv = 1.0\ndrift_mv = 0.5\nresolve_ns = 0.5\nabove = 1\n"))
+
+
+def comparator(threshold_mv, at_zero_lead_mv=3.4, slope_mv_per_ns=20.0):
+    """A trial whose replica ends at_zero_lead_mv above the tap and which turns at threshold_mv."""
+    def trial(lead_ns):
+        excess = at_zero_lead_mv + slope_mv_per_ns * lead_ns
+        return {"excess_mv": excess, "above": 1 if excess > threshold_mv else -1}
+    return trial
+
+
+@pytest.mark.parametrize("threshold", [1.7, -1.7, 0.0, 9.0, -25.0])
+def test_decision_error_finds_the_threshold_on_either_side(threshold):
+    error, trials = tune.decision_error(comparator(threshold), limit=40)
+    assert error == pytest.approx(threshold, abs=tune.RESOLUTION_MV)
+    assert trials[0][0] == 0.0
+
+
+def test_decision_error_from_a_replica_below_the_tap():
+    error, _ = tune.decision_error(comparator(2.2, at_zero_lead_mv=-6.0))
+    assert error == pytest.approx(2.2, abs=tune.RESOLUTION_MV)
+
+
+def test_a_comparison_that_never_turns_fails():
+    with pytest.raises(BenchError, match="trials"):
+        tune.decision_error(lambda lead: {"excess_mv": 20.0 * lead, "above": 1})
+
+
+def test_a_comparison_with_no_decision_fails():
+    with pytest.raises(BenchError, match="no decision"):
+        tune.decision_error(lambda lead: {"excess_mv": 20.0 * lead, "above": 0})
+
+
+def test_measure_decision_gives_the_first_trials_figures(monkeypatch, tmp_path):
+    leads = []
+
+    def run(folder, header, netlist, code, lead):
+        leads.append((code, lead))
+        excess = 3.4 + 20.0 * lead
+        return {"excess_mv": excess, "above": 1 if excess > -1.0 else -1, "drift_mv": 2.0 - lead,
+                "resolve_ns": 0.5, "swing_low_mv": -100.0 - lead, "swing_high_mv": excess}
+
+    monkeypatch.setattr(tune, "run_decision", run)
+    result = tune.measure_decision(str(tmp_path), "header.spice", "cells.spice", 13)
+    assert result["decision_error_mv"] == pytest.approx(-1.0, abs=tune.RESOLUTION_MV)
+    assert result["drift_mv"] == 2.0
+    assert result["swing_low_mv"] == -100.0
+    assert result["decision_trials"] == len(leads)
+    assert {code for code, _ in leads} == {13}
+
+
+def test_run_decision_sets_the_code_bits_and_the_lead(monkeypatch, tmp_path):
+    written = {}
+
+    def write(template, folder, name, header, netlist, **keywords):
+        written.update(template=template, parameters=keywords.get("parameters"))
+
+    monkeypatch.setattr(tune.model_bench, "write_deck", write)
+    monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_decision_known.log"))
+    tune.run_decision(str(tmp_path), "header.spice", "cells.spice", 13, -0.125)
+    assert written["template"] == "tune_decision.sp"
+    assert written["parameters"] == [".param bit0 = 1", ".param bit1 = 0", ".param bit2 = 1", ".param bit3 = 1",
+                                     ".param bit4 = 0", ".param lead = -0.125000"]
+
+
+@pytest.mark.parametrize("start", [-134.0, 106.0])
+def test_decision_error_reaches_a_far_threshold_within_the_trials(start):
+    error, trials = tune.decision_error(comparator(0.6, at_zero_lead_mv=start))
+    assert error == pytest.approx(0.6, abs=tune.RESOLUTION_MV)
+    assert len(trials) <= tune.DECISION_TRIALS
