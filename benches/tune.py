@@ -18,7 +18,7 @@ BITS = 5
 LEAD_STEP_NS = 0.25
 RESOLUTION_MV = 0.1
 DECISION_TRIALS = 20
-DECISION_FIGURES = ["excess_mv", "drift_mv", "resolve_ns", "swing_low_mv", "swing_high_mv", "above"]
+DECISION_FIGURES = ["excess_mv", "tap_mv", "drift_mv", "resolve_ns", "swing_low_mv", "swing_high_mv", "above"]
 
 # typical corner's products without mismatch, from this bench's passives deck at tt_1v80_27c
 TARGET_NS = {"rin_c1": 39.864, "r3_c2": 50.224, "r4_c2": 6.0304}
@@ -119,7 +119,8 @@ def measure_decision(folder, header, netlist, code):
 
     error_mv, trials = decision_error(trial)
     first = trials[0][1]
-    return {"decision_error_mv": error_mv, "decision_trials": len(trials), "drift_mv": first["drift_mv"],
+    return {"decision_error_mv": error_mv, "decision_trials": len(trials), "tap_mv": first["tap_mv"],
+            "drift_mv": first["drift_mv"],
             "resolve_ns": first["resolve_ns"], "swing_low_mv": first["swing_low_mv"],
             "swing_high_mv": first["swing_high_mv"]}
 

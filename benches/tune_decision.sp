@@ -34,7 +34,7 @@ ccmpb cmpb 0 2f
 
 .options klu
 
-.save v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap) v(xtune.stb3) v(xtune.clk)
+.save v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap) v(xtune.threshold) v(xtune.stb3) v(xtune.clk)
 .tran 20p 132n 0 20p
 
 .control
@@ -42,10 +42,15 @@ set num_threads=1
 run
 rusage time
 let excess = v(xtune.rep) - v(xtune.tap)
-* replica less tap as the comparator's clock starts, when an output has risen, and from the
-* clock until the replica's reset
+* the replica as the comparator's clock starts less the divider's threshold while the tap is held,
+* then replica less tap at the clock, when an output has risen, and from the clock until the
+* replica's reset
 meas tran clock_at when v(xtune.clk)=0.9 rise=2
-meas tran excess_v find excess when v(xtune.stb3)=0.9 rise=2
+meas tran replica_v find v(xtune.rep) when v(xtune.stb3)=0.9 rise=2
+meas tran inputs_v find excess when v(xtune.stb3)=0.9 rise=2
+let settled_at = clock_at + 5n
+meas tran threshold_v find v(xtune.threshold) at=settled_at
+let excess_v = replica_v - threshold_v
 let outputs = v(cmp) + v(cmpb)
 meas tran decided_at when outputs=0.9 rise=1 from=clock_at
 meas tran decided_v find excess at=decided_at
@@ -54,13 +59,14 @@ meas tran swing_high max excess from=clock_at to=129.5n
 meas tran cmp_v find v(cmp) at=129.5n
 meas tran cmpb_v find v(cmpb) at=129.5n
 let excess_mv = 1e3 * excess_v
-let drift_mv = 1e3 * (decided_v - excess_v)
+let tap_mv = 1e3 * (excess_v - inputs_v)
+let drift_mv = 1e3 * (decided_v - inputs_v)
 let resolve_ns = 1e9 * (decided_at - clock_at)
 let swing_low_mv = 1e3 * swing_low
 let swing_high_mv = 1e3 * swing_high
 let above = (cmp_v gt 0.9) - (cmpb_v gt 0.9)
-print excess_mv drift_mv resolve_ns swing_low_mv swing_high_mv above
-linearize excess v(xtune.clk) v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap)
-wrdata decision.txt excess v(xtune.clk) v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap)
+print excess_mv tap_mv drift_mv resolve_ns swing_low_mv swing_high_mv above
+linearize excess v(xtune.clk) v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap) v(xtune.threshold)
+wrdata decision.txt excess v(xtune.clk) v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap) v(xtune.threshold)
 .endc
 .end

@@ -21,10 +21,11 @@ xrr_4 rr_4 rr_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrr_5 rr_5 rep vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * replica capacitor, the loop's 3 um unit cell
-* fixed part 72 units: twice c2's fixed part less the half step that rounds is 73, and the
-* comparator's input gate slows the replica by about one unit more than the charge that rtop and
-* the resistor's body hand to it after the switch opens speeds it
+* fixed part 72.5 units: twice c2's fixed part less the half step that rounds is 73, and the
+* comparator's input gate slows the replica by about half a unit more than the charge that rtop
+* and the resistor's body hand to it after the switch opens speeds it
 xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
+xcr_half rep vssa sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * replica bank, 2 to 32 units on code0..code4, switched on the vssa side
 * nmos 0.25 um a unit, 60 ps with its units at tt, the same for every bit
@@ -48,43 +49,62 @@ xrd2p rstg rst1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrd2n rstg rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrst rep rstg vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold divider, 14 of 22 positions above vrefn, each three units in parallel
+* threshold divider, 14 of 22 positions above vrefn, each six units in parallel
 * 0.6364 of the span is 1 - exp(-20 ns / 19.77 ns), the replica's 100 units at tt with the unit's 1.659 kohm
-* the low impedance settles the tap's bank within the two frames after a code change (11 ns)
-* 1.41 um units keep the divider's body capacitance off the tap, so that at 1 GHz the tap carries
-* what the replica carries and the comparator's kickback stays common mode
-xrd_0 vrefp rd_1 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_1 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_2 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_3 rd_3 rd_4 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_4 rd_4 rd_5 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_5 rd_5 rd_6 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_6 rd_6 rd_7 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_7 rd_7 tap vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_8 tap rd_9 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_9 rd_9 rd_10 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_10 rd_10 rd_11 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_11 rd_11 rd_12 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_12 rd_12 rd_13 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_13 rd_13 rd_14 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_14 rd_14 rd_15 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_15 rd_15 rd_16 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_16 rd_16 rd_17 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_17 rd_17 rd_18 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_18 rd_18 rd_19 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_19 rd_19 rd_20 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_20 rd_20 rd_21 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
-xrd_21 rd_21 rdoff vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=3 m=3
+* 1.6 kohm at the threshold settles the tap through its switch within the two frames after a
+* comparison or a code change
+xrd_0 vrefp rd_1 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_1 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_2 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_3 rd_3 rd_4 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_4 rd_4 rd_5 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_5 rd_5 rd_6 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_6 rd_6 rd_7 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_7 rd_7 threshold vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_8 threshold rd_9 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_9 rd_9 rd_10 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_10 rd_10 rd_11 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_11 rd_11 rd_12 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_12 rd_12 rd_13 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_13 rd_13 rd_14 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_14 rd_14 rd_15 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_15 rd_15 rd_16 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_16 rd_16 rd_17 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_17 rd_17 rd_18 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_18 rd_18 rd_19 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_19 rd_19 rd_20 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_20 rd_20 rd_21 vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
+xrd_21 rd_21 rdoff vssa sky130_fd_pr__res_high_po w=1.41 l=6.9 mult=6 m=6
 
 * divider off once tuned, an nmos at the vrefn end
-* 9 ohm against the divider's 13.7 kohm, a threshold shift of 0.07 % of the product
+* 4.5 ohm against the divider's 6.9 kohm, a threshold shift of 0.07 % of the product
 xtd1p tunedb tuned vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtd1n tunedb tuned vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd rdoff tunedb vrefn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xsd rdoff tunedb vrefn vssa sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 
-* tap capacitance, a copy of the replica's capacitor on the same code, so that kickback
-* is common mode at every code
-xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
+* tap sampling switch between the divider and the tap, open while the comparator decides, so that
+* the tap floats on its own copy of the replica's capacitor and the kickback is common mode
+* early trips at about 1.1 v of the strobe's rc, where stb3 trips at 0.9 v, so the switch opens
+* about 2 ns before the comparator's clock rises and closes a few ns after it falls, once the reset
+* has pulled the pair's drains back up; the clock in the nor keeps the switch open while it is high
+xhep early stb2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhen early stb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xhnp1 hn1 early vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhnp2 sample clk hn1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhnn1 sample early vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhnn2 sample clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd1p trackb sample vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd1n trackb sample vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd2p track trackb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhd2n track trackb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshp threshold trackb tap vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xshd tap track tap vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tap capacitance, a copy of the replica's capacitor on the same code
+* 73.5 fixed units, one more than the replica's, because the replica also carries its reset
+* switch and the near end of its resistor through the first few hundred ps of the kickback
+xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=73 m=73
+xct_half tap vssa sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xct0 tap tb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xct1 tap tb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xct2 tap tb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=8 m=8
@@ -129,6 +149,10 @@ xr2 o2 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xr3 x1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 x2 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* tail to vdda in reset, so that the pair stays off and the replica's rise does not reach the tap
+* through the floating tail while the tap tracks the divider
+xr5 tail clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * outputs, both low while the strongarm resets
 * o1 falls when the replica is above the tap, which sets cmp
 xo1p cmp o1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -139,6 +163,7 @@ xo2n cmpb o2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * wire estimates
 cw_rep rep vssa 20f
 cw_tap tap vssa 20f
+cw_threshold threshold vssa 10f
 cw_rtop rtop vssa 10f
 cw_clk clk vssa 5f
 cw_cmp cmp vssa 5f

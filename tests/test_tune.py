@@ -114,6 +114,7 @@ def test_run_tuner_fails_when_the_deck_never_tunes(monkeypatch, tmp_path):
 def test_decision_figures_from_a_trial():
     figures = tune.read_decision(str(CASES / "tune_decision_known.log"))
     assert figures["excess_mv"] == pytest.approx(3.225861)
+    assert figures["tap_mv"] == pytest.approx(0.05413)
     assert figures["drift_mv"] == pytest.approx(-2.07583)
     assert figures["swing_low_mv"] == pytest.approx(-107.332)
     assert figures["above"] == 1
@@ -126,7 +127,8 @@ def test_a_trial_with_no_decision_fails():
 
 def test_a_trial_without_its_figures_fails(tmp_path):
     with pytest.raises(BenchError, match="swing_low_mv"):
-        tune.read_decision(log_with(tmp_path, "excess_mv = 1.0\ndrift_mv = 0.5\nresolve_ns = 0.5\nabove = 1\n"))
+        tune.read_decision(log_with(tmp_path, "excess_mv = 1.0\ntap_mv = 0.1\ndrift_mv = 0.5\nresolve_ns = 0.5\n"
+                                              "above = 1\n"))
 
 
 def comparator(threshold_mv, at_zero_lead_mv=3.4, slope_mv_per_ns=20.0):
@@ -165,12 +167,13 @@ def test_measure_decision_gives_the_first_trials_figures(monkeypatch, tmp_path):
     def run(folder, header, netlist, code, lead):
         leads.append((code, lead))
         excess = 3.4 + 20.0 * lead
-        return {"excess_mv": excess, "above": 1 if excess > -1.0 else -1, "drift_mv": 2.0 - lead,
-                "resolve_ns": 0.5, "swing_low_mv": -100.0 - lead, "swing_high_mv": excess}
+        return {"excess_mv": excess, "above": 1 if excess > -1.0 else -1, "tap_mv": 0.3 + lead,
+                "drift_mv": 2.0 - lead, "resolve_ns": 0.5, "swing_low_mv": -100.0 - lead, "swing_high_mv": excess}
 
     monkeypatch.setattr(tune, "run_decision", run)
     result = tune.measure_decision(str(tmp_path), "header.spice", "cells.spice", 13)
     assert result["decision_error_mv"] == pytest.approx(-1.0, abs=tune.RESOLUTION_MV)
+    assert result["tap_mv"] == 0.3
     assert result["drift_mv"] == 2.0
     assert result["swing_low_mv"] == -100.0
     assert result["decision_trials"] == len(leads)
