@@ -459,5 +459,38 @@ First decision in the running modulator
    code 13. Around the comparator's clock the replica less the tap swung from -229 to -19 mV:
    the kickback lands on both inputs alike, but the tap recovers through the divider within
    a few ns while the floating replica holds it, so the difference moves while the
-   StrongARM resolves. The tap must be held on its own capacitor during the comparison, as
-   the replica is, before the tuner drives the loop's banks.
+   StrongARM resolves. The tune bench's decision deck reproduces the motion at a static
+   code. It starts the charge early or late, so that the replica ends a few mV either side
+   of the tap, and finds the replica less threshold at which the comparison turns. With the
+   tap on the divider, the replica less tap fell by 63, 49 and 74 mV at tt, ss and ff
+   between the comparator's clock and the replica's reset, and by 2.0, 3.7 and 1.9 mV
+   before the first output rose. The decision error at the tuned code was +0.48, +0.51 and
+   +0.45 mV.
+
+   The tap is now held on its own capacitor. A PMOS switch from the divider, with a
+   half-width dummy for its channel charge, opens 1.2 to 3.8 ns before the comparator's
+   clock rises and closes 2 to 6 ns after it falls. Its control is an inverter of high trip
+   point on the strobe's RC, which trips before the clock's chain on the way down and after
+   it on the way up, in a NOR with the clock. While the tap tracked, the StrongARM's
+   floating tail carried the replica's rise into the tap by about 1 mV, which the switch
+   then held, so the tail is pulled to VDDA in reset. The replica then ended 2 mV (0.45 % of
+   the product) higher, because the pair no longer loads it through the tail, and the
+   replica and the tap each have half a unit more. The tap's fixed part is one unit larger
+   than the replica's, which also carries its reset switch and the near end of its resistor
+   through the kickback. The divider has six units a position, so that the tap settles
+   through the switch within the two frames after a comparison. The replica less tap now
+   moves by -1.0 to +7.5 mV from the clock to the reset, and by +1.0 to +2.2 mV before the
+   first output rises, as the replica's resistor hands over its charge. The decision error
+   is +0.18, +0.19 and +0.38 mV at tt, ss and ff, against 2.2 mV (0.5 % of the product) for
+   kickback, and -1.17 to +1.41 mV over the 10 mismatch samples at tt with the comparator's
+   offset. The tune bench finds codes 13, 1 and 30 as before, and 13 in every sample.
+
+   Beside the running modulator with the droop bench's 5 ns step, the held tap still gave
+   codes 16, 2 and 29 at tt, ss and ff, while the cell before the change gave 13 at tt. The
+   solver crossed the comparator's clock edge and its decision in one step of about 0.35 ns,
+   and the StrongARM's outputs no longer followed its inputs. The decision is then
+   numerical, so every deck that powers up through the tuner must keep its steps within
+   50 ps. With that limit (``make run-tune-modulator``) the tuner beside the modulator found
+   13 and 30 at tt and ff, as alone. At ss it found 0 against 1, because the last comparison had
+   +0.65 mV of margin alone and -0.53 mV beside the modulator, whose reference currents
+   move the comparison by about 1 mV. The ss products lie between those codes (code 0.6).
