@@ -25,6 +25,7 @@ xrr_5 rr_5 rep vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 * comparator's input gate slows the replica by about half a unit more than the charge that rtop
 * and the resistor's body hand to it after the switch opens speeds it
 xcr_fixed rep vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=72 m=72
+* 2.1 um square, half a unit cell with its edge
 xcr_half rep vssa sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * replica bank, 2 to 32 units on code0..code4, switched on the vssa side
@@ -85,8 +86,8 @@ xsd rdoff tunedb vrefn vssa sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=
 * tap sampling switch between the divider and the tap, open while the comparator decides, so that
 * the tap floats on its own copy of the replica's capacitor and the kickback is common mode
 * early trips at about 1.1 v of the strobe's rc, where stb3 trips at 0.9 v, so the switch opens
-* about 2 ns before the comparator's clock rises and closes a few ns after it falls, once the reset
-* has pulled the pair's drains back up; the clock in the nor keeps the switch open while it is high
+* 1.2 to 3.8 ns before the comparator's clock rises and closes 2 to 6 ns after it falls, once the
+* reset has pulled the pair's drains back up. The clock in the nor keeps it open while it is high.
 xhep early stb2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhen early stb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
 xhnp1 hn1 early vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,6 +98,8 @@ xhd1p trackb sample vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xhd1n trackb sample vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhd2p track trackb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhd2n track trackb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos alone, because at the tap's 1.06 v an nmos barely conducts, with a half-width dummy that
+* takes back its channel charge as it opens
 xshp threshold trackb tap vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xshd tap track tap vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -104,6 +107,7 @@ xshd tap track tap vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * 73.5 fixed units, one more than the replica's, because the replica also carries its reset
 * switch and the near end of its resistor through the first few hundred ps of the kickback
 xct_fixed tap vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=73 m=73
+* 2.1 um square, half a unit cell with its edge
 xct_half tap vssa sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xct0 tap tb0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xct1 tap tb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
