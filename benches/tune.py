@@ -53,10 +53,10 @@ def run_decision(folder, header, netlist, code, lead_ns):
 
 
 def read_decision(log):
-    """Figures of one decision trial; a comparison with no decision raises BenchError."""
+    """Figures of one decision trial, above as +1, -1 or 0 when both outputs still agree."""
     figures = block_figures.read_printed(log, DECISION_FIGURES)
-    if figures["above"] not in (1, -1):
-        raise BenchError(f"{log} prints above {figures['above']:g}, so the comparator did not decide")
+    if figures["above"] not in (1, 0, -1):
+        raise BenchError(f"{log} prints above {figures['above']:g}, not +1, 0 or -1")
     return figures
 
 
@@ -64,17 +64,18 @@ def decision_error(trial, step_ns=LEAD_STEP_NS, resolution_mv=RESOLUTION_MV, lim
     """Replica less tap in mV at which the comparison turns, and the trials as (lead_ns, figures).
 
     trial(lead_ns) gives one trial's figures, excess_mv before the comparator's clock and above
-    as +1 or -1.  A comparator without error turns at 0 mV.
+    as +1, -1 or 0.  A comparator without error turns at 0 mV.  A trial with no decision while
+    the search halves sits on the threshold, and its excess is the result.
     """
     trials = []
 
-    def run(lead):
+    def run(lead, halving=False):
         if len(trials) == limit:
             raise BenchError(f"the comparison did not settle on a threshold within {limit} trials")
         figures = trial(lead)
-        if figures["above"] not in (1, -1):
-            raise BenchError(f"no decision at a lead of {lead:g} ns")
         trials.append((lead, figures))
+        if figures["above"] == 0 and not halving:
+            raise BenchError(f"no decision at a lead of {lead:g} ns")
         return figures
 
     # step away from the first reading until the decision turns, jumping to where the last two
@@ -99,7 +100,9 @@ def decision_error(trial, step_ns=LEAD_STEP_NS, resolution_mv=RESOLUTION_MV, lim
     # halve between the last reading of each side
     while abs(far[1]["excess_mv"] - near[1]["excess_mv"]) > resolution_mv:
         lead = (near[0] + far[0]) / 2
-        figures = run(lead)
+        figures = run(lead, halving=True)
+        if figures["above"] == 0:
+            return figures["excess_mv"], trials
         if figures["above"] == first["above"]:
             near = (lead, figures)
         else:

@@ -120,9 +120,14 @@ def test_decision_figures_from_a_trial():
     assert figures["above"] == 1
 
 
-def test_a_trial_with_no_decision_fails():
+def test_a_trial_with_no_decision_reads_zero():
+    assert tune.read_decision(str(CASES / "tune_decision_undecided.log"))["above"] == 0
+
+
+def test_a_garbled_decision_fails(tmp_path):
     with pytest.raises(BenchError, match="above"):
-        tune.read_decision(str(CASES / "tune_decision_undecided.log"))
+        tune.read_decision(log_with(tmp_path, "excess_mv = 1.0\ntap_mv = 0.1\ndrift_mv = 0.5\nresolve_ns = 0.5\n"
+                                              "swing_low_mv = -1.0\nswing_high_mv = 2.0\nabove = 0.5\n"))
 
 
 def test_a_trial_without_its_figures_fails(tmp_path):
@@ -159,6 +164,27 @@ def test_a_comparison_that_never_turns_fails():
 def test_a_comparison_with_no_decision_fails():
     with pytest.raises(BenchError, match="no decision"):
         tune.decision_error(lambda lead: {"excess_mv": 20.0 * lead, "above": 0})
+
+
+def test_a_comparison_with_no_decision_after_the_turn_fails():
+    def trial(lead):
+        excess = 3.4 + 20.0 * lead
+        return {"excess_mv": excess, "above": 1 if lead == 0 else 0}
+
+    with pytest.raises(BenchError, match="no decision"):
+        tune.decision_error(trial)
+
+
+def test_no_decision_while_halving_is_the_threshold():
+    def trial(lead):
+        excess = 3.4 + 20.0 * lead
+        if abs(excess - 0.7) < 0.5:
+            return {"excess_mv": excess, "above": 0}
+        return {"excess_mv": excess, "above": 1 if excess > 0.7 else -1}
+
+    error, trials = tune.decision_error(trial)
+    assert error == pytest.approx(0.7, abs=0.5)
+    assert trials[-1][1]["above"] == 0
 
 
 def test_measure_decision_gives_the_first_trials_figures(monkeypatch, tmp_path):
