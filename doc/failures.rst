@@ -483,7 +483,8 @@ First decision in the running modulator
    first output rises, as the replica's resistor hands over its charge. The decision error
    is +0.18, +0.19 and +0.38 mV at tt, ss and ff, against 2.2 mV (0.5 % of the product) for
    kickback, and -1.17 to +1.41 mV over the 10 mismatch samples at tt with the comparator's
-   offset. The tune bench finds codes 13, 1 and 30 as before, and 13 in every sample.
+   offset. At codes 0, 16 and 31 it lies between -0.11 and +1.00 mV, the largest at ff on
+   code 0, where the tap is held 0.69 mV high. The tune bench finds codes 13, 1 and 30 as before, and 13 in every sample.
 
    Beside the running modulator with the droop bench's 5 ns step, the held tap still gave
    codes 16, 2 and 29 at tt, ss and ff, while the cell before the change gave 13 at tt. The
