@@ -50,6 +50,26 @@ OTA1 noise at twice the pair's gm
    sigma read 2.97 mV, under the 3 mV row. The change was tried only with the banks, which
    are not in the loop, so OTA1 keeps its 90 um pair.
 
+OTA1 at twice the pair's gm in the fixed loop
+   With fixed C1 and C2, a 180 um pair at 620 uA a side and 300 um top sources met the
+   noise budget (54.3 uV at ff_1v89_100c), but the model's SNDR at ss_1v71_0c fell from
+   58.06 to 57.49 dB and the droop step rose from 8.29 to 19.8 mV, the words at 1.70 V
+   alternating between about -19 and +20 mV. Neither an output capacitor that put OTA1's
+   crossover back at 220 MHz (17.8 mV) nor a 0.42 um pair with less gate capacitance at S
+   (57.92 dB, 17.1 mV) brought them back, and a pair at 1.5 times the gm read 57.29 to
+   57.80 dB at ss. OTA1 keeps its 90 um pair. With the 180 um pair the planted input-pair
+   fault must narrow both devices (10 um gave 4.2 to 4.3 mV of sigma), because one device
+   at 18 um shifts the offset by about 220 mV but leaves a sigma of 1.74 mV.
+
+OTA1 top sources at a gm/ID of 5
+   With the pair at 620 uA a side, 150 um top sources (a gm/ID near 5) need about 0.35 V
+   across them to stay saturated. At the landed cascode bias they had 0.28 V, and their
+   current fell to 640 to 650 uA, which left 17 to 34 uA in each output branch, less than
+   the 41 uA a branch needs for the 82 uA that the output carries at the span ends. With
+   0.34 to 0.41 V across them the branches carried 44 to 72 uA, but OTA1's gain at 1.3 V at
+   ss fell to 34 to 37 dB, below the 40 dB the output needs. The loop was run with 300 um
+   sources (a gm/ID of about 7) and 0.28 V across them at ss, which kept 48 dB at 1.3 V.
+
 Summing-node capacitance in the model
    The fitted amplifier gain is the loop gain over the network's transfer, measured with
    about 450 fF at S and 150 to 255 fF at S2. A model network without those capacitances

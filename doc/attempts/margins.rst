@@ -80,10 +80,80 @@ at tt. The row was met, but pm_int1 fell to 61.5 degrees at ss, the model's SNDR
 58.60, 59.49 and 59.19 dB, and the droop step 20.5 mV, and the change went out of the loop
 with the banks (design failures, OTA1 noise at twice the pair's gm).
 
-Analysis. At ff the OTA1 pair and current sources read about 35 and 29 uV against 20 uV
-lines at half impedance. Twice the pair's gm meets the budget with 6 uV to spare, but it
-has not been run with fixed C1 and C2, and its larger pair moves the first loop's crossover
-and the planted input-pair fault's figure. It is the lever to take again with the banks.
+Attempt 4. OTA1's pair at twice its gm (W = 180 um, 620 uA a side, tail 1.24 mA) with fixed
+C1 and C2, and its top sources at 700 uA narrowed from 587 to 300 um, a gm/ID of about 7 in
+place of 9.4, with their reference diode at 3.2 um and 0.28 V across them at ss (commit
+2879937, ``signoff sim`` in a work tree, extracted quantizer in the benches that carry it).
+A gm/ID of 5 did not fit the headroom at ss (design failures, OTA1 top sources at a gm/ID
+of 5). The figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - noise vn_uv
+     - 49.50
+     - 49.66
+     - 54.34
+   * - OTA1 pair, current sources, flicker (uV)
+     - 20.3, 14.6, 12.6
+     - 18.8, 13.5, 12.0
+     - 24.5, 18.1, 14.4
+   * - pm1_deg, pm2_deg
+     - 73.4, 59.1
+     - 68.5, 58.4
+     - 87.4, 64.5
+   * - offset sigma, 30 samples (mV)
+     - 0.93
+     - 0.92
+     - 0.94
+   * - model sndr_db (sqnr_db)
+     - 59.71 (59.54)
+     - 57.49 (57.27)
+     - 60.65 (61.42)
+   * - OTA1 fit (dB, degrees)
+     - 0.19, 1.08
+     - 0.11, 0.59
+     - 0.23, 1.39
+   * - vdda_mw at 1.80 V
+     - 4.36
+     -
+     -
+   * - droop track_error_mv
+     - 19.76
+     -
+     -
+
+The noise row was met at every corner, with 5.7 uV to spare at ff. With 587 um sources at
+a gm/ID of 9.4 the same loop read 49.5, 49.8 and 54.3 uV, so the narrower sources moved the
+estimate by less than 0.1 uV. Their own share fell from 10.6 to 9.6 uV a device at ff, but
+the sinks' and the top-source bias's rose by about as much, because at ff the sources sit
+just below their saturation voltage and their output conductance takes a part of the pair's
+signal current (OTA1's gain in the loop deck fell from 50.1 to 49.3 dB at ff). The narrower sources carry less drain capacitance
+on the fold nodes, which raised pm_int1 at ss from 59.4 to 68.5 degrees. The five mismatch
+samples at tt read 58.20 to 59.70 dB.
+
+The model's SNDR at ss missed the specification's 58 dB, against 58.06 dB for the landed
+OTA1 in the same work tree, and the droop row read 19.76 mV against 10 mV, with the words at
+1.70 V alternating between about -19 and +20 mV. Four variants ran on copies of the tree.
+An output capacitor of 8.5 x 8.5 um, which put OTA1's crossover back at 220 MHz (the landed
+cell's is 226 MHz at tt), left the droop row at 17.84 mV. A 151 x 0.42 um pair, which cut
+the model's capacitance at S at ss from 953 to 840 fF, read 57.92 dB at ss and 17.11 mV. A
+pair at 1.5 times the landed gm (465 uA a side, tail 930 uA, 234 um sources) read 57.5 uV at
+ff and 57.80 dB at ss, and the same with a 113 x 0.42 um pair 57.8 uV and 57.29 dB. None was
+kept, and OTA1 stays as landed (design failures, OTA1 at twice the pair's gm in the fixed
+loop).
+
+Analysis. The pair's gm is the lever for the noise row, and twice the gm meets it in the
+fixed loop, but every OTA1 with more gm that was run took the model's SNDR at ss 0.14 to
+0.77 dB below the landed cell's and under 58 dB, and each one on the droop bench took
+the droop step to 17 to 20 mV. The
+landed loop holds those two rows with 0.06 dB and 1.7 mV to spare, so a stronger OTA1 needs
+a loop filter with more margin at ss before it can land. A lower gm/ID for the top sources
+is worth little in noise at the headroom that the output's top at ss leaves them.
 
 Comparator delay
 ----------------
