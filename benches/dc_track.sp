@@ -7,7 +7,7 @@ dc_track: core_droop converting a DC rail
 
 * reference source impedance and transient tolerance, both set by the project runs
 .param vref_ohm = 5
-.param tolerance = 3e-3
+.param tolerance = 1e-3
 .csparam tolerance = {tolerance}
 
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail} vref_ohm={vref_ohm}
@@ -32,7 +32,8 @@ cclk50 clk50 0 8f
 
 .control
 set num_threads=1
-* reltol 3e-3 keeps a run within CI time
+* at reltol 3e-3 the solver stepped across the strongarms' regeneration and a fifth of the
+* decisions no longer followed out2, so the loop runs at the default of 1e-3
 option reltol = $&tolerance
 echo reltol $&tolerance
 run

@@ -33,7 +33,8 @@ cclk50 clk50 0 8f
 
 * ngspice lowers trtol to 1 when XSPICE devices are present, which doubled the run time
 * the bridges only sample the bits and drive unloaded nodes, so the analog default of 7 is restored
-.options klu reltol=3e-3 xtrtol=7
+* reltol stays at its default of 1e-3, as in the dc_track deck, for the comparators' decisions
+.options klu xtrtol=7
 
 * five words from 1.5 us after the step
 .save v(clk50) v(valid) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2)

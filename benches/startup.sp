@@ -38,7 +38,7 @@ cb2 b2 0 8f
 cb3 b3 0 8f
 cclk50 clk50 0 8f
 
-.options klu reltol=3e-3
+.options klu
 
 * uic starts every node at 0 V, and no .ic resets the integrators
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)

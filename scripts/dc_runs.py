@@ -9,7 +9,7 @@ from glob import glob
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 TEMPERATURE = re.compile(r"^\.temp\s+([-+0-9.eE]+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
-DECK_DEFAULTS = {"vref_ohm": 5.0, "tolerance": 3e-3}
+DECK_DEFAULTS = {"vref_ohm": 5.0, "tolerance": 1e-3}
 
 
 class RunError(Exception):

@@ -39,10 +39,9 @@ alogic [dclk drst dcmp dcmpb] [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe
 aout [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset]
 + [tuned code4 code3 code2 code1 code0 strobe charge reset] tolevel
 
-* the droop bench's tolerances, with steps of at most 50 ps, because under the droop bench's
-* 5 ns step the solver crosses the comparator's clock edge and its decision in one 0.3 ns step
-* and the decision no longer follows the inputs
-.options klu reltol=3e-3 xtrtol=7
+* steps of at most 50 ps, because with a 5 ns step and reltol 3e-3 the solver crossed the
+* comparator's clock edge and its decision in one 0.3 ns step and the decision no longer followed the inputs
+.options klu xtrtol=7
 
 .save v(clk50) v(rst_n) v(tuned) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(cmp) v(cmpb) v(xtune.rep) v(xtune.tap) v(xtune.stb3)
