@@ -11,7 +11,7 @@ probes, the model with one non-ideality removed at a time, a second whole run on
 machine, and a reading of the revised plan with copies of the loop and noise decks at lower
 impedances. R34 to R38 come from a whole run of the loop redesign and its model rerun with one
 change at a time, and R39 to R43 from a reading of the plan for the RC tuning by hand and small
-scripts.
+scripts. R44 comes from copies of the dc_track and droop decks with the loop's inner nodes saved.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +394,7 @@ scripts.
      - rst_n is released after VDDA, the clock and the references have settled, and a
        comparison that gives no decision is repeated.
      - logic-bench cases with a comparator that decides late or never; the droop bench
-       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). Open, and the tap is to be held during the comparison.
+       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). The tap is now held on its own capacitor while the comparator decides, and the tune bench prints the decision error at the code (0.18, 0.19 and 0.38 mV at tt, ss and ff against a 2.2 mV budget, schematic). Beside the running modulator (make run-tune-modulator) the tuner found 13, 0 and 30 against 13, 1 and 30 alone, with the ss products between codes 0 and 1. Met for the tuner alone, open for the power-up with the banks.
    * - R42
      - Powering every transient up through the tuner would take the whole run to about
        285 CPU-minutes.
@@ -412,3 +412,12 @@ scripts.
        takes the phase margins at the tuned code and at both ends of the code.
      - the passives deck's capacitance at each internal node and the loop deck's phase
        margins at the code and both code ends, with the banks. With the banks in a work tree the passives deck read 322, 116 and 628 fF at mid1 at tt, ss and ff (codes 13, 1 and 30) and the loop deck pm2 of 61.4 to 70.5 degrees at the codes and at codes 0 and 31. The model carried that capacitance but not the switches' resistance, which the droop and agreement rows then showed (Design failures, Bank switches on transistors). Not in this tree.
+   * - R44
+     - At reltol 3e-3 the solver stepped across the StrongARMs' regeneration and a fifth of
+       the decisions at 1.70 V did not follow out2, so the droop row read 6.3 to 24.2 mV with
+       the step moved by 10 ns and the transistor loop showed a cycle that the model lacks.
+     - blocker
+     - Every transient deck of the whole modulator runs at ngspice's default reltol of 1e-3.
+     - dc_track, droop and agreement benches, and the start-up deck. With the step at 430 to
+       470 ns the droop row read 4.13 to 8.77 mV, words 4.1 mV rms, on copies of the droop
+       deck at tt_1v80_27c (Design failures, Decisions under the relaxed tolerance). Met.

@@ -367,8 +367,25 @@ Simulation time
    A dc_track run of the first circuit took 16 to 22 minutes (about 650 MOSFETs, six
    Newton iterations a time point). KLU, 200 ns of settling with 1 us of sinc-cubed
    weighting, and a core of 398 MOSFETs (phase generator 250 to 163, each fbpath 58 to 22)
-   brought it to about 3 minutes with the extracted quantizer. reltol stays relaxed to
-   3e-3, which moved the 1.65 V estimate by 0.7 mV against 1e-3.
+   brought it to about 3 minutes with the extracted quantizer. reltol was relaxed to
+   3e-3, which moved the 1.65 V estimate by 0.7 mV against 1e-3, but see the next entry.
+
+Decisions under the relaxed tolerance
+   At reltol 3e-3 the solver took steps of up to a few hundred picoseconds across each
+   comparator clock edge and the StrongARM's regeneration, so the latch took a decision
+   that the inputs did not give. In a 1 us dc_track run at 1.70 V on the extracted
+   quantizer, 20.6 % of the decisions with out2 more than 5 mV from VCM had the wrong sign
+   (34 and 44 % in paths 0 and 1, none in paths 2 and 3), out2 swung 36.5 mV rms against
+   19.4 mV in the model, and the bits carried a 9 to 12 MHz cycle that the model does not
+   have. The droop bench then depended on the step's phase. With the step at 430, 440,
+   450, 460 and 470 ns the row read 21.0, 24.2, 8.3, 6.3 and 16.6 mV, and the words from
+   500 ns after the step were 12.1 mV rms with a worst of 37.6 mV. At reltol 2e-3 the wrong
+   share was 1.7 %, with the step capped at 100 ps 2.4 %, at 1.5e-3 and at 1e-3 none above
+   5 mV, and the run took 5 to 25 % longer. The transient decks of the whole modulator now
+   run at ngspice's default of 1e-3. The same five droop runs then read 6.58, 8.77, 4.13,
+   8.53 and 7.55 mV, with the words 4.1 mV rms (worst 8.8 mV) against 1.8 mV rms in the
+   model. Copies of the dc_track and droop decks with out2, S and the comparator clocks
+   saved, at tt_1v80_27c.
 
 Window gap on the pin currents
    On the extracted quantizer each reference pin carries the off gates' drain-source
