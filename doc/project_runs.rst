@@ -116,13 +116,17 @@ Ohm that finding R9 expects. At the 5 Ohm of every bench the drop is 0.4 mV at m
      - 1.648713 V
      - 1.25
      - 5.5
-   * - 3e-3 (CI)
+   * - 3e-3
      - 1.649152 V
      - 0.81
      - 4.3
 
-The relaxed tolerance moves the estimate by 0.44 mV and saves about a fifth of the run
-time.
+The relaxed tolerance moved the estimate by only 0.44 mV, and the benches ran at 3e-3 until
+copies of the decks with out2 and the comparator clocks saved showed that at 3e-3 a fifth of
+the decisions at 1.70 V did not follow out2 (Design failures, Decisions under the relaxed
+tolerance). The bit mean hides such errors, which the loop corrects on average, but the
+droop row and the replay do not. Every transient deck of the whole modulator now runs at
+1e-3, the row marked CI in the earlier tables of this page included.
 
 .. list-table:: Start-up (R11), largest current of each reference pin in uA
    :header-rows: 1
