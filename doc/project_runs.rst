@@ -126,7 +126,7 @@ copies of the decks with out2 and the comparator clocks saved showed that at 3e-
 the decisions at 1.70 V did not follow out2 (Design failures, Decisions under the relaxed
 tolerance). The bit mean hides such errors, which the loop corrects on average, but the
 droop row and the replay do not. Every transient deck of the whole modulator now runs at
-1e-3, the row marked CI in the earlier tables of this page included.
+1e-3. The tables below that mark 3e-3 as CI's were made before the change.
 
 .. list-table:: Start-up (R11), largest current of each reference pin in uA
    :header-rows: 1
@@ -220,7 +220,7 @@ runs shared the machine, and the same deck took from 1.1 to 4.0 minutes as the l
    * - tolerance
      - 1.65 V
      - 5
-     - 3e-3 (CI)
+     - 3e-3 (CI then)
      - 1.650558 V
      - 0.60
      - 4.0
@@ -305,7 +305,7 @@ made them.
    * - tolerance
      - 1.65 V
      - 5
-     - 3e-3 (CI)
+     - 3e-3 (CI then)
      - 1.645943 V
      - 4.02
      - 1.1
@@ -386,7 +386,7 @@ machine.
    * - tolerance
      - 1.65 V
      - 5
-     - 3e-3 (CI)
+     - 3e-3 (CI then)
      - 1.645648 V
      - 4.32
      - 1.3
