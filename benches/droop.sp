@@ -25,16 +25,15 @@ alogic [dclk drst dcmp dcmpb db3 db2 db1 db0]
 + [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset
 + dvalid dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] logic
 
-* code from the tuner, or static (code >= 0) with the tuner's own word left unused
+* code from the tuner, or static for code >= 0 with the tuner's own word left unused
 .param code = -1
-.if (code < 0)
-atune [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset]
-+ [tuned code4 code3 code2 code1 code0 strobe charge reset] tolevel
-.else
 atune [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset]
 + [tuned found4 found3 found2 found1 found0 strobe charge reset] tolevel
-xcode code0 code1 code2 code3 code4 0 static_code code={code}
-.endif
+bcode0 code0 0 v = {code < 0 ? 1 : 0} * v(found0) + {(code < 0 ? 0 : 1) * vdd * (floor(code/1) - 2*floor(code/2))}
+bcode1 code1 0 v = {code < 0 ? 1 : 0} * v(found1) + {(code < 0 ? 0 : 1) * vdd * (floor(code/2) - 2*floor(code/4))}
+bcode2 code2 0 v = {code < 0 ? 1 : 0} * v(found2) + {(code < 0 ? 0 : 1) * vdd * (floor(code/4) - 2*floor(code/8))}
+bcode3 code3 0 v = {code < 0 ? 1 : 0} * v(found3) + {(code < 0 ? 0 : 1) * vdd * (floor(code/8) - 2*floor(code/16))}
+bcode4 code4 0 v = {code < 0 ? 1 : 0} * v(found4) + {(code < 0 ? 0 : 1) * vdd * (floor(code/16) - 2*floor(code/32))}
 
 aword [dvalid dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0]
 + [valid w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] toword
