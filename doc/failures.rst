@@ -79,6 +79,14 @@ Switch capacitance at mid
    which the model, without the switches' resistance, does not show. The 0.84 um pfet
    was kept.
 
+Regular-threshold bank switches
+   A transmission gate of nfet_01v8 and pfet_01v8 at 0.15 um has a fraction of the
+   low-threshold gate's area, but at ss_1v71_0c with mid at 0.9 V neither device has
+   overdrive left once the body effect is counted, and the gate read 231 kOhm (4.6 ns with
+   its unit) against 6.9 and 10.5 kOhm at 0.5 and 1.3 V. The bank switch is a native nfet
+   at the kit's least length, which keeps 10 kOhm or less over the swing at ss with no pfet
+   (sizing/switch_bank.txt).
+
 Phase generator
 ---------------
 
@@ -129,7 +137,13 @@ Bank switches on transistors
    carries the switches' capacitance at mid but not their resistance (9.2 kOhm a unit at
    tt), which changes with the node's voltage. Gates four times as wide made mid's
    capacitance too large for the agreement bench's node fit (234 to 767 fF from 30 to
-   300 MHz). The loop keeps its fixed C1 and C2 until the banks meet both rows.
+   300 MHz). With one native nfet per bit (0.2 ns or less a unit at ss, 1.6 fF a unit at
+   mid) the droop step read 19.3 mV and the agreement 4.96 mV at ff, and with 1 Ohm in
+   place of each on switch the droop step still read 17.1 mV. The main tree's fixed
+   networks read 27.4 mV in the same deck, which has the tuner inside core_droop and a
+   later step, so neither the switches nor the banked networks fail the row there (Droop
+   step attempts, attempt 6). The loop keeps its fixed C1 and C2 until the banks meet
+   both rows.
 
 Path spread from the hold's start
    Over the 10 windows samples of 7048c63 at tt the charge part of the path spread was

@@ -245,3 +245,46 @@ margin with changes that the model barely sees, so none of these is kept. Code 1
 tuner's wrong first decision (design failures, First decision in the running modulator).
 The loop keeps its fixed C1 and C2, with which the droop bench is that of the whole run of
 57259f5.
+
+Attempt 6: native bank switches
+-------------------------------
+
+The banks of attempt 5 with the landed OTA1 and R3 and R4 at the widths that follow the
+unit resistor, but with one native nfet in each bit (nfet_03v3_nvt, 0.6 um a unit at the
+kit's least length of 0.5 um, gate on the code bit) in place of the low-threshold
+transmission gates and their inverters. The switch table (``python3 sizing/switch.py``)
+compares the gates over mid's swing at the three corners. The regular-threshold gate at
+0.15 um reads 231 kOhm at 0.9 V at ss (design failures, Regular-threshold bank switches).
+The native nfet keeps 3.9 to 10.0 kOhm from 0.5 to 1.3 V at ss, 0.08 to 0.20 ns with its
+unit, and adds 1.6 fF at mid when on and 0.4 fF when off, where the low-threshold gate
+read 17.1 kOhm (0.34 ns) and 4.8 fF. At code 13 at tt integrator1's mid carries 120 fF and
+integrator2's 41 fF, of which the banks 108 and 27 fF (passives and loop decks), against
+322 and 89 fF in attempt 4. Droop deck at tt with the static code 13 (``signoff sim`` with ``--at code=13``
+on 709083d, extracted quantizer). The last four rows ran in copies of the tree as a
+diagnosis only, with each on unit reaching mid through 1 Ohm and each off unit floating,
+and a fixed network being that of the main tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - track_error_mv
+   * - native switches
+     - 19.3
+   * - each on switch 1 Ohm, no switch capacitance
+     - 17.1
+   * - the same, with integrator1's fixed network of the main tree
+     - 19.3
+   * - the same, with integrator2's fixed network of the main tree
+     - 16.1
+   * - both fixed networks of the main tree
+     - 27.4
+
+With the native switches the words from 600 ns after the step alternate by 60 to 150 LSB
+(15 to 37 mV), the alternation growing through the run. Ideal switches leave the row
+failed by almost as much, and the main tree's fixed networks in both integrators read
+27.4 mV in this deck, against 8.29 mV in the main tree's droop deck. The switches and the
+banked networks are therefore not what fails the row. This deck differs from the main
+tree's in the tuner inside core_droop on the reference pins, the step at 800 ns in place
+of 450 ns and the words read up to 2.72 us, so that deck and the words' growing
+alternation are to be settled before the banks can be judged on the droop row.

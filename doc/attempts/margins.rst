@@ -49,6 +49,17 @@ code and 19.3 to 31.3 mV through the tuner's power-up, and the agreement bench 5
 ff, so the banks are not in the loop (design failures, Bank switches on transistors), and
 the whole run keeps fixed C1 and C2.
 
+Attempt 5. The banks of attempt 4 with one native nfet of 0.6 um a unit as each bit's
+switch (Droop step attempts, attempt 6), each corner at the code that its own tuner deck
+finds (13, 1 and 30), model bench through ``signoff sim`` with ``--samples 0`` on caf68d5,
+extracted quantizer. The model read 59.86, 60.22 and 60.33 dB at tt, ss and ff (SQNR
+60.15, 59.93 and 60.97 dB), so the worst corner rose from 58.06 dB (fixed C1 and C2, ss)
+to 59.86 dB (tt). The passives deck put 120, 68 and 191 fF at integrator1's mid and 41,
+29 and 58 fF at integrator2's at those codes. The loop deck read pm1_deg 88.8, 80.9 and
+111.4 and pm2_deg 65.8, 65.4 and 68.9 at tt, ss and ff at the tuned code, and moved by at
+most 1.6 degrees at codes 0 and 31. The droop step read 19.3 mV on transistors and the
+agreement bench 4.96 mV at ff, so the banks still fail both rows.
+
 Analysis. The RC products are 25 % higher at ss and 20 % lower at ff than at tt. A lower
 R2 C1 or R4 C2 raises the in-band loop gain at ss and loses stability margin at ff, so
 every pair of zeros in the sweep leaves one of those corners near 58 to 59 dB. The SQNR
@@ -109,6 +120,14 @@ of a distributed line. The lag was not tuned to the replay.
 
 Attempt 2. The array at half impedance with the drawn gates and drivers of the final cells.
 In the whole run of 57259f5 the worst rail reads 13.5 % at tt, 11.1 % at ss and 11.4 % at ff (8.0 to 13.5 % over the three rails at tt).
+
+Attempt 3. The banks with native switches of attempt 5 of the SNDR margin, at ff (agreement
+bench through ``signoff sim`` with ``--samples 0`` on caf68d5): 23.2 to 25.5 % over the
+three rails, against 11.4 % with fixed C1 and C2 and 28 % with the low-threshold gates.
+The transistors' DC error rose to 4.0 to 5.0 mV while the model read 0.03 to 2.06 mV, so
+delta_mv read 4.96 mV against 4. The model carries the switches' capacitance at mid and
+not their resistance, but the droop deck with 1 Ohm switches failed by almost as much as
+with the native ones (Droop step attempts, attempt 6), so the resistance was not added to the model.
 
 Analysis. At ff about 55 % of the leftover power is below 5 MHz, and a cubic in place of a
 quadratic gives 7.8 to 12.4 %, so the model's slow states (amplifier poles near 0.7 to
