@@ -185,13 +185,17 @@ from the most significant bit, that would set C1 and C2 to C = Cnom (0.74 + 0.02
 units of one 3 x 3 um cap_mim_m3_1 cell. The replica is six resistor units and a capacitor
 bank twice C2's less one unit, so that the search rounds to the nearest code. It is reset
 to VREFN, charged toward VREFP for exactly one clk50 period, and compared on a StrongARM of
-its own with the tap of a res_high_po divider (14 of 22 positions above VREFN). The tap
-carries a copy of the replica's capacitor on the same code, so that the comparator's
-kickback is common mode. The divider and the comparator's clock are off once tuned.
+its own with the tap of a res_high_po divider (14 of 22 positions above VREFN, six units a
+position). A PMOS switch between the divider and the tap opens 1.2 to 3.8 ns before the
+comparator's clock rises and closes again 2 to 6 ns after it falls, so that during the
+comparison the tap floats on its own capacitor, a copy of the replica's on the same code,
+and the comparator's kickback is common mode. The comparator's tail is held at VDDA during
+reset. The divider draws about 175 uA while the tuner runs, and the divider and the
+comparator's clock are off once tuned.
 
-The tuner is built and verified, but the loop of this release keeps a fixed C1 and C2,
-because with C1 and C2 as banks on the code the droop step and the agreement rows failed on
-transistors. The code therefore drives nothing yet.
+The tuner is built, but the loop of this release keeps a fixed C1 and C2, so the code
+drives nothing yet. C1 and C2 as banks on the code are recorded in the project's history
+and are not in this release (Not met, below).
 
 .. list-table::
    :header-rows: 1
@@ -512,16 +516,18 @@ of the five mismatch samples. The RC products move by about +25 and -20 % at ss 
 and no pair of zeros lifts both corners. The stretch of 62 dB is not reached at any corner.
 
 The noise estimate is 63.9 uV at ff against the project's budget of 60 uV, from OTA1's pair
-and current sources at that corner. OTA1 at twice the pair's gm read 54.2 uV at ff, but it
-was run only with the C1 and C2 banks and left the loop with them.
+and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in the
+fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's 58 dB,
+so OTA1 stays as it is.
 
-C1 and C2 are still fixed. The tuner finds its code at every corner, but with C1 and C2 as
-banks on the code the droop step read 9.8 to 31.3 mV on transistors and the agreement
-5.85 mV at ff, and the tuner's first decision in the running modulator was upset by
-kickback against the divider's tap. The residual of the loop's products is therefore the
-loop's own spread, 25.6 % at ss and 21.1 % at ff, against the project's 3 %.
+C1 and C2 are still fixed, so the residual of the loop's products is the loop's own spread,
+25.6 % at ss and 21.1 % at ff, against the project's 3 %. With C1 and C2 as banks on the
+tuner's code (one native nfet switch a bank bit) and the code set statically at 13, the
+droop step read 8.53 mV at tt. Powering up through the tuner inside that core, the tuner
+ended at code 31 at tt, where the tuner alone finds 13, and the droop step read 10.27 mV.
+The banks stay out of the loop until that is explained.
 
-The replay differs from the transistors by 11.1 to 13.5 % of out2's rms against an aim of
+The replay differs from the transistors by REPLAY_FIGURES of out2's rms against an aim of
 10 %.
 
 Curves

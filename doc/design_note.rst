@@ -89,9 +89,9 @@ Capacitor banks
 
 C1 and C2 are to be tuned at power-up on one 5-bit code, so that every product of a resistor
 unit and C1 or C2 stays at its typical value at every corner. The banks below were designed
-and run in the cells of dce42b5 to 1c28663, but the loop of this tree keeps a fixed C1 of
-4 pF and C2 of 0.5 pF, because with the banks the droop step and agreement rows failed on
-transistors (Design failures, Bank switches on transistors). The tuner (cells/rctune.spice,
+and run in the cells of dce42b5 to 1c28663, and again with native switches in caf68d5, but
+the loop of this tree keeps a fixed C1 of 4 pF and C2 of 0.5 pF (the state is at the end of
+this section). The tuner (cells/rctune.spice,
 rtl/rctune.sv) and its tune bench are in the tree and find the code. Both banks are built from one
 cap_mim_m3_1 cell of 3 x 3 um (19.85 fF at tt), because the kit's edge term moves a small
 plate differently from a large one and one code must serve both. C1 is 4 x (37 + code)
@@ -199,6 +199,24 @@ from the model bench and the loop deck through ``signoff sim`` in a work tree, w
 at their first widths. On transistors the droop row read 9.78 to 25.6 mV over small
 variants of these cells (Droop step attempts, attempts 4 and 5), and the model, which
 carries the switches' capacitance but not their resistance, does not show that spread.
+
+In caf68d5 each bank bit switches its units through one native nfet (nfet_03v3_nvt, 0.6 um a
+unit at the kit's least length of 0.5 um, gate on the code bit, no pfet and no inverter).
+It keeps 3.9 to 10.0 kOhm over mid's swing at ss, 0.08 to 0.20 ns with its unit, and adds
+1.6 fF at mid when on and 0.4 fF when off, so at code 13 at tt the banks put 108 fF on
+integrator1's mid and 27 fF on integrator2's, against 322 and 89 fF with the low-threshold
+gates. Off, a unit leaks about 70 MOhm at ff_1v89_100c, so an off bit joins the bank below
+about 100 kHz, where the loop gain is large. The loop deck read pm1 of 80.0 to 112.1 and pm2
+of 64.4 to 70.4 degrees at the tuned codes and at codes 0 and 31, the tune bench residuals
+of 0.004, 0.89 and 1.38 % at tt, ss and ff, and the model's SNDR 59.86, 60.22 and 60.33 dB
+(``signoff sim`` in the banks' work tree, extracted quantizer, amplifiers schematic).
+
+The droop failures of both versions were the solver's and not the banks'. At reltol 3e-3 a
+fifth of the comparators' decisions did not follow out2 (Design failures, Decisions under
+the relaxed tolerance), and at the default of 1e-3 the banked loop with the code held at 13
+read 8.53 mV at tt. Powering up through the tuner inside the banked core_droop, the tuner
+ended at code 31 at tt, where it finds 13 alone and beside the fixed loop, and the droop
+step read 10.27 mV. Until that is explained the banks stay out of the loop.
 
 Array impedance
 ---------------

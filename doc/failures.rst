@@ -546,3 +546,11 @@ First decision in the running modulator
    13 and 30 at tt and ff, as alone. At ss it found 0 against 1, because the last comparison had
    +0.65 mV of margin alone and -0.53 mV beside the modulator, whose reference currents
    move the comparison by about 1 mV. The ss products lie between those codes (code 0.6).
+
+Tuner inside the banked core
+   With the tuner inside core_droop, its code on the loop's banks and the droop deck at
+   reltol 1e-3 with steps of at most 50 ps, the tuner ended at code 31 at tt_1v80_27c, where
+   it finds 13 alone and beside the fixed loop, and the droop step read 10.27 mV (90cd57d,
+   in a work tree). The difference from the run beside the fixed loop is that the code now
+   also switches the loop's banks during the search. The cause has not been found, so the
+   banks stay out of the loop.
