@@ -8,8 +8,8 @@ PYTHON_PACKAGES := pytest matplotlib gdstk
 
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
-.PHONY: all rtl cosim deps check test signoff demo tables delay gmid match clean
-.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-tune-modulator
+.PHONY: all rtl cosim deps check test signoff demo tables delay gmid match switch clean
+.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-modulator
 
 all: rtl cosim layout
 
@@ -87,7 +87,7 @@ RUN_FLAGS ?=
 SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
-project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature
+project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-modulator
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -107,8 +107,15 @@ run-reference: all
 run-reltol: all
 	$(call dc_runs,reltol,--at vrail=1.65 --at tolerance=1e-3$(comma)3e-3)
 
+# each run tunes at its own temperature, as the chip does at power-up
 run-temperature: all
 	$(call dc_runs,temperature,--at vrail=1.80 --at temp=0$(comma)27$(comma)100)
+
+# the loop's products at the code that a tune at 27 C finds, over the temperature range
+run-drift: all
+	mkdir -p $(RUNS)
+	$(SIM) passives $(TYPICAL) --at code=13 --at temp=0$(comma)27$(comma)100 --out $(RUNS)/drift > $(RUNS)/drift.log 2>&1 || (cat $(RUNS)/drift.log; exit 1)
+	cat $(RUNS)/drift.log
 
 run-startup: all
 	mkdir -p $(RUNS)
@@ -153,7 +160,7 @@ run-tune-modulator: cosim
 	$(call tune_modulator,ff_1v89_100c,ff,low,res_low__cap_low,100,1.89)
 
 # sizing tables, committed with their generators
-tables: gmid delay match
+tables: gmid delay match switch
 
 gmid:
 	python3 sizing/gmid.py
@@ -163,6 +170,9 @@ delay:
 
 match:
 	python3 sizing/match.py
+
+switch:
+	python3 sizing/switch.py
 
 clean:
 	rm -rf $(BUILD)

@@ -34,7 +34,7 @@ REPLAY_COLUMNS = ["out2", "out1", "ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", 
 REPLAY_WRITE = ["setplot tran1", "wrdata replay.txt " + " ".join(f"v({node})" for node in REPLAY_NODES)]
 
 
-def transistor_run(folder, header, netlist, rail):
+def transistor_run(folder, header, netlist, rail, parameters):
     """Run the whole modulator at one rail and return its run folder."""
     with open(os.path.join(ROOT, "benches", "dc_track.sp")) as handle:
         if not RAIL_LINE.search(handle.read()):
@@ -42,7 +42,7 @@ def transistor_run(folder, header, netlist, rail):
     run = os.path.join(folder, f"dc_track_{rail:.2f}")
     os.makedirs(run, exist_ok=True)
     model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist, before_end=REPLAY_WRITE,
-                           parameters=[f".param vrail = {rail}", REPLAY_SAVE])
+                           parameters=[f".param vrail = {rail}", REPLAY_SAVE] + list(parameters))
     model_bench.simulate(run, "dc_track")
     return run
 
@@ -146,8 +146,9 @@ def compare(figures, runs):
 def main():
     try:
         folder, header, netlist = model_bench.signoff_files()
-        figures = model_bench.block_simulations(folder, header, netlist)
-        runs = {rail: transistor_run(folder, header, netlist, rail) for rail in RAILS}
+        parameters = model_bench.code_parameters(model_bench.bench_code())
+        figures = model_bench.block_simulations(folder, header, netlist, parameters)
+        runs = {rail: transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
         result = compare(figures, runs)
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)

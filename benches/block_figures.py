@@ -196,21 +196,24 @@ def read_delays(path):
     return read_wrdata(path, DELAY_COLUMNS, least_rows=100)
 
 
-def node_capacitance(frequency, transfer, resistor, lead, capacitor, band=NODE_BAND):
+def node_capacitance(frequency, transfer, resistor, lead, capacitor, middle=0.0, band=NODE_BAND):
     """Capacitance at a summing node, from its network's transfer out to the node in the loop deck.
 
-    The network is R2 (or R4) with its lead capacitor, in series with C1 (or C2).
-    The node's admittance to ground is the network's admittance times (1/transfer - 1),
-    and its capacitance is the median of that admittance's susceptance over the
-    angular frequency in band, which must stay within NODE_SPREAD of it.
+    The network is R2 (or R4) with its lead capacitor, then mid with its capacitance
+    middle to ground, then C1 (or C2) to the node.  The node's admittance to ground
+    is the current that C1 brings over the node's voltage, and its capacitance is the
+    median of that admittance's susceptance over the angular frequency in band,
+    which must stay within NODE_SPREAD of it.
     """
     frequency = np.asarray(frequency, dtype=float)
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if inside.sum() < 5:
         raise BenchError(f"the table has {inside.sum()} points from {band[0]:.3g} to {band[1]:.3g} Hz")
     omega = 2 * np.pi * frequency[inside]
-    network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
-    node = network * (1 / np.asarray(transfer)[inside] - 1)
+    branch = (1 + 1j * omega * resistor * lead) / resistor
+    coupling = 1j * omega * capacitor
+    mid = (branch / np.asarray(transfer)[inside] + coupling) / (branch + coupling + 1j * omega * middle)
+    node = coupling * (mid - 1)
     capacitance = node.imag / omega
     middle = float(np.median(capacitance))
     if not middle > 0 or np.any(np.abs(capacitance - middle) > NODE_SPREAD * middle):

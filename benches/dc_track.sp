@@ -2,6 +2,7 @@ dc_track: core_droop converting a DC rail
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/quantizer.spice
+.include $ROOT/cells/rctune.spice
 .include $ROOT/cells/core_droop.spice
 .include $ROOT/benches/sources.spice
 
@@ -11,7 +12,10 @@ dc_track: core_droop converting a DC rail
 .csparam tolerance = {tolerance}
 
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail} vref_ohm={vref_ohm}
-xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 vdda 0 core_droop
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xidle reset charge strobe tuned 0 tuner_idle
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4
++ reset charge strobe tuned cmp cmpb vdda 0 core_droop
 
 * decimator inputs, standard-cell pins and wire
 cb0 b0 0 8f
@@ -19,6 +23,8 @@ cb1 b1 0 8f
 cb2 b2 0 8f
 cb3 b3 0 8f
 cclk50 clk50 0 8f
+ccmp cmp 0 2f
+ccmpb cmpb 0 2f
 
 * integrators start at vcm, as after a reset, so the loop does not start from a railed state
 .ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9

@@ -10,7 +10,7 @@ from wrdata import BenchError, read_wrdata
 OFFSET = 1.30
 FULL_SCALE = 1.00
 WORD_BITS = 13
-STEP_AT = 450e-9
+STEP_AT = 800e-9
 STEP_EDGE = 50e-9
 MEASURE_FROM = STEP_AT + 1.5e-6
 PATHS = 4

@@ -20,6 +20,8 @@ import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
+from bank_code import bench_code, code_parameters  # noqa: E402
+
 LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen|rctune)\.spice\s*$",
                           re.IGNORECASE)
 # ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
@@ -61,11 +63,11 @@ def write_deck(template, folder, name, header, netlist, before_run=(), before_en
     return path
 
 
-def write_windows_deck(folder, header, netlist, before_run=(), before_end=()):
+def write_windows_deck(folder, header, netlist, before_run=(), before_end=(), parameters=()):
     """The windows deck with the channel currents of the gates that the netlist holds."""
     gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist))
     return write_deck("windows.sp", folder, "windows", header, netlist, gate_saves + list(before_run),
-                      gate_writes + list(before_end))
+                      gate_writes + list(before_end), parameters)
 
 
 def simulate(folder, name):
@@ -95,19 +97,21 @@ def without_mismatch(folder, header):
     return path
 
 
-def block_simulations(folder, header, netlist):
-    """Every block figure that the model takes, from the decks at this corner.
+def block_simulations(folder, header, netlist, parameters):
+    """Every block figure that the model takes, from the decks at this corner and bank code.
+
+    parameters are the code's .param lines, from code_parameters.
 
     In a mismatch sample the loop and noise decks run without mismatch, because their
     1 MOhm DC paths let the amplifiers' random offsets rail OTA2 and they then print
     no figure; the paths, comparators and passives keep the sample's mismatch.
     """
     nominal = without_mismatch(folder, header)
-    write_windows_deck(folder, header, netlist, [CLOCK_SAVE], [CLOCK_WRITE])
+    write_windows_deck(folder, header, netlist, [CLOCK_SAVE], [CLOCK_WRITE], parameters)
     write_deck("delay.sp", folder, "delay", header, netlist)
-    write_deck("passives.sp", folder, "passives", header, netlist)
-    write_deck("loop.sp", folder, "loop", nominal, netlist)
-    write_deck("noise.sp", folder, "noise", nominal, netlist)
+    write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
+    write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=parameters)
+    write_deck("noise.sp", folder, "noise", nominal, netlist, parameters=parameters)
     for name in DECKS:
         simulate(folder, name)
     return read_block_figures(folder)
@@ -129,7 +133,8 @@ def read_block_figures(folder):
     figures.update(block_figures.clock_timing(clocks, starts, widths))
     figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
     figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
-                                                                 "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm"]))
+                                                                 "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
+                                                                 "cmid1_ff", "cmid2_ff"]))
     figures.update(block_figures.read_printed(logs["loop"], ["trim_mv", "s_offset_mv", "pm1_deg", "pm2_deg",
                                                              "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
     figures.update(amplifier_figures(os.path.join(folder, "amplifiers.txt"), figures))
@@ -145,7 +150,7 @@ def amplifier_figures(table, passives):
     networks' transfers to their summing nodes.  passives gives the networks.
     """
     figures = {}
-    networks = [("r2_kohm", "clead1_pf", "c1_pf"), ("r4_kohm", "clead2_pf", "c2_pf")]
+    networks = [("r2_kohm", "clead1_pf", "c1_pf", "cmid1_ff"), ("r4_kohm", "clead2_pf", "c2_pf", "cmid2_ff")]
     for column, name in enumerate(blocks.AMPLIFIERS):
         frequency, measured = amplifier.read_table(table, column)
         response = amplifier.fit(frequency, measured)
@@ -154,9 +159,9 @@ def amplifier_figures(table, passives):
         figures[f"fit{column + 1}_db"] = gain_error
         figures[f"fit{column + 1}_deg"] = phase_error
         frequency, transfer = amplifier.read_table(table, len(blocks.AMPLIFIERS) + column)
-        resistor, lead, capacitor = (passives[figure] for figure in networks[column])
+        resistor, lead, capacitor, middle = (passives[figure] for figure in networks[column])
         figures[f"cs{column + 1}_ff"] = 1e15 * block_figures.node_capacitance(
-            frequency, transfer, 1e3 * resistor, 1e-12 * lead, 1e-12 * capacitor)
+            frequency, transfer, 1e3 * resistor, 1e-12 * lead, 1e-12 * capacitor, 1e-15 * middle)
     return figures
 
 
@@ -194,7 +199,7 @@ def signoff_files():
 def main():
     try:
         folder, header, netlist = signoff_files()
-        figures = block_simulations(folder, header, netlist)
+        figures = block_simulations(folder, header, netlist, code_parameters(bench_code()))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         tones = []

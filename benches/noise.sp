@@ -2,6 +2,7 @@ noise: quantizer resistors and both integrators at a 1.80 V rail, two windows op
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/quantizer.spice
+.include $ROOT/benches/sources.spice
 
 * bench sources, the rail source carries the noise input
 vsupply vdda 0 {vdd}
@@ -31,14 +32,16 @@ rbit1 bit1 b1 1k
 * integrators, built from their parts so that the bench resistors reach c1 and c2
 xbias iin ib1 ib2 vdda 0 bias
 xota1 vcm s out1 ib1 vdda 0 ota
-xnet1 out1 mid1 s 0 integrator1_network
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xnet1 out1 mid1 s code0 code1 code2 code3 code4 vdda 0 integrator1_network
 xota2 vcm s2 out2 ib2 vdda 0 ota2
-xnet2 out1 out2 mid2 s2 0 integrator2_network
+xnet2 out1 out2 mid2 s2 code0 code1 code2 code3 code4 vdda 0 integrator2_network
 
-* bench only: dc paths across c1 and c2 so that the operating point exists
+* bench only: dc paths across c1 and c2 so that the operating point exists; the one across c2 is
+* half, as r3 is, to keep out2's dc gain from out1's offset
 xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995
 vdc1 dc1 s 0
-xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=995
+xrdc2 mid2 s2 0 sky130_fd_pr__res_high_po w=0.35 l=497
 
 .options sparse
 

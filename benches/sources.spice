@@ -24,3 +24,20 @@ xna clka clkin vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xpb clk200 clka clkdrv clkdrv sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnb clk200 clka vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends bench_sources
+
+* static bank code, each bit at vdd or 0 from the code
+.subckt static_code code0 code1 code2 code3 code4 vssa code=13
+vbit0 code0 vssa {vdd*(floor(code/1)-2*floor(code/2))}
+vbit1 code1 vssa {vdd*(floor(code/2)-2*floor(code/4))}
+vbit2 code2 vssa {vdd*(floor(code/4)-2*floor(code/8))}
+vbit3 code3 vssa {vdd*(floor(code/8)-2*floor(code/16))}
+vbit4 code4 vssa {vdd*(floor(code/16)-2*floor(code/32))}
+.ends static_code
+
+* the tuner's controls after tuned, the replica held at vrefn and the comparator and divider off
+.subckt tuner_idle reset charge strobe tuned vssa
+vreset reset vssa {vdd}
+vcharge charge vssa 0
+vstrobe strobe vssa 0
+vtuned tuned vssa {vdd}
+.ends tuner_idle

@@ -1,4 +1,4 @@
-"""Tune bench: the tuner-only deck at one corner or mismatch sample, then the loop's products."""
+"""Tune bench: the tuner-only deck at one corner or mismatch sample, then the loop's products at its code."""
 
 import os
 import sys
@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import block_figures  # noqa: E402
 import model_bench  # noqa: E402
+from bank_code import CODES, code_parameters  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-CODES = 32
 BITS = 5
 
 # decision search: the charge's lead in ns moves by at least LEAD_STEP_NS (about 5 mV at the
@@ -20,8 +20,8 @@ RESOLUTION_MV = 0.1
 DECISION_TRIALS = 20
 DECISION_FIGURES = ["excess_mv", "tap_mv", "drift_mv", "resolve_ns", "swing_low_mv", "swing_high_mv", "above"]
 
-# typical corner's products without mismatch, from this bench's passives deck at tt_1v80_27c
-TARGET_NS = {"rin_c1": 39.864, "r3_c2": 50.224, "r4_c2": 6.0304}
+# typical corner's products at code 13, without mismatch, from this bench's passives deck at tt_1v80_27c
+TARGET_NS = {"rin_c1": 39.503, "r3_c2": 50.196, "r4_c2": 6.0297}
 
 PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_c2": ("r4_kohm", "c2_pf")}
 
@@ -128,12 +128,9 @@ def measure_decision(folder, header, netlist, code):
             "swing_high_mv": first["swing_high_mv"]}
 
 
-def measure_products(folder, header, netlist):
-    """Rin C1, R3 C2 and R4 C2 in ns, from the passives deck of the loop's own cells run in folder.
-
-    The loop's C1 and C2 are still fixed, so the products follow the corners whatever code the tuner finds.
-    """
-    model_bench.write_deck("passives.sp", folder, "passives", header, netlist)
+def measure_products(folder, header, netlist, code):
+    """Rin C1, R3 C2 and R4 C2 in ns at code, from the passives deck of the loop's own cells run in folder."""
+    model_bench.write_deck("passives.sp", folder, "passives", header, netlist, parameters=code_parameters(code))
     log = model_bench.simulate(folder, "passives")
     return products_from(block_figures.read_printed(log, ["rin_kohm", "r3_kohm", "r4_kohm", "c1_pf", "c2_pf"]))
 
@@ -160,7 +157,7 @@ def main():
         folder, header, netlist = model_bench.signoff_files()
         code, tuned_ns = run_tuner(folder, header, netlist)
         decision = measure_decision(folder, header, netlist, code)
-        products = measure_products(folder, header, netlist)
+        products = measure_products(folder, header, netlist, code)
         print(f"code = {code}")
         print(f"tuned_ns = {tuned_ns:.6g}")
         for name, value in decision.items():

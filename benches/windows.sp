@@ -5,7 +5,8 @@ windows: phase generator and quantizer into the first integrator, forced bits
 
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.8
 xbias ibias ib1 ib2 vdda 0 bias
-xint1 s out1 vcm ib1 vdda 0 integrator1
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xint1 s out1 vcm ib1 code0 code1 code2 code3 code4 vdda 0 integrator1
 xphase clk200 ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b
 + clk50 vdda 0 phasegen
 
@@ -24,7 +25,7 @@ xquant vrail vrefn vrefp0 vrefp1 vrefp2 vrefp3 vrefn0 vrefn1 vrefn2 vrefn3 vcm s
 + ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b b0 b1 b2 b3 vdda 0 quantizer
 
 * second integrator input, r3 to its virtual ground
-xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.5
+xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=49.9
 
 * decimator inputs, standard-cell pins and wire
 cb0 b0 0 8f

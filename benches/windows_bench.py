@@ -13,7 +13,7 @@ from wrdata import BenchError  # noqa: E402
 
 def run(folder, header, netlist):
     """Write the deck for the gates found in netlist, simulate it and measure its windows."""
-    model_bench.write_windows_deck(folder, header, netlist)
+    model_bench.write_windows_deck(folder, header, netlist, parameters=model_bench.code_parameters(model_bench.bench_code()))
     model_bench.simulate(folder, "windows")
     return windows_post.analyse(windows_post.read_columns(os.path.join(folder, windows_post.DATA_FILE)))
 

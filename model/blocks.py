@@ -13,7 +13,7 @@ REFERENCE_SOURCE_OHM = 5.0
 PER_PATH = ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "sample{}_ns", "open{}_ns",
             "delay{}_bit0_ns", "delay{}_bit1_ns", "regeneration{}_ps"]
 SHARED = ["unit_kohm", "r2_kohm", "c1_pf", "clead1_pf", "r3_kohm", "c2_pf", "r4_kohm", "clead2_pf",
-          "d_vrefp", "d_vrefn", "s_offset_mv", "noise_estimate_uv", "cs1_ff", "cs2_ff"]
+          "d_vrefp", "d_vrefn", "s_offset_mv", "noise_estimate_uv", "cs1_ff", "cs2_ff", "cmid1_ff", "cmid2_ff"]
 AMPLIFIERS = ("amp1", "amp2")
 
 # bounds that any figure of a working block lies within, so that a garbled one fails
@@ -21,7 +21,7 @@ RANGES = {
     "unit_kohm": (1, 10), "r2_kohm": (0.3, 30), "c1_pf": (0.1, 20), "clead1_pf": (0, 5),
     "r3_kohm": (10, 1000), "c2_pf": (0.05, 10), "r4_kohm": (0.3, 50), "clead2_pf": (0, 5),
     "d_vrefp": (0.7, 1.2), "d_vrefn": (0.7, 1.2), "s_offset_mv": (-20, 20), "noise_estimate_uv": (0, 1000),
-    "cs1_ff": (1, 5000), "cs2_ff": (1, 5000),
+    "cs1_ff": (1, 5000), "cs2_ff": (1, 5000), "cmid1_ff": (1, 5000), "cmid2_ff": (1, 5000),
     "charge{}": (0.7, 1.2), "rf{}": (0.8, 1.25), "start{}_ns": (0, 20), "width{}_ns": (2.5, 7.5),
     "lag{}_ns": (-1, 3), "sample{}_ns": (0, 2.5), "open{}_ns": (0, 5), "delay{}_bit0_ns": (0, 5),
     "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
@@ -113,6 +113,7 @@ def loop_from_figures(figures, noise=True):
         r3=1e3 * value["r3_kohm"],
         c2=1e-12 * value["c2_pf"], r4=1e3 * value["r4_kohm"], clead2=1e-12 * value["clead2_pf"],
         cs1=1e-15 * value["cs1_ff"], cs2=1e-15 * value["cs2_ff"],
+        cmid1=1e-15 * value["cmid1_ff"], cmid2=1e-15 * value["cmid2_ff"],
         amplifier1=response_from_figures(figures, "amp1"),
         amplifier2=response_from_figures(figures, "amp2"),
         s_offset=1e-3 * value["s_offset_mv"],

@@ -2,9 +2,10 @@
 
     python3 model/choose.py TT_LOG SS_LOG FF_LOG
 
-Each log is the command.log of a model bench run at one corner.  A case scales R2 and R4
-by the same factor at every corner, as a change of the drawn values would, so that each
-corner keeps its own RC spread; the first log's corner names the zeros.
+Each log is the command.log of a model bench run at one corner, at that corner's ideal
+bank code (13, 1 and 30 at tt, ss and ff).  A case scales R2 and R4 by the same factor at
+every corner, as a change of the drawn values would, so that each corner keeps its own
+residual product; the first log's corner names the zeros.
 """
 
 import itertools
@@ -18,12 +19,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import kd1s  # noqa: E402
 
-ZERO1 = (1.2, 1.4, 1.6, 1.8)
-ZERO2 = (0.8, 1.0, 1.2)
-LEAD2 = (1.0, 0.7, 0.5)
+ZERO1 = (1.6, 1.8, 2.0)
+ZERO2 = (1.0, 1.2, 1.4)
+# 8, 7 and 6 units of the bank cell with R4 at tt
+LEAD2 = (0.96, 0.84, 0.72)
 FREQUENCIES = (85e3, 100e3, 115e3)
 SAMPLES = 1 << 15
-WORKERS = 4
+WORKERS = 2
 
 
 def read_figures(path):

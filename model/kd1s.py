@@ -46,6 +46,9 @@ class Loop:
     # summing node capacitances, which matter only with real amplifiers
     cs1: float = 0.0
     cs2: float = 0.0
+    # capacitance to ground between R2 (R4) and C1 (C2), mostly the bank switches
+    cmid1: float = 0.0
+    cmid2: float = 0.0
 
     # amplifiers as fitted responses, or else single poles, infinite for an ideal one
     amplifier1: Response = None
@@ -164,30 +167,32 @@ class Equations:
         # first integrator
         if first is not None:
             o1, feeds1 = self.amplifier(first, "a1")
-            e1, i1 = self.network(rows, "1", o1, lambda e: self.source(0) + at_s - conductance * e,
-                                  conductance, first, feeds1, -offset)
+            e1, i1, lead1 = self.network(rows, "1", o1, lambda e: self.source(0) + at_s - conductance * e,
+                                         conductance, first, feeds1, -offset)
             self.amplifier_rows(rows, "a1", feeds1, e1 - offset)
         else:
             e1 = offset
             i1 = self.source(0) + at_s - conductance * e1
-            v1 = self.state("v1") if loop.clead1 > 0 else loop.r2 * i1
+            lead1 = i1 * (1 + loop.cmid1 / loop.c1)
+            v1 = self.state("v1") if loop.clead1 > 0 else loop.r2 * lead1
             o1 = e1 - v1 - self.state("c1")
         rows["c1"] = i1 / loop.c1
         if loop.clead1 > 0:
-            rows["v1"] = (i1 - self.state("v1") / loop.r2) / loop.clead1
+            rows["v1"] = (lead1 - self.state("v1") / loop.r2) / loop.clead1
 
         # second integrator, r3 from out1 to s2
         if second is not None:
             o2, feeds2 = self.amplifier(second, "a2")
-            e2, i2 = self.network(rows, "2", o2, lambda e: (o1 - e) / loop.r3, 1 / loop.r3, second, feeds2, 0.0)
+            e2, i2, lead2 = self.network(rows, "2", o2, lambda e: (o1 - e) / loop.r3, 1 / loop.r3, second, feeds2, 0.0)
             self.amplifier_rows(rows, "a2", feeds2, e2)
         else:
             i2 = o1 / loop.r3
-            v2 = self.state("v2") if loop.clead2 > 0 else loop.r4 * i2
+            lead2 = i2 * (1 + loop.cmid2 / loop.c2)
+            v2 = self.state("v2") if loop.clead2 > 0 else loop.r4 * lead2
             o2 = -v2 - self.state("c2")
         rows["c2"] = i2 / loop.c2
         if loop.clead2 > 0:
-            rows["v2"] = (i2 - self.state("v2") / loop.r4) / loop.clead2
+            rows["v2"] = (lead2 - self.state("v2") / loop.r4) / loop.clead2
 
         # each path's current at S lags its far-end drive
         for k in range(PATHS):
@@ -202,37 +207,47 @@ class Equations:
         self.s = e1
 
     def network(self, rows, stage, output, into, conductance, response, feeds, shift):
-        """Summing-node voltage and the current on through C1 or C2, with a real amplifier.
+        """Summing-node voltage and the currents through C1 (C2) and through R2 (R4) with its lead.
 
         into(e) is the current that reaches the node at voltage e, with the given
         conductance.  With a lead capacitor the node is the amplifier's output plus
         the lead's and the capacitor's voltages, so its own capacitance takes the
-        rate of all three.  Without a lead the node is a state of its own when it
-        has capacitance, or else is solved from R2 or R4.
+        rate of all three, and the capacitance at mid takes the rate of the first
+        two.  Without a lead the node is a state of its own when it has capacitance,
+        or else is solved from R2 or R4, and mid must carry none.
         """
         loop = self.loop
-        resistor, lead, capacitor, node = ((loop.r2, loop.clead1, loop.c1, loop.cs1) if stage == "1"
-                                           else (loop.r4, loop.clead2, loop.c2, loop.cs2))
+        resistor, lead, capacitor, node, middle = (
+            (loop.r2, loop.clead1, loop.c1, loop.cs1, loop.cmid1) if stage == "1"
+            else (loop.r4, loop.clead2, loop.c2, loop.cs2, loop.cmid2))
         held = self.state(f"c{stage}")
         if lead > 0:
             across = self.state(f"v{stage}")
             voltage = output + across + held
             current = into(voltage)
-            if node > 0:
+            if node > 0 or middle > 0:
                 lines, b = feeds
                 _, _, c = response.realization()
                 error = voltage + shift
                 slope = -response.gain * sum(weight * (line + b[j] * error)
                                              for j, (weight, line) in enumerate(zip(c, lines)))
-                current = (current - node * slope + node * across / (resistor * lead)) / (1 + node / lead + node / capacitor)
-            return voltage, current
+                # mid's charge comes from c1 less the lead branch, s's from into less c1
+                relax = across / (resistor * lead)
+                share = 1 + node / capacitor
+                branch = ((current - node * slope + node * relax - share * middle * (slope - relax))
+                          / (node / lead + share * (1 + middle / lead)))
+                current = branch * (1 + middle / lead) + middle * (slope - relax)
+                return voltage, current, branch
+            return voltage, current, current
+        if middle > 0:
+            raise ModelError("a capacitance at mid needs a lead capacitor in the model")
         if node > 0:
             voltage = self.state(f"s{stage}")
             current = (voltage - output - held) / resistor
             rows[f"s{stage}"] = (into(voltage) - current) / node
-            return voltage, current
+            return voltage, current, current
         current = (into(output + held)) / (1 + conductance * resistor)
-        return output + resistor * current + held, current
+        return output + resistor * current + held, current, current
 
     def s_conductance(self):
         """Conductance at S: rin, roff and every Rf, in its window or held."""

@@ -24,27 +24,35 @@ def parameters(deck):
             match = PARAMETER.match(line.strip())
             if match:
                 found[match.group(1).lower()] = float(match.group(2))
-            match = TEMPERATURE.match(line.strip())
-            if match:
-                found["temp"] = float(match.group(1))
-    for name in ("vrail", "temp"):
-        if name not in found:
-            raise RunError(f"{deck} sets no {name}")
+    if "vrail" not in found:
+        raise RunError(f"{deck} sets no vrail")
     return found
 
 
-def figures(post_log):
-    if not os.path.exists(post_log):
-        raise RunError(f"{post_log} is missing")
+def temperature(header):
+    """The .temp of the run's model header, in C."""
+    if not os.path.exists(header):
+        raise RunError(f"{header} is missing")
+    with open(header) as handle:
+        for line in handle:
+            match = TEMPERATURE.match(line.strip())
+            if match:
+                return float(match.group(1))
+    raise RunError(f"{header} sets no .temp")
+
+
+def figures(command_log):
+    if not os.path.exists(command_log):
+        raise RunError(f"{command_log} is missing")
     found = {}
-    with open(post_log) as handle:
+    with open(command_log) as handle:
         for line in handle:
             match = FIGURE.match(line.strip())
             if match:
                 found[match.group(1)] = float(match.group(2))
-    for name in ("rail_estimate_v", "error_mv"):
+    for name in ("rail_estimate_v", "error_mv", "code"):
         if name not in found:
-            raise RunError(f"{post_log} has no {name}")
+            raise RunError(f"{command_log} has no {name}")
     return found
 
 
@@ -59,12 +67,15 @@ def check_log(run_log):
 
 
 def read_runs(folder):
+    """Each dc_track run of the folder: the deck that the bench wrote, its log and the bench's figures."""
     runs = []
-    for deck in sorted(glob(os.path.join(folder, "spec", "dc_track", "*", "run.sp"))):
+    for deck in sorted(glob(os.path.join(folder, "spec", "dc_track", "*", "dc_track.sp"))):
         run_folder = os.path.dirname(deck)
-        check_log(os.path.join(run_folder, "run.log"))
-        run = parameters(deck) | figures(os.path.join(run_folder, "post.log"))
-        run["minutes"] = (os.path.getmtime(os.path.join(run_folder, "post.log")) - os.path.getmtime(deck)) / 60
+        check_log(os.path.join(run_folder, "dc_track.log"))
+        command_log = os.path.join(run_folder, "command.log")
+        run = parameters(deck) | figures(command_log)
+        run["temp"] = temperature(os.path.join(run_folder, "header.spice"))
+        run["minutes"] = (os.path.getmtime(command_log) - os.path.getmtime(deck)) / 60
         run["name"] = os.path.basename(run_folder)
         runs.append(run)
     if not runs:
@@ -95,11 +106,11 @@ def main(folder):
     except (RunError, OSError) as error:
         print(f"dc_runs: {error}", file=sys.stderr)
         return 1
-    print("| vrail (V) | temp (C) | vref_ohm | reltol | estimate (V) | error_mv | minutes |")
-    print("|---|---|---|---|---|---|---|")
+    print("| vrail (V) | temp (C) | vref_ohm | reltol | code | estimate (V) | error_mv | minutes |")
+    print("|---|---|---|---|---|---|---|---|")
     for run in sorted(runs, key=lambda run: (run["vrail"], run["temp"], run["vref_ohm"], run["tolerance"])):
         print(f"| {run['vrail']:.2f} | {run['temp']:g} | {run['vref_ohm']:g} | {run['tolerance']:g} | "
-              f"{run['rail_estimate_v']:.6f} | {run['error_mv']:.3f} | {run['minutes']:.1f} |")
+              f"{run['code']:.0f} | {run['rail_estimate_v']:.6f} | {run['error_mv']:.3f} | {run['minutes']:.1f} |")
     for vrail, tolerance, low, high, slope in slopes(runs):
         print(f"slope at {vrail:.2f} V, reltol {tolerance:g}, {low:g} to {high:g} ohm: {slope:.4f} mV per ohm")
     return 0

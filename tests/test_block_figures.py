@@ -153,10 +153,14 @@ def test_missing_delay_file_fails(tmp_path):
         block_figures.read_delays(tmp_path / "delay.txt")
 
 
-def network_transfer(frequency, node, resistor=4.5e3, lead=0.111e-12, capacitor=2.0e-12, conductance=300e-6):
+def network_transfer(frequency, node, resistor=4.5e3, lead=0.111e-12, capacitor=2.0e-12, conductance=300e-6,
+                     middle=0.0):
     omega = 2 * np.pi * frequency
-    network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
-    return network / (network + conductance + 1j * omega * node)
+    branch = (1 + 1j * omega * resistor * lead) / resistor
+    coupling = 1j * omega * capacitor
+    ground = conductance + 1j * omega * node
+    # s over out by nodal analysis, with mid between
+    return branch * coupling / ((branch + coupling + 1j * omega * middle) * (coupling + ground) - coupling ** 2)
 
 
 @pytest.mark.parametrize("node", [0.45e-12, 0.9e-12])
@@ -164,6 +168,15 @@ def test_node_capacitance_from_the_network_transfer(node):
     frequency = np.geomspace(1e4, 1e10, 241)
     measured = block_figures.node_capacitance(frequency, network_transfer(frequency, node), 4.5e3, 0.111e-12, 2.0e-12)
     assert measured == pytest.approx(node, rel=1e-6)
+
+
+def test_node_capacitance_takes_the_mid_capacitance_apart():
+    frequency = np.geomspace(1e4, 1e10, 241)
+    transfer = network_transfer(frequency, 0.25e-12, 6e3, 0.16e-12, 1e-12, 10e-6, middle=80e-15)
+    measured = block_figures.node_capacitance(frequency, transfer, 6e3, 0.16e-12, 1e-12, 80e-15)
+    assert measured == pytest.approx(0.25e-12, rel=1e-6)
+    # leaving mid out reads part of it at the node
+    assert block_figures.node_capacitance(frequency, transfer, 6e3, 0.16e-12, 1e-12) > 0.3e-12
 
 
 def test_node_that_is_no_capacitance_fails():

@@ -14,18 +14,19 @@ def write_run(folder, name, vrail, estimate, vref_ohm=None, tolerance=None, post
               log="No. of Data Rows : 9676\nvdda_mw = 2.69\n", temp=27):
     run = folder / "spec" / "dc_track" / name
     run.mkdir(parents=True)
-    lines = ["dc_track: deck", f".temp {temp}", ".param vref_ohm = 5", ".param tolerance = 3e-3", ".param vdd=1.8"]
+    (run / "header.spice").write_text(f"* run at tt\n.option seed=1\n.temp {temp}\n.param vdd=1.8\n")
+    lines = ["dc_track: deck", ".param vref_ohm = 5", ".param tolerance = 3e-3", ".param code = 13"]
     if tolerance is not None:
         lines.append(f".param tolerance={tolerance}")
     if vref_ohm is not None:
         lines.append(f".param vref_ohm={vref_ohm}")
     lines.append(f".param vrail={vrail}")
-    (run / "run.sp").write_text("\n".join(lines) + "\n")
     if post is None:
-        post = (f"bit_mean = {estimate - 1.3:.6f}\nrail_estimate_v = {estimate:.6f}\n"
-                f"error_mv = {abs(estimate - vrail) * 1e3:.4f}\n")
-    (run / "post.log").write_text(post)
-    (run / "run.log").write_text(log)
+        post = (f"vdda_mw = 4.34\nbit_mean = {estimate - 1.3:.6f}\nrail_estimate_v = {estimate:.6f}\n"
+                f"error_mv = {abs(estimate - vrail) * 1e3:.4f}\ncode = 13\ncode_from_tuner = 1\n")
+    (run / "dc_track.sp").write_text("\n".join(lines) + "\n")
+    (run / "command.log").write_text(post)
+    (run / "dc_track.log").write_text(log)
 
 
 def run(folder):
@@ -72,7 +73,7 @@ def test_tolerance_runs_are_listed_without_a_slope(tmp_path):
     code, found, text = run(tmp_path)
     assert code == 0
     assert found == {}
-    assert "| 1.65 | 27 | 5 | 0.001 | 1.651000 | 1.000 |" in text
+    assert "| 1.65 | 27 | 5 | 0.001 | 13 | 1.651000 | 1.000 |" in text
 
 
 def test_temperature_runs_are_listed_without_a_slope(tmp_path):
@@ -82,24 +83,23 @@ def test_temperature_runs_are_listed_without_a_slope(tmp_path):
     code, found, text = run(tmp_path)
     assert code == 0
     assert found == {}
-    assert "| 1.80 | 0 | 5 | 0.003 | 1.799000 | 1.000 |" in text
-    assert "| 1.80 | 100 | 5 | 0.003 | 1.804000 | 4.000 |" in text
+    assert "| 1.80 | 0 | 5 | 0.003 | 13 | 1.799000 | 1.000 |" in text
+    assert "| 1.80 | 100 | 5 | 0.003 | 13 | 1.804000 | 4.000 |" in text
 
 
 def test_run_without_a_temperature_fails(tmp_path):
     write_run(tmp_path, "a", 1.65, 1.652000)
-    deck = tmp_path / "spec" / "dc_track" / "a" / "run.sp"
-    deck.write_text(deck.read_text().replace(".temp 27\n", ""))
+    (tmp_path / "spec" / "dc_track" / "a" / "header.spice").write_text("* run at tt\n.param vdd=1.8\n")
     assert run(tmp_path)[0] != 0
 
 
-def test_missing_post_log_fails(tmp_path):
+def test_missing_command_log_fails(tmp_path):
     write_run(tmp_path, "a", 1.65, 1.652000)
-    os.remove(tmp_path / "spec" / "dc_track" / "a" / "post.log")
+    os.remove(tmp_path / "spec" / "dc_track" / "a" / "command.log")
     assert run(tmp_path)[0] != 0
 
 
-def test_garbled_post_log_fails(tmp_path):
+def test_garbled_command_log_fails(tmp_path):
     with open(os.path.join(CASES, "dc_post_garbled.txt")) as handle:
         write_run(tmp_path, "a", 1.65, 1.652000, post=handle.read())
     assert run(tmp_path)[0] != 0

@@ -7,7 +7,7 @@ from postrun import run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-STEP_AT = 450e-9
+STEP_AT = 800e-9
 
 
 def decimate(bits):
@@ -34,11 +34,11 @@ def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, cor
 
     pattern(k) gives the four path bits that edge k registers; they change at the falling
     edges.  The word that edge k registers holds the bits of the edges before it.  rails are
-    the rail pin while each word from 1.95 us is read, after a step at step_at.  corrupt
+    the rail pin while each word from 2.3 us is read, after a step at step_at.  corrupt
     flips bit 0 of one of those words, and shift makes the words from the bits that many
     edges later than those written.
     """
-    first = 100
+    first = 116
     cycles = first + 4 * len(rails) - 2
     time = np.arange(0, 5e-9 + 20e-9 * cycles, 1e-9)
     edge = np.floor((time - 5e-9) / 20e-9).astype(int)

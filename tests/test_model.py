@@ -20,7 +20,7 @@ FIGURES = {
     "unit_kohm": 3.33244, "r2_kohm": 3.30315, "c1_pf": 2.00345, "clead1_pf": 0.149645,
     "r3_kohm": 99.9601, "c2_pf": 0.502445, "r4_kohm": 7.00618, "clead2_pf": 0.206045,
     "d_vrefp": 0.958501, "d_vrefn": 0.972162, "s_offset_mv": 0.0059479, "noise_estimate_uv": 76.934,
-    "cs1_ff": 451.47, "cs2_ff": 254.777,
+    "cs1_ff": 451.47, "cs2_ff": 254.777, "cmid1_ff": 10.0, "cmid2_ff": 10.0,
     "amp1_gain_db": 46.6687, "amp1_poles": 4, "amp1_zeros": 3, "amp1_pole0_mhz": 0.832096,
     "amp1_pole1_mhz": 19.2807, "amp1_pole2_mhz": 530.685, "amp1_pole3_mhz": 530.685,
     "amp1_zero0_mhz": 8.01625, "amp1_zero1_mhz": 155.438, "amp1_zero2_mhz": -1966.43,
@@ -255,7 +255,7 @@ def test_forced_bits_replay_the_loop():
 
 def test_summing_node_capacitance_with_and_without_a_lead():
     # a lead that is next to nothing must give the loop of the node as a state of its own
-    loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(cs1=0.45e-12, cs2=0.25e-12)
+    loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(cs1=0.45e-12, cs2=0.25e-12, cmid1=0.0, cmid2=0.0)
     tiny = loop.with_values(clead1=1e-20, clead2=1e-20)
     bare = loop.with_values(clead1=0.0, clead2=0.0)
     assert "s1" in kd1s.Equations(bare).names and "s1" not in kd1s.Equations(tiny).names
@@ -274,3 +274,34 @@ def test_summing_node_capacitance_is_idle_with_ideal_amplifiers():
     bits, out1, out2 = kd1s.simulate(loop, 1.9, 1000)
     again, out1_again, out2_again = kd1s.simulate(loop.with_values(cs1=1e-12, cs2=1e-12), 1.9, 1000)
     assert np.array_equal(bits, again) and out2 == pytest.approx(out2_again)
+
+
+def network_response(loop, frequency):
+    """out1 over the current into S from the model's equations, and from nodal analysis of the same circuit."""
+    system = kd1s.Equations(loop)
+    s = 2j * np.pi * frequency
+    state = np.linalg.solve(s * np.eye(system.size) - system.a, system.b[:, 0])
+    model = system.out1[:system.size] @ state + system.out1[system.size]
+    amplifier = loop.amplifier1.at(np.array([frequency]))[0]
+    branch = 1 / loop.r2 + s * loop.clead1
+    coupling = s * loop.c1
+    ground = s * loop.cs1 + kd1s.Equations(loop).s_conductance()
+    # unknowns e (s), m (mid), out = -amplifier e
+    matrix = np.array([[ground + coupling, -coupling],
+                       [-coupling - branch * -amplifier, coupling + branch + s * loop.cmid1]])
+    e, _ = np.linalg.solve(matrix, np.array([1.0, 0.0]))
+    return model, -amplifier * e
+
+
+@pytest.mark.parametrize("cmid1", [0.0, 80e-15, 0.6e-12])
+def test_mid_capacitance_follows_the_circuit(cmid1):
+    loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(cmid1=cmid1)
+    for frequency in (1e5, 30e6, 300e6):
+        model, circuit = network_response(loop, frequency)
+        assert model == pytest.approx(circuit, rel=1e-6)
+
+
+def test_mid_capacitance_without_a_lead_fails():
+    loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(clead1=0.0, cmid1=50e-15)
+    with pytest.raises(kd1s.ModelError, match="mid"):
+        kd1s.Equations(loop)

@@ -23,6 +23,27 @@ def test_deck_takes_its_cells_from_the_netlist(tmp_path):
     assert lines.index("wrdata extra.txt v(extra)") == lines.index(".endc") - 1
 
 
+@pytest.mark.parametrize("deck", ["windows.sp", "passives.sp", "loop.sp", "noise.sp"])
+def test_block_decks_take_the_bench_code(tmp_path, monkeypatch, deck):
+    monkeypatch.setenv("SIGNOFF_CODE", "5")
+    path = model_bench.write_deck(deck, tmp_path, "deck", "h", "n", parameters=model_bench.code_parameters(model_bench.bench_code()))
+    lines = Path(path).read_text().splitlines()
+    code = [index for index, line in enumerate(lines) if line.startswith("xcode ")]
+    assert lines.index(".param code = 5") < code[0] and len(code) == 1
+    assert lines[code[0]].endswith("static_code code={code}")
+
+
+def test_block_decks_need_the_code(monkeypatch):
+    # without a forced code the tuner deck runs, and it needs the bench's run files
+    for name in ("SIGNOFF_CODE", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        model_bench.bench_code()
+    monkeypatch.setenv("SIGNOFF_CODE", "32")
+    with pytest.raises(BenchError, match="32"):
+        model_bench.bench_code()
+
+
 def test_deck_without_a_run_line_fails(tmp_path):
     with pytest.raises(BenchError, match="run"):
         model_bench.write_deck("passives.sp", tmp_path, "passives", "h", "n", ["save v(extra)"])
@@ -48,10 +69,13 @@ def loop_table(path, garble=False):
     for gain, poles in ((200.0, (1e6, 300e6)), (1200.0, (0.5e6, 150e6))):
         values = amplifier.Response(gain, tuple(2 * np.pi * pole for pole in poles)).at(frequency)
         columns += [frequency, values.real, values.imag]
-    for resistor, lead, capacitor, node, conductance in ((4.5e3, 0.111e-12, 2e-12, 0.45e-12, 300e-6),
-                                                         (12e3, 0.121e-12, 0.5e-12, 0.25e-12, 10e-6)):
-        network = 1 / (resistor / (1 + 1j * omega * resistor * lead) + 1 / (1j * omega * capacitor))
-        values = network / (network + conductance + 1j * omega * node)
+    for resistor, lead, capacitor, node, conductance, middle in ((4.5e3, 0.111e-12, 2e-12, 0.45e-12, 300e-6, 0.2e-12),
+                                                                 (12e3, 0.121e-12, 0.5e-12, 0.25e-12, 10e-6, 50e-15)):
+        branch = (1 + 1j * omega * resistor * lead) / resistor
+        coupling = 1j * omega * capacitor
+        ground = conductance + 1j * omega * node
+        # s over out, with mid between
+        values = branch * coupling / ((branch + coupling + 1j * omega * middle) * (coupling + ground) - coupling ** 2)
         columns += [frequency, values.real, values.imag]
     table = np.column_stack(columns)
     if garble:
@@ -59,7 +83,8 @@ def loop_table(path, garble=False):
     np.savetxt(str(path), table)
 
 
-PASSIVES = {"r2_kohm": 4.5, "clead1_pf": 0.111, "c1_pf": 2.0, "r4_kohm": 12.0, "clead2_pf": 0.121, "c2_pf": 0.5}
+PASSIVES = {"r2_kohm": 4.5, "clead1_pf": 0.111, "c1_pf": 2.0, "r4_kohm": 12.0, "clead2_pf": 0.121, "c2_pf": 0.5,
+            "cmid1_ff": 200.0, "cmid2_ff": 50.0}
 
 
 def test_amplifier_figures_from_the_loop_table(tmp_path):

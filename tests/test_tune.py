@@ -82,7 +82,8 @@ def test_products_from_the_printed_values():
     assert tune.products_from(values) == {"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0}
 
 
-def test_products_come_from_the_loops_cells(monkeypatch, tmp_path):
+@pytest.mark.parametrize("code", [0, 13, 31])
+def test_products_come_from_the_loops_cells_at_the_code(monkeypatch, tmp_path, code):
     written = {}
 
     def write(template, folder, name, header, netlist, **keywords):
@@ -90,8 +91,8 @@ def test_products_come_from_the_loops_cells(monkeypatch, tmp_path):
 
     monkeypatch.setattr(tune.model_bench, "write_deck", write)
     monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_products_known.log"))
-    products = tune.measure_products(str(tmp_path), "header.spice", "cells.spice")
-    assert written == {"template": "passives.sp", "parameters": None}
+    products = tune.measure_products(str(tmp_path), "header.spice", "cells.spice", code)
+    assert written == {"template": "passives.sp", "parameters": [f".param code = {code}"]}
     assert products == pytest.approx({"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0})
 
 
