@@ -29,8 +29,9 @@ During its own window, path k connects the far end of its resistor Rf to VREFN (
 or VREFP (bit 0), and between windows that end is held at VCM. Roff from VREFN carries the
 constant part of the rail current. The two series resistors R2 and R4 give the zeros that
 keep the loop stable with its half-sample feedback delay. The resistor array is drawn in
-res_high_po units of 5.73 x 28.0 um (Rin about 10 kOhm, each Rf about 11.6 kOhm), C1 is
-4 pF, and OTA2 is OTA1's folded cascode with a smaller input pair.
+res_high_po units of 5.73 x 28.0 um (Rin about 10 kOhm, each Rf about 11.6 kOhm). C1 and C2
+are banks of 3 x 3 um cap_mim_m3_1 units on the RC tuner's code, 3.97 pF and 0.99 pF at
+code 13, and OTA2 is OTA1's folded cascode with a smaller input pair.
 
 Pins
 ----
@@ -61,7 +62,16 @@ Pins
      - path bits, b0 the oldest sample of the frame
    * - clk50
      - out
-     - 50 MHz frame clock for the decimator
+     - 50 MHz frame clock for the decimator and the tuner's logic
+   * - code0 to code4
+     - in
+     - the tuner's code from its logic, on the replica's bank and on the C1 and C2 banks
+   * - reset, charge, strobe, tuned
+     - in
+     - the tuner's controls from its logic (RC tuner, below)
+   * - cmp, cmpb
+     - out
+     - the tuner's comparator outputs to its logic
    * - vdda, vssa
      - supply
      - analog supply and ground
@@ -193,9 +203,11 @@ and the comparator's kickback is common mode. The comparator's tail is held at V
 reset. The divider draws about 175 uA while the tuner runs, and the divider and the
 comparator's clock are off once tuned.
 
-The tuner is built, but the loop of this release keeps a fixed C1 and C2, so the code
-drives nothing yet. C1 and C2 as banks on the code are recorded in the project's history
-and are not in this release (Not met, below).
+The code drives the replica's bank and the C1 and C2 banks alike. C1 is 4 x (37 + code)
+units and C2 37 + code units, so C = Cnom (0.74 + 0.02 code). Each bank bit switches its
+units on the integrator's inner side through a native nfet of 0.6 um a unit, and an off
+unit floats on that switch. Off, a unit leaks about 70 MOhm at ff_1v89_100c, so an off bit
+joins its bank below about 100 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +247,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d4b4aa2, whose
-modulator cells and decks are those of 57259f5 and gave the same figures, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 7de347e, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -252,81 +263,81 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 1.23
-     - 1.23
-     - 4.37
+     - 1.49
+     - 1.49
+     - 3.75
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 1.61
-     - 1.61
-     - 4.45
+     - 2.92
+     - 2.92
+     - 4.25
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
-     - 8.29
+     - 9.50
      -
      - mV
-     - whole modulator with the co-simulated decimator, extracted quantizer, tt only; limit 10
+     - whole modulator powered up through the tuner (code 13) with the co-simulated logic, extracted quantizer, tt only; limit 10
    * - Input-referred noise, 10 kHz to 1.56 MHz
-     - 56.4
-     - 57.0
-     - 63.9
+     - 54.4
+     - 56.1
+     - 63.8
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 58.06
-     - 59.84
-     - 59.84
+     - 59.86
+     - 59.86
+     - 60.33
      - dB
-     - model from each corner's block simulations, .noise estimate added; limit 58, project margin 60, stretch 62
+     - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 5 mismatch samples at tt
-     - 57.63
+     - 58.06
      -
-     - 59.61
+     - 59.81
      - dB
-     - model, block simulations of each sample; project margin 60
+     - model, block simulations of each sample at its own tuned code; project margin 60
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 58.25
-     - 60.86
-     - 60.86
+     - 59.93
+     - 60.15
+     - 60.97
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 2.36
-     - 2.36
-     - 3.53
+     - 1.15
+     - 1.81
+     - 3.72
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 11.1
-     - 13.5
-     - 13.5
+     - 14.5
+     - 15.6
+     - 35.9
      - % of rms
      - agreement bench (below); project aim 10
    * - VDDA power, rail at 1.80 V
      -
-     - 3.21
+     - 3.23
      -
      - mW
      - whole modulator, extracted quantizer, tt only; limit 7.5, project budget 5.0
    * - First integrator phase margin
-     - 79.6
-     - 86.8
-     - 106.8
+     - 80.9
+     - 88.8
+     - 111.4
      - degree
      - amplifier schematic with the extracted quantizer as load, holds on; limit 55
    * - Second integrator phase margin
-     - 58.4
-     - 59.1
-     - 64.6
+     - 65.4
+     - 65.8
+     - 68.9
      - degree
      - same; limit 55
    * - Amplifier fit, worst gain and phase error, 10 kHz to 1 GHz
      -
      -
-     - 0.18, 1.17
+     - 0.26, 1.77
      - dB, degree
      - fits of real poles and zeros to both loaded responses; project limits 1 and 5
    * - OTA1 offset, sigma of 30 samples
@@ -384,20 +395,20 @@ the three corners. The source column says what was simulated.
      - ps
      - same; largest current in it 0, 0.72 and 3.78 uA
    * - Neighbour-bit spread of the window charge
-     - 0.066
-     - 0.066
-     - 0.072
+     - 0.061
+     - 0.063
+     - 0.067
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.140
+     - 0.263
      -
      - %
      - windows bench, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.079, 0.046
+     - 0.112, 0.059
      -
      - %
      - same
@@ -428,9 +439,9 @@ the three corners. The source column says what was simulated.
    * - Residual of the loop's RC products against the typical ones
      - 0.00
      - 0.00
-     - 25.6
+     - 1.38
      - %
-     - same, with the loop's fixed C1 and C2 (below); 1.16 % worst of 10 mismatch samples at tt
+     - same, from the loop's own passives at the code; 0.57 % worst of 10 mismatch samples at tt
    * - Logic bench mismatches and unknown outputs after reset
      -
      - 0, 0
@@ -444,7 +455,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
 
-The model's SNDR is 59.84, 58.06 and 59.51 dB and its SQNR 60.86, 58.25 and 60.46 dB at
+The model's SNDR is 59.86, 60.22 and 60.33 dB and its SQNR 60.15, 59.93 and 60.97 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -457,32 +468,32 @@ to 1.56 MHz (noise bench, same run):
      - ff_1v89_100c
    * - Rin, Roff and Rf, far ends held at VCM
      - 39.4
-     - 39.7
+     - 39.6
      - 41.4
    * - OTA1 input pair, thermal
      - 28.6
-     - 26.5
+     - 26.4
      - 34.6
    * - OTA1 current sources
      - 24.0
-     - 22.5
+     - 22.4
      - 28.6
    * - OTA1 flicker
      - 17.7
      - 17.0
      - 20.0
    * - Second integrator
-     - 13.7
-     - 16.6
-     - 12.3
+     - 9.9
+     - 9.7
+     - 11.4
    * - OTA1 bias and cascodes
      - 8.5
      - 7.5
-     - 12.8
+     - 12.9
    * - Total
-     - 57.0
-     - 56.4
-     - 63.9
+     - 56.1
+     - 54.4
+     - 63.8
 
 The windows are taken from the channel currents of each path's reference gates, which the
 bench finds by their terminals in the extracted netlist, and a window is open while its
@@ -506,29 +517,23 @@ the attempts are recorded in Path spread attempts, Margin and budget attempts, D
 attempts and Tune residual attempts. Every
 row of the specification is met.
 
-The path spread reads up to 0.140 % over 10 mismatch samples at tt, with five samples
-above the project's limit of 0.1 %. Its charge part, 0.079 % rms, follows the window widths
+The path spread reads up to 0.263 % over 10 mismatch samples at tt, with seven samples
+above the project's limit of 0.1 %. Its charge part, 0.112 % rms, follows the window widths
 and the far ends' tail charge, whose start the phase generator's hold inverter sets, and
-its Rf part is 0.046 % rms.
+its Rf part is 0.059 % rms. These samples are other draws than the earlier runs' (0.140 %
+at worst), because the banks and the tuner add devices to the netlist.
 
-The SNDR is 58.06 dB at ss against the project's margin of 60 dB, and 57.63 dB in the worst
-of the five mismatch samples. The RC products move by about +25 and -20 % at ss and ff,
-and no pair of zeros lifts both corners. The stretch of 62 dB is not reached at any corner.
+The SNDR is 59.86 dB at tt against the project's margin of 60 dB, and 58.06 dB in
+the worst of the five mismatch samples at tt. With C1 and C2 tuned, the corners' RC products
+lie within 1.4 % of the typical ones, and the rest of the margin lies in the loop's excess
+delay. The stretch of 62 dB is not reached at any corner.
 
-The noise estimate is 63.9 uV at ff against the project's budget of 60 uV, from OTA1's pair
-and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in the
-fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's 58 dB,
-so OTA1 stays as it is.
+The noise estimate is 63.8 uV at ff against the project's budget of 60 uV, from OTA1's
+pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in
+the fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's
+58 dB, so OTA1 stays as it is.
 
-C1 and C2 are still fixed, so the residual of the loop's products is the loop's own spread,
-25.6 % at ss and 21.1 % at ff, against the project's 3 %. With C1 and C2 as banks on the
-tuner's code (one native nfet switch a bank bit) and the code set statically at 13, the
-droop step read 8.53 mV at tt. Powering up through the tuner inside that core, the tuner
-ended at code 31 at tt, where the tuner alone finds 13, and the droop step read 10.27 mV.
-The banks stay out of the loop until that is explained.
-
-The replay differs from the transistors by REPLAY_FIGURES of out2's rms against an aim of
-10 %.
+The replay differs from the transistors by 14.5 to 35.9 % of out2's rms against an aim of 10 %.
 
 Curves
 ------

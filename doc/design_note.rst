@@ -90,8 +90,7 @@ Capacitor banks
 C1 and C2 are to be tuned at power-up on one 5-bit code, so that every product of a resistor
 unit and C1 or C2 stays at its typical value at every corner. The banks below were designed
 and run in the cells of dce42b5 to 1c28663, and again with native switches in caf68d5, but
-the loop of this tree keeps a fixed C1 of 4 pF and C2 of 0.5 pF (the state is at the end of
-this section). The tuner (cells/rctune.spice,
+the loop now carries the second design (the state is at the end of this section). The tuner (cells/rctune.spice,
 rtl/rctune.sv) and its tune bench are in the tree and find the code. Both banks are built from one
 cap_mim_m3_1 cell of 3 x 3 um (19.85 fF at tt), because the kit's edge term moves a small
 plate differently from a large one and one code must serve both. C1 is 4 x (37 + code)
@@ -213,10 +212,9 @@ of 0.004, 0.89 and 1.38 % at tt, ss and ff, and the model's SNDR 59.86, 60.22 an
 
 The droop failures of both versions were the solver's and not the banks'. At reltol 3e-3 a
 fifth of the comparators' decisions did not follow out2 (Design failures, Decisions under
-the relaxed tolerance), and at the default of 1e-3 the banked loop with the code held at 13
-read 8.53 mV at tt. Powering up through the tuner inside the banked core_droop, the tuner
-ended at code 31 at tt, where it finds 13 alone and beside the fixed loop, and the droop
-step read 10.27 mV. Until that is explained the banks stay out of the loop.
+the relaxed tolerance). At the default of 1e-3 the banked loop read 8.53 mV at tt with the
+code held at 13, and 9.50 mV powering up through the tuner, which found code 13. The banks
+with the native switches are in the loop.
 
 Array impedance
 ---------------

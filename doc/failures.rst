@@ -162,8 +162,9 @@ Bank switches on transistors
    place of each on switch the droop step still read 17.1 mV. The main tree's fixed
    networks read 27.4 mV in the same deck, which has the tuner inside core_droop and a
    later step, so neither the switches nor the banked networks fail the row there (Droop
-   step attempts, attempt 6). The loop keeps its fixed C1 and C2 until the banks meet
-   both rows.
+   step attempts, attempt 6). Those runs were at reltol 3e-3, whose wrong decisions
+   decided the row (Decisions under the relaxed tolerance), and at 1e-3 the banks with the
+   native switches meet it (Droop step attempts, attempt 7).
 
 Path spread from the hold's start
    Over the 10 windows samples of 7048c63 at tt the charge part of the path spread was
@@ -548,9 +549,12 @@ First decision in the running modulator
    move the comparison by about 1 mV. The ss products lie between those codes (code 0.6).
 
 Tuner inside the banked core
-   With the tuner inside core_droop, its code on the loop's banks and the droop deck at
-   reltol 1e-3 with steps of at most 50 ps, the tuner ended at code 31 at tt_1v80_27c, where
-   it finds 13 alone and beside the fixed loop, and the droop step read 10.27 mV (90cd57d,
-   in a work tree). The difference from the run beside the fixed loop is that the code now
-   also switches the loop's banks during the search. The cause has not been found, so the
-   banks stay out of the loop.
+   With the tuner inside core_droop and its code on the loop's banks, the droop deck's first
+   power-up ended at code 31 at tt_1v80_27c and the droop step read 10.27 mV. Every code pin
+   sat at 1.00 V from the start. The deck selects between the tuner's code and a static one
+   in a b source, and numparam read the conditional inside the b source's expression as its
+   first branch alone, so each pin carried the constant 1 and the replica's and the loop's
+   bank switches were all half on. The selection is now made in .param lines, and a
+   one-line deck showed both forms against a pulse. The same power-up then found code 13,
+   and the droop step read 9.50 mV, with the words from 300 ns after the step 5.6 mV rms
+   (``signoff sim`` in a work tree at tt_1v80_27c, extracted quantizer).

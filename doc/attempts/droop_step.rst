@@ -295,3 +295,28 @@ failures, Decisions under the relaxed tolerance). With the deck at the default o
 native switches and the static code 13 read 8.53 mV (``signoff sim`` with ``--at code=13``
 on 709083d with the tolerance change of eba3937, extracted quantizer, in a work tree), so
 the earlier figures of the banked loop do not judge the banks.
+
+Attempt 7: the banks at the default tolerance
+---------------------------------------------
+
+The banks of attempt 6 with the droop deck at reltol 1e-3 and steps of at most 50 ps, the
+tuner's tap held during the comparison, and the code pins' selection made in .param lines
+(design failures, Tuner inside the banked core). ``signoff sim`` at tt_1v80_27c in a work
+tree, extracted quantizer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - track_error_mv
+     - Words from 300 ns after the step
+   * - static 13
+     - 8.53
+     -
+   * - found by the tuner at power-up, 13
+     - 9.50
+     - 5.6 mV rms, worst 9.5 mV
+
+The banks are kept. The fixed loop read 4.13 to 8.77 mV with the step moved from 430 to
+470 ns and its words 4.1 mV rms, so the banked loop meets the row with less margin.
+

@@ -52,3 +52,13 @@ agreement rows on transistors (design failures, Bank switches on transistors), s
 keeps its fixed C1 and C2. The tune bench now measures the fixed loop's products, whose
 residuals follow the corners, and the row stays pending until the banks are in the loop.
 
+Attempt 5
+---------
+
+Cells: the banked integrators with one native nfet a bank bit (caf68d5) and the tuner with
+its tap held during the comparison, the products taken from the loop's own cells at the
+code (``signoff sim`` of the tune bench in a work tree). The residuals were 0.004, 0.89 and
+1.38 % at tt, ss and ff, and over 10 mismatch samples 0.06 to 0.57 % at tt. At ss one
+sample of 10 sat at code 0, the end of the range, and read 3.39 % (no row holds the ss
+samples). The banks are in the loop, so the row is met at every corner.
+

@@ -17,38 +17,45 @@ simulates the loop between events.
  rst_n ─► rctune (replica R and C bank, threshold divider, StrongARM) ◄─► tuner logic ─► code[4:0], tuned
 ```
 
-The RC tuner finds the 5-bit code that would bring C1 and C2 to the typical RC products at
-every corner. It is built and verified on its own (cells/rctune.spice, rtl/rctune.sv and the
-tune bench), and its logic sits beside the decimator under one top (rtl/core_logic.sv) in the
-logic bench and the flow. The loop itself still has a fixed C1 and C2: C1 and C2 as banks on
-the code failed the droop step and agreement rows on transistors, as the design failures
-and signoff/pending record.
+At power-up the RC tuner (cells/rctune.spice with its logic in rtl/rctune.sv) measures a
+replica of the loop's unit resistor and capacitor bank against one clk50 period and finds
+the 5-bit code that brings C1 and C2 to the typical RC products at every corner. C1 and C2
+are banks of one 3 x 3 um capacitor cell on that code, switched through native nfets. The
+tuner's logic sits beside the decimator under one top (rtl/core_logic.sv), which holds the
+decimator in reset until tuned, in the logic bench, the reset test and the flow.
+
+Every transient deck of the whole modulator runs at ngspice's default reltol of 1e-3. At
+3e-3, the setting of earlier releases, the solver stepped across the comparators'
+regeneration and a fifth of their decisions did not follow their input, which the DC
+figures hid but the droop step did not (Design failures, Decisions under the relaxed
+tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit d4b4aa2
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 7de347e
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
-signoff/quantizer.toml. The modulator's cells and decks are those of the whole run of
-57259f5, and every figure of the modulator came out the same. The quantizer is simulated from its extracted layout (Magic,
-capacitance only) in every bench that instantiates it, and the amplifiers, bias and phase
-generator from their schematics with junction areas and estimated wire loads. Noise
-figures are .noise estimates, and the SNDR figures come from the model, which takes its
-parameters from block simulations at the same corner. Worst of the runs at each corner.
+signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
+capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
+generator and tuner from their schematics with junction areas and estimated wire loads.
+Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
+corner and sample, and the droop bench powers up through the tuner. Noise figures are
+.noise estimates, and the SNDR figures come from the model, which takes its parameters from
+block simulations at the same corner. Worst of the runs at each corner.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.61 | | | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.61 | 3.58 | 4.45 | extracted quantizer | met |
-| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 1.23 | 1.87 | 4.37 | extracted quantizer | met |
-| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 3.21 | | | extracted quantizer | met |
-| droop_step, droop.track_error_mv | at most 10 mV | 8.29 | | | extracted quantizer, decimator in Verilator | met |
-| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 57.0 | 56.4 | 63.9 | extracted quantizer | met |
-| pm_int1, loop.pm1_deg | at least 55 deg | 86.8 | 79.6 | 106.8 | extracted quantizer as load | met |
-| pm_int2, loop.pm2_deg | at least 55 deg | 59.1 | 58.4 | 64.6 | extracted quantizer as load | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 2.92 | | | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 2.92 | 4.25 | 3.79 | extracted quantizer | met |
+| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 1.49 | 3.11 | 3.75 | extracted quantizer | met |
+| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 3.23 | | | extracted quantizer | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 9.50 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
+| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 56.1 | 54.4 | 63.8 | extracted quantizer | met |
+| pm_int1, loop.pm1_deg | at least 55 deg | 88.8 | 80.9 | 111.4 | extracted quantizer as load, tuned code | met |
+| pm_int2, loop.pm2_deg | at least 55 deg | 65.8 | 65.4 | 68.9 | extracted quantizer as load, tuned code | met |
 | offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.30 | | | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.84 | 58.06 | 59.51 | model, extracted quantizer | printed |
-| agreement, agreement.delta_mv | at most 4 mV | 2.36 | 2.48 | 3.53 | model and extracted quantizer | met |
+| sndr, model.sndr_db | at least 58 dB | 59.86 | 60.22 | 60.33 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.86 | 60.22 | 60.33 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 1.81 | 1.15 | 3.72 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
@@ -56,28 +63,31 @@ parameters from block simulations at the same corner. Worst of the runs at each 
 | flow_hold, flow.hold_slack_ns | at least 0 ns | 0.183 | | | OpenROAD, slow and fast corners, 5 % derate | met |
 | windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
 | windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.140 | | | extracted quantizer; 0.079 % rms of charge and 0.046 % of Rf over the samples | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 59.84 | | | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 59.84 | 58.06 | 59.51 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 57.63 | | | model, extracted quantizer | pending |
-| noise_budget, noise.vn_uv | at most 60 uV | 57.0 | 56.4 | 63.9 | extracted quantizer | pending |
-| power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.21 | | | extracted quantizer | met |
+| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.263 | | | extracted quantizer; 0.112 % rms of charge and 0.059 % of Rf over the samples | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 59.86 | | | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 59.86 | 60.22 | 60.33 | model, extracted quantizer | pending |
+| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 58.06 | | | model, extracted quantizer, each sample at its own code | pending |
+| noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.8 | extracted quantizer | pending |
+| power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.55 | 0.71 | 0.49 | extracted quantizer | met |
 | offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.00 | | | schematic | met |
-| amplifier fits, model.fit1_db, fit1_deg, fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.11, 0.74 | 0.12, 0.72 | 0.18, 1.17 | model from the loop deck | met |
-| replay, agreement.replay_error_pct | at most 10 % | 13.5 | 11.1 | 11.4 | model and extracted quantizer | pending |
-| tune_residual, tune.residual_pct | at most 3 % | 0.00 | 25.6 | 21.1 | tuner's schematic, then the fixed loop's passives | pending, the code drives no bank yet |
-| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 1.16 | | | tuner's schematic, then the fixed loop's passives | met |
+| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.10, 0.48; 0.26, 1.76 | 0.08, 0.43; 0.26, 1.77 | 0.18, 1.15; 0.20, 1.35 | model from the loop deck | met |
+| replay, agreement.replay_error_pct | at most 10 % | 15.6 | 14.5 | 35.9 | model and extracted quantizer | pending |
+| tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
+| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
 datasheet. Every row of the specification is met. The tuner finds codes 13, 1 and 30 at tt,
-ss and ff, 295 ns after the release of rst_n, but C1 and C2 are still fixed, so the
-residuals at ss and ff are the loop's own RC spread. The logic and flow rows run at one
-corner because the flow times its own slow and fast corners. The quantizer passes DRC and
-LVS. The planted faults are caught: OTA1's input pair at a tenth of its width by
-offset_sigma (4.14 mV), the second comb subtracting in the wrong order by logic_bench (4090
-mismatches), path 2's window-ring NAND without its long ring input by sndr_typical
-(45.2 dB) and the centre dummy of the resistor array strapped to S by LVS.
+ss and ff, 295 ns after the release of rst_n, and 13 in every mismatch sample at tt. The
+mismatch samples are other draws than in earlier runs, because the banks and the tuner add
+devices to the netlist, so the path spread's worst sample moved from 0.140 to 0.263 % with
+no change to the paths. The logic and flow rows run at one corner because the flow times
+its own slow and fast corners. The quantizer passes DRC and LVS. The planted faults are
+caught: OTA1's input pair at a tenth of its width by offset_sigma (4.14 mV), the second
+comb subtracting in the wrong order by logic_bench (4090 mismatches), path 2's window-ring
+NAND without its long ring input by sndr_typical (45.6 dB), two code bits swapped in the
+tuner's replica bank by tune_residual (14.0 % at tt, where the code is 13) and the centre
+dummy of the resistor array strapped to S by LVS.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the logic top's
 interface, the RC tuner, the power-up order, the conversion law, the electrical characteristics over
@@ -87,38 +97,40 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of d4b4aa2 took 48.7 minutes of wall time and
-288.9 CPU-minutes (user and system time of the run and every process under it) on 8 cores.
-That misses the budget of 150 CPU-minutes. The modulator's benches are those of the whole
-run of 57259f5, which took 133.7 CPU-minutes, and gave the same figures, but every run took
-about 1.7 to 2.2 times as long on this machine this time (dc_track 5.2 to 6.1 minutes a run
-against 1.9 to 2.7, agreement 20.4 to 22.0 against 9.4 to 11.1), as design review R33 found
-between two machines of one kind. The tune bench, the longer logic bench and the flow on the
-logic top add about 3 minutes. On two cores of this speed the run would take about two and
-a half hours, past CI's two hours. The table is drawn by `python3 scripts/run_times.py
-build/signoff` from the file times of that run's folders. It gives wall minutes of each run,
-with up to eight runs at once and each ngspice run on one thread, so a run's minutes are
-close to its CPU minutes. The flow runs OpenROAD on as many threads as the machine has, and
-the pip install, the layout and the tests took the rest.
+The whole run of `.ci/run` on the clean clone of 7de347e took 344.7 CPU-minutes (user and
+system time of the run and every process under it) and 58.0 minutes of wall time on 8
+cores, of which its first 22 minutes shared the machine with a second whole run. That
+misses the budget of 150 CPU-minutes by more than twice. The whole run of the fixed loop at
+the default tolerance, on d7b0764, took 289.4 CPU-minutes. The banks add the tuner decks of
+every bench and the droop bench's power-up through the tuner (22 minutes against 13), and
+the default tolerance took each dc_track run from 5.2 to 6.1 minutes in the run of d4b4aa2
+to 6.7 to 9.3 here. On two cores of this speed the run would take close to three hours,
+past CI's two hours. No bench was cut to make up for it. The table is drawn by
+`python3 scripts/run_times.py build/signoff` from the file times of that run's folders. It
+gives wall minutes of each run, with up to eight runs at once and each ngspice run on one
+thread, so a run's minutes are close to its CPU minutes, and the overlap with the second run
+lengthened the first third of them. The flow runs OpenROAD on as many threads as the
+machine has, and the pip install, the layout and the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 20.4 to 22.0 | 63.6 |
-| dc_track | core_droop | - | 15 | 5.2 to 6.1 | 83.7 |
-| droop | core_droop | - | 1 | 10.6 to 10.6 | 10.6 |
-| flow | core_droop | - | 1 | 4.8 to 4.8 | 4.8 |
-| logic | core_droop | - | 1 | 1.0 to 1.0 | 1.0 |
+| agreement | core_droop | - | 3 | 28.1 to 29.4 | 86.5 |
+| dc_track | core_droop | - | 15 | 6.7 to 9.3 | 124.8 |
+| droop | core_droop | - | 1 | 22.0 to 22.0 | 22.0 |
+| flow | core_droop | - | 1 | 4.2 to 4.2 | 4.2 |
+| logic | core_droop | - | 1 | 0.9 to 0.9 | 0.9 |
 | logic | core_droop | faults/comb_order/run | 1 | 0.9 to 0.9 | 0.9 |
-| loop | core_droop | - | 3 | 0.2 to 0.3 | 0.8 |
-| model | core_droop | - | 8 | 6.2 to 7.9 | 57.9 |
-| model | core_droop | faults/window_ring_length/run | 1 | 5.6 to 5.6 | 5.6 |
+| loop | core_droop | - | 3 | 0.5 to 0.6 | 1.6 |
+| model | core_droop | - | 8 | 6.1 to 7.7 | 55.4 |
+| model | core_droop | faults/window_ring_length/run | 1 | 4.7 to 4.7 | 4.7 |
 | noise | core_droop | - | 3 | 0.2 to 0.2 | 0.6 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.4 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
 | offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
-| tune | core_droop | - | 13 | 0.1 to 0.1 | 1.1 |
-| windows | core_droop | - | 13 | 3.2 to 4.8 | 48.5 |
-| windows | quantizer | - | 3 | 3.5 to 3.8 | 10.9 |
-| all | | | 126 | | 290.7 |
+| tune | core_droop | - | 13 | 0.7 to 0.9 | 10.5 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.7 | 1.9 |
+| windows | core_droop | - | 13 | 3.0 to 5.4 | 49.2 |
+| windows | quantizer | - | 3 | 2.6 to 2.7 | 7.8 |
+| all | | | 129 | | 371.5 |
 
 ## Use
 
