@@ -209,6 +209,11 @@ units on the integrator's inner side through a native nfet of 0.6 um a unit, and
 unit floats on that switch. Off, a unit leaks about 70 MOhm at ff_1v89_100c, so an off bit
 joins its bank below about 100 kHz.
 
+The code is static once tuned. Tuned at 27 C (code 13 at tt), the loop's products move by
+-1.3 % at 0 C and +4.3 % at 100 C, because the resistor unit rises by about 570 ppm/C and
+the capacitors do not move (project run ``make run-drift``, passives deck at tt). A release
+of rst_n at the operating temperature retunes the loop.
+
 .. list-table::
    :header-rows: 1
 

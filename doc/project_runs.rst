@@ -438,3 +438,30 @@ windows bench prints D for each reference, and the model bench prints the S offs
 corner.
 Over 0 to 100 C that is 5.2 mV, against the 5.0 mV temperature line of the DC budget.
 
+
+Tuned products over temperature
+-------------------------------
+
+``make run-drift`` runs the passives deck at tt with the code held at 13, the code that
+the tuner finds at 27 C, at 0, 27 and 100 C, on the cells of a6f2937 (banks in the loop).
+The code is static once tuned, so this is the drift of a loop tuned at 27 C.
+
+.. list-table:: Products at code 13 against their value at 27 C
+   :header-rows: 1
+
+   * - Temperature
+     - Rin C1
+     - R3 C2
+     - R4 C2
+   * - 0 C
+     - -1.24 %
+     - -1.27 %
+     - -1.25 %
+   * - 100 C
+     - +4.20 %
+     - +4.32 %
+     - +4.24 %
+
+The capacitors do not move, and the resistor unit rises by about 570 ppm/C, so a loop tuned
+at 27 C is 4.3 % slow at 100 C, more than the 3 % residual that the tune rows hold at the
+tuner's own temperature. A release of rst_n at the operating temperature retunes the loop.
