@@ -9,7 +9,7 @@ PYTHON_PACKAGES := pytest matplotlib gdstk
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
 .PHONY: all rtl cosim deps check test signoff demo tables delay gmid match switch clean
-.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-modulator
+.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift
 
 all: rtl cosim layout
 
@@ -87,7 +87,7 @@ RUN_FLAGS ?=
 SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
-project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-modulator
+project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -121,43 +121,6 @@ run-startup: all
 	mkdir -p $(RUNS)
 	$(SIM) startup $(TYPICAL) --out $(RUNS)/startup -j 1 > $(RUNS)/startup.log 2>&1 || (cat $(RUNS)/startup.log; exit 1)
 	cat $(RUNS)/startup.log
-
-# the tuner powered up beside the running modulator, and the tuner-only deck on the same models,
-# at the three corners, outside signoff: its code is compared, so its folders are kept
-KIT := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/combined
-TUNE_MODULATOR := $(RUNS)/tune_modulator
-
-# $(call kit_header,FET,RES,RESCAP,TEMP,VDD) prints one corner's models as the sign-off headers hold them
-define kit_header
-{ for switch in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do \
-	echo ".param $$switch"; done; \
-  for part in parameters_fet_$(1) parameters_res_$(2) parameters_cap_$(2) models_global models_fet \
-	models_bjt models_diodes models_resistors models_capacitors; do \
-	echo ".include $(KIT)/continuous/$$part.spice"; done; \
-  echo ".include $(KIT)/corners/$(1).spice"; echo ".include $(KIT)/corners/$(1)/specialized_cells.spice"; \
-  echo ".include $(KIT)/rescap/$(3).spice"; echo ".include $(KIT)/rescap/$(3)__lin.spice"; \
-  echo ".temp $(4)"; echo ".param vdd=$(5)"; }
-endef
-
-# $(call tune_modulator,CORNER,FET,RES,RESCAP,TEMP,VDD) runs both decks of one corner in its own folder
-define tune_modulator
-	rm -rf $(TUNE_MODULATOR)/$(1)
-	mkdir -p $(TUNE_MODULATOR)/$(1)
-	$(call kit_header,$(2),$(3),$(4),$(5),$(6)) > $(TUNE_MODULATOR)/$(1)/header.spice
-	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(TUNE_MODULATOR)/$(1)/.spiceinit
-	sed 's#\$$HEADER#$(abspath $(TUNE_MODULATOR))/$(1)/header.spice#; s#\$$ROOT#$(CURDIR)#g' \
-		tests/cases/tune_modulator.sp > $(TUNE_MODULATOR)/$(1)/tune_modulator.sp
-	sed '1a .include $(abspath $(TUNE_MODULATOR))/$(1)/header.spice' benches/tune.sp | sed 's#\$$ROOT#$(CURDIR)#g' \
-		> $(TUNE_MODULATOR)/$(1)/tune.sp
-	cd $(TUNE_MODULATOR)/$(1) && ngspice -b tune.sp > tune.log 2>&1 && ngspice -b tune_modulator.sp > tune_modulator.log 2>&1
-	@echo "$(1): tuner alone code $$(sed -n 's/^code = //p' $(TUNE_MODULATOR)/$(1)/tune.log)," \
-		"beside the modulator code $$(sed -n 's/^code = //p' $(TUNE_MODULATOR)/$(1)/tune_modulator.log)"
-endef
-
-run-tune-modulator: cosim
-	$(call tune_modulator,tt_1v80_27c,tt,nom,res_typical__cap_typical,27,1.8)
-	$(call tune_modulator,ss_1v71_0c,ss,high,res_high__cap_high,0,1.71)
-	$(call tune_modulator,ff_1v89_100c,ff,low,res_low__cap_low,100,1.89)
 
 # sizing tables, committed with their generators
 tables: gmid delay match switch

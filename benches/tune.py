@@ -11,8 +11,6 @@ import model_bench  # noqa: E402
 from bank_code import CODES, code_parameters  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-BITS = 5
-
 # decision search: the charge's lead in ns moves by at least LEAD_STEP_NS (about 5 mV at the
 # replica's end) until the comparison turns, then halves until the two readings are RESOLUTION_MV apart
 LEAD_STEP_NS = 0.25
@@ -46,9 +44,8 @@ def read_tune(log):
 
 def run_decision(folder, header, netlist, code, lead_ns):
     """The decision deck's figures for one trial at code, with the charge started lead_ns early."""
-    bits = [f".param bit{bit} = {(code >> bit) & 1}" for bit in range(BITS)]
     model_bench.write_deck("tune_decision.sp", folder, "tune_decision", header, netlist,
-                           parameters=bits + [f".param lead = {lead_ns:.6f}"])
+                           parameters=code_parameters(code) + [f".param lead = {lead_ns:.6f}"])
     return read_decision(model_bench.simulate(folder, "tune_decision"))
 
 

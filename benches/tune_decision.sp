@@ -1,5 +1,6 @@
 tune_decision: one comparison of the rc tuner at a static code, its charge started early by lead
 .include $ROOT/cells/rctune.spice
+.include $ROOT/benches/sources.spice
 
 vsupply vdda 0 {vdd}
 
@@ -20,11 +21,7 @@ breset reset 0 v = {vdd} * (1 - edge(30n) + edge(70n) - edge(t1) + edge(130n))
 bcharge charge 0 v = {vdd} * (edge(30n) - edge(50n) + edge(t1) - edge(110n))
 bstrobe strobe 0 v = {vdd} * (edge(50n) - edge(70n) + edge(110n) - edge(130n))
 vtuned tuned 0 0
-vcode0 code0 0 {bit0 * vdd}
-vcode1 code1 0 {bit1 * vdd}
-vcode2 code2 0 {bit2 * vdd}
-vcode3 code3 0 {bit3 * vdd}
-vcode4 code4 0 {bit4 * vdd}
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
 
 xtune vrefp vrefn reset charge strobe tuned code0 code1 code2 code3 code4 cmp cmpb vdda 0 rctune
 

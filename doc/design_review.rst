@@ -394,7 +394,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - rst_n is released after VDDA, the clock and the references have settled, and a
        comparison that gives no decision is repeated.
      - logic-bench cases with a comparator that decides late or never; the droop bench
-       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). The tap is now held on its own capacitor while the comparator decides, and the tune bench prints the decision error at the code (0.18, 0.19 and 0.38 mV at tt, ss and ff against a 2.2 mV budget, schematic). Beside the running modulator (make run-tune-modulator) the tuner found 13, 0 and 30 against 13, 1 and 30 alone, with the ss products between codes 0 and 1. In the whole run of 7de347e the droop bench powers up through the tuner with the modulator running and the tuner finds code 13 at tt. Met.
+       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). The tap is now held on its own capacitor while the comparator decides, and the tune bench prints the decision error at the code (0.18, 0.19 and 0.38 mV at tt, ss and ff against a 2.2 mV budget, schematic). Beside the running fixed loop (make run-tune-modulator of 6849898) the tuner found 13, 0 and 30 against 13, 1 and 30 alone, with the ss products between codes 0 and 1. In the whole run of 7de347e the droop bench powers up through the tuner with the modulator running and the tuner finds code 13 at tt. Met.
    * - R42
      - Powering every transient up through the tuner would take the whole run to about
        285 CPU-minutes.

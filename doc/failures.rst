@@ -543,7 +543,7 @@ First decision in the running modulator
    solver crossed the comparator's clock edge and its decision in one step of about 0.35 ns,
    and the StrongARM's outputs no longer followed its inputs. The decision is then
    numerical, so every deck that powers up through the tuner must keep its steps within
-   50 ps. With that limit (``make run-tune-modulator``) the tuner beside the modulator found
+   50 ps. With that limit (``make run-tune-modulator`` of 6849898, beside the fixed loop) the tuner beside the modulator found
    13 and 30 at tt and ff, as alone. At ss it found 0 against 1, because the last comparison had
    +0.65 mV of margin alone and -0.53 mV beside the modulator, whose reference currents
    move the comparison by about 1 mV. The ss products lie between those codes (code 0.6).

@@ -207,7 +207,7 @@ def test_measure_decision_gives_the_first_trials_figures(monkeypatch, tmp_path):
     assert {code for code, _ in leads} == {13}
 
 
-def test_run_decision_sets_the_code_bits_and_the_lead(monkeypatch, tmp_path):
+def test_run_decision_sets_the_code_and_the_lead(monkeypatch, tmp_path):
     written = {}
 
     def write(template, folder, name, header, netlist, **keywords):
@@ -217,8 +217,7 @@ def test_run_decision_sets_the_code_bits_and_the_lead(monkeypatch, tmp_path):
     monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_decision_known.log"))
     tune.run_decision(str(tmp_path), "header.spice", "cells.spice", 13, -0.125)
     assert written["template"] == "tune_decision.sp"
-    assert written["parameters"] == [".param bit0 = 1", ".param bit1 = 0", ".param bit2 = 1", ".param bit3 = 1",
-                                     ".param bit4 = 0", ".param lead = -0.125000"]
+    assert written["parameters"] == [".param code = 13", ".param lead = -0.125000"]
 
 
 @pytest.mark.parametrize("start", [-134.0, 106.0])
