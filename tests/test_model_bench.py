@@ -112,3 +112,13 @@ def test_error_lines_anywhere_in_a_log():
     assert model_bench.ERROR_LINE.search("fatal: out of memory")
     assert not model_bench.ERROR_LINE.search("model_error_1v65_mv = 0.4692")
     assert not model_bench.ERROR_LINE.search("dc_error_1v80_mv = -0.7291")
+
+
+def test_windows_deck_loads_out1_with_the_second_integrators_r3():
+    # the windows deck stands R3 from out1 to VCM in for the second integrator's input
+    def r3(path):
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.startswith("xr3 ")]
+        assert len(lines) == 1
+        return lines[0][4:]
+
+    assert r3(ROOT / "benches" / "windows.sp") == r3(ROOT / "cells" / "integrator2.spice")
