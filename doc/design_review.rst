@@ -421,3 +421,36 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - dc_track, droop and agreement benches, and the start-up deck. With the step at 430 to
        470 ns the droop row read 4.13 to 8.77 mV, words 4.1 mV rms, on copies of the droop
        deck at tt_1v80_27c (Design failures, Decisions under the relaxed tolerance). Met.
+   * - R45
+     - The whole run of 7de347e took 344.7 CPU-minutes on 8 cores against the 150 of R33.
+       About 125 minutes of it repeat a simulation of another bench (the agreement bench's
+       whole-modulator runs are the dc_track decks at its three rails, and the windows
+       decks of the windows and model benches are alike), and each simulation made once
+       comes to about 246 minutes.
+     - major
+     - None found. Device bypass and a longer step in the windows deck move the figures by
+       as much as the rows measure, and more Newton iterations a time point save nothing
+       (Run-time attempts). The phase generator's 163 MOSFETs, which the next issue draws,
+       are the lever left.
+     - README run-time table from each whole run; the run_time row of signoff/pending.
+   * - R46
+     - Read 0.3 ns ahead of each comparator clock, as the replay reads it, out2 sits about
+       18 mV lower before paths 2 and 3 decide than before paths 0 and 1: the thresholds
+       that split their decisions read +6 to +22 mV for paths 0 and 1 and +25 to +38 mV for
+       paths 2 and 3 over the three corners and rails (17 to 18 mV apart at each corner),
+       and within 9 mV of each other read 0.3 ns after the clock (agreement runs of the whole run of 7de347e). The model carries no
+       such kick. Reading the replay after the clock raises its error to 32 to 52 %, so the
+       kick is not the replay's whole error.
+     - minor
+     - None yet; the phase generator's drawn clocks come in the next issue.
+     - replay row in signoff/pending.
+   * - R47
+     - The droop row depends on where the step falls in the clocks' and the word's phase.
+       On the landed cells (whole run of 7de347e) copies of the droop deck with the step at
+       780 and 820 ns read 7.83 and 5.60 mV, against 9.50 mV at the bench's 800 ns. With the
+       tuned products 2 % lower they read 5.36, 4.87 and 10.97 mV.
+     - major
+     - None yet. The bench's step at 800 ns is the worst of the three phases on the landed
+       cells, and holds the row with 0.50 mV to spare. A change to the loop is judged at
+       more than one phase of the step (Margin and budget attempts, SNDR margin, attempt 6).
+     - droop row at tt_1v80_27c; copies of the droop deck at other step times.

@@ -60,6 +60,50 @@ to 59.86 dB (tt). The passives deck put 120, 68 and 191 fF at integrator1's mid 
 most 1.6 degrees at codes 0 and 31. The droop step read 19.3 mV on transistors and the
 agreement bench 4.96 mV at ff, so the banks still fail both rows.
 
+Attempt 6. The tuned products 2 % below the replica's at code 13, with one unit fewer in
+C2's fixed part (36) and four fewer in C1's (144), the tuner unchanged and the tune bench's
+targets moved with them. This follows a model sweep on the block figures of the whole run
+of 7de347e, with C1 and C2 scaled alike: at 0.98 the SNDR read 60.09, 60.43 and 60.46 dB
+at tt, ss and ff, against 59.86, 60.22 and 60.33 dB at 1.00. At tt the sweep gave 59.01,
+59.44, 59.64, 59.86, 60.09, 60.06 and 60.52 dB at 1.06 down to 0.94.
+
+Built in a work tree on cff8bf7, with the windows deck's R3 as drawn. The runs were
+``signoff sim`` of the model bench with ``--samples 0``, and of the droop, agreement, loop
+and tune benches, on the extracted quantizer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cff8bf7
+     - Products 2 % lower
+   * - Model SNDR at tt, ss, ff
+     - 59.89, 60.17, 59.95 dB
+     - 59.72, 60.55, 60.03 dB
+   * - SQNR at tt, ss, ff
+     - 59.66, 61.14, 61.30 dB
+     - 60.93, 60.91, 61.76 dB
+   * - Agreement at ff
+     - 3.75 mV
+     - 3.81 mV
+   * - Residuals at tt, ss, ff
+     - 0.00, 0.89, 1.38 % (whole run of 7de347e)
+     - 0.00, 1.16, 1.90 %
+   * - pm_int2 at ss
+     - 65.4 degrees (whole run of 7de347e)
+     - 65.45 degrees
+
+- The worst corner fell from 59.89 to 59.72 dB, so the model's response to a 2 % change
+  lies within the scatter of its three noise draws.
+- The droop step read 4.87 mV at the bench's step at 800 ns, against 9.50 mV for the
+  landed cells. Copies of the droop deck with the step at 780 and 820 ns read:
+  - products 2 % lower: 5.36 and 10.97 mV;
+  - the landed cells (the whole run of 7de347e): 7.83 and 5.60 mV.
+- The step's phase moves the droop figure by up to 6 mV, so the smaller figure at 800 ns
+  is no margin.
+
+The change was not kept.
+
 Analysis. The RC products are 25 % higher at ss and 20 % lower at ff than at tt. A lower
 R2 C1 or R4 C2 raises the in-band loop gain at ss and loses stability margin at ff, so
 every pair of zeros in the sweep leaves one of those corners near 58 to 59 dB. The SQNR
