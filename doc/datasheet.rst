@@ -252,7 +252,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 7de347e, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 4e19afc, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -292,27 +292,27 @@ the three corners. The source column says what was simulated.
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.86
-     - 59.86
-     - 60.33
+     - 59.89
+     - 59.89
+     - 60.17
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 5 mismatch samples at tt
-     - 58.06
+     - 58.20
      -
-     - 59.81
+     - 59.76
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 59.93
-     - 60.15
-     - 60.97
+     - 59.66
+     - 59.66
+     - 61.30
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 1.15
+     - 1.14
      - 1.81
-     - 3.72
+     - 3.75
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
@@ -460,7 +460,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
 
-The model's SNDR is 59.86, 60.22 and 60.33 dB and its SQNR 60.15, 59.93 and 60.97 dB at
+The model's SNDR is 59.89, 60.17 and 59.95 dB and its SQNR 59.66, 61.14 and 61.30 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -519,7 +519,7 @@ Not met
 
 Every figure that is not met stays in the project's pending list with its reason, and
 the attempts are recorded in Path spread attempts, Margin and budget attempts, Droop step
-attempts and Tune residual attempts. Every
+attempts, Tune residual attempts and Run-time attempts. Every
 row of the specification is met.
 
 The path spread reads up to 0.263 % over 10 mismatch samples at tt, with seven samples
@@ -528,7 +528,7 @@ and the far ends' tail charge, whose start the phase generator's hold inverter s
 its Rf part is 0.059 % rms. These samples are other draws than the earlier runs' (0.140 %
 at worst), because the banks and the tuner add devices to the netlist.
 
-The SNDR is 59.86 dB at tt against the project's margin of 60 dB, and 58.06 dB in
+The SNDR is 59.89 and 59.95 dB at tt and ff against the project's margin of 60 dB, and 58.20 dB in
 the worst of the five mismatch samples at tt. With C1 and C2 tuned, the corners' RC products
 lie within 1.4 % of the typical ones, and the rest of the margin lies in the loop's excess
 delay. The stretch of 62 dB is not reached at any corner.

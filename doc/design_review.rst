@@ -342,7 +342,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - C1 and C2 are a fixed part and a bank on one 5-bit code that the tuner sets at
        power-up against clk50, and the zeros are chosen for the typical products.
      - tune bench and the project rows tune_residual (every corner) and
-       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner. In the whole run of 7de347e the tuner finds codes 13, 1 and 30 at tt, ss and ff, C1 and C2 are banks on that code, tune_residual reads 0.00, 0.89 and 1.38 % and is met, and the model reads 59.86, 60.22 and 60.33 dB, so the sndr row holds at its worst corner by 1.86 dB. sndr_margin is pending at tt by 0.14 dB.
+       tune_residual_mismatch (10 samples at tt); sndr and sndr_margin at every corner. In the whole run of 4e19afc the tuner finds codes 13, 1 and 30 at tt, ss and ff, C1 and C2 are banks on that code, tune_residual reads 0.00, 0.89 and 1.38 % and is met, and the model reads 59.89, 60.17 and 59.95 dB, so the sndr row holds at its worst corner by 1.89 dB. sndr_margin is pending at tt by 0.11 dB and at ff by 0.05 dB.
    * - R35
      - With mismatch the worst of 5 samples read 57.63 dB. Over the 10 windows samples the
        charge part of the path spread was 0.079 % rms and the Rf part 0.046 %, and the worst
@@ -351,13 +351,13 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - The windows bench prints both parts of each sample's spread, and each part is
        reduced at its source.
      - windows bench prints path_spread_charge_pct and path_spread_rf_pct; path_spread and
-       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 7de347e, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.06 to 59.81 dB at each sample's own code, both pending.
+       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 4e19afc, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.20 to 59.76 dB at each sample's own code, both pending.
    * - R36
      - OTA1's pair and current sources reach the rail through a noise gain that the array's
        impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.
      - major
      - Twice the pair's gm, with the current sources' noise divided by it.
-     - noise row and noise_budget at every corner with the shares; power_budget. OTA1 at twice the pair's gm read 48.6, 47.8 and 54.2 uV at tt, ss and ff with the first banks and 49.5, 49.7 and 54.3 uV in the fixed loop, where it took the model's SNDR at ss to 57.49 dB (Margin and budget attempts, noise budget attempts 3 and 4), so it was not kept. In the whole run of 7de347e noise_budget reads 63.8 uV at ff and is pending.
+     - noise row and noise_budget at every corner with the shares; power_budget. OTA1 at twice the pair's gm read 48.6, 47.8 and 54.2 uV at tt, ss and ff with the first banks and 49.5, 49.7 and 54.3 uV in the fixed loop, where it took the model's SNDR at ss to 57.49 dB (Margin and budget attempts, noise budget attempts 3 and 4), so it was not kept. In the whole run of 4e19afc noise_budget reads 63.8 uV at ff and is pending.
    * - R37
      - At 1.80 V the DC error ran from -0.60 mV at ss (0 C) to +4.26 mV at ff (100 C), most
        of it a temperature term of about +50 uV/C that the DC budget did not carry.
@@ -370,7 +370,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - major
      - The zeros stay near 1.8 T and 1.2 T, and any change of the zeros or the switches is
        judged on the droop bench on transistors.
-     - droop row at tt on transistors for any change of the zeros or the banks. In the whole run of 7de347e the droop row reads 9.50 mV with C1 and C2 as banks at the code that the tuner finds at power-up. The banked loop's earlier failures of 9.78 to 31.3 mV were taken at reltol 3e-3 (R44). Met.
+     - droop row at tt on transistors for any change of the zeros or the banks. In the whole run of 4e19afc the droop row reads 9.50 mV with C1 and C2 as banks at the code that the tuner finds at power-up, the same as in that of 7de347e (R47 for other step phases). The banked loop's earlier failures of 9.78 to 31.3 mV were taken at reltol 3e-3 (R44). Met.
    * - R39
      - A successive approximation with its threshold at the target product truncates, which
        leaves up to one whole step of one sign.
@@ -386,7 +386,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - C1, C2, the banks, the replica and the leads from one 3 x 3 um unit cell, a copy of
        the replica's capacitor on the divider's tap, the comparator sized for its offset at
        3 sigma, and the residuals of Rin C1, R3 C2 and R4 C2 printed apart.
-     - tune bench prints the three residuals at every corner and sample. The tuner's StrongARM reads 0.73 mV of offset sigma over 20 instances (sizing/match_strongarm.txt). With the banks in a work tree the residuals were 0.00, 0.89 and 1.38 % at tt, ss and ff and 0.15 to 0.72 % over 10 samples at tt (Tune residual attempts, attempt 4). With the banks in the loop the whole run of 7de347e reads residuals of 0.00, 0.89 and 1.38 % at tt, ss and ff and at most 0.57 % over 10 samples at tt. Met.
+     - tune bench prints the three residuals at every corner and sample. The tuner's StrongARM reads 0.73 mV of offset sigma over 20 instances (sizing/match_strongarm.txt). With the banks in a work tree the residuals were 0.00, 0.89 and 1.38 % at tt, ss and ff and 0.15 to 0.72 % over 10 samples at tt (Tune residual attempts, attempt 4). With the banks in the loop the whole run of 4e19afc reads residuals of 0.00, 0.89 and 1.38 % at tt, ss and ff and at most 0.57 % over 10 samples at tt. Met.
    * - R41
      - A tuner released while the references ramp decides its top bit near 0 V and caps
        the code until the next release.
@@ -394,7 +394,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - rst_n is released after VDDA, the clock and the references have settled, and a
        comparison that gives no decision is repeated.
      - logic-bench cases with a comparator that decides late or never; the droop bench
-       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). The tap is now held on its own capacitor while the comparator decides, and the tune bench prints the decision error at the code (0.18, 0.19 and 0.38 mV at tt, ss and ff against a 2.2 mV budget, schematic). Beside the running fixed loop (make run-tune-modulator of 6849898) the tuner found 13, 0 and 30 against 13, 1 and 30 alone, with the ss products between codes 0 and 1. In the whole run of 7de347e the droop bench powers up through the tuner with the modulator running and the tuner finds code 13 at tt. Met.
+       powered up through the tuner once the banks are in the loop. The logic bench repeats a comparison that gives no decision, and a comparator that never decides leaves tuned low. In the droop bench of a work tree, which powered up through the tuner with the modulator running, the first decision came out wrong in 3 of 7 runs from kickback against the divider's tap (Design failures, First decision in the running modulator). The tap is now held on its own capacitor while the comparator decides, and the tune bench prints the decision error at the code (0.18, 0.19 and 0.38 mV at tt, ss and ff against a 2.2 mV budget, schematic). Beside the running fixed loop (make run-tune-modulator of 6849898) the tuner found 13, 0 and 30 against 13, 1 and 30 alone, with the ss products between codes 0 and 1. In the whole run of 4e19afc the droop bench powers up through the tuner with the modulator running and the tuner finds code 13 at tt. Met.
    * - R42
      - Powering every transient up through the tuner would take the whole run to about
        285 CPU-minutes.
@@ -403,7 +403,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        sets that code statically; only the droop and start-up benches power up through
        the tuner.
      - the tune bench's tuner-only deck, for each bench that will hold the banks; README
-       run-time table. Every bench that holds C1 or C2 sets the code of its own tuner deck through benches/tuned.py, and the droop bench powers up through the tuner. README run-time table from the whole run of 7de347e.
+       run-time table. Every bench that holds C1 or C2 sets the code of its own tuner deck through benches/tuned.py, and the droop bench powers up through the tuner. README run-time table from the whole run of 4e19afc.
    * - R43
      - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2
        and about 45 fF more on S2, which takes pm_int2 to 53 to 55 degrees at ss.
@@ -411,7 +411,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - The switches' capacitance is budgeted and carried in the model, and the loop deck
        takes the phase margins at the tuned code and at both ends of the code.
      - the passives deck's capacitance at each internal node and the loop deck's phase
-       margins at the code and both code ends, with the banks. With one native nfet a bank bit the loop deck reads pm2 of 65.4 to 68.9 degrees at the tuned codes in the whole run of 7de347e, and 64.4 to 70.4 degrees at codes 0 and 31 in a work tree, with 108 and 27 fF of switches at the two mids at code 13 at tt. Met.
+       margins at the code and both code ends, with the banks. With one native nfet a bank bit the loop deck reads pm2 of 65.4 to 68.9 degrees at the tuned codes in the whole run of 4e19afc, and 64.4 to 70.4 degrees at codes 0 and 31 in a work tree, with 108 and 27 fF of switches at the two mids at code 13 at tt. Met.
    * - R44
      - At reltol 3e-3 the solver stepped across the StrongARMs' regeneration and a fifth of
        the decisions at 1.70 V did not follow out2, so the droop row read 6.3 to 24.2 mV with
@@ -422,7 +422,8 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        470 ns the droop row read 4.13 to 8.77 mV, words 4.1 mV rms, on copies of the droop
        deck at tt_1v80_27c (Design failures, Decisions under the relaxed tolerance). Met.
    * - R45
-     - The whole run of 7de347e took 344.7 CPU-minutes on 8 cores against the 150 of R33.
+     - The whole run of 7de347e took 344.7 CPU-minutes on 8 cores against the 150 of R33, and
+       that of 4e19afc 350.6 with nothing else running.
        About 125 minutes of it repeat a simulation of another bench (the agreement bench's
        whole-modulator runs are the dc_track decks at its three rails, and the windows
        decks of the windows and model benches are alike), and each simulation made once

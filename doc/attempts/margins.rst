@@ -116,7 +116,10 @@ SNDR over mismatch samples
 --------------------------
 
 In the whole run of 57259f5 the five samples at tt read 57.63 to 59.61 dB, so the worst sample is 2.2 dB below the nominal run. The limit is that of the SNDR
-margin above.
+margin above. With C1 and C2 as banks, each sample at its own tuned code, the samples read
+58.06 to 59.81 dB in the whole run of 7de347e and 58.20 to 59.76 dB in that of 4e19afc,
+whose windows deck carries R3 as drawn. The worst sample, sample 2, stays 1.7 dB below the
+nominal run.
 
 Noise budget
 ------------

@@ -4,7 +4,8 @@ Run-time attempts
 The whole run of every configuration is held to 150 CPU-minutes on the machine that
 measures it (design review R33), so that a machine 1.75 times slower still ends inside
 CI's two hours on two cores. The whole run of 7de347e took 344.7 CPU-minutes on 8 cores,
-and its run-time table adds up to 371.5 minutes of runs. Every attempt below ran on this
+and its run-time table adds up to 371.5 minutes of runs; that of 4e19afc, after these
+attempts and with nothing else running, took 350.6 CPU-minutes (347.1 minutes of runs). Every attempt below ran on this
 machine (8 cores of an Intel Xeon at 2.00 GHz under KVM), on copies of that run's decks,
 with the kit's corner header and the .spiceinit that signoff writes, each ngspice on one
 thread. A rerun of that run's dc_track deck at tt_1v80_27c and 1.80 V gave the same
@@ -59,7 +60,7 @@ less than the Newton tolerance.
 
   A charge error of 4e-4 in the windows deck would be 0.4 mV of DC error in the whole
   modulator. That is a tenth of the agreement row's 4 mV, and the ff corner holds that row
-  with 0.28 mV to spare.
+  with 0.25 mV to spare (whole run of 4e19afc).
 
 Bypass was not kept in any deck. It would save about 35 of the 371.5 minutes on the
 whole-modulator runs alone, and it would make the transistors' reference less exact than

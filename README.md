@@ -32,7 +32,7 @@ tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 7de347e
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 4e19afc
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
@@ -53,9 +53,9 @@ block simulations at the same corner. Worst of the runs at each corner.
 | pm_int1, loop.pm1_deg | at least 55 deg | 88.8 | 80.9 | 111.4 | extracted quantizer as load, tuned code | met |
 | pm_int2, loop.pm2_deg | at least 55 deg | 65.8 | 65.4 | 68.9 | extracted quantizer as load, tuned code | met |
 | offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.30 | | | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 59.86 | 60.22 | 60.33 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.86 | 60.22 | 60.33 | model, extracted quantizer | printed |
-| agreement, agreement.delta_mv | at most 4 mV | 1.81 | 1.15 | 3.72 | model and extracted quantizer | met |
+| sndr, model.sndr_db | at least 58 dB | 59.89 | 60.17 | 59.95 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.89 | 60.17 | 59.95 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 1.81 | 1.14 | 3.75 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
@@ -64,9 +64,9 @@ block simulations at the same corner. Worst of the runs at each corner.
 | windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
 | windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 183.8 | 228.1 | 160.9 | extracted quantizer | met |
 | path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.263 | | | extracted quantizer; 0.112 % rms of charge and 0.059 % of Rf over the samples | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 59.86 | | | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 59.86 | 60.22 | 60.33 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 58.06 | | | model, extracted quantizer, each sample at its own code | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 59.89 | | | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 59.89 | 60.17 | 59.95 | model, extracted quantizer | pending |
+| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 58.20 | | | model, extracted quantizer, each sample at its own code | pending |
 | noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.8 | extracted quantizer | pending |
 | power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.55 | 0.71 | 0.49 | extracted quantizer | met |
@@ -77,7 +77,10 @@ block simulations at the same corner. Worst of the runs at each corner.
 | tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. The tuner finds codes 13, 1 and 30 at tt,
+datasheet. Every row of the specification is met. Against the whole run of 7de347e, the
+windows deck now loads out1 with the second integrator's R3 as drawn, in place of a narrower
+stand-in. That moved the model's SNDR by -0.38 to +0.03 dB, the agreement by at most 0.04 mV
+and the path spread's samples by at most 0.001 %. Every other figure is the same. The tuner finds codes 13, 1 and 30 at tt,
 ss and ff, 295 ns after the release of rst_n, and 13 in every mismatch sample at tt. The
 mismatch samples are other draws than in earlier runs, because the banks and the tuner add
 devices to the netlist, so the path spread's worst sample moved from 0.140 to 0.263 % with
@@ -85,7 +88,7 @@ no change to the paths. The logic and flow rows run at one corner because the fl
 its own slow and fast corners. The quantizer passes DRC and LVS. The planted faults are
 caught: OTA1's input pair at a tenth of its width by offset_sigma (4.14 mV), the second
 comb subtracting in the wrong order by logic_bench (4090 mismatches), path 2's window-ring
-NAND without its long ring input by sndr_typical (45.6 dB), two code bits swapped in the
+NAND without its long ring input by sndr_typical (45.7 dB), two code bits swapped in the
 tuner's replica bank by tune_residual (14.0 % at tt, where the code is 13) and the centre
 dummy of the resistor array strapped to S by LVS.
 
@@ -97,40 +100,49 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 7de347e took 344.7 CPU-minutes (user and
-system time of the run and every process under it) and 58.0 minutes of wall time on 8
-cores, of which its first 22 minutes shared the machine with a second whole run. That
-misses the budget of 150 CPU-minutes by more than twice. The whole run of the fixed loop at
-the default tolerance, on d7b0764, took 289.4 CPU-minutes. The banks add the tuner decks of
-every bench and the droop bench's power-up through the tuner (22 minutes against 13), and
-the default tolerance took each dc_track run from 5.2 to 6.1 minutes in the run of d4b4aa2
-to 6.7 to 9.3 here. On two cores of this speed the run would take close to three hours,
-past CI's two hours. No bench was cut to make up for it. The table is drawn by
-`python3 scripts/run_times.py build/signoff` from the file times of that run's folders. It
-gives wall minutes of each run, with up to eight runs at once and each ngspice run on one
-thread, so a run's minutes are close to its CPU minutes, and the overlap with the second run
-lengthened the first third of them. The flow runs OpenROAD on as many threads as the
-machine has, and the pip install, the layout and the tests took the rest.
+The whole run of `.ci/run` on the clean clone of 4e19afc took 350.6 CPU-minutes and 55.7
+minutes of wall time on 8 cores, with nothing else running (user and system time of the
+run and every process under it). That misses the budget of 150 CPU-minutes by more than
+twice. On two cores of this speed the run would take about three hours, past CI's two
+hours. The row stands in signoff/pending as run_time.
+
+No bench was cut to make up for it. Three attempts to make the same simulations cheaper
+are recorded in Run-time attempts:
+- device bypass, which moved the windows deck's charges by as much as the rows measure;
+- a longer step in the windows deck, which moved the window edges by 15 to 35 ps;
+- more Newton iterations a time point, which saved nothing.
+
+About 125 of the minutes are simulations that a second bench makes again, because each
+figure belongs to its own bench. The agreement bench's nine whole-modulator runs are the
+dc_track decks at its rails, and the windows decks of the windows and model benches are
+alike.
+
+The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
+that run's folders. It gives wall minutes of each run, with up to eight runs at once and
+each ngspice run on one thread, so a run's minutes are close to its CPU minutes. A
+dc_track run took 7.1 to 7.9 minutes here against 6.4 minutes with one other run beside
+it. The flow runs OpenROAD on as many threads as the machine has, and the pip install,
+the layout and the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 28.1 to 29.4 | 86.5 |
-| dc_track | core_droop | - | 15 | 6.7 to 9.3 | 124.8 |
-| droop | core_droop | - | 1 | 22.0 to 22.0 | 22.0 |
-| flow | core_droop | - | 1 | 4.2 to 4.2 | 4.2 |
-| logic | core_droop | - | 1 | 0.9 to 0.9 | 0.9 |
+| agreement | core_droop | - | 3 | 26.0 to 27.3 | 80.2 |
+| dc_track | core_droop | - | 15 | 7.1 to 7.9 | 112.4 |
+| droop | core_droop | - | 1 | 21.1 to 21.1 | 21.1 |
+| flow | core_droop | - | 1 | 4.4 to 4.4 | 4.4 |
+| logic | core_droop | - | 1 | 0.8 to 0.8 | 0.8 |
 | logic | core_droop | faults/comb_order/run | 1 | 0.9 to 0.9 | 0.9 |
-| loop | core_droop | - | 3 | 0.5 to 0.6 | 1.6 |
-| model | core_droop | - | 8 | 6.1 to 7.7 | 55.4 |
-| model | core_droop | faults/window_ring_length/run | 1 | 4.7 to 4.7 | 4.7 |
-| noise | core_droop | - | 3 | 0.2 to 0.2 | 0.6 |
+| loop | core_droop | - | 3 | 0.6 to 0.8 | 2.2 |
+| model | core_droop | - | 8 | 6.4 to 7.1 | 53.9 |
+| model | core_droop | faults/window_ring_length/run | 1 | 5.8 to 5.8 | 5.8 |
+| noise | core_droop | - | 3 | 0.3 to 0.3 | 0.8 |
 | offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
 | offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
-| tune | core_droop | - | 13 | 0.7 to 0.9 | 10.5 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.7 | 1.9 |
-| windows | core_droop | - | 13 | 3.0 to 5.4 | 49.2 |
-| windows | quantizer | - | 3 | 2.6 to 2.7 | 7.8 |
-| all | | | 129 | | 371.5 |
+| tune | core_droop | - | 13 | 0.7 to 1.0 | 10.6 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.9 | 2.2 |
+| windows | core_droop | - | 13 | 2.7 to 3.7 | 40.1 |
+| windows | quantizer | - | 3 | 3.5 to 3.8 | 11.2 |
+| all | | | 129 | | 347.1 |
 
 ## Use
 
