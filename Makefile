@@ -9,7 +9,7 @@ PYTHON_PACKAGES := pytest matplotlib gdstk
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
 .PHONY: all rtl cosim deps check test signoff demo tables delay gmid match switch clean
-.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift
+.PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch
 
 all: rtl cosim layout
 
@@ -87,7 +87,7 @@ RUN_FLAGS ?=
 SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
-project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift
+project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -121,6 +121,15 @@ run-startup: all
 	mkdir -p $(RUNS)
 	$(SIM) startup $(TYPICAL) --out $(RUNS)/startup -j 1 > $(RUNS)/startup.log 2>&1 || (cat $(RUNS)/startup.log; exit 1)
 	cat $(RUNS)/startup.log
+
+# the tune bench's mismatch samples at the extreme corners; signoff sim exits 1 when a
+# sample misses the residual, so each log must hold the mismatch row's verdict instead
+run-tune-mismatch: all
+	mkdir -p $(RUNS)
+	-$(SIM) tune --corner ss_1v71_0c --samples 10 --out $(RUNS)/tune_ss -j $(RUN_JOBS) > $(RUNS)/tune_ss.log 2>&1
+	-$(SIM) tune --corner ff_1v89_100c --samples 10 --out $(RUNS)/tune_ff -j $(RUN_JOBS) > $(RUNS)/tune_ff.log 2>&1
+	grep "^row tune_residual_mismatch" $(RUNS)/tune_ss.log
+	grep "^row tune_residual_mismatch" $(RUNS)/tune_ff.log
 
 # sizing tables, committed with their generators
 tables: gmid delay match switch

@@ -446,7 +446,7 @@ the three corners. The source column says what was simulated.
      - 0.00
      - 1.38
      - %
-     - same, from the loop's own passives at the code; 0.57 % worst of 10 mismatch samples at tt
+     - same, from the loop's own passives at the code; 0.57 % worst of 10 mismatch samples at tt; at ss one of 10 samples finds code 0 and reads 3.21 % (a project run, design review R48)
    * - Logic bench mismatches and unknown outputs after reset
      -
      - 0, 0

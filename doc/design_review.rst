@@ -116,7 +116,10 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - start-up transient ramping VDDA with the clock running, a project run (Project
        runs). Run on the cells of 27a4c77. No reference rises above VDDA in the stated
        order, and the largest 20 ns pin current before the references are up is 72 uA. The
-       datasheet states the order.
+       datasheet states the order. On the banked loop with the tuner (cells of 7fd0fa0) no
+       reference rises above VDDA either, and the largest 20 ns mean before the references
+       are up is 250 uA into VREFP. The tuner's divider lies across the references, and the
+       run does not separate its share (Project runs, Start-up on the banked loop).
    * - R12
      - The windows bench took a window from the Rf current at S. S moves by -47 to +36 mV
        at each window edge, so a dumped far end keeps every Rf above 1 % of its
@@ -455,3 +458,15 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        cells, and holds the row with 0.50 mV to spare. A change to the loop is judged at
        more than one phase of the step (Margin and budget attempts, SNDR margin, attempt 6).
      - droop row at tt_1v80_27c; copies of the droop deck at other step times.
+   * - R48
+     - The tune bench's mismatch samples run at tt alone, where the code is 13 in all ten.
+       At ss (signoff sim of the tune bench with 10 samples at ss_1v71_0c, on 7fd0fa0) nine
+       samples find code 1 with residuals of 0.83 to 0.93 %. Sample 10 finds code 0, where
+       R3 C2 reads -3.21 %, against 3 %. Near code 0 one step is one unit in 37 of C2,
+       2.7 %, and half a step of rounding, the replica's mismatch against the loop's and the
+       spread between the three products add up past 3 %. At ff all ten find code 30, with
+       1.07 to 1.52 %.
+     - major
+     - None yet. Finer steps at the low codes, or a fixed part that puts ss further from
+       code 0, are the levers.
+     - project run above; the tune_range row of signoff/pending.

@@ -1,9 +1,9 @@
 Project runs
 ============
 
-The project runs answer design review findings R8, R9, R11 and R37 and measure the effect of the
+The project runs answer design review findings R8, R9, R11, R37 and R48 and measure the effect of the
 relaxed transient tolerance. They are too long or too specific for CI and are run by make
-targets, each at the typical corner through ``signoff sim``, with every result in its own
+targets, each at the typical corner through ``signoff sim`` unless it names its corners, with every result in its own
 folder under build/runs/.
 
 .. list-table::
@@ -28,6 +28,12 @@ folder under build/runs/.
    * - ``make run-temperature``
      - dc_track at 1.80 V at 0, 27 and 100 C (R37)
      - build/runs/temperature.md
+   * - ``make run-drift``
+     - the passives deck at code 13 at 0, 27 and 100 C
+     - build/runs/drift.log
+   * - ``make run-tune-mismatch``
+     - the tune bench over 10 mismatch samples at ss_1v71_0c and ff_1v89_100c (R48)
+     - build/runs/tune_ss.log, build/runs/tune_ff.log
    * - ``make project-runs``
      - all of the above
      -
@@ -402,6 +408,48 @@ In the start-up run the references are up at 448.2 ns and the bits settle at 919
 the rail's current through Rin and Roff into the unpowered pin, with 68 uA into VCM. No
 reference rises above VDDA in this order. The run took 3.9 minutes.
 
+Start-up on the banked loop
+---------------------------
+
+``make run-startup`` on the cells of 7fd0fa0, the cells of the whole run of 4e19afc, with
+C1 and C2 as banks on the tuner's code and the extracted quantizer. The tuner and its
+logic power up with the modulator, as in the droop bench. rst_n is released at 500 ns,
+once the references are up.
+
+- The references are up at 448 ns.
+- The tuner reports tuned at 799 ns, 298.9 ns after the release, with code 13, the code of
+  the tune bench at tt.
+- The bits settle at 709.5 ns, while the tuner is still searching: the sliding mean of 46
+  samples stays within 30 mV of the rail from then on, with the banks at the tuner's trial
+  codes.
+
+Reference pin currents, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - 1 ns peak, whole run
+     - 1 ns peak before the references are up
+     - 20 ns mean before then
+   * - VREFP
+     - 756
+     - 352
+     - 250
+   * - VREFN
+     - 874
+     - 275
+     - 244
+   * - VCM
+     - 354
+     - 354
+     - 130
+
+The fixed loop in the run above peaked at 83, 119 and 190 uA over 1 ns, with at most
+72 uA as a 20 ns mean before the references were up. The tuner's divider lies across VREFP
+and VREFN and draws about 175 uA while the tuner runs (datasheet, RC tuner); this run does
+not separate its share from the loop's. No reference rises above VDDA in this order. The run took 20 minutes on one thread.
+
 DC error over temperature
 -------------------------
 
@@ -465,3 +513,35 @@ The code is static once tuned, so this is the drift of a loop tuned at 27 C.
 The capacitors do not move, and the resistor unit rises by about 570 ppm/C, so a loop tuned
 at 27 C is 4.3 % slow at 100 C, more than the 3 % residual that the tune rows hold at the
 tuner's own temperature. A release of rst_n at the operating temperature retunes the loop.
+
+
+Tuner over mismatch at ss and ff
+--------------------------------
+
+The tune_residual_mismatch row holds the tune bench's 10 samples at tt, where every sample
+finds code 13 (at most 0.57 % in the whole run of 4e19afc). The same bench ran over 10
+samples at each extreme corner on the cells of 7fd0fa0, through ``signoff sim
+signoff/core_droop.toml tune --corner ss_1v71_0c --samples 10`` and the same at
+ff_1v89_100c, three runs at once (``make run-tune-mismatch`` makes the same runs). These
+runs are not part of CI.
+
+.. list-table:: Tune bench over 10 mismatch samples
+   :header-rows: 1
+
+   * - Corner
+     - Codes found
+     - Worst residual of the 10
+     - Samples above 3 %
+   * - ss_1v71_0c
+     - 1 in nine samples, 0 in sample 10
+     - 3.21 % (R3 C2, sample 10)
+     - 1
+   * - ff_1v89_100c
+     - 30 in all ten
+     - 1.52 %
+     - 0
+
+At ss nine samples read 0.83 to 0.93 %. In sample 10 the tuner stops at code 0, where R3 C2
+is 3.21 % low. Near code 0 one step is one unit in 37 of C2 (2.7 %), so half a step of
+rounding, the replica's mismatch against the loop's and the spread between the three
+products together pass 3 % (design review R48; tune_range in signoff/pending).
