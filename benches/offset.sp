@@ -1,4 +1,5 @@
 offset: ota, ota2 and bias as unity-gain followers at vcm
+.include $ROOT/cells/integrator2.spice
 vsupply vdda 0 {vdd}
 ibias iin 0 20u
 vcm_src vcm_src 0 0.9
@@ -8,9 +9,9 @@ xbias iin ib1 ib2 vdda 0 bias
 xota1 vcm out1 out1 ib1 vdda 0 ota
 xota2 vcm out2 out2 ib2 vdda 0 ota2
 
-* r3 and the second integrator's lead as loads
-xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=1 l=306.7
-xr3b out2 vcm 0 sky130_fd_pr__res_high_po w=1 l=306.7
+* out1 carries the second integrator's r3 to its virtual ground, as in the loop; out2 has no dc load,
+* as r4 and c2 and the comparators' inputs take none
+xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
 cw_out1 out1 0 20f
 cw_out2 out2 0 30f
 

@@ -1,5 +1,6 @@
 windows: phase generator and quantizer into the first integrator, forced bits
 .include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/benches/sources.spice
 
@@ -24,8 +25,8 @@ vin3 vrefn vrefn3 0
 xquant vrail vrefn vrefp0 vrefp1 vrefp2 vrefp3 vrefn0 vrefn1 vrefn2 vrefn3 vcm s in2
 + ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b b0 b1 b2 b3 vdda 0 quantizer
 
-* second integrator input, r3 to its virtual ground, drawn as integrator2's r3
-xr3 out1 vcm 0 sky130_fd_pr__res_high_po w=0.69 l=106.3
+* second integrator input, its r3 to its virtual ground
+xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
 
 * decimator inputs, standard-cell pins and wire
 cb0 b0 0 8f

@@ -7,8 +7,8 @@ xnet out mid s code0 code1 code2 code3 code4 vdda vssa integrator1_network
 .ends integrator1
 
 .subckt integrator1_network out mid s code0 code1 code2 code3 code4 vdda vssa
-* r2 = 2.28 kOhm, r2 c1 = 1.8 T at code 13, chosen with r4 c2 over the three corners at once on the fitted model;
-* 1.6 T left the model's SNDR at 57.6 dB at ff before the tuning
+* r2 = 2.28 kOhm, r2 c1 = 1.8 T at code 13, chosen with r4 c2 over the three corners at once on the fitted model
+* and bounded by the droop row on transistors (design review R38)
 xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=12.8
 
 * c1 = 4 x (37 + code) units of 3 x 3 um, 3.97 pF at code 13 at tt

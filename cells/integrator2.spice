@@ -1,17 +1,21 @@
 * second integrator: R3 from in to s2, ota2 with C2 in series with R4 from out to s2, lead capacitor across R4
 * the loop and noise benches build it from ota2 and integrator2_network, so that they can reach mid
 
+* r3 = 50.6 kOhm, r3 c2 = 50 ns at code 13; w 0.69 follows the unit resistor over the corners (the passives
+* deck's r3 over its unit is 1.4 % low at ss and 1.5 % high at ff) and is narrow enough to keep its
+* capacitance off s2; the windows and offset decks load out1 with the same r3
+.param r3_w = 0.69 r3_l = 106.3
+
 .subckt integrator2 in out vcm ib code0 code1 code2 code3 code4 vdda vssa
 xota vcm s2 out ib vdda vssa ota2
 xnet in out mid s2 code0 code1 code2 code3 code4 vdda vssa integrator2_network
 .ends integrator2
 
 .subckt integrator2_network in out mid s2 code0 code1 code2 code3 code4 vdda vssa
-* r3 = 50.6 kOhm, r3 c2 = 50 ns at code 13; w 0.69 follows the unit resistor over the corners within 1.5 %
-* (0.35 was 3.3 % off at ff), and is still narrow enough to keep its capacitance off s2
-xr3 in s2 vssa sky130_fd_pr__res_high_po w=0.69 l=106.3
+xr3 in s2 vssa sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
 * r4 = 6.08 kOhm, r4 c2 = 1.2 T at code 13, chosen with r2 c1 over the three corners at once on the fitted model;
-* w 2 for 72 um2, so that its mismatch stays within the tuner's residual (w 1 read up to 3.4 % over 10 samples)
+* w 2 for 72 um2, so that its mismatch stays within the tuner's residual (tune bench: at most 0.57 % over 10
+* samples at tt)
 xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=36.2
 
 * c2 = 37 + code units of 3 x 3 um, 0.99 pF at code 13 at tt, so that one step is one unit
@@ -19,7 +23,7 @@ xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=36.2
 xc2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=37 mult=37
 xbank s2 mid code0 code1 code2 code3 code4 vdda vssa integrator2_bank
 
-* lead capacitor, 8 units, 0.159 pF (0.96 ns with r4 at tt), the least that keeps pm2 near 58 degrees at ss
+* lead capacitor, 8 units, 0.159 pF (0.96 ns with r4 at tt), for pm2: 65.4 degrees at ss at the tuned code (loop bench)
 xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8 mult=8
 
 * wire estimates

@@ -114,11 +114,18 @@ def test_error_lines_anywhere_in_a_log():
     assert not model_bench.ERROR_LINE.search("dc_error_1v80_mv = -0.7291")
 
 
-def test_windows_deck_loads_out1_with_the_second_integrators_r3():
-    # the windows deck stands R3 from out1 to VCM in for the second integrator's input
+@pytest.mark.parametrize("deck", ["windows.sp", "offset.sp"])
+def test_decks_load_out1_with_the_second_integrators_r3(deck):
+    # the windows and offset decks stand R3 from out1 to VCM in for the second integrator's
+    # input, with the size that integrator2.spice gives its own R3
     def r3(path):
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.startswith("xr3 ")]
+        text = Path(path).read_text()
+        lines = [line.split() for line in text.splitlines() if line.startswith("xr3 ")]
         assert len(lines) == 1
-        return lines[0][4:]
+        return text, lines[0][4:]
 
-    assert r3(ROOT / "benches" / "windows.sp") == r3(ROOT / "cells" / "integrator2.spice")
+    text, load = r3(ROOT / "benches" / deck)
+    cell, own = r3(ROOT / "cells" / "integrator2.spice")
+    assert load == own == ["sky130_fd_pr__res_high_po", "w={r3_w}", "l={r3_l}"]
+    assert ".include $ROOT/cells/integrator2.spice" in text
+    assert ".param r3_w = 0.69 r3_l = 106.3" in cell
