@@ -252,7 +252,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 4e19afc, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d81a79b, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -353,7 +353,7 @@ the three corners. The source column says what was simulated.
      - OTA and bias schematic as a unity-gain follower, tt only; limit 3
    * - OTA2 offset, sigma of 30 samples
      -
-     - 2.00
+     - 2.01
      -
      - mV
      - same; project limit 3

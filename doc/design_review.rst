@@ -406,7 +406,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        sets that code statically; only the droop and start-up benches power up through
        the tuner.
      - the tune bench's tuner-only deck, for each bench that will hold the banks; README
-       run-time table. Every bench that holds C1 or C2 sets the code of its own tuner deck through benches/tuned.py, and the droop bench powers up through the tuner. README run-time table from the whole run of 4e19afc.
+       run-time table. Every bench that holds C1 or C2 sets the code of its own tuner deck through benches/tuned.py, and the droop bench powers up through the tuner. README run-time table from the whole run of d81a79b.
    * - R43
      - A bank of switches sized by a 1 % rule puts about 50 fF on the node between R4 and C2
        and about 45 fF more on S2, which takes pm_int2 to 53 to 55 degrees at ss.
@@ -426,7 +426,8 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        deck at tt_1v80_27c (Design failures, Decisions under the relaxed tolerance). Met.
    * - R45
      - The whole run of 7de347e took 344.7 CPU-minutes on 8 cores against the 150 of R33, and
-       that of 4e19afc 350.6 with nothing else running.
+       that of 4e19afc 350.6 with nothing else running; that of d81a79b, the same but for
+       the offset deck's loads, 434.0, so one machine's time moves by a quarter from run to run.
        About 125 minutes of it repeat a simulation of another bench (the agreement bench's
        whole-modulator runs are the dc_track decks at its three rails, and the windows
        decks of the windows and model benches are alike), and each simulation made once

@@ -5,7 +5,8 @@ The whole run of every configuration is held to 150 CPU-minutes on the machine t
 measures it (design review R33), so that a machine 1.75 times slower still ends inside
 CI's two hours on two cores. The whole run of 7de347e took 344.7 CPU-minutes on 8 cores,
 and its run-time table adds up to 371.5 minutes of runs; that of 4e19afc, after these
-attempts and with nothing else running, took 350.6 CPU-minutes (347.1 minutes of runs). Every attempt below ran on this
+attempts and with nothing else running, took 350.6 CPU-minutes (347.1 minutes of runs),
+and that of d81a79b, the same but for the offset deck's loads, 434.0 CPU-minutes. Every attempt below ran on this
 machine (8 cores of an Intel Xeon at 2.00 GHz under KVM), on copies of that run's decks,
 with the kit's corner header and the .spiceinit that signoff writes, each ngspice on one
 thread. A rerun of that run's dc_track deck at tt_1v80_27c and 1.80 V gave the same

@@ -32,7 +32,7 @@ tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 4e19afc
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit d81a79b
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
@@ -70,7 +70,7 @@ block simulations at the same corner. Worst of the runs at each corner.
 | noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.8 | extracted quantizer | pending |
 | power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.55 | 0.71 | 0.49 | extracted quantizer | met |
-| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.00 | | | schematic | met |
+| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 | | | schematic | met |
 | amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.10, 0.48; 0.26, 1.76 | 0.08, 0.43; 0.26, 1.77 | 0.18, 1.15; 0.20, 1.35 | model from the loop deck | met |
 | replay, agreement.replay_error_pct | at most 10 % | 15.6 | 14.5 | 35.9 | model and extracted quantizer | pending |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
@@ -80,13 +80,14 @@ The rows in the pending state, and why they are not met, are in signoff/pending 
 datasheet. Every row of the specification is met. Against the whole run of 7de347e, the
 windows deck now loads out1 with the second integrator's R3 as drawn, in place of a narrower
 stand-in. That moved the model's SNDR by -0.38 to +0.03 dB, the agreement by at most 0.04 mV
-and the path spread's samples by at most 0.001 %. Every other figure is the same. The tuner finds codes 13, 1 and 30 at tt,
+and the path spread's samples by at most 0.001 %. The offset deck now loads OTA1 with the same R3, in place of a
+copy of the earlier 100 kOhm R3 on both outputs, which moved OTA2's offset sigma from 2.00 to 2.01 mV. Every other figure is the same. The tuner finds codes 13, 1 and 30 at tt,
 ss and ff, 295 ns after the release of rst_n, and 13 in every mismatch sample at tt. The
 mismatch samples are other draws than in earlier runs, because the banks and the tuner add
 devices to the netlist, so the path spread's worst sample moved from 0.140 to 0.263 % with
 no change to the paths. The logic and flow rows run at one corner because the flow times
 its own slow and fast corners. The quantizer passes DRC and LVS. The planted faults are
-caught: OTA1's input pair at a tenth of its width by offset_sigma (4.14 mV), the second
+caught: OTA1's input pair at a tenth of its width by offset_sigma (4.10 mV), the second
 comb subtracting in the wrong order by logic_bench (4090 mismatches), path 2's window-ring
 NAND without its long ring input by sndr_typical (45.7 dB), two code bits swapped in the
 tuner's replica bank by tune_residual (14.0 % at tt, where the code is 13) and the centre
@@ -100,10 +101,12 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 4e19afc took 350.6 CPU-minutes and 55.7
-minutes of wall time on 8 cores, with nothing else running (user and system time of the
-run and every process under it). That misses the budget of 150 CPU-minutes by more than
-twice. On two cores of this speed the run would take about three hours, past CI's two
+The whole run of `.ci/run` on the clean clone of d81a79b, with an empty HOME and CI=true,
+took 434.0 CPU-minutes and 69.4 minutes of wall time on 8 cores (user and system time of the
+run and every process under it). The same simulations, but for the offset deck's loads,
+took 350.6 CPU-minutes and 55.7 minutes in the whole run of 4e19afc an hour earlier on
+this machine, with nothing else running in either. That misses the budget of 150 CPU-minutes by more than twice. On two
+cores of this speed the run would take three to three and a half hours, past CI's two
 hours. The row stands in signoff/pending as run_time.
 
 No bench was cut to make up for it. Three attempts to make the same simulations cheaper
@@ -112,7 +115,8 @@ are recorded in Run-time attempts:
 - a longer step in the windows deck, which moved the window edges by 15 to 35 ps;
 - more Newton iterations a time point, which saved nothing.
 
-About 125 of the minutes are simulations that a second bench makes again, because each
+About a third of the minutes (125 of 371.5 in the run of 7de347e) are simulations that a
+second bench makes again, because each
 figure belongs to its own bench. The agreement bench's nine whole-modulator runs are the
 dc_track decks at its rails, and the windows decks of the windows and model benches are
 alike.
@@ -120,29 +124,29 @@ alike.
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
 that run's folders. It gives wall minutes of each run, with up to eight runs at once and
 each ngspice run on one thread, so a run's minutes are close to its CPU minutes. A
-dc_track run took 7.1 to 7.9 minutes here against 6.4 minutes with one other run beside
+dc_track run took 7.8 to 9.1 minutes here against 6.4 minutes with one other run beside
 it. The flow runs OpenROAD on as many threads as the machine has, and the pip install,
 the layout and the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 26.0 to 27.3 | 80.2 |
-| dc_track | core_droop | - | 15 | 7.1 to 7.9 | 112.4 |
-| droop | core_droop | - | 1 | 21.1 to 21.1 | 21.1 |
-| flow | core_droop | - | 1 | 4.4 to 4.4 | 4.4 |
-| logic | core_droop | - | 1 | 0.8 to 0.8 | 0.8 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.9 to 0.9 | 0.9 |
-| loop | core_droop | - | 3 | 0.6 to 0.8 | 2.2 |
-| model | core_droop | - | 8 | 6.4 to 7.1 | 53.9 |
-| model | core_droop | faults/window_ring_length/run | 1 | 5.8 to 5.8 | 5.8 |
-| noise | core_droop | - | 3 | 0.3 to 0.3 | 0.8 |
+| agreement | core_droop | - | 3 | 34.4 to 36.0 | 105.1 |
+| dc_track | core_droop | - | 15 | 7.8 to 9.1 | 127.4 |
+| droop | core_droop | - | 1 | 27.6 to 27.6 | 27.6 |
+| flow | core_droop | - | 1 | 5.7 to 5.7 | 5.7 |
+| logic | core_droop | - | 1 | 1.2 to 1.2 | 1.2 |
+| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 |
+| loop | core_droop | - | 3 | 0.8 to 0.9 | 2.4 |
+| model | core_droop | - | 8 | 7.1 to 9.2 | 65.2 |
+| model | core_droop | faults/window_ring_length/run | 1 | 7.3 to 7.3 | 7.3 |
+| noise | core_droop | - | 3 | 0.2 to 0.3 | 0.8 |
 | offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
 | offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
-| tune | core_droop | - | 13 | 0.7 to 1.0 | 10.6 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.9 | 2.2 |
-| windows | core_droop | - | 13 | 2.7 to 3.7 | 40.1 |
-| windows | quantizer | - | 3 | 3.5 to 3.8 | 11.2 |
-| all | | | 129 | | 347.1 |
+| tune | core_droop | - | 13 | 0.7 to 1.1 | 12.2 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.9 to 1.0 | 2.9 |
+| windows | core_droop | - | 13 | 4.3 to 5.1 | 60.1 |
+| windows | quantizer | - | 3 | 4.3 to 4.4 | 13.0 |
+| all | | | 129 | | 432.5 |
 
 ## Use
 
