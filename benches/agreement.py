@@ -9,9 +9,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import amplifier  # noqa: E402
+import bank_code  # noqa: E402
 import bitmean  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
+import decks  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
 from wrdata import BenchError, read_wrdata  # noqa: E402
@@ -41,9 +43,9 @@ def transistor_run(folder, header, netlist, rail, parameters):
             raise BenchError("dc_track.sp no longer sets its rail from {vrail}")
     run = os.path.join(folder, f"dc_track_{rail:.2f}")
     os.makedirs(run, exist_ok=True)
-    model_bench.write_deck("dc_track.sp", run, "dc_track", header, netlist, before_end=REPLAY_WRITE,
+    decks.write_deck("dc_track.sp", run, "dc_track", header, netlist, before_end=REPLAY_WRITE,
                            parameters=[f".param vrail = {rail}", REPLAY_SAVE] + list(parameters))
-    model_bench.simulate(run, "dc_track")
+    decks.simulate(run, "dc_track")
     return run
 
 
@@ -145,8 +147,8 @@ def compare(figures, runs):
 
 def main():
     try:
-        folder, header, netlist = model_bench.signoff_files()
-        parameters = model_bench.code_parameters(model_bench.bench_code())
+        folder, header, netlist = decks.signoff_files()
+        parameters = bank_code.code_parameters(bank_code.bench_code())
         figures = model_bench.block_simulations(folder, header, netlist, parameters)
         runs = {rail: transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
         result = compare(figures, runs)

@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,18 +13,13 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import amplifier  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
+from bank_code import bench_code, code_parameters  # noqa: E402
+from decks import signoff_files, simulate, without_mismatch, write_deck  # noqa: E402
 import kd1s  # noqa: E402
 import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-from bank_code import bench_code, code_parameters  # noqa: E402
-
-LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpath|ota|bias|phasegen|rctune)\.spice\s*$",
-                          re.IGNORECASE)
-# ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
-MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 CLOCK_SAVE = "save v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 CLOCK_WRITE = "wrdata clocks.txt v(clk200) v(ck0) v(ck1) v(ck2) v(ck3) v(vdda)"
 SAMPLES = 1 << 16
@@ -37,64 +30,11 @@ DC_RAILS = (1.65, 1.80, 1.95)
 DECKS = ("windows", "delay", "passives", "loop", "noise")
 
 
-def write_deck(template, folder, name, header, netlist, before_run=(), before_end=(), parameters=()):
-    """A copy of a bench deck that takes its cells from the netlist and its models from the header.
-
-    parameters are .param lines placed after the includes, for decks whose rows set them.
-    """
-    with open(os.path.join(ROOT, "benches", template)) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        if LEAF_INCLUDE.match(line):
-            continue
-        stripped = line.strip().lower()
-        if stripped == "run":
-            body.extend(before_run)
-        if stripped == ".endc":
-            body.extend(before_end)
-        body.append(line.replace("$ROOT", ROOT))
-    if before_run and "run" not in [line.strip().lower() for line in lines]:
-        raise BenchError(f"{template} has no run line")
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + list(parameters) + body
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(deck) + "\n")
-    return path
-
-
 def write_windows_deck(folder, header, netlist, before_run=(), before_end=(), parameters=()):
     """The windows deck with the channel currents of the gates that the netlist holds."""
     gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist))
     return write_deck("windows.sp", folder, "windows", header, netlist, gate_saves + list(before_run),
                       gate_writes + list(before_end), parameters)
-
-
-def simulate(folder, name):
-    """Run one deck in ngspice, one thread, and fail on its exit code or any error line."""
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
-    with open(log) as handle:
-        for line in handle:
-            if ERROR_LINE.search(line):
-                raise BenchError(f"{name}.sp: {line.strip()[-200:]}")
-    return log
-
-
-def without_mismatch(folder, header):
-    """The header with the kit's mismatch switched off, or the header itself when it is off."""
-    with open(header) as handle:
-        text = handle.read()
-    if not MISMATCH_ON.search(text):
-        return header
-    path = os.path.join(folder, "header_nominal.spice")
-    with open(path, "w") as handle:
-        handle.write(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
-    return path
 
 
 def block_simulations(folder, header, netlist, parameters):
@@ -186,14 +126,6 @@ def model_figures(figures, record=None):
     for rail in DC_RAILS:
         result[f"dc_error_{rail:.2f}_mv".replace(".", "v", 1)] = kd1s.dc_error_mv(quiet, rail)
     return result
-
-
-def signoff_files():
-    """Run folder, model header and cell netlist that signoff gives a command bench."""
-    try:
-        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from error
 
 
 def main():

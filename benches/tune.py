@@ -7,8 +7,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import block_figures  # noqa: E402
-import model_bench  # noqa: E402
-from bank_code import CODES, code_parameters  # noqa: E402
+import decks  # noqa: E402
+from bank_code import code_parameters, run_tuner  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 # decision search: the charge's lead in ns moves by at least LEAD_STEP_NS (about 5 mV at the
@@ -24,29 +24,11 @@ TARGET_NS = {"rin_c1": 39.503, "r3_c2": 50.196, "r4_c2": 6.0297}
 PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_c2": ("r4_kohm", "c2_pf")}
 
 
-def run_tuner(folder, header, netlist):
-    """Code and time from the release of rst_n to tuned, from the tuner-only deck run in folder."""
-    model_bench.write_deck("tune.sp", folder, "tune", header, netlist)
-    log = model_bench.simulate(folder, "tune")
-    return read_tune(log)
-
-
-def read_tune(log):
-    """Code and tuned_ns from a tune deck's log; a run that never tuned raises BenchError."""
-    printed = block_figures.read_printed(log, ["code", "tuned_ns"])
-    code, tuned_ns = printed["code"], printed["tuned_ns"]
-    if code != int(code) or not 0 <= code < CODES:
-        raise BenchError(f"{log} prints code {code:g}, not a code from 0 to {CODES - 1}")
-    if tuned_ns <= 0:
-        raise BenchError(f"{log} prints tuned_ns {tuned_ns:g}, so tuned did not rise after the release")
-    return int(code), tuned_ns
-
-
 def run_decision(folder, header, netlist, code, lead_ns):
     """The decision deck's figures for one trial at code, with the charge started lead_ns early."""
-    model_bench.write_deck("tune_decision.sp", folder, "tune_decision", header, netlist,
+    decks.write_deck("tune_decision.sp", folder, "tune_decision", header, netlist,
                            parameters=code_parameters(code) + [f".param lead = {lead_ns:.6f}"])
-    return read_decision(model_bench.simulate(folder, "tune_decision"))
+    return read_decision(decks.simulate(folder, "tune_decision"))
 
 
 def read_decision(log):
@@ -127,8 +109,8 @@ def measure_decision(folder, header, netlist, code):
 
 def measure_products(folder, header, netlist, code):
     """Rin C1, R3 C2 and R4 C2 in ns at code, from the passives deck of the loop's own cells run in folder."""
-    model_bench.write_deck("passives.sp", folder, "passives", header, netlist, parameters=code_parameters(code))
-    log = model_bench.simulate(folder, "passives")
+    decks.write_deck("passives.sp", folder, "passives", header, netlist, parameters=code_parameters(code))
+    log = decks.simulate(folder, "passives")
     return products_from(block_figures.read_printed(log, ["rin_kohm", "r3_kohm", "r4_kohm", "c1_pf", "c2_pf"]))
 
 
@@ -151,7 +133,7 @@ def residuals(products, targets=TARGET_NS):
 
 def main():
     try:
-        folder, header, netlist = model_bench.signoff_files()
+        folder, header, netlist = decks.signoff_files()
         code, tuned_ns = run_tuner(folder, header, netlist)
         decision = measure_decision(folder, header, netlist, code)
         products = measure_products(folder, header, netlist, code)

@@ -14,9 +14,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import block_figures  # noqa: E402
 import bank_code  # noqa: E402
-import model_bench  # noqa: E402
+import block_figures  # noqa: E402
+import decks  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 
@@ -68,11 +68,11 @@ def main(arguments=None):
     parser.add_argument("--parameter", action="append", default=[])
     options = parser.parse_args(arguments)
     try:
-        folder, header, netlist = model_bench.signoff_files()
+        folder, header, netlist = decks.signoff_files()
         code = bank_code.bench_code()
         lines = bank_code.code_parameters(code) + parameter_lines(options.parameter, os.environ)
-        model_bench.write_deck(f"{options.deck}.sp", folder, options.deck, header, netlist, parameters=lines)
-        log = model_bench.simulate(folder, options.deck)
+        decks.write_deck(f"{options.deck}.sp", folder, options.deck, header, netlist, parameters=lines)
+        log = decks.simulate(folder, options.deck)
         for name, value in printed_figures(log):
             print(f"{name} = {value}")
         if options.post:

@@ -6,6 +6,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import bank_code  # noqa: E402
+import decks  # noqa: E402
 import model_bench  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
@@ -13,14 +15,14 @@ from wrdata import BenchError  # noqa: E402
 
 def run(folder, header, netlist):
     """Write the deck for the gates found in netlist, simulate it and measure its windows."""
-    model_bench.write_windows_deck(folder, header, netlist, parameters=model_bench.code_parameters(model_bench.bench_code()))
-    model_bench.simulate(folder, "windows")
+    model_bench.write_windows_deck(folder, header, netlist, parameters=bank_code.code_parameters(bank_code.bench_code()))
+    decks.simulate(folder, "windows")
     return windows_post.analyse(windows_post.read_columns(os.path.join(folder, windows_post.DATA_FILE)))
 
 
 def main():
     try:
-        figures = run(*model_bench.signoff_files())
+        figures = run(*decks.signoff_files())
     except (BenchError, OSError) as error:
         print(f"windows_bench: {error}", file=sys.stderr)
         return 1

@@ -7,13 +7,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bank_code  # noqa: E402
+import decks  # noqa: E402
 import model_bench  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 
 def test_deck_takes_its_cells_from_the_netlist(tmp_path):
-    path = model_bench.write_deck("windows.sp", tmp_path, "windows", "/run/header.spice", "/run/cells.spice",
-                                  ["save v(extra)"], ["wrdata extra.txt v(extra)"])
+    path = decks.write_deck("windows.sp", tmp_path, "windows", "/run/header.spice", "/run/cells.spice",
+                            ["save v(extra)"], ["wrdata extra.txt v(extra)"])
     lines = Path(path).read_text().splitlines()
     assert lines[0].startswith("windows:")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
@@ -26,7 +28,7 @@ def test_deck_takes_its_cells_from_the_netlist(tmp_path):
 @pytest.mark.parametrize("deck", ["windows.sp", "passives.sp", "loop.sp", "noise.sp"])
 def test_block_decks_take_the_bench_code(tmp_path, monkeypatch, deck):
     monkeypatch.setenv("SIGNOFF_CODE", "5")
-    path = model_bench.write_deck(deck, tmp_path, "deck", "h", "n", parameters=model_bench.code_parameters(model_bench.bench_code()))
+    path = decks.write_deck(deck, tmp_path, "deck", "h", "n", parameters=bank_code.code_parameters(bank_code.bench_code()))
     lines = Path(path).read_text().splitlines()
     code = [index for index, line in enumerate(lines) if line.startswith("xcode ")]
     assert lines.index(".param code = 5") < code[0] and len(code) == 1
@@ -38,25 +40,25 @@ def test_block_decks_need_the_code(monkeypatch):
     for name in ("SIGNOFF_CODE", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_DIR"):
-        model_bench.bench_code()
+        bank_code.bench_code()
     monkeypatch.setenv("SIGNOFF_CODE", "32")
     with pytest.raises(BenchError, match="32"):
-        model_bench.bench_code()
+        bank_code.bench_code()
 
 
 def test_deck_without_a_run_line_fails(tmp_path):
     with pytest.raises(BenchError, match="run"):
-        model_bench.write_deck("passives.sp", tmp_path, "passives", "h", "n", ["save v(extra)"])
+        decks.write_deck("passives.sp", tmp_path, "passives", "h", "n", ["save v(extra)"])
 
 
 def test_mismatch_is_switched_off_for_the_amplifier_decks(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=2\n")
-    nominal = Path(model_bench.without_mismatch(tmp_path, header))
+    nominal = Path(decks.without_mismatch(tmp_path, header))
     assert nominal != header
     assert nominal.read_text() == "* tt sample 2\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=2\n"
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
-    assert Path(model_bench.without_mismatch(tmp_path, header)) == header
+    assert Path(decks.without_mismatch(tmp_path, header)) == header
 
 
 def loop_table(path, garble=False):
@@ -107,11 +109,11 @@ def test_garbled_loop_table_fails(tmp_path):
 
 
 def test_error_lines_anywhere_in_a_log():
-    assert model_bench.ERROR_LINE.search("Error: no such vector @m.xquant.x9.msky130_fd_pr__nfet_01v8[id]")
-    assert model_bench.ERROR_LINE.search("Reference value :  1.66e-07\r  error: vector @m.x1[id] not found")
-    assert model_bench.ERROR_LINE.search("fatal: out of memory")
-    assert not model_bench.ERROR_LINE.search("model_error_1v65_mv = 0.4692")
-    assert not model_bench.ERROR_LINE.search("dc_error_1v80_mv = -0.7291")
+    assert decks.ERROR_LINE.search("Error: no such vector @m.xquant.x9.msky130_fd_pr__nfet_01v8[id]")
+    assert decks.ERROR_LINE.search("Reference value :  1.66e-07\r  error: vector @m.x1[id] not found")
+    assert decks.ERROR_LINE.search("fatal: out of memory")
+    assert not decks.ERROR_LINE.search("model_error_1v65_mv = 0.4692")
+    assert not decks.ERROR_LINE.search("dc_error_1v80_mv = -0.7291")
 
 
 @pytest.mark.parametrize("deck", ["windows.sp", "offset.sp"])

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bank_code  # noqa: E402
 import tune  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
@@ -20,33 +21,33 @@ def log_with(tmp_path, text):
 
 
 def test_code_and_time_from_a_tuned_run():
-    assert tune.read_tune(str(CASES / "tune_known.log")) == (13, pytest.approx(295.1027))
+    assert bank_code.read_tune(str(CASES / "tune_known.log")) == (13, pytest.approx(295.1027))
 
 
 def test_a_run_that_never_tuned_fails():
     with pytest.raises(BenchError, match="tuned_ns"):
-        tune.read_tune(str(CASES / "tune_untuned.log"))
+        bank_code.read_tune(str(CASES / "tune_untuned.log"))
 
 
 def test_a_garbled_code_fails():
     with pytest.raises(BenchError):
-        tune.read_tune(str(CASES / "tune_garbled.log"))
+        bank_code.read_tune(str(CASES / "tune_garbled.log"))
 
 
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(BenchError):
-        tune.read_tune(str(tmp_path / "tune.log"))
+        bank_code.read_tune(str(tmp_path / "tune.log"))
 
 
 @pytest.mark.parametrize("code", ["13.5", "32", "-1"])
 def test_a_code_off_the_range_fails(tmp_path, code):
     with pytest.raises(BenchError, match="code"):
-        tune.read_tune(log_with(tmp_path, f"code = {code}\ntuned_ns = 295.1\n"))
+        bank_code.read_tune(log_with(tmp_path, f"code = {code}\ntuned_ns = 295.1\n"))
 
 
 def test_tuned_before_the_release_fails(tmp_path):
     with pytest.raises(BenchError, match="tuned_ns"):
-        tune.read_tune(log_with(tmp_path, "code = 13\ntuned_ns = -5.0\n"))
+        bank_code.read_tune(log_with(tmp_path, "code = 13\ntuned_ns = -5.0\n"))
 
 
 def test_residuals_known_answer():
@@ -89,27 +90,27 @@ def test_products_come_from_the_loops_cells_at_the_code(monkeypatch, tmp_path, c
     def write(template, folder, name, header, netlist, **keywords):
         written.update(template=template, parameters=keywords.get("parameters"))
 
-    monkeypatch.setattr(tune.model_bench, "write_deck", write)
-    monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_products_known.log"))
+    monkeypatch.setattr(tune.decks, "write_deck", write)
+    monkeypatch.setattr(tune.decks, "simulate", lambda folder, name: str(CASES / "tune_products_known.log"))
     products = tune.measure_products(str(tmp_path), "header.spice", "cells.spice", code)
     assert written == {"template": "passives.sp", "parameters": [f".param code = {code}"]}
     assert products == pytest.approx({"rin_c1": 40.0, "r3_c2": 50.0, "r4_c2": 6.0})
 
 
 def deck_that_logs(monkeypatch, case):
-    monkeypatch.setattr(tune.model_bench, "write_deck", lambda *arguments, **keywords: None)
-    monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / case))
+    monkeypatch.setattr(tune.decks, "write_deck", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(tune.decks, "simulate", lambda folder, name: str(CASES / case))
 
 
 def test_run_tuner_gives_the_code_and_the_time(monkeypatch, tmp_path):
     deck_that_logs(monkeypatch, "tune_known.log")
-    assert tune.run_tuner(str(tmp_path), "header.spice", "cells.spice") == (13, pytest.approx(295.1027))
+    assert bank_code.run_tuner(str(tmp_path), "header.spice", "cells.spice") == (13, pytest.approx(295.1027))
 
 
 def test_run_tuner_fails_when_the_deck_never_tunes(monkeypatch, tmp_path):
     deck_that_logs(monkeypatch, "tune_untuned.log")
     with pytest.raises(BenchError):
-        tune.run_tuner(str(tmp_path), "header.spice", "cells.spice")
+        bank_code.run_tuner(str(tmp_path), "header.spice", "cells.spice")
 
 
 def test_decision_figures_from_a_trial():
@@ -213,8 +214,8 @@ def test_run_decision_sets_the_code_and_the_lead(monkeypatch, tmp_path):
     def write(template, folder, name, header, netlist, **keywords):
         written.update(template=template, parameters=keywords.get("parameters"))
 
-    monkeypatch.setattr(tune.model_bench, "write_deck", write)
-    monkeypatch.setattr(tune.model_bench, "simulate", lambda folder, name: str(CASES / "tune_decision_known.log"))
+    monkeypatch.setattr(tune.decks, "write_deck", write)
+    monkeypatch.setattr(tune.decks, "simulate", lambda folder, name: str(CASES / "tune_decision_known.log"))
     tune.run_decision(str(tmp_path), "header.spice", "cells.spice", 13, -0.125)
     assert written["template"] == "tune_decision.sp"
     assert written["parameters"] == [".param code = 13", ".param lead = -0.125000"]
