@@ -16,6 +16,7 @@ import blocks  # noqa: E402
 import decks  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
+import path_balance  # noqa: E402
 from wrdata import BenchError, read_wrdata  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -23,9 +24,8 @@ import numpy as np  # noqa: E402
 RAILS = (1.65, 1.80, 1.95)
 # a latch reads as its sample's bit from 4.5 ns after its comparator clock rises to the next rise
 BIT_AFTER = 4.5e-9
-# out2 is compared ahead of each comparator clock's rise, because the previous comparator's
-# reset and this one's clock kick out2 by about 10 mV for half a nanosecond, which the model
-# does not carry
+# out2 is compared ahead of each comparator clock's rise, because the clock kicks out2 for
+# about half a nanosecond, which the model does not carry
 READ_AHEAD = 0.3e-9
 LEAST_SAMPLES = 100
 RAIL_LINE = re.compile(r"^xsrc .*\brail=\{vrail\}", re.MULTILINE)
@@ -113,12 +113,6 @@ def replay_error_pct(model_out2, transistor_out2, instants):
     return 100 * float(np.sqrt(np.mean(residual ** 2)) / swing)
 
 
-def replay(loop, run, rail, ahead=READ_AHEAD):
-    """The model's loop driven by a whole-modulator run's own bits, its error in % of out2's swing."""
-    instants, bits, out2 = transistor_samples(read_replay(os.path.join(run, "replay.txt")), ahead)
-    return replay_error_pct(kd1s.replay(loop, rail, bits, ahead), out2 - loop.vcm, instants)
-
-
 def agreement(model_errors, transistor_errors):
     """Largest magnitude of the model's error less the transistors', over the rails both have."""
     if sorted(model_errors) != sorted(transistor_errors) or not model_errors:
@@ -128,13 +122,23 @@ def agreement(model_errors, transistor_errors):
 
 def compare(figures, runs):
     """Figures of the model against the transistors' runs, one run folder for each rail."""
+    # the transient decks carry no noise sources, so the model runs without its .noise estimate
     loop = blocks.loop_from_figures(figures, noise=False)
     result = {}
     transistor_errors, model_errors, replays = {}, {}, {}
+    decisions, words, model_words = {}, {}, {}
+    samples, measured_rails = {}, {}
     for rail, run in runs.items():
-        transistor_errors[rail], measured_rail = transistor_error_mv(run)
+        transistor_errors[rail], measured_rails[rail] = transistor_error_mv(run)
+        samples[rail] = transistor_samples(read_replay(os.path.join(run, "replay.txt")))
+        _, bits, out2 = samples[rail]
+        decisions[rail] = (bits, out2 - loop.vcm)
+        words[rail] = path_balance.word_rms_mv(bits)
+    for rail, (instants, bits, out2) in samples.items():
         model_errors[rail] = kd1s.dc_error_mv(loop, rail)
-        replays[rail] = replay(loop, run, measured_rail)
+        replays[rail] = replay_error_pct(kd1s.replay(loop, measured_rails[rail], bits, READ_AHEAD),
+                                         out2 - loop.vcm, instants)
+        model_words[rail] = path_balance.model_word_rms_mv(loop, measured_rails[rail])
     for rail in runs:
         label = f"{rail:.2f}".replace(".", "v")
         result[f"model_error_{label}_mv"] = model_errors[rail]
@@ -142,6 +146,32 @@ def compare(figures, runs):
         result[f"replay_error_{label}_pct"] = replays[rail]
     result["delta_mv"] = agreement(model_errors, transistor_errors)
     result["replay_error_pct"] = max(replays.values())
+    result.update(balance_figures(decisions, words, model_words))
+    return result
+
+
+def balance_figures(decisions, words, model_words):
+    """Thresholds and bit means of the paths, and the word rms of transistors and model, at the same rails."""
+    result = {}
+    relative, misread = path_balance.thresholds(decisions)
+    for path in range(kd1s.PATHS):
+        result[f"threshold{path}_mv"] = 1e3 * relative[path]
+        result[f"misread{path}"] = misread[path]
+    result["threshold_spread_mv"] = 1e3 * path_balance.spread(relative)
+    pooled, means = path_balance.bit_means(decisions)
+    for path in range(kd1s.PATHS):
+        result[f"bitmean{path}"] = pooled[path]
+        for rail in decisions:
+            result[f"bitmean{path}_{rail:.2f}".replace(".", "v")] = means[rail][path]
+    for rail in words:
+        label = f"{rail:.2f}".replace(".", "v")
+        result[f"word_rms_{label}_mv"] = words[rail]
+        result[f"model_word_rms_{label}_mv"] = model_words[rail]
+    result["word_rms_mv"] = path_balance.pooled_rms(words.values())
+    result["model_word_rms_mv"] = path_balance.pooled_rms(model_words.values())
+    if result["model_word_rms_mv"] <= 0:
+        raise BenchError("the model's words do not move")
+    result["word_ratio"] = result["word_rms_mv"] / result["model_word_rms_mv"]
     return result
 
 

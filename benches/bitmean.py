@@ -13,7 +13,7 @@ COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
 
 
 def bit_sequence(columns):
-    """Bits in sampling order, from rows taken 3.5 ns after each clk200 edge.
+    """Bits in sampling order, from rows taken 2.5 ns after each clk200 edge.
 
     The path whose clock is high holds the sample of its row, so exactly one clock must be high.
     """

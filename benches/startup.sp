@@ -65,7 +65,7 @@ ccmpb cmpb 0 2f
 + i(vrefp_src) i(vrefn_src) i(vcm_src) v(vrefp_src) v(vrefn_src) v(vcm_src) v(rst_n) v(tuned)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 * steps of at most 50 ps, so that the tuner's decisions beside the running modulator follow its inputs
-.tran 5n 2504.5n 4.5n 50p uic
+.tran 5n 2503.5n 3.5n 50p uic
 
 .control
 set num_threads=1

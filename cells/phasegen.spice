@@ -65,27 +65,20 @@ xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s
 * the inverter is sized for the widened window register
 xclkn clk clkn vdda vssa pg_inv wn={1.5*register_s} wp={3.0*register_s}
 
+* the comparator clocks take an inverse of their own, so that the window register's clock keeps its load
+* x4 into the four clock gates and wire, about 30 fF
+xclkc clk clkc vdda vssa pg_inv wn=2.0 wp=4.0
+
 * wire estimates
 cw_clk clk vssa 5f
 cw_clkn clkn vssa 5f
+cw_clkc clkc vssa 5f
 
 * johnson counter, state k = 0 1 2 3 is q1 q2 = 00 10 11 01, every state legal
 xcnta q2 clk q1 vdda vssa pg_tspc
 xcntb q1 clk q2b vdda vssa pg_tspc
 xq1b q1 q1b vdda vssa pg_inv wn=0.5 wp=1.0
 xq2 q2b q2 vdda vssa pg_inv wn=0.5 wp=1.0
-
-* comparator clocks, one state each, from the complementary literals
-xck0 q1 q2 ck0 vdda vssa pg_nor2 wn=1.0 wp=4.0
-xck1 q1b q2 ck1 vdda vssa pg_nor2 wn=1.0 wp=4.0
-xck2 q1b q2b ck2 vdda vssa pg_nor2 wn=1.0 wp=4.0
-xck3 q1 q2b ck3 vdda vssa pg_nor2 wn=1.0 wp=4.0
-
-* wire estimates
-cw_ck0 ck0 vssa 10f
-cw_ck1 ck1 vssa 10f
-cw_ck2 ck2 vssa 10f
-cw_ck3 ck3 vssa 10f
 
 * window register, the counter state half a clock later
 * one flop for each literal, so that every window closes on the falling edge of a flop output
@@ -132,6 +125,22 @@ cw_w0b w0b vssa 10f
 cw_w1b w1b vssa 10f
 cw_w2b w2b vssa 10f
 cw_w3b w3b vssa 10f
+
+* comparator clocks, clock k is clk while window k-1 is still open
+* every clock rises from the same clk edge through equal gates and falls with clk, 2.5 ns before
+* the next rises, so no comparator samples while another is clocked or resetting
+* the ring outputs change only while clkc is high, so the clocks cannot glitch, and each carries one gate
+* x2 from the delay tables into a comparator clock and wire, about 40 fF, with clkc next to the output
+xck0 clkc n3 ck0 vdda vssa pg_nor2 wn=1.0 wp=4.0
+xck1 clkc n0 ck1 vdda vssa pg_nor2 wn=1.0 wp=4.0
+xck2 clkc n1 ck2 vdda vssa pg_nor2 wn=1.0 wp=4.0
+xck3 clkc n2 ck3 vdda vssa pg_nor2 wn=1.0 wp=4.0
+
+* wire estimates
+cw_ck0 ck0 vssa 10f
+cw_ck1 ck1 vssa 10f
+cw_ck2 ck2 vssa 10f
+cw_ck3 ck3 vssa 10f
 
 * far end k held at vcm while window k is closed, break-before-make at both edges
 * a skewed inverter lets the hold go as soon as the ring opens window k, a gate ahead of the

@@ -116,3 +116,185 @@ def test_replay_with_an_inverted_path_is_worse():
     flipped[1::4] ^= 1
     wrong = agreement.replay_error_pct(kd1s.replay(loop, 1.80, flipped, agreement.READ_AHEAD), sampled, instants)
     assert true < 1e-6 and wrong > 20
+
+
+import bitmean  # noqa: E402
+import path_balance  # noqa: E402
+
+RAILS = (1.65, 1.80, 1.95)
+
+
+def model_decisions(loop, rails=RAILS, samples=200, settle=40):
+    """The model's bits and out2 read ahead of each sample, as the transistor runs give them."""
+    decisions = {}
+    for rail in rails:
+        sampled = []
+        bits, _, _ = kd1s.simulate(loop, rail, settle + samples, sampled=sampled, ahead=agreement.READ_AHEAD)
+        decisions[rail] = (bits[settle:], np.array(sampled[settle:settle + samples]))
+    return decisions
+
+
+def ramp_decisions(offsets, step=0.5e-3):
+    """Every path sees out2 on a fine ramp and decides 1 above its own threshold."""
+    levels = np.repeat(np.arange(-0.05, 0.05, step), kd1s.PATHS) + 0.1 * step
+    thresholds = np.tile(offsets, len(levels) // kd1s.PATHS)
+    return {1.80: ((levels > thresholds).astype(int), levels)}
+
+
+def test_ideal_loop_at_half_scale_has_no_spread():
+    loop = kd1s.Loop()
+    rail = kd1s.ideal_rail(loop, 0.5)
+    decisions = model_decisions(loop, rails=(rail,), settle=200)
+    bits = decisions[rail][0]
+    # every path decides one way, so each interval is open on one side
+    assert [bits[path::4].mean() for path in range(4)] in ([0, 1, 1, 0], [1, 1, 0, 0], [1, 0, 0, 1], [0, 0, 1, 1])
+    relative, misread = path_balance.thresholds(decisions)
+    assert path_balance.spread(relative) == 0 and misread == [0, 0, 0, 0]
+
+
+def test_pattern_by_hand_has_no_spread():
+    bits = np.array([1, 1, 0, 0] * 50)
+    levels = np.where(bits == 1, 0.012, -0.004) + 1e-4 * np.arange(200) % 3e-4
+    relative, _ = path_balance.thresholds({1.80: (bits, levels)})
+    assert np.all(relative == 0)
+
+
+def test_offset_on_two_paths_fails():
+    base = blocks.loop_from_figures(FIGURES, noise=False)
+    for offsets in ([0, 0, 20e-3, 20e-3], [20e-3, 20e-3, 0, 0]):
+        relative, _ = path_balance.thresholds(model_decisions(base.with_values(comparator_offset=np.array(offsets))))
+        assert path_balance.spread(relative) == pytest.approx(10e-3, abs=1.5e-3)
+        assert np.all(np.sign(relative) == np.where(np.array(offsets) > 0, 1, -1))
+
+
+def test_model_without_offset_passes():
+    relative, _ = path_balance.thresholds(model_decisions(blocks.loop_from_figures(FIGURES, noise=False)))
+    assert path_balance.spread(relative) < 1e-3
+
+
+def test_unequal_offsets_in_both_orders():
+    for offsets, worst in (([0, 8e-3, 0, -4e-3], 1), ([-4e-3, 0, 8e-3, 0], 2), ([0, 4e-3, 0, -8e-3], 3)):
+        relative, misread = path_balance.thresholds(ramp_decisions(offsets))
+        known = np.array(offsets) - np.mean(offsets)
+        assert relative == pytest.approx(known, abs=0.6e-3)
+        assert path_balance.spread(relative) == pytest.approx(7e-3, abs=0.6e-3)
+        assert int(np.argmax(np.abs(relative))) == worst and misread == [0, 0, 0, 0]
+
+
+def test_inverted_sign_fails():
+    decisions = model_decisions(blocks.loop_from_figures(FIGURES, noise=False))
+    with pytest.raises(BenchError, match="inverted"):
+        path_balance.thresholds({rail: (1 - bits, levels) for rail, (bits, levels) in decisions.items()})
+    with pytest.raises(BenchError, match="inverted"):
+        path_balance.thresholds({rail: (bits, -levels) for rail, (bits, levels) in decisions.items()})
+    flipped = {}
+    for rail, (bits, levels) in decisions.items():
+        bits = bits.copy()
+        bits[2::4] ^= 1
+        flipped[rail] = (bits, levels)
+    with pytest.raises(BenchError, match="path 2"):
+        path_balance.thresholds(flipped)
+
+
+def test_decisions_that_cannot_be_judged_fail():
+    levels = np.linspace(-0.05, 0.05, 200)
+    with pytest.raises(BenchError, match="sign"):
+        path_balance.thresholds({1.80: (np.ones(200, dtype=int), levels)})
+    with pytest.raises(BenchError, match="fewer"):
+        path_balance.thresholds({1.80: ((levels[:40] > 0).astype(int), levels[:40])})
+    with pytest.raises(BenchError, match="pair"):
+        path_balance.thresholds({1.80: ((levels > 0).astype(int), levels[:-1])})
+    with pytest.raises(BenchError, match="neither"):
+        path_balance.thresholds({1.80: (2 * (levels > 0), levels)})
+    with pytest.raises(BenchError, match="number"):
+        path_balance.thresholds({1.80: ((levels > 0).astype(int), np.where(levels > 0.04, np.nan, levels))})
+    with pytest.raises(BenchError):
+        path_balance.thresholds({})
+
+
+def test_bit_means_per_path_and_pooled():
+    pooled, means = path_balance.bit_means({1.65: (np.array([1, 0, 0, 0] * 30), None),
+                                            1.95: (np.array([1, 1, 1, 0] * 10), None)})
+    assert means[1.65] == [1, 0, 0, 0] and means[1.95] == [1, 1, 1, 0]
+    assert pooled == pytest.approx([1, 0.25, 0.25, 0])
+
+
+# a square wave of 16 ones and 16 zeros, on the word boundaries, gives words of
+# 816 + 560 = 1376 and 4096 - 1376 = 2720 in turn, so 672 / 4096 V about their mean
+SQUARE = np.tile(np.repeat([1, 0], 16), 8)
+SQUARE_RMS_MV = 1e3 * 672 / 4096
+
+
+def test_word_rms_of_a_square_wave():
+    assert path_balance.word_rms_mv(SQUARE) == pytest.approx(SQUARE_RMS_MV, rel=1e-9)
+    # a period of four leaves every filled word the same
+    assert path_balance.word_rms_mv(np.tile([1, 0, 0, 0], 64)) == 0
+
+
+def test_word_rms_pools_the_rails_mean_squares():
+    words = {rail: path_balance.word_rms_mv(bits) for rail, bits in
+             zip(RAILS, (SQUARE, np.tile([1, 0, 0, 0], 64), SQUARE))}
+    # the mean of the rms (109 mV) or the rms of every word about one mean (178 mV) would miss
+    assert path_balance.pooled_rms(words.values()) == pytest.approx(SQUARE_RMS_MV * np.sqrt(2 / 3), rel=0.1)
+
+
+def test_word_rms_of_a_short_or_garbled_run_fails():
+    with pytest.raises(BenchError, match="filled words"):
+        path_balance.word_rms_mv(SQUARE[:150])
+    with pytest.raises(BenchError):
+        path_balance.word_rms_mv(2 * SQUARE)
+    with pytest.raises(BenchError):
+        path_balance.pooled_rms([])
+    with pytest.raises(BenchError):
+        path_balance.pooled_rms([1.0, np.nan])
+
+
+def test_model_word_rms_settles_over_enough_samples():
+    assert path_balance.MODEL_SAMPLES >= 4000 and path_balance.MODEL_SETTLE % kd1s.PATHS == 0
+    # the ideal loop's period-four pattern at half scale leaves the word still
+    loop = kd1s.Loop()
+    assert path_balance.model_word_rms_mv(loop, kd1s.ideal_rail(loop, 0.5), samples=400) == 0
+
+
+def bits_table(path, bits, rail, vdd=1.8):
+    """A dc_track bits.txt, one row 2.5 ns after each clk200 edge."""
+    rows = len(bits)
+    time = np.arange(rows) * kd1s.PERIOD + 2.5e-9
+    columns = {"vrail": np.full(rows, rail), "vdda": np.full(rows, vdd)}
+    for lane in range(4):
+        columns[f"ck{lane}"] = np.where(np.arange(rows) % 4 == lane, vdd, 0.0)
+        columns[f"b{lane}"] = vdd * np.asarray(bits, dtype=float)
+    np.savetxt(path, np.column_stack([part for name in bitmean.COLUMNS for part in (time, columns[name])]))
+
+
+def model_runs(folder, loop):
+    """Run folders whose bits and out2 are the model's own, at the three rails."""
+    runs = {}
+    for rail, (bits, levels) in model_decisions(loop).items():
+        run = folder / f"dc_track_{rail:.2f}"
+        run.mkdir()
+        bits_table(run / "bits.txt", bits, rail)
+        instants = np.arange(len(bits)) * kd1s.PERIOD
+        replay_table(run / "replay.txt", bits, lambda time: np.interp(time, instants, levels + loop.vcm), step=0.1e-9)
+        runs[rail] = str(run)
+    return runs
+
+
+def test_compare_prints_the_paths_and_the_words(tmp_path):
+    offset = blocks.loop_from_figures(FIGURES, noise=False).with_values(comparator_offset=np.array([0, 0, 0.02, 0.02]))
+    runs = model_runs(tmp_path, offset)
+    result = agreement.compare(FIGURES, runs)
+    assert result["threshold_spread_mv"] == pytest.approx(10, abs=1.5)
+    assert result["threshold2_mv"] > 0 and result["threshold0_mv"] < 0
+    assert result["bitmean0"] == pytest.approx(np.mean([result[f"bitmean0_{label}"] for label in ("1v65", "1v80", "1v95")]))
+    squares = [result[f"word_rms_{label}_mv"] ** 2 for label in ("1v65", "1v80", "1v95")]
+    assert result["word_rms_mv"] == pytest.approx(np.sqrt(np.mean(squares)))
+    assert result["word_ratio"] == pytest.approx(result["word_rms_mv"] / result["model_word_rms_mv"])
+
+    os.remove(os.path.join(runs[1.80], "replay.txt"))
+    with pytest.raises(BenchError, match="missing"):
+        agreement.compare(FIGURES, runs)
+    with open(os.path.join(runs[1.80], "replay.txt"), "w") as handle:
+        handle.write(open(os.path.join(ROOT, "tests", "cases", "replay_garbled.txt")).read())
+    with pytest.raises(BenchError, match="garbled"):
+        agreement.compare(FIGURES, runs)

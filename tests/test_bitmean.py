@@ -19,7 +19,7 @@ def write_bits(folder, bits, rail, vdda=1.8, first_path=0, extra_clock=None):
         held = [0.0] * 4
         held[path] = vdda * bit
         values = clocks + held + [rail, vdda]
-        time = 204.5e-9 + 5e-9 * n
+        time = 203.5e-9 + 5e-9 * n
         rows.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
     with open(os.path.join(folder, "bits.txt"), "w") as handle:
         handle.write("\n".join(rows) + "\n")

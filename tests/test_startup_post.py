@@ -7,7 +7,7 @@ from postrun import run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-FIRST = 4.5e-9
+FIRST = 3.5e-9
 
 
 def write_bits(folder, bits, rail=1.80, vdda=1.8):
