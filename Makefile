@@ -10,6 +10,7 @@ export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
 .PHONY: all rtl cosim deps check test signoff demo tables delay gmid match switch clean
 .PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch
+.PHONY: run-droop-worst run-tones
 
 all: rtl cosim layout
 
@@ -87,7 +88,8 @@ RUN_FLAGS ?=
 SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
-project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch
+project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch \
+	run-droop-worst run-tones
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -130,6 +132,38 @@ run-tune-mismatch: all
 	-$(SIM) tune --corner ff_1v89_100c --samples 10 --out $(RUNS)/tune_ff -j $(RUN_JOBS) > $(RUNS)/tune_ff.log 2>&1
 	grep "^row tune_residual_mismatch" $(RUNS)/tune_ss.log
 	grep "^row tune_residual_mismatch" $(RUNS)/tune_ff.log
+
+# the model bench's worst droop step time at tt, then the droop deck on transistors at that step;
+# signoff sim exits 1 when a row misses, so each log must hold the figure instead
+run-droop-worst: all
+	mkdir -p $(RUNS)
+	-$(SIM) model $(TYPICAL) --samples 0 -j 1 --out $(RUNS)/droop_worst_model > $(RUNS)/droop_worst_model.log 2>&1
+	grep "^droop_" $(RUNS)/droop_worst_model/spec/model/tt_1v80_27c/command.log
+	step=$$(sed -n 's/^droop_worst_step_ns = //p' $(RUNS)/droop_worst_model/spec/model/tt_1v80_27c/command.log); \
+	test -n "$$step" || exit 1; \
+	$(SIM) droop $(TYPICAL) --at step_at=$${step}n --out $(RUNS)/droop_worst -j 1 > $(RUNS)/droop_worst.log 2>&1; \
+	grep "step_at_ns\|first_word_ns\|track_error_mv" $(RUNS)/droop_worst/spec/droop/tt_1v80_27c_step_at_*/post.log
+
+# tone records on transistors at each corner beside the model's records of the same length;
+# MODEL_RUN=FOLDER takes the model bench's runs from an earlier run in place of new ones, and
+# TONE_SAMPLES=512 makes a short record
+TONE_CORNERS ?= tt_1v80_27c ss_1v71_0c ff_1v89_100c
+TONE_SAMPLES ?= 2048
+TONE_PHASE ?= 0
+MODEL_RUN ?=
+space := $(empty) $(empty)
+tone_corners := $(subst $(space),$(comma),$(strip $(TONE_CORNERS)))
+
+run-tones: all
+	mkdir -p $(RUNS)
+	-$(SIM) tone --corner $(tone_corners) --at tone_samples=$(TONE_SAMPLES) --at tone_phase=$(TONE_PHASE) \
+		--samples 0 -j $(RUN_JOBS) --out $(RUNS)/tones > $(RUNS)/tones.log 2>&1
+	$(if $(MODEL_RUN),,-$(SIM) model --corner $(tone_corners) --samples 0 -j $(RUN_JOBS) --out $(RUNS)/tone_models > $(RUNS)/tone_models.log 2>&1)
+	@for corner in $(TONE_CORNERS); do \
+		echo "$$corner"; \
+		python3 scripts/tone_records.py $(RUNS)/tones/spec/tone/$${corner}_* \
+			$(or $(MODEL_RUN),$(RUNS)/tone_models)/spec/model/$$corner || exit 1; \
+	done
 
 # sizing tables, committed with their generators
 tables: gmid delay match switch

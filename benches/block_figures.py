@@ -105,6 +105,67 @@ def clock_timing(columns, starts, widths):
     return figures
 
 
+def frame_start(columns):
+    """Where path 0's state starts in the 20 ns frame, at the clk200 edge ahead of ck0's rise."""
+    time = columns["time"]
+    half = 0.5 * float(np.median(columns["vdda"]))
+    clock = phase(rising_edges(time, columns["clk200"], half), PERIOD)
+    place = phase(rising_edges(time, columns["ck0"], half), FRAME)
+    return (place - (place - clock) % PERIOD) % FRAME
+
+
+def falling_edges(time, values, level):
+    """Times at which values fall through level, interpolated."""
+    return rising_edges(time, -values, -level)
+
+
+def clock_handovers(columns):
+    """How long before each comparator clock rises the previous path's clock falls.
+
+    Returns handover{p}_ps, ck(p-1)'s fall to ck(p)'s rise at half VDDA (ck3 before
+    ck0), averaged over the frames and positive when the fall comes first.  A rise
+    before the previous clock has risen at all has no handover and is left out.
+    """
+    try:
+        time = columns["time"]
+        half = 0.5 * float(np.median(columns["vdda"]))
+        clocks = [columns[f"ck{path}"] for path in range(PATHS)]
+    except KeyError as error:
+        raise BenchError(f"the clock table has no {error.args[0]}") from error
+    figures = {}
+    for path in range(PATHS):
+        previous = (path - 1) % PATHS
+        rises = rising_edges(time, clocks[path], half)
+        falls = falling_edges(time, clocks[previous], half)
+        if len(falls) == 0:
+            raise BenchError(f"ck{previous} never falls")
+        started = rising_edges(time, clocks[previous], half)
+        if len(started) == 0:
+            raise BenchError(f"ck{previous} never rises")
+        handovers = []
+        for rise in rises[rises > started[0]]:
+            near = falls[(falls > rise - PERIOD) & (falls < rise + 0.5 * PERIOD)]
+            if len(near) != 1:
+                raise BenchError(f"ck{previous} falls {len(near)} times from a period before to half a "
+                                 f"period after ck{path}'s rise at {rise * 1e9:.2f} ns")
+            handovers.append(rise - near[0])
+        if len(handovers) < 2:
+            raise BenchError(f"ck{path} hands over from ck{previous} {len(handovers)} times")
+        figures[f"handover{path}_ps"] = 1e12 * float(np.mean(handovers))
+    return figures
+
+
+def clock_summary(figures):
+    """The latest rise after clk200, the spread of the rises and of the handovers."""
+    try:
+        rises = [figures[f"sample{path}_ns"] for path in range(PATHS)]
+        handovers = [figures[f"handover{path}_ps"] for path in range(PATHS)]
+    except KeyError as error:
+        raise BenchError(f"no clock figure {error.args[0]}") from error
+    return {"clock_rise_max_ns": max(rises), "clock_rise_spread_ps": 1e3 * (max(rises) - min(rises)),
+            "handover_min_ps": min(handovers), "handover_spread_ps": max(handovers) - min(handovers)}
+
+
 def comparator_delays(columns, settle=DELAY_SETTLE):
     """Delay from each comparator clock's rise to its bit's change, and in2 - VCM ahead of it.
 

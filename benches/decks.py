@@ -12,6 +12,7 @@ LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpa
 # ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 
 
 def signoff_files():
@@ -25,13 +26,19 @@ def signoff_files():
 def write_deck(template, folder, name, header, netlist, before_run=(), before_end=(), parameters=()):
     """A copy of a bench deck that takes its cells from the netlist and its models from the header.
 
-    parameters are .param lines placed after the includes, for decks whose rows set them.
+    parameters are lines placed after the includes, .param lines for decks whose rows set them.
+    The deck's own default of a parameter that they set is left out, because ngspice
+    keeps the last .param of a name.
     """
     with open(os.path.join(ROOT, "benches", template)) as handle:
         lines = handle.read().splitlines()
+    given = {match.group(1).lower() for match in map(PARAMETER.match, parameters) if match}
     body = []
     for line in lines[1:]:
         if LEAF_INCLUDE.match(line):
+            continue
+        match = PARAMETER.match(line.strip())
+        if match and match.group(1).lower() in given:
             continue
         stripped = line.strip().lower()
         if stripped == "run":

@@ -6,8 +6,10 @@ droop: 100 mV rail step tracked by the modulator, tuned at power-up, and the dec
 .include $ROOT/cells/core_droop.spice
 .include $ROOT/benches/sources.spice
 
-* the step time is also in droop_post.py, after tuned and the first settled word
-xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80 step=-0.10 step_at=800n
+* the step comes after tuned and the first settled word; droop_post.py reads its time from step.txt
+.param step_at = 800n
+.csparam step_at = {step_at}
+xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80 step=-0.10 step_at={step_at}
 xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4
 + reset charge strobe tuned cmp cmpb vdda 0 core_droop
 
@@ -68,7 +70,7 @@ ccmpb cmpb 0 2f
 + v(w1) v(w0) v(vrail) v(vdda) v(b0) v(b1) v(b2) v(b3) v(rst_n) v(tuned)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 * steps of at most 50 ps, so that the tuner's decisions beside the running modulator follow its inputs
-.tran 5n 2720n 0 50p
+.tran 5n {step_at + 1920n} 0 50p
 
 .control
 set num_threads=1
@@ -80,6 +82,8 @@ let last = length(time) - 1
 let code = (v(code0)[last] gt 0.9) + 2 * (v(code1)[last] gt 0.9) + 4 * (v(code2)[last] gt 0.9) + 8 * (v(code3)[last] gt 0.9) + 16 * (v(code4)[last] gt 0.9)
 let tuned_ns = 1e9 * (tuned_at - release_at)
 print code tuned_ns
+let step_at_ns = 1e9 * $&step_at
+print step_at_ns > step.txt
 wrdata words.txt v(clk50) v(valid) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(vrail) v(vdda) v(b0) v(b1) v(b2) v(b3)
 .endc
 .end

@@ -5,14 +5,15 @@ import sys
 
 import numpy as np
 
+from block_figures import read_printed
 from wrdata import BenchError, read_wrdata
 
 OFFSET = 1.30
 FULL_SCALE = 1.00
 WORD_BITS = 13
-STEP_AT = 800e-9
 STEP_EDGE = 50e-9
-MEASURE_FROM = STEP_AT + 1.5e-6
+STEP_SLACK = 5e-9
+SETTLE = 1.5e-6
 PATHS = 4
 BOX = 16
 COLUMNS = (["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
@@ -27,7 +28,15 @@ def rising_edges(columns):
     return rises
 
 
-def words(columns, start=MEASURE_FROM):
+def step_time(folder):
+    """The step time that the deck wrote, in s."""
+    step_at = 1e-9 * read_printed(os.path.join(folder, "step.txt"), ["step_at_ns"])["step_at_ns"]
+    if not 0 < step_at:
+        raise BenchError(f"step.txt gives a step at {step_at * 1e9:g} ns")
+    return step_at
+
+
+def words(columns, start):
     """(time, word, rail, edge) for every valid word read after start; edge counts clk50 rises."""
     time = columns["time"]
     rises = rising_edges(columns)
@@ -50,17 +59,17 @@ def words(columns, start=MEASURE_FROM):
     return found
 
 
-def check_step(columns):
-    """The rail must step by about 100 mV, crossing its midpoint on the deck's edge."""
+def check_step(columns, step_at):
+    """The rail must step by about 100 mV and cross its midpoint halfway along the edge from step_at."""
     rail = columns["vrail"]
     size = rail[-1] - rail[0]
     if not 0.05 < abs(size) < 0.15:
         raise BenchError(f"the rail moves by {size * 1e3:.1f} mV, not by a 100 mV step")
     crossed = np.flatnonzero(np.sign(rail - (rail[0] + size / 2)) == np.sign(size))
     middle = float(columns["time"][crossed[0]])
-    if not STEP_AT < middle < STEP_AT + STEP_EDGE:
+    if abs(middle - step_at - STEP_EDGE / 2) > STEP_SLACK:
         raise BenchError(f"the rail crosses the middle of its step at {middle * 1e9:.1f} ns, "
-                         f"not within the edge from {STEP_AT * 1e9:.0f} ns")
+                         f"not halfway along the edge from {step_at * 1e9:.1f} ns")
 
 
 def sinc3_taps():
@@ -96,16 +105,19 @@ def worst_error_mv(found):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        step_at = step_time(folder)
         columns = read_wrdata(os.path.join(folder, "words.txt"), COLUMNS)
-        check_step(columns)
-        checked = check_words(columns, words(columns, start=STEP_AT))
-        found = words(columns)
+        check_step(columns, step_at)
+        checked = check_words(columns, words(columns, step_at))
+        found = words(columns, step_at + SETTLE)
     except BenchError as error:
         print(f"droop_post: {error}", file=sys.stderr)
         return 1
     worst, count = worst_error_mv(found)
+    print(f"step_at_ns = {step_at * 1e9:.3f}")
     print(f"words_checked = {checked}")
     print(f"words_read = {count}")
+    print(f"first_word_ns = {found[0][0] * 1e9:.3f}")
     print(f"track_error_mv = {worst:.3f}")
     return 0
 

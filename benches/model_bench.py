@@ -11,10 +11,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import amplifier  # noqa: E402
+import bank_code  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
 from bank_code import bench_code, code_parameters  # noqa: E402
 from decks import signoff_files, simulate, without_mismatch, write_deck  # noqa: E402
+import droop  # noqa: E402
 import kd1s  # noqa: E402
 import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
@@ -28,6 +30,10 @@ SWING_RAIL = 2.10
 SWING_SAMPLES = 4000
 DC_RAILS = (1.65, 1.80, 1.95)
 DECKS = ("windows", "delay", "passives", "loop", "noise")
+# the droop deck's rst_n release, and its step times over one word period about its own 800 ns
+DROOP_RELEASE = 100.05e-9
+DROOP_STEPS = 800e-9 + 2e-9 * np.arange(-20, 20)
+DROOP_SEEDS = range(1, 41)
 
 
 def write_windows_deck(folder, header, netlist, before_run=(), before_end=(), parameters=()):
@@ -71,6 +77,9 @@ def read_block_figures(folder):
     widths = [windows[f"width{path}_ns"] for path in range(kd1s.PATHS)]
     clocks = block_figures.read_clocks(os.path.join(folder, "clocks.txt"))
     figures.update(block_figures.clock_timing(clocks, starts, widths))
+    figures.update(block_figures.clock_handovers(clocks))
+    figures.update(block_figures.clock_summary(figures))
+    figures["frame_start_ns"] = 1e9 * block_figures.frame_start(clocks)
     figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
     figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
@@ -128,6 +137,21 @@ def model_figures(figures, record=None):
     return result
 
 
+def droop_figures(figures, folder):
+    """The model's worst word after the droop step over DROOP_STEPS, in the droop deck's time.
+
+    The deck's words start at tuned, so its word phase comes from this bench's clock
+    frame and its own tuner deck's count of clk50 cycles.
+    """
+    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    _, tuned_ns = bank_code.read_tune(os.path.join(folder, bank_code.TUNE_FOLDER, "tune.log"))
+    origin, start = droop.deck_frame(1e-9 * figures["frame_start_ns"], DROOP_RELEASE, droop.tuner_cycles(tuned_ns))
+    loop = blocks.loop_from_figures(figures)
+    worst, step_at, first = droop.worst_error(loop, DROOP_STEPS - origin, start, DROOP_SEEDS)
+    return {"droop_worst_mv": worst, "droop_worst_step_ns": 1e9 * (step_at + origin),
+            "droop_first_word_ns": 1e9 * (first + origin)}
+
+
 def main():
     try:
         folder, header, netlist = signoff_files()
@@ -137,9 +161,11 @@ def main():
         tones = []
         for name, value in model_figures(figures, tones).items():
             print(f"{name} = {value:.6g}")
+        for name, value in droop_figures(figures, folder).items():
+            print(f"{name} = {value:.6g}")
         # the first noise draw's bits, for the datasheet's spectrum
         np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
-    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, droop.DroopError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,7 +21,8 @@ def main(run_folder, output):
     axes.step([time * 1e6 for time, _, _, _ in found],
               [droop_post.OFFSET + droop_post.FULL_SCALE * value / 4096 for _, value, _, _ in found],
               where="post", color="tab:blue", label="word, 1.30 V + word/4096 V")
-    axes.axvline(droop_post.MEASURE_FROM * 1e6, color="tab:red", linestyle=":", label="error counted from here")
+    measured_from = droop_post.step_time(run_folder) + droop_post.SETTLE
+    axes.axvline(measured_from * 1e6, color="tab:red", linestyle=":", label="error counted from here")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.legend(loc="upper right", fontsize=7)

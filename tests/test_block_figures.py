@@ -26,7 +26,7 @@ def ramp(time, at, rising=True):
     return VDD * (share if rising else 1 - share)
 
 
-def clock_columns(sample=SAMPLE, frames=7, rotate=1):
+def clock_columns(sample=SAMPLE, frames=7, rotate=1, high=(5e-9,) * 4):
     time = np.arange(0, frames * 20e-9, STEP)
     columns = {"time": time, "vdda": np.full(len(time), VDD)}
     clock = ((time - CLOCK_AT) % 5e-9) < 2.5e-9
@@ -35,9 +35,23 @@ def clock_columns(sample=SAMPLE, frames=7, rotate=1):
         level = np.zeros(len(time))
         for frame in range(frames):
             rise = CLOCK_AT + 5e-9 * (4 * frame + (path + rotate) % 4) + sample[path]
-            level = np.maximum(level, ramp(time, rise) - ramp(time, rise + 5e-9))
+            level = np.maximum(level, ramp(time, rise) - ramp(time, rise + high[path]))
         columns[f"ck{path}"] = level
     return columns
+
+
+def handover_columns(sample=SAMPLE, early=(0.1e-9,) * 4):
+    """Clocks whose path p falls early[p + 1] before path p + 1 rises."""
+    high = [5e-9 + sample[(path + 1) % 4] - sample[path] - early[(path + 1) % 4] for path in range(4)]
+    return clock_columns(sample=sample, high=high)
+
+
+def clock_figures(columns):
+    starts = [1e9 * ((CLOCK_AT + 5e-9 * ((path + 1) % 4) + OPENS) % 20e-9) for path in range(4)]
+    figures = block_figures.clock_timing(columns, starts, [5.0] * 4)
+    figures.update(block_figures.clock_handovers(columns))
+    figures.update(block_figures.clock_summary(figures))
+    return figures
 
 
 def expected_delay(overdrive, base, slope):
@@ -121,6 +135,69 @@ def test_clock_on_the_falling_edge_fails():
     late = [value + 2.5e-9 for value in SAMPLE]
     with pytest.raises(BenchError, match="rising edge"):
         block_figures.clock_timing(clock_columns(sample=late), [5.0, 10.0, 15.0, 0.5], [5.0] * 4)
+
+
+def test_clock_handover_known_answer():
+    early = [0.120e-9, 0.080e-9, 0.150e-9, 0.100e-9]
+    figures = clock_figures(handover_columns(early=early))
+    for path in range(4):
+        assert figures[f"handover{path}_ps"] == pytest.approx(1e12 * early[path], abs=1.5)
+    assert figures["clock_rise_max_ns"] == pytest.approx(0.32, abs=2e-3)
+    assert figures["clock_rise_spread_ps"] == pytest.approx(40, abs=2)
+    assert figures["handover_min_ps"] == pytest.approx(80, abs=1.5)
+    assert figures["handover_spread_ps"] == pytest.approx(70, abs=2)
+
+
+def test_clock_that_falls_after_the_next_rises_reads_negative():
+    # ck1 falls 130 ps after ck2 rises, which a min-0 row must fail
+    early = [0.120e-9, 0.110e-9, -0.130e-9, 0.100e-9]
+    figures = clock_figures(handover_columns(early=early))
+    assert figures["handover2_ps"] == pytest.approx(-130, abs=1.5)
+    assert figures["handover_min_ps"] == pytest.approx(-130, abs=1.5)
+    assert not figures["handover_min_ps"] >= 0
+    assert figures["handover_spread_ps"] == pytest.approx(250, abs=2)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_latest_rise_and_spreads_in_either_order(late):
+    sample = [0.20e-9] * 4
+    sample[late] = 0.45e-9
+    early = [0.1e-9] * 4
+    early[3 - late] = 0.02e-9
+    figures = clock_figures(handover_columns(sample=sample, early=early))
+    assert figures["clock_rise_max_ns"] == pytest.approx(0.45, abs=2e-3)
+    assert figures["clock_rise_spread_ps"] == pytest.approx(250, abs=2)
+    assert figures["handover_min_ps"] == pytest.approx(20, abs=1.5)
+    assert figures["handover_spread_ps"] == pytest.approx(80, abs=2)
+
+
+def test_missing_clock_fails():
+    columns = handover_columns()
+    del columns["ck2"]
+    with pytest.raises(BenchError, match="ck2"):
+        block_figures.clock_handovers(columns)
+    with pytest.raises(BenchError, match="handover1_ps"):
+        block_figures.clock_summary({f"sample{path}_ns": 0.3 for path in range(4)}
+                                    | {"handover0_ps": 1, "handover2_ps": 1, "handover3_ps": 1})
+
+
+def test_clock_that_never_falls_fails():
+    columns = handover_columns()
+    rise = block_figures.rising_edges(columns["time"], columns["ck1"], VDD / 2)[0]
+    columns["ck1"] = ramp(columns["time"], rise)
+    with pytest.raises(BenchError, match="ck1"):
+        block_figures.clock_handovers(columns)
+
+
+def test_clock_table_without_a_clock_fails(tmp_path):
+    target = tmp_path / "clocks.txt"
+    columns = handover_columns()
+    names = ["clk200", "ck0", "ck1", "ck3", "vdda"]
+    rows = [" ".join(f"{columns['time'][i]:.6e} {columns[name][i]:.6e}" for name in names)
+            for i in range(0, len(columns["time"]), 10)]
+    target.write_text("\n".join(rows) + "\n")
+    with pytest.raises(BenchError, match="columns"):
+        block_figures.read_clocks(target)
 
 
 def test_comparator_delay_known_answer():

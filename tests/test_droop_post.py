@@ -29,21 +29,24 @@ def decimate(bits):
     return words
 
 
-def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, corrupt=None, shift=0):
-    """clk50 rising at 5 ns + 20 ns k, sampled every 1 ns, with a word every fourth edge.
+def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, corrupt=None, shift=0,
+              first=116, written=None, clock_at=5e-9):
+    """clk50 rising at clock_at + 20 ns k, sampled every 1 ns, with a word every fourth edge.
 
     pattern(k) gives the four path bits that edge k registers; they change at the falling
     edges.  The word that edge k registers holds the bits of the edges before it.  rails are
-    the rail pin while each word from 2.3 us is read, after a step at step_at.  corrupt
+    the rail pin while each word from edge first (2.3 us at 5 ns) is read, after a step at step_at,
+    and written is the step time in the deck's step.txt, step_at unless given.  corrupt
     flips bit 0 of one of those words, and shift makes the words from the bits that many
     edges later than those written.
     """
-    first = 116
+    written = step_at if written is None else written
+    (folder / "step.txt").write_text(f"step_at_ns = {written * 1e9:.6e}\n")
     cycles = first + 4 * len(rails) - 2
-    time = np.arange(0, 5e-9 + 20e-9 * cycles, 1e-9)
-    edge = np.floor((time - 5e-9) / 20e-9).astype(int)
-    clock = np.where((time >= 5e-9) & ((time - 5e-9) % 20e-9 < 10e-9), vdda, 0.0)
-    held = np.clip(np.floor((time + 5e-9) / 20e-9).astype(int), 0, cycles - 1)
+    time = np.arange(0, clock_at + 20e-9 * cycles, 1e-9)
+    edge = np.floor((time - clock_at) / 20e-9).astype(int)
+    clock = np.where((time >= clock_at) & ((time - clock_at) % 20e-9 < 10e-9), vdda, 0.0)
+    held = np.clip(np.floor((time - clock_at + 10e-9) / 20e-9).astype(int), 0, cycles - 1)
     path_bits = np.array([pattern(k) for k in range(cycles)])[held].T * vdda
     made = decimate([bit for k in range(cycles) for bit in pattern(k + shift)])
     valid = np.zeros_like(time)
@@ -155,8 +158,44 @@ def test_rising_step_is_read_as_well(tmp_path):
 
 
 def test_step_away_from_the_deck_time_fails(tmp_path):
-    # a step 100 ns late would give the loop 100 ns less than the row allows
-    write_run(tmp_path, steady(2), [1.80] * 4, step_at=550e-9)
+    # a deck that stepped 250 ns early, read as if at 800 ns, would give the loop 250 ns more than the row allows
+    write_run(tmp_path, steady(2), [1.80] * 4, step_at=550e-9, written=800e-9)
+    assert run(tmp_path)[0] != 0
+
+
+def test_step_at_830_ns_is_measured_from_2330_ns(tmp_path):
+    # the word read at 2315 ns lies within 1.5 us of a step at 830 ns, so its 10 mV counts only for one at 800 ns
+    late = dict(first=112, clock_at=65e-9)
+    write_run(tmp_path, steady(2), [1.79, 1.80, 1.80, 1.80], step_at=830e-9, **late)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["step_at_ns"] == pytest.approx(830)
+    assert figures["words_read"] == 3
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
+    write_run(tmp_path, steady(2), [1.79, 1.80, 1.80, 1.80], step_at=800e-9, **late)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["words_read"] == 4
+    assert figures["track_error_mv"] == pytest.approx(10, abs=0.05)
+
+
+def test_word_just_after_the_window_start_counts(tmp_path):
+    # a step at 810 ns starts the window at 2310 ns, 5 ns before the first word
+    write_run(tmp_path, steady(2), [1.79, 1.80, 1.80, 1.80], step_at=810e-9, first=112, clock_at=65e-9)
+    assert run(tmp_path)[1]["track_error_mv"] == pytest.approx(10, abs=0.05)
+
+
+@pytest.mark.parametrize("step_at, written", [(800e-9, 830e-9), (830e-9, 800e-9), (800e-9, 810e-9)])
+def test_words_of_another_step_time_fail(tmp_path, step_at, written):
+    write_run(tmp_path, steady(2), [1.80] * 4, step_at=step_at, written=written)
+    assert run(tmp_path)[0] != 0
+
+
+def test_deck_that_does_not_say_its_step_time_fails(tmp_path):
+    write_run(tmp_path, steady(2), [1.80] * 4)
+    (tmp_path / "step.txt").unlink()
+    assert run(tmp_path)[0] != 0
+    (tmp_path / "step.txt").write_text("step_at_ns = \n")
     assert run(tmp_path)[0] != 0
 
 
@@ -167,8 +206,11 @@ def test_missing_step_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert run(tmp_path)[0] != 0
+    (tmp_path / "step.txt").write_text("step_at_ns = 800\n")
+    assert run(tmp_path)[0] != 0
 
 
 def test_garbled_file_fails(tmp_path):
+    (tmp_path / "step.txt").write_text("step_at_ns = 800\n")
     (tmp_path / "words.txt").write_text(open(os.path.join(CASES, "words_garbled.txt")).read())
     assert run(tmp_path)[0] != 0

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import amplifier  # noqa: E402
 import blocks  # noqa: E402
+import droop  # noqa: E402
 import kd1s  # noqa: E402
 
 T = kd1s.PERIOD
@@ -305,3 +306,84 @@ def test_mid_capacitance_without_a_lead_fails():
     loop = blocks.loop_from_figures(FIGURES, noise=False).with_values(clead1=0.0, cmid1=50e-15)
     with pytest.raises(kd1s.ModelError, match="mid"):
         kd1s.Equations(loop)
+
+
+def reference_word_errors_mv(loop, step_at, start, rail=1.80, step=-0.10):
+    """Word errors after the droop step by the decimator's own arithmetic, read as droop_post reads them."""
+    samples = start + 16 * 60
+    middle = (np.arange(samples + 8) + 0.5) * T
+    bits, _, _ = kd1s.simulate(loop, rail + step * np.clip((middle - step_at) / 50e-9, 0, 1), samples)
+    box = np.ones(16)
+    taps = np.convolve(np.convolve(box, box), box)
+    errors = []
+    for word, last in enumerate(range(15, samples - start, 16)):
+        # latched at the clk50 edge a frame after its last frame's, read 10 ns later
+        read = (start + last + 1) * T + 17.5e-9 + 10e-9
+        if read >= step_at + 1.5e-6 and len(errors) < 5:
+            recent = bits[start:][last::-1][:46]
+            errors.append(1e3 * (1.30 + np.dot(taps[:len(recent)], recent) / 4096 - (rail + step)))
+    return np.array(errors)
+
+
+def test_droop_words_of_a_nominal_loop_follow_the_decimator():
+    loop = kd1s.Loop()
+    for step_at in (760e-9, 797e-9, 838e-9):
+        _, errors = droop.word_errors_mv(loop, step_at, 72)
+        assert errors == pytest.approx(reference_word_errors_mv(loop, step_at, 72), abs=1e-9)
+
+
+def test_droop_step_on_a_nominal_loop_gives_its_word_noise():
+    # the ideal amplifiers' loop at 1.70 V, about 1.2 mV rms in the word
+    loop = kd1s.Loop()
+    steps = 800e-9 + 2e-9 * np.arange(-20, 20)
+    worst, step_at, first = droop.worst_error(loop, steps, 72, range(1, 41))
+    assert worst == pytest.approx(4.541, abs=0.01)
+    assert step_at in steps
+    assert step_at + 1.5e-6 <= first < step_at + 1.5e-6 + 80e-9
+    errors = np.concatenate([droop.word_errors_mv(loop, step, 72)[1] for step in steps])
+    assert abs(errors.mean()) < 0.5
+    assert np.abs(errors).max() == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_droop_offset_of_5_mv_shows_as_5_mv(sign):
+    # OTA1's offset at S, referred to the rail through the conductances at S
+    loop = kd1s.Loop()
+    conductance = 1 / loop.rin + 1 / loop.roff + sum(1 / loop.rf(path) for path in range(4))
+    offset = loop.with_values(s_offset=sign * 5e-3 / (conductance * loop.rin))
+    steps = 800e-9 + 4e-9 * np.arange(-10, 10)
+    clean = np.concatenate([droop.word_errors_mv(loop, step, 72)[1] for step in steps])
+    shifted = np.concatenate([droop.word_errors_mv(offset, step, 72)[1] for step in steps])
+    assert abs(shifted.mean() - clean.mean()) == pytest.approx(5.0, abs=0.4)
+    worst, _, _ = droop.worst_error(offset, steps, 72, range(1, 21))
+    assert worst > 5.5
+
+
+def test_droop_words_start_at_a_frame():
+    with pytest.raises(droop.DroopError):
+        droop.word_errors_mv(kd1s.Loop(), 800e-9, 70)
+
+
+def test_droop_deck_frame_from_the_clock_and_the_tuner():
+    # path 0's state at 11.1 ns, so clk50 at 8.6 ns in 20: first edge after 100.05 ns at 108.6, tuned 14 edges on
+    origin, start = droop.deck_frame(11.1e-9, 100.05e-9, 14)
+    assert origin == pytest.approx(11.1e-9)
+    assert start == 72
+    # a state a period later moves the first edge past the release by 5 ns
+    assert droop.deck_frame(16.1e-9, 100.05e-9, 14) == (pytest.approx(16.1e-9), 72)
+    # clk50 at 101.1 ns comes just after the release, at 99.1 ns just before it
+    assert droop.deck_frame(3.6e-9, 100.05e-9, 14)[1] == 72
+    assert droop.deck_frame(1.6e-9, 100.05e-9, 14)[1] == 76
+    with pytest.raises(droop.DroopError):
+        droop.deck_frame(21e-9, 100.05e-9, 14)
+
+
+@pytest.mark.parametrize("tuned_ns, cycles", [(295.1, 14), (315.1, 15)])
+def test_tuner_cycles_from_the_tuner_deck(tuned_ns, cycles):
+    assert droop.tuner_cycles(tuned_ns) == cycles
+
+
+@pytest.mark.parametrize("tuned_ns", [280.5, 299.9, 0.0])
+def test_tuner_edge_beside_the_release_fails(tuned_ns):
+    with pytest.raises(droop.DroopError):
+        droop.tuner_cycles(tuned_ns)

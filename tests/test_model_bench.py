@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,3 +132,27 @@ def test_decks_load_out1_with_the_second_integrators_r3(deck):
     assert load == own == ["sky130_fd_pr__res_high_po", "w={r3_w}", "l={r3_l}"]
     assert ".include $ROOT/cells/integrator2.spice" in text
     assert ".param r3_w = 0.69 r3_l = 106.3" in cell
+
+
+def test_droop_step_times_span_one_word_period():
+    steps = model_bench.DROOP_STEPS
+    spacing = np.diff(steps)
+    assert len(steps) >= 40
+    assert np.all(spacing > 0) and spacing.max() <= 2e-9 + 1e-15
+    assert steps[-1] - steps[0] + spacing.max() == pytest.approx(80e-9)
+    assert steps[0] <= 800e-9 <= steps[-1]
+    assert len(set(model_bench.DROOP_SEEDS)) == len(steps)
+
+
+def test_droop_figures_need_the_tuner_deck(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.droop_figures({"frame_start_ns": 11.1}, tmp_path)
+
+
+def test_a_set_parameter_replaces_the_decks_default(tmp_path):
+    path = decks.write_deck("dc_track.sp", tmp_path, "dc_track", "h", "n",
+                            parameters=[".param vrail = 1.65", ".param vref_ohm = 50", ".param code = 13"])
+    lines = Path(path).read_text().splitlines()
+    assert [line for line in lines if line.startswith(".param vref_ohm")] == [".param vref_ohm = 50"]
+    assert ".param tolerance = 1e-3" in lines
+    assert lines.index(".param vref_ohm = 50") < lines.index(".csparam tolerance = {tolerance}")

@@ -1,0 +1,59 @@
+tone: core_droop converting a 200 mV-peak sine about 1.80 V, one cycle a record
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/quantizer.spice
+.include $ROOT/cells/rctune.spice
+.include $ROOT/cells/core_droop.spice
+.include $ROOT/benches/sources.spice
+
+* record length in samples, and the tone's phase in degrees at the record's start, 200 ns in
+.param tone_samples = 2048
+.param tone_phase = 0
+.param tone_hz = {200e6 / tone_samples}
+.csparam tone_samples = {tone_samples}
+.csparam tone_phase = {tone_phase}
+.csparam tone_hz = {tone_hz}
+
+* bench_sources drives a dc rail only, so its rail pin is left open and the sine drives vrail
+* through the same 1 ohm
+xsrc rail_open vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80
+vtone tone 0 sin(1.80 0.2 {tone_hz} 0 0 {tone_phase - 360 * tone_hz * 200n})
+rtone tone vrail 1
+xcode code0 code1 code2 code3 code4 0 static_code code={code}
+xidle reset charge strobe tuned 0 tuner_idle
+xdut vrail clk200 vcm vrefp vrefn ibias b0 b1 b2 b3 clk50 code0 code1 code2 code3 code4
++ reset charge strobe tuned cmp cmpb vdda 0 core_droop
+
+* decimator inputs, standard-cell pins and wire
+cb0 b0 0 8f
+cb1 b1 0 8f
+cb2 b2 0 8f
+cb3 b3 0 8f
+cclk50 clk50 0 8f
+ccmp cmp 0 2f
+ccmpb cmpb 0 2f
+
+* integrators start at vcm, as after a reset, so the loop does not start from a railed state
+.ic v(xdut.out1)=0.9 v(xdut.out2)=0.9 v(xdut.s)=0.9
+
+.options klu
+
+* 200 ns to settle, then the record, each row 2.5 ns after a clk200 edge as in dc_track, while the
+* sampling path's comparator clock is high
+.save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+.tran 5n {203.5n + tone_samples * 5n} 203.5n
+
+.control
+set num_threads=1
+run
+rusage time traniter tranpoints rejected loadtime
+let record_samples = $&tone_samples
+let tone_frequency_hz = $&tone_hz
+let tone_phase_deg = $&tone_phase
+print record_samples > tone.txt
+print tone_frequency_hz >> tone.txt
+print tone_phase_deg >> tone.txt
+linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+.endc
+.end

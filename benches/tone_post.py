@@ -1,0 +1,98 @@
+"""SNDR of the tone deck's bits, by the procedure that the model's tone records follow."""
+
+import os
+import sys
+
+import numpy as np
+
+import bitmean
+from block_figures import read_printed
+from wrdata import BenchError, read_wrdata
+
+PERIOD = 5e-9
+OSR = 64
+SIGNAL_BINS = (0, 1, 2)
+# a tone on bin 1 under a Hann window puts a quarter of bin 1's power into bin 2
+SIDE_SHARE = (0.15, 0.35)
+TONE_FIGURES = ["record_samples", "tone_frequency_hz", "tone_phase_deg"]
+
+
+def hann(length):
+    """Periodic Hann window, which keeps a tone on a whole bin inside its bin and the two beside it."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+
+
+def band_edge(length):
+    edge = length // (2 * OSR)
+    if edge <= SIGNAL_BINS[-1]:
+        raise BenchError(f"a record of {length} samples has no noise bin below its band edge at OSR {OSR}")
+    return edge
+
+
+def sndr_db(record):
+    """SNDR of a record holding one tone cycle: mean removed, Hann window, signal in bins 0 to 2,
+    noise in bins 3 to the band edge of OSR 64.
+
+    The tone must sit on bin 1, so bin 1 is the band's largest and bin 2 holds a quarter of
+    its power.
+    """
+    data = np.asarray(record, dtype=float)
+    if data.ndim != 1 or not np.all(np.isfinite(data)):
+        raise BenchError("the record is not one row of numbers")
+    edge = band_edge(len(data))
+    power = np.abs(np.fft.rfft((data - data.mean()) * hann(len(data)))) ** 2
+    largest = int(np.argmax(power[1:edge + 1])) + 1
+    if largest != 1:
+        raise BenchError(f"the record's largest bin in its band is {largest}, not the tone's bin 1")
+    share = power[2] / power[1]
+    if not SIDE_SHARE[0] < share < SIDE_SHARE[1]:
+        raise BenchError(f"bin 2 holds {share:.3f} of bin 1's power, so the tone is not on bin 1 "
+                         f"under a Hann window")
+    # at bin 1 the tone's negative-frequency image falls into bin 0 as well, and the two add there
+    # by the tone's phase (0 to 2.5 dB on the signal), so bin 0 is taken as bin 2's mirror
+    signal = power[1] + 2 * power[2]
+    noise = power[SIGNAL_BINS[-1] + 1:edge + 1].sum()
+    if not noise > 0:
+        raise BenchError("the record has no noise in its band")
+    return float(10 * np.log10(signal / noise))
+
+
+def read_tone(folder):
+    """Record length, tone frequency and phase that the deck wrote; the tone must sit on bin 1."""
+    printed = read_printed(os.path.join(folder, "tone.txt"), TONE_FIGURES)
+    samples = printed["record_samples"]
+    if samples != int(samples) or samples < 2 * OSR:
+        raise BenchError(f"tone.txt gives a record of {samples:g} samples")
+    cycles = printed["tone_frequency_hz"] * samples * PERIOD
+    if abs(cycles - 1) > 1e-6:
+        raise BenchError(f"the deck's tone makes {cycles:.4f} cycles in its record, not one")
+    return int(samples), printed["tone_frequency_hz"], printed["tone_phase_deg"]
+
+
+def transistor_record(folder, samples):
+    """The deck's bits in sampling order, exactly samples of them."""
+    columns = read_wrdata(os.path.join(folder, "bits.txt"), bitmean.COLUMNS)
+    bits = bitmean.bit_sequence(columns)
+    # the rows run from the record's start to its stop time, both included
+    if len(bits) not in (samples, samples + 1):
+        raise BenchError(f"bits.txt holds {len(bits)} samples, not the record's {samples}")
+    return bits[:samples]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        samples, frequency, phase = read_tone(folder)
+        result = sndr_db(transistor_record(folder, samples))
+    except BenchError as error:
+        print(f"tone_post: {error}", file=sys.stderr)
+        return 1
+    print(f"record_samples = {samples}")
+    print(f"tone_khz = {frequency * 1e-3:.4f}")
+    print(f"tone_phase_deg = {phase:.2f}")
+    print(f"sndr_db = {result:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+"""The model's worst word after the droop step, over the step's phase against the decimator's word."""
+
+import math
+
+import numpy as np
+
+import kd1s
+import sinc3
+
+PERIOD = kd1s.PERIOD
+PATHS = kd1s.PATHS
+FRAME = kd1s.FRAME
+RAIL = 1.80
+STEP = -0.10
+STEP_EDGE = 50e-9
+SETTLE = 1.5e-6
+WORDS = 5
+# clk50 rises on clk200's falling edge in state 3, and droop_post reads a word half a clk50 cycle
+# after the edge that latches it, which is one frame after the edge that registers its last frame
+CLK50_AFTER = 3 * PERIOD + 0.5 * PERIOD
+READ_AFTER = CLK50_AFTER + 0.5 * FRAME
+
+
+class DroopError(Exception):
+    pass
+
+
+def stepped_rail(samples, step_at, rail=RAIL, step=STEP):
+    """The rail at the middle of each sample period, stepping by step over STEP_EDGE from step_at."""
+    middle = (np.arange(samples + 2 * PATHS) + 0.5) * PERIOD
+    return rail + step * np.clip((middle - step_at) / STEP_EDGE, 0.0, 1.0)
+
+
+def first_counted(step_at, start):
+    """Index of the first word read at least SETTLE after step_at, the words starting at sample start."""
+    reads_from = (step_at + SETTLE - READ_AFTER) / PERIOD - start
+    return max(0, math.ceil(reads_from / sinc3.RATIO - 1e-9) - 1)
+
+
+def read_time(word, start):
+    """Time at which droop_post reads word, the decimator's first frame being sample start."""
+    return (start + sinc3.RATIO * (word + 1)) * PERIOD + READ_AFTER
+
+
+def word_errors_mv(loop, step_at, start, words=WORDS, rail=RAIL, step=STEP):
+    """Errors of the first words read from SETTLE after a step at step_at, against the rail at each read.
+
+    Times are the model's, sample n starting at n PERIOD, and start, a frame's first
+    sample, is where the decimator starts from its reset.  Returns the read times and
+    the errors in mV, signed (estimate less rail).
+    """
+    if start % PATHS or start < 0:
+        raise DroopError(f"the decimator starts at sample {start}, not at a frame's first sample")
+    first = first_counted(step_at, start)
+    samples = start + sinc3.RATIO * (first + words)
+    bits, _, _ = kd1s.simulate(loop, stepped_rail(samples, step_at, rail, step), samples)
+    values = sinc3.words(bits[start:])[first:first + words]
+    if len(values) != words:
+        raise DroopError(f"{len(values)} words after the step, not {words}")
+    times = np.array([read_time(word, start) for word in range(first, first + words)])
+    level = rail + step * np.clip((times - step_at) / STEP_EDGE, 0.0, 1.0)
+    return times, 1e3 * (sinc3.rail(values) - level)
+
+
+def worst_error(loop, steps, start, seeds):
+    """Worst word error over step times, each step with its own noise seed.
+
+    Returns the worst error in mV, the step time that gave it and the read time of that
+    run's first counted word.
+    """
+    if len(steps) != len(seeds):
+        raise DroopError(f"{len(steps)} step times for {len(seeds)} seeds")
+    worst = None
+    for step_at, seed in zip(steps, seeds):
+        times, errors = word_errors_mv(loop.with_values(noise_seed=seed), step_at, start)
+        largest = float(np.abs(errors).max())
+        if worst is None or largest > worst[0]:
+            worst = (largest, float(step_at), float(times[0]))
+    if worst is None:
+        raise DroopError("no step time")
+    return worst
+
+
+def deck_frame(state_start, release, cycles):
+    """The droop deck's decimator start, from its clock frame and its tuner.
+
+    state_start is where path 0's state starts in the 20 ns frame, release the deck's
+    rst_n release and cycles the clk50 edges from the first one after the release to
+    the one that raises tuned, which registers the decimator's first frame.  Returns
+    the deck's time of the model's time zero, a frame start within the first frame,
+    and the decimator's first sample in the model's time.
+    """
+    if not 0 <= state_start < FRAME:
+        raise DroopError(f"path 0's state starts at {state_start * 1e9:.2f} ns, outside the 20 ns frame")
+    if cycles != int(cycles) or cycles < 1:
+        raise DroopError(f"the tuner takes {cycles} clk50 cycles")
+    first_edge = state_start + CLK50_AFTER + FRAME * math.floor((release - state_start - CLK50_AFTER) / FRAME + 1)
+    tuned_frame = first_edge + FRAME * int(cycles) - CLK50_AFTER
+    start = round((tuned_frame - state_start) / PERIOD)
+    return state_start, start
+
+
+def tuner_cycles(tuned_ns):
+    """clk50 cycles from the first edge after the release of rst_n to the edge that raises tuned.
+
+    The tuner deck releases rst_n mid-cycle, about 15 ns ahead of an edge, so tuned_ns
+    is that lead plus whole cycles.
+    """
+    cycle = 1e9 * FRAME
+    cycles, lead = divmod(tuned_ns, cycle)
+    if not 0.2 * cycle < lead < 0.95 * cycle or cycles < 1:
+        raise DroopError(f"tuned {tuned_ns:.2f} ns after the release is no whole number of clk50 cycles "
+                         f"after an edge well clear of the release")
+    return int(cycles)

@@ -1,0 +1,160 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from postrun import run_post
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import tone_post  # noqa: E402
+import tone_records  # noqa: E402
+from test_model import FIGURES  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+AMPLITUDE = 0.2
+
+
+def tone(samples, phase_deg=0.0, cycles=1.0):
+    n = np.arange(samples)
+    return 0.5 + AMPLITUDE * np.sin(2 * np.pi * cycles * n / samples + math.radians(phase_deg))
+
+
+def noise_for(sndr, samples, seed=1):
+    # white noise spreads its power over samples / 2 bins, and the band holds bins 3 to samples / 128
+    bins = samples // 128 - 2
+    sigma = math.sqrt(AMPLITUDE ** 2 / 2 / 10 ** (sndr / 10) * samples / 2 / bins)
+    return sigma * np.random.default_rng(seed).standard_normal(samples)
+
+
+@pytest.mark.parametrize("phase", [0.0, 90.0, 200.0])
+@pytest.mark.parametrize("sndr", [50.0, 60.0])
+def test_sine_and_white_noise_give_their_sndr(phase, sndr):
+    samples = 1 << 16
+    assert tone_post.sndr_db(tone(samples, phase) + noise_for(sndr, samples)) == pytest.approx(sndr, abs=0.5)
+
+
+@pytest.mark.parametrize("phase", [0.0, 45.0, 90.0])
+def test_short_records_give_the_sndr_on_average(phase):
+    # 14 noise bins a record scatter by about 1 dB, so 24 records are averaged in power
+    samples = 2048
+    noise = [10 ** (-tone_post.sndr_db(tone(samples, phase) + noise_for(55.0, samples, seed)) / 10)
+             for seed in range(24)]
+    assert -10 * math.log10(np.mean(noise)) == pytest.approx(55.0, abs=0.5)
+
+
+def test_hann_window_keeps_an_out_of_band_tone_out():
+    # a strong tone between bins far above the band leaks into it through a rectangular window
+    samples = 1 << 16
+    n = np.arange(samples)
+    spur = 0.3 * np.sin(2 * np.pi * 4000.5 * n / samples)
+    record = tone(samples) + noise_for(70.0, samples) + spur
+    assert tone_post.sndr_db(record) == pytest.approx(70.0, abs=0.5)
+    rectangular = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    assert 10 * math.log10(rectangular[1] / rectangular[3:samples // 128 + 1].sum()) < 64
+
+
+@pytest.mark.parametrize("cycles", [2.0, 1.25, 0.5])
+def test_tone_off_bin_1_fails(cycles):
+    samples = 1 << 14
+    with pytest.raises(BenchError, match="bin"):
+        tone_post.sndr_db(tone(samples, cycles=cycles) + noise_for(60.0, samples))
+
+
+def test_record_without_noise_bins_fails():
+    with pytest.raises(BenchError, match="noise bin"):
+        tone_post.sndr_db(tone(256) + noise_for(60.0, 512)[:256])
+
+
+def write_tone(folder, samples, frequency=None, phase=0.0):
+    frequency = 200e6 / samples if frequency is None else frequency
+    (folder / "tone.txt").write_text(f"record_samples = {samples:e}\ntone_frequency_hz = {frequency:e}\n"
+                                     f"tone_phase_deg = {phase:e}\n")
+
+
+def write_bits(folder, bits, vdda=1.8):
+    rows = []
+    for n, bit in enumerate(bits):
+        clocks = [vdda if k == n % 4 else 0.0 for k in range(4)]
+        held = [0.0] * 4
+        held[n % 4] = vdda * bit
+        rows.append(" ".join(f"{203.5e-9 + 5e-9 * n:.6e} {value:.6e}" for value in clocks + held + [1.8, vdda]))
+    (folder / "bits.txt").write_text("\n".join(rows) + "\n")
+
+
+def first_order_bits(record):
+    bits, state = [], 0.0
+    for value in record:
+        bit = 1 if state + value >= 1 else 0
+        state += value - bit
+        bits.append(bit)
+    return np.array(bits)
+
+
+def test_post_script_reads_the_bits_in_sampling_order(tmp_path):
+    bits = first_order_bits(tone(2048, 30.0))
+    write_tone(tmp_path, 2048, phase=30.0)
+    write_bits(tmp_path, list(bits) + [0])
+    code, figures = run_post("tone_post.py", tmp_path)
+    assert code == 0
+    assert figures["record_samples"] == 2048
+    assert figures["tone_khz"] == pytest.approx(97.656, abs=1e-3)
+    assert figures["sndr_db"] == pytest.approx(tone_post.sndr_db(bits), abs=1e-3)
+    assert figures["sndr_db"] > 40
+
+
+def test_post_script_with_a_tone_off_its_record_fails(tmp_path):
+    # a 2048-sample tone in a 512-sample record
+    write_tone(tmp_path, 512, frequency=200e6 / 2048)
+    write_bits(tmp_path, first_order_bits(tone(512)))
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+
+
+def test_post_script_with_a_short_record_fails(tmp_path):
+    write_tone(tmp_path, 2048)
+    write_bits(tmp_path, first_order_bits(tone(2048))[:2000])
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+
+
+def test_post_script_without_its_deck_figures_fails(tmp_path):
+    write_bits(tmp_path, first_order_bits(tone(2048)))
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+    (tmp_path / "tone.txt").write_text("record_samples = 2048\ntone_frequency_hz = 97656.25\n")
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+
+
+def test_garbled_bits_fail(tmp_path):
+    write_tone(tmp_path, 2048)
+    (tmp_path / "bits.txt").write_text((CASES / "bits_garbled.txt").read_text())
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+    (tmp_path / "bits.txt").unlink()
+    assert run_post("tone_post.py", tmp_path)[0] != 0
+
+
+def test_model_records_differ_in_phase_and_seed():
+    results = tone_records.model_records(FIGURES, 2048, records=8)
+    assert len(results) == 8 and len(set(results)) == 8
+    assert all(45 < result < 75 for result in results)
+
+
+@pytest.mark.parametrize("model", [[55.0, 58.0, 61.0], [61.0, 58.0, 55.0]])
+def test_table_says_whether_the_transistors_fall_within(model):
+    text, inside = tone_records.table(57.0, model)
+    assert inside and "| 57.00 | 55.00 | 58.00 | 61.00 | 3 | yes |" in text
+    assert not tone_records.table(54.9, model)[1]
+    assert not tone_records.table(61.1, model)[1]
+
+
+def test_records_without_a_model_run_fail(tmp_path):
+    write_tone(tmp_path, 2048)
+    write_bits(tmp_path, first_order_bits(tone(2048)))
+    assert tone_records.main([str(tmp_path), str(tmp_path / "model")]) == 1
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "command.log").write_text("model_bench: loop.sp failed\n")
+    assert tone_records.main([str(tmp_path), str(tmp_path / "model")]) == 1
