@@ -36,6 +36,9 @@ xnet1 out1 mid1 s code0 code1 code2 code3 code4 vdda 0 integrator1_network
 xota2 vcm s2 amp2 ib2 vdda 0 ota2
 vinj2 out2 amp2 dc 0 ac 0
 iinj2 0 out2 dc 0 ac 0
+* a current into each summing node, as the windows drive it, for each amplifier's own response
+iinjs1 0 s dc 0 ac 0
+iinjs2 0 s2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 code0 code1 code2 code3 code4 vdda 0 integrator2_network
 
 * bench only: dc paths across c1 and c2 so that the operating point exists; the one across c2 is
@@ -111,8 +114,17 @@ foreach case 1 2 3
   alter iinj2 ac = 1
   ac dec 40 10k 10g
   set plot_iinj2 = $curplot
+  alter iinj2 ac = 0
+  alter iinjs1 ac = 1
+  ac dec 40 10k 10g
+  set plot_s1 = $curplot
+  alter iinjs1 ac = 0
+  alter iinjs2 ac = 1
+  ac dec 40 10k 10g
+  set plot_s2 = $curplot
+  alter iinjs2 ac = 0
 
-  * loop gains, and each amplifier's gain with its real load as t over the network's transfer
+  * loop gains, and each amplifier's gain with its real load
   let tv1 = -{$plot_vinj1}.v(amp1) / {$plot_vinj1}.v(out1)
   let ti1 = {$plot_iinj1}.i(vinj1) / (1 - {$plot_iinj1}.i(vinj1))
   let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
@@ -123,8 +135,11 @@ foreach case 1 2 3
   let t2_db = db(t2)
   let t1_deg = 180 / pi * cph(t1)
   let t2_deg = 180 / pi * cph(t2)
-  let a1 = t1 * {$plot_vinj1}.v(out1) / ({$plot_vinj1}.v(s) - {$plot_vinj1}.v(vcm))
-  let a2 = t2 * {$plot_vinj2}.v(out2) / ({$plot_vinj2}.v(s2) - {$plot_vinj2}.v(vcm))
+  * the gain is taken with the current into the summing node, because t over the network's
+  * transfer also counts the amplifier's reverse path and read OTA1 up to 5.7 dB high and
+  * 19 degrees early at 10 to 100 MHz at ff
+  let a1 = {$plot_s1}.v(out1) / ({$plot_s1}.v(vcm) - {$plot_s1}.v(s))
+  let a2 = {$plot_s2}.v(out2) / ({$plot_s2}.v(vcm) - {$plot_s2}.v(s2))
   let h1 = ({$plot_vinj1}.v(s) - {$plot_vinj1}.v(vcm)) / {$plot_vinj1}.v(out1)
   let h2 = ({$plot_vinj2}.v(s2) - {$plot_vinj2}.v(vcm)) / {$plot_vinj2}.v(out2)
   let a1_db = db(a1)

@@ -58,13 +58,13 @@ xmnca mirror vcn sinka vssa sky130_fd_pr__nfet_01v8 w=21.5 l=0.5
 xmncb out vcn sinkb vssa sky130_fd_pr__nfet_01v8 w=21.5 l=0.5
 + ad={21.5*0.29} as={21.5*0.29} pd={2*(21.5+0.29)} ps={2*(21.5+0.29)}
 
-* mirror sinks, 80 uA at gm/id 8 (gmid_nfet_01v8, between l 4 and l 8)
-* l 6 keeps their flicker low and puts the mirror pole near 20 MHz, well below the loop crossover,
-* but near enough that the mirror still cancels common-mode bias noise across the band
-xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=71.1 l=6
-+ ad={71.1*0.29} as={71.1*0.29} pd={2*(71.1+0.29)} ps={2*(71.1+0.29)}
-xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=71.1 l=6
-+ ad={71.1*0.29} as={71.1*0.29} pd={2*(71.1+0.29)} ps={2*(71.1+0.29)}
+* mirror sinks, 80 uA at gm/id 8 (gmid_nfet_01v8, l 4)
+* l 4 at the same w/l puts the mirror pole about 2.25 times higher than l 6 did, whose pole near
+* 14 MHz at ff made the transistors' word 1.7 times the model's there; l 3 leaves pm1 at 52 degrees at ss
+xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=47.4 l=4
++ ad={47.4*0.29} as={47.4*0.29} pd={2*(47.4+0.29)} ps={2*(47.4+0.29)}
+xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=47.4 l=4
++ ad={47.4*0.29} as={47.4*0.29} pd={2*(47.4+0.29)} ps={2*(47.4+0.29)}
 
 * wire estimates
 cw_folda folda vssa 5f
