@@ -252,7 +252,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d81a79b, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit cf82677, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -268,59 +268,83 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 1.49
-     - 1.49
-     - 3.75
+     - 0.93
+     - 0.93
+     - 4.15
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 2.92
-     - 2.92
-     - 4.25
+     - 0.56
+     - 0.56
+     - 3.75
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
-     - 9.50
+     - 5.11
      -
      - mV
      - whole modulator powered up through the tuner (code 13) with the co-simulated logic, extracted quantizer, tt only; limit 10
    * - Input-referred noise, 10 kHz to 1.56 MHz
      - 54.4
      - 56.1
-     - 63.8
+     - 63.5
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.89
-     - 59.89
-     - 60.17
+     - 59.96
+     - 60.60
+     - 60.92
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 5 mismatch samples at tt
-     - 58.20
+     - 60.27
      -
-     - 59.76
+     - 61.13
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 59.66
-     - 59.66
-     - 61.30
+     - 60.96
+     - 61.79
+     - 61.79
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 1.14
-     - 1.81
-     - 3.75
+     - 1.01
+     - 1.50
+     - 3.20
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 14.5
-     - 15.6
-     - 35.9
+     - 10.5
+     - 10.5
+     - 19.1
      - % of rms
      - agreement bench (below); project aim 10
+   * - Paths' decision thresholds on out2, largest departure from their mean
+     - 0.07
+     - 0.40
+     - 0.52
+     - mV
+     - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
+   * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
+     - 0.82
+     - 0.88
+     - 1.00
+     -
+     - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
+   * - Droop step in the model, worst of five words over 40 step times
+     - 6.45
+     - 6.45
+     - 7.23
+     - mV
+     - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
+   * - DC tracking error at 1.70 V, where the droop step ends
+     -
+     - 0.64
+     -
+     - mV
+     - whole modulator, extracted quantizer, dc_track, tt only; project limit 2
    * - VDDA power, rail at 1.80 V
      -
      - 3.23
@@ -328,9 +352,9 @@ the three corners. The source column says what was simulated.
      - mW
      - whole modulator, extracted quantizer, tt only; limit 7.5, project budget 5.0
    * - First integrator phase margin
-     - 80.9
-     - 88.8
-     - 111.4
+     - 65.7
+     - 72.0
+     - 92.3
      - degree
      - amplifier schematic with the extracted quantizer as load, holds on; limit 55
    * - Second integrator phase margin
@@ -342,12 +366,12 @@ the three corners. The source column says what was simulated.
    * - Amplifier fit, worst gain and phase error, 10 kHz to 1 GHz
      -
      -
-     - 0.26, 1.77
+     - 0.74, 3.73
      - dB, degree
      - fits of real poles and zeros to both loaded responses; project limits 1 and 5
    * - OTA1 offset, sigma of 30 samples
      -
-     - 1.30
+     - 1.29
      -
      - mV
      - OTA and bias schematic as a unity-gain follower, tt only; limit 3
@@ -358,77 +382,89 @@ the three corners. The source column says what was simulated.
      - mV
      - same; project limit 3
    * - Window charge D, VREFP
-     - 0.973
-     - 0.977
-     - 0.978
+     - 0.966
+     - 0.970
+     - 0.971
      -
      - windows bench, extracted quantizer
    * - Window charge D, VREFN
-     - 0.981
-     - 0.984
-     - 0.987
+     - 0.974
+     - 0.978
+     - 0.980
      -
      - windows bench, extracted quantizer
    * - Least gap between windows, on the reference gates' conduction
-     - 160.9
-     - 183.8
-     - 228.1
+     - 190.8
+     - 216.6
+     - 265.0
      - ps
      - windows bench, extracted quantizer; limit 0
    * - Largest gap between windows
-     - 399
-     - 470
-     - 565
+     - 427
+     - 501
+     - 603
      - ps
      - same
    * - Pin-coupled charge, each window's pin current outside it
-     - 0.033
-     - 0.046
-     - 0.057
+     - 0.032
+     - 0.042
+     - 0.055
      - unit charge
      - same, over the four paths
    * - Tail charge at S after each window
-     - 0.126
-     - 0.150
-     - 0.187
+     - 0.124
+     - 0.148
+     - 0.186
      - unit charge
      - same
    * - Overlap of the hold gate with a reference gate
      - 0
-     - 7
+     - 6
      - 38
      - ps
-     - same; largest current in it 0, 0.72 and 3.78 uA
+     - same; largest current in it 0, 0.64 and 3.79 uA
    * - Neighbour-bit spread of the window charge
-     - 0.061
-     - 0.063
-     - 0.067
+     - 0.069
+     - 0.069
+     - 0.085
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.263
+     - 0.175
      -
      - %
      - windows bench, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.112, 0.059
+     - 0.095, 0.087
      -
      - %
      - same
+   * - Comparator clock rise after clk200's rise, latest of four, and spread
+     - 0.156, 0.95
+     - 0.190, 1.09
+     - 0.244, 1.26
+     - ns, ps
+     - windows deck of the model bench at half VDDA; project limits 0.4 ns and 25 ps
+   * - Previous comparator clock's fall ahead of each rise, least of four, and spread
+     - 2493, 1.23
+     - 2496, 1.24
+     - 2500, 1.23
+     - ps
+     - same; project limits at least 0 and 25 ps
    * - Comparator delay at 100 mV overdrive, fastest and slowest path and bit
-     - 0.23, 0.30
-     - 0.33, 0.37
-     - 0.47, 0.49
+     - 0.25, 0.30
+     - 0.34, 0.37
+     - 0.41, 0.53
      - ns
      - delay deck of the model bench, extracted quantizer, from the comparator clock's rise
    * - Comparator delay at 1 mV, slowest path and bit
-     - 0.49
+     - 0.47
      - 0.55
-     - 0.71
+     - 1.10
      - ns
-     - same, by the fitted regeneration; project limit 0.8
+     - same, by the fitted regeneration, which has no threshold term (Not met, below); project limit 0.8, not met at ss
    * - Tuner code found from the release of rst_n
      - 1
      - 13
@@ -460,7 +496,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
 
-The model's SNDR is 59.89, 60.17 and 59.95 dB and its SQNR 59.66, 61.14 and 61.30 dB at
+The model's SNDR is 60.60, 60.92 and 59.96 dB and its SQNR 61.79, 61.71 and 60.96 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -480,31 +516,64 @@ to 1.56 MHz (noise bench, same run):
      - 26.4
      - 34.6
    * - OTA1 current sources
-     - 24.0
-     - 22.4
-     - 28.6
+     - 25.1
+     - 23.5
+     - 29.7
    * - OTA1 flicker
-     - 17.7
-     - 17.0
-     - 20.0
+     - 18.6
+     - 17.9
+     - 20.7
    * - Second integrator
      - 9.9
      - 9.7
      - 11.4
-   * - OTA1 bias and cascodes
-     - 8.5
-     - 7.5
-     - 12.9
+   * - OTA1 cascodes and bias, switches, R2, bias cell, bench paths and sources together
+     - 7.3
+     - 7.1
+     - 10.4
    * - Total
      - 56.1
      - 54.4
-     - 63.8
+     - 63.5
 
 The windows are taken from the channel currents of each path's reference gates, which the
 bench finds by their terminals in the extracted netlist, and a window is open while its
 gate conducts above 1 % of its on-current. A reference pin also carries the off gates'
 drain-source current while the far end swings back to VCM after the window, which is the
 pin-coupled charge above and no window.
+
+The four paths decide on one threshold on out2, within 0.52 mV of their mean at every corner.
+In copies of the dc_track deck at tt (Project runs, Path balance on transistors) that
+threshold sat 28 to 36 mV above VCM with out2 read 0.3 ns ahead of the clock, mostly each
+comparator's own kick as its clock rises. It is the same on every path, so it folds no
+noise into the band. The decimated word's rms at each rail of the agreement
+bench, on transistors over 200 samples and in the model over 4096 samples without the
+noise estimate (the transient decks carry no noise sources), is given in mV below. One
+200-sample run scatters by about 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - 1.65 V
+     - 1.67 / 2.42
+     - 1.65 / 2.27
+     - 2.12 / 2.17
+   * - 1.80 V
+     - 1.96 / 1.67
+     - 1.36 / 1.58
+     - 1.66 / 1.63
+   * - 1.95 V
+     - 1.53 / 1.74
+     - 1.95 / 2.16
+     - 2.38 / 2.37
+   * - pooled
+     - 1.73 / 1.97
+     - 1.67 / 2.03
+     - 2.07 / 2.08
 
 The replay drives the model's loop with the bits of the agreement bench's own whole-modulator
 runs at 1.65, 1.80 and 1.95 V and compares out2 with the transistors' at each path's
@@ -522,23 +591,30 @@ the attempts are recorded in Path spread attempts, Margin and budget attempts, D
 attempts, Tune residual attempts and Run-time attempts. Every
 row of the specification is met.
 
-The path spread reads up to 0.263 % over 10 mismatch samples at tt, with seven samples
-above the project's limit of 0.1 %. Its charge part, 0.112 % rms, follows the window widths
-and the far ends' tail charge, whose start the phase generator's hold inverter sets, and
-its Rf part is 0.059 % rms. These samples are other draws than the earlier runs' (0.140 %
-at worst), because the banks and the tuner add devices to the netlist.
+The path spread reads up to 0.175 % over 10 mismatch samples at tt against the project's
+limit of 0.1 %. Its charge part follows the window widths and the far ends' tail charge,
+whose start the phase generator's hold inverter sets.
 
-The SNDR is 59.89 and 59.95 dB at tt and ff against the project's margin of 60 dB, and 58.20 dB in
-the worst of the five mismatch samples at tt. With C1 and C2 tuned, the corners' RC products
-lie within 1.4 % of the typical ones, and the rest of the margin lies in the loop's excess
-delay. The stretch of 62 dB is not reached at any corner.
+The model's SNDR is 59.96 dB at ff against the project's margin of 60 dB. It is 60.60 and
+60.92 dB at tt and ss, and 60.27 dB in the worst of the five mismatch samples at tt. The stretch of 62 dB is not reached at any
+corner. The SNDR rows are judged on the model. On transistors, one 2048-sample tone record
+a corner (Project runs, Tone records) read 60.67 dB at tt and 61.54 dB at ff, within the
+model's spread over eight records of the same length, and 57.47 dB at ss, 1.2 dB below the
+least of the model's records and below the specification's 58 dB.
 
-The noise estimate is 63.8 uV at ff against the project's budget of 60 uV, from OTA1's
+The noise estimate is 63.5 uV at ff against the project's budget of 60 uV, from OTA1's
 pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in
 the fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's
-58 dB, so OTA1 stays as it is.
+58 dB, so OTA1's pair stays as it is.
 
-The replay differs from the transistors by 14.5 to 35.9 % of out2's rms against an aim of 10 %.
+The replay differs from the transistors by 7.2 to 19.1 % of out2's rms against an aim of
+10 %, the most at ff.
+
+The comparators resolve 1 mV in 1.10 ns at ss by the delay deck's law against the project's
+0.8 ns. With matched clocks each comparator's own clock kick puts its threshold about 25 to
+28 mV above VCM on in2, so the deck's 28 mV sample lies within a millivolt of the threshold
+and the law, which has no threshold term, reads the slow decision as slow regeneration
+(Margin and budget attempts, Comparator delay).
 
 Curves
 ------

@@ -12,6 +12,9 @@ machine, and a reading of the revised plan with copies of the loop and noise dec
 impedances. R34 to R38 come from a whole run of the loop redesign and its model rerun with one
 change at a time, and R39 to R43 from a reading of the plan for the RC tuning by hand and small
 scripts. R44 comes from copies of the dc_track and droop decks with the loop's inner nodes saved.
+R49 comes from the dc_track bits of the whole run of 3a94aab read path by path and through the
+decimator's filter, R50 to R54 from a reading of the revised plan with small scripts on that
+run's folders, and R55 from a 2048-sample tone record on transistors at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +438,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - major
      - None found. Device bypass and a longer step in the windows deck move the figures by
        as much as the rows measure, and more Newton iterations a time point save nothing
-       (Run-time attempts). The phase generator's 163 MOSFETs, which the next issue draws,
+       (Run-time attempts). The phase generator's 165 MOSFETs, which are to be drawn next,
        are the lever left.
      - README run-time table from each whole run; the run_time row of signoff/pending.
    * - R46
@@ -447,18 +450,19 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
        such kick. Reading the replay after the clock raises its error to 32 to 52 %, so the
        kick is not the replay's whole error.
      - minor
-     - None yet; the phase generator's drawn clocks come in the next issue.
-     - replay row in signoff/pending.
+     - The comparator clocks hand over alike (R53), so no comparator decides beside another's
+       reset. What is left is each comparator's own clock kick, the same on every path.
+     - path_threshold row at every corner (0.07 to 0.52 mV at the three corners in the whole run of cf82677; met); replay row in signoff/pending.
    * - R47
      - The droop row depends on where the step falls in the clocks' and the word's phase.
        On the landed cells (whole run of 7de347e) copies of the droop deck with the step at
        780 and 820 ns read 7.83 and 5.60 mV, against 9.50 mV at the bench's 800 ns. With the
        tuned products 2 % lower they read 5.36, 4.87 and 10.97 mV.
      - major
-     - None yet. The bench's step at 800 ns is the worst of the three phases on the landed
-       cells, and holds the row with 0.50 mV to spare. A change to the loop is judged at
-       more than one phase of the step (Margin and budget attempts, SNDR margin, attempt 6).
-     - droop row at tt_1v80_27c; copies of the droop deck at other step times.
+     - The droop deck takes its step time as a parameter, the model bench prints the worst
+       step time of 40 across one word period, and make run-droop-worst runs the
+       transistors there (R52).
+     - droop row at tt_1v80_27c (5.11 mV at 800 ns in the whole run of cf82677, and 1.69 mV at the model's worst step time of 784 ns, a project run; met); droop_model row at every corner (6.45 to 7.23 mV; met).
    * - R48
      - The tune bench's mismatch samples run at tt alone, where the code is 13 in all ten.
        At ss (signoff sim of the tune bench with 10 samples at ss_1v71_0c, on 7fd0fa0) nine
@@ -471,3 +475,67 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
      - None yet. Finer steps at the low codes, or a fixed part that puts ss further from
        code 0, are the levers.
      - project run above; the tune_range row of signoff/pending.
+   * - R49
+     - On transistors the paths do not share the loop. At 1.50 V and tt paths 0 to 3 decide
+       one in 0.36, 0.32, 0.02 and 0.08 of their samples, and the word carries 18.5 mV rms
+       against the model's 3.8 mV. Near the span ends the loop cycles at about 180 ns.
+     - blocker
+     - The comparator clocks hand over alike (R53). Copies of the dc_track deck at 1.50 V
+       with the comparators' kickback and the logic nets' coupling taken out one at a time
+       left the four thresholds within 0.13 mV of each other, so no path-dependent coupling
+       is left. The transistors' word at ff was then 1.4 to 1.7 times the model's, because
+       the model took OTA1's response as the loop gain over the network's transfer, which
+       read it up to 5.7 dB high and 19 degrees early against a current into S. The loop
+       deck now takes each amplifier's response from a current into its summing node, and
+       OTA1's mirror sinks are 47.4 x 4 um in place of 71.1 x 6 um.
+     - agreement bench's thresholds and word ratio at every corner (0.82 to 1.00 in the whole run of cf82677; met).
+   * - R50
+     - A limit on each path's bit mean fails on an ideal loop, whose paths differ by 0.06 rms
+       over 50 samples a path and settle into 1100 at 1.80 V.
+     - blocker
+     - Each path's threshold on out2, read 0.3 ns ahead of its clock and pooled over the
+       agreement bench's three rails, within 3 mV of the four paths' mean. Bit means are
+       printed only.
+     - agreement tests (an ideal loop's pattern at x = 0.5 passes, 20 mV on two paths fails
+       in both orders); path_threshold row at every corner (0.07 to 0.52 mV at the three corners in the whole run of cf82677; met).
+   * - R51
+     - One 200-sample run's word rms scatters by about 20 %, so an absolute limit fails a
+       loop exactly like the model's.
+     - major
+     - The transistors' word rms pooled over 1.65, 1.80 and 1.95 V against the model's at the
+       same rails over 4096 samples a rail, at most 1.3 times.
+     - agreement test on a bitstream of known word rms; word_noise row at every corner
+       (0.82 to 1.00 in the whole run of cf82677; met).
+   * - R52
+     - With the model's word noise the worst of 40 words exceeds 10 mV in 12 to 21 % of step
+       times if the systematic error at 1.70 V is 4 mV.
+     - major
+     - The systematic error at 1.70 V at most 2 mV; the model's droop statistic over 40 step
+       times; the droop deck's step time a parameter.
+     - droop_systematic row (0.64 mV at tt; met); droop_model row (6.45 to 7.23 mV; met); droop post-script test at
+       830 ns; make run-droop-worst (1.69 mV at 784 ns).
+   * - R53
+     - The comparator clocks hand over in two orders. The previous clock falls 114 to 134 ps
+       before ck0 and ck1 rise at tt, but 121 to 157 ps after ck2 and ck3 rise, and the clocks
+       rise up to 504 ps after clk200 at ss.
+     - major
+     - Each comparator clock is one NOR of an inverse of clk200 and the ring output of the
+       window still open, so the four rise from one edge through equal gates and fall with
+       clk200, 2.5 ns before the next rises.
+     - clock rows from the model bench's windows deck at every corner (rises 155 to 244 ps after clk200 and within 1.3 ps of each other, previous clock falling 2493 to 2502 ps ahead; met); block-figure
+       test in which a handover of the opposite sign fails; dc_track copies at 1.50 V.
+   * - R54
+     - The plan's CPU table allows 5 minutes for a dc_track run and 10 for droop, while the
+       runs take 5.5 to 6.6 and 27.6 minutes, and transistor droop runs over step times would
+       add about 193 CPU-minutes.
+     - minor
+     - The droop statistic over step times comes from the model; one transistor run at the
+       model's worst step time is a make target.
+     - README run-time table with the make targets' minutes.
+   * - R55
+     - No run held the transistors against the model on a tone. At ff the transistors'
+       2048-sample records read 49.0 to 54.1 dB against the model's 57.0 to 64.4 dB.
+     - blocker
+     - The paths balanced first (R49, R53), then the tone record on transistors at each corner
+       beside eight model records of the same length, as a make target.
+     - make run-tones, recorded in Project runs (60.67 dB at tt and 61.54 dB at ff, within the model's spread; 57.47 dB at ss, 1.2 dB below it).

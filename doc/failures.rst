@@ -76,6 +76,18 @@ Summing-node capacitance in the model
    overstated the loop gain at high frequency. The loop deck's network transfers now give
    each node's capacitance, and the model carries it.
 
+Amplifier response seen by the windows
+   The model took each amplifier's response as the loop deck's loop gain over the network's
+   transfer to its summing node, which also counts the amplifier's reverse path. The
+   windows drive that node with a current, and at ff_1v89_100c OTA1 answered it 5.1 dB
+   lower and 16 degrees later at 50 MHz (4.4 dB and 8 degrees at tt). With the clocks
+   matched the transistors' word was 1.4 to 1.7 times the model's at ff and the replay error
+   34 to 43 %. Most of the lag was OTA1's mirror pole near 14 MHz at ff. The loop deck now
+   takes each amplifier's response from a current into its summing node, and OTA1's mirror
+   sinks are 47.4 x 4 um in place of 71.1 x 6 um, which raises the pole about 2.25 times
+   with pm1 at 65.7 degrees at ss. Review copies of the dc_track deck at ff with those sinks
+   read the word at 1.85 mV against 3.44 mV, pooled over 1.65 to 1.95 V.
+
 Amplifier fit in a local minimum
    Fixed starting points left OTA2's fit at ff in a poor minimum (1.38 dB, 9.0 degrees).
    Each shape is now grown from the best fit with one pole fewer, at its worst point,
@@ -109,6 +121,20 @@ Regular-threshold bank switches
 
 Phase generator
 ---------------
+
+Comparator clock handover
+   The comparator clocks were NOR gates of the Johnson counter's literals, two taken
+   straight from the flops and two through an inverter, so a clock's rise and the previous
+   clock's fall passed different numbers of stages. The previous clock fell 80 to 192 ps
+   before clocks 0 and 1 rose but 118 to 182 ps after clocks 2 and 3 rose, at every corner,
+   and the rises came 162 to 504 ps after clk200. Paths 2 and 3 therefore decided under the
+   previous comparator's reset. Pooled over 1.65 to 1.95 V at tt, their thresholds on out2
+   stood 16 to 19 mV above those of paths 0 and 1, and the word rms was 1.74 times the
+   model's. Each clock is now one NOR of its own inverse of clk200 and the ring output of
+   the window still open. The four rise from one clock edge through equal gates, 155 to
+   243 ps after clk200 and within 1 ps of each other, and each falls with clk200, 2.5 ns
+   before the next rises. The thresholds then agree within 0.7 mV at tt and ff. The clock
+   gates load the ring outputs, which widens the gap by 30 to 37 ps.
 
 TSPC edge asymmetry
    A TSPC output falls in one stage but rises in two, so literals taken from one flop's
@@ -377,6 +403,32 @@ Drain-source coupling of the reference gates (open)
 
 Benches
 -------
+
+Path balance from bit means
+   A path's bit mean over one run carries the loop's noise at fs/4 and fs/2, and the ideal
+   loop at 1.80 V settles into a period-four pattern whose paths read 1, 1, 0 and 0, so the
+   bit means say little about the paths' thresholds. The agreement bench finds each path's
+   threshold on out2 from its decisions at the three rails, read 0.3 ns ahead of the clock,
+   and prints the bit means as information only.
+
+Tone record at bin 1
+   With the tone on bin 1 of a 2048-sample record, its negative-frequency image also falls
+   into bin 0, and the two add there by the tone's phase. Signal bins 0 to 2 then moved the
+   SNDR by 0 to 2.5 dB with the phase alone (-0.79 dB at 0 degrees, +1.76 dB at 90 degrees
+   on the model's records at tt). The tone post script takes bin 0 as the mirror of bin 2,
+   so the figure no longer depends on the phase.
+
+Parameters of command benches
+   tuned.py wrote a row's parameters ahead of the deck's own .param lines, and ngspice keeps
+   the last .param of a name, so --at vref_ohm and --at tolerance left dc_track at its
+   defaults once it had become a command bench. A set parameter now replaces the deck's own
+   default.
+
+Comparator rows after the clock change
+   The dc_track deck read its bits 3.5 ns after each clk200 edge, where the comparator clock
+   of the sampling path was high. With clocks 2.5 ns high no clock was high there, and the
+   bit mean refused every row. The rows are now taken 2.5 ns after the edge, 2.3 ns after
+   the clock's rise.
 
 Simulation time
    A dc_track run of the first circuit took 16 to 22 minutes (about 650 MOSFETs, six

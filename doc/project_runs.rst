@@ -1,7 +1,7 @@
 Project runs
 ============
 
-The project runs answer design review findings R8, R9, R11, R37 and R48 and measure the effect of the
+The project runs answer design review findings R8, R9, R11, R37, R48, R49, R52 and R55 and measure the effect of the
 relaxed transient tolerance. They are too long or too specific for CI and are run by make
 targets, each at the typical corner through ``signoff sim`` unless it names its corners, with every result in its own
 folder under build/runs/.
@@ -34,6 +34,14 @@ folder under build/runs/.
    * - ``make run-tune-mismatch``
      - the tune bench over 10 mismatch samples at ss_1v71_0c and ff_1v89_100c (R48)
      - build/runs/tune_ss.log, build/runs/tune_ff.log
+   * - ``make run-droop-worst``
+     - the model bench at tt, then the droop bench at the step time that the model finds
+       worst of 40 (R52)
+     - build/runs/droop_worst.log
+   * - ``make run-tones``
+     - the 2048-sample tone record on transistors at each corner beside eight model records of
+       the same length (R55), about 50 CPU-minutes a corner
+     - printed table
    * - ``make project-runs``
      - all of the above
      -
@@ -41,8 +49,11 @@ folder under build/runs/.
 ``signoff run`` runs no bench that no row uses and lists such benches in a note, so the
 startup bench, which has no row, adds nothing to CI. The dc_track runs change the rail, the
 reference impedance (``vref_ohm``) and the tolerance (``tolerance``, which sets reltol) with
-``--at``. The deck holds its own defaults (5 Ohm, 3e-3) as ``.param`` lines. signoff places
-the values of ``--at`` after the deck, and ngspice keeps the last ``.param`` of a name.
+``--at``. The deck holds its own defaults (5 Ohm, 1e-3) as ``.param`` lines, and the
+bench's copy of the deck leaves out a default that ``--at`` sets, because ngspice keeps the
+last ``.param`` of a name. Before that mend the dc_track bench, once a command bench, kept
+the deck's defaults where ``--at`` set these two (Design failures, Parameters of command
+benches).
 ``RUN_JOBS`` (default 2) sets how many runs go at once. Where the configuration gives the
 quantizer a layout, the runs simulate its extracted netlist, and ``RUN_FLAGS=--schematic``
 keeps its schematic. scripts/dc_runs.py reads the run folders, fails on a
@@ -545,3 +556,106 @@ At ss nine samples read 0.83 to 0.93 %. In sample 10 the tuner stops at code 0, 
 is 3.21 % low. Near code 0 one step is one unit in 37 of C2 (2.7 %), so half a step of
 rounding, the replica's mismatch against the loop's and the spread between the three
 products together pass 3 % (design review R48; tune_range in signoff/pending).
+
+
+Path balance on transistors
+---------------------------
+
+Copies of the dc_track deck, with out2, out1, the comparator clocks and the bits written at
+the transient's own time points as the agreement bench writes them, ran at tt on the
+extracted quantizer with the schematic amplifiers and tuner, to find what splits the four
+paths. Each path's threshold is the level of out2 - VCM, read 0.3 ns ahead of its clock,
+that separates its decisions (the agreement bench's measure). The first three rows run the
+clocks of the landed phase generator and the matched clocks, and the others take one
+coupling out of a copy with the matched clocks. OTA1's mirror sinks were still 71.1 x 6 um.
+
+.. list-table:: Thresholds at 1.50 V, tt_1v80_27c
+   :header-rows: 1
+
+   * - Copy
+     - Thresholds of paths 0 to 3 (mV)
+     - Largest departure from their mean (mV)
+     - Word rms (mV)
+   * - landed clocks
+     - 13.8, 15.7, 26.5, 31.5
+     - 5.7
+     - 8.34
+   * - matched clocks
+     - 27.9, 28.9, 30.3, 28.0
+     - 0.09
+     - 5.39
+   * - comparators' inputs on ideal copies of in2 and VCM
+     - 7.3, 7.8, 6.3, 8.2
+     - 0
+     - 5.51
+   * - coupling of the ck, w, d and b nets to in2, VCM and S taken to VSSA
+     - 31.9, 33.1, 30.9, 33.2
+     - 0
+     - 4.35
+   * - both taken out
+     - 9.5, 9.5, 10.0, 11.8
+     - 0
+     - 3.95
+   * - phase generator on a supply of its own
+     - 28.8, 29.4, 30.0, 30.0
+     - 0.13
+     - 6.08
+
+With matched clocks no path-dependent coupling is left at the thresholds' resolution. What
+remains is a threshold common to the four paths, +28 to 36 mV on out2 read 0.3 ns ahead of
+the clock, of which about 21 to 26 mV is each comparator's own kick when its clock rises.
+It folds no noise, because every path carries it. The same copies at 1.65, 1.80 and 1.95 V
+pooled read a threshold spread of 0.71 mV at tt and 0.70 mV at ff, with the word 0.90
+times the model's at tt but 1.7 times at ff (Design failures, Amplifier response seen by
+the windows). Copies at ff with OTA1's mirror sinks at 47.4 x 4 um read the word at
+1.87, 2.13 and 1.52 mV at the three rails, against 3.48, 2.59 and 4.08 mV.
+
+Droop step at other step times
+------------------------------
+
+``signoff sim signoff/core_droop.toml droop --corner tt_1v80_27c --at step_at=830n`` on the
+cells of 745b920 (landed clocks) read 3.89 mV over five words from 2330 ns, with code 13
+found 288.9 ns after the release. On the cells of cf82677 (matched clocks, OTA1's mirror
+sinks at 47.4 x 4 um), the model bench at tt put the worst of its 40 step times at 784 ns
+with 6.45 mV (model, .noise estimate added), and the droop bench at that step time read
+1.69 mV on transistors, against 5.11 mV at the bench's own 800 ns. These are the two
+steps of ``make run-droop-worst``, run one after the other by hand.
+
+Tone records
+------------
+
+``make run-tones RUN_JOBS=3 MODEL_RUN=build/v2/model`` on the cells of cf82677, with the model
+bench's runs at the three corners from ``signoff sim`` on the same cells. Each corner's
+transistor record is a copy of the dc_track deck with the rail a 200 mV-peak sine of
+97.66 kHz about 1.80 V, starting at 0 degrees, at the code that its own tuner deck finds,
+2048 samples after 203.5 ns of settling, and took about 70 minutes each, with CI running on
+the same machine for most of that time. The eight model records of each corner are of the same length and procedure
+(Hann window, signal bins 0 to 2 with bin 0 taken as bin 2's mirror, noise bins 3 to 16),
+with the tone's phase and the noise draw differing between records.
+
+.. list-table:: SNDR of 2048-sample tone records
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Model, least, median and largest of 8 (dB)
+     - Within the model's spread
+   * - tt_1v80_27c
+     - 60.67
+     - 59.10, 60.52, 63.90
+     - yes
+   * - ss_1v71_0c
+     - 57.47
+     - 58.70, 62.23, 64.23
+     - no, 1.2 dB below
+   * - ff_1v89_100c
+     - 61.54
+     - 55.82, 59.41, 62.94
+     - yes
+
+At tt and ff the transistors now lie within their model's spread, where review runs on the
+landed cells, which counted bin 0 as signal, read 56.99 to 57.99 and 49.01 to 54.06 dB. At ss the one record is
+1.2 dB below the least of the model's eight and below the specification's 58 dB. One record
+a corner, at one phase, is what the run affords; the model's own records spread by 3.7 to
+7.1 dB a corner.
+

@@ -225,6 +225,21 @@ but the droop row read 12.5 mV and the SNDR 57.9 dB at ss, so it was not kept.
 Attempt 3. The quantizer drawn with fingers of up to 8 um in place of 4 um, which shortens
 the comparators' inner wires. In the whole run of 57259f5 the slowest path and bit resolve 1 mV in 0.55, 0.71 and 0.49 ns at tt, ss and ff, and the row is met.
 
+The matched comparator clocks (Design failures, Comparator clock handover) made the row
+miss at ss. With no other comparator switching beside a sampling edge,
+each comparator's own clock kick puts its threshold about +25 to +28 mV above VCM on in2
+at ss (in2 read 0.1 ns ahead of the clock). The delay deck's +28 mV sample then lands
+within a millivolt of the threshold and takes 0.81 ns, against 0.53 ns at +53 mV, and the
+law without a threshold term reads 1.10 ns for 1 mV at ss (model bench at ss on 0372407).
+On the landed clocks the deck at ss read +29 mV in 0.59 ns on paths 0 and 1, whose
+previous comparator reset beside the edge and cancelled part of the kick, while paths 2
+and 3 did not decide at +27 mV at all, which the law left out. A fit with a threshold term
+was tried on the deck's points and is not kept: at tt and ff no sample lies between the
+threshold and +52 mV, so the threshold is not pinned and the fit puts it on the +52 mV
+sample. The levers left are the kick itself (the input pair's coupling to the tail and
+drains when the clock rises, against out2's impedance) and a delay deck whose least
+overdrives bracket the comparators' threshold.
+
 Replay
 ------
 
@@ -251,3 +266,13 @@ quadratic gives 7.8 to 12.4 %, so the model's slow states (amplifier poles near 
 1.4 MHz and the integrators' leak) still settle from a zero start within the 1 us run. A
 warm-up of the model in closed loop before the replay was not stable (8 to 29 % with its
 length) and was not kept.
+
+Attempt 4. The matched comparator clocks, and the model's amplifiers fitted from a current
+into their summing nodes with OTA1's mirror sinks at 47.4 x 4 um (Design failures, Amplifier
+response seen by the windows). On the matched clocks alone the agreement bench read 16.3 to
+23.2 % at tt, 14.8 to 17.5 % at ss and 29.7 to 43.1 % at ff (signoff sim on 0372407). Review
+copies at ff with OTA1 replaced by its fitted response read 16.1 % at 1.80 V and 11.1 % at
+1.95 V, and the model refitted from a current into S and S2 read 6.0 to 11.4 % at tt and
+12.3 to 21.4 % at ff, 7.4 % at 1.80 V against a run at reltol 5e-4. With both changes in
+the cells the bench reads 7.2 to 10.5 % at tt, 7.3 to 12.9 % at ss and 13.6 to 19.1 % at ff
+(agreement bench through signoff sim on cf82677), against 10 %.
