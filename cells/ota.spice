@@ -59,8 +59,8 @@ xmncb out vcn sinkb vssa sky130_fd_pr__nfet_01v8 w=21.5 l=0.5
 + ad={21.5*0.29} as={21.5*0.29} pd={2*(21.5+0.29)} ps={2*(21.5+0.29)}
 
 * mirror sinks, 80 uA at gm/id 8 (gmid_nfet_01v8, l 4)
-* l 4 at the same w/l puts the mirror pole about 2.25 times higher than l 6 did, whose pole near
-* 14 MHz at ff made the transistors' word 1.7 times the model's there; l 3 leaves pm1 at 52 degrees at ss
+* l 4 at the same w/l takes the mirror's gate area to 0.44 times that of l 6, so its pole sits about
+* 2.25 times higher and the windows' current at s sees less lag; pm1 reads 65.7 degrees at ss (loop deck)
 xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=47.4 l=4
 + ad={47.4*0.29} as={47.4*0.29} pd={2*(47.4+0.29)} ps={2*(47.4+0.29)}
 xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=47.4 l=4
