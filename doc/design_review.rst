@@ -357,7 +357,7 @@ run's folders, and R55 from a 2048-sample tone record on transistors at each cor
      - The windows bench prints both parts of each sample's spread, and each part is
        reduced at its source.
      - windows bench prints path_spread_charge_pct and path_spread_rf_pct; path_spread and
-       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 4e19afc, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.20 to 59.76 dB at each sample's own code, both pending.
+       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 4e19afc, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.20 to 59.76 dB at each sample's own code, both pending. In the whole run of cf82677, with the comparator clocks matched (R53), the worst path spread is 0.175 % (pending) and sndr_mismatch reads 60.27 to 61.13 dB (met).
    * - R36
      - OTA1's pair and current sources reach the rail through a noise gain that the array's
        impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.

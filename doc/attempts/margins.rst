@@ -121,6 +121,10 @@ margin above. With C1 and C2 as banks, each sample at its own tuned code, the sa
 whose windows deck carries R3 as drawn. The worst sample, sample 2, stays 1.7 dB below the
 nominal run.
 
+With the comparator clocks matched and OTA1's mirror sinks at 47.4 x 4 um, the samples read
+60.27 to 61.13 dB in the whole run of cf82677, against 60.60 dB for the nominal run, and the
+row is met.
+
 Noise budget
 ------------
 
