@@ -22,7 +22,9 @@ Phases from the bench clock
 The ring's frequency follows process, supply and temperature (the thesis tabulates it
 against supply in Section 4.1). Here the phases are decoded from the bench clock, so the
 sampling instants and the window length follow a crystal. Only gate delays remain, and
-they enter the conversion through the window gap alone.
+they enter the conversion through the window gap alone. Each comparator clock is one gate
+on the bench clock's edge, enabled by the window still open, so the four paths sample
+within about a picosecond of one delay and no comparator samples while another resets.
 
 Feedback levels from reference pins
 -----------------------------------
