@@ -128,13 +128,13 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of cf82677, with an empty HOME and CI=true,
-took 374.9 CPU-minutes (372.1 user, 2.8 system) and 66.0 minutes of wall time on 8 cores,
-counting the run and every process under it. It stopped after the core_droop configuration,
-which failed only because a pending row (sndr_mismatch) no longer covered a miss, so the
-quantizer configuration's three windows runs (about 13 minutes in the run of d81a79b) did
-not run. For the first 40 minutes three tone records of `make run-tones` ran beside it, so
-its wall minutes a run in the table below are up to 1.4 times its CPU minutes. Against the
+The whole run of `.ci/run` on the clean clone of 97b9e5b, with an empty HOME and CI=true,
+exited 0 (core_droop SIGNOFF OPEN with exactly the pending rows, quantizer SIGNOFF PASS).
+It took 369.5 CPU-minutes (366.7 user, 2.8 system) and 59.8 minutes of wall time on 8
+cores, counting the run and every process under it, with nothing else running but the
+last nine minutes of another whole run. The run of cf82677 before it, whose cells are the
+same, stopped after core_droop on a pending row that no longer covered a miss
+(sndr_mismatch), after 374.9 CPU-minutes with three tone records beside it. Against the
 434.0 CPU-minutes of the whole run of d81a79b the simulations are the same but for one
 dc_track run more (the error at 1.70 V), the loop deck's two added AC sweeps, and the model's
 word noise and droop statistic (a few seconds a run). That is still more than twice the
@@ -147,28 +147,30 @@ dc_track decks at its rails, and the windows decks of the windows and model benc
 alike. Three attempts to make the same simulations cheaper are recorded in Run-time attempts.
 
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
-that run's folders. It gives wall minutes of each run, with up to eight runs at once and
-each ngspice run on one thread. The flow runs OpenROAD on as many threads as the machine
-has, and the pip install, the layout and the tests took the rest.
+the run of 97b9e5b. It gives wall minutes of each run, with up to eight runs at once and
+each ngspice run on one thread, so a run's minutes are close to its CPU minutes. The flow
+runs OpenROAD on as many threads as the machine has, and the pip install, the layout and
+the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 30.9 to 32.3 | 95.4 |
-| dc_track | core_droop | - | 16 | 6.5 to 11.6 | 167.8 |
-| droop | core_droop | - | 1 | 27.2 to 27.2 | 27.2 |
-| flow | core_droop | - | 1 | 6.6 to 6.6 | 6.6 |
-| logic | core_droop | - | 1 | 1.6 to 1.6 | 1.6 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.8 to 0.8 | 0.8 |
-| loop | core_droop | - | 3 | 1.5 to 1.9 | 5.0 |
-| model | core_droop | - | 8 | 6.3 to 11.9 | 69.2 |
-| model | core_droop | faults/window_ring_length/run | 1 | 6.7 to 6.7 | 6.7 |
-| noise | core_droop | - | 3 | 0.4 to 0.4 | 1.2 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.5 |
+| agreement | core_droop | - | 3 | 26.8 to 29.1 | 84.7 |
+| dc_track | core_droop | - | 16 | 6.2 to 7.9 | 111.5 |
+| droop | core_droop | - | 1 | 22.6 to 22.6 | 22.6 |
+| flow | core_droop | - | 1 | 4.6 to 4.6 | 4.6 |
+| logic | core_droop | - | 1 | 0.9 to 0.9 | 0.9 |
+| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 |
+| loop | core_droop | - | 3 | 1.1 to 1.3 | 3.5 |
+| model | core_droop | - | 8 | 6.7 to 7.6 | 58.4 |
+| model | core_droop | faults/window_ring_length/run | 1 | 7.9 to 7.9 | 7.9 |
+| noise | core_droop | - | 3 | 0.3 to 0.3 | 0.9 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
 | offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
-| tune | core_droop | - | 13 | 0.5 to 0.9 | 9.1 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.8 | 2.1 |
-| windows | core_droop | - | 13 | 3.3 to 5.8 | 53.1 |
-| all | | | 127 | | 446.7 |
+| tune | core_droop | - | 13 | 0.8 to 1.0 | 11.5 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.9 to 1.0 | 2.8 |
+| windows | core_droop | - | 13 | 3.0 to 4.0 | 44.1 |
+| windows | quantizer | - | 3 | 3.5 to 3.7 | 10.6 |
+| all | | | 130 | | 365.7 |
 
 The make targets outside CI took, on this machine: `make run-tones` 68 to 72 minutes of
 ngspice analysis a corner for the transistor records, run beside CI, and about 8 minutes a
