@@ -14,7 +14,6 @@ import amplifier  # noqa: E402
 import bank_code  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
-from bank_code import bench_code, code_parameters  # noqa: E402
 from decks import signoff_files, simulate, without_mismatch, write_deck  # noqa: E402
 import droop  # noqa: E402
 import kd1s  # noqa: E402
@@ -46,7 +45,7 @@ def write_windows_deck(folder, header, netlist, before_run=(), before_end=(), pa
 def block_simulations(folder, header, netlist, parameters):
     """Every block figure that the model takes, from the decks at this corner and bank code.
 
-    parameters are the code's .param lines, from code_parameters.
+    parameters are the code's .param lines, from bank_code.code_parameters.
 
     In a mismatch sample the loop and noise decks run without mismatch, because their
     1 MOhm DC paths let the amplifiers' random offsets rail OTA2 and they then print
@@ -155,7 +154,7 @@ def droop_figures(figures, folder):
 def main():
     try:
         folder, header, netlist = signoff_files()
-        figures = block_simulations(folder, header, netlist, code_parameters(bench_code()))
+        figures = block_simulations(folder, header, netlist, bank_code.code_parameters(bank_code.bench_code()))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         tones = []
