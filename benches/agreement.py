@@ -158,6 +158,7 @@ def balance_figures(decisions, words, model_words):
         result[f"threshold{path}_mv"] = 1e3 * relative[path]
         result[f"misread{path}"] = misread[path]
     result["threshold_spread_mv"] = 1e3 * path_balance.spread(relative)
+    result["threshold_mean_mv"] = 1e3 * path_balance.mean_threshold(decisions)
     pooled, means = path_balance.bit_means(decisions)
     for path in range(kd1s.PATHS):
         result[f"bitmean{path}"] = pooled[path]

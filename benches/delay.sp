@@ -33,7 +33,12 @@ vforce force 0 pwl(
 + 103.55n 0.925 108.45n 0.925 108.55n 0.875 113.45n 0.875 113.55n 0.925 118.45n 0.925
 + 118.55n 0.925 123.45n 0.925 123.55n 0.875 128.45n 0.875 128.55n 0.925 133.45n 0.925
 + 133.55n 0.875 138.45n 0.875 138.55n 0.875)
-rforce force in2 500
+* in2 is driven through the same 5 Ohm as VCM, so that a clock edge kicks both inputs alike and
+* the overdrive of the law is the one at the comparator's inputs; through 500 Ohm each clock's kick
+* on in2 moved the comparators' threshold to +22 to +44 mV from ss to ff, so the 25 mV samples lay
+* beside it and the law read them as slow regeneration.  The loop's own threshold on out2, kick
+* and all, is the agreement bench's to read
+rforce force in2 5
 
 .options klu method=gear
 * steps up to 20 ps move the fitted delays by about 1 ps and take 40 % less time than 10 ps

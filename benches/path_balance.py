@@ -112,6 +112,22 @@ def thresholds(decisions):
     return levels - levels.mean(), misread
 
 
+def mean_threshold(decisions):
+    """The four paths' mean threshold on out2 about VCM, in V, from the same intervals as thresholds.
+
+    Every path's decisions must bound its threshold on both sides.
+    """
+    intervals = []
+    for path in range(PATHS):
+        bits = np.concatenate([checked_decisions(*decision)[0][path::PATHS] for decision in decisions.values()])
+        levels = np.concatenate([checked_decisions(*decision)[1][path::PATHS] for decision in decisions.values()])
+        low, high, _ = decision_interval(levels, bits)
+        if not (np.isfinite(low) and np.isfinite(high)):
+            raise BenchError(f"path {path}'s decisions all go one way, so its threshold is not bounded")
+        intervals.append((low, high))
+    return float(closest_levels(intervals).mean())
+
+
 def spread(relative):
     return float(np.max(np.abs(relative)))
 

@@ -52,14 +52,27 @@ STRAP_SPACE = 1.0
 STRAP_CLEARANCE = 3.0
 JOIN_SPACE = 2.0
 
-# output drivers, sr latch and buffers, their pmos, then the latch and input pair, so that every
-# net stays local
+# the comparator is drawn mirror-symmetric about its tail: each side's output driver, sr latch half
+# and buffers, their pmos with the latch load and resets, then the latch and input pair, so that
+# every node of one side sees the same wiring as its twin; the row of 57259f5, with both latch
+# nmos left of the pair, gave x1 1.6 fF more than x2 and o1 2 fF to in2, and the extracted
+# comparator decided 8 to 11 mV above VCM with both inputs driven from 5 Ohm (delay deck)
 COMPARATOR_ROW = [
-    ["xdqn", "xsn1", "xsn2", "xsn4", "xsn3", "xdbn", "xc1n", "xc2n", "xb1n", "xb2n"],
-    ["xdqp", "xsp1", "xsp2", "xsp4", "xsp3", "xdbp", "xc1p", "xc2p", "xb1p", "xb2p", "xlp1", "xlp2",
-     "xr1", "xr2", "xr3", "xr4"],
-    ["xln1", "xln2", "xinp", "xtail", "xinn"],
+    ["xdqn", "xsn1", "xsn2", "xc1n", "xb1n"],
+    ["xdqp", "xsp1", "xsp2", "xc1p", "xb1p", "xlp1", "xr1", "xr3"],
+    ["xln1", "xinp", "xtail", "xinn", "xln2"],
+    ["xr4", "xr2", "xlp2", "xb2p", "xc2p", "xsp4", "xsp3", "xdbp"],
+    ["xb2n", "xc2n", "xsn4", "xsn3", "xdbn"],
 ]
+# track levels from the devices outwards, above and below the row: the pair drains nearest, and
+# each of o1 and o2 between the other's side's output and its twin, so that twins have twin neighbours
+COMPARATOR_TRACKS = (
+    ["x1", "x2", "q", "o1", "o2", "qb", "sq", "sqb", "r1", "r2", "s1", "s2", "tail", "vdda", "vssa"],
+    ["clk", "r1", "r2", "s1", "q", "o1", "o2", "qb", "s2", "inp", "inn"],
+)
+# twin nets of the two sides, each pair on one track level where their spans stay apart
+COMPARATOR_TWINS = [("x1", "x2"), ("o1", "o2"), ("s1", "s2"), ("r1", "r2"), ("sq", "sqb"), ("q", "qb"),
+                    ("inp", "inn")]
 
 # inner nets that the benches probe, labelled in the top cell
 PROBED = [f"far{k}" for k in range(4)] + [f"rf{k}_6" for k in range(4)]
@@ -199,9 +212,11 @@ def generate_devices(variants):
 class Block:
     """A row of fingers with its drain and source tracks above and its gate tracks below."""
 
-    def __init__(self, name, ports, devices, cells, groups, inner=()):
+    def __init__(self, name, ports, devices, cells, groups, inner=(), twins=(), tracks=None):
         self.name = name
         self.inner = inner
+        self.tracks = tracks
+        self.twins = {a: b for a, b in twins} | {b: a for a, b in twins}
         self.ports = ports
         self.cell = gdstk.Cell(name + "_row")
         by_name = {device[0]: device for device in devices}
@@ -226,22 +241,16 @@ class Block:
         cell = self.cell
         x = 0.0
         drops_up, drops_down, groups = [], [], {}
-        previous = previous_net = None
-        for number, kind, finger_cell, nodes in fingers:
+        previous = None
+        for (number, kind, finger_cell, nodes), (drain, source) in zip(fingers, self.orient(fingers)):
             finger = Finger(finger_cell, kind)
             if previous is not None:
                 x += WELL_GAP if number != previous else FINGER_GAP
             dx = x - finger.box[0]
             dy = -finger.diff[1]
             cell.add(gdstk.Reference(finger_cell, (snap(dx), snap(dy))))
-            drain, gate, source, body = nodes
+            gate, body = nodes[1], nodes[3]
             left, right = finger.stripes[0], finger.stripes[-1]
-
-            # a finger is turned round when its neighbour's last stripe is on its source, so that
-            # facing stripes of neighbours share a net
-            if previous_net == source:
-                drain, source = source, drain
-            previous_net = source
             drops_up.append((drain, dx + (left[0] + left[2]) / 2, dy + left[3], DROP_WIDTH))
             drops_up.append((source, dx + (right[0] + right[2]) / 2, dy + right[3], DROP_WIDTH))
             g = finger.gate
@@ -295,17 +304,23 @@ class Block:
             self.down.setdefault(net, []).append(x)
         self.top_y, self.bottom_y, self.widths = {}, {}, {}
         y = top_base
-        for net in self.order(self.up):
+        for net in self.order(self.up, 0):
             width = POWER_WIDTH if net in POWER_NETS else SIGNAL_WIDTH
-            self.top_y[net] = y + width / 2
             self.widths[net] = width
+            if self.shares(net, self.up, self.top_y):
+                self.top_y[net] = self.top_y[self.twins[net]]
+                continue
+            self.top_y[net] = y + width / 2
             y += width + TRACK_SPACE
         self.top = y
         y = bottom_base
-        for net in self.order(self.down):
+        for net in self.order(self.down, 1):
             width = POWER_WIDTH if net in POWER_NETS else SIGNAL_WIDTH
-            self.bottom_y[net] = y - width / 2
             self.widths[net] = width
+            if self.shares(net, self.down, self.bottom_y):
+                self.bottom_y[net] = self.bottom_y[self.twins[net]]
+                continue
+            self.bottom_y[net] = y - width / 2
             y -= width + TRACK_SPACE
         self.bottom = y
         self.right = self.width + 1.0
@@ -318,6 +333,47 @@ class Block:
             via1(cell, x, self.bottom_y[net])
 
         self.unused = [port for port in self.ports if port not in self.up and port not in self.down]
+
+    def orient(self, fingers):
+        """The nets of each finger's left and right stripe.
+
+        A finger is turned round when its neighbour's last stripe is on its source, so that
+        facing stripes of neighbours share a net.  A block with twins is drawn as a mirror
+        image: each finger of the right half takes the turn of its twin in the left half.
+        """
+        sides, previous_net = [], None
+        for *_, nodes in fingers:
+            drain, _, source, _ = nodes
+            if previous_net == source:
+                drain, source = source, drain
+            previous_net = source
+            sides.append((drain, source))
+        if not self.twins:
+            return sides
+        count = len(fingers)
+        if count % 2:
+            raise SystemExit(f"{self.name}: a mirror image needs an even number of fingers, not {count}")
+        for index in range(count // 2, count):
+            left, right = sides[count - 1 - index]
+            mirrored = (self.twins.get(right, right), self.twins.get(left, left))
+            nodes = fingers[index][3]
+            twin_gate = self.twins.get(fingers[count - 1 - index][3][1], fingers[count - 1 - index][3][1])
+            if sorted(mirrored) != sorted((nodes[0], nodes[2])) or nodes[1] != twin_gate:
+                raise SystemExit(f"{self.name}: finger {index} on {nodes[:3]} is no twin of finger "
+                                 f"{count - 1 - index}")
+            sides[index] = mirrored
+        return sides
+
+    def shares(self, net, drops, placed):
+        """Whether net takes its twin's track level: the twin is placed and their drops lie apart.
+
+        A net with tracks above and below is joined between its drops, so all its drops count.
+        """
+        twin = self.twins.get(net)
+        if twin not in placed:
+            return False
+        a, b = (self.up.get(n, []) + self.down.get(n, []) for n in (net, twin))
+        return max(a) + JOIN_SPACE < min(b) or max(b) + JOIN_SPACE < min(a)
 
     def landing(self, net):
         return self.top_y[net] if net in self.top_y else self.bottom_y[net]
@@ -354,15 +410,30 @@ class Block:
             bottom_span[net].append(x)
 
         for spans, ys in ((top_span, self.top_y), (bottom_span, self.bottom_y)):
+            self.check_twins(spans, ys)
             for net, xs in spans.items():
                 half = self.widths[net] / 2
                 x0, x1 = (self.left, self.right) if net in POWER_NETS else (min(xs) - 0.3, max(xs) + 0.3)
                 rect(cell, MET2, x0, ys[net] - half, x1, ys[net] + half)
 
-    def order(self, nets):
+    def order(self, nets, side=None):
+        if self.tracks is not None and side is not None:
+            listed = self.tracks[side]
+            if sorted(listed) != sorted(nets):
+                raise SystemExit(f"{self.name}: the {('upper', 'lower')[side]} tracks are listed as {listed}, "
+                                 f"the devices need {sorted(nets)}")
+            return list(listed)
         inner = [net for net in self.inner if net in nets]
         power = [net for net in POWER_NETS if net in nets and net not in inner]
         return inner + power + sorted(net for net in nets if net not in POWER_NETS + tuple(inner))
+
+    def check_twins(self, spans, ys):
+        """Twins on one track level must not overlap once landings and joins have lengthened them."""
+        for net, twin in self.twins.items():
+            if net in spans and twin in spans and ys[net] == ys[twin]:
+                a, b = spans[net], spans[twin]
+                if not (max(a) + 0.6 + TRACK_SPACE < min(b) or max(b) + 0.6 + TRACK_SPACE < min(a)):
+                    raise SystemExit(f"{self.name}: twins {net} and {twin} share a track level but overlap")
 
 
 # resistor array
@@ -500,7 +571,8 @@ def main():
         return any(net.startswith("vref") for net in device[2][:3])
     fbpath_row = [[d[0] for d in sorted(nmos, key=lambda d: (touches_out(d), reference(d)))],
                   [d[0] for d in sorted(pmos, key=lambda d: (not touches_out(d), not reference(d)))]]
-    blocks = {"comparator": Block("comparator", comparator_ports, comparator_devices, cells, COMPARATOR_ROW),
+    blocks = {"comparator": Block("comparator", comparator_ports, comparator_devices, cells, COMPARATOR_ROW,
+                                        twins=COMPARATOR_TWINS, tracks=COMPARATOR_TRACKS),
               "fbpath": Block("fbpath", fbpath_ports, fbpath_devices, cells, fbpath_row,
                               inner=("out", "vdda", "vrefp", "vssa", "vrefn", "vcm"))}
 

@@ -298,3 +298,22 @@ def test_compare_prints_the_paths_and_the_words(tmp_path):
         handle.write(open(os.path.join(ROOT, "tests", "cases", "replay_garbled.txt")).read())
     with pytest.raises(BenchError, match="garbled"):
         agreement.compare(FIGURES, runs)
+
+
+def test_mean_threshold_of_a_shifted_ramp():
+    # every path 20 mV above VCM, then unequal offsets about +5 mV in both orders
+    assert path_balance.mean_threshold(ramp_decisions([20e-3] * 4)) == pytest.approx(20e-3, abs=0.6e-3)
+    for offsets in ([5e-3, 13e-3, 5e-3, -3e-3], [-3e-3, 5e-3, 13e-3, 5e-3]):
+        assert path_balance.mean_threshold(ramp_decisions(offsets)) == pytest.approx(5e-3, abs=0.6e-3)
+    assert path_balance.mean_threshold(ramp_decisions([-20e-3] * 4)) == pytest.approx(-20e-3, abs=0.6e-3)
+
+
+def test_mean_threshold_needs_both_decisions_on_every_path():
+    decisions = ramp_decisions([0.0] * 4)
+    bits, levels = decisions[1.80]
+    bits = bits.copy()
+    bits[3::4] = 1
+    with pytest.raises(BenchError, match="path 3"):
+        path_balance.mean_threshold({1.80: (bits, levels)})
+    with pytest.raises(BenchError):
+        path_balance.mean_threshold({1.80: (bits[:-1], levels)})
