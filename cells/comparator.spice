@@ -2,14 +2,14 @@
 .subckt comparator inp inn clk q qb vdda vssa
 
 * tail and input pair
-* pair w 12 and tail w 16: 100 mV resolved to q in 0.34 to 0.37 ns at tt and 0.41 to 0.53 ns at
-* ss_1v71_0c on the extracted quantizer (delay deck)
+* pair w 12 and tail w 16: 100 mV resolved to q in 0.33 to 0.37 ns at tt and 0.44 to 0.52 ns at
+* ss_1v71_0c on the extracted quantizer, drawn as a mirror image (delay deck, 2bee4a9)
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinp x1 inp tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinn x2 inn tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled latch
-* nmos w 6, pmos w 3: 16 to 41 ps per e-fold at tt (delay deck)
+* nmos w 6, pmos w 3: 27.5, 39.6 and 22.5 ps per e-fold at tt, ss and ff (delay deck, 2bee4a9)
 xln1 o1 o2 x1 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xln2 o2 o1 x2 vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -49,7 +49,7 @@ xsn4 sqb r2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * output drivers into the fbpath gates and the decimator pin, off while the strongarm resets
 * q rises from r1 and falls from s2, qb likewise, so that bit 0 no longer waits for qb
 * pmos 8, nmos 4 into the extracted strap and the fbpath gates: at 100 mV
-* both bits land 0.47 to 0.49 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the latch
+* both bits land 0.44 to 0.52 ns after the clock at ss_1v71_0c, against 2.04 and 1.30 ns from the latch
 xdqp q r1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdqn q s2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbp qb r2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

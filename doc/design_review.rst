@@ -15,6 +15,7 @@ scripts. R44 comes from copies of the dc_track and droop decks with the loop's i
 R49 comes from the dc_track bits of the whole run of 3a94aab read path by path and through the
 decimator's filter, R50 to R54 from a reading of the revised plan with small scripts on that
 run's folders, and R55 from a 2048-sample tone record on transistors at each corner.
+R56 comes from copies of the delay deck on the extracted quantizer with in2 on a slow ramp.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +296,7 @@ run's folders, and R55 from a 2048-sample tone record on transistors at each cor
        quantizer, sizing comments that state measured figures.
      - four output drivers from the inverter chain with the NAND SR latch behind them as the
        keeper, a 12 um input pair; the model bench prints decision_1mv_ns for the project row
-       comparator_delay. In the whole run of 57259f5 the slowest path and bit resolve 1 mV in 0.55, 0.71 and 0.49 ns at tt, ss and ff on the extracted quantizer, with the quantizer drawn in fingers of up to 8 um. Met.
+       comparator_delay. With the comparator drawn as a mirror image and the delay deck's in2 driven through 5 Ohm (R56) the slowest path and bit resolve 1 mV in 0.48, 0.68 and 0.37 ns at tt, ss and ff on the extracted quantizer (model bench through signoff sim on 2bee4a9). Met.
    * - R28
      - With a 0.3 ns lead across R4 and a pair small enough for pm_int2, the second amplifier
        breaks the offset row, and with a pair that meets it, pm_int2 falls below 55 degrees
@@ -539,3 +540,14 @@ run's folders, and R55 from a 2048-sample tone record on transistors at each cor
      - The paths balanced first (R49, R53), then the tone record on transistors at each corner
        beside eight model records of the same length, as a make target.
      - make run-tones, recorded in Project runs (60.67 dB at tt and 61.54 dB at ff, within the model's spread; 57.47 dB at ss, 1.2 dB below it).
+   * - R56
+     - The drawn comparator decides 8 to 11 mV above VCM at tt and ss with both inputs driven
+       through 5 Ohm, where its schematic decides within 2 mV, and the delay deck, which
+       drove in2 through 500 Ohm, put every comparator's threshold 22 to 44 mV above VCM, so
+       its law read a near-threshold sample as slow regeneration (1.10 ns for 1 mV at ss).
+     - major
+     - The comparator drawn as a mirror image about its tail, with twin nets on twin tracks;
+       the delay deck's in2 driven through 5 Ohm as VCM is.
+     - comparator_delay row at every corner (0.48, 0.68 and 0.37 ns at tt, ss and ff, model
+       bench through signoff sim on 2bee4a9; met); the agreement bench prints the paths' mean
+       threshold on out2 in the loop; Design failures, Comparator drawn off its own symmetry.

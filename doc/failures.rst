@@ -394,6 +394,20 @@ Extra windows on the extracted netlist
    run at the column edges, clear of every block, and reach only the fbpath's drain
    tracks, which cut one such coupling from 4 fF to 0.03 fF.
 
+Comparator drawn off its own symmetry
+   With both inputs driven through 5 Ohm, so that the clock's kick moved neither, the
+   extracted comparator decided 8 to 11 mV above VCM at tt and ss while its schematic decided
+   within 2 mV of it (threshold copies of the delay deck on the extracted quantizer of
+   5551ced, in2 on a slow ramp). Its row had both latch nmos left of the input pair and
+   tracks in the order of their names, so the pair's drains carried 16.7 and 15.2 fF of
+   wiring, o1 2.0 fF to in2 against 0.4 fF from o2 to VCM, and o2 1.4 fF to x1 against
+   0.3 fF from o1 to x2. The comparator is now drawn as a mirror image about its tail: each
+   finger of the right half is turned as its twin in the left half, twin nets that stay
+   apart share a track level, the pair's drains run nearest the devices, and each of o1 and
+   o2 lies between its twin and the other side's output. The drains carry 10.1 and 10.2 fF,
+   o1 and o2 18.4 and 19.3 fF, o1 0.09 fF to in2, and the comparator decides within about
+   2 mV of VCM at tt and ss in the same copies.
+
 Drain-source coupling of the reference gates (open)
    On the extracted quantizer every far-end swing after a window couples into that path's
    own reference pins through the reference gates' drain-source capacitance (6.5 fF to
@@ -410,6 +424,17 @@ Path balance from bit means
    bit means say little about the paths' thresholds. The agreement bench finds each path's
    threshold on out2 from its decisions at the three rails, read 0.3 ns ahead of the clock,
    and prints the bit means as information only.
+
+Comparator delay read beside the threshold
+   The delay deck drove in2 through 500 Ohm while VCM has 5 Ohm, so each comparator's
+   clock kicked in2 alone and moved the threshold of the extracted comparator to 22 to
+   44 mV above VCM from ss to ff, 8 to 11 mV of it from its layout (above). With the matched
+   clocks the deck's 25 mV sample at ss lay within a millivolt of the threshold and took
+   0.81 ns, and the law, whose overdrive is in2 less VCM, read it as slow regeneration:
+   1.10 ns for 1 mV against 0.8. The deck now drives in2 through 5 Ohm, as VCM is driven,
+   so that the overdrive is the one at the comparator's inputs, and every sample of every
+   path flips at every corner. The loop's own threshold on out2, with the kick through
+   out2's impedance, is printed by the agreement bench.
 
 Tone record at bin 1
    With the tone on bin 1 of a 2048-sample record, its negative-frequency image also falls

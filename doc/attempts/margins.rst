@@ -244,6 +244,22 @@ sample. The levers left are the kick itself (the input pair's coupling to the ta
 drains when the clock rises, against out2's impedance) and a delay deck whose least
 overdrives bracket the comparators' threshold.
 
+Attempt 4. Copies of the delay deck with in2 on a slow ramp showed that 8 to 11 mV of the
+threshold came from the drawn comparator itself: with both inputs driven through 5 Ohm the
+extracted comparator decided that far above VCM at tt and ss, and its schematic within
+2 mV (Design failures, Comparator drawn off its own symmetry). The comparator is now drawn
+as a mirror image about its tail, and the delay deck drives in2 through 5 Ohm, as VCM is
+driven, so that the law's overdrive is the one at the comparator's inputs (Design
+failures, Comparator delay read beside the threshold). Every sample of every path then
+flips, both bits take 0.535 ns at 25 mV at ss, and the law reads 0.48, 0.68 and 0.37 ns
+for 1 mV at tt, ss and ff (model bench through ``signoff sim`` at each corner on 2bee4a9).
+The row is met again. A copy of the deck with 10, 5, 2 and 1 mV as well, at ss on the same
+cells, put the threshold between -1.0 and -1.9 mV; the +1.0 mV sample took 0.694 ns and
+the -1.9 mV sample 0.810 ns, so about 1 mV beyond the threshold takes near 0.75 ns, and the
+law fitted from 25 to 100 mV reads the regeneration of small inputs about 0.07 ns short at
+ss. The deck keeps 25 mV as its least overdrive, since the comparators' mismatch offsets in
+the samples would otherwise move the small samples' true overdrive.
+
 Replay
 ------
 
