@@ -112,6 +112,10 @@ figure. A loop filter whose coefficients follow the corner (C1 and C2 tuned on a
 the lever left. The tuner and its code are built, and banks whose switches the droop and
 agreement rows accept are what it still needs.
 
+With the comparator drawn as a mirror image the model reads 60.85, 60.56 and 60.01 dB at
+tt, ss and ff (model bench through ``signoff sim`` at each corner on 2bee4a9), so the row
+is met, by 0.01 dB at ff, which lies inside the scatter above.
+
 SNDR over mismatch samples
 --------------------------
 
@@ -124,6 +128,16 @@ nominal run.
 With the comparator clocks matched and OTA1's mirror sinks at 47.4 x 4 um, the samples read
 60.27 to 61.13 dB in the whole run of cf82677, against 60.60 dB for the nominal run, and the
 row is met.
+
+With the comparator drawn as a mirror image (Design failures, Comparator drawn off its own
+symmetry) the samples read 59.81, 60.48, 59.83, 60.24 and 60.56 dB, against 60.85 dB for
+the nominal run (model bench through ``signoff sim`` with its five samples on 2bee4a9), so
+the row misses by 0.19 dB. The model run on sample 1's new figures with its old delay law
+read 59.81 dB, and on its old figures with the new law 60.27 dB, as without the swap, so
+the loss does not come from the delay deck. Of the other figures OTA2's fitted response
+moved most, with the new comparator load on out2 (its bandwidth from 473.6 to 515.5 MHz in
+sample 1), and the model's figure moves by a few tenths of a dB with such changes (Analysis
+above). The row is pending again.
 
 Noise budget
 ------------
