@@ -252,7 +252,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit cf82677, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 59461c9, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -268,20 +268,20 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 0.93
-     - 0.93
-     - 4.15
+     - 0.74
+     - 0.74
+     - 4.16
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 0.56
-     - 0.56
-     - 3.75
+     - 0.51
+     - 0.51
+     - 3.67
      - mV
      - whole modulator, extracted quantizer, dc_track; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
-     - 5.11
+     - 3.65
      -
      - mV
      - whole modulator powered up through the tuner (code 13) with the co-simulated logic, extracted quantizer, tt only; limit 10
@@ -292,56 +292,56 @@ the three corners. The source column says what was simulated.
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.96
-     - 60.60
-     - 60.92
+     - 60.01
+     - 60.85
+     - 60.85
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 5 mismatch samples at tt
-     - 60.27
+     - 59.81
      -
-     - 61.13
+     - 60.56
      - dB
-     - model, block simulations of each sample at its own tuned code; project margin 60
+     - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 60.96
-     - 61.79
-     - 61.79
+     - 61.19
+     - 62.21
+     - 62.21
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 1.01
-     - 1.50
-     - 3.20
+     - 1.04
+     - 1.45
+     - 3.17
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 10.5
-     - 10.5
-     - 19.1
+     - 13.2
+     - 14.5
+     - 15.2
      - % of rms
      - agreement bench (below); project aim 10
    * - Paths' decision thresholds on out2, largest departure from their mean
-     - 0.07
-     - 0.40
-     - 0.52
+     - 0.33
+     - 0.80
+     - 0.80
      - mV
      - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
    * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
-     - 0.82
-     - 0.88
-     - 1.00
+     - 0.77
+     - 0.84
+     - 1.01
      -
      - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
    * - Droop step in the model, worst of five words over 40 step times
-     - 6.45
-     - 6.45
-     - 7.23
+     - 6.20
+     - 6.20
+     - 7.96
      - mV
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
      -
-     - 0.64
+     - 0.66
      -
      - mV
      - whole modulator, extracted quantizer, dc_track, tt only; project limit 2
@@ -358,15 +358,15 @@ the three corners. The source column says what was simulated.
      - degree
      - amplifier schematic with the extracted quantizer as load, holds on; limit 55
    * - Second integrator phase margin
-     - 65.4
-     - 65.8
-     - 68.9
+     - 65.5
+     - 66.0
+     - 68.8
      - degree
      - same; limit 55
    * - Amplifier fit, worst gain and phase error, 10 kHz to 1 GHz
      -
      -
-     - 0.74, 3.73
+     - 0.86, 3.92
      - dB, degree
      - fits of real poles and zeros to both loaded responses; project limits 1 and 5
    * - OTA1 offset, sigma of 30 samples
@@ -384,7 +384,7 @@ the three corners. The source column says what was simulated.
    * - Window charge D, VREFP
      - 0.966
      - 0.970
-     - 0.971
+     - 0.972
      -
      - windows bench, extracted quantizer
    * - Window charge D, VREFN
@@ -394,26 +394,26 @@ the three corners. The source column says what was simulated.
      -
      - windows bench, extracted quantizer
    * - Least gap between windows, on the reference gates' conduction
-     - 190.8
-     - 216.6
-     - 265.0
+     - 192.7
+     - 219.9
+     - 265.8
      - ps
      - windows bench, extracted quantizer; limit 0
    * - Largest gap between windows
-     - 427
+     - 428
      - 501
      - 603
      - ps
      - same
    * - Pin-coupled charge, each window's pin current outside it
      - 0.032
-     - 0.042
+     - 0.045
      - 0.055
      - unit charge
      - same, over the four paths
    * - Tail charge at S after each window
      - 0.124
-     - 0.148
+     - 0.149
      - 0.186
      - unit charge
      - same
@@ -422,49 +422,49 @@ the three corners. The source column says what was simulated.
      - 6
      - 38
      - ps
-     - same; largest current in it 0, 0.64 and 3.79 uA
+     - same; largest current in it 0, 0.62 and 3.69 uA
    * - Neighbour-bit spread of the window charge
-     - 0.069
-     - 0.069
+     - 0.070
+     - 0.070
      - 0.085
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.175
+     - 0.142
      -
      - %
      - windows bench, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.095, 0.087
+     - 0.099, 0.093
      -
      - %
      - same
    * - Comparator clock rise after clk200's rise, latest of four, and spread
-     - 0.156, 0.95
-     - 0.190, 1.09
-     - 0.244, 1.26
+     - 0.152, 0.91
+     - 0.185, 1.10
+     - 0.238, 1.22
      - ns, ps
      - windows deck of the model bench at half VDDA; project limits 0.4 ns and 25 ps
    * - Previous comparator clock's fall ahead of each rise, least of four, and spread
-     - 2493, 1.23
-     - 2496, 1.24
-     - 2500, 1.23
+     - 2491, 1.24
+     - 2494, 1.20
+     - 2498, 1.31
      - ps
      - same; project limits at least 0 and 25 ps
    * - Comparator delay at 100 mV overdrive, fastest and slowest path and bit
-     - 0.25, 0.30
-     - 0.34, 0.37
-     - 0.41, 0.53
+     - 0.27, 0.27
+     - 0.34, 0.35
+     - 0.46, 0.50
      - ns
-     - delay deck of the model bench, extracted quantizer, from the comparator clock's rise
+     - delay deck of the model bench, extracted quantizer, in2 driven through 5 Ohm as VCM is, from the comparator clock's rise
    * - Comparator delay at 1 mV, slowest path and bit
-     - 0.47
-     - 0.55
-     - 1.10
+     - 0.37
+     - 0.48
+     - 0.68
      - ns
-     - same, by the fitted regeneration, which has no threshold term (Not met, below); project limit 0.8, not met at ss
+     - same, by the regeneration fitted from 25 to 100 mV; project limit 0.8
    * - Tuner code found from the release of rst_n
      - 1
      - 13
@@ -496,7 +496,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
 
-The model's SNDR is 60.60, 60.92 and 59.96 dB and its SQNR 61.79, 61.71 and 60.96 dB at
+The model's SNDR is 60.85, 60.56 and 60.01 dB and its SQNR 62.21, 62.19 and 61.19 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -542,11 +542,12 @@ gate conducts above 1 % of its on-current. A reference pin also carries the off 
 drain-source current while the far end swings back to VCM after the window, which is the
 pin-coupled charge above and no window.
 
-The four paths decide on one threshold on out2, within 0.52 mV of their mean at every corner.
-In copies of the dc_track deck at tt (Project runs, Path balance on transistors) that
-threshold sat 28 to 36 mV above VCM with out2 read 0.3 ns ahead of the clock, mostly each
-comparator's own kick as its clock rises. It is the same on every path, so it folds no
-noise into the band. The decimated word's rms at each rail of the agreement
+The four paths decide on one threshold on out2, within 0.80 mV of their mean at every corner.
+That threshold sits 18.4, 16.1 and 20.9 mV above VCM at tt, ss and ff with out2 read 0.3 ns
+ahead of the clock (agreement bench), each comparator's own kick on out2 as its clock rises:
+with both inputs driven through 5 Ohm the drawn comparator decides within about 2 mV of
+VCM. It is the same on every path, so it folds no noise into the band, and the loop's
+integrators take it up. The decimated word's rms at each rail of the agreement
 bench, on transistors over 200 samples and in the model over 4096 samples without the
 noise estimate (the transient decks carry no noise sources), is given in mV below. One
 200-sample run scatters by about 20 %.
@@ -559,21 +560,21 @@ noise estimate (the transient decks carry no noise sources), is given in mV belo
      - ss_1v71_0c
      - ff_1v89_100c
    * - 1.65 V
-     - 1.67 / 2.42
-     - 1.65 / 2.27
-     - 2.12 / 2.17
+     - 1.58 / 2.12
+     - 2.25 / 2.15
+     - 2.04 / 1.97
    * - 1.80 V
-     - 1.96 / 1.67
-     - 1.36 / 1.58
-     - 1.66 / 1.63
+     - 1.24 / 1.60
+     - 1.58 / 1.74
+     - 2.34 / 1.64
    * - 1.95 V
-     - 1.53 / 1.74
-     - 1.95 / 2.16
-     - 2.38 / 2.37
+     - 2.04 / 2.10
+     - 0.70 / 2.42
+     - 1.45 / 2.25
    * - pooled
-     - 1.73 / 1.97
-     - 1.67 / 2.03
-     - 2.07 / 2.08
+     - 1.65 / 1.96
+     - 1.64 / 2.12
+     - 1.98 / 1.97
 
 The replay drives the model's loop with the bits of the agreement bench's own whole-modulator
 runs at 1.65, 1.80 and 1.95 V and compares out2 with the transistors' at each path's
@@ -591,30 +592,24 @@ the attempts are recorded in Path spread attempts, Margin and budget attempts, D
 attempts, Tune residual attempts and Run-time attempts. Every
 row of the specification is met.
 
-The path spread reads up to 0.175 % over 10 mismatch samples at tt against the project's
+The path spread reads up to 0.142 % over 10 mismatch samples at tt against the project's
 limit of 0.1 %. Its charge part follows the window widths and the far ends' tail charge,
 whose start the phase generator's hold inverter sets.
 
-The model's SNDR is 59.96 dB at ff against the project's margin of 60 dB. It is 60.60 and
-60.92 dB at tt and ss, and 60.27 dB in the worst of the five mismatch samples at tt. The stretch of 62 dB is not reached at any
-corner. The SNDR rows are judged on the model. On transistors, one 2048-sample tone record
-a corner (Project runs, Tone records) read 60.67 dB at tt and 61.54 dB at ff, within the
-model's spread over eight records of the same length, and 57.47 dB at ss, 1.2 dB below the
-least of the model's records and below the specification's 58 dB.
+The model's SNDR is 60.85, 60.56 and 60.01 dB at tt, ss and ff, so the project's margin of
+60 dB is met, by 0.01 dB at ff. Over the five mismatch samples at tt it reads 59.81 to
+60.56 dB, two samples below the margin; the figure moves by a few tenths of a dB with small
+changes of the block figures (Margin and budget attempts, SNDR over mismatch samples). The
+stretch of 62 dB is not reached at any corner. The SNDR rows are judged on the model. The
+transistors' tone records are in Project runs, Tone records.
 
 The noise estimate is 63.5 uV at ff against the project's budget of 60 uV, from OTA1's
 pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in
 the fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's
 58 dB, so OTA1's pair stays as it is.
 
-The replay differs from the transistors by 7.2 to 19.1 % of out2's rms against an aim of
-10 %, the most at ff.
-
-The comparators resolve 1 mV in 1.10 ns at ss by the delay deck's law against the project's
-0.8 ns. With matched clocks each comparator's own clock kick puts its threshold about 25 to
-28 mV above VCM on in2, so the deck's 28 mV sample lies within a millivolt of the threshold
-and the law, which has no threshold term, reads the slow decision as slow regeneration
-(Margin and budget attempts, Comparator delay).
+The replay differs from the transistors by 4.9 to 15.2 % of out2's rms against an aim of
+10 %, the most at ff, and by up to 14.5 % at tt and 13.2 % at ss.
 
 Curves
 ------
@@ -640,5 +635,5 @@ Curves
 
 .. figure:: quantizer_layout.png
 
-   Quantizer layout, 290.7 x 153.6 um, drawn by layout/quantizer.py. Drawn by
+   Quantizer layout, 290.7 x 149.5 um, drawn by layout/quantizer.py. Drawn by
    ``python3 layout/plot_layout.py build/layout/quantizer.gds doc/quantizer_layout.png``.

@@ -280,7 +280,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - major
      - Noise at most 60 uV at every corner, the SNDR at least 60 dB at every corner for
        margin and 62 dB for the stretch.
-     - project rows noise_budget and sndr_margin, stretch row sndr_stretch. In the whole run of 57259f5 the noise estimate is 57.0, 56.4 and 63.9 uV and the SNDR 59.84, 58.06 and 59.51 dB at tt, ss and ff; noise_budget and sndr_margin are pending, sndr_stretch is printed.
+     - project rows noise_budget and sndr_margin, stretch row sndr_stretch. In the whole run of 59461c9 the noise estimate is 56.1, 54.4 and 63.5 uV and the SNDR 60.85, 60.56 and 60.01 dB at tt, ss and ff; noise_budget is pending, sndr_margin is met and sndr_stretch is printed.
    * - R26
      - Path-spread attempt 3 quadrupled the unit area by doubling width and length, which
        quadrupled the lag at S, because the lag goes with the square of the length.
@@ -358,7 +358,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - The windows bench prints both parts of each sample's spread, and each part is
        reduced at its source.
      - windows bench prints path_spread_charge_pct and path_spread_rf_pct; path_spread and
-       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 4e19afc, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.20 to 59.76 dB at each sample's own code, both pending. In the whole run of cf82677, with the comparator clocks matched (R53), the worst path spread is 0.175 % (pending) and sndr_mismatch reads 60.27 to 61.13 dB (met).
+       sndr_mismatch with each sample's own tuned code. Over the 10 samples of the cells of 7048c63 the charge part was 0.078 % rms and the Rf part 0.052 %, and the charge part's rest follows the far ends' tail charge, which the phase generator's hold inverter sets (Path spread attempts, attempts 5 and 6). In the whole run of 4e19afc, whose samples are other draws, the worst path spread is 0.263 % (0.112 % rms of charge and 0.059 % of Rf) and sndr_mismatch 58.20 to 59.76 dB at each sample's own code, both pending. In the whole run of cf82677, with the comparator clocks matched (R53), the worst path spread is 0.175 % (pending) and sndr_mismatch reads 60.27 to 61.13 dB (met). In the whole run of 59461c9, with the comparator drawn as a mirror image (R56), the worst path spread is 0.142 % and sndr_mismatch reads 59.81 to 60.56 dB, both pending.
    * - R36
      - OTA1's pair and current sources reach the rail through a noise gain that the array's
        impedance does not change, so a quarter-impedance array alone leaves about 60 uV at ff.
@@ -453,7 +453,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - minor
      - The comparator clocks hand over alike (R53), so no comparator decides beside another's
        reset. What is left is each comparator's own clock kick, the same on every path.
-     - path_threshold row at every corner (0.07 to 0.52 mV at the three corners in the whole run of cf82677; met); replay row in signoff/pending.
+     - path_threshold row at every corner (0.33 to 0.80 mV at the three corners in the whole run of 59461c9; met); replay row in signoff/pending.
    * - R47
      - The droop row depends on where the step falls in the clocks' and the word's phase.
        On the landed cells (whole run of 7de347e) copies of the droop deck with the step at
@@ -463,7 +463,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - The droop deck takes its step time as a parameter, the model bench prints the worst
        step time of 40 across one word period, and make run-droop-worst runs the
        transistors there (R52).
-     - droop row at tt_1v80_27c (5.11 mV at 800 ns in the whole run of cf82677, and 1.69 mV at the model's worst step time of 784 ns, a project run; met); droop_model row at every corner (6.45 to 7.23 mV; met).
+     - droop row at tt_1v80_27c (3.65 mV at 800 ns in the whole run of 59461c9, 5.11 mV in that of cf82677, and 1.69 mV at the model's worst step time of 784 ns on the cells of cf82677, a project run; met); droop_model row at every corner (6.20 to 7.96 mV in the whole run of 59461c9; met).
    * - R48
      - The tune bench's mismatch samples run at tt alone, where the code is 13 in all ten.
        At ss (signoff sim of the tune bench with 10 samples at ss_1v71_0c, on 7fd0fa0) nine
@@ -489,7 +489,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
        read it up to 5.7 dB high and 19 degrees early against a current into S. The loop
        deck now takes each amplifier's response from a current into its summing node, and
        OTA1's mirror sinks are 47.4 x 4 um in place of 71.1 x 6 um.
-     - agreement bench's thresholds and word ratio at every corner (0.82 to 1.00 in the whole run of cf82677; met).
+     - agreement bench's thresholds and word ratio at every corner (0.77 to 1.01 in the whole run of 59461c9; met).
    * - R50
      - A limit on each path's bit mean fails on an ideal loop, whose paths differ by 0.06 rms
        over 50 samples a path and settle into 1100 at 1.80 V.
@@ -498,7 +498,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
        agreement bench's three rails, within 3 mV of the four paths' mean. Bit means are
        printed only.
      - agreement tests (an ideal loop's pattern at x = 0.5 passes, 20 mV on two paths fails
-       in both orders); path_threshold row at every corner (0.07 to 0.52 mV at the three corners in the whole run of cf82677; met).
+       in both orders); path_threshold row at every corner (0.33 to 0.80 mV at the three corners in the whole run of 59461c9; met).
    * - R51
      - One 200-sample run's word rms scatters by about 20 %, so an absolute limit fails a
        loop exactly like the model's.
@@ -506,14 +506,14 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - The transistors' word rms pooled over 1.65, 1.80 and 1.95 V against the model's at the
        same rails over 4096 samples a rail, at most 1.3 times.
      - agreement test on a bitstream of known word rms; word_noise row at every corner
-       (0.82 to 1.00 in the whole run of cf82677; met).
+       (0.77 to 1.01 in the whole run of 59461c9; met).
    * - R52
      - With the model's word noise the worst of 40 words exceeds 10 mV in 12 to 21 % of step
        times if the systematic error at 1.70 V is 4 mV.
      - major
      - The systematic error at 1.70 V at most 2 mV; the model's droop statistic over 40 step
        times; the droop deck's step time a parameter.
-     - droop_systematic row (0.64 mV at tt; met); droop_model row (6.45 to 7.23 mV; met); droop post-script test at
+     - droop_systematic row (0.66 mV at tt in the whole run of 59461c9; met); droop_model row (6.20 to 7.96 mV; met); droop post-script test at
        830 ns; make run-droop-worst (1.69 mV at 784 ns).
    * - R53
      - The comparator clocks hand over in two orders. The previous clock falls 114 to 134 ps
@@ -523,7 +523,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - Each comparator clock is one NOR of an inverse of clk200 and the ring output of the
        window still open, so the four rise from one edge through equal gates and fall with
        clk200, 2.5 ns before the next rises.
-     - clock rows from the model bench's windows deck at every corner (rises 155 to 244 ps after clk200 and within 1.3 ps of each other, previous clock falling 2493 to 2502 ps ahead; met); block-figure
+     - clock rows from the model bench's windows deck at every corner (rises 152 to 238 ps after clk200 and within 1.3 ps of each other, previous clock falling 2491 to 2498 ps ahead in the whole run of 59461c9; met); block-figure
        test in which a handover of the opposite sign fails; dc_track copies at 1.50 V.
    * - R54
      - The plan's CPU table allows 5 minutes for a dc_track run and 10 for droop, while the
@@ -549,5 +549,5 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - The comparator drawn as a mirror image about its tail, with twin nets on twin tracks;
        the delay deck's in2 driven through 5 Ohm as VCM is.
      - comparator_delay row at every corner (0.48, 0.68 and 0.37 ns at tt, ss and ff, model
-       bench through signoff sim on 2bee4a9; met); the agreement bench prints the paths' mean
+       bench through signoff sim on 2bee4a9 and in the whole run of 59461c9; met); the agreement bench prints the paths' mean
        threshold on out2 in the loop; Design failures, Comparator drawn off its own symmetry.

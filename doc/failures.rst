@@ -318,7 +318,7 @@ Comparator kickback in the windows bench
    four StrongARM inputs pull in2 by about 35 mV through the bench's 2 kOhm at each clock
    edge. The bench now forces in2 100 mV either side of VCM through 500 Ohm.
 
-Comparator delay over its budget (open)
+Comparator delay over its budget
    The comparator's sizing gave 0.75 ns from clock to the SR latch output for 1 mV at
    ss_1v71_0c on its own bench, but in the quantizer, with the fbpath gates and the
    extracted wiring on its outputs, the delay deck of the model bench measures 2.04 ns
@@ -326,7 +326,8 @@ Comparator delay over its budget (open)
    86 ps of regeneration per e-fold, decisions on less than about 0.3 mV land after their
    window opens at ss_1v71_0c. Bit 0 is the slower edge, which points at the SR latch's
    pull-down into the fbpath gate load. A buffer between the latch and the fbpath, or a
-   stronger latch, is the fix. Not made.
+   stronger latch, is the fix. Output drivers from the inverter chain, with the NAND SR latch
+   behind them as the keeper, were made later (Margin and budget attempts, Comparator delay).
 
 Path resistance left out of the path spread
    The windows bench took each window's charge as the far end's voltage over the

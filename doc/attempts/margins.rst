@@ -310,3 +310,9 @@ copies at ff with OTA1 replaced by its fitted response read 16.1 % at 1.80 V and
 12.3 to 21.4 % at ff, 7.4 % at 1.80 V against a run at reltol 5e-4. With both changes in
 the cells the bench reads 7.2 to 10.5 % at tt, 7.3 to 12.9 % at ss and 13.6 to 19.1 % at ff
 (agreement bench through signoff sim on cf82677), against 10 %.
+
+With the comparator drawn as a mirror image, which moved the paths' common threshold on
+out2 from 24 to 37 mV (read from the agreement folders of the whole run of 97b9e5b) to 16 to 21 mV above VCM, the bench reads 9.9 to 14.5 % at tt,
+5.7 to 13.2 % at ss and 4.9 to 15.2 % at ff (whole run of 59461c9). The worst corner fell
+from 19.1 to 15.2 %, and tt rose from 10.5 to 14.5 %, at 1.80 V. This was not an attempt at
+the replay, and the row stays pending.

@@ -32,6 +32,13 @@ through unequal paths, and paths 2 and 3 sampled while the previous comparator w
 clocked and decided about 17 mV higher than paths 0 and 1 (Design failures, Comparator clock
 handover).
 
+Each comparator is drawn as a mirror image about its tail, every finger of one side turned
+as its twin on the other and twin nets on twin tracks, so that it decides within about 2 mV
+of VCM when both inputs are driven alike. Drawn in the order of its devices it decided 8 to
+11 mV above VCM (Design failures, Comparator drawn off its own symmetry). In the loop each
+comparator's clock still kicks out2 through out2's own impedance, and the paths' common
+threshold on out2 sits 16 to 21 mV above VCM, which the loop's integrators take up.
+
 Every transient deck of the whole modulator runs at ngspice's default reltol of 1e-3. At
 3e-3, the setting of earlier releases, the solver stepped across the comparators'
 regeneration and a fifth of their decisions did not follow their input, which the DC
@@ -40,7 +47,7 @@ tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit cf82677
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 59461c9
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
@@ -52,59 +59,59 @@ block simulations at the same corner. Worst of the runs at each corner.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.56 | | | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.56 | 1.99 | 3.75 | extracted quantizer | met |
-| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.93 | 1.81 | 4.15 | extracted quantizer | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.51 | | | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.51 | 2.11 | 3.67 | extracted quantizer | met |
+| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.74 | 1.78 | 4.16 | extracted quantizer | met |
 | power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 3.23 | | | extracted quantizer | met |
-| droop_step, droop.track_error_mv | at most 10 mV | 5.11 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 3.65 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
 | noise, noise.vn_uv (.noise estimate) | at most 100 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | met |
 | pm_int1, loop.pm1_deg | at least 55 deg | 72.0 | 65.7 | 92.3 | extracted quantizer as load, tuned code | met |
-| pm_int2, loop.pm2_deg | at least 55 deg | 65.8 | 65.4 | 68.9 | extracted quantizer as load, tuned code | met |
+| pm_int2, loop.pm2_deg | at least 55 deg | 66.0 | 65.5 | 68.8 | extracted quantizer as load, tuned code | met |
 | offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.29 | | | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 60.60 | 60.92 | 59.96 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 60.60 | 60.92 | 59.96 | model, extracted quantizer | printed |
-| agreement, agreement.delta_mv | at most 4 mV | 1.50 | 1.01 | 3.20 | model and extracted quantizer | met |
+| sndr, model.sndr_db | at least 58 dB | 60.85 | 60.56 | 60.01 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 60.85 | 60.56 | 60.01 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 1.45 | 1.04 | 3.17 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
 | flow_setup, flow.setup_slack_ns | at least 0 ns | 0.176 | | | OpenROAD, slow and fast corners, 5 % derate | met |
 | flow_hold, flow.hold_slack_ns | at least 0 ns | 0.183 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 216.6 | 265.0 | 190.8 | extracted quantizer | met |
-| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 216.6 | 265.0 | 190.8 | extracted quantizer, quantizer configuration (whole run of 97b9e5b) | met |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.175 | | | extracted quantizer | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 60.60 | | | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 60.60 | 60.92 | 59.96 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 60.27 | | | model, extracted quantizer, each sample at its own code | met |
+| windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer | met |
+| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer, quantizer configuration | met |
+| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.142 | | | extracted quantizer | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 60.85 | | | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 60.85 | 60.56 | 60.01 | model, extracted quantizer | met |
+| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 59.81 | | | model, extracted quantizer, each sample at its own code | pending |
 | noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | pending |
 | power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer | met |
-| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.64 | | | extracted quantizer | met |
-| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 6.45 | 7.18 | 7.23 | model with the .noise estimate, extracted quantizer | met |
-| comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.55 | 1.10 | 0.47 | extracted quantizer | pending |
-| clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.190 | 0.244 | 0.156 | schematic phase generator, extracted quantizer | met |
-| clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.09 | 1.26 | 0.95 | same | met |
-| clock_handover, model.handover_min_ps | at least 0 ps | 2496 | 2500 | 2493 | same | met |
-| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.24 | 1.23 | 1.23 | same | met |
-| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.40 | 0.52 | 0.07 | extracted quantizer | met |
-| word_noise, agreement.word_ratio | at most 1.3 | 0.88 | 0.82 | 1.00 | model and extracted quantizer | met |
+| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.66 | | | extracted quantizer | met |
+| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 6.20 | 7.18 | 7.96 | model with the .noise estimate, extracted quantizer | met |
+| comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.68 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
+| clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.185 | 0.238 | 0.152 | schematic phase generator, extracted quantizer | met |
+| clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.10 | 1.22 | 0.91 | same | met |
+| clock_handover, model.handover_min_ps | at least 0 ps | 2494 | 2498 | 2491 | same | met |
+| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.20 | 1.31 | 1.24 | same | met |
+| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.80 | 0.54 | 0.33 | extracted quantizer | met |
+| word_noise, agreement.word_ratio | at most 1.3 | 0.84 | 0.77 | 1.01 | model and extracted quantizer | met |
 | offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 | | | schematic | met |
-| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.31, 1.72; 0.46, 2.17 | 0.39, 1.77; 0.74, 3.73 | 0.61, 2.41; 0.61, 2.91 | model from the loop deck | met |
-| replay, agreement.replay_error_pct | at most 10 % | 10.5 | 12.9 | 19.1 | model and extracted quantizer | pending |
+| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.31, 1.72; 0.45, 2.14 | 0.39, 1.77; 0.86, 3.92 | 0.61, 2.41; 0.61, 2.88 | model from the loop deck | met |
+| replay, agreement.replay_error_pct | at most 10 % | 14.5 | 13.2 | 15.2 | model and extracted quantizer | pending |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
 | tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. Against the whole run of d81a79b, the
-comparator clocks now hand over alike (Design failures, Comparator clock handover), the
-model's amplifiers are fitted from a current into their summing nodes, and OTA1's mirror
-sinks are 47.4 x 4 um in place of 71.1 x 6 um (Design failures, Amplifier response seen by
-the windows). The four paths now decide within 0.52 mV of one threshold, where paths 2 and 3
-decided about 17 mV above paths 0 and 1, and the word's rms on transistors is 0.82 to 1.00
-times the model's, where it was 1.7 to 2.2 times. The droop row moved from 9.50 to 5.11 mV,
-the replay from 14.5 to 35.9 % to 10.5 to 19.1 %, and sndr_mismatch is met. The comparator
-delay at 1 mV reads 1.10 ns at ss against 0.71 ns before, because with no other comparator
-switching beside a sampling edge each comparator's own clock kick puts its threshold about
-25 to 28 mV above VCM, which the delay deck's law reads as slow regeneration (Margin and
-budget attempts, Comparator delay). This row was met before and is pending now.
+datasheet. Every row of the specification is met. Against the whole run of 97b9e5b, each
+comparator is drawn as a mirror image about its tail (Design failures, Comparator drawn off
+its own symmetry), and the delay deck drives in2 through 5 Ohm, as VCM is driven, so that
+its law's overdrive is the one at the comparator's inputs (Design failures, Comparator delay
+read beside the threshold). The comparator delay at 1 mV reads 0.48, 0.68 and 0.37 ns,
+against 1.10 ns at ss before, so that row is met again. The model's SNDR reads 60.85, 60.56
+and 60.01 dB, so sndr_margin is met, by 0.01 dB at ff. The five mismatch samples read 59.81
+to 60.56 dB, against 60.27 to 61.13 dB, so sndr_mismatch is pending again; a swap of the
+delay law between the two sets of cells leaves the samples' figures where they are, and the
+model's figure moves by a few tenths of a dB with the other block figures (Margin and budget
+attempts, SNDR over mismatch samples). The droop row reads 3.65 mV against 5.11 mV, the
+path spread 0.142 % against 0.175 %, and the replay 9.9 to 15.2 % against 7.2 to 19.1 %.
 
 The SNDR rows are judged on the model. On transistors, one 2048-sample tone record a corner
 (`make run-tones`, Project runs, Tone records) read 60.67 dB at tt and 61.54 dB at ff,
@@ -113,10 +120,10 @@ within the spread of the model's eight records of the same length, and 57.47 dB 
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
-LVS in the quantizer configuration (the whole run of 97b9e5b, below). The planted faults
+LVS in the quantizer configuration (the same whole run). The planted faults
 are caught: OTA1's input pair at a tenth of its width by offset_sigma (4.08 mV), the second
 comb subtracting in the wrong order by logic_bench (4090 mismatches), path 2's window-ring
-NAND without its long ring input by sndr_typical (45.3 dB), two code bits swapped in the
+NAND without its long ring input by sndr_typical (45.0 dB), two code bits swapped in the
 tuner's replica bank by tune_residual (14.0 % at tt, where the code is 13) and the centre
 dummy of the resistor array strapped to S by LVS.
 
@@ -128,17 +135,16 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 97b9e5b, with an empty HOME and CI=true,
+The whole run of `.ci/run` on the clean clone of 59461c9, with an empty HOME and CI=true,
 exited 0 (core_droop SIGNOFF OPEN with exactly the pending rows, quantizer SIGNOFF PASS).
-It took 369.5 CPU-minutes (366.7 user, 2.8 system) and 59.8 minutes of wall time on 8
-cores, counting the run and every process under it, with nothing else running but the
-last nine minutes of another whole run. The run of cf82677 before it, whose cells are the
-same, stopped after core_droop on a pending row that no longer covered a miss
-(sndr_mismatch), after 374.9 CPU-minutes with three tone records beside it. Against the
-434.0 CPU-minutes of the whole run of d81a79b the simulations are the same but for one
-dc_track run more (the error at 1.70 V), the loop deck's two added AC sweeps, and the model's
-word noise and droop statistic (a few seconds a run). That is still more than twice the
-budget of 150 CPU-minutes, and on two cores of this speed the run would take about three
+It took 385.7 CPU-minutes (383.0 user, 2.7 system) and 59.3 minutes of wall time on 8
+cores, counting the run and every process under it, with three tone records of
+`make run-tones` beside it in its first minute and its last three. Against the 369.5
+CPU-minutes of the whole run of 97b9e5b the simulations are the same: the dc_track run at
+1.80 V and tt took 95,445 Newton iterations on 21,118 time points, against 95,348 on 21,179
+on the cells of cf82677, and 445 against 426 seconds, so the difference is the machine's,
+not the work's. The run stays below the 434.0 CPU-minutes of d81a79b and more than twice
+the budget of 150 CPU-minutes, and on two cores of this speed it would take about three
 hours, past CI's two. The row stands in signoff/pending as run_time.
 
 About a third of the minutes are simulations that a second bench makes again, because each
@@ -147,30 +153,30 @@ dc_track decks at its rails, and the windows decks of the windows and model benc
 alike. Three attempts to make the same simulations cheaper are recorded in Run-time attempts.
 
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
-the run of 97b9e5b. It gives wall minutes of each run, with up to eight runs at once and
+the run of 59461c9. It gives wall minutes of each run, with up to eight runs at once and
 each ngspice run on one thread, so a run's minutes are close to its CPU minutes. The flow
 runs OpenROAD on as many threads as the machine has, and the pip install, the layout and
 the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 26.8 to 29.1 | 84.7 |
-| dc_track | core_droop | - | 16 | 6.2 to 7.9 | 111.5 |
-| droop | core_droop | - | 1 | 22.6 to 22.6 | 22.6 |
-| flow | core_droop | - | 1 | 4.6 to 4.6 | 4.6 |
-| logic | core_droop | - | 1 | 0.9 to 0.9 | 0.9 |
-| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 |
-| loop | core_droop | - | 3 | 1.1 to 1.3 | 3.5 |
-| model | core_droop | - | 8 | 6.7 to 7.6 | 58.4 |
-| model | core_droop | faults/window_ring_length/run | 1 | 7.9 to 7.9 | 7.9 |
-| noise | core_droop | - | 3 | 0.3 to 0.3 | 0.9 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 |
-| tune | core_droop | - | 13 | 0.8 to 1.0 | 11.5 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.9 to 1.0 | 2.8 |
-| windows | core_droop | - | 13 | 3.0 to 4.0 | 44.1 |
-| windows | quantizer | - | 3 | 3.5 to 3.7 | 10.6 |
-| all | | | 130 | | 365.7 |
+| agreement | core_droop | - | 3 | 28.7 to 29.4 | 87.1 |
+| dc_track | core_droop | - | 16 | 6.0 to 8.2 | 124.4 |
+| droop | core_droop | - | 1 | 25.3 to 25.3 | 25.3 |
+| flow | core_droop | - | 1 | 5.0 to 5.0 | 5.0 |
+| logic | core_droop | - | 1 | 1.0 to 1.0 | 1.0 |
+| logic | core_droop | faults/comb_order/run | 1 | 0.8 to 0.8 | 0.8 |
+| loop | core_droop | - | 3 | 0.7 to 0.9 | 2.5 |
+| model | core_droop | - | 8 | 5.8 to 8.1 | 57.2 |
+| model | core_droop | faults/window_ring_length/run | 1 | 5.6 to 5.6 | 5.6 |
+| noise | core_droop | - | 3 | 0.2 to 0.3 | 0.7 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.2 |
+| tune | core_droop | - | 13 | 0.5 to 0.7 | 8.0 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.6 | 1.9 |
+| windows | core_droop | - | 13 | 3.5 to 4.3 | 52.1 |
+| windows | quantizer | - | 3 | 3.2 to 3.3 | 9.7 |
+| all | | | 130 | | 381.9 |
 
 The make targets outside CI took, on this machine: `make run-tones` 68 to 72 minutes of
 ngspice analysis a corner for the transistor records, run beside CI, and about 8 minutes a
