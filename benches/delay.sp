@@ -35,7 +35,7 @@ vforce force 0 pwl(
 + 133.55n 0.875 138.45n 0.875 138.55n 0.875)
 * in2 is driven through the same 5 Ohm as VCM, so that a clock edge kicks both inputs alike and
 * the overdrive of the law is the one at the comparator's inputs; through 500 Ohm each clock's kick
-* on in2 puts the threshold 14 to 21 mV above VCM at ss and tt, where the 25 mV samples would lie
+* on in2 puts the threshold 13 to 25 mV above VCM from ss to ff, where the 25 mV samples would lie
 * beside it and the law would read them as slow regeneration.  The loop's own threshold on out2,
 * kick and all, is the agreement bench's to read
 rforce force in2 5

@@ -406,8 +406,9 @@ Comparator drawn off its own symmetry
    finger of the right half is turned as its twin in the left half, twin nets that stay
    apart share a track level, the pair's drains run nearest the devices, and each of o1 and
    o2 lies between its twin and the other side's output. The drains carry 10.1 and 10.2 fF,
-   o1 and o2 18.4 and 19.3 fF, o1 0.09 fF to in2, and the comparator decides within about
-   2 mV of VCM at tt and ss in the same copies.
+   o1 and o2 18.4 and 19.3 fF, o1 0.09 fF to in2, and the comparator decides within 1.4 mV
+   of VCM at tt, ss and ff in the same copies, and 13 to 25 mV above it from ss to ff with
+   in2 driven through 500 Ohm.
 
 Drain-source coupling of the reference gates (open)
    On the extracted quantizer every far-end swing after a window couples into that path's

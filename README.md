@@ -111,7 +111,8 @@ to 60.56 dB, against 60.27 to 61.13 dB, so sndr_mismatch is pending again; a swa
 delay law between the two sets of cells leaves the samples' figures where they are, and the
 model's figure moves by a few tenths of a dB with the other block figures (Margin and budget
 attempts, SNDR over mismatch samples). The droop row reads 3.65 mV against 5.11 mV, the
-path spread 0.142 % against 0.175 %, and the replay 9.9 to 15.2 % against 7.2 to 19.1 %.
+path spread 0.142 % against 0.175 %, and the replay's worst rail 14.5, 13.2 and 15.2 % at tt,
+ss and ff against 10.5, 12.9 and 19.1 %.
 
 The SNDR rows are judged on the model. On transistors, one 2048-sample tone record a corner
 (`make run-tones`, Project runs, Tone records) read 60.67 dB at tt and 61.54 dB at ff,
