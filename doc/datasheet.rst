@@ -600,8 +600,10 @@ The model's SNDR is 60.85, 60.56 and 60.01 dB at tt, ss and ff, so the project's
 60 dB is met, by 0.01 dB at ff. Over the five mismatch samples at tt it reads 59.81 to
 60.56 dB, two samples below the margin; the figure moves by a few tenths of a dB with small
 changes of the block figures (Margin and budget attempts, SNDR over mismatch samples). The
-stretch of 62 dB is not reached at any corner. The SNDR rows are judged on the model. The
-transistors' tone records are in Project runs, Tone records.
+stretch of 62 dB is not reached at any corner. The SNDR rows are judged on the model. On
+transistors, one 2048-sample tone record a corner (Project runs, Tone records) read 61.16,
+61.76 and 62.36 dB at tt, ss and ff, within the model's spread over eight records of the
+same length at tt and ss and 0.04 dB above its largest record at ff.
 
 The noise estimate is 63.5 uV at ff against the project's budget of 60 uV, from OTA1's
 pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in

@@ -539,7 +539,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - blocker
      - The paths balanced first (R49, R53), then the tone record on transistors at each corner
        beside eight model records of the same length, as a make target.
-     - make run-tones, recorded in Project runs (60.67 dB at tt and 61.54 dB at ff, within the model's spread; 57.47 dB at ss, 1.2 dB below it).
+     - make run-tones, recorded in Project runs (on the cells of 59461c9 61.16 and 61.76 dB at tt and ss, within the model's spread, and 62.36 dB at ff, 0.04 dB above its largest record; on those of cf82677 57.47 dB at ss, 1.2 dB below it).
    * - R56
      - The drawn comparator decides 8 to 11 mV above VCM at tt and ss with both inputs driven
        through 5 Ohm, where its schematic decides within 2 mV, and the delay deck, which

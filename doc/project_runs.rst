@@ -624,12 +624,13 @@ steps of ``make run-droop-worst``, run one after the other by hand.
 Tone records
 ------------
 
-``make run-tones RUN_JOBS=3 MODEL_RUN=build/v2/model`` on the cells of cf82677, with the model
-bench's runs at the three corners from ``signoff sim`` on the same cells. Each corner's
-transistor record is a copy of the dc_track deck with the rail a 200 mV-peak sine of
+``make run-tones RUN_JOBS=3 MODEL_RUN=DIR``, DIR being build/signoff/core_droop of that whole
+run's clone, on the cells of 59461c9 (the comparator drawn as a mirror image), in a clone of 39be85b, whose cells are
+the same, with the model bench's runs of the whole run of 59461c9 at the three corners. Each
+corner's transistor record is a copy of the dc_track deck with the rail a 200 mV-peak sine of
 97.66 kHz about 1.80 V, starting at 0 degrees, at the code that its own tuner deck finds,
-2048 samples after 203.5 ns of settling, and took about 70 minutes each, with CI running on
-the same machine for most of that time. The eight model records of each corner are of the same length and procedure
+2048 samples after 203.5 ns of settling, and took 54 to 57 minutes of analysis each, with
+the last three minutes of that whole run and six short deck copies beside them at first. The eight model records of each corner are of the same length and procedure
 (Hann window, signal bins 0 to 2 with bin 0 taken as bin 2's mirror, noise bins 3 to 16),
 with the tone's phase and the noise draw differing between records.
 
@@ -641,21 +642,22 @@ with the tone's phase and the noise draw differing between records.
      - Model, least, median and largest of 8 (dB)
      - Within the model's spread
    * - tt_1v80_27c
-     - 60.67
-     - 59.10, 60.52, 63.90
+     - 61.16
+     - 59.29, 61.21, 64.42
      - yes
    * - ss_1v71_0c
-     - 57.47
-     - 58.70, 62.23, 64.23
-     - no, 1.2 dB below
-   * - ff_1v89_100c
-     - 61.54
-     - 55.82, 59.41, 62.94
+     - 61.76
+     - 58.00, 60.68, 63.83
      - yes
+   * - ff_1v89_100c
+     - 62.36
+     - 56.77, 59.83, 62.32
+     - no, 0.04 dB above the largest
 
-At tt and ff the transistors now lie within their model's spread, where review runs on the
-landed cells, which counted bin 0 as signal, read 56.99 to 57.99 and 49.01 to 54.06 dB. At ss the one record is
-1.2 dB below the least of the model's eight and below the specification's 58 dB. One record
-a corner, at one phase, is what the run affords; the model's own records spread by 3.7 to
-7.1 dB a corner.
+At tt and ss the transistors lie within their model's spread, and at ff 0.04 dB above the
+largest of the model's eight records. On the cells of cf82677, before the comparator was
+drawn as a mirror image, the same procedure read 60.67, 57.47 and 61.54 dB, with ss 1.2 dB
+below its model's least record and below the specification's 58 dB. One record a corner, at
+one phase, is what the run affords; the model's own records spread by 5.1 to 5.8 dB a
+corner.
 

@@ -115,9 +115,10 @@ path spread 0.142 % against 0.175 %, and the replay's worst rail 14.5, 13.2 and 
 ss and ff against 10.5, 12.9 and 19.1 %.
 
 The SNDR rows are judged on the model. On transistors, one 2048-sample tone record a corner
-(`make run-tones`, Project runs, Tone records) read 60.67 dB at tt and 61.54 dB at ff,
-within the spread of the model's eight records of the same length, and 57.47 dB at ss,
-1.2 dB below the least of the model's records and below the specification's 58 dB.
+(`make run-tones` on the cells of 59461c9, Project runs, Tone records) read 61.16 dB at tt
+and 61.76 dB at ss, within the spread of the model's eight records of the same length, and
+62.36 dB at ff, 0.04 dB above the largest of them. Before the comparator was drawn as a
+mirror image the ss record read 57.47 dB, below its model's spread.
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
@@ -179,10 +180,11 @@ the tests took the rest.
 | windows | quantizer | - | 3 | 3.2 to 3.3 | 9.7 |
 | all | | | 130 | | 381.9 |
 
-The make targets outside CI took, on this machine: `make run-tones` 68 to 72 minutes of
-ngspice analysis a corner for the transistor records, run beside CI, and about 8 minutes a
-corner for the model bench, and `make run-droop-worst` about 8 minutes for the model bench
-and 20 minutes of analysis for the droop deck.
+The make targets outside CI took, on this machine: `make run-tones` 54 to 57 minutes of
+ngspice analysis a corner for the transistor records on the cells of 59461c9 (68 to 72
+minutes on those of cf82677, beside CI), and about 8 minutes a corner for the model bench
+where MODEL_RUN does not name one, and `make run-droop-worst` about 8 minutes for the model
+bench and 20 minutes of analysis for the droop deck on the cells of cf82677.
 
 ## Use
 
