@@ -54,9 +54,10 @@ JOIN_SPACE = 2.0
 
 # the comparator is drawn mirror-symmetric about its tail: each side's output driver, sr latch half
 # and buffers, their pmos with the latch load and resets, then the latch and input pair, so that
-# every node of one side sees the same wiring as its twin; the row of 57259f5, with both latch
-# nmos left of the pair, gave x1 1.6 fF more than x2 and o1 2 fF to in2, and the extracted
-# comparator decided 8 to 11 mV above VCM with both inputs driven from 5 Ohm (delay deck)
+# every node of one side sees the same wiring as its twin; the earlier row, with both latch nmos
+# left of the pair and tracks in the order of their names, gave x1 1.6 fF more than x2 and o1
+# 2 fF to in2, and the extracted comparator decided 8 to 11 mV above VCM with both inputs driven
+# from 5 Ohm (copies of the delay deck with in2 on a slow ramp)
 COMPARATOR_ROW = [
     ["xdqn", "xsn1", "xsn2", "xc1n", "xb1n"],
     ["xdqp", "xsp1", "xsp2", "xc1p", "xb1p", "xlp1", "xr1", "xr3"],
@@ -65,7 +66,7 @@ COMPARATOR_ROW = [
     ["xb2n", "xc2n", "xsn4", "xsn3", "xdbn"],
 ]
 # track levels from the devices outwards, above and below the row: the pair drains nearest, and
-# each of o1 and o2 between the other's side's output and its twin, so that twins have twin neighbours
+# each of o1 and o2 between its twin and the other side's output, so that twins have twin neighbours
 COMPARATOR_TRACKS = (
     ["x1", "x2", "q", "o1", "o2", "qb", "sq", "sqb", "r1", "r2", "s1", "s2", "tail", "vdda", "vssa"],
     ["clk", "r1", "r2", "s1", "q", "o1", "o2", "qb", "s2", "inp", "inn"],
