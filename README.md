@@ -137,17 +137,17 @@ the corners and the main curves.
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of 59461c9, with an empty HOME and CI=true,
-exited 0 (core_droop SIGNOFF OPEN with exactly the pending rows, quantizer SIGNOFF PASS).
-It took 385.7 CPU-minutes (383.0 user, 2.7 system) and 59.3 minutes of wall time on 8
-cores, counting the run and every process under it, with three tone records of
-`make run-tones` beside it in its first minute and its last three. Against the 369.5
-CPU-minutes of the whole run of 97b9e5b the simulations are the same: the dc_track run at
-1.80 V and tt took 95,445 Newton iterations on 21,118 time points, against 95,348 on 21,179
-on the cells of cf82677, and 445 against 426 seconds, so the difference is the machine's,
-not the work's. The run stays below the 434.0 CPU-minutes of d81a79b and more than twice
-the budget of 150 CPU-minutes, and on two cores of this speed it would take about three
-hours, past CI's two. The row stands in signoff/pending as run_time.
+The whole run of `.ci/run` on the clean clone of fd01047, with an empty HOME and CI=true,
+exited 0 (core_droop SIGNOFF OPEN with exactly the pending rows, quantizer SIGNOFF PASS)
+with every figure of the run of 59461c9 above, whose cells are the same. It took 356.3
+CPU-minutes (353.5 user, 2.7 system) and 56.1 minutes of wall time on 8 cores, counting the
+run and every process under it, with nothing else running. The run of 59461c9 took 385.7
+CPU-minutes, with three tone records beside it in its first minute and its last three, for
+the same work: its dc_track run at 1.80 V and tt took 95,445 Newton iterations, as in the
+run of fd01047, against 95,348 on the cells of cf82677. The run of fd01047 is shorter than
+the 369.5 CPU-minutes of 97b9e5b, both are shorter than the 434.0 of d81a79b, and both are
+more than twice the budget of 150 CPU-minutes; on two cores of this speed the run would
+take about three hours, past CI's two. The row stands in signoff/pending as run_time.
 
 About a third of the minutes are simulations that a second bench makes again, because each
 figure belongs to its own bench. The agreement bench's nine whole-modulator runs are the
@@ -155,30 +155,30 @@ dc_track decks at its rails, and the windows decks of the windows and model benc
 alike. Three attempts to make the same simulations cheaper are recorded in Run-time attempts.
 
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
-the run of 59461c9. It gives wall minutes of each run, with up to eight runs at once and
+the run of fd01047. It gives wall minutes of each run, with up to eight runs at once and
 each ngspice run on one thread, so a run's minutes are close to its CPU minutes. The flow
 runs OpenROAD on as many threads as the machine has, and the pip install, the layout and
 the tests took the rest.
 
 | Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 28.7 to 29.4 | 87.1 |
-| dc_track | core_droop | - | 16 | 6.0 to 8.2 | 124.4 |
-| droop | core_droop | - | 1 | 25.3 to 25.3 | 25.3 |
-| flow | core_droop | - | 1 | 5.0 to 5.0 | 5.0 |
-| logic | core_droop | - | 1 | 1.0 to 1.0 | 1.0 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.8 to 0.8 | 0.8 |
-| loop | core_droop | - | 3 | 0.7 to 0.9 | 2.5 |
-| model | core_droop | - | 8 | 5.8 to 8.1 | 57.2 |
-| model | core_droop | faults/window_ring_length/run | 1 | 5.6 to 5.6 | 5.6 |
-| noise | core_droop | - | 3 | 0.2 to 0.3 | 0.7 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 |
+| agreement | core_droop | - | 3 | 26.6 to 27.6 | 81.7 |
+| dc_track | core_droop | - | 16 | 6.4 to 7.3 | 111.6 |
+| droop | core_droop | - | 1 | 22.4 to 22.4 | 22.4 |
+| flow | core_droop | - | 1 | 4.5 to 4.5 | 4.5 |
+| logic | core_droop | - | 1 | 0.8 to 0.8 | 0.8 |
+| logic | core_droop | faults/comb_order/run | 1 | 0.7 to 0.7 | 0.7 |
+| loop | core_droop | - | 3 | 0.7 to 0.8 | 2.2 |
+| model | core_droop | - | 8 | 6.0 to 6.9 | 51.2 |
+| model | core_droop | faults/window_ring_length/run | 1 | 6.4 to 6.4 | 6.4 |
+| noise | core_droop | - | 3 | 0.2 to 0.2 | 0.6 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
 | offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.2 |
-| tune | core_droop | - | 13 | 0.5 to 0.7 | 8.0 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.6 | 1.9 |
-| windows | core_droop | - | 13 | 3.5 to 4.3 | 52.1 |
-| windows | quantizer | - | 3 | 3.2 to 3.3 | 9.7 |
-| all | | | 130 | | 381.9 |
+| tune | core_droop | - | 13 | 0.6 to 0.8 | 9.2 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.7 | 1.9 |
+| windows | core_droop | - | 13 | 3.3 to 4.0 | 47.5 |
+| windows | quantizer | - | 3 | 3.5 to 3.8 | 10.9 |
+| all | | | 130 | | 352.3 |
 
 The make targets outside CI took, on this machine: `make run-tones` 54 to 57 minutes of
 ngspice analysis a corner for the transistor records on the cells of 59461c9 (68 to 72
