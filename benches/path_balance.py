@@ -69,8 +69,8 @@ def closest_levels(intervals):
     return levels[int(np.argmin(spread))]
 
 
-def thresholds(decisions):
-    """Each path's threshold on out2 less the four paths' mean, in V, and each path's misread decisions.
+def path_levels(decisions):
+    """Each path's threshold on out2 about VCM, in V, with its interval and its misread decisions.
 
     decisions maps each rail to its bits and out2 about VCM, read ahead of each
     sample, in sampling order from a path 0 sample.  A 1 must lie above the
@@ -108,24 +108,22 @@ def thresholds(decisions):
         intervals.append((low, high))
         misread.append(count)
 
-    levels = closest_levels(intervals)
+    return closest_levels(intervals), intervals, misread
+
+
+def thresholds(decisions):
+    """Each path's threshold on out2 less the four paths' mean, in V, and each path's misread decisions."""
+    levels, _, misread = path_levels(decisions)
     return levels - levels.mean(), misread
 
 
 def mean_threshold(decisions):
-    """The four paths' mean threshold on out2 about VCM, in V, from the same intervals as thresholds.
-
-    Every path's decisions must bound its threshold on both sides.
-    """
-    intervals = []
-    for path in range(PATHS):
-        bits = np.concatenate([checked_decisions(*decision)[0][path::PATHS] for decision in decisions.values()])
-        levels = np.concatenate([checked_decisions(*decision)[1][path::PATHS] for decision in decisions.values()])
-        low, high, _ = decision_interval(levels, bits)
+    """The four paths' mean threshold on out2 about VCM, in V; every path's decisions must bound it on both sides."""
+    levels, intervals, _ = path_levels(decisions)
+    for path, (low, high) in enumerate(intervals):
         if not (np.isfinite(low) and np.isfinite(high)):
             raise BenchError(f"path {path}'s decisions all go one way, so its threshold is not bounded")
-        intervals.append((low, high))
-    return float(closest_levels(intervals).mean())
+    return float(levels.mean())
 
 
 def spread(relative):
