@@ -22,10 +22,14 @@ vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
 .model tolevel dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model toword dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="$ROOT/build/core_logic_cosim.so" delay=10p
-abits [clk50 rst_n cmp cmpb b3 b2 b1 b0] [dclk drst dcmp dcmpb db3 db2 db1 db0] tobit
-alogic [dclk drst dcmp dcmpb db3 db2 db1 db0]
+abits [clk50 rst_n cmp cmpb b3 b2 b1 b0 ratio1 ratio0] [dclk drst dcmp dcmpb db3 db2 db1 db0 dratio1 dratio0] tobit
+alogic [dclk drst dcmp dcmpb db3 db2 db1 db0 dratio1 dratio0]
 + [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset
-+ dvalid dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] logic
++ dvalid dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] logic
+
+* ratio code 0, division by 16
+vratio1 ratio1 0 0
+vratio0 ratio0 0 0
 
 * code from the tuner, or static for code >= 0 with the tuner's own word left unused
 .param code = -1
@@ -45,8 +49,8 @@ bcode2 code2 0 v = {follow} * v(found2) + {fixed2}
 bcode3 code3 0 v = {follow} * v(found3) + {fixed3}
 bcode4 code4 0 v = {follow} * v(found4) + {fixed4}
 
-aword [dvalid dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0]
-+ [valid w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] toword
+aword [dvalid dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0]
++ [valid w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] toword
 
 * standard-cell pin loads
 cb0 b0 0 8f
@@ -66,7 +70,7 @@ ccmpb cmpb 0 2f
 .options klu xtrtol=7
 
 * five words from 1.5 us after the step
-.save v(clk50) v(valid) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2)
+.save v(clk50) v(valid) v(w15) v(w14) v(w13) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2)
 + v(w1) v(w0) v(vrail) v(vdda) v(b0) v(b1) v(b2) v(b3) v(rst_n) v(tuned)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 * steps of at most 50 ps, so that the tuner's decisions beside the running modulator follow its inputs
@@ -84,6 +88,6 @@ let tuned_ns = 1e9 * (tuned_at - release_at)
 print code tuned_ns
 let step_at_ns = 1e9 * $&step_at
 print step_at_ns > step.txt
-wrdata words.txt v(clk50) v(valid) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(vrail) v(vdda) v(b0) v(b1) v(b2) v(b3)
+wrdata words.txt v(clk50) v(valid) v(w15) v(w14) v(w13) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(vrail) v(vdda) v(b0) v(b1) v(b2) v(b3)
 .endc
 .end

@@ -10,7 +10,7 @@ from wrdata import BenchError, read_wrdata
 
 OFFSET = 1.30
 FULL_SCALE = 1.00
-WORD_BITS = 13
+WORD_BITS = 16
 STEP_EDGE = 50e-9
 STEP_SLACK = 5e-9
 SETTLE = 1.5e-6
@@ -98,7 +98,7 @@ def check_words(columns, found):
 
 
 def worst_error_mv(found):
-    errors = [abs(OFFSET + FULL_SCALE * value / 4096 - rail) * 1e3 for _, value, rail, _ in found]
+    errors = [abs(OFFSET + FULL_SCALE * value / BOX ** 3 - rail) * 1e3 for _, value, rail, _ in found]
     return max(errors), len(errors)
 
 

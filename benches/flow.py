@@ -88,6 +88,17 @@ def slack_values(text, prefix):
     return values
 
 
+def ratio_false_path(text):
+    """The ratio ports must start no timed path, which the one count 'ratio_port_paths = N' gives."""
+    found = re.findall(r"^ratio_port_paths = (.*)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the timing session prints the ratio ports' paths {len(found)} times, not once")
+    if not found[0].strip().isdigit():
+        raise FlowError(f"unread count of the ratio ports' paths: {found[0]!r}")
+    if int(found[0]):
+        raise FlowError(f"the ratio ports start {int(found[0])} timed paths, so their false path is missing")
+
+
 def worst_slacks(values):
     """{check: (ns, corner)}, the least slack of each check over the corners."""
     worst = {}
@@ -161,6 +172,8 @@ def main():
         slacks = slack_values(timing, "")
         inputs = slack_values(timing, "input_")
         comparator = slack_values(timing, "comparator_")
+        ratio_false_path(timing)
+        ratio = slack_values(timing, "ratio_")
         worst = worst_slacks(slacks)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -178,6 +191,8 @@ def main():
         print(f"input_{check}_slack_ns = {min(inputs[(check, corner)] for corner in CORNERS):.4f}")
     for check in CHECKS:
         print(f"comparator_{check}_slack_ns = {min(comparator[(check, corner)] for corner in CORNERS):.4f}")
+    for check in CHECKS:
+        print(f"ratio_{check}_slack_ns = {min(ratio[(check, corner)] for corner in CORNERS):.4f}")
     print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
     print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
     return 0

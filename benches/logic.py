@@ -40,6 +40,12 @@ TUNER_TAIL_ROWS = 6
 TOP_SAMPLES = 1024
 RESET_PARTS = ["reset_unknown_decimator", "reset_unknown_tuner", "reset_unknown_top"]
 
+# the ratio input's codes, taken up while rst_n is low; the fourth is refused
+RATIO_CODES = {16: 0, 8: 1, 32: 2}
+REFUSED = 3
+RATIO_OF = {code: ratio for ratio, code in RATIO_CODES.items()}
+RATIO_SHIFT = PATHS + 1
+
 
 class BenchError(Exception):
     pass
@@ -61,35 +67,58 @@ def streams():
     return [kd1s.simulate(loop, rail, samples)[0] for _, rail, samples in rails()]
 
 
-def vectors(bit_streams, seed=FILLER_SEED):
-    """Stimulus rows (rst_n, bits) and expected rows (valid, word), one a clk cycle.
+def vectors(bit_streams, codes=None, seed=FILLER_SEED):
+    """Stimulus rows (ratio, rst_n, bits) and expected rows (valid, word), one a clk cycle.
 
     Each stream starts with a reset, and its first frame is the one that the last reset
-    edge registers, because the first enabled edge integrates it.  A word leaves on the
-    fourth edge after the frame that completes it, and the rows before the next reset hold
-    the last word and valid.  The bits ahead of each stream's first frame are random.
+    edge registers, because the first enabled edge integrates it.  That edge also takes
+    up the stream's ratio code (16 unless codes gives one a stream), and the code on every
+    other row is random, which the decimator must ignore.  A word leaves on the edge
+    after the one that registers the frame completing it, the random trailing frames
+    included, and the rows before the next reset hold the last word and valid.  The bits
+    ahead of each stream's first frame are random.  A refused code leaves valid low and
+    the word 0 throughout.
     """
+    if codes is None:
+        codes = [RATIO_CODES[sinc3.RATIO]] * len(bit_streams)
+    if len(codes) != len(bit_streams):
+        raise ValueError(f"{len(codes)} ratio codes for {len(bit_streams)} streams")
     filler = np.random.default_rng(seed)
     stimulus = []
     expected = []
-    for bits in bit_streams:
+    for bits, code in zip(bit_streams, codes):
+        if code != REFUSED and code not in RATIO_OF:
+            raise ValueError(f"no ratio code {code!r}")
         bits = np.asarray(bits, dtype=np.int64)
-        if len(bits) % sinc3.RATIO:
+        ratio = RATIO_OF.get(code, sinc3.RATIO)
+        if len(bits) % ratio:
             raise ValueError("a stream must be whole words long")
         frames = [int(np.dot(frame, 1 << np.arange(PATHS))) for frame in bits.reshape(-1, PATHS)]
         frames += [int(value) for value in filler.integers(0, 16, TRAILING_ROWS)]
-        words = sinc3.words(bits)
+        samples = [(frame >> path) & 1 for frame in frames for path in range(PATHS)]
+        words = [] if code == REFUSED else sinc3.words(samples, ratio)
+        per_word = ratio // PATHS
         for value in filler.integers(0, 16, RESET_ROWS - 1):
-            stimulus.append(int(value))
+            stimulus.append((int(filler.integers(0, 4)) << RATIO_SHIFT) | int(value))
             expected.append(0)
         word = 0
         for index, frame in enumerate(frames):
-            stimulus.append((16 if index else 0) | frame)
-            valid = index > 0 and index % PATHS == 0 and index // PATHS <= len(words)
+            row_code = int(filler.integers(0, 4)) if index else code
+            stimulus.append((row_code << RATIO_SHIFT) | (1 << PATHS if index else 0) | frame)
+            valid = index > 0 and index % per_word == 0 and index // per_word <= len(words)
             if valid:
-                word = int(words[index // PATHS - 1]) % (1 << sinc3.WORD_BITS)
-            expected.append((int(valid) << sinc3.WORD_BITS) | word)
+                word = int(words[index // per_word - 1])
+            expected.append((int(valid) << sinc3.OUTPUT_BITS) | word)
     return stimulus, expected
+
+
+def decimator_streams(bit_streams):
+    """Every stream at every ratio, and the first once more with the refused code."""
+    streams, codes = [], []
+    for ratio in sinc3.RATIOS:
+        streams += list(bit_streams)
+        codes += [RATIO_CODES[ratio]] * len(bit_streams)
+    return streams + [bit_streams[0]], codes + [REFUSED]
 
 
 def nearest_code(target):
@@ -180,43 +209,80 @@ def tuner_cases():
     return cases
 
 
-def top_rows(resets, frames, target, skip_at=0, skip_count=0):
-    """Expected {tuner outputs, valid, word} of the logic top, whose decimator is held in
-    reset until tuned, so that the edge which raises tuned registers its first frame."""
+def top_rows(resets, frames, target, skip_at=0, skip_count=0, codes=None):
+    """Expected {tuner outputs, valid, word} of the logic top, whose decimator is held
+    cleared until tuned, so that the edge which raises tuned registers its first frame.
+
+    codes gives the ratio code on each row (16 on every row unless given), and the
+    decimator divides by the one on the last row in reset.
+    """
+    if codes is None:
+        codes = [RATIO_CODES[sinc3.RATIO]] * len(resets)
+    if len(codes) != len(resets):
+        raise ValueError(f"{len(codes)} ratio codes for {len(resets)} rows")
     tuner = tuner_rows(resets, target, skip_at, skip_count)
     rows = []
     start = None
+    held = None
     streams = {}
     word = 0
     for row, released in enumerate(resets):
+        if not released:
+            held = codes[row]
+            if held != REFUSED and held not in RATIO_OF:
+                raise ValueError(f"no ratio code {held!r}")
         valid = 0
-        if not (released and row and tuner[row - 1] >> 8):
+        if held == REFUSED or not (released and row and tuner[row - 1] >> 8):
             start = row
             word = 0
         else:
             index = row - start
-            if index % PATHS == 0:
-                if start not in streams:
+            ratio = RATIO_OF[held]
+            per_word = ratio // PATHS
+            if index % per_word == 0:
+                if (start, ratio) not in streams:
                     samples = [(frame >> path) & 1 for frame in frames[start:] for path in range(PATHS)]
-                    streams[start] = sinc3.words(samples)
-                word = int(streams[start][index // PATHS - 1]) % (1 << sinc3.WORD_BITS)
+                    streams[(start, ratio)] = sinc3.words(samples, ratio)
+                word = int(streams[(start, ratio)][index // per_word - 1])
                 valid = 1
-        rows.append((tuner[row] << (sinc3.WORD_BITS + 1)) | (valid << sinc3.WORD_BITS) | word)
+        rows.append((tuner[row] << (sinc3.OUTPUT_BITS + 1)) | (valid << sinc3.OUTPUT_BITS) | word)
     return rows
 
 
-def top_cases(bits):
-    """(target, skip_at, skip_count, rst_n rows, frames) of each case of the logic top."""
+def top_cases(bits, seed=FILLER_SEED):
+    """(target, skip_at, skip_count, rst_n rows, frames, ratio codes) of each case of the logic top.
+
+    Each case holds one ratio code through its reset rows and random codes after each
+    release, and a case with two releases takes up a second code at its second reset.
+    """
     frames = [int(np.dot(frame, 1 << np.arange(PATHS))) for frame in np.asarray(bits).reshape(-1, PATHS)]
     typical = tune_length(13 * EIGHTHS)
-    cases = [(13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 120)),
-             (EIGHTHS, 1, 1, [0] * 2 + [1] * (tune_length(EIGHTHS, 1, 1) + 64)),
-             (13 * EIGHTHS, 0, NEVER, [0] * 2 + [1] * 80),
-             (30 * EIGHTHS, 0, 0, [0] * 2 + [1] * (typical + 41) + [0] + [1] * (typical + 40))]
-    if max(len(resets) for *_, resets in cases) > len(frames):
+    by_16, by_8, by_32 = (RATIO_CODES[ratio] for ratio in (16, 8, 32))
+    cases = [(13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 120), [by_16]),
+             (EIGHTHS, 1, 1, [0] * 2 + [1] * (tune_length(EIGHTHS, 1, 1) + 64), [by_16]),
+             (13 * EIGHTHS, 0, NEVER, [0] * 2 + [1] * 80, [by_16]),
+             (30 * EIGHTHS, 0, 0, [0] * 2 + [1] * (typical + 41) + [0] + [1] * (typical + 40), [by_16, by_32]),
+             (13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 60), [by_8]),
+             (13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 120), [by_32]),
+             (20 * EIGHTHS, 0, 0, [0] * 2 + [1] * (typical + 41) + [0] + [1] * (typical + 40), [by_32, by_8]),
+             (13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 60), [REFUSED]),
+             (13 * EIGHTHS, 0, 0, [0] * 2 + [1] * (typical + 41) + [0] + [1] * (typical + 60), [REFUSED, by_16])]
+    if max(len(resets) for *_, resets, _ in cases) > len(frames):
         raise ValueError("the model stream is shorter than a top case")
-    return [(target, skip_at, skip_count, resets, frames[:len(resets)])
-            for target, skip_at, skip_count, resets in cases]
+    filler = np.random.default_rng(seed)
+    result = []
+    for target, skip_at, skip_count, resets, held in cases:
+        codes = []
+        resets_seen = 0
+        for row, released in enumerate(resets):
+            if released:
+                codes.append(int(filler.integers(0, 4)))
+            else:
+                if row == 0 or resets[row - 1]:
+                    resets_seen += 1
+                codes.append(held[resets_seen - 1])
+        result.append((target, skip_at, skip_count, resets, frames[:len(resets)], codes))
+    return result
 
 
 def figures(text, names):
@@ -270,7 +336,7 @@ def write_vectors(folder, stimulus, expected):
     with open(paths[0], "w") as handle:
         handle.write("".join(f"{row:02x}\n" for row in stimulus))
     with open(paths[1], "w") as handle:
-        handle.write("".join(f"{row:04x}\n" for row in expected))
+        handle.write("".join(f"{row:05x}\n" for row in expected))
     return [f"+stimulus={paths[0]}", f"+expected={paths[1]}", f"+rows={len(stimulus)}"]
 
 
@@ -293,7 +359,7 @@ def write_cases(folder, name, cases, stimulus, expected):
     with open(paths[1], "w") as handle:
         handle.write("".join(f"{row:02x}\n" for row in stimulus))
     with open(paths[2], "w") as handle:
-        handle.write("".join(f"{row:06x}\n" for row in expected))
+        handle.write("".join(f"{row:07x}\n" for row in expected))
     return [f"+cases={paths[0]}", f"+stimulus={paths[1]}", f"+expected={paths[2]}", f"+rows={len(stimulus)}"]
 
 
@@ -308,12 +374,13 @@ def tuner_vectors():
 
 
 def top_vectors(bits):
-    """Case lines, stimulus rows ({rst_n, bits}) and expected rows of the logic top bench."""
+    """Case lines, stimulus rows ({ratio, rst_n, bits}) and expected rows of the logic top bench."""
     cases, stimulus, expected = [], [], []
-    for target, skip_at, skip_count, resets, frames in top_cases(bits):
+    for target, skip_at, skip_count, resets, frames, codes in top_cases(bits):
         cases.append((target, skip_at, skip_count, len(resets)))
-        stimulus += [(released << PATHS) | frame for released, frame in zip(resets, frames)]
-        expected += top_rows(resets, frames, target, skip_at, skip_count)
+        stimulus += [(code << RATIO_SHIFT) | (released << PATHS) | frame
+                     for released, frame, code in zip(resets, frames, codes)]
+        expected += top_rows(resets, frames, target, skip_at, skip_count, codes)
     return cases, stimulus, expected
 
 
@@ -344,6 +411,22 @@ def unknown_bits(output):
     return found["reset_unknown"]
 
 
+def reset_test(folder, sources=None):
+    """Unknown output bits after reset, summed over one run at each ratio code and the refused one.
+
+    Returns the total and the count of each part, RESET_PARTS.
+    """
+    sources = sources or reset_sources()
+    total = 0
+    parts = dict.fromkeys(RESET_PARTS, 0)
+    for code in sorted(RATIO_OF) + [REFUSED]:
+        output = icarus(folder, sources, "reset_tb", [f"+ratio={code}"], name="reset")
+        total += unknown_bits(output)
+        for name, value in figures(output, RESET_PARTS).items():
+            parts[name] += value
+    return total, parts
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -352,8 +435,14 @@ def main():
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     try:
-        stimulus, expected = vectors(streams())
-        words = sum(row >> sinc3.WORD_BITS for row in expected)
+        bit_streams, codes = decimator_streams(streams())
+        stimulus, expected = vectors(bit_streams, codes)
+        words = sum(row >> sinc3.OUTPUT_BITS for row in expected)
+        words_at = {ratio: sum((len(bits) // PATHS + TRAILING_ROWS) // (ratio // PATHS)
+                               for bits, code in zip(bit_streams, codes) if code == RATIO_CODES[ratio])
+                    for ratio in sinc3.RATIOS}
+        if sum(words_at.values()) != words:
+            raise BenchError(f"the vectors hold {words} words, the streams {sum(words_at.values())}")
         plusargs = write_vectors(folder, stimulus, expected)
         sources = [BENCH, RTL]
         icarus_failures = mismatches(icarus(folder, sources, "decimator_tb", plusargs), len(stimulus), words, "icarus")
@@ -376,13 +465,13 @@ def main():
                                         len(stimulus), f"{simulate.__name__} core_logic_tb")
                         for simulate in (icarus, verilator)]
 
-        reset = icarus(folder, reset_sources(), "reset_tb", name="reset")
-        unknown = unknown_bits(reset)
-        parts = figures(reset, RESET_PARTS)
+        unknown, parts = reset_test(folder)
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"words_compared = {words}")
+    for ratio in sinc3.RATIOS:
+        print(f"words_compared_by_{ratio} = {words_at[ratio]}")
     print(f"icarus_failures = {icarus_failures}")
     print(f"verilator_failures = {verilator_failures}")
     print(f"tuner_cases = {len(tuner_cases())}")

@@ -42,10 +42,14 @@ vrst rst_n 0 pwl(0 0 500n 0 500.1n {vdd})
 .model tobit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model tolevel dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model logic d_cosim simulation="$ROOT/build/core_logic_cosim.so" delay=10p
-abits [clk50 rst_n cmp cmpb b3 b2 b1 b0] [dclk drst dcmp dcmpb db3 db2 db1 db0] tobit
-alogic [dclk drst dcmp dcmpb db3 db2 db1 db0]
+abits [clk50 rst_n cmp cmpb b3 b2 b1 b0 ratio1 ratio0] [dclk drst dcmp dcmpb db3 db2 db1 db0 dratio1 dratio0] tobit
+alogic [dclk drst dcmp dcmpb db3 db2 db1 db0 dratio1 dratio0]
 + [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset
-+ dvalid dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] logic
++ dvalid dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] logic
+
+* ratio code 0, division by 16
+vratio1 ratio1 0 0
+vratio0 ratio0 0 0
 atune [dtuned dcode4 dcode3 dcode2 dcode1 dcode0 dstrobe dcharge dreset]
 + [tuned code4 code3 code2 code1 code0 strobe charge reset] tolevel
 

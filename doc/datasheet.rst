@@ -98,15 +98,21 @@ The logic top, which holds the decimator and the tuner's logic, has these ports:
      - 4
      - b0 to b3, bits[0] the oldest sample of the frame, registered in flops with no logic
        ahead; input delay against the rising edge of clk at most 19 ns and at least 1 ns
+   * - ratio
+     - in
+     - 2
+     - static decimation ratio code, taken up in reset (Decimator, below)
    * - word
      - out
-     - 13
-     - sinc-cubed sum of the 46 samples registered up to the edge before the one that
-       registers the word, Vrail = 1.30 V + word/4096 x 1.00 V
+     - 16
+     - sinc-cubed sum of the 3 (R - 1) + 1 samples registered up to the edge before the one
+       that registers the word, word[12:0] at the default R of 16, Vrail = 1.30 V +
+       word/R^3 x 1.00 V
    * - valid
      - out
      - 1
-     - high for one clk cycle in four, with each new word, and low until tuned
+     - high for one clk cycle with each new word (one in R/4), low until tuned and while
+       the ratio code is refused
    * - cmp, cmpb
      - in
      - 1 each
@@ -125,9 +131,12 @@ The logic top, which holds the decimator and the tuner's logic, has these ports:
      - 1
      - high from the edge that decides the last bit until the next reset
 
-The decimator is held in reset until tuned. The frame registered at the edge that raises
-tuned is the first one integrated, and the first word comes four edges later. The flow
-constrains the outputs to at most 10 ns and at least 0 ns.
+The decimator is held cleared until tuned. The frame registered at the edge that raises
+tuned is the first one integrated, and the first word comes R/4 edges later (four at the
+default ratio). The flow constrains the outputs to at most 10 ns and at least 0 ns, and it
+takes ratio as a static input on a false path, so ratio must be steady at the edges while
+rst_n is low. No case analysis is set on it, so the paths from the register that holds it
+are timed at every ratio.
 
 Operating conditions
 --------------------
@@ -165,13 +174,70 @@ Conversion law
 
 The bitstream mean x and the decimated word read the rail as
 
-    Vrail = 1.30 V + x x 1.00 V = 1.30 V + word/4096 x 1.00 V.
+    Vrail = 1.30 V + x x 1.00 V = 1.30 V + word/R^3 x 1.00 V,
+
+where R is the decimation ratio, so word/4096 at the default R of 16.
 
 The full scale follows the charge D that one window delivers into the summing node, over
 (0.6 V/Rf) x 5 ns. On the extracted quantizer D is 0.977 for VREFP and 0.984 for VREFN at
 tt_1v80_27c (windows bench), against the nominal 0.972, and the DC figures below contain
 the gain error that this leaves. The mean is set by charge balance alone, so comparator
 delay and path skew move it only through D.
+
+Decimator
+---------
+
+The decimator is a sinc-cubed filter of three integrators, which take the four path bits
+of each clk50 frame in one step, and three combs at the word rate. Its registers are 16
+bits wide, which holds the sum of three boxes of 32 samples (32768), so the modulo
+arithmetic gives exact words at every ratio. The ratio code is taken up at every clk50
+edge while rst_n is low, and a change while rst_n is high has no effect until the next
+reset. A code of 0 gives the division by 16 of the conversion law above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - R
+     - OSR
+     - Word rate
+     - Word bits
+     - Full scale
+     - First word, settled word after tuned
+   * - 0
+     - 16
+     - 64
+     - 12.5 MS/s
+     - 13 (word[12:0])
+     - 4096
+     - 4 and 12 clk50 edges (80 and 240 ns)
+   * - 1
+     - 8
+     - 32
+     - 25 MS/s
+     - 10 (word[9:0])
+     - 512
+     - 2 and 6 edges (40 and 120 ns)
+   * - 2
+     - 32
+     - 128
+     - 6.25 MS/s
+     - 16 (word[15:0])
+     - 32768
+     - 8 and 24 edges (160 and 480 ns)
+   * - 3
+     - refused
+     -
+     -
+     -
+     -
+     - none
+
+Code 3 is refused and never replaced by a default. While the code taken up in reset is 3,
+the filter stays cleared, so valid stays low and the word reads 0, while the tuner runs
+and tuned rises as usual. tuned high with no valid within 8 clk50 edges therefore marks a
+refused code. A reset with a code of 0 to 2 restores operation. The word bits above the
+width of the chosen ratio read 0.
 
 Power-up order
 --------------

@@ -13,6 +13,14 @@ set inputs [get_ports {bits[*] rst_n}]
 set_input_delay -clock clk -max 19.0 $inputs
 set_input_delay -clock clk -min 1.0 $inputs
 
+# the ratio is static and taken up only at the edges where rst_n is low, so its ports are
+# given rst_n's window and then false-pathed. no case is set on the register that holds it,
+# so the paths from that register are timed for every ratio.
+set ratio [get_ports {ratio[*]}]
+set_input_delay -clock clk -max 19.0 $ratio
+set_input_delay -clock clk -min 1.0 $ratio
+set_false_path -from $ratio
+
 # cmp and cmpb are launched by strobe, which leaves on a clk edge within the 10 ns output
 # budget below, and the comparator decides within 1 ns of its rise. they hold until strobe
 # falls after the next edge, the one that reads them, and the comparator's reset takes at

@@ -21,6 +21,19 @@ proc worst_from {ports corner delay} {
 
 set inputs [get_ports {bits[*] rst_n}]
 set comparator [get_ports {cmp cmpb}]
+
+# the ratio ports are a false path, and the register that holds the ratio is timed
+set ratio_ports [get_ports {ratio[*]}]
+set held_ratio [get_cells {decimator.held_ratio*}]
+if {[llength $held_ratio] != 2} { error "sta.tcl: [llength $held_ratio] ratio registers, not 2" }
+set ratio_port_paths 0
+foreach corner {slow fast} {
+  foreach delay {max min} {
+    incr ratio_port_paths [llength [find_timing_paths -from $ratio_ports -path_delay $delay -corner $corner]]
+  }
+}
+puts "ratio_port_paths = $ratio_port_paths"
+
 foreach corner {slow fast} {
   report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 3 > $::env(REPORTS_DIR)/sta_setup_$corner.rpt
   report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 3 > $::env(REPORTS_DIR)/sta_hold_$corner.rpt
@@ -30,6 +43,8 @@ foreach corner {slow fast} {
   puts [format "input_hold_slack_%s_ns = %.4f" $corner [worst_from $inputs $corner min]]
   puts [format "comparator_setup_slack_%s_ns = %.4f" $corner [worst_from $comparator $corner max]]
   puts [format "comparator_hold_slack_%s_ns = %.4f" $corner [worst_from $comparator $corner min]]
+  puts [format "ratio_setup_slack_%s_ns = %.4f" $corner [worst_from $held_ratio $corner max]]
+  puts [format "ratio_hold_slack_%s_ns = %.4f" $corner [worst_from $held_ratio $corner min]]
 }
 
 check_antennas -report_file $::env(REPORTS_DIR)/sta_antennas.log

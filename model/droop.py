@@ -112,3 +112,65 @@ def tuner_cycles(tuned_ns):
         raise DroopError(f"tuned {tuned_ns:.2f} ns after the release is no whole number of clk50 cycles "
                          f"after an edge well clear of the release")
     return int(cycles)
+
+
+TOLERANCE_MV = 10.0
+LATENCY_STEP_AT = 800e-9
+LATENCY_PHASES = 8
+
+
+def settled_from(times, errors_mv, tolerance_mv=TOLERANCE_MV):
+    """Time of the first word from which every word to the end is within tolerance_mv."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors_mv, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) == 0:
+        raise DroopError(f"{times.size} word times for {errors.size} errors")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)) or np.any(np.diff(times) <= 0):
+        raise DroopError("word times must rise and every error must be a number")
+    outside = np.flatnonzero(np.abs(errors) > tolerance_mv)
+    if len(outside) and outside[-1] == len(errors) - 1:
+        raise DroopError(f"the last word is {errors[-1]:.1f} mV off, outside {tolerance_mv:g} mV")
+    return float(times[outside[-1] + 1 if len(outside) else 0])
+
+
+def latency_ns(loop, ratio=sinc3.RATIO, step=STEP, rail=RAIL, step_at=LATENCY_STEP_AT, phases=LATENCY_PHASES,
+               tolerance_mv=TOLERANCE_MV):
+    """Time from the start of the droop step's edge until the word stays within tolerance_mv of the new rail.
+
+    The decimator divides by ratio from sample 0, and the words are read as droop_post
+    reads them, up to WORDS words past SETTLE after the step.  The step comes at phases
+    times spread over one word period from step_at, and the longest of them is returned.
+    A ratio whose words do not stay within tolerance_mv to the end of the record has no
+    latency, and DroopError says so.
+    """
+    if isinstance(ratio, bool) or ratio not in sinc3.RATIOS or ratio != int(ratio):
+        raise DroopError(f"the decimator divides by {', '.join(map(str, sinc3.RATIOS))}, not by {ratio!r}")
+    ratio = int(ratio)
+    try:
+        step, rail, step_at = float(step), float(rail), float(step_at)
+    except (TypeError, ValueError) as error:
+        raise DroopError(f"a step of {step!r} V from {rail!r} V at {step_at!r} s is no droop step") from error
+    if not (np.isfinite(step) and step != 0 and np.isfinite(rail)):
+        raise DroopError(f"a step of {step!r} V from {rail!r} V is no droop step")
+    if phases != int(phases) or phases < 1 or not tolerance_mv > 0:
+        raise DroopError(f"{phases!r} step times and {tolerance_mv!r} mV give no latency")
+    word_period = ratio * PERIOD
+    if not step_at >= 5 * word_period:
+        raise DroopError(f"a step at {step_at * 1e9:g} ns leaves too few settled words at {ratio} before it")
+    longest = None
+    for phase in range(int(phases)):
+        stepped = step_at + phase * word_period / phases
+        words = math.ceil((stepped + SETTLE - READ_AFTER) / word_period) + WORDS
+        samples = ratio * words
+        bits, _, _ = kd1s.simulate(loop, stepped_rail(samples, stepped, rail, step), samples)
+        values = sinc3.words(bits, ratio)
+        times = ratio * (np.arange(len(values)) + 1) * PERIOD + READ_AFTER
+
+        after = times > stepped
+        errors = 1e3 * (sinc3.rail(values[after], ratio) - (rail + step))
+        try:
+            latency = settled_from(times[after], errors, tolerance_mv) - stepped
+        except DroopError as error:
+            raise DroopError(f"no latency at {ratio} for a step at {stepped * 1e9:.1f} ns: {error}") from error
+        longest = latency if longest is None else max(longest, latency)
+    return 1e9 * longest

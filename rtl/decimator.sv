@@ -3,31 +3,53 @@
 module decimator (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        tuned,
     input  logic [3:0]  bits,
-    output logic [12:0] word,
+    input  logic [1:0]  ratio,
+    output logic [15:0] word,
     output logic        valid
 );
 
-  // sinc3 over 16 samples has a gain of 4096, so 13 bits hold every result and
-  // modulo arithmetic in the integrators and combs is exact
+  // sinc3 over 32 samples has a gain of 32768, so 16 bits hold every result at each
+  // ratio and modulo arithmetic in the integrators and combs is exact
+
+  localparam logic [1:0] BY_16 = 2'd0;
+  localparam logic [1:0] BY_8 = 2'd1;
+  localparam logic [1:0] BY_32 = 2'd2;
 
   logic [3:0]  sample;
-  logic [12:0] integ1, integ2, integ3;
-  logic [12:0] next1, next2, next3;
-  logic [12:0] comb1, comb2, comb3;
-  logic [12:0] diff1, diff2, diff3;
-  logic [1:0]  phase;
+  logic [1:0]  held_ratio;
+  logic        clear;
+  logic        last;
+  logic [15:0] integ1, integ2, integ3;
+  logic [15:0] next1, next2, next3;
+  logic [15:0] comb1, comb2, comb3;
+  logic [15:0] diff1, diff2, diff3;
+  logic [2:0]  phase;
 
   // the bits arrive late in the cycle, so they go straight into flops; these take no
   // reset, which would put a gate ahead of them
   always_ff @(posedge clk) sample <= bits;
 
-  // four integrator steps a cycle in closed form, sample[0] first
-  logic [12:0] weight1, weight2, weight3;
+  // ratio taken up while rst_n is low, so a later change waits for the next reset
+  always_ff @(posedge clk) begin
+    if (!rst_n) held_ratio <= ratio;
+  end
 
-  assign weight1 = 13'(sample[0]) + 13'(sample[1]) + 13'(sample[2]) + 13'(sample[3]);
-  assign weight2 = 13'(4 * sample[0]) + 13'(3 * sample[1]) + 13'(2 * sample[2]) + 13'(sample[3]);
-  assign weight3 = 13'(10 * sample[0]) + 13'(6 * sample[1]) + 13'(3 * sample[2]) + 13'(sample[3]);
+  // the fourth code is refused: the filter stays cleared, valid low and the word 0
+  assign clear = !rst_n || !tuned || held_ratio == 2'd3;
+
+  // word boundary every 2, 4 or 8 cycles
+  assign last = held_ratio == BY_16 ? &phase[1:0] :
+                held_ratio == BY_8  ? phase[0] :
+                held_ratio == BY_32 ? &phase : 1'b0;
+
+  // four integrator steps a cycle in closed form, sample[0] first
+  logic [15:0] weight1, weight2, weight3;
+
+  assign weight1 = 16'(sample[0]) + 16'(sample[1]) + 16'(sample[2]) + 16'(sample[3]);
+  assign weight2 = 16'(4 * sample[0]) + 16'(3 * sample[1]) + 16'(2 * sample[2]) + 16'(sample[3]);
+  assign weight3 = 16'(10 * sample[0]) + 16'(6 * sample[1]) + 16'(3 * sample[2]) + 16'(sample[3]);
 
   assign next1 = integ1 + weight1;
   assign next2 = integ2 + (integ1 << 2) + weight2;
@@ -38,7 +60,7 @@ module decimator (
   assign diff3 = diff2 - comb3;
 
   always_ff @(posedge clk) begin
-    if (!rst_n) begin
+    if (clear) begin
       integ1 <= '0;
       integ2 <= '0;
       integ3 <= '0;
@@ -52,9 +74,9 @@ module decimator (
       integ1 <= next1;
       integ2 <= next2;
       integ3 <= next3;
-      phase  <= phase + 2'd1;
-      valid  <= (phase == 2'd3);
-      if (phase == 2'd3) begin
+      phase  <= phase + 3'd1;
+      valid  <= last;
+      if (last) begin
         comb1 <= next3;
         comb2 <= diff1;
         comb3 <= diff2;

@@ -2,16 +2,18 @@
 
 // one vector each way, because d_cosim maps ports in order and vlnggen reorders them
 module decimator_cosim (
-    input  logic [5:0]  din,
-    output logic [13:0] dout
+    input  logic [8:0]  din,
+    output logic [16:0] dout
 );
 
   decimator decimator (
-      .clk  (din[5]),
-      .rst_n(din[4]),
-      .bits (din[3:0]),
-      .word (dout[12:0]),
-      .valid(dout[13])
+      .clk  (din[8]),
+      .rst_n(din[7]),
+      .tuned(din[6]),
+      .bits (din[5:2]),
+      .ratio(din[1:0]),
+      .word (dout[15:0]),
+      .valid(dout[16])
   );
 
 endmodule

@@ -11,9 +11,9 @@ STEP_AT = 800e-9
 
 
 def decimate(bits):
-    """Words of the decimator's register transfer: three 13-bit integrators per sample,
+    """Words of the decimator's register transfer at 16: three 16-bit integrators per sample,
     three combs and the word register every 16 samples."""
-    mask = (1 << 13) - 1
+    mask = (1 << 16) - 1
     integrators = [0, 0, 0]
     combs = [0, 0, 0]
     words = []
@@ -30,15 +30,15 @@ def decimate(bits):
 
 
 def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, corrupt=None, shift=0,
-              first=116, written=None, clock_at=5e-9):
+              first=116, written=None, clock_at=5e-9, corrupt_high=None):
     """clk50 rising at clock_at + 20 ns k, sampled every 1 ns, with a word every fourth edge.
 
     pattern(k) gives the four path bits that edge k registers; they change at the falling
     edges.  The word that edge k registers holds the bits of the edges before it.  rails are
     the rail pin while each word from edge first (2.3 us at 5 ns) is read, after a step at step_at,
     and written is the step time in the deck's step.txt, step_at unless given.  corrupt
-    flips bit 0 of one of those words, and shift makes the words from the bits that many
-    edges later than those written.
+    flips bit 0 of one of those words, corrupt_high sets that bit in every word, and shift
+    makes the words from the bits that many edges later than those written.
     """
     written = step_at if written is None else written
     (folder / "step.txt").write_text(f"step_at_ns = {written * 1e9:.6e}\n")
@@ -50,16 +50,18 @@ def write_run(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, cor
     path_bits = np.array([pattern(k) for k in range(cycles)])[held].T * vdda
     made = decimate([bit for k in range(cycles) for bit in pattern(k + shift)])
     valid = np.zeros_like(time)
-    word_bits = np.zeros((13, len(time)))
+    word_bits = np.zeros((16, len(time)))
     rail = rails[0] - step + step * np.clip((time - step_at) / 50e-9, 0, 1)
     for k in range(4, cycles, 4):
         value = made[k // 4 - 1]
         if corrupt is not None and k == first + 4 * corrupt:
             value ^= 1
+        if corrupt_high is not None:
+            value |= 1 << corrupt_high
         now = (edge >= k) & (edge < k + 4)
         valid[edge == k] = 1.0
-        for bit in range(13):
-            word_bits[12 - bit, now] = (value >> bit) & 1
+        for bit in range(16):
+            word_bits[15 - bit, now] = (value >> bit) & 1
         if k >= first:
             rail[now] = rails[(k - first) // 4]
     columns = [clock, valid] + list(word_bits) + [rail, np.full_like(time, vdda)] + list(path_bits)
@@ -135,6 +137,12 @@ def test_varying_bits_give_the_words_that_were_written(tmp_path):
 
 def test_word_that_disagrees_with_the_bits_fails(tmp_path):
     write_run(tmp_path, random_bits(), [1.80] * 4, corrupt=1)
+    assert run(tmp_path)[0] != 0
+
+
+def test_word_with_a_high_bit_set_fails(tmp_path):
+    # bits 13 to 15 stay 0 at 16, so a word of 2048 + 8192 disagrees with the path bits
+    write_run(tmp_path, steady(2), [1.80] * 4, corrupt_high=13)
     assert run(tmp_path)[0] != 0
 
 

@@ -102,3 +102,29 @@ def test_slack_printed_twice_fails():
     text = case("flow_sta_known.log") + "setup_slack_slow_ns = 0.5000\n"
     with pytest.raises(flow.FlowError):
         flow.slack_values(text, "")
+
+
+def test_ratio_register_slacks_are_read_apart():
+    values = flow.slack_values(case("flow_sta_ratio.log"), "ratio_")
+    assert values[("setup", "slow")] == pytest.approx(15.5421)
+    assert values[("hold", "slow")] == pytest.approx(1.4373)
+    assert values[("hold", "fast")] == pytest.approx(0.4003)
+    assert flow.worst_slacks(values)["hold"] == (pytest.approx(0.4003), "fast")
+    assert flow.slack_values(case("flow_sta_ratio.log"), "input_")[("setup", "slow")] == pytest.approx(0.0982)
+
+
+def test_missing_ratio_register_slack_fails():
+    with pytest.raises(flow.FlowError):
+        flow.slack_values(case("flow_sta_known.log"), "ratio_")
+
+
+def test_ratio_ports_on_their_false_path_pass():
+    flow.ratio_false_path(case("flow_sta_ratio.log"))
+
+
+@pytest.mark.parametrize("lines", ["ratio_port_paths = 4\n", "", "ratio_port_paths = 0\nratio_port_paths = 0\n",
+                                   "ratio_port_paths = none\n", "ratio_port_paths = -1\n"])
+def test_timed_missing_repeated_or_garbled_ratio_port_paths_fail(lines):
+    text = "\n".join(line for line in case("flow_sta_ratio.log").splitlines() if "ratio_port_paths" not in line)
+    with pytest.raises(flow.FlowError):
+        flow.ratio_false_path(text + "\n" + lines)

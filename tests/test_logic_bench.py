@@ -11,23 +11,27 @@ spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, 
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
-VALID = 1 << 13
+VALID = 1 << 16
+TUNED = 25
 
 
 def dc_stream(samples=512):
     return logic.kd1s.simulate(logic.kd1s.Loop(), 1.63, samples)[0]
 
 
-def play(folder, stimulus, expected):
+def play(folder, stimulus, expected, design=None):
     plusargs = logic.write_vectors(str(folder), stimulus, expected)
-    output = logic.icarus(str(folder), [logic.BENCH, logic.RTL], "decimator_tb", plusargs)
-    words = sum(row >> 13 for row in expected)
+    output = logic.icarus(str(folder), [logic.BENCH, design or logic.RTL], "decimator_tb", plusargs)
+    words = sum(row >> 16 for row in expected)
     return logic.figures(output, ["checked", "words", "mismatches"]), words
 
 
 def reset_count(folder, design):
-    return logic.unknown_bits(logic.icarus(str(folder), logic.reset_sources(decimator=design), "reset_tb",
-                                           name="reset"))
+    return logic.reset_test(str(folder), logic.reset_sources(decimator=design))[0]
+
+
+# one reset run at each of the three ratio codes and at the refused one
+RESET_RUNS = 4
 
 
 def test_figures_are_read_once_each():
@@ -49,13 +53,67 @@ def test_vectors_put_the_first_frame_on_the_last_reset_edge():
     stimulus, expected = logic.vectors([bits])
     assert len(stimulus) == logic.RESET_ROWS - 1 + 8 + logic.TRAILING_ROWS
     base = logic.RESET_ROWS - 1
-    assert [row >> 4 for row in stimulus[:base + 2]] == [0] * (base + 1) + [1]
+    assert [(row >> 4) & 1 for row in stimulus[:base + 2]] == [0] * (base + 1) + [1]
+    assert stimulus[base] >> 5 == logic.RATIO_CODES[16]
     assert stimulus[base] & 15 == 1
     assert stimulus[base + 7] & 15 == 8
     valid = [index for index, row in enumerate(expected) if row & VALID]
     assert valid == [base + 4, base + 8]
     # the first sample is at lag 15 of the first word and lag 31 of the second, the last at lag 0
     assert [expected[index] & (VALID - 1) for index in valid] == [136, 120 + 1]
+
+
+@pytest.mark.parametrize("ratio, per_word, words", [(8, 2, [36, 29]), (32, 8, [528, 497])])
+def test_vectors_at_the_other_ratios_put_words_every_ratio_samples(ratio, per_word, words):
+    # the first sample sits at lag ratio - 1 of the first word, 36 at 8 and 528 at 32
+    bits = np.zeros(2 * ratio, dtype=int)
+    bits[0] = 1
+    bits[-1] = 1
+    stimulus, expected = logic.vectors([bits], [logic.RATIO_CODES[ratio]])
+    base = logic.RESET_ROWS - 1
+    assert stimulus[base] >> 5 == logic.RATIO_CODES[ratio]
+    valid = [index for index, row in enumerate(expected) if row & VALID]
+    assert valid[:2] == [base + per_word, base + 2 * per_word]
+    assert [expected[index] & (VALID - 1) for index in valid[:2]] == words
+
+
+def test_refused_code_expects_no_word():
+    stimulus, expected = logic.vectors([dc_stream()], [logic.REFUSED])
+    assert stimulus[logic.RESET_ROWS - 1] >> 5 == logic.REFUSED
+    assert set(expected) == {0}
+
+
+def test_codes_after_the_reset_edge_vary():
+    stimulus, _ = logic.vectors([dc_stream()])
+    running = {row >> 5 for row in stimulus[logic.RESET_ROWS:]}
+    assert running == {0, 1, 2, 3}
+
+
+@pytest.mark.parametrize("codes", [[4], [-1], [0, 1]])
+def test_unknown_or_missing_ratio_code_fails(codes):
+    with pytest.raises(ValueError):
+        logic.vectors([dc_stream()], codes)
+
+
+def test_stream_of_part_of_a_word_at_its_ratio_fails():
+    with pytest.raises(ValueError):
+        logic.vectors([dc_stream(48)], [logic.RATIO_CODES[32]])
+
+
+def test_every_ratio_and_the_refused_code_give_no_mismatch(tmp_path):
+    streams, codes = logic.decimator_streams([dc_stream(), dc_stream(256)])
+    assert codes == [1, 1, 0, 0, 2, 2, logic.REFUSED]
+    stimulus, expected = logic.vectors(streams, codes)
+    found, words = play(tmp_path, stimulus, expected)
+    assert found == {"checked": len(stimulus), "words": words, "mismatches": 0}
+    assert words == (128 + 3) // 2 + (64 + 3) // 2 + 32 + 16 + 16 + 8
+
+
+@pytest.mark.parametrize("design", ["decimator_ratio_unheld.sv", "decimator_refused_as_16.sv"])
+def test_decimator_that_follows_the_ratio_late_or_runs_the_refused_code_fails(tmp_path, design):
+    streams, codes = logic.decimator_streams([dc_stream()])
+    stimulus, expected = logic.vectors(streams, codes)
+    assert play(tmp_path, stimulus, expected, os.path.join(CASES, design))[0]["mismatches"] > 0
 
 
 def test_model_stream_gives_no_mismatch(tmp_path):
@@ -94,11 +152,13 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 # the top holds a second decimator, so each unknown bit counts twice
 def test_undriven_valid_counts_one_bit_a_sample_in_each_decimator(tmp_path):
-    assert reset_count(tmp_path, os.path.join(CASES, "decimator_valid_undriven.sv")) == 2 * logic.RESET_SAMPLES
+    assert reset_count(tmp_path, os.path.join(CASES, "decimator_valid_undriven.sv")) == \
+        RESET_RUNS * 2 * logic.RESET_SAMPLES
 
 
-def test_unreset_word_counts_thirteen_bits_a_sample_in_each_decimator(tmp_path):
-    assert reset_count(tmp_path, os.path.join(CASES, "decimator_word_unreset.sv")) == 2 * 13 * logic.RESET_SAMPLES
+def test_unreset_word_counts_sixteen_bits_a_sample_in_each_decimator(tmp_path):
+    assert reset_count(tmp_path, os.path.join(CASES, "decimator_word_unreset.sv")) == \
+        RESET_RUNS * 2 * 16 * logic.RESET_SAMPLES
 
 
 def test_reset_test_with_the_wrong_sample_count_fails():
@@ -123,8 +183,7 @@ def top_bench(folder, design=None):
 
 
 def reset_parts(folder, **designs):
-    output = logic.icarus(str(folder), logic.reset_sources(**designs), "reset_tb", name="reset")
-    return logic.unknown_bits(output), logic.figures(output, logic.RESET_PARTS)
+    return logic.reset_test(str(folder), logic.reset_sources(**designs))
 
 
 def fields(row):
@@ -180,22 +239,53 @@ def test_tuner_cases_cover_both_ends_the_boundaries_and_no_decision():
 def test_top_rows_hold_valid_low_until_tuned():
     frames = [5] * 80
     rows = logic.top_rows([0, 0] + [1] * 78, frames, 104)
-    tuned = [row >> 22 for row in rows]
-    valid = [(row >> 13) & 1 for row in rows]
+    tuned = [row >> TUNED for row in rows]
+    valid = [(row >> 16) & 1 for row in rows]
     first = tuned.index(1)
     assert first == 1 + 15
     assert valid.index(1) == first + 4
     assert all(valid[row] == (row > first and (row - first) % 4 == 0) for row in range(len(rows)))
     # ones on the even samples: the first word takes the odd lags' weights, 3 + 10 + ... + 136,
     # and the third, with all 46 taps filled, half of 4096
-    words = [row & (VALID - 1) for row in rows if (row >> 13) & 1]
+    words = [row & (VALID - 1) for row in rows if (row >> 16) & 1]
     assert words[0] == sum((lag + 1) * (lag + 2) // 2 for lag in range(1, 16, 2)) == 444
     assert words[2:5] == [2048, 2048, 2048]
 
 
 def test_top_rows_without_a_decision_give_no_word():
     rows = logic.top_rows([0, 0] + [1] * 78, [15] * 80, 104, 0, logic.NEVER)
-    assert all(row >> 22 == 0 and row & (VALID | (VALID - 1)) == 0 for row in rows)
+    assert all(row >> TUNED == 0 and row & (VALID | (VALID - 1)) == 0 for row in rows)
+
+
+@pytest.mark.parametrize("ratio, per_word", [(8, 2), (32, 8)])
+def test_top_rows_at_the_other_ratios_give_a_word_every_ratio_samples(ratio, per_word):
+    resets = [0, 0] + [1] * 78
+    rows = logic.top_rows(resets, [5] * 80, 104, codes=[logic.RATIO_CODES[ratio]] * 80)
+    first = [row >> TUNED for row in rows].index(1)
+    valid = [(row >> 16) & 1 for row in rows]
+    assert all(valid[row] == (row > first and (row - first) % per_word == 0) for row in range(len(rows)))
+    words = [row & (VALID - 1) for row in rows if (row >> 16) & 1]
+    assert words[3:6] == [ratio ** 3 // 2] * 3
+
+
+def test_top_rows_take_the_ratio_from_the_last_reset_row():
+    resets = [0, 0] + [1] * 78
+    codes = [logic.REFUSED, logic.RATIO_CODES[8]] + [3, 2, 1, 0] * 19 + [3, 2]
+    assert logic.top_rows(resets, [5] * 80, 104, codes=codes) == \
+        logic.top_rows(resets, [5] * 80, 104, codes=[logic.RATIO_CODES[8]] * 80)
+
+
+def test_top_rows_with_the_refused_code_tune_but_give_no_word():
+    rows = logic.top_rows([0, 0] + [1] * 78, [5] * 80, 104, codes=[logic.REFUSED] * 80)
+    assert rows[-1] >> TUNED == 1
+    assert all(row & (VALID | (VALID - 1)) == 0 for row in rows)
+
+
+def test_top_cases_cover_every_ratio_and_the_refused_code():
+    held = set()
+    for *_, resets, _, codes in logic.top_cases(dc_stream(logic.TOP_SAMPLES)):
+        held |= {code for released, code in zip(resets, codes) if not released}
+    assert held == {0, 1, 2, logic.REFUSED}
 
 
 def test_tuner_bench_counts_each_wrong_row_once(tmp_path):
@@ -233,15 +323,30 @@ def test_top_whose_decimator_ignores_tuned_fails(tmp_path):
     assert top_bench(tmp_path, os.path.join(CASES, "core_logic_ungated.sv")) > 0
 
 
+def test_top_whose_decimator_follows_the_ratio_late_fails(tmp_path):
+    bits = logic.kd1s.simulate(logic.kd1s.Loop(), 1.63, logic.TOP_SAMPLES)[0]
+    cases, stimulus, expected = logic.top_vectors(bits)
+    plusargs = logic.write_cases(str(tmp_path), "top", cases, stimulus, expected)
+    sources = [logic.TOP_BENCH, logic.COMPARATOR, os.path.join(CASES, "decimator_ratio_unheld.sv"), logic.TUNER_RTL,
+               logic.TOP_RTL]
+    assert logic.case_mismatches(logic.icarus(str(tmp_path), sources, "core_logic_tb", plusargs), len(cases),
+                                 len(stimulus), "icarus") > 0
+
+
+def test_reset_test_needs_its_ratio(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.icarus(str(tmp_path), logic.reset_sources(), "reset_tb", name="reset")
+
+
 def test_undriven_tuned_counts_in_the_tuner_and_the_top(tmp_path):
     total, parts = reset_parts(tmp_path, tuner=os.path.join(CASES, "rctune_tuned_undriven.sv"))
-    assert parts == {"reset_unknown_decimator": 0, "reset_unknown_tuner": logic.RESET_SAMPLES,
-                     "reset_unknown_top": logic.RESET_SAMPLES}
-    assert total == 2 * logic.RESET_SAMPLES
+    assert parts == {"reset_unknown_decimator": 0, "reset_unknown_tuner": RESET_RUNS * logic.RESET_SAMPLES,
+                     "reset_unknown_top": RESET_RUNS * logic.RESET_SAMPLES}
+    assert total == RESET_RUNS * 2 * logic.RESET_SAMPLES
 
 
 def test_unreset_top_code_counts_five_bits_a_sample(tmp_path):
     total, parts = reset_parts(tmp_path, top=os.path.join(CASES, "core_logic_code_unreset.sv"))
     assert parts == {"reset_unknown_decimator": 0, "reset_unknown_tuner": 0,
-                     "reset_unknown_top": 5 * logic.RESET_SAMPLES}
-    assert total == 5 * logic.RESET_SAMPLES
+                     "reset_unknown_top": RESET_RUNS * 5 * logic.RESET_SAMPLES}
+    assert total == RESET_RUNS * 5 * logic.RESET_SAMPLES

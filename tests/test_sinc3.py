@@ -51,3 +51,49 @@ def test_bits_other_than_zero_and_one_fail():
 def test_word_reads_as_rail():
     assert sinc3.rail(2048) == pytest.approx(1.80)
     assert sinc3.rail(4096) == pytest.approx(2.30)
+
+
+@pytest.mark.parametrize("ratio, length, middle", [(8, 22, 48), (32, 94, 768)])
+def test_weights_at_the_other_ratios(ratio, length, middle):
+    weights = sinc3.weights(ratio)
+    assert len(weights) == length
+    assert weights.sum() == ratio ** 3
+    assert list(weights[:5]) == [1, 3, 6, 10, 15]
+    assert list(weights[length // 2 - 1:length // 2 + 1]) == [middle, middle] == [weights.max()] * 2
+    assert np.array_equal(weights, weights[::-1])
+
+
+@pytest.mark.parametrize("ratio", [8, 16, 32])
+def test_words_at_each_ratio_agree_with_a_numpy_cascade(ratio):
+    bits = np.random.default_rng(ratio).integers(0, 2, 40 * ratio + 3)
+    box = np.ones(ratio, dtype=np.int64)
+    full = np.convolve(np.convolve(np.convolve(bits, box), box), box)
+    assert np.array_equal(sinc3.words(bits, ratio), full[ratio - 1:len(bits):ratio])
+
+
+@pytest.mark.parametrize("ratio, bits", [(8, 10), (16, 13), (32, 16)])
+def test_full_scale_fills_the_word_width(ratio, bits):
+    words = sinc3.words(np.ones(4 * ratio, dtype=int), ratio)
+    assert list(words[2:]) == [ratio ** 3] * 2
+    assert sinc3.word_bits(ratio) == bits == int(words[-1]).bit_length()
+
+
+def test_default_ratio_is_16():
+    bits = np.random.default_rng(9).integers(0, 2, 160)
+    assert np.array_equal(sinc3.words(bits), sinc3.words(bits, 16))
+    assert sinc3.word_bits() == sinc3.WORD_BITS == 13
+    assert len(sinc3.weights()) == sinc3.LENGTH
+
+
+@pytest.mark.parametrize("ratio, word", [(8, 256), (16, 2048), (32, 16384)])
+def test_half_scale_reads_1v80_at_each_ratio(ratio, word):
+    assert sinc3.rail(word, ratio) == pytest.approx(1.80)
+    assert sinc3.rail(word // 2, ratio) == pytest.approx(1.55)
+
+
+@pytest.mark.parametrize("ratio", [0, -16, 2.5, "16", True, None])
+def test_ratio_that_is_no_positive_integer_fails(ratio):
+    with pytest.raises(ValueError):
+        sinc3.words([0, 1, 1, 0], ratio)
+    with pytest.raises(ValueError):
+        sinc3.rail(100, ratio)

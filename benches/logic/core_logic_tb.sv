@@ -7,9 +7,10 @@ module core_logic_tb;
   logic        clk;
   logic        rst_n;
   logic [3:0]  bits;
+  logic [1:0]  ratio;
   logic        cmp;
   logic        cmpb;
-  logic [12:0] word;
+  logic [15:0] word;
   logic        valid;
   logic [4:0]  code;
   logic        charge;
@@ -17,8 +18,8 @@ module core_logic_tb;
   logic        strobe;
   logic        tuned;
 
-  logic [4:0]  stimulus[ROWS_MAX];
-  logic [22:0] expected[ROWS_MAX];
+  logic [6:0]  stimulus[ROWS_MAX];
+  logic [25:0] expected[ROWS_MAX];
 
   int target;
   int skip_at;
@@ -37,6 +38,7 @@ module core_logic_tb;
       .clk   (clk),
       .rst_n (rst_n),
       .bits  (bits),
+      .ratio (ratio),
       .word  (word),
       .valid (valid),
       .cmp   (cmp),
@@ -65,14 +67,14 @@ module core_logic_tb;
   end
 
   task automatic compare(input int index);
-    logic [22:0] outputs;
+    logic [25:0] outputs;
     outputs = {tuned, code, strobe, charge, reset, valid, word};
     checked++;
     if (outputs !== expected[index]) begin
       mismatches++;
       if (mismatches <= 10)
-        $display("row %0d target %0d skip %0d+%0d: tuned %b code %0d valid %b word %0d, expected %h",
-                 index, target, skip_at, skip_count, tuned, code, valid, word, expected[index]);
+        $display("row %0d target %0d skip %0d+%0d ratio %0d: tuned %b code %0d valid %b word %0d, expected %h",
+                 index, target, skip_at, skip_count, ratio, tuned, code, valid, word, expected[index]);
     end
   endtask
 
@@ -105,7 +107,7 @@ module core_logic_tb;
       end
       cases++;
       repeat (length) begin
-        {rst_n, bits} = stimulus[row];
+        {ratio, rst_n, bits} = stimulus[row];
         @(negedge clk);
         compare(row);
         row++;

@@ -7,11 +7,12 @@ module decimator_tb;
   logic        clk;
   logic        rst_n;
   logic [3:0]  bits;
-  logic [12:0] word;
+  logic [1:0]  ratio;
+  logic [15:0] word;
   logic        valid;
 
-  logic [4:0]  stimulus[ROWS_MAX];
-  logic [13:0] expected[ROWS_MAX];
+  logic [6:0]  stimulus[ROWS_MAX];
+  logic [16:0] expected[ROWS_MAX];
 
   string stimulus_file;
   string expected_file;
@@ -20,10 +21,13 @@ module decimator_tb;
   int    words = 0;
   int    mismatches = 0;
 
+  // tuned is held high here; the logic top's bench covers the wait for it
   decimator dut (
       .clk  (clk),
       .rst_n(rst_n),
+      .tuned(1'b1),
       .bits (bits),
+      .ratio(ratio),
       .word (word),
       .valid(valid)
   );
@@ -33,17 +37,17 @@ module decimator_tb;
     forever #10 clk = ~clk;
   end
 
-  // valid on every row, the word only where valid is expected
+  // valid and the held word on every row, and words counted where valid is expected
   task automatic compare(input int row);
     logic        want_valid;
-    logic [12:0] want_word;
+    logic [15:0] want_word;
     {want_valid, want_word} = expected[row];
     checked++;
     if (valid !== want_valid) begin
       mismatches++;
       if (mismatches <= 10) $display("row %0d: valid %b, expected %b", row, valid, want_valid);
-    end else if (want_valid) begin
-      words++;
+    end else begin
+      if (want_valid) words++;
       if (word !== want_word) begin
         mismatches++;
         if (mismatches <= 10) $display("row %0d: word %0d, expected %0d", row, word, want_word);
@@ -61,11 +65,11 @@ module decimator_tb;
     $readmemh(expected_file, expected, 0, rows - 1);
 
     // inputs change at the falling edge, half a cycle from the edge that registers them
-    {rst_n, bits} = stimulus[0];
+    {ratio, rst_n, bits} = stimulus[0];
     for (int row = 0; row < rows; row++) begin
       @(negedge clk);
       compare(row);
-      if (row + 1 < rows) {rst_n, bits} = stimulus[row+1];
+      if (row + 1 < rows) {ratio, rst_n, bits} = stimulus[row+1];
     end
 
     $display("checked = %0d", checked);

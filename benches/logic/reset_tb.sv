@@ -9,10 +9,12 @@ module reset_tb;
   logic        clk;
   logic        rst_n;
   logic [3:0]  bits;
+  logic [1:0]  ratio;
+  logic [1:0]  reset_ratio;
   logic        cmp;
   logic        cmpb;
 
-  logic [12:0] word;
+  logic [15:0] word;
   logic        valid;
 
   logic        tuner_reset;
@@ -21,7 +23,7 @@ module reset_tb;
   logic [4:0]  tuner_code;
   logic        tuner_tuned;
 
-  logic [12:0] top_word;
+  logic [15:0] top_word;
   logic        top_valid;
   logic        top_reset;
   logic        top_charge;
@@ -35,10 +37,13 @@ module reset_tb;
   int tuner_unknown = 0;
   int top_unknown = 0;
 
+  // the decimator alone runs from the release, as if tuned were high throughout
   decimator decimator (
       .clk  (clk),
       .rst_n(rst_n),
+      .tuned(1'b1),
       .bits (bits),
+      .ratio(ratio),
       .word (word),
       .valid(valid)
   );
@@ -59,6 +64,7 @@ module reset_tb;
       .clk   (clk),
       .rst_n (rst_n),
       .bits  (bits),
+      .ratio (ratio),
       .cmp   (cmp),
       .cmpb  (cmpb),
       .word  (top_word),
@@ -84,26 +90,35 @@ module reset_tb;
   endfunction
 
   task automatic count_unknown;
-    decimator_unknown += unknown(32'({valid, word}), 14);
+    decimator_unknown += unknown(32'({valid, word}), 17);
     tuner_unknown += unknown(32'({tuner_tuned, tuner_code, tuner_strobe, tuner_charge, tuner_reset}), 9);
-    top_unknown += unknown(32'({top_tuned, top_code, top_strobe, top_charge, top_reset, top_valid, top_word}), 23);
+    top_unknown += unknown(32'({top_tuned, top_code, top_strobe, top_charge, top_reset, top_valid, top_word}), 26);
     samples++;
   endtask
 
-  // random inputs, the comparator's pair included, so that a decision can come at any strobe
+  // random inputs, the comparator's pair included, so that a decision can come at any strobe;
+  // the ratio stays at its code in reset and is random after the release
   task automatic shuffle;
     bits = 4'($random(seed));
     {cmp, cmpb} = 2'($random(seed));
+    ratio = rst_n === 1'b1 ? 2'($random(seed)) : reset_ratio;
   endtask
 
   initial begin
-    // registers start as x, and rst_n and the comparator too for the first edges
+    if (!$value$plusargs("ratio=%d", reset_ratio)) begin
+      $display("reset_tb: needs +ratio=CODE");
+      $fatal(1);
+    end
+
+    // registers start as x, and rst_n, the ratio and the comparator too for the first edges
     rst_n = 1'bx;
+    ratio = 2'bxx;
     bits = 4'($random(seed));
     {cmp, cmpb} = 2'bxx;
     repeat (UNKNOWN_EDGES) @(negedge clk) bits = 4'($random(seed));
 
     rst_n = 1'b0;
+    ratio = reset_ratio;
     repeat (RESET_EDGES) @(negedge clk) shuffle();
 
     // the first count is of the outputs that the last reset edge left

@@ -7,9 +7,10 @@ module core_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  bits,
+    input  logic [1:0]  ratio,
     input  logic        cmp,
     input  logic        cmpb,
-    output logic [12:0] word,
+    output logic [15:0] word,
     output logic        valid,
     output logic [4:0]  code,
     output logic        charge,
@@ -17,12 +18,6 @@ module core_logic (
     output logic        strobe,
     output logic        tuned
 );
-
-  // the decimator is held in reset until tuned, because the loop's words mean nothing
-  // before the code is set. the edge that raises tuned registers its first frame.
-  logic decimator_rst_n;
-
-  assign decimator_rst_n = rst_n & tuned;
 
   always_ff @(posedge clk) code <= code;
 
@@ -40,8 +35,10 @@ module core_logic (
 
   decimator decimator (
       .clk  (clk),
-      .rst_n(decimator_rst_n),
+      .rst_n(rst_n),
+      .tuned(tuned),
       .bits (bits),
+      .ratio(ratio),
       .word (word),
       .valid(valid)
   );

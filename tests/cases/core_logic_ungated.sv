@@ -1,14 +1,15 @@
 `timescale 1ns / 1ps
 
-// logic bench case: the decimator leaves reset with rst_n, so valid comes before tuned
+// logic bench case: the decimator runs from the release of rst_n, so valid comes before tuned
 
 module core_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  bits,
+    input  logic [1:0]  ratio,
     input  logic        cmp,
     input  logic        cmpb,
-    output logic [12:0] word,
+    output logic [15:0] word,
     output logic        valid,
     output logic [4:0]  code,
     output logic        charge,
@@ -16,10 +17,6 @@ module core_logic (
     output logic        strobe,
     output logic        tuned
 );
-
-  logic decimator_rst_n;
-
-  assign decimator_rst_n = rst_n;
 
   rctune tuner (
       .clk   (clk),
@@ -35,8 +32,10 @@ module core_logic (
 
   decimator decimator (
       .clk  (clk),
-      .rst_n(decimator_rst_n),
+      .rst_n(rst_n),
+      .tuned(1'b1),
       .bits (bits),
+      .ratio(ratio),
       .word (word),
       .valid(valid)
   );

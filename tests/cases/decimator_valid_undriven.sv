@@ -4,11 +4,13 @@
 module decimator (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        tuned,
     input  logic [3:0]  bits,
-    output logic [12:0] word,
+    input  logic [1:0]  ratio,
+    output logic [15:0] word,
     output tri          valid
 );
 
-  always_ff @(posedge clk) word <= rst_n ? {9'd0, bits} : '0;
+  always_ff @(posedge clk) word <= rst_n && tuned ? {10'd0, ratio, bits} : '0;
 
 endmodule

@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
 // reset test case: the word register has no reset and loads only from its own value,
-// so its 13 bits stay x
+// so its 16 bits stay x
 module decimator (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        tuned,
     input  logic [3:0]  bits,
-    output logic [12:0] word,
+    input  logic [1:0]  ratio,
+    output logic [15:0] word,
     output logic        valid
 );
 
   always_ff @(posedge clk) begin
-    word  <= word + 13'(bits);
-    valid <= rst_n;
+    word  <= word + 16'(bits);
+    valid <= rst_n && tuned && ratio != 2'd3;
   end
 
 endmodule

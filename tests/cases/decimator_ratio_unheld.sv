@@ -1,0 +1,88 @@
+`timescale 1ns / 1ps
+
+// logic bench case: the ratio is read on every edge, not taken up in reset, so a change
+// after the release moves the word boundaries
+
+module decimator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        tuned,
+    input  logic [3:0]  bits,
+    input  logic [1:0]  ratio,
+    output logic [15:0] word,
+    output logic        valid
+);
+
+  // sinc3 over 32 samples has a gain of 32768, so 16 bits hold every result at each
+  // ratio and modulo arithmetic in the integrators and combs is exact
+
+  localparam logic [1:0] BY_16 = 2'd0;
+  localparam logic [1:0] BY_8 = 2'd1;
+  localparam logic [1:0] BY_32 = 2'd2;
+
+  logic [3:0]  sample;
+  logic [1:0]  held_ratio;
+  logic        clear;
+  logic        last;
+  logic [15:0] integ1, integ2, integ3;
+  logic [15:0] next1, next2, next3;
+  logic [15:0] comb1, comb2, comb3;
+  logic [15:0] diff1, diff2, diff3;
+  logic [2:0]  phase;
+
+  // the bits arrive late in the cycle, so they go straight into flops; these take no
+  // reset, which would put a gate ahead of them
+  always_ff @(posedge clk) sample <= bits;
+
+  assign held_ratio = ratio;
+
+  // the fourth code is refused: the filter stays cleared, valid low and the word 0
+  assign clear = !rst_n || !tuned || held_ratio == 2'd3;
+
+  // word boundary every 2, 4 or 8 cycles
+  assign last = held_ratio == BY_16 ? &phase[1:0] :
+                held_ratio == BY_8  ? phase[0] :
+                held_ratio == BY_32 ? &phase : 1'b0;
+
+  // four integrator steps a cycle in closed form, sample[0] first
+  logic [15:0] weight1, weight2, weight3;
+
+  assign weight1 = 16'(sample[0]) + 16'(sample[1]) + 16'(sample[2]) + 16'(sample[3]);
+  assign weight2 = 16'(4 * sample[0]) + 16'(3 * sample[1]) + 16'(2 * sample[2]) + 16'(sample[3]);
+  assign weight3 = 16'(10 * sample[0]) + 16'(6 * sample[1]) + 16'(3 * sample[2]) + 16'(sample[3]);
+
+  assign next1 = integ1 + weight1;
+  assign next2 = integ2 + (integ1 << 2) + weight2;
+  assign next3 = integ3 + (integ2 << 2) + (integ1 << 3) + (integ1 << 1) + weight3;
+
+  assign diff1 = next3 - comb1;
+  assign diff2 = diff1 - comb2;
+  assign diff3 = diff2 - comb3;
+
+  always_ff @(posedge clk) begin
+    if (clear) begin
+      integ1 <= '0;
+      integ2 <= '0;
+      integ3 <= '0;
+      comb1  <= '0;
+      comb2  <= '0;
+      comb3  <= '0;
+      phase  <= '0;
+      word   <= '0;
+      valid  <= 1'b0;
+    end else begin
+      integ1 <= next1;
+      integ2 <= next2;
+      integ3 <= next3;
+      phase  <= phase + 3'd1;
+      valid  <= last;
+      if (last) begin
+        comb1 <= next3;
+        comb2 <= diff1;
+        comb3 <= diff2;
+        word  <= diff3;
+      end
+    end
+  end
+
+endmodule
