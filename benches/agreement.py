@@ -22,6 +22,9 @@ from wrdata import BenchError, read_wrdata  # noqa: E402
 import numpy as np  # noqa: E402
 
 RAILS = (1.65, 1.80, 1.95)
+POWER_RAIL = 1.80
+# the word figure needs 8 filled words, so these runs keep the deck's full 200 samples
+SAMPLES = 200
 # a latch reads as its sample's bit from 4.5 ns after its comparator clock rises to the next rise
 BIT_AFTER = 4.5e-9
 # out2 is compared ahead of each comparator clock's rise, because the clock kicks out2 for
@@ -36,17 +39,31 @@ REPLAY_COLUMNS = ["out2", "out1", "ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", 
 REPLAY_WRITE = ["setplot tran1", "wrdata replay.txt " + " ".join(f"v({node})" for node in REPLAY_NODES)]
 
 
-def transistor_run(folder, header, netlist, rail, parameters):
-    """Run the whole modulator at one rail and return its run folder."""
+def start_transistor_run(folder, header, netlist, rail, parameters):
+    """Write the whole modulator's deck at one rail and start it; returns its running process."""
     with open(os.path.join(ROOT, "benches", "dc_track.sp")) as handle:
         if not RAIL_LINE.search(handle.read()):
             raise BenchError("dc_track.sp no longer sets its rail from {vrail}")
     run = os.path.join(folder, f"dc_track_{rail:.2f}")
     os.makedirs(run, exist_ok=True)
     decks.write_deck("dc_track.sp", run, "dc_track", header, netlist, before_end=REPLAY_WRITE,
-                           parameters=[f".param vrail = {rail}", REPLAY_SAVE] + list(parameters))
-    decks.simulate(run, "dc_track")
-    return run
+                     parameters=[f".param vrail = {rail}", f".param samples = {SAMPLES}", REPLAY_SAVE]
+                     + list(parameters))
+    return decks.start(run, "dc_track")
+
+
+def transistor_figures(runs):
+    """Each rail's signed DC error, their largest magnitude and VDDA power at 1.80 V, from the runs' folders."""
+    errors = {rail: transistor_error_mv(run) for rail, run in runs.items()}
+    if POWER_RAIL not in runs:
+        raise BenchError(f"no whole-modulator run at {POWER_RAIL:.2f} V for VDDA power")
+    result = {}
+    for rail, (error, _) in errors.items():
+        result[f"transistor_error_{rail:.2f}_mv".replace(".", "v")] = error
+    result["transistor_error_mv"] = max(abs(error) for error, _ in errors.values())
+    log = os.path.join(runs[POWER_RAIL], "dc_track.log")
+    result["vdda_mw"] = block_figures.read_printed(log, ["vdda_mw"])["vdda_mw"]
+    return result, errors
 
 
 def transistor_error_mv(run):
@@ -120,31 +137,33 @@ def agreement(model_errors, transistor_errors):
     return max(abs(model_errors[rail] - transistor_errors[rail]) for rail in model_errors)
 
 
-def compare(figures, runs):
-    """Figures of the model against the transistors' runs, one run folder for each rail."""
+def compare(figures, runs, measured):
+    """Figures of the model against the transistors' runs, one run folder for each rail.
+
+    measured maps each rail to the transistors' signed error and the rail as the run read it.
+    """
     # the transient decks carry no noise sources, so the model runs without its .noise estimate
     loop = blocks.loop_from_figures(figures, noise=False)
     result = {}
-    transistor_errors, model_errors, replays = {}, {}, {}
+    model_errors, replays = {}, {}
     decisions, words, model_words = {}, {}, {}
-    samples, measured_rails = {}, {}
+    samples = {}
     for rail, run in runs.items():
-        transistor_errors[rail], measured_rails[rail] = transistor_error_mv(run)
         samples[rail] = transistor_samples(read_replay(os.path.join(run, "replay.txt")))
         _, bits, out2 = samples[rail]
         decisions[rail] = (bits, out2 - loop.vcm)
         words[rail] = path_balance.word_rms_mv(bits)
     for rail, (instants, bits, out2) in samples.items():
+        measured_rail = measured[rail][1]
         model_errors[rail] = kd1s.dc_error_mv(loop, rail)
-        replays[rail] = replay_error_pct(kd1s.replay(loop, measured_rails[rail], bits, READ_AHEAD),
+        replays[rail] = replay_error_pct(kd1s.replay(loop, measured_rail, bits, READ_AHEAD),
                                          out2 - loop.vcm, instants)
-        model_words[rail] = path_balance.model_word_rms_mv(loop, measured_rails[rail])
+        model_words[rail] = path_balance.model_word_rms_mv(loop, measured_rail)
     for rail in runs:
         label = f"{rail:.2f}".replace(".", "v")
         result[f"model_error_{label}_mv"] = model_errors[rail]
-        result[f"transistor_error_{label}_mv"] = transistor_errors[rail]
         result[f"replay_error_{label}_pct"] = replays[rail]
-    result["delta_mv"] = agreement(model_errors, transistor_errors)
+    result["delta_mv"] = agreement(model_errors, {rail: error for rail, (error, _) in measured.items()})
     result["replay_error_pct"] = max(replays.values())
     result.update(balance_figures(decisions, words, model_words))
     return result
@@ -154,9 +173,16 @@ def balance_figures(decisions, words, model_words):
     """Thresholds and bit means of the paths, and the word rms of transistors and model, at the same rails."""
     result = {}
     relative, misread = path_balance.thresholds(decisions)
+    _, bands, _ = path_balance.path_levels(decisions)
     for path in range(kd1s.PATHS):
         result[f"threshold{path}_mv"] = 1e3 * relative[path]
         result[f"misread{path}"] = misread[path]
+    # each path's band of levels that misread fewest, about VCM, so the threshold row is only as fine as these
+    for path, (low, high) in enumerate(bands):
+        if not (np.isfinite(low) and np.isfinite(high)):
+            raise BenchError(f"path {path}'s decisions all go one way, so its threshold band is open")
+        result[f"band{path}_low_mv"] = 1e3 * low
+        result[f"band{path}_high_mv"] = 1e3 * high
     result["threshold_spread_mv"] = 1e3 * path_balance.spread(relative)
     result["threshold_mean_mv"] = 1e3 * path_balance.mean_threshold(decisions)
     pooled, means = path_balance.bit_means(decisions)
@@ -180,12 +206,35 @@ def main():
     try:
         folder, header, netlist = decks.signoff_files()
         parameters = bank_code.code_parameters(bank_code.bench_code())
-        figures = model_bench.block_simulations(folder, header, netlist, parameters)
-        runs = {rail: transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
-        result = compare(figures, runs)
-    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
+        running = {rail: start_transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
+    except (BenchError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
+
+    # the block decks run beside the whole modulator, and their failure costs only the model's figures
+    model_failure = None
+    try:
+        figures = model_bench.block_simulations(folder, header, netlist, parameters)
+    except (BenchError, blocks.FigureError, amplifier.FitError, OSError) as error:
+        model_failure = error
+    try:
+        decks.finish_all(running.values())
+        runs = {rail: process.folder for rail, process in running.items()}
+        printed, measured = transistor_figures(runs)
+    except (BenchError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.4f}", flush=True)
+
+    try:
+        if model_failure:
+            raise model_failure
+        result = compare(figures, runs, measured)
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
+        # the transistors' figures stand, and every row of a model figure not printed fails
+        print(f"agreement: model side: {error}", file=sys.stderr)
+        return 0
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0

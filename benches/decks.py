@@ -55,19 +55,66 @@ def write_deck(template, folder, name, header, netlist, before_run=(), before_en
     return path
 
 
-def simulate(folder, name):
-    """Run one deck in ngspice, one thread, and fail on its exit code or any error line."""
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
+def start(folder, name):
+    """Start one deck in ngspice, one thread, and return the running process."""
+    handle = open(os.path.join(folder, f"{name}.log"), "w")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    finally:
+        handle.close()
+    process.folder, process.name = folder, name
+    return process
+
+
+def finish(process):
+    """Wait for a started deck and fail on its exit code or any error line; returns its log."""
+    log = os.path.join(process.folder, f"{process.name}.log")
+    # wait4 gives the run's own CPU time, which the run-time table needs once decks run side by side
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(process.folder, f"{process.name}.cpu"), "w") as handle:
+        handle.write(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}\n")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode} on {process.name}.sp, see {log}")
     with open(log) as handle:
         for line in handle:
             if ERROR_LINE.search(line):
-                raise BenchError(f"{name}.sp: {line.strip()[-200:]}")
+                raise BenchError(f"{process.name}.sp: {line.strip()[-200:]}")
     return log
+
+
+def simulate(folder, name):
+    """Run one deck in ngspice, one thread, and fail on its exit code or any error line."""
+    return finish(start(folder, name))
+
+
+def finish_all(processes, quiet=False):
+    """Wait for every started deck and return their logs in order.
+
+    Every deck is waited for before the first failure is raised, so that none is left
+    running; quiet waits without raising, for a bench that is failing already.
+    """
+    logs, failure = [], None
+    for process in processes:
+        try:
+            logs.append(finish(process))
+        except BenchError as error:
+            failure = failure or error
+    if failure and not quiet:
+        raise failure
+    return logs
+
+
+def simulate_all(jobs):
+    """Run (folder, name) decks side by side, each ngspice on one thread, and return their logs in order."""
+    return finish_all([start(folder, name) for folder, name in jobs])
+
+
+def has_mismatch(header):
+    """Whether the header switches the kit's mismatch on, as in a mismatch sample."""
+    with open(header) as handle:
+        return bool(MISMATCH_ON.search(handle.read()))
 
 
 def without_mismatch(folder, header):

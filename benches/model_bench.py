@@ -14,9 +14,11 @@ import amplifier  # noqa: E402
 import bank_code  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
-from decks import signoff_files, simulate, without_mismatch, write_deck  # noqa: E402
+import decks  # noqa: E402
+from decks import signoff_files, without_mismatch, write_deck  # noqa: E402
 import droop  # noqa: E402
 import kd1s  # noqa: E402
+import sinc3  # noqa: E402
 import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
@@ -28,6 +30,11 @@ NOISE_SEEDS = (1, 2, 3)
 SWING_RAIL = 2.10
 SWING_SAMPLES = 4000
 DC_RAILS = (1.65, 1.80, 1.95)
+# the decimator's ratios 8, 16 and 32 at 200 MS/s
+OSRS = (32, 64, 128)
+WORD_RAIL = 1.80
+WORD_SAMPLES = 4096
+WORD_SETTLE = 400
 DECKS = ("windows", "delay", "passives", "loop", "noise")
 # the droop deck's rst_n release, and its step times over one word period about its own 800 ns
 DROOP_RELEASE = 100.05e-9
@@ -42,10 +49,12 @@ def write_windows_deck(folder, header, netlist, before_run=(), before_end=(), pa
                       gate_writes + list(before_end), parameters)
 
 
-def block_simulations(folder, header, netlist, parameters):
+def block_simulations(folder, header, netlist, parameters, report=None):
     """Every block figure that the model takes, from the decks at this corner and bank code.
 
-    parameters are the code's .param lines, from bank_code.code_parameters.
+    parameters are the code's .param lines, from bank_code.code_parameters.  The decks
+    run side by side, and report, where given, takes the windows deck's figures as soon
+    as they are read, so that they stand even when a later deck or the model fails.
 
     In a mismatch sample the loop and noise decks run without mismatch, because their
     1 MOhm DC paths let the amplifiers' random offsets rail OTA2 and they then print
@@ -57,28 +66,42 @@ def block_simulations(folder, header, netlist, parameters):
     write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
     write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=parameters)
     write_deck("noise.sp", folder, "noise", nominal, netlist, parameters=parameters)
-    for name in DECKS:
-        simulate(folder, name)
-    return read_block_figures(folder)
+    running = [decks.start(folder, name) for name in DECKS]
+    try:
+        decks.finish(running[0])
+        windows, clocks = window_figures(folder)
+    except (BenchError, OSError):
+        decks.finish_all(running[1:], quiet=True)
+        raise
+    if report:
+        report({**windows, **clocks})
+    decks.finish_all(running[1:])
+    return read_block_figures(folder, windows, clocks)
 
 
-def read_block_figures(folder):
-    """The block figures from the decks' tables and logs in folder."""
+def window_figures(folder):
+    """The windows deck's figures, and the comparator clocks' timing from its clock table."""
+    windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))
+    starts = [windows[f"start{path}_ns"] for path in range(kd1s.PATHS)]
+    widths = [windows[f"width{path}_ns"] for path in range(kd1s.PATHS)]
+    table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"))
+    clocks = block_figures.clock_timing(table, starts, widths)
+    clocks.update(block_figures.clock_handovers(table))
+    clocks.update(block_figures.clock_summary(clocks))
+    clocks["frame_start_ns"] = 1e9 * block_figures.frame_start(table)
+    return windows, clocks
+
+
+def read_block_figures(folder, windows, clocks):
+    """The block figures from the windows deck's and the clocks' figures and the other decks' tables and logs."""
     logs = {name: os.path.join(folder, f"{name}.log") for name in DECKS}
     figures = {}
-    windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))
     for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct", "neighbour_spread_pct"]:
         figures[name] = windows[name]
     for path in range(kd1s.PATHS):
         for name in ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "tail{}"]:
             figures[name.format(path)] = windows[name.format(path)]
-    starts = [windows[f"start{path}_ns"] for path in range(kd1s.PATHS)]
-    widths = [windows[f"width{path}_ns"] for path in range(kd1s.PATHS)]
-    clocks = block_figures.read_clocks(os.path.join(folder, "clocks.txt"))
-    figures.update(block_figures.clock_timing(clocks, starts, widths))
-    figures.update(block_figures.clock_handovers(clocks))
-    figures.update(block_figures.clock_summary(figures))
-    figures["frame_start_ns"] = 1e9 * block_figures.frame_start(clocks)
+    figures.update(clocks)
     figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
     figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
@@ -136,6 +159,56 @@ def model_figures(figures, record=None):
     return result
 
 
+def osr_figures(tones, frequency=100e3):
+    """SNDR at each OSR of the decimator's ratios, from the tone records, the draws averaged in power as sndr_db."""
+    if not tones:
+        raise BenchError("no tone record to read the SNDR against OSR from")
+    samples = len(tones[0])
+    signal_bin = max(1, round(frequency * samples * kd1s.PERIOD))
+    result = {}
+    for osr in OSRS:
+        runs = [kd1s.sndr_db(bits, samples // (2 * osr), signal_bin) for bits in tones]
+        result[f"sndr_osr{osr}_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
+    return result
+
+
+def word_noise_figures(figures, samples=WORD_SAMPLES, settle=WORD_SETTLE):
+    """rms of the word about its mean at each ratio, in mV of rail, at 1.80 V with the noise estimate."""
+    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    loop = blocks.loop_from_figures(figures).with_values(noise_seed=NOISE_SEEDS[0])
+    bits, _, _ = kd1s.simulate(loop, WORD_RAIL, settle + samples)
+    return word_noise(bits[settle:])
+
+
+def word_noise(bits):
+    result = {}
+    for ratio in sinc3.RATIOS:
+        # the first words whose taps all fall on samples of the record
+        filled = -(-(3 * (ratio - 1) + 1 - ratio) // ratio)
+        words = sinc3.words(bits, ratio)[filled:]
+        if len(words) < 8:
+            raise BenchError(f"{len(bits)} samples give {len(words)} filled words at ratio {ratio}")
+        result[f"word_rms_r{ratio}_mv"] = 1e3 * float(np.std(words)) / ratio ** 3
+    return result
+
+
+def latency_figures(figures):
+    """Time from the droop step until the word stays within 10 mV of the new rail, at each ratio.
+
+    At ratio 8 the word's own noise is about 10 mV rms, so a ratio whose words never stay
+    within 10 mV has no latency, and says so on stderr.
+    """
+    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    loop = blocks.loop_from_figures(figures).with_values(noise_seed=NOISE_SEEDS[0])
+    result = {}
+    for ratio in sinc3.RATIOS:
+        try:
+            result[f"droop_latency_r{ratio}_ns"] = droop.latency_ns(loop, ratio)
+        except droop.DroopError as error:
+            print(f"model_bench: {error}", file=sys.stderr)
+    return result
+
+
 def droop_figures(figures, folder):
     """The model's worst word after the droop step over DROOP_STEPS, in the droop deck's time.
 
@@ -152,21 +225,33 @@ def droop_figures(figures, folder):
 
 
 def main():
+    printed = set()
+
+    def report(values):
+        for name, value in values.items():
+            if name not in printed:
+                print(f"{name} = {value:.6g}", flush=True)
+                printed.add(name)
+
     try:
         folder, header, netlist = signoff_files()
-        figures = block_simulations(folder, header, netlist, bank_code.code_parameters(bank_code.bench_code()))
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        figures = block_simulations(folder, header, netlist, bank_code.code_parameters(bank_code.bench_code()),
+                                    report)
+        report(figures)
         tones = []
-        for name, value in model_figures(figures, tones).items():
-            print(f"{name} = {value:.6g}")
-        for name, value in droop_figures(figures, folder).items():
-            print(f"{name} = {value:.6g}")
+        report(model_figures(figures, tones))
+        report(osr_figures(tones))
+        report(word_noise_figures(figures))
+        # the droop statistic is judged at the corners alone, so a mismatch sample leaves it out
+        if not decks.has_mismatch(header):
+            report(droop_figures(figures, folder))
+            report(latency_figures(figures))
         # the first noise draw's bits, for the datasheet's spectrum
         np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, droop.DroopError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
-        return 1
+        # the windows deck's figures stand on their own, and every row of a figure not printed fails
+        return 0 if printed else 1
     return 0
 
 

@@ -1,9 +1,10 @@
 """A bench deck run at the code that its own tuner deck finds, then its post script.
 
-Usage: python3 benches/tuned.py DECK [--post SCRIPT] [--parameter NAME ...]
+Usage: python3 benches/tuned.py DECK [--post SCRIPT] [--parameter NAME ...] [--set NAME=VALUE ...]
 
 DECK is a deck in benches/ without its .sp.  Each NAME is a deck parameter that a row
 sets through SIGNOFF_<NAME>, and one that is not set leaves the deck's own .param.
+--set gives a parameter this bench's own value, which a row's setting replaces.
 """
 
 import argparse
@@ -31,6 +32,21 @@ def parameter_lines(names, environment):
             float(value)
         except ValueError as error:
             raise BenchError(f"SIGNOFF_{name.upper()} is {value!r}, not a number") from error
+        lines.append(f".param {name} = {value}")
+    return lines
+
+
+def fixed_lines(settings):
+    """.param lines for NAME=VALUE settings, each value a number."""
+    lines = []
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        try:
+            float(value)
+        except ValueError as error:
+            raise BenchError(f"--set {setting!r} is not NAME=number") from error
+        if not name.isidentifier():
+            raise BenchError(f"--set {setting!r} has no parameter name")
         lines.append(f".param {name} = {value}")
     return lines
 
@@ -66,11 +82,15 @@ def main(arguments=None):
     parser.add_argument("deck")
     parser.add_argument("--post")
     parser.add_argument("--parameter", action="append", default=[])
+    parser.add_argument("--set", action="append", default=[])
     options = parser.parse_args(arguments)
     try:
         folder, header, netlist = decks.signoff_files()
         code = bank_code.bench_code()
-        lines = bank_code.code_parameters(code) + parameter_lines(options.parameter, os.environ)
+        given = parameter_lines(options.parameter, os.environ)
+        named = {line.split()[1].lower() for line in given}
+        fixed = [line for line in fixed_lines(options.set) if line.split()[1].lower() not in named]
+        lines = bank_code.code_parameters(code) + fixed + given
         decks.write_deck(f"{options.deck}.sp", folder, options.deck, header, netlist, parameters=lines)
         log = decks.simulate(folder, options.deck)
         for name, value in printed_figures(log):

@@ -1,13 +1,17 @@
 """Minutes of every bench run in the folders of a whole signoff run, for the README's table.
 
 A run's minutes are the span of its folder's file times, from the deck that signoff
-writes first to the last log.  Each ngspice run takes one thread, so on a machine that
-runs no more jobs than it has cores a run's minutes are its CPU minutes too.
+writes first to the last log.  A command bench that runs its decks side by side leaves
+each deck's own CPU seconds in a .cpu file beside its log, and those are summed; a run
+without one (a deck that signoff runs itself, the logic and the flow) counts its span.
 """
 
 import os
+import re
 import sys
 from collections import defaultdict
+
+CPU_LINE = re.compile(r"^cpu_s = ([0-9.]+)\s*$")
 
 
 class RunError(Exception):
@@ -24,8 +28,24 @@ def run_span(folder):
     return max(times) - min(times)
 
 
+def run_cpu(folder, span):
+    """CPU seconds of the decks in a run folder from their .cpu files, or the span where it has none."""
+    seconds, found = 0.0, False
+    for parent, _, files in os.walk(folder):
+        for name in files:
+            if not name.endswith(".cpu"):
+                continue
+            with open(os.path.join(parent, name)) as handle:
+                match = CPU_LINE.match(handle.read())
+            if not match:
+                raise RunError(f"{os.path.join(parent, name)} holds no cpu_s line")
+            seconds += float(match.group(1))
+            found = True
+    return seconds if found else span
+
+
 def bench_runs(root):
-    """Seconds of each run, keyed by (configuration, bench, fault or ''), from signoff's run folders."""
+    """Span and CPU seconds of each run, keyed by (configuration, bench, fault or ''), from signoff's run folders."""
     if not os.path.isdir(root):
         raise RunError(f"{root} is not a folder")
     found = defaultdict(list)
@@ -39,7 +59,8 @@ def bench_runs(root):
                 for run in sorted(os.listdir(os.path.join(parent, bench))):
                     path = os.path.join(parent, bench, run)
                     if os.path.isdir(path):
-                        found[(config, bench, fault)].append(run_span(path))
+                        span = run_span(path)
+                        found[(config, bench, fault)].append((span, run_cpu(path, span)))
             folders[:] = []
     if not found:
         raise RunError(f"{root} holds no spec run folders")
@@ -47,15 +68,17 @@ def bench_runs(root):
 
 
 def table(found):
-    lines = ["| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |",
-             "|---|---|---|---|---|---|"]
-    total = 0.0
-    for (config, bench, fault), spans in sorted(found.items()):
-        minutes = [span / 60 for span in spans]
+    lines = ["| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes |",
+             "|---|---|---|---|---|---|---|"]
+    total, cpu_total = 0.0, 0.0
+    for (config, bench, fault), runs in sorted(found.items()):
+        minutes = [span / 60 for span, _ in runs]
+        cpu = sum(seconds for _, seconds in runs) / 60
         total += sum(minutes)
+        cpu_total += cpu
         lines.append(f"| {bench} | {config} | {fault or '-'} | {len(minutes)} | "
-                     f"{min(minutes):.1f} to {max(minutes):.1f} | {sum(minutes):.1f} |")
-    lines.append(f"| all | | | {sum(len(spans) for spans in found.values())} | | {total:.1f} |")
+                     f"{min(minutes):.1f} to {max(minutes):.1f} | {sum(minutes):.1f} | {cpu:.1f} |")
+    lines.append(f"| all | | | {sum(len(runs) for runs in found.values())} | | {total:.1f} | {cpu_total:.1f} |")
     return "\n".join(lines)
 
 

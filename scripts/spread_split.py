@@ -1,4 +1,4 @@
-"""Path spread of each windows sample split into its window-width, remaining-charge, tail and Rf parts.
+"""Path spread of each model bench sample split into its window-width, remaining-charge, tail and Rf parts.
 
 python3 scripts/spread_split.py SIGNOFF_FOLDER
 """
@@ -78,12 +78,12 @@ def split(found):
 
 def samples(folder):
     runs = {}
-    for run in glob.glob(os.path.join(folder, "spec", "windows", "*_sample_*")):
+    for run in glob.glob(os.path.join(folder, "spec", "model", "*_sample_*")):
         match = SAMPLE.search(run)
         if match:
             runs[int(match.group(1))] = run
     if not runs:
-        raise SplitError(f"{folder} has no windows sample")
+        raise SplitError(f"{folder} has no model bench sample")
     return {number: split(figures(os.path.join(runs[number], "command.log"))) for number in sorted(runs)}
 
 

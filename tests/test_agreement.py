@@ -280,12 +280,21 @@ def model_runs(folder, loop):
     return runs
 
 
+def measured_errors(runs):
+    return {rail: agreement.transistor_error_mv(run) for rail, run in runs.items()}
+
+
 def test_compare_prints_the_paths_and_the_words(tmp_path):
     offset = blocks.loop_from_figures(FIGURES, noise=False).with_values(comparator_offset=np.array([0, 0, 0.02, 0.02]))
     runs = model_runs(tmp_path, offset)
-    result = agreement.compare(FIGURES, runs)
+    measured = measured_errors(runs)
+    result = agreement.compare(FIGURES, runs, measured)
     assert result["threshold_spread_mv"] == pytest.approx(10, abs=1.5)
     assert result["threshold2_mv"] > 0 and result["threshold0_mv"] < 0
+    # paths 2 and 3 decide 20 mV above paths 0 and 1, and each threshold lies in its own band
+    for path in range(4):
+        assert result[f"band{path}_low_mv"] <= result[f"band{path}_high_mv"]
+    assert result["band2_low_mv"] - result["band0_high_mv"] == pytest.approx(20, abs=3)
     assert result["bitmean0"] == pytest.approx(np.mean([result[f"bitmean0_{label}"] for label in ("1v65", "1v80", "1v95")]))
     squares = [result[f"word_rms_{label}_mv"] ** 2 for label in ("1v65", "1v80", "1v95")]
     assert result["word_rms_mv"] == pytest.approx(np.sqrt(np.mean(squares)))
@@ -293,11 +302,78 @@ def test_compare_prints_the_paths_and_the_words(tmp_path):
 
     os.remove(os.path.join(runs[1.80], "replay.txt"))
     with pytest.raises(BenchError, match="missing"):
-        agreement.compare(FIGURES, runs)
+        agreement.compare(FIGURES, runs, measured)
     with open(os.path.join(runs[1.80], "replay.txt"), "w") as handle:
         handle.write(open(os.path.join(ROOT, "tests", "cases", "replay_garbled.txt")).read())
     with pytest.raises(BenchError, match="garbled"):
-        agreement.compare(FIGURES, runs)
+        agreement.compare(FIGURES, runs, measured)
+
+
+def power_runs(folder, errors_mv, power="3.2300"):
+    """Run folders whose bit means sit errors_mv off their rails, with the 1.80 V run's power in its log."""
+    runs = {}
+    for rail, error in zip(agreement.RAILS, errors_mv):
+        run = folder / f"dc_track_{rail:.2f}"
+        run.mkdir()
+        x = (rail + 1e-3 * error - bitmean.OFFSET) / bitmean.FULL_SCALE
+        count = 4000
+        bits = (np.floor((np.arange(count) + 1) * x) - np.floor(np.arange(count) * x)).astype(int)
+        bits_table(run / "bits.txt", bits, rail)
+        (run / "dc_track.log").write_text(f"reltol 1e-3\nvdda_mw = {power}\n")
+        runs[rail] = str(run)
+    return runs
+
+
+@pytest.mark.parametrize("errors_mv, worst", [((1.0, -6.0, 3.0), 6.0), ((-3.0, 6.0, -1.0), 6.0), ((2.0, 0.5, -0.25), 2.0)])
+def test_transistor_figures_take_the_largest_magnitude(tmp_path, errors_mv, worst):
+    printed, measured = agreement.transistor_figures(power_runs(tmp_path, errors_mv))
+    assert printed["transistor_error_mv"] == pytest.approx(worst, abs=0.1)
+    assert printed["transistor_error_1v80_mv"] == pytest.approx(errors_mv[1], abs=0.1)
+    assert printed["vdda_mw"] == pytest.approx(3.23)
+    assert measured[1.95][0] == pytest.approx(errors_mv[2], abs=0.1)
+
+
+def test_transistor_figures_need_the_power_run(tmp_path):
+    runs = power_runs(tmp_path, (0.0, 0.0, 0.0))
+    os.remove(os.path.join(runs[1.80], "dc_track.log"))
+    with pytest.raises((BenchError, OSError)):
+        agreement.transistor_figures(runs)
+    with pytest.raises(BenchError, match="1.80"):
+        agreement.transistor_figures({1.65: runs[1.65], 1.95: runs[1.95]})
+    (tmp_path / "dc_track_1.80" / "dc_track.log").write_text("vdda_mw = three\n")
+    with pytest.raises(BenchError):
+        agreement.transistor_figures(runs)
+
+
+class FinishedRun:
+    def __init__(self, folder):
+        self.folder, self.name = folder, "dc_track"
+
+
+def test_transistor_figures_print_when_the_model_side_fails(tmp_path, monkeypatch, capsys):
+    runs = power_runs(tmp_path, (1.0, -2.0, 0.5))
+    monkeypatch.setattr(agreement.decks, "signoff_files", lambda: (str(tmp_path), "header", "netlist"))
+    monkeypatch.setattr(agreement.bank_code, "bench_code", lambda: 13)
+    monkeypatch.setattr(agreement, "start_transistor_run", lambda folder, header, netlist, rail, parameters:
+                        FinishedRun(runs[rail]))
+    monkeypatch.setattr(agreement.decks, "finish_all", lambda processes: [])
+
+    def failing(*arguments, **keywords):
+        raise blocks.FigureError("the loop deck printed no pm1_deg")
+
+    monkeypatch.setattr(agreement.model_bench, "block_simulations", failing)
+    assert agreement.main() == 0
+    captured = capsys.readouterr()
+    assert "transistor_error_mv = 1.99" in captured.out and "vdda_mw = 3.2300" in captured.out
+    assert "delta_mv" not in captured.out and "pm1_deg" in captured.err
+
+    # a whole-modulator run that fails leaves no figure at all
+    def broken(processes):
+        raise BenchError("ngspice exited with 1 on dc_track.sp")
+
+    monkeypatch.setattr(agreement.decks, "finish_all", broken)
+    assert agreement.main() == 1
+    assert "transistor_error_mv" not in capsys.readouterr().out
 
 
 def test_mean_threshold_of_a_shifted_ramp():

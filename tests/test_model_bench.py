@@ -156,3 +156,95 @@ def test_a_set_parameter_replaces_the_decks_default(tmp_path):
     assert [line for line in lines if line.startswith(".param vref_ohm")] == [".param vref_ohm = 50"]
     assert ".param tolerance = 1e-3" in lines
     assert lines.index(".param vref_ohm = 50") < lines.index(".csparam tolerance = {tolerance}")
+
+
+def tone_record(noise, samples=1 << 14, seed=1):
+    """A tone on its whole bin with white noise of the given rms, as the model's records carry it."""
+    count = np.arange(samples)
+    signal_bin = round(100e3 * samples * 5e-9)
+    tone = 0.2 * np.sin(2 * np.pi * signal_bin * count / samples)
+    return 0.5 + tone + np.random.default_rng(seed).normal(0, noise, samples)
+
+
+def test_sndr_against_osr_follows_the_band():
+    # white noise, so each doubling of the OSR halves the noise in the band
+    tones = [tone_record(1e-3, seed=seed) for seed in (1, 2, 3)]
+    result = model_bench.osr_figures(tones)
+    assert result["sndr_osr128_db"] - result["sndr_osr64_db"] == pytest.approx(3.0, abs=0.6)
+    assert result["sndr_osr64_db"] - result["sndr_osr32_db"] == pytest.approx(3.0, abs=0.6)
+    # the noise rms sets the level: 0.2 V peak over 1 mV rms in the band of OSR 64
+    assert result["sndr_osr64_db"] == pytest.approx(20 * math.log10(0.2 / math.sqrt(2) / 1e-3) + 10 * math.log10(64),
+                                                    abs=1.0)
+
+
+def test_sndr_against_osr_averages_the_draws_in_power():
+    quiet, loud = tone_record(1e-3), tone_record(2e-3, seed=2)
+    alone = [model_bench.osr_figures([record])["sndr_osr64_db"] for record in (quiet, loud)]
+    for order in ([quiet, loud], [loud, quiet]):
+        mean = model_bench.osr_figures(order)["sndr_osr64_db"]
+        assert mean == pytest.approx(-10 * math.log10((10 ** (-alone[0] / 10) + 10 ** (-alone[1] / 10)) / 2))
+        assert min(alone) < mean < max(alone)
+
+
+def test_sndr_against_osr_needs_a_record():
+    with pytest.raises(BenchError):
+        model_bench.osr_figures([])
+
+
+class Started:
+    def __init__(self, name):
+        self.folder, self.name = "run", name
+
+
+def test_window_figures_print_when_a_later_deck_fails(monkeypatch, capsys):
+    monkeypatch.setattr(model_bench, "signoff_files", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(model_bench.bank_code, "bench_code", lambda: 13)
+    monkeypatch.setattr(model_bench, "without_mismatch", lambda folder, header: header)
+    monkeypatch.setattr(model_bench, "write_windows_deck", lambda *arguments: None)
+    monkeypatch.setattr(model_bench, "write_deck", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(model_bench.decks, "start", lambda folder, name: Started(name))
+    monkeypatch.setattr(model_bench.decks, "finish", lambda process: "windows.log")
+    monkeypatch.setattr(model_bench, "window_figures", lambda folder: ({"gap_ps": 219.9, "path_spread_pct": 0.07},
+                                                                       {"clock_rise_max_ns": 0.185}))
+
+    def failing(processes, quiet=False):
+        if not quiet:
+            raise BenchError("ngspice exited with 1 on loop.sp")
+
+    monkeypatch.setattr(model_bench.decks, "finish_all", failing)
+    assert model_bench.main() == 0
+    captured = capsys.readouterr()
+    assert "gap_ps = 219.9" in captured.out and "clock_rise_max_ns = 0.185" in captured.out
+    assert "sndr_db" not in captured.out and "loop.sp" in captured.err
+
+    # without the windows deck's figures the bench has printed nothing, and fails
+    def broken(folder):
+        raise BenchError("windows.txt is missing")
+
+    monkeypatch.setattr(model_bench, "window_figures", broken)
+    assert model_bench.main() == 1
+    assert "gap_ps" not in capsys.readouterr().out
+
+
+def test_word_noise_of_a_steady_pattern_is_its_ripple_alone():
+    # a bit pattern of period 4 at x = 0.5 gives the same word at every ratio
+    bits = np.tile([1, 0, 1, 0], 2048)
+    assert all(value == pytest.approx(0, abs=1e-9) for value in model_bench.word_noise(bits).values())
+
+
+def test_word_noise_falls_with_the_ratio():
+    # white bit noise about x = 0.5 gives a word rms of about sqrt(sum of squared weights) / R^3 x 0.5 V
+    bits = np.random.default_rng(3).integers(0, 2, 32768)
+    result = model_bench.word_noise(bits)
+    for ratio in (8, 16, 32):
+        taps = model_bench.sinc3.weights(ratio).astype(float)
+        expected = 1e3 * 0.5 * np.sqrt(np.sum(taps ** 2)) / ratio ** 3
+        assert result[f"word_rms_r{ratio}_mv"] == pytest.approx(expected, rel=0.15)
+    assert result["word_rms_r8_mv"] == pytest.approx(2 * result["word_rms_r32_mv"], rel=0.15)
+
+
+def test_word_noise_needs_enough_words():
+    with pytest.raises(BenchError):
+        model_bench.word_noise(np.ones(200, dtype=int))
+    with pytest.raises(ValueError):
+        model_bench.word_noise(np.full(4096, 2))

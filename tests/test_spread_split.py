@@ -28,7 +28,7 @@ def printed(charges, widths, rf=(1.0, 1.0, 1.0, 1.0), tails=(0.148, 0.148, 0.148
 
 def folder(tmp_path, logs):
     for number, text in logs.items():
-        run = tmp_path / "spec" / "windows" / f"tt_1v80_27c_sample_{number}"
+        run = tmp_path / "spec" / "model" / f"tt_1v80_27c_sample_{number}"
         run.mkdir(parents=True)
         (run / "command.log").write_text(text)
     return tmp_path
@@ -110,8 +110,8 @@ def test_garbled_log_fails(tmp_path):
 
 
 def test_missing_log_and_empty_folder_fail(tmp_path):
-    (tmp_path / "spec" / "windows" / "tt_1v80_27c_sample_1").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "tt_1v80_27c_sample_1").mkdir(parents=True)
     with pytest.raises(spread_split.SplitError, match="missing"):
         spread_split.samples(tmp_path)
-    with pytest.raises(spread_split.SplitError, match="no windows sample"):
+    with pytest.raises(spread_split.SplitError, match="no model bench sample"):
         spread_split.samples(tmp_path / "spec")

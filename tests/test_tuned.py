@@ -63,3 +63,25 @@ def test_the_tuner_needs_the_run_files(monkeypatch):
 
 def test_the_code_line():
     assert bank_code.code_parameters(30) == [".param code = 30"]
+
+
+def test_a_fixed_setting_becomes_a_parameter():
+    assert tuned.fixed_lines(["samples=140", "vref_ohm=5"]) == [".param samples = 140", ".param vref_ohm = 5"]
+
+
+@pytest.mark.parametrize("setting", ["samples", "samples=", "samples=1.4.0", "=140", "two words=1"])
+def test_a_garbled_setting_fails(setting):
+    with pytest.raises(BenchError):
+        tuned.fixed_lines([setting])
+
+
+@pytest.mark.parametrize("deck", ["dc_track.sp", "tone.sp"])
+def test_whole_modulator_decks_hold_the_tuner_tuned(deck):
+    # the tuner's threshold divider is off only while tuned is high, and would load the references
+    idle = (ROOT / "benches" / "sources.spice").read_text()
+    body = idle[idle.index(".subckt tuner_idle"):idle.index(".ends tuner_idle")]
+    assert "vtuned tuned vssa {vdd}" in body
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    assert "xidle reset charge strobe tuned 0 tuner_idle" in lines
+    top = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
+    assert "tuned" in " ".join(lines[top:top + 2]).split()
