@@ -63,11 +63,22 @@ test: deps
 	python3 -m pytest -q tests
 
 # signoff run ends OPEN (exit 0) while every failing item is pending, FAIL (exit 1) otherwise
+# the configurations run side by side, so that the quantizer's checks fill the cores that
+# core_droop's last long runs leave idle; each log is printed whole once both have ended
 signoff: all
+	@mkdir -p $(BUILD) && rm -f $(BUILD)/signoff_*.status $(BUILD)/signoff_*.log
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1; echo $$? > $(BUILD)/signoff_$$name.status) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(BUILD)/signoff_$$name.log; \
+		test "$$(cat $(BUILD)/signoff_$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 check: all test signoff
 	@echo "signoff/pending:"

@@ -6,7 +6,8 @@ rail, 1.50 to 2.10 V, drives a second-order continuous-time K-Delta-1-Sigma modu
 through its input resistor alone, so no transistor sees it. Four comparator paths, each
 clocked at 50 MHz and one 5 ns phase apart, act as one 1-bit modulator at 200 MS/s. A
 sinc-cubed decimator divides by 16 and gives a 13-bit word at 12.5 MS/s, fine enough to
-resolve a millivolt droop in a 1.56 MHz band.
+resolve a millivolt droop in a 1.56 MHz band. A static ratio input sets division by 8 or
+32 in its place.
 
 The analog core is hand-written SPICE on the PDK's devices. The quantizer (four
 StrongARM comparators with NAND SR latches, four switched feedback paths and the
@@ -23,7 +24,7 @@ Block diagram
    vrail ─ Rin ─┐               ┌─ R2 ─ C1 ─┐         ┌─ R4 ─ C2 ─┐
    vrefn ─ Roff ┼─ S ─[-OTA1+ vcm]──────────┴─ R3 ─ S2 ─[-OTA2+ vcm]─┴─► 4 x StrongARM ─ SR ─► b0..b3
    path k ─ Rf ─┘   far end: vrefn (bit 1) or vrefp (bit 0) in window k, then held at vcm
-   clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3 ─► word[12:0], valid
+   clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3, ratio ─► word[15:0], valid
 
 During its own window, path k connects the far end of its resistor Rf to VREFN (bit 1)
 or VREFP (bit 0), and between windows that end is held at VCM. Roff from VREFN carries the

@@ -16,6 +16,10 @@ R49 comes from the dc_track bits of the whole run of 3a94aab read path by path a
 decimator's filter, R50 to R54 from a reading of the revised plan with small scripts on that
 run's folders, and R55 from a 2048-sample tone record on transistors at each corner.
 R56 comes from copies of the delay deck on the extracted quantizer with in2 on a slow ramp.
+R57 to R61 come from a reading of the revised plan, the locked rows and the benches they
+name, by hand calculation and without simulation, after a whole run of 02696c3. R62 comes
+from tone records on transistors at other phases beside the model's records with and
+without the noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -551,3 +555,62 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
      - comparator_delay row at every corner (0.48, 0.68 and 0.37 ns at tt, ss and ff, model
        bench through signoff sim on 2bee4a9 and in the whole run of 59461c9; met); the agreement bench prints the paths' mean
        threshold on out2 in the loop; Design failures, Comparator drawn off its own symmetry.
+   * - R57
+     - The run-time levers as first planned reach about 220 CPU-minutes, not 150. After one
+       simulation a bench, the benches add up to about 274 minutes, and power_budget still
+       read dc_track at 1.80 V.
+     - major
+     - A lever table that adds up, power_budget on the agreement's vdda_mw, and run_time
+       pending until a measured whole run meets 150.
+     - README run-time table of the whole run, Run-time attempts. dc_track runs at 7 rails
+       and corners in place of 16, core_droop has no windows bench, the decks of the model
+       and agreement benches run side by side, and dc_track's own rails take 140 samples.
+       The fingers merged into one device changed the devices' currents by about 2 % and
+       were not kept (Run-time attempts, attempt 4). run_time pending.
+   * - R58
+     - With dc_error, power and windows moved to the agreement and model benches, a failure on
+       the model side would leave those rows with no figure, and a dc_track window cut to
+       140 samples in the shared deck would leave the agreement's word figure short of words.
+     - major
+     - The agreement bench prints each transistor figure as soon as its runs are read, and
+       the model bench its windows figures likewise; the agreement's runs keep 200 samples,
+       and only dc_track's own rails take fewer, through the deck's samples parameter.
+     - tests in which the model side fails and the transistor or windows figures still print,
+       and in which a failed whole-modulator run prints none; dc_error and power at every
+       corner in the whole run. Met.
+   * - R59
+     - Taking the tuner out of the conversion decks would leave no judged run with the whole
+       circuit at ss or ff, and its threshold divider, off only when tuned, would move the
+       reading by 1.1 to 1.5 mV.
+     - major
+     - Every whole-modulator deck keeps the tuner in its tuned state.
+     - dc_track and the agreement's runs hold the tuner at tuned through tuner_idle at every
+       corner, and a test reads that from the dc_track and tone decks. Met.
+   * - R60
+     - Eight paths on both edges of clk200 make consecutive windows 2.55 and 2.45 ns at a
+       51 % duty, a charge error of 2 % alternating every sample, and feedback half a sample
+       after the decision leaves about 50 ps of set-up at ss on the plan's budgets.
+     - blocker
+     - The variant takes a 400 MHz bench clock and a four-stage Johnson counter, every window
+       between edges of one sense; its feedback start and comparator budget are chosen on the
+       model; its bits are retimed before the decimator.
+     - EIGHT_PATH_R60
+   * - R61
+     - The variant's six function runs cost at least 48 to 55 CPU-minutes, so they cannot fit
+       beside a four-path run of 120 in the plan's 150, and twice the amplifiers' current
+       puts it at about 6.4 mW, over the project's 5.0 mW budget.
+     - major
+     - The variant costed before it is built, the four-path core within 150 CPU-minutes and
+       the whole run with the variant within 200; its power held to the specification's 7.5 mW.
+     - EIGHT_PATH_R61
+   * - R62
+     - The tone records hold noiseless transistors against model records that carry the
+       .noise estimate. Without the estimate the model's records at tt read 60.93 to 65.47 dB,
+       and the transistors' 57.45 to 61.16 dB lie below all or all but one of them, with a
+       third harmonic of -66 to -84 dBc at every corner against the model's -86 to -91.
+     - major
+     - The transistors' records held against the model's records without the noise estimate,
+       the SNDR stated as that SQNR with the estimate added, and the third harmonic found on
+       shorter tone decks and removed at its source or carried in the model.
+     - Open. make run-tones still compares against the model's records with the estimate,
+       and no change has been made for it.

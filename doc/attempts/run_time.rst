@@ -117,7 +117,7 @@ That comes to about 14 minutes over the whole run's model and agreement runs.
 
 - The simulations that no bench repeats come to about 246 minutes. The levers left are
   the sizes of the circuits themselves: fewer MOSFETs in the phase generator (163), which
-  the next issue draws, and in the idle tuner.
+  is to be drawn next, and in the idle tuner.
 - Sharing one simulation between benches would need one bench to read another's run
   folder. The architecture rules that out ("No bench reads another bench's code"), and so
   does the plan ("none writes a cache").
@@ -127,3 +127,207 @@ That comes to about 14 minutes over the whole run's model and agreement runs.
 
 The whole run stays above 150 CPU-minutes. It is listed in signoff/pending under run_time
 with its figure from the last whole run.
+
+Attempt 4: fewer frames in the windows deck
+-------------------------------------------
+
+The windows deck forces 8 frames over 166 ns: 0101 and 1010 to settle, then 0000 1111
+0101 1010 0000 1111. Its windows repeat every four frames once the loop has settled, so
+the repeat of 0000 1111 brings no new window. Three shorter decks were run with the
+extracted quantizer at the quantizer configuration's three corners, and the 131 ns and
+146 ns decks also at tt_1v80_27c over the 10 mismatch samples, beside the 166 ns deck run
+the same way (working tree of 02696c3, run folders under /tmp/windows). Each counted
+window of the 131 and 116 ns decks is a window that the 166 ns deck simulates as well, at
+the same time and after the same bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Windows counted
+   * - 166 ns, two settling frames (as landed)
+     - 17097
+     - 23, five in path 0 and six in each other path
+   * - 146 ns, the first frame left out
+     - 15037
+     - 23, as landed
+   * - 131 ns, two settling frames, then 0000 1111 0101 1010 and one window more
+     - 13492
+     - 16, one in each frame for every path
+   * - 116 ns, one settling frame, then 1010 0000 1111 0101 and one window more
+     - 11947
+     - 16, one in each frame for every path
+
+The last window of the two shortest decks only closes the counted frames, for the gap in
+front of it and its bit. ngspice took 6.1 and 5.9 ms a time point in the 166 and 131 ns
+decks run side by side at tt_1v80_27c (104.3 and 80.0 s of analysis, pair_old and
+pair_E2), so a run's time follows its time points, and the 131 ns deck saves 23 % a run,
+about 22 of the 95 CPU-minutes of windows decks in a whole run. Every deck gave the gap
+and the largest gap of the 166 ns deck to 0.02 ps at every corner and in every sample, and
+D for each reference to 7e-5.
+
+- **One settling frame.** The loop settles from power-up over about 25 ns. In samples 4
+  and 9 a reference gate conducts outside its windows at 4 ns, and there the 146 ns deck's
+  first counted window (19.4 ns) lay 2.6e-4 and 2.9e-4 of the unit charge from the same
+  window settled. neighbour_spread_pct rose from 0.074 to 0.096 % and from 0.067 to
+  0.090 %, while the path spread moved by at most 0.003 %. In the 166 ns runs the
+  fifth window (24.4 ns, the 116 ns deck's first counted) is still 3.0e-4 out in sample 4,
+  and every window from the sixth is within 1e-5. So the deck keeps two settling frames.
+- **Four counted frames.** A window's Rf reading moves with the bits around it, from 1.000
+  of the replica in 0000 and 1111 to 1.003 and 1.012 in 0101 and 1010 (tt_1v80_27c, no
+  mismatch). In the 166 ns deck each path averages a different set of repeated frames, so
+  the paths' mean Rf differ with no mismatch at all: path_spread_rf_pct reads 0.082, 0.093
+  and 0.043 % at tt, ss and ff, against 0.021, 0.016 and 0.010 % with one window of each
+  frame a path (131 ns deck). Each path's Rf moved by up to 0.0014, path_spread_charge_pct
+  by at most 0.003 % and neighbour_spread_pct by 0.001 to 0.002 %, but path_spread_pct moved
+  by -0.067 to +0.074 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path_spread_pct, %
+     - tt
+     - ss
+     - ff
+     - Sample 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - 166 ns deck
+     - 0.068
+     - 0.074
+     - 0.032
+     - 0.030
+     - 0.092
+     - 0.064
+     - 0.109
+     - 0.135
+     - 0.061
+     - 0.089
+     - 0.063
+     - 0.142
+     - 0.096
+   * - 131 ns deck
+     - 0.040
+     - 0.040
+     - 0.036
+     - 0.042
+     - 0.026
+     - 0.138
+     - 0.045
+     - 0.103
+     - 0.044
+     - 0.035
+     - 0.089
+     - 0.175
+     - 0.148
+
+The path spread of the 166 ns deck therefore carries the frames that each path happens to
+average, by as much as the row's 0.1 %. The model takes the same per-path Rf, and the model
+bench at tt_1v80_27c read sndr_db 60.85 and 60.71 dB and sqnr_db 62.21 and 61.26 dB with
+the 166 and 131 ns decks (model_head and model_E2). The 131 ns deck weighs every frame once
+in every path, whatever state the counter starts in, and every boundary still sees all four
+bit pairs, but it has six frames and a window where the design review's R5 asks for at
+least eight. None of the three decks was kept, because each moves a figure by more than its
+scatter, and the windows deck stays at 166 ns. Landing the 131 ns deck needs the path spread
+to be taken over one window of each frame in every path, which moves the row's figure as
+above.
+
+Attempt 5: a leaner phase generator
+-----------------------------------
+
+The phase generator's schematic holds 165 MOSFETs, counted through its subcircuits.
+ngspice loads every MOSFET once a Newton iteration whatever its width, so only a device
+left out saves time, and a narrower driver saves none. Each group lies on the path of an
+edge that the clock rows, the gap or the path spread measure, or it loads the window
+register's literals alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - MOSFETs
+     - Why it stays
+   * - clk200 inverters, one for the window register and one for the comparator clocks
+     - 4
+     - the comparators' load would otherwise slow the register's clock and so every window edge
+   * - Johnson counter, two flops and two inverters
+     - 22
+     - one inverter closes the counter's loop and the other gives the register its fourth literal
+   * - window register, four flops
+     - 36
+     - one flop a literal, so that every window closes on a flop output and none through an inverter
+   * - window ring, four NAND3
+     - 24
+     - each window waits on the previous one, and the ring device's length sets the gap
+   * - window drivers, a pass gate and an inverter for w, two inverters for wb
+     - 32
+     - w and wb cross together at the fbpath gates (29 and 36 um of gate), and the pass gate's
+       output is also the next ring input and the hold's input
+   * - comparator clocks, four NOR2
+     - 16
+     - every clock rises from one clk200 edge through equal gates
+   * - hold drivers, a skewed inverter, an inverter and a pass gate
+     - 24
+     - the skewed inverter times the hold, and the two halves of the hold gate switch together
+   * - clk50 inverters and the three equal gates on the other literals
+     - 7
+     - without the three gates path 0's window would close on a larger load than the others
+
+Taking clk50 from the counter instead would move its edge by half a clk200 period against
+the bits, and a capacitor in place of the three equal gates would not follow a gate's
+capacitance over its swing. No reduction was found that leaves every timed edge where it
+is, so cells/phasegen.spice is unchanged and nothing was simulated for this attempt. The
+lever table's saving for a leaner phase generator is not reached by pruning the present
+circuit.
+
+Attempt 6: parallel fingers merged into one device
+--------------------------------------------------
+
+The extracted quantizer holds 300 MOSFETs, and 120 of them are fingers in 48 groups that
+share their gate, bulk, drain and source nets and their size (the Magic netlist of the
+quantizer in a dc_track run folder of this session, grouped by those nets). Merged, the
+quantizer would hold 228, and a whole-modulator deck about 12 % fewer devices. A merged
+group must simulate as its fingers do, with its mismatch drawn for its whole area.
+
+Single devices at ss_1v71_0c and 0 C, 0.9 V on gate and drain, two fingers of w = 6 um and
+l = 0.5 um against one device of w = 12 um with nf = 2 and the fingers' junctions summed
+(copies of a small operating-point deck in /tmp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Two fingers (uA)
+     - One device, nf = 2 (uA)
+     - Difference
+   * - nfet_01v8
+     - 207.7
+     - 213.0
+     - +2.5 %
+   * - nfet_01v8_lvt
+     - 426.7
+     - 435.3
+     - +2.0 %
+   * - pfet_01v8
+     - 0.214
+     - 0.209
+     - -2.1 %
+   * - pfet_01v8_lvt
+     - 99.8
+     - 101.7
+     - +1.9 %
+
+At l = 0.15 um and w = 8 um the nfet_01v8 pair and its nf = 2 device agree exactly, and
+one device of w = 16 um without nf differs by 0.6 %. The kit's models select their
+parameters with nf, so a merged device is another device. A copy made with m keeps the
+current but shares one mismatch draw between the fingers, which makes a merged pair's
+offset about 1.4 times its fingers' (Tool notes). Neither form was kept, and the quantizer
+is simulated finger by finger as extracted.

@@ -3,8 +3,10 @@
 core-droop digitizes a processor's core rail in SKY130. The rail (1.50 to 2.10 V) drives a
 second-order continuous-time K-Delta-1-Sigma modulator through its input resistor alone.
 Four comparator paths, each at 50 MHz and one 5 ns phase apart, act as one 1-bit
-modulator at 200 MS/s. A sinc-cubed decimator divides by 16 and gives a 13-bit word at
-12.5 MS/s, read as Vrail = 1.30 V + word/4096 x 1.00 V. The circuits are hand-written
+modulator at 200 MS/s. A sinc-cubed decimator divides by 8, 16 or 32, set by a static ratio
+input that is taken up in reset. At the default of 16 it gives a 13-bit word at 12.5 MS/s,
+read as Vrail = 1.30 V + word/4096 x 1.00 V, and at ratio R the word reads word/R^3 on a
+16-bit output. The circuits are hand-written
 SPICE on the kit's devices, the quantizer (comparators, feedback paths and resistor array)
 is drawn by a script, the decimator is SystemVerilog, and a Python model in model/
 simulates the loop between events.
@@ -13,7 +15,7 @@ simulates the loop between events.
  vrail ─ Rin ─┐               ┌─ R2 ─ C1 ─┐         ┌─ R4 ─ C2 ─┐
  vrefn ─ Roff ┼─ S ─[-OTA1+ vcm]──────────┴─ R3 ─ S2 ─[-OTA2+ vcm]─┴─► 4 x StrongARM ─ SR ─► b0..b3
  path k ─ Rf ─┘   far end: vrefn (bit 1) or vrefp (bit 0) in window k, then held at vcm
- clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3 ─► word[12:0], valid
+ clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3, ratio ─► word[15:0], valid
  rst_n ─► rctune (replica R and C bank, threshold divider, StrongARM) ◄─► tuner logic ─► code[4:0], tuned
 ```
 
@@ -219,14 +221,14 @@ rows hold margins and budgets beyond the specification's rows:
 
 | Row | Figure | Limit |
 |---|---|---|
-| path_spread | windows.path_spread_pct, 10 mismatch samples at tt | at most 0.1 % |
+| path_spread | model.path_spread_pct, the model bench's windows deck over 10 mismatch samples at tt | at most 0.1 % |
 | tune_residual | tune.residual_pct, worst of Rin C1, R3 C2 and R4 C2 against the typical products, every corner | at most 3 % |
 | tune_residual_mismatch | tune.residual_pct, 10 mismatch samples at tt | at most 3 % |
-| sndr_mismatch | model.sndr_db, 5 mismatch samples at tt | at least 60 dB |
+| sndr_mismatch | model.sndr_db, the same 10 mismatch samples at tt | at least 60 dB |
 | sndr_margin | model.sndr_db, every corner | at least 60 dB |
 | sndr_typical | model.sndr_db at tt, which the phase generator's planted fault reruns | at least 58 dB |
 | noise_budget | noise.vn_uv, every corner | at most 60 uV |
-| power_budget | dc_track.vdda_mw at 1.80 V, tt | at most 5.0 mW |
+| power_budget | agreement.vdda_mw, its own run at 1.80 V, tt | at most 5.0 mW |
 | comparator_delay | model.decision_1mv_ns, slowest path and bit at 1 mV | at most 0.8 ns |
 | offset2_sigma | offset.vos2_mv, OTA2, 30 samples | sigma at most 3 mV |
 | amplifier_fit_gain, amplifier_fit_phase, amplifier2_fit_gain, amplifier2_fit_phase | model.fit1_db, fit1_deg, fit2_db, fit2_deg | at most 1 dB and 5 degrees |
