@@ -231,3 +231,210 @@ mismatch. C1 is doubled to 4 pF, the reference, hold and enable gates of the fee
 paths are twice as wide, so that their share of Rf stays as it was, and OTA1 carries
 twice its first pair current for its own noise and for the larger output current at the
 span ends.
+
+Eight-path variant
+------------------
+
+The variant interleaves eight comparator paths 2.5 ns apart, each still at 50 MHz, so the
+loop samples at 400 MS/s. At ratio 32 the word stays at 12.5 MS/s with OSR 128 in the
+1.56 MHz band, and at ratio 16 it comes at 25 MS/s with OSR 64 in twice the band. No
+transistor of it is drawn. Its loop is chosen on the model, and its far ends on a .noise
+deck of its front end.
+
+The variant takes a 400 MHz bench clock (clk400). A four-stage TSPC Johnson counter on it
+has eight legal states of 2.5 ns, and every window runs from one falling edge of clk400 to
+the next, so the clock's duty cycle moves only the comparator clocks' width and the
+set-up, never a window. Each comparator clock is gated as in the four-path core and is high
+for the first 1.25 ns of its state. The feedback for a sample starts half a sample after it,
+on the falling edge of clk400, and lasts one sample. With today's delay law the slowest
+decision at 1 mV comes 0.58, 0.33 and 0.73 ns before that edge at tt, ss and ff.
+
+Windows from both edges of clk200 would last its high and its low phase in turn. At a duty
+cycle of 51 % they are 2.55 and 2.45 ns, a charge error of 2 % that alternates every sample
+and folds the shaped noise at fs/2 into the band. Such windows can only open on the edge
+after the sampling edge, so both cases below start the feedback one sample after the
+decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Windows, feedback one sample late
+     - tt, OSR 128 / 64 (dB)
+     - ss, OSR 128 / 64 (dB)
+     - ff, OSR 128 / 64 (dB)
+   * - equal, 2.5 ns
+     - 64.53 / 55.83
+     - 64.50 / 55.65
+     - 63.50 / 54.48
+   * - alternating, 2.55 and 2.45 ns
+     - 47.18 / 43.84
+     - 47.26 / 43.85
+     - 51.92 / 47.82
+
+The model builds the variant's loop from the four-path block figures of each corner.
+Every capacitance of both integrators (C1, C2 and both leads) is halved, so the RC products
+halve at the same code, and both amplifiers' poles and zeros are doubled. Paths k and k + 4
+take four-path path k's charge, Rf, lag, clock delay and comparator law. A window keeps the
+four-path window's logic delay and gap, so it lasts 2.5 ns less the gap. What a faster clock
+does not scale stays as measured: the comparator delays, the lag of each Rf's current at S
+(0.51 to 0.77 ns, now 0.2 to 0.3 of a sample), the clock-to-sample delay and the
+capacitances at S, S2 and the mid nodes. A decision that lands after its comparator clock
+falls is lost, and its latch keeps the path's last bit. Each start had its zeros retuned over
+the three corners at once, for the best worst-corner SQNR at OSR 128 over tones of 85, 100 and
+115 kHz with both outputs within VCM +- 0.35 V at 2.10 V, the R4 lead at 0.48 ns
+(today's 0.96 ns halved). The SNDR carries the held scheme's .noise estimate below, white in
+the model, so it doubles in power in the band of OSR 64. The tone is 200 mV peak at
+100 kHz about 1.80 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedback start, zeros (T = 2.5 ns)
+     - Corner
+     - SNDR, OSR 128 / 64 (dB)
+     - SQNR, OSR 128 / 64 (dB)
+     - out1, out2 at 2.10 V (V)
+   * - half a sample, R2 C1 = 2.0 T, R4 C2 = 1.2 T
+     - tt
+     - 64.76 / 57.47
+     - 73.26 / 59.03
+     - 0.27, 0.07
+   * -
+     - ss
+     - 65.06 / 57.08
+     - 72.07 / 59.17
+     - 0.29, 0.08
+   * -
+     - ff
+     - 63.81 / 56.19
+     - 72.06 / 58.61
+     - 0.25, 0.08
+   * - one sample, R2 C1 = 2.2 T, R4 C2 = 1.8 T
+     - tt
+     - 64.53 / 55.83
+     - 72.09 / 56.76
+     - 0.32, 0.12
+   * -
+     - ss
+     - 64.50 / 55.65
+     - 70.87 / 56.47
+     - 0.32, 0.13
+   * -
+     - ff
+     - 63.50 / 54.48
+     - 69.51 / 55.64
+     - 0.28, 0.10
+
+The half-sample start was swept over R2 C1 of 1.6 to 2.4 T and R4 C2 of 1.0 to 1.4 T, and
+its worst corner reached 73.00 dB at 2.0 T and 1.2 T. The one-sample start was swept over
+2.2 to 3.0 T and 1.4 to 2.2 T. Its best case within the swing limit read 69.50 dB, and the
+larger zeros that read up to 70.09 dB take out1 to 0.35 to 0.38 V. The variant therefore
+starts its feedback on the falling edge of clk400 with R2 C1 = 2.0 T and R4 C2 = 1.2 T. At
+OSR 128 the noise estimate, not quantization, bounds the SNDR.
+
+These figures are from the model (``python3 model/eight_path.py --noise-uv
+77.535,74.346,89.006`` on the three corners' logs, its output in
+/tmp/eight/eight_run/final.log) with the block figures of the model bench,
+run with ``signoff sim --samples 0`` at each corner on the work tree of 02696c3 with the
+model's paths and period made loop parameters (run folders /tmp/eight/model_tt, model_ss
+and model_ff, extracted quantizer, amplifiers schematic). With the same block figures the
+four-path model gives the same SNDR, SQNR, swings, DC errors, tone records and replay to
+the last digit as before that change.
+
+The front end's noise deck (benches/noise8.sp, bench noise8) places two copies of the
+landed quantizer on one S and one out2, with the second copy's Rin and Roff left open, so
+that S carries Rin, Roff and eight Rf of seven res_high_po units of 5.73 x 28.0 um with
+their reference and hold gates. Every capacitor of both integrators is a unit of half the
+area in today's counts, and OTA1 and OTA2 are today's cells at today's current. Paths 0 and
+1 are open to VREFN and VREFP. In the held scheme the other six far ends are held at VCM. In
+the dump scheme only path 7, whose dump follows the window before path 0's, is held and the
+other five float, as at any instant of a loop whose dump lasts one sample. The figures are
+.noise estimates, rail-referred from 10 kHz to 1.56 MHz (``signoff sim`` at each corner on
+the work tree of 02696c3 with these files, run folders /tmp/eight/noise8b_tt, noise8b_ss and noise8b_ff, extracted quantizer,
+amplifiers schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - held (uV)
+     - OTA1 / resistors, held (uV)
+     - dump only (uV)
+     - OTA1 / resistors, dump (uV)
+     - held, OTA1 at twice its current (uV, estimate)
+   * - tt_1v80_27c, 13
+     - 77.5
+     - 59.6 / 48.9
+     - 49.2
+     - 32.6 / 36.2
+     - 65.1
+   * - ss_1v71_0c, 1
+     - 74.3
+     - 55.1 / 49.1
+     - 48.0
+     - 30.3 / 36.6
+     - 63.3
+   * - ff_1v89_100c, 30
+     - 89.0
+     - 72.0 / 51.4
+     - 55.3
+     - 39.3 / 38.1
+     - 73.0
+
+The four-path noise deck reads 56.1, 54.4 and 63.5 uV at the same corners (the model
+bench's runs above). Held far ends put every Rf into the noise gain, 1 + Rin/Roff + 8 Rin/Rf
+= 9.4 against 5.9 for four paths, and OTA1's lines grow with it. The variant keeps its far
+ends held at VCM between windows, as the four-path core does. A floating far end carries
+charge between paths at every bit change, which spread the first circuit's paths by about
+2 %. The model does not carry that mechanism, so it cannot weigh the dump scheme's lower
+noise against it. The array keeps the landed unit and counts (Rin, Roff and each Rf of 6, 4 and 7
+units), so the resistors' share is 49 to 51 uV. OTA1 is the larger share. Its current is
+doubled for the loop's bandwidth anyway, and doubling its devices' widths at the same
+gm/ID halves each of its noise powers, which gives the last column (an estimate, not a
+simulation). That leaves 73.0 uV at ff against the specification's 100 uV.
+
+The VDDA current at the noise deck's operating point, comparators in reset, is 1.43 mA at
+tt (2.57 mW at 1.80 V), which is the amplifiers and their bias. The four-path modulator
+draws 3.23 mW at tt converting 2.10 V (dc_track, ``signoff sim`` at tt on the work tree
+of 5f99b83, run folder /tmp/eight/dc_tt, extracted quantizer). Twice the amplifiers' current and twice the rest
+(eight comparators and a counter at twice the rate) make about 6.5 mW at tt, an estimate
+within the specification's 7.5 mW.
+
+Eight bits that change 2.5 ns apart leave no clk50 edge with 1 ns either side of all of
+them. With today's delays a path's bit is valid about 0.9 ns after its state starts at ss
+and holds until about 0.4 ns into its next state 20 ns later at ff. The bits are therefore
+retimed in two groups of four. Bits 0 to 3 are registered at the start of state 5 (12.5 ns
+into the frame) and bits 4 to 7 at the start of state 1 of the next frame, each group with
+at least 4 ns either side, and the decimator registers the eight retimed bits on clk50 at
+the start of state 3, 5 ns after the last group changes. The retiming flops sit in the
+logic and are timed by the flow with the decimator.
+
+The variant's function rows (1.50 and 2.10 V at three corners) are costed from the ngspice
+CPU time of the four-path dc_track deck of 903.5 ns (140 samples) at 2.10 V, at three times
+its CPU-minutes a microsecond for 1.7 times the MOSFETs and twice the events, and for runs of
+0.5 us. These are estimates, since no eight-path run exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - four-path dc_track run (CPU-minutes)
+     - CPU-minutes a microsecond
+     - eight paths, two runs of 0.5 us (CPU-minutes, estimate)
+   * - tt_1v80_27c
+     - 4.22
+     - 4.67
+     - 14.0
+   * - ss_1v71_0c
+     - 4.66
+     - 5.16
+     - 15.5
+   * - ff_1v89_100c
+     - 4.15
+     - 4.59
+     - 13.8
+
+The six runs come to about 43 CPU-minutes (run folders /tmp/eight/dc_tt, dc_ss and dc_ff,
+``signoff sim`` of the dc_track bench at 2.10 V). The variant's own top, phase generator,
+quantizer and configuration, the tuner's target for 2.5 ns products, its windows and its
+SNDR over mismatch samples are not done.

@@ -1,4 +1,4 @@
-"""Event-driven model of the four-path continuous-time KD1S loop.
+"""Event-driven model of the continuous-time KD1S loop, four paths at 5 ns by default.
 
 Between events every input of the loop is constant, so the integrators, their lead
 capacitors, the amplifiers' fitted responses, the summing nodes and the lag of each
@@ -26,6 +26,10 @@ class ModelError(Exception):
     pass
 
 
+PER_PATH = ("sample_delay", "decision_delay", "regeneration", "window_open", "window_width", "depth", "rf_error",
+            "lag", "comparator_offset")
+
+
 @dataclass
 class Loop:
     vcm: float = 0.900
@@ -43,6 +47,9 @@ class Loop:
     r4: float = 7.0e3
     clead1: float = 0.15e-12
     clead2: float = 0.21e-12
+    paths: int = PATHS
+    period: float = PERIOD
+
     # summing node capacitances, which matter only with real amplifiers
     cs1: float = 0.0
     cs2: float = 0.0
@@ -59,7 +66,7 @@ class Loop:
     gbw2: float = np.inf
     s_offset: float = 0.0
 
-    # per path, times after the clk200 edge that starts the path's state
+    # per path, times after the clock edge that starts the path's state
     sample_delay: np.ndarray = field(default_factory=lambda: np.full(PATHS, 0.3e-9))
     decision_delay: np.ndarray = field(default_factory=lambda: np.zeros((PATHS, 2)))
     regeneration: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
@@ -69,11 +76,21 @@ class Loop:
     rf_error: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
     lag: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
     comparator_offset: np.ndarray = field(default_factory=lambda: np.zeros(PATHS))
+    # a decision later than this after its sample is lost, as the comparator resets and its latch holds
+    clock_high: float = np.inf
 
     # rail-referred noise in the band, a .noise estimate, white at the rail
     noise_rms: float = 0.0
     noise_band: float = 1.5625e6
     noise_seed: int = 1
+
+    def __post_init__(self):
+        if self.paths != int(self.paths) or self.paths < 1 or not self.period > 0:
+            raise ModelError(f"{self.paths} paths at {self.period} s is no loop")
+        for name in PER_PATH:
+            value = np.asarray(getattr(self, name))
+            if len(value) != self.paths:
+                raise ModelError(f"{name} holds {len(value)} paths, the loop has {self.paths}")
 
     @property
     def rin(self):
@@ -91,7 +108,7 @@ class Loop:
 
     def drive(self, path, bit):
         """Current that the far end of path's Rf drives into S while its window is open."""
-        charge = self.depth[path, bit] * (self.reference(bit) - self.vcm) * PERIOD / self.rf(path)
+        charge = self.depth[path, bit] * (self.reference(bit) - self.vcm) * self.period / self.rf(path)
         return charge / self.window_width[path]
 
     def decision_time(self, path, overdrive):
@@ -112,17 +129,32 @@ class Loop:
         return replace(self, **values)
 
 
+def nominal(paths=PATHS, period=PERIOD):
+    """The default loop with its paths and period, every capacitance and time scaled with the period."""
+    scale = period / PERIOD
+    base = Loop()
+    return base.with_values(
+        paths=paths, period=period,
+        c1=base.c1 * scale, c2=base.c2 * scale, clead1=base.clead1 * scale, clead2=base.clead2 * scale,
+        sample_delay=np.full(paths, base.sample_delay[0] * scale),
+        decision_delay=np.zeros((paths, 2)), regeneration=np.zeros(paths),
+        window_open=np.full(paths, base.window_open[0] * scale),
+        window_width=np.full(paths, base.window_width[0] * scale),
+        depth=np.full((paths, 2), base.depth[0, 0]),
+        rf_error=np.zeros(paths), lag=np.zeros(paths), comparator_offset=np.zeros(paths))
+
+
 def ideal_rail(loop, x):
     """Rail voltage that the conversion law gives for a bitstream mean x, each path's charge averaged."""
     current = (loop.vcm - loop.vrefn) / loop.roff
-    for path in range(PATHS):
+    for path in range(loop.paths):
         for bit, share in ((0, 1 - x), (1, x)):
-            current -= share * loop.depth[path, bit] * (loop.reference(bit) - loop.vcm) / loop.rf(path) / PATHS
+            current -= share * loop.depth[path, bit] * (loop.reference(bit) - loop.vcm) / loop.rf(path) / loop.paths
     return loop.vcm + current * loop.rin
 
 
 class Equations:
-    """dx/dt = A x + B u, with u = (i0, d0..d3, 1).
+    """dx/dt = A x + B u, with u = (i0, d0..d(paths-1), 1).
 
     The states are the voltages on C1, C2 and the lead capacitors, the amplifiers'
     states, the lagging currents at S, and the summing nodes where their
@@ -153,15 +185,16 @@ class Equations:
             names += [f"a2_{j}" for j in range(len(second.poles))]
             if loop.cs2 > 0 and loop.clead2 == 0:
                 names.append("s2")
-        names += [f"l{k}" for k in range(PATHS) if loop.lag[k] > 0]
+        paths = loop.paths
+        names += [f"l{k}" for k in range(paths) if loop.lag[k] > 0]
         self.names = names
         self.size = len(names)
-        self.inputs = PATHS + 2
+        self.inputs = paths + 2
         self.index = {name: position for position, name in enumerate(names)}
 
         conductance = self.s_conductance()
-        at_s = sum(self.state(f"l{k}") if loop.lag[k] > 0 else self.source(1 + k) for k in range(PATHS))
-        offset = loop.s_offset * self.source(PATHS + 1)
+        at_s = sum(self.state(f"l{k}") if loop.lag[k] > 0 else self.source(1 + k) for k in range(paths))
+        offset = loop.s_offset * self.source(paths + 1)
         rows = {}
 
         # first integrator
@@ -195,7 +228,7 @@ class Equations:
             rows["v2"] = (lead2 - self.state("v2") / loop.r4) / loop.clead2
 
         # each path's current at S lags its far-end drive
-        for k in range(PATHS):
+        for k in range(paths):
             if loop.lag[k] > 0:
                 rows[f"l{k}"] = (self.source(1 + k) - self.state(f"l{k}")) / loop.lag[k]
 
@@ -252,7 +285,7 @@ class Equations:
     def s_conductance(self):
         """Conductance at S: rin, roff and every Rf, in its window or held."""
         loop = self.loop
-        return 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(PATHS))
+        return 1.0 / loop.rin + 1.0 / loop.roff + sum(1.0 / loop.rf(k) for k in range(loop.paths))
 
     def amplifier(self, response, prefix):
         """Output of an inverting amplifier from its states, and the rows that its input completes.
@@ -329,7 +362,7 @@ READ, SAMPLE, DECIDE, OPEN, CLOSE = -1, 0, 1, 2, 3
 
 def rail_samples(loop, rail, samples):
     """Rail held over each sample period, with the noise estimate added when it is set."""
-    count = samples + 2 * PATHS
+    count = samples + 2 * loop.paths
     if np.ndim(rail) == 0:
         values = np.full(count, float(rail))
     else:
@@ -338,7 +371,7 @@ def rail_samples(loop, rail, samples):
             values = np.concatenate([values, np.full(count - len(values), values[-1])])
     if loop.noise_rms > 0:
         # white per sample, with noise_rms inside noise_band
-        spread = loop.noise_rms * np.sqrt(0.5 / PERIOD / loop.noise_band)
+        spread = loop.noise_rms * np.sqrt(0.5 / loop.period / loop.noise_band)
         values = values + spread * np.random.default_rng(loop.noise_seed).standard_normal(len(values))
     return values
 
@@ -355,11 +388,12 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
         forced = np.asarray(forced)
         if len(forced) < samples or not np.all((forced == 0) | (forced == 1)):
             raise ModelError(f"the forced bits are not {samples} values of 0 or 1")
+    paths, period = loop.paths, loop.period
     rails = rail_samples(loop, rail, samples)
     events = []
-    for n in range(samples + PATHS):
-        path = n % PATHS
-        base = n * PERIOD
+    for n in range(samples + paths):
+        path = n % paths
+        base = n * period
         events.append((base + loop.sample_delay[path], SAMPLE, path, n))
         if sampled is not None:
             events.append((base + loop.sample_delay[path] - ahead, READ, path, n))
@@ -370,12 +404,12 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
     stepper = Stepper(loop)
     size = stepper.system.size
     state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
-    inputs = np.zeros(PATHS + 2)
-    inputs[PATHS + 1] = 1.0
-    active = [False] * PATHS
-    held = np.zeros(PATHS, dtype=np.int8)
-    pending = [None] * PATHS
-    bits = np.zeros(samples + PATHS, dtype=np.int8)
+    inputs = np.zeros(paths + 2)
+    inputs[paths + 1] = 1.0
+    active = [False] * paths
+    held = np.zeros(paths, dtype=np.int8)
+    pending = [None] * paths
+    bits = np.zeros(samples + paths, dtype=np.int8)
     out1_range = [0.0, 0.0]
     out2_range = [0.0, 0.0]
     time = 0.0
@@ -386,11 +420,11 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
             break
         span = when - time
         if span > 0:
-            slot = min(int(0.5 * (when + time) / PERIOD), len(rails) - 1)
+            slot = min(int(0.5 * (when + time) / period), len(rails) - 1)
             vrefn = loop.vrefn
             if loop.vref_ohm > 0:
                 # vrefn's source carries roff's current and the open vrefn windows
-                sunk = (loop.vcm - loop.vrefn) / loop.roff - sum(inputs[1 + k] for k in range(PATHS)
+                sunk = (loop.vcm - loop.vrefn) / loop.roff - sum(inputs[1 + k] for k in range(paths)
                                                                  if active[k] and inputs[1 + k] < 0)
                 vrefn += loop.vref_ohm * sunk
             inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
@@ -408,8 +442,11 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
             overdrive = out2 - loop.comparator_offset[path]
             bit = 1 if overdrive > 0 else 0
             decided = when + loop.decision_time(path, overdrive)
-            opens = n * PERIOD + loop.window_open[path]
-            if decided <= opens:
+            opens = n * period + loop.window_open[path]
+            if decided > when + loop.clock_high:
+                # the comparator resets undecided, so its latch keeps the path's last bit
+                pending[path] = None
+            elif decided <= opens:
                 held[path] = bit
             else:
                 # a late decision switches the window's reference when it lands, and one
@@ -486,10 +523,10 @@ def tone_sndr(loop, samples=1 << 15, amplitude=0.200, centre=1.80, frequency=100
     The bits must carry the tone with the gain of the conversion law, about one per
     volt, so that a loop of the wrong polarity or full scale gives no figure.
     """
-    duration = samples * PERIOD
+    duration = samples * loop.period
     signal_bin = max(1, round(frequency * duration))
     tone = signal_bin / duration
-    wave = amplitude * np.sin(2 * np.pi * tone * (np.arange(samples + 2 * PATHS) + 0.5) * PERIOD)
+    wave = amplitude * np.sin(2 * np.pi * tone * (np.arange(samples + 2 * loop.paths) + 0.5) * loop.period)
     bits, out1, out2 = simulate(loop, centre + wave, samples)
     if record is not None:
         record.append(bits)
