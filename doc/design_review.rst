@@ -594,7 +594,11 @@ without the noise estimate.
      - The variant takes a 400 MHz bench clock and a four-stage Johnson counter, every window
        between edges of one sense; its feedback start and comparator budget are chosen on the
        model; its bits are retimed before the decimator.
-     - EIGHT_PATH_R60
+     - Design note, Eight-path variant, on the model with the block figures of each corner:
+       equal 2.5 ns windows read 63.50 to 64.53 dB at OSR 128 with the feedback one sample
+       late, alternating 2.55 and 2.45 ns windows 47.18 to 51.92 dB; the half-sample start
+       leaves 0.33 ns of set-up at ss and reads 63.81 to 65.06 dB. The variant's windows and
+       clock rows are not built (pending, eight_paths).
    * - R61
      - The variant's six function runs cost at least 48 to 55 CPU-minutes, so they cannot fit
        beside a four-path run of 120 in the plan's 150, and twice the amplifiers' current
@@ -602,7 +606,11 @@ without the noise estimate.
      - major
      - The variant costed before it is built, the four-path core within 150 CPU-minutes and
        the whole run with the variant within 200; its power held to the specification's 7.5 mW.
-     - EIGHT_PATH_R61
+     - Design note, Eight-path variant: six function runs of 0.5 us estimated at about 43
+       CPU-minutes from the four-path dc_track's 4.6 to 5.2 CPU-minutes a microsecond, and
+       about 6.5 mW at tt with both amplifiers at twice their current, within 7.5 mW. The
+       four-path run is not yet within 150 CPU-minutes (run_time pending), so the variant
+       is not built.
    * - R62
      - The tone records hold noiseless transistors against model records that carry the
        .noise estimate. Without the estimate the model's records at tt read 60.93 to 65.47 dB,
