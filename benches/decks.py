@@ -1,8 +1,10 @@
 """Bench decks copied with the run's netlist and models, and run in ngspice."""
 
+import fcntl
 import os
 import re
 import subprocess
+import time
 
 from wrdata import BenchError
 
@@ -13,6 +15,9 @@ LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpa
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
+# one lock file a core, shared by every bench of a run, less one core for the decks that signoff runs itself
+SLOTS = os.path.join(ROOT, "build", "deck_slots")
+SLOT_WAIT = 0.5
 
 
 def signoff_files():
@@ -55,15 +60,39 @@ def write_deck(template, folder, name, header, netlist, before_run=(), before_en
     return path
 
 
+def take_slot(slots=SLOTS, count=None):
+    """Hold one of count lock files until the returned handle is closed, waiting while all are held.
+
+    Decks that benches run side by side would otherwise crowd out the machine's cores and
+    the decks that signoff runs on its own, and every such run then takes more CPU time.
+    A lock file is released by the system when its holder exits, so none is left held.
+    """
+    count = count or max(1, (os.cpu_count() or 2) - 1)
+    os.makedirs(slots, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(os.path.join(slots, f"{index}.lock"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(SLOT_WAIT)
+
+
 def start(folder, name):
-    """Start one deck in ngspice, one thread, and return the running process."""
+    """Start one deck in ngspice, one thread, once a core is free, and return the running process."""
+    slot = take_slot()
     handle = open(os.path.join(folder, f"{name}.log"), "w")
     try:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
+    except OSError:
+        slot.close()
+        raise
     finally:
         handle.close()
-    process.folder, process.name = folder, name
+    process.folder, process.name, process.slot = folder, name, slot
     return process
 
 
@@ -73,6 +102,7 @@ def finish(process):
     # wait4 gives the run's own CPU time, which the run-time table needs once decks run side by side
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
+    process.slot.close()
     with open(os.path.join(process.folder, f"{process.name}.cpu"), "w") as handle:
         handle.write(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}\n")
     if process.returncode != 0:

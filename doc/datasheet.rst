@@ -181,7 +181,7 @@ where R is the decimation ratio, so word/4096 at the default R of 16.
 
 The full scale follows the charge D that one window delivers into the summing node, over
 (0.6 V/Rf) x 5 ns. On the extracted quantizer D is 0.977 for VREFP and 0.984 for VREFN at
-tt_1v80_27c (windows bench), against the nominal 0.972, and the DC figures below contain
+tt_1v80_27c (windows deck of the model bench), against the nominal 0.972, and the DC figures below contain
 the gain error that this leaves. The mean is set by charge balance alone, so comparator
 delay and path skew move it only through D.
 
@@ -453,19 +453,19 @@ the three corners. The source column says what was simulated.
      - 0.970
      - 0.972
      -
-     - windows bench, extracted quantizer
+     - windows deck of the model bench, extracted quantizer
    * - Window charge D, VREFN
      - 0.974
      - 0.978
      - 0.980
      -
-     - windows bench, extracted quantizer
+     - windows deck of the model bench, extracted quantizer
    * - Least gap between windows, on the reference gates' conduction
      - 192.7
      - 219.9
      - 265.8
      - ps
-     - windows bench, extracted quantizer; limit 0
+     - windows deck of the model bench, extracted quantizer; limit 0
    * - Largest gap between windows
      - 428
      - 501
@@ -501,7 +501,7 @@ the three corners. The source column says what was simulated.
      - 0.142
      -
      - %
-     - windows bench, extracted quantizer, tt only; project limit 0.1, not met (below)
+     - windows deck of the model bench over its 10 mismatch samples, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
      - 0.099, 0.093

@@ -23,21 +23,33 @@ from wrdata import BenchError, read_wrdata  # noqa: E402
 
 CORNERS = ("tt_1v80_27c", "ss_1v71_0c", "ff_1v89_100c")
 RUN = re.compile(r"^(?P<corner>[a-z]{2}_\dv\d\d_\d+c)_vrail_(?P<rail>[\d.]+)$")
+AGREEMENT_RUN = re.compile(r"^(?P<corner>[a-z]{2}_\dv\d\d_\d+c)/dc_track_(?P<rail>[\d.]+)$")
 OSR = 64
 PERIOD = 5e-9
 
 
-def dc_errors(folder):
-    """{corner: [(rail, signed error in mV)]} from every dc_track run of the folder."""
-    found = {}
+def dc_runs(folder):
+    """(corner, rail, run folder) of the dc_track bench's runs and the agreement bench's whole-modulator runs."""
+    runs = []
     for run in sorted(glob.glob(os.path.join(folder, "spec", "dc_track", "*"))):
         match = RUN.match(os.path.basename(run))
-        if not match:
-            continue
+        if match:
+            runs.append((match["corner"], match["rail"], run))
+    for run in sorted(glob.glob(os.path.join(folder, "spec", "agreement", "*", "dc_track_*"))):
+        match = AGREEMENT_RUN.match(os.path.relpath(run, os.path.join(folder, "spec", "agreement")))
+        if match:
+            runs.append((match["corner"], match["rail"], run))
+    return runs
+
+
+def dc_errors(folder):
+    """{corner: [(rail, signed error in mV)]} from every whole-modulator run of the folder at a DC rail."""
+    found = {}
+    for corner, rail, run in dc_runs(folder):
         columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS)
         estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns))
         error = 1e3 * (estimate - float(columns["vrail"].mean()))
-        found.setdefault(match["corner"], []).append((float(match["rail"]), error))
+        found.setdefault(corner, []).append((float(rail), error))
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise BenchError(f"{folder} has no dc_track run at {', '.join(missing)}")

@@ -248,3 +248,29 @@ def test_word_noise_needs_enough_words():
         model_bench.word_noise(np.ones(200, dtype=int))
     with pytest.raises(ValueError):
         model_bench.word_noise(np.full(4096, 2))
+
+
+def test_deck_slots_hold_one_core_each(tmp_path, monkeypatch):
+    first = decks.take_slot(str(tmp_path), count=2)
+    second = decks.take_slot(str(tmp_path), count=2)
+    assert sorted(Path(handle.name).name for handle in (first, second)) == ["0.lock", "1.lock"]
+
+    # a third waits until a slot is given back
+    waits = []
+    monkeypatch.setattr(decks.time, "sleep", lambda seconds: (waits.append(seconds), second.close()))
+    third = decks.take_slot(str(tmp_path), count=2)
+    assert waits == [decks.SLOT_WAIT] and Path(third.name).name == "1.lock"
+    first.close()
+    third.close()
+
+
+def test_a_started_deck_gives_its_slot_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "SLOTS", str(tmp_path / "slots"))
+    (tmp_path / "pass.sp").write_text("pass\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n")
+    taken = []
+    real = decks.take_slot
+    monkeypatch.setattr(decks, "take_slot", lambda: taken.append(real(str(tmp_path / "slots"), count=1)) or taken[-1])
+    decks.simulate(str(tmp_path), "pass")
+    decks.simulate(str(tmp_path), "pass")
+    assert len(taken) == 2 and all(handle.closed for handle in taken)
+    assert float((tmp_path / "pass.cpu").read_text().split("=")[1]) >= 0
