@@ -80,9 +80,15 @@ signoff: all
 	done; \
 	exit $$failed
 
-check: all test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# the tests run beside the sign-off runs, and their log is printed ahead of them
+check: all deps
+	@mkdir -p $(BUILD)
+	@$(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff > $(BUILD)/signoff.log 2>&1; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	cat $(BUILD)/test.log $(BUILD)/signoff.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$tested = 0 && test $$signed = 0
 
 # the plot is drawn whatever the droop row's verdict
 demo: all deps
