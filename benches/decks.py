@@ -81,18 +81,21 @@ def take_slot(slots=SLOTS, count=None):
 
 
 def start(folder, name):
-    """Start one deck in ngspice, one thread, once a core is free, and return the running process."""
+    """Start one deck in ngspice, one thread, once a core is free, and return the running process.
+
+    ngspice holds the slot's lock file itself, so the slot frees when ngspice exits and not
+    when the bench reaps it: a bench that starts several decks before it waits for any
+    would otherwise hold slots with runs that have ended while it waits for another.
+    """
     slot = take_slot()
     handle = open(os.path.join(folder, f"{name}.log"), "w")
     try:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-    except OSError:
-        slot.close()
-        raise
+                                   stderr=subprocess.STDOUT, pass_fds=(slot.fileno(),))
     finally:
         handle.close()
-    process.folder, process.name, process.slot = folder, name, slot
+        slot.close()
+    process.folder, process.name = folder, name
     return process
 
 
@@ -102,7 +105,6 @@ def finish(process):
     # wait4 gives the run's own CPU time, which the run-time table needs once decks run side by side
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    process.slot.close()
     with open(os.path.join(process.folder, f"{process.name}.cpu"), "w") as handle:
         handle.write(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}\n")
     if process.returncode != 0:

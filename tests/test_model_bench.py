@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -264,13 +265,27 @@ def test_deck_slots_hold_one_core_each(tmp_path, monkeypatch):
     third.close()
 
 
-def test_a_started_deck_gives_its_slot_back(tmp_path, monkeypatch):
-    monkeypatch.setattr(decks, "SLOTS", str(tmp_path / "slots"))
-    (tmp_path / "pass.sp").write_text("pass\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n")
-    taken = []
+def test_a_deck_frees_its_slot_when_it_ends_before_it_is_reaped(tmp_path, monkeypatch):
+    # one slot: a bench that starts a second deck before it reaps the first must not wait for itself
+    slots = str(tmp_path / "slots")
     real = decks.take_slot
-    monkeypatch.setattr(decks, "take_slot", lambda: taken.append(real(str(tmp_path / "slots"), count=1)) or taken[-1])
-    decks.simulate(str(tmp_path), "pass")
-    decks.simulate(str(tmp_path), "pass")
-    assert len(taken) == 2 and all(handle.closed for handle in taken)
+    monkeypatch.setattr(decks, "take_slot", lambda: real(slots, count=1))
+    (tmp_path / "pass.sp").write_text("pass\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n")
+    first = decks.start(str(tmp_path), "pass")
+    os.waitid(os.P_PID, first.pid, os.WEXITED | os.WNOWAIT)
+
+    def waited(seconds):
+        raise AssertionError("the ended deck still holds its slot")
+
+    monkeypatch.setattr(decks.time, "sleep", waited)
+    second = decks.start(str(tmp_path), "pass")
+    assert decks.finish_all([first, second]) == [str(tmp_path / "pass.log")] * 2
     assert float((tmp_path / "pass.cpu").read_text().split("=")[1]) >= 0
+
+    # while a deck runs, its slot is held
+    (tmp_path / "slow.sp").write_text("slow\nr1 a 0 1k\nv1 a 0 pulse(0 1 0 1n 1n 1n 2n)\n.tran 1p 20u\n.end\n")
+    running = decks.start(str(tmp_path), "slow")
+    with pytest.raises(AssertionError, match="still holds"):
+        real(slots, count=1)
+    running.kill()
+    running.wait()
