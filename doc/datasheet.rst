@@ -240,6 +240,41 @@ and tuned rises as usual. tuned high with no valid within 8 clk50 edges therefor
 refused code. A reset with a code of 0 to 2 restores operation. The word bits above the
 width of the chosen ratio read 0.
 
+The ratio trades the word's rate against its noise. The table gives the model's SNDR for the
+200 mV-peak 100 kHz tone about 1.80 V at each ratio's OSR, the rms of the word about its
+mean at a 1.80 V rail, and the latency of a 100 mV droop step: the time from the start of
+its 50 ns edge until every later word is within 10 mV of the new rail, the longest of eight
+step times across one word period. All three come from the model with each corner's block
+figures and the .noise estimate (model bench, whole run of f6bf0ba).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R
+     - OSR
+     - SNDR, tt / ss / ff (dB)
+     - Word rms at 1.80 V, tt / ss / ff (mV)
+     - Droop latency, tt / ss / ff (ns)
+   * - 8
+     - 32
+     - 46.73 / 46.84 / 45.98
+     - 10.7 / 9.5 / 11.2
+     - none, the word's own noise exceeds 10 mV
+   * - 16
+     - 64
+     - 60.85 / 60.56 / 60.01
+     - 1.70 / 1.45 / 1.74
+     - 297.5 / 287.5 / 287.5
+   * - 32
+     - 128
+     - 69.80 / 69.84 / 69.01
+     - 0.32 / 0.30 / 0.38
+     - 527.5 / 527.5 / 547.5
+
+On transistors at tt and ratio 16 the word is within 10 mV of the new rail 239 ns after the
+step's edge starts (droop bench of the same run, Curves), inside the model's 287.5 to
+297.5 ns over step times. The droop row's 3.65 mV is read from 1.5 us after the step.
+
 Power-up order
 --------------
 
@@ -319,7 +354,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 59461c9, except
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit f6bf0ba, except
 where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -339,13 +374,13 @@ the three corners. The source column says what was simulated.
      - 0.74
      - 4.16
      - mV
-     - whole modulator, extracted quantizer, dc_track; limit 9
+     - whole modulator, extracted quantizer, the agreement bench's runs over 200 samples; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 0.51
-     - 0.51
-     - 3.67
+     - 0.63
+     - 0.63
+     - 3.78
      - mV
-     - whole modulator, extracted quantizer, dc_track; limit 15
+     - whole modulator, extracted quantizer, dc_track over 140 samples; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
      - 3.65
@@ -364,10 +399,10 @@ the three corners. The source column says what was simulated.
      - 60.85
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
-   * - SNDR over 5 mismatch samples at tt
-     - 59.81
+   * - SNDR over 10 mismatch samples at tt
+     - 58.79
      -
-     - 60.56
+     - 60.57
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
@@ -408,16 +443,16 @@ the three corners. The source column says what was simulated.
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
      -
-     - 0.66
+     - 0.78
      -
      - mV
-     - whole modulator, extracted quantizer, dc_track, tt only; project limit 2
+     - whole modulator, extracted quantizer, dc_track over 140 samples, tt only; project limit 2
    * - VDDA power, rail at 1.80 V
      -
      - 3.23
      -
      - mW
-     - whole modulator, extracted quantizer, tt only; limit 7.5, project budget 5.0
+     - whole modulator, extracted quantizer, the agreement bench's run at 1.80 V, tt only; limit 7.5, project budget 5.0
    * - First integrator phase margin
      - 65.7
      - 72.0
@@ -558,10 +593,10 @@ the three corners. The source column says what was simulated.
      - decimator, tuner's logic and logic top in Icarus and Verilator, reset test in Icarus; limit 0
    * - Logic top's flow: violations, setup slack, hold slack
      -
-     - 0, 0.176, 0.183
+     - 0, 0.098, 0.128
      -
      - ns
-     - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb
+     - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb, ratio on a false path
 
 The model's SNDR is 60.85, 60.56 and 60.01 dB and its SQNR 62.21, 62.19 and 61.19 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
@@ -614,7 +649,37 @@ That threshold sits 18.4, 16.1 and 20.9 mV above VCM at tt, ss and ff with out2 
 ahead of the clock (agreement bench), each comparator's own kick on out2 as its clock rises:
 with both inputs driven through 5 Ohm the drawn comparator decides within about 2 mV of
 VCM. It is the same on every path, so it folds no noise into the band, and the loop's
-integrators take it up. The decimated word's rms at each rail of the agreement
+integrators take it up.
+
+Each path's threshold lies in the band of levels on out2 that misread fewest of its
+decisions, so the threshold figures are only as fine as these bands (agreement bench, mV
+above VCM):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - 0
+     - 17.15 to 17.56
+     - 15.09 to 15.59
+     - 18.17 to 20.57
+   * - 1
+     - 19.16 to 20.03
+     - 14.82 to 15.89
+     - 19.32 to 21.40
+   * - 2
+     - 17.75 to 18.12
+     - 16.02 to 17.07
+     - 20.56 to 21.24
+   * - 3
+     - 18.36 to 18.95
+     - 16.67 to 16.84
+     - 21.22 to 22.09
+
+The decimated word's rms at each rail of the agreement
 bench, on transistors over 200 samples and in the model over 4096 samples without the
 noise estimate (the transient decks carry no noise sources), is given in mV below. One
 200-sample run scatters by about 20 %.
@@ -661,11 +726,14 @@ row of the specification is met.
 
 The path spread reads up to 0.142 % over 10 mismatch samples at tt against the project's
 limit of 0.1 %. Its charge part follows the window widths and the far ends' tail charge,
-whose start the phase generator's hold inverter sets.
+whose start the phase generator's hold inverter sets. The windows deck reads each path over
+its own repeats of the forced frames, and a window's Rf reading moves with its neighbours'
+bits, so the paths' Rf differ by 0.043 to 0.093 % rms with no mismatch at all, and the
+figure carries that (Design failures, Path spread over unequal frames).
 
 The model's SNDR is 60.85, 60.56 and 60.01 dB at tt, ss and ff, so the project's margin of
-60 dB is met, by 0.01 dB at ff. Over the five mismatch samples at tt it reads 59.81 to
-60.56 dB, two samples below the margin; the figure moves by a few tenths of a dB with small
+60 dB is met, by 0.01 dB at ff. Over the ten mismatch samples at tt it reads 58.79 to
+60.57 dB, six samples below the margin; the figure moves by a few tenths of a dB with small
 changes of the block figures (Margin and budget attempts, SNDR over mismatch samples). The
 stretch of 62 dB is not reached at any corner. The SNDR rows are judged on the model. On
 transistors, one 2048-sample tone record a corner (Project runs, Tone records) read 61.16,
@@ -686,7 +754,8 @@ Curves
 .. figure:: dc_error.png
 
    DC error of the word estimate against the rail pin, at the three corners (whole
-   modulator, extracted quantizer, dc_track bench of that whole run). Drawn by
+   modulator, extracted quantizer, dc_track bench at 1.50, 1.70 and 2.10 V and the agreement
+   bench's runs at 1.65, 1.80 and 1.95 V of that whole run). Drawn by
    ``python3 scripts/plot_datasheet.py dc build/signoff/core_droop doc/dc_error.png``.
 
 .. figure:: spectrum.png
@@ -699,7 +768,9 @@ Curves
 .. figure:: droop_step.png
 
    Rail pin and decimated word across the 100 mV droop step (whole modulator with the
-   co-simulated decimator, extracted quantizer, tt_1v80_27c, droop bench of that whole run). Drawn
+   co-simulated decimator, extracted quantizer, tt_1v80_27c, droop bench of that whole run).
+   The dashed line marks the first word from which every later word is within 10 mV of the
+   new rail. Drawn
    by ``python3 scripts/plot_droop.py build/signoff/core_droop/spec/droop/tt_1v80_27c doc/droop_step.png``.
 
 .. figure:: quantizer_layout.png

@@ -565,8 +565,10 @@ without the noise estimate.
      - README run-time table of the whole run, Run-time attempts. dc_track runs at 7 rails
        and corners in place of 16, core_droop has no windows bench, the decks of the model
        and agreement benches run side by side, and dc_track's own rails take 140 samples.
-       The fingers merged into one device changed the devices' currents by about 2 % and
-       were not kept (Run-time attempts, attempt 4). run_time pending.
+       The whole run of f6bf0ba took 298.7 CPU-minutes and 44.5 minutes against 356.3 and
+       56.1 for fd01047. Fewer windows frames moved the path spread, the phase generator
+       has no device to spare, and fingers merged into one device changed the devices'
+       currents by about 2 % (Run-time attempts, attempts 4 to 7). run_time pending.
    * - R58
      - With dc_error, power and windows moved to the agreement and model benches, a failure on
        the model side would leave those rows with no figure, and a dc_track window cut to

@@ -525,6 +525,35 @@ Whole run over its CPU budget
    179.7 CPU-minutes against 150. Fingers of up to 8 um give 300 MOSFETs, a smaller
    quantizer with shorter inner wires, and the same rows.
 
+Decks side by side crowding the machine
+   With the model and agreement benches running their decks side by side and signoff's
+   pool of eight benches beside them, the whole run of ad26a86 (.ci/run on a clean clone)
+   held up to about 40 ngspice runs on 8 cores. The droop deck, which signoff runs on its
+   own, had 60 % of a core and took 34 minutes, the agreement's runs took 31 CPU-minutes a
+   corner against 27 one deck at a time, and the whole run took 312.1 CPU-minutes and 51.6
+   minutes. The decks that benches start now each hold one of a run's core slots, a lock
+   file a core less one, so that signoff's own decks keep a core.
+
+Benches waiting on their own ended decks
+   In the next whole run the slots were freed when a bench reaped its deck. A model bench
+   that had started its windows and delay decks then waited for a third slot while both
+   had ended, so the benches held all seven slots with ended runs and two ngspice runs
+   were left running after 15 minutes. The run was stopped. ngspice now holds its slot's
+   lock file itself, so the slot frees when the run ends, and a test starts a second deck
+   on a single slot before the first is reaped.
+
+Path spread over unequal frames
+   The windows deck counts five windows of path 0 and six of each other path, each path
+   over its own repeats of the forced frames, while a window's Rf reading moves from 1.000
+   of the replica in 0000 and 1111 frames to 1.003 to 1.012 in 0101 and 1010 frames. The
+   paths' mean Rf therefore differ with no mismatch, and path_spread_rf_pct reads 0.082,
+   0.093 and 0.043 % at tt, ss and ff, against 0.021, 0.016 and 0.010 % with one window of
+   each frame a path (Run-time attempts, attempt 4). The path_spread row and the model's
+   per-path Rf carry that difference. It is not fixed yet: one window of each frame a path
+   moves the samples' path spread by -0.067 to +0.074 % and the model's SQNR at tt from
+   62.21 to 61.26 dB, so it waits for a change of its own with the loop's margins, and the
+   row stays pending.
+
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
    rejected a time step after the decimator had advanced, and signoff voids a run with any

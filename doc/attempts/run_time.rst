@@ -27,6 +27,7 @@ Where the time goes
   switch. No node steps the solver for no reason.
 - The rows make each simulation twice or more. This is because each figure belongs to one
   bench, and signoff runs each bench on its own.
+
   - The agreement bench's nine whole-modulator runs are the dc_track decks at 1.65, 1.80
     and 1.95 V, with two more vectors saved (71 minutes in the whole run of 7de347e).
   - Its block simulations are the model bench's at the same corners (16.5 minutes).
@@ -36,6 +37,7 @@ Where the time goes
     minutes).
   - About 125 of the 371.5 minutes repeat a simulation that another bench also makes. The
     rest, about 246 minutes, is each simulation once, which is itself above 150.
+
 - The same benches took 1.9 to 2.7 minutes a dc_track run in the whole run of 57259f5 and
   5.2 to 6.1 minutes in that of d4b4aa2, with the same figures. The earlier machine was
   about 2.2 times as fast. The default tolerance adds about 20 %, and the idle tuner adds
@@ -49,9 +51,11 @@ less than the Newton tolerance.
 
 - **dc_track deck** (two runs at once, otherwise idle): 290 s against 383 s, 24 % less.
   The iterations, 100587, were nearly the same, and the load took 206 s against 295 s.
+
   - The bit mean moved from 0.500444 to 0.501145, an error of 0.42 mV against 0.53 mV.
   - In the agreement deck's copy, with out2 saved, the decisions of every path split
     cleanly on out2 read 0.3 ns after each comparator clock, as without bypass.
+
 - **windows deck** at tt_1v80_27c: 117 s against 153 s, 23 % less. But the figures moved
   by as much as the rows measure:
   - rf2 from 1.00208 to 1.00246 of the replica;
@@ -331,3 +335,51 @@ parameters with nf, so a merged device is another device. A copy made with m kee
 current but shares one mismatch draw between the fingers, which makes a merged pair's
 offset about 1.4 times its fingers' (Tool notes). Neither form was kept, and the quantizer
 is simulated finger by finger as extracted.
+
+Attempt 7: one simulation a bench, and decks side by side
+---------------------------------------------------------
+
+The locked rows take dc_error and power from the agreement bench's own whole-modulator runs
+and the window gap from the model bench's windows deck. So dc_track runs only for its own
+rows, at 1.50 and 2.10 V at every corner and at 1.70 V at tt (7 runs in place of 16), and
+over 140 samples after its settling, through the deck's samples parameter, while the
+agreement's runs keep 200. core_droop has no windows bench, and the model bench runs at
+the ten mismatch samples over which the path spread and sndr_mismatch are judged, and
+leaves out the droop statistic there. The model and agreement benches start their decks
+side by side, and the two configurations and the tests run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run of .ci/run on a clean clone
+     - CPU-minutes
+     - Wall minutes
+     - Notes
+   * - fd01047, before
+     - 356.3
+     - 56.1
+     - 130 bench runs
+   * - ad26a86, decks side by side without limit
+     - 312.1
+     - 51.6
+     - up to about 40 ngspice runs on 8 cores; the droop deck had 60 % of a core and took
+       34.3 minutes, and the agreement's runs 31.0 CPU-minutes a corner (Design failures,
+       Decks side by side crowding the machine)
+   * - 348bc1e, decks on core slots freed when reaped
+     - not measured
+     - stopped
+     - benches waited on their own ended decks (Design failures, Benches waiting on their
+       own ended decks)
+   * - f6bf0ba, decks on core slots held by ngspice
+     - 298.7
+     - 44.5
+     - 113 bench runs; the droop deck 26.1 minutes, the agreement 28.2 CPU-minutes a corner
+
+Every figure that the same simulation makes is the same as in the whole run of 59461c9.
+dc_track's own rails read 0.63, 2.44 and 3.78 mV at tt, ss and ff against 0.51, 2.11 and
+3.67 mV over 200 samples, and 0.78 mV at 1.70 V against 0.66 mV. The run table of the README
+gives each bench's minutes. The saving is 57.6 CPU-minutes, against about 90 in the plan's
+lever table for these levers, because the model bench now runs 13 times for its samples
+and a deck inside a whole run, with every core busy, takes about a quarter more CPU time
+than beside a single other run (482 against 383 s for a dc_track run, Where the time goes).
+The run stays above 150 CPU-minutes and 30 minutes.

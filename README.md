@@ -49,7 +49,7 @@ tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 59461c9
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit f6bf0ba
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
@@ -59,12 +59,18 @@ corner and sample, and the droop bench powers up through the tuner. Noise figure
 .noise estimates, and the SNDR figures come from the model, which takes its parameters from
 block simulations at the same corner. Worst of the runs at each corner.
 
+Each simulation serves one bench. The DC error at 1.65, 1.80 and 1.95 V and the power are
+read from the agreement bench's own whole-modulator runs, the window gap and the path
+spread from the model bench's windows deck, and dc_track runs only where its own rows need
+it, at 1.50 and 2.10 V at every corner and at 1.70 V at tt, over 140 samples after its
+settling in place of 200.
+
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.51 | | | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.51 | 2.11 | 3.67 | extracted quantizer | met |
-| dc_error, dc_track.error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.74 | 1.78 | 4.16 | extracted quantizer | met |
-| power, dc_track.vdda_mw at 1.80 V | at most 7.5 mW | 3.23 | | | extracted quantizer | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.63 | | | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.63 | 2.44 | 3.78 | extracted quantizer | met |
+| dc_error, agreement.transistor_error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.74 | 1.78 | 4.16 | extracted quantizer, agreement bench's runs | met |
+| power, agreement.vdda_mw at 1.80 V | at most 7.5 mW | 3.23 | | | extracted quantizer, agreement bench's run | met |
 | droop_step, droop.track_error_mv | at most 10 mV | 3.65 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
 | noise, noise.vn_uv (.noise estimate) | at most 100 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | met |
 | pm_int1, loop.pm1_deg | at least 55 deg | 72.0 | 65.7 | 92.3 | extracted quantizer as load, tuned code | met |
@@ -73,20 +79,20 @@ block simulations at the same corner. Worst of the runs at each corner.
 | sndr, model.sndr_db | at least 58 dB | 60.85 | 60.56 | 60.01 | model, extracted quantizer | met |
 | sndr_stretch, model.sndr_db | at least 62 dB, stretch | 60.85 | 60.56 | 60.01 | model, extracted quantizer | printed |
 | agreement, agreement.delta_mv | at most 4 mV | 1.45 | 1.04 | 3.17 | model and extracted quantizer | met |
-| logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator, the tuner's logic and the logic top, Icarus and Verilator | met |
-| logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
+| logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator at every ratio, the tuner's logic and the logic top, Icarus and Verilator | met |
+| logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus, every ratio code | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
-| flow_setup, flow.setup_slack_ns | at least 0 ns | 0.176 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| flow_hold, flow.hold_slack_ns | at least 0 ns | 0.183 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| windows, windows.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer | met |
+| flow_setup, flow.setup_slack_ns | at least 0 ns | 0.098 | | | OpenROAD, slow and fast corners, 5 % derate, ratio on a false path | met |
+| flow_hold, flow.hold_slack_ns | at least 0 ns | 0.128 | | | OpenROAD, slow and fast corners, 5 % derate | met |
+| windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer, model bench's windows deck | met |
 | windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer, quantizer configuration | met |
-| path_spread, windows.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.142 | | | extracted quantizer | pending |
+| path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.142 | | | extracted quantizer, model bench's windows deck | pending |
 | sndr_typical, model.sndr_db | at least 58 dB | 60.85 | | | model, extracted quantizer | met |
 | sndr_margin, model.sndr_db | at least 60 dB | 60.85 | 60.56 | 60.01 | model, extracted quantizer | met |
-| sndr_mismatch, model.sndr_db, worst of 5 samples | at least 60 dB | 59.81 | | | model, extracted quantizer, each sample at its own code | pending |
+| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 58.79 | | | model, extracted quantizer, each sample at its own code | pending |
 | noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | pending |
-| power_budget, dc_track.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer | met |
-| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.66 | | | extracted quantizer | met |
+| power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer, agreement bench's run | met |
+| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.78 | | | extracted quantizer | met |
 | droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 6.20 | 7.18 | 7.96 | model with the .noise estimate, extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.68 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
 | clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.185 | 0.238 | 0.152 | schematic phase generator, extracted quantizer | met |
@@ -102,85 +108,90 @@ block simulations at the same corner. Worst of the runs at each corner.
 | tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. Against the whole run of 97b9e5b, each
-comparator is drawn as a mirror image about its tail (Design failures, Comparator drawn off
-its own symmetry), and the delay deck drives in2 through 5 Ohm, as VCM is driven, so that
-its law's overdrive is the one at the comparator's inputs (Design failures, Comparator delay
-read beside the threshold). The comparator delay at 1 mV reads 0.48, 0.68 and 0.37 ns,
-against 1.10 ns at ss before, so that row is met again. The model's SNDR reads 60.85, 60.56
-and 60.01 dB, so sndr_margin is met, by 0.01 dB at ff. The five mismatch samples read 59.81
-to 60.56 dB, against 60.27 to 61.13 dB, so sndr_mismatch is pending again; a swap of the
-delay law between the two sets of cells leaves the samples' figures where they are, and the
-model's figure moves by a few tenths of a dB with the other block figures (Margin and budget
-attempts, SNDR over mismatch samples). The droop row reads 3.65 mV against 5.11 mV, the
-path spread 0.142 % against 0.175 %, and the replay's worst rail 14.5, 13.2 and 15.2 % at tt,
-ss and ff against 10.5, 12.9 and 19.1 %.
+datasheet. Every row of the specification is met. Against the whole run of 59461c9, whose
+cells are the same, every figure that the same simulation makes is the same to the printed
+digit: dc_error, power and the agreement's figures were then read from dc_track's and now
+from the agreement bench's own runs at the same rails, and the windows figures from the
+windows bench's deck and now from the model bench's. Three figures moved with the change:
+dc_track's own rails now take 140 samples, so the function rows read 0.63, 2.44 and
+3.78 mV against 0.51, 2.11 and 3.67 mV and droop_systematic 0.78 mV against 0.66 mV, within
+the 0.4 mV by which a 140-sample estimate was seen to scatter from its 200-sample one; the
+flow's slacks read 0.098 and 0.128 ns against 0.176 and 0.183 ns, since the decimator's
+registers are 16 bits wide for the ratios; and sndr_mismatch is now judged over the ten
+samples of the path spread in place of five, which read 58.79 to 60.57 dB, the first five as
+before.
+
+The model bench also prints the SNDR at the OSR of each decimator ratio, the word's rms
+noise at each ratio and the time the word takes to come within 10 mV of the rail after the
+droop step (datasheet, Decimator ratios). At tt it reads 46.73, 60.85 and 69.80 dB at OSR
+32, 64 and 128. The transistors' word is within 10 mV of the new rail 239 ns after the
+step's edge starts (droop bench, shown in the plot below), and the model's worst of eight
+step phases is 297.5 ns at ratio 16.
 
 The SNDR rows are judged on the model. On transistors, one 2048-sample tone record a corner
 (`make run-tones` on the cells of 59461c9, Project runs, Tone records) read 61.16 dB at tt
 and 61.76 dB at ss, within the spread of the model's eight records of the same length, and
-62.36 dB at ff, 0.04 dB above the largest of them. Before the comparator was drawn as a
-mirror image the ss record read 57.47 dB, below its model's spread.
+62.36 dB at ff, 0.04 dB above the largest of them. Those model records carry the .noise
+estimate and the transistors' carry none, so the comparison is not like for like (design
+review R62, pending as tone_records).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
 LVS in the quantizer configuration (the same whole run). The planted faults
-are caught: OTA1's input pair at a tenth of its width by offset_sigma (4.08 mV), the second
-comb subtracting in the wrong order by logic_bench (4090 mismatches), path 2's window-ring
-NAND without its long ring input by sndr_typical (45.0 dB), two code bits swapped in the
-tuner's replica bank by tune_residual (14.0 % at tt, where the code is 13) and the centre
-dummy of the resistor array strapped to S by LVS.
+are caught: OTA1's input pair at a tenth of its width by offset_sigma, the second comb
+subtracting in the wrong order by logic_bench, path 2's window-ring NAND without its long
+ring input by sndr_typical, two code bits swapped in the tuner's replica bank by
+tune_residual and the centre dummy of the resistor array strapped to S by LVS.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the logic top's
-interface, the RC tuner, the power-up order, the conversion law, the electrical characteristics over
-the corners and the main curves.
+interface, the decimator's ratios, the RC tuner, the power-up order, the conversion law, the
+electrical characteristics over the corners and the main curves.
 
 ![Rail pin and decimated word across the 100 mV droop step](doc/droop_step.png)
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of fd01047, with an empty HOME and CI=true,
-exited 0 (core_droop SIGNOFF OPEN with exactly the pending rows, quantizer SIGNOFF PASS)
-with every figure of the run of 59461c9 above, whose cells are the same. It took 356.3
-CPU-minutes (353.5 user, 2.7 system) and 56.1 minutes of wall time on 8 cores, counting the
-run and every process under it, with nothing else running. The run of 59461c9 took 385.7
-CPU-minutes, with three tone records beside it in its first minute and its last three, for
-the same work: its dc_track run at 1.80 V and tt took 95,445 Newton iterations, as in the
-run of fd01047, against 95,348 on the cells of cf82677. The run of fd01047 is shorter than
-the 369.5 CPU-minutes of 97b9e5b, both are shorter than the 434.0 of d81a79b, and both are
-more than twice the budget of 150 CPU-minutes; on two cores of this speed the run would
-take about three hours, past CI's two. The row stands in signoff/pending as run_time.
+The whole run of `.ci/run` on the clean clone of f6bf0ba, with an empty HOME and CI=true,
+exited 0 with core_droop SIGNOFF OPEN on exactly the pending rows and quantizer SIGNOFF PASS.
+It took 298.7 CPU-minutes (296.0 user, 2.6 system) and 44.5 minutes of wall time on 8
+cores, counting the run and every process under it, with nothing else running. The whole
+run of fd01047 took 356.3 CPU-minutes and 56.1 minutes for the same cells. The budget is
+150 CPU-minutes and 30 minutes (design review R57), so the row stays in signoff/pending as
+run_time.
 
-About a third of the minutes are simulations that a second bench makes again, because each
-figure belongs to its own bench. The agreement bench's nine whole-modulator runs are the
-dc_track decks at its rails, and the windows decks of the windows and model benches are
-alike. Three attempts to make the same simulations cheaper are recorded in Run-time attempts.
+The savings came from running each simulation once: dc_track runs 7 times in place of 16,
+core_droop has no windows bench, and dc_track's own runs take 140 samples. The model bench
+now runs 13 times in place of 8, for the ten mismatch samples over which the path spread and
+sndr_mismatch are judged. The model and agreement benches run their decks side by side,
+each ngspice on one thread and each holding one of the run's core slots, one core fewer than
+the machine has, so that the decks that signoff runs itself keep a core, and the two
+configurations run side by side with the tests beside them. The attempts that saved
+nothing, and one run that was stopped, are recorded in Run-time attempts and Design
+failures.
 
-The table is drawn by `python3 scripts/run_times.py build/signoff` from the file times of
-the run of fd01047. It gives wall minutes of each run, with up to eight runs at once and
-each ngspice run on one thread, so a run's minutes are close to its CPU minutes. The flow
-runs OpenROAD on as many threads as the machine has, and the pip install, the layout and
-the tests took the rest.
+The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of that
+run. A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum
+of its decks' own CPU times where a bench runs its decks side by side, and its span
+elsewhere, which leaves out the Python model's own time of about a minute a model run.
 
-| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all |
-|---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 26.6 to 27.6 | 81.7 |
-| dc_track | core_droop | - | 16 | 6.4 to 7.3 | 111.6 |
-| droop | core_droop | - | 1 | 22.4 to 22.4 | 22.4 |
-| flow | core_droop | - | 1 | 4.5 to 4.5 | 4.5 |
-| logic | core_droop | - | 1 | 0.8 to 0.8 | 0.8 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.7 to 0.7 | 0.7 |
-| loop | core_droop | - | 3 | 0.7 to 0.8 | 2.2 |
-| model | core_droop | - | 8 | 6.0 to 6.9 | 51.2 |
-| model | core_droop | faults/window_ring_length/run | 1 | 6.4 to 6.4 | 6.4 |
-| noise | core_droop | - | 3 | 0.2 to 0.2 | 0.6 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.2 |
-| tune | core_droop | - | 13 | 0.6 to 0.8 | 9.2 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.6 to 0.7 | 1.9 |
-| windows | core_droop | - | 13 | 3.3 to 4.0 | 47.5 |
-| windows | quantizer | - | 3 | 3.5 to 3.8 | 10.9 |
-| all | | | 130 | | 352.3 |
+| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes |
+|---|---|---|---|---|---|---|
+| agreement | core_droop | - | 3 | 14.8 to 18.9 | 50.8 | 84.5 |
+| dc_track | core_droop | - | 7 | 5.4 to 6.5 | 40.6 | 39.3 |
+| droop | core_droop | - | 1 | 26.1 to 26.1 | 26.1 | 26.1 |
+| flow | core_droop | - | 1 | 6.3 to 6.3 | 6.3 | 6.3 |
+| logic | core_droop | - | 1 | 1.1 to 1.1 | 1.1 | 1.1 |
+| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 | 1.1 |
+| loop | core_droop | - | 3 | 3.0 to 8.2 | 18.3 | 2.4 |
+| model | core_droop | - | 13 | 5.8 to 18.9 | 124.4 | 84.5 |
+| model | core_droop | faults/window_ring_length/run | 1 | 4.5 to 4.5 | 4.5 | 6.4 |
+| noise | core_droop | - | 3 | 0.3 to 7.6 | 8.4 | 0.8 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 | 0.3 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 | 0.3 |
+| tune | core_droop | - | 13 | 0.8 to 2.0 | 15.6 | 10.8 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.8 to 0.9 | 2.6 | 2.6 |
+| windows | quantizer | - | 3 | 7.6 to 19.1 | 36.1 | 11.1 |
+| all | | | 113 | | 336.7 | 277.8 |
 
 The make targets outside CI took, on this machine: `make run-tones` 54 to 57 minutes of
 ngspice analysis a corner for the transistor records on the cells of 59461c9 (68 to 72
@@ -193,7 +204,7 @@ bench and 20 minutes of analysis for the droop deck on the cells of cf82677.
 Two commands set up and run everything on a fresh machine, from the project's root:
 
     make demo     # droop bench at the typical corner, writes build/demo/droop.png
-    make check    # tests, then signoff run on every configuration in signoff/
+    make check    # tests and signoff run on every configuration in signoff/, side by side
 
 Both install the Python packages they need (pytest, matplotlib, gdstk) into build/pydeps.
 `bash .ci/run` checks the machine's tools and calls `make check`. `make layout` draws the
@@ -208,7 +219,8 @@ with the command for each under its figure.
 
 The project needs the sign-off command `signoff`, which is installed on this machine and
 is not part of the project. `make check` runs `signoff run` on each configuration in
-signoff/ and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. A run
+signoff/, side by side with the tests, prints each log whole once all have ended, and prints
+signoff/pending. Only a last line of SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has every failing item listed in signoff/pending with its reason.
 
 signoff/core_droop.toml (kind models) holds every row of the specification and runs the
@@ -246,10 +258,10 @@ rows hold margins and budgets beyond the specification's rows:
 |---|---|
 | cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
-| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the logic testbenches (benches/logic/) and the flow and logic commands |
+| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path front end's noise deck (noise8, no row), the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers |
 | flow/ | the logic top's OpenROAD flow configuration, constraints and timing script |
-| model/ | the product model, its block-figure loader, the amplifier fit, the zero sweep and the sinc-cubed reference decimator |
+| model/ | the product model with the number of paths as a parameter, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | scripts/ | the datasheet's plots, the project runs' table, the path spread's split and the run-time table of a whole run |
