@@ -138,11 +138,6 @@ def finish_all(processes, quiet=False):
     return logs
 
 
-def simulate_all(jobs):
-    """Run (folder, name) decks side by side, each ngspice on one thread, and return their logs in order."""
-    return finish_all([start(folder, name) for folder, name in jobs])
-
-
 def has_mismatch(header):
     """Whether the header switches the kit's mismatch on, as in a mismatch sample."""
     with open(header) as handle:
