@@ -172,26 +172,29 @@ failures.
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of that
 run. A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum
 of its decks' own CPU times where a bench runs its decks side by side, and its span
-elsewhere, which leaves out the Python model's own time of about a minute a model run.
+elsewhere, which leaves out the Python model's own time of about a minute a model run. The
+last two columns are copied from the README's table of the whole run of fd01047, whose
+decks ran one at a time, so that its minutes are close to its CPU-minutes.
 
-| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes |
-|---|---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 14.8 to 18.9 | 50.8 | 84.5 |
-| dc_track | core_droop | - | 7 | 5.4 to 6.5 | 40.6 | 39.3 |
-| droop | core_droop | - | 1 | 26.1 to 26.1 | 26.1 | 26.1 |
-| flow | core_droop | - | 1 | 6.3 to 6.3 | 6.3 | 6.3 |
-| logic | core_droop | - | 1 | 1.1 to 1.1 | 1.1 | 1.1 |
-| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 | 1.1 |
-| loop | core_droop | - | 3 | 3.0 to 8.2 | 18.3 | 2.4 |
-| model | core_droop | - | 13 | 5.8 to 18.9 | 124.4 | 84.5 |
-| model | core_droop | faults/window_ring_length/run | 1 | 4.5 to 4.5 | 4.5 | 6.4 |
-| noise | core_droop | - | 3 | 0.3 to 7.6 | 8.4 | 0.8 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 | 0.3 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 | 0.3 |
-| tune | core_droop | - | 13 | 0.8 to 2.0 | 15.6 | 10.8 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.8 to 0.9 | 2.6 | 2.6 |
-| windows | quantizer | - | 3 | 7.6 to 19.1 | 36.1 | 11.1 |
-| all | | | 113 | | 336.7 | 277.8 |
+| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes | Runs, fd01047 | Minutes in all, fd01047 |
+|---|---|---|---|---|---|---|---|---|
+| agreement | core_droop | - | 3 | 14.8 to 18.9 | 50.8 | 84.5 | 3 | 81.7 |
+| dc_track | core_droop | - | 7 | 5.4 to 6.5 | 40.6 | 39.3 | 16 | 111.6 |
+| droop | core_droop | - | 1 | 26.1 to 26.1 | 26.1 | 26.1 | 1 | 22.4 |
+| flow | core_droop | - | 1 | 6.3 to 6.3 | 6.3 | 6.3 | 1 | 4.5 |
+| logic | core_droop | - | 1 | 1.1 to 1.1 | 1.1 | 1.1 | 1 | 0.8 |
+| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 | 1.1 | 1 | 0.7 |
+| loop | core_droop | - | 3 | 3.0 to 8.2 | 18.3 | 2.4 | 3 | 2.2 |
+| model | core_droop | - | 13 | 5.8 to 18.9 | 124.4 | 84.5 | 8 | 51.2 |
+| model | core_droop | faults/window_ring_length/run | 1 | 4.5 to 4.5 | 4.5 | 6.4 | 1 | 6.4 |
+| noise | core_droop | - | 3 | 0.3 to 7.6 | 8.4 | 0.8 | 3 | 0.6 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 | 0.3 | 30 | 0.3 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 | 0.3 | 30 | 0.2 |
+| tune | core_droop | - | 13 | 0.8 to 2.0 | 15.6 | 10.8 | 13 | 9.2 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.8 to 0.9 | 2.6 | 2.6 | 3 | 1.9 |
+| windows | quantizer | - | 3 | 7.6 to 19.1 | 36.1 | 11.1 | 3 | 10.9 |
+| windows | core_droop | - | - | - | - | - | 13 | 47.5 |
+| all |  |  | 113 |  | 336.7 | 277.8 | 130 | 352.3 |
 
 The make targets outside CI took, on this machine: `make run-tones` 54 to 57 minutes of
 ngspice analysis a corner for the transistor records on the cells of 59461c9 (68 to 72
