@@ -15,7 +15,8 @@ LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpa
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
-# one lock file a core, shared by every bench of a run, less one core for the decks that signoff runs itself
+# one lock file a core, shared by every bench of a run, less one core in eight for the decks that
+# signoff runs itself, so that a machine of two cores keeps both for the benches' decks
 SLOTS = os.path.join(ROOT, "build", "deck_slots")
 SLOT_WAIT = 0.5
 
@@ -67,7 +68,8 @@ def take_slot(slots=SLOTS, count=None):
     the decks that signoff runs on its own, and every such run then takes more CPU time.
     A lock file is released by the system when its holder exits, so none is left held.
     """
-    count = count or max(1, (os.cpu_count() or 2) - 1)
+    cores = os.cpu_count() or 2
+    count = count or max(1, cores - cores // 8)
     os.makedirs(slots, exist_ok=True)
     while True:
         for index in range(count):
