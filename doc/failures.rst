@@ -542,6 +542,15 @@ Benches waiting on their own ended decks
    lock file itself, so the slot frees when the run ends, and a test starts a second deck
    on a single slot before the first is reaped.
 
+Bench time-outs that counted the wait for a core slot
+   In the whole run of 2241d71, with the same benches as that of f6bf0ba, the model bench at
+   ss_1v71_0c waited 8 minutes for a slot for its tuner deck, while the dc_track runs held
+   them, and was stopped at its 20 minutes with its loop and noise decks not yet started,
+   so every model row at ss had no figure and core_droop failed. A bench's minutes count
+   its decks' waits, which the slots' first-come order does not bound, so the command
+   benches now have 60 minutes (the agreement 90), and a machine of two cores keeps both
+   slots.
+
 Path spread over unequal frames
    The windows deck counts five windows of path 0 and six of each other path, each path
    over its own repeats of the forced frames, while a window's Rf reading moves from 1.000

@@ -374,6 +374,12 @@ side by side, and the two configurations and the tests run side by side.
      - 298.7
      - 44.5
      - 113 bench runs; the droop deck 26.1 minutes, the agreement 28.2 CPU-minutes a corner
+   * - 2241d71, the same benches
+     - 287.3
+     - 41.8
+     - failed: the model bench at ss timed out at 20 minutes while its decks waited for
+       slots, so one model run is missing from the figure (Design failures, Bench time-outs
+       that counted the wait for a core slot)
 
 Every figure that the same simulation makes is the same as in the whole run of 59461c9.
 dc_track's own rails read 0.63, 2.44 and 3.78 mV at tt, ss and ff against 0.51, 2.11 and

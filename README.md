@@ -165,9 +165,11 @@ now runs 13 times in place of 8, for the ten mismatch samples over which the pat
 sndr_mismatch are judged. The model and agreement benches run their decks side by side,
 each ngspice on one thread and each holding one of the run's core slots, one core fewer than
 the machine has, so that the decks that signoff runs itself keep a core, and the two
-configurations run side by side with the tests beside them. The attempts that saved
-nothing, and one run that was stopped, are recorded in Run-time attempts and Design
-failures.
+configurations run side by side with the tests beside them. A command bench's time-out
+counts the time that its decks wait for a slot, so those benches now have 60 minutes (the
+agreement 90): the whole run of 2241d71, with the benches of f6bf0ba, failed when the model
+bench at ss waited past its 20 minutes. The attempts that saved nothing, one run that was
+stopped and that failed run are recorded in Run-time attempts and Design failures.
 
 The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of that
 run. A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum
