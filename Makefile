@@ -161,19 +161,20 @@ run-droop-worst: all
 	$(SIM) droop $(TYPICAL) --at step_at=$${step}n --out $(RUNS)/droop_worst -j 1 > $(RUNS)/droop_worst.log 2>&1; \
 	grep "step_at_ns\|first_word_ns\|track_error_mv" $(RUNS)/droop_worst/spec/droop/tt_1v80_27c_step_at_*/post.log
 
-# tone records on transistors at each corner beside the model's records of the same length;
-# MODEL_RUN=FOLDER takes the model bench's runs from an earlier run in place of new ones, and
-# TONE_SAMPLES=512 makes a short record
+# tone records on transistors at each corner and tone phase, held against the model's records of
+# the same length without the noise estimate; MODEL_RUN=FOLDER takes the model bench's runs from an
+# earlier run in place of new ones, and TONE_SAMPLES=1024 makes a short record
 TONE_CORNERS ?= tt_1v80_27c ss_1v71_0c ff_1v89_100c
+TONE_PHASES ?= 0 90 180
 TONE_SAMPLES ?= 2048
-TONE_PHASE ?= 0
 MODEL_RUN ?=
 space := $(empty) $(empty)
 tone_corners := $(subst $(space),$(comma),$(strip $(TONE_CORNERS)))
+tone_phases := $(subst $(space),$(comma),$(strip $(TONE_PHASES)))
 
 run-tones: all
 	mkdir -p $(RUNS)
-	-$(SIM) tone --corner $(tone_corners) --at tone_samples=$(TONE_SAMPLES) --at tone_phase=$(TONE_PHASE) \
+	-$(SIM) tone --corner $(tone_corners) --at tone_samples=$(TONE_SAMPLES) --at tone_phase=$(tone_phases) \
 		--samples 0 -j $(RUN_JOBS) --out $(RUNS)/tones > $(RUNS)/tones.log 2>&1
 	$(if $(MODEL_RUN),,-$(SIM) model --corner $(tone_corners) --samples 0 -j $(RUN_JOBS) --out $(RUNS)/tone_models > $(RUNS)/tone_models.log 2>&1)
 	@for corner in $(TONE_CORNERS); do \

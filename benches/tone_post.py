@@ -1,4 +1,4 @@
-"""SNDR of the tone deck's bits, by the procedure that the model's tone records follow."""
+"""SQNR, third harmonic and half-band noise of the tone deck's bits, by the procedure that the model's tone records follow."""
 
 import os
 import sys
@@ -29,9 +29,8 @@ def band_edge(length):
     return edge
 
 
-def sndr_db(record):
-    """SNDR of a record holding one tone cycle: mean removed, Hann window, signal in bins 0 to 2,
-    noise in bins 3 to the band edge of OSR 64.
+def spectrum(record):
+    """Hann power spectrum of a record holding one tone cycle, up to the band edge of OSR 64.
 
     The tone must sit on bin 1, so bin 1 is the band's largest and bin 2 holds a quarter of
     its power.
@@ -48,13 +47,50 @@ def sndr_db(record):
     if not SIDE_SHARE[0] < share < SIDE_SHARE[1]:
         raise BenchError(f"bin 2 holds {share:.3f} of bin 1's power, so the tone is not on bin 1 "
                          f"under a Hann window")
+    return power[:edge + 1]
+
+
+def signal_power(power):
     # at bin 1 the tone's negative-frequency image falls into bin 0 as well, and the two add there
     # by the tone's phase (0 to 2.5 dB on the signal), so bin 0 is taken as bin 2's mirror
-    signal = power[1] + 2 * power[2]
-    noise = power[SIGNAL_BINS[-1] + 1:edge + 1].sum()
+    return power[1] + 2 * power[2]
+
+
+def halves(edge):
+    """The noise bins of the band's lower and upper half, 3 to 9 and 10 to 16 for 2048 samples."""
+    middle = edge // 2 + 1
+    return range(SIGNAL_BINS[-1] + 1, middle + 1), range(middle + 1, edge + 1)
+
+
+def sndr_db(record):
+    """SNDR of a record holding one tone cycle: mean removed, Hann window, signal in bins 0 to 2,
+    noise in bins 3 to the band edge of OSR 64."""
+    power = spectrum(record)
+    noise = power[SIGNAL_BINS[-1] + 1:].sum()
     if not noise > 0:
         raise BenchError("the record has no noise in its band")
-    return float(10 * np.log10(signal / noise))
+    return float(10 * np.log10(signal_power(power) / noise))
+
+
+def tone_figures(record):
+    """SNDR, the third harmonic (bin 3) against the tone's bin 1, and each half band's noise
+    against the signal, all in dB."""
+    power = spectrum(record)
+    signal = signal_power(power)
+    low, high = halves(len(power) - 1)
+    figures = {"sndr_db": sndr_db(record), "hd3_dbc": float(10 * np.log10(power[3] / power[1]))}
+    for name, bins in (("noise_low_dbc", low), ("noise_high_dbc", high)):
+        figures[name] = float(10 * np.log10(power[list(bins)].sum() / signal))
+    return figures
+
+
+def with_noise_db(sqnr, noise_uv, samples, amplitude=0.200):
+    """SQNR of a noiseless record with the in-band rail noise added in power, the record's noise
+    bins taking their share of the band as the model's white rail noise does."""
+    edge = band_edge(samples)
+    share = (edge - SIGNAL_BINS[-1]) / edge
+    noise = share * (1e-6 * noise_uv) ** 2 / (0.5 * amplitude ** 2)
+    return float(-10 * np.log10(10 ** (-sqnr / 10) + noise))
 
 
 def read_tone(folder):
@@ -83,14 +119,17 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         samples, frequency, phase = read_tone(folder)
-        result = sndr_db(transistor_record(folder, samples))
+        figures = tone_figures(transistor_record(folder, samples))
     except BenchError as error:
         print(f"tone_post: {error}", file=sys.stderr)
         return 1
     print(f"record_samples = {samples}")
     print(f"tone_khz = {frequency * 1e-3:.4f}")
     print(f"tone_phase_deg = {phase:.2f}")
-    print(f"sndr_db = {result:.3f}")
+    # ngspice's devices are silent in a transient, so the transistors' record holds no noise
+    print(f"sqnr_db = {figures['sndr_db']:.3f}")
+    for name in ("hd3_dbc", "noise_low_dbc", "noise_high_dbc"):
+        print(f"{name} = {figures[name]:.3f}")
     return 0
 
 

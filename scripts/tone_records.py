@@ -1,9 +1,12 @@
-"""Transistors' tone record beside model records of the same length, at one corner.
+"""Transistors' tone records at one corner beside model records of the same length.
 
-Usage: python3 scripts/tone_records.py TONE_RUN MODEL_RUN [--records N]
+Usage: python3 scripts/tone_records.py TONE_RUN [TONE_RUN ...] MODEL_RUN [--records N]
 
-TONE_RUN is a run folder of the tone bench (tone.txt, bits.txt), MODEL_RUN one of the
-model bench at the same corner (command.log with its block figures).
+Each TONE_RUN is a run folder of the tone bench (tone.txt, bits.txt), one a tone phase,
+and MODEL_RUN one of the model bench at the same corner (command.log with its block
+figures).  ngspice's devices are silent in a transient, so the transistors' records are
+held against the model's records without the noise estimate, and their SNDR is given as
+that SQNR with the estimate added.
 """
 
 import argparse
@@ -27,6 +30,7 @@ RECORDS = 8
 CENTRE = 1.80
 AMPLITUDE = 0.200
 SETTLE = 200e-9
+SPECTRUM_FIGURES = ("hd3_dbc", "noise_low_dbc", "noise_high_dbc")
 
 
 def model_record(loop, samples, phase_deg):
@@ -39,17 +43,27 @@ def model_record(loop, samples, phase_deg):
     return bits[settle:]
 
 
-def model_records(figures, samples, records=RECORDS):
-    """SNDR of records whose tone phase and noise seed both differ, with the .noise estimate."""
+def model_records(figures, samples, records=RECORDS, noise=True):
+    """Records whose tone phase differs, and with the .noise estimate their noise seed too."""
     if records < 1:
         raise BenchError(f"{records} model records")
-    loop = blocks.loop_from_figures({name: float(f"{value:.6g}") for name, value in figures.items()})
+    loop = blocks.loop_from_figures({name: float(f"{value:.6g}") for name, value in figures.items()}, noise=noise)
     results = []
     for record in range(records):
         phase = 360.0 * record / records
-        bits = model_record(loop.with_values(noise_seed=record + 1), samples, phase)
-        results.append(tone_post.sndr_db(bits))
+        results.append(model_record(loop.with_values(noise_seed=record + 1), samples, phase))
     return results
+
+
+def mean_spectrum(records):
+    """The model's spectrum figures from the records' power spectra, each over its own signal, averaged."""
+    spectra = [tone_post.spectrum(bits) for bits in records]
+    relative = np.mean([power / tone_post.signal_power(power) for power in spectra], axis=0)
+    on_bin = np.mean([power[1] / tone_post.signal_power(power) for power in spectra])
+    low, high = tone_post.halves(len(relative) - 1)
+    return {"hd3_dbc": float(10 * np.log10(relative[3] / on_bin)),
+            "noise_low_dbc": float(10 * np.log10(relative[list(low)].sum())),
+            "noise_high_dbc": float(10 * np.log10(relative[list(high)].sum()))}
 
 
 def model_figures(folder):
@@ -62,38 +76,83 @@ def model_figures(folder):
     return figures
 
 
-def table(transistors, model):
-    least, median, largest = min(model), float(np.median(model)), max(model)
-    inside = least <= transistors <= largest
-    lines = ["| Transistors (dB) | Model least (dB) | Model median (dB) | Model largest (dB) | Records | Within |",
-             "|---|---|---|---|---|---|",
-             f"| {transistors:.2f} | {least:.2f} | {median:.2f} | {largest:.2f} | {len(model)} | "
-             f"{'yes' if inside else 'no'} |"]
+def transistor_records(folders):
+    """Each tone run's phase and figures, in the order of their phases; all of one length."""
+    results = []
+    for folder in folders:
+        samples, _, phase = tone_post.read_tone(folder)
+        figures = tone_post.tone_figures(tone_post.transistor_record(folder, samples))
+        results.append((phase, samples, figures))
+    lengths = {samples for _, samples, _ in results}
+    if len(lengths) != 1:
+        raise BenchError(f"the tone runs hold records of {sorted(lengths)} samples, not of one length")
+    return sorted(results, key=lambda result: result[0]), lengths.pop()
+
+
+def spread(values):
+    return min(values), float(np.median(values)), max(values)
+
+
+def table(transistors, quiet, noisy, reference, noise_uv, samples):
+    """One row a transistor record, held against the noiseless model's spread and mean spectrum."""
+    least, _, largest = spread(quiet)
+    lines = ["| Tone phase (deg) | Transistors' SQNR (dB) | Within the noiseless model | "
+             "With the noise estimate (dB) | Third harmonic (dBc) | Lower half over the model (dB) | "
+             "Upper half over the model (dB) |",
+             "|---|---|---|---|---|---|---|"]
+    inside = 0
+    for phase, _, figures in transistors:
+        sqnr = figures["sndr_db"]
+        within = least <= sqnr <= largest
+        inside += within
+        lines.append(f"| {phase:.0f} | {sqnr:.2f} | {'yes' if within else 'no'} | "
+                     f"{tone_post.with_noise_db(sqnr, noise_uv, samples):.2f} | {figures['hd3_dbc']:.1f} | "
+                     f"{figures['noise_low_dbc'] - reference['noise_low_dbc']:+.1f} | "
+                     f"{figures['noise_high_dbc'] - reference['noise_high_dbc']:+.1f} |")
+    lines.append("")
+    lines.append("| Model, records of the same length | Least (dB) | Median (dB) | Largest (dB) | Records |")
+    lines.append("|---|---|---|---|---|")
+    for name, values in (("without the noise estimate (SQNR)", quiet), ("with the noise estimate (SNDR)", noisy)):
+        low, median, high = spread(values)
+        lines.append(f"| {name} | {low:.2f} | {median:.2f} | {high:.2f} | {len(values)} |")
+    lines.append("")
+    lines.append(f"noiseless model's mean spectrum: third harmonic {reference['hd3_dbc']:.1f} dBc, "
+                 f"lower half {reference['noise_low_dbc']:.1f} dBc, upper half {reference['noise_high_dbc']:.1f} dBc")
     return "\n".join(lines), inside
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("tone_run")
-    parser.add_argument("model_run")
+    parser.add_argument("runs", nargs="+", help="tone runs, then the model run")
     parser.add_argument("--records", type=int, default=RECORDS)
     options = parser.parse_args(arguments)
+    if len(options.runs) < 2:
+        parser.error("at least one tone run and the model run")
+    *tone_runs, model_run = options.runs
     try:
-        samples, _, phase = tone_post.read_tone(options.tone_run)
-        transistors = tone_post.sndr_db(tone_post.transistor_record(options.tone_run, samples))
-        model = model_records(model_figures(options.model_run), samples, options.records)
+        transistors, samples = transistor_records(tone_runs)
+        figures = model_figures(model_run)
+        if "noise_estimate_uv" not in figures:
+            raise BenchError(f"{model_run} prints no noise_estimate_uv")
+        quiet_records = model_records(figures, samples, options.records, noise=False)
+        quiet = [tone_post.sndr_db(bits) for bits in quiet_records]
+        noisy = [tone_post.sndr_db(bits) for bits in model_records(figures, samples, options.records)]
+        reference = mean_spectrum(quiet_records)
     except (BenchError, blocks.FigureError, kd1s.ModelError) as error:
         print(f"tone_records: {error}", file=sys.stderr)
         return 1
-    text, inside = table(transistors, model)
-    print(f"tone record of {samples} samples, transistors' tone at {phase:.1f} deg, "
-          f"{options.tone_run} beside {options.model_run}")
+    text, inside = table(transistors, quiet, noisy, reference, figures["noise_estimate_uv"], samples)
+    print(f"tone records of {samples} samples, {' '.join(tone_runs)} beside {model_run}")
     print(text)
-    print(f"transistor_sndr_db = {transistors:.3f}")
-    print(f"model_sndr_min_db = {min(model):.3f}")
-    print(f"model_sndr_median_db = {float(np.median(model)):.3f}")
-    print(f"model_sndr_max_db = {max(model):.3f}")
-    print(f"within_model = {int(inside)}")
+    sqnr = [result["sndr_db"] for _, _, result in transistors]
+    print(f"transistor_sqnr_min_db = {min(sqnr):.3f}")
+    print(f"transistor_sndr_min_db = {tone_post.with_noise_db(min(sqnr), figures['noise_estimate_uv'], samples):.3f}")
+    print(f"hd3_worst_dbc = {max(result['hd3_dbc'] for _, _, result in transistors):.3f}")
+    for name, values in (("model_sqnr", quiet), ("model_sndr", noisy)):
+        for word, value in zip(("min", "median", "max"), spread(values)):
+            print(f"{name}_{word}_db = {value:.3f}")
+    print(f"model_hd3_dbc = {reference['hd3_dbc']:.3f}")
+    print(f"within_model = {inside} of {len(transistors)}")
     return 0
 
 

@@ -105,8 +105,9 @@ def test_post_script_reads_the_bits_in_sampling_order(tmp_path):
     assert code == 0
     assert figures["record_samples"] == 2048
     assert figures["tone_khz"] == pytest.approx(97.656, abs=1e-3)
-    assert figures["sndr_db"] == pytest.approx(tone_post.sndr_db(bits), abs=1e-3)
-    assert figures["sndr_db"] > 40
+    assert figures["sqnr_db"] == pytest.approx(tone_post.sndr_db(bits), abs=1e-3)
+    assert figures["sqnr_db"] > 40
+    assert figures["hd3_dbc"] == pytest.approx(tone_post.tone_figures(bits)["hd3_dbc"], abs=1e-3)
 
 
 def test_post_script_with_a_tone_off_its_record_fails(tmp_path):
@@ -138,17 +139,74 @@ def test_garbled_bits_fail(tmp_path):
 
 
 def test_model_records_differ_in_phase_and_seed():
-    results = tone_records.model_records(FIGURES, 2048, records=8)
+    records = tone_records.model_records(FIGURES, 2048, records=8)
+    results = [tone_post.sndr_db(bits) for bits in records]
     assert len(results) == 8 and len(set(results)) == 8
     assert all(45 < result < 75 for result in results)
 
 
-@pytest.mark.parametrize("model", [[55.0, 58.0, 61.0], [61.0, 58.0, 55.0]])
-def test_table_says_whether_the_transistors_fall_within(model):
-    text, inside = tone_records.table(57.0, model)
-    assert inside and "| 57.00 | 55.00 | 58.00 | 61.00 | 3 | yes |" in text
-    assert not tone_records.table(54.9, model)[1]
-    assert not tone_records.table(61.1, model)[1]
+def test_noiseless_model_records_leave_the_noise_estimate_out():
+    louder = {**FIGURES, "noise_estimate_uv": 4 * FIGURES["noise_estimate_uv"]}
+    for noise, same in ((False, True), (True, False)):
+        records = [tone_records.model_records(figures, 2048, records=2, noise=noise) for figures in (FIGURES, louder)]
+        assert all(np.array_equal(first, second) for first, second in zip(*records)) == same
+
+
+@pytest.mark.parametrize("level", [-60.0, -70.0])
+def test_third_harmonic_is_read_against_the_tone(level):
+    samples = 2048
+    n = np.arange(samples)
+    third = AMPLITUDE * 10 ** (level / 20) * np.sin(2 * np.pi * 3 * n / samples + 0.4)
+    figures = tone_post.tone_figures(tone(samples) + third + noise_for(110.0, samples))
+    assert figures["hd3_dbc"] == pytest.approx(level, abs=0.3)
+    # a harmonic alone in the lower half leaves the upper half at the white floor, about 0.5 dB below the lower
+    assert figures["noise_low_dbc"] > figures["noise_high_dbc"] + 5
+
+
+def test_halves_split_the_band_at_its_middle():
+    low, high = tone_post.halves(16)
+    assert list(low) == list(range(3, 10)) and list(high) == list(range(10, 17))
+
+
+@pytest.mark.parametrize("sqnr, noise_uv, expected", [(60.0, 0.0, 60.0), (60.0, 150.0, 57.02), (70.0, 150.0, 59.65)])
+def test_noise_estimate_adds_in_power(sqnr, noise_uv, expected):
+    # 150 uV over 14 of 16 band bins against 20 mV^2 of tone is 9.84e-7 of it, 60.07 dB alone
+    assert tone_post.with_noise_db(sqnr, noise_uv, 2048) == pytest.approx(expected, abs=0.02)
+
+
+def test_transistor_records_are_ordered_by_phase_and_of_one_length(tmp_path):
+    folders = []
+    for phase in (180.0, 0.0, 90.0):
+        folder = tmp_path / f"phase{phase:.0f}"
+        folder.mkdir()
+        write_tone(folder, 2048, phase=phase)
+        write_bits(folder, first_order_bits(tone(2048, phase)))
+        folders.append(folder)
+    records, samples = tone_records.transistor_records(folders)
+    assert samples == 2048 and [phase for phase, _, _ in records] == [0.0, 90.0, 180.0]
+    short = tmp_path / "short"
+    short.mkdir()
+    write_tone(short, 1024)
+    write_bits(short, first_order_bits(tone(1024)))
+    with pytest.raises(BenchError, match="one length"):
+        tone_records.transistor_records(folders + [short])
+
+
+def spectrum_figures(sqnr):
+    return {"sndr_db": sqnr, "hd3_dbc": -70.0, "noise_low_dbc": -65.0, "noise_high_dbc": -60.0}
+
+
+@pytest.mark.parametrize("quiet", [[55.0, 58.0, 61.0], [61.0, 58.0, 55.0]])
+def test_table_counts_the_records_within_the_noiseless_model(quiet):
+    reference = {"hd3_dbc": -80.0, "noise_low_dbc": -68.0, "noise_high_dbc": -62.0}
+    transistors = [(0.0, 2048, spectrum_figures(57.0)), (90.0, 2048, spectrum_figures(54.9)),
+                   (180.0, 2048, spectrum_figures(61.1))]
+    text, inside = tone_records.table(transistors, quiet, [50.0, 52.0, 54.0], reference, 0.0, 2048)
+    assert inside == 1
+    assert "| 0 | 57.00 | yes | 57.00 | -70.0 | +3.0 | +2.0 |" in text
+    assert "| 90 | 54.90 | no |" in text and "| 180 | 61.10 | no |" in text
+    assert "| without the noise estimate (SQNR) | 55.00 | 58.00 | 61.00 | 3 |" in text
+    assert "| with the noise estimate (SNDR) | 50.00 | 52.00 | 54.00 | 3 |" in text
 
 
 def test_records_without_a_model_run_fail(tmp_path):
