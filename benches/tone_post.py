@@ -100,7 +100,8 @@ def read_tone(folder):
     if samples != int(samples) or samples < 2 * OSR:
         raise BenchError(f"tone.txt gives a record of {samples:g} samples")
     cycles = printed["tone_frequency_hz"] * samples * PERIOD
-    if abs(cycles - 1) > 1e-6:
+    # ngspice passes the frequency on in six digits, 195312 Hz for a record of 1024 samples
+    if abs(cycles - 1) > 1e-5:
         raise BenchError(f"the deck's tone makes {cycles:.4f} cycles in its record, not one")
     return int(samples), printed["tone_frequency_hz"], printed["tone_phase_deg"]
 

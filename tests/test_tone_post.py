@@ -117,6 +117,14 @@ def test_post_script_with_a_tone_off_its_record_fails(tmp_path):
     assert run_post("tone_post.py", tmp_path)[0] != 0
 
 
+def test_post_script_takes_the_frequency_in_six_digits(tmp_path):
+    bits = first_order_bits(tone(1024))
+    write_tone(tmp_path, 1024, frequency=195312.0)
+    write_bits(tmp_path, bits)
+    code, figures = run_post("tone_post.py", tmp_path)
+    assert code == 0 and figures["record_samples"] == 1024
+
+
 def test_post_script_with_a_short_record_fails(tmp_path):
     write_tone(tmp_path, 2048)
     write_bits(tmp_path, first_order_bits(tone(2048))[:2000])
