@@ -354,8 +354,9 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit f6bf0ba, except
-where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit f6bf0ba, which
+the whole run of c7fc7ab gave again to the printed digit, except where its row names another
+run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
 
@@ -735,10 +736,48 @@ The model's SNDR is 60.85, 60.56 and 60.01 dB at tt, ss and ff, so the project's
 60 dB is met, by 0.01 dB at ff. Over the ten mismatch samples at tt it reads 58.79 to
 60.57 dB, six samples below the margin; the figure moves by a few tenths of a dB with small
 changes of the block figures (Margin and budget attempts, SNDR over mismatch samples). The
-stretch of 62 dB is not reached at any corner. The SNDR rows are judged on the model. On
-transistors, one 2048-sample tone record a corner (Project runs, Tone records) read 61.16,
-61.76 and 62.36 dB at tt, ss and ff, within the model's spread over eight records of the
-same length at tt and ss and 0.04 dB above its largest record at ff.
+stretch of 62 dB is not reached at any corner.
+
+The SNDR rows are judged on the model. On transistors, 2048-sample tone records carry no
+device noise, so each is held against the model's records of the same length without the
+noise estimate, and its SNDR is that SQNR with the corner's .noise estimate added. On the
+cells of this datasheet, three records a corner at 0, 90 and 180 degrees of tone phase
+(``make run-tones``, Project runs, Tone records) read as follows.
+
+.. list-table:: Tone records on transistors beside the model
+   :header-rows: 1
+
+   * - Corner
+     - SQNR at 0 / 90 / 180 degrees (dB)
+     - SNDR with the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Model SQNR, least to largest of 8 (dB)
+     - Model SNDR, least to largest of 8 (dB)
+   * - tt_1v80_27c
+     - 61.16 / 58.10 / 57.45
+     - 60.44 / 57.73 / 57.13
+     - -67.2 / -70.8 / -64.5
+     - 60.93 to 65.47
+     - 59.29 to 64.42
+   * - ss_1v71_0c
+     - 61.76 / 63.16 / 62.09
+     - 60.98 / 62.13 / 61.26
+     - -75.8 / -70.8 / -70.0
+     - 60.49 to 66.49
+     - 58.00 to 63.83
+   * - ff_1v89_100c
+     - 62.36 / 60.67 / 59.71
+     - 61.21 / 59.86 / 59.05
+     - -65.9 / -82.3 / -63.9
+     - 55.05 to 62.93
+     - 56.77 to 62.32
+
+At ss and ff every record lies within the model's spread. At tt two of the three fall below
+it and, with the noise estimate, below the specification's 58 dB, while the model reads
+60.85 dB. The transistors carry a third harmonic of -63.9 to -75.8 dBc in eight records,
+against the noiseless model's mean of -84.0 to -88.8 dBc. It comes from OTA1's input, which
+steps about 50 mV at every window edge, and the model, whose amplifiers are linear fits,
+does not carry it, so at tt the model's SNDR reads above the transistors'.
 
 The noise estimate is 63.5 uV at ff against the project's budget of 60 uV, from OTA1's
 pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 uV at ff in

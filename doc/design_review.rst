@@ -622,5 +622,8 @@ without the noise estimate.
      - The transistors' records held against the model's records without the noise estimate,
        the SNDR stated as that SQNR with the estimate added, and the third harmonic found on
        shorter tone decks and removed at its source or carried in the model.
-     - Open. make run-tones still compares against the model's records with the estimate,
-       and no change has been made for it.
+     - Partly fixed. make run-tones holds each record against the model's records without
+       the estimate and gives its SNDR as that SQNR with the estimate added (Project runs,
+       Tone records, at three phases a corner on the cells of c7fc7ab). The harmonic comes
+       from OTA1's input, which steps about 50 mV at every window edge, and is not removed
+       or carried in the model (Tone record attempts), so it stays open as tone_records.

@@ -217,6 +217,16 @@ Start from a railed state
    converted normally. The transient benches now start both integrator outputs and S at
    VCM with .ic, as after a reset, so 400 ns of settling is enough.
 
+Third harmonic at the summing node
+   Tone records on transistors carried a third harmonic of -64.5 to -70.8 dBc at tt that
+   the model's records, at -80 to -97 dBc, lack. OTA1 returns each window's current through
+   C1, so its input takes S about 50 mV from VCM at every window edge, where its transfer
+   is 6 to 18 % from linear. S's mean over a sample then follows the signal, and every
+   resistor at S passes that on to the band at about 5.9 times. A linear stand-in for OTA1
+   removed S's part, while ideal references, C1's and C2's banks without switches and a
+   buffer before the comparators did not. It is not fixed: OTA1 at twice its gm lowered
+   S's part by 6 to 9 dB but took pm1 at ss to 53 degrees (Tone record attempts).
+
 Comparator and feedback paths
 -----------------------------
 
@@ -444,6 +454,12 @@ Tone record at bin 1
    SNDR by 0 to 2.5 dB with the phase alone (-0.79 dB at 0 degrees, +1.76 dB at 90 degrees
    on the model's records at tt). The tone post script takes bin 0 as the mirror of bin 2,
    so the figure no longer depends on the phase.
+
+Tone frequency in six digits
+   ngspice passes a deck's parameters on in six digits, so a 1024-sample record's tone
+   read 195312 Hz in place of 195312.5 Hz and the tone post script, which wanted one cycle
+   within 1e-6, refused every short record. It now takes one cycle within 1e-5, about 0.004
+   degrees of phase over a record.
 
 Parameters of command benches
    tuned.py wrote a row's parameters ahead of the deck's own .param lines, and ngspice keeps

@@ -39,8 +39,9 @@ folder under build/runs/.
        worst of 40 (R52)
      - build/runs/droop_worst.log
    * - ``make run-tones``
-     - the 2048-sample tone record on transistors at each corner beside eight model records of
-       the same length (R55), about 50 CPU-minutes a corner
+     - 2048-sample tone records on transistors at each corner and at each phase of TONE_PHASES
+       (0, 90 and 180 degrees), beside eight model records of the same length with and without
+       the noise estimate (R55, R62), 27 to 55 CPU-minutes a record
      - printed table
    * - ``make project-runs``
      - all of the above
@@ -624,40 +625,141 @@ steps of ``make run-droop-worst``, run one after the other by hand.
 Tone records
 ------------
 
-``make run-tones RUN_JOBS=3 MODEL_RUN=DIR``, DIR being build/signoff/core_droop of that whole
-run's clone, on the cells of 59461c9 (the comparator drawn as a mirror image), in a clone of 39be85b, whose cells are
-the same, with the model bench's runs of the whole run of 59461c9 at the three corners. Each
-corner's transistor record is a copy of the dc_track deck with the rail a 200 mV-peak sine of
-97.66 kHz about 1.80 V, starting at 0 degrees, at the code that its own tuner deck finds,
-2048 samples after 203.5 ns of settling, and took 54 to 57 minutes of analysis each, with
-the last three minutes of that whole run and six short deck copies beside them at first. The eight model records of each corner are of the same length and procedure
-(Hann window, signal bins 0 to 2 with bin 0 taken as bin 2's mirror, noise bins 3 to 16),
-with the tone's phase and the noise draw differing between records.
+The two steps of ``make run-tones`` (the tone bench at every corner and at 0, 90 and 180
+degrees of tone phase, then the model bench at every corner with ``--samples 0``) were run
+by hand on the cells of c7fc7ab, which are those of 326446b, and ``scripts/tone_records.py``
+read each corner. Each transistor record is a copy of the dc_track deck with the rail a
+200 mV-peak sine of 97.66 kHz about 1.80 V, at the code that its own tuner deck finds, 2048
+samples after 203.5 ns of settling, and took 25 to 28 CPU-minutes with the machine busy. The
+model's eight records of each corner are of the same length and procedure (Hann window,
+signal bins 0 to 2 with bin 0 taken as bin 2's mirror, noise bins 3 to 16), with the tone's
+phase differing between records, once without the noise estimate and once with it and a
+noise draw of its own. ngspice's devices are silent in a transient, so the transistors'
+figure is an SQNR, held against the noiseless model's spread, and the SNDR beside it is that
+SQNR with the corner's .noise estimate added in power over the noise bins. The third
+harmonic is bin 3 against bin 1, and each half of the band (bins 3 to 9 and 10 to 16) is
+given against the noiseless model's mean spectrum.
 
-.. list-table:: SNDR of 2048-sample tone records
+.. list-table:: Transistors' 2048-sample tone records
    :header-rows: 1
 
    * - Corner
-     - Transistors (dB)
-     - Model, least, median and largest of 8 (dB)
-     - Within the model's spread
+     - Phase (deg)
+     - SQNR (dB)
+     - With the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Lower half over the model (dB)
+     - Upper half over the model (dB)
+     - Within the noiseless model
    * - tt_1v80_27c
+     - 0
      - 61.16
-     - 59.29, 61.21, 64.42
+     - 60.44
+     - -67.2
+     - +7.6
+     - -0.7
+     - yes
+   * - tt_1v80_27c
+     - 90
+     - 58.10
+     - 57.73
+     - -70.8
+     - +6.0
+     - +4.7
+     - no
+   * - tt_1v80_27c
+     - 180
+     - 57.45
+     - 57.13
+     - -64.5
+     - +8.7
+     - +4.7
+     - no
+   * - ss_1v71_0c
+     - 0
+     - 61.76
+     - 60.98
+     - -75.8
+     - +1.1
+     - +0.9
      - yes
    * - ss_1v71_0c
-     - 61.76
-     - 58.00, 60.68, 63.83
+     - 90
+     - 63.16
+     - 62.13
+     - -70.8
+     - +1.3
+     - -0.7
+     - yes
+   * - ss_1v71_0c
+     - 180
+     - 62.09
+     - 61.26
+     - -70.0
+     - +4.6
+     - -0.2
      - yes
    * - ff_1v89_100c
+     - 0
      - 62.36
-     - 56.77, 59.83, 62.32
-     - no, 0.04 dB above the largest
+     - 61.21
+     - -65.9
+     - +6.3
+     - -7.4
+     - yes
+   * - ff_1v89_100c
+     - 90
+     - 60.67
+     - 59.86
+     - -82.3
+     - +0.5
+     - -2.5
+     - yes
+   * - ff_1v89_100c
+     - 180
+     - 59.71
+     - 59.05
+     - -63.9
+     - +6.6
+     - -2.8
+     - yes
 
-At tt and ss the transistors lie within their model's spread, and at ff 0.04 dB above the
-largest of the model's eight records. On the cells of cf82677, before the comparator was
-drawn as a mirror image, the same procedure read 60.67, 57.47 and 61.54 dB, with ss 1.2 dB
-below its model's least record and below the specification's 58 dB. One record a corner, at
-one phase, is what the run affords; the model's own records spread by 5.1 to 5.8 dB a
-corner.
+.. list-table:: The model's eight records of the same length
+   :header-rows: 1
+
+   * - Corner
+     - Without the noise estimate, least, median and largest (dB)
+     - With the noise estimate, least, median and largest (dB)
+     - Mean third harmonic, noiseless (dBc)
+   * - tt_1v80_27c
+     - 60.93, 63.59, 65.47
+     - 59.29, 61.21, 64.42
+     - -84.6
+   * - ss_1v71_0c
+     - 60.49, 62.65, 66.49
+     - 58.00, 60.68, 63.83
+     - -84.0
+   * - ff_1v89_100c
+     - 55.05, 60.04, 62.93
+     - 56.77, 59.83, 62.32
+     - -88.8
+
+Seven of the nine records lie within the noiseless model's spread, and the two at tt that
+do not read 58.10 and 57.45 dB against its least of 60.93 dB, 57.73 and 57.13 dB with the
+noise estimate, below the specification's 58 dB. The third harmonic stands at -63.9 to
+-75.8 dBc in eight of the nine records, against the noiseless model's mean of -84.0 to
+-88.8 dBc and the target of -80, and at -82.3 dBc only at ff at 90 degrees. The lower half
+of the band carries 6.0 to 8.7 dB more than the model at tt, and 6.3 and 6.6 dB more at ff
+at 0 and 180 degrees, a fifth to three quarters of it in bin 3.
+At ff the model's own shaped noise is largest in the upper half, where the transistors
+carry 2.5 to 7.4 dB less, so their totals stay within its spread. The harmonic comes from
+OTA1's input at the window edges (Design failures, Third harmonic at the summing node), and
+the attempts to remove it are in Tone record attempts.
+
+Before this, one record a corner at 0 degrees was held against the model's records with the
+noise estimate (cells of 59461c9, 61.16, 61.76 and 62.36 dB at tt, ss and ff), which is not
+like for like, because a transistor loop with more quantization noise than its model can
+still read inside a spread that the noise estimate widens (design review R62). On the cells
+of cf82677, before the comparator was drawn as a mirror image, that procedure read 60.67,
+57.47 and 61.54 dB.
 

@@ -1,0 +1,142 @@
+Tone record attempts
+====================
+
+On transistors the modulator's tone records carry a third harmonic that the model lacks.
+The target is a third harmonic of at most -80 dBc on the full 2048-sample record at every
+corner and tone phase recorded, and every transistor record within the spread of the
+model's records without the noise estimate. The records are made by ``make run-tones``
+(Project runs, Tone records). Every figure below is from the transistors with the
+extracted quantizer, at tt_1v80_27c unless stated, or from the model where it says so.
+
+Diagnosis
+---------
+
+The diagnosis used short records of 1024 samples, one cycle of 195.3 kHz, which put the
+third harmonic on bin 3 of a band that ends at bin 8 (``signoff sim signoff/core_droop.toml
+tone --at tone_samples=1024 --at tone_phase=90,180``), on copies of the cells of c7fc7ab in
+work trees, each candidate taken out alone. A candidate was taken out with an ideal element
+where that was the quickest way to see it, so that none of these copies is a design.
+
+One 1024-sample record scatters widely. The model's records without the noise estimate put
+bin 3 anywhere from -70 to -84 dBc over eight phases, and two runs of the same cells, one
+with current meters added at the quantizer's pins, read -65.2 and -68.4 dBc at 180 degrees.
+So each run was also read at the summing node S. S averaged over each sample period, its
+bin 3 taken against the rail's bin 1 and scaled by Rin times the conductance at S (5.93),
+is the third harmonic that S's own motion puts into the band. On today's cells with the
+meters this predicts -68.2 dBc where that run's bits read -68.4 dBc.
+
+.. list-table:: Third harmonic of 1024-sample records at tt, phases 90 and 180 degrees
+   :header-rows: 1
+
+   * - Copy
+     - Bits, bin 3 (dBc)
+     - S's part, bin 3 (dBc)
+   * - today's cells
+     - -64.2, -65.2
+     - -68.2 at 180, with the meters
+   * - VCM, VREFP, VREFN and the rail driven with no source resistance
+     - -71.9, -71.2
+     -
+   * - VCM alone with no source resistance
+     - -71.7, -68.6
+     -
+   * - C1's bank as its on units at code 13 tied from S to mid, no switches
+     - -80.3, -70.8
+     - -67.9 at 180
+   * - C1's bank with its on units tied straight and its off units as drawn
+     - -63.6, -63.8
+     -
+   * - C1's bank with its off units left out and its on switches kept
+     - -70.5, -66.8
+     - -69.3 at 180
+   * - C2's bank as its 13 on units tied from S2 to mid
+     - -69.3, -71.4
+     -
+   * - comparators fed from out2 through an ideal unity buffer, so no kickback reaches out2
+     - -70.1, -65.5
+     -
+   * - OTA2 as a linear amplifier of its own fitted response, 40 dB more gain
+     - -69.2, -67.8
+     - -69.6, -69.4
+   * - OTA1 likewise
+     - -79.4, -68.0
+     - -88.2, -84.4
+   * - OTA1 as an ideal controlled source of gain 1e5
+     - -72.3, -80.0
+     - below -110
+
+C1's off units do not take part at tt: their bottom plates sit 292.5 mV below S, at the
+native switch's conduction edge, and move by about 20 uV over a record, and mid stays
+between 0.74 and 1.07 V, where an on switch's resistance moves by about 17 %. Only a linear
+or ideal OTA1 removes S's part. Its bits still read -68.0 dBc at 180 degrees, which
+is either a second, smaller contribution that does not pass through S's voltage or the
+record's own scatter. On 2048-sample records, where the model's single records put bin 3 at
+-80 to -97 dBc, the ideal references and rail read -68.5 and -70.0 dBc and C1's bank without
+switches -74.1 and -66.6 dBc, against -70.8 and -64.5 dBc for today's cells, so neither is
+the mechanism.
+
+The windows were ruled out apart. Long forced-bit decks with a pseudo-random pattern at
+1.80 and 1.60 V, with a meter into S, gave each window's charge against its neighbours'
+bits. Its nonlinear terms are at most 4.6e-5 of a window's charge, and the held far ends
+follow S by about 2.1 % with at most 4e-5 more. On the model's bits of a 2048-sample tone
+this dependence gives bin 3 at -92.8 dBc, 20 dB below the transistors.
+
+Mechanism
+---------
+
+OTA1 returns each window's current (about 51 uA) through C1, and at every window edge its
+input takes S from about -44 to +52 mV about VCM before the loop recovers. OTA1's static
+transfer is already 6 % from linear at 40 mV and 18 % at 50 mV, where one of its cascodes
+cuts off near 165 uA. S's mean over a sample therefore carries a part that follows the
+signal, 55 to 58 uV times u squared and 11 to 20 uV times u cubed with u the rail's
+distance from 1.80 V over 0.2 V, about 30 dB above the model's S at the tone's harmonics.
+Every resistor at S passes it on, so it reaches the band as Rin times S's conductance, about
+5.9 times S's error. OTA1's static curve alone, applied on a linear OTA1's waveform, gives
+-71.0 dBc at 180 degrees, and a part of about the same size is dynamic and has not been
+tied to a device. out1 (0.65 to 1.15 V, where OTA1's gain is 66 to 69 dB) and out2 (0.83 to
+1.00 V) stay well inside their amplifiers' ranges, so gain compression at the outputs is not
+the cause. The model's amplifiers are linear fits, so the model has none of it.
+
+Attempt 1
+---------
+
+OTA1's output branch at twice its current, 160 uA a side, with its cascodes and mirror
+sinks twice as wide at the same current density and its top sources widened to 394 um for
+the extra current, so that the branch carries the window current's steps with more
+margin. Two pairs of 1024-sample records, in two work trees, read -64.0 and -63.8 dBc and
+-67.2 and -65.5 dBc at 90 and 180 degrees, and S's part fell only from -68.2 to -70 to
+-72 dBc. Not kept.
+
+Attempt 2
+---------
+
+OTA1 at twice its current in the same 90 um pair, with the tail, top sources, cascodes and
+mirror sinks twice as wide. The phase margins stay met, pm1 at 65.2, 60.9 and 81.9 degrees at tt, ss and ff
+(loop bench). The records read -73.1 and -71.5 dBc, and S's part -71.1 and -70.1 dBc, about
+2 dB better than today's cells and inside one record's scatter. Not kept.
+
+Attempt 3
+---------
+
+OTA1 at twice its current and width, 8.0 mS against 4.0 mS, the pair at 180 um and the tail,
+top sources, cascodes and mirror sinks doubled, so that S's step at each window edge halves.
+The records read -67.9 and -76.0 dBc and S's part -76.9 and -74.4 dBc. The noise estimate
+falls to 49.1, 48.3 and 54.3 uV at tt, ss and ff and OTA1's offset sigma to 0.913 mV over 30
+samples, at about 1.4 mW more. The larger pair's capacitance at S takes pm1 to 56.85 degrees
+at tt and 53.05 degrees at ss, below the specification's 55, and a 135 um pair at the same
+current reads 56.2 degrees at ss and 54.8 degrees at code 31. Not kept, because pm1 fails at
+ss and S's part is still above -80 dBc. The model bench and the rows that follow the
+amplifier's response were not run on it, and an earlier trial of OTA1 at twice the pair's gm
+in the fixed loop took the model's SNDR at ss to 57.49 dB (Margin and budget attempts), so
+this lever needs the loop's zeros chosen again with it.
+
+A faster mirror (sinks at l 2) read -68.6 dBc at 180 degrees with S's part at -70.7 dBc.
+
+State
+-----
+
+The third harmonic is not removed and the model does not carry it, so tone_records stays in
+signoff/pending with the figures of Project runs, Tone records. The levers left are a larger
+OTA1 transconductance with pm1 recovered at ss and the zeros chosen again on the model, and
+a smaller step at S at each window edge. Records of ss and ff, of phase 0 and of 2048 samples
+for attempts 1 to 3 were not run.

@@ -49,9 +49,10 @@ tolerance).
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit f6bf0ba
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit c7fc7ab
 with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
-signoff/quantizer.toml. The quantizer is simulated from its extracted layout (Magic,
+signoff/quantizer.toml and gave every figure of the whole run of f6bf0ba, whose cells and
+benches it keeps, to its printed digit. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
 generator and tuner from their schematics with junction areas and estimated wire loads.
 Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
@@ -128,12 +129,29 @@ droop step (datasheet, Decimator ratios). At tt it reads 46.73, 60.85 and 69.80 
 step's edge starts (droop bench, shown in the plot below), and the model's worst of eight
 step phases is 297.5 ns at ratio 16.
 
-The SNDR rows are judged on the model. On transistors, one 2048-sample tone record a corner
-(`make run-tones` on the cells of 59461c9, Project runs, Tone records) read 61.16 dB at tt
-and 61.76 dB at ss, within the spread of the model's eight records of the same length, and
-62.36 dB at ff, 0.04 dB above the largest of them. Those model records carry the .noise
-estimate and the transistors' carry none, so the comparison is not like for like (design
-review R62, pending as tone_records).
+The SNDR rows are judged on the model. `make run-tones` holds 2048-sample tone records on
+transistors, at 0, 90 and 180 degrees of tone phase a corner, against the model's eight
+records of the same length without the noise estimate, because ngspice's devices are silent
+in a transient, and gives each record's SNDR as that SQNR with the corner's .noise estimate
+added. Its two steps were run by hand on the cells of c7fc7ab, which are those of the whole run
+above (Project runs, Tone records):
+
+| Corner | Transistors' SQNR at 0 / 90 / 180 degrees (dB) | With the noise estimate (dB) | Third harmonic (dBc) | Model without the noise estimate, least / median / largest (dB) | Model with it (dB) |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 61.16 / 58.10 / 57.45 | 60.44 / 57.73 / 57.13 | -67.2 / -70.8 / -64.5 | 60.93 / 63.59 / 65.47 | 59.29 / 61.21 / 64.42 |
+| ss_1v71_0c | 61.76 / 63.16 / 62.09 | 60.98 / 62.13 / 61.26 | -75.8 / -70.8 / -70.0 | 60.49 / 62.65 / 66.49 | 58.00 / 60.68 / 63.83 |
+| ff_1v89_100c | 62.36 / 60.67 / 59.71 | 61.21 / 59.86 / 59.05 | -65.9 / -82.3 / -63.9 | 55.05 / 60.04 / 62.93 | 56.77 / 59.83 / 62.32 |
+
+Seven of the nine records lie within the noiseless model's spread. The records at tt at 90
+and 180 degrees fall below it, and with the noise estimate they read 57.73 and 57.13 dB,
+below the specification's 58 dB, where the model reads 60.85 dB. Their third harmonic of
+-63.9 to -75.8 dBc in eight records, against the noiseless model's -84.0 to -88.8 dBc,
+comes from OTA1: its input steps about 50 mV at every window edge to return the window's
+current through C1, so that the summing node's mean over a sample follows the signal
+(Design failures, Third harmonic at the summing node). The harmonic is not removed and the
+model does not carry it, so the model's SNDR at tt reads above what the transistors give.
+It stays pending as tone_records, with three attempts in Tone record attempts (design review
+R62).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
@@ -158,6 +176,13 @@ cores, counting the run and every process under it, with nothing else running. T
 run of fd01047 took 356.3 CPU-minutes and 56.1 minutes for the same cells. The budget is
 150 CPU-minutes and 30 minutes (design review R57), so the row stays in signoff/pending as
 run_time.
+
+The whole run of c7fc7ab, which changes no bench that CI runs, exited 0 in the same way with
+492 tests passed and every planted fault caught. It took 166.9 CPU-minutes (165.4 user, 1.5
+system) and 35.5 minutes on 8 cores of an AMD EPYC, with tone records and diagnosis runs
+beside it for most of that time, so it is no figure to compare. It was not run beside the
+tree before it on one machine, nor held to two cores, and the table below stays that of
+f6bf0ba.
 
 The savings came from running each simulation once: dc_track runs 7 times in place of 16,
 core_droop has no windows bench, and dc_track's own runs take 140 samples. The model bench
