@@ -65,7 +65,10 @@ def halves(edge):
 def sndr_db(record):
     """SNDR of a record holding one tone cycle: mean removed, Hann window, signal in bins 0 to 2,
     noise in bins 3 to the band edge of OSR 64."""
-    power = spectrum(record)
+    return spectrum_sndr_db(spectrum(record))
+
+
+def spectrum_sndr_db(power):
     noise = power[SIGNAL_BINS[-1] + 1:].sum()
     if not noise > 0:
         raise BenchError("the record has no noise in its band")
@@ -78,7 +81,7 @@ def tone_figures(record):
     power = spectrum(record)
     signal = signal_power(power)
     low, high = halves(len(power) - 1)
-    figures = {"sndr_db": sndr_db(record), "hd3_dbc": float(10 * np.log10(power[3] / power[1]))}
+    figures = {"sndr_db": spectrum_sndr_db(power), "hd3_dbc": float(10 * np.log10(power[3] / power[1]))}
     for name, bins in (("noise_low_dbc", low), ("noise_high_dbc", high)):
         figures[name] = float(10 * np.log10(power[list(bins)].sum() / signal))
     return figures
