@@ -225,7 +225,8 @@ Third harmonic at the summing node
    resistor at S passes that on to the band at about 5.9 times. A linear stand-in for OTA1
    removed S's part, while ideal references, C1's and C2's banks without switches and a
    buffer before the comparators did not. It is not fixed: OTA1 at twice its gm lowered
-   S's part by 6 to 9 dB but took pm1 at ss to 53 degrees (Tone record attempts).
+   the harmonic at tt to -70.6 to -78.2 dBc but took pm1 at ss to 53 degrees (Tone record
+   attempts).
 
 Comparator and feedback paths
 -----------------------------

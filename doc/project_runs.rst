@@ -41,7 +41,7 @@ folder under build/runs/.
    * - ``make run-tones``
      - 2048-sample tone records on transistors at each corner and at each phase of TONE_PHASES
        (0, 90 and 180 degrees), beside eight model records of the same length with and without
-       the noise estimate (R55, R62), 27 to 55 CPU-minutes a record
+       the noise estimate (R55, R62), 25 to 28 CPU-minutes a record on an 8-core AMD EPYC
      - printed table
    * - ``make project-runs``
      - all of the above

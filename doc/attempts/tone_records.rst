@@ -125,10 +125,15 @@ falls to 49.1, 48.3 and 54.3 uV at tt, ss and ff and OTA1's offset sigma to 0.91
 samples, at about 1.4 mW more. The larger pair's capacitance at S takes pm1 to 56.85 degrees
 at tt and 53.05 degrees at ss, below the specification's 55, and a 135 um pair at the same
 current reads 56.2 degrees at ss and 54.8 degrees at code 31. Not kept, because pm1 fails at
-ss and S's part is still above -80 dBc. The model bench and the rows that follow the
-amplifier's response were not run on it, and an earlier trial of OTA1 at twice the pair's gm
-in the fixed loop took the model's SNDR at ss to 57.49 dB (Margin and budget attempts), so
-this lever needs the loop's zeros chosen again with it.
+ss and S's part is still above -80 dBc. On these cells the model bench at every corner
+(``--samples 0``) reads an SNDR of 60.28, 60.31 and 60.74 dB at tt, ss and ff against 60.85,
+60.56 and 60.01 dB today, with the noise estimate of 49.1, 48.3 and 54.3 uV, so the model
+holds the project's margin of 60 dB with the zeros as they are, unlike the earlier trial of
+OTA1 at twice the pair's gm in the fixed loop (57.49 dB at ss, Margin and budget attempts).
+Its 2048-sample records at tt read 59.05, 61.32 and 61.71 dB of SQNR at 0, 90 and 180
+degrees, all three within the spread of the noiseless model's records on the same cells
+(58.34 to 64.18 dB) and 58.70 to 61.08 dB with the noise estimate, with the third harmonic
+at -70.6, -72.9 and -78.2 dBc against -67.2, -70.8 and -64.5 dBc today. The agreement, dc_track, droop and mismatch runs were not made on it.
 
 A faster mirror (sinks at l 2) read -68.6 dBc at 180 degrees with S's part at -70.7 dBc.
 
@@ -136,7 +141,7 @@ State
 -----
 
 The third harmonic is not removed and the model does not carry it, so tone_records stays in
-signoff/pending with the figures of Project runs, Tone records. The levers left are a larger
-OTA1 transconductance with pm1 recovered at ss and the zeros chosen again on the model, and
-a smaller step at S at each window edge. Records of ss and ff, of phase 0 and of 2048 samples
+signoff/pending with the figures of Project runs, Tone records. The lever left is a larger
+OTA1 transconductance, as in attempt 3, with pm1 recovered at ss, beside a smaller step at S
+at each window edge. Records of ss and ff, of phase 0 and of 2048 samples
 for attempts 1 to 3 were not run.

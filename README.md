@@ -150,8 +150,10 @@ comes from OTA1: its input steps about 50 mV at every window edge to return the 
 current through C1, so that the summing node's mean over a sample follows the signal
 (Design failures, Third harmonic at the summing node). The harmonic is not removed and the
 model does not carry it, so the model's SNDR at tt reads above what the transistors give.
-It stays pending as tone_records, with three attempts in Tone record attempts (design review
-R62).
+OTA1 at twice its transconductance brought the tt records within the model's spread, with
+the harmonic at -70.6 to -78.2 dBc and the model's SNDR at 60.28 to 60.74 dB over the
+corners, but took pm1 at ss to 53.05 degrees, so it is not in the cells. The harmonic stays
+pending as tone_records, with three attempts in Tone record attempts (design review R62).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
@@ -177,12 +179,13 @@ run of fd01047 took 356.3 CPU-minutes and 56.1 minutes for the same cells. The b
 150 CPU-minutes and 30 minutes (design review R57), so the row stays in signoff/pending as
 run_time.
 
-The whole run of c7fc7ab, which changes no bench that CI runs, exited 0 in the same way with
-492 tests passed and every planted fault caught. It took 166.9 CPU-minutes (165.4 user, 1.5
-system) and 35.5 minutes on 8 cores of an AMD EPYC, with tone records and diagnosis runs
-beside it for most of that time, so it is no figure to compare. It was not run beside the
-tree before it on one machine, nor held to two cores, and the table below stays that of
-f6bf0ba.
+On the machine of this release, 8 cores of an AMD EPYC, the whole run of 7991dd8 on a clean
+clone with an empty HOME and nothing else running took 114.3 CPU-minutes (113.3 user, 1.1
+system) and 16.3 minutes. It exited 0 in the same way, with 492 tests passed, every planted
+fault caught and the 41 row figures of the whole run of c7fc7ab, which took 166.9
+CPU-minutes and 35.5 minutes there with tone records and diagnosis runs beside it. @TWO@
+Machines differ by more than the trees here, so run_time stays pending until the plan's
+two-core target is measured beside 326446b on its own levers.
 
 The savings came from running each simulation once: dc_track runs 7 times in place of 16,
 core_droop has no windows bench, and dc_track's own runs take 140 samples. The model bench
@@ -196,38 +199,38 @@ agreement 90): the whole run of 2241d71, with the benches of f6bf0ba, failed whe
 bench at ss waited past its 20 minutes. The attempts that saved nothing, one run that was
 stopped and that failed run are recorded in Run-time attempts and Design failures.
 
-The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of that
-run. A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum
-of its decks' own CPU times where a bench runs its decks side by side, and its span
-elsewhere, which leaves out the Python model's own time of about a minute a model run. The
-last two columns are copied from the README's table of the whole run of fd01047, whose
-decks ran one at a time, so that its minutes are close to its CPU-minutes.
+The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of the
+whole run of 7991dd8 on 8 cores. A run's minutes are the span of its folder's file times.
+Its CPU-minutes are the sum of its decks' own CPU times where a bench runs its decks side by
+side, and its span elsewhere, which leaves out the Python model's own time of about a
+minute a model run. The last two columns are copied from the README's table of the whole
+run of f6bf0ba, on a Xeon at 2.0 GHz, whose benches are the same.
 
-| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes | Runs, fd01047 | Minutes in all, fd01047 |
+| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes | Minutes in all, f6bf0ba | CPU-minutes, f6bf0ba |
 |---|---|---|---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 14.8 to 18.9 | 50.8 | 84.5 | 3 | 81.7 |
-| dc_track | core_droop | - | 7 | 5.4 to 6.5 | 40.6 | 39.3 | 16 | 111.6 |
-| droop | core_droop | - | 1 | 26.1 to 26.1 | 26.1 | 26.1 | 1 | 22.4 |
-| flow | core_droop | - | 1 | 6.3 to 6.3 | 6.3 | 6.3 | 1 | 4.5 |
-| logic | core_droop | - | 1 | 1.1 to 1.1 | 1.1 | 1.1 | 1 | 0.8 |
-| logic | core_droop | faults/comb_order/run | 1 | 1.1 to 1.1 | 1.1 | 1.1 | 1 | 0.7 |
-| loop | core_droop | - | 3 | 3.0 to 8.2 | 18.3 | 2.4 | 3 | 2.2 |
-| model | core_droop | - | 13 | 5.8 to 18.9 | 124.4 | 84.5 | 8 | 51.2 |
-| model | core_droop | faults/window_ring_length/run | 1 | 4.5 to 4.5 | 4.5 | 6.4 | 1 | 6.4 |
-| noise | core_droop | - | 3 | 0.3 to 7.6 | 8.4 | 0.8 | 3 | 0.6 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.3 | 0.3 | 30 | 0.3 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.3 | 0.3 | 30 | 0.2 |
-| tune | core_droop | - | 13 | 0.8 to 2.0 | 15.6 | 10.8 | 13 | 9.2 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.8 to 0.9 | 2.6 | 2.6 | 3 | 1.9 |
-| windows | quantizer | - | 3 | 7.6 to 19.1 | 36.1 | 11.1 | 3 | 10.9 |
-| windows | core_droop | - | - | - | - | - | 13 | 47.5 |
-| all |  |  | 113 |  | 336.7 | 277.8 | 130 | 352.3 |
+| agreement | core_droop | - | 3 | 4.5 to 8.5 | 18.0 | 30.0 | 50.8 | 84.5 |
+| dc_track | core_droop | - | 7 | 2.2 to 8.1 | 21.6 | 15.2 | 40.6 | 39.3 |
+| droop | core_droop | - | 1 | 9.9 to 9.9 | 9.9 | 9.9 | 26.1 | 26.1 |
+| flow | core_droop | - | 1 | 3.9 to 3.9 | 3.9 | 3.9 | 6.3 | 6.3 |
+| logic | core_droop | - | 1 | 0.5 to 0.5 | 0.5 | 0.5 | 1.1 | 1.1 |
+| logic | core_droop | faults/comb_order/run | 1 | 0.4 to 0.4 | 0.4 | 0.4 | 1.1 | 1.1 |
+| loop | core_droop | - | 3 | 0.4 to 1.1 | 2.5 | 1.1 | 18.3 | 2.4 |
+| model | core_droop | - | 13 | 1.8 to 7.0 | 44.9 | 30.2 | 124.4 | 84.5 |
+| model | core_droop | faults/window_ring_length/run | 1 | 1.4 to 1.4 | 1.4 | 1.9 | 4.5 | 6.4 |
+| noise | core_droop | - | 3 | 0.7 to 1.4 | 3.4 | 0.3 | 8.4 | 0.8 |
+| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 | 0.2 | 0.3 | 0.3 |
+| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.1 | 0.1 | 0.3 | 0.3 |
+| tune | core_droop | - | 13 | 0.4 to 0.8 | 6.5 | 5.0 | 15.6 | 10.8 |
+| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.3 to 0.4 | 1.1 | 1.1 | 2.6 | 2.6 |
+| windows | quantizer | - | 3 | 1.5 to 3.7 | 8.5 | 3.9 | 36.1 | 11.1 |
+| all | | | 113 | | 122.9 | 103.8 | 336.7 | 277.8 |
 
-The make targets outside CI took, on this machine: `make run-tones` 54 to 57 minutes of
-ngspice analysis a corner for the transistor records on the cells of 59461c9 (68 to 72
-minutes on those of cf82677, beside CI), and about 8 minutes a corner for the model bench
-where MODEL_RUN does not name one, and `make run-droop-worst` about 8 minutes for the model
-bench and 20 minutes of analysis for the droop deck on the cells of cf82677.
+On the AMD EPYC of the runs above, `make run-tones` took 25 to 28 CPU-minutes a transistor
+record on the cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
+57 minutes of analysis a record on the cells of 59461c9 and about 8 minutes a corner for
+the model bench where MODEL_RUN does not name one, and `make run-droop-worst` took about
+8 minutes for the model bench and 20 minutes of analysis for the droop deck on the cells of
+cf82677.
 
 ## Use
 
@@ -240,7 +243,8 @@ Both install the Python packages they need (pytest, matplotlib, gdstk) into buil
 `bash .ci/run` checks the machine's tools and calls `make check`. `make layout` draws the
 quantizer into build/layout/, and `make project-runs` repeats the project runs recorded
 in doc/, which are not part of CI. `make run-tones` records the 2048-sample tone on
-transistors at each corner beside eight model records of the same length, and
+transistors at each corner and at 0, 90 and 180 degrees of tone phase (TONE_PHASES) beside
+eight model records of the same length with and without the noise estimate, and
 `make run-droop-worst` runs the droop deck at the step time that the model finds worst. The datasheet's curves are drawn from the folders of a
 whole run by scripts/plot_datasheet.py, scripts/plot_droop.py and layout/plot_layout.py,
 with the command for each under its figure.
