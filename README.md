@@ -183,11 +183,14 @@ On the machine of this release, 8 cores of an AMD EPYC, the whole run of 7991dd8
 clone with an empty HOME and nothing else running took 114.3 CPU-minutes (113.3 user, 1.1
 system) and 16.3 minutes. It exited 0 in the same way, with 492 tests passed, every planted
 fault caught and the 41 row figures of the whole run of c7fc7ab, which took 166.9
-CPU-minutes and 35.5 minutes there with tone records and diagnosis runs beside it. Two
-whole runs held to two cores each, of 7991dd8 (`taskset -c 0,1`) and of 326446b
-(`taskset -c 2,3`), were started side by side on clean clones and had not ended when these
-figures were written. This machine is about 2.6 times as fast as the Xeon of f6bf0ba, so
-run_time stays pending with its figures from that machine.
+CPU-minutes and 35.5 minutes there with tone records and diagnosis runs beside it. Held to two
+cores each and run side by side on clean clones with empty HOMEs, 7991dd8 (`taskset -c 0,1`)
+took 161.7 CPU-minutes and 81.4 minutes and exited 0 in the same way, and 326446b
+(`taskset -c 2,3`) took 162.4 CPU-minutes and 81.7 minutes with the same benches. That
+run of 326446b ended SIGNOFF FAIL on its lock check alone, because the locked files now
+hold the eight-path variant's limits, which that tree lacks. This machine is about 2.6
+times as fast as the Xeon of f6bf0ba, so run_time stays pending with its figures from that
+machine.
 
 The savings came from running each simulation once: dc_track runs 7 times in place of 16,
 core_droop has no windows bench, and dc_track's own runs take 140 samples. The model bench
