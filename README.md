@@ -144,8 +144,8 @@ above (Project runs, Tone records):
 
 Seven of the nine records lie within the noiseless model's spread. The records at tt at 90
 and 180 degrees fall below it, and with the noise estimate they read 57.73 and 57.13 dB,
-below the specification's 58 dB, where the model reads 60.85 dB. Their third harmonic of
--63.9 to -75.8 dBc in eight records, against the noiseless model's -84.0 to -88.8 dBc,
+below the specification's 58 dB, where the model reads 60.85 dB. The third harmonic of
+-63.9 to -75.8 dBc in eight of the nine records, against the noiseless model's -84.0 to -88.8 dBc,
 comes from OTA1: its input steps about 50 mV at every window edge to return the window's
 current through C1, so that the summing node's mean over a sample follows the signal
 (Design failures, Third harmonic at the summing node). The harmonic is not removed and the
