@@ -15,8 +15,8 @@ LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer|comparator|fbpa
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
-# one lock file a core, shared by every bench of a run, less one core in eight for the decks that
-# signoff runs itself, so that a machine of two cores keeps both for the benches' decks
+# one lock file a core that the run may use (its affinity, so a run held by taskset counts its own),
+# less one core in eight for the decks that signoff runs itself, so that two cores stay two slots
 SLOTS = os.path.join(ROOT, "build", "deck_slots")
 SLOT_WAIT = 0.5
 
@@ -68,8 +68,7 @@ def take_slot(slots=SLOTS, count=None):
     the decks that signoff runs on its own, and every such run then takes more CPU time.
     A lock file is released by the system when its holder exits, so none is left held.
     """
-    cores = os.cpu_count() or 2
-    count = count or max(1, cores - cores // 8)
+    count = count or slot_count()
     os.makedirs(slots, exist_ok=True)
     while True:
         for index in range(count):
@@ -80,6 +79,11 @@ def take_slot(slots=SLOTS, count=None):
             except BlockingIOError:
                 handle.close()
         time.sleep(SLOT_WAIT)
+
+
+def slot_count():
+    cores = len(os.sched_getaffinity(0))
+    return max(1, cores - cores // 8)
 
 
 def start(folder, name):

@@ -136,20 +136,23 @@ def amplifier_figures(table, passives):
     return figures
 
 
-def model_figures(figures, record=None):
-    """SNDR with the noise estimate, SQNR without it, swings at x = 0.8 and DC errors.
+def sndr_figures(figures, record=None):
+    """SNDR with the noise estimate, three fixed noise draws averaged in power.
 
     The model takes the figures as printed, so that the same figures give the same
     SNDR wherever they are read back.
     """
-    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
-    result = {}
-    loop = blocks.loop_from_figures(figures)
-    # one run's figure moves by a few tenths of a dB with the noise draw, so three fixed draws are averaged in power
+    loop = blocks.loop_from_figures(printed(figures))
+    # one run's figure moves by a few tenths of a dB with the noise draw
     runs = [kd1s.tone_sndr(loop.with_values(noise_seed=seed), samples=SAMPLES, record=record)[0]
             for seed in NOISE_SEEDS]
-    result["sndr_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
-    quiet = blocks.loop_from_figures(figures, noise=False)
+    return {"sndr_db": -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))}
+
+
+def quiet_figures(figures):
+    """SQNR, swings at x = 0.8 and DC errors, on the model without its noise estimate."""
+    quiet = blocks.loop_from_figures(printed(figures), noise=False)
+    result = {}
     result["sqnr_db"], _, _ = kd1s.tone_sndr(quiet, samples=SAMPLES)
     _, out1, out2 = kd1s.simulate(quiet, SWING_RAIL, SWING_SAMPLES)
     result["out1_swing_v"] = max(abs(value) for value in out1)
@@ -157,6 +160,10 @@ def model_figures(figures, record=None):
     for rail in DC_RAILS:
         result[f"dc_error_{rail:.2f}_mv".replace(".", "v", 1)] = kd1s.dc_error_mv(quiet, rail)
     return result
+
+
+def printed(figures):
+    return {name: float(f"{value:.6g}") for name, value in figures.items()}
 
 
 def osr_figures(tones, frequency=100e3):
@@ -174,7 +181,7 @@ def osr_figures(tones, frequency=100e3):
 
 def word_noise_figures(figures, samples=WORD_SAMPLES, settle=WORD_SETTLE):
     """rms of the word about its mean at each ratio, in mV of rail, at 1.80 V with the noise estimate."""
-    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    figures = printed(figures)
     loop = blocks.loop_from_figures(figures).with_values(noise_seed=NOISE_SEEDS[0])
     bits, _, _ = kd1s.simulate(loop, WORD_RAIL, settle + samples)
     return word_noise(bits[settle:])
@@ -198,7 +205,7 @@ def latency_figures(figures):
     At ratio 8 the word's own noise is about 10 mV rms, so a ratio whose words never stay
     within 10 mV has no latency, and says so on stderr.
     """
-    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    figures = printed(figures)
     loop = blocks.loop_from_figures(figures).with_values(noise_seed=NOISE_SEEDS[0])
     result = {}
     for ratio in sinc3.RATIOS:
@@ -215,7 +222,7 @@ def droop_figures(figures, folder):
     The deck's words start at tuned, so its word phase comes from this bench's clock
     frame and its own tuner deck's count of clk50 cycles.
     """
-    figures = {name: float(f"{value:.6g}") for name, value in figures.items()}
+    figures = printed(figures)
     _, tuned_ns = bank_code.read_tune(os.path.join(folder, bank_code.TUNE_FOLDER, "tune.log"))
     origin, start = droop.deck_frame(1e-9 * figures["frame_start_ns"], DROOP_RELEASE, droop.tuner_cycles(tuned_ns))
     loop = blocks.loop_from_figures(figures)
@@ -225,13 +232,13 @@ def droop_figures(figures, folder):
 
 
 def main():
-    printed = set()
+    shown = set()
 
     def report(values):
         for name, value in values.items():
-            if name not in printed:
+            if name not in shown:
                 print(f"{name} = {value:.6g}", flush=True)
-                printed.add(name)
+                shown.add(name)
 
     try:
         folder, header, netlist = signoff_files()
@@ -239,19 +246,20 @@ def main():
                                     report)
         report(figures)
         tones = []
-        report(model_figures(figures, tones))
-        report(osr_figures(tones))
-        report(word_noise_figures(figures))
-        # the droop statistic is judged at the corners alone, so a mismatch sample leaves it out
+        report(sndr_figures(figures, tones))
+        # a mismatch sample's rows read the window figures and the SNDR alone
         if not decks.has_mismatch(header):
+            report(quiet_figures(figures))
+            report(osr_figures(tones))
+            report(word_noise_figures(figures))
             report(droop_figures(figures, folder))
             report(latency_figures(figures))
-        # the first noise draw's bits, for the datasheet's spectrum
-        np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
+            # the first noise draw's bits, for the datasheet's spectrum
+            np.savetxt(os.path.join(folder, "bits_model.txt"), tones[0], fmt="%d")
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, droop.DroopError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         # the windows deck's figures stand on their own, and every row of a figure not printed fails
-        return 0 if printed else 1
+        return 0 if shown else 1
     return 0
 
 

@@ -289,3 +289,33 @@ def test_a_deck_frees_its_slot_when_it_ends_before_it_is_reaped(tmp_path, monkey
         real(slots, count=1)
     running.kill()
     running.wait()
+
+
+@pytest.mark.parametrize("cores, slots", [(1, 1), (2, 2), (7, 7), (8, 7), (16, 14)])
+def test_deck_slots_follow_the_affinity(monkeypatch, cores, slots):
+    monkeypatch.setattr(decks.os, "sched_getaffinity", lambda pid: set(range(100, 100 + cores)))
+    monkeypatch.setattr(decks.os, "cpu_count", lambda: 64)
+    assert decks.slot_count() == slots
+
+
+def test_a_mismatch_sample_reads_its_rows_alone(monkeypatch, capsys):
+    figures = {"gap_ps": 219.9, "path_spread_pct": 0.07}
+    monkeypatch.setattr(model_bench, "signoff_files", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(model_bench.bank_code, "bench_code", lambda: 13)
+    monkeypatch.setattr(model_bench, "block_simulations", lambda *arguments: dict(figures))
+    monkeypatch.setattr(model_bench, "sndr_figures", lambda values, record: (record.append([0, 1]), {"sndr_db": 60.5})[1])
+    called = []
+    for name in ("quiet_figures", "osr_figures", "word_noise_figures", "latency_figures"):
+        monkeypatch.setattr(model_bench, name, lambda *arguments, name=name: (called.append(name), {name: 1.0})[1])
+    monkeypatch.setattr(model_bench, "droop_figures", lambda *arguments: (called.append("droop"), {"droop": 1.0})[1])
+    monkeypatch.setattr(model_bench.np, "savetxt", lambda *arguments, **keywords: called.append("bits"))
+
+    monkeypatch.setattr(model_bench.decks, "has_mismatch", lambda header: True)
+    assert model_bench.main() == 0
+    out = capsys.readouterr().out
+    assert "sndr_db = 60.5" in out and "path_spread_pct = 0.07" in out and called == []
+
+    # a corner computes every figure
+    monkeypatch.setattr(model_bench.decks, "has_mismatch", lambda header: False)
+    assert model_bench.main() == 0
+    assert called == ["quiet_figures", "osr_figures", "word_noise_figures", "droop", "latency_figures", "bits"]
