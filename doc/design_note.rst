@@ -333,11 +333,10 @@ starts its feedback on the falling edge of clk400 with R2 C1 = 2.0 T and R4 C2 =
 OSR 128 the noise estimate, not quantization, bounds the SNDR.
 
 These figures are from the model (``python3 model/eight_path.py --noise-uv
-77.535,74.346,89.006`` on the three corners' logs, its output in
-/tmp/eight/eight_run/final.log) with the block figures of the model bench,
-run with ``signoff sim --samples 0`` at each corner on the work tree of 02696c3 with the
-model's paths and period made loop parameters (run folders /tmp/eight/model_tt, model_ss
-and model_ff, extracted quantizer, amplifiers schematic). With the same block figures the
+77.535,74.346,89.006`` on the three corners' logs) with the block figures of the model
+bench, run as ``signoff sim signoff/core_droop.toml model --corner CORNER --samples 0`` at
+each corner on the work tree of 02696c3 with the model's paths and period made loop
+parameters (extracted quantizer, amplifiers schematic). With the same block figures the
 four-path model gives the same SNDR, SQNR, swings, DC errors, tone records and replay to
 the last digit as before that change.
 
@@ -349,9 +348,8 @@ area in today's counts, and OTA1 and OTA2 are today's cells at today's current. 
 1 are open to VREFN and VREFP. In the held scheme the other six far ends are held at VCM. In
 the dump scheme only path 7, whose dump follows the window before path 0's, is held and the
 other five float, as at any instant of a loop whose dump lasts one sample. The figures are
-.noise estimates, rail-referred from 10 kHz to 1.56 MHz (``signoff sim`` at each corner on
-the work tree of 02696c3 with these files, run folders /tmp/eight/noise8b_tt, noise8b_ss and noise8b_ff, extracted quantizer,
-amplifiers schematic).
+.noise estimates, rail-referred from 10 kHz to 1.56 MHz (``signoff sim signoff/core_droop.toml noise8 --corner CORNER`` at each corner on
+the work tree of 02696c3 with these files, extracted quantizer, amplifiers schematic).
 
 .. list-table::
    :header-rows: 1
@@ -395,8 +393,8 @@ simulation). That leaves 73.0 uV at ff against the specification's 100 uV.
 
 The VDDA current at the noise deck's operating point, comparators in reset, is 1.43 mA at
 tt (2.57 mW at 1.80 V), which is the amplifiers and their bias. The four-path modulator
-draws 3.23 mW at tt converting 2.10 V (dc_track, ``signoff sim`` at tt on the work tree
-of 5f99b83, run folder /tmp/eight/dc_tt, extracted quantizer). Twice the amplifiers' current and twice the rest
+draws 3.23 mW at tt converting 2.10 V (``signoff sim signoff/core_droop.toml dc_track --corner tt_1v80_27c --at vrail=2.10``
+on the work tree of 5f99b83, extracted quantizer). Twice the amplifiers' current and twice the rest
 (eight comparators and a counter at twice the rate) make about 6.5 mW at tt, an estimate
 within the specification's 7.5 mW.
 
@@ -434,7 +432,7 @@ its CPU-minutes a microsecond for 1.7 times the MOSFETs and twice the events, an
      - 4.59
      - 13.8
 
-The six runs come to about 43 CPU-minutes (run folders /tmp/eight/dc_tt, dc_ss and dc_ff,
-``signoff sim`` of the dc_track bench at 2.10 V). The variant's own top, phase generator,
+The six runs come to about 43 CPU-minutes (``signoff sim signoff/core_droop.toml dc_track
+--corner CORNER --at vrail=2.10`` at each corner on the work tree of 5f99b83). The variant's own top, phase generator,
 quantizer and configuration, the tuner's target for 2.5 ns products, its windows and its
 SNDR over mismatch samples are not done.

@@ -140,7 +140,8 @@ The windows deck forces 8 frames over 166 ns: 0101 and 1010 to settle, then 0000
 the repeat of 0000 1111 brings no new window. Three shorter decks were run with the
 extracted quantizer at the quantizer configuration's three corners, and the 131 ns and
 146 ns decks also at tt_1v80_27c over the 10 mismatch samples, beside the 166 ns deck run
-the same way (working tree of 02696c3, run folders under /tmp/windows). Each counted
+the same way (``signoff sim signoff/quantizer.toml windows`` on the working tree of
+02696c3 with each deck). Each counted
 window of the 131 and 116 ns decks is a window that the 166 ns deck simulates as well, at
 the same time and after the same bits.
 
@@ -297,13 +298,13 @@ Attempt 6: parallel fingers merged into one device
 
 The extracted quantizer holds 300 MOSFETs, and 120 of them are fingers in 48 groups that
 share their gate, bulk, drain and source nets and their size (the Magic netlist of the
-quantizer in a dc_track run folder of this session, grouped by those nets). Merged, the
+quantizer that a dc_track run extracts, grouped by those nets). Merged, the
 quantizer would hold 228, and a whole-modulator deck about 12 % fewer devices. A merged
 group must simulate as its fingers do, with its mismatch drawn for its whole area.
 
 Single devices at ss_1v71_0c and 0 C, 0.9 V on gate and drain, two fingers of w = 6 um and
 l = 0.5 um against one device of w = 12 um with nf = 2 and the fingers' junctions summed
-(copies of a small operating-point deck in /tmp):
+(a small operating-point deck, not committed):
 
 .. list-table::
    :header-rows: 1
