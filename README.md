@@ -19,34 +19,6 @@ simulates the loop between events.
  rst_n ─► rctune (replica R and C bank, threshold divider, StrongARM) ◄─► tuner logic ─► code[4:0], tuned
 ```
 
-At power-up the RC tuner (cells/rctune.spice with its logic in rtl/rctune.sv) measures a
-replica of the loop's unit resistor and capacitor bank against one clk50 period and finds
-the 5-bit code that brings C1 and C2 to the typical RC products at every corner. C1 and C2
-are banks of one 3 x 3 um capacitor cell on that code, switched through native nfets. The
-tuner's logic sits beside the decimator under one top (rtl/core_logic.sv), which holds the
-decimator in reset until tuned, in the logic bench, the reset test and the flow.
-
-Each comparator clock is one NOR gate of an inverse of clk200 and the ring output of the
-window still open, so the four clocks rise from the same clk200 edge through equal gates and
-each is high for the first half of its path's 5 ns state. No comparator samples while
-another is clocked or resetting. Before, the clocks were decoded from the counter's literals
-through unequal paths, and paths 2 and 3 sampled while the previous comparator was still
-clocked and decided about 17 mV higher than paths 0 and 1 (Design failures, Comparator clock
-handover).
-
-Each comparator is drawn as a mirror image about its tail, every finger of one side turned
-as its twin on the other and twin nets on twin tracks, so that it decides within about 2 mV
-of VCM when both inputs are driven alike. Drawn in the order of its devices it decided 8 to
-11 mV above VCM (Design failures, Comparator drawn off its own symmetry). In the loop each
-comparator's clock still kicks out2 through out2's own impedance, and the paths' common
-threshold on out2 sits 16 to 21 mV above VCM, which the loop's integrators take up.
-
-Every transient deck of the whole modulator runs at ngspice's default reltol of 1e-3. At
-3e-3, the setting of earlier releases, the solver stepped across the comparators'
-regeneration and a fifth of their decisions did not follow their input, which the DC
-figures hid but the droop step did not (Design failures, Decisions under the relaxed
-tolerance).
-
 ## Results
 
 Every figure below is from the whole run of `.ci/run` on a clean clone of commit c7fc7ab
@@ -168,6 +140,36 @@ interface, the decimator's ratios, the RC tuner, the power-up order, the convers
 electrical characteristics over the corners and the main curves.
 
 ![Rail pin and decimated word across the 100 mV droop step](doc/droop_step.png)
+
+## Design
+
+At power-up the RC tuner (cells/rctune.spice with its logic in rtl/rctune.sv) measures a
+replica of the loop's unit resistor and capacitor bank against one clk50 period and finds
+the 5-bit code that brings C1 and C2 to the typical RC products at every corner. C1 and C2
+are banks of one 3 x 3 um capacitor cell on that code, switched through native nfets. The
+tuner's logic sits beside the decimator under one top (rtl/core_logic.sv), which holds the
+decimator in reset until tuned, in the logic bench, the reset test and the flow.
+
+Each comparator clock is one NOR gate of an inverse of clk200 and the ring output of the
+window still open, so the four clocks rise from the same clk200 edge through equal gates and
+each is high for the first half of its path's 5 ns state. No comparator samples while
+another is clocked or resetting. Before, the clocks were decoded from the counter's literals
+through unequal paths, and paths 2 and 3 sampled while the previous comparator was still
+clocked and decided about 17 mV higher than paths 0 and 1 (Design failures, Comparator clock
+handover).
+
+Each comparator is drawn as a mirror image about its tail, every finger of one side turned
+as its twin on the other and twin nets on twin tracks, so that it decides within about 2 mV
+of VCM when both inputs are driven alike. Drawn in the order of its devices it decided 8 to
+11 mV above VCM (Design failures, Comparator drawn off its own symmetry). In the loop each
+comparator's clock still kicks out2 through out2's own impedance, and the paths' common
+threshold on out2 sits 16 to 21 mV above VCM, which the loop's integrators take up.
+
+Every transient deck of the whole modulator runs at ngspice's default reltol of 1e-3. At
+3e-3, the setting of earlier releases, the solver stepped across the comparators'
+regeneration and a fifth of their decisions did not follow their input, which the DC
+figures hid but the droop step did not (Design failures, Decisions under the relaxed
+tolerance).
 
 ## Run time
 
