@@ -36,8 +36,8 @@ cb3 b3 0 8f
 cclk50 clk50 0 8f
 
 * forced bits, in2 held 100 mV above vcm (bit 1) or below it across each sampling edge
-* frames 0101 1010 to settle, then 0000 1111 0101 1010 0000 1111, so every boundary sees all four pairs
-* whatever state the counter starts in
+* frames 0101 1010 to settle, then 0000 1111 0101 1010 and the first bit of 0000, whose window
+* closes the last counted frame, so every boundary sees all four pairs whatever state the counter starts in
 vforce force 0 pwl(
 + 0n 0.80 3.45n 0.80 3.55n 1.00 8.45n 1.00 8.55n 0.80 13.45n 0.80
 + 13.55n 1.00 18.45n 1.00 18.55n 1.00 23.45n 1.00 23.55n 0.80 28.45n 0.80
@@ -47,9 +47,7 @@ vforce force 0 pwl(
 + 73.55n 1.00 78.45n 1.00 78.55n 0.80 83.45n 0.80 83.55n 1.00 88.45n 1.00
 + 88.55n 0.80 93.45n 0.80 93.55n 1.00 98.45n 1.00 98.55n 1.00 103.45n 1.00
 + 103.55n 0.80 108.45n 0.80 108.55n 1.00 113.45n 1.00 113.55n 0.80 118.45n 0.80
-+ 118.55n 0.80 123.45n 0.80 123.55n 0.80 128.45n 0.80 128.55n 0.80 133.45n 0.80
-+ 133.55n 0.80 138.45n 0.80 138.55n 1.00 143.45n 1.00 143.55n 1.00 148.45n 1.00
-+ 148.55n 1.00 153.45n 1.00 153.55n 1.00)
++ 118.55n 0.80 131n 0.80)
 rforce force in2 500
 
 * replica of rf with 0.6 V across it, for the unit current
@@ -68,7 +66,7 @@ xrep6 rep6 rep7 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * gear integration, the trapezoidal rule rings on the ammeter currents after each gate edge
 .options klu method=gear
-.tran 10p 166n
+.tran 10p 131n
 
 * the windows bench adds the save and wrdata lines of the reference and hold gates' channel
 * currents, whose devices it finds in the netlist by their terminals

@@ -21,6 +21,10 @@ BEFORE = 0.5e-9
 AFTER = 4e-9
 DIP = 20e-12
 SETTLE_FRAMES = 2
+COUNTED_FRAMES = 4
+# the bench's clk200 rises 1 ns into every 5 ns period, and a window opens in the period
+# whose rising edge sampled its bit
+CLOCK_EDGE = 1e-9
 OPEN_FRACTION = 0.01
 OVERLAP_STEP = 1e-12
 DATA_FILE = "windows.txt"
@@ -153,8 +157,41 @@ def rms_spread_pct(values):
     return 100 * float(np.sqrt(np.mean((values - values.mean()) ** 2)) / values.mean())
 
 
-def analyse(columns, settle=SETTLE_FRAMES * FRAME):
+def slot_of(start):
+    """The clk200 period, counted from the first, whose sampled bit a window opening at start carries."""
+    return int(np.floor((start - CLOCK_EDGE) / WINDOW))
+
+
+def counted_windows(windows, settle_frames, counted_frames):
+    """The windows of the counted frames, with the one before them and the one that closes them.
+
+    windows are (slot, path, start, end, bit).  Every path must have exactly one window
+    in each counted frame, and the windows on either side must be there, because the
+    gaps and bit pairs at the ends of the counted frames are taken from them.
+    """
+    first = settle_frames * PATHS
+    last = (settle_frames + counted_frames) * PATHS - 1
+    kept = sorted((window for window in windows if first - 1 <= window[0] <= last + 1), key=lambda window: window[0])
+    for frame in range(settle_frames, settle_frames + counted_frames):
+        for path in range(PATHS):
+            found = [window for window in kept if window[1] == path and window[0] // PATHS == frame]
+            if len(found) != 1:
+                places = ", ".join(f"{window[2] * 1e9:.2f}" for window in found)
+                raise BenchError(f"path {path} has {len(found)} windows in counted frame {frame}"
+                                 + (f" (at {places} ns)" if found else ""))
+    for slot, side in [(first - 1, "before"), (last + 1, "after")]:
+        found = [window for window in kept if window[0] == slot]
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} windows in the period {side} the counted frames, not one")
+    slots = [window[0] for window in kept]
+    if len(set(slots)) != len(slots):
+        raise BenchError("two windows open in one clk200 period")
+    return kept
+
+
+def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES):
     time = columns["time"]
+    settle = settle_frames * FRAME
     unit = float(np.median(np.abs(columns["iref"])))
     if not unit > 0:
         raise BenchError("the replica current is zero")
@@ -164,6 +201,17 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     missing = [name for name in GATE_COLUMNS if name not in columns]
     if missing:
         raise BenchError(f"no channel current for the gates {', '.join(missing)}")
+
+    # windows of every path, placed in the clk200 period of their bit
+    found = []
+    for path in range(PATHS):
+        for start, end, bit, on in gate_windows(time, columns[f"vrefp{path}"], columns[f"vrefn{path}"], unit, settle):
+            found.append((slot_of(start), path, start, end, bit, on))
+    kept = counted_windows([window[:5] for window in found], settle_frames, counted_frames)
+    first = settle_frames * PATHS
+    last = first + counted_frames * PATHS - 1
+    counted = [window for window in found if first <= window[0] <= last]
+
     events = []
     for path in range(PATHS):
         far = columns[f"vf{path}"] - columns["vcm"]
@@ -171,19 +219,21 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         from_far = s_current + excursion * conductance
         pins = columns[f"ip{path}"] + columns[f"in{path}"]
         p_gate, n_gate, hold = columns[f"vrefp{path}"], columns[f"vrefn{path}"], columns[f"hold{path}"]
-        windows = [window for window in gate_windows(time, p_gate, n_gate, unit, settle)
-                   if window[0] - LEAD + FRAME <= time[-1]]
+        windows = [window for window in counted if window[1] == path]
 
         # while held, the far end follows S by the hold gate's share of its divider with Rf,
         # and the current that this part drives is S's own, so the share is fitted over the
         # settled holds and taken off
         settled = np.zeros(len(time), dtype=bool)
-        for start, end, _, _ in windows:
+        for _, _, start, end, _, _ in windows:
             settled |= (time > end + AFTER) & (time < start + FRAME - BEFORE)
         power = float(np.sum(excursion[settled] ** 2))
         share = float(np.sum(far[settled] * excursion[settled])) / power if power > 0 else 0.0
 
-        for start, end, bit, on in windows:
+        for slot, _, start, end, bit, on in windows:
+            if end + max(AFTER, WINDOW) > time[-1]:
+                raise BenchError(f"the record ends {(end + max(AFTER, WINDOW) - time[-1]) * 1e9:.2f} ns "
+                                 f"short of the window of path {path} at {start * 1e9:.2f} ns")
             sign = -1.0 if bit else 1.0
             held = (time < start) | (time > end)
             # the charge is the far end's drive into S over the replica's Rf, which for a linear
@@ -192,11 +242,13 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
             drive = (far - np.where(held, share, 0.0) * excursion) * conductance
             charge = sign * integral(time, drive, start - BEFORE, end + AFTER)
             tail = sign * integral(time, from_far, end, end + AFTER)
-            at_s = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME)
-            # the pins' charge over the window's frame outside the window itself, mostly the
-            # off gates' drain-source capacitance as the far end swings back to VCM
-            coupled = sign * (integral(time, pins, start - LEAD, start - LEAD + FRAME)
-                              - integral(time, pins, start, end))
+            event = {"slot": slot, "start": start, "end": end, "path": path, "bit": bit}
+            if start - LEAD + FRAME <= time[-1]:
+                event["at_s"] = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME) / unit_charge
+                # the pins' charge over the window's frame outside the window itself, mostly the
+                # off gates' drain-source capacitance as the far end swings back to VCM
+                event["coupled"] = sign * (integral(time, pins, start - LEAD, start - LEAD + FRAME)
+                                           - integral(time, pins, start, end)) / unit_charge
             # the hold gate carries no steady current of its own, so it is held to the
             # reference gate's level; both edges lie within a window's length of the window
             overlap, overlap_current = longest_overlap(time, hold, np.maximum(p_gate, n_gate),
@@ -212,26 +264,26 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
             settled_part = (time > start + 0.55 * (end - start)) & (time < end - 0.1 * (end - start))
             resistance = float(np.median((columns[f"vf{path}"][settled_part] - columns["vs"][settled_part])
                                          / pin[settled_part]))
-            events.append({"start": start, "end": end, "path": path, "bit": bit,
-                           "charge": charge / unit_charge, "tail": tail / unit_charge,
-                           "at_s": at_s / unit_charge, "lag": moment / weight - 0.5 * (start + end),
-                           "rf": resistance * conductance, "coupled": coupled / unit_charge,
-                           "overlap": overlap, "overlap_current": overlap_current})
-    if len(events) < 2 * PATHS:
-        raise BenchError(f"only {len(events)} windows were found after settling")
-    events.sort(key=lambda event: event["start"])
+            event.update({"charge": charge / unit_charge, "tail": tail / unit_charge,
+                          "lag": moment / weight - 0.5 * (start + end), "rf": resistance * conductance,
+                          "overlap": overlap, "overlap_current": overlap_current})
+            events.append(event)
+    events.sort(key=lambda event: event["slot"])
+
+    # gaps and bit pairs at every boundary of a counted window, the first and last included
     gaps = []
     pairs = set()
-    for before, after in zip(events[:-1], events[1:]):
-        if after["path"] != (before["path"] + 1) % PATHS:
-            raise BenchError(f"window of path {after['path']} at {after['start'] * 1e9:.2f} ns "
-                             f"follows path {before['path']}")
-        gaps.append(after["start"] - before["end"])
-        pairs.add((before["path"], before["bit"], after["bit"]))
-        after["before"] = before["bit"]
-        before["after"] = after["bit"]
-    missing = [(path, first, second) for path in range(PATHS) for first in (0, 1) for second in (0, 1)
-               if (path, first, second) not in pairs]
+    neighbour_bits = {window[0]: window[4] for window in kept}
+    for before, after in zip(kept[:-1], kept[1:]):
+        if after[1] != (before[1] + 1) % PATHS:
+            raise BenchError(f"window of path {after[1]} at {after[2] * 1e9:.2f} ns follows path {before[1]}")
+        gaps.append(after[2] - before[3])
+        pairs.add((before[1], before[4], after[4]))
+    for event in events:
+        event["before"] = neighbour_bits[event["slot"] - 1]
+        event["after"] = neighbour_bits[event["slot"] + 1]
+    missing = [(path, first_bit, second_bit) for path in range(PATHS) for first_bit in (0, 1)
+               for second_bit in (0, 1) if (path, first_bit, second_bit) not in pairs]
     if missing:
         raise BenchError(f"boundaries without every bit pair: {missing}")
 
@@ -244,9 +296,20 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     figures["d_vrefn"] = float(np.mean(charges[bits == 1]))
     figures["d_mismatch_pct"] = 100 * abs(figures["d_vrefp"] - figures["d_vrefn"]) / (
         0.5 * (figures["d_vrefp"] + figures["d_vrefn"]))
-    at_s = np.array([event["at_s"] for event in events])
-    figures["d_vrefp_at_s"] = float(np.mean(at_s[bits == 0]))
-    figures["d_vrefn_at_s"] = float(np.mean(at_s[bits == 1]))
+
+    # the charge at S and the coupled charge need a whole frame from the window's lead, so they
+    # are taken over the counted frames whose four windows all have one in the record
+    framed = [frame for frame in range(settle_frames, settle_frames + counted_frames)
+              if all("at_s" in event for event in events if event["slot"] // PATHS == frame)]
+    if not framed:
+        raise BenchError("no counted frame has a whole frame of record after each of its windows")
+    whole = [event for event in events if event["slot"] // PATHS in framed]
+    at_s = np.array([event["at_s"] for event in whole])
+    whole_bits = np.array([event["bit"] for event in whole])
+    if not (np.any(whole_bits == 0) and np.any(whole_bits == 1)):
+        raise BenchError("the frames with a whole record after their windows do not use both references")
+    figures["d_vrefp_at_s"] = float(np.mean(at_s[whole_bits == 0]))
+    figures["d_vrefn_at_s"] = float(np.mean(at_s[whole_bits == 1]))
     inside = time > settle
     figures["s_swing_mv"] = 1e3 * float(np.max(np.abs(excursion[inside])))
     figures["charge_min_ratio"] = float(charges.min())
@@ -256,15 +319,12 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
     spread = 0.0
     for path in range(PATHS):
         own = [event for event in events if event["path"] == path]
-        if not own:
-            raise BenchError(f"path {path} has no window after settling")
         path_charges = np.array([event["charge"] for event in own])
         path_bits = np.array([event["bit"] for event in own])
         if not (np.any(path_bits == 0) and np.any(path_bits == 1)):
-            raise BenchError(f"path {path} does not use both references after settling")
+            raise BenchError(f"path {path} does not use both references in the counted frames")
 
-        # the two references weigh equally, because the bits after settling are not split
-        # evenly in every path and VREFP and VREFN deliver different charges
+        # the two references weigh equally, because VREFP and VREFN deliver different charges
         means.append(0.5 * float(np.mean(path_charges[path_bits == 0]) + np.mean(path_charges[path_bits == 1])))
         # unwrapped about the first window, as a start can lie either side of the frame's end
         starts = np.array([event["start"] for event in own])
@@ -275,18 +335,17 @@ def analyse(columns, settle=SETTLE_FRAMES * FRAME):
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
-        figures[f"coupled{path}"] = float(np.mean([event["coupled"] for event in own]))
+        figures[f"coupled{path}"] = float(np.mean([event["coupled"] for event in whole if event["path"] == path]))
         figures[f"hold_overlap{path}_ps"] = 1e12 * max(event["overlap"] for event in own)
         figures[f"hold_current{path}_ua"] = 1e6 * max(event["overlap_current"] for event in own)
         for bit in (0, 1):
-            same = path_charges[[event["bit"] == bit for event in own]]
+            same = path_charges[path_bits == bit]
             if len(same) > 1:
                 spread = max(spread, 100 * float(same.max() - same.min()) / float(np.mean(same)))
         neighbours = {}
         for event in own:
-            if "before" in event and "after" in event:
-                key = f"{event['before']}{event['bit']}{event['after']}"
-                neighbours.setdefault(key, []).append(event["charge"])
+            key = f"{event['before']}{event['bit']}{event['after']}"
+            neighbours.setdefault(key, []).append(event["charge"])
         for key in sorted(neighbours):
             figures[f"charge{path}_{key}"] = float(np.mean(neighbours[key]))
     # the charges are taken over the replica's resistance, so each path's own Rf enters here

@@ -26,8 +26,8 @@ def ramp(time, at, rising=True):
     return VDD * (share if rising else 1 - share)
 
 
-def clock_columns(sample=SAMPLE, frames=7, rotate=1, high=(5e-9,) * 4):
-    time = np.arange(0, frames * 20e-9, STEP)
+def clock_columns(sample=SAMPLE, frames=7, rotate=1, high=(5e-9,) * 4, stop=None):
+    time = np.arange(0, stop or frames * 20e-9, STEP)
     columns = {"time": time, "vdda": np.full(len(time), VDD)}
     clock = ((time - CLOCK_AT) % 5e-9) < 2.5e-9
     columns["clk200"] = np.where(time < CLOCK_AT, 0.0, VDD * clock)
@@ -40,10 +40,10 @@ def clock_columns(sample=SAMPLE, frames=7, rotate=1, high=(5e-9,) * 4):
     return columns
 
 
-def handover_columns(sample=SAMPLE, early=(0.1e-9,) * 4):
+def handover_columns(sample=SAMPLE, early=(0.1e-9,) * 4, stop=None):
     """Clocks whose path p falls early[p + 1] before path p + 1 rises."""
     high = [5e-9 + sample[(path + 1) % 4] - sample[path] - early[(path + 1) % 4] for path in range(4)]
-    return clock_columns(sample=sample, high=high)
+    return clock_columns(sample=sample, high=high, stop=stop)
 
 
 def clock_figures(columns):
@@ -146,6 +146,18 @@ def test_clock_handover_known_answer():
     assert figures["clock_rise_spread_ps"] == pytest.approx(40, abs=2)
     assert figures["handover_min_ps"] == pytest.approx(80, abs=1.5)
     assert figures["handover_spread_ps"] == pytest.approx(70, abs=2)
+
+
+@pytest.mark.parametrize("stop", [131e-9, 166e-9])
+def test_clock_figures_on_the_windows_deck_records(stop):
+    # the 131 ns record ends inside a comparator clock's high phase
+    early = [0.120e-9, 0.080e-9, 0.150e-9, 0.100e-9]
+    columns = handover_columns(early=early, stop=stop)
+    figures = clock_figures(columns)
+    for path in range(4):
+        assert figures[f"sample{path}_ns"] == pytest.approx(1e9 * SAMPLE[path], abs=2e-3)
+        assert figures[f"handover{path}_ps"] == pytest.approx(1e12 * early[path], abs=1.5)
+    assert 1e9 * block_figures.frame_start(columns) == pytest.approx(1e9 * (CLOCK_AT + 5e-9), abs=2e-3)
 
 
 def test_clock_that_falls_after_the_next_rises_reads_negative():

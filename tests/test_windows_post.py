@@ -14,19 +14,23 @@ from postrun import run_post  # noqa: E402
 UNIT = 25.7e-6
 STEP = 1e-12
 VCM = 0.9
-FRAMES = ["0101", "1010", "0000", "1111", "0101", "1010", "0000", "1111"]
+# the deck's frames, the last one cut after its first window as the deck's record is
+FRAMES = ["0101", "1010", "0000", "1111", "0101", "1010", "0000"]
+STOP = 131e-9
 EDGE = 10e-12
 FALL_TAIL = EDGE * np.log(100)
 HOLD = 2e-6
 
 
 def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.0, bump=None,
-              excursion=0.0, follow=0.0, resistance=None, coupled=None, hold=(-50e-12, -50e-12), dip=None):
+              excursion=0.0, follow=0.0, resistance=None, coupled=None, hold=(-50e-12, -50e-12), dip=None,
+              stop=STOP, rf_bump=None):
     """Rectangular windows with exponential edges on the 5 ns grid.
 
     gaps[k] is the gap in front of window k and width[bit] the open time of a window
     of that bit, both in seconds.  scale[k] scales path k's far-end swing and current,
-    resistance[k] its Rf against the replica's, lag delays
+    resistance[k] its Rf against the replica's, rf_bump = (path, frame, factor) the Rf
+    of one window, lag delays
     the S-side current by a first-order lag, tail lets the far end decay with that
     time constant after the close, and bump = (path, index, factor) scales one window.
     excursion moves S by that much, with the sign of the open window's reference, and
@@ -43,7 +47,7 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     width = width or {0: 4.88e-9, 1: 4.88e-9}
     scale = scale or [1.0] * 4
     resistance = resistance or [1.0] * 4
-    time = np.arange(0, 20e-9 * len(frames), STEP)
+    time = np.arange(0, stop, STEP)
     columns = {"time": time, "iref": np.full(len(time), UNIT), "vcm": np.full(len(time), VCM)}
     slot = np.floor((time - 2.5e-9) / 5e-9).astype(int)
     slot_bits = np.array([int(frames[index // 4][index % 4]) if index >= 0 else 0 for index in range(slot.max() + 1)])
@@ -66,7 +70,10 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
             level = scale[path]
             if bump and bump[0] == path and bump[1] == frame:
                 level *= bump[2]
-            current = UNIT * level / resistance[path]
+            own_resistance = resistance[path]
+            if rf_bump and rf_bump[0] == path and rf_bump[1] == frame:
+                own_resistance *= rf_bump[2]
+            current = UNIT * level / own_resistance
             channel = current * shape
             if dip:
                 channel[(time > end - dip) & (time < end - dip + 5e-12)] = 0.0
@@ -105,6 +112,18 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     return columns
 
 
+def deck_bits():
+    """Each clk200 period's forced bit in the windows deck, read from in2's source across its sampling edge."""
+    text = (ROOT / "benches" / "windows.sp").read_text()
+    source = text[text.index("vforce force 0 pwl("):]
+    source = source[:source.index(")")].replace("+", " ").split("(")[1].split()
+    times = np.array([float(value.rstrip("n")) * 1e-9 for value in source[::2]])
+    levels = np.array([float(value) for value in source[1::2]])
+    stop = float(text.split(".tran 10p ")[1].split()[0].rstrip("n")) * 1e-9
+    edges = 1.2e-9 + 5e-9 * np.arange(int((stop - 1.2e-9) // 5e-9) + 1)
+    return [int(level > 0.9) for level in np.interp(edges, times, levels)], stop
+
+
 def write(columns, folder, gate_names=None):
     for names, file in [(windows_post.COLUMNS, "windows.txt"), (gate_names or windows_post.GATE_COLUMNS, "gates.txt")]:
         table = np.column_stack([x for name in names for x in (columns["time"], columns[name])])
@@ -123,7 +142,7 @@ def test_known_gap_and_charge():
         assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
     assert figures["path_spread_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["neighbour_spread_pct"] == pytest.approx(0, abs=1e-3)
-    assert figures["windows"] >= 20
+    assert figures["windows"] == 16
 
 
 def test_least_and_largest_gap_either_order():
@@ -161,13 +180,6 @@ def test_path_spread_of_one_low_path(path):
     assert figures["path_spread_charge_pct"] == pytest.approx(0.5 * np.sqrt(3) / 4, abs=2e-3)
     assert figures["path_spread_rf_pct"] == pytest.approx(0.0, abs=2e-4)
     assert figures[f"charge{path}"] == pytest.approx(0.995 * 4.88 / 5, abs=1e-3)
-
-
-def test_uneven_bits_with_unequal_references_give_no_path_spread():
-    # the last frame is cut, so paths 0 and 1 keep more windows of one bit than the other
-    figures = windows_post.analyse(synthetic(width={0: 4.9e-9, 1: 4.8e-9}, frames=FRAMES[:-1]))
-    assert figures["d_mismatch_pct"] > 1.5
-    assert figures["path_spread_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_neighbour_spread_of_one_high_window():
@@ -396,3 +408,95 @@ def test_deck_lines_sum_every_finger_in_the_gates_file_order():
                                    " + abs(@m.xquant.xfb1.xsp_c.msky130_fd_pr__nfet_01v8[id])")
     assert writes[-1].split()[:2] == ["wrdata", "gates.txt"]
     assert writes[-1].split()[2:] == [f"gate_{name}" for name in windows_post.GATE_COLUMNS]
+
+
+def test_deck_forces_two_settling_frames_then_four_counted_ones():
+    bits, stop = deck_bits()
+    frames = ["".join(str(bit) for bit in bits[4 * frame:4 * frame + 4]) for frame in range(6)]
+    assert frames == ["0101", "1010", "0000", "1111", "0101", "1010"]
+    # the window that closes the last counted frame opens about 4.5 ns after its sampling
+    # edge and must shut, with the 1 ns of clock lead, before the record ends
+    assert len(bits) == 4 * 6 + 2
+    assert 5e-9 * 24 + 1e-9 + 4.5e-9 + 4.7e-9 < stop < 5e-9 * 26 + 1e-9 + 4.5e-9
+
+
+@pytest.mark.parametrize("counter", range(4))
+def test_deck_gives_every_boundary_all_four_bit_pairs(counter):
+    bits, _ = deck_bits()
+    pairs = {path: set() for path in range(4)}
+    # the boundaries in front of every counted window and of the window that closes them
+    for slot in range(7, 24):
+        pairs[(slot + counter) % 4].add((bits[slot], bits[slot + 1]))
+    for path in range(4):
+        assert pairs[path] == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def test_one_window_of_each_counted_frame_in_every_path():
+    figures = windows_post.analyse(synthetic())
+    assert figures["windows"] == 16
+    # the 166 ns record's later frames are left out, so it gives the same figures
+    longer = windows_post.analyse(synthetic(frames=FRAMES + ["1111", "1111"], stop=166e-9))
+    for name in ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct", "rf2", "charge3"]:
+        assert longer[name] == pytest.approx(figures[name], abs=1e-9)
+    assert longer["windows"] == 16
+
+
+@pytest.mark.parametrize("frame", [2, 5])
+def test_window_resistance_counts_once_in_its_path(frame):
+    # one window of four reads 1.2 % high, in the first or the last counted frame
+    figures = windows_post.analyse(synthetic(rf_bump=(1, frame, 1.012)))
+    assert figures["rf1"] == pytest.approx(1.003, abs=1e-4)
+    for path in (0, 2, 3):
+        assert figures[f"rf{path}"] == pytest.approx(1.0, abs=1e-4)
+    conductances = np.array([1.0, 1 / 1.003, 1.0, 1.0])
+    expected = 100 * np.std(conductances) / conductances.mean()
+    assert figures["path_spread_rf_pct"] == pytest.approx(expected, abs=2e-3)
+    assert figures["path_spread_pct"] == pytest.approx(expected, abs=2e-3)
+    assert figures["path_spread_charge_pct"] == pytest.approx(0.0, abs=2e-4)
+
+
+@pytest.mark.parametrize("frame", [1, 6])
+def test_window_outside_the_counted_frames_leaves_the_figures(frame):
+    figures = windows_post.analyse(synthetic(rf_bump=(1, frame, 1.012), bump=(2, frame, 1.01)))
+    for path in range(4):
+        assert figures[f"rf{path}"] == pytest.approx(1.0, abs=1e-4)
+        assert figures[f"charge{path}"] == pytest.approx(4.88 / 5, abs=1e-3)
+    assert figures["path_spread_pct"] == pytest.approx(0.0, abs=2e-4)
+
+
+def remove_window(columns, path, frame):
+    time = columns["time"]
+    start = frame * 20e-9 + path * 5e-9 + 2.5e-9
+    inside = (time > start - 0.1e-9) & (time < start + 5.1e-9)
+    for kind in ("vrefp", "vrefn"):
+        columns[f"{kind}{path}"][inside] = 0.0
+
+
+@pytest.mark.parametrize("path, frame", [(0, 2), (3, 5)])
+def test_missing_window_of_a_counted_frame_fails(path, frame):
+    columns = synthetic()
+    remove_window(columns, path, frame)
+    with pytest.raises(windows_post.BenchError, match=f"path {path} has 0 windows in counted frame {frame}"):
+        windows_post.analyse(columns)
+
+
+def test_second_window_in_a_counted_frame_fails():
+    # path 2's vrefp gate also conducts through path 3's period of frame 3
+    columns = synthetic()
+    time = columns["time"]
+    columns["vrefp2"][(time > 77.56e-9) & (time < 82.44e-9)] = UNIT
+    with pytest.raises(windows_post.BenchError, match="path 2 has 2 windows in counted frame 3"):
+        windows_post.analyse(columns)
+
+
+@pytest.mark.parametrize("path, frame", [(3, 1), (0, 6)])
+def test_missing_window_either_side_of_the_counted_frames_fails(path, frame):
+    columns = synthetic()
+    remove_window(columns, path, frame)
+    with pytest.raises(windows_post.BenchError, match="period (before|after) the counted frames"):
+        windows_post.analyse(columns)
+
+
+def test_record_ending_before_the_closing_window_shuts_fails():
+    with pytest.raises(windows_post.BenchError, match="after the counted frames"):
+        windows_post.analyse(synthetic(stop=126e-9))
