@@ -335,7 +335,12 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
         figures[f"charge{path}"] = means[-1]
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
-        figures[f"coupled{path}"] = float(np.mean([event["coupled"] for event in whole if event["path"] == path]))
+        # VREFP windows couple more than twice the charge of VREFN ones, so the references weigh equally
+        coupled = [[event["coupled"] for event in whole if event["path"] == path and event["bit"] == bit]
+                   for bit in (0, 1)]
+        if not all(coupled):
+            raise BenchError(f"path {path} does not use both references in the frames with a whole record")
+        figures[f"coupled{path}"] = 0.5 * float(np.mean(coupled[0]) + np.mean(coupled[1]))
         figures[f"hold_overlap{path}_ps"] = 1e12 * max(event["overlap"] for event in own)
         figures[f"hold_current{path}_ua"] = 1e6 * max(event["overlap_current"] for event in own)
         for bit in (0, 1):
