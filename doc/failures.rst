@@ -569,16 +569,17 @@ Bench time-outs that counted the wait for a core slot
    slots.
 
 Path spread over unequal frames
-   The windows deck counts five windows of path 0 and six of each other path, each path
-   over its own repeats of the forced frames, while a window's Rf reading moves from 1.000
-   of the replica in 0000 and 1111 frames to 1.003 to 1.012 in 0101 and 1010 frames. The
-   paths' mean Rf therefore differ with no mismatch, and path_spread_rf_pct reads 0.082,
-   0.093 and 0.043 % at tt, ss and ff, against 0.021, 0.016 and 0.010 % with one window of
-   each frame a path (Run-time attempts, attempt 4). The path_spread row and the model's
-   per-path Rf carry that difference. It is not fixed yet: one window of each frame a path
-   moves the samples' path spread by -0.067 to +0.074 % and the model's SQNR at tt from
-   62.21 to 61.26 dB, so it waits for a change of its own with the loop's margins, and the
-   row stays pending.
+   The 166 ns windows deck counted five windows of path 0 and six of each other path, each
+   path over its own repeats of the forced frames, while a window's Rf reading moves from
+   1.000 of the replica in 0000 and 1111 frames to 1.003 to 1.012 in 0101 and 1010 frames.
+   The paths' mean Rf therefore differed with no mismatch, and path_spread_rf_pct read
+   0.082, 0.093 and 0.043 % at tt, ss and ff. The deck now ends at 131 ns, and the post
+   script places every window in the clk200 period of its bit and takes each path over
+   exactly one window of each of the four counted frames. path_spread_rf_pct then reads
+   0.022, 0.017 and 0.010 %, and the same post script on the 166 ns deck's records gives
+   the 131 ns deck's gaps, D, tails and holds, and its spreads to 0.002 %. The path spread
+   moved with the measurement, from 0.030 to 0.142 % over the 10 samples to 0.026 to 0.174
+   %, and the model's SQNR at tt from 62.21 to 61.51 dB. The row stays pending.
 
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
