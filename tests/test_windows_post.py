@@ -500,3 +500,11 @@ def test_missing_window_either_side_of_the_counted_frames_fails(path, frame):
 def test_record_ending_before_the_closing_window_shuts_fails():
     with pytest.raises(windows_post.BenchError, match="after the counted frames"):
         windows_post.analyse(synthetic(stop=126e-9))
+
+
+def test_uneven_bits_with_unequal_references_give_no_path_spread():
+    # seven frames, where counting every window would give paths 0 and 1 more of one bit than the others
+    frames = ["0101", "1010", "0000", "1111", "0101", "1010", "0000"]
+    figures = windows_post.analyse(synthetic(width={0: 4.9e-9, 1: 4.8e-9}, frames=frames))
+    assert figures["d_mismatch_pct"] > 1.5
+    assert figures["path_spread_pct"] == pytest.approx(0.0, abs=1e-3)
