@@ -390,3 +390,112 @@ lever table for these levers, because the model bench now runs 13 times for its 
 and a deck inside a whole run, with every core busy, takes about a quarter more CPU time
 than beside a single other run (482 against 383 s for a dc_track run, Where the time goes).
 The run stays above 150 CPU-minutes and 30 minutes.
+
+Attempt 8: fewer, wider fingers in the drawn quantizer
+------------------------------------------------------
+
+Attempt 6 merged fingers in the netlist. Here the layout itself draws them wider, so that
+the extracted quantizer holds fewer devices and still matches its schematic, which gives
+every device its whole width. The extracted quantizer of ba83d33 holds 300 MOSFETs, 120 of
+them fingers in 48 groups. In each path these are the comparator's tail and input pair (two
+fingers each) and, in the fbpath, the PMOS of the VREFP enable NAND and of the VREFN enable
+NOR (2 x 6 um and 3 x 6 um), the VREFP gate (4 x 7 um PMOS and 3 x 8 um NMOS) and the hold
+gate (2 x 8 um NMOS and 3 x 6.4 um PMOS). The comparator was left as drawn, because its
+mirror image needs an even number of fingers and its pair and tail set its threshold and
+delay. Three fbpath layouts were drawn by layout/quantizer.py, the last also with the landed
+column pitch, and run on the extracted quantizer at tt_1v80_27c without mismatch samples
+(working trees on ba83d33, `signoff sim signoff/quantizer.toml windows --corner
+tt_1v80_27c`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fbpath fingers
+     - MOSFETs
+     - gap_ps
+     - D of VREFN
+     - neighbour_spread_pct
+     - coupled, largest path
+     - hold_current_ua, largest path
+   * - up to 8 um (as landed)
+     - 300
+     - 219.9
+     - 0.9776
+     - 0.070
+     - 0.045
+     - 0.62
+   * - up to 14 um
+     - 264
+     - 220.6
+     - 0.9760
+     - 0.095
+     - 0.047
+     - 0.61
+   * - 7 um and wider merged up to 16 um, within the kit's widest model bin
+     - 284
+     - 215.0
+     - 0.9752
+     - 0.090
+     - 0.048
+     - 0.66
+   * - enable PMOS alone up to 14 um
+     - 280
+     - 217.8
+     - 0.9772
+     - 0.091
+     - 0.054
+     - 0.54
+
+The 14 um layout is DRC and LVS clean. The 16 um layout fails LU.2, because the 16 um hold
+NMOS has diffusion more than 15 um from the tap strip above it, so an NMOS finger with one
+tap strip must stay below about 14 um. With fingers of up to 14 um the model bench read
+sndr_db 60.51 dB against 60.85 dB, dc_error_1v80_mv -0.40 mV against -0.70 mV and
+droop_worst_mv 4.98 mV against 6.20 mV at tt_1v80_27c, and at ss_1v71_0c
+neighbour_spread_pct 0.118 % against 0.085 %. decision_1mv_ns moved by 1 ps at tt and ss,
+and the clock rows by less than 0.01 ps. The dc_track deck at tt_1v80_27c and 1.80 V was run
+three times with 300 and with 264 MOSFETs, each pair started together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 300 MOSFETs (CPU s)
+     - 264 MOSFETs (CPU s)
+     - Saving
+   * - 1
+     - 147.1
+     - 145.0
+     - 1.4 %
+   * - 2
+     - 163.6
+     - 148.3
+     - 9.3 %
+   * - 3
+     - 216.5
+     - 208.4
+     - 3.8 %
+
+The 264-MOSFET runs made 72254 Newton iterations against 71726. The same 300-MOSFET run took
+from 147 to 217 s with the machine's other load and gave the same figures to the last digit
+every time, so the saving is about 5 %, near the 6 % of the deck's MOSFETs that the layout
+removes. The windows deck, where the quantizer is a larger share of the devices, took 102.8
+and 78.8 s at tt and 123.1 and 88.4 s at ss in the model bench, one run after the other, and
+106.7 and 104.6 s each beside a dc_track run. On 26b9187, with the 131 ns windows deck, two
+windows runs side by side took 83.0 and 64.1 s, and the 14 um layout moved path_spread_pct
+from 0.040 to 0.037 %, neighbour_spread_pct from 0.072 to 0.097 % and dc_error_1v80_mv from
+-0.71 to -0.42 mV, and sndr_db from 60.68 to 60.95 dB, the other way from the move on
+ba83d33.
+
+A wider finger is another device. The kit bins its models by W from 7 um up, so a 6 um
+finger merged into 12 um takes other parameters, and the junctions and drain-source coupling
+of a wider finger differ from those of two narrow ones. The enable PMOS alone moved the
+reference gates' edges enough to raise the coupled current by a fifth and lower the hold
+current by an eighth. Holding the column at the landed 72.17 um pitch left those figures as
+they were with the narrower column, and only neighbour_spread_pct went back to 0.072 %, so
+those moves are the devices' and not the wiring's. Note that a finger's gate is contacted at
+one end only, and its distributed gate delay grows with the square of its width, which the
+capacitance-only extraction does not see.
+
+No layout was kept. Every one moves the window figures by more than their scatter for a
+reason of the circuit and not of measurement, and the saving is about 5 % of a dc_track run
+and about a fifth of a windows deck. The quantizer stays in fingers of up to 8 um.
