@@ -73,9 +73,14 @@ without the noise estimate.
        generator becomes an overlap at the switches. A 4-frame bench misses it.
      - major
      - gap_ps is measured on the four Rf currents (open above 1 % of the on-value).
-     - windows bench, at least 8 frames with a forced bit sequence that gives every
-       boundary all four bit pairs, at every corner. Run. The gap is now taken on the
-       reference-pin currents (R12).
+     - windows deck at every corner, with a forced bit sequence that gives every boundary
+       all four bit pairs whatever state the counter starts in. The gap is taken on the
+       reference-pin currents (R12). The deck now holds six frames and the window that
+       closes them, two frames for settling and four counted, in place of eight, so that
+       each path is counted over one window of every counted frame (Run-time attempts,
+       attempt 9). Its gaps are those of the eight-frame deck to 0.002 ps at every corner
+       and sample, and a test reads the four bit pairs at every boundary from the deck's
+       own bits. Run.
    * - R6
      - OTA1 sinks sized for swing alone give 102 uV rms of noise at ff_1v89_100c with
        flicker included.
