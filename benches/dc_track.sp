@@ -11,6 +11,9 @@ dc_track: core_droop converting a DC rail
 .param tolerance = 1e-3
 * samples after the settling, 200 for the agreement bench's word figure, fewer for a bare rail estimate
 .param samples = 200
+* settling before the first sample row, whole 20 ns frames after the row at 3.5 ns, the same in
+* tone.sp; from vcm the bits reach their repeating pattern within about 110 ns at every corner
+.param settle = 123.5n
 .csparam tolerance = {tolerance}
 
 xsrc vrail vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail={vrail} vref_ohm={vref_ohm}
@@ -33,11 +36,11 @@ ccmpb cmpb 0 2f
 
 .options klu
 
-* 202.5 ns to settle, then the samples of 5 ns for the sinc-cubed mean
+* the settling, then the samples of 5 ns for the sinc-cubed mean
 * each row falls 2.5 ns after a clk200 edge, while the sampling path's comparator clock is high
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 + i(v.xsrc.vsupply) v(xdut.out1) v(xdut.out2)
-.tran 5n {203.5n + samples * 5n} 203.5n
+.tran 5n {settle + samples * 5n} {settle}
 
 .control
 set num_threads=1

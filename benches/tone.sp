@@ -6,9 +6,11 @@ tone: core_droop converting a 200 mV-peak sine about 1.80 V, one cycle a record
 .include $ROOT/cells/core_droop.spice
 .include $ROOT/benches/sources.spice
 
-* record length in samples, and the tone's phase in degrees at the record's start, 200 ns in
+* record length in samples, and the tone's phase in degrees 3.5 ns ahead of the record's first row
 .param tone_samples = 2048
 .param tone_phase = 0
+* settling before the first row, as in dc_track.sp
+.param settle = 123.5n
 .param tone_hz = {200e6 / tone_samples}
 .csparam tone_samples = {tone_samples}
 .csparam tone_phase = {tone_phase}
@@ -17,7 +19,7 @@ tone: core_droop converting a 200 mV-peak sine about 1.80 V, one cycle a record
 * bench_sources drives a dc rail only, so its rail pin is left open and the sine drives vrail
 * through the same 1 ohm
 xsrc rail_open vcm vrefp vrefn ibias clk200 vdda 0 bench_sources rail=1.80
-vtone tone 0 sin(1.80 0.2 {tone_hz} 0 0 {tone_phase - 360 * tone_hz * 200n})
+vtone tone 0 sin(1.80 0.2 {tone_hz} 0 0 {tone_phase - 360 * tone_hz * (settle - 3.5n)})
 rtone tone vrail 1
 xcode code0 code1 code2 code3 code4 0 static_code code={code}
 xidle reset charge strobe tuned 0 tuner_idle
@@ -38,10 +40,10 @@ ccmpb cmpb 0 2f
 
 .options klu
 
-* 200 ns to settle, then the record, each row 2.5 ns after a clk200 edge as in dc_track, while the
+* the settling, then the record, each row 2.5 ns after a clk200 edge as in dc_track, while the
 * sampling path's comparator clock is high
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
-.tran 5n {203.5n + tone_samples * 5n} 203.5n
+.tran 5n {settle + tone_samples * 5n} {settle}
 
 .control
 set num_threads=1
