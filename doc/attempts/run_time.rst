@@ -499,3 +499,146 @@ capacitance-only extraction does not see.
 No layout was kept. Every one moves the window figures by more than their scatter for a
 reason of the circuit and not of measurement, and the saving is about 5 % of a dc_track run
 and about a fifth of a windows deck. The quantizer stays in fingers of up to 8 um.
+
+Attempt 9: the windows deck of attempt 4, each path over one window of every frame
+-----------------------------------------------------------------------------------
+
+The windows deck now ends at 131 ns: two settling frames (0101 1010), the four counted
+frames 0000 1111 0101 1010, and the window that closes the last of them. Every counted
+window is a window of the 166 ns deck, at the same time and after the same bits. The post
+script places each window in the clk200 period whose bit it carries and takes every path's
+figures over exactly one window of each counted frame. It fails when a path has no window
+or two in a counted frame, or when the window before the counted frames or the one that
+closes them is missing. Every boundary between paths still sees all four bit pairs
+whatever state the counter starts in, which a test reads from the deck's own bits.
+
+The quantizer configuration's windows bench at the three corners and over the ten mismatch
+samples at tt was run once with each deck on the tree of 848bcf2, one run after the other
+at the same load (``signoff sim signoff/quantizer.toml windows``, extracted quantizer):
+
+- The deck takes 13492 time points and 38412 Newton iterations against 17097 and 48524,
+  21 % fewer. Run side by side in two pairs, the transient analysis took 108.2 and 97.0 s
+  against 126.0 and 117.0 s (ngspice's rusage). The 13 decks of the bench took 1007
+  CPU-seconds against 1351.
+- The gaps and holds are those of the 166 ns deck to 0.002 ps, and D and the tails are
+  within 3e-4 and 1e-3.
+- path_spread_rf_pct falls from 0.082, 0.093 and 0.043 % to 0.022, 0.017 and 0.010 % at
+  tt, ss and ff. Over the ten samples path_spread_pct moves from 0.030 to 0.142 % to
+  0.026 to 0.174 %, with four samples above 0.1 % in place of three.
+- The model bench at tt reads sndr_db 60.68 and sqnr_db 61.51 dB against 60.85 and
+  62.21 dB, and the clock rows move by less than 0.05 ps.
+
+The new post script gives the same figures from the 166 ns deck's records to 0.002 %, so the
+moves are the measurement's. The deck is kept. It holds six frames and a closing window,
+fewer than the eight of design review R5, whose condition on the bit pairs it still meets.
+
+The coupled charge of a path (coupled0 to coupled3, no row) now weighs its VREFP and VREFN
+windows equally, because a VREFP window couples about 0.057 of the unit charge against
+0.023 for a VREFN one, and the three figures that need 20 ns of record after a window's
+lead (coupled and D at S) are taken over the counted frames that have it.
+
+Attempt 10: a shorter settling before the samples
+-------------------------------------------------
+
+Every whole-modulator deck settled for 203.5 ns before its first sample row. Copies of the
+dc_track deck saved from 3.5 to 1203.5 ns, with out1, out2 and the supply current written
+at the transient's own time points, were run through the bench's own tuned code at the
+three corners and at 1.50, 1.65, 1.80, 1.95 and 2.10 V (working tree of 5f112b6,
+``signoff sim signoff/core_droop.toml dc_track --at vrail=... --samples 0``, extracted
+quantizer), and ``python3 scripts/settling.py`` read their bit tables. The integrators
+start at VCM, and the loop's start-up is over well before 203.5 ns:
+
+- VDDA power is 0.05 to 0.12 mW high over the first frame, and its mean over 700 ns
+  is the same from every start between 23.5 and 503.5 ns to 0.002 mW.
+- out1 and out2 at each sampling instant come within about 10 mV of a state that the same
+  path takes again after 103.5 ns by 66 to 86 ns, the latest at ss at 2.10 V and at ff at
+  1.95 V, where they are still 49 mV away at 66 ns.
+- The bits are in their repeating pattern (every word of 12 bits is one that the run
+  shows again after 203.5 ns) from 3.5 to 33.5 ns at tt and ss, from 63.5 ns at ss at
+  1.95 V and from 58.5 to 108.5 ns at ff at 1.80 to 2.10 V.
+
+The rail estimate moves with the start of its samples by as much after the loop has
+settled as before, because it follows the slow drift of the idle pattern. Over starts
+every 20 ns from 203.5 to 503.5 ns the 140-sample estimate has an rms of 0.06 to 0.30 mV
+about its mean, and at tt at 1.80 V it runs from 0.41 to 0.91 mV over the starts from
+23.5 to 503.5 ns. Moving the start from 203.5 to 123.5 ns moved the 15 estimates by
+0.25 mV rms with a mean of -0.01 mV, and moving it to 283.5 ns, where every run is settled,
+moved them by 0.20 mV rms with a mean of +0.04 mV. The 200-sample estimate scatters by 0.01
+to 0.09 mV over the six starts from 103.5 to 203.5 ns.
+
+The settling is now 123.5 ns, six frames, the first frame after the latest pattern
+(108.5 ns at ff) and 37 ns past the integrators. It is the settle parameter of the dc_track and tone decks,
+which the agreement bench's runs take from dc_track. The figures that read the samples,
+before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - dc_track.error_mv at 1.50 V
+     - 0.63 to 0.56
+     - 2.06 to 2.01
+     - 1.01 to 1.51
+   * - dc_track.error_mv at 2.10 V
+     - 0.42 to 0.01
+     - 2.44 to 2.28
+     - 3.78 to 3.58
+   * - dc_track.error_mv at 1.70 V
+     - 0.78 to 0.73
+     -
+     -
+   * - agreement.transistor_error_mv
+     - 0.74 to 0.71
+     - 1.78 to 1.83
+     - 4.16 to 4.17
+   * - agreement.vdda_mw
+     - 3.232 to 3.233
+     - 2.984 to 2.983
+     - 3.563 to 3.564
+   * - agreement.threshold_spread_mv
+     - 0.800 to 0.800
+     - 0.539 to 0.540
+     - 0.327 to 0.327
+   * - agreement.word_rms_mv
+     - 1.65 to 1.60
+     - 1.64 to 1.73
+     - 1.98 to 1.98
+   * - agreement.replay_error_pct
+     - 14.5 to 15.9
+     - 13.2 to 10.1
+     - 15.2 to 17.4
+
+The tt column after the change is the agreement bench's own run. The other figures of
+the agreement bench were read from the saved runs at each start by the bench's own code,
+with the block figures of the same corner's model or agreement run. The replay moves most,
+because it starts the model's slow states from zero at the first sample and so depends on
+where the samples begin. A rail's replay reads 4.5 to 20.6 % at tt and 4.5 to 41.0 % at ff
+over the starts from 23.5 to 203.5 ns, and the worst of the three rails has an rms of 1.9,
+2.1 and 4.9 % at tt, ss and ff over the six starts from 103.5 ns. The word_ratio at tt
+reads 0.805 against 0.832 on the same model.
+
+A dc_track deck now takes 14453 time points in place of 15856 and 65150 Newton iterations
+in place of 71479 (tt_1v80_27c at 1.70 V, both decks side by side), 8.8 % fewer, and 187 s
+of CPU time against 198 s. The agreement bench's decks take 19734 to 19758 time points in
+place of 21118 to 21157 at tt, 6.6 % fewer. That is about 3 CPU-minutes of a whole run on
+the machine of the README's run table, 1.5 minutes on two cores.
+
+Seven of the fifteen estimates moved by more than their own scatter over settled starts,
+the largest 0.50 mV at ff at 1.50 V against 0.30 mV and 0.41 mV at tt at 2.10 V against
+0.17 mV. Moving the start later, where every run is settled, moves them by as much, and
+the mean move of -0.01 mV shows no settling bias, so the moves come from where the samples
+fall in the idle pattern and the shorter settling is kept.
+
+Attempt 11: the mismatch samples compute their rows' figures alone
+------------------------------------------------------------------
+
+The model bench ran the whole model at each of the ten mismatch samples, although only
+path_spread and sndr_mismatch read a sample. A sample now prints its window figures and
+its SNDR, and leaves out the SQNR, swings, DC errors, the SNDR at each OSR, the word noise
+and the droop statistic, which the nominal corners keep. On the block figures of the model
+bench at tt the figures left out take 10.1 s of the model's CPU time against 18.4 s for
+the SNDR, about 1.7 CPU-minutes over the ten samples. The block decks stay, because the
+SNDR takes every block figure.
