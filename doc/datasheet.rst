@@ -245,7 +245,7 @@ The ratio trades the word's rate against its noise. The table gives the model's 
 mean at a 1.80 V rail, and the latency of a 100 mV droop step: the time from the start of
 its 50 ns edge until every later word is within 10 mV of the new rail, the longest of eight
 step times across one word period. All three come from the model with each corner's block
-figures and the .noise estimate (model bench, whole run of f6bf0ba).
+figures and the .noise estimate (model bench, whole run of 7ed60fa).
 
 .. list-table::
    :header-rows: 1
@@ -257,18 +257,18 @@ figures and the .noise estimate (model bench, whole run of f6bf0ba).
      - Droop latency, tt / ss / ff (ns)
    * - 8
      - 32
-     - 46.73 / 46.84 / 45.98
-     - 10.7 / 9.5 / 11.2
+     - 46.69 / 46.52 / 46.15
+     - 10.5 / 9.0 / 10.0
      - none, the word's own noise exceeds 10 mV
    * - 16
      - 64
-     - 60.85 / 60.56 / 60.01
-     - 1.70 / 1.45 / 1.74
-     - 297.5 / 287.5 / 287.5
+     - 60.68 / 60.99 / 59.92
+     - 1.50 / 1.62 / 1.54
+     - 287.5 / 287.5 / 297.5
    * - 32
      - 128
-     - 69.80 / 69.84 / 69.01
-     - 0.32 / 0.30 / 0.38
+     - 69.83 / 70.01 / 68.89
+     - 0.32 / 0.31 / 0.36
      - 527.5 / 527.5 / 547.5
 
 On transistors at tt and ratio 16 the word is within 10 mV of the new rail 239 ns after the
@@ -354,9 +354,8 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit f6bf0ba, which
-the whole run of c7fc7ab gave again to the printed digit, except where its row names another
-run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 7ed60fa on 8
+cores, except where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
 
@@ -371,15 +370,15 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 0.74
-     - 0.74
-     - 4.16
+     - 0.71
+     - 0.71
+     - 4.17
      - mV
      - whole modulator, extracted quantizer, the agreement bench's runs over 200 samples; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 0.63
-     - 0.63
-     - 3.78
+     - 0.56
+     - 0.56
+     - 3.58
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
@@ -395,33 +394,33 @@ the three corners. The source column says what was simulated.
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 60.01
-     - 60.85
-     - 60.85
+     - 59.92
+     - 60.68
+     - 60.99
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 10 mismatch samples at tt
-     - 58.79
+     - 58.35
      -
-     - 60.57
+     - 60.66
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 61.19
-     - 62.21
-     - 62.21
+     - 61.09
+     - 61.51
+     - 62.17
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 1.04
+     - 0.98
      - 1.45
-     - 3.17
+     - 3.19
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 13.2
-     - 14.5
-     - 15.2
+     - 10.2
+     - 16.0
+     - 17.4
      - % of rms
      - agreement bench (below); project aim 10
    * - Paths' decision thresholds on out2, largest departure from their mean
@@ -431,20 +430,20 @@ the three corners. The source column says what was simulated.
      - mV
      - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
    * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
-     - 0.77
-     - 0.84
-     - 1.01
+     - 0.76
+     - 0.79
+     - 0.99
      -
      - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
    * - Droop step in the model, worst of five words over 40 step times
-     - 6.20
-     - 6.20
-     - 7.96
+     - 5.71
+     - 5.71
+     - 7.23
      - mV
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
      -
-     - 0.78
+     - 0.73
      -
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples, tt only; project limit 2
@@ -510,13 +509,13 @@ the three corners. The source column says what was simulated.
      - same
    * - Pin-coupled charge, each window's pin current outside it
      - 0.032
-     - 0.045
-     - 0.055
+     - 0.040
+     - 0.049
      - unit charge
      - same, over the four paths
    * - Tail charge at S after each window
-     - 0.124
-     - 0.149
+     - 0.125
+     - 0.148
      - 0.186
      - unit charge
      - same
@@ -527,32 +526,32 @@ the three corners. The source column says what was simulated.
      - ps
      - same; largest current in it 0, 0.62 and 3.69 uA
    * - Neighbour-bit spread of the window charge
-     - 0.070
-     - 0.070
-     - 0.085
+     - 0.072
+     - 0.072
+     - 0.088
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.142
+     - 0.174
      -
      - %
      - windows deck of the model bench over its 10 mismatch samples, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.099, 0.093
+     - 0.099, 0.057
      -
      - %
      - same
    * - Comparator clock rise after clk200's rise, latest of four, and spread
-     - 0.152, 0.91
-     - 0.185, 1.10
-     - 0.238, 1.22
+     - 0.152, 0.94
+     - 0.185, 1.13
+     - 0.238, 1.23
      - ns, ps
      - windows deck of the model bench at half VDDA; project limits 0.4 ns and 25 ps
    * - Previous comparator clock's fall ahead of each rise, least of four, and spread
-     - 2491, 1.24
-     - 2494, 1.20
+     - 2491, 1.19
+     - 2494, 1.17
      - 2498, 1.31
      - ps
      - same; project limits at least 0 and 25 ps
@@ -599,7 +598,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb, ratio on a false path
 
-The model's SNDR is 60.85, 60.56 and 60.01 dB and its SQNR 62.21, 62.19 and 61.19 dB at
+The model's SNDR is 60.68, 60.99 and 59.92 dB and its SQNR 61.51, 62.17 and 61.09 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -666,18 +665,18 @@ above VCM):
    * - 0
      - 17.15 to 17.56
      - 15.09 to 15.59
-     - 18.17 to 20.57
+     - 19.44 to 20.57
    * - 1
-     - 19.16 to 20.03
-     - 14.82 to 15.89
-     - 19.32 to 21.40
+     - 19.16 to 20.01
+     - 15.50 to 16.64
+     - 21.21 to 21.40
    * - 2
-     - 17.75 to 18.12
+     - 17.21 to 18.57
      - 16.02 to 17.07
      - 20.56 to 21.24
    * - 3
-     - 18.36 to 18.95
-     - 16.67 to 16.84
+     - 18.85 to 19.24
+     - 16.67 to 18.13
      - 21.22 to 22.09
 
 The decimated word's rms at each rail of the agreement
@@ -693,21 +692,21 @@ noise estimate (the transient decks carry no noise sources), is given in mV belo
      - ss_1v71_0c
      - ff_1v89_100c
    * - 1.65 V
-     - 1.58 / 2.12
-     - 2.25 / 2.15
-     - 2.04 / 1.97
+     - 1.58 / 2.44
+     - 2.41 / 2.56
+     - 2.08 / 2.11
    * - 1.80 V
-     - 1.24 / 1.60
-     - 1.58 / 1.74
-     - 2.34 / 1.64
+     - 0.99 / 1.73
+     - 1.59 / 1.71
+     - 2.37 / 1.59
    * - 1.95 V
-     - 2.04 / 2.10
-     - 0.70 / 2.42
-     - 1.45 / 2.25
+     - 2.05 / 1.80
+     - 0.84 / 2.48
+     - 1.36 / 2.26
    * - pooled
-     - 1.65 / 1.96
-     - 1.64 / 2.12
-     - 1.98 / 1.97
+     - 1.60 / 2.02
+     - 1.73 / 2.28
+     - 1.98 / 2.01
 
 The replay drives the model's loop with the bits of the agreement bench's own whole-modulator
 runs at 1.65, 1.80 and 1.95 V and compares out2 with the transistors' at each path's
@@ -725,24 +724,26 @@ the attempts are recorded in Path spread attempts, Margin and budget attempts, D
 attempts, Tune residual attempts and Run-time attempts. Every
 row of the specification is met.
 
-The path spread reads up to 0.142 % over 10 mismatch samples at tt against the project's
-limit of 0.1 %. Its charge part follows the window widths and the far ends' tail charge,
-whose start the phase generator's hold inverter sets. The windows deck reads each path over
-its own repeats of the forced frames, and a window's Rf reading moves with its neighbours'
-bits, so the paths' Rf differ by 0.043 to 0.093 % rms with no mismatch at all, and the
-figure carries that (Design failures, Path spread over unequal frames).
+The path spread reads up to 0.174 % over 10 mismatch samples at tt against the project's
+limit of 0.1 %, four samples above it. Its charge part follows the window widths and the
+far ends' tail charge, whose start the phase generator's hold inverter sets. The windows
+deck takes every path over one window of each of its four counted frames, so with no
+mismatch the paths' Rf differ by 0.010 to 0.022 % rms (Design failures, Path spread over
+unequal frames).
 
-The model's SNDR is 60.85, 60.56 and 60.01 dB at tt, ss and ff, so the project's margin of
-60 dB is met, by 0.01 dB at ff. Over the ten mismatch samples at tt it reads 58.79 to
-60.57 dB, six samples below the margin; the figure moves by a few tenths of a dB with small
-changes of the block figures (Margin and budget attempts, SNDR over mismatch samples). The
-stretch of 62 dB is not reached at any corner.
+The model's SNDR is 60.68, 60.99 and 59.92 dB at tt, ss and ff, so the project's margin of
+60 dB is missed at ff by 0.08 dB. It read 60.01 dB at ff before the windows deck counted
+every path over the same frames. Over the ten mismatch samples at tt it reads 58.35 to
+60.66 dB, three samples below the margin. The figure moves by a few tenths of a dB with
+small changes of the block figures (Margin and budget attempts, SNDR over mismatch
+samples). The stretch of 62 dB is not reached at any corner.
 
 The SNDR rows are judged on the model. On transistors, 2048-sample tone records carry no
 device noise, so each is held against the model's records of the same length without the
 noise estimate, and its SNDR is that SQNR with the corner's .noise estimate added. On the
 cells of this datasheet, three records a corner at 0, 90 and 180 degrees of tone phase
-(``make run-tones``, Project runs, Tone records) read as follows.
+(``make run-tones`` on c7fc7ab, with 203.5 ns of settling, Project runs, Tone records) read
+as follows.
 
 .. list-table:: Tone records on transistors beside the model
    :header-rows: 1
@@ -773,9 +774,9 @@ cells of this datasheet, three records a corner at 0, 90 and 180 degrees of tone
      - 56.77 to 62.32
 
 At ss and ff every record lies within the model's spread. At tt two of the three fall below
-it and, with the noise estimate, below the specification's 58 dB, while the model reads
-60.85 dB. The transistors carry a third harmonic of -63.9 to -75.8 dBc in eight records,
-against the noiseless model's mean of -84.0 to -88.8 dBc. It comes from OTA1's input, which
+it and, with the noise estimate, below the specification's 58 dB, while the model read
+60.85 dB on the windows deck of that commit. The transistors carry a third harmonic of
+-63.9 to -75.8 dBc in eight records, against the noiseless model's mean of -84.0 to -88.8 dBc. It comes from OTA1's input, which
 steps about 50 mV at every window edge, and the model, whose amplifiers are linear fits,
 does not carry it, so at tt the model's SNDR reads above the transistors'.
 
@@ -784,8 +785,9 @@ pair and current sources at that corner. OTA1 at twice the pair's gm read 54.3 u
 the fixed loop, but the model's SNDR at ss fell to 57.49 dB, below the specification's
 58 dB, so OTA1's pair stays as it is.
 
-The replay differs from the transistors by 4.9 to 15.2 % of out2's rms against an aim of
-10 %, the most at ff, and by up to 14.5 % at tt and 13.2 % at ss.
+The replay differs from the transistors by up to 16.0, 10.2 and 17.4 % of out2's rms at
+tt, ss and ff against an aim of 10 %. The model's slow states start from zero at the first
+sample, so one rail's figure moves by several percent with the start of the samples.
 
 Curves
 ------

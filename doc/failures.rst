@@ -581,6 +581,14 @@ Path spread over unequal frames
    moved with the measurement, from 0.030 to 0.142 % over the 10 samples to 0.026 to 0.174
    %, and the model's SQNR at tt from 62.21 to 61.51 dB. The row stays pending.
 
+Wide fingers far from their tap
+   The fbpath was redrawn with fewer, wider fingers to cut the extracted quantizer's device
+   count. With the hold gate's NMOS merged into a 16 um finger, DRC failed LU.2, because
+   the far end of its diffusion lay more than 15 um from the single tap strip above it. The
+   NMOS fingers were held to 14 um, which was DRC and LVS clean, but every wider layout
+   moved the window figures by more than their scatter (Run-time attempts, attempt 8), so
+   the quantizer keeps its fingers of up to 8 um.
+
 Droop co-simulation
    d_cosim with Icarus printed 'time reversal in Icarus Shim VPI' each time ngspice
    rejected a time step after the decimator had advanced, and signoff voids a run with any
