@@ -19,7 +19,7 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
 R57 to R61 come from a reading of the revised plan, the locked rows and the benches they
 name, by hand calculation and without simulation, after a whole run of 02696c3. R62 comes
 from tone records on transistors at other phases beside the model's records with and
-without the noise estimate.
+without the noise estimate. R68 comes from a whole run of 326446b held to two cores by taskset.
 
 .. list-table::
    :header-rows: 1
@@ -632,3 +632,15 @@ without the noise estimate.
        Tone records, at three phases a corner on the cells of c7fc7ab). The harmonic comes
        from OTA1's input, which steps about 50 mV at every window edge, and is not removed
        or carried in the model (Tone record attempts), so it stays open as tone_records.
+   * - R68
+     - The decks that benches run side by side counted their core slots from os.cpu_count(),
+       which gives the machine's eight cores when the run is held to two, so a two-core run
+       started up to seven decks beside signoff's own, and each deck's CPU time grew with
+       the crowding.
+     - minor
+     - Every count of cores in the project is taken from the process's affinity.
+     - benches/decks.py counts its slots from os.sched_getaffinity, as benches/flow.py
+       already did, and a test gives it an affinity of 1, 2, 7, 8 and 16 cores on a machine
+       of 64. Held to two cores (taskset -c 0,1) on a clean clone with an empty HOME, the
+       whole run of acf4788 ran two decks at a time and took 61.6 minutes, beside 326446b on
+       cores 2 and 3, which ran up to seven and took 80.3 minutes (README, Run time). Fixed.

@@ -642,3 +642,40 @@ and the droop statistic, which the nominal corners keep. On the block figures of
 bench at tt the figures left out take 10.1 s of the model's CPU time against 18.4 s for
 the SNDR, about 1.7 CPU-minutes over the ten samples. The block decks stay, because the
 SNDR takes every block figure.
+
+Attempt 12: core slots from the affinity, and the whole runs
+------------------------------------------------------------
+
+benches/decks.py counted its core slots from os.cpu_count(), so a run held to two cores
+still started up to seven decks beside the ones that signoff runs itself (design review
+R68). It now counts the cores of the process's affinity, less one in eight, which gives
+two slots on two cores and seven on eight.
+
+The tree of acf4788, with attempts 9 to 12, and 326446b were run whole side by side on one
+machine (8 cores of an AMD EPYC), each on a clean clone with an empty HOME and held to two
+cores of its own, the second started 2 minutes after the first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run
+     - CPU-minutes
+     - Wall minutes
+     - Deck CPU-minutes (scripts/run_times.py)
+   * - acf4788, ``taskset -c 0,1``
+     - 121.4
+     - 61.6
+     - 114.7
+   * - 326446b, ``taskset -c 2,3``
+     - 159.3
+     - 80.3
+     - 153.8
+
+The run of acf4788 ended 18.7 minutes sooner and within the 65 minutes of the plan, with the
+same figures to the last digit as its run of 7ed60fa on 8 cores. Of its 38 CPU-minutes less,
+the agreement bench gave 17.5 and the model bench 13.6, benches whose decks 326446b ran
+crowded up to seven on two cores, while the single droop deck took 12.3 against 14.4
+minutes. So most of the saving is the crowding that the affinity removes, and the windows
+deck, the settling and the mismatch samples give the rest. The run of 7ed60fa on all 8
+cores took 150.8 CPU-minutes and 21.8 minutes, on a day when the droop deck took 14.6
+minutes against 9.9 in the whole run of 7991dd8 on the same machine.

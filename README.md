@@ -26,7 +26,8 @@ with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
 signoff/quantizer.toml on 8 cores. That run ended SIGNOFF FAIL on core_droop on one row
 alone, sndr_margin at ff, which the next commit, acf4788, puts in signoff/pending with the
 other unmet rows. The whole run of acf4788 held to two cores, with the same cells and benches,
-XXTWOCORE The quantizer is simulated from its extracted layout (Magic,
+exited 0 with core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS
+and the same figures to the last digit. The quantizer is simulated from its extracted layout (Magic,
 capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
 generator and tuner from their schematics with junction areas and estimated wire loads.
 Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
@@ -183,67 +184,68 @@ tolerance).
 
 ## Run time
 
-The whole run of `.ci/run` on the clean clone of f6bf0ba, with an empty HOME and CI=true,
-exited 0 with core_droop SIGNOFF OPEN on exactly the pending rows and quantizer SIGNOFF PASS.
-It took 298.7 CPU-minutes (296.0 user, 2.6 system) and 44.5 minutes of wall time on 8
-cores, counting the run and every process under it, with nothing else running. The whole
-run of fd01047 took 356.3 CPU-minutes and 56.1 minutes for the same cells. The budget is
-150 CPU-minutes and 30 minutes (design review R57), so the row stays in signoff/pending as
-run_time.
+Three whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
+clean clone with an empty HOME and CI=true, counting the run and every process under it:
 
-On the machine of this release, 8 cores of an AMD EPYC, the whole run of 7991dd8 on a clean
-clone with an empty HOME and nothing else running took 114.3 CPU-minutes (113.3 user, 1.1
-system) and 16.3 minutes. It exited 0 in the same way, with 492 tests passed, every planted
-fault caught and the 41 row figures of the whole run of c7fc7ab, which took 166.9
-CPU-minutes and 35.5 minutes there with tone records and diagnosis runs beside it. Held to two
-cores each and run side by side on clean clones with empty HOMEs, 7991dd8 (`taskset -c 0,1`)
-took 161.7 CPU-minutes and 81.4 minutes and exited 0 in the same way, and 326446b
-(`taskset -c 2,3`) took 162.4 CPU-minutes and 81.7 minutes with the same benches. That
-run of 326446b ended SIGNOFF FAIL on its lock check alone, because the locked files now
-hold the eight-path variant's limits, which that tree lacks. This machine is about 2.6
-times as fast as the Xeon of f6bf0ba, so run_time stays pending with its figures from that
-machine.
+| Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
+|---|---|---|---|---|
+| 7ed60fa, nothing else running | 8 | 150.8 | 21.8 | core_droop SIGNOFF FAIL on sndr_margin at ff alone, quantizer SIGNOFF PASS |
+| acf4788 (`taskset -c 0,1`), beside the next | 2 | 121.4 | 61.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
+| 326446b (`taskset -c 2,3`), started 2 minutes later | 2 | 159.3 | 80.3 | both SIGNOFF FAIL on the lock check alone, spec OPEN |
 
-The savings came from running each simulation once: dc_track runs 7 times in place of 16,
-core_droop has no windows bench, and dc_track's own runs take 140 samples. The model bench
-now runs 13 times in place of 8, for the ten mismatch samples over which the path spread and
-sndr_mismatch are judged. The model and agreement benches run their decks side by side,
-each ngspice on one thread and each holding one of the run's core slots, one core fewer than
-the machine has, so that the decks that signoff runs itself keep a core, and the two
-configurations run side by side with the tests beside them. A command bench's time-out
-counts the time that its decks wait for a slot, so those benches now have 60 minutes (the
-agreement 90): the whole run of 2241d71, with the benches of f6bf0ba, failed when the model
-bench at ss waited past its 20 minutes. The attempts that saved nothing, one run that was
-stopped and that failed run are recorded in Run-time attempts and Design failures.
+acf4788 differs from 7ed60fa only in signoff/pending, where it adds sndr_margin, and both
+runs gave the same 122 figures to the last digit, with 527 tests passed and every planted
+fault caught (4 of 4 and 1 of 1). The locked files now hold the eight-path variant's limits,
+which 326446b lacks, so its lock check fails. Held to two cores, this tree's run ends 18.7
+minutes before that of 326446b. It ran two decks at a time, where 326446b counted its core
+slots from the machine's eight cores and ran up to seven beside signoff's own (design review
+R68). The same machine ran 7991dd8 on 8 cores in 114.3 CPU-minutes and 16.3 minutes in the
+session before, and the droop deck, which no change touched, took 14.6 minutes in the run of
+7ed60fa against 9.9 then, so the machine itself was about 1.4 times slower on this day.
+CPU-minutes therefore compare only runs made side by side.
 
-The table is drawn by `python3 scripts/run_times.py build/signoff` from the folders of the
-whole run of 7991dd8 on 8 cores. A run's minutes are the span of its folder's file times.
-Its CPU-minutes are the sum of its decks' own CPU times where a bench runs its decks side by
-side, and its span elsewhere, which leaves out the Python model's own time of about a
-minute a model run. The last two columns are copied from the README's table of the whole
-run of f6bf0ba, on a Xeon at 2.0 GHz, whose benches are the same.
+The levers of this tree are recorded in Run-time attempts (attempts 8 to 12):
 
-| Bench | Configuration | Planted fault | Runs | Minutes a run | Minutes in all | CPU-minutes | Minutes in all, f6bf0ba | CPU-minutes, f6bf0ba |
-|---|---|---|---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 4.5 to 8.5 | 18.0 | 30.0 | 50.8 | 84.5 |
-| dc_track | core_droop | - | 7 | 2.2 to 8.1 | 21.6 | 15.2 | 40.6 | 39.3 |
-| droop | core_droop | - | 1 | 9.9 to 9.9 | 9.9 | 9.9 | 26.1 | 26.1 |
-| flow | core_droop | - | 1 | 3.9 to 3.9 | 3.9 | 3.9 | 6.3 | 6.3 |
-| logic | core_droop | - | 1 | 0.5 to 0.5 | 0.5 | 0.5 | 1.1 | 1.1 |
-| logic | core_droop | faults/comb_order/run | 1 | 0.4 to 0.4 | 0.4 | 0.4 | 1.1 | 1.1 |
-| loop | core_droop | - | 3 | 0.4 to 1.1 | 2.5 | 1.1 | 18.3 | 2.4 |
-| model | core_droop | - | 13 | 1.8 to 7.0 | 44.9 | 30.2 | 124.4 | 84.5 |
-| model | core_droop | faults/window_ring_length/run | 1 | 1.4 to 1.4 | 1.4 | 1.9 | 4.5 | 6.4 |
-| noise | core_droop | - | 3 | 0.7 to 1.4 | 3.4 | 0.3 | 8.4 | 0.8 |
-| offset | core_droop | - | 30 | 0.0 to 0.0 | 0.2 | 0.2 | 0.3 | 0.3 |
-| offset | core_droop | faults/input_pair_width/run | 30 | 0.0 to 0.0 | 0.1 | 0.1 | 0.3 | 0.3 |
-| tune | core_droop | - | 13 | 0.4 to 0.8 | 6.5 | 5.0 | 15.6 | 10.8 |
-| tune | core_droop | faults/replica_bits_swapped/run | 3 | 0.3 to 0.4 | 1.1 | 1.1 | 2.6 | 2.6 |
-| windows | quantizer | - | 3 | 1.5 to 3.7 | 8.5 | 3.9 | 36.1 | 11.1 |
-| all | | | 113 | | 122.9 | 103.8 | 336.7 | 277.8 |
+- Every deck slot is counted from the cores that the run may use (its affinity).
+- The windows deck ends at 131 ns and takes each path over one window of each counted
+  frame, with 21 % fewer Newton iterations.
+- Every whole-modulator deck settles for 123.5 ns before its samples in place of 203.5 ns,
+  with 9 % fewer time points in a dc_track deck and 7 % fewer in an agreement deck.
+- The mismatch samples compute their window figures and SNDR alone.
+- Fewer, wider fingers in the drawn quantizer took it from 300 to 264 MOSFETs, but moved the
+  window figures for a reason of the circuit, so the layout is unchanged.
 
-On the AMD EPYC of the runs above, `make run-tones` took 25 to 28 CPU-minutes a transistor
-record on the cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
+The table is drawn by `python3 scripts/run_times.py build/signoff` from each run's folders.
+A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
+decks' own CPU times where a bench runs its decks side by side, and its span elsewhere,
+which leaves out the Python model's own time of about a minute a model run.
+
+| Bench | Planted fault | Runs | 7ed60fa, 8 cores: minutes, CPU-minutes | acf4788, two cores: minutes, CPU-minutes | 326446b, two cores: minutes, CPU-minutes |
+|---|---|---|---|---|---|
+| agreement | - | 3 | 23.8, 40.1 | 27.8, 31.7 | 44.8, 49.2 |
+| dc_track | - | 7 | 25.3, 24.3 | 20.5, 16.5 | 29.0, 20.1 |
+| droop | - | 1 | 14.6, 14.6 | 12.3, 12.3 | 14.4, 14.4 |
+| flow | - | 1 | 4.8, 4.8 | 5.6, 5.6 | 5.7, 5.7 |
+| logic | - | 1 | 0.7, 0.7 | 0.6, 0.6 | 0.5, 0.5 |
+| logic | comb_order | 1 | 0.6, 0.6 | 0.8, 0.8 | 0.8, 0.8 |
+| loop | - | 3 | 3.3, 1.2 | 1.5, 1.5 | 1.2, 1.1 |
+| model | - | 13 | 61.0, 36.4 | 39.7, 30.8 | 50.8, 44.4 |
+| model | window_ring_length | 1 | 2.1, 2.9 | 2.5, 2.9 | 2.5, 2.7 |
+| noise | - | 3 | 3.7, 0.3 | 0.4, 0.3 | 0.3, 0.3 |
+| offset | - | 30 | 0.2, 0.2 | 0.2, 0.2 | 0.1, 0.1 |
+| offset | input_pair_width | 30 | 0.2, 0.2 | 0.3, 0.3 | 0.3, 0.3 |
+| tune | - | 13 | 8.4, 6.3 | 6.3, 6.2 | 6.1, 6.0 |
+| tune | replica_bits_swapped | 3 | 1.6, 1.6 | 3.8, 1.4 | 3.0, 1.3 |
+| windows (quantizer) | - | 3 | 21.3, 4.9 | 17.3, 3.5 | 13.8, 6.6 |
+| all |  | 113 | 171.6, 139.1 | 139.5, 114.7 | 173.3, 153.8 |
+
+run_time stays in signoff/pending. The run on eight cores is within the specification's 30
+minutes on this machine, but above the 150 CPU-minutes of design review R57, and the plan
+holds the whole run with the eight-path variant, which is not built yet, to 100 minutes on
+two cores and 30 on eight.
+
+On the same machine, `make run-tones` took 25 to 28 CPU-minutes a transistor record on the
+cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
 57 minutes of analysis a record on the cells of 59461c9 and about 8 minutes a corner for
 the model bench where MODEL_RUN does not name one, and `make run-droop-worst` took about
 8 minutes for the model bench and 20 minutes of analysis for the droop deck on the cells of
