@@ -193,7 +193,8 @@ clean clone with an empty HOME and CI=true, counting the run and every process u
 | acf4788 (`taskset -c 0,1`), beside the next | 2 | 121.4 | 61.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
 | 326446b (`taskset -c 2,3`), started 2 minutes later | 2 | 159.3 | 80.3 | both SIGNOFF FAIL on the lock check alone, spec OPEN |
 
-acf4788 differs from 7ed60fa only in signoff/pending, where it adds sndr_margin, and both
+acf4788 differs from 7ed60fa only in signoff/pending, where it adds sndr_margin and
+brings three reasons up to date, and both
 runs gave the same 122 figures to the last digit, with 527 tests passed and every planted
 fault caught (4 of 4 and 1 of 1). The locked files now hold the eight-path variant's limits,
 which 326446b lacks, so its lock check fails. Held to two cores, this tree's run ends 18.7
