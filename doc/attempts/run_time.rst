@@ -679,3 +679,5 @@ minutes. So most of the saving is the crowding that the affinity removes, and th
 deck, the settling and the mismatch samples give the rest. The run of 7ed60fa on all 8
 cores took 150.8 CPU-minutes and 21.8 minutes, on a day when the droop deck took 14.6
 minutes against 9.9 in the whole run of 7991dd8 on the same machine.
+The run of dce0f58, which adds documents and the run_time reason to acf4788, took 123.4
+CPU-minutes and 17.6 minutes on all 8 cores after the two-core runs, with the same figures.

@@ -184,26 +184,28 @@ tolerance).
 
 ## Run time
 
-Three whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
+Four whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
 clean clone with an empty HOME and CI=true, counting the run and every process under it:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
 | 7ed60fa, nothing else running | 8 | 150.8 | 21.8 | core_droop SIGNOFF FAIL on sndr_margin at ff alone, quantizer SIGNOFF PASS |
+| dce0f58, after the two-core runs, nothing else running | 8 | 123.4 | 17.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
 | acf4788 (`taskset -c 0,1`), beside the next | 2 | 121.4 | 61.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
 | 326446b (`taskset -c 2,3`), started 2 minutes later | 2 | 159.3 | 80.3 | both SIGNOFF FAIL on the lock check alone, spec OPEN |
 
 acf4788 differs from 7ed60fa only in signoff/pending, where it adds sndr_margin and
-brings three reasons up to date, and both
-runs gave the same 122 figures to the last digit, with 527 tests passed and every planted
-fault caught (4 of 4 and 1 of 1). The locked files now hold the eight-path variant's limits,
+brings three reasons up to date, and dce0f58 from acf4788 in documents and the run_time
+reason alone. The three runs of this tree gave the same 122 figures to the last digit, with
+527 tests passed and every planted fault caught (4 of 4 and 1 of 1). The locked files now hold the eight-path variant's limits,
 which 326446b lacks, so its lock check fails. Held to two cores, this tree's run ends 18.7
 minutes before that of 326446b. It ran two decks at a time, where 326446b counted its core
 slots from the machine's eight cores and ran up to seven beside signoff's own (design review
 R68). The same machine ran 7991dd8 on 8 cores in 114.3 CPU-minutes and 16.3 minutes in the
 session before, and the droop deck, which no change touched, took 14.6 minutes in the run of
 7ed60fa against 9.9 then, so the machine itself was about 1.4 times slower on this day.
-CPU-minutes therefore compare only runs made side by side.
+The run of dce0f58, made after the two-core runs, took 123.4 CPU-minutes. CPU-minutes
+therefore compare only runs made side by side.
 
 The levers of this tree are recorded in Run-time attempts (attempts 8 to 12):
 
@@ -216,32 +218,34 @@ The levers of this tree are recorded in Run-time attempts (attempts 8 to 12):
 - Fewer, wider fingers in the drawn quantizer took it from 300 to 264 MOSFETs, but moved the
   window figures for a reason of the circuit, so the layout is unchanged.
 
-The table is drawn by `python3 scripts/run_times.py build/signoff` from each run's folders.
+The table below is drawn by `python3 scripts/run_times.py build/signoff` from the folders of
+the runs of dce0f58 on 8 cores and of acf4788 and 326446b on two.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
 decks' own CPU times where a bench runs its decks side by side, and its span elsewhere,
 which leaves out the Python model's own time of about a minute a model run.
 
-| Bench | Planted fault | Runs | 7ed60fa, 8 cores: minutes, CPU-minutes | acf4788, two cores: minutes, CPU-minutes | 326446b, two cores: minutes, CPU-minutes |
+| Bench | Planted fault | Runs | dce0f58, 8 cores: minutes, CPU-minutes | acf4788, two cores: minutes, CPU-minutes | 326446b, two cores: minutes, CPU-minutes |
 |---|---|---|---|---|---|
-| agreement | - | 3 | 23.8, 40.1 | 27.8, 31.7 | 44.8, 49.2 |
-| dc_track | - | 7 | 25.3, 24.3 | 20.5, 16.5 | 29.0, 20.1 |
-| droop | - | 1 | 14.6, 14.6 | 12.3, 12.3 | 14.4, 14.4 |
-| flow | - | 1 | 4.8, 4.8 | 5.6, 5.6 | 5.7, 5.7 |
-| logic | - | 1 | 0.7, 0.7 | 0.6, 0.6 | 0.5, 0.5 |
-| logic | comb_order | 1 | 0.6, 0.6 | 0.8, 0.8 | 0.8, 0.8 |
-| loop | - | 3 | 3.3, 1.2 | 1.5, 1.5 | 1.2, 1.1 |
-| model | - | 13 | 61.0, 36.4 | 39.7, 30.8 | 50.8, 44.4 |
-| model | window_ring_length | 1 | 2.1, 2.9 | 2.5, 2.9 | 2.5, 2.7 |
-| noise | - | 3 | 3.7, 0.3 | 0.4, 0.3 | 0.3, 0.3 |
+| agreement | - | 3 | 22.5, 33.3 | 27.8, 31.7 | 44.8, 49.2 |
+| dc_track | - | 7 | 16.0, 15.2 | 20.5, 16.5 | 29.0, 20.1 |
+| droop | - | 1 | 11.9, 11.9 | 12.3, 12.3 | 14.4, 14.4 |
+| flow | - | 1 | 4.2, 4.2 | 5.6, 5.6 | 5.7, 5.7 |
+| logic | - | 1 | 0.5, 0.5 | 0.6, 0.6 | 0.5, 0.5 |
+| logic | comb_order | 1 | 0.5, 0.5 | 0.8, 0.8 | 0.8, 0.8 |
+| loop | - | 3 | 6.7, 1.2 | 1.5, 1.5 | 1.2, 1.1 |
+| model | - | 13 | 44.4, 31.7 | 39.7, 30.8 | 50.8, 44.4 |
+| model | window_ring_length | 1 | 1.8, 2.5 | 2.5, 2.9 | 2.5, 2.7 |
+| noise | - | 3 | 4.2, 0.3 | 0.4, 0.3 | 0.3, 0.3 |
 | offset | - | 30 | 0.2, 0.2 | 0.2, 0.2 | 0.1, 0.1 |
 | offset | input_pair_width | 30 | 0.2, 0.2 | 0.3, 0.3 | 0.3, 0.3 |
-| tune | - | 13 | 8.4, 6.3 | 6.3, 6.2 | 6.1, 6.0 |
-| tune | replica_bits_swapped | 3 | 1.6, 1.6 | 3.8, 1.4 | 3.0, 1.3 |
-| windows (quantizer) | - | 3 | 21.3, 4.9 | 17.3, 3.5 | 13.8, 6.6 |
-| all |  | 113 | 171.6, 139.1 | 139.5, 114.7 | 173.3, 153.8 |
+| tune | - | 13 | 7.9, 5.9 | 6.3, 6.2 | 6.1, 6.0 |
+| tune | replica_bits_swapped | 3 | 1.5, 1.5 | 3.8, 1.4 | 3.0, 1.3 |
+| windows (quantizer) | - | 3 | 10.2, 3.3 | 17.3, 3.5 | 13.8, 6.6 |
+| all |  | 113 | 132.7, 112.5 | 139.5, 114.7 | 173.3, 153.8 |
 
-run_time stays in signoff/pending. The run on eight cores is within the specification's 30
-minutes on this machine, but above the 150 CPU-minutes of design review R57, and the plan
+run_time stays in signoff/pending. Both runs on eight cores are within the specification's
+30 minutes on this machine, and that of 7ed60fa was above the 150 CPU-minutes of design
+review R57, and the plan
 holds the whole run with the eight-path variant, which is not built yet, to 100 minutes on
 two cores and 30 on eight.
 
