@@ -189,6 +189,14 @@ def counted_windows(windows, settle_frames, counted_frames):
     return kept
 
 
+def reference_means(events, name, where):
+    """Mean of one window figure over the VREFP windows (bit 0) and over the VREFN windows (bit 1)."""
+    values = [[event[name] for event in events if event["bit"] == bit] for bit in (0, 1)]
+    if not all(values):
+        raise BenchError(f"{where} do not use both references")
+    return float(np.mean(values[0])), float(np.mean(values[1]))
+
+
 def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES):
     time = columns["time"]
     settle = settle_frames * FRAME
@@ -289,11 +297,7 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
 
     figures = {"gap_ps": 1e12 * min(gaps), "gap_max_ps": 1e12 * max(gaps)}
     charges = np.array([event["charge"] for event in events])
-    bits = np.array([event["bit"] for event in events])
-    if not (np.any(bits == 0) and np.any(bits == 1)):
-        raise BenchError("the windows do not use both references")
-    figures["d_vrefp"] = float(np.mean(charges[bits == 0]))
-    figures["d_vrefn"] = float(np.mean(charges[bits == 1]))
+    figures["d_vrefp"], figures["d_vrefn"] = reference_means(events, "charge", "the counted windows")
     figures["d_mismatch_pct"] = 100 * abs(figures["d_vrefp"] - figures["d_vrefn"]) / (
         0.5 * (figures["d_vrefp"] + figures["d_vrefn"]))
 
@@ -304,12 +308,8 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
     if not framed:
         raise BenchError("no counted frame has a whole frame of record after each of its windows")
     whole = [event for event in events if event["slot"] // PATHS in framed]
-    at_s = np.array([event["at_s"] for event in whole])
-    whole_bits = np.array([event["bit"] for event in whole])
-    if not (np.any(whole_bits == 0) and np.any(whole_bits == 1)):
-        raise BenchError("the frames with a whole record after their windows do not use both references")
-    figures["d_vrefp_at_s"] = float(np.mean(at_s[whole_bits == 0]))
-    figures["d_vrefn_at_s"] = float(np.mean(at_s[whole_bits == 1]))
+    figures["d_vrefp_at_s"], figures["d_vrefn_at_s"] = reference_means(
+        whole, "at_s", "the windows with a whole record after them")
     inside = time > settle
     figures["s_swing_mv"] = 1e3 * float(np.max(np.abs(excursion[inside])))
     figures["charge_min_ratio"] = float(charges.min())
@@ -321,11 +321,9 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
         own = [event for event in events if event["path"] == path]
         path_charges = np.array([event["charge"] for event in own])
         path_bits = np.array([event["bit"] for event in own])
-        if not (np.any(path_bits == 0) and np.any(path_bits == 1)):
-            raise BenchError(f"path {path} does not use both references in the counted frames")
 
         # the two references weigh equally, because VREFP and VREFN deliver different charges
-        means.append(0.5 * float(np.mean(path_charges[path_bits == 0]) + np.mean(path_charges[path_bits == 1])))
+        means.append(0.5 * sum(reference_means(own, "charge", f"the counted windows of path {path}")))
         # unwrapped about the first window, as a start can lie either side of the frame's end
         starts = np.array([event["start"] for event in own])
         starts -= FRAME * np.round((starts - starts[0]) / FRAME)
@@ -336,11 +334,9 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
         figures[f"lag{path}_ns"] = 1e9 * float(np.mean([event["lag"] for event in own]))
         figures[f"tail{path}"] = float(np.mean([event["tail"] for event in own]))
         # VREFP windows couple more than twice the charge of VREFN ones, so the references weigh equally
-        coupled = [[event["coupled"] for event in whole if event["path"] == path and event["bit"] == bit]
-                   for bit in (0, 1)]
-        if not all(coupled):
-            raise BenchError(f"path {path} does not use both references in the frames with a whole record")
-        figures[f"coupled{path}"] = 0.5 * float(np.mean(coupled[0]) + np.mean(coupled[1]))
+        figures[f"coupled{path}"] = 0.5 * sum(reference_means(
+            [event for event in whole if event["path"] == path], "coupled",
+            f"the windows of path {path} with a whole record after them"))
         figures[f"hold_overlap{path}_ps"] = 1e12 * max(event["overlap"] for event in own)
         figures[f"hold_current{path}_ua"] = 1e6 * max(event["overlap_current"] for event in own)
         for bit in (0, 1):

@@ -508,3 +508,13 @@ def test_uneven_bits_with_unequal_references_give_no_path_spread():
     figures = windows_post.analyse(synthetic(width={0: 4.9e-9, 1: 4.8e-9}, frames=frames))
     assert figures["d_mismatch_pct"] > 1.5
     assert figures["path_spread_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_reference_means_split_by_bit_and_need_both():
+    events = [{"bit": 0, "charge": 0.97}, {"bit": 1, "charge": 0.98}, {"bit": 0, "charge": 0.99}]
+    assert windows_post.reference_means(events, "charge", "these") == pytest.approx((0.98, 0.98))
+    assert windows_post.reference_means(events[1:], "charge", "these") == pytest.approx((0.99, 0.98))
+    with pytest.raises(windows_post.BenchError, match="these do not use both references"):
+        windows_post.reference_means([event for event in events if event["bit"] == 0], "charge", "these")
+    with pytest.raises(windows_post.BenchError):
+        windows_post.reference_means([], "charge", "these")
