@@ -205,7 +205,9 @@ R68). The same machine ran 7991dd8 on 8 cores in 114.3 CPU-minutes and 16.3 minu
 session before, and the droop deck, which no change touched, took 14.6 minutes in the run of
 7ed60fa against 9.9 then, so the machine itself was about 1.4 times slower on this day.
 The run of dce0f58, made after the two-core runs, took 123.4 CPU-minutes. CPU-minutes
-therefore compare only runs made side by side.
+therefore compare only runs made side by side. 06dad6d, which takes the window means over
+each reference through one helper in the windows post script, ran whole on 8 cores in 120.8
+CPU-minutes and 17.1 minutes with exit 0, 528 tests and the same 122 figures.
 
 The levers of this tree are recorded in Run-time attempts (attempts 8 to 12):
 
