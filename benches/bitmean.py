@@ -9,17 +9,24 @@ from wrdata import BenchError, read_wrdata
 
 OFFSET = 1.30
 FULL_SCALE = 1.00
-COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "vrail", "vdda"]
 
 
-def bit_sequence(columns):
-    """Bits in sampling order, from rows taken 2.5 ns after each clk200 edge.
+def columns_for(paths):
+    return [f"ck{k}" for k in range(paths)] + [f"b{k}" for k in range(paths)] + ["vrail", "vdda"]
+
+
+COLUMNS = columns_for(4)
+COLUMNS8 = columns_for(8)
+
+
+def bit_sequence(columns, paths=4):
+    """Bits in sampling order, from rows taken while the sampling path's comparator clock is high.
 
     The path whose clock is high holds the sample of its row, so exactly one clock must be high.
     """
     half = columns["vdda"] / 2
-    clocks = np.stack([columns[f"ck{k}"] > half for k in range(4)], axis=1)
-    bits = np.stack([columns[f"b{k}"] > half for k in range(4)], axis=1)
+    clocks = np.stack([columns[f"ck{k}"] > half for k in range(paths)], axis=1)
+    bits = np.stack([columns[f"b{k}"] > half for k in range(paths)], axis=1)
     high = clocks.sum(axis=1)
     if np.any(high != 1):
         row = int(np.argmax(high != 1))

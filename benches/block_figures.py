@@ -72,7 +72,7 @@ def phase(times, period):
     return float(np.mean(offsets) % period)
 
 
-def clock_timing(columns, starts, widths):
+def clock_timing(columns, starts, widths, paths=PATHS, period=PERIOD, clock_name="clk200"):
     """Sampling edge and window start of each path after the clk200 edge of its state.
 
     starts and widths are the windows bench's start{p}_ns and width{p}_ns (in ns, a
@@ -81,37 +81,39 @@ def clock_timing(columns, starts, widths):
     clk200 edge.
     """
     time = columns["time"]
+    frame = paths * period
     half = 0.5 * float(np.median(columns["vdda"]))
-    clock = phase(rising_edges(time, columns["clk200"], half), PERIOD)
+    clock = phase(rising_edges(time, columns[clock_name], half), period)
     figures = {}
-    for path in range(PATHS):
+    for path in range(paths):
         edges = rising_edges(time, columns[f"ck{path}"], half)
         if len(edges) < 2:
             raise BenchError(f"ck{path} rises {len(edges)} times")
-        if np.any(np.abs(np.diff(edges) - FRAME) > 0.1 * PERIOD):
+        if np.any(np.abs(np.diff(edges) - frame) > 0.1 * period):
             raise BenchError(f"ck{path} does not rise once a frame")
-        place = phase(edges, FRAME)
-        sample = (place - clock) % PERIOD
-        if sample > 0.5 * PERIOD:
+        place = phase(edges, frame)
+        sample = (place - clock) % period
+        if sample > 0.5 * period:
             raise BenchError(f"ck{path} rises {sample * 1e9:.2f} ns after clk200, not after its rising edge")
         state = place - sample
-        opens = (1e-9 * starts[path] - state) % FRAME
-        if not 0 < opens < PERIOD:
+        opens = (1e-9 * starts[path] - state) % frame
+        if not 0 < opens < period:
             raise BenchError(f"window {path} starts {opens * 1e9:.2f} ns after its state's clk200 edge")
-        if not 0.5 * PERIOD < 1e-9 * widths[path] < 1.5 * PERIOD:
+        if not 0.5 * period < 1e-9 * widths[path] < 1.5 * period:
             raise BenchError(f"window {path} is {widths[path]:.3f} ns wide")
         figures[f"sample{path}_ns"] = 1e9 * sample
         figures[f"open{path}_ns"] = 1e9 * opens
     return figures
 
 
-def frame_start(columns):
+def frame_start(columns, paths=PATHS, period=PERIOD, clock_name="clk200"):
     """Where path 0's state starts in the 20 ns frame, at the clk200 edge ahead of ck0's rise."""
     time = columns["time"]
     half = 0.5 * float(np.median(columns["vdda"]))
-    clock = phase(rising_edges(time, columns["clk200"], half), PERIOD)
-    place = phase(rising_edges(time, columns["ck0"], half), FRAME)
-    return (place - (place - clock) % PERIOD) % FRAME
+    frame = paths * period
+    clock = phase(rising_edges(time, columns[clock_name], half), period)
+    place = phase(rising_edges(time, columns["ck0"], half), frame)
+    return (place - (place - clock) % period) % frame
 
 
 def falling_edges(time, values, level):
@@ -119,7 +121,7 @@ def falling_edges(time, values, level):
     return rising_edges(time, -values, -level)
 
 
-def clock_handovers(columns):
+def clock_handovers(columns, paths=PATHS, period=PERIOD):
     """How long before each comparator clock rises the previous path's clock falls.
 
     Returns handover{p}_ps, ck(p-1)'s fall to ck(p)'s rise at half VDDA (ck3 before
@@ -129,12 +131,12 @@ def clock_handovers(columns):
     try:
         time = columns["time"]
         half = 0.5 * float(np.median(columns["vdda"]))
-        clocks = [columns[f"ck{path}"] for path in range(PATHS)]
+        clocks = [columns[f"ck{path}"] for path in range(paths)]
     except KeyError as error:
         raise BenchError(f"the clock table has no {error.args[0]}") from error
     figures = {}
-    for path in range(PATHS):
-        previous = (path - 1) % PATHS
+    for path in range(paths):
+        previous = (path - 1) % paths
         rises = rising_edges(time, clocks[path], half)
         falls = falling_edges(time, clocks[previous], half)
         if len(falls) == 0:
@@ -144,7 +146,7 @@ def clock_handovers(columns):
             raise BenchError(f"ck{previous} never rises")
         handovers = []
         for rise in rises[rises > started[0]]:
-            near = falls[(falls > rise - PERIOD) & (falls < rise + 0.5 * PERIOD)]
+            near = falls[(falls > rise - period) & (falls < rise + 0.5 * period)]
             if len(near) != 1:
                 raise BenchError(f"ck{previous} falls {len(near)} times from a period before to half a "
                                  f"period after ck{path}'s rise at {rise * 1e9:.2f} ns")
@@ -155,18 +157,18 @@ def clock_handovers(columns):
     return figures
 
 
-def clock_summary(figures):
+def clock_summary(figures, paths=PATHS):
     """The latest rise after clk200, the spread of the rises and of the handovers."""
     try:
-        rises = [figures[f"sample{path}_ns"] for path in range(PATHS)]
-        handovers = [figures[f"handover{path}_ps"] for path in range(PATHS)]
+        rises = [figures[f"sample{path}_ns"] for path in range(paths)]
+        handovers = [figures[f"handover{path}_ps"] for path in range(paths)]
     except KeyError as error:
         raise BenchError(f"no clock figure {error.args[0]}") from error
     return {"clock_rise_max_ns": max(rises), "clock_rise_spread_ps": 1e3 * (max(rises) - min(rises)),
             "handover_min_ps": min(handovers), "handover_spread_ps": max(handovers) - min(handovers)}
 
 
-def comparator_delays(columns, settle=DELAY_SETTLE):
+def comparator_delays(columns, settle=DELAY_SETTLE, paths=PATHS, period=PERIOD):
     """Delay from each comparator clock's rise to its bit's change, and in2 - VCM ahead of it.
 
     Returns, for each path, a list of (overdrive in V, new bit, delay in s).  A
@@ -176,7 +178,7 @@ def comparator_delays(columns, settle=DELAY_SETTLE):
     half = 0.5 * float(np.median(columns["vdda"]))
     overdrive = columns["in2"] - columns["vcm"]
     result = []
-    for path in range(PATHS):
+    for path in range(paths):
         edges = rising_edges(time, columns[f"ck{path}"], half)
         changes, levels = crossings(time, columns[f"b{path}"], half)
         points = []
@@ -187,7 +189,7 @@ def comparator_delays(columns, settle=DELAY_SETTLE):
             if len(before) == 0:
                 raise BenchError(f"b{path} changes at {change * 1e9:.2f} ns before any clock")
             edge = before[-1]
-            if change - edge > PERIOD:
+            if change - edge > period:
                 raise BenchError(f"b{path} changes {1e9 * (change - edge):.2f} ns after its clock")
             points.append((float(np.interp(edge - AHEAD, time, overdrive)), int(level), float(change - edge)))
         result.append(points)
@@ -219,25 +221,25 @@ def fit_delay(points):
     return float(zero), float(one), float(slope)
 
 
-def delay_figures(columns):
+def delay_figures(columns, paths=PATHS, period=PERIOD):
     """delay{p}_bit0_ns and delay{p}_bit1_ns at 100 mV, regeneration{p}_ps per e-fold, and
     decision_1mv_ns, the slowest path and bit at 1 mV by the fitted law."""
     figures = {}
-    for path, points in enumerate(comparator_delays(columns)):
+    for path, points in enumerate(comparator_delays(columns, paths * period, paths, period)):
         zero, one, slope = fit_delay(points)
         if slope < 0:
             raise BenchError(f"comparator {path} is faster at smaller overdrive")
         figures[f"delay{path}_bit0_ns"] = 1e9 * zero
         figures[f"delay{path}_bit1_ns"] = 1e9 * one
         figures[f"regeneration{path}_ps"] = 1e12 * slope
-    figures["decision_1mv_ns"] = decision_delay_ns(figures, 1e-3)
+    figures["decision_1mv_ns"] = decision_delay_ns(figures, 1e-3, paths)
     return figures
 
 
-def decision_delay_ns(figures, overdrive):
+def decision_delay_ns(figures, overdrive, paths=PATHS):
     """Slowest comparator delay at an overdrive in V, over every path and both bits."""
     worst = None
-    for path in range(PATHS):
+    for path in range(paths):
         for bit in (0, 1):
             try:
                 base = figures[f"delay{path}_bit{bit}_ns"]
@@ -249,12 +251,13 @@ def decision_delay_ns(figures, overdrive):
     return worst
 
 
-def read_clocks(path):
-    return read_wrdata(path, CLOCK_COLUMNS, least_rows=100)
+def read_clocks(path, paths=PATHS, clock_name="clk200"):
+    return read_wrdata(path, [clock_name] + [f"ck{k}" for k in range(paths)] + ["vdda"], least_rows=100)
 
 
-def read_delays(path):
-    return read_wrdata(path, DELAY_COLUMNS, least_rows=100)
+def read_delays(path, paths=PATHS):
+    names = [f"ck{k}" for k in range(paths)] + [f"b{k}" for k in range(paths)] + ["in2", "vcm", "vdda"]
+    return read_wrdata(path, names, least_rows=100)
 
 
 def node_capacitance(frequency, transfer, resistor, lead, capacitor, middle=0.0, band=NODE_BAND):

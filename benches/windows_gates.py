@@ -77,7 +77,7 @@ def devices(cells, cell, nets, path):
     return found
 
 
-def find_gates(text, top=TOP):
+def find_gates(text, top=TOP, paths=PATHS):
     """Fingers of each path's VREFP, VREFN and hold gates, keyed by (kind, path).
 
     A finger is any MOSFET whose drain and source are the gate's two nets, in either
@@ -88,12 +88,12 @@ def find_gates(text, top=TOP):
         raise BenchError(f"the netlist has no .subckt {top}")
     nets = {port: port for port in cells[top]["ports"]}
     ends = {}
-    for path in range(PATHS):
+    for path in range(paths):
         far = f"far{path}"
         ends[frozenset((f"vrefp{path}", far))] = ("vrefp", path)
         ends[frozenset((f"vrefn{path}", far))] = ("vrefn", path)
         ends[frozenset(("vcm", far))] = ("hold", path)
-    gates = {(kind, path): [] for path in range(PATHS) for kind in KINDS}
+    gates = {(kind, path): [] for path in range(paths) for kind in KINDS}
     for path, model, drain, source in devices(cells, top, nets, []):
         key = ends.get(frozenset((drain, source)))
         if key:
@@ -104,9 +104,9 @@ def find_gates(text, top=TOP):
     return gates
 
 
-def find_gates_in(path, top=TOP):
+def find_gates_in(path, top=TOP, paths=PATHS):
     with open(path) as handle:
-        return find_gates(handle.read(), top)
+        return find_gates(handle.read(), top, paths)
 
 
 def vector(finger, instance=INSTANCE):
@@ -130,6 +130,6 @@ def deck_lines(gates, per_line=6):
     return [f"save {line}" for line in saves], sums + [f"wrdata {GATES_FILE} {names}"]
 
 
-def columns():
+def columns(paths=PATHS):
     """Column names of the gates file, in the order that deck_lines writes them."""
-    return [f"{kind}{path}" for kind, path in sorted((kind, path) for kind in KINDS for path in range(PATHS))]
+    return [f"{kind}{path}" for kind, path in sorted((kind, path) for kind in KINDS for path in range(paths))]

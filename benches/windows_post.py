@@ -3,46 +3,73 @@
 import os
 import sys
 
+from typing import NamedTuple
+
 import numpy as np
 
 import windows_gates
 from wrdata import BenchError, read_wrdata
 
-PATHS = 4
 UNITS = 7
 VOLTS = 0.6
-COLUMNS = ([f"ip{path}" for path in range(PATHS)] + [f"in{path}" for path in range(PATHS)]
-           + [f"vr{path}" for path in range(PATHS)] + ["vs", "iref"]
-           + [f"vf{path}" for path in range(PATHS)] + ["vcm"])
-FRAME = 20e-9
-WINDOW = 5e-9
-LEAD = 0.25 * FRAME
 BEFORE = 0.5e-9
 AFTER = 4e-9
 DIP = 20e-12
 SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
-# the bench's clk200 rises 1 ns into every 5 ns period, and a window opens in the period
-# whose rising edge sampled its bit
-CLOCK_EDGE = 1e-9
 OPEN_FRACTION = 0.01
 OVERLAP_STEP = 1e-12
 DATA_FILE = "windows.txt"
+
+
+class Timing(NamedTuple):
+    """Paths and sample period of a windows deck, and the time into each period of the clock's rising edge.
+
+    A window opens in the period whose rising edge sampled its bit.
+    """
+    paths: int = 4
+    window: float = 5e-9
+    clock_edge: float = 1e-9
+
+    @property
+    def frame(self):
+        return self.paths * self.window
+
+    @property
+    def lead(self):
+        return 0.25 * self.frame
+
+
+FOUR = Timing()
+EIGHT = Timing(paths=8, window=2.5e-9)
+
+
+def pin_columns(paths):
+    return ([f"ip{path}" for path in range(paths)] + [f"in{path}" for path in range(paths)]
+            + [f"vr{path}" for path in range(paths)] + ["vs", "iref"]
+            + [f"vf{path}" for path in range(paths)] + ["vcm"])
+
+
+PATHS = FOUR.paths
+FRAME = FOUR.frame
+WINDOW = FOUR.window
+COLUMNS = pin_columns(PATHS)
 GATE_COLUMNS = windows_gates.columns()
 
 
-def read_columns(path, gates_path=None):
+def read_columns(path, gates_path=None, paths=PATHS):
     """Values of the wrdata files as named columns, with the time of the first.
 
     The gates file (by default beside the first) holds each gate's channel current and
     must share the first file's time points.
     """
-    columns = read_wrdata(path, COLUMNS, least_rows=100)
+    columns = read_wrdata(path, pin_columns(paths), least_rows=100)
+    gate_columns = windows_gates.columns(paths)
     gates = read_wrdata(gates_path or os.path.join(os.path.dirname(path), windows_gates.GATES_FILE),
-                        GATE_COLUMNS, least_rows=100)
+                        gate_columns, least_rows=100)
     if len(gates["time"]) != len(columns["time"]) or np.any(np.abs(gates["time"] - columns["time"]) > 1e-15):
         raise BenchError("the gates file and the pin file were not written at the same time points")
-    columns.update({name: gates[name] for name in GATE_COLUMNS})
+    columns.update({name: gates[name] for name in gate_columns})
     steps = np.diff(columns["time"])
     if np.any(steps < 0):
         raise BenchError(f"{path} has a time column that falls")
@@ -93,7 +120,7 @@ def outer_edge(time, magnitude, index, level, direction):
     return crossing(time, magnitude, last, level)
 
 
-def gate_windows(time, p_gate, n_gate, unit, settle):
+def gate_windows(time, p_gate, n_gate, unit, settle, window=WINDOW):
     """Conduction intervals of one path's reference gates, each as (start, end, bit, on-current).
 
     A coarse pass finds each window where a gate carries more than half the unit current,
@@ -114,10 +141,10 @@ def gate_windows(time, p_gate, n_gate, unit, settle):
         fall = later[0]
         if time[fall] < settle:
             continue
-        if time[fall] - time[rise] < 0.5 * WINDOW:
+        if time[fall] - time[rise] < 0.5 * window:
             short.append(time[rise])
             continue
-        inner = (time > time[rise] + 0.25 * WINDOW) & (time < time[fall] - 0.25 * WINDOW)
+        inner = (time > time[rise] + 0.25 * window) & (time < time[fall] - 0.25 * window)
         p_on = float(np.median(p_gate[inner]))
         n_on = float(np.median(n_gate[inner]))
         if min(p_on, n_on) > 0.5 * unit:
@@ -133,7 +160,7 @@ def gate_windows(time, p_gate, n_gate, unit, settle):
     # the lobe after a turned-round channel current lies inside its window, but a
     # conduction anywhere else is a gate that opened out of turn
     for moment in short:
-        if not any(start <= moment <= end for start, end, _, _ in found) and moment < time[-1] - WINDOW:
+        if not any(start <= moment <= end for start, end, _, _ in found) and moment < time[-1] - window:
             raise BenchError(f"a reference gate conducts outside its windows at {moment * 1e9:.2f} ns")
     return found
 
@@ -157,24 +184,24 @@ def rms_spread_pct(values):
     return 100 * float(np.sqrt(np.mean((values - values.mean()) ** 2)) / values.mean())
 
 
-def slot_of(start):
-    """The clk200 period, counted from the first, whose sampled bit a window opening at start carries."""
-    return int(np.floor((start - CLOCK_EDGE) / WINDOW))
+def slot_of(start, timing=FOUR):
+    """The clock period, counted from the first, whose sampled bit a window opening at start carries."""
+    return int(np.floor((start - timing.clock_edge) / timing.window))
 
 
-def counted_windows(windows, settle_frames, counted_frames):
+def counted_windows(windows, settle_frames, counted_frames, paths=PATHS):
     """The windows of the counted frames, with the one before them and the one that closes them.
 
     windows are (slot, path, start, end, bit).  Every path must have exactly one window
     in each counted frame, and the windows on either side must be there, because the
     gaps and bit pairs at the ends of the counted frames are taken from them.
     """
-    first = settle_frames * PATHS
-    last = (settle_frames + counted_frames) * PATHS - 1
+    first = settle_frames * paths
+    last = (settle_frames + counted_frames) * paths - 1
     kept = sorted((window for window in windows if first - 1 <= window[0] <= last + 1), key=lambda window: window[0])
     for frame in range(settle_frames, settle_frames + counted_frames):
-        for path in range(PATHS):
-            found = [window for window in kept if window[1] == path and window[0] // PATHS == frame]
+        for path in range(paths):
+            found = [window for window in kept if window[1] == path and window[0] // paths == frame]
             if len(found) != 1:
                 places = ", ".join(f"{window[2] * 1e9:.2f}" for window in found)
                 raise BenchError(f"path {path} has {len(found)} windows in counted frame {frame}"
@@ -185,7 +212,7 @@ def counted_windows(windows, settle_frames, counted_frames):
             raise BenchError(f"{len(found)} windows in the period {side} the counted frames, not one")
     slots = [window[0] for window in kept]
     if len(set(slots)) != len(slots):
-        raise BenchError("two windows open in one clk200 period")
+        raise BenchError("two windows open in one clock period")
     return kept
 
 
@@ -197,31 +224,33 @@ def reference_means(events, name, where):
     return float(np.mean(values[0])), float(np.mean(values[1]))
 
 
-def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES):
+def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES, timing=FOUR):
+    paths, window_length, frame_length, lead = timing.paths, timing.window, timing.frame, timing.lead
     time = columns["time"]
-    settle = settle_frames * FRAME
+    settle = settle_frames * frame_length
     unit = float(np.median(np.abs(columns["iref"])))
     if not unit > 0:
         raise BenchError("the replica current is zero")
-    unit_charge = unit * WINDOW
+    unit_charge = unit * window_length
     conductance = unit / VOLTS
     excursion = columns["vs"] - columns["vcm"]
-    missing = [name for name in GATE_COLUMNS if name not in columns]
+    missing = [name for name in windows_gates.columns(paths) if name not in columns]
     if missing:
         raise BenchError(f"no channel current for the gates {', '.join(missing)}")
 
-    # windows of every path, placed in the clk200 period of their bit
+    # windows of every path, placed in the clock period of their bit
     found = []
-    for path in range(PATHS):
-        for start, end, bit, on in gate_windows(time, columns[f"vrefp{path}"], columns[f"vrefn{path}"], unit, settle):
-            found.append((slot_of(start), path, start, end, bit, on))
-    kept = counted_windows([window[:5] for window in found], settle_frames, counted_frames)
-    first = settle_frames * PATHS
-    last = first + counted_frames * PATHS - 1
+    for path in range(paths):
+        for start, end, bit, on in gate_windows(time, columns[f"vrefp{path}"], columns[f"vrefn{path}"], unit, settle,
+                                                   window_length):
+            found.append((slot_of(start, timing), path, start, end, bit, on))
+    kept = counted_windows([window[:5] for window in found], settle_frames, counted_frames, paths)
+    first = settle_frames * paths
+    last = first + counted_frames * paths - 1
     counted = [window for window in found if first <= window[0] <= last]
 
     events = []
-    for path in range(PATHS):
+    for path in range(paths):
         far = columns[f"vf{path}"] - columns["vcm"]
         s_current = (columns[f"vr{path}"] - columns["vs"]) * UNITS * conductance
         from_far = s_current + excursion * conductance
@@ -234,13 +263,13 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
         # settled holds and taken off
         settled = np.zeros(len(time), dtype=bool)
         for _, _, start, end, _, _ in windows:
-            settled |= (time > end + AFTER) & (time < start + FRAME - BEFORE)
+            settled |= (time > end + AFTER) & (time < start + frame_length - BEFORE)
         power = float(np.sum(excursion[settled] ** 2))
         share = float(np.sum(far[settled] * excursion[settled])) / power if power > 0 else 0.0
 
         for slot, _, start, end, bit, on in windows:
-            if end + max(AFTER, WINDOW) > time[-1]:
-                raise BenchError(f"the record ends {(end + max(AFTER, WINDOW) - time[-1]) * 1e9:.2f} ns "
+            if end + max(AFTER, window_length) > time[-1]:
+                raise BenchError(f"the record ends {(end + max(AFTER, window_length) - time[-1]) * 1e9:.2f} ns "
                                  f"short of the window of path {path} at {start * 1e9:.2f} ns")
             sign = -1.0 if bit else 1.0
             held = (time < start) | (time > end)
@@ -251,18 +280,18 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
             charge = sign * integral(time, drive, start - BEFORE, end + AFTER)
             tail = sign * integral(time, from_far, end, end + AFTER)
             event = {"slot": slot, "start": start, "end": end, "path": path, "bit": bit}
-            if start - LEAD + FRAME <= time[-1]:
-                event["at_s"] = sign * integral(time, s_current, start - LEAD, start - LEAD + FRAME) / unit_charge
+            if start - lead + frame_length <= time[-1]:
+                event["at_s"] = sign * integral(time, s_current, start - lead, start - lead + frame_length) / unit_charge
                 # the pins' charge over the window's frame outside the window itself, mostly the
                 # off gates' drain-source capacitance as the far end swings back to VCM
-                event["coupled"] = sign * (integral(time, pins, start - LEAD, start - LEAD + FRAME)
+                event["coupled"] = sign * (integral(time, pins, start - lead, start - lead + frame_length)
                                            - integral(time, pins, start, end)) / unit_charge
             # the hold gate carries no steady current of its own, so it is held to the
             # reference gate's level; both edges lie within a window's length of the window
             overlap, overlap_current = longest_overlap(time, hold, np.maximum(p_gate, n_gate),
-                                                       OPEN_FRACTION * on, start - WINDOW, end + WINDOW)
-            weight = sign * integral(time, from_far, start - LEAD, end + AFTER)
-            moment = sign * integral(time, from_far * time, start - LEAD, end + AFTER)
+                                                       OPEN_FRACTION * on, start - window_length, end + window_length)
+            weight = sign * integral(time, from_far, start - lead, end + AFTER)
+            moment = sign * integral(time, from_far * time, start - lead, end + AFTER)
             middle = (time > start + 0.25 * (end - start)) & (time < end - 0.25 * (end - start))
             pin = columns[f"in{path}"] if bit else columns[f"ip{path}"]
             if not np.all(np.abs(pin[middle]) > 0.5 * unit):
@@ -283,14 +312,14 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
     pairs = set()
     neighbour_bits = {window[0]: window[4] for window in kept}
     for before, after in zip(kept[:-1], kept[1:]):
-        if after[1] != (before[1] + 1) % PATHS:
+        if after[1] != (before[1] + 1) % paths:
             raise BenchError(f"window of path {after[1]} at {after[2] * 1e9:.2f} ns follows path {before[1]}")
         gaps.append(after[2] - before[3])
         pairs.add((before[1], before[4], after[4]))
     for event in events:
         event["before"] = neighbour_bits[event["slot"] - 1]
         event["after"] = neighbour_bits[event["slot"] + 1]
-    missing = [(path, first_bit, second_bit) for path in range(PATHS) for first_bit in (0, 1)
+    missing = [(path, first_bit, second_bit) for path in range(paths) for first_bit in (0, 1)
                for second_bit in (0, 1) if (path, first_bit, second_bit) not in pairs]
     if missing:
         raise BenchError(f"boundaries without every bit pair: {missing}")
@@ -304,10 +333,10 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
     # the charge at S and the coupled charge need a whole frame from the window's lead, so they
     # are taken over the counted frames whose four windows all have one in the record
     framed = [frame for frame in range(settle_frames, settle_frames + counted_frames)
-              if all("at_s" in event for event in events if event["slot"] // PATHS == frame)]
+              if all("at_s" in event for event in events if event["slot"] // paths == frame)]
     if not framed:
         raise BenchError("no counted frame has a whole frame of record after each of its windows")
-    whole = [event for event in events if event["slot"] // PATHS in framed]
+    whole = [event for event in events if event["slot"] // paths in framed]
     figures["d_vrefp_at_s"], figures["d_vrefn_at_s"] = reference_means(
         whole, "at_s", "the windows with a whole record after them")
     inside = time > settle
@@ -317,7 +346,7 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
 
     means = []
     spread = 0.0
-    for path in range(PATHS):
+    for path in range(paths):
         own = [event for event in events if event["path"] == path]
         path_charges = np.array([event["charge"] for event in own])
         path_bits = np.array([event["bit"] for event in own])
@@ -326,8 +355,8 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
         means.append(0.5 * sum(reference_means(own, "charge", f"the counted windows of path {path}")))
         # unwrapped about the first window, as a start can lie either side of the frame's end
         starts = np.array([event["start"] for event in own])
-        starts -= FRAME * np.round((starts - starts[0]) / FRAME)
-        figures[f"start{path}_ns"] = 1e9 * float(np.mean(starts) % FRAME)
+        starts -= frame_length * np.round((starts - starts[0]) / frame_length)
+        figures[f"start{path}_ns"] = 1e9 * float(np.mean(starts) % frame_length)
         figures[f"width{path}_ns"] = 1e9 * float(np.mean([event["end"] - event["start"] for event in own]))
         figures[f"rf{path}"] = float(np.mean([event["rf"] for event in own]))
         figures[f"charge{path}"] = means[-1]
@@ -351,7 +380,7 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES)
             figures[f"charge{path}_{key}"] = float(np.mean(neighbours[key]))
     # the charges are taken over the replica's resistance, so each path's own Rf enters here
     charges = np.array(means)
-    conductances = 1 / np.array([figures[f"rf{path}"] for path in range(PATHS)])
+    conductances = 1 / np.array([figures[f"rf{path}"] for path in range(paths)])
     figures["neighbour_spread_pct"] = spread
     figures["path_spread_pct"] = rms_spread_pct(charges * conductances)
     figures["path_spread_charge_pct"] = rms_spread_pct(charges)

@@ -26,6 +26,8 @@ RANGES = {
     "lag{}_ns": (-1, 3), "sample{}_ns": (0, 2.5), "open{}_ns": (0, 5), "delay{}_bit0_ns": (0, 5),
     "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
 }
+# the ranges of a path's times scale with the sample period, the frame staying 20 ns
+TIMES = {"width{}_ns": (0.5, 1.5), "sample{}_ns": (0, 0.5), "open{}_ns": (0, 1)}
 NAMES = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(PATHS) for name in PER_PATH]
 GAIN_DB = (20, 120)
 CORNER_MHZ = (1e-3, 1e5)
@@ -36,9 +38,13 @@ class FigureError(Exception):
     pass
 
 
-def checked(figures):
+def checked(figures, paths=PATHS, period=kd1s.PERIOD):
     """Every figure that the loop needs, as a float inside its range."""
-    return {name: number(figures, name, *RANGES[kind]) for name, kind in NAMES}
+    ranges = dict(RANGES)
+    if period != kd1s.PERIOD:
+        ranges.update({kind: (1e9 * period * low, 1e9 * period * high) for kind, (low, high) in TIMES.items()})
+    names = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(paths) for name in PER_PATH]
+    return {name: number(figures, name, *ranges[kind]) for name, kind in names}
 
 
 def number(figures, name, low, high):
@@ -84,10 +90,14 @@ def response_figures(response, name):
     return figures
 
 
-def loop_from_figures(figures, noise=True):
-    """The model's loop at the blocks' figures, with the .noise estimate or without it."""
-    value = checked(figures)
-    path = range(PATHS)
+def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, clock_high=np.inf):
+    """The model's loop at the blocks' figures, with the .noise estimate or without it.
+
+    A decision later than clock_high after its sample is lost, as in the eight-path
+    variant, whose comparator clock falls 1.25 ns into its state.
+    """
+    value = checked(figures, paths, period)
+    path = range(paths)
     unit = 1e3 * value["unit_kohm"]
     rf = np.array([value[f"rf{k}"] for k in path])
 
@@ -95,7 +105,7 @@ def loop_from_figures(figures, noise=True):
     skew = 0.5 * (value["d_vrefn"] - value["d_vrefp"])
     charge = np.array([[value[f"charge{k}"] - skew, value[f"charge{k}"] + skew] for k in path])
     depth = charge * rf[:, None]
-    width = depth.mean(axis=1) * kd1s.PERIOD
+    width = depth.mean(axis=1) * period
 
     # the rectangle sits so that, through its lag, its charge reaches S at the measured centroid
     centre = 1e-9 * np.array([value[f"open{k}_ns"] + 0.5 * value[f"width{k}_ns"] for k in path])
@@ -107,6 +117,7 @@ def loop_from_figures(figures, noise=True):
     decision = 1e-9 * np.array([[value[f"delay{k}_bit0_ns"], value[f"delay{k}_bit1_ns"]] for k in path])
 
     return kd1s.Loop(
+        paths=paths, period=period, clock_high=clock_high,
         vref_ohm=REFERENCE_SOURCE_OHM,
         unit=unit,
         c1=1e-12 * value["c1_pf"], r2=1e3 * value["r2_kohm"], clead1=1e-12 * value["clead1_pf"],
@@ -125,6 +136,7 @@ def loop_from_figures(figures, noise=True):
         depth=depth,
         rf_error=rf - 1.0,
         lag=lag,
+        comparator_offset=np.zeros(paths),
         noise_rms=1e-6 * value["noise_estimate_uv"] if noise else 0.0,
     )
 

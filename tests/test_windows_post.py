@@ -24,8 +24,8 @@ HOLD = 2e-6
 
 def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.0, bump=None,
               excursion=0.0, follow=0.0, resistance=None, coupled=None, hold=(-50e-12, -50e-12), dip=None,
-              stop=STOP, rf_bump=None):
-    """Rectangular windows with exponential edges on the 5 ns grid.
+              stop=STOP, rf_bump=None, paths=4, period=5e-9):
+    """Rectangular windows with exponential edges on the grid of period, 5 ns by default.
 
     gaps[k] is the gap in front of window k and width[bit] the open time of a window
     of that bit, both in seconds.  scale[k] scales path k's far-end swing and current,
@@ -43,17 +43,17 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
     below 1 %, negative for a margin.  dip = seconds before the close drops the
     channel's magnitude to zero for 5 ps, as a turned-round current does.
     """
-    gaps = gaps or [120e-12] * 4
-    width = width or {0: 4.88e-9, 1: 4.88e-9}
-    scale = scale or [1.0] * 4
-    resistance = resistance or [1.0] * 4
+    gaps = gaps or [120e-12] * paths
+    width = width or {0: 0.976 * period, 1: 0.976 * period}
+    scale = scale or [1.0] * paths
+    resistance = resistance or [1.0] * paths
     time = np.arange(0, stop, STEP)
     columns = {"time": time, "iref": np.full(len(time), UNIT), "vcm": np.full(len(time), VCM)}
-    slot = np.floor((time - 2.5e-9) / 5e-9).astype(int)
-    slot_bits = np.array([int(frames[index // 4][index % 4]) if index >= 0 else 0 for index in range(slot.max() + 1)])
+    slot = np.floor((time - 0.5 * period) / period).astype(int)
+    slot_bits = np.array([int(frames[index // paths][index % paths]) if index >= 0 else 0 for index in range(slot.max() + 1)])
     moving = excursion * np.where(slot_bits[np.clip(slot, 0, None)] == 1, -1.0, 1.0)
     columns["vs"] = VCM + moving
-    for path in range(4):
+    for path in range(paths):
         p_current = np.zeros(len(time))
         n_current = np.zeros(len(time))
         p_pin = np.zeros(len(time))
@@ -62,7 +62,7 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
         far = np.zeros(len(time))
         for frame, bits in enumerate(frames):
             bit = int(bits[path])
-            start = frame * 20e-9 + path * 5e-9 + 2.5e-9 + gaps[path] / 2
+            start = (frame * paths + path + 0.5) * period + gaps[path] / 2
             end = start + width[bit]
             rise = np.where(time < start, 0.0, 1 - np.exp(-np.clip((time - start) / EDGE, 0, None)))
             fall = np.where(time < end, 1.0, np.exp(-np.clip((time - end) / EDGE, 0, None)))
@@ -98,8 +98,8 @@ def synthetic(gaps=None, width=None, frames=FRAMES, scale=None, lag=0.0, tail=0.
         columns[f"hold{path}"] = HOLD * held
         own = np.zeros(len(time))
         for frame in range(len(frames)):
-            start = frame * 20e-9 + path * 5e-9 + 2.5e-9
-            own[(time > start) & (time < start + 5e-9)] = 1.0
+            start = (frame * paths + path + 0.5) * period
+            own[(time > start) & (time < start + period)] = 1.0
         columns[f"vf{path}"] = VCM + far + follow * moving * (1 - own)
         s_current = far / 0.6 * UNIT / resistance[path]
         if lag:
@@ -124,8 +124,9 @@ def deck_bits():
     return [int(level > 0.9) for level in np.interp(edges, times, levels)], stop
 
 
-def write(columns, folder, gate_names=None):
-    for names, file in [(windows_post.COLUMNS, "windows.txt"), (gate_names or windows_post.GATE_COLUMNS, "gates.txt")]:
+def write(columns, folder, gate_names=None, paths=4):
+    for names, file in [(windows_post.pin_columns(paths), "windows.txt"),
+                        (gate_names or windows_gates.columns(paths), "gates.txt")]:
         table = np.column_stack([x for name in names for x in (columns["time"], columns[name])])
         np.savetxt(folder / file, table[::4], fmt="%.9e")
 
@@ -518,3 +519,45 @@ def test_reference_means_split_by_bit_and_need_both():
         windows_post.reference_means([event for event in events if event["bit"] == 0], "charge", "these")
     with pytest.raises(windows_post.BenchError):
         windows_post.reference_means([], "charge", "these")
+
+
+EIGHT_FRAMES = ["01010101", "10101010", "00000000", "11111111", "01010101", "10101010", "00000000"]
+
+
+def eight(**values):
+    return synthetic(frames=EIGHT_FRAMES, stop=131e-9, paths=8, period=2.5e-9, **values)
+
+
+def test_eight_paths_known_gap_width_and_charge():
+    figures = windows_post.analyse(eight(width={0: 2.4e-9, 1: 2.4e-9}), timing=windows_post.EIGHT)
+    # a window 2.4 ns long in a period of 2.5 ns, less its falling tail to 1 %
+    assert figures["gap_ps"] == pytest.approx(100 - 1e12 * FALL_TAIL, abs=3)
+    assert figures["windows"] == 32
+    for path in range(8):
+        assert figures[f"width{path}_ns"] == pytest.approx(2.4 + 1e9 * FALL_TAIL, abs=0.01)
+        assert figures[f"start{path}_ns"] == pytest.approx(1.25 + 2.5 * path + 0.06, abs=0.01)
+        assert figures[f"charge{path}"] == pytest.approx(2.4 / 2.5, abs=0.005)
+    assert figures["path_spread_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_eight_paths_spread_from_one_path_in_both_orders():
+    for path in (2, 6):
+        scale = [1.0] * 8
+        scale[path] = 1.008
+        figures = windows_post.analyse(eight(scale=scale), timing=windows_post.EIGHT)
+        # one of eight values 0.8 % high: rms about the mean is 0.8 % x sqrt(7) / 8
+        assert figures["path_spread_charge_pct"] == pytest.approx(0.8 * 7 ** 0.5 / 8, rel=0.03)
+        assert figures[f"charge{path}"] > figures[f"charge{(path + 1) % 8}"]
+
+
+def test_eight_paths_read_as_four_fail():
+    with pytest.raises(windows_post.BenchError):
+        windows_post.analyse(eight())
+
+
+def test_eight_path_files_read_back(tmp_path):
+    write(eight(), tmp_path, paths=8)
+    columns = windows_post.read_columns(tmp_path / "windows.txt", paths=8)
+    assert windows_post.analyse(columns, timing=windows_post.EIGHT)["windows"] == 32
+    with pytest.raises(windows_post.BenchError):
+        windows_post.read_columns(tmp_path / "windows.txt")

@@ -1,0 +1,202 @@
+"""Model bench of the eight-path variant: block decks and two whole-modulator runs, then its model."""
+
+import math
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import amplifier  # noqa: E402
+import bank_code  # noqa: E402
+import bitmean  # noqa: E402
+import block_figures  # noqa: E402
+import blocks  # noqa: E402
+import decks  # noqa: E402
+import kd1s  # noqa: E402
+import model_bench  # noqa: E402
+import windows_gates  # noqa: E402
+import windows_post  # noqa: E402
+from wrdata import BenchError, read_wrdata  # noqa: E402
+
+PATHS = 8
+PERIOD = 2.5e-9
+# a decision after the comparator clock falls is lost, and the latch keeps the path's last bit
+CLOCK_HIGH = 1.25e-9
+TOP = "quantizer8"
+CLOCK_SAVE = "save v(clk400) " + " ".join(f"v(ck{k})" for k in range(PATHS)) + " v(vdda)"
+CLOCK_WRITE = "wrdata clocks.txt v(clk400) " + " ".join(f"v(ck{k})" for k in range(PATHS)) + " v(vdda)"
+DECKS = ("windows8", "delay8", "passives8", "loop8", "noise8")
+# the span ends on transistors; the model's error is also taken between them (design review R66)
+RAILS = (1.50, 2.10)
+MODEL_RAILS = (1.50, 1.65, 1.80, 1.95, 2.10)
+MIDDLE_RAILS = (1.65, 1.80, 1.95)
+SAMPLES = 1 << 16
+NOISE_SEEDS = (1, 2, 3)
+# ratio 32 and 16 at 400 MS/s
+OSRS = (128, 64)
+
+
+def start_transistor_run(folder, header, netlist, rail, parameters):
+    """Write the whole variant's deck at one rail in a folder of its own and start it."""
+    run = os.path.join(folder, f"dc_track8_{rail:.2f}")
+    os.makedirs(run, exist_ok=True)
+    decks.write_deck("dc_track8.sp", run, "dc_track8", header, netlist,
+                     parameters=[f".param vrail = {rail}"] + list(parameters))
+    return decks.start(run, "dc_track8")
+
+
+def transistor_error_mv(run):
+    """Signed DC error in mV of the whole variant from its run's bits, and the rail it ran at."""
+    columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS8)
+    estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns, PATHS))
+    rail = float(columns["vrail"].mean())
+    return 1e3 * (estimate - rail), rail
+
+
+def transistor_figures(runs):
+    """Each rail's signed error, their largest magnitude and the larger VDDA power of the runs."""
+    result, errors = {}, {}
+    powers = []
+    for rail, run in runs.items():
+        errors[rail], _ = transistor_error_mv(run)
+        result[f"transistor_error_{rail:.2f}_mv".replace(".", "v", 1)] = errors[rail]
+        powers.append(block_figures.read_printed(os.path.join(run, "dc_track8.log"), ["vdda_mw"])["vdda_mw"])
+    if not errors:
+        raise BenchError("no whole-modulator run")
+    result["transistor_error_mv"] = max(abs(error) for error in errors.values())
+    result["vdda_mw"] = max(powers)
+    return result, errors
+
+
+def write_block_decks(folder, header, netlist, parameters):
+    nominal = decks.without_mismatch(folder, header)
+    gates = windows_gates.find_gates_in(netlist, TOP, PATHS)
+    gate_saves, gate_writes = windows_gates.deck_lines(gates)
+    decks.write_deck("windows8.sp", folder, "windows8", header, netlist, gate_saves + [CLOCK_SAVE],
+                     gate_writes + [CLOCK_WRITE], parameters)
+    decks.write_deck("delay8.sp", folder, "delay8", header, netlist)
+    decks.write_deck("passives8.sp", folder, "passives8", header, netlist, parameters=parameters)
+    decks.write_deck("loop8.sp", folder, "loop8", nominal, netlist, parameters=parameters)
+    decks.write_deck("noise8.sp", folder, "noise8", nominal, netlist, parameters=parameters)
+
+
+def window_figures(folder):
+    """The windows deck's figures, and the comparator clocks' timing from its clock table."""
+    columns = windows_post.read_columns(os.path.join(folder, "windows.txt"), paths=PATHS)
+    windows = windows_post.analyse(columns, timing=windows_post.EIGHT)
+    starts = [windows[f"start{path}_ns"] for path in range(PATHS)]
+    widths = [windows[f"width{path}_ns"] for path in range(PATHS)]
+    table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"), PATHS, "clk400")
+    clocks = block_figures.clock_timing(table, starts, widths, PATHS, PERIOD, "clk400")
+    clocks.update(block_figures.clock_handovers(table, PATHS, PERIOD))
+    clocks.update(block_figures.clock_summary(clocks, PATHS))
+    return windows, clocks
+
+
+def read_block_figures(folder, windows, clocks):
+    logs = {name: os.path.join(folder, f"{name}.log") for name in DECKS}
+    figures = {name: windows[name] for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct",
+                                                "neighbour_spread_pct"]}
+    for path in range(PATHS):
+        for name in ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "tail{}"]:
+            figures[name.format(path)] = windows[name.format(path)]
+    figures.update(clocks)
+    delays = block_figures.read_delays(os.path.join(folder, "delay.txt"), PATHS)
+    figures.update(block_figures.delay_figures(delays, PATHS, PERIOD))
+    figures.update(block_figures.read_printed(logs["passives8"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
+                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
+                                                                  "cmid1_ff", "cmid2_ff"]))
+    figures.update(block_figures.read_printed(logs["loop8"], ["trim_mv", "s_offset_mv", "pm1_deg", "pm2_deg",
+                                                              "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
+    figures.update(model_bench.amplifier_figures(os.path.join(folder, "amplifiers.txt"), figures))
+    figures["noise_estimate_uv"] = block_figures.read_printed(logs["noise8"], ["vn_uv"])["vn_uv"]
+    return figures
+
+
+def loop(figures, noise=True):
+    return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH)
+
+
+def sndr_figures(figures):
+    """SNDR at each OSR with the noise estimate, three fixed draws averaged in power."""
+    noisy = loop(figures)
+    records = []
+    for seed in NOISE_SEEDS:
+        kd1s.tone_sndr(noisy.with_values(noise_seed=seed), samples=SAMPLES, record=records)
+    signal_bin = max(1, round(100e3 * SAMPLES * PERIOD))
+    result = {}
+    for osr in OSRS:
+        runs = [kd1s.sndr_db(bits, SAMPLES // (2 * osr), signal_bin) for bits in records]
+        result[f"sndr_osr{osr}_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
+    result["sndr_db"] = result[f"sndr_osr{OSRS[0]}_db"]
+    return result
+
+
+def model_errors(figures):
+    """The model's signed DC error at each rail, without the noise estimate, as on the transistors."""
+    quiet = loop(figures, noise=False)
+    return {rail: kd1s.dc_error_mv(quiet, rail) for rail in MODEL_RAILS}
+
+
+def error_figures(errors, transistor_errors):
+    result = {f"model_error_{rail:.2f}_mv".replace(".", "v", 1): error for rail, error in errors.items()}
+    result["model_error_middle_mv"] = max(abs(errors[rail]) for rail in MIDDLE_RAILS)
+    if sorted(transistor_errors) != sorted(RAILS):
+        raise BenchError("the transistors did not run at both span ends")
+    result["delta_mv"] = max(abs(errors[rail] - transistor_errors[rail]) for rail in RAILS)
+    return result
+
+
+def main():
+    shown = set()
+
+    def report(values):
+        for name, value in values.items():
+            if name not in shown:
+                print(f"{name} = {value:.6g}", flush=True)
+                shown.add(name)
+
+    try:
+        folder, header, netlist = decks.signoff_files()
+        parameters = bank_code.code_parameters(bank_code.bench_code())
+        running = {rail: start_transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
+        write_block_decks(folder, header, netlist, parameters)
+        started = [decks.start(folder, name) for name in DECKS]
+    except (BenchError, OSError) as error:
+        print(f"model8_bench: {error}", file=sys.stderr)
+        return 1
+
+    # the transistors' figures stand on their own, so a failing block deck costs only the model's
+    try:
+        decks.finish_all(running.values())
+        measured, transistor_errors = transistor_figures({rail: process.folder for rail, process in running.items()})
+        report(measured)
+    except (BenchError, OSError) as error:
+        print(f"model8_bench: {error}", file=sys.stderr)
+        decks.finish_all(started, quiet=True)
+        return 1
+
+    try:
+        try:
+            decks.finish(started[0])
+            windows, clocks = window_figures(folder)
+        except (BenchError, OSError):
+            decks.finish_all(started[1:], quiet=True)
+            raise
+        report({name: windows[name] for name in ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct"]})
+        report(clocks)
+        decks.finish_all(started[1:])
+        figures = read_block_figures(folder, windows, clocks)
+        report(figures)
+        report(sndr_figures(figures))
+        report(error_figures(model_errors(figures), transistor_errors))
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
+        print(f"model8_bench: model side: {error}", file=sys.stderr)
+        return 0
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import bitmean  # noqa: E402
+import model8_bench  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+
+def write_run(folder, bits, rail, vdda_mw, vdda=1.8, first_path=0):
+    """A dc_track8 run folder: rows 2.5 ns apart with one comparator clock high, and the deck's log."""
+    os.makedirs(folder, exist_ok=True)
+    rows = []
+    for n, bit in enumerate(bits):
+        path = (n + first_path) % 8
+        clocks = [vdda if k == path else 0.0 for k in range(8)]
+        held = [0.0] * 8
+        held[path] = vdda * bit
+        values = clocks + held + [rail, vdda]
+        time = 122.25e-9 + 2.5e-9 * n
+        rows.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
+    with open(os.path.join(folder, "bits.txt"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+    with open(os.path.join(folder, "dc_track8.log"), "w") as handle:
+        handle.write(f"vdda_mw = {vdda_mw}\n")
+    return folder
+
+
+def pattern(ones, length, period=8):
+    return [1 if (n % period) < ones else 0 for n in range(length)]
+
+
+def test_error_from_the_bits_of_eight_paths(tmp_path):
+    # three ones in eight read 1.30 + 0.375 V, so a rail of 1.65 V reads 25 mV high
+    run = write_run(tmp_path / "run", pattern(3, 144), rail=1.65, vdda_mw=5.0, first_path=3)
+    error, rail = model8_bench.transistor_error_mv(str(run))
+    assert rail == pytest.approx(1.65)
+    assert error == pytest.approx(25.0, abs=0.5)
+
+
+def test_worst_error_and_larger_power_in_both_orders(tmp_path):
+    low = write_run(tmp_path / "low", pattern(2, 144), rail=1.50, vdda_mw=5.2)
+    high = write_run(tmp_path / "high", pattern(6, 144), rail=2.10, vdda_mw=6.1)
+    result, errors = model8_bench.transistor_figures({1.50: str(low), 2.10: str(high)})
+    assert errors[1.50] == pytest.approx(50.0, abs=0.5)
+    assert errors[2.10] == pytest.approx(-50.0, abs=0.5)
+    assert result["transistor_error_mv"] == pytest.approx(50.0, abs=0.5)
+    assert result["vdda_mw"] == pytest.approx(6.1)
+    assert result["transistor_error_1v50_mv"] == pytest.approx(50.0, abs=0.5)
+    low = write_run(tmp_path / "low2", pattern(2, 144), rail=1.55, vdda_mw=6.3)
+    result, _ = model8_bench.transistor_figures({1.50: str(low), 2.10: str(high)})
+    assert result["vdda_mw"] == pytest.approx(6.3)
+    assert result["transistor_error_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_two_clocks_high_fail(tmp_path):
+    run = write_run(tmp_path / "run", pattern(3, 144), rail=1.65, vdda_mw=5.0)
+    table = np.loadtxt(run / "bits.txt")
+    table[10, 3] = 1.8
+    np.savetxt(run / "bits.txt", table)
+    with pytest.raises(BenchError):
+        model8_bench.transistor_error_mv(str(run))
+
+
+def test_four_path_table_fails(tmp_path):
+    columns = len(bitmean.COLUMNS)
+    np.savetxt(tmp_path / "bits.txt", np.ones((144, 2 * columns)))
+    with pytest.raises(BenchError):
+        model8_bench.transistor_error_mv(str(tmp_path))
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises((BenchError, OSError)):
+        model8_bench.transistor_figures({1.50: str(tmp_path / "none")})
+
+
+def test_error_figures_worst_middle_rail_and_delta_in_both_orders():
+    errors = {1.50: 1.0, 1.65: -4.0, 1.80: 2.0, 1.95: 3.0, 2.10: -6.0}
+    result = model8_bench.error_figures(errors, {1.50: 3.5, 2.10: -5.0})
+    assert result["model_error_middle_mv"] == pytest.approx(4.0)
+    assert result["delta_mv"] == pytest.approx(2.5)
+    assert result["model_error_1v65_mv"] == pytest.approx(-4.0)
+    errors = {1.50: 1.0, 1.65: 2.0, 1.80: 2.0, 1.95: -7.0, 2.10: -6.0}
+    result = model8_bench.error_figures(errors, {1.50: 1.5, 2.10: -2.0})
+    assert result["model_error_middle_mv"] == pytest.approx(7.0)
+    assert result["delta_mv"] == pytest.approx(4.0)
+
+
+def test_error_figures_need_both_span_ends():
+    errors = {rail: 0.0 for rail in model8_bench.MODEL_RAILS}
+    with pytest.raises(BenchError):
+        model8_bench.error_figures(errors, {1.50: 0.0})
+
+
+def eight_path_figures():
+    sys.path.insert(0, os.path.join(ROOT, "tests"))
+    from test_model import FIGURES
+    figures = {name: value for name, value in FIGURES.items() if not name[-1].isdigit() and "_ns" not in name
+               and not any(name.startswith(prefix) for prefix in ("charge", "rf", "lag", "start", "width", "sample",
+                                                                    "open", "delay", "regeneration"))}
+    figures.update({name: value for name, value in FIGURES.items() if name.startswith("amp")})
+    for path in range(8):
+        figures.update({f"charge{path}": 0.95 + 0.002 * path, f"rf{path}": 1.001, f"lag{path}_ns": 0.45,
+                        f"start{path}_ns": (1.6 + 2.5 * path) % 20, f"width{path}_ns": 2.4,
+                        f"sample{path}_ns": 0.3, f"open{path}_ns": 1.5, f"delay{path}_bit0_ns": 0.5,
+                        f"delay{path}_bit1_ns": 0.45, f"regeneration{path}_ps": 60.0})
+    return figures
+
+
+def test_eight_path_loop_from_its_figures():
+    loop = model8_bench.loop(eight_path_figures())
+    assert loop.paths == 8 and loop.period == pytest.approx(2.5e-9)
+    assert loop.clock_high == pytest.approx(1.25e-9)
+    assert loop.depth[5].mean() == pytest.approx(0.96 * 1.001, rel=1e-3)
+    assert loop.window_width[0] == pytest.approx(0.95 * 1.001 * 2.5e-9, rel=1e-3)
+
+
+def test_eight_path_windows_outside_their_period_fail():
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import blocks
+    figures = eight_path_figures()
+    figures["width3_ns"] = 4.8
+    with pytest.raises(blocks.FigureError, match="width3_ns"):
+        model8_bench.loop(figures)
+    figures = eight_path_figures()
+    with pytest.raises(blocks.FigureError, match="width0_ns"):
+        blocks.loop_from_figures(figures)
+    del figures["charge7"]
+    with pytest.raises(blocks.FigureError, match="charge7"):
+        model8_bench.loop(figures)
