@@ -1,10 +1,14 @@
-"""The eight-path variant's loop at 400 MS/s, built from the four-path core's block figures.
+"""The eight-path variant's loop at 400 MS/s and the choice of its zeros.
 
     python3 model/eight_path.py [--noise-uv TT,SS,FF] [--quick] TT_LOG SS_LOG FF_LOG
+    python3 model/eight_path.py --own TT_LOG SS_LOG FF_LOG
 
-Each log is the command.log of a model bench run at one corner.  The variant is not
-drawn, so its loop is the four-path loop with every capacitance of both integrators
-halved and both amplifiers' poles and zeros doubled.  Paths k and k + 4 take four-path
+Each log is the command.log of a model bench run at one corner.  With --own the logs are
+the variant's own model bench, and its zeros are swept on its own block figures, R2 and
+R4 scaled by the same factors at every corner as a change of their drawn values would,
+the first log's corner naming the zeros.  Without it, the study that chose the
+variant's loop before its transistors existed: the four-path loop with every
+capacitance of both integrators halved and both amplifiers' poles and zeros doubled.  Paths k and k + 4 take four-path
 path k's charge, Rf, lag, sampling delay and comparator law.  What a clock of twice the
 rate does not scale stays as measured: the comparator delays, the lag of each Rf at S,
 the clock-to-sample delay, the window logic's delay and gap, and the capacitances at S,
@@ -216,13 +220,73 @@ def trials(fours, noise, quick=False):
                       + "  ".join(f"{figure} = {value:.2f}" for figure, value in result.items()), flush=True)
 
 
+def own_loops(logs):
+    """The variant's loops at its own block figures, from its model bench's logs, without the noise estimate."""
+    loops = []
+    for path in logs:
+        figures = {name: float(f"{value:.6g}") for name, value in choose.read_figures(path).items()}
+        loops.append(blocks.loop_from_figures(figures, noise=False, paths=PATHS, period=PERIOD,
+                                              clock_high=CLOCK_HIGH))
+    return loops
+
+
+def scaled(loop, first, zeros):
+    """R2 and R4 scaled so that the first corner's products are the zeros, with the R4 lead in ns."""
+    zero1, zero2, lead2 = zeros
+    scale1 = zero1 * PERIOD / (first.r2 * first.c1)
+    scale2 = zero2 * PERIOD / (first.r4 * first.c2)
+    return choose.variant(loop, scale1, scale2, lead2 * 1e-9 / (first.r4 * first.clead2))
+
+
+def own_case(arguments):
+    loop, first, zeros = arguments
+    try:
+        case = scaled(loop, first, zeros)
+        return sqnr_db(case), *swings(case)
+    except kd1s.ModelError:
+        return -np.inf, np.inf, np.inf
+
+
+def choose_own(loops, grid, pool):
+    """The zeros with the best worst-corner SQNR at OSR 128 over the variant's own corners, printed as swept."""
+    rows = []
+    for zeros in itertools.product(grid["zero1"], grid["zero2"], grid["lead2"]):
+        results = list(pool.map(own_case, [(loop, loops[0], zeros) for loop in loops]))
+        worst = min(result[0] for result in results)
+        out1 = max(result[1] for result in results)
+        out2 = max(result[2] for result in results)
+        rows.append((zeros, worst, out1, out2))
+        print(f"  r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  "
+              + "  ".join(f"{result[0]:6.2f}" for result in results)
+              + f"  worst {worst:6.2f} dB  out1 {out1:.3f} V  out2 {out2:.3f} V", flush=True)
+    return best(rows)
+
+
+OWN_GRID = {"zero1": (1.6, 1.8, 2.0, 2.2, 2.4), "zero2": (1.0, 1.2, 1.4), "lead2": (0.36, 0.48, 0.60)}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("logs", nargs=3, metavar="LOG", help="model bench command.log at tt, ss and ff")
+    parser.add_argument("--own", action="store_true", help="the logs are the variant's own model bench")
     parser.add_argument("--noise-uv", default=None,
                         help="the eight-path .noise estimate at tt, ss and ff in uV, default each log's four-path one")
     parser.add_argument("--quick", action="store_true", help="the middle of each zero sweep alone")
     options = parser.parse_args(arguments)
+    if options.own:
+        try:
+            loops = own_loops(options.logs)
+            grid = OWN_GRID
+            if options.quick:
+                grid = {name: values[len(values) // 2:][:1] for name, values in grid.items()}
+            with ProcessPoolExecutor(WORKERS) as pool:
+                zeros, worst, out1, out2 = choose_own(loops, grid, pool)
+        except (OSError, blocks.FigureError, kd1s.ModelError) as error:
+            print(f"eight_path: {error}", file=sys.stderr)
+            return 1
+        print(f"chosen: r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  worst {worst:.2f} dB  "
+              f"out1 {out1:.3f} V  out2 {out2:.3f} V")
+        return 0
     try:
         figures = [choose.read_figures(path) for path in options.logs]
         fours = [blocks.loop_from_figures({name: float(f"{value:.6g}") for name, value in corner.items()}, noise=False)

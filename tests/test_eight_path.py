@@ -166,3 +166,23 @@ def test_corner_figures_at_both_osrs(monkeypatch):
     _, out1, out2 = kd1s.simulate(loop, 2.10, 500)
     assert figures["out1_swing_v"] == pytest.approx(max(map(abs, out1)))
     assert figures["out2_swing_v"] == pytest.approx(max(map(abs, out2)))
+
+
+def test_own_zeros_scale_every_corner_as_the_drawn_values():
+    first = kd1s.nominal(8, 2.5e-9)
+    other = first.with_values(c1=1.1 * first.c1, c2=0.9 * first.c2)
+    chosen = eight_path.scaled(first, first, (2.0, 1.2, 0.48))
+    assert chosen.r2 * chosen.c1 == pytest.approx(2.0 * 2.5e-9)
+    assert chosen.r4 * chosen.c2 == pytest.approx(1.2 * 2.5e-9)
+    assert chosen.r4 * chosen.clead2 == pytest.approx(0.48e-9)
+    # another corner keeps its own residual products
+    moved = eight_path.scaled(other, first, (2.0, 1.2, 0.48))
+    assert moved.r2 * moved.c1 == pytest.approx(1.1 * 2.0 * 2.5e-9)
+    assert moved.r4 * moved.c2 == pytest.approx(0.9 * 1.2 * 2.5e-9)
+    # and the larger zero gives the larger R2 in both orders
+    assert eight_path.scaled(first, first, (2.4, 1.2, 0.48)).r2 > chosen.r2 > eight_path.scaled(
+        first, first, (1.6, 1.2, 0.48)).r2
+
+
+def test_own_logs_missing_fail(tmp_path):
+    assert eight_path.main(["--own", str(tmp_path / "a"), str(tmp_path / "b"), str(tmp_path / "c")]) == 1
