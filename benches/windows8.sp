@@ -37,7 +37,7 @@ xquant vrail vrefn vrefp0 vrefp1 vrefp2 vrefp3 vrefp4 vrefp5 vrefp6 vrefp7 vrefn
 + d0b d1b d2b d3b d4b d5b d6b d7b b0 b1 b2 b3 b4 b5 b6 b7 vdda 0 quantizer8
 
 * second integrator input, its r3 to its virtual ground
-xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
+xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_8_w} l={r3_8_l}
 
 * retiming flops and decimator clock, standard-cell pins and wire
 cb0 b0 0 8f
