@@ -1,8 +1,11 @@
 """Decimator, tuner and logic top benches in Icarus and Verilator, and the reset test of all three in Icarus.
 
-Run from the project's root, in $SIGNOFF_DIR or the folder given as the argument.
+Run from the project's root, in $SIGNOFF_DIR or the folder given as the argument.  --paths 8
+takes the eight-path variant's decimator and its top, core_logic8, whose bench drives the
+phase generator's retiming strobes.
 """
 
+import argparse
 import os
 import subprocess
 import sys
@@ -16,14 +19,22 @@ import kd1s  # noqa: E402
 import sinc3  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "decimator.sv")
+RTL8 = os.path.join(ROOT, "rtl", "decimator8.sv")
 TUNER_RTL = os.path.join(ROOT, "rtl", "rctune.sv")
 TOP_RTL = os.path.join(ROOT, "rtl", "core_logic.sv")
+TOP8_RTL = os.path.join(ROOT, "rtl", "core_logic8.sv")
 BENCH = os.path.join(ROOT, "benches", "logic", "decimator_tb.sv")
 TUNER_BENCH = os.path.join(ROOT, "benches", "logic", "rctune_tb.sv")
 TOP_BENCH = os.path.join(ROOT, "benches", "logic", "core_logic_tb.sv")
 COMPARATOR = os.path.join(ROOT, "benches", "logic", "replica_comparator.sv")
 RESET_BENCH = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
+TOP8_BENCH = os.path.join(ROOT, "benches", "logic", "core_logic8_tb.sv")
+RESET8_BENCH = os.path.join(ROOT, "benches", "logic", "reset8_tb.sv")
 PATHS = 4
+PATH_COUNTS = (4, 8)
+# the variant's bits change at the comparator's decision, 0.37 ns after its clock at ff and
+# 0.68 ns at ss (delay deck, four-path comparator)
+DECISIONS_NS = (0.37, 0.68)
 RESET_ROWS = 4
 TRAILING_ROWS = 3
 RESET_SAMPLES = 257
@@ -44,7 +55,15 @@ RESET_PARTS = ["reset_unknown_decimator", "reset_unknown_tuner", "reset_unknown_
 RATIO_CODES = {16: 0, 8: 1, 32: 2}
 REFUSED = 3
 RATIO_OF = {code: ratio for ratio, code in RATIO_CODES.items()}
-RATIO_SHIFT = PATHS + 1
+
+
+def ratio_shift(paths=PATHS):
+    return paths + 1
+
+
+def stimulus_digits(paths=PATHS):
+    """Hex digits of a stimulus row {ratio, rst_n, bits}."""
+    return -(-(paths + 3) // 4)
 
 
 class BenchError(Exception):
@@ -67,7 +86,7 @@ def streams():
     return [kd1s.simulate(loop, rail, samples)[0] for _, rail, samples in rails()]
 
 
-def vectors(bit_streams, codes=None, seed=FILLER_SEED):
+def vectors(bit_streams, codes=None, seed=FILLER_SEED, paths=PATHS):
     """Stimulus rows (ratio, rst_n, bits) and expected rows (valid, word), one a clk cycle.
 
     Each stream starts with a reset, and its first frame is the one that the last reset
@@ -77,7 +96,7 @@ def vectors(bit_streams, codes=None, seed=FILLER_SEED):
     after the one that registers the frame completing it, the random trailing frames
     included, and the rows before the next reset hold the last word and valid.  The bits
     ahead of each stream's first frame are random.  A refused code leaves valid low and
-    the word 0 throughout.
+    the word 0 throughout.  A row holds one frame of paths bits.
     """
     if codes is None:
         codes = [RATIO_CODES[sinc3.RATIO]] * len(bit_streams)
@@ -91,20 +110,20 @@ def vectors(bit_streams, codes=None, seed=FILLER_SEED):
             raise ValueError(f"no ratio code {code!r}")
         bits = np.asarray(bits, dtype=np.int64)
         ratio = RATIO_OF.get(code, sinc3.RATIO)
-        if len(bits) % ratio:
-            raise ValueError("a stream must be whole words long")
-        frames = [int(np.dot(frame, 1 << np.arange(PATHS))) for frame in bits.reshape(-1, PATHS)]
-        frames += [int(value) for value in filler.integers(0, 16, TRAILING_ROWS)]
-        samples = [(frame >> path) & 1 for frame in frames for path in range(PATHS)]
+        if len(bits) % ratio or ratio % paths:
+            raise ValueError(f"a stream must be whole words long, and a word whole frames of {paths}")
+        frames = [int(np.dot(frame, 1 << np.arange(paths))) for frame in bits.reshape(-1, paths)]
+        frames += [int(value) for value in filler.integers(0, 1 << paths, TRAILING_ROWS)]
+        samples = [(frame >> path) & 1 for frame in frames for path in range(paths)]
         words = [] if code == REFUSED else sinc3.words(samples, ratio)
-        per_word = ratio // PATHS
-        for value in filler.integers(0, 16, RESET_ROWS - 1):
-            stimulus.append((int(filler.integers(0, 4)) << RATIO_SHIFT) | int(value))
+        per_word = ratio // paths
+        for value in filler.integers(0, 1 << paths, RESET_ROWS - 1):
+            stimulus.append((int(filler.integers(0, 4)) << ratio_shift(paths)) | int(value))
             expected.append(0)
         word = 0
         for index, frame in enumerate(frames):
             row_code = int(filler.integers(0, 4)) if index else code
-            stimulus.append((row_code << RATIO_SHIFT) | (1 << PATHS if index else 0) | frame)
+            stimulus.append((row_code << ratio_shift(paths)) | (1 << paths if index else 0) | frame)
             valid = index > 0 and index % per_word == 0 and index // per_word <= len(words)
             if valid:
                 word = int(words[index // per_word - 1])
@@ -209,7 +228,7 @@ def tuner_cases():
     return cases
 
 
-def top_rows(resets, frames, target, skip_at=0, skip_count=0, codes=None):
+def top_rows(resets, frames, target, skip_at=0, skip_count=0, codes=None, paths=PATHS):
     """Expected {tuner outputs, valid, word} of the logic top, whose decimator is held
     cleared until tuned, so that the edge which raises tuned registers its first frame.
 
@@ -238,10 +257,10 @@ def top_rows(resets, frames, target, skip_at=0, skip_count=0, codes=None):
         else:
             index = row - start
             ratio = RATIO_OF[held]
-            per_word = ratio // PATHS
+            per_word = ratio // paths
             if index % per_word == 0:
                 if (start, ratio) not in streams:
-                    samples = [(frame >> path) & 1 for frame in frames[start:] for path in range(PATHS)]
+                    samples = [(frame >> path) & 1 for frame in frames[start:] for path in range(paths)]
                     streams[(start, ratio)] = sinc3.words(samples, ratio)
                 word = int(streams[(start, ratio)][index // per_word - 1])
                 valid = 1
@@ -249,13 +268,13 @@ def top_rows(resets, frames, target, skip_at=0, skip_count=0, codes=None):
     return rows
 
 
-def top_cases(bits, seed=FILLER_SEED):
+def top_cases(bits, seed=FILLER_SEED, paths=PATHS):
     """(target, skip_at, skip_count, rst_n rows, frames, ratio codes) of each case of the logic top.
 
     Each case holds one ratio code through its reset rows and random codes after each
     release, and a case with two releases takes up a second code at its second reset.
     """
-    frames = [int(np.dot(frame, 1 << np.arange(PATHS))) for frame in np.asarray(bits).reshape(-1, PATHS)]
+    frames = [int(np.dot(frame, 1 << np.arange(paths))) for frame in np.asarray(bits).reshape(-1, paths)]
     typical = tune_length(13 * EIGHTHS)
     by_16, by_8, by_32 = (RATIO_CODES[ratio] for ratio in (16, 8, 32))
     cases = [(13 * EIGHTHS, 0, 0, [0] * 3 + [1] * (typical + 120), [by_16]),
@@ -314,9 +333,10 @@ def run(command, folder, what):
     return result
 
 
-def icarus(folder, sources, top, plusargs=(), name="icarus"):
+def icarus(folder, sources, top, plusargs=(), name="icarus", parameters=None):
     binary = os.path.join(folder, f"{name}.vvp")
-    compiled = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", binary] + list(sources),
+    overrides = [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    compiled = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", binary] + overrides + list(sources),
                    folder, f"iverilog {top}")
     # -Wall warnings leave the exit code at 0, and the RTL must have none
     if compiled.stderr.strip():
@@ -324,20 +344,21 @@ def icarus(folder, sources, top, plusargs=(), name="icarus"):
     return run(["vvp", "-n", binary] + list(plusargs), folder, f"vvp {top}").stdout
 
 
-def verilator(folder, sources, top, plusargs=()):
+def verilator(folder, sources, top, plusargs=(), parameters=None):
     build = os.path.join(folder, f"verilator_{top}")
+    overrides = [f"-G{key}={value}" for key, value in (parameters or {}).items()]
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", build,
-         "--top-module", top, "-o", top] + list(sources), folder, f"verilator {top}")
+         "--top-module", top, "-o", top] + overrides + list(sources), folder, f"verilator {top}")
     return run([os.path.join(build, top)] + list(plusargs), folder, f"verilated {top}").stdout
 
 
-def write_vectors(folder, stimulus, expected):
-    paths = (os.path.join(folder, "stimulus.hex"), os.path.join(folder, "expected.hex"))
-    with open(paths[0], "w") as handle:
-        handle.write("".join(f"{row:02x}\n" for row in stimulus))
-    with open(paths[1], "w") as handle:
+def write_vectors(folder, stimulus, expected, paths=PATHS):
+    files = (os.path.join(folder, "stimulus.hex"), os.path.join(folder, "expected.hex"))
+    with open(files[0], "w") as handle:
+        handle.write("".join(f"{row:0{stimulus_digits(paths)}x}\n" for row in stimulus))
+    with open(files[1], "w") as handle:
         handle.write("".join(f"{row:05x}\n" for row in expected))
-    return [f"+stimulus={paths[0]}", f"+expected={paths[1]}", f"+rows={len(stimulus)}"]
+    return [f"+stimulus={files[0]}", f"+expected={files[1]}", f"+rows={len(stimulus)}"]
 
 
 def mismatches(output, rows, words, simulator):
@@ -350,17 +371,17 @@ def mismatches(output, rows, words, simulator):
     return found["mismatches"]
 
 
-def write_cases(folder, name, cases, stimulus, expected):
+def write_cases(folder, name, cases, stimulus, expected, paths=PATHS):
     """Case lines 'target skip_at skip_count rows' with the stimulus and expected rows of every case in order."""
-    paths = [os.path.join(folder, f"{name}_{part}") for part in ("cases.txt", "stimulus.hex", "expected.hex")]
-    with open(paths[0], "w") as handle:
+    files = [os.path.join(folder, f"{name}_{part}") for part in ("cases.txt", "stimulus.hex", "expected.hex")]
+    with open(files[0], "w") as handle:
         handle.write("".join(f"{target} {skip_at} {skip_count} {length}\n"
                              for target, skip_at, skip_count, length in cases))
-    with open(paths[1], "w") as handle:
-        handle.write("".join(f"{row:02x}\n" for row in stimulus))
-    with open(paths[2], "w") as handle:
+    with open(files[1], "w") as handle:
+        handle.write("".join(f"{row:0{stimulus_digits(paths)}x}\n" for row in stimulus))
+    with open(files[2], "w") as handle:
         handle.write("".join(f"{row:07x}\n" for row in expected))
-    return [f"+cases={paths[0]}", f"+stimulus={paths[1]}", f"+expected={paths[2]}", f"+rows={len(stimulus)}"]
+    return [f"+cases={files[0]}", f"+stimulus={files[1]}", f"+expected={files[2]}", f"+rows={len(stimulus)}"]
 
 
 def tuner_vectors():
@@ -373,14 +394,14 @@ def tuner_vectors():
     return cases, stimulus, expected
 
 
-def top_vectors(bits):
+def top_vectors(bits, paths=PATHS):
     """Case lines, stimulus rows ({ratio, rst_n, bits}) and expected rows of the logic top bench."""
     cases, stimulus, expected = [], [], []
-    for target, skip_at, skip_count, resets, frames, codes in top_cases(bits):
+    for target, skip_at, skip_count, resets, frames, codes in top_cases(bits, paths=paths):
         cases.append((target, skip_at, skip_count, len(resets)))
-        stimulus += [(code << RATIO_SHIFT) | (released << PATHS) | frame
+        stimulus += [(code << ratio_shift(paths)) | (released << paths) | frame
                      for released, frame, code in zip(resets, frames, codes)]
-        expected += top_rows(resets, frames, target, skip_at, skip_count, codes)
+        expected += top_rows(resets, frames, target, skip_at, skip_count, codes, paths)
     return cases, stimulus, expected
 
 
@@ -400,8 +421,8 @@ def check_replica():
             raise BenchError(f"the replica ends on code {found} for target {target}, not {nearest_code(target)}")
 
 
-def reset_sources(decimator=RTL, tuner=TUNER_RTL, top=TOP_RTL):
-    return [RESET_BENCH, decimator, tuner, top]
+def reset_sources(decimator=RTL, tuner=TUNER_RTL, top=TOP_RTL, paths=PATHS):
+    return [RESET8_BENCH if paths == 8 else RESET_BENCH, decimator, tuner, top]
 
 
 def unknown_bits(output):
@@ -411,75 +432,106 @@ def unknown_bits(output):
     return found["reset_unknown"]
 
 
-def reset_test(folder, sources=None):
+def reset_test(folder, sources=None, paths=PATHS):
     """Unknown output bits after reset, summed over one run at each ratio code and the refused one.
 
     Returns the total and the count of each part, RESET_PARTS.
     """
-    sources = sources or reset_sources()
+    top = "reset8_tb" if paths == 8 else "reset_tb"
+    if not sources:
+        sources = reset_sources(RTL8, top=TOP8_RTL, paths=8) if paths == 8 else reset_sources()
     total = 0
     parts = dict.fromkeys(RESET_PARTS, 0)
     for code in sorted(RATIO_OF) + [REFUSED]:
-        output = icarus(folder, sources, "reset_tb", [f"+ratio={code}"], name="reset")
+        output = icarus(folder, sources, top, [f"+ratio={code}"], name="reset")
         total += unknown_bits(output)
         for name, value in figures(output, RESET_PARTS).items():
             parts[name] += value
     return total, parts
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+def decimator_bench(folder, paths=PATHS):
+    """Words compared, words at each ratio, and the Icarus and Verilator mismatch counts of the decimator alone."""
+    bit_streams, codes = decimator_streams(streams())
+    stimulus, expected = vectors(bit_streams, codes, paths=paths)
+    words = sum(row >> sinc3.OUTPUT_BITS for row in expected)
+    # words leave on the edge after their last frame, on the trailing rows after the first
+    words_at = {ratio: sum((len(bits) // paths + TRAILING_ROWS - 1) // (ratio // paths)
+                           for bits, code in zip(bit_streams, codes) if code == RATIO_CODES[ratio])
+                for ratio in sinc3.RATIOS}
+    if sum(words_at.values()) != words:
+        raise BenchError(f"the vectors hold {words} words, the streams {sum(words_at.values())}")
+    plusargs = write_vectors(folder, stimulus, expected, paths)
+    sources = [BENCH, RTL8 if paths == 8 else RTL]
+    parameters = {"PATHS": paths}
+    failures = [mismatches(simulate(folder, sources, "decimator_tb", plusargs, parameters=parameters),
+                           len(stimulus), words, simulate.__name__)
+                for simulate in (icarus, verilator)]
+    return words, words_at, failures
+
+
+def tuner_bench(folder):
+    """Icarus and Verilator mismatch counts of the tuner's own bench."""
+    check_replica()
+    cases, stimulus, expected = tuner_vectors()
+    plusargs = write_cases(folder, "tuner", cases, stimulus, expected)
+    sources = [TUNER_BENCH, COMPARATOR, TUNER_RTL]
+    return [case_mismatches(simulate(folder, sources, "rctune_tb", plusargs), len(cases), len(stimulus),
+                            f"{simulate.__name__} rctune_tb")
+            for simulate in (icarus, verilator)]
+
+
+def top_bench(folder, paths=PATHS):
+    """Icarus and Verilator mismatch counts of the logic top, the variant's summed over its decision times."""
+    loop = kd1s.Loop()
+    bits = kd1s.simulate(loop, 1.63, TOP_SAMPLES * paths // PATHS)[0]
+    cases, stimulus, expected = top_vectors(bits, paths)
+    plusargs = write_cases(folder, "top", cases, stimulus, expected, paths)
+    if paths == 8:
+        sources = [TOP8_BENCH, COMPARATOR, RTL8, TUNER_RTL, TOP8_RTL]
+        runs = [("core_logic8_tb", plusargs + [f"+decision_ns={decision}"]) for decision in DECISIONS_NS]
+    else:
+        sources = [TOP_BENCH, COMPARATOR, RTL, TUNER_RTL, TOP_RTL]
+        runs = [("core_logic_tb", plusargs)]
+    return [sum(case_mismatches(simulate(folder, sources, top, arguments), len(cases), len(stimulus),
+                                f"{simulate.__name__} {top}")
+                for top, arguments in runs)
+            for simulate in (icarus, verilator)]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="logic.py")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--paths", type=int, choices=PATH_COUNTS, default=PATHS)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
+    if not options.folder:
         print("logic: give a work folder or set SIGNOFF_DIR", file=sys.stderr)
         return 1
-    folder = os.path.abspath(folder)
+    folder = os.path.abspath(options.folder)
     os.makedirs(folder, exist_ok=True)
     try:
-        bit_streams, codes = decimator_streams(streams())
-        stimulus, expected = vectors(bit_streams, codes)
-        words = sum(row >> sinc3.OUTPUT_BITS for row in expected)
-        words_at = {ratio: sum((len(bits) // PATHS + TRAILING_ROWS) // (ratio // PATHS)
-                               for bits, code in zip(bit_streams, codes) if code == RATIO_CODES[ratio])
-                    for ratio in sinc3.RATIOS}
-        if sum(words_at.values()) != words:
-            raise BenchError(f"the vectors hold {words} words, the streams {sum(words_at.values())}")
-        plusargs = write_vectors(folder, stimulus, expected)
-        sources = [BENCH, RTL]
-        icarus_failures = mismatches(icarus(folder, sources, "decimator_tb", plusargs), len(stimulus), words, "icarus")
-        verilator_failures = mismatches(verilator(folder, sources, "decimator_tb", plusargs), len(stimulus), words,
-                                        "verilator")
-
-        check_replica()
-        cases, stimulus, expected = tuner_vectors()
-        plusargs = write_cases(folder, "tuner", cases, stimulus, expected)
-        sources = [TUNER_BENCH, COMPARATOR, TUNER_RTL]
-        tuner_failures = [case_mismatches(simulate(folder, sources, "rctune_tb", plusargs), len(cases), len(stimulus),
-                                          f"{simulate.__name__} rctune_tb")
-                          for simulate in (icarus, verilator)]
-
-        loop = kd1s.Loop()
-        cases, stimulus, expected = top_vectors(kd1s.simulate(loop, 1.63, TOP_SAMPLES)[0])
-        plusargs = write_cases(folder, "top", cases, stimulus, expected)
-        sources = [TOP_BENCH, COMPARATOR, RTL, TUNER_RTL, TOP_RTL]
-        top_failures = [case_mismatches(simulate(folder, sources, "core_logic_tb", plusargs), len(cases),
-                                        len(stimulus), f"{simulate.__name__} core_logic_tb")
-                        for simulate in (icarus, verilator)]
-
-        unknown, parts = reset_test(folder)
+        words, words_at, decimator_failures = decimator_bench(folder, options.paths)
+        tuner_failures = tuner_bench(folder)
+        top_failures = top_bench(folder, options.paths)
+        unknown, parts = reset_test(folder, paths=options.paths)
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"words_compared = {words}")
     for ratio in sinc3.RATIOS:
         print(f"words_compared_by_{ratio} = {words_at[ratio]}")
-    print(f"icarus_failures = {icarus_failures}")
-    print(f"verilator_failures = {verilator_failures}")
+    print(f"icarus_failures = {decimator_failures[0]}")
+    print(f"verilator_failures = {decimator_failures[1]}")
     print(f"tuner_cases = {len(tuner_cases())}")
     print(f"tuner_icarus_failures = {tuner_failures[0]}")
     print(f"tuner_verilator_failures = {tuner_failures[1]}")
     print(f"top_icarus_failures = {top_failures[0]}")
     print(f"top_verilator_failures = {top_failures[1]}")
-    print(f"failures = {icarus_failures + verilator_failures + sum(tuner_failures) + sum(top_failures)}")
+    print(f"failures = {sum(decimator_failures) + sum(tuner_failures) + sum(top_failures)}")
     for name in RESET_PARTS:
         print(f"{name} = {parts[name]}")
     print(f"reset_unknown = {unknown}")

@@ -350,3 +350,93 @@ def test_unreset_top_code_counts_five_bits_a_sample(tmp_path):
     assert parts == {"reset_unknown_decimator": 0, "reset_unknown_tuner": 0,
                      "reset_unknown_top": RESET_RUNS * 5 * logic.RESET_SAMPLES}
     assert total == RESET_RUNS * 5 * logic.RESET_SAMPLES
+
+
+# eight paths: the variant's decimator alone and core_logic8 through its retiming
+
+def test_eight_path_rows_carry_a_byte_of_bits_under_rst_n_and_the_ratio():
+    bits = np.zeros(16, dtype=int)
+    bits[0] = 1
+    bits[15] = 1
+    stimulus, expected = logic.vectors([bits], [logic.RATIO_CODES[8]], paths=8)
+    base = logic.RESET_ROWS - 1
+    assert len(stimulus) == base + 2 + logic.TRAILING_ROWS
+    assert stimulus[base] >> 9 == logic.RATIO_CODES[8]
+    assert [(row >> 8) & 1 for row in stimulus[base:base + 2]] == [0, 1]
+    assert stimulus[base] & 255 == 1
+    assert stimulus[base + 1] & 255 == 128
+    valid = [index for index, row in enumerate(expected) if row & VALID]
+    assert valid[:2] == [base + 1, base + 2]
+    # sample 0 at lag 7 of the first word and lag 15 of the second, sample 15 at lag 0
+    assert [expected[index] & (VALID - 1) for index in valid[:2]] == [36, 28 + 1]
+
+
+@pytest.mark.parametrize("paths, digits", [(4, 2), (8, 3)])
+def test_stimulus_rows_take_the_digits_of_their_bits(paths, digits):
+    assert logic.stimulus_digits(paths) == digits
+
+
+def test_eight_path_ratio_needs_whole_frames():
+    with pytest.raises(ValueError):
+        logic.vectors([dc_stream(16)], [logic.RATIO_CODES[8]], paths=16)
+
+
+def test_eight_path_decimator_at_every_ratio_and_the_refused_code_gives_no_mismatch(tmp_path):
+    streams, codes = logic.decimator_streams([dc_stream(), dc_stream(256)])
+    stimulus, expected = logic.vectors(streams, codes, paths=8)
+    plusargs = logic.write_vectors(str(tmp_path), stimulus, expected, 8)
+    output = logic.icarus(str(tmp_path), [logic.BENCH, logic.RTL8], "decimator_tb", plusargs, parameters={"PATHS": 8})
+    words = sum(row >> 16 for row in expected)
+    assert logic.figures(output, ["checked", "words", "mismatches"]) == \
+        {"checked": len(stimulus), "words": words, "mismatches": 0}
+    # frames of 64 and 32 with three trailing ones, a word every 1, 2 and 4 of them after the first
+    assert words == (64 + 2) + (32 + 2) + (64 + 2) // 2 + (32 + 2) // 2 + 16 + 8
+
+
+def top8_bench(folder, design=None, decision="0.68"):
+    bits = logic.kd1s.simulate(logic.kd1s.Loop(), 1.63, 2 * logic.TOP_SAMPLES)[0]
+    cases, stimulus, expected = logic.top_vectors(bits, 8)
+    plusargs = logic.write_cases(str(folder), "top", cases, stimulus, expected, 8)
+    sources = [logic.TOP8_BENCH, logic.COMPARATOR, logic.RTL8, logic.TUNER_RTL, design or logic.TOP8_RTL]
+    output = logic.icarus(str(folder), sources, "core_logic8_tb", plusargs + [f"+decision_ns={decision}"])
+    return logic.case_mismatches(output, len(cases), len(stimulus), "icarus")
+
+
+@pytest.mark.parametrize("decision", ["0.37", "1.2"])
+def test_variant_top_through_its_retiming_gives_no_mismatch(tmp_path, decision):
+    assert top8_bench(tmp_path, decision=decision) == 0
+
+
+@pytest.mark.parametrize("design", ["core_logic8_halves_swapped.sv", "core_logic8_one_strobe.sv"])
+def test_variant_top_with_its_halves_swapped_or_on_one_strobe_fails(tmp_path, design):
+    assert top8_bench(tmp_path, os.path.join(CASES, design)) > 0
+
+
+@pytest.mark.parametrize("decision", ["0", "1.25", "none"])
+def test_variant_top_bench_needs_a_decision_within_the_clock_high(tmp_path, decision):
+    with pytest.raises(logic.BenchError):
+        top8_bench(tmp_path, decision=decision)
+
+
+def test_variant_reset_leaves_no_unknown_output(tmp_path):
+    assert logic.reset_test(str(tmp_path), paths=8) == \
+        (0, {"reset_unknown_decimator": 0, "reset_unknown_tuner": 0, "reset_unknown_top": 0})
+
+
+def test_variant_top_with_valid_undriven_counts_one_bit_a_sample(tmp_path):
+    sources = logic.reset_sources(logic.RTL8, top=os.path.join(CASES, "core_logic8_valid_undriven.sv"), paths=8)
+    total, parts = logic.reset_test(str(tmp_path), sources, paths=8)
+    assert parts == {"reset_unknown_decimator": 0, "reset_unknown_tuner": 0,
+                     "reset_unknown_top": RESET_RUNS * logic.RESET_SAMPLES}
+    assert total == RESET_RUNS * logic.RESET_SAMPLES
+
+
+@pytest.mark.parametrize("argv", [["--paths", "6"], ["--paths"], ["--paths", "eight"]])
+def test_path_count_other_than_four_or_eight_is_refused(argv):
+    with pytest.raises(SystemExit):
+        logic.arguments(argv + ["folder"])
+
+
+def test_logic_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main(["--paths", "8"]) == 1

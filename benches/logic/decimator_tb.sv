@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
-module decimator_tb;
+module decimator_tb #(
+    parameter int PATHS = 4
+);
 
   localparam int ROWS_MAX = 1 << 16;
 
-  logic        clk;
-  logic        rst_n;
-  logic [3:0]  bits;
-  logic [1:0]  ratio;
-  logic [15:0] word;
-  logic        valid;
+  logic             clk;
+  logic             rst_n;
+  logic [PATHS-1:0] bits;
+  logic [1:0]       ratio;
+  logic [15:0]      word;
+  logic             valid;
 
-  logic [6:0]  stimulus[ROWS_MAX];
-  logic [16:0] expected[ROWS_MAX];
+  logic [PATHS+2:0] stimulus[ROWS_MAX];
+  logic [16:0]      expected[ROWS_MAX];
 
   string stimulus_file;
   string expected_file;
@@ -22,15 +24,27 @@ module decimator_tb;
   int    mismatches = 0;
 
   // tuned is held high here; the logic top's bench covers the wait for it
-  decimator dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .tuned(1'b1),
-      .bits (bits),
-      .ratio(ratio),
-      .word (word),
-      .valid(valid)
-  );
+  if (PATHS == 8) begin : eight_paths
+    decimator8 dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .tuned(1'b1),
+        .bits (bits),
+        .ratio(ratio),
+        .word (word),
+        .valid(valid)
+    );
+  end else begin : four_paths
+    decimator dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .tuned(1'b1),
+        .bits (bits),
+        .ratio(ratio),
+        .word (word),
+        .valid(valid)
+    );
+  end
 
   initial begin
     clk = 1'b0;
