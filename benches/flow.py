@@ -1,8 +1,10 @@
 """The logic top, decimator and tuner, through the stock OpenROAD flow on sky130_fd_sc_hd, then one OpenSTA session on the routed layout.
 
 Run from the project's root.  The flow works in $SIGNOFF_DIR, or in the folder given as the argument.
+--design core_logic8 takes the eight-path variant's top in place of core_logic.
 """
 
+import argparse
 import math
 import os
 import re
@@ -13,7 +15,8 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = os.path.join(ROOT, "flow", "config.mk")
+CONFIGS = {"core_logic": os.path.join(ROOT, "flow", "config.mk"),
+           "core_logic8": os.path.join(ROOT, "flow", "config8.mk")}
 STA = os.path.join(ROOT, "flow", "sta.tcl")
 VARIABLES = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
 CORNERS = ("slow", "fast")
@@ -146,17 +149,24 @@ def read(path):
         raise FlowError(f"{path} can't be read: {error}") from error
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="flow.py")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--design", choices=sorted(CONFIGS), default="core_logic")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
     flow_home = os.environ.get("FLOW_HOME")
-    if not folder or not flow_home:
+    if not options.folder or not flow_home:
         print("flow: needs FLOW_HOME and a work folder (the argument or SIGNOFF_DIR)", file=sys.stderr)
         return 1
-    folder = os.path.abspath(folder)
+    folder = os.path.abspath(options.folder)
     work = os.path.join(folder, "orfs")
     cores = len(os.sched_getaffinity(0))
-    make = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-            f"NUM_CORES={cores}"]
+    make = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIGS[options.design]}",
+            f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     start = time.time()
     try:
         # the flow's make would take an old result as up to date

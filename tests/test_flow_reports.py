@@ -128,3 +128,54 @@ def test_timed_missing_repeated_or_garbled_ratio_port_paths_fail(lines):
     text = "\n".join(line for line in case("flow_sta_ratio.log").splitlines() if "ratio_port_paths" not in line)
     with pytest.raises(flow.FlowError):
         flow.ratio_false_path(text + "\n" + lines)
+
+
+def test_design_picks_its_own_configuration():
+    assert flow.CONFIGS[flow.arguments(["folder"]).design] == os.path.join(ROOT, "flow", "config.mk")
+    assert flow.CONFIGS[flow.arguments(["--design", "core_logic8", "folder"]).design] == \
+        os.path.join(ROOT, "flow", "config8.mk")
+
+
+def test_unknown_design_is_refused():
+    with pytest.raises(SystemExit):
+        flow.arguments(["--design", "core_logic4", "folder"])
+
+
+def config_values(name):
+    values = {}
+    with open(os.path.join(ROOT, "flow", name)) as handle:
+        for line in handle:
+            key, equals, value = line.removeprefix("export ").partition(" = ")
+            if equals:
+                values[key.strip()] = value.strip()
+    return values
+
+
+def test_variant_configuration_names_its_top_and_its_constraints():
+    values = config_values("config8.mk")
+    assert values["DESIGN_NAME"] == "core_logic8"
+    assert values["SDC_FILE"] == "$(DESIGN_DIR)/core_logic8.sdc"
+    assert "$(DESIGN_DIR)/../rtl/core_logic8.sv" in values["VERILOG_FILES"].split()
+    # every other setting as on the four-path top, so that both flows are timed alike
+    four = config_values("config.mk")
+    assert {key: value for key, value in values.items() if key not in ("DESIGN_NAME", "SDC_FILE", "VERILOG_FILES")} \
+        == {key: value for key, value in four.items() if key not in ("DESIGN_NAME", "SDC_FILE", "VERILOG_FILES")}
+
+
+def test_variant_strobes_rise_at_their_states_after_clk50():
+    # state k starts 2.5 k ns into the frame; clk50 rises at state 3, retime0 at state 5 and
+    # retime1 at state 1 of the next frame
+    clocks = {}
+    with open(os.path.join(ROOT, "flow", "core_logic8.sdc")) as handle:
+        for line in handle:
+            words = line.replace("{", " ").replace("}", " ").split()
+            if words[:1] == ["create_clock"]:
+                name = words[words.index("-name") + 1]
+                start = float(words[words.index("-waveform") + 1])
+                period = float(words[words.index("-period") + 1])
+                clocks[name] = (start, period)
+    assert set(clocks) == {"clk50", "retime0", "retime1"}
+    assert all(period == 20.0 for _, period in clocks.values())
+    state = {"clk50": 3, "retime0": 5, "retime1": 8 + 1}
+    for name, (start, _) in clocks.items():
+        assert start - clocks["clk50"][0] == 2.5 * (state[name] - state["clk50"])
