@@ -13,6 +13,9 @@ HIGH = 1e9
 TOLERANCE_DB = 1.0
 TOLERANCE_DEG = 5.0
 MOST_POLES = 5
+# a pole that the solver drives beyond this is held here, a hundred times the table's top, where it
+# moves the phase at 1 GHz by 0.6 degrees; left to run off, it makes the model's state stiff
+FARTHEST = 1e11
 LEAST_POINTS = 40
 REWEIGHTS = 4
 RANDOM_STARTS = 3
@@ -254,6 +257,7 @@ def fit(frequency, measured, most_poles=MOST_POLES):
                     theta = np.concatenate([[math.log(abs(measured[0]))], np.log(pole), np.log(zero)])
                     theta = _solve(theta, poles, signs, s, target)
                     gain, pole_fit, zero_fit = _parts(theta, poles, signs)
+                    pole_fit = np.minimum(pole_fit, 2 * math.pi * FARTHEST)
                     try:
                         candidate = Response(gain, tuple(pole_fit), tuple(zero_fit))
                     except FitError:

@@ -30,7 +30,7 @@ RANGES = {
 TIMES = {"width{}_ns": (0.5, 1.5), "sample{}_ns": (0, 0.5), "open{}_ns": (0, 1)}
 NAMES = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(PATHS) for name in PER_PATH]
 GAIN_DB = (20, 120)
-CORNER_MHZ = (1e-3, 1e5)
+CORNER_MHZ = (1e-3, 1e6)
 MOST_POLES = 8
 
 

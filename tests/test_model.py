@@ -387,3 +387,16 @@ def test_tuner_cycles_from_the_tuner_deck(tuned_ns, cycles):
 def test_tuner_edge_beside_the_release_fails(tuned_ns):
     with pytest.raises(droop.DroopError):
         droop.tuner_cycles(tuned_ns)
+
+
+def test_pole_driven_off_the_table_is_held_within_reach():
+    # as many zeros as poles: a fit of one pole more sends that pole off, which is held at FARTHEST
+    frequency = np.logspace(4, 9, 101)
+    s = 2j * np.pi * frequency
+    measured = 200 * (1 + s / (2e6 * np.pi * 50)) * (1 + s / (2e6 * np.pi * 300)) / (
+        (1 + s / (2e6 * np.pi * 1)) * (1 + s / (2e6 * np.pi * 100)))
+    response = amplifier.fit(frequency, measured)
+    assert max(response.poles) <= 2 * np.pi * amplifier.FARTHEST * (1 + 1e-9)
+    gain_error, phase_error = amplifier.errors(response, frequency, measured)
+    assert gain_error < 0.1 and phase_error < 1.0
+    assert sorted(pole / (2e6 * np.pi) for pole in response.poles)[:2] == pytest.approx([1, 100], rel=1e-3)
