@@ -9,42 +9,75 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def place(folder, held="noise8_held_small.txt", dump="noise8_dump_small.txt"):
-    for scheme, case in (("held", held), ("dump", dump)):
-        if case is not None:
-            shutil.copy(os.path.join(CASES, case), os.path.join(folder, f"noise8_{scheme}.raw"))
+def run(folder):
+    return run_post("noise8_post.py", folder)
 
 
-def test_both_quantizers_add_in_power_for_each_scheme(tmp_path):
-    place(tmp_path)
-    code, figures = run_post("noise8_post.py", tmp_path)
+def place(folder, case, text=None):
+    target = os.path.join(folder, "noise8_totals.raw")
+    if text is None:
+        shutil.copy(os.path.join(CASES, case), target)
+    else:
+        with open(target, "w") as handle:
+            handle.write(text)
+
+
+def case_text(case):
+    with open(os.path.join(CASES, case)) as handle:
+        return handle.read()
+
+
+def test_groups_add_in_power(tmp_path):
+    place(tmp_path, "noise8_totals_small.txt")
+    code, figures = run(tmp_path)
     assert code == 0
-    assert figures["noise8_held_rin_roff_rf_uv"] == pytest.approx(12.0, abs=1e-3)
-    assert figures["noise8_held_ota1_input_pair_uv"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["noise8_held_ota1_flicker_uv"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["noise8_held_total_uv"] == pytest.approx(13.0, abs=1e-3)
-    assert figures["noise8_dump_rin_roff_rf_uv"] == pytest.approx(7.2, abs=1e-3)
-    assert figures["noise8_dump_ota1_input_pair_uv"] == pytest.approx(4.272, abs=1e-3)
-    assert figures["noise8_dump_total_uv"] == pytest.approx(8.372, abs=1e-3)
+    assert figures["noise8_ota1_input_pair_uv"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["noise8_ota1_current_sources_uv"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["noise8_rin_roff_rf_uv"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["noise8_integrator2_uv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["noise8_total_uv"] == pytest.approx(12.728, abs=1e-3)
 
 
-def test_schemes_are_not_swapped(tmp_path):
-    place(tmp_path, held="noise8_dump_small.txt", dump="noise8_held_small.txt")
-    code, figures = run_post("noise8_post.py", tmp_path)
+def test_flicker_is_ota1s_own(tmp_path):
+    place(tmp_path, "noise8_totals_small.txt")
+    code, figures = run(tmp_path)
     assert code == 0
-    assert figures["noise8_held_total_uv"] == pytest.approx(8.372, abs=1e-3)
-    assert figures["noise8_dump_total_uv"] == pytest.approx(13.0, abs=1e-3)
+    assert figures["noise8_ota1_flicker_uv"] == pytest.approx((2.0 ** 2 + 6.0 ** 2) ** 0.5, abs=1e-3)
 
 
-def test_a_plot_without_the_second_quantizer_fails(tmp_path):
-    place(tmp_path, held="noise_totals_small.txt")
-    code, figures = run_post("noise8_post.py", tmp_path)
+def test_amplifiers_are_not_swapped(tmp_path):
+    text = case_text("noise8_totals_small.txt")
+    text = text.replace("xota2.xmia.", "xota9.xmia.").replace("xota1.xmsna.", "xota2.xmsna.").replace("xota9.xmia.", "xota1.xmsna.")
+    place(tmp_path, None, text)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["noise8_ota1_current_sources_uv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["noise8_integrator2_uv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_a_plot_without_the_quantizer_fails(tmp_path):
+    text = case_text("noise8_totals_small.txt").replace("r.xquant.", "r.xother.")
+    place(tmp_path, None, text)
+    code, figures = run(tmp_path)
     assert code != 0 and figures == {}
 
 
-@pytest.mark.parametrize("held, dump", [(None, "noise8_dump_small.txt"), ("noise8_held_small.txt", None),
-                                        ("noise_totals_garbled.txt", "noise8_dump_small.txt")])
-def test_missing_or_garbled_plot_fails(tmp_path, held, dump):
-    place(tmp_path, held=held, dump=dump)
-    code, figures = run_post("noise8_post.py", tmp_path)
+def test_groups_that_miss_the_total_fail(tmp_path):
+    text = case_text("noise8_totals_small.txt").replace("1.272792206135786e-05", "2.545584412271572e-05")
+    place(tmp_path, None, text)
+    code, figures = run(tmp_path)
+    assert code != 0 and figures == {}
+
+
+def test_the_four_path_file_name_is_not_read(tmp_path):
+    shutil.copy(os.path.join(CASES, "noise8_totals_small.txt"), os.path.join(tmp_path, "noise_totals.raw"))
+    code, figures = run(tmp_path)
+    assert code != 0 and figures == {}
+
+
+@pytest.mark.parametrize("case", ["noise_totals_garbled.txt", None])
+def test_missing_or_garbled_plot_fails(tmp_path, case):
+    if case is not None:
+        place(tmp_path, case)
+    code, figures = run(tmp_path)
     assert code != 0 and figures == {}

@@ -318,7 +318,7 @@ rows hold margins and budgets beyond the specification's rows:
 |---|---|
 | cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
-| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path front end's noise deck (noise8, no row), the logic testbenches (benches/logic/) and the flow and logic commands |
+| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers |
 | flow/ | the logic top's OpenROAD flow configuration, constraints and timing script |
 | model/ | the product model with the number of paths as a parameter, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
