@@ -70,4 +70,9 @@ cw_folda folda vssa 5f
 cw_foldb foldb vssa 5f
 cw_mirror mirror vssa 10f
 cw_tail tail vssa 5f
+cw_sinka sinka vssa 5f
+cw_sinkb sinkb vssa 5f
+cw_pbias pbias vssa 5f
+cw_vcp vcp vssa 5f
+cw_vcn vcn vssa 5f
 .ends ota2_8

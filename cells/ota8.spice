@@ -73,4 +73,9 @@ cw_folda folda vssa 10f
 cw_foldb foldb vssa 10f
 cw_mirror mirror vssa 10f
 cw_tail tail vssa 10f
+cw_sinka sinka vssa 5f
+cw_sinkb sinkb vssa 5f
+cw_pbias pbias vssa 10f
+cw_vcp vcp vssa 10f
+cw_vcn vcn vssa 10f
 .ends ota8
