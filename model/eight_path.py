@@ -262,7 +262,8 @@ def choose_own(loops, grid, pool):
     return best(rows)
 
 
-OWN_GRID = {"zero1": (1.6, 1.8, 2.0, 2.2, 2.4), "zero2": (1.0, 1.2, 1.4), "lead2": (0.36, 0.48, 0.60)}
+# the R4 lead about the 0.97 ns (16 units) that pm8_int2 needs at ss on the loop deck
+OWN_GRID = {"zero1": (1.6, 1.8, 2.0, 2.2, 2.4), "zero2": (1.0, 1.2, 1.4), "lead2": (0.73, 0.97, 1.21)}
 
 
 def main(arguments=None):
