@@ -19,8 +19,8 @@ xpg clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
 
 * each path's comparator clock and fbpath gate inputs as capacitors of their gate charge, 1.28 fF a
 * micron of width at l 0.15 (sizing/delay_inv.txt) and 8.4 fF/um2 for the lvt hold gates
-* the counter's next state depends on none of these lines, and the quantizer's own devices would
-* more than double the run
+* the counter's next state depends on none of these lines, and quantizer8's 456 MOSFETs would more
+* than double the run; at tt the window and clock edges land 10 to 20 ps later than on quantizer8
 .subckt path_load ck w wb d db vss
 * comparator tail 16 um and four 1 um resets
 cck ck vss 26f
@@ -29,9 +29,9 @@ cw w vss 37f
 * 8 + 6 + 18 + 3.6 um
 cwb wb vss 46f
 * 18 + 3.6 um, lvt 16 x 0.42 um
-cd d vss 89f
+cd d vss 84f
 * 3 + 6 um, lvt 19.2 x 0.35 um
-cdb db vss 74f
+cdb db vss 68f
 .ends
 xload0 ck0 w0 w0b d0 d0b 0 path_load
 xload1 ck1 w1 w1b d1 d1b 0 path_load
