@@ -1,16 +1,14 @@
 startup: the phase generator started by .ic in each of its sixteen counter states, eight clk400 periods to reach its cycle and eight more in it
 .include $ROOT/cells/phasegen8.spice
+.include $ROOT/benches/sources.spice
 
 .param start=0
-vsupply vdda 0 {vdd}
 
-* 400 MHz from a 50 ohm generator into the buffer of bench_sources8
-vgen gen 0 pulse(0 {vdd} 1n 50p 50p 1.2n 2.5n)
-rgen gen clkin 50
-xpa clka clkin vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xna clka clkin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb clk400 clka vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnb clk400 clka 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the bench's supply and 400 MHz clock, with a resistor in place of bias8 to sink the bias current
+xsrc vrail vcm vrefp vrefn ibias clk400 vdda 0 bench_sources8
+rbias ibias 0 10k
+
+* clock route from the pad, wire estimate
 cw_clk clk400 0 15f
 
 xpg clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
@@ -20,7 +18,7 @@ xpg clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
 * each path's comparator clock and fbpath gate inputs as capacitors of their gate charge, 1.28 fF a
 * micron of width at l 0.15 (sizing/delay_inv.txt) and 8.4 fF/um2 for the lvt hold gates
 * the counter's next state depends on none of these lines, and quantizer8's 456 MOSFETs would more
-* than double the run; at tt the window and clock edges land 10 to 20 ps later than on quantizer8
+* than double the run, while at tt the window and clock edges land only 10 to 20 ps later than on it
 .subckt path_load ck w wb d db vss
 * comparator tail 16 um and four 1 um resets
 cck ck vss 26f
