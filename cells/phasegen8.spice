@@ -64,7 +64,7 @@ xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s
 
 .subckt phasegen8 clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
 + w0b w1b w2b w3b w4b w5b w6b w7b d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ clk50 retime0 retime1 vdda vssa ring_l=0.6 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
++ clk50 retime0 retime1 vdda vssa ring_l=0.3 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
 
 * clock, the counter takes the pin and the window register its inverse
 * eight register flops of s = 2 are about 90 um of gate, twice today's four, so the inverter is twice today's
@@ -105,6 +105,8 @@ xwin7 q4b clkn p4 vdda vssa pg8_tspc s={register_s}
 xwin8 q4 clkn p4b vdda vssa pg8_tspc s={register_s}
 
 * window ring, window k waits for window k-1 to close
+* the ring input at l = 0.3, half today's, gives a gap of about 170 ps and a window charge D of 0.972 at tt,
+* the 5/6 of D Rin / Rf; at l = 0.6 the gap took twice its share of a 2.5 ns sample and D read 0.938
 * input a is the literal that opens window k and b the one that closes it, so every literal drives
 * one a and one b input and every window closes through the same input
 xn0 p4b p1b wa7 n0 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}

@@ -701,3 +701,68 @@ Tuner inside the banked core
    one-line deck showed both forms against a pulse. The same power-up then found code 13,
    and the droop step read 9.50 mV, with the words from 300 ns after the step 5.6 mV rms
    (``signoff sim`` in a work tree at tt_1v80_27c, extracted quantizer).
+
+Eight-path variant
+------------------
+
+Amplifiers at twice the current
+   ota and ota2 at twice their current and widths, with the same gm/ID and lengths and
+   their mirrors at l = 2, read pm1 29 degrees and pm2 19 degrees at tt in the variant's
+   loop deck. Widening a device with its current keeps every internal pole, so the fold
+   poles stayed near 300 MHz under a crossover of 310 to 365 MHz. The cascodes now carry a
+   larger share of the current at a higher ft, OTA2's top sources are shorter and OTA2's
+   pair is smaller.
+
+Short top sources on a long diode
+   OTA2's top sources at l = 0.5, biased from today's diode at l = 1, ran 922 uA against
+   780 uA and sat in triode. The cascode current, which is their difference with the pair's,
+   swung to 480 uA at ff, took the sinks into triode and left gain2 at 33 to 35 dB. Each
+   diode is now drawn at its top sources' own length and current density, with 0.4 V on its
+   replica resistor.
+
+Mirror sinks against flicker noise
+   OTA1's mirror sinks at l = 2 put its mirror pole at 4.4 times today's, but their flicker
+   took the .noise estimate to 73.3 uV at tt. A sink's flicker current goes as I / L^2, so
+   the sinks are at l = 3, which keeps the pole about twice today's and reads 70.2 uV.
+
+Fast second mirror
+   With OTA2's sinks at l = 1 its fast mirror delivered its half of the current at full
+   gain, which took the second loop's crossover to 517 MHz and pm2 to 31 degrees. pm2 then
+   stayed near 52 degrees whatever OTA2's gm, held by a right-half-plane zero through C2 and
+   its lead. The sinks are at l = 2, and a smaller pair (w 24, then 16, then 12) raised pm2
+   at ss from 54.7 to 57.8 and 61.6 degrees.
+
+Lead capacitors halved
+   The first leads, 3 units across R2 and 8 across R4 (the four-path leads halved), read
+   pm1 60 degrees and pm2 53.5 degrees at ss. They are 5 and 16 units, 0.25 and 0.97 ns with
+   their resistors at tt.
+
+Second amplifier's pole off the table
+   The fit to ota2_8's loaded response at tt took four poles and three zeros, one pole at
+   9.3e18 MHz, and the model bench stopped on that figure's range. The path from S2 to out2
+   through C2 and the lead leaves the response with as many zeros as poles within the table,
+   so one pole runs off. The fit now holds such a pole at 100 GHz, where it moves the phase
+   at 1 GHz by 0.6 degrees, and the four-path fits of the last whole run are unchanged.
+
+Window charge at 2.5 ns
+   The first phase generator of the variant, with today's ring input at l = 0.6, gave
+   windows of 2.15 ns with a 265 ps gap at tt and a window charge D of 0.938 (windows deck of
+   the model bench), so D Rin / Rf read 0.804 against 5/6 and the full scale was 3.5 % low.
+   The gap costs twice its share of a 2.5 ns sample. With the ring input at l = 0.3 the gap
+   is 169 ps and D is 0.9722 at tt, 0.9701 at ss and 0.9732 at ff. At l = 0.15 D read 0.993.
+
+Parameterised decimator
+   A paths parameter on the four-path decimator left its logic and its bench vectors
+   unchanged but moved that core's flow, setup slack 0.098 to 0.119 ns and hold slack 0.128
+   to 0.119 ns. Yosys and ABC follow how the module is elaborated, not only its logic. The
+   variant's decimator is a module of its own and the four-path file is unchanged.
+
+Reset input on the variant's flow
+   The first variant flow missed setup by 0.025 ns on the rst_n input path through the
+   decimator's clear, the same path that is worst in the four-path flow with about 0.1 ns
+   of margin. The closed-form eight-step integrator of decimator8 meets it by 0.107 ns.
+
+Planted fault that stopped the bench
+   Both retimed halves on retime0 leave retime1 unused, so Verilator's lint stops the bench
+   instead of the bench counting failures, and a crash is not a catch. The planted fault
+   swaps the two halves into the decimator, and the other slip is an Icarus test case.
