@@ -104,11 +104,23 @@ xwin6 q3 clkn p3b vdda vssa pg8_tspc s={register_s}
 xwin7 q4b clkn p4 vdda vssa pg8_tspc s={register_s}
 xwin8 q4 clkn p4b vdda vssa pg8_tspc s={register_s}
 
+* wire estimates, equal on every literal
+cw_p1 p1 vssa 5f
+cw_p1b p1b vssa 5f
+cw_p2 p2 vssa 5f
+cw_p2b p2b vssa 5f
+cw_p3 p3 vssa 5f
+cw_p3b p3b vssa 5f
+cw_p4 p4 vssa 5f
+cw_p4b p4b vssa 5f
+
 * window ring, window k waits for window k-1 to close
 * the ring input at l = 0.3, half today's, gives a gap of about 170 ps and a window charge D of 0.972 at tt,
 * the 5/6 of D Rin / Rf; at l = 0.6 the gap took twice its share of a 2.5 ns sample and D read 0.938
 * input a is the literal that opens window k and b the one that closes it, so every literal drives
 * one a and one b input and every window closes through the same input
+* the ring outputs must stay short, because 5 fF on each moved the vrefn gate's opening at tt from
+* 29 ps after its hold line fell through half vdda to 4 ps before it
 xn0 p4b p1b wa7 n0 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn1 p1 p2b wa0 n1 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn2 p2 p3b wa1 n2 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
@@ -117,6 +129,7 @@ xn4 p4 p1 wa3 n4 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn5 p1b p2 wa4 n5 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn6 p2b p3 wa5 n6 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn7 p3b p4 wa6 n7 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
+
 
 * window drivers, pass gate and inverter of equal delay so that w and wb cross together
 xwa0 n0 wa0 vdda vssa pg8_pass wn=2.0 wp=4.0
