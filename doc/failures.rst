@@ -744,6 +744,19 @@ Second amplifier's pole off the table
    so one pole runs off. The fit now holds such a pole at 100 GHz, where it moves the phase
    at 1 GHz by 0.6 degrees, and the four-path fits of the last whole run are unchanged.
 
+Floating bias pin in the start-up deck
+   A first start-up deck of the variant ignored the counter's .ic: its nodes sat at 1.74 V
+   and one at 194 V, and the supply read hundreds of amperes at the operating point. The
+   bench sources' ibias pin was left open, a 20 uA source into a floating node, which made
+   the operating point singular. The deck sinks ibias in 10 kOhm, and its post script fails
+   a run whose counter does not read its .ic state before the first edge.
+
+Sixteen phase generators in one deck
+   Sixteen instances of phasegen8, one for each counter state, ran over 25 CPU-minutes at tt
+   without finishing, because every instance's edges set the common time step. The deck
+   runs one phase generator in a control loop over the sixteen states, about 3.3 s of
+   analysis a state.
+
 Window charge at 2.5 ns
    The first phase generator of the variant, with today's ring input at l = 0.6, gave
    windows of 2.15 ns with a 265 ps gap at tt and a window charge D of 0.938 (windows deck of
