@@ -716,6 +716,123 @@ quadratic fitted in time is removed first, and the figure is the rms difference 
 out2's rms. It is limited by the first-order lag that stands in for each Rf's distributed
 line and by the model's slow states, which settle from a zero start within the 1 us run.
 
+Eight-path variant
+------------------
+
+core_droop8 interleaves eight comparator paths 2.5 ns apart, each still at 50 MHz, so the
+loop samples at 400 MS/s. It takes a 400 MHz bench clock, clk400, so that every window
+runs from one falling edge of clk400 to the next and the clock's duty cycle moves only the
+comparator clocks' width. Its analog pins are those of core_droop with these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk400
+     - in
+     - 400 MHz clock, CMOS levels on VDDA, high for 1.25 ns of each 2.5 ns state
+   * - b0 to b7
+     - out
+     - path bits, b0 the oldest sample of the frame, each held from its decision to its
+       next one a frame later
+   * - retime0, retime1
+     - out
+     - 50 MHz strobes that rise about 0.3 ns after clk400's falling edge in states 5 and 1,
+       for the bits 0 to 3 and 4 to 7 of the frame
+   * - clk50
+     - out
+     - 50 MHz frame clock, rising about 0.3 ns after clk400's falling edge in state 3
+
+The variant's logic top, core_logic8, has the ports of the four-path logic top with bits
+eight wide and the two strobes as inputs. Bits 0 to 3 are registered on retime0 and bits 4
+to 7 on retime1, each with at least 4 ns either side, and the decimator reads all eight on
+clk50. The decimator takes eight bits a clk50 cycle with the four-path word law and ratio
+codes, and code 3 is refused as there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - R
+     - OSR, band
+     - Word rate
+     - Word every
+   * - 0
+     - 16
+     - 64, 3.13 MHz
+     - 25 MS/s
+     - 2 clk50 cycles
+   * - 1
+     - 8
+     - 32, 6.25 MHz
+     - 50 MS/s
+     - 1 clk50 cycle
+   * - 2
+     - 32
+     - 128, 1.56 MHz
+     - 12.5 MS/s
+     - 4 clk50 cycles
+
+Nothing of the variant is drawn, and its figures come from schematics with junction areas
+and estimated wire loads (whole run of 20f026d on 8 cores, signoff/core_droop8.toml). Its
+SNDR and its model's DC error come from its model on each corner's block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+     - Limit
+   * - DC error at 1.50 and 2.10 V, transistors (mV)
+     - -0.90, -0.50
+     - -4.55, -2.19
+     - 2.80, 3.21
+     - 15
+   * - DC error at 1.65, 1.80 and 1.95 V, model (mV)
+     - -0.77, -0.76, -0.73
+     - -4.10, -3.75, -3.39
+     - 2.49, 2.37, 2.24
+     - 9
+   * - model against transistors at 1.50 and 2.10 V (mV)
+     - 0.20
+     - 0.85
+     - 1.10
+     - 4
+   * - SNDR at OSR 128 and 64, model (dB)
+     - 65.29, 56.69
+     - 65.22, 56.42
+     - 64.86, 56.89
+     - 58 at OSR 128
+   * - noise, 10 kHz to 1.56 MHz, .noise estimate (uV)
+     - 70.2
+     - 68.3
+     - 77.9
+     - 100
+   * - VDDA power, larger of 1.50 and 2.10 V (mW)
+     - 5.70
+     - 5.26
+     - 6.27
+     - 7.5 at tt
+   * - window gap (ps), window charge D
+     - 170.6, 0.9724
+     - 214.9, 0.9702
+     - 138.2, 0.9734
+     - gap at least 0
+   * - phase margins pm1, pm2 (degrees)
+     - 67.2, 60.5
+     - 63.0, 61.6
+     - 81.9, 62.3
+     - 55
+   * - comparator decision at 1 mV after its clock (ns)
+     - 0.26
+     - 0.37
+     - 0.20
+     - within 1.25
+
 Not met
 -------
 

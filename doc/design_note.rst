@@ -340,9 +340,9 @@ parameters (extracted quantizer, amplifiers schematic). With the same block figu
 four-path model gives the same SNDR, SQNR, swings, DC errors, tone records and replay to
 the last digit as before that change.
 
-The front end's noise deck (benches/noise8.sp, bench noise8) places two copies of the
+The study's front-end noise deck, the noise8 deck of the tree of 02696c3, placed two copies of the
 landed quantizer on one S and one out2, with the second copy's Rin and Roff left open, so
-that S carries Rin, Roff and eight Rf of seven res_high_po units of 5.73 x 28.0 um with
+that S carried Rin, Roff and eight Rf of seven res_high_po units of 5.73 x 28.0 um with
 their reference and hold gates. Every capacitor of both integrators is a unit of half the
 area in today's counts, and OTA1 and OTA2 are today's cells at today's current. Paths 0 and
 1 are open to VREFN and VREFP. In the held scheme the other six far ends are held at VCM. In
@@ -433,6 +433,86 @@ its CPU-minutes a microsecond for 1.7 times the MOSFETs and twice the events, an
      - 13.8
 
 The six runs come to about 43 CPU-minutes (``signoff sim signoff/core_droop.toml dc_track
---corner CORNER --at vrail=2.10`` at each corner on the work tree of 5f99b83). The variant's own top, phase generator,
-quantizer and configuration, the tuner's target for 2.5 ns products, its windows and its
-SNDR over mismatch samples are not done.
+--corner CORNER --at vrail=2.10`` at each corner on the work tree of 5f99b83). The variant
+was then built on transistors, below, and its runs came out cheaper than this estimate.
+
+Eight-path variant on transistors
+---------------------------------
+
+The variant is built as first-cut transistors on the kit's devices, one block a file, every
+device with its junction areas and every net with a wire estimate. Nothing of it is drawn.
+Its top, core_droop8, holds bias8, integrator1_8, integrator2_8, quantizer8, phasegen8 and
+today's rctune, whose code serves the variant's banks because both follow the same law.
+
+The phase generator steps four TSPC stages on clk400 through the states 0000, 1000, 1100,
+1110, 1111, 0111, 0011 and 0001 (q1 to q4), states 0 to 7 of the 20 ns frame. The third
+stage samples q2 (q1 + q3) in place of q2. The term equals q2 in every legal state and
+breaks the cycle of the eight illegal states, so each of them reaches the legal cycle
+within five clocks (1010 is the longest, through 1101, 0110, 1011 and 0101). A window
+register of one flop for each literal on clk400's own inverse holds the state half a clock
+later, and a ring of eight NAND3 opens window k once window k-1 has closed. Every literal
+drives one opening and one closing input, so every window closes through the same gate
+input on an equal load. Comparator clock k is the NOR of clk400's inverse and ring output
+k-1, high for the first 1.25 ns of state k. clk50, retime0 and retime1 are literals of the
+register, so they rise about 0.3 ns after clk400's falling edge in states 3, 5 and 1 and keep
+the register's timing at every corner. The phase generator draws 0.93 mW at tt, 2.7 times
+today's.
+
+The quantizer is eight of today's comparators and fbpaths with the 6 : 4 : 7 array of
+today's unit, and the window charge D was set to it through the ring input's length, which
+sets the gap. At today's l = 0.6 the gap took twice its share of a 2.5 ns sample and D read
+0.938, 3.5 % of full scale low. At l = 0.3 the windows deck reads D = 0.9724 at tt, so that
+D Rin / Rf is 5/6 within 0.02 %, and D moves by -0.23 % at ss and +0.11 % at ff.
+
+The amplifiers are today's folded cascodes with their internal poles raised, not only their
+gm. In ota8 the cascodes carry 0.57 of the pair's current, which puts the fold pole near
+700 MHz, and the mirror sinks are at l = 3, which puts the mirror pole near 85 MHz, twice
+ota's; a shorter sink took the .noise estimate past 73 uV through its flicker. In ota2_8 the
+sinks are at l = 2 (a mirror pole near 180 MHz) and the top sources at l = 0.5. Its pair is
+small, because the pair's capacitance on S2 and its gm set the second loop's crossover
+against the amplifier's own poles. The loops cross over at 230 to 301 MHz, 1.25 to 1.4 times
+today's, which held pm2 above 55 degrees at ss. The leads are 5 units across R2 and 16 across
+R4, 0.25 and 0.97 ns with their resistors at tt. These pole figures are hand estimates from
+the operating point's capacitances.
+
+The zeros were swept again on the variant's own block figures (``python3
+model/eight_path.py --own`` on the model bench's logs of the three corners), R2 and R4 scaled
+by the same factors at every corner as a change of their drawn values would. With the R4
+lead at the 0.97 ns that pm8_int2 needs, the drawn R2 C1 = 2.0 T and R4 C2 = 1.2 T read the
+best worst-corner SQNR, 71.90 dB at OSR 128 over tones of 85, 100 and 115 kHz, with out1
+within 0.33 V at 2.10 V. Shorter leads read up to 72.59 dB (1.8 T and 1.4 T with a lead of
+0.73 ns), within the sweep's scatter of about 1 dB. Feedback one sample late read at best
+67.57 dB, with out1 at 0.45 V, so the feedback starts on the falling edge of clk400. These
+figures are from the model, on the block figures of ``signoff sim signoff/core_droop8.toml
+model`` at each corner on the work tree of 35a2129 before the wire estimates of the
+amplifiers' sink nets and the register's literals.
+
+The logic, core_logic8, registers bits 0 to 3 on retime0 and bits 4 to 7 on retime1, each
+while its four bits are steady, and decimator8 reads the whole frame on clk50, eight
+integrator steps a cycle in closed form, with the four-path decimator's word law, ratio
+codes and refused code. The rctune logic is shared unchanged. The flow times retime0 and
+retime1 as clocks 5 and 15 ns after clk50 with 4 ns either side of each strobe on the bits.
+The decimator is a module of its own, because a paths parameter on the four-path one
+changed that core's synthesis and moved its slacks.
+
+The whole-modulator decks start both integrators at VCM and settle for 62.25 ns before their
+140 samples of 2.5 ns. Runs saved from 2.25 ns at 1.50 and 2.10 V at every corner put out1 and
+out2 inside the range that they keep by 32 ns at the latest (ff, 2.10 V), and the rail
+estimate over 140 samples moves by 0.5 to 1 mV with its start from the first frame on, with no
+trend. These runs are dc_track8 with 200 samples from 2.25 ns and out1 and out2 written beside
+the bits (``python3 benches/tuned.py dc_track8 --set settle=2.25e-9 --set samples=200`` as a
+bench of a work tree of e3b4496 with the first cut of the variant's cells, schematic).
+
+In the whole run of 20f026d on 8 cores the variant met every locked row at every corner
+(README, Results): the transistors' DC error at the span ends reads 0.90, 4.55 and 3.21 mV
+at tt, ss and ff, within 1.10 mV of the model, and the model's SNDR at OSR 128 reads 65.29,
+65.22 and 64.86 dB with the .noise estimate of 70.2, 68.3 and 77.9 uV. VDDA power is 5.70 mW
+at tt, of which the amplifiers and bias take 4.50 mW and the phase generator 0.93 mW.
+
+Three points are left for the variant's corners and margins. At ff the hold and reference
+gates of a path both conduct above 1 % of the on-current for 48 ps, with up to 38 uA in the
+weaker, against 6 ps and 0.6 uA in the four-path core, and its cause has not been looked
+into. OTA2's offset sigma is 4.5 mV over 30 samples, where
+the four-path core holds its own to 3 mV. OTA1 keeps its gain within 6 dB of its peak from
+0.55 to 1.08 V at ss, against 0.56 to 1.15 V for today's cell, and once settled out1 swings
+from 0.62 to 1.09 V at 2.10 V at ss, so its margin is small.

@@ -19,7 +19,10 @@ R56 comes from copies of the delay deck on the extracted quantizer with in2 on a
 R57 to R61 come from a reading of the revised plan, the locked rows and the benches they
 name, by hand calculation and without simulation, after a whole run of 02696c3. R62 comes
 from tone records on transistors at other phases beside the model's records with and
-without the noise estimate. R68 comes from a whole run of 326446b held to two cores by taskset.
+without the noise estimate. R63 to R67 come from a reading of the plan for the eight-path
+variant, its locked rows and the study's cells and benches, by hand calculation and without
+simulation, after a whole run of 326446b. R68 comes from a whole run of 326446b held to two
+cores by taskset.
 
 .. list-table::
    :header-rows: 1
@@ -632,6 +635,67 @@ without the noise estimate. R68 comes from a whole run of 326446b held to two co
        Tone records, at three phases a corner on the cells of c7fc7ab). The harmonic comes
        from OTA1's input, which steps about 50 mV at every window edge, and is not removed
        or carried in the model (Tone record attempts), so it stays open as tone_records.
+   * - R63
+     - A Johnson counter of four stages has sixteen states, and the eight illegal ones form a
+       cycle of their own in which three window decodes are true at once, so a power-up or an
+       upset in one of them would leave the variant broken with no way out.
+     - blocker
+     - The third stage takes q2 (q1 + q3) in place of q2, and a locked start-up row counts the
+       states from which the phase generator, started there by .ic, is not in its cycle within
+       eight clk400 periods.
+     - phasegen8 has the correcting gate (one OAI21). The startup bench of core_droop8 starts it
+       in each of the sixteen states and reads 0 stuck states at tt, ss and ff (startup8), with
+       each illegal state entering the cycle in the clocks that the enumeration gives. The
+       planted fault that puts the third stage back on plain q2 reads 8, exactly the illegal
+       states, and is caught by startup8. Met.
+   * - R64
+     - With the four-path gates and holds in a 2.5 ns sample the window charge D falls to about
+       0.94 to 0.96, the full scale about 2 % low, and no variant row held the specification's
+       9 mV DC limit.
+     - major
+     - The counts, or the gap and hold timing, set from the variant's own windows deck so that
+       D Rin / Rf = 5/6 within 0.3 % at tt and D stays within 1 % of tt over the corners, and a
+       project row holding the variant model's DC error at 1.65, 1.80 and 1.95 V within 9 mV.
+     - The first phase generator read D = 0.938 at tt. The ring input at l = 0.3 gives D =
+       0.9724 at tt (5/6 within 0.02 %), -0.23 % at ss and +0.11 % at ff (model bench's windows
+       deck, Design note, Eight-path variant on transistors). The project row dc_model8 holds
+       the model's error at the middle rails at every corner. Met. At ff the hold and reference
+       gates of a path both conduct above 1 % for 48 ps, with up to 38 uA in the weaker, against
+       6 ps in the four-path core, which the next step's corners and margins take up.
+   * - R65
+     - The first model study doubled both amplifiers' poles, but twice the current and width at
+       the same gm/ID and length keep the internal poles, so the chosen zeros and start did not
+       describe the planned circuit, and C1's lead of 7 units cannot be halved in whole units.
+     - major
+     - Internal poles about twice today's, and the zeros and feedback start chosen again on the
+       model with the variant's own loop-deck fits and its capacitances at S and S2 before R2
+       and R4 are fixed; C1's lead in whole units.
+     - ota8 and ota2_8 have shorter mirror sinks and cascodes that carry a larger share of the
+       current (mirror poles about 85 and 180 MHz by hand estimate, against 45 and 20 MHz). The
+       zeros were swept on the variant's own figures and the drawn 2.0 T and 1.2 T read the
+       best worst-corner SQNR at the R4 lead that pm2 needs; the one-sample start read 4.3 dB
+       lower. The leads are 5 and 16 units. The fits are within 1 dB and 5 degrees at every
+       corner, with OTA2's pole that runs off the table held at 100 GHz (Design failures,
+       Second amplifier's pole off the table). Met; the crossovers are 1.25 to 1.4 times
+       today's, not twice.
+   * - R66
+     - Each variant deck costs about three times a four-path deck, so the variant would add
+       about 100 to 130 CPU-minutes to a whole run, and a circuit fault caught by a model row
+       would rerun the whole-modulator decks.
+     - major
+     - The circuit fault caught by a short bench, no 1.80 V deck, the mismatch rows deferred, and
+       run_time pending with both figures.
+     - The circuit faults are caught by startup8 and by pm8_int2 on the loop bench. power8 reads
+       the larger of the two span-end runs. No variant row takes mismatch samples. The
+       variant's decks settle for 62.25 ns. The model bench of core_droop8 took about 9
+       CPU-minutes a corner at tt on a quiet machine (README, Run time). run_time stays pending.
+   * - R67
+     - noise8, pm8_int1 and pm8_int2 read noise and loop figures, while the plan named no noise
+       or loop bench in the variant's configuration.
+     - minor
+     - Benches named noise and loop in the variant's configuration, each tuned at its own corner.
+     - core_droop8 has the benches noise and loop, each through benches/tuned.py with its own
+       tuner deck at its corner. noise8, pm8_int1 and pm8_int2 are met at every corner. Fixed.
    * - R68
      - The decks that benches run side by side counted their core slots from os.cpu_count(),
        which gives the machine's eight cores when the run is held to two, so a two-core run

@@ -9,7 +9,9 @@ read as Vrail = 1.30 V + word/4096 x 1.00 V, and at ratio R the word reads word/
 16-bit output. The circuits are hand-written
 SPICE on the kit's devices, the quantizer (comparators, feedback paths and resistor array)
 is drawn by a script, the decimator is SystemVerilog, and a Python model in model/
-simulates the loop between events.
+simulates the loop between events. An eight-path variant, core_droop8, interleaves eight
+paths 2.5 ns apart on a 400 MHz bench clock, so its loop samples at 400 MS/s and its word
+comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is not drawn.
 
 ```
  vrail ─ Rin ─┐               ┌─ R2 ─ C1 ─┐         ┌─ R4 ─ C2 ─┐
@@ -84,6 +86,40 @@ frames.
 | replay, agreement.replay_error_pct | at most 10 % | 16.0 | 10.2 | 17.4 | model and extracted quantizer | pending |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
 | tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
+
+The eight-path variant, signoff/core_droop8.toml, ran in the whole run of `.ci/run` on a
+clean clone of 20f026d with an empty HOME on 8 cores, beside the two four-path
+configurations, and ended SIGNOFF PASS. That run gave core_droop's 122 figures to the last
+digit as above, and quantizer SIGNOFF PASS. The variant's circuits are simulated from their
+schematics with junction areas and estimated wire loads, its SNDR and its model's DC error
+come from its model at each corner's block figures, and every bench that holds C1 and C2
+runs at its own tuner deck's code (13, 1 and 30).
+
+| Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
+|---|---|---|---|---|---|---|
+| function8_tt, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 0.90 | | | schematic, model bench's runs | met |
+| function8, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 0.90 | 4.55 | 3.21 | schematic, model bench's runs | met |
+| agreement8, model.delta_mv | at most 4 mV | 0.20 | 0.85 | 1.10 | model and schematic | met |
+| windows8, model.gap_ps | at least 0 ps | 170.6 | 214.9 | 138.2 | schematic, windows deck | met |
+| power8, model.vdda_mw, larger of 1.50 and 2.10 V | at most 7.5 mW | 5.70 | | | schematic | met |
+| sndr8, model.sndr_db at OSR 128 | at least 58 dB | 65.29 | 65.22 | 64.86 | model, schematic | met |
+| noise8, noise.vn_uv (.noise estimate) | at most 100 uV | 70.2 | 68.3 | 77.9 | schematic | met |
+| pm8_int1, loop.pm1_deg | at least 55 deg | 67.2 | 63.0 | 81.9 | schematic, tuned code | met |
+| pm8_int2, loop.pm2_deg | at least 55 deg | 60.5 | 61.6 | 62.3 | schematic, tuned code | met |
+| offset8_sigma, offset.vos_mv, 30 samples | at most 3 mV | 0.93 | | | schematic | met |
+| startup8, startup.stuck_states | 0 | 0 | 0 | 0 | schematic | met |
+| logic8_bench, logic.failures | 0 | 0 | | | RTL, Icarus and Verilator | met |
+| logic8_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
+| flow8_drc, flow.violations | 0 | 0 | | | OpenROAD on sky130_fd_sc_hd | met |
+| flow8_setup, flow.setup_slack_ns | at least 0 ns | 0.107 | | | OpenROAD, slow and fast corners | met |
+| flow8_hold, flow.hold_slack_ns | at least 0 ns | 0.177 | | | OpenROAD, slow and fast corners | met |
+| dc_model8, model.model_error_middle_mv at 1.65, 1.80 and 1.95 V (project) | at most 9 mV | 0.77 | 4.10 | 2.49 | model, schematic | met |
+
+Its model reads SNDR 56.69, 56.42 and 56.89 dB at OSR 64 (ratio 16, 25 MS/s) at tt, ss and
+ff. The window charge D is 0.9724, 0.9702 and 0.9734, so D Rin / Rf is 5/6 within 0.02 % at
+tt. The planted faults of the variant are caught: the counter's correcting term left out
+by startup8, OTA2's pair drawn ten times wide by pm8_int2, and the two retimed halves swapped
+into the decimator by logic8_bench.
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
 datasheet. Every row of the specification is met. Against the whole run of f6bf0ba, whose
@@ -287,9 +323,13 @@ signoff/core_droop.toml (kind models) holds every row of the specification and r
 modulator with the extracted quantizer. signoff/quantizer.toml (kind analog) checks the
 drawn quantizer with DRC, LVS and extraction and holds its window row. The locked rows and
 corners are in signoff/core_droop.limits.toml and signoff/quantizer.limits.toml, copies of
-the locked files that are not edited here. signoff/phasegen.limits.toml is the locked copy
-for the phase generator's layout, which no configuration includes yet. The project's own
-rows hold margins and budgets beyond the specification's rows:
+the locked files that are not edited here. signoff/core_droop8.toml (kind models) holds the
+eight-path variant's locked rows from signoff/core_droop8.limits.toml, with its schematic
+cells, and the project's row dc_model8 (model.model_error_middle_mv, the variant model's DC
+error at 1.65, 1.80 and 1.95 V, at most 9 mV at every corner). signoff/phasegen.limits.toml
+is the locked copy for the phase generator's layout, which no configuration includes yet.
+The project's own rows of core_droop hold margins and budgets beyond the specification's
+rows:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -316,11 +356,11 @@ rows hold margins and budgets beyond the specification's rows:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
-| rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers |
-| flow/ | the logic top's OpenROAD flow configuration, constraints and timing script |
+| rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
+| flow/ | the logic tops' OpenROAD flow configurations, constraints and timing script |
 | model/ | the product model with the number of paths as a parameter, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
