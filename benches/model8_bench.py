@@ -150,14 +150,7 @@ def error_figures(errors, transistor_errors):
 
 
 def main():
-    shown = set()
-
-    def report(values):
-        for name, value in values.items():
-            if name not in shown:
-                print(f"{name} = {value:.6g}", flush=True)
-                shown.add(name)
-
+    report = model_bench.Report()
     try:
         folder, header, netlist = decks.signoff_files()
         parameters = bank_code.code_parameters(bank_code.bench_code())

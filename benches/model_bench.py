@@ -231,15 +231,21 @@ def droop_figures(figures, folder):
             "droop_first_word_ns": 1e9 * (first + origin)}
 
 
-def main():
-    shown = set()
+class Report:
+    """Prints each figure once, as soon as it is known, so that figures read before a failure stand."""
 
-    def report(values):
+    def __init__(self):
+        self.shown = set()
+
+    def __call__(self, values):
         for name, value in values.items():
-            if name not in shown:
+            if name not in self.shown:
                 print(f"{name} = {value:.6g}", flush=True)
-                shown.add(name)
+                self.shown.add(name)
 
+
+def main():
+    report = Report()
     try:
         folder, header, netlist = signoff_files()
         figures = block_simulations(folder, header, netlist, bank_code.code_parameters(bank_code.bench_code()),
@@ -259,7 +265,7 @@ def main():
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, droop.DroopError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         # the windows deck's figures stand on their own, and every row of a figure not printed fails
-        return 0 if shown else 1
+        return 0 if report.shown else 1
     return 0
 
 

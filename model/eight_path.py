@@ -142,20 +142,25 @@ def best(rows):
     return max(within, key=lambda row: row[1])
 
 
-def choose_zeros(loops, start, pool, grid=None):
-    """The zeros with the best worst-corner SQNR at OSR 128 over the corners' loops."""
-    grid = grid or SWEEP[start]
+def swept(pool, case, cases, grid, label=""):
+    """The best row of the grid, each row's corners run as case on the arguments that cases gives, printed."""
     rows = []
     for zeros in itertools.product(grid["zero1"], grid["zero2"], grid["lead2"]):
-        results = list(pool.map(sweep_case, [(loop, zeros) for loop in loops]))
+        results = list(pool.map(case, cases(zeros)))
         worst = min(result[0] for result in results)
         out1 = max(result[1] for result in results)
         out2 = max(result[2] for result in results)
         rows.append((zeros, worst, out1, out2))
-        print(f"  start {start:.1f}  r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  "
+        print(f"  {label}r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  "
               + "  ".join(f"{result[0]:6.2f}" for result in results)
               + f"  worst {worst:6.2f} dB  out1 {out1:.3f} V  out2 {out2:.3f} V", flush=True)
     return best(rows)
+
+
+def choose_zeros(loops, start, pool, grid=None):
+    """The zeros with the best worst-corner SQNR at OSR 128 over the corners' loops."""
+    return swept(pool, sweep_case, lambda zeros: [(loop, zeros) for loop in loops], grid or SWEEP[start],
+                 f"start {start:.1f}  ")
 
 
 def set_up_ns(loop, start, overdrive=1e-3):
@@ -249,17 +254,7 @@ def own_case(arguments):
 
 def choose_own(loops, grid, pool):
     """The zeros with the best worst-corner SQNR at OSR 128 over the variant's own corners, printed as swept."""
-    rows = []
-    for zeros in itertools.product(grid["zero1"], grid["zero2"], grid["lead2"]):
-        results = list(pool.map(own_case, [(loop, loops[0], zeros) for loop in loops]))
-        worst = min(result[0] for result in results)
-        out1 = max(result[1] for result in results)
-        out2 = max(result[2] for result in results)
-        rows.append((zeros, worst, out1, out2))
-        print(f"  r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  "
-              + "  ".join(f"{result[0]:6.2f}" for result in results)
-              + f"  worst {worst:6.2f} dB  out1 {out1:.3f} V  out2 {out2:.3f} V", flush=True)
-    return best(rows)
+    return swept(pool, own_case, lambda zeros: [(loop, loops[0], zeros) for loop in loops], grid)
 
 
 # the R4 lead about the 0.97 ns (16 units) that pm8_int2 needs at ss on the loop deck

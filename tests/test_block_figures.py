@@ -309,3 +309,56 @@ def test_decision_delay_without_a_figure_fails():
     del figures["regeneration2_ps"]
     with pytest.raises(block_figures.BenchError):
         block_figures.decision_delay_ns(figures, 1e-3)
+
+
+def eight_path_columns(sample=0.16e-9, opens=2.0e-9, frames=7, delays=(0.30e-9, 0.25e-9), slope=15e-12):
+    """clk400, eight comparator clocks high 1.25 ns from sample after their state's edge, and their bits."""
+    period = 2.5e-9
+    time = np.arange(0, frames * 20e-9, STEP)
+    columns = {"time": time, "vdda": np.full(len(time), VDD), "vcm": np.full(len(time), 0.9)}
+    columns["clk400"] = np.where(time < CLOCK_AT, 0.0, VDD * (((time - CLOCK_AT) % period) < 1.25e-9))
+    in2 = np.full(len(time), 0.9)
+    for slot in range(8 * frames):
+        sign = (-1) ** (slot + slot // 8)
+        magnitude = 0.1 if slot < 24 else (0.03 if slot < 40 else 0.01)
+        start = CLOCK_AT + period * slot - 0.5 * period
+        in2[(time >= start) & (time < start + period)] = 0.9 + sign * magnitude
+    columns["in2"] = in2
+    for path in range(8):
+        clock = np.zeros(len(time))
+        bits = np.zeros(len(time))
+        for frame in range(frames):
+            rise = CLOCK_AT + period * (8 * frame + path) + sample
+            clock = np.maximum(clock, ramp(time, rise) - ramp(time, rise + 1.25e-9))
+            overdrive = float(np.interp(rise - 0.1e-9, time, in2)) - 0.9
+            at = rise + delays[int(overdrive > 0)] + slope * math.log(0.1 / abs(overdrive))
+            bits = np.where(time < at - EDGE, bits, ramp(time, at, overdrive > 0))
+        columns[f"ck{path}"] = clock
+        columns[f"b{path}"] = bits
+    starts = [1e9 * ((CLOCK_AT + period * path + opens) % 20e-9) for path in range(8)]
+    return columns, starts
+
+
+def test_eight_path_clock_timing_and_delays_known_answer():
+    columns, starts = eight_path_columns()
+    figures = block_figures.clock_timing(columns, starts, [2.4] * 8, 8, 2.5e-9, "clk400")
+    figures.update(block_figures.clock_handovers(columns, 8, 2.5e-9))
+    for path in range(8):
+        assert figures[f"sample{path}_ns"] == pytest.approx(0.16, abs=2e-3)
+        assert figures[f"open{path}_ns"] == pytest.approx(2.0, abs=2e-3)
+        # each clock falls 1.25 ns before the next one rises
+        assert figures[f"handover{path}_ps"] == pytest.approx(1250, abs=2)
+    delays = block_figures.delay_figures(columns, 8, 2.5e-9)
+    assert delays["delay5_bit0_ns"] == pytest.approx(0.30, abs=0.005)
+    assert delays["delay5_bit1_ns"] == pytest.approx(0.25, abs=0.005)
+    assert delays["regeneration7_ps"] == pytest.approx(15, abs=2)
+
+
+def test_eight_path_table_read_as_four_paths_fails():
+    columns, starts = eight_path_columns()
+    with pytest.raises((BenchError, KeyError)):
+        block_figures.clock_timing(columns, starts[:4], [2.4] * 4)
+    # a window a whole 2.5 ns state late is not its path's
+    late = [(start + 2.5) % 20 for start in starts]
+    with pytest.raises(BenchError, match="starts"):
+        block_figures.clock_timing(columns, late, [2.4] * 8, 8, 2.5e-9, "clk400")

@@ -186,3 +186,23 @@ def test_own_zeros_scale_every_corner_as_the_drawn_values():
 
 def test_own_logs_missing_fail(tmp_path):
     assert eight_path.main(["--own", str(tmp_path / "a"), str(tmp_path / "b"), str(tmp_path / "c")]) == 1
+
+
+class InOrder:
+    map = staticmethod(lambda function, arguments: [function(argument) for argument in arguments])
+
+
+def fake_case(arguments):
+    corner, zeros = arguments
+    # SQNR grows with R2 C1, but out1 passes the swing limit above 2.1 T
+    return 60 + 5 * zeros[0] - corner, 0.30 + max(0.0, zeros[0] - 2.1), 0.1
+
+
+@pytest.mark.parametrize("order", [(1.8, 2.0, 2.4), (2.4, 2.0, 1.8)])
+def test_sweep_takes_the_worst_corner_and_the_best_row_within_the_swing(order, capsys):
+    grid = {"zero1": order, "zero2": (1.2,), "lead2": (0.97,)}
+    zeros, worst, out1, _ = eight_path.swept(InOrder, fake_case, lambda zeros: [(0, zeros), (1.5, zeros)], grid)
+    assert zeros == (2.0, 1.2, 0.97)
+    assert worst == pytest.approx(68.5)
+    assert out1 == pytest.approx(0.30)
+    assert capsys.readouterr().out.count("worst") == 3

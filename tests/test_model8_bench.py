@@ -133,3 +133,12 @@ def test_eight_path_windows_outside_their_period_fail():
     del figures["charge7"]
     with pytest.raises(blocks.FigureError, match="charge7"):
         model8_bench.loop(figures)
+
+
+def test_report_prints_each_figure_once_with_its_first_value(capsys):
+    import model_bench
+    report = model_bench.Report()
+    report({"gap_ps": 170.642, "d_vrefp": 0.968433})
+    report({"gap_ps": 1.0, "vdda_mw": 5.70456})
+    assert capsys.readouterr().out.splitlines() == ["gap_ps = 170.642", "d_vrefp = 0.968433", "vdda_mw = 5.70456"]
+    assert report.shown == {"gap_ps", "d_vrefp", "vdda_mw"}
