@@ -576,7 +576,9 @@ cores by taskset.
        The whole run of f6bf0ba took 298.7 CPU-minutes and 44.5 minutes against 356.3 and
        56.1 for fd01047. Fewer windows frames moved the path spread, the phase generator
        has no device to spare, and fingers merged into one device changed the devices'
-       currents by about 2 % (Run-time attempts, attempts 4 to 7). run_time pending.
+       currents by about 2 % (Run-time attempts, attempts 4 to 7). Held to two cores, the
+       four-path tree of 2fa775e took 119.6 CPU-minutes, within 150, and the tree with the
+       variant 164.4 (README, Run time), so run_time has left the pending list. Fixed.
    * - R58
      - With dc_error, power and windows moved to the agreement and model benches, a failure on
        the model side would leave those rows with no figure, and a dc_track window cut to
@@ -617,10 +619,11 @@ cores by taskset.
      - The variant costed before it is built, the four-path core within 150 CPU-minutes and
        the whole run with the variant within 200; its power held to the specification's 7.5 mW.
      - Design note, Eight-path variant: six function runs of 0.5 us estimated at about 43
-       CPU-minutes from the four-path dc_track's 4.6 to 5.2 CPU-minutes a microsecond, and
-       about 6.5 mW at tt with both amplifiers at twice their current, within 7.5 mW. The
-       four-path run is not yet within 150 CPU-minutes (run_time pending), so the variant
-       is not built.
+       CPU-minutes, and about 6.5 mW at tt. Built, the variant draws 5.70 mW at tt, and the
+       whole run with it took 164.4 CPU-minutes and 83.0 minutes held to two cores and 208.6
+       CPU-minutes and 28.2 minutes on eight, where the decks crowd the cores and the same
+       benches take more CPU time (README, Run time; Run-time attempts, attempt 13). Met on
+       two cores; above 200 CPU-minutes on eight.
    * - R62
      - The tone records hold noiseless transistors against model records that carry the
        .noise estimate. Without the estimate the model's records at tt read 60.93 to 65.47 dB,
@@ -687,8 +690,10 @@ cores by taskset.
        run_time pending with both figures.
      - The circuit faults are caught by startup8 and by pm8_int2 on the loop bench. power8 reads
        the larger of the two span-end runs. No variant row takes mismatch samples. The
-       variant's decks settle for 62.25 ns. The model bench of core_droop8 took about 9
-       CPU-minutes a corner at tt on a quiet machine (README, Run time). run_time stays pending.
+       variant's decks settle for 62.25 ns. Its benches took 72.9 CPU-minutes of the whole run
+       of 20f026d held to two cores, which ended in 83.0 minutes beside 60.3 for 2fa775e, and
+       that run took 28.2 minutes on eight cores (README, Run time), so run_time has left the
+       pending list. Fixed.
    * - R67
      - noise8, pm8_int1 and pm8_int2 read noise and loop figures, while the plan named no noise
        or loop bench in the variant's configuration.

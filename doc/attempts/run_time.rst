@@ -681,3 +681,55 @@ cores took 150.8 CPU-minutes and 21.8 minutes, on a day when the droop deck took
 minutes against 9.9 in the whole run of 7991dd8 on the same machine.
 The run of dce0f58, which adds documents and the run_time reason to acf4788, took 123.4
 CPU-minutes and 17.6 minutes on all 8 cores after the two-core runs, with the same figures.
+
+Attempt 13: the eight-path variant in the whole run
+---------------------------------------------------
+
+The variant was built with its decks kept short, each measured before it was kept:
+
+- Its whole-modulator decks run 140 samples of 2.5 ns after 62.25 ns of settling, in place
+  of the 122.25 ns of their first form. Runs saved from 2.25 ns at 1.50 and 2.10 V at every
+  corner put both integrators inside the range that they keep by 32 ns at the latest, and
+  the 140-sample estimate moves by 0.5 to 1 mV with its start from the first frame on, with
+  no trend (Design note, Eight-path variant on transistors). That is 13 % of each of the six
+  decks' simulated time.
+- Its start-up deck runs one phase generator through the sixteen counter states in a control
+  loop. Sixteen instances in one deck ran over 25 CPU-minutes at tt without finishing
+  (Design failures, Sixteen phase generators in one deck).
+- No 1.80 V deck and no mismatch sample of the variant runs, and its circuit faults rerun
+  the start-up and loop benches, not its model bench.
+- The four-path configuration no longer runs the variant study's noise deck, which no row
+  read.
+
+The tree of 20f026d, with the variant, and 2fa775e, the tree before it, were run whole side
+by side on one machine (8 cores of an AMD EPYC), each on a clean clone with an empty HOME
+and held to two cores of its own, both started together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run
+     - CPU-minutes
+     - Wall minutes
+     - Deck CPU-minutes (scripts/run_times.py)
+   * - 20f026d, ``taskset -c 0,1``
+     - 164.4
+     - 83.0
+     - 174.1
+   * - 2fa775e, ``taskset -c 2,3``
+     - 119.6
+     - 60.3
+     - 116.0
+   * - 20f026d on all 8 cores, before the two-core runs
+     - 208.6
+     - 28.2
+     - 199.7
+
+The run with the variant ends within the plan's 100 minutes held to two cores and within the
+specification's 30 minutes on eight, with the same figures in all its runs, so run_time has
+left the pending list. It is 22.7 minutes longer than the run of 2fa775e, where the plan
+aims at no longer. The deck CPU-minutes exceed the run's own where plain decks, whose
+minutes are their spans, waited for a core. On eight cores the same benches take more CPU
+time than on two, as the decks crowd the cores (the four-path agreement bench 43.2 against
+34.9 CPU-minutes), which puts that run above the 200 CPU-minutes that design review R61 set
+for the whole run with the variant.

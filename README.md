@@ -220,72 +220,71 @@ tolerance).
 
 ## Run time
 
-Four whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
+Three whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
 clean clone with an empty HOME and CI=true, counting the run and every process under it:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
-| 7ed60fa, nothing else running | 8 | 150.8 | 21.8 | core_droop SIGNOFF FAIL on sndr_margin at ff alone, quantizer SIGNOFF PASS |
-| dce0f58, after the two-core runs, nothing else running | 8 | 123.4 | 17.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
-| acf4788 (`taskset -c 0,1`), beside the next | 2 | 121.4 | 61.6 | exit 0, core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS |
-| 326446b (`taskset -c 2,3`), started 2 minutes later | 2 | 159.3 | 80.3 | both SIGNOFF FAIL on the lock check alone, spec OPEN |
+| 20f026d, nothing else running | 8 | 208.6 | 28.2 | exit 0; core_droop SIGNOFF OPEN on exactly the pending rows, core_droop8 and quantizer SIGNOFF PASS |
+| 20f026d (`taskset -c 0,1`), beside the next | 2 | 164.4 | 83.0 | exit 0, the same verdicts and figures |
+| 2fa775e (`taskset -c 2,3`), started with it | 2 | 119.6 | 60.3 | exit 0; core_droop SIGNOFF OPEN, quantizer SIGNOFF PASS |
 
-acf4788 differs from 7ed60fa only in signoff/pending, where it adds sndr_margin and
-brings three reasons up to date, and dce0f58 from acf4788 in documents and the run_time
-reason alone. The three runs of this tree gave the same 122 figures to the last digit, with
-527 tests passed and every planted fault caught (4 of 4 and 1 of 1). The locked files now hold the eight-path variant's limits,
-which 326446b lacks, so its lock check fails. Held to two cores, this tree's run ends 18.7
-minutes before that of 326446b. It ran two decks at a time, where 326446b counted its core
-slots from the machine's eight cores and ran up to seven beside signoff's own (design review
-R68). The same machine ran 7991dd8 on 8 cores in 114.3 CPU-minutes and 16.3 minutes in the
-session before, and the droop deck, which no change touched, took 14.6 minutes in the run of
-7ed60fa against 9.9 then, so the machine itself was about 1.4 times slower on this day.
-The run of dce0f58, made after the two-core runs, took 123.4 CPU-minutes. CPU-minutes
-therefore compare only runs made side by side. 06dad6d, which takes the window means over
-each reference through one helper in the windows post script, ran whole on 8 cores in 120.8
-CPU-minutes and 17.1 minutes with exit 0, 528 tests and the same 122 figures.
+20f026d adds the eight-path variant, signoff/core_droop8.toml, to the tree of 2fa775e, the
+tree before it. The three runs gave core_droop's 122 figures to the last digit, the same
+as the runs of 7ed60fa and dce0f58 of the session before, and the two runs of 20f026d gave
+the same 35 figures of core_droop8, with 580 tests passed (528 in 2fa775e) and every planted
+fault caught (4 of 4 and 3 of 3 and 1 of 1). Held to two cores, the run with the variant
+ended within the plan's 100 minutes, 22.7 minutes after the run of 2fa775e beside it, and on
+eight cores within the specification's 30 minutes. The run of 2fa775e held to two cores took
+60.3 minutes against 61.6 for the same cells and benches (acf4788) in the session before, so
+the machine ran at about the same speed. On eight cores the decks crowd the cores, and the
+same benches take more CPU time than on two: the four-path agreement bench took 43.2
+against 34.9 CPU-minutes. The commits after 20f026d change documents, tests and the sharing
+of two helpers between the model benches.
 
-The levers of this tree are recorded in Run-time attempts (attempts 8 to 12):
-
-- Every deck slot is counted from the cores that the run may use (its affinity).
-- The windows deck ends at 131 ns and takes each path over one window of each counted
-  frame, with 21 % fewer Newton iterations.
-- Every whole-modulator deck settles for 123.5 ns before its samples in place of 203.5 ns,
-  with 9 % fewer time points in a dc_track deck and 7 % fewer in an agreement deck.
-- The mismatch samples compute their window figures and SNDR alone.
-- Fewer, wider fingers in the drawn quantizer took it from 300 to 264 MOSFETs, but moved the
-  window figures for a reason of the circuit, so the layout is unchanged.
+Held to two cores, the whole run with the variant took 44.8 CPU-minutes more than the run of
+2fa775e beside it, against the 100 to 130 that the plan estimated. In the table below the
+variant's benches come to 72.9 CPU-minutes of that run: its model bench 36.2 over the three
+corners, and its start-up bench and planted fault 24.2. Those two are plain decks, so their
+minutes are their spans, waits for a core included; `signoff sim` of one start-up run alone takes
+about 1.2 CPU-minutes. Its whole-modulator decks run 140 samples after
+62.25 ns of settling, and its start-up deck runs one phase generator through the sixteen
+states in a control loop (Run-time attempts, attempt 13).
 
 The table below is drawn by `python3 scripts/run_times.py build/signoff` from the folders of
-the runs of dce0f58 on 8 cores and of acf4788 and 326446b on two.
-A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
-decks' own CPU times where a bench runs its decks side by side, and its span elsewhere,
-which leaves out the Python model's own time of about a minute a model run.
+the three runs. A run's minutes are the span of its folder's file times. Its CPU-minutes are
+the sum of its decks' own CPU times where a bench runs its decks side by side, and its span
+elsewhere, which leaves out the Python model's own time of about a minute a model run.
+Both of the plan's bounds are met, so run_time has left signoff/pending.
 
-| Bench | Planted fault | Runs | dce0f58, 8 cores: minutes, CPU-minutes | acf4788, two cores: minutes, CPU-minutes | 326446b, two cores: minutes, CPU-minutes |
-|---|---|---|---|---|---|
-| agreement | - | 3 | 22.5, 33.3 | 27.8, 31.7 | 44.8, 49.2 |
-| dc_track | - | 7 | 16.0, 15.2 | 20.5, 16.5 | 29.0, 20.1 |
-| droop | - | 1 | 11.9, 11.9 | 12.3, 12.3 | 14.4, 14.4 |
-| flow | - | 1 | 4.2, 4.2 | 5.6, 5.6 | 5.7, 5.7 |
-| logic | - | 1 | 0.5, 0.5 | 0.6, 0.6 | 0.5, 0.5 |
-| logic | comb_order | 1 | 0.5, 0.5 | 0.8, 0.8 | 0.8, 0.8 |
-| loop | - | 3 | 6.7, 1.2 | 1.5, 1.5 | 1.2, 1.1 |
-| model | - | 13 | 44.4, 31.7 | 39.7, 30.8 | 50.8, 44.4 |
-| model | window_ring_length | 1 | 1.8, 2.5 | 2.5, 2.9 | 2.5, 2.7 |
-| noise | - | 3 | 4.2, 0.3 | 0.4, 0.3 | 0.3, 0.3 |
-| offset | - | 30 | 0.2, 0.2 | 0.2, 0.2 | 0.1, 0.1 |
-| offset | input_pair_width | 30 | 0.2, 0.2 | 0.3, 0.3 | 0.3, 0.3 |
-| tune | - | 13 | 7.9, 5.9 | 6.3, 6.2 | 6.1, 6.0 |
-| tune | replica_bits_swapped | 3 | 1.5, 1.5 | 3.8, 1.4 | 3.0, 1.3 |
-| windows (quantizer) | - | 3 | 10.2, 3.3 | 17.3, 3.5 | 13.8, 6.6 |
-| all |  | 113 | 132.7, 112.5 | 139.5, 114.7 | 173.3, 153.8 |
-
-run_time stays in signoff/pending. Both runs on eight cores are within the specification's
-30 minutes on this machine, and that of 7ed60fa was above the 150 CPU-minutes of design
-review R57, and the plan
-holds the whole run with the eight-path variant, which is not built yet, to 100 minutes on
-two cores and 30 on eight.
+| Bench | Configuration | Planted fault | Runs | 20f026d, 8 cores: minutes, CPU-minutes | 20f026d, two cores: minutes, CPU-minutes | 2fa775e, two cores: minutes, CPU-minutes |
+|---|---|---|---|---|---|---|
+| agreement | core_droop | - | 3 | 36.4, 43.2 | 37.2, 34.9 | 32.3, 34.6 |
+| dc_track | core_droop | - | 7 | 45.2, 17.5 | 55.0, 14.9 | 21.3, 15.8 |
+| droop | core_droop | - | 1 | 15.3, 15.3 | 7.6, 7.6 | 11.9, 11.9 |
+| flow | core_droop | - | 1 | 5.2, 5.2 | 4.9, 4.9 | 5.2, 5.2 |
+| logic | core_droop | - | 1 | 0.8, 0.8 | 0.4, 0.4 | 0.4, 0.4 |
+| logic | core_droop | comb_order | 1 | 0.4, 0.4 | 0.6, 0.6 | 0.6, 0.6 |
+| loop | core_droop | - | 3 | 8.8, 1.3 | 1.1, 1.1 | 1.0, 1.0 |
+| model | core_droop | - | 13 | 78.5, 34.1 | 48.7, 24.9 | 36.9, 33.8 |
+| model | core_droop | window_ring_length | 1 | 1.3, 1.9 | 1.6, 1.8 | 2.1, 2.3 |
+| noise | core_droop | - | 3 | 7.5, 0.3 | 0.3, 0.3 | 0.3, 0.3 |
+| offset | core_droop | - | 30 | 0.2, 0.2 | 0.1, 0.1 | 0.1, 0.1 |
+| offset | core_droop | input_pair_width | 30 | 0.1, 0.1 | 0.2, 0.2 | 0.3, 0.3 |
+| tune | core_droop | - | 13 | 9.5, 5.8 | 4.7, 4.6 | 5.0, 5.0 |
+| tune | core_droop | replica_bits_swapped | 3 | 1.1, 1.1 | 2.6, 1.1 | 2.8, 1.2 |
+| flow | core_droop8 | - | 1 | 4.2, 4.2 | 6.0, 6.0 | - |
+| logic | core_droop8 | - | 1 | 0.6, 0.6 | 1.0, 1.0 | - |
+| logic | core_droop8 | retime_halves_swapped | 1 | 1.0, 1.0 | 1.3, 1.3 | - |
+| loop | core_droop8 | - | 3 | 11.6, 1.2 | 2.7, 1.4 | - |
+| loop | core_droop8 | amp8 | 3 | 3.5, 2.0 | 8.1, 2.2 | - |
+| model | core_droop8 | - | 3 | 42.3, 42.0 | 48.3, 36.2 | - |
+| noise | core_droop8 | - | 3 | 0.6, 0.3 | 9.9, 0.3 | - |
+| offset | core_droop8 | - | 30 | 0.2, 0.2 | 0.3, 0.3 | - |
+| startup | core_droop8 | - | 3 | 8.0, 8.0 | 8.8, 8.8 | - |
+| startup | core_droop8 | counter_feedback8 | 3 | 9.0, 9.0 | 15.4, 15.4 | - |
+| windows | quantizer | - | 3 | 15.8, 3.8 | 37.6, 3.9 | 9.7, 3.6 |
+| all |  |  | 164 (113 for 2fa775e) | 307.5, 199.7 | 304.3, 174.1 | 130.0, 116.0 |
 
 On the same machine, `make run-tones` took 25 to 28 CPU-minutes a transistor record on the
 cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
