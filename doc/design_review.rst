@@ -622,8 +622,9 @@ cores by taskset.
        CPU-minutes, and about 6.5 mW at tt. Built, the variant draws 5.70 mW at tt, and the
        whole run with it took 164.4 CPU-minutes and 83.0 minutes held to two cores and 208.6
        CPU-minutes and 28.2 minutes on eight, where the decks crowd the cores and the same
-       benches take more CPU time (README, Run time; Run-time attempts, attempt 13). Met on
-       two cores; above 200 CPU-minutes on eight.
+       benches take more CPU time (README, Run time; Run-time attempts, attempt 13). The run
+       of b098ac7 took 143.8 CPU-minutes and 19.6 minutes on eight cores later that day.
+       Met on two cores; on eight one run of two was above 200 CPU-minutes.
    * - R62
      - The tone records hold noiseless transistors against model records that carry the
        .noise estimate. Without the estimate the model's records at tt read 60.93 to 65.47 dB,

@@ -724,6 +724,10 @@ and held to two cores of its own, both started together:
      - 208.6
      - 28.2
      - 199.7
+   * - b098ac7 on all 8 cores, after the two-core runs
+     - 143.8
+     - 19.6
+     - not drawn
 
 The run with the variant ends within the plan's 100 minutes held to two cores and within the
 specification's 30 minutes on eight, with the same figures in all its runs, so run_time has
@@ -731,5 +735,8 @@ left the pending list. It is 22.7 minutes longer than the run of 2fa775e, where 
 aims at no longer. The deck CPU-minutes exceed the run's own where plain decks, whose
 minutes are their spans, waited for a core. On eight cores the same benches take more CPU
 time than on two, as the decks crowd the cores (the four-path agreement bench 43.2 against
-34.9 CPU-minutes), which puts that run above the 200 CPU-minutes that design review R61 set
-for the whole run with the variant.
+34.9 CPU-minutes), which put the run of 20f026d above the 200 CPU-minutes that design review
+R61 set for the whole run with the variant. The run of b098ac7, which differs in documents,
+tests and two shared helpers, took 143.8 CPU-minutes and 19.6 minutes on eight cores after
+the two-core runs, with the same figures, so the machine's own speed moved the eight-core
+figure by more than that margin.

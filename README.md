@@ -220,7 +220,7 @@ tolerance).
 
 ## Run time
 
-Three whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
+Four whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
 clean clone with an empty HOME and CI=true, counting the run and every process under it:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
@@ -228,6 +228,7 @@ clean clone with an empty HOME and CI=true, counting the run and every process u
 | 20f026d, nothing else running | 8 | 208.6 | 28.2 | exit 0; core_droop SIGNOFF OPEN on exactly the pending rows, core_droop8 and quantizer SIGNOFF PASS |
 | 20f026d (`taskset -c 0,1`), beside the next | 2 | 164.4 | 83.0 | exit 0, the same verdicts and figures |
 | 2fa775e (`taskset -c 2,3`), started with it | 2 | 119.6 | 60.3 | exit 0; core_droop SIGNOFF OPEN, quantizer SIGNOFF PASS |
+| b098ac7, after the two-core runs, nothing else running | 8 | 143.8 | 19.6 | exit 0, the same verdicts and figures as 20f026d |
 
 20f026d adds the eight-path variant, signoff/core_droop8.toml, to the tree of 2fa775e, the
 tree before it. The three runs gave core_droop's 122 figures to the last digit, the same
@@ -240,7 +241,10 @@ eight cores within the specification's 30 minutes. The run of 2fa775e held to tw
 the machine ran at about the same speed. On eight cores the decks crowd the cores, and the
 same benches take more CPU time than on two: the four-path agreement bench took 43.2
 against 34.9 CPU-minutes. The commits after 20f026d change documents, tests and the sharing
-of two helpers between the model benches.
+of two helpers between the model benches, and the whole run of b098ac7, which holds them,
+took 143.8 CPU-minutes and 19.6 minutes on eight cores with 585 tests passed and the same
+figures. It ran after the two-core runs on a quieter machine, so its CPU-minutes compare with
+those of 20f026d only as a second reading of the same benches.
 
 Held to two cores, the whole run with the variant took 44.8 CPU-minutes more than the run of
 2fa775e beside it, against the 100 to 130 that the plan estimated. In the table below the
