@@ -727,7 +727,7 @@ and held to two cores of its own, both started together:
    * - b098ac7 on all 8 cores, after the two-core runs
      - 143.8
      - 19.6
-     - not drawn
+     - 133.5
 
 The run with the variant ends within the plan's 100 minutes held to two cores and within the
 specification's 30 minutes on eight, with the same figures in all its runs, so run_time has
