@@ -68,10 +68,7 @@ def transistor_figures(runs):
 
 def transistor_error_mv(run):
     """Signed DC error in mV of the whole modulator from its dc_track run, and the rail it ran at."""
-    columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS)
-    estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns))
-    rail = float(columns["vrail"].mean())
-    return 1e3 * (estimate - rail), rail
+    return bitmean.rail_error_mv(os.path.join(run, "bits.txt"))
 
 
 def read_replay(path):

@@ -16,7 +16,6 @@ def columns_for(paths):
 
 
 COLUMNS = columns_for(4)
-COLUMNS8 = columns_for(8)
 
 
 def bit_sequence(columns, paths=4):
@@ -48,6 +47,14 @@ def rail_estimate(bits):
     weights = sinc3_weights(len(bits))
     mean = float(np.dot(bits[:len(weights)], weights))
     return OFFSET + FULL_SCALE * mean, mean
+
+
+def rail_error_mv(path, paths=4):
+    """Signed DC error in mV (estimate less rail) from a whole-modulator run's bits file, and its rail."""
+    columns = read_wrdata(path, columns_for(paths))
+    estimate, _ = rail_estimate(bit_sequence(columns, paths))
+    rail = float(columns["vrail"].mean())
+    return 1e3 * (estimate - rail), rail
 
 
 def main():

@@ -10,8 +10,6 @@ from wrdata import BenchError, read_wrdata
 PATHS = 4
 PERIOD = 5e-9
 FRAME = PATHS * PERIOD
-CLOCK_COLUMNS = ["clk200", "ck0", "ck1", "ck2", "ck3", "vdda"]
-DELAY_COLUMNS = ["ck0", "ck1", "ck2", "ck3", "b0", "b1", "b2", "b3", "in2", "vcm", "vdda"]
 DELAY_SETTLE = FRAME
 OVERDRIVE_REFERENCE = 0.1
 AHEAD = 0.1e-9

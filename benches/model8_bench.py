@@ -1,6 +1,5 @@
 """Model bench of the eight-path variant: block decks and two whole-modulator runs, then its model."""
 
-import math
 import os
 import sys
 
@@ -17,8 +16,7 @@ import decks  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
 import windows_gates  # noqa: E402
-import windows_post  # noqa: E402
-from wrdata import BenchError, read_wrdata  # noqa: E402
+from wrdata import BenchError  # noqa: E402
 
 PATHS = 8
 PERIOD = 2.5e-9
@@ -49,10 +47,7 @@ def start_transistor_run(folder, header, netlist, rail, parameters):
 
 def transistor_error_mv(run):
     """Signed DC error in mV of the whole variant from its run's bits, and the rail it ran at."""
-    columns = read_wrdata(os.path.join(run, "bits.txt"), bitmean.COLUMNS8)
-    estimate, _ = bitmean.rail_estimate(bitmean.bit_sequence(columns, PATHS))
-    rail = float(columns["vrail"].mean())
-    return 1e3 * (estimate - rail), rail
+    return bitmean.rail_error_mv(os.path.join(run, "bits.txt"), PATHS)
 
 
 def transistor_figures(runs):
@@ -82,39 +77,6 @@ def write_block_decks(folder, header, netlist, parameters):
     decks.write_deck("noise8.sp", folder, "noise8", nominal, netlist, parameters=parameters)
 
 
-def window_figures(folder):
-    """The windows deck's figures, and the comparator clocks' timing from its clock table."""
-    columns = windows_post.read_columns(os.path.join(folder, "windows.txt"), paths=PATHS)
-    windows = windows_post.analyse(columns, timing=windows_post.EIGHT)
-    starts = [windows[f"start{path}_ns"] for path in range(PATHS)]
-    widths = [windows[f"width{path}_ns"] for path in range(PATHS)]
-    table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"), PATHS, "clk400")
-    clocks = block_figures.clock_timing(table, starts, widths, PATHS, PERIOD, "clk400")
-    clocks.update(block_figures.clock_handovers(table, PATHS, PERIOD))
-    clocks.update(block_figures.clock_summary(clocks, PATHS))
-    return windows, clocks
-
-
-def read_block_figures(folder, windows, clocks):
-    logs = {name: os.path.join(folder, f"{name}.log") for name in DECKS}
-    figures = {name: windows[name] for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct",
-                                                "neighbour_spread_pct"]}
-    for path in range(PATHS):
-        for name in ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "tail{}"]:
-            figures[name.format(path)] = windows[name.format(path)]
-    figures.update(clocks)
-    delays = block_figures.read_delays(os.path.join(folder, "delay.txt"), PATHS)
-    figures.update(block_figures.delay_figures(delays, PATHS, PERIOD))
-    figures.update(block_figures.read_printed(logs["passives8"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
-                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
-                                                                  "cmid1_ff", "cmid2_ff"]))
-    figures.update(block_figures.read_printed(logs["loop8"], ["trim_mv", "s_offset_mv", "pm1_deg", "pm2_deg",
-                                                              "gain1_db", "gbw1_mhz", "gain2_db", "gbw2_mhz"]))
-    figures.update(model_bench.amplifier_figures(os.path.join(folder, "amplifiers.txt"), figures))
-    figures["noise_estimate_uv"] = block_figures.read_printed(logs["noise8"], ["vn_uv"])["vn_uv"]
-    return figures
-
-
 def loop(figures, noise=True):
     return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH)
 
@@ -125,11 +87,7 @@ def sndr_figures(figures):
     records = []
     for seed in NOISE_SEEDS:
         kd1s.tone_sndr(noisy.with_values(noise_seed=seed), samples=SAMPLES, record=records)
-    signal_bin = max(1, round(100e3 * SAMPLES * PERIOD))
-    result = {}
-    for osr in OSRS:
-        runs = [kd1s.sndr_db(bits, SAMPLES // (2 * osr), signal_bin) for bits in records]
-        result[f"sndr_osr{osr}_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
+    result = model_bench.osr_figures(records, osrs=OSRS, period=PERIOD)
     result["sndr_db"] = result[f"sndr_osr{OSRS[0]}_db"]
     return result
 
@@ -174,14 +132,14 @@ def main():
     try:
         try:
             decks.finish(started[0])
-            windows, clocks = window_figures(folder)
+            windows, clocks = model_bench.window_figures(folder, PATHS, PERIOD, "clk400")
         except (BenchError, OSError):
             decks.finish_all(started[1:], quiet=True)
             raise
         report({name: windows[name] for name in ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct"]})
         report(clocks)
         decks.finish_all(started[1:])
-        figures = read_block_figures(folder, windows, clocks)
+        figures = model_bench.read_block_figures(folder, windows, clocks, PATHS, PERIOD, "8")
         report(figures)
         report(sndr_figures(figures))
         report(error_figures(model_errors(figures), transistor_errors))

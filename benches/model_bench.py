@@ -79,30 +79,35 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     return read_block_figures(folder, windows, clocks)
 
 
-def window_figures(folder):
+def window_figures(folder, paths=kd1s.PATHS, period=kd1s.PERIOD, clock_name="clk200"):
     """The windows deck's figures, and the comparator clocks' timing from its clock table."""
-    windows = windows_post.analyse(windows_post.read_columns(os.path.join(folder, "windows.txt")))
-    starts = [windows[f"start{path}_ns"] for path in range(kd1s.PATHS)]
-    widths = [windows[f"width{path}_ns"] for path in range(kd1s.PATHS)]
-    table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"))
-    clocks = block_figures.clock_timing(table, starts, widths)
-    clocks.update(block_figures.clock_handovers(table))
-    clocks.update(block_figures.clock_summary(clocks))
-    clocks["frame_start_ns"] = 1e9 * block_figures.frame_start(table)
+    columns = windows_post.read_columns(os.path.join(folder, "windows.txt"), paths=paths)
+    windows = windows_post.analyse(columns, timing=windows_post.Timing(paths, period))
+    starts = [windows[f"start{path}_ns"] for path in range(paths)]
+    widths = [windows[f"width{path}_ns"] for path in range(paths)]
+    table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"), paths, clock_name)
+    clocks = block_figures.clock_timing(table, starts, widths, paths, period, clock_name)
+    clocks.update(block_figures.clock_handovers(table, paths, period))
+    clocks.update(block_figures.clock_summary(clocks, paths))
+    clocks["frame_start_ns"] = 1e9 * block_figures.frame_start(table, paths, period, clock_name)
     return windows, clocks
 
 
-def read_block_figures(folder, windows, clocks):
-    """The block figures from the windows deck's and the clocks' figures and the other decks' tables and logs."""
-    logs = {name: os.path.join(folder, f"{name}.log") for name in DECKS}
+def read_block_figures(folder, windows, clocks, paths=kd1s.PATHS, period=kd1s.PERIOD, suffix=""):
+    """The block figures from the windows deck's and the clocks' figures and the other decks' tables and logs.
+
+    suffix names the configuration's decks, passives8.sp and the like for the eight-path variant.
+    """
+    logs = {name: os.path.join(folder, f"{name}{suffix}.log") for name in ("passives", "loop", "noise")}
     figures = {}
     for name in ["d_vrefp", "d_vrefn", "gap_ps", "path_spread_pct", "neighbour_spread_pct"]:
         figures[name] = windows[name]
-    for path in range(kd1s.PATHS):
+    for path in range(paths):
         for name in ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "tail{}"]:
             figures[name.format(path)] = windows[name.format(path)]
     figures.update(clocks)
-    figures.update(block_figures.delay_figures(block_figures.read_delays(os.path.join(folder, "delay.txt"))))
+    delays = block_figures.read_delays(os.path.join(folder, "delay.txt"), paths)
+    figures.update(block_figures.delay_figures(delays, paths, period))
     figures.update(block_figures.read_printed(logs["passives"], ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm",
                                                                  "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
                                                                  "cmid1_ff", "cmid2_ff"]))
@@ -166,14 +171,14 @@ def printed(figures):
     return {name: float(f"{value:.6g}") for name, value in figures.items()}
 
 
-def osr_figures(tones, frequency=100e3):
+def osr_figures(tones, frequency=100e3, osrs=OSRS, period=kd1s.PERIOD):
     """SNDR at each OSR of the decimator's ratios, from the tone records, the draws averaged in power as sndr_db."""
     if not tones:
         raise BenchError("no tone record to read the SNDR against OSR from")
     samples = len(tones[0])
-    signal_bin = max(1, round(frequency * samples * kd1s.PERIOD))
+    signal_bin = max(1, round(frequency * samples * period))
     result = {}
-    for osr in OSRS:
+    for osr in osrs:
         runs = [kd1s.sndr_db(bits, samples // (2 * osr), signal_bin) for bits in tones]
         result[f"sndr_osr{osr}_db"] = -10 * math.log10(sum(10 ** (-run / 10) for run in runs) / len(runs))
     return result

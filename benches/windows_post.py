@@ -51,7 +51,6 @@ def pin_columns(paths):
 
 
 PATHS = FOUR.paths
-FRAME = FOUR.frame
 WINDOW = FOUR.window
 COLUMNS = pin_columns(PATHS)
 GATE_COLUMNS = windows_gates.columns()

@@ -22,13 +22,11 @@ RANGES = {
     "r3_kohm": (10, 1000), "c2_pf": (0.05, 10), "r4_kohm": (0.3, 50), "clead2_pf": (0, 5),
     "d_vrefp": (0.7, 1.2), "d_vrefn": (0.7, 1.2), "s_offset_mv": (-20, 20), "noise_estimate_uv": (0, 1000),
     "cs1_ff": (1, 5000), "cs2_ff": (1, 5000), "cmid1_ff": (1, 5000), "cmid2_ff": (1, 5000),
-    "charge{}": (0.7, 1.2), "rf{}": (0.8, 1.25), "start{}_ns": (0, 20), "width{}_ns": (2.5, 7.5),
-    "lag{}_ns": (-1, 3), "sample{}_ns": (0, 2.5), "open{}_ns": (0, 5), "delay{}_bit0_ns": (0, 5),
-    "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
+    "charge{}": (0.7, 1.2), "rf{}": (0.8, 1.25), "start{}_ns": (0, 20), "lag{}_ns": (-1, 3),
+    "delay{}_bit0_ns": (0, 5), "delay{}_bit1_ns": (0, 5), "regeneration{}_ps": (0, 1000),
 }
-# the ranges of a path's times scale with the sample period, the frame staying 20 ns
+# a path's window and sampling times, in sample periods, the frame staying 20 ns
 TIMES = {"width{}_ns": (0.5, 1.5), "sample{}_ns": (0, 0.5), "open{}_ns": (0, 1)}
-NAMES = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(PATHS) for name in PER_PATH]
 GAIN_DB = (20, 120)
 CORNER_MHZ = (1e-3, 1e6)
 MOST_POLES = 8
@@ -41,8 +39,7 @@ class FigureError(Exception):
 def checked(figures, paths=PATHS, period=kd1s.PERIOD):
     """Every figure that the loop needs, as a float inside its range."""
     ranges = dict(RANGES)
-    if period != kd1s.PERIOD:
-        ranges.update({kind: (1e9 * period * low, 1e9 * period * high) for kind, (low, high) in TIMES.items()})
+    ranges.update({kind: (1e9 * period * low, 1e9 * period * high) for kind, (low, high) in TIMES.items()})
     names = [(name, name) for name in SHARED] + [(name.format(path), name) for path in range(paths) for name in PER_PATH]
     return {name: number(figures, name, *ranges[kind]) for name, kind in names}
 
