@@ -2,9 +2,9 @@
 * capacitor across R2; every RC product is half of integrator1's on the same code law
 * the loop and noise benches build it from ota8 and integrator1_8_network, so that they can reach mid
 
-* r2 c1 = 2.0 T (T = 2.5 ns) at code 13 at tt, 2.52 kOhm; the lead is 5 units (0.25 ns with r2), for pm1:
-* 3 units read 60 degrees at ss at the tuned code (loop bench)
-* both are set again once the zeros are chosen on the variant's model
+* r2 c1 = 2.0 T (T = 2.5 ns) at code 13 at tt, 2.52 kOhm, the best worst-corner sqnr of the zero sweep on
+* the variant's own figures; the lead is 5 units (0.25 ns with r2), for pm1 of 63.0 degrees at ss at the
+* tuned code (loop bench), where 3 units read 60
 .param r2_8_l = 14.3 clead1_8_units = 5
 
 .subckt integrator1_8 s out vcm ib code0 code1 code2 code3 code4 vdda vssa

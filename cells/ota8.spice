@@ -33,7 +33,7 @@ xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=590 l=2
 + ad={590*0.29} as={590*0.29} pd={2*(590+0.29)} ps={2*(590+0.29)}
 
 * input pair, gm/id 16 at 500 uA (gmid_nfet_01v8_lvt, l 0.5), 8.1 mS against ota's 4.7 mS for the noise
-* (design review R65); twice ota's area takes the pair's offset sigma to about 0.8 mV
+* (design review R65); twice ota's area takes the amplifier's offset sigma to 0.93 mV over 30 samples (offset bench)
 xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5
 + ad={180*0.29} as={180*0.29} pd={2*(180+0.29)} ps={2*(180+0.29)}
 xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5
