@@ -282,11 +282,14 @@ def test_a_deck_frees_its_slot_when_it_ends_before_it_is_reaped(tmp_path, monkey
     assert decks.finish_all([first, second]) == [str(tmp_path / "pass.log")] * 2
     assert float((tmp_path / "pass.cpu").read_text().split("=")[1]) >= 0
 
-    # while a deck runs, its slot is held
-    (tmp_path / "slow.sp").write_text("slow\nr1 a 0 1k\nv1 a 0 pulse(0 1 0 1n 1n 1n 2n)\n.tran 1p 20u\n.end\n")
+    # while a deck runs, its slot is held; the transient runs from a control block, because in batch
+    # mode a .tran line with no .print exits at once with an error, and its slot with it
+    (tmp_path / "slow.sp").write_text("slow\nr1 a 0 1k\nv1 a 0 pulse(0 1 0 1n 1n 1n 2n)\n"
+                                      ".control\ntran 1p 20u\n.endc\n.end\n")
     running = decks.start(str(tmp_path), "slow")
     with pytest.raises(AssertionError, match="still holds"):
         real(slots, count=1)
+    assert running.poll() is None
     running.kill()
     running.wait()
 
