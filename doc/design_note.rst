@@ -440,7 +440,10 @@ Eight-path variant on transistors
 ---------------------------------
 
 The variant is built as first-cut transistors on the kit's devices, one block a file, every
-device with its junction areas and every net with a wire estimate. Nothing of it is drawn.
+device with its junction areas. Nothing of it is drawn. Every net of its other cells carries
+a wire estimate, but quantizer8 carries none on its own nets (in2, the far ends, the Rf
+taps, the reference pins and the comparators' nodes), so its loads there are its devices'
+alone until it is drawn and extracted.
 Its top, core_droop8, holds bias8, integrator1_8, integrator2_8, quantizer8, phasegen8 and
 today's rctune, whose code serves the variant's banks because both follow the same law.
 

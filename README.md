@@ -91,7 +91,9 @@ The eight-path variant, signoff/core_droop8.toml, ran in the whole run of `.ci/r
 clean clone of 20f026d with an empty HOME on 8 cores, beside the two four-path
 configurations, and ended SIGNOFF PASS. That run gave core_droop's 122 figures to the last
 digit as above, and quantizer SIGNOFF PASS. The variant's circuits are simulated from their
-schematics with junction areas and estimated wire loads, its SNDR and its model's DC error
+schematics with junction areas and estimated wire loads, except that quantizer8 carries no
+wire estimate on its own nets (in2, the far ends, the Rf taps, the reference pins and the
+comparators' nodes) until it is drawn. Its SNDR and its model's DC error
 come from its model at each corner's block figures, and every bench that holds C1 and C2
 runs at its own tuner deck's code (13, 1 and 30).
 
@@ -329,8 +331,10 @@ corners are in signoff/core_droop.limits.toml and signoff/quantizer.limits.toml,
 the locked files that are not edited here. signoff/core_droop8.toml (kind models) holds the
 eight-path variant's locked rows from signoff/core_droop8.limits.toml, with its schematic
 cells, and the project's row dc_model8 (model.model_error_middle_mv, the variant model's DC
-error at 1.65, 1.80 and 1.95 V, at most 9 mV at every corner). signoff/phasegen.limits.toml
-is the locked copy for the phase generator's layout, which no configuration includes yet.
+error at 1.65, 1.80 and 1.95 V, at most 9 mV at every corner). signoff/phasegen.limits.toml,
+signoff/quantizer8.limits.toml and signoff/phasegen8.limits.toml are the locked copies for
+the layouts of the phase generator, the eight-path quantizer and the eight-path phase
+generator, which no configuration includes yet, so each stands in signoff/pending.
 The project's own rows of core_droop hold margins and budgets beyond the specification's
 rows:
 
