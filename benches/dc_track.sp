@@ -39,7 +39,7 @@ ccmpb cmpb 0 2f
 * the settling, then the samples of 5 ns for the sinc-cubed mean
 * each row falls 2.5 ns after a clk200 edge, while the sampling path's comparator clock is high
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
-+ i(v.xsrc.vsupply) v(xdut.out1) v(xdut.out2)
++ i(v.xsrc.vsupply) v(xdut.out1) v(xdut.out2) v(xdut.s) v(vcm)
 .tran 5n {settle + samples * 5n} {settle}
 
 .control
@@ -64,6 +64,8 @@ let out1_max_v = out1_max
 let out2_min_v = out2_min
 let out2_max_v = out2_max
 print out1_min_v out1_max_v out2_min_v out2_max_v
+* s and vcm at the transient's own points, for s's mean about vcm
+wrdata s.txt v(xdut.s) v(vcm)
 linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 .endc

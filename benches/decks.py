@@ -9,7 +9,7 @@ import time
 from wrdata import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer8?|comparator|fbpath|ota8?|ota2_8|bias8?|phasegen8?|rctune)\.spice\s*$",
+LEAF_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(quantizer8?|comparator|fbpath|ota8?|ota2_8|bias8?|phasegen8?|rctune|assist)\.spice\s*$",
                           re.IGNORECASE)
 # ngspice prints some errors, a missing vector among them, after its progress counter and not at a line start
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)

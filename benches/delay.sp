@@ -18,6 +18,9 @@ cb2 b2 0 8f
 cb3 b3 0 8f
 cclk50 clk50 0 8f
 
+* the first integrator's assistant, the bits' other load, into vcm in place of out1
+xassist b0 b1 b2 b3 w0 w1 w2 w3 w0b w1b w2b w3b vrefp vrefn vcm vdda 0 assist
+
 * in2 about vcm, changed between sampling edges: a settling frame at 100 mV, then two frames
 * each at 100, 50 and 25 mV; the sign alternates from slot to slot and from frame to frame,
 * so every path flips at every sample and sees both signs of each overdrive

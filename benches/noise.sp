@@ -29,6 +29,10 @@ vbit1 bit1 0 0
 rbit1 bit1 b1 1k
 .nodeset v(b0)={vdd} v(b1)=0
 
+* assistant with path 0's window alone open, because two open windows would join vrefp to vrefn
+* through its switches, which the running loop never does
+xassist b0 b1 b2 b3 high low low low low high high high vrefp vrefn out1 vdda 0 assist
+
 * integrators, built from their parts so that the bench resistors reach c1 and c2
 xbias iin ib1 ib2 vdda 0 bias
 xota1 vcm s out1 ib1 vdda 0 ota

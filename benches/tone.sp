@@ -43,6 +43,7 @@ ccmpb cmpb 0 2f
 * the settling, then the record, each row 2.5 ns after a clk200 edge as in dc_track, while the
 * sampling path's comparator clock is high
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
+.save v(xdut.s) v(vcm)
 .tran 5n {settle + tone_samples * 5n} {settle}
 
 .control
@@ -55,6 +56,8 @@ let tone_phase_deg = $&tone_phase
 print record_samples > tone.txt
 print tone_frequency_hz >> tone.txt
 print tone_phase_deg >> tone.txt
+* s at every time point, for its excursion at the window edges
+wrdata s.txt v(xdut.s) v(vcm)
 linearize v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 wrdata bits.txt v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(b0) v(b1) v(b2) v(b3) v(vrail) v(vdda)
 .endc

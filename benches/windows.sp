@@ -25,6 +25,9 @@ vin3 vrefn vrefn3 0
 xquant vrail vrefn vrefp0 vrefp1 vrefp2 vrefp3 vrefn0 vrefn1 vrefn2 vrefn3 vcm s in2
 + ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b b0 b1 b2 b3 vdda 0 quantizer
 
+* assistant on the quantizer's bits, its references outside the ammeters as roff's
+xassist b0 b1 b2 b3 w0 w1 w2 w3 w0b w1b w2b w3b vrefp vrefn out1 vdda 0 assist
+
 * second integrator input, its r3 to its virtual ground
 xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
 

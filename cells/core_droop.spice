@@ -8,6 +8,7 @@ xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s out2
 + b0 b1 b2 b3 vdda vssa quantizer
 xphase clk200 ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b
 + clk50 vdda vssa phasegen
+xassist b0 b1 b2 b3 w0 w1 w2 w3 w0b w1b w2b w3b vrefp vrefn out1 vdda vssa assist
 xtune vrefp vrefn reset charge strobe tuned code0 code1 code2 code3 code4 cmp cmpb vdda vssa rctune
 
 * the paths' reference pins and roff join here, wire estimates

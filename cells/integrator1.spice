@@ -16,8 +16,9 @@ xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=12.8
 xc1 s mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=148 mult=148
 xbank s mid code0 code1 code2 code3 code4 vdda vssa integrator1_bank
 
-* lead capacitor, 7 units, 0.139 pF (0.32 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=7 mult=7
+* lead capacitor, 10 units, 0.199 pF (0.45 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
+* and pays for ota1's wider pair; 7 units left pm1 at 58.3 degrees at ss and code 31, against 62.0 here (loop deck)
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=10 mult=10
 
 * wire estimates
 cw_s s vssa 40f
