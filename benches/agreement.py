@@ -31,6 +31,8 @@ BIT_AFTER = 4.5e-9
 # about half a nanosecond, which the model does not carry
 READ_AHEAD = 0.3e-9
 LEAST_SAMPLES = 100
+SAMPLE_PERIOD = 5e-9
+LEAST_S_SAMPLES = 48
 RAIL_LINE = re.compile(r"^xsrc .*\brail=\{vrail\}", re.MULTILINE)
 REPLAY_SAVE = ".save v(xdut.out2) v(xdut.out1)"
 REPLAY_NODES = ["xdut.out2", "xdut.out1", "xdut.ck0", "xdut.ck1", "xdut.ck2", "xdut.ck3", "b0", "b1", "b2", "b3", "vdda"]
@@ -63,7 +65,43 @@ def transistor_figures(runs):
     result["transistor_error_mv"] = max(abs(error) for error, _ in errors.values())
     log = os.path.join(runs[POWER_RAIL], "dc_track.log")
     result["vdda_mw"] = block_figures.read_printed(log, ["vdda_mw"])["vdda_mw"]
+    result.update(s_mean_figures(runs))
     return result, errors
+
+
+def s_mean_mv(path):
+    """S's mean about VCM in mV over a run's samples, each sample's mean weighted as the bits are.
+
+    The bits' sinc-cubed weights fall to zero at both ends of the record, so S's settling and
+    its last partial frame weigh as little in this mean as in the rail estimate.
+    """
+    columns = read_wrdata(path, ["s", "vcm"], least_rows=LEAST_SAMPLES)
+    time, error = columns["time"], columns["s"] - columns["vcm"]
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path} has time points out of order")
+    count = int((time[-1] - time[0]) / SAMPLE_PERIOD + 1e-6)
+    if count < LEAST_S_SAMPLES:
+        raise BenchError(f"{path} spans {count} samples, fewer than {LEAST_S_SAMPLES}")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * np.diff(time))])
+    edges = time[0] + SAMPLE_PERIOD * np.arange(count + 1)
+    means = np.diff(np.interp(edges, time, integral)) / SAMPLE_PERIOD
+    weights = bitmean.sinc3_weights(len(means))
+    return 1e3 * float(np.dot(means[:len(weights)], weights))
+
+
+def s_mean_figures(runs):
+    """S's mean about VCM at each rail, and the largest move of it from its mean at 1.80 V.
+
+    C1 blocks DC, so any in-band current that reaches out1 other than through C1 is carried by
+    OTA1 moving S, and every resistor at S refers that move to the rail.
+    """
+    means = {rail: s_mean_mv(os.path.join(run, "s.txt")) for rail, run in runs.items()}
+    result = {f"s_mean_{rail:.2f}_mv".replace(".", "v"): mean for rail, mean in means.items()}
+    others = [rail for rail in means if rail != POWER_RAIL]
+    if not others:
+        raise BenchError(f"no whole-modulator run beside {POWER_RAIL:.2f} V for S's mean")
+    result["s_shift_mv"] = max(abs(means[rail] - means[POWER_RAIL]) for rail in others)
+    return result
 
 
 def transistor_error_mv(run):

@@ -18,6 +18,71 @@ NODE_SPREAD = 0.25
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+ASSIST_SUBCKT = re.compile(r"^\.subckt\s+assist\s.*?^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+# ra is drawn in the resistor unit of rin, roff and rf, and ca in the 3 x 3 um capacitor unit of C1,
+# which holds 4 x (37 + code) of them
+ASSIST_RESISTOR = re.compile(r"sky130_fd_pr__res_high_po\s+w=5\.73\s+l=28(\.0)?\s*$", re.IGNORECASE)
+ASSIST_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_1\s+w=3\s+l=3\s+m=(\d+)\s+mult=\1\s*$", re.IGNORECASE)
+
+
+def assist_block(netlist):
+    """The assistant's subcircuit in the netlist, or None where it holds none."""
+    with open(netlist) as handle:
+        match = ASSIST_SUBCKT.search(handle.read())
+    return match.group(0) if match else None
+
+
+def has_assist(netlist):
+    return assist_block(netlist) is not None
+
+
+def assist_units(block):
+    """Resistor units in ra and capacitor units in ca, from the assistant's subcircuit."""
+    resistors = capacitors = 0
+    for line in block.splitlines():
+        if "res_high_po" in line.lower():
+            if not ASSIST_RESISTOR.search(line):
+                raise BenchError(f"the assistant's resistor is not a 5.73 x 28 um unit: {line.strip()}")
+            resistors += 1
+        elif "cap_mim" in line.lower():
+            match = ASSIST_CAPACITOR.search(line)
+            if not match:
+                raise BenchError(f"the assistant's capacitor is not of 3 x 3 um units: {line.strip()}")
+            capacitors += int(match.group(1))
+    if not resistors or not capacitors:
+        raise BenchError(f"the assistant holds {resistors} resistor and {capacitors} capacitor units")
+    return resistors, capacitors
+
+
+def assist_figures(passives, code, block):
+    """The assistant's ra and ca at the corner, from the unit resistor and C1's unit at the code."""
+    resistors, capacitors = assist_units(block)
+    unit_pf = passives["c1_pf"] / (4 * (37 + code))
+    return {"assist_kohm": resistors * passives["unit_kohm"], "assist_pf": capacitors * unit_pf}
+
+
+def harmonic_dbc(record, signal_bin, order=3):
+    """A harmonic of a tone on a whole bin against the tone, dB, by the tone records' spectrum.
+
+    The mean is removed and the periodic Hann window taken, as benches/tone_post.py does for
+    its records, and the harmonic's bin is set against the tone's bin.
+    """
+    data = np.asarray(record, dtype=float)
+    if data.ndim != 1 or not np.all(np.isfinite(data)) or len(data) < 16:
+        raise BenchError("the record is not one row of numbers")
+    if not (0 < signal_bin and (order + 1) * signal_bin < len(data) // 2):
+        raise BenchError(f"harmonic {order} of bin {signal_bin} lies beyond a record of {len(data)} samples")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(data)) / len(data))
+    power = np.abs(np.fft.rfft((data - data.mean()) * window)) ** 2
+    # a bitstream's shaped noise outgrows the tone far above it, so only the bins up to the harmonic are searched
+    largest = int(np.argmax(power[1:(order + 1) * signal_bin])) + 1
+    if largest != signal_bin:
+        raise BenchError(f"the record's largest bin up to harmonic {order} is {largest}, not the tone's bin {signal_bin}")
+    if not power[order * signal_bin] > 0:
+        raise BenchError(f"the record holds no power at harmonic {order}")
+    return float(10 * np.log10(power[order * signal_bin] / power[signal_bin]))
+
+
 def read_printed(path, names):
     """Values that an ngspice log prints as 'name = value', for each of names.
 

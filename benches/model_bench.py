@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -18,6 +19,7 @@ import decks  # noqa: E402
 from decks import signoff_files, without_mismatch, write_deck  # noqa: E402
 import droop  # noqa: E402
 import kd1s  # noqa: E402
+import ota1_branches  # noqa: E402
 import sinc3  # noqa: E402
 import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
@@ -35,7 +37,7 @@ OSRS = (32, 64, 128)
 WORD_RAIL = 1.80
 WORD_SAMPLES = 4096
 WORD_SETTLE = 400
-DECKS = ("windows", "delay", "passives", "loop", "noise")
+DECKS = ("windows", "delay", "passives", "loop", "noise", "ota1_branches")
 # the droop deck's rst_n release, and its step times over one word period about its own 800 ns
 DROOP_RELEASE = 100.05e-9
 DROOP_STEPS = 800e-9 + 2e-9 * np.arange(-20, 20)
@@ -56,7 +58,7 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     run side by side, and report, where given, takes the windows deck's figures as soon
     as they are read, so that they stand even when a later deck or the model fails.
 
-    In a mismatch sample the loop and noise decks run without mismatch, because their
+    In a mismatch sample the loop, noise and branch decks run without mismatch, because their
     1 MOhm DC paths let the amplifiers' random offsets rail OTA2 and they then print
     no figure; the paths, comparators and passives keep the sample's mismatch.
     """
@@ -66,6 +68,7 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
     write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=parameters)
     write_deck("noise.sp", folder, "noise", nominal, netlist, parameters=parameters)
+    write_deck("ota1_branches.sp", folder, "ota1_branches", nominal, netlist, parameters=parameters)
     running = [decks.start(folder, name) for name in DECKS]
     try:
         decks.finish(running[0])
@@ -76,7 +79,22 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     if report:
         report({**windows, **clocks})
     decks.finish_all(running[1:])
-    return read_block_figures(folder, windows, clocks)
+    figures = read_block_figures(folder, windows, clocks)
+    figures.update(ota1_branches.figures(folder))
+    assist = block_figures.assist_block(netlist)
+    if assist is not None:
+        figures.update(block_figures.assist_figures(figures, parameter_code(parameters), assist))
+        figures.update(out1_figures(folder))
+    return figures
+
+
+def parameter_code(parameters):
+    """The bank code that the code's .param lines set."""
+    for line in parameters:
+        match = re.match(r"^\.param\s+code\s*=\s*(\d+)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            return int(match.group(1))
+    raise BenchError("the deck parameters set no bank code")
 
 
 def window_figures(folder, paths=kd1s.PATHS, period=kd1s.PERIOD, clock_name="clk200"):
@@ -141,6 +159,28 @@ def amplifier_figures(table, passives):
     return figures
 
 
+def out1_figures(folder, amplifiers="amplifiers.txt", out1="out1.txt"):
+    """out1's impedance to a current into it with S held at VCM, fitted as the amplifiers are.
+
+    The loop deck gives out1 and S for a current into out1 with the loop closed, and
+    OTA1's loaded gain.  Holding S takes out OTA1's own answer to S, which the model
+    adds through that gain, so the held impedance is z + a zs.
+    """
+    frequency, gain = amplifier.read_table(os.path.join(folder, amplifiers), 0)
+    table = os.path.join(folder, out1)
+    at_out1, out1_moved = amplifier.read_table(table, 0)
+    at_s, s_moved = amplifier.read_table(table, 1)
+    if len(at_out1) != len(frequency) or np.any(at_out1 != frequency) or np.any(at_s != frequency):
+        raise amplifier.FitError(f"{table} and {amplifiers} are on different frequencies")
+    held = out1_moved + gain * s_moved
+    response = amplifier.fit(frequency, held)
+    gain_error, phase_error = amplifier.errors(response, frequency, held)
+    figures = blocks.response_figures(response, "zout1")
+    figures["fitz1_db"] = gain_error
+    figures["fitz1_deg"] = phase_error
+    return figures
+
+
 def sndr_figures(figures, record=None):
     """SNDR with the noise estimate, three fixed noise draws averaged in power.
 
@@ -155,16 +195,23 @@ def sndr_figures(figures, record=None):
 
 
 def quiet_figures(figures):
-    """SQNR, swings at x = 0.8 and DC errors, on the model without its noise estimate."""
+    """SQNR, third harmonic, swings at x = 0.8 and DC errors, on the model without its noise estimate."""
     quiet = blocks.loop_from_figures(printed(figures), noise=False)
     result = {}
-    result["sqnr_db"], _, _ = kd1s.tone_sndr(quiet, samples=SAMPLES)
+    record = []
+    result["sqnr_db"], _, _ = kd1s.tone_sndr(quiet, samples=SAMPLES, record=record)
+    result["hd3_dbc"] = block_figures.harmonic_dbc(record[0], tone_bin(SAMPLES))
     _, out1, out2 = kd1s.simulate(quiet, SWING_RAIL, SWING_SAMPLES)
     result["out1_swing_v"] = max(abs(value) for value in out1)
     result["out2_swing_v"] = max(abs(value) for value in out2)
     for rail in DC_RAILS:
         result[f"dc_error_{rail:.2f}_mv".replace(".", "v", 1)] = kd1s.dc_error_mv(quiet, rail)
     return result
+
+
+def tone_bin(samples, frequency=100e3, period=kd1s.PERIOD):
+    """The whole bin that kd1s.tone_sndr puts its tone on."""
+    return max(1, round(frequency * samples * period))
 
 
 def printed(figures):

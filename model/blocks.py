@@ -15,6 +15,8 @@ PER_PATH = ["charge{}", "rf{}", "start{}_ns", "width{}_ns", "lag{}_ns", "sample{
 SHARED = ["unit_kohm", "r2_kohm", "c1_pf", "clead1_pf", "r3_kohm", "c2_pf", "r4_kohm", "clead2_pf",
           "d_vrefp", "d_vrefn", "s_offset_mv", "noise_estimate_uv", "cs1_ff", "cs2_ff", "cmid1_ff", "cmid2_ff"]
 AMPLIFIERS = ("amp1", "amp2")
+NETWORK = ("unit_kohm", "r2_kohm", "c1_pf", "clead1_pf", "r3_kohm", "c2_pf", "r4_kohm", "clead2_pf",
+           "cs1_ff", "cs2_ff", "cmid1_ff", "cmid2_ff", "s_offset_mv")
 
 # bounds that any figure of a working block lies within, so that a garbled one fails
 RANGES = {
@@ -28,6 +30,8 @@ RANGES = {
 # a path's window and sampling times, in sample periods, the frame staying 20 ns
 TIMES = {"width{}_ns": (0.5, 1.5), "sample{}_ns": (0, 0.5), "open{}_ns": (0, 1)}
 GAIN_DB = (20, 120)
+# out1's held impedance in dB Ohm
+IMPEDANCE_DB = (60, 160)
 CORNER_MHZ = (1e-3, 1e6)
 MOST_POLES = 8
 
@@ -56,7 +60,7 @@ def number(figures, name, low, high):
     return value
 
 
-def response_from_figures(figures, name):
+def response_from_figures(figures, name, gain_db=GAIN_DB):
     """An amplifier's fitted response from {name}_gain_db, {name}_poles, {name}_pole{j}_mhz and the zeros.
 
     A zero's frequency is negative in the right half plane.
@@ -71,7 +75,7 @@ def response_from_figures(figures, name):
     if any(abs(zero) < CORNER_MHZ[0] for zero in zeros):
         raise FigureError(f"block figures of {name} put a zero at the origin")
     try:
-        return amplifier.Response(10 ** (number(figures, f"{name}_gain_db", *GAIN_DB) / 20),
+        return amplifier.Response(10 ** (number(figures, f"{name}_gain_db", *gain_db) / 20),
                                   tuple(2e6 * math.pi * pole for pole in poles),
                                   tuple(2e6 * math.pi * zero for zero in zeros))
     except amplifier.FitError as error:
@@ -87,11 +91,37 @@ def response_figures(response, name):
     return figures
 
 
+BRANCH_GRID = ("ota1_grid_from_mv", "ota1_grid_step_mv")
+BRANCH_POINTS = 41
+BRANCH_UA = (-1000, 1000)
+MIRROR_POLE_MHZ = (1, 1000)
+
+
+def has_branches(figures):
+    return any(name.startswith("ota1_") for name in figures)
+
+
+def branches_from_figures(figures):
+    """OTA1's two branches from the branch sweep's figures: each branch's curve in uA on its grid and the mirror pole."""
+    start = number(figures, BRANCH_GRID[0], -1000, 0)
+    step = number(figures, BRANCH_GRID[1], 0.1, 100)
+    inputs = 1e-3 * (start + step * np.arange(BRANCH_POINTS))
+    curves = [[1e-6 * number(figures, f"ota1_{name}{index}_ua", *BRANCH_UA) for index in range(BRANCH_POINTS)]
+              for name in ("direct", "mirror")]
+    pole = number(figures, "ota1_mirror_pole_mhz", *MIRROR_POLE_MHZ)
+    try:
+        return kd1s.Branches(tuple(inputs), tuple(curves[0]), tuple(curves[1]), 2e6 * math.pi * pole)
+    except kd1s.ModelError as error:
+        raise FigureError(f"OTA1's branch figures: {error}") from error
+
+
 def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, clock_high=np.inf):
     """The model's loop at the blocks' figures, with the .noise estimate or without it.
 
     A decision later than clock_high after its sample is lost, as in the eight-path
-    variant, whose comparator clock falls 1.25 ns into its state.
+    variant, whose comparator clock falls 1.25 ns into its state.  OTA1 is carried as
+    its two branches where the figures hold the branch sweep's, and as its fitted
+    response alone where they hold none (the eight-path variant).
     """
     value = checked(figures, paths, period)
     path = range(paths)
@@ -116,15 +146,6 @@ def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, cloc
     return kd1s.Loop(
         paths=paths, period=period, clock_high=clock_high,
         vref_ohm=REFERENCE_SOURCE_OHM,
-        unit=unit,
-        c1=1e-12 * value["c1_pf"], r2=1e3 * value["r2_kohm"], clead1=1e-12 * value["clead1_pf"],
-        r3=1e3 * value["r3_kohm"],
-        c2=1e-12 * value["c2_pf"], r4=1e3 * value["r4_kohm"], clead2=1e-12 * value["clead2_pf"],
-        cs1=1e-15 * value["cs1_ff"], cs2=1e-15 * value["cs2_ff"],
-        cmid1=1e-15 * value["cmid1_ff"], cmid2=1e-15 * value["cmid2_ff"],
-        amplifier1=response_from_figures(figures, "amp1"),
-        amplifier2=response_from_figures(figures, "amp2"),
-        s_offset=1e-3 * value["s_offset_mv"],
         sample_delay=1e-9 * np.array([value[f"sample{k}_ns"] for k in path]),
         decision_delay=decision,
         regeneration=regeneration,
@@ -135,7 +156,37 @@ def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, cloc
         lag=lag,
         comparator_offset=np.zeros(paths),
         noise_rms=1e-6 * value["noise_estimate_uv"] if noise else 0.0,
+        **network_values(figures, float(lag.mean()), kd1s.Loop.rf_units * unit * float(rf.mean())),
     )
+
+
+def network_values(figures, lag, rf):
+    """Both integrators, both amplifiers, OTA1's branches and the assistant, as the loop's keywords.
+
+    lag is the paths' mean lag at S and rf their mean Rf in Ohm, from which the assistant's
+    own lag follows.  The branches, their fold pole and the assistant are carried where the
+    figures hold them.
+    """
+    value = {name: number(figures, name, *RANGES[name]) for name in NETWORK}
+    assisted = "assist_kohm" in figures
+    assist_ohm = 1e3 * number(figures, "assist_kohm", 1, 100) if assisted else 0.0
+    return dict(
+        unit=1e3 * value["unit_kohm"],
+        c1=1e-12 * value["c1_pf"], r2=1e3 * value["r2_kohm"], clead1=1e-12 * value["clead1_pf"],
+        r3=1e3 * value["r3_kohm"],
+        c2=1e-12 * value["c2_pf"], r4=1e3 * value["r4_kohm"], clead2=1e-12 * value["clead2_pf"],
+        cs1=1e-15 * value["cs1_ff"], cs2=1e-15 * value["cs2_ff"],
+        cmid1=1e-15 * value["cmid1_ff"], cmid2=1e-15 * value["cmid2_ff"],
+        amplifier1=response_from_figures(figures, "amp1"),
+        amplifier2=response_from_figures(figures, "amp2"),
+        s_offset=1e-3 * value["s_offset_mv"],
+        branches=branches_from_figures(figures) if has_branches(figures) else None,
+        assist_ohm=assist_ohm,
+        assist_farad=1e-12 * number(figures, "assist_pf", 0.05, 20) if assisted else 0.0,
+        assist_lag=kd1s.assist_lag(lag, assist_ohm, rf) if assisted else 0.0,
+        branch_pole=2e6 * math.pi * number(figures, "ota1_branch_pole_mhz", *MIRROR_POLE_MHZ)
+        if "ota1_branch_pole_mhz" in figures else np.inf,
+        out1_impedance=response_from_figures(figures, "zout1", IMPEDANCE_DB) if assisted else None)
 
 
 def dc_error_mv(figures, rail, samples=8192, settle=400):

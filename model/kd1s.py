@@ -5,10 +5,13 @@ capacitors, the amplifiers' fitted responses, the summing nodes and the lag of e
 path's current at S are stepped exactly by the matrix exponential of one linear state
 equation.  Each path samples at its own instant, its comparator resolves after a delay
 that grows as the overdrive shrinks, and its window has its own start, width, charge
-and resistance.
+and resistance.  Where OTA1 is given as its two branches, their deviation from the
+fitted response is an input held over sub-steps of SUBSTEP after each window edge and
+while OTA1's input is off its linear range, and the steps stay exact elsewhere.
 """
 
 import heapq
+import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -24,6 +27,103 @@ LEAST_LEAD = 1e-17
 
 class ModelError(Exception):
     pass
+
+
+# OTA1 is stepped in these steps after every change of the windows' drive until its input falls back
+# inside its linear range, because its branch curves then bend within a fraction of a nanosecond
+SUBSTEP = 50e-12
+SETTLE_AFTER_EDGE = 1e-9
+LINEAR_SHARE = 0.01
+
+
+@dataclass(frozen=True)
+class Branches:
+    """OTA1's input pair split into its direct and its mirrored branch.
+
+    direct and mirror are each branch's change of current into out1 (A) at the inputs
+    (V, OTA1's inp less inn, a uniform grid through zero), from the static sweep, so
+    that each is clipped where its cascode's current runs out.  The mirrored branch
+    reaches out1 through the mirror pole (rad/s).
+    """
+
+    inputs: tuple
+    direct: tuple
+    mirror: tuple
+    mirror_pole: float
+
+    def __post_init__(self):
+        grid = np.asarray(self.inputs, dtype=float)
+        if len(grid) < 5 or len(self.direct) != len(grid) or len(self.mirror) != len(grid):
+            raise ModelError("OTA1's branch curves need at least five points on one grid")
+        step = np.diff(grid)
+        if not np.all(step > 0) or np.ptp(step) > 1e-6 * step.mean():
+            raise ModelError("OTA1's branch grid is not uniform and rising")
+        centre = int(np.argmin(np.abs(grid)))
+        if abs(grid[centre]) > 1e-6 * step.mean() or not 0 < centre < len(grid) - 1:
+            raise ModelError("OTA1's branch grid does not hold zero inside it")
+        if not (math.isfinite(self.mirror_pole) and self.mirror_pole > 0):
+            raise ModelError(f"mirror pole {self.mirror_pole} is not a positive number")
+        for name in ("direct", "mirror"):
+            curve = np.asarray(getattr(self, name), dtype=float)
+            if not np.all(np.isfinite(curve)):
+                raise ModelError(f"OTA1's {name} branch holds a value that is not a number")
+        object.__setattr__(self, "_start", float(grid[0]))
+        object.__setattr__(self, "_step", float(step.mean()))
+        object.__setattr__(self, "_last", len(grid) - 1)
+        object.__setattr__(self, "_curves", tuple(self._slopes(np.asarray(getattr(self, name), dtype=float))
+                                                   for name in ("direct", "mirror")))
+        gains = []
+        for values, slopes in self._curves:
+            gains.append(float(slopes[centre]) / self._step)
+        if not all(gain > 0 for gain in gains):
+            raise ModelError(f"OTA1's branches have slopes {gains} at zero input, not both positive")
+        object.__setattr__(self, "direct_gm", gains[0])
+        object.__setattr__(self, "mirror_gm", gains[1])
+        object.__setattr__(self, "linear_input", self._linear_input(grid))
+
+    @staticmethod
+    def _slopes(values):
+        # Catmull-Rom tangents, so that the curve and its slope are continuous and the slope at
+        # zero is the central difference that the small-signal gain takes
+        slopes = np.empty_like(values)
+        slopes[1:-1] = 0.5 * (values[2:] - values[:-2])
+        slopes[0] = values[1] - values[0]
+        slopes[-1] = values[-1] - values[-2]
+        return [float(value) for value in values], [float(slope) for slope in slopes]
+
+    @property
+    def gm(self):
+        return self.direct_gm + self.mirror_gm
+
+    def current(self, which, voltage):
+        """One branch's change of current at an input, flat beyond the grid, where both branches clip."""
+        values, slopes = self._curves[which]
+        place = (voltage - self._start) / self._step
+        if place <= 0:
+            return values[0]
+        if place >= self._last:
+            return values[-1]
+        index = int(place)
+        t = place - index
+        t2 = t * t
+        t3 = t2 * t
+        return ((2 * t3 - 3 * t2 + 1) * values[index] + (t3 - 2 * t2 + t) * slopes[index]
+                + (-2 * t3 + 3 * t2) * values[index + 1] + (t3 - t2) * slopes[index + 1])
+
+    def deviation(self, voltage):
+        """Each branch's current less its small-signal part, A."""
+        return (self.current(0, voltage) - self.direct_gm * voltage,
+                self.current(1, voltage) - self.mirror_gm * voltage)
+
+    def _linear_input(self, grid):
+        """Largest input below which both branches together stay within LINEAR_SHARE of their gain."""
+        limit = 0.0
+        for voltage in np.linspace(0, min(-grid[0], grid[-1]), 201)[1:]:
+            if not all(abs(sum(self.deviation(sign * voltage))) <= LINEAR_SHARE * self.gm * voltage
+                       for sign in (-1, 1)):
+                break
+            limit = float(voltage)
+        return limit
 
 
 PER_PATH = ("sample_delay", "decision_delay", "regeneration", "window_open", "window_width", "depth", "rf_error",
@@ -65,6 +165,16 @@ class Loop:
     gain2: float = np.inf
     gbw2: float = np.inf
     s_offset: float = 0.0
+    # OTA1 as its two branches, and the assistant from its node x through ra and ca to out1, where given
+    branches: Branches = None
+    assist_ohm: float = 0.0
+    assist_farad: float = 0.0
+    # ra is a distributed line like rf, so its current lags x by a first-order lag of this time
+    assist_lag: float = 0.0
+    # the branches' common pole (rad/s), the fold node's, which a current into out1 does not pass
+    branch_pole: float = np.inf
+    # out1's impedance to a current into it with S held, as the loop deck measured it
+    out1_impedance: Response = None
 
     # per path, times after the clock edge that starts the path's state
     sample_delay: np.ndarray = field(default_factory=lambda: np.full(PATHS, 0.3e-9))
@@ -154,7 +264,7 @@ def ideal_rail(loop, x):
 
 
 class Equations:
-    """dx/dt = A x + B u, with u = (i0, d0..d(paths-1), 1).
+    """dx/dt = A x + B u, with u = (i0, d0..d(paths-1), 1), and then (dd, dm, x) with OTA1's branches.
 
     The states are the voltages on C1, C2 and the lead capacitors, the amplifiers'
     states, the lagging currents at S, and the summing nodes where their
@@ -166,6 +276,14 @@ class Equations:
     cascade of real poles and zeros) into its network, or holds its input at its
     offset when ideal.  A lead capacitor of zero leaves R2 or R4 alone in series
     with C1 or C2.
+
+    With OTA1's branches, dd and dm are the direct and the mirrored branch's current
+    less its small-signal part, and x the assistant's node about VCM.  The response
+    is gm (direct + mirror/(1 + s/pole)) into out1's load, so a current i into out1
+    enters the response's input as (1/gm)(1 + s/pole)/(1 + s gd/(gm pole)) i, one
+    state (r1), and the mirrored one as i/(gm (1 + s gd/(gm pole))).  The assistant's
+    current (through a first-order lag for Ra's line, state la) moves out1 through out1's
+    own impedance, states z1, added to the response's output.
     """
 
     def __init__(self, loop):
@@ -187,9 +305,24 @@ class Equations:
                 names.append("s2")
         paths = loop.paths
         names += [f"l{k}" for k in range(paths) if loop.lag[k] > 0]
+        branches = loop.branches
+        assisted = loop.assist_ohm > 0 or loop.assist_farad > 0
+        if branches is not None:
+            if first is None:
+                raise ModelError("OTA1's branches need its fitted response")
+            names.append("r1")
+            if assisted:
+                if not (loop.assist_ohm > 0 and loop.assist_farad > 0):
+                    raise ModelError("the assistant needs both its resistance and its capacitance")
+                names.append("q1")
+                if loop.assist_lag > 0:
+                    names.append("la")
+                names += [f"z1_{j}" for j in range(len(self.out1_impedance(first, branches).poles))]
+        elif assisted:
+            raise ModelError("the assistant drives out1 through OTA1's branches, which are not given")
         self.names = names
         self.size = len(names)
-        self.inputs = paths + 2
+        self.inputs = paths + 2 + (3 if branches is not None else 0)
         self.index = {name: position for position, name in enumerate(names)}
 
         conductance = self.s_conductance()
@@ -197,12 +330,41 @@ class Equations:
         offset = loop.s_offset * self.source(paths + 1)
         rows = {}
 
-        # first integrator
+        # OTA1's branches: the fitted response sees its input less the branches' deviation over
+        # their small-signal transconductance, which is their current into out1's load
+        shift = -offset
+        extra_slope = 0.0
         if first is not None:
             o1, feeds1 = self.amplifier(first, "a1")
+        if branches is not None:
+            gm, direct_gm = branches.gm, branches.direct_gm
+            direct = self.source(paths + 2)
+            if assisted:
+                # x drives out1 through ra and ca, a load that the loop deck's fit does not hold, since
+                # there x floats with every window closed; its current moves out1 through out1's own
+                # impedance, which adds to the amplifier's output
+                impedance = self.out1_impedance(first, branches)
+                moved, feeds_z = self.amplifier(impedance, "z1")
+                o1 = o1 + moved
+                assist = (self.source(paths + 4) - self.state("q1") - o1) / loop.assist_ohm
+                if loop.assist_lag > 0:
+                    rows["la"] = (assist - self.state("la")) / loop.assist_lag
+                    assist = self.state("la")
+                rows["q1"] = assist / loop.assist_farad
+                self.amplifier_rows(rows, "z1", feeds_z, -assist)
+                lines_z, b_z = feeds_z
+                _, _, c_z = impedance.realization()
+                extra_slope = -impedance.gain * sum(weight * (line - b_z[j] * assist)
+                                                    for j, (weight, line) in enumerate(zip(c_z, lines_z)))
+            shift = shift - ((gm / direct_gm) * direct + self.state("r1")) / gm
+            pole = branches.mirror_pole * gm / direct_gm
+            rows["r1"] = pole * (self.source(paths + 3) - (gm / direct_gm - 1) * direct - self.state("r1"))
+
+        # first integrator
+        if first is not None:
             e1, i1, lead1 = self.network(rows, "1", o1, lambda e: self.source(0) + at_s - conductance * e,
-                                         conductance, first, feeds1, -offset)
-            self.amplifier_rows(rows, "a1", feeds1, e1 - offset)
+                                         conductance, first, feeds1, shift, extra_slope)
+            self.amplifier_rows(rows, "a1", feeds1, e1 + shift)
         else:
             e1 = offset
             i1 = self.source(0) + at_s - conductance * e1
@@ -238,8 +400,9 @@ class Equations:
         self.out1 = o1
         self.out2 = o2
         self.s = e1
+        self.pair_input = offset - e1
 
-    def network(self, rows, stage, output, into, conductance, response, feeds, shift):
+    def network(self, rows, stage, output, into, conductance, response, feeds, shift, extra_slope=0.0):
         """Summing-node voltage and the currents through C1 (C2) and through R2 (R4) with its lead.
 
         into(e) is the current that reaches the node at voltage e, with the given
@@ -262,8 +425,8 @@ class Equations:
                 lines, b = feeds
                 _, _, c = response.realization()
                 error = voltage + shift
-                slope = -response.gain * sum(weight * (line + b[j] * error)
-                                             for j, (weight, line) in enumerate(zip(c, lines)))
+                slope = extra_slope - response.gain * sum(weight * (line + b[j] * error)
+                                                          for j, (weight, line) in enumerate(zip(c, lines)))
                 # mid's charge comes from c1 less the lead branch, s's from into less c1
                 relax = across / (resistor * lead)
                 share = 1 + node / capacitor
@@ -281,6 +444,24 @@ class Equations:
             return voltage, current, current
         current = (into(output + held)) / (1 + conductance * resistor)
         return output + resistor * current + held, current, current
+
+    def out1_impedance(self, response, branches):
+        """out1's impedance to a current with S held, the fitted response over OTA1's transconductance.
+
+        The transconductance carries the mirror pole, the fold node's pole and the
+        right-half-plane zero of the pair's feedthrough, so all three leave the response
+        and the impedance is strictly proper.  The network's own transfer admittance from
+        S to out1 is left out, which leaves the impedance 2 to 10 % low from 10 to 100 MHz.
+        A measured impedance, where the loop holds one, is taken in its place.
+        """
+        if self.loop.out1_impedance is not None:
+            return self.loop.out1_impedance
+        gm, direct_gm = branches.gm, branches.direct_gm
+        zeros = [zero for zero in response.zeros if zero > 0] + [branches.mirror_pole]
+        if np.isfinite(self.loop.branch_pole):
+            zeros.append(self.loop.branch_pole)
+        poles = list(response.poles) + [branches.mirror_pole * gm / direct_gm]
+        return Response(response.gain / gm, tuple(poles), tuple(zeros))
 
     def s_conductance(self):
         """Conductance at S: rin, roff and every Rf, in its window or held."""
@@ -322,8 +503,11 @@ class Stepper:
         self.loop = loop
         self.system = Equations(loop)
         self.cache = {}
+        self.last_input = np.inf
+        self.last_deviation = None
+        self.product = None
 
-    def step(self, state, inputs, span):
+    def matrices(self, span):
         key = round(span * 1e15)
         if key not in self.cache:
             system = self.system
@@ -334,12 +518,82 @@ class Stepper:
             augmented[:size, size:] = system.b * span
             block = expm(augmented)
             self.cache[key] = (block[:size, :size], block[:size, size:])
-        transition, gain = self.cache[key]
+        return self.cache[key]
+
+    def step(self, state, inputs, span):
+        transition, gain = self.matrices(span)
         return transition @ state + gain @ inputs
 
     def outputs(self, state, inputs):
         vector = np.concatenate([state, inputs])
         return float(self.system.out1 @ vector), float(self.system.out2 @ vector)
+
+    def advance(self, state, inputs, span, since_change):
+        """The state after span, OTA1's branches sub-stepped where they bend.
+
+        since_change is the time since the windows' drive last changed.  Each branch's
+        deviation is held over a sub-step at its value extrapolated to the sub-step's middle.
+        """
+        branches = self.loop.branches
+        if branches is None:
+            return self.step(state, inputs, span)
+        paths = self.loop.paths
+        direct, mirror = paths + 2, paths + 3
+        size = self.system.size
+        pair = self.system.pair_input
+        # over the span only the branches' deviations change, so a sub-step is one product of a matrix
+        # that also gives the pair's input from the new state with a vector of the state, the two
+        # deviations and one; the pair's input holds no deviation by construction
+        held = (inputs[direct], inputs[mirror])
+        inputs[direct] = inputs[mirror] = 0.0
+        pair_rest = float(pair[size:] @ inputs)
+        transition, gain = self.matrices(SUBSTEP)
+        if self.product is None:
+            rows = np.column_stack([transition, gain[:, direct], gain[:, mirror], np.zeros(size)])
+            self.product = np.vstack([rows, pair[:size] @ rows])
+        product = self.product
+        product[:size, -1] = gain @ inputs
+        product[size, -1] = pair[:size] @ product[:size, -1]
+        vector = np.empty(size + 3)
+        vector[:size] = state
+        vector[size + 2] = 1.0
+        linear_input = branches.linear_input
+        voltage = float(pair[:size] @ state) + pair_rest
+        remaining = span
+        previous = self.last_deviation
+        while remaining > 0:
+            deviation = branches.deviation(voltage)
+            # the input must be falling as well, since it can still be on its way out after an edge
+            if since_change >= SETTLE_AFTER_EDGE and abs(voltage) <= min(linear_input, self.last_input):
+                inputs[direct], inputs[mirror] = deviation
+                self.last_deviation = None
+                return self.step(vector[:size].copy(), inputs, remaining)
+            self.last_input = abs(voltage)
+            if previous is None:
+                held = deviation
+            else:
+                held = (1.5 * deviation[0] - 0.5 * previous[0], 1.5 * deviation[1] - 0.5 * previous[1])
+            span = min(SUBSTEP, remaining)
+            if remaining - span < 0.1 * SUBSTEP:
+                span = remaining
+            if span == SUBSTEP:
+                vector[size], vector[size + 1] = held
+                result = product @ vector
+                vector[:size] = result[:size]
+                voltage = float(result[size]) + pair_rest
+            else:
+                inputs[direct], inputs[mirror] = held
+                vector[:size] = self.step(vector[:size], inputs, span)
+                inputs[direct] = inputs[mirror] = 0.0
+                voltage = float(pair[:size] @ vector[:size]) + pair_rest
+            remaining -= span
+            since_change += span
+            previous = self.last_deviation = deviation
+        inputs[direct], inputs[mirror] = held
+        return vector[:size].copy()
+
+    def s_voltage(self, state, inputs):
+        return float(self.system.s @ np.concatenate([state, inputs]))
 
 
 def expm(matrix, terms=24):
@@ -404,8 +658,9 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
     stepper = Stepper(loop)
     size = stepper.system.size
     state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
-    inputs = np.zeros(paths + 2)
+    inputs = np.zeros(stepper.system.inputs)
     inputs[paths + 1] = 1.0
+    changed = -np.inf
     active = [False] * paths
     held = np.zeros(paths, dtype=np.int8)
     pending = [None] * paths
@@ -428,7 +683,7 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
                                                                  if active[k] and inputs[1 + k] < 0)
                 vrefn += loop.vref_ohm * sunk
             inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
-            state = stepper.step(state, inputs, span)
+            state = stepper.advance(state, inputs, span, time - changed)
             time = when
         out1, out2 = stepper.outputs(state, inputs)
         out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
@@ -460,15 +715,83 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
             held[path] = bit
             bits[sample] = bit
             inputs[1 + path] = loop.drive(path, bit)
+            assist(loop, inputs, bit)
+            changed = when
         elif kind == OPEN:
             active[path] = True
             inputs[1 + path] = loop.drive(path, held[path])
+            assist(loop, inputs, held[path])
+            changed = when
         else:
             active[path] = False
             inputs[1 + path] = 0.0
             pending[path] = None
+            changed = when
 
     return bits[:samples], out1_range, out2_range
+
+
+def assist(loop, inputs, bit):
+    """The assistant's node x about VCM, at the opposite reference of the active path's bit, held between windows."""
+    if loop.branches is not None:
+        inputs[loop.paths + 4] = loop.reference(1 - bit) - loop.vcm
+
+
+def assist_lag(path_lag, assist_ohm, rf_ohm):
+    """Ra's lag from a path's, for lines of one width, whose lag goes with the square of the length."""
+    if not (rf_ohm > 0 and assist_ohm >= 0 and path_lag >= 0):
+        raise ModelError(f"no lag for ra of {assist_ohm:.0f} Ohm against rf of {rf_ohm:.0f} Ohm")
+    return path_lag * (assist_ohm / rf_ohm) ** 2
+
+
+def s_response(loop, changes, duration, path=0, rail=1.80, interval=SUBSTEP, assist_changes=None):
+    """S about VCM at every interval from zero, with far ends stepped and every other far end at VCM.
+
+    changes are (time, far end in V about VCM) for path, or (time, path, far end), and each
+    path drives S with its lag and without its window's depth.  The assistant's node
+    follows the opposite reference of the last change, or else takes assist_changes,
+    (time, x in V about VCM), as a deck measured it.
+    """
+    stepper = Stepper(loop)
+    paths = loop.paths
+    state = np.zeros(stepper.system.size)
+    inputs = np.zeros(stepper.system.inputs)
+    inputs[paths + 1] = 1.0
+    inputs[0] = (rail - loop.vcm) / loop.rin + (loop.vrefn - loop.vcm) / loop.roff
+    pending = []
+    for change in changes:
+        if len(change) == 2:
+            change = (change[0], path, change[1])
+        when, which, level = change
+        if not 0 <= which < paths:
+            raise ModelError(f"a change drives path {which} of {paths}")
+        pending.append((when, 0, which, level))
+    follow = assist_changes is None
+    if not follow:
+        pending += [(when, 1, -1, level) for when, level in assist_changes]
+    pending.sort()
+    times = np.arange(0.0, duration + 0.5 * interval, interval)
+    values = np.zeros(len(times))
+    time, changed = 0.0, -np.inf
+    values[0] = stepper.s_voltage(state, inputs)
+    for index, until in enumerate(times[1:], start=1):
+        while pending and pending[0][0] <= until:
+            when, kind, which, level = pending.pop(0)
+            if when > time:
+                state = stepper.advance(state, inputs, when - time, time - changed)
+                time = when
+            if kind == 1:
+                if loop.branches is not None:
+                    inputs[paths + 4] = level
+            else:
+                inputs[1 + which] = level / loop.rf(which)
+                if follow and loop.branches is not None:
+                    inputs[paths + 4] = -level
+            changed = when
+        state = stepper.advance(state, inputs, until - time, time - changed)
+        time = until
+        values[index] = stepper.s_voltage(state, inputs)
+    return times, values
 
 
 def replay(loop, rail, bits, ahead=0.0):

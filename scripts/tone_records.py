@@ -55,6 +55,12 @@ def model_records(figures, samples, records=RECORDS, noise=True):
     return results
 
 
+def same_phase_figures(figures, samples, phases):
+    """The noiseless model's record at each transistor record's phase, and its spectrum figures."""
+    loop = blocks.loop_from_figures({name: float(f"{value:.6g}") for name, value in figures.items()}, noise=False)
+    return {phase: tone_post.tone_figures(model_record(loop, samples, phase)) for phase in phases}
+
+
 def mean_spectrum(records):
     """The model's spectrum figures from the records' power spectra, each over its own signal, averaged."""
     spectra = [tone_post.spectrum(bits) for bits in records]
@@ -91,6 +97,25 @@ def transistor_records(folders):
 
 def spread(values):
     return min(values), float(np.median(values)), max(values)
+
+
+def power_mean_db(values):
+    """Figures in dB averaged as powers, so that one record that scatters high does not hide the others."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{values.tolist()} holds no figure to average")
+    return float(10 * np.log10(np.mean(10 ** (values / 10))))
+
+
+def averages(transistor_sqnr, model_sqnr, transistor_hd3):
+    """The transistors' in-band noise over the noiseless model's, each averaged in power over its
+    records, and the transistors' third harmonic averaged in power, in dB.
+
+    Every record carries the same tone, so its noise against the signal is minus its SQNR.
+    """
+    noise = power_mean_db([-value for value in transistor_sqnr])
+    model = power_mean_db([-value for value in model_sqnr])
+    return {"noise_over_model_db": noise - model, "hd3_mean_dbc": power_mean_db(transistor_hd3)}
 
 
 def table(transistors, quiet, noisy, reference, noise_uv, samples):
@@ -138,6 +163,7 @@ def main(arguments=None):
         quiet = [tone_post.sndr_db(bits) for bits in quiet_records]
         noisy = [tone_post.sndr_db(bits) for bits in model_records(figures, samples, options.records)]
         reference = mean_spectrum(quiet_records)
+        same_phase = same_phase_figures(figures, samples, [phase for phase, _, _ in transistors])
     except (BenchError, blocks.FigureError, kd1s.ModelError) as error:
         print(f"tone_records: {error}", file=sys.stderr)
         return 1
@@ -148,10 +174,15 @@ def main(arguments=None):
     print(f"transistor_sqnr_min_db = {min(sqnr):.3f}")
     print(f"transistor_sndr_min_db = {tone_post.with_noise_db(min(sqnr), figures['noise_estimate_uv'], samples):.3f}")
     print(f"hd3_worst_dbc = {max(result['hd3_dbc'] for _, _, result in transistors):.3f}")
+    for name, value in averages(sqnr, quiet, [result["hd3_dbc"] for _, _, result in transistors]).items():
+        print(f"{name} = {value:.3f}")
     for name, values in (("model_sqnr", quiet), ("model_sndr", noisy)):
         for word, value in zip(("min", "median", "max"), spread(values)):
             print(f"{name}_{word}_db = {value:.3f}")
     print(f"model_hd3_dbc = {reference['hd3_dbc']:.3f}")
+    for phase, result in same_phase.items():
+        print(f"model_hd3_at_{phase:.0f}_deg_dbc = {result['hd3_dbc']:.3f}")
+        print(f"model_sqnr_at_{phase:.0f}_deg_db = {result['sndr_db']:.3f}")
     print(f"within_model = {inside} of {len(transistors)}")
     return 0
 

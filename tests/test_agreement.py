@@ -309,10 +309,10 @@ def test_compare_prints_the_paths_and_the_words(tmp_path):
         agreement.compare(FIGURES, runs, measured)
 
 
-def power_runs(folder, errors_mv, power="3.2300"):
+def power_runs(folder, errors_mv, power="3.2300", s_means_mv=(0.0, 0.0, 0.0)):
     """Run folders whose bit means sit errors_mv off their rails, with the 1.80 V run's power in its log."""
     runs = {}
-    for rail, error in zip(agreement.RAILS, errors_mv):
+    for rail, error, s_mean in zip(agreement.RAILS, errors_mv, s_means_mv):
         run = folder / f"dc_track_{rail:.2f}"
         run.mkdir()
         x = (rail + 1e-3 * error - bitmean.OFFSET) / bitmean.FULL_SCALE
@@ -320,6 +320,7 @@ def power_runs(folder, errors_mv, power="3.2300"):
         bits = (np.floor((np.arange(count) + 1) * x) - np.floor(np.arange(count) * x)).astype(int)
         bits_table(run / "bits.txt", bits, rail)
         (run / "dc_track.log").write_text(f"reltol 1e-3\nvdda_mw = {power}\n")
+        s_table(run / "s.txt", lambda time, level=s_mean: 0.9 + 1e-3 * level + 0.01 * np.sin(2 * np.pi * time / 5e-9))
         runs[rail] = str(run)
     return runs
 
@@ -343,6 +344,55 @@ def test_transistor_figures_need_the_power_run(tmp_path):
     (tmp_path / "dc_track_1.80" / "dc_track.log").write_text("vdda_mw = three\n")
     with pytest.raises(BenchError):
         agreement.transistor_figures(runs)
+
+
+@pytest.mark.parametrize("s_means_mv, shift", [((0.30, 0.25, 0.21), 0.05), ((0.21, 0.25, 0.30), 0.05),
+                                               ((-0.1, 0.1, 0.0), 0.2), ((0.2, 0.0, 0.2), 0.2)])
+def test_s_shift_is_the_largest_move_from_the_middle_rail(tmp_path, s_means_mv, shift):
+    printed, _ = agreement.transistor_figures(power_runs(tmp_path, (0.0, 0.0, 0.0), s_means_mv=s_means_mv))
+    assert printed["s_shift_mv"] == pytest.approx(shift)
+    assert printed["s_mean_1v65_mv"] == pytest.approx(s_means_mv[0])
+    assert printed["s_mean_1v95_mv"] == pytest.approx(s_means_mv[2])
+
+
+def s_table(path, level, start=123.5e-9, samples=200, step=50e-12):
+    """A wrdata table of S and VCM over samples of 5 ns, S given as a function of time."""
+    time = start + step * np.arange(int(samples * 5e-9 / step) + 1)
+    rows = np.column_stack([time, level(time), time, np.full(len(time), 0.9)])
+    np.savetxt(path, rows)
+
+
+def test_s_mean_of_a_known_level(tmp_path):
+    s_table(tmp_path / "s.txt", lambda time: 0.9 + 0.25e-3 + 0.02 * np.sign(np.sin(2 * np.pi * time / 5e-9)))
+    assert agreement.s_mean_mv(str(tmp_path / "s.txt")) == pytest.approx(0.25, abs=0.01)
+    s_table(tmp_path / "s.txt", lambda time: 0.9 - 0.5e-3 + 0.0 * time)
+    assert agreement.s_mean_mv(str(tmp_path / "s.txt")) == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_s_mean_weighs_the_record_ends_least(tmp_path):
+    # 2 mV over the first tenth of the record moves a plain mean by 0.2 mV and the weighted one by far less
+    s_table(tmp_path / "s.txt", lambda time: 0.9 + 2e-3 * (time < 123.5e-9 + 100e-9))
+    assert abs(agreement.s_mean_mv(str(tmp_path / "s.txt"))) < 0.02
+
+
+def test_s_mean_of_a_missing_short_or_garbled_table_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        agreement.s_mean_mv(str(tmp_path / "s.txt"))
+    s_table(tmp_path / "s.txt", lambda time: 0.9 + 0.0 * time, samples=20)
+    with pytest.raises(BenchError, match="fewer"):
+        agreement.s_mean_mv(str(tmp_path / "s.txt"))
+    (tmp_path / "s.txt").write_text("1e-9 0.9 1e-9\n2e-9 0.9 2e-9 0.9\n")
+    with pytest.raises(BenchError):
+        agreement.s_mean_mv(str(tmp_path / "s.txt"))
+
+
+def test_s_shift_needs_every_run_to_write_s(tmp_path):
+    runs = power_runs(tmp_path, (0.0, 0.0, 0.0))
+    os.remove(tmp_path / "dc_track_1.95" / "s.txt")
+    with pytest.raises(BenchError, match="missing"):
+        agreement.transistor_figures(runs)
+    with pytest.raises(BenchError, match="beside"):
+        agreement.s_mean_figures({1.80: runs[1.80]})
 
 
 class FinishedRun:

@@ -322,3 +322,46 @@ def test_a_mismatch_sample_reads_its_rows_alone(monkeypatch, capsys):
     monkeypatch.setattr(model_bench.decks, "has_mismatch", lambda header: False)
     assert model_bench.main() == 0
     assert called == ["quiet_figures", "osr_figures", "word_noise_figures", "droop", "latency_figures", "bits"]
+
+
+def out1_tables(folder, held, gain, s_moved, shift=False):
+    sys.path.insert(0, str(ROOT / "model"))
+    frequency = np.geomspace(1e4, 1e10, 241)
+    a = gain.at(frequency)
+    zs = s_moved.at(frequency)
+    z = held.at(frequency) - a * zs
+    np.savetxt(str(folder / "amplifiers.txt"), np.column_stack([frequency, a.real, a.imag]))
+    at = frequency * (1.0005 if shift else 1.0)
+    np.savetxt(str(folder / "out1.txt"), np.column_stack([at, z.real, z.imag, at, zs.real, zs.imag]))
+
+
+def test_out1_impedance_takes_out_the_answer_to_s(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import amplifier
+    held = amplifier.Response(2e6, (2 * math.pi * 50e3, 2 * math.pi * 400e6), (2 * math.pi * 20e6,))
+    gain = amplifier.Response(3000.0, (2 * math.pi * 20e3, 2 * math.pi * 600e6))
+    # s moves a few mV per uA, so z alone is far from the held impedance below 10 MHz
+    s_moved = amplifier.Response(2e3, (2 * math.pi * 1e6, 2 * math.pi * 100e6))
+    out1_tables(tmp_path, held, gain, s_moved)
+    figures = model_bench.out1_figures(str(tmp_path))
+    assert figures["zout1_gain_db"] == pytest.approx(20 * math.log10(2e6), abs=0.05)
+    assert figures["zout1_poles"] == 2 and figures["zout1_zeros"] == 1
+    assert sorted([figures["zout1_pole0_mhz"], figures["zout1_pole1_mhz"]]) == pytest.approx([0.05, 400], rel=0.02)
+    assert figures["zout1_zero0_mhz"] == pytest.approx(20, rel=0.02)
+    assert figures["fitz1_db"] < 0.05 and figures["fitz1_deg"] < 0.3
+
+
+def test_out1_impedance_needs_both_tables_on_one_grid(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import amplifier
+    held = amplifier.Response(2e6, (2 * math.pi * 50e3, 2 * math.pi * 400e6))
+    gain = amplifier.Response(3000.0, (2 * math.pi * 20e3,))
+    out1_tables(tmp_path, held, gain, amplifier.Response(2e3, (2 * math.pi * 1e6,)), shift=True)
+    with pytest.raises(amplifier.FitError, match="different frequencies"):
+        model_bench.out1_figures(str(tmp_path))
+    (tmp_path / "out1.txt").unlink()
+    with pytest.raises(amplifier.FitError, match="missing"):
+        model_bench.out1_figures(str(tmp_path))
+    (tmp_path / "out1.txt").write_text("1e4 2 3 1e4 4\n2e4 x 1 2e4 4 5\n")
+    with pytest.raises(amplifier.FitError):
+        model_bench.out1_figures(str(tmp_path))
