@@ -232,6 +232,39 @@ paths are twice as wide, so that their share of Rf stays as it was, and OTA1 car
 twice its first pair current for its own noise and for the larger output current at the
 span ends.
 
+Assisted first integrator
+-------------------------
+
+In the published design the first amplifier returns the whole feedback current through the
+integrating capacitor. Here OTA1 would carry each window's current, about 51 uA, and at every
+window edge a bit change steps it by about 103 uA, which took S 44 to 63 mV from VCM before
+the loop recovered. OTA1's transfer is some percent from linear there, so S's mean over a
+sample followed the square and the cube of the signal and put a third harmonic into the band
+(Tone record attempts). The first integrator therefore carries an assistant after the
+assisted-opamp integrator of "Power reduction in continuous-time delta-sigma modulators using
+the assisted opamp technique" (IEEE Journal of Solid-State Circuits, 2010), which supplies the
+window current at out1, so that OTA1 carries only the difference.
+
+The assistant (cells/assist.spice) drives a node x to the reference opposite the active
+path's bit during its window, VREFP for bit 1 and VREFN for bit 0, through one pfet and one
+nfet a path, and x reaches out1 through Ra in series with Ca. Ra is 6 of Rf's 5.73 x 28 um
+units (10.0 kOhm), about Rf less R2, because out1 itself moves by the step's current times
+R2, and its units give its current a distributed lag close to Rf's, so that the copy does not
+lead the window current. Ca is 128 of the loop's 3 x 3 um capacitor units (2.54 pF), which
+puts the high-pass corner at 6.3 MHz, four times the band edge and well below the 200 MS/s
+rate. Ca blocks DC, so the assistant takes no in-band current from out1, and the rail still
+reaches the loop only through Rin. What of the high-passed copy remains in the band is a
+linear term of the loop, not a harmonic, and its DC part is zero by construction.
+
+With the assistant, S's swing at ff fell only to -18.9 to +14.7 mV, because in runs of equal
+bits the current that the high-pass no longer carries is over OTA1's gm, which is lowest at
+100 C. OTA1 was therefore given about 1.8 times its gm: its pair is 120 um at 620 uA a side
+(1.45 mA in all), the pfet cascode bias keeps its top sources in saturation at ff, and the
+lead across R2 is 10 units in place of 7 to pay for the larger pair's capacitance at S. The
+model carries OTA1 as its two branches, the direct one and the mirrored one through its
+mirror pole, each clipped at its cascode's current, and the assistant with its lag, and the
+step bench holds the model's S after a bit change against the transistors'.
+
 Eight-path variant
 ------------------
 

@@ -22,7 +22,9 @@ from tone records on transistors at other phases beside the model's records with
 without the noise estimate. R63 to R67 come from a reading of the plan for the eight-path
 variant, its locked rows and the study's cells and benches, by hand calculation and without
 simulation, after a whole run of 326446b. R68 comes from a whole run of 326446b held to two
-cores by taskset.
+cores by taskset. R69 to R73 come from a reading of the revised plan for the first
+integrator's window current and the variant's second step, and of the cells it names, by
+hand calculation and without simulation, after a whole run of 0463760.
 
 .. list-table::
    :header-rows: 1
@@ -714,3 +716,61 @@ cores by taskset.
        of 64. Held to two cores (taskset -c 0,1) on a clean clone with an empty HOME, the
        whole run of acf4788 ran two decks at a time and took 61.6 minutes, beside 326446b on
        cores 2 and 3, which ran up to seven and took 80.3 minutes (README, Run time). Fixed.
+   * - R69
+     - An assistant that copies the window current into out1 carries the whole in-band signal
+       current, about 15 uA at 1.95 V. C1 blocks DC, so OTA1 carries it back by moving S 3.2 to
+       3.7 mV off VCM, which reads 19 to 22 mV at 1.65 and 1.95 V against the 9 mV row.
+     - blocker
+     - The assistant carries no in-band current: a switched current through a high-pass well
+       above the band, and the rail reaches the loop only through Rin.
+     - cells/assist.spice drives x to the reference opposite the active path's bit and draws
+       the current through Ra and Ca (10.0 kOhm, 2.54 pF, a 6.3 MHz corner), so it carries no
+       DC. The agreement bench prints S's sinc-cubed weighted mean at 1.65, 1.80 and 1.95 V,
+       and the project row s_shift holds its move from 1.80 V within 0.1 mV at every corner,
+       with dc_error and function on the same cells (README, Results). Fixed.
+   * - R70
+     - OTA1's mirrored half arrives through its mirror pole, so for about a nanosecond after an
+       edge only the direct branch acts, and its cascodes carry 80 uA against a bit change's
+       103 uA step. A model with OTA1's static curve alone reads about 6 dB better than the
+       transistors, so a -80 dBc row on it would hold the model and not the circuit.
+     - major
+     - The model carries OTA1 as its two branches, the mirrored one through the fitted mirror
+       pole, each clipped at its cascode's current, and a step deck at each corner compares
+       S's peak and area on the transistors and the model.
+     - The model carries both branches from a branch sweep, sub-stepped near the edges, and
+       the assistant through out1's impedance measured on the loop deck. The step bench runs
+       the phase generator and the quantizer into both integrators and holds the model within
+       10 % by the rows step_peak and step_area, which are pending at 4.7 to 19.1 % on the peak
+       (Step agreement attempts). The model's third harmonic is printed at every corner, and
+       its row waits in signoff/pending as model_hd3 until it lies within 3 dB of a transistor
+       record. Open.
+   * - R71
+     - Drawn in a row of paths in ring order mirrored about the centre line, every ring link
+       spans one path pitch except the closing one, which spans seven on eight paths (three on
+       four), about 5 to 6 fF more on one ring output, and 5 fF there moved phasegen8's VREFN
+       gate opening by 33 ps. The schematics carry no wire estimate on the ring nets.
+     - major
+     - The ring drawn as a closed loop with every link one pitch, every ring net's extracted
+       capacitance matched within about 0.5 fF, and wire estimates on the ring nets of both
+       schematics until they are drawn.
+     - Open. Neither phase generator is drawn, and phasegen and phasegen8 stand in
+       signoff/pending.
+   * - R72
+     - The variant's ten mismatch samples alone cost about 100 CPU-minutes, before the
+       extracted quantizer8 in every variant bench and a windows8_drawn configuration at three
+       corners, against 1.8 minutes left under the eight-core bound and 17 under the two-core
+       one in the run of 20f026d.
+     - major
+     - Each item of the variant's second step costed before it lands and measured against
+       both bounds beside the tree before it. CI runs the fewest fixed-seed samples that fit
+       (at least three, stated with the row), and a make target runs ten.
+     - Open. No variant row takes mismatch samples and quantizer8 is not drawn, so no item of
+       the second step has landed yet.
+   * - R73
+     - The variant's edges take twice their share of a 2.5 ns window, so its path spread would
+       be about 0.17 to 0.33 % worst of ten on today's gates, and a 0.1 % row copied from four
+       paths is out of reach.
+     - major
+     - The variant's path-spread row set, before it is held, at the spread at which its
+       model's SNDR at OSR 128 loses 1 dB, with the edge part budgeted in picoseconds.
+     - Open. The variant has no path-spread row yet.

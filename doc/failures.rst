@@ -779,3 +779,52 @@ Planted fault that stopped the bench
    Both retimed halves on retime0 leave retime1 unused, so Verilator's lint stops the bench
    instead of the bench counting failures, and a crash is not a catch. The planted fault
    swaps the two halves into the decimator, and the other slip is an Icarus test case.
+
+First integrator's assistant
+----------------------------
+
+Assistant's time constant
+   With Ca at 64 units (Ra Ca of 12.7 ns, 12.5 MHz) the assistant drew each bit change's
+   step, but its copy fell back onto OTA1 within a few samples, and on the windows deck at tt
+   S still swung -14.6 to +12.1 mV with 6.3 mV rms. At 128 units (25 ns, 6.3 MHz) S swings
+   -14.2 to +10.5 mV with 4.7 mV rms. Ra was chosen on the same deck: 5 units of Rf's 5.73 x
+   28 um overshot to 21.3 mV, 6 units gave 14.4 mV and 7 units 15.4 mV.
+
+S at ff with the assistant
+   At ff_1v89_100c the 512-sample tone at 180 degrees swung S from -18.9 to +14.7 mV with the
+   assistant (from -57 to +63 mV without it). The peak falls in runs of equal bits, where the
+   window current that the high-pass no longer carries is over OTA1's gm, which is lowest at
+   100 C. Ca at 192 and 256 units read 17.8 and 16.9 mV, so Ca alone is a slow lever.
+
+Assistant in the noise deck
+   The noise deck opens two windows, one to each reference. The assistant's switches of both
+   paths then joined VREFP to VREFN through x, which the running loop never does. The deck
+   gives the assistant path 0's window alone.
+
+A second subcircuit of one name
+   A variant of the assistant written into a deck after signoff's netlist kept the cell's own
+   name, and ngspice used the first definition and ignored the second without a message. Trial
+   variants take names of their own.
+
+S's mean over a short record
+   The plain mean of S about VCM over the 700 ns of a dc_track run moved by 0.24 mV between
+   1.65 and 1.80 V without the assistant, most of it from the record's start and end, so it
+   could not resolve the 0.1 mV of the budget. The agreement bench weighs each sample's mean of
+   S by the bits' sinc-cubed weights, which read -0.210, -0.230 and -0.218 mV on the same runs.
+
+Third harmonic on 512 samples
+   On a 512-sample tone the third harmonic and the lower half band's noise both read bin 3, and
+   they came out 1.76 dB apart in every run, so bin 3 there is the shaped noise and scatters by
+   several dB. The sizes were chosen on S's swing and rms instead, and the harmonic is judged on
+   2048-sample records.
+
+Branch model sub-steps
+   The model's OTA1 branches were first sub-stepped for 0.3 to 0.7 ns after each edge. That
+   skipped excursions still on their way out, and the model's third harmonic read -86 and -64
+   dBc against -77 dBc with longer sub-steps. Sub-steps now last at least 1 ns and end only
+   once OTA1's input is inside its linear range and falling.
+
+Step deck at twice the current
+   The first step deck stepped one path on a trimmed rail, which held S at -30 mV through the
+   ramp because OTA1 carried twice the operating current. The deck steps a 0101 pattern at a
+   1.80 V rail.

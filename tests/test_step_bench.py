@@ -30,3 +30,27 @@ def test_bank_code_from_the_deck_parameters():
     assert model_bench.parameter_code([".param vrail = 1.8", ".param code = 13"]) == 13
     with pytest.raises(BenchError):
         model_bench.parameter_code([".param vrail = 1.8"])
+
+
+def test_a_still_assistant_leaves_the_transistors_figures_and_no_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(step_bench.decks, "signoff_files", lambda: (str(tmp_path), "header", "netlist"))
+    monkeypatch.setattr(step_bench.bank_code, "bench_code", lambda: 13)
+    monkeypatch.setattr(step_bench.block_figures, "assist_block", lambda netlist: ".subckt assist\n.ends")
+    monkeypatch.setattr(step_bench, "run_decks", lambda *arguments: None)
+    moved = {"paths": [(1e-9, 0, 0.6)], "assist": [(1e-9, -0.6)]}
+    still = {"paths": [(1e-9, 0, 0.6)], "assist": []}
+    tables = {"step": ({"s_peak_fall_mv": -41.0, "s_peak_rise_mv": 44.0}, still, {}),
+              "step_alone": ({"s_peak_fall_mv": -40.0, "s_peak_rise_mv": 45.0}, moved, {})}
+    monkeypatch.setattr(step_bench.step_post, "transistor_figures", lambda folder, name: tables[name])
+    monkeypatch.setattr(step_bench.step_post, "summary", lambda figures, prefix: {})
+    assert step_bench.main() == 0
+    captured = capsys.readouterr()
+    assert "s_peak_rise_mv = 44" in captured.out and "alone_s_peak_rise_mv = 45" in captured.out
+    assert "model_" not in captured.out and "never swings" in captured.err
+
+    # with nothing printed the bench fails
+    def broken(folder, name):
+        raise BenchError("step.txt is missing")
+
+    monkeypatch.setattr(step_bench.step_post, "transistor_figures", broken)
+    assert step_bench.main() == 1

@@ -137,6 +137,139 @@ at -70.6, -72.9 and -78.2 dBc against -67.2, -70.8 and -64.5 dBc today. The agre
 
 A faster mirror (sinks at l 2) read -68.6 dBc at 180 degrees with S's part at -70.7 dBc.
 
+Attempt 4
+---------
+
+The assistant (cells/assist.spice) takes each window's fast current off OTA1 at its source.
+A node x is driven to the reference opposite the active path's bit during its window, and
+Ra in series with Ca draws the high-passed window current from out1 through R2 and C1, so
+that OTA1 carries only the difference. Ca blocks DC, so the assistant carries no in-band
+current. Ra is 6 units of Rf's 5.73 x 28 um (10.0 kOhm), about Rf less R2, because out1
+moves by the step's current times R2, and its units give it a distributed lag of the same
+order as Rf's. The sizes were chosen on S's swing and rms on the windows deck and on
+512-sample tones at tt (390.6 kHz, the third harmonic on bin 3 of a band that ends at bin 4,
+``signoff sim signoff/core_droop.toml tone --corner tt_1v80_27c --at tone_samples=512
+--at tone_phase=90,180 --samples 0``), because bin 3 of such a short record is the shaped
+noise (Design failures, Third harmonic on 512 samples).
+
+.. list-table:: 512-sample tones and block decks at tt on the cells of 0463760 with the assistant
+   :header-rows: 1
+
+   * - Figure
+     - Without the assistant
+     - Ca of 64 units (12.7 ns)
+     - Ca of 128 units (25 ns)
+   * - SQNR / third harmonic at 90 degrees (dB, dBc)
+     - 60.73 / -60.06
+     - 56.79 / -65.59
+     - 56.64 / -58.86
+   * - SQNR / third harmonic at 180 degrees (dB, dBc)
+     - 55.11 / -58.19
+     - 58.09 / -60.79
+     - 62.26 / -72.41
+   * - S about VCM, least to largest and rms (mV)
+     - -44.4 to +52.7, 17.1
+     - -14.6 to +12.1, 6.3
+     - -14.2 to +10.5, 4.7
+   * - pm1 at tt / ss / ff, loop deck (degrees)
+     - 71.98 / 65.73 / 92.26
+     - 73.55 / 69.40 / 90.29
+     - 73.60 / 69.43 / 90.33
+   * - OTA1's loaded DC gain at tt / ss / ff (dB)
+     - 45.20
+     - 45.20
+     - 45.20 / 46.94 / 41.71
+   * - S's mean at 1.65 / 1.80 / 1.95 V, sinc-cubed weighted (mV)
+     - -0.210 / -0.230 / -0.218
+     - -0.099 / -0.097 / -0.086
+     - -0.088 / -0.081 / -0.076
+   * - DC error at 1.65 / 1.80 / 1.95 V (mV)
+     - 0.68 / 0.50 / 0.61
+     - 0.32 / 0.37 / 0.49
+     - 0.46 / 0.40 / 0.72
+   * - VDDA power at 1.80 V (mW)
+     - 3.234
+     - 3.226
+     - 3.231
+   * - window gap, windows deck (ps)
+     - 219.9
+     - 215.8
+     - 215.8
+   * - noise estimate at tt / ff (uV)
+     - 56.12 / 63.49
+     - 56.22
+     - 56.30 / 63.71
+
+The DC runs are 140-sample dc_track runs at tt. With Ca at 128 units the 180-degree tone at
+ss swung S from -11.75 to +9.25 mV (-35.7 to +43.6 without the assistant) and read 59.04
+dB and -60.19 dBc, and at ff from -18.9 to +14.7 mV (-57 to +63) and read 55.89 dB and
+-58.78 dBc. S's swing is within the plan's 15 mV at tt and ss but not at ff (Design
+failures, S at ff with the assistant). The assistant loads each window and bit line with 3
+to 6 fF, which moved the slowest comparator decision at 1 mV from 0.4803 to 0.4833 ns and the
+window gap at ff from 192.7 to 190.3 ps. Its own noise is 0.35 uV at tt and 0.40 uV at ff.
+Kept, with Ca at 128 units.
+
+Attempt 5
+---------
+
+The assistant of attempt 4 leaves S's swing at ff to OTA1's gm, which is lowest at 100 C, so
+OTA1's gm was raised with the assistant in place (loop, noise and offset decks at every
+corner, the windows deck and 512-sample tones at 180 degrees, and dc_track at 1.80 V at tt,
+each through ``signoff sim`` on a copy of the tree of attempt 4). OTA1's gm below is read
+from an open-loop DC sweep of OTA1 with its bias cell and R3 as its load.
+
+.. list-table:: OTA1 with the assistant of attempt 4
+   :header-rows: 1
+
+   * - Candidate
+     - OTA1's gm at tt / ss / ff (mS)
+     - pm1 at the tuned code, code 0, code 31: tt; ss; ff (degrees)
+     - Noise estimate at tt / ss / ff (uV)
+     - S about VCM at ff, windows deck; tone (mV)
+     - VDDA power at tt (mW)
+   * - attempt 4 (90 um pair, 310 uA a side)
+     - 4.0 / 4.4 / 3.05
+     - 73.6; 69.4; 90.3
+     - 56.3 / - / 63.7
+     - -; -18.9 to +14.7
+     - 3.23
+   * - A: the pair's current doubled in the 90 um pair, tail 732 um, top sources 587 um
+     - - / - / 3.87
+     - 65.9, 67.2, 64.6; 61.5, 61.6, 59.4; 85.1, 88.1, 85.0
+     - 53.2 / 51.9 / 59.9
+     - -12.8 to +15.7; -16.1 to +13.1
+     - 4.34
+   * - B: A with the pfet cascode bias resistor at l 104 in place of 74
+     - 6.25 / 6.72 / 5.42
+     - 68.6, 69.7, 67.3; 64.0, 64.0, 61.9; 82.4, 84.2, 82.4
+     - 53.2 / 52.0 / 59.2
+     - -10.8 to +12.6; -13.0 to +12.0
+     - 4.40
+   * - C: B with the pair at 120 um, lead 7 units
+     - 7.27 / 7.64 / 6.06
+     - 64.6, 65.7, 63.5; 60.2, 60.3, 58.3; 78.2, 79.8, 78.2
+     - - / - / 56.1
+     - -
+     - -
+   * - C10: C with the lead across R2 at 10 units
+     - 7.27 / 7.64 / 6.06
+     - 67.9, 69.0, 66.7; 63.9, 63.9, 62.0; 80.6, 82.3, 80.5
+     - 50.75 / 49.83 / 56.13
+     - -11.1 to +11.6; -13.1 to +11.7
+     - 4.40
+
+In A, OTA1's gm at ff stayed at 3.87 mS while each pair device had 6.4 to 6.8 mS, because the
+pfet cascode bias left the 700 uA top sources 0.17 to 0.26 V across, against a saturation
+voltage of 0.21 V at ff, so their output conductance took part of the signal current at the
+fold nodes. The bias resistor at l 104 gives them 0.29 V at tt and 0.26 V at ff, at the cost
+of 0.05 V of the output's top at ss (gain above 40 dB from 0.26 to 1.33 V). C10 reads S from
+-8.6 to +8.9 mV at tt and from -7.4 to +9.0 mV at ss on the windows deck, and on the tones
+-10.7 to +9.2 mV at tt and -9.6 to +7.8 mV at ss. OTA1's loaded DC gain is 50.3, 51.6 and
+47.4 dB, its offset sigma 1.106 mV over 30 samples at tt, pm2 at least 64.6 degrees, and the
+DC error at 1.80 V 0.84 mV. The 512-sample tones at 180 degrees read 53.64 dB and -54.8 dBc
+at tt, 55.38 dB and -59.7 dBc at ss and 63.85 dB and -66.1 dBc at ff, and at tt at 0 and 90
+degrees 58.89 and 57.22 dB, within the several dB by which such records scatter. Kept.
+
 State
 -----
 

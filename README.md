@@ -17,6 +17,7 @@ comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is no
  vrail ─ Rin ─┐               ┌─ R2 ─ C1 ─┐         ┌─ R4 ─ C2 ─┐
  vrefn ─ Roff ┼─ S ─[-OTA1+ vcm]──────────┴─ R3 ─ S2 ─[-OTA2+ vcm]─┴─► 4 x StrongARM ─ SR ─► b0..b3
  path k ─ Rf ─┘   far end: vrefn (bit 1) or vrefp (bit 0) in window k, then held at vcm
+ assist: x at vrefp (bit 1) or vrefn (bit 0) in window k ─ Ra ─ Ca ─► out1
  clk200 ─► phasegen ─► ck0..3, windows, holds, clk50 ─► decimator ◄─ b0..b3, ratio ─► word[15:0], valid
  rst_n ─► rctune (replica R and C bank, threshold divider, StrongARM) ◄─► tuner logic ─► code[4:0], tuned
 ```
@@ -199,6 +200,17 @@ are banks of one 3 x 3 um capacitor cell on that code, switched through native n
 tuner's logic sits beside the decimator under one top (rtl/core_logic.sv), which holds the
 decimator in reset until tuned, in the logic bench, the reset test and the flow.
 
+The first integrator carries an assistant (cells/assist.spice), after the assisted-opamp
+integrator of "Power reduction in continuous-time delta-sigma modulators using the assisted
+opamp technique" (IEEE Journal of Solid-State Circuits, 2010). During each window it drives a
+node x to the reference opposite the active path's bit, and x reaches out1 through Ra (10.0
+kOhm) in series with Ca (2.54 pF), so that each window's current is drawn from out1 and OTA1
+carries only the difference. Ca blocks DC, so the assistant carries no in-band current and
+the rail still reaches the loop only through Rin. OTA1 runs at 1.8 times its earlier gm (a 120
+um pair at 620 uA a side) with the lead across R2 at 10 units. Before, S swung 44 to 63 mV
+from VCM at every window edge and OTA1's curve put a third harmonic of -64 to -76 dBc into
+the tone records (Design failures, Third harmonic at the summing node).
+
 Each comparator clock is one NOR gate of an inverse of clk200 and the ring output of the
 window still open, so the four clocks rise from the same clk200 edge through equal gates and
 each is high for the first half of its path's 5 ns state. No comparator samples while
@@ -363,7 +375,7 @@ rows:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
