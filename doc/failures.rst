@@ -828,3 +828,45 @@ Step deck at twice the current
    The first step deck stepped one path on a trimmed rail, which held S at -30 mV through the
    ramp because OTA1 carried twice the operating current. The deck steps a 0101 pattern at a
    1.80 V rail.
+
+OTA1's gm at ff
+   With the pair's current doubled, OTA1's gm at ff read 3.87 mS while each pair device had
+   6.4 to 6.8 mS, and S still swung 15.7 mV on the windows deck. The pfet cascode bias left
+   the 700 uA top sources 0.17 to 0.26 V across at ff against a saturation voltage of 0.21 V,
+   so their output conductance took part of the signal current at the fold nodes. The bias
+   resistor at l 104 in place of 74 gives them 0.29 V at tt and 0.26 V at ff, and gm at ff
+   rose to 5.4 mS, at the cost of 0.05 V of the output's top at ss.
+
+Phase margin with the wider pair
+   The 120 um pair's gate capacitance at S took pm1 at ss and code 31 to 58.3 degrees with the
+   lead across R2 at 7 units. At 10 units it reads 62.0 degrees.
+
+Step deck timing
+   The first step deck drove one far end from a bench source while the assistant switched on
+   its own gates from a separate bit source, 100 to 190 ps later, so S overshot to +19 mV in
+   one direction. One window edge drives both in the modulator, and the step deck now runs the
+   phase generator and the quantizer itself, where S reads -7.6 to +10.0 mV at tt.
+
+Ca charged at the operating point
+   At the step deck's operating point Ca held the open window's 0.6 V, which then decayed
+   through Ra into out1 over about 25 ns, moved S's mean by 3.7 mV and skewed the peaks. The
+   deck starts x and Ca's top at VCM and runs 66 ns.
+
+Lag read too early
+   Read over 2 ns after a window opens, each path's current lag came out 5 % low, because
+   Rf's line has not settled. It is read over 4 ns.
+
+Assistant current through the amplifier's input
+   The model first took the assistant's current into out1 as a current at OTA1's pair over
+   its transconductance, with the fold-node pole's zero applied there. The fitted response has
+   a right-half-plane zero near 516 MHz, so S spiked the wrong way at each edge. The current
+   then took its own path into out1, and out1's impedance was computed as the fitted response
+   over OTA1's transconductance, which read the assisted step 44 to 99 % high on the peak.
+   out1's impedance with S held is now taken from the loop deck's current injection into
+   out1 and fitted within 0.11 dB and 0.65 degrees.
+
+Deck slots held by a wider run
+   Decks take core slots from one pool in the tree's build folder. A bench held to two cores
+   waited over 16 minutes for slots 0 and 1 while a six-core signoff run in the same tree
+   held them. The project keeps one pool a tree, so runs held to other cores were made with a
+   pool of their own outside the project.

@@ -763,3 +763,119 @@ still read inside a spread that the noise estimate widens (design review R62). O
 of cf82677, before the comparator was drawn as a mirror image, that procedure read 60.67,
 57.47 and 61.54 dB.
 
+
+Tone records with the assistant
+-------------------------------
+
+The tone bench was run at every corner and at 0, 90 and 180 degrees on the cells of
+cbe1b56 (the assistant, OTA1 at 1.8 times its gm and the lead at 10 units), which d1d24bf
+keeps, through ``signoff sim signoff/core_droop.toml tone`` with ``--at tone_samples=2048``
+and ``--samples 0``, the two steps of ``make run-tones`` by hand. The model bench then ran at
+every corner with ``--samples 0`` on the tree of d1d24bf, and ``scripts/tone_records.py``
+read each corner. The model now carries OTA1's two branches and the assistant. Each
+transistor record took 19 to 23 CPU-minutes of ngspice with the machine busy.
+
+.. list-table:: Transistors' 2048-sample tone records with the assistant
+   :header-rows: 1
+
+   * - Corner
+     - Phase (deg)
+     - SQNR (dB)
+     - With the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Model at the same phase, SQNR (dB) and third harmonic (dBc)
+     - Within the noiseless model
+   * - tt_1v80_27c
+     - 0
+     - 58.51
+     - 58.17
+     - -90.5
+     - 57.35, -90.6
+     - yes
+   * - tt_1v80_27c
+     - 90
+     - 57.25
+     - 57.00
+     - -73.5
+     - 62.05, -90.2
+     - yes
+   * - tt_1v80_27c
+     - 180
+     - 59.79
+     - 59.35
+     - -82.7
+     - 60.54, -89.4
+     - yes
+   * - ss_1v71_0c
+     - 0
+     - 57.12
+     - 56.88
+     - -79.1
+     - 59.46, -89.7
+     - yes
+   * - ss_1v71_0c
+     - 90
+     - 57.78
+     - 57.50
+     - -84.0
+     - 56.84, -90.8
+     - yes
+   * - ss_1v71_0c
+     - 180
+     - 61.12
+     - 60.55
+     - -88.0
+     - 58.95, -89.7
+     - no
+   * - ff_1v89_100c
+     - 0
+     - 59.17
+     - 58.70
+     - -81.8
+     - 62.80, -82.7
+     - yes
+   * - ff_1v89_100c
+     - 90
+     - 57.88
+     - 57.52
+     - -79.9
+     - 62.15, -95.0
+     - yes
+   * - ff_1v89_100c
+     - 180
+     - 57.96
+     - 57.60
+     - -83.2
+     - 56.08, -93.9
+     - yes
+
+.. list-table:: Averages in power over the records, against the targets
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' in-band noise over the noiseless model's (dB, target within 1.5)
+     - Transistors' third harmonic (dBc, target at most -80)
+     - Model's eight records without and with the noise estimate, least to largest (dB)
+   * - tt_1v80_27c
+     - +0.76
+     - -77.7
+     - 57.11 to 62.05; 55.78 to 61.32
+   * - ss_1v71_0c
+     - -0.51
+     - -82.2
+     - 56.00 to 59.46; 57.22 to 63.76
+   * - ff_1v89_100c
+     - +2.33
+     - -81.4
+     - 56.08 to 64.37; 56.45 to 62.64
+
+Eight of the nine records lie within the noiseless model's spread, and the ninth (ss at 180
+degrees) above it. The third harmonic fell from -63.9 to -75.8 dBc in eight of nine records
+before the assistant to -79.1 to -90.5 dBc in eight, and the tt record at 90 degrees still
+reads -73.5 dBc, which keeps tt's average at -77.7 dBc. At ff the transistors carry 2.3 dB
+more in-band noise than the model, most of it in the lower half of the band (+3.1 to +5.2
+dB against the model's mean spectrum). With the noise estimate the records read 56.88 to
+60.55 dB, and the model's own records of this length 55.78 to 63.76 dB, so a single
+2048-sample record scatters by about 5 dB either side of the 65536-sample figure that the
+SNDR rows take (59.12, 59.57 and 59.52 dB). Only ff at 0 degrees puts the model's third
+harmonic within 3 dB of the transistors' record at the same phase.

@@ -273,8 +273,12 @@ degrees 58.89 and 57.22 dB, within the several dB by which such records scatter.
 State
 -----
 
-The third harmonic is not removed and the model does not carry it, so tone_records stays in
-signoff/pending with the figures of Project runs, Tone records. The lever left is a larger
-OTA1 transconductance, as in attempt 3, with pm1 recovered at ss, beside a smaller step at S
-at each window edge. Records of ss and ff, of phase 0 and of 2048 samples
-for attempts 1 to 3 were not run.
+The 2048-sample records on the cells of attempts 4 and 5 (Project runs, Tone records with the
+assistant) put the transistors' third harmonic at -79.1 to -90.5 dBc in eight of nine records,
+against -63.9 to -75.8 dBc in eight before, and eight records lie within the noiseless model's
+spread. Averaged in power over the three phases, the harmonic reads -77.7, -82.2 and -81.4
+dBc at tt, ss and ff, so the -80 dBc target is met at ss and ff and missed at tt, where the
+90-degree record reads -73.5 dBc. The in-band noise reads +0.76, -0.51 and +2.33 dB against
+the noiseless model's, within the 1.5 dB target at tt and ss and not at ff. tone_records stays
+in signoff/pending with these figures. The levers left are the tt record at 90 degrees, which
+the 512-sample decks could not resolve, and the excess in the lower half of the band at ff.

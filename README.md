@@ -370,6 +370,9 @@ rows:
 | word_noise | agreement.word_ratio, the word's rms on transistors over the model's, pooled over 1.65, 1.80 and 1.95 V | at most 1.3 |
 | droop_model | model.droop_worst_mv, worst of five words after the step over 40 step times | at most 10 mV |
 | droop_systematic | dc_track.error_mv at 1.70 V, tt | at most 2 mV |
+| s_edge | step.s_largest_mv, S about VCM after a bit change at a window boundary, step bench on transistors with the assistant | at most 15 mV |
+| step_peak, step_area | step.peak_error_pct, area_error_pct, the model's S after the same bit change against the transistors', worst direction | at most 10 % |
+| s_shift | agreement.s_shift_mv, S's sinc-cubed weighted mean at 1.65 and 1.95 V against 1.80 V, agreement bench's runs | at most 0.1 mV |
 
 ## Layout of the tree
 
@@ -377,7 +380,7 @@ rows:
 |---|---|
 | cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
 | layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
-| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
+| benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
 | flow/ | the logic tops' OpenROAD flow configurations, constraints and timing script |
 | model/ | the product model with the number of paths as a parameter, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
