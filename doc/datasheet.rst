@@ -249,7 +249,7 @@ The ratio trades the word's rate against its noise. The table gives the model's 
 mean at a 1.80 V rail, and the latency of a 100 mV droop step: the time from the start of
 its 50 ns edge until every later word is within 10 mV of the new rail, the longest of eight
 step times across one word period. All three come from the model with each corner's block
-figures and the .noise estimate (model bench, whole run of 7ed60fa).
+figures and the .noise estimate (model bench, whole run of d1d24bf).
 
 .. list-table::
    :header-rows: 1
@@ -261,23 +261,23 @@ figures and the .noise estimate (model bench, whole run of 7ed60fa).
      - Droop latency, tt / ss / ff (ns)
    * - 8
      - 32
-     - 46.69 / 46.52 / 46.15
-     - 10.5 / 9.0 / 10.0
+     - 44.77 / 45.41 / 44.96
+     - 15.6 / 11.5 / 13.2
      - none, the word's own noise exceeds 10 mV
    * - 16
      - 64
-     - 60.68 / 60.99 / 59.92
-     - 1.50 / 1.62 / 1.54
-     - 287.5 / 287.5 / 297.5
+     - 59.12 / 59.57 / 59.52
+     - 2.11 / 1.69 / 1.93
+     - 287.5 / 297.5 / 287.5
    * - 32
      - 128
-     - 69.83 / 70.01 / 68.89
-     - 0.32 / 0.31 / 0.36
+     - 69.50 / 69.73 / 68.81
+     - 0.43 / 0.37 / 0.30
      - 527.5 / 527.5 / 547.5
 
 On transistors at tt and ratio 16 the word is within 10 mV of the new rail 239 ns after the
 step's edge starts (droop bench of the same run, Curves), inside the model's 287.5 to
-297.5 ns over step times. The droop row's 3.65 mV is read from 1.5 us after the step.
+297.5 ns over step times. The droop row's 3.19 mV is read from 1.5 us after the step.
 
 Power-up order
 --------------
@@ -358,8 +358,8 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 7ed60fa on 8
-cores, except where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d1d24bf held
+to two cores, except where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
 
@@ -374,93 +374,93 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 0.71
-     - 0.71
-     - 4.17
+     - 0.80
+     - 0.80
+     - 2.37
      - mV
      - whole modulator, extracted quantizer, the agreement bench's runs over 200 samples; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 0.56
-     - 0.56
-     - 3.58
+     - 0.55
+     - 0.55
+     - 2.22
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
-     - 3.65
+     - 3.19
      -
      - mV
      - whole modulator powered up through the tuner (code 13) with the co-simulated logic, extracted quantizer, tt only; limit 10
    * - Input-referred noise, 10 kHz to 1.56 MHz
-     - 54.4
+     - 49.8
+     - 50.7
      - 56.1
-     - 63.5
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.92
-     - 60.68
-     - 60.99
+     - 59.12
+     - 59.12
+     - 59.57
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 10 mismatch samples at tt
-     - 58.35
+     - 57.81
      -
-     - 60.66
+     - 59.36
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 61.09
-     - 61.51
-     - 62.17
+     - 59.52
+     - 59.93
+     - 60.02
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 0.98
-     - 1.45
-     - 3.19
+     - 0.59
+     - 0.59
+     - 1.03
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 10.2
-     - 16.0
-     - 17.4
+     - 6.4
+     - 8.4
+     - 9.5
      - % of rms
      - agreement bench (below); project aim 10
    * - Paths' decision thresholds on out2, largest departure from their mean
-     - 0.33
-     - 0.80
-     - 0.80
+     - 0.00
+     - 0.00
+     - 1.03
      - mV
      - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
    * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
-     - 0.76
-     - 0.79
-     - 0.99
+     - 0.73
+     - 0.73
+     - 1.23
      -
      - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
    * - Droop step in the model, worst of five words over 40 step times
-     - 5.71
-     - 5.71
-     - 7.23
+     - 7.18
+     - 7.18
+     - 9.62
      - mV
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
      -
-     - 0.73
+     - 0.76
      -
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples, tt only; project limit 2
    * - VDDA power, rail at 1.80 V
      -
-     - 3.23
+     - 4.40
      -
      - mW
      - whole modulator, extracted quantizer, the agreement bench's run at 1.80 V, tt only; limit 7.5, project budget 5.0
    * - First integrator phase margin
-     - 65.7
-     - 72.0
-     - 92.3
+     - 63.9
+     - 67.9
+     - 80.6
      - degree
      - amplifier schematic with the extracted quantizer as load, holds on; limit 55
    * - Second integrator phase margin
@@ -472,12 +472,12 @@ the three corners. The source column says what was simulated.
    * - Amplifier fit, worst gain and phase error, 10 kHz to 1 GHz
      -
      -
-     - 0.86, 3.92
+     - 0.86, 4.31
      - dB, degree
      - fits of real poles and zeros to both loaded responses; project limits 1 and 5
    * - OTA1 offset, sigma of 30 samples
      -
-     - 1.29
+     - 1.11
      -
      - mV
      - OTA and bias schematic as a unity-gain follower, tt only; limit 3
@@ -488,87 +488,87 @@ the three corners. The source column says what was simulated.
      - mV
      - same; project limit 3
    * - Window charge D, VREFP
-     - 0.966
+     - 0.965
+     - 0.969
      - 0.970
-     - 0.972
      -
      - windows deck of the model bench, extracted quantizer
    * - Window charge D, VREFN
      - 0.974
-     - 0.978
+     - 0.977
      - 0.980
      -
      - windows deck of the model bench, extracted quantizer
    * - Least gap between windows, on the reference gates' conduction
-     - 192.7
-     - 219.9
-     - 265.8
+     - 190.2
+     - 215.7
+     - 267.3
      - ps
      - windows deck of the model bench, extracted quantizer; limit 0
    * - Largest gap between windows
-     - 428
-     - 501
-     - 603
+     - 426
+     - 496
+     - 598
      - ps
      - same
    * - Pin-coupled charge, each window's pin current outside it
-     - 0.032
-     - 0.040
-     - 0.049
+     - 0.035
+     - 0.042
+     - 0.051
      - unit charge
      - same, over the four paths
    * - Tail charge at S after each window
-     - 0.125
-     - 0.148
-     - 0.186
+     - 0.122
+     - 0.146
+     - 0.183
      - unit charge
      - same
    * - Overlap of the hold gate with a reference gate
      - 0
-     - 6
-     - 38
+     - 10
+     - 39
      - ps
      - same; largest current in it 0, 0.62 and 3.69 uA
    * - Neighbour-bit spread of the window charge
-     - 0.072
-     - 0.072
-     - 0.088
+     - 0.074
+     - 0.082
+     - 0.118
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.174
+     - 0.184
      -
      - %
      - windows deck of the model bench over its 10 mismatch samples, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.099, 0.057
+     - 0.101, 0.053
      -
      - %
      - same
    * - Comparator clock rise after clk200's rise, latest of four, and spread
      - 0.152, 0.94
-     - 0.185, 1.13
+     - 0.185, 1.12
      - 0.238, 1.23
      - ns, ps
      - windows deck of the model bench at half VDDA; project limits 0.4 ns and 25 ps
    * - Previous comparator clock's fall ahead of each rise, least of four, and spread
-     - 2491, 1.19
+     - 2491, 1.17
      - 2494, 1.17
-     - 2498, 1.31
+     - 2498, 1.33
      - ps
      - same; project limits at least 0 and 25 ps
    * - Comparator delay at 100 mV overdrive, fastest and slowest path and bit
      - 0.27, 0.27
-     - 0.34, 0.35
+     - 0.34, 0.36
      - 0.46, 0.50
      - ns
      - delay deck of the model bench, extracted quantizer, in2 driven through 5 Ohm as VCM is, from the comparator clock's rise
    * - Comparator delay at 1 mV, slowest path and bit
      - 0.37
      - 0.48
-     - 0.68
+     - 0.69
      - ns
      - same, by the regeneration fitted from 25 to 100 mV; project limit 0.8
    * - Tuner code found from the release of rst_n
@@ -602,7 +602,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb, ratio on a false path
 
-The model's SNDR is 60.68, 60.99 and 59.92 dB and its SQNR 61.51, 62.17 and 61.09 dB at
+The model's SNDR is 59.12, 59.57 and 59.52 dB and its SQNR 59.93, 60.02 and 59.52 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -615,32 +615,32 @@ to 1.56 MHz (noise bench, same run):
      - ff_1v89_100c
    * - Rin, Roff and Rf, far ends held at VCM
      - 39.4
-     - 39.6
-     - 41.4
+     - 39.7
+     - 41.5
    * - OTA1 input pair, thermal
-     - 28.6
-     - 26.4
-     - 34.6
-   * - OTA1 current sources
-     - 25.1
      - 23.5
-     - 29.7
+     - 21.7
+     - 28.2
+   * - OTA1 current sources
+     - 18.1
+     - 17.2
+     - 20.2
    * - OTA1 flicker
-     - 18.6
-     - 17.9
-     - 20.7
+     - 16.1
+     - 15.4
+     - 18.5
    * - Second integrator
-     - 9.9
+     - 9.8
      - 9.7
-     - 11.4
+     - 10.8
    * - OTA1 cascodes and bias, switches, R2, bias cell, bench paths and sources together
-     - 7.3
-     - 7.1
-     - 10.4
+     - 6.8
+     - 6.9
+     - 10.5
    * - Total
+     - 50.7
+     - 49.8
      - 56.1
-     - 54.4
-     - 63.5
 
 The windows are taken from the channel currents of each path's reference gates, which the
 bench finds by their terminals in the extracted netlist, and a window is open while its
@@ -648,8 +648,8 @@ gate conducts above 1 % of its on-current. A reference pin also carries the off 
 drain-source current while the far end swings back to VCM after the window, which is the
 pin-coupled charge above and no window.
 
-The four paths decide on one threshold on out2, within 0.80 mV of their mean at every corner.
-That threshold sits 18.4, 16.1 and 20.9 mV above VCM at tt, ss and ff with out2 read 0.3 ns
+The four paths decide on one threshold on out2, within 1.03 mV of their mean at every corner.
+That threshold sits 18.5, 15.7 and 20.3 mV above VCM at tt, ss and ff with out2 read 0.3 ns
 ahead of the clock (agreement bench), each comparator's own kick on out2 as its clock rises:
 with both inputs driven through 5 Ohm the drawn comparator decides within about 2 mV of
 VCM. It is the same on every path, so it folds no noise into the band, and the loop's
@@ -667,21 +667,21 @@ above VCM):
      - ss_1v71_0c
      - ff_1v89_100c
    * - 0
-     - 17.15 to 17.56
-     - 15.09 to 15.59
-     - 19.44 to 20.57
+     - 15.90 to 18.91
+     - 16.00 to 17.56
+     - 21.36 to 22.24
    * - 1
-     - 19.16 to 20.01
-     - 15.50 to 16.64
-     - 21.21 to 21.40
+     - 17.08 to 19.88
+     - 14.48 to 17.22
+     - 19.92 to 20.31
    * - 2
-     - 17.21 to 18.57
-     - 16.02 to 17.07
-     - 20.56 to 21.24
+     - 17.52 to 19.68
+     - 16.27 to 17.84
+     - 18.96 to 19.92
    * - 3
-     - 18.85 to 19.24
-     - 16.67 to 18.13
-     - 21.22 to 22.09
+     - 18.53 to 18.68
+     - 14.90 to 15.09
+     - 18.52 to 19.71
 
 The decimated word's rms at each rail of the agreement
 bench, on transistors over 200 samples and in the model over 4096 samples without the
@@ -696,21 +696,21 @@ noise estimate (the transient decks carry no noise sources), is given in mV belo
      - ss_1v71_0c
      - ff_1v89_100c
    * - 1.65 V
-     - 1.58 / 2.44
-     - 2.41 / 2.56
-     - 2.08 / 2.11
+     - 1.03 / 2.39
+     - 2.44 / 2.62
+     - 3.19 / 2.55
    * - 1.80 V
-     - 0.99 / 1.73
-     - 1.59 / 1.71
-     - 2.37 / 1.59
+     - 1.93 / 2.10
+     - 1.43 / 1.76
+     - 1.90 / 1.84
    * - 1.95 V
-     - 2.05 / 1.80
-     - 0.84 / 2.48
-     - 1.36 / 2.26
+     - 1.83 / 2.27
+     - 4.13 / 2.55
+     - 2.14 / 2.47
    * - pooled
-     - 1.60 / 2.02
-     - 1.73 / 2.28
-     - 1.98 / 2.01
+     - 1.65 / 2.26
+     - 2.89 / 2.34
+     - 2.48 / 2.31
 
 The replay drives the model's loop with the bits of the agreement bench's own whole-modulator
 runs at 1.65, 1.80 and 1.95 V and compares out2 with the transistors' at each path's

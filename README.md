@@ -24,69 +24,72 @@ comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is no
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 7ed60fa
-with an empty HOME, which ran `signoff run` on signoff/core_droop.toml and
-signoff/quantizer.toml on 8 cores. That run ended SIGNOFF FAIL on core_droop on one row
-alone, sndr_margin at ff, which the next commit, acf4788, puts in signoff/pending with the
-other unmet rows. The whole run of acf4788 held to two cores, with the same cells and benches,
-exited 0 with core_droop SIGNOFF OPEN on exactly the pending rows, quantizer SIGNOFF PASS
-and the same figures to the last digit. The quantizer is simulated from its extracted layout (Magic,
-capacitance only) in every bench that instantiates it, and the amplifiers, bias, phase
-generator and tuner from their schematics with junction areas and estimated wire loads.
-Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
-corner and sample, and the droop bench powers up through the tuner. Noise figures are
-.noise estimates, and the SNDR figures come from the model, which takes its parameters from
-block simulations at the same corner. Worst of the runs at each corner.
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit d1d24bf
+with an empty HOME, held to two cores (`taskset -c 0,1`), which ran `signoff run` on
+signoff/core_droop.toml, signoff/core_droop8.toml and signoff/quantizer.toml side by side.
+core_droop ended SIGNOFF OPEN on exactly the pending rows, and core_droop8 and quantizer
+SIGNOFF PASS. The quantizer is simulated from its extracted layout (Magic, capacitance only)
+in every bench that instantiates it, and the amplifiers, the first integrator's assistant,
+bias, phase generator and tuner from their schematics with junction areas and estimated wire
+loads. Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
+corner and sample, and the droop bench powers up through the tuner. Noise figures are .noise
+estimates, and the SNDR figures come from the model, which takes its parameters from block
+simulations at the same corner and carries OTA1 as its two branches with the assistant.
+Worst of the runs at each corner.
 
-Each simulation serves one bench. The DC error at 1.65, 1.80 and 1.95 V and the power are
-read from the agreement bench's own whole-modulator runs, the window gap and the path
-spread from the model bench's windows deck, and dc_track runs only where its own rows need
-it, at 1.50 and 2.10 V at every corner and at 1.70 V at tt, over 140 samples after its
+Each simulation serves one bench. The DC error at 1.65, 1.80 and 1.95 V, the power and S's
+mean are read from the agreement bench's own whole-modulator runs, the window gap and the
+path spread from the model bench's windows deck, and dc_track runs only where its own rows
+need it, at 1.50 and 2.10 V at every corner and at 1.70 V at tt, over 140 samples after its
 settling in place of 200. Every whole-modulator deck settles for 123.5 ns before its
 samples, and the windows deck takes each path over one window of each of its four counted
 frames.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.56 | | | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.56 | 2.28 | 3.58 | extracted quantizer | met |
-| dc_error, agreement.transistor_error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.71 | 1.83 | 4.17 | extracted quantizer, agreement bench's runs | met |
-| power, agreement.vdda_mw at 1.80 V | at most 7.5 mW | 3.23 | | | extracted quantizer, agreement bench's run | met |
-| droop_step, droop.track_error_mv | at most 10 mV | 3.65 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
-| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | met |
-| pm_int1, loop.pm1_deg | at least 55 deg | 72.0 | 65.7 | 92.3 | extracted quantizer as load, tuned code | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.55 |  |  | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.55 | 2.22 | 1.19 | extracted quantizer | met |
+| dc_error, agreement.transistor_error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.80 | 2.37 | 1.35 | extracted quantizer, agreement bench's runs | met |
+| power, agreement.vdda_mw at 1.80 V | at most 7.5 mW | 4.40 |  |  | extracted quantizer, agreement bench's run | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 3.19 |  |  | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
+| noise, noise.vn_uv (.noise estimate) | at most 100 uV | 50.7 | 49.8 | 56.1 | extracted quantizer | met |
+| pm_int1, loop.pm1_deg | at least 55 deg | 67.9 | 63.9 | 80.6 | extracted quantizer as load, tuned code | met |
 | pm_int2, loop.pm2_deg | at least 55 deg | 66.0 | 65.5 | 68.8 | extracted quantizer as load, tuned code | met |
-| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.29 | | | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 60.68 | 60.99 | 59.92 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 60.68 | 60.99 | 59.92 | model, extracted quantizer | printed |
-| agreement, agreement.delta_mv | at most 4 mV | 1.45 | 0.98 | 3.19 | model and extracted quantizer | met |
+| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.11 |  |  | schematic | met |
+| sndr, model.sndr_db | at least 58 dB | 59.12 | 59.57 | 59.52 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.12 | 59.57 | 59.52 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 0.59 | 0.91 | 1.03 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator at every ratio, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus, every ratio code | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
 | flow_setup, flow.setup_slack_ns | at least 0 ns | 0.098 | | | OpenROAD, slow and fast corners, 5 % derate, ratio on a false path | met |
 | flow_hold, flow.hold_slack_ns | at least 0 ns | 0.128 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer, model bench's windows deck | met |
-| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 219.9 | 265.8 | 192.7 | extracted quantizer, quantizer configuration | met |
-| path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.174 | | | extracted quantizer, model bench's windows deck | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 60.68 | | | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 60.68 | 60.99 | 59.92 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 58.35 | | | model, extracted quantizer, each sample at its own code | pending |
-| noise_budget, noise.vn_uv | at most 60 uV | 56.1 | 54.4 | 63.5 | extracted quantizer | pending |
-| power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 3.23 | | | extracted quantizer, agreement bench's run | met |
-| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.73 | | | extracted quantizer | met |
-| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 5.71 | 7.18 | 7.23 | model with the .noise estimate, extracted quantizer | met |
-| comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.68 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
+| windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, model bench's windows deck | met |
+| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, quantizer configuration | met |
+| path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.184 |  |  | extracted quantizer, model bench's windows deck | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 59.12 |  |  | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 59.12 | 59.57 | 59.52 | model, extracted quantizer | pending |
+| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 57.81 |  |  | model, extracted quantizer, each sample at its own code | pending |
+| noise_budget, noise.vn_uv | at most 60 uV | 50.7 | 49.8 | 56.1 | extracted quantizer | met |
+| power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 4.40 |  |  | extracted quantizer, agreement bench's run | met |
+| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.76 |  |  | extracted quantizer | met |
+| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 7.18 | 9.62 | 7.18 | model with the .noise estimate, extracted quantizer | met |
+| comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.69 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
 | clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.185 | 0.238 | 0.152 | schematic phase generator, extracted quantizer | met |
-| clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.13 | 1.23 | 0.94 | same | met |
+| clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.12 | 1.23 | 0.94 | same | met |
 | clock_handover, model.handover_min_ps | at least 0 ps | 2494 | 2498 | 2491 | same | met |
-| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.17 | 1.31 | 1.19 | same | met |
-| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.80 | 0.54 | 0.33 | extracted quantizer | met |
-| word_noise, agreement.word_ratio | at most 1.3 | 0.79 | 0.76 | 0.99 | model and extracted quantizer | met |
-| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 | | | schematic | met |
-| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.31, 1.72; 0.45, 2.14 | 0.39, 1.77; 0.86, 3.92 | 0.61, 2.41; 0.61, 2.88 | model from the loop deck | met |
-| replay, agreement.replay_error_pct | at most 10 % | 16.0 | 10.2 | 17.4 | model and extracted quantizer | pending |
+| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.17 | 1.33 | 1.19 | same | met |
+| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.00 | 0.59 | 1.03 | extracted quantizer | met |
+| word_noise, agreement.word_ratio | at most 1.3 | 0.73 | 1.23 | 1.07 | model and extracted quantizer | met |
+| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 |  |  | schematic | met |
+| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.75, 4.31; 0.45, 2.14 | 0.32, 1.85; 0.86, 3.92 | 0.47, 2.14; 0.61, 2.88 | model from the loop deck | met |
+| replay, agreement.replay_error_pct | at most 10 % | 8.4 | 9.5 | 6.4 | model and extracted quantizer | met |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
-| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 | | | tuner's schematic, then the loop's passives at the code | met |
+| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 |  |  | tuner's schematic, then the loop's passives at the code | met |
+| s_edge, step.s_largest_mv | at most 15 mV | 8.34 | 7.64 | 9.77 | step bench, extracted quantizer, phase generator, both integrators and the assistant | met |
+| step_peak, step.peak_error_pct | at most 10 % | 4.7 | 10.5 | 19.1 | model and step bench | pending |
+| step_area, step.area_error_pct | at most 10 % | 14.3 | 57.0 | 13.6 | model and step bench | pending |
+| s_shift, agreement.s_shift_mv | at most 0.1 mV | 0.0024 | 0.0025 | 0.0076 | extracted quantizer, agreement bench's runs | met |
 
 The eight-path variant, signoff/core_droop8.toml, ran in the whole run of `.ci/run` on a
 clean clone of 20f026d with an empty HOME on 8 cores, beside the two four-path
@@ -125,57 +128,45 @@ by startup8, OTA2's pair drawn ten times wide by pm8_int2, and the two retimed h
 into the decimator by logic8_bench.
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. Against the whole run of f6bf0ba, whose
-cells are the same, the figures moved with two changes of measurement (Run-time attempts,
-attempts 9 and 10):
-
-- The windows deck now ends at 131 ns and counts every path over the same four frames. Its
-  gaps, holds, D and tails are those of the earlier deck, but the paths' Rf no longer differ
-  by the frames that each path happened to average. The path spread over the ten samples
-  reads 0.026 to 0.174 % against 0.030 to 0.142 %, and the model, which takes each path's
-  Rf, reads SNDR 60.68, 60.99 and 59.92 dB against 60.85, 60.56 and 60.01 dB at tt, ss and
-  ff. So sndr_margin is now missed at ff by 0.08 dB and stands in signoff/pending, and
-  sndr_mismatch reads 58.35 to 60.66 dB against 58.79 to 60.57 dB.
-- The whole-modulator decks settle for 123.5 ns in place of 203.5 ns, so their samples fall
-  elsewhere in the loop's idle pattern. The function rows read 0.56, 2.28 and 3.58 mV against
-  0.63, 2.44 and 3.78 mV, droop_systematic 0.73 mV against 0.78 mV, dc_error 0.71, 1.83 and
-  4.17 mV against 0.74, 1.78 and 4.16 mV, and the replay 16.0, 10.2 and 17.4 % against 14.5,
-  13.2 and 15.2 %. These moves are of the size by which the estimates move between two
-  settled starts, with no bias.
+datasheet. Every row of the specification is met. Against the whole run of 7ed60fa, the
+first integrator gained its assistant and OTA1 about 1.8 times its gm (Design, below, and
+the design note). S now stays within 7.6 to 9.8 mV of VCM after a bit change on the step
+bench, against 44 to 63 mV before, and its mean moves by at most 0.008 mV between 1.65,
+1.80 and 1.95 V. The noise estimate fell from 56.1, 54.4 and 63.5 uV to 50.7, 49.8 and 56.1
+uV at tt, ss and ff, so noise_budget is met, and the replay reads 8.4, 9.5 and 6.4 % against
+16.0, 10.2 and 17.4 %, so it is met too. VDDA power rose from 3.23 to 4.40 mW at tt, within
+the budget of 5.0 mW. The model now carries OTA1 as its two branches and the assistant, and
+reads SNDR 59.12, 59.57 and 59.52 dB against 60.68, 60.99 and 59.92 dB, so sndr_margin is
+missed at every corner. Its assisted step still reads S's peak 4.7 to 19.1 % above the
+transistors', so the model is the pessimistic side (Step agreement attempts).
 
 The model bench also prints the SNDR at the OSR of each decimator ratio, the word's rms
 noise at each ratio and the time the word takes to come within 10 mV of the rail after the
-droop step (datasheet, Decimator ratios). At tt it reads 46.69, 60.68 and 69.83 dB at OSR
-32, 64 and 128. The transistors' word is within 10 mV of the new rail 239 ns after the
-step's edge starts (droop bench, shown in the plot below), and the model's worst of eight
-step phases is 287.5 ns at ratio 16.
+droop step (datasheet, Decimator ratios). At tt it reads 44.77, 59.12 and 69.50 dB at OSR
+32, 64 and 128, and the model's worst of eight step phases is 287.5 ns at ratio 16. The
+transistors' droop step is shown in the plot below.
 
 The SNDR rows are judged on the model. `make run-tones` holds 2048-sample tone records on
 transistors, at 0, 90 and 180 degrees of tone phase a corner, against the model's eight
 records of the same length without the noise estimate, because ngspice's devices are silent
 in a transient, and gives each record's SNDR as that SQNR with the corner's .noise estimate
-added. Its two steps were run by hand on c7fc7ab, whose cells are those of the whole run above,
-with that commit's settling of 203.5 ns in the tone deck and its windows deck for the model
-(Project runs, Tone records):
+added. Its two steps were run by hand on the cells of cbe1b56, which the whole run above
+keeps, with the model of d1d24bf (Project runs, Tone records with the assistant):
 
-| Corner | Transistors' SQNR at 0 / 90 / 180 degrees (dB) | With the noise estimate (dB) | Third harmonic (dBc) | Model without the noise estimate, least / median / largest (dB) | Model with it (dB) |
+| Corner | Transistors' SQNR at 0 / 90 / 180 degrees (dB) | With the noise estimate (dB) | Third harmonic (dBc) | Model without the noise estimate, least / median / largest (dB) | Noise over the model's, third harmonic, averaged in power |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 61.16 / 58.10 / 57.45 | 60.44 / 57.73 / 57.13 | -67.2 / -70.8 / -64.5 | 60.93 / 63.59 / 65.47 | 59.29 / 61.21 / 64.42 |
-| ss_1v71_0c | 61.76 / 63.16 / 62.09 | 60.98 / 62.13 / 61.26 | -75.8 / -70.8 / -70.0 | 60.49 / 62.65 / 66.49 | 58.00 / 60.68 / 63.83 |
-| ff_1v89_100c | 62.36 / 60.67 / 59.71 | 61.21 / 59.86 / 59.05 | -65.9 / -82.3 / -63.9 | 55.05 / 60.04 / 62.93 | 56.77 / 59.83 / 62.32 |
+| tt_1v80_27c | 58.51 / 57.25 / 59.79 | 58.17 / 57.00 / 59.35 | -90.5 / -73.5 / -82.7 | 57.11 / 59.58 / 62.05 | +0.76 dB, -77.7 dBc |
+| ss_1v71_0c | 57.12 / 57.78 / 61.12 | 56.88 / 57.50 / 60.55 | -79.1 / -84.0 / -88.0 | 56.00 / 58.10 / 59.46 | -0.51 dB, -82.2 dBc |
+| ff_1v89_100c | 59.17 / 57.88 / 57.96 | 58.70 / 57.52 / 57.60 | -81.8 / -79.9 / -83.2 | 56.08 / 62.34 / 64.37 | +2.33 dB, -81.4 dBc |
 
-Seven of the nine records lie within the noiseless model's spread. The records at tt at 90
-and 180 degrees fall below it, and with the noise estimate they read 57.73 and 57.13 dB,
-below the specification's 58 dB, where the model then read 60.85 dB. The third harmonic of
--63.9 to -75.8 dBc in eight of the nine records, against the noiseless model's -84.0 to -88.8 dBc,
-comes from OTA1: its input steps about 50 mV at every window edge to return the window's
-current through C1, so that the summing node's mean over a sample follows the signal
-(Design failures, Third harmonic at the summing node). The harmonic is not removed and the
-model does not carry it, so the model's SNDR at tt reads above what the transistors give.
-OTA1 at twice its transconductance brought the tt records within the model's spread, with
-the harmonic at -70.6 to -78.2 dBc and the model's SNDR at 60.28 to 60.74 dB over the
-corners, but took pm1 at ss to 53.05 degrees, so it is not in the cells. The harmonic stays
-pending as tone_records, with three attempts in Tone record attempts (design review R62).
+Eight of the nine records lie within the noiseless model's spread and the ninth above it.
+Before the assistant the third harmonic read -63.9 to -75.8 dBc in eight of nine records
+(c7fc7ab), and it now reads -79.1 to -90.5 dBc in eight. The targets are the transistors'
+third harmonic averaged in power at most -80 dBc and their in-band noise within 1.5 dB of the
+model's. tt misses the first, because its record at 90 degrees reads -73.5 dBc, and ff the
+second by 0.8 dB, so tone_records stays pending with five attempts in Tone record attempts.
+The model's own third harmonic reads -103.5 to -112.5 dBc, and its row waits as model_hd3
+until it follows the transistors' records (design review R70).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
@@ -183,7 +174,8 @@ LVS in the quantizer configuration (the same whole run). The planted faults
 are caught: OTA1's input pair at a tenth of its width by offset_sigma, the second comb
 subtracting in the wrong order by logic_bench, path 2's window-ring NAND without its long
 ring input by sndr_typical, two code bits swapped in the tuner's replica bank by
-tune_residual and the centre dummy of the resistor array strapped to S by LVS.
+tune_residual, the assistant's references swapped by s_edge and the centre dummy of the
+resistor array strapped to S by LVS.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the logic top's
 interface, the decimator's ratios, the RC tuner, the power-up order, the conversion law, the
@@ -234,75 +226,63 @@ tolerance).
 
 ## Run time
 
-Four whole runs of `.ci/run` were made on one machine, 8 cores of an AMD EPYC, each on a
-clean clone with an empty HOME and CI=true, counting the run and every process under it:
+Two whole runs of `.ci/run` were made side by side on one machine, 8 cores of an AMD EPYC,
+each on a clean clone with an empty HOME and CI=true, held to two cores of its own, counting
+the run and every process under it:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
-| 20f026d, nothing else running | 8 | 208.6 | 28.2 | exit 0; core_droop SIGNOFF OPEN on exactly the pending rows, core_droop8 and quantizer SIGNOFF PASS |
-| 20f026d (`taskset -c 0,1`), beside the next | 2 | 164.4 | 83.0 | exit 0, the same verdicts and figures |
-| 2fa775e (`taskset -c 2,3`), started with it | 2 | 119.6 | 60.3 | exit 0; core_droop SIGNOFF OPEN, quantizer SIGNOFF PASS |
-| b098ac7, after the two-core runs, nothing else running | 8 | 143.8 | 19.6 | exit 0, the same verdicts and figures as 20f026d |
+| d1d24bf (`taskset -c 0,1`) | 2 | 196.0 | 99.7 | exit 0; core_droop SIGNOFF OPEN on exactly the pending rows, core_droop8 and quantizer SIGNOFF PASS |
+| 0463760 (`taskset -c 2,3`), started with it | 2 | 134.7 | 68.1 | exit 2; its lock check fails, because the locked files of quantizer8 and phasegen8 came after it, and otherwise core_droop SIGNOFF OPEN, core_droop8 and quantizer SIGNOFF PASS |
 
-20f026d adds the eight-path variant, signoff/core_droop8.toml, to the tree of 2fa775e, the
-tree before it. The three runs gave core_droop's 122 figures to the last digit, the same
-as the runs of 7ed60fa and dce0f58 of the session before, and the two runs of 20f026d gave
-the same 35 figures of core_droop8, with 580 tests passed (528 in 2fa775e) and every planted
-fault caught (4 of 4 and 3 of 3 and 1 of 1). Held to two cores, the run with the variant
-ended within the plan's 100 minutes, 22.7 minutes after the run of 2fa775e beside it, and on
-eight cores within the specification's 30 minutes. The run of 2fa775e held to two cores took
-60.3 minutes against 61.6 for the same cells and benches (acf4788) in the session before, so
-the machine ran at about the same speed. On eight cores the decks crowd the cores, and the
-same benches take more CPU time than on two: the four-path agreement bench took 43.2
-against 34.9 CPU-minutes. The commits after 20f026d change documents, tests and the sharing
-of two helpers between the model benches, and the whole run of b098ac7, which holds them,
-took 143.8 CPU-minutes and 19.6 minutes on eight cores with 585 tests passed and the same
-figures. It ran after the two-core runs on a quieter machine, so its CPU-minutes compare with
-those of 20f026d only as a second reading of the same benches.
+d1d24bf adds the first integrator's assistant, OTA1 at 1.8 times its gm, the model's OTA1
+branches and the step bench to the tree of 0463760, the tree before it. It passed 632
+tests (585 in 0463760) and caught every planted fault. Held to two cores it took
+99.7 minutes, 31.6 more than 0463760 beside it, which
+is within the project's bound of 100 minutes on two cores by 0.3 minutes, so a machine
+slower than this one would miss it. The last tone record of Project runs ran on cores 0 to 5
+for the first eight minutes of both runs. Most of the difference is the
+model's OTA1 branches: the model bench's Python time at each corner and at each mismatch
+sample grows by about one and a half to two minutes, and the agreement bench runs the same
+model. No whole run on eight cores was made on this tree, so the specification's 30 minutes
+on eight cores is not measured here; a review run of 0463760 took 16.4 minutes on eight
+cores of the same kind of machine.
 
-Held to two cores, the whole run with the variant took 44.8 CPU-minutes more than the run of
-2fa775e beside it, against the 100 to 130 that the plan estimated. In the table below the
-variant's benches come to 72.9 CPU-minutes of that run: its model bench 36.2 over the three
-corners, and its start-up bench and planted fault 24.2. Those two are plain decks, so their
-minutes are their spans, waits for a core included; `signoff sim` of one start-up run alone takes
-about 1.2 CPU-minutes. Its whole-modulator decks run 140 samples after
-62.25 ns of settling, and its start-up deck runs one phase generator through the sixteen
-states in a control loop (Run-time attempts, attempt 13).
+The table below is drawn from the folders of both runs by `scripts/run_times.py`. A run's
+minutes are the span of its folder's file times. Its CPU-minutes are the sum of its decks'
+own CPU times where a bench runs its decks side by side, and its span elsewhere, which
+leaves out the Python model's own time.
 
-The table below is drawn by `python3 scripts/run_times.py build/signoff` from the folders of
-the three runs. A run's minutes are the span of its folder's file times. Its CPU-minutes are
-the sum of its decks' own CPU times where a bench runs its decks side by side, and its span
-elsewhere, which leaves out the Python model's own time of about a minute a model run.
-Both of the plan's bounds are met, so run_time has left signoff/pending.
-
-| Bench | Configuration | Planted fault | Runs | 20f026d, 8 cores: minutes, CPU-minutes | 20f026d, two cores: minutes, CPU-minutes | 2fa775e, two cores: minutes, CPU-minutes |
-|---|---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 36.4, 43.2 | 37.2, 34.9 | 32.3, 34.6 |
-| dc_track | core_droop | - | 7 | 45.2, 17.5 | 55.0, 14.9 | 21.3, 15.8 |
-| droop | core_droop | - | 1 | 15.3, 15.3 | 7.6, 7.6 | 11.9, 11.9 |
-| flow | core_droop | - | 1 | 5.2, 5.2 | 4.9, 4.9 | 5.2, 5.2 |
-| logic | core_droop | - | 1 | 0.8, 0.8 | 0.4, 0.4 | 0.4, 0.4 |
-| logic | core_droop | comb_order | 1 | 0.4, 0.4 | 0.6, 0.6 | 0.6, 0.6 |
-| loop | core_droop | - | 3 | 8.8, 1.3 | 1.1, 1.1 | 1.0, 1.0 |
-| model | core_droop | - | 13 | 78.5, 34.1 | 48.7, 24.9 | 36.9, 33.8 |
-| model | core_droop | window_ring_length | 1 | 1.3, 1.9 | 1.6, 1.8 | 2.1, 2.3 |
-| noise | core_droop | - | 3 | 7.5, 0.3 | 0.3, 0.3 | 0.3, 0.3 |
-| offset | core_droop | - | 30 | 0.2, 0.2 | 0.1, 0.1 | 0.1, 0.1 |
-| offset | core_droop | input_pair_width | 30 | 0.1, 0.1 | 0.2, 0.2 | 0.3, 0.3 |
-| tune | core_droop | - | 13 | 9.5, 5.8 | 4.7, 4.6 | 5.0, 5.0 |
-| tune | core_droop | replica_bits_swapped | 3 | 1.1, 1.1 | 2.6, 1.1 | 2.8, 1.2 |
-| flow | core_droop8 | - | 1 | 4.2, 4.2 | 6.0, 6.0 | - |
-| logic | core_droop8 | - | 1 | 0.6, 0.6 | 1.0, 1.0 | - |
-| logic | core_droop8 | retime_halves_swapped | 1 | 1.0, 1.0 | 1.3, 1.3 | - |
-| loop | core_droop8 | - | 3 | 11.6, 1.2 | 2.7, 1.4 | - |
-| loop | core_droop8 | amp8 | 3 | 3.5, 2.0 | 8.1, 2.2 | - |
-| model | core_droop8 | - | 3 | 42.3, 42.0 | 48.3, 36.2 | - |
-| noise | core_droop8 | - | 3 | 0.6, 0.3 | 9.9, 0.3 | - |
-| offset | core_droop8 | - | 30 | 0.2, 0.2 | 0.3, 0.3 | - |
-| startup | core_droop8 | - | 3 | 8.0, 8.0 | 8.8, 8.8 | - |
-| startup | core_droop8 | counter_feedback8 | 3 | 9.0, 9.0 | 15.4, 15.4 | - |
-| windows | quantizer | - | 3 | 15.8, 3.8 | 37.6, 3.9 | 9.7, 3.6 |
-| all |  |  | 164 (113 for 2fa775e) | 307.5, 199.7 | 304.3, 174.1 | 130.0, 116.0 |
+| Bench | Configuration | Planted fault | Runs | d1d24bf, two cores: minutes, CPU-minutes | 0463760, two cores: minutes, CPU-minutes |
+|---|---|---|---|---|---|
+| agreement | core_droop | - | 3 | 40.1, 32.8 | 32.7, 26.0 |
+| dc_track | core_droop | - | 7 | 35.8, 13.1 | 31.0, 11.4 |
+| droop | core_droop | - | 1 | 11.8, 11.8 | 7.0, 7.0 |
+| flow | core_droop | - | 1 | 4.9, 4.9 | 4.9, 4.9 |
+| logic | core_droop | - | 1 | 0.5, 0.5 | 0.5, 0.5 |
+| logic | core_droop | comb_order | 1 | 0.6, 0.6 | 0.8, 0.8 |
+| loop | core_droop | - | 3 | 1.1, 1.1 | 1.0, 1.0 |
+| model | core_droop | - | 13 | 73.5, 43.0 | 46.6, 24.5 |
+| model | core_droop | window_ring_length | 1 | 4.7, 3.2 | 1.9, 2.1 |
+| noise | core_droop | - | 3 | 0.3, 0.3 | 0.3, 0.3 |
+| offset | core_droop | - | 30 | 0.2, 0.2 | 0.2, 0.2 |
+| offset | core_droop | input_pair_width | 30 | 0.3, 0.3 | 0.4, 0.4 |
+| step | core_droop | - | 3 | 7.0, 7.1 | - |
+| step | core_droop | assist_references_swapped | 3 | 10.5, 7.6 | - |
+| tune | core_droop | - | 13 | 5.1, 5.1 | 5.3, 5.2 |
+| tune | core_droop | replica_bits_swapped | 3 | 2.9, 1.1 | 2.8, 1.2 |
+| flow | core_droop8 | - | 1 | 6.7, 6.7 | 5.7, 5.7 |
+| logic | core_droop8 | - | 1 | 1.3, 1.3 | 1.1, 1.1 |
+| logic | core_droop8 | retime_halves_swapped | 1 | 1.0, 1.0 | 1.0, 1.0 |
+| loop | core_droop8 | - | 3 | 2.3, 1.1 | 5.2, 1.1 |
+| loop | core_droop8 | amp8 | 3 | 4.9, 1.3 | 4.3, 1.2 |
+| model | core_droop8 | - | 3 | 43.0, 24.8 | 40.4, 25.1 |
+| noise | core_droop8 | - | 3 | 6.8, 0.3 | 4.3, 0.3 |
+| offset | core_droop8 | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
+| startup | core_droop8 | - | 3 | 8.5, 8.5 | 6.4, 6.4 |
+| startup | core_droop8 | counter_feedback8 | 3 | 11.5, 11.5 | 11.7, 11.7 |
+| windows | quantizer | - | 3 | 34.3, 3.2 | 19.5, 2.4 |
+| all | | | 170 (164 for 0463760) | 319.7, 192.7 | 235.1, 141.6 |
 
 On the same machine, `make run-tones` took 25 to 28 CPU-minutes a transistor record on the
 cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
