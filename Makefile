@@ -8,17 +8,24 @@ PYTHON_PACKAGES := pytest matplotlib gdstk
 
 export PYTHONPATH := $(CURDIR)/$(PYDEPS)
 
-.PHONY: all rtl cosim deps check test signoff demo tables delay gmid match switch clean
+.PHONY: all rtl cosim kernel deps check test signoff demo tables delay gmid match switch clean
 .PHONY: project-runs run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch
 .PHONY: run-droop-worst run-tones
 
-all: rtl cosim layout
+all: rtl cosim layout kernel
 
 rtl: $(BUILD)/decimator_cosim.vvp
 
 $(BUILD)/decimator_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s decimator_cosim -o $@ $(RTL)
+
+# the loop model's sub-step kernel, without contraction so that it keeps the python curves' doubles
+kernel: $(BUILD)/model/substep.so
+
+$(BUILD)/model/substep.so: model/substep.c
+	mkdir -p $(BUILD)/model
+	cc -O2 -std=c99 -Wall -fPIC -shared -ffp-contract=off -o $@ $< -lm
 
 # d_cosim libraries, built by ngspice's vlnggen script
 cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_cosim.so
@@ -59,7 +66,7 @@ $(PYDEPS)/.installed:
 	python3 -m pip install --quiet --no-cache-dir --target $(PYDEPS) $(PYTHON_PACKAGES)
 	touch $@
 
-test: deps
+test: deps kernel
 	python3 -m pytest -q tests
 
 # signoff run ends OPEN (exit 0) while every failing item is pending, FAIL (exit 1) otherwise

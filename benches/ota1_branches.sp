@@ -25,9 +25,10 @@ xquant vrail vrefn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vcm s out2
 
 xcode code0 code1 code2 code3 code4 0 static_code code={code}
 
-* the differential input sits between vcm and the pair's inp gate, positive raising out1
+* the differential input sits between vcm and the pair's inp gate, positive raising out1; it ramps
+* from -0.2 to 0.2 V over 400 us, slow against the dc paths across c1 and c2
 xbias iin ib1 ib2 vdda 0 bias
-vdiff inp vcm dc 0
+vdiff inp vcm dc 0 pwl(0 -0.2 400u 0.2)
 xota1 inp s amp1 ib1 vdda 0 ota
 vout1 out1 amp1 dc 0
 xnet1 out1 mid1 s code0 code1 code2 code3 code4 vdda 0 integrator1_network
@@ -55,7 +56,11 @@ print out1_op s_offset_mv direct_op_ua mirror_op_ua
 alter vhold dc = out1_op
 alter rhold = 1
 save v(inp) v(s) v(vcm) v(out1) i(vout1) @m.xota1.xmpcb.msky130_fd_pr__pfet_01v8[id] @m.xota1.xmncb.msky130_fd_pr__nfet_01v8[id]
-dc vdiff -0.2 0.2 2m
+* a slow ramp in place of a dc sweep, because with ngbehavior=hsa, as sign-off runs ngspice, every
+* dc sweep point falls back to gmin stepping and the sweep costs about 60 s in place of 3; linearize
+* gives 2 mV steps
+tran 2u 400u 0 2u
+linearize
 let input = v(inp) - v(s)
 let out = -i(vout1)
 let direct = abs(@m.xota1.xmpcb.msky130_fd_pr__pfet_01v8[id])
@@ -63,6 +68,7 @@ let mirror = abs(@m.xota1.xmncb.msky130_fd_pr__nfet_01v8[id])
 wrdata branches.txt input out direct mirror
 
 * the mirror's pole from the short-circuit transconductance, out1 still held
+alter vdiff dc = 0
 alter vdiff ac = 1
 ac dec 40 100k 2g
 let gm_ac = -i(vout1)

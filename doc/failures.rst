@@ -431,6 +431,15 @@ Drain-source coupling of the reference gates (open)
 Benches
 -------
 
+Branch sweep under the sign-off's ngspice behaviour
+   The branch deck swept OTA1's input by a DC sweep, which took 4 s when run by hand and 60
+   to 70 s in every signoff run (model bench of d1d24bf at each corner and sample). Sign-off
+   starts ngspice with ngbehavior=hsa, under which each point of this sweep fell back to
+   dynamic gmin stepping (178 of 201 points). The deck now ramps the input over 400 us in a
+   transient, slow against the DC paths across C1 and C2, and linearizes it onto the 2 mV
+   grid, in about 3 s. The branch curves moved by at most 0.27 uA of 161 uA (0.17 %) and the
+   slopes at zero by 0.02 %, within the simulator's relative tolerance.
+
 Path balance from bit means
    A path's bit mean over one run carries the loop's noise at fs/4 and fs/2, and the ideal
    loop at 1.80 V settles into a period-four pattern whose paths read 1, 1, 0 and 0, so the

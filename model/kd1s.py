@@ -10,8 +10,11 @@ fitted response is an input held over sub-steps of SUBSTEP after each window edg
 while OTA1's input is off its linear range, and the steps stay exact elsewhere.
 """
 
+import ctypes
+import functools
 import heapq
 import math
+import os
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -33,6 +36,24 @@ class ModelError(Exception):
 # inside its linear range, because its branch curves then bend within a fraction of a nanosecond
 SUBSTEP = 50e-12
 SETTLE_AFTER_EDGE = 1e-9
+
+# the sub-step kernel, model/substep.c, built by make into build/model
+KERNEL_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "model", "substep.so")
+LAST_INPUT, SINCE_CHANGE, REMAINING, VOLTAGE, PREVIOUS_DIRECT, PREVIOUS_MIRROR, HAS_PREVIOUS = range(7)
+DEVIATION_DIRECT, DEVIATION_MIRROR, SCALARS = 7, 8, 9
+PARTIAL_STEP, LINEAR, DONE = 0, 1, 2
+
+
+@functools.lru_cache(maxsize=None)
+def load_kernel(path=KERNEL_PATH):
+    try:
+        library = ctypes.CDLL(path)
+    except OSError as error:
+        raise ModelError(f"the sub-step kernel {path} is not built (make all): {error}") from None
+    library.substeps.restype = ctypes.c_int
+    library.substeps.argtypes = [ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p, ctypes.c_double, ctypes.c_void_p,
+                                 ctypes.c_int] + [ctypes.c_double] * 7 + [ctypes.c_void_p]
+    return library
 LINEAR_SHARE = 0.01
 
 
@@ -94,6 +115,22 @@ class Branches:
     @property
     def gm(self):
         return self.direct_gm + self.mirror_gm
+
+    @property
+    def points(self):
+        return self._last + 1
+
+    @property
+    def start(self):
+        return self._start
+
+    @property
+    def step(self):
+        return self._step
+
+    @property
+    def curves(self):
+        return self._curves
 
     def current(self, which, voltage):
         """One branch's change of current at an input, flat beyond the grid, where both branches clip."""
@@ -506,6 +543,11 @@ class Stepper:
         self.last_input = np.inf
         self.last_deviation = None
         self.product = None
+        self.scalars = np.zeros(SCALARS)
+        if loop.branches is not None:
+            self.kernel = load_kernel()
+            curves = [part for values_slopes in loop.branches.curves for part in values_slopes]
+            self.curves = np.ascontiguousarray(np.concatenate(curves), dtype=float)
 
     def matrices(self, span):
         key = round(span * 1e15)
@@ -550,18 +592,41 @@ class Stepper:
         transition, gain = self.matrices(SUBSTEP)
         if self.product is None:
             rows = np.column_stack([transition, gain[:, direct], gain[:, mirror], np.zeros(size)])
-            self.product = np.vstack([rows, pair[:size] @ rows])
-        product = self.product
+            self.product = np.ascontiguousarray(np.vstack([rows, pair[:size] @ rows]))
+            self.vector = np.empty(size + 3)
+            self.addresses = (self.product.ctypes.data, self.vector.ctypes.data, self.curves.ctypes.data,
+                              self.scalars.ctypes.data)
+        product, vector = self.product, self.vector
+        product_at, vector_at, curves_at, scalars_at = self.addresses
         product[:size, -1] = gain @ inputs
         product[size, -1] = pair[:size] @ product[:size, -1]
-        vector = np.empty(size + 3)
         vector[:size] = state
         vector[size + 2] = 1.0
         linear_input = branches.linear_input
         voltage = float(pair[:size] @ state) + pair_rest
         remaining = span
         previous = self.last_deviation
+        scalars = self.scalars
         while remaining > 0:
+            # the full sub-steps in C, and the last, shorter one here
+            scalars[:HAS_PREVIOUS + 1] = (self.last_input, since_change, remaining, voltage,
+                                          *(previous or (0.0, 0.0)), previous is not None)
+            code = self.kernel.substeps(product_at, size, vector_at, pair_rest, curves_at, branches.points,
+                                        branches.start, branches.step, branches.direct_gm, branches.mirror_gm,
+                                        linear_input, SUBSTEP, SETTLE_AFTER_EDGE, scalars_at)
+            if scalars[REMAINING] != remaining:
+                held = (float(vector[size]), float(vector[size + 1]))
+                remaining, since_change, voltage = (float(scalars[REMAINING]), float(scalars[SINCE_CHANGE]),
+                                                    float(scalars[VOLTAGE]))
+                self.last_input = float(scalars[LAST_INPUT])
+                previous = self.last_deviation = (float(scalars[PREVIOUS_DIRECT]), float(scalars[PREVIOUS_MIRROR]))
+            if code == DONE:
+                break
+            if code == LINEAR:
+                inputs[direct], inputs[mirror] = scalars[DEVIATION_DIRECT], scalars[DEVIATION_MIRROR]
+                self.last_deviation = None
+                return self.step(vector[:size].copy(), inputs, remaining)
+
             deviation = branches.deviation(voltage)
             # the input must be falling as well, since it can still be on its way out after an edge
             if since_change >= SETTLE_AFTER_EDGE and abs(voltage) <= min(linear_input, self.last_input):
@@ -573,21 +638,13 @@ class Stepper:
                 held = deviation
             else:
                 held = (1.5 * deviation[0] - 0.5 * previous[0], 1.5 * deviation[1] - 0.5 * previous[1])
-            span = min(SUBSTEP, remaining)
-            if remaining - span < 0.1 * SUBSTEP:
-                span = remaining
-            if span == SUBSTEP:
-                vector[size], vector[size + 1] = held
-                result = product @ vector
-                vector[:size] = result[:size]
-                voltage = float(result[size]) + pair_rest
-            else:
-                inputs[direct], inputs[mirror] = held
-                vector[:size] = self.step(vector[:size], inputs, span)
-                inputs[direct] = inputs[mirror] = 0.0
-                voltage = float(pair[:size] @ vector[:size]) + pair_rest
-            remaining -= span
-            since_change += span
+            # the kernel returns only where this sub-step is the span's last and shorter one
+            inputs[direct], inputs[mirror] = held
+            vector[:size] = self.step(vector[:size], inputs, remaining)
+            inputs[direct] = inputs[mirror] = 0.0
+            voltage = float(pair[:size] @ vector[:size]) + pair_rest
+            since_change += remaining
+            remaining = 0.0
             previous = self.last_deviation = deviation
         inputs[direct], inputs[mirror] = held
         return vector[:size].copy()
