@@ -208,6 +208,35 @@ def keep(process, runs=RUNS):
         shutil.rmtree(partial, ignore_errors=True)
 
 
+HELD = set()
+
+
+def claim(key, runs=RUNS):
+    """Hold a run's key while this process runs it, or None where another bench runs it.
+
+    A process that holds no key of its own waits for another's run of the same deck and then
+    reads it back; one that holds keys runs the deck itself, so that no two benches wait on
+    each other.
+    """
+    os.makedirs(runs, exist_ok=True)
+    handle = open(os.path.join(runs, f"{key}.lock"), "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        if HELD:
+            handle.close()
+            return None
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    HELD.add(handle)
+    return handle
+
+
+def release(handle):
+    if handle is not None:
+        HELD.discard(handle)
+        handle.close()
+
+
 class ReadBack:
     """A deck whose run was read back, standing where a running process would."""
 
@@ -226,22 +255,35 @@ def start(folder, name):
     would otherwise hold slots with runs that have ended while it waits for another.
     """
     key = run_key(folder, name)
+    held = claim(key)
     if read_back(folder, name, key):
+        release(held)
         return ReadBack(folder, name, key)
-    slot = take_slot()
-    handle = open(os.path.join(folder, f"{name}.log"), "w")
     try:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, pass_fds=(slot.fileno(),))
-    finally:
-        handle.close()
-        slot.close()
-    process.folder, process.name, process.key = folder, name, key
+        slot = take_slot()
+        handle = open(os.path.join(folder, f"{name}.log"), "w")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, pass_fds=(slot.fileno(),))
+        finally:
+            handle.close()
+            slot.close()
+    except BaseException:
+        release(held)
+        raise
+    process.folder, process.name, process.key, process.claim = folder, name, key, held
     return process
 
 
 def finish(process):
     """Wait for a started deck and fail on its exit code or any error line; returns its log."""
+    try:
+        return finish_run(process)
+    finally:
+        release(getattr(process, "claim", None))
+
+
+def finish_run(process):
     log = os.path.join(process.folder, f"{process.name}.log")
     if process.pid is None:
         cpu = 0.0

@@ -1,5 +1,6 @@
-"""Windows bench: the windows deck with every reference and hold gate's channel current saved."""
+"""Windows bench: the windows deck of 4 or 8 paths (--paths) with every reference and hold gate's channel current saved."""
 
+import argparse
 import os
 import sys
 
@@ -8,21 +9,39 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import bank_code  # noqa: E402
 import decks  # noqa: E402
+import model8_bench  # noqa: E402
 import model_bench  # noqa: E402
+import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
+# deck, top cell, timing and clock lines of each path count; the deck is the model bench's own,
+# so that a tree whose model bench has run it at this corner reads it back
+VARIANTS = {
+    4: ("windows", "quantizer", windows_post.FOUR, model_bench.CLOCK_SAVE, model_bench.CLOCK_WRITE),
+    8: ("windows8", "quantizer8", windows_post.EIGHT, model8_bench.CLOCK_SAVE, model8_bench.CLOCK_WRITE),
+}
 
-def run(folder, header, netlist):
+
+def run(folder, header, netlist, paths=4):
     """Write the deck for the gates found in netlist, simulate it and measure its windows."""
-    model_bench.write_windows_deck(folder, header, netlist, parameters=bank_code.code_parameters(bank_code.bench_code()))
-    decks.simulate(folder, "windows")
-    return windows_post.analyse(windows_post.read_columns(os.path.join(folder, windows_post.DATA_FILE)))
+    if paths not in VARIANTS:
+        raise BenchError(f"no windows deck for {paths} paths")
+    deck, top, timing, clock_save, clock_write = VARIANTS[paths]
+    gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist, top, paths))
+    decks.write_deck(f"{deck}.sp", folder, deck, header, netlist, gate_saves + [clock_save],
+                     gate_writes + [clock_write], bank_code.code_parameters(bank_code.bench_code()))
+    decks.simulate(folder, deck)
+    columns = windows_post.read_columns(os.path.join(folder, windows_post.DATA_FILE), paths=paths)
+    return windows_post.analyse(columns, timing=timing)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--paths", type=int, default=4, choices=sorted(VARIANTS))
+    options = parser.parse_args(argv)
     try:
-        figures = run(*decks.signoff_files())
+        figures = run(*decks.signoff_files(), paths=options.paths)
     except (BenchError, OSError) as error:
         print(f"windows_bench: {error}", file=sys.stderr)
         return 1

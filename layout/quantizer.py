@@ -1,8 +1,13 @@
-"""Draws the quantizer into build/layout/quantizer.gds from the kit's device generators."""
+"""Draws the quantizer of 4 or 8 paths from the kit's device generators: python3 layout/quantizer.py [PATHS ...].
+
+The four-path one goes to build/layout/quantizer.gds, the eight-path one to build/layout/quantizer8.gds.
+"""
 
 import math
 import os
 import subprocess
+import sys
+from fractions import Fraction
 from pathlib import Path
 
 import gdstk
@@ -75,9 +80,6 @@ COMPARATOR_TRACKS = (
 COMPARATOR_TWINS = [("x1", "x2"), ("o1", "o2"), ("s1", "s2"), ("r1", "r2"), ("sq", "sqb"), ("q", "qb"),
                     ("inp", "inn")]
 
-# inner nets that the benches probe, labelled in the top cell
-PROBED = [f"far{k}" for k in range(4)] + [f"rf{k}_6" for k in range(4)]
-
 # resistor array, one row of units, slots counted from the centre unit; every resistor has its
 # centroid on the centre slot and a mean square offset of 130 slots squared, so that linear and
 # quadratic gradients cancel in every ratio, and rf0, rf3 and rf1, rf2 are mirror images
@@ -95,6 +97,35 @@ RF = {
     1: (-16, -11, -7, -3, 9, 13, 15),
     2: (16, 11, 7, 3, -9, -13, -15),
     3: (18, 10, 6, -1, -4, -12, -17),
+}
+
+# eight-path array, 73 slots with a dummy on every twelfth; every resistor has its centroid on
+# the centre slot and a mean square offset of 430 slots squared.  Equal moments for all ten
+# resistors need a sum of squares over the units that 66 divides and that is even, because seven
+# units with a zero sum hold an even count of odd slots, hence the dummies at +-12 and +-24.
+# With these dummies no table makes rf k and rf 7-k mirror images.  Each rf starts at its outer
+# unit on its path's side and runs in slot order, so that its inner tracks add up to its span of
+# 56 to 68 slots, and the rf go to the paths that keep the far tracks shortest.  Chains started at
+# the unit nearest their column carried up to 86 slots of track on their inner nodes, which slowed
+# their settling unequally, and the extracted path spread read 0.15 % in place of 0.08 % at tt
+SLOTS8 = 36
+DUMMIES8 = {slot: ("vssa", "vssa") for slot in (-36, -24, -12, 0, 12, 24, 36)}
+RIN8 = (-29, -20, -7, 7, 20, 29)
+ROFF8 = (-34, 4, 8, 22)
+RF8 = {
+    0: (-33, -21, -2, 1, 5, 15, 35),
+    1: (-32, -14, -13, -3, 6, 26, 30),
+    2: (-27, -25, -11, 2, 9, 19, 33),
+    3: (-26, -22, -10, -8, 10, 25, 31),
+    4: (21, 18, 17, 11, -9, -23, -35),
+    5: (27, 23, 13, 3, -17, -18, -31),
+    6: (32, 28, -4, -5, -6, -15, -30),
+    7: (34, 16, 14, -1, -16, -19, -28),
+}
+
+ARRAYS = {
+    4: {"slots": SLOTS, "dummies": DUMMIES, "rin": RIN, "roff": ROFF, "rf": RF},
+    8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8},
 }
 
 
@@ -442,6 +473,7 @@ class Block:
 def draw_array(top, resistors, x_centre, y_bottom, landings):
     """Places the units in one row with their straps, and returns the y of every strap track."""
     unit = resistors["unit"]
+    count = resistors["slots"]
     slots = {}
     for group, positions in resistors["placement"].items():
         chain = resistors["chains"][group]
@@ -451,8 +483,8 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
         for index, (slot, nodes) in enumerate(zip(positions, chain)):
             first_top = start_top == (index % 2 == 0)
             slots[slot] = (nodes[0], nodes[1]) if first_top else (nodes[1], nodes[0])
-    slots.update(DUMMIES)
-    if sorted(slots) != list(range(-SLOTS, SLOTS + 1)):
+    slots.update(resistors["dummies"])
+    if sorted(slots) != list(range(-count, count + 1)):
         raise SystemExit("resistor slots are not filled exactly once")
 
     # head metal and implant outline of the generated unit
@@ -490,7 +522,7 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
         y += width + TRACK_SPACE
     y_top = y
 
-    for slot in range(-SLOTS, SLOTS + 1):
+    for slot in range(-count, count + 1):
         x = x_centre + slot * UNIT_PITCH
         top.add(gdstk.Reference(unit, (snap(x), snap(y_centre))))
         upper, lower = slots[slot]
@@ -499,8 +531,8 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
         rect(top, MET1, x - 0.25, y_centre - head + 0.3, x + 0.25, yl - 0.16)
         via1(top, x, yu)
         via1(top, x, yl)
-    x0 = x_centre - SLOTS * UNIT_PITCH + outline[0]
-    x1 = x_centre + SLOTS * UNIT_PITCH + outline[2]
+    x0 = x_centre - count * UNIT_PITCH + outline[0]
+    x1 = x_centre + count * UNIT_PITCH + outline[2]
     rect(top, RPM, x0, y_centre - height / 2, x1, y_centre + height / 2)
     rect(top, PSDM, x0 + 0.09, y_centre - height / 2 + 0.09, x1 - 0.09, y_centre + height / 2 - 0.09)
 
@@ -535,9 +567,32 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
     return ys, spans, (left, y_bottom - TRACK_SPACE, x1 + 3.0, y_top)
 
 
-def read_resistors(path):
+def array_groups(array):
+    return {"rin": array["rin"], "roff": array["roff"], **{f"rf{k}": units for k, units in array["rf"].items()}}
+
+
+def array_moments(array):
+    """Centroid and mean square offset in slots of every resistor of an array table, as fractions."""
+    groups = array_groups(array)
+    used = sorted([slot for units in groups.values() for slot in units] + list(array["dummies"]))
+    if used != list(range(-array["slots"], array["slots"] + 1)):
+        raise SystemExit("resistor slots are not filled exactly once")
+    return {group: (Fraction(sum(units), len(units)), Fraction(sum(slot * slot for slot in units), len(units)))
+            for group, units in groups.items()}
+
+
+def check_moments(array):
+    moments = array_moments(array)
+    if len(set(moments.values())) != 1:
+        listing = ", ".join(f"{group} {float(centroid):g} {float(square):g}"
+                            for group, (centroid, square) in moments.items())
+        raise SystemExit(f"the resistors differ in centroid or mean square offset: {listing}")
+    return next(iter(moments.values()))
+
+
+def read_resistors(path, cell):
     chains = {}
-    _, instances = read_subckt(path, "quantizer")
+    _, instances = read_subckt(path, cell)
     for name, model, nodes, width, length in instances:
         if "res_high_po" not in model:
             continue
@@ -548,10 +603,18 @@ def read_resistors(path):
     return {group: [units[i] for i in sorted(units)] for group, units in chains.items()}
 
 
+def cell_name(paths):
+    return "quantizer" if paths == 4 else f"quantizer{paths}"
+
+
 def main():
-    comparator_ports, comparator_devices = read_subckt("cells/comparator.spice", "comparator")
-    fbpath_ports, fbpath_devices = read_subckt("cells/fbpath.spice", "fbpath")
-    quantizer_ports, quantizer_instances = read_subckt("cells/quantizer.spice", "quantizer")
+    counts = [int(word) for word in sys.argv[1:]] or [4]
+    unknown = [paths for paths in counts if paths not in ARRAYS]
+    if unknown:
+        raise SystemExit(f"no resistor array for {unknown} paths, only for {sorted(ARRAYS)}")
+    comparator = read_subckt("cells/comparator.spice", "comparator")
+    fbpath = read_subckt("cells/fbpath.spice", "fbpath")
+    comparator_devices, fbpath_devices = comparator[1], fbpath[1]
 
     variants = {}
     for *_, model, nodes, width, length in comparator_devices + fbpath_devices:
@@ -561,6 +624,20 @@ def main():
     unit_name = variant_name(UNIT_GENERATOR, UNIT_W, UNIT_L)
     variants[unit_name] = (UNIT_GENERATOR, UNIT_W, UNIT_L)
     cells = generate_devices(variants)
+    for paths in counts:
+        draw(paths, cells, comparator, fbpath)
+
+
+def draw(paths, cells, comparator, fbpath):
+    top_name = cell_name(paths)
+    comparator_ports, comparator_devices = comparator
+    fbpath_ports, fbpath_devices = fbpath
+    schematic = f"cells/{top_name}.spice"
+    quantizer_ports, quantizer_instances = read_subckt(schematic, top_name)
+    unit_name = variant_name(UNIT_GENERATOR, UNIT_W, UNIT_L)
+    array = ARRAYS[paths]
+    check_moments(array)
+    probed = [f"far{k}" for k in range(paths)] + [f"rf{k}_6" for k in range(paths)]
 
     # the fbpath's output devices meet at the well gap, to keep the far end short, with the
     # reference gates nearest the gap, and the reference tracks lie between quiet ones
@@ -578,22 +655,22 @@ def main():
                               inner=("out", "vdda", "vrefp", "vssa", "vrefn", "vcm"))}
 
     # nets of each path, from the schematic's instances
-    paths = {}
+    nets = {}
     for name, model, nodes, *_ in quantizer_instances:
         if model in blocks:
             index = int(name[-1])
-            paths.setdefault(index, {})[model] = dict(zip(blocks[model].ports, nodes))
-    if sorted(paths) != [0, 1, 2, 3] or any(len(p) != 2 for p in paths.values()):
-        raise SystemExit("the quantizer must hold four comparators and four fbpaths")
+            nets.setdefault(index, {})[model] = dict(zip(blocks[model].ports, nodes))
+    if sorted(nets) != list(range(paths)) or any(len(p) != 2 for p in nets.values()):
+        raise SystemExit(f"{top_name} must hold {paths} comparators and {paths} fbpaths")
 
-    # straps of one path, the same offsets in every path, mirrored in paths 1 and 3
+    # straps of one path, the same offsets in every path, mirrored in the odd paths
     shared = ("in2", "vcm", "vdda", "vssa")
     def strap_key(net):
         return "".join(c for c in net if not c.isdigit())
     keys = []
-    for index in range(4):
+    for index in range(paths):
         for block in ("comparator", "fbpath"):
-            for net in paths[index][block].values():
+            for net in nets[index][block].values():
                 key = net if net in shared else strap_key(net)
                 if key not in keys:
                     keys.append(key)
@@ -614,15 +691,15 @@ def main():
         centre = snap((block.left + block.right) / 2)
         block.centre = centre
         landings = {}
-        for port, net in paths[0][name].items():
+        for port, net in nets[0][name].items():
             if port in block.unused:
                 continue
             key = net if net in shared else strap_key(net)
             landings[port] = centre + offsets[key][0]
         block.finish(landings, [centre + offset for offset, _ in offsets.values()])
 
-    library = gdstk.Library("quantizer")
-    top = library.new_cell("quantizer")
+    library = gdstk.Library(top_name)
+    top = library.new_cell(top_name)
 
     # rows from the bottom edge: port ends, buses, comparators, fbpaths, array
     buses = {}
@@ -638,16 +715,16 @@ def main():
         rows[name] = y - block.bottom
         y += block.top - block.bottom + 2.0
 
-    centres = {index: (index - 1.5) * column for index in range(4)}
+    centres = {index: (index - (paths - 1) / 2) * column for index in range(paths)}
     straps = {}
-    for index in range(4):
+    for index in range(paths):
         mirror = index % 2 == 1
         for name in ("comparator", "fbpath"):
             block = blocks[name]
             x = centres[index] + (block.centre if mirror else -block.centre)
             top.add(gdstk.Reference(block.cell, (snap(x), snap(rows[name])),
                                     rotation=math.pi if mirror else 0, x_reflection=mirror))
-            for port, net in paths[index][name].items():
+            for port, net in nets[index][name].items():
                 if port in block.unused:
                     continue
                 key = net if net in shared else strap_key(net)
@@ -659,8 +736,8 @@ def main():
 
     far_landings = {net: xs for (_, net), (xs, *_) in straps.items() if net.startswith("far")}
     ys_array, spans, array_box = draw_array(
-        top, {"unit": cells[unit_name], "chains": read_resistors("cells/quantizer.spice"),
-              "placement": {"rin": RIN, "roff": ROFF, **{f"rf{k}": RF[k] for k in RF}}},
+        top, {"unit": cells[unit_name], "chains": read_resistors(schematic, top_name),
+              "slots": array["slots"], "dummies": array["dummies"], "placement": array_groups(array)},
         0.0, y, far_landings)
 
     port_set = set(quantizer_ports)
@@ -679,7 +756,7 @@ def main():
         rect(top, MET3, xs - width / 2, bottom - 0.165, xs + width / 2, max(ys) + 0.165)
 
     x_left = min(array_box[0], centres[0] - column / 2) - 1.0
-    x_right = max(array_box[2], centres[3] + column / 2) + 1.0
+    x_right = max(array_box[2], centres[paths - 1] + column / 2) + 1.0
     for net, y_bus in buses.items():
         half = (2.0 if net in POWER_NETS else SIGNAL_WIDTH) / 2
         x_end = x_right if net in POWER_NETS else max(x for (_, n), (x, *_) in straps.items() if n == net) + 0.5
@@ -688,9 +765,9 @@ def main():
     for net in ("vrail", "vroff", "s"):
         label(top, MET2, net, array_box[0] + 0.5, ys_array[("top", net)])
     for (side, net), y_track in ys_array.items():
-        if net in PROBED:
+        if net in probed:
             label(top, MET2, net, spans[(side, net)][0] + 0.3, y_track)
-    missing = set(PROBED) - {net for _, net in ys_array}
+    missing = set(probed) - {net for _, net in ys_array}
     if missing:
         raise SystemExit(f"probed nets not in the array: {sorted(missing)}")
 
@@ -701,9 +778,9 @@ def main():
     for cell in top.dependencies(True):
         library.add(cell)
     BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(BUILD / "quantizer.gds"))
+    library.write_gds(str(BUILD / f"{top_name}.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"quantizer {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"{top_name} {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":

@@ -88,3 +88,35 @@ def test_an_error_in_a_read_back_log_fails(tmp_path):
     (tmp_path / "one" / "deck.log").write_text("Error: no such vector\n")
     with pytest.raises(BenchError):
         decks.finish(decks.ReadBack(str(tmp_path / "one"), "deck", "0" * 64))
+
+
+def test_a_claimed_key_is_left_to_its_holder_while_this_process_holds_another(tmp_path):
+    runs = str(tmp_path / "runs")
+    first = decks.claim("a" * 64, runs=runs)
+    assert first is not None
+    # a second handle on the same key, as another bench would take it, finds it held
+    assert decks.claim("a" * 64, runs=runs) is None
+    decks.release(first)
+    assert not decks.HELD
+    again = decks.claim("a" * 64, runs=runs)
+    assert again is not None
+    decks.release(again)
+
+
+def test_a_process_holding_no_key_waits_for_another_run(tmp_path):
+    import subprocess
+    import time
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    holder = subprocess.Popen([sys.executable, "-c", (
+        "import fcntl, sys, time\n"
+        f"handle = open({str(runs / ('b' * 64 + '.lock'))!r}, 'w')\n"
+        "fcntl.flock(handle, fcntl.LOCK_EX)\n"
+        "print('held', flush=True)\n"
+        "time.sleep(0.6)\n")], stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline().strip() == "held"
+    started = time.monotonic()
+    handle = decks.claim("b" * 64, runs=str(runs))
+    assert time.monotonic() - started > 0.3
+    decks.release(handle)
+    holder.wait()
