@@ -171,9 +171,9 @@ def link_or_copy(source, target):
         shutil.copy2(source, target)
 
 
-def read_back(folder, name, key, runs=RUNS):
+def read_back(folder, name, key, runs=None):
     """Put a finished run's files into folder; False where the tree has no such run."""
-    stored = os.path.join(runs, key)
+    stored = os.path.join(runs or RUNS, key)
     if not os.path.isdir(stored):
         return False
     for written in outputs(folder, name):
@@ -188,8 +188,9 @@ def read_back(folder, name, key, runs=RUNS):
     return True
 
 
-def keep(process, runs=RUNS):
+def keep(process, runs=None):
     """File a finished run's outputs under its key, the first to finish keeping its own."""
+    runs = runs or RUNS
     stored = os.path.join(runs, process.key)
     if os.path.isdir(stored):
         return
@@ -211,13 +212,14 @@ def keep(process, runs=RUNS):
 HELD = set()
 
 
-def claim(key, runs=RUNS):
+def claim(key, runs=None):
     """Hold a run's key while this process runs it, or None where another bench runs it.
 
     A process that holds no key of its own waits for another's run of the same deck and then
     reads it back; one that holds keys runs the deck itself, so that no two benches wait on
     each other.
     """
+    runs = runs or RUNS
     os.makedirs(runs, exist_ok=True)
     handle = open(os.path.join(runs, f"{key}.lock"), "w")
     try:
