@@ -49,15 +49,18 @@ $(BUILD)/rctune_cosim.so: $(TUNER_RTL)
 $(BUILD)/core_logic_cosim.so: $(TOP_RTL)
 	$(call vlnggen,core_logic_cosim,$(TOP_RTL))
 
-# drawn quantizer, devices from the kit's magic generators, gds in build/layout
+# drawn quantizers of four and eight paths, devices from the kit's magic generators, gds in build/layout
 .PHONY: layout
-LAYOUT := layout/quantizer.py layout/devices.tcl cells/quantizer.spice cells/comparator.spice cells/fbpath.spice
+LAYOUT := layout/quantizer.py layout/devices.tcl cells/quantizer.spice cells/quantizer8.spice \
+	cells/comparator.spice cells/fbpath.spice
+QUANTIZER_GDS := $(BUILD)/layout/quantizer.gds $(BUILD)/layout/quantizer8.gds
 
-layout: $(BUILD)/layout/quantizer.gds
+layout: $(QUANTIZER_GDS)
 
-$(BUILD)/layout/quantizer.gds: $(LAYOUT) $(PYDEPS)/.installed
+# one run draws both, so that the kit's devices are generated once
+$(QUANTIZER_GDS) &: $(LAYOUT) $(PYDEPS)/.installed
 	rm -rf $(BUILD)/layout
-	python3 layout/quantizer.py
+	python3 layout/quantizer.py 4 8
 
 # python packages that the tests and plots import, kept inside the tree
 deps: $(PYDEPS)/.installed
@@ -156,6 +159,18 @@ run-tune-mismatch: all
 	-$(SIM) tune --corner ff_1v89_100c --samples 10 --out $(RUNS)/tune_ff -j $(RUN_JOBS) > $(RUNS)/tune_ff.log 2>&1
 	grep "^row tune_residual_mismatch" $(RUNS)/tune_ss.log
 	grep "^row tune_residual_mismatch" $(RUNS)/tune_ff.log
+
+# the variant's model bench over ten mismatch samples at tt, one table row a sample; signoff sim
+# exits 1 when a sample misses a row, so the table must hold every sample instead
+.PHONY: run-mismatch8
+MISMATCH8_SAMPLES ?= 10
+
+run-mismatch8: all
+	mkdir -p $(RUNS)
+	-signoff sim signoff/core_droop8.toml $(RUN_FLAGS) model $(TYPICAL) --samples $(MISMATCH8_SAMPLES) \
+		-j $(RUN_JOBS) --out $(RUNS)/mismatch8 > $(RUNS)/mismatch8.log 2>&1
+	python3 scripts/mismatch8_table.py $(RUNS)/mismatch8 > $(RUNS)/mismatch8.md
+	cat $(RUNS)/mismatch8.md
 
 # the model bench's worst droop step time at tt, then the droop deck on transistors at that step;
 # signoff sim exits 1 when a row misses, so each log must hold the figure instead

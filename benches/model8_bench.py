@@ -1,4 +1,8 @@
-"""Model bench of the eight-path variant: block decks and two whole-modulator runs, then its model."""
+"""Model bench of the eight-path variant: block decks and two whole-modulator runs, then its model.
+
+In a mismatch sample the whole-modulator runs are left out, and the bench prints the
+windows deck's figures and the model's SNDR of that sample alone.
+"""
 
 import os
 import sys
@@ -34,6 +38,8 @@ SAMPLES = 1 << 16
 NOISE_SEEDS = (1, 2, 3)
 # ratio 32 and 16 at 400 MS/s
 OSRS = (128, 64)
+WINDOW_FIGURES = ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct", "path_spread_charge_pct",
+                  "path_spread_rf_pct"]
 
 
 def start_transistor_run(folder, header, netlist, rail, parameters):
@@ -77,6 +83,19 @@ def write_block_decks(folder, header, netlist, parameters):
     decks.write_deck("noise8.sp", folder, "noise8", nominal, netlist, parameters=parameters)
 
 
+def window_report(windows):
+    """The windows deck's figures that the rows read, with the charge part of the path spread in ps of the window."""
+    try:
+        result = {name: windows[name] for name in WINDOW_FIGURES}
+        for path in range(PATHS):
+            for name in (f"hold_overlap{path}_ps", f"hold_current{path}_ua"):
+                result[name] = windows[name]
+    except KeyError as error:
+        raise BenchError(f"the windows figures have no {error.args[0]}") from None
+    result["path_spread_edge_ps"] = 1e12 * PERIOD * windows["path_spread_charge_pct"] / 100
+    return result
+
+
 def loop(figures, noise=True):
     return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH)
 
@@ -111,41 +130,52 @@ def main():
     report = model_bench.Report()
     try:
         folder, header, netlist = decks.signoff_files()
-        parameters = bank_code.code_parameters(bank_code.bench_code())
-        running = {rail: start_transistor_run(folder, header, netlist, rail, parameters) for rail in RAILS}
+        sample = decks.has_mismatch(header)
+        code = bank_code.bench_code()
+        parameters = bank_code.code_parameters(code)
+        # a mismatch sample's rows read the windows figures and the SNDR alone, so the
+        # whole-modulator runs, more than half of the bench's CPU time, are left out there
+        rails = () if sample else RAILS
+        running = {rail: start_transistor_run(folder, header, netlist, rail, parameters) for rail in rails}
         write_block_decks(folder, header, netlist, parameters)
         started = [decks.start(folder, name) for name in DECKS]
     except (BenchError, OSError) as error:
         print(f"model8_bench: {error}", file=sys.stderr)
         return 1
 
+    report({"code": code})
+
     # the transistors' figures stand on their own, so a failing block deck costs only the model's
-    try:
-        decks.finish_all(running.values())
-        measured, transistor_errors = transistor_figures({rail: process.folder for rail, process in running.items()})
-        report(measured)
-    except (BenchError, OSError) as error:
-        print(f"model8_bench: {error}", file=sys.stderr)
-        decks.finish_all(started, quiet=True)
-        return 1
+    if not sample:
+        try:
+            decks.finish_all(running.values())
+            measured, transistor_errors = transistor_figures({rail: process.folder
+                                                              for rail, process in running.items()})
+            report(measured)
+        except (BenchError, OSError) as error:
+            print(f"model8_bench: {error}", file=sys.stderr)
+            decks.finish_all(started, quiet=True)
+            return 1
 
     try:
         try:
             decks.finish(started[0])
             windows, clocks = model_bench.window_figures(folder, PATHS, PERIOD, "clk400")
+            report(window_report(windows))
         except (BenchError, OSError):
             decks.finish_all(started[1:], quiet=True)
             raise
-        report({name: windows[name] for name in ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct"]})
         report(clocks)
         decks.finish_all(started[1:])
         figures = model_bench.read_block_figures(folder, windows, clocks, PATHS, PERIOD, "8")
         report(figures)
         report(sndr_figures(figures))
-        report(error_figures(model_errors(figures), transistor_errors))
+        if not sample:
+            report(error_figures(model_errors(figures), transistor_errors))
     except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
         print(f"model8_bench: model side: {error}", file=sys.stderr)
-        return 0
+        # a sample has no transistor figures, so without its windows figures it has none
+        return 0 if not sample or "path_spread_pct" in report.shown else 1
     return 0
 
 

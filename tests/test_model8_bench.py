@@ -142,3 +142,28 @@ def test_report_prints_each_figure_once_with_its_first_value(capsys):
     report({"gap_ps": 1.0, "vdda_mw": 5.70456})
     assert capsys.readouterr().out.splitlines() == ["gap_ps = 170.642", "d_vrefp = 0.968433", "vdda_mw = 5.70456"]
     assert report.shown == {"gap_ps", "d_vrefp", "vdda_mw"}
+
+
+def window_figures(charge_pct=0.1):
+    windows = {name: 1.0 for name in model8_bench.WINDOW_FIGURES}
+    windows["path_spread_charge_pct"] = charge_pct
+    for path in range(8):
+        windows[f"hold_overlap{path}_ps"] = 10.0 + path
+        windows[f"hold_current{path}_ua"] = 30.0 - path
+    return windows
+
+
+def test_edge_part_in_ps_of_the_window():
+    # 0.1 % of a 2.5 ns window is 2.5 ps
+    result = model8_bench.window_report(window_figures(0.1))
+    assert result["path_spread_edge_ps"] == pytest.approx(2.5)
+    assert model8_bench.window_report(window_figures(0.2))["path_spread_edge_ps"] == pytest.approx(5.0)
+    assert result["hold_overlap7_ps"] == 17.0
+    assert result["hold_current0_ua"] == 30.0
+
+
+def test_window_report_without_a_hold_figure_fails():
+    windows = window_figures()
+    del windows["hold_current7_ua"]
+    with pytest.raises(BenchError):
+        model8_bench.window_report(windows)
