@@ -39,7 +39,7 @@ NOISE_SEEDS = (1, 2, 3)
 # ratio 32 and 16 at 400 MS/s
 OSRS = (128, 64)
 WINDOW_FIGURES = ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct", "path_spread_charge_pct",
-                  "path_spread_rf_pct"]
+                  "path_spread_rf_pct", "hold_overlap_ps"]
 
 
 def start_transistor_run(folder, header, netlist, rail, parameters):

@@ -381,6 +381,7 @@ def analyse(columns, settle_frames=SETTLE_FRAMES, counted_frames=COUNTED_FRAMES,
     charges = np.array(means)
     conductances = 1 / np.array([figures[f"rf{path}"] for path in range(paths)])
     figures["neighbour_spread_pct"] = spread
+    figures["hold_overlap_ps"] = max(figures[f"hold_overlap{path}_ps"] for path in range(paths))
     figures["path_spread_pct"] = rms_spread_pct(charges * conductances)
     figures["path_spread_charge_pct"] = rms_spread_pct(charges)
     figures["path_spread_rf_pct"] = rms_spread_pct(conductances)

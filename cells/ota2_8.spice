@@ -11,10 +11,10 @@ xmnc vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=5.7 l=2
 + ad={5.7*0.29} as={5.7*0.29} pd={2*(5.7+0.29)} ps={2*(5.7+0.29)}
 
 * top source bias, at the top sources' own length and current density
-xmpd pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1.6 l=0.5
-+ ad={1.6*0.29} as={1.6*0.29} pd={2*(1.6+0.29)} ps={2*(1.6+0.29)}
-xmpn vcn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1.6 l=0.5
-+ ad={1.6*0.29} as={1.6*0.29} pd={2*(1.6+0.29)} ps={2*(1.6+0.29)}
+xmpd pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2.34 l=1
++ ad={2.34*0.29} as={2.34*0.29} pd={2*(2.34+0.29)} ps={2*(2.34+0.29)}
+xmpn vcn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2.34 l=1
++ ad={2.34*0.29} as={2.34*0.29} pd={2*(2.34+0.29)} ps={2*(2.34+0.29)}
 
 * nfet cascode bias on 0.34 V of res_high_po, as in ota8
 xmncd vcn vcn ncr vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5
@@ -30,21 +30,23 @@ xmpcd pcr vcp vcp vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.5
 xmt tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=142 l=2
 + ad={142*0.29} as={142*0.29} pd={2*(142+0.29)} ps={2*(142+0.29)}
 
-* input pair, 120 uA (gmid_nfet_01v8_lvt, l 0.5, gm/id 10 at this density)
-* small, because its gate capacitance on s2 and its gm together set the loop's crossover against the
-* amplifier's own poles: w 24 read pm2 54.7 degrees at ss, w 16 57.8 and w 12 61.6 (loop bench)
-xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5
-+ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5
-+ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+* input pair, 120 uA at gm/id 8.8 (gmid_nfet_01v8_lvt, l 1)
+* its area sets most of the offset and its gate capacitance on s2 the phase margin: w 12 l 0.5 read
+* 4.46 mV sigma over 30 samples with pm2 60.5 degrees at tt, w 24 l 1 2.37 mV with 52.2, and w 18 l 1
+* 2.74 mV with 56.7 (offset and loop benches)
+xmia folda inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1
++ ad={18*0.29} as={18*0.29} pd={2*(18+0.29)} ps={2*(18+0.29)}
+xmib foldb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1
++ ad={18*0.29} as={18*0.29} pd={2*(18+0.29)} ps={2*(18+0.29)}
 
-* top sources, 410 uA at gm/id 7.4 (gmid_pfet_01v8, l 0.5), short for less capacitance at the fold,
-* since this amplifier's noise is divided by the first integrator's gain; the width is 1.35 times the
-* diode ratio, which their low drain voltage takes back
-xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=97 l=0.5
-+ ad={97*0.29} as={97*0.29} pd={2*(97+0.29)} ps={2*(97+0.29)}
-xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=97 l=0.5
-+ ad={97*0.29} as={97*0.29} pd={2*(97+0.29)} ps={2*(97+0.29)}
+* top sources, 410 uA at gm/id 6.1 (gmid_pfet_01v8, l 1), 2.4 times the pair's gm, so their mismatch
+* reaches the input about 2.4 times; l 1 takes their share of the offset from about 2.9 to 1.4 mV, while
+* l 2 (w 230) added enough drain capacitance at the fold to take pm2 to 52 degrees at ss
+* the width is 1.26 times the diode ratio, which their low drain voltage takes back
+xmsa folda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1
++ ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+xmsb foldb pbias vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1
++ ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
 
 * pfet cascodes, 290 uA at gm/id 9 (gmid_pfet_01v8, l 0.5), for a fold pole well above the crossover
 xmpca mirror vcp folda vdda sky130_fd_pr__pfet_01v8 w=97 l=0.5
@@ -59,7 +61,8 @@ xmncb out vcn sinkb vssa sky130_fd_pr__nfet_01v8 w=51 l=0.5
 + ad={51*0.29} as={51*0.29} pd={2*(51+0.29)} ps={2*(51+0.29)}
 
 * mirror sinks, 290 uA at gm/id 8.7 (gmid_nfet_01v8, l 2)
-* l 2 in place of ota2's l 6 takes the mirror pole from near 20 MHz to about 180 MHz (design review R65)
+* l 2 in place of ota2's l 6 takes the mirror pole from near 20 MHz to about 180 MHz (design review R65);
+* l 1 (w 48) moved pm2 by less than a degree and took the offset from 2.74 to 3.23 mV
 xmsna sinka mirror vssa vssa sky130_fd_pr__nfet_01v8 w=95 l=2
 + ad={95*0.29} as={95*0.29} pd={2*(95+0.29)} ps={2*(95+0.29)}
 xmsnb sinkb mirror vssa vssa sky130_fd_pr__nfet_01v8 w=95 l=2

@@ -24,6 +24,14 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={wpb*0.29} as={wpb*0.2
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* y = not(a b), input b next to the output
+.subckt pg8_nand2 a b y vdd vss wn=2.0 wp=2.0
+xn1 y b m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 m a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
 .subckt pg8_nor2 a b y vdd vss wn=1.0 wp=2.0
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -64,7 +72,7 @@ xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s
 
 .subckt phasegen8 clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
 + w0b w1b w2b w3b w4b w5b w6b w7b d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ clk50 retime0 retime1 vdda vssa ring_l=0.3 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
++ clk50 retime0 retime1 vdda vssa ring_l=0.3 hold_w=1.5 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
 
 * clock, the counter takes the pin and the window register its inverse
 * eight register flops of s = 2 are about 90 um of gate, twice today's four, so the inverter is twice today's
@@ -130,8 +138,30 @@ xn5 p1b p2 wa4 n5 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn6 p2b p3 wa5 n6 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 xn7 p3b p4 wa6 n7 vdda vssa pg8_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
 
+* wire estimates, the ring drawn as a closed loop with paths 0 to 3 facing 7 to 4, so that every link,
+* the closing one included, is one path pitch of about 10 um at 0.09 fF/um (design review R71)
+cw_wa0 wa0 vssa 0.9f
+cw_wa1 wa1 vssa 0.9f
+cw_wa2 wa2 vssa 0.9f
+cw_wa3 wa3 vssa 0.9f
+cw_wa4 wa4 vssa 0.9f
+cw_wa5 wa5 vssa 0.9f
+cw_wa6 wa6 vssa 0.9f
+cw_wa7 wa7 vssa 0.9f
+cw_n0 n0 vssa 0.9f
+cw_n1 n1 vssa 0.9f
+cw_n2 n2 vssa 0.9f
+cw_n3 n3 vssa 0.9f
+cw_n4 n4 vssa 0.9f
+cw_n5 n5 vssa 0.9f
+cw_n6 n6 vssa 0.9f
+cw_n7 n7 vssa 0.9f
 
-* window drivers, pass gate and inverter of equal delay so that w and wb cross together
+
+* window drivers, w from an inverter and wb from a nand2 that waits for the hold's nmos drive d to fall
+* (sensed as dn), so that the vrefn gate and the vrefp gate's nmos half make only after the hold lets go;
+* the w inverter's pull-down is as wide as its pull-up, so that the vrefp gate breaks before the hold's
+* pmos half, which starts to conduct as soon as d0b leaves vdda while the far end sits at vrefp
 xwa0 n0 wa0 vdda vssa pg8_pass wn=2.0 wp=4.0
 xwa1 n1 wa1 vdda vssa pg8_pass wn=2.0 wp=4.0
 xwa2 n2 wa2 vdda vssa pg8_pass wn=2.0 wp=4.0
@@ -148,22 +178,22 @@ xwc4 n4 wc4 vdda vssa pg8_inv wn=1.0 wp=2.0
 xwc5 n5 wc5 vdda vssa pg8_inv wn=1.0 wp=2.0
 xwc6 n6 wc6 vdda vssa pg8_inv wn=1.0 wp=2.0
 xwc7 n7 wc7 vdda vssa pg8_inv wn=1.0 wp=2.0
-xw0 wa0 w0 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw1 wa1 w1 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw2 wa2 w2 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw3 wa3 w3 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw4 wa4 w4 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw5 wa5 w5 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw6 wa6 w6 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw7 wa7 w7 vdda vssa pg8_inv wn=1.5 wp=3.0
-xw0b wc0 w0b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw1b wc1 w1b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw2b wc2 w2b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw3b wc3 w3b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw4b wc4 w4b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw5b wc5 w5b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw6b wc6 w6b vdda vssa pg8_inv wn=1.0 wp=2.0
-xw7b wc7 w7b vdda vssa pg8_inv wn=1.0 wp=2.0
+xw0 wa0 w0 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw1 wa1 w1 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw2 wa2 w2 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw3 wa3 w3 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw4 wa4 w4 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw5 wa5 w5 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw6 wa6 w6 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw7 wa7 w7 vdda vssa pg8_inv wn=3.0 wp=3.0
+xw0b wc0 dn0 w0b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw1b wc1 dn1 w1b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw2b wc2 dn2 w2b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw3b wc3 dn3 w3b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw4b wc4 dn4 w4b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw5b wc5 dn5 w5b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw6b wc6 dn6 w6b vdda vssa pg8_nand2 wn=6.0 wp=3.0
+xw7b wc7 dn7 w7b vdda vssa pg8_nand2 wn=6.0 wp=3.0
 
 * wire estimates
 cw_w0 w0 vssa 10f
@@ -216,14 +246,18 @@ xe4 wa4 e4 vdda vssa pg8_skew wn={hold_w} lpd={hold_l}
 xe5 wa5 e5 vdda vssa pg8_skew wn={hold_w} lpd={hold_l}
 xe6 wa6 e6 vdda vssa pg8_skew wn={hold_w} lpd={hold_l}
 xe7 wa7 e7 vdda vssa pg8_skew wn={hold_w} lpd={hold_l}
-xd0 e0 d0 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd1 e1 d1 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd2 e2 d2 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd3 e3 d3 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd4 e4 d4 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd5 e5 d5 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd6 e6 d6 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
-xd7 e7 d7 vdda vssa pg8_inv wn={1.5*hold_s} wp={3.0*hold_s} l={0.15*hold_s}
+* the nmos drive d pulls down six times as hard as the four-path generator's, so that the hold lets go
+* before the vrefp gate makes (2.5 ns windows left 48 ps with 38 uA in the weaker gate at ff); its pull-up
+* at 1.5 times and hold_w at 1.5 in place of 1.33 keep the hold's make, and with it the far end's tail
+* charge, near its old time against the larger load on e
+xd0 e0 d0 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd1 e1 d1 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd2 e2 d2 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd3 e3 d3 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd4 e4 d4 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd5 e5 d5 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd6 e6 d6 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
+xd7 e7 d7 vdda vssa pg8_inv wn={9.0*hold_s} wp={4.5*hold_s} l={0.15*hold_s}
 xd0b e0 d0b vdda vssa pg8_pass wn=1.5 wp=3.0
 xd1b e1 d1b vdda vssa pg8_pass wn=1.5 wp=3.0
 xd2b e2 d2b vdda vssa pg8_pass wn=1.5 wp=3.0
@@ -232,6 +266,16 @@ xd4b e4 d4b vdda vssa pg8_pass wn=1.5 wp=3.0
 xd5b e5 d5b vdda vssa pg8_pass wn=1.5 wp=3.0
 xd6b e6 d6b vdda vssa pg8_pass wn=1.5 wp=3.0
 xd7b e7 d7b vdda vssa pg8_pass wn=1.5 wp=3.0
+
+* the hold's nmos drive as the window drivers see it
+xdn0 d0 dn0 vdda vssa pg8_inv wn=3.0 wp=6
+xdn1 d1 dn1 vdda vssa pg8_inv wn=3.0 wp=6
+xdn2 d2 dn2 vdda vssa pg8_inv wn=3.0 wp=6
+xdn3 d3 dn3 vdda vssa pg8_inv wn=3.0 wp=6
+xdn4 d4 dn4 vdda vssa pg8_inv wn=3.0 wp=6
+xdn5 d5 dn5 vdda vssa pg8_inv wn=3.0 wp=6
+xdn6 d6 dn6 vdda vssa pg8_inv wn=3.0 wp=6
+xdn7 d7 dn7 vdda vssa pg8_inv wn=3.0 wp=6
 
 * wire estimates
 cw_d0 d0 vssa 10f

@@ -753,8 +753,13 @@ hand calculation and without simulation, after a whole run of 0463760.
      - The ring drawn as a closed loop with every link one pitch, every ring net's extracted
        capacitance matched within about 0.5 fF, and wire estimates on the ring nets of both
        schematics until they are drawn.
-     - Open. Neither phase generator is drawn, and phasegen and phasegen8 stand in
-       signoff/pending.
+     - cells/phasegen8.spice carries 0.9 fF on each of its sixteen ring nets, the ring
+       outputs and the NAND3 outputs, the estimate of one path pitch of wire (about 10 um at
+       0.09 fF/um) for a ring closed as a loop, every link alike. The variant's windows deck
+       prints each path's gap and hold overlap at every corner, and the project row
+       hold_overlap8 holds the worst path's overlap to 10 ps (README, Results). The four-path
+       schematic carries no such estimate yet, neither phase generator is drawn, and phasegen
+       and phasegen8 stand in signoff/pending. Open.
    * - R72
      - The variant's ten mismatch samples alone cost about 100 CPU-minutes, before the
        extracted quantizer8 in every variant bench and a windows8_drawn configuration at three
@@ -773,4 +778,11 @@ hand calculation and without simulation, after a whole run of 0463760.
      - major
      - The variant's path-spread row set, before it is held, at the spread at which its
        model's SNDR at OSR 128 loses 1 dB, with the edge part budgeted in picoseconds.
-     - Open. The variant has no path-spread row yet.
+     - The path_spread8 row is set at 0.043 %, the spread at which the variant model at tt
+       loses 1 dB at OSR 128 on the worst of 12 fixed-seed error patterns
+       (scripts/spread_sweep8.py), which is 1.08 ps rms of window width, or 0.76 ps with the
+       spread split equally between edges and Rf. The model bench prints each sample's path
+       spread, its edge part in % and in ps, its Rf part and the model's SNDR. Ten samples at
+       tt read 0.093 to 0.205 % with edges of 2.3 to 4.5 ps, so path_spread8 and
+       sndr8_mismatch stand in signoff/pending (Variant mismatch attempts). The edge path's
+       gates are not enlarged yet. Open.

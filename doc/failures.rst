@@ -789,6 +789,79 @@ Planted fault that stopped the bench
    instead of the bench counting failures, and a crash is not a catch. The planted fault
    swaps the two halves into the decimator, and the other slip is an Icarus test case.
 
+OTA2_8's offset from its input pair
+   ota2_8 read 4.46 mV sigma over 30 samples. Enlarging one group of devices at a time on the
+   offset bench showed that the lvt input pair gave about 3.5 mV of it and the top sources
+   about 2.9 mV, so lengthening the top sources alone could not reach 3 mV. With the pair at
+   w 18 l 1 and the top sources at w 128 l 1 it reads 2.74 mV, and pm2 56.7, 57.4 and
+   58.7 degrees at tt, ss and ff. Top sources at l 2 (w 230) added drain capacitance at the
+   fold and took pm2 to 52 degrees at ss, and a pair of w 24 l 1 read 52.2 degrees at tt.
+
+Hold and reference gates on together in the variant
+   At a VREFP opening the hold's nmos drive d came from a 1.5 um inverter into about 100 fF
+   and fell 75 ps after the VREFP gate made at ff, with 31 uA through the hold's nmos half.
+   Speeding d alone opened VREFN earlier too, since its enable waits for d, and D at VREFN
+   rose 3.7 %, and a faster make of the hold at the window's close took D down 6 %, because
+   D follows the hold's make through the far end's tail. wb now comes from a NAND2 of the
+   window and the sensed hold drive, so the VREFN gate and the VREFP gate's nmos half make
+   only after the hold lets go, and the window inverter's pull-down is as wide as its
+   pull-up, so the VREFP gate breaks before the hold's pmos half conducts. Every path reads
+   0 ps at tt, ss and ff on the extracted quantizer8 (1 ps at ff on the schematic). Gating
+   wb from the pass gate's output lost VREFN windows at ss, and a wider window pull-up made
+   VREFP open into the hold for 87 ps at ff.
+
+Window slots near their edge at ss
+   The eight-path windows analysis assigns a window to the slot whose clock edge it follows,
+   1 ns into the period. On the extracted quantizer8 at ss the VREFN windows open 0.982 to
+   0.986 ns into their period, so a change of the phase generator that delays them by about
+   16 ps moves them into the next slot and the deck stops with no window in a counted frame.
+
+Resistor chains started next to their column
+   The first eight-path array started each Rf chain at the unit nearest its path's column,
+   which put up to 86 slots of track on the chains' inner nodes. In a 2.5 ns window the
+   chain, with about 18 fF of body and 6 to 24 fF of track on each node, is still settling
+   where Rf is read, and the extracted windows deck read a path spread of 0.154 % at tt, its
+   Rf part 0.129 %. Each chain now runs in slot order from its outer unit, and the spread
+   reads 0.083 % with an Rf part of 0.050 % (windows bench of quantizer8 at tt). A ladder
+   model on the extracted node capacitances follows the measured Rf errors with a
+   correlation of 0.95, and reordering the chains further was predicted to gain little,
+   because the tracks couple between chains.
+
+Window charge raised by the extracted array
+   Extracted, quantizer8 delivers about 2.3 % more charge a window than its schematic (D of
+   0.988 and 1.000 against 0.966 and 0.973 at tt), from the charge stored on the chains'
+   tracks and far ends that reaches S after the window. The variant's transistors then read
+   a gain error of about -20 mV/V at tt, +4.63 and -7.59 mV at 1.50 and 2.10 V against -1.78
+   and +1.03 mV on the schematic (model bench at tt with and without the layout key). The
+   model bench takes D from the extracted windows deck, so the model follows it, and function8
+   stays within its 15 mV. Setting the Rin and Rf counts, or the gap and hold timing, from
+   the extracted D is left open.
+
+Tuner cell missing from the quantizer8 configuration
+   The first windows runs of quantizer8.toml failed because the tuner deck instantiates
+   rctune, which that configuration did not list. It lists rctune with the amplifier cells.
+
+Path spread of the variant (open)
+   Ten mismatch samples of the variant at tt read a path spread of 0.093 to 0.205 % against
+   the path_spread8 row's 0.043 %, the spread at which its model loses 1 dB at OSR 128. The
+   paths' window widths differ by 2.9 to 5.1 ps rms against 0.61 ps in the nominal run, so
+   the edge part is at least as large as the Rf part in every sample (Variant mismatch
+   attempts).
+
+Model charge without the path's own Rf (open)
+   The windows deck takes a window's charge as the far end's drive over the replica's Rf,
+   and the path spread divides it by the path's own Rf, while the model delivers the charge
+   as measured whatever the path's own Rf, so its SNDR over mismatch samples does not see the
+   Rf part. Dividing the model's charge by the path's Rf was tried and taken back. The deck
+   reads Rf as the far end's voltage over the pin current in the window's second half, and
+   on the extracted quantizer8 the chain has not settled there in a 2.5 ns window: Rf read
+   0.992 of the replica at tt and 0.962 at ss, so the model's gain moved by 0.8 and 3.8 % and
+   agreement8 read 3.62 mV at tt and 12.8 mV at ss against 0.57 mV at tt without the change
+   (model bench of core_droop8 with the extracted quantizer8). The four-path Rf reads within
+   0.05 % of the replica, where the change moved sndr_mismatch from 57.81 to 56.57 dB at
+   worst (signoff run of core_droop on 83304db). A settled reading of each path's Rf must come
+   first.
+
 First integrator's assistant
 ----------------------------
 

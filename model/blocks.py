@@ -128,10 +128,10 @@ def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, cloc
     unit = 1e3 * value["unit_kohm"]
     rf = np.array([value[f"rf{k}"] for k in path])
 
-    # a window's charge is the far end's drive over the replica's Rf, 0.6 V x T / Rf of the replica,
-    # for each reference about the path's mean, and the model divides it by the path's own Rf
+    # a window's charge over 0.6 V x T / Rf of the replica, for each reference, about the path's mean
     skew = 0.5 * (value["d_vrefn"] - value["d_vrefp"])
-    depth = np.array([[value[f"charge{k}"] - skew, value[f"charge{k}"] + skew] for k in path])
+    charge = np.array([[value[f"charge{k}"] - skew, value[f"charge{k}"] + skew] for k in path])
+    depth = charge * rf[:, None]
     width = depth.mean(axis=1) * period
 
     # the rectangle sits so that, through its lag, its charge reaches S at the measured centroid

@@ -27,12 +27,11 @@ def test_four_paths_at_5_ns_stay_the_default():
     assert (loop.paths, loop.period) == (4, 5e-9)
     assert (kd1s.PATHS, kd1s.PERIOD, kd1s.FRAME) == (4, 5e-9, 20e-9)
     assert blocks.loop_from_figures(FIGURES).paths == 4
-    # figures of the four-path model on the same block figures, taken again when each path's own Rf
-    # came to divide its window charge
+    # figures of the model before it took its paths as a parameter, on the same block figures
     sndr, out1, out2 = kd1s.tone_sndr(blocks.loop_from_figures(FIGURES), samples=1 << 13)
-    assert sndr == pytest.approx(55.90618569914001, rel=1e-12)
-    assert out2 == pytest.approx([-0.06345565606854936, 0.06460525112267838], rel=1e-12)
-    assert blocks.dc_error_mv(FIGURES, 1.65, samples=2048) == pytest.approx(-4.446443064743066, rel=1e-12)
+    assert sndr == pytest.approx(54.499205553807776, rel=1e-12)
+    assert out2 == pytest.approx([-0.05965362079235083, 0.07399532701601161], rel=1e-12)
+    assert blocks.dc_error_mv(FIGURES, 1.65, samples=2048) == pytest.approx(-4.23627095586232, rel=1e-12)
 
 
 def test_eight_paths_at_half_the_period_are_the_four_path_loop_in_half_the_time():

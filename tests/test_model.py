@@ -115,10 +115,9 @@ def test_block_figures_give_the_corner_loop():
     assert loop.r2 * loop.c1 == pytest.approx(3.30315e3 * 2.00345e-12)
     assert loop.rf(1) == pytest.approx(7 * 3332.44 * 1.0015)
     assert loop.lag[0] == pytest.approx(0.490003e-9)
-    # the charge of a vrefn window of path 2 over 0.6 V x T / Rf of the replica, which the path's
-    # own Rf divides, since the windows deck takes the far end's drive over the replica's Rf
+    # the charge of a vrefn window of path 2, over 0.6 V x T / Rf of the replica
     charge = -loop.drive(2, 1) * loop.window_width[2] / (0.6 * T / (7 * 3332.44))
-    assert charge == pytest.approx((0.965539 + 0.5 * (0.972162 - 0.958501)) / FIGURES["rf2"], rel=1e-6)
+    assert charge == pytest.approx(0.965539 + 0.5 * (0.972162 - 0.958501), rel=1e-6)
     # the centroid of the window's current at S is its measured centre plus its lag
     centroid = loop.window_open[3] + 0.5 * loop.window_width[3] + loop.lag[3]
     assert centroid == pytest.approx((3.0 + 0.5 * 5.74 + 0.434388) * 1e-9)

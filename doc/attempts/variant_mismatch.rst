@@ -98,6 +98,7 @@ part needs about three to four times less spread and the Rf part about 0.03 %. T
 are the plan's: larger gates on the edge path, with phasegen8's power and the comparators'
 load re-budgeted, and larger Rf units. Neither was tried in this attempt.
 
-The model then delivered each window's measured charge whatever the path's own Rf, so its
-SNDR did not see the Rf part. It now divides the charge by the path's own Rf, and the
-samples' SNDR is taken again in the whole run of the tree (README, Run time).
+The model delivers each window's measured charge whatever the path's own Rf, so its SNDR
+does not see the Rf part. Dividing the charge by the Rf that the windows deck reads was
+tried and taken back, because that reading does not settle in a 2.5 ns window on the
+extracted quantizer8 (Design failures, Model charge without the path's own Rf).
