@@ -321,12 +321,16 @@ modulator with the extracted quantizer. signoff/quantizer.toml (kind analog) che
 drawn quantizer with DRC, LVS and extraction and holds its window row. The locked rows and
 corners are in signoff/core_droop.limits.toml and signoff/quantizer.limits.toml, copies of
 the locked files that are not edited here. signoff/core_droop8.toml (kind models) holds the
-eight-path variant's locked rows from signoff/core_droop8.limits.toml, with its schematic
-cells, and the project's row dc_model8 (model.model_error_middle_mv, the variant model's DC
-error at 1.65, 1.80 and 1.95 V, at most 9 mV at every corner). signoff/phasegen.limits.toml,
-signoff/quantizer8.limits.toml and signoff/phasegen8.limits.toml are the locked copies for
-the layouts of the phase generator, the eight-path quantizer and the eight-path phase
-generator, which no configuration includes yet, so each stands in signoff/pending.
+eight-path variant's locked rows from signoff/core_droop8.limits.toml with the extracted
+quantizer8 and the variant's other cells as schematics, and the project's rows of the
+variant below. signoff/quantizer8.toml (kind analog) checks the drawn quantizer8 and holds
+its locked row windows8_drawn from signoff/quantizer8.limits.toml. Each quantizer
+configuration lists the amplifier, bias, phase generator and tuner cells that its windows
+deck instantiates, which are not drawn and are only noted by DRC and LVS, so that its windows
+deck is the model bench's own at the same corner and is read back where that bench has run
+it. signoff/phasegen.limits.toml and signoff/phasegen8.limits.toml are the locked copies for
+the layouts of the two phase generators, which no configuration includes yet, so each stands
+in signoff/pending.
 The project's own rows of core_droop hold margins and budgets beyond the specification's
 rows:
 
@@ -354,16 +358,29 @@ rows:
 | step_peak, step_area | step.peak_error_pct, area_error_pct, the model's S after the same bit change against the transistors', worst direction | at most 10 % |
 | s_shift | agreement.s_shift_mv, S's sinc-cubed weighted mean at 1.65 and 1.95 V against 1.80 V, agreement bench's runs | at most 0.1 mV |
 
+The project's own rows of core_droop8:
+
+| Row | Figure | Limit |
+|---|---|---|
+| dc_model8 | model.model_error_middle_mv, the variant model's DC error at 1.65, 1.80 and 1.95 V, every corner | at most 9 mV |
+| sndr8_mismatch | model.sndr_db at OSR 128, 3 mismatch samples at tt, each at its own tuner code | at least 62 dB |
+| path_spread8 | model.path_spread_pct, the same 3 samples, the spread at which the variant model loses 1 dB at OSR 128 (scripts/spread_sweep8.py) | at most 0.043 % |
+| offset2_8_sigma | offset.vos2_mv, OTA2_8, 30 samples | sigma at most 3 mV |
+| hold_overlap8 | model.hold_overlap_ps, worst path's time with its hold and reference gates both above 1 %, every corner | at most 10 ps |
+
+CI runs three of the variant's mismatch samples, the fewest that the run-time bounds allow,
+and `make run-mismatch8` runs ten and writes their table to build/runs/mismatch8.md.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
-| layout/ | the quantizer's layout script, the kit-generator script for its devices, and the plot script |
+| layout/ | the quantizers' layout script, which draws the four-path and the eight-path array from the path count, the kit-generator script for their devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
 | flow/ | the logic tops' OpenROAD flow configurations, constraints and timing script |
-| model/ | the product model with the number of paths as a parameter, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
+| model/ | the product model with the number of paths as a parameter and its sub-step kernel in C, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | scripts/ | the datasheet's plots, the project runs' table, the path spread's split and the run-time table of a whole run |
