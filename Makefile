@@ -116,7 +116,7 @@ SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
 project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch \
-	run-droop-worst run-tones
+	run-droop-worst run-tones run-mismatch8
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py

@@ -15,8 +15,7 @@ import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-# deck, top cell, timing and clock lines of each path count; the deck is the model bench's own,
-# so that a tree whose model bench has run it at this corner reads it back
+# deck, top cell, timing and clock lines of each path count, the deck written as the model bench writes it
 VARIANTS = {
     4: ("windows", "quantizer", windows_post.FOUR, model_bench.CLOCK_SAVE, model_bench.CLOCK_WRITE),
     8: ("windows8", "quantizer8", windows_post.EIGHT, model8_bench.CLOCK_SAVE, model8_bench.CLOCK_WRITE),

@@ -472,11 +472,10 @@ was then built on transistors, below, and its runs came out cheaper than this es
 Eight-path variant on transistors
 ---------------------------------
 
-The variant is built as first-cut transistors on the kit's devices, one block a file, every
-device with its junction areas. Nothing of it is drawn. Every net of its other cells carries
-a wire estimate, but quantizer8 carries none on its own nets (in2, the far ends, the Rf
-taps, the reference pins and the comparators' nodes), so its loads there are its devices'
-alone until it is drawn and extracted.
+The variant is built on the kit's devices, one block a file, every device with its junction
+areas. quantizer8 is drawn and every variant bench simulates it extracted (Eight-path
+quantizer drawn, below). Every net of the other cells carries a wire estimate, phasegen8's
+ring nets those of a ring closed as a loop.
 Its top, core_droop8, holds bias8, integrator1_8, integrator2_8, quantizer8, phasegen8 and
 today's rctune, whose code serves the variant's banks because both follow the same law.
 
@@ -545,10 +544,57 @@ at tt, ss and ff, within 1.10 mV of the model, and the model's SNDR at OSR 128 r
 65.22 and 64.86 dB with the .noise estimate of 70.2, 68.3 and 77.9 uV. VDDA power is 5.70 mW
 at tt, of which the amplifiers and bias take 4.50 mW and the phase generator 0.93 mW.
 
-Three points are left for the variant's corners and margins. At ff the hold and reference
-gates of a path both conduct above 1 % of the on-current for 48 ps, with up to 38 uA in the
-weaker, against 6 ps and 0.6 uA in the four-path core, and its cause has not been looked
-into. OTA2's offset sigma is 4.5 mV over 30 samples, where
-the four-path core holds its own to 3 mV. OTA1 keeps its gain within 6 dB of its peak from
-0.55 to 1.08 V at ss, against 0.56 to 1.15 V for today's cell, and once settled out1 swings
-from 0.62 to 1.09 V at 2.10 V at ss, so its margin is small.
+Eight-path quantizer drawn
+--------------------------
+
+quantizer8 is drawn by the four-path quantizer's script with the path count as its argument
+(``python3 layout/quantizer.py 4 8``). Its array is one row of 73 slots: Rin's 6 units, Roff's
+4 and the eight Rf of 7 units each, with dummies at both edges, at the centre and at 12 and
+24 slots either side of it, each strapped to vssa. Every resistor has its centroid on the
+centre slot and a mean square offset of 430 slots squared, so linear and quadratic gradients
+cancel in every ratio. The interior dummies are forced: with units on the slots 1 to 33 either
+side, the sum of squares is not a multiple of 66, and seven units that sum to zero hold an
+even number of odd slots. With these dummies no table makes Rf k and Rf 7-k mirror images.
+Each chain runs in slot order from its outer unit, which keeps the tracks on its inner nodes
+short. The eight comparators and fbpaths sit above the array in four mirrored pairs, every
+port labelled in the top cell. The block is 579.4 x 172.5 um and passes DRC and LVS with 521
+devices (signoff run of quantizer8.toml).
+
+.. figure:: quantizer8_layout.png
+
+   quantizer8 as drawn, from build/layout/quantizer8.gds by
+   ``python3 layout/plot_layout.py build/layout/quantizer8.gds doc/quantizer8_layout.png``.
+
+Extracted, a window delivers about 2.3 % more charge than on the schematic, from the charge
+on the chains' tracks and far ends that reaches S after the window (D of 0.984 and 0.998 at
+tt against 0.966 and 0.969), and the transistors read a gain error of about -20 mV/V. The
+model bench takes D from the extracted windows deck, so the model follows it. The Rf that the
+windows deck reads as the far end's voltage over the pin current has not settled in a 2.5 ns
+window on the extracted chain (0.992 of the replica at tt, 0.962 at ss), so the model keeps
+each window's measured charge and does not divide it by that reading (Design failures).
+
+Holds, OTA2_8 and mismatch
+--------------------------
+
+A path's hold gate now lets go before its reference gates make. The window's complement wb
+comes from a NAND2 of the window and the sensed hold drive, so the VREFN gate and the VREFP
+gate's nmos half make only after the hold's nmos half is off, and the window inverter's
+pull-down is as wide as its pull-up, so the VREFP gate breaks before the hold's pmos half
+conducts at the close. The hold drive is a 9 / 4.5 um inverter. Every path's overlap reads
+0 ps at every corner on the extracted quantizer8, against up to 48 ps before.
+
+OTA2_8's offset was set by its lvt input pair more than by its top sources: about 3.5 and
+2.9 mV of the 4.46 mV sigma. The pair is w 18 l 1 and the top sources w 128 l 1, which read
+2.74 mV over 30 samples with pm2 of 56.7, 57.4 and 58.7 degrees at tt, ss and ff.
+
+The variant's path spread is budgeted from its model. Per-path charge errors of a given rms,
+in 12 fixed-seed patterns on the variant's tt block figures, cost 1 dB of SNDR at OSR 128 at
+0.043 % on the worst pattern and 0.062 % on the mean (scripts/spread_sweep8.py). That is
+1.08 ps rms of window width over a 2.5 ns window, or 0.76 ps for the edges with the spread
+split equally with Rf. Today's gates read 2.3 to 4.5 ps over ten samples (Variant mismatch
+attempts), so the edge path's gates and the Rf units must grow before the rows path_spread8
+and sndr8_mismatch are met.
+
+The variant's OTA1 (ota8) keeps its gain within 6 dB of its peak from 0.55 to 1.08 V at ss,
+against 0.56 to 1.15 V for today's cell, and once settled out1 swings from 0.62 to 1.09 V at
+2.10 V at ss, so its margin is small.

@@ -43,6 +43,10 @@ folder under build/runs/.
        (0, 90 and 180 degrees), beside eight model records of the same length with and without
        the noise estimate (R55, R62), 25 to 28 CPU-minutes a record on an 8-core AMD EPYC
      - printed table
+   * - ``make run-mismatch8``
+     - the variant's model bench over ten mismatch samples at tt (R72, R73), about 3.4
+       CPU-minutes a sample on an 8-core AMD EPYC
+     - build/runs/mismatch8.md
    * - ``make project-runs``
      - all of the above
      -
@@ -879,3 +883,18 @@ dB against the model's mean spectrum). With the noise estimate the records read 
 2048-sample record scatters by about 5 dB either side of the 65536-sample figure that the
 SNDR rows take (59.12, 59.57 and 59.52 dB). Only ff at 0 degrees puts the model's third
 harmonic within 3 dB of the transistors' record at the same phase.
+
+Variant over mismatch samples
+-----------------------------
+
+``make run-mismatch8`` runs the variant's model bench in its mismatch mode over ten
+fixed-seed samples at tt and scripts/mismatch8_table.py writes one row a sample. The first
+ten were run on a copy of 512a354 with the bench's mismatch mode, the schematic quantizer8
+and the phase generator before its drivers broke before they made (signoff sim with 10
+samples, held to three cores); their table is in Variant mismatch attempts, attempt 1. Every
+sample found code 13. The path spread reads 0.093 to 0.205 % with an edge part of 2.3 to
+4.5 ps, against path_spread8's 0.043 %, and three of ten samples read below 62 dB at OSR 128,
+the worst 59.75 dB. The variant's model leaves out each path's own Rf in its charge (Design
+failures, Model charge without the path's own Rf). CI runs samples 1 to 3 of the same seeds
+on today's cells.
+

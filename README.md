@@ -324,11 +324,7 @@ the locked files that are not edited here. signoff/core_droop8.toml (kind models
 eight-path variant's locked rows from signoff/core_droop8.limits.toml with the extracted
 quantizer8 and the variant's other cells as schematics, and the project's rows of the
 variant below. signoff/quantizer8.toml (kind analog) checks the drawn quantizer8 and holds
-its locked row windows8_drawn from signoff/quantizer8.limits.toml. Each quantizer
-configuration lists the amplifier, bias, phase generator and tuner cells that its windows
-deck instantiates, which are not drawn and are only noted by DRC and LVS, so that its windows
-deck is the model bench's own at the same corner and is read back where that bench has run
-it. signoff/phasegen.limits.toml and signoff/phasegen8.limits.toml are the locked copies for
+its locked row windows8_drawn from signoff/quantizer8.limits.toml. signoff/phasegen.limits.toml and signoff/phasegen8.limits.toml are the locked copies for
 the layouts of the two phase generators, which no configuration includes yet, so each stands
 in signoff/pending.
 The project's own rows of core_droop hold margins and budgets beyond the specification's
