@@ -249,7 +249,7 @@ The ratio trades the word's rate against its noise. The table gives the model's 
 mean at a 1.80 V rail, and the latency of a 100 mV droop step: the time from the start of
 its 50 ns edge until every later word is within 10 mV of the new rail, the longest of eight
 step times across one word period. All three come from the model with each corner's block
-figures and the .noise estimate (model bench, whole run of d1d24bf).
+figures and the .noise estimate (model bench, whole run of 6f30960).
 
 .. list-table::
    :header-rows: 1
@@ -261,18 +261,18 @@ figures and the .noise estimate (model bench, whole run of d1d24bf).
      - Droop latency, tt / ss / ff (ns)
    * - 8
      - 32
-     - 44.77 / 45.41 / 44.96
-     - 15.6 / 11.5 / 13.2
+     - 44.98 / 45.57 / 44.82
+     - 15.0 / 11.3 / 13.3
      - none, the word's own noise exceeds 10 mV
    * - 16
      - 64
-     - 59.12 / 59.57 / 59.52
-     - 2.11 / 1.69 / 1.93
+     - 59.21 / 59.61 / 59.19
+     - 2.20 / 1.62 / 1.90
      - 287.5 / 297.5 / 287.5
    * - 32
      - 128
-     - 69.50 / 69.73 / 68.81
-     - 0.43 / 0.37 / 0.30
+     - 69.92 / 69.97 / 69.03
+     - 0.43 / 0.38 / 0.31
      - 527.5 / 527.5 / 547.5
 
 On transistors at tt and ratio 16 the word is within 10 mV of the new rail 239 ns after the
@@ -358,7 +358,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit d1d24bf held
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 6f30960 held
 to two cores, except where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -398,21 +398,21 @@ the three corners. The source column says what was simulated.
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.12
-     - 59.12
-     - 59.57
+     - 59.19
+     - 59.21
+     - 59.61
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 10 mismatch samples at tt
-     - 57.81
+     - 57.16
      -
-     - 59.36
+     - 59.71
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 59.52
-     - 59.93
-     - 60.02
+     - 59.92
+     - 60.80
+     - 60.80
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
@@ -434,15 +434,15 @@ the three corners. The source column says what was simulated.
      - mV
      - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
    * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
-     - 0.73
-     - 0.73
+     - 0.69
+     - 0.69
      - 1.23
      -
      - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
    * - Droop step in the model, worst of five words over 40 step times
      - 7.18
      - 7.18
-     - 9.62
+     - 7.91
      - mV
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
@@ -602,7 +602,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb, ratio on a false path
 
-The model's SNDR is 59.12, 59.57 and 59.52 dB and its SQNR 59.93, 60.02 and 59.52 dB at
+The model's SNDR is 59.21, 59.61 and 59.19 dB and its SQNR 60.80, 59.92 and 60.08 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -696,20 +696,20 @@ noise estimate (the transient decks carry no noise sources), is given in mV belo
      - ss_1v71_0c
      - ff_1v89_100c
    * - 1.65 V
-     - 1.03 / 2.39
-     - 2.44 / 2.62
-     - 3.19 / 2.55
+     - 1.03 / 2.46
+     - 2.44 / 2.48
+     - 3.19 / 2.69
    * - 1.80 V
-     - 1.93 / 2.10
-     - 1.43 / 1.76
-     - 1.90 / 1.84
+     - 1.93 / 2.19
+     - 1.43 / 1.93
+     - 1.90 / 1.76
    * - 1.95 V
-     - 1.83 / 2.27
-     - 4.13 / 2.55
-     - 2.14 / 2.47
+     - 1.83 / 2.51
+     - 4.13 / 2.60
+     - 2.14 / 2.40
    * - pooled
-     - 1.65 / 2.26
-     - 2.89 / 2.34
+     - 1.65 / 2.39
+     - 2.89 / 2.36
      - 2.48 / 2.31
 
 The replay drives the model's loop with the bits of the agreement bench's own whole-modulator
@@ -779,9 +779,16 @@ codes, and code 3 is refused as there.
      - 12.5 MS/s
      - 4 clk50 cycles
 
-Nothing of the variant is drawn, and its figures come from schematics with junction areas
-and estimated wire loads (whole run of 20f026d on 8 cores, signoff/core_droop8.toml). Its
-SNDR and its model's DC error come from its model on each corner's block figures.
+The variant's quantizer is drawn and every figure below comes from benches that simulate it
+extracted, with its other cells as schematics with junction areas and estimated wire loads
+(whole run of 6f30960 held to two cores, signoff/core_droop8.toml and
+signoff/quantizer8.toml). Its SNDR and its model's DC error come from its model on each
+corner's block figures.
+
+.. figure:: quantizer8_layout.png
+
+   quantizer8 layout, 579.4 x 172.5 um, drawn by layout/quantizer.py with the path count 8.
+   Drawn by ``python3 layout/plot_layout.py build/layout/quantizer8.gds doc/quantizer8_layout.png``.
 
 .. list-table::
    :header-rows: 1
@@ -792,24 +799,24 @@ SNDR and its model's DC error come from its model on each corner's block figures
      - ff_1v89_100c
      - Limit
    * - DC error at 1.50 and 2.10 V, transistors (mV)
-     - -0.90, -0.50
-     - -4.55, -2.19
-     - 2.80, 3.21
+     - 3.65, -6.75
+     - -0.31, -5.20
+     - 5.47, -5.76
      - 15
    * - DC error at 1.65, 1.80 and 1.95 V, model (mV)
-     - -0.77, -0.76, -0.73
-     - -4.10, -3.75, -3.39
-     - 2.49, 2.37, 2.24
+     - 0.54, -2.24, -5.04
+     - -2.12, -4.32, -6.52
+     - 2.03, -1.04, -4.10
      - 9
    * - model against transistors at 1.50 and 2.10 V (mV)
-     - 0.20
-     - 0.85
-     - 1.10
+     - 1.08
+     - 3.52
+     - 1.40
      - 4
    * - SNDR at OSR 128 and 64, model (dB)
-     - 65.29, 56.69
-     - 65.22, 56.42
-     - 64.86, 56.89
+     - 63.87, 52.90
+     - 63.30, 51.00
+     - 62.91, 51.59
      - 58 at OSR 128
    * - noise, 10 kHz to 1.56 MHz, .noise estimate (uV)
      - 70.2
@@ -817,33 +824,43 @@ SNDR and its model's DC error come from its model on each corner's block figures
      - 77.9
      - 100
    * - VDDA power, larger of 1.50 and 2.10 V (mW)
-     - 5.70
-     - 5.26
-     - 6.27
+     - 6.18
+     - 5.67
+     - 6.79
      - 7.5 at tt
-   * - window gap (ps), window charge D
-     - 170.6, 0.9724
-     - 214.9, 0.9702
-     - 138.2, 0.9734
+   * - window gap (ps), window charge D at VREFP and VREFN
+     - 152.8, 0.984, 0.998
+     - 198.7, 0.976, 0.998
+     - 120.6, 0.987, 0.999
      - gap at least 0
+   * - hold overlap, worst path (ps)
+     - 0
+     - 0
+     - 0
+     - 10 (project)
    * - phase margins pm1, pm2 (degrees)
-     - 67.2, 60.5
-     - 63.0, 61.6
-     - 81.9, 62.3
+     - 66.9, 57.9
+     - 63.3, 59.0
+     - 80.3, 59.2
      - 55
    * - comparator decision at 1 mV after its clock (ns)
-     - 0.26
+     - 0.48
+     - 0.68
      - 0.37
-     - 0.20
      - within 1.25
+
+OTA1's and OTA2's input offsets read 0.93 and 2.74 mV sigma over 30 samples at tt. Over
+three mismatch samples at tt, each at its own tuner code (13 in each), the model's SNDR at
+OSR 128 reads 62.02, 63.24 and 61.9986 dB against the project's 62 dB, and the path spread
+0.235 to 0.252 % against 0.043 %. ``make run-mismatch8`` runs ten samples.
 
 Not met
 -------
 
 Every figure that is not met stays in the project's pending list with its reason, and
 the attempts are recorded in Path spread attempts, Margin and budget attempts, Droop step
-attempts, Tune residual attempts, Tone record attempts, Step agreement attempts and Run-time
-attempts. Every row of the specification is met.
+attempts, Tune residual attempts, Tone record attempts, Step agreement attempts, Variant
+mismatch attempts and Run-time attempts. Every row of the specification is met.
 
 The path spread reads up to 0.184 % over 10 mismatch samples at tt against the project's
 limit of 0.1 %, three samples above it. Its charge part follows the window widths and the
@@ -851,13 +868,19 @@ far ends' tail charge, whose start the phase generator's hold inverter sets. The
 deck takes every path over one window of each of its four counted frames (Design failures,
 Path spread over unequal frames).
 
-The model's SNDR is 59.12, 59.57 and 59.52 dB at tt, ss and ff, so the project's margin of
-60 dB is missed at every corner, and over the ten mismatch samples at tt it reads 57.81 to
-59.36 dB. The model now carries OTA1 as its two branches and the assistant through out1's
+The model's SNDR is 59.21, 59.61 and 59.19 dB at tt, ss and ff, so the project's margin of
+60 dB is missed at every corner, and over the ten mismatch samples at tt it reads 57.16 to
+59.71 dB. The model now carries OTA1 as its two branches and the assistant through out1's
 measured impedance, and on the step bench its assisted S reads 4.7 to 19.1 % above the
 transistors' on the peak (step_peak) and 13.6 to 57.0 % off on the area (step_area), both
 against 10 %, so the model is the pessimistic side. The stretch of 62 dB is not reached at
 any corner.
+
+The variant's path spread reads 0.235 to 0.252 % over its three mismatch samples at tt
+against the project's 0.043 %, the spread at which its model loses 1 dB at OSR 128, and one
+of the three samples reads its SNDR at OSR 128 0.0014 dB under the project's 62 dB. Its
+edges differ by 4.0 to 6.2 ps of window width, and the attempt is recorded in Variant
+mismatch attempts.
 
 The SNDR rows are judged on the model. On transistors, 2048-sample tone records carry no
 device noise, so each is held against the model's records of the same length without the
@@ -900,7 +923,7 @@ the earlier cells to -79.1 to -90.5 dBc in eight, and the tt record at 90 degree
 more in-band noise than the model, against a target of 1.5 dB. A single 2048-sample record
 scatters by several dB, so five of the nine records with the noise estimate read below
 the specification's 58 dB while the model's 65536-sample figures, on which the SNDR rows
-are judged, read 59.12 to 59.57 dB.
+are judged, read 59.19 to 59.61 dB.
 
 Curves
 ------

@@ -769,8 +769,14 @@ hand calculation and without simulation, after a whole run of 0463760.
      - Each item of the variant's second step costed before it lands and measured against
        both bounds beside the tree before it. CI runs the fewest fixed-seed samples that fit
        (at least three, stated with the row), and a make target runs ten.
-     - Open. No variant row takes mismatch samples and quantizer8 is not drawn, so no item of
-       the second step has landed yet.
+     - Each item was costed at tt before it landed (Run-time attempts, attempt 14) and came
+       with its levers: OTA1's branch deck as a transient ramp, the model's sub-steps in C,
+       and decks that another bench of the tree has run read back in place of a second copy.
+       CI runs three of the variant's samples, stated with the rows sndr8_mismatch and
+       path_spread8, and ``make run-mismatch8`` runs ten. Held to two cores the whole run of
+       6f30960 took 99.0 minutes beside 101.2 for 512a354 (README, Run time). On all 8 cores the whole run of
+       ce8151b took 30.05 minutes, 3 s over the specification's 30, bound by its 223.2
+       CPU-minutes. Open.
    * - R73
      - The variant's edges take twice their share of a 2.5 ns window, so its path spread would
        be about 0.17 to 0.33 % worst of ten on today's gates, and a 0.1 % row copied from four

@@ -740,3 +740,47 @@ R61 set for the whole run with the variant. The run of b098ac7, which differs in
 tests and two shared helpers, took 143.8 CPU-minutes and 19.6 minutes on eight cores after
 the two-core runs, with the same figures, so the machine's own speed moved the eight-core
 figure by more than that margin.
+
+Attempt 14: the extracted quantizer8, its configuration and the variant's samples
+---------------------------------------------------------------------------------
+
+The variant's second step costs, measured at tt before it landed (helper runs on the work
+tree, 8-core AMD EPYC, machine loaded): the extracted quantizer8 raises the variant's model
+bench from 475 to 693 CPU-seconds a corner, its loop deck from 16 to 26 s and its noise deck
+from 6 to 9 s; quantizer8.toml's windows bench takes 153 to 177 s a corner; a mismatch sample
+of the variant, without its whole-modulator decks, takes 3.1 to 4.0 CPU-minutes. Together
+about 45 CPU-minutes with three samples.
+
+The levers that came with them:
+
+- OTA1's branch deck ramps its input in a 400 us transient in place of a DC sweep, whose
+  every point fell back to gmin stepping under sign-off's ngbehavior=hsa: about 3 s in place
+  of 60 to 70 s, in each of the 23 runs of the model, agreement and step benches and their
+  planted faults (Design failures, Branch sweep under the sign-off's ngspice behaviour).
+- The model's branch sub-steps run in a C kernel (model/substep.c, built by make): a
+  65536-sample tone run takes about 8 s in place of 20 s, with the same bits on the same
+  figures.
+- A deck that another bench of the tree has run with the same files, its includes read in
+  and its comments left out, is read back from build/deck_runs in place of a second copy of
+  that run. A bench that holds no run of its own waits for another's run of the same deck.
+  The agreement bench's block decks, the step bench's loop and branch decks, the loop and
+  noise benches, the mismatch samples' nominal decks and the tuner decks repeat the model
+  benches' at the same corner and code.
+
+Sharing quantizer8.toml's windows deck with the variant's model bench was tried by listing
+the amplifier cells in the quantizer configurations and taken back, because sign-off then
+judged the window rows as measured on a schematic.
+
+The whole run of ce8151b on all 8 cores, with that sharing still in, took 30.05 minutes and
+223.2 CPU-minutes (exit 2 on the two quantizer configurations only); its decks took 156.6
+CPU-minutes, of which the whole-modulator decks took 72.7 (dc_track8 31.3, the agreement
+bench's 26.7 and dc_track's 14.7). On eight cores the run is bound by CPU time, 223.2
+CPU-minutes over eight cores being 27.9 minutes, so the specification's 30 minutes is missed
+by 3 s there.
+
+Held to two cores on clean clones side by side, the whole run of 6f30960 took 99.0 minutes
+and 195.8 CPU-minutes, and 512a354 beside it 101.2 minutes and 199.5 CPU-minutes (README,
+Run time), so the variant's second step and its levers together cost 3.7 CPU-minutes less
+than the tree before. The two-core bound is met by 1.0 minute. The eight-core bound is
+missed by 3 s on ce8151b, whose run was bound by CPU time, so the next lever must take CPU
+time out of the whole-modulator decks, which take about half of the decks' time.

@@ -24,11 +24,12 @@ comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is no
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit d1d24bf
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 6f30960
 with an empty HOME, held to two cores (`taskset -c 0,1`), which ran `signoff run` on
-signoff/core_droop.toml, signoff/core_droop8.toml and signoff/quantizer.toml side by side.
-core_droop ended SIGNOFF OPEN on exactly the pending rows, and core_droop8 and quantizer
-SIGNOFF PASS. The quantizer is simulated from its extracted layout (Magic, capacitance only)
+signoff/core_droop.toml, signoff/core_droop8.toml, signoff/quantizer.toml and
+signoff/quantizer8.toml side by side. core_droop and core_droop8 ended SIGNOFF OPEN on
+exactly the pending rows, and quantizer and quantizer8 SIGNOFF PASS. The quantizer is
+simulated from its extracted layout (Magic, capacitance only)
 in every bench that instantiates it, and the amplifiers, the first integrator's assistant,
 bias, phase generator and tuner from their schematics with junction areas and estimated wire
 loads. Every bench that holds C1 and C2 runs at the code that its own tuner deck finds at its
@@ -43,7 +44,8 @@ path spread from the model bench's windows deck, and dc_track runs only where it
 need it, at 1.50 and 2.10 V at every corner and at 1.70 V at tt, over 140 samples after its
 settling in place of 200. Every whole-modulator deck settles for 123.5 ns before its
 samples, and the windows deck takes each path over one window of each of its four counted
-frames.
+frames. A deck that another bench of the tree has already run with the same files is read
+back from that run in place of a second copy of it.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
@@ -56,8 +58,8 @@ frames.
 | pm_int1, loop.pm1_deg | at least 55 deg | 67.9 | 63.9 | 80.6 | extracted quantizer as load, tuned code | met |
 | pm_int2, loop.pm2_deg | at least 55 deg | 66.0 | 65.5 | 68.8 | extracted quantizer as load, tuned code | met |
 | offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.11 |  |  | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 59.12 | 59.57 | 59.52 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.12 | 59.57 | 59.52 | model, extracted quantizer | printed |
+| sndr, model.sndr_db | at least 58 dB | 59.21 | 59.61 | 59.19 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.21 | 59.61 | 59.19 | model, extracted quantizer | printed |
 | agreement, agreement.delta_mv | at most 4 mV | 0.59 | 0.91 | 1.03 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator at every ratio, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus, every ratio code | met |
@@ -67,51 +69,50 @@ frames.
 | windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, model bench's windows deck | met |
 | windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, quantizer configuration | met |
 | path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.184 |  |  | extracted quantizer, model bench's windows deck | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 59.12 |  |  | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 59.12 | 59.57 | 59.52 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 57.81 |  |  | model, extracted quantizer, each sample at its own code | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 59.21 |  |  | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 59.21 | 59.61 | 59.19 | model, extracted quantizer | pending |
+| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 57.16 |  |  | model, extracted quantizer, each sample at its own code | pending |
 | noise_budget, noise.vn_uv | at most 60 uV | 50.7 | 49.8 | 56.1 | extracted quantizer | met |
 | power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 4.40 |  |  | extracted quantizer, agreement bench's run | met |
 | droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.76 |  |  | extracted quantizer | met |
-| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 7.18 | 9.62 | 7.18 | model with the .noise estimate, extracted quantizer | met |
+| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 7.18 | 7.91 | 7.47 | model with the .noise estimate, extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.69 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
 | clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.185 | 0.238 | 0.152 | schematic phase generator, extracted quantizer | met |
 | clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.12 | 1.23 | 0.94 | same | met |
 | clock_handover, model.handover_min_ps | at least 0 ps | 2494 | 2498 | 2491 | same | met |
 | clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.17 | 1.33 | 1.19 | same | met |
 | path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.00 | 0.59 | 1.03 | extracted quantizer | met |
-| word_noise, agreement.word_ratio | at most 1.3 | 0.73 | 1.23 | 1.07 | model and extracted quantizer | met |
+| word_noise, agreement.word_ratio | at most 1.3 | 0.69 | 1.23 | 1.07 | model and extracted quantizer | met |
 | offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 |  |  | schematic | met |
 | amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.75, 4.31; 0.45, 2.14 | 0.32, 1.85; 0.86, 3.92 | 0.47, 2.14; 0.61, 2.88 | model from the loop deck | met |
 | replay, agreement.replay_error_pct | at most 10 % | 8.4 | 9.5 | 6.4 | model and extracted quantizer | met |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
 | tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 |  |  | tuner's schematic, then the loop's passives at the code | met |
 | s_edge, step.s_largest_mv | at most 15 mV | 8.34 | 7.64 | 9.77 | step bench, extracted quantizer, phase generator, both integrators and the assistant | met |
-| step_peak, step.peak_error_pct | at most 10 % | 4.7 | 10.5 | 19.1 | model and step bench | pending |
+| step_peak, step.peak_error_pct | at most 10 % | 4.6 | 10.5 | 19.1 | model and step bench | pending |
 | step_area, step.area_error_pct | at most 10 % | 14.3 | 57.0 | 13.6 | model and step bench | pending |
 | s_shift, agreement.s_shift_mv | at most 0.1 mV | 0.0024 | 0.0025 | 0.0076 | extracted quantizer, agreement bench's runs | met |
 
-The eight-path variant, signoff/core_droop8.toml, ran in the whole run of `.ci/run` on a
-clean clone of 20f026d with an empty HOME on 8 cores, beside the two four-path
-configurations, and ended SIGNOFF PASS. That run gave core_droop's 122 figures to the last
-digit as above, and quantizer SIGNOFF PASS. The variant's circuits are simulated from their
-schematics with junction areas and estimated wire loads, except that quantizer8 carries no
-wire estimate on its own nets (in2, the far ends, the Rf taps, the reference pins and the
-comparators' nodes) until it is drawn. Its SNDR and its model's DC error
-come from its model at each corner's block figures, and every bench that holds C1 and C2
-runs at its own tuner deck's code (13, 1 and 30).
+The eight-path variant, signoff/core_droop8.toml, ends SIGNOFF OPEN on exactly its
+pending rows in the whole run of 6f30960 held to two cores, and quantizer8.toml SIGNOFF PASS.
+Every variant bench simulates the extracted quantizer8, and its other cells are schematics
+with junction areas and estimated wire loads, phasegen8's ring nets those of a ring closed as
+a loop. Its SNDR and its model's DC error come from its model at each corner's block
+figures, and every bench that holds C1 and C2 runs at its own tuner deck's code (13, 1 and
+30).
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function8_tt, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 0.90 | | | schematic, model bench's runs | met |
-| function8, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 0.90 | 4.55 | 3.21 | schematic, model bench's runs | met |
-| agreement8, model.delta_mv | at most 4 mV | 0.20 | 0.85 | 1.10 | model and schematic | met |
-| windows8, model.gap_ps | at least 0 ps | 170.6 | 214.9 | 138.2 | schematic, windows deck | met |
-| power8, model.vdda_mw, larger of 1.50 and 2.10 V | at most 7.5 mW | 5.70 | | | schematic | met |
-| sndr8, model.sndr_db at OSR 128 | at least 58 dB | 65.29 | 65.22 | 64.86 | model, schematic | met |
-| noise8, noise.vn_uv (.noise estimate) | at most 100 uV | 70.2 | 68.3 | 77.9 | schematic | met |
-| pm8_int1, loop.pm1_deg | at least 55 deg | 67.2 | 63.0 | 81.9 | schematic, tuned code | met |
-| pm8_int2, loop.pm2_deg | at least 55 deg | 60.5 | 61.6 | 62.3 | schematic, tuned code | met |
+| function8_tt, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 6.75 | | | extracted quantizer8, model bench's runs | met |
+| function8, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 6.75 | 5.20 | 5.76 | extracted quantizer8, model bench's runs | met |
+| agreement8, model.delta_mv | at most 4 mV | 1.08 | 3.52 | 1.40 | model and extracted quantizer8 | met |
+| windows8, model.gap_ps | at least 0 ps | 152.8 | 198.7 | 120.6 | extracted quantizer8, windows deck | met |
+| windows8_drawn, windows.gap_ps (quantizer8.toml) | at least 0 ps | 152.8 | 198.7 | 120.6 | extracted quantizer8, windows bench | met |
+| power8, model.vdda_mw, larger of 1.50 and 2.10 V | at most 7.5 mW | 6.18 | | | extracted quantizer8 | met |
+| sndr8, model.sndr_db at OSR 128 | at least 58 dB | 63.87 | 63.30 | 62.91 | model, extracted quantizer8 | met |
+| noise8, noise.vn_uv (.noise estimate) | at most 100 uV | 70.2 | 68.3 | 77.9 | extracted quantizer8 | met |
+| pm8_int1, loop.pm1_deg | at least 55 deg | 66.9 | 63.3 | 80.3 | extracted quantizer8, tuned code | met |
+| pm8_int2, loop.pm2_deg | at least 55 deg | 57.9 | 59.0 | 59.2 | extracted quantizer8, tuned code | met |
 | offset8_sigma, offset.vos_mv, 30 samples | at most 3 mV | 0.93 | | | schematic | met |
 | startup8, startup.stuck_states | 0 | 0 | 0 | 0 | schematic | met |
 | logic8_bench, logic.failures | 0 | 0 | | | RTL, Icarus and Verilator | met |
@@ -119,30 +120,36 @@ runs at its own tuner deck's code (13, 1 and 30).
 | flow8_drc, flow.violations | 0 | 0 | | | OpenROAD on sky130_fd_sc_hd | met |
 | flow8_setup, flow.setup_slack_ns | at least 0 ns | 0.107 | | | OpenROAD, slow and fast corners | met |
 | flow8_hold, flow.hold_slack_ns | at least 0 ns | 0.177 | | | OpenROAD, slow and fast corners | met |
-| dc_model8, model.model_error_middle_mv at 1.65, 1.80 and 1.95 V (project) | at most 9 mV | 0.77 | 4.10 | 2.49 | model, schematic | met |
+| dc_model8, model.model_error_middle_mv at 1.65, 1.80 and 1.95 V (project) | at most 9 mV | 5.04 | 6.52 | 4.10 | model, extracted quantizer8 | met |
+| offset2_8_sigma, offset.vos2_mv, 30 samples (project) | at most 3 mV | 2.74 | | | schematic | met |
+| hold_overlap8, model.hold_overlap_ps, worst path (project) | at most 10 ps | 0 | 0 | 0 | extracted quantizer8, windows deck | met |
+| sndr8_mismatch, model.sndr_db at OSR 128, 3 samples (project) | at least 62 dB | 61.9986 to 63.24 | | | model, extracted quantizer8 | pending |
+| path_spread8, model.path_spread_pct, 3 samples (project) | at most 0.043 % | 0.235 to 0.252 | | | extracted quantizer8, windows deck | pending |
 
-Its model reads SNDR 56.69, 56.42 and 56.89 dB at OSR 64 (ratio 16, 25 MS/s) at tt, ss and
-ff. The window charge D is 0.9724, 0.9702 and 0.9734, so D Rin / Rf is 5/6 within 0.02 % at
-tt. The planted faults of the variant are caught: the counter's correcting term left out
-by startup8, OTA2's pair drawn ten times wide by pm8_int2, and the two retimed halves swapped
-into the decimator by logic8_bench.
+Its model reads SNDR 52.90, 51.00 and 51.59 dB at OSR 64 (ratio 16, 25 MS/s) at tt, ss and
+ff. Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984
+and 0.998 at tt), and the transistors read a gain error of about -20 mV/V (+3.65 and
+-6.75 mV at 1.50 and 2.10 V at tt). The three mismatch samples read a path spread of 0.235
+to 0.252 %, of which the edge part is 4.0 to 6.2 ps of window width and the Rf part 0.10 to
+0.13 %, against the 0.043 % at which the variant model loses 1 dB (Variant mismatch attempts).
+The planted faults of the variant are caught: the counter's correcting term left out by
+startup8, OTA2's pair drawn ten times wide by pm8_int2, the two retimed halves swapped into
+the decimator by logic8_bench, and a dummy of quantizer8's array strapped to a far end by
+LVS.
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. Against the whole run of 7ed60fa, the
-first integrator gained its assistant and OTA1 about 1.8 times its gm (Design, below, and
-the design note). S now stays within 7.6 to 9.8 mV of VCM after a bit change on the step
-bench, against 44 to 63 mV before, and its mean moves by at most 0.008 mV between 1.65,
-1.80 and 1.95 V. The noise estimate fell from 56.1, 54.4 and 63.5 uV to 50.7, 49.8 and 56.1
-uV at tt, ss and ff, so noise_budget is met, and the replay reads 8.4, 9.5 and 6.4 % against
-16.0, 10.2 and 17.4 %, so it is met too. VDDA power rose from 3.23 to 4.40 mW at tt, within
-the budget of 5.0 mW. The model now carries OTA1 as its two branches and the assistant, and
-reads SNDR 59.12, 59.57 and 59.52 dB against 60.68, 60.99 and 59.92 dB, so sndr_margin is
-missed at every corner. Its assisted step still reads S's peak 4.7 to 19.1 % above the
+datasheet. Every row of the specification is met. The four-path cells are those of the whole
+run of d1d24bf, and every transistor figure above is the same to the printed digits. OTA1's
+branch deck now ramps its input in a transient in place of a DC sweep, which moved its branch
+curves by at most 0.27 uA of 161 uA, and the model's figures with them: SNDR 59.21, 59.61
+and 59.19 dB at tt, ss and ff against 59.12, 59.57 and 59.52 dB, so sndr_margin is still
+missed at every corner, and 57.16 to 59.71 dB over the ten mismatch samples against 57.81 to
+59.36 dB. The model's assisted step still reads S's peak 4.7 to 19.1 % above the
 transistors', so the model is the pessimistic side (Step agreement attempts).
 
 The model bench also prints the SNDR at the OSR of each decimator ratio, the word's rms
 noise at each ratio and the time the word takes to come within 10 mV of the rail after the
-droop step (datasheet, Decimator ratios). At tt it reads 44.77, 59.12 and 69.50 dB at OSR
+droop step (datasheet, Decimator ratios). At tt it reads 44.98, 59.21 and 69.92 dB at OSR
 32, 64 and 128, and the model's worst of eight step phases is 287.5 ns at ratio 16. The
 transistors' droop step is shown in the plot below.
 
@@ -165,12 +172,12 @@ Before the assistant the third harmonic read -63.9 to -75.8 dBc in eight of nine
 third harmonic averaged in power at most -80 dBc and their in-band noise within 1.5 dB of the
 model's. tt misses the first, because its record at 90 degrees reads -73.5 dBc, and ff the
 second by 0.8 dB, so tone_records stays pending with five attempts in Tone record attempts.
-The model's own third harmonic reads -103.5 to -112.5 dBc, and its row waits as model_hd3
+The model's own third harmonic reads -94.0 to -104.3 dBc, and its row waits as model_hd3
 until it follows the transistors' records (design review R70).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
-LVS in the quantizer configuration (the same whole run). The planted faults
+LVS in the quantizer configuration, and quantizer8 in its own (the same whole run). The planted faults
 are caught: OTA1's input pair at a tenth of its width by offset_sigma, the second comb
 subtracting in the wrong order by logic_bench, path 2's window-ring NAND without its long
 ring input by sndr_typical, two code bits swapped in the tuner's replica bank by
@@ -228,61 +235,66 @@ tolerance).
 
 Two whole runs of `.ci/run` were made side by side on one machine, 8 cores of an AMD EPYC,
 each on a clean clone with an empty HOME and CI=true, held to two cores of its own, counting
-the run and every process under it:
+the run and every process under it, and one whole run on all eight cores before them:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
-| d1d24bf (`taskset -c 0,1`) | 2 | 196.0 | 99.7 | exit 0; core_droop SIGNOFF OPEN on exactly the pending rows, core_droop8 and quantizer SIGNOFF PASS |
-| 0463760 (`taskset -c 2,3`), started with it | 2 | 134.7 | 68.1 | exit 2; its lock check fails, because the locked files of quantizer8 and phasegen8 came after it, and otherwise core_droop SIGNOFF OPEN, core_droop8 and quantizer SIGNOFF PASS |
+| 6f30960 (`taskset -c 0,1`) | 2 | 195.8 | 99.0 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS |
+| 512a354 (`taskset -c 2,3`), started with it | 2 | 199.5 | 101.2 | exit 0; core_droop SIGNOFF OPEN on exactly its pending rows, core_droop8 and quantizer SIGNOFF PASS |
+| ce8151b, all 8 cores, nothing else running | 8 | 223.3 | 30.05 | exit 2; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, and both quantizer configurations SIGNOFF FAIL on their window rows, which that tree measured with undrawn cells in the bench |
 
-d1d24bf adds the first integrator's assistant, OTA1 at 1.8 times its gm, the model's OTA1
-branches and the step bench to the tree of 0463760, the tree before it. It passed 632
-tests (585 in 0463760) and caught every planted fault. Held to two cores it took
-99.7 minutes, 31.6 more than 0463760 beside it, which
-is within the project's bound of 100 minutes on two cores by 0.3 minutes, so a machine
-slower than this one would miss it. The last tone record of Project runs ran on cores 0 to 5
-for the first eight minutes of both runs. Most of the difference is the
-model's OTA1 branches: the model bench's Python time at each corner and at each mismatch
-sample grows by about one and a half to two minutes, and the agreement bench runs the same
-model. No whole run on eight cores was made on this tree, so the specification's 30 minutes
-on eight cores is not measured here; a review run of 0463760 took 16.4 minutes on eight
-cores of the same kind of machine.
+6f30960 adds the drawn quantizer8 in every variant bench, the quantizer8 configuration, three
+of the variant's mismatch samples, OTA2_8's new pair and the phase generator's new drivers to
+the tree of 512a354, the tree before it, with three levers: OTA1's branch deck as a transient
+ramp in place of a DC sweep, the model's branch sub-steps in C, and decks that another bench
+of the tree has run read back in place of a second copy (Run-time attempts, attempt 14). It
+passed 692 tests (632 in 512a354) and caught every planted fault. Held to
+two cores it took 99.0 minutes, 2.2 fewer than 512a354 beside it, which
+is within the project's bound of 100 minutes on two cores by 1.0 minute, so a machine
+slower than this one would miss it. 512a354, whose benches are those of d1d24bf, took 101.2
+minutes here against 99.7 for d1d24bf in the earlier pair of runs. ce8151b differs from
+6f30960 in the quantizer configurations, which in 6f30960 list their drawn cell alone again
+and run their windows deck themselves, and in documents and make targets outside CI. On eight cores its run was bound by CPU
+time, 223.3 CPU-minutes over eight cores being 27.9 minutes, and took 30.05 minutes,
+so the specification's 30 minutes on eight cores is missed by 3 s there. No
+eight-core run was made on 6f30960.
 
-The table below is drawn from the folders of both runs by `scripts/run_times.py`. A run's
-minutes are the span of its folder's file times. Its CPU-minutes are the sum of its decks'
-own CPU times where a bench runs its decks side by side, and its span elsewhere, which
-leaves out the Python model's own time.
+The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
+A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
+decks' own CPU times where a bench runs its decks side by side, a deck read back counting
+none, and its span elsewhere, which leaves out the Python model's own time.
 
-| Bench | Configuration | Planted fault | Runs | d1d24bf, two cores: minutes, CPU-minutes | 0463760, two cores: minutes, CPU-minutes |
+| Bench | Configuration | Planted fault | Runs | 6f30960, two cores: minutes, CPU-minutes | 512a354, two cores: minutes, CPU-minutes |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 40.1, 32.8 | 32.7, 26.0 |
-| dc_track | core_droop | - | 7 | 35.8, 13.1 | 31.0, 11.4 |
-| droop | core_droop | - | 1 | 11.8, 11.8 | 7.0, 7.0 |
-| flow | core_droop | - | 1 | 4.9, 4.9 | 4.9, 4.9 |
-| logic | core_droop | - | 1 | 0.5, 0.5 | 0.5, 0.5 |
-| logic | core_droop | comb_order | 1 | 0.6, 0.6 | 0.8, 0.8 |
-| loop | core_droop | - | 3 | 1.1, 1.1 | 1.0, 1.0 |
-| model | core_droop | - | 13 | 73.5, 43.0 | 46.6, 24.5 |
-| model | core_droop | window_ring_length | 1 | 4.7, 3.2 | 1.9, 2.1 |
-| noise | core_droop | - | 3 | 0.3, 0.3 | 0.3, 0.3 |
-| offset | core_droop | - | 30 | 0.2, 0.2 | 0.2, 0.2 |
-| offset | core_droop | input_pair_width | 30 | 0.3, 0.3 | 0.4, 0.4 |
-| step | core_droop | - | 3 | 7.0, 7.1 | - |
-| step | core_droop | assist_references_swapped | 3 | 10.5, 7.6 | - |
-| tune | core_droop | - | 13 | 5.1, 5.1 | 5.3, 5.2 |
-| tune | core_droop | replica_bits_swapped | 3 | 2.9, 1.1 | 2.8, 1.2 |
-| flow | core_droop8 | - | 1 | 6.7, 6.7 | 5.7, 5.7 |
-| logic | core_droop8 | - | 1 | 1.3, 1.3 | 1.1, 1.1 |
-| logic | core_droop8 | retime_halves_swapped | 1 | 1.0, 1.0 | 1.0, 1.0 |
-| loop | core_droop8 | - | 3 | 2.3, 1.1 | 5.2, 1.1 |
-| loop | core_droop8 | amp8 | 3 | 4.9, 1.3 | 4.3, 1.2 |
-| model | core_droop8 | - | 3 | 43.0, 24.8 | 40.4, 25.1 |
-| noise | core_droop8 | - | 3 | 6.8, 0.3 | 4.3, 0.3 |
+| agreement | core_droop | - | 3 | 29.9, 21.8 | 48.3, 36.7 |
+| dc_track | core_droop | - | 7 | 55.0, 13.1 | 34.7, 12.5 |
+| droop | core_droop | - | 1 | 18.4, 18.4 | 11.4, 11.4 |
+| flow | core_droop | - | 1 | 7.0, 7.0 | 4.7, 4.7 |
+| logic | core_droop | - | 1 | 1.0, 1.0 | 0.5, 0.5 |
+| logic | core_droop | comb_order | 1 | 0.7, 0.7 | 0.7, 0.7 |
+| loop | core_droop | - | 3 | 0.0, 0.0 | 1.0, 1.0 |
+| model | core_droop | - | 13 | 66.9, 26.3 | 71.9, 40.0 |
+| model | core_droop | window_ring_length | 1 | 2.1, 2.0 | 4.8, 3.0 |
+| noise | core_droop | - | 3 | 0.0, 0.0 | 0.3, 0.3 |
+| offset | core_droop | - | 30 | 0.3, 0.3 | 0.1, 0.1 |
+| offset | core_droop | input_pair_width | 30 | 0.3, 0.3 | 0.3, 0.3 |
+| step | core_droop | - | 3 | 2.5, 2.6 | 6.9, 6.9 |
+| step | core_droop | assist_references_swapped | 3 | 3.8, 3.6 | 8.9, 7.2 |
+| tune | core_droop | - | 13 | 5.0, 4.8 | 4.7, 4.6 |
+| tune | core_droop | replica_bits_swapped | 3 | 2.7, 1.1 | 2.6, 1.1 |
+| flow | core_droop8 | - | 1 | 5.9, 5.9 | 7.1, 7.1 |
+| logic | core_droop8 | - | 1 | 1.2, 1.2 | 1.0, 1.0 |
+| logic | core_droop8 | retime_halves_swapped | 1 | 1.2, 1.2 | 1.0, 1.0 |
+| loop | core_droop8 | - | 3 | 0.5, 0.4 | 5.0, 1.3 |
+| loop | core_droop8 | amp8 | 3 | 9.8, 2.4 | 5.7, 1.6 |
+| model | core_droop8 | - | 6 | 104.4, 60.8 | 44.1, 27.5 |
+| noise | core_droop8 | - | 3 | 1.8, 0.1 | 11.5, 0.4 |
 | offset | core_droop8 | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
-| startup | core_droop8 | - | 3 | 8.5, 8.5 | 6.4, 6.4 |
-| startup | core_droop8 | counter_feedback8 | 3 | 11.5, 11.5 | 11.7, 11.7 |
-| windows | quantizer | - | 3 | 34.3, 3.2 | 19.5, 2.4 |
-| all | | | 170 (164 for 0463760) | 319.7, 192.7 | 235.1, 141.6 |
+| startup | core_droop8 | - | 3 | 10.3, 10.3 | 9.2, 9.2 |
+| startup | core_droop8 | counter_feedback8 | 3 | 18.0, 18.0 | 12.2, 12.2 |
+| windows | quantizer | - | 3 | 8.5, 3.3 | 25.4, 2.9 |
+| windows | quantizer8 | - | 3 | 21.5, 8.2 | - |
+| all | | | 176 (170 for 512a354) | 379.0, 215.1 | 324.4, 195.6 |
 
 On the same machine, `make run-tones` took 25 to 28 CPU-minutes a transistor record on the
 cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
