@@ -9,16 +9,14 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import bank_code  # noqa: E402
 import decks  # noqa: E402
-import model8_bench  # noqa: E402
-import model_bench  # noqa: E402
 import windows_gates  # noqa: E402
 import windows_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-# deck, top cell, timing and clock lines of each path count, the deck written as the model bench writes it
+# deck, top cell and timing of each path count
 VARIANTS = {
-    4: ("windows", "quantizer", windows_post.FOUR, model_bench.CLOCK_SAVE, model_bench.CLOCK_WRITE),
-    8: ("windows8", "quantizer8", windows_post.EIGHT, model8_bench.CLOCK_SAVE, model8_bench.CLOCK_WRITE),
+    4: ("windows", "quantizer", windows_post.FOUR),
+    8: ("windows8", "quantizer8", windows_post.EIGHT),
 }
 
 
@@ -26,10 +24,10 @@ def run(folder, header, netlist, paths=4):
     """Write the deck for the gates found in netlist, simulate it and measure its windows."""
     if paths not in VARIANTS:
         raise BenchError(f"no windows deck for {paths} paths")
-    deck, top, timing, clock_save, clock_write = VARIANTS[paths]
+    deck, top, timing = VARIANTS[paths]
     gate_saves, gate_writes = windows_gates.deck_lines(windows_gates.find_gates_in(netlist, top, paths))
-    decks.write_deck(f"{deck}.sp", folder, deck, header, netlist, gate_saves + [clock_save],
-                     gate_writes + [clock_write], bank_code.code_parameters(bank_code.bench_code()))
+    decks.write_deck(f"{deck}.sp", folder, deck, header, netlist, gate_saves, gate_writes,
+                     bank_code.code_parameters(bank_code.bench_code()))
     decks.simulate(folder, deck)
     columns = windows_post.read_columns(os.path.join(folder, windows_post.DATA_FILE), paths=paths)
     return windows_post.analyse(columns, timing=timing)

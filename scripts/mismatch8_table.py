@@ -4,12 +4,15 @@ python3 scripts/mismatch8_table.py SIGNOFF_FOLDER
 """
 
 import glob
-import math
 import os
 import re
 import sys
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import block_figures  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
 SAMPLE = re.compile(r"_sample_(\d+)$")
 COLUMNS = (("code", "Code", "{:.0f}"), ("path_spread_pct", "Path spread (%)", "{:.4f}"),
            ("path_spread_charge_pct", "Edge part (%)", "{:.4f}"), ("path_spread_edge_ps", "Edge part (ps)", "{:.2f}"),
@@ -22,26 +25,10 @@ class TableError(Exception):
 
 
 def figures(log):
-    if not os.path.exists(log):
-        raise TableError(f"{log} is missing")
-    with open(log, errors="replace") as handle:
-        return figures_from(handle.read(), log)
-
-
-def figures_from(text, log="the log"):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{log} prints {match.group(1)} as {match.group(2)}") from None
-    missing = [name for name, _, _ in COLUMNS if name not in found]
-    if missing:
-        raise TableError(f"{log} has no {', '.join(missing)}")
-    if not all(math.isfinite(found[name]) for name, _, _ in COLUMNS):
-        raise TableError(f"{log} prints a figure that is not a number")
+    try:
+        found = block_figures.read_printed(log, [name for name, _, _ in COLUMNS])
+    except BenchError as error:
+        raise TableError(str(error)) from None
     # the edge part in ps is the charge part of the 2.5 ns window, to the printed digits
     edge = found["path_spread_charge_pct"] / 100 * WINDOW_PS
     if abs(edge - found["path_spread_edge_ps"]) > 1e-4 * max(edge, 1e-3):
