@@ -61,11 +61,18 @@ vbmid2b bmid2b 0 dc 0.9
 vbs2b bs2b 0 dc 0.9 ac 1
 xbank2b bs2b bmid2b code0 code1 code2 code3 code4 vdda 0 integrator2_bank
 
+* the model benches' copies take the deck's code alone, and the loop bench both code ends too
+.param code_ends = 1
+.csparam code_ends = {code_ends}
+
 .control
 set num_threads=1
 set filetype=ascii
 * the deck's code, then codes 0 and 31; each reset rebuilds the circuit on the new code
 foreach case 1 2 3
+  if $case > 1 & code_ends = 0
+    break
+  end
   if $case = 2
     alterparam code = 0
     reset

@@ -79,7 +79,8 @@ def write_block_decks(folder, header, netlist, parameters):
                      gate_writes + [CLOCK_WRITE], parameters)
     decks.write_deck("delay8.sp", folder, "delay8", header, netlist)
     decks.write_deck("passives8.sp", folder, "passives8", header, netlist, parameters=parameters)
-    decks.write_deck("loop8.sp", folder, "loop8", nominal, netlist, parameters=parameters)
+    decks.write_deck("loop8.sp", folder, "loop8", nominal, netlist,
+                     parameters=list(parameters) + [model_bench.CODE_ALONE])
     decks.write_deck("noise8.sp", folder, "noise8", nominal, netlist, parameters=parameters)
 
 
@@ -92,7 +93,7 @@ def window_report(windows):
                 result[name] = windows[name]
     except KeyError as error:
         raise BenchError(f"the windows figures have no {error.args[0]}") from None
-    result["path_spread_edge_ps"] = 1e12 * PERIOD * windows["path_spread_charge_pct"] / 100
+    result["path_spread_edge_ps"] = model_bench.edge_spread_ps(windows, PERIOD)
     return result
 
 

@@ -38,6 +38,8 @@ WORD_RAIL = 1.80
 WORD_SAMPLES = 4096
 WORD_SETTLE = 400
 DECKS = ("windows", "delay", "passives", "loop", "noise", "ota1_branches")
+# the loop deck at the bench's own code, without the loop bench's code ends
+CODE_ALONE = ".param code_ends = 0"
 # the droop deck's rst_n release, and its step times over one word period about its own 800 ns
 DROOP_RELEASE = 100.05e-9
 DROOP_STEPS = 800e-9 + 2e-9 * np.arange(-20, 20)
@@ -66,7 +68,7 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     write_windows_deck(folder, header, netlist, [CLOCK_SAVE], [CLOCK_WRITE], parameters)
     write_deck("delay.sp", folder, "delay", header, netlist)
     write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
-    write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=parameters)
+    write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=list(parameters) + [CODE_ALONE])
     write_deck("noise.sp", folder, "noise", nominal, netlist, parameters=parameters)
     write_deck("ota1_branches.sp", folder, "ota1_branches", nominal, netlist, parameters=parameters)
     running = [decks.start(folder, name) for name in DECKS]
@@ -88,6 +90,14 @@ def block_simulations(folder, header, netlist, parameters, report=None):
     return figures
 
 
+def edge_spread_ps(windows, period=kd1s.PERIOD):
+    """The window part of the path spread as a time, in ps of the period."""
+    try:
+        return 1e12 * period * windows["path_spread_charge_pct"] / 100
+    except KeyError as error:
+        raise BenchError(f"the windows figures have no {error.args[0]}") from None
+
+
 def parameter_code(parameters):
     """The bank code that the code's .param lines set."""
     for line in parameters:
@@ -101,6 +111,7 @@ def window_figures(folder, paths=kd1s.PATHS, period=kd1s.PERIOD, clock_name="clk
     """The windows deck's figures, and the comparator clocks' timing from its clock table."""
     columns = windows_post.read_columns(os.path.join(folder, "windows.txt"), paths=paths)
     windows = windows_post.analyse(columns, timing=windows_post.Timing(paths, period))
+    windows["path_spread_edge_ps"] = edge_spread_ps(windows, period)
     starts = [windows[f"start{path}_ns"] for path in range(paths)]
     widths = [windows[f"width{path}_ns"] for path in range(paths)]
     table = block_figures.read_clocks(os.path.join(folder, "clocks.txt"), paths, clock_name)

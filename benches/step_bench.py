@@ -64,7 +64,8 @@ def run_decks(folder, header, netlist, parameters, assisted):
     if not assisted:
         without_assist(path, "step")
     decks.write_deck("ota1_branches.sp", folder, "ota1_branches", nominal, netlist, parameters=parameters)
-    decks.write_deck("loop.sp", folder, "loop", nominal, netlist, parameters=parameters)
+    decks.write_deck("loop.sp", folder, "loop", nominal, netlist,
+                     parameters=list(parameters) + [model_bench.CODE_ALONE])
     decks.write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
     decks.finish_all([decks.start(folder, name) for name in DECKS])
 

@@ -365,3 +365,13 @@ def test_out1_impedance_needs_both_tables_on_one_grid(tmp_path):
     (tmp_path / "out1.txt").write_text("1e4 2 3 1e4 4\n2e4 x 1 2e4 4 5\n")
     with pytest.raises(amplifier.FitError):
         model_bench.out1_figures(str(tmp_path))
+
+
+def test_edge_spread_is_the_window_part_of_the_spread_in_ps_of_the_period():
+    assert model_bench.edge_spread_ps({"path_spread_charge_pct": 0.04}) == pytest.approx(2.0)
+    assert model_bench.edge_spread_ps({"path_spread_charge_pct": 0.08}, period=2.5e-9) == pytest.approx(2.0)
+
+
+def test_edge_spread_without_the_window_part_fails():
+    with pytest.raises(BenchError, match="path_spread_charge_pct"):
+        model_bench.edge_spread_ps({"path_spread_rf_pct": 0.04})
