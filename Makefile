@@ -20,12 +20,12 @@ $(BUILD)/decimator_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s decimator_cosim -o $@ $(RTL)
 
-# the loop model's sub-step kernel, without contraction so that it keeps the python curves' doubles
+# the loop model's event loop and sub-step kernel, without contraction so that it keeps the python doubles
 kernel: $(BUILD)/model/substep.so
 
-$(BUILD)/model/substep.so: model/substep.c
+$(BUILD)/model/substep.so: model/substep.c model/loop.c
 	mkdir -p $(BUILD)/model
-	cc -O2 -std=c99 -Wall -fPIC -shared -ffp-contract=off -o $@ $< -lm
+	cc -O2 -std=c99 -Wall -fPIC -shared -ffp-contract=off -o $@ $^ -lm
 
 # d_cosim libraries, built by ngspice's vlnggen script
 cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_cosim.so

@@ -12,7 +12,6 @@ while OTA1's input is off its linear range, and the steps stay exact elsewhere.
 
 import ctypes
 import functools
-import heapq
 import math
 import os
 from dataclasses import dataclass, field, replace
@@ -37,23 +36,57 @@ class ModelError(Exception):
 SUBSTEP = 50e-12
 SETTLE_AFTER_EDGE = 1e-9
 
-# the sub-step kernel, model/substep.c, built by make into build/model
+# the loop's kernel, model/loop.c and model/substep.c, built by make into build/model
 KERNEL_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "model", "substep.so")
 LAST_INPUT, SINCE_CHANGE, REMAINING, VOLTAGE, PREVIOUS_DIRECT, PREVIOUS_MIRROR, HAS_PREVIOUS = range(7)
 DEVIATION_DIRECT, DEVIATION_MIRROR, SCALARS = 7, 8, 9
 PARTIAL_STEP, LINEAR, DONE = 0, 1, 2
+FINISHED, NO_MATRICES, NO_MEMORY, NO_DECISION = range(4)
+LOOP_MODEL_VERSION = 1
+
+MATRICES_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double),
+                                   ctypes.POINTER(ctypes.c_double))
+_pointer = ctypes.POINTER(ctypes.c_double)
+
+
+class LoopModel(ctypes.Structure):
+    """struct loop_model of model/loop.c."""
+
+    _fields_ = ([(name, ctypes.c_int) for name in ("paths", "size", "inputs", "branches")]
+                + [(name, ctypes.c_double) for name in ("period", "vcm", "vrefn", "rin", "roff", "vref_ohm",
+                                                        "clock_high", "overdrive_reference")]
+                + [(name, _pointer) for name in ("sample_delay", "window_open", "window_width", "comparator_offset",
+                                                 "regeneration", "decision_delay", "drive", "assist_level", "out1",
+                                                 "out2", "pair", "curves")]
+                + [("points", ctypes.c_int)]
+                + [(name, ctypes.c_double) for name in ("start", "step", "direct_gm", "mirror_gm", "linear_input",
+                                                        "substep", "settle")]
+                + [("matrices", MATRICES_SOURCE)])
 
 
 @functools.lru_cache(maxsize=None)
 def load_kernel(path=KERNEL_PATH):
     try:
         library = ctypes.CDLL(path)
-    except OSError as error:
-        raise ModelError(f"the sub-step kernel {path} is not built (make all): {error}") from None
+        library.substeps
+        library.simulate_loop
+        library.loop_model_version
+    except (OSError, AttributeError) as error:
+        raise ModelError(f"the loop kernel {path} is not built (make all): {error}") from None
+    library.loop_model_version.restype = ctypes.c_int
+    if library.loop_model_version() != LOOP_MODEL_VERSION:
+        raise ModelError(f"the loop kernel {path} is not built from this tree (make all)")
     library.substeps.restype = ctypes.c_int
     library.substeps.argtypes = [ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p, ctypes.c_double, ctypes.c_void_p,
                                  ctypes.c_int] + [ctypes.c_double] * 7 + [ctypes.c_void_p]
+    library.simulate_loop.restype = ctypes.c_int
+    library.simulate_loop.argtypes = [ctypes.POINTER(LoopModel), ctypes.c_long, ctypes.c_void_p, ctypes.c_long,
+                                      ctypes.c_void_p, ctypes.c_int, ctypes.c_double, ctypes.c_void_p,
+                                      ctypes.c_void_p, ctypes.c_void_p, ctypes.POINTER(ctypes.c_long),
+                                      ctypes.c_void_p]
     return library
+
+
 LINEAR_SHARE = 0.01
 
 
@@ -668,9 +701,6 @@ def expm(matrix, terms=24):
     return result
 
 
-READ, SAMPLE, DECIDE, OPEN, CLOSE = -1, 0, 1, 2, 3
-
-
 def rail_samples(loop, rail, samples):
     """Rail held over each sample period, with the noise estimate added when it is set."""
     count = samples + 2 * loop.paths
@@ -694,104 +724,83 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
     outputs about VCM.  forced gives every sample's bit in place of the
     comparators, each taken before its window opens, so that the loop runs open.
     sampled, a list, collects out2 about VCM ahead of each sampling instant.
+
+    The events are run by the kernel in model/loop.c, in the order (time, kind, path,
+    sample), and it takes the matrices of each new span from Stepper.matrices.
     """
     if forced is not None:
         forced = np.asarray(forced)
         if len(forced) < samples or not np.all((forced == 0) | (forced == 1)):
             raise ModelError(f"the forced bits are not {samples} values of 0 or 1")
-    paths, period = loop.paths, loop.period
-    rails = rail_samples(loop, rail, samples)
-    events = []
-    for n in range(samples + paths):
-        path = n % paths
-        base = n * period
-        events.append((base + loop.sample_delay[path], SAMPLE, path, n))
-        if sampled is not None:
-            events.append((base + loop.sample_delay[path] - ahead, READ, path, n))
-        events.append((base + loop.window_open[path], OPEN, path, n))
-        events.append((base + loop.window_open[path] + loop.window_width[path], CLOSE, path, n))
-    heapq.heapify(events)
-
+        forced = np.ascontiguousarray(forced, dtype=np.int8)
+    kernel = load_kernel()
+    paths = loop.paths
+    rails = np.ascontiguousarray(rail_samples(loop, rail, samples))
     stepper = Stepper(loop)
-    size = stepper.system.size
-    state = np.zeros(size) if start is None else np.asarray(start, dtype=float)
-    inputs = np.zeros(stepper.system.inputs)
-    inputs[paths + 1] = 1.0
-    changed = -np.inf
-    active = [False] * paths
-    held = np.zeros(paths, dtype=np.int8)
-    pending = [None] * paths
+    system = stepper.system
+    size, inputs = system.size, system.inputs
+    state = np.zeros(size) if start is None else np.array(start, dtype=float)
+    if state.shape != (size,):
+        raise ModelError(f"the start state holds {state.size} values, the loop has {size} states")
+
+    failures = []
+
+    def fill(span, transition, gain):
+        try:
+            matrices = stepper.matrices(span)
+            np.ctypeslib.as_array(transition, (size, size))[:] = matrices[0]
+            np.ctypeslib.as_array(gain, (size, inputs))[:] = matrices[1]
+            return 0
+        except Exception as error:
+            failures.append(error)
+            return 1
+
+    # every array that the kernel reads is held here until it returns
+    def held(values):
+        array = np.ascontiguousarray(values, dtype=float)
+        arrays.append(array)
+        return array.ctypes.data_as(_pointer)
+
+    arrays = []
+    branches = loop.branches
+    model = LoopModel(
+        paths=paths, size=size, inputs=inputs, branches=branches is not None,
+        period=loop.period, vcm=loop.vcm, vrefn=loop.vrefn, rin=loop.rin, roff=loop.roff, vref_ohm=loop.vref_ohm,
+        clock_high=loop.clock_high, overdrive_reference=OVERDRIVE_REFERENCE,
+        sample_delay=held(loop.sample_delay), window_open=held(loop.window_open),
+        window_width=held(loop.window_width), comparator_offset=held(loop.comparator_offset),
+        regeneration=held(loop.regeneration), decision_delay=held(loop.decision_delay),
+        drive=held([[loop.drive(path, bit) for bit in (0, 1)] for path in range(paths)]),
+        assist_level=held([loop.reference(1 - bit) - loop.vcm for bit in (0, 1)]),
+        out1=held(system.out1), out2=held(system.out2), pair=held(system.pair_input),
+        matrices=MATRICES_SOURCE(fill))
+    if branches is not None:
+        model.curves = held(stepper.curves)
+        model.points = branches.points
+        model.start, model.step = branches.start, branches.step
+        model.direct_gm, model.mirror_gm = branches.direct_gm, branches.mirror_gm
+        model.linear_input = branches.linear_input
+        model.substep, model.settle = SUBSTEP, SETTLE_AFTER_EDGE
+
     bits = np.zeros(samples + paths, dtype=np.int8)
-    out1_range = [0.0, 0.0]
-    out2_range = [0.0, 0.0]
-    time = 0.0
-
-    while events:
-        when, kind, path, n = heapq.heappop(events)
-        if n >= samples:
-            break
-        span = when - time
-        if span > 0:
-            slot = min(int(0.5 * (when + time) / period), len(rails) - 1)
-            vrefn = loop.vrefn
-            if loop.vref_ohm > 0:
-                # vrefn's source carries roff's current and the open vrefn windows
-                sunk = (loop.vcm - loop.vrefn) / loop.roff - sum(inputs[1 + k] for k in range(paths)
-                                                                 if active[k] and inputs[1 + k] < 0)
-                vrefn += loop.vref_ohm * sunk
-            inputs[0] = (rails[slot] - loop.vcm) / loop.rin + (vrefn - loop.vcm) / loop.roff
-            state = stepper.advance(state, inputs, span, time - changed)
-            time = when
-        out1, out2 = stepper.outputs(state, inputs)
-        out1_range = [min(out1_range[0], out1), max(out1_range[1], out1)]
-        out2_range = [min(out2_range[0], out2), max(out2_range[1], out2)]
-
-        if kind == READ:
-            sampled.append(out2)
-        elif kind == SAMPLE and forced is not None:
-            held[path] = bits[n] = forced[n]
-        elif kind == SAMPLE:
-            overdrive = out2 - loop.comparator_offset[path]
-            bit = 1 if overdrive > 0 else 0
-            decided = when + loop.decision_time(path, overdrive)
-            opens = n * period + loop.window_open[path]
-            if decided > when + loop.clock_high:
-                # the comparator resets undecided, so its latch keeps the path's last bit
-                pending[path] = None
-            elif decided <= opens:
-                held[path] = bit
-            else:
-                # a late decision switches the window's reference when it lands, and one
-                # after the close never reaches the loop, as the latch keeps the last bit
-                pending[path] = (bit, n)
-                if decided < opens + loop.window_width[path]:
-                    heapq.heappush(events, (decided, DECIDE, path, n))
-            bits[n] = held[path]
-        elif kind == DECIDE:
-            bit, sample = pending[path]
-            held[path] = bit
-            bits[sample] = bit
-            inputs[1 + path] = loop.drive(path, bit)
-            assist(loop, inputs, bit)
-            changed = when
-        elif kind == OPEN:
-            active[path] = True
-            inputs[1 + path] = loop.drive(path, held[path])
-            assist(loop, inputs, held[path])
-            changed = when
-        else:
-            active[path] = False
-            inputs[1 + path] = 0.0
-            pending[path] = None
-            changed = when
-
-    return bits[:samples], out1_range, out2_range
-
-
-def assist(loop, inputs, bit):
-    """The assistant's node x about VCM, at the opposite reference of the active path's bit, held between windows."""
-    if loop.branches is not None:
-        inputs[loop.paths + 4] = loop.reference(1 - bit) - loop.vcm
+    reads = np.zeros(max(samples, 1))
+    read_count = ctypes.c_long(0)
+    ranges = np.zeros(4)
+    code = kernel.simulate_loop(ctypes.byref(model), samples, rails.ctypes.data, len(rails),
+                                None if forced is None else forced.ctypes.data, sampled is not None, ahead,
+                                state.ctypes.data, bits.ctypes.data, reads.ctypes.data, ctypes.byref(read_count),
+                                ranges.ctypes.data)
+    if failures:
+        raise failures[0]
+    if code == NO_MEMORY:
+        raise ModelError(f"the loop kernel ran out of memory on {samples} samples")
+    if code == NO_DECISION:
+        raise ModelError("a late decision landed on a path that holds none")
+    if code != FINISHED:
+        raise ModelError(f"the loop kernel stopped with code {code}")
+    if sampled is not None:
+        sampled.extend(float(value) for value in reads[:read_count.value])
+    return bits[:samples], [float(ranges[0]), float(ranges[1])], [float(ranges[2]), float(ranges[3])]
 
 
 def assist_lag(path_lag, assist_ohm, rf_ohm):

@@ -9,8 +9,8 @@ enum { LAST_INPUT, SINCE_CHANGE, REMAINING, VOLTAGE, PREVIOUS_DIRECT, PREVIOUS_M
 
 enum { PARTIAL_STEP = 0, LINEAR = 1, DONE = 2 };
 
-static double branch(const double *values, const double *slopes, int points, double start, double step,
-                     double voltage)
+double branch_current(const double *values, const double *slopes, int points, double start, double step,
+                      double voltage)
 {
     double place = (voltage - start) / step;
     if (place <= 0)
@@ -51,8 +51,8 @@ int substeps(const double *product, int size, double *vector, double pair_rest, 
             return PARTIAL_STEP;
 
         double voltage = state[VOLTAGE];
-        double direct = branch(direct_values, direct_slopes, points, start, step, voltage) - direct_gm * voltage;
-        double mirror = branch(mirror_values, mirror_slopes, points, start, step, voltage) - mirror_gm * voltage;
+        double direct = branch_current(direct_values, direct_slopes, points, start, step, voltage) - direct_gm * voltage;
+        double mirror = branch_current(mirror_values, mirror_slopes, points, start, step, voltage) - mirror_gm * voltage;
         double bound = linear_input < state[LAST_INPUT] ? linear_input : state[LAST_INPUT];
         if (state[SINCE_CHANGE] >= settle && fabs(voltage) <= bound) {
             state[DEVIATION_DIRECT] = direct;
