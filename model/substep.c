@@ -68,7 +68,25 @@ int substeps(const double *product, int size, double *vector, double pair_rest, 
             vector[size] = direct;
             vector[size + 1] = mirror;
         }
-        for (int row = 0; row <= size; row++) {
+        /* four rows at once, each still summed from its first column to its last, so that
+           their chains of additions overlap */
+        int row = 0;
+        for (; row + 3 <= size; row += 4) {
+            const double *line = product + row * columns;
+            double sum0 = 0.0, sum1 = 0.0, sum2 = 0.0, sum3 = 0.0;
+            for (int column = 0; column < columns; column++) {
+                double value = vector[column];
+                sum0 += line[column] * value;
+                sum1 += line[columns + column] * value;
+                sum2 += line[2 * columns + column] * value;
+                sum3 += line[3 * columns + column] * value;
+            }
+            result[row] = sum0;
+            result[row + 1] = sum1;
+            result[row + 2] = sum2;
+            result[row + 3] = sum3;
+        }
+        for (; row <= size; row++) {
             const double *line = product + row * columns;
             double sum = 0.0;
             for (int column = 0; column < columns; column++)
