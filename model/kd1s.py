@@ -46,7 +46,7 @@ LOOP_MODEL_VERSION = 1
 
 MATRICES_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double),
                                    ctypes.POINTER(ctypes.c_double))
-_pointer = ctypes.POINTER(ctypes.c_double)
+DOUBLE_POINTER = ctypes.POINTER(ctypes.c_double)
 
 
 class LoopModel(ctypes.Structure):
@@ -55,7 +55,7 @@ class LoopModel(ctypes.Structure):
     _fields_ = ([(name, ctypes.c_int) for name in ("paths", "size", "inputs", "branches")]
                 + [(name, ctypes.c_double) for name in ("period", "vcm", "vrefn", "rin", "roff", "vref_ohm",
                                                         "clock_high", "overdrive_reference")]
-                + [(name, _pointer) for name in ("sample_delay", "window_open", "window_width", "comparator_offset",
+                + [(name, DOUBLE_POINTER) for name in ("sample_delay", "window_open", "window_width", "comparator_offset",
                                                  "regeneration", "decision_delay", "drive", "assist_level", "out1",
                                                  "out2", "pair", "curves")]
                 + [("points", ctypes.c_int)]
@@ -759,7 +759,7 @@ def simulate(loop, rail, samples, start=None, forced=None, sampled=None, ahead=0
     def held(values):
         array = np.ascontiguousarray(values, dtype=float)
         arrays.append(array)
-        return array.ctypes.data_as(_pointer)
+        return array.ctypes.data_as(DOUBLE_POINTER)
 
     arrays = []
     branches = loop.branches
