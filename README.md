@@ -388,7 +388,7 @@ and `make run-mismatch8` runs ten and writes their table to build/runs/mismatch8
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
 | flow/ | the logic tops' OpenROAD flow configurations, constraints and timing script |
-| model/ | the product model with the number of paths as a parameter and its sub-step kernel in C, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
+| model/ | the product model with the number of paths as a parameter and its event loop and sub-step kernel in C, its block-figure loader, the amplifier fit, the zero sweep, the sinc-cubed reference decimator at every ratio, the droop statistic and latency, and the eight-path variant's loop and trials |
 | sizing/ | gm/ID and gate delay tables, with the decks and scripts that make them |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | scripts/ | the datasheet's plots, the project runs' table, the path spread's split and the run-time table of a whole run |
