@@ -784,3 +784,45 @@ Run time), so the variant's second step and its levers together cost 3.7 CPU-min
 than the tree before. The two-core bound is met by 1.0 minute. The eight-core bound is
 missed by 3 s on ce8151b, whose run was bound by CPU time, so the next lever must take CPU
 time out of the whole-modulator decks, which take about half of the decks' time.
+
+Attempt 15: the model's event loop in C
+---------------------------------------
+
+A 65536-sample tone record of the model took about 8 CPU-seconds on the tt figures, three
+fifths of it in Stepper.advance and most of the rest in simulate's own loop over about
+260,000 events. The whole event loop of kd1s.simulate and the stepping that it calls now run
+in model/loop.c, built with the sub-step kernel into build/model/substep.so. The events keep
+the heap's order (time, kind, path, sample). A span whose matrices are not yet held is handed
+back to Stepper.matrices through a callback, so that the cache keys (the span in
+femtoseconds, the first span of a key giving its matrices) and expm stay in Python and
+unchanged. A tone record at tt meets 79 keys. s_response keeps the Python stepper.
+
+Every sum in the kernel runs in the order of the Python expression that it copies, without
+contraction. numpy sends those products to OpenBLAS, whose kernels add in another order and
+with fused multiply-adds, so the states differ from the Python loop's in the last digits. In
+every record compared below the bits are identical and the outputs agree to 1.4e-10 of their
+largest value. The sub-step product now sums four rows at once, each in its own order as
+before, which gives the same doubles and took the record from 0.94 to 0.64 s.
+
+Measured on the work tree of d1a9064 with the Python loop against the same tree with the C
+loop, 8-core AMD EPYC, other sessions on the other cores, the benches of both trees side by
+side on one core each, all from the model:
+
+| Run at tt_1v80_27c | Python loop | C loop |
+|---|---|---|
+| kd1s.tone_sndr, 65536 samples, figures of the model bench's command.log | 7.4 to 8.1 CPU-s | 0.64 CPU-s |
+| model bench (core_droop, `--samples 0`) | 145.8 CPU-s | 116.6 CPU-s |
+| the same outside its ngspice decks | 43.3 CPU-s | 11.2 CPU-s |
+| model bench of core_droop8 | 721.4 CPU-s | 733.8 CPU-s |
+| the same outside its ngspice decks | 21.0 CPU-s | 9.8 CPU-s |
+
+Both model benches printed the same command.log byte for byte from either loop, and the
+four-path one the same 263 figures as the command.log of the run before d1a9064, which adds
+path_spread_edge_ps. The records compared bit for bit at 65536 samples were the tone with and
+without the noise estimate (two draws), the replay of a tone's own bits and of those bits
+with every fifth one flipped, and the eight-path variant at both feedback starts with and
+without the noise estimate and with alternating windows. DC runs at 1.65 V (8192 samples)
+and at the swing rails of both variants (8000 samples) were compared too. The ngspice decks'
+own CPU time moved by up to a third between runs of the same deck on this loaded machine
+(the variant's decks took 700.4 CPU-s in one tree and 724.0 in the other), so the time
+outside them is the loop's figure, and the variant's bench is bound by its decks.
