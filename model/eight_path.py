@@ -104,11 +104,17 @@ def alternating(loop, shift=DUTY_SHIFT):
         depth=depth)
 
 
+def variant(base, scale1, scale2, lead_scale2):
+    """R2 and R4 scaled with their lead time constants kept, the R4 lead scaled apart."""
+    return base.with_values(r2=base.r2 * scale1, clead1=base.clead1 / scale1, r4=base.r4 * scale2,
+                            clead2=base.clead2 * lead_scale2 / scale2)
+
+
 def retuned(loop, zero1, zero2, lead2):
     """R2 C1 and R4 C2 in samples and the R4 lead in ns, R2's lead time constant kept."""
     scale1 = zero1 * loop.period / (loop.r2 * loop.c1)
     scale2 = zero2 * loop.period / (loop.r4 * loop.c2)
-    return choose.variant(loop, scale1, scale2, lead2 * 1e-9 / (loop.r4 * loop.clead2))
+    return variant(loop, scale1, scale2, lead2 * 1e-9 / (loop.r4 * loop.clead2))
 
 
 def sqnr_db(loop, samples=SWEEP_SAMPLES, osr=OSRS[0]):
@@ -240,7 +246,7 @@ def scaled(loop, first, zeros):
     zero1, zero2, lead2 = zeros
     scale1 = zero1 * PERIOD / (first.r2 * first.c1)
     scale2 = zero2 * PERIOD / (first.r4 * first.c2)
-    return choose.variant(loop, scale1, scale2, lead2 * 1e-9 / (first.r4 * first.clead2))
+    return variant(loop, scale1, scale2, lead2 * 1e-9 / (first.r4 * first.clead2))
 
 
 def own_case(arguments):
