@@ -7,18 +7,19 @@ xnet out mid s code0 code1 code2 code3 code4 vdda vssa integrator1_network
 .ends integrator1
 
 .subckt integrator1_network out mid s code0 code1 code2 code3 code4 vdda vssa
-* r2 = 2.28 kOhm, r2 c1 = 1.8 T at code 13, chosen with r4 c2 over the three corners at once on the fitted model
-* and bounded by the droop row on transistors (design review R38)
-xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=12.8
+* r2 = 1.89 kOhm, r2 c1 = 1.5 T at code 13, chosen with r4 c2 and both leads over the three corners at once
+* (model bench 60.95, 60.60 and 61.09 dB at tt, ss and ff, against 59.21, 59.61 and 59.19 at 1.8 T and 1.2 T);
+* lower zeros broke the droop step on earlier loops (design review R38), and here it reads 2.70 mV at tt
+xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=10.4
 
 * c1 = 4 x (37 + code) units of 3 x 3 um, 3.97 pF at code 13 at tt
 * fixed 148 units, top plates on s; one draw, as one plate would have
 xc1 s mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=148 mult=148
 xbank s mid code0 code1 code2 code3 code4 vdda vssa integrator1_bank
 
-* lead capacitor, 10 units, 0.199 pF (0.45 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
-* and pays for ota1's wider pair; 7 units left pm1 at 58.3 degrees at ss and code 31, against 62.0 here (loop deck)
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=10 mult=10
+* lead capacitor, 12 units, 0.238 pF (0.45 ns with r2 at tt), cancels part of the pole that r2 makes with the s node
+* and pays for ota1's wider pair; pm1 reads 62.3 degrees at ss and code 31 (loop bench)
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=12 mult=12
 
 * wire estimates
 cw_s s vssa 40f

@@ -13,18 +13,17 @@ xnet in out mid s2 code0 code1 code2 code3 code4 vdda vssa integrator2_network
 
 .subckt integrator2_network in out mid s2 code0 code1 code2 code3 code4 vdda vssa
 xr3 in s2 vssa sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
-* r4 = 6.08 kOhm, r4 c2 = 1.2 T at code 13, chosen with r2 c1 over the three corners at once on the fitted model;
-* w 2 for 72 um2, so that its mismatch stays within the tuner's residual (tune bench: at most 0.57 % over 10
-* samples at tt)
-xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=36.2
+* r4 = 4.53 kOhm, r4 c2 = 0.9 T at code 13, chosen with r2 c1 and both leads over the three corners at once;
+* w 2 for 53 um2, so that its mismatch stays within the tuner's residual
+xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=26.7
 
 * c2 = 37 + code units of 3 x 3 um, 0.99 pF at code 13 at tt, so that one step is one unit
 * fixed 37 units, top plates on s2
 xc2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=37 mult=37
 xbank s2 mid code0 code1 code2 code3 code4 vdda vssa integrator2_bank
 
-* lead capacitor, 8 units, 0.159 pF (0.96 ns with r4 at tt), for pm2: 65.4 degrees at ss at the tuned code (loop bench)
-xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8 mult=8
+* lead capacitor, 11 units, 0.218 pF (0.99 ns with r4 at tt), for pm2: 66.3 degrees at ss at the tuned code (loop bench)
+xclead out mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=11 mult=11
 
 * wire estimates
 cw_s2 s2 vssa 20f
