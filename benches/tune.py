@@ -19,7 +19,7 @@ DECISION_TRIALS = 20
 DECISION_FIGURES = ["excess_mv", "tap_mv", "drift_mv", "resolve_ns", "swing_low_mv", "swing_high_mv", "above"]
 
 # typical corner's products at code 13, without mismatch, from this bench's passives deck at tt_1v80_27c
-TARGET_NS = {"rin_c1": 39.503, "r3_c2": 50.196, "r4_c2": 6.0297}
+TARGET_NS = {"rin_c1": 39.503, "r3_c2": 50.196, "r4_c2": 4.4997}
 
 PRODUCTS = {"rin_c1": ("rin_kohm", "c1_pf"), "r3_c2": ("r3_kohm", "c2_pf"), "r4_c2": ("r4_kohm", "c2_pf")}
 
