@@ -14,7 +14,8 @@ xnet in out mid s2 code0 code1 code2 code3 code4 vdda vssa integrator2_network
 .subckt integrator2_network in out mid s2 code0 code1 code2 code3 code4 vdda vssa
 xr3 in s2 vssa sky130_fd_pr__res_high_po w={r3_w} l={r3_l}
 * r4 = 4.53 kOhm, r4 c2 = 0.9 T at code 13, chosen with r2 c1 and both leads over the three corners at once;
-* w 2 for 53 um2, so that its mismatch stays within the tuner's residual
+* w 2 for 53 um2, so that its mismatch stays within the tuner's residual (tune bench: at most 0.67 % over 10
+* samples at tt)
 xr4 out mid vssa sky130_fd_pr__res_high_po w=2 l=26.7
 
 * c2 = 37 + code units of 3 x 3 um, 0.99 pF at code 13 at tt, so that one step is one unit
