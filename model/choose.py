@@ -33,7 +33,7 @@ CENTRE_STEP = 0.3e-3
 WORKERS = 2
 # C1 is 4 x (37 + code) units and C2 37 + code units
 FIXED_UNITS = 37
-C1_UNITS_PER_STEP = 4
+C1_PER_C2 = 4
 
 
 class Corner:
@@ -43,7 +43,7 @@ class Corner:
         self.figures = read_figures(log)
         self.folder = os.path.dirname(os.path.abspath(log))
         code, _ = bank_code.read_tune(os.path.join(self.folder, bank_code.TUNE_FOLDER, "tune.log"))
-        self.unit1_pf = self.figures["c1_pf"] / (C1_UNITS_PER_STEP * (FIXED_UNITS + code))
+        self.unit1_pf = self.figures["c1_pf"] / (C1_PER_C2 * (FIXED_UNITS + code))
         self.unit2_pf = self.figures["c2_pf"] / (FIXED_UNITS + code)
 
     def lead_units(self):
@@ -80,13 +80,12 @@ def centres(records=RECORDS, step=CENTRE_STEP):
 def evaluate(task):
     """One record's SQNR, or the swings and the droop figure, of one case at one corner."""
     figures, folder, centre = task
-    if centre is None:
-        quiet = blocks.loop_from_figures(figures, noise=False)
-        _, out1, out2 = kd1s.simulate(quiet, model_bench.SWING_RAIL, model_bench.SWING_SAMPLES)
-        droop = model_bench.droop_figures(figures, folder)["droop_worst_mv"]
-        return max(map(abs, out1)), max(map(abs, out2)), droop
     quiet = blocks.loop_from_figures(figures, noise=False)
-    return kd1s.tone_sndr(quiet, samples=model_bench.SAMPLES, centre=centre)[0]
+    if centre is not None:
+        return kd1s.tone_sndr(quiet, samples=model_bench.SAMPLES, centre=centre)[0]
+    _, out1, out2 = kd1s.simulate(quiet, model_bench.SWING_RAIL, model_bench.SWING_SAMPLES)
+    droop = model_bench.droop_figures(figures, folder)["droop_worst_mv"]
+    return max(map(abs, out1)), max(map(abs, out2)), droop
 
 
 def in_power(values):
