@@ -711,6 +711,14 @@ Tuner inside the banked core
    and the droop step read 9.50 mV, with the words from 300 ns after the step 5.6 mV rms
    (``signoff sim`` in a work tree at tt_1v80_27c, extracted quantizer).
 
+Tune target after a change of R4
+   The tune bench holds each product against a typical-corner target written in
+   benches/tune.py. With R4 C2 moved from 1.2 T to 0.9 T (SNDR margin attempt 7) the bench
+   read a residual of -25.4 % at tt, because its R4 C2 target was still the landed
+   6.0297 ns. The target is now the product that the bench's own passives deck reads at tt
+   and code 13, 4.4997 ns, and the R4 C2 residual reads -0.001, 0.52 and 0.26 % at tt, ss
+   and ff (``signoff sim`` with ``--samples 0``).
+
 Eight-path variant
 ------------------
 

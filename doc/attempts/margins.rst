@@ -116,6 +116,184 @@ With the comparator drawn as a mirror image the model reads 60.85, 60.56 and 60.
 tt, ss and ff (model bench through ``signoff sim`` at each corner on 2bee4a9), so the row
 is met, by 0.01 dB at ff, which lies inside the scatter above.
 
+Attempt 7. R2 C1, R4 C2 and both leads chosen again together, on the model with the block
+figures of all three corners at once. With OTA1 carried as its two branches and the
+assistant the model bench read 59.21, 59.61 and 59.19 dB at tt, ss and ff on the landed
+cells (model bench through ``signoff sim`` with ``--samples 0`` on 50fe4b8, extracted
+quantizer, codes 13, 1 and 30 from each bench's own tuner deck). model/choose.py of 54dab8c
+read those three logs and swept the zeros, named at tt and code 13, with R2 and R4 scaled
+alike at every corner and each lead a whole number of bank units. Each point is four 65536-sample records
+with the tone centre 0.3 mV apart about 1.80 V, averaged in power, without the noise
+estimate, and the droop figure is the model bench's own (40 step times, with the noise
+estimate). Each column gives the worst of the three corners for the swings and the droop.
+
+.. list-table:: Model sweep on the block figures of 50fe4b8
+   :header-rows: 1
+
+   * - R2 C1, R4 C2 (T)
+     - Lead units (R2, R4)
+     - SQNR tt, ss, ff (dB)
+     - Worst (dB)
+     - out1, out2 (V)
+     - Droop (mV)
+   * - 1.81, 1.21 (landed)
+     - 10, 8
+     - 59.54, 60.44, 60.45
+     - 59.54
+     - 0.321, 0.079
+     - 7.91
+   * - 1.4, 0.8
+     - 12, 11
+     - 62.14, 60.83, 62.19
+     - 60.83
+     - 0.291, 0.064
+     - 7.18
+   * - 1.4, 0.9
+     - 12, 11
+     - 61.86, 61.67, 62.14
+     - 61.67
+     - 0.295, 0.072
+     - 8.15
+   * - 1.4, 1.0
+     - 12, 11
+     - 61.63, 61.98, 61.95
+     - 61.63
+     - 0.292, 0.070
+     - 8.15
+   * - 1.5, 0.8
+     - 12, 11
+     - 61.87, 61.36, 62.33
+     - 61.36
+     - 0.297, 0.065
+     - 8.89
+   * - 1.5, 0.9
+     - 12, 11
+     - 61.81, 61.71, 62.37
+     - 61.71
+     - 0.301, 0.071
+     - 7.91
+   * - 1.5, 1.0
+     - 12, 11
+     - 61.71, 61.85, 61.39
+     - 61.39
+     - 0.301, 0.070
+     - 7.42
+   * - 1.6, 0.8
+     - 12, 11
+     - 62.06, 60.95, 62.05
+     - 60.95
+     - 0.303, 0.065
+     - 8.89
+   * - 1.6, 0.9
+     - 12, 11
+     - 61.51, 61.42, 61.32
+     - 61.32
+     - 0.310, 0.070
+     - 7.91
+   * - 1.6, 1.0
+     - 12, 11
+     - 61.83, 61.54, 61.59
+     - 61.54
+     - 0.309, 0.069
+     - 7.91
+   * - 1.5, 0.9
+     - 8, 11
+     - 61.72, 61.62, 62.16
+     - 61.62
+     - 0.301, 0.072
+     - 7.42
+   * - 1.5, 0.9
+     - 16, 11
+     - 61.93, 61.34, 61.81
+     - 61.34
+     - 0.301, 0.071
+     - 8.15
+   * - 1.5, 0.9
+     - 12, 8
+     - 62.11, 61.71, 61.51
+     - 61.51
+     - 0.301, 0.072
+     - 6.69
+   * - 1.5, 0.9
+     - 12, 14
+     - 61.70, 61.26, 61.79
+     - 61.26
+     - 0.296, 0.069
+     - 8.89
+
+Low R4 C2 costs the ss corner, whose products are 25 % above tt's, and the droop figure
+rises toward 9 mV at 0.8 T. Points within about 0.3 dB of one another lie inside the scatter
+of four records. 1.5 T and 0.9 T with 12 and 11 lead units, which keep both leads' time
+constants near the landed 0.45 and 0.97 ns, give the highest worst corner with the droop
+figure within 8 mV, and were taken: R2 at l 10.4 um (1.89 kOhm at tt) and R4 at l 26.7 um
+(4.53 kOhm), both w 2, from the passives deck's law of 0.162 kOhm per um and 0.20 kOhm of
+heads. Because these zeros lie below the landed ones, the droop bench ran first on
+transistors at tt (``signoff sim`` on the cells of 38f3e14, extracted quantizer,
+code 13 found at power-up) and read 2.70 mV, against 3.19 mV for the landed cells in the
+whole run of 6f30960, so the candidate was kept. The edited cells then read:
+
+.. list-table:: Benches on the cells of 38f3e14 (signoff sim with ``--samples 0``, extracted quantizer)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - model sndr_db (sqnr_db)
+     - 60.95 (61.59)
+     - 60.60 (60.95)
+     - 61.09 (61.72)
+   * - the same on the landed cells
+     - 59.21 (60.80)
+     - 59.61 (59.92)
+     - 59.19 (60.08)
+   * - model out1, out2 swing at x = 0.8 (V)
+     - 0.299, 0.071
+     - 0.294, 0.065
+     - 0.283, 0.062
+   * - model droop_worst_mv
+     - 5.71
+     - 7.91
+     - 4.54
+   * - loop pm1, pm2 at the tuned code (code)
+     - 68.33, 67.23 (13)
+     - 64.06, 66.25 (1)
+     - 80.43, 69.86 (30)
+   * - loop pm1, pm2 at code 0, in the same run
+     - 69.33, 67.77
+     - 64.14, 66.30
+     - 81.94, 70.94
+   * - loop pm1, pm2 at code 31, in the same run
+     - 67.22, 66.88
+     - 62.27, 65.66
+     - 80.39, 69.85
+   * - droop track_error_mv
+     - 2.70
+     -
+     -
+   * - step s_largest_mv, peak and area error (%)
+     - 8.13, 2.02, 19.09
+     -
+     -
+   * - the same on the landed cells (54dab8c)
+     - 8.34, 4.65, 14.31
+     -
+     -
+
+The model's fitted responses moved with R2's load on OTA1 (fit1 0.45 dB and 1.61 degrees
+at tt against 0.75 dB and 4.31 degrees), and the SNDR rose by 1.74, 0.99 and 1.90 dB, so
+sndr_margin is met at every corner without mismatch. The tt figure stays just below the
+61.0 to 61.6 dB that every mismatch sample needs (R75). The step bench's area error rose
+from 14.3 to 19.1 % at tt, a row already pending. The tune bench's R4 C2 target is the new
+product at tt and code 13, 4.4997 ns (Design failures, Tune target after a change of R4),
+and its R4 C2 residual reads at most 0.67 % over the ten samples at tt, against the 0.57 %
+that the landed cell's comment gives for R4 at 72 um2. The agreement bench at tt read a DC error of 0.71 mV, delta_mv
+0.58 mV, the replay 7.47 %, the word ratio 0.69, s_shift 0.0016 mV and VDDA power 4.41 mW,
+against 0.80 mV, 0.59 mV, 8.4 %, 0.69, 0.0024 mV and 4.40 mW in the whole run of 6f30960.
+The planted faults of the window ring, the assistant's references and the replica's bits
+still fail their rows at tt on these cells (sndr_typical 45.83 dB, s_edge 38.58 mV and
+tune_residual 14.00 %).
+
 SNDR over mismatch samples
 --------------------------
 
@@ -138,6 +316,12 @@ the loss does not come from the delay deck. Of the other figures OTA2's fitted r
 moved most, with the new comparator load on out2 (its bandwidth from 473.6 to 515.5 MHz in
 sample 1), and the model's figure moves by a few tenths of a dB with such changes (Analysis
 above). The row is pending again.
+
+With R2 C1 at 1.5 T and R4 C2 at 0.9 T (SNDR margin, attempt 7) the ten samples at tt read
+59.27 to 61.29 dB against 60.95 dB for the nominal run (model bench through ``signoff sim``
+with 10 samples on 80bb10a). Two miss 60 dB: sample 9 at 59.27 dB with a path spread of
+0.185 %, and sample 8 at 59.99 dB with 0.084 %. The five samples at 0.02 to 0.04 % read
+60.61 to 61.29 dB. The row stays pending on the path spread.
 
 Noise budget
 ------------
