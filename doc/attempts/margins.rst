@@ -294,6 +294,13 @@ The planted faults of the window ring, the assistant's references and the replic
 still fail their rows at tt on these cells (sndr_typical 45.83 dB, s_edge 38.58 mV and
 tune_residual 14.00 %).
 
+The same sweep on the new cells' own block figures (model bench logs of 38f3e14) put the
+worst corner at 61.23, 61.33 and 61.09 dB for R2 C1 of 1.4, 1.5 and 1.6 T at R4 C2 of
+0.9 T with 12 and 11 units, so the choice holds once R2's load on OTA1 is in the fitted
+responses. Eight units across R4 raised the worst corner from 61.33 to 61.61 dB, inside
+the scatter of four records, while tt fell from 62.01 to 61.61 dB, and tt is the corner
+whose samples need the margin, so no second candidate was built.
+
 SNDR over mismatch samples
 --------------------------
 
