@@ -88,6 +88,12 @@ xwin2 q1b clkn p1 vdda vssa pg_tspc s={register_s}
 xwin3 q2b clkn p2 vdda vssa pg_tspc s={register_s}
 xwin4 q2 clkn p2b vdda vssa pg_tspc s={register_s}
 
+* wire estimates, equal on every literal
+cw_p1 p1 vssa 5f
+cw_p1b p1b vssa 5f
+cw_p2 p2 vssa 5f
+cw_p2b p2b vssa 5f
+
 * window ring, window k waits for window k-1 to close
 * the ring input is taken ahead of the w and wb drivers, whose fbpath loads change with the bit
 * the literal that closes a window sits in the middle of the stack, so every window closes through the same input
@@ -115,6 +121,17 @@ xw0b wc0 w0b vdda vssa pg_inv wn=1.0 wp=2.0
 xw1b wc1 w1b vdda vssa pg_inv wn=1.0 wp=2.0
 xw2b wc2 w2b vdda vssa pg_inv wn=1.0 wp=2.0
 xw3b wc3 w3b vdda vssa pg_inv wn=1.0 wp=2.0
+
+* wire estimates, the ring drawn as a closed loop with paths 0 and 1 facing 3 and 2, so that every link,
+* the closing one included, is one path pitch of about 10 um at 0.09 fF/um (design review R71)
+cw_wa0 wa0 vssa 0.9f
+cw_wa1 wa1 vssa 0.9f
+cw_wa2 wa2 vssa 0.9f
+cw_wa3 wa3 vssa 0.9f
+cw_n0 n0 vssa 0.9f
+cw_n1 n1 vssa 0.9f
+cw_n2 n2 vssa 0.9f
+cw_n3 n3 vssa 0.9f
 
 * wire estimates
 cw_w0 w0 vssa 10f
