@@ -21,12 +21,13 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 
 * input c is the ring input and sits at the top of the stack, its length lc sets the gap
 * the pull-up of b closes the window, so it has its own width wpb, wide for matching
-.subckt pg_nand3 a b c y vdd vss wn=2.0 wp=2.0 wpb=2.0 lc=0.15
-xn1 y c m1 vss sky130_fd_pr__nfet_01v8 w={wn} l={lc} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn3 m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* scale multiplies the widths and lengths of the stack, for area at the same drive
+.subckt pg_nand3 a b c y vdd vss wn=2.0 wp=2.0 wpb=2.0 lpb=0.15 lc=0.15 scale=1
+xn1 y c m1 vss sky130_fd_pr__nfet_01v8 w={wn*scale} l={lc*scale} ad={wn*scale*0.29} as={wn*scale*0.29} pd={2*(wn*scale+0.29)} ps={2*(wn*scale+0.29)}
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn*scale} l={0.15*scale} ad={wn*scale*0.29} as={wn*scale*0.29} pd={2*(wn*scale+0.29)} ps={2*(wn*scale+0.29)}
+xn3 m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn*scale} l={0.15*scale} ad={wn*scale*0.29} as={wn*scale*0.29} pd={2*(wn*scale+0.29)} ps={2*(wn*scale+0.29)}
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={wpb*0.29} as={wpb*0.29} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l={lpb} ad={wpb*0.29} as={wpb*0.29} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
@@ -59,7 +60,7 @@ xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s}
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
 .ends
 
-.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
+.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 ring_s=1 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 close_l=0.15 register_s=2 driver_s=1
 
 * clock, the counter takes the pin and the window register its inverse
 * the inverter is sized for the widened window register
@@ -99,28 +100,28 @@ cw_p2b p2b vssa 5f
 * the literal that closes a window sits in the middle of the stack, so every window closes through the same input
 * the closing pull-up, close_wp, times the close of one window and the opening of the next, and at 1.5 um it set
 * most of the path spread, 0.13 % rms against 0.067 % at 6 um in path-spread attempt 2
-xn0 p2b p1b wa3 n0 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
-xn1 p1 p2b wa0 n1 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
-xn2 p2 p1 wa1 n2 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
-xn3 p1b p2 wa2 n3 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lc={ring_l}
+xn0 p2b p1b wa3 n0 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lpb={close_l} lc={ring_l} scale={ring_s}
+xn1 p1 p2b wa0 n1 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lpb={close_l} lc={ring_l} scale={ring_s}
+xn2 p2 p1 wa1 n2 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lpb={close_l} lc={ring_l} scale={ring_s}
+xn3 p1b p2 wa2 n3 vdda vssa pg_nand3 wn=2.0 wp=1.5 wpb={close_wp} lpb={close_l} lc={ring_l} scale={ring_s}
 
 * window drivers, pass gate and inverter of equal delay so that w and wb cross together
-xwa0 n0 wa0 vdda vssa pg_pass wn=2.0 wp=4.0
-xwa1 n1 wa1 vdda vssa pg_pass wn=2.0 wp=4.0
-xwa2 n2 wa2 vdda vssa pg_pass wn=2.0 wp=4.0
-xwa3 n3 wa3 vdda vssa pg_pass wn=2.0 wp=4.0
-xwc0 n0 wc0 vdda vssa pg_inv wn=1.0 wp=2.0
-xwc1 n1 wc1 vdda vssa pg_inv wn=1.0 wp=2.0
-xwc2 n2 wc2 vdda vssa pg_inv wn=1.0 wp=2.0
-xwc3 n3 wc3 vdda vssa pg_inv wn=1.0 wp=2.0
-xw0 wa0 w0 vdda vssa pg_inv wn=1.5 wp=3.0
-xw1 wa1 w1 vdda vssa pg_inv wn=1.5 wp=3.0
-xw2 wa2 w2 vdda vssa pg_inv wn=1.5 wp=3.0
-xw3 wa3 w3 vdda vssa pg_inv wn=1.5 wp=3.0
-xw0b wc0 w0b vdda vssa pg_inv wn=1.0 wp=2.0
-xw1b wc1 w1b vdda vssa pg_inv wn=1.0 wp=2.0
-xw2b wc2 w2b vdda vssa pg_inv wn=1.0 wp=2.0
-xw3b wc3 w3b vdda vssa pg_inv wn=1.0 wp=2.0
+xwa0 n0 wa0 vdda vssa pg_pass wn={2.0*driver_s} wp={4.0*driver_s}
+xwa1 n1 wa1 vdda vssa pg_pass wn={2.0*driver_s} wp={4.0*driver_s}
+xwa2 n2 wa2 vdda vssa pg_pass wn={2.0*driver_s} wp={4.0*driver_s}
+xwa3 n3 wa3 vdda vssa pg_pass wn={2.0*driver_s} wp={4.0*driver_s}
+xwc0 n0 wc0 vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xwc1 n1 wc1 vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xwc2 n2 wc2 vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xwc3 n3 wc3 vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xw0 wa0 w0 vdda vssa pg_inv wn={1.5*driver_s} wp={3.0*driver_s}
+xw1 wa1 w1 vdda vssa pg_inv wn={1.5*driver_s} wp={3.0*driver_s}
+xw2 wa2 w2 vdda vssa pg_inv wn={1.5*driver_s} wp={3.0*driver_s}
+xw3 wa3 w3 vdda vssa pg_inv wn={1.5*driver_s} wp={3.0*driver_s}
+xw0b wc0 w0b vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xw1b wc1 w1b vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xw2b wc2 w2b vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
+xw3b wc3 w3b vdda vssa pg_inv wn={1.0*driver_s} wp={2.0*driver_s}
 
 * wire estimates, the ring drawn as a closed loop with paths 0 and 1 facing 3 and 2, so that every link,
 * the closing one included, is one path pitch of about 10 um at 0.09 fF/um (design review R71)

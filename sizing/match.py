@@ -2,12 +2,15 @@
 """Simulate the window charges of sizing/match.sp over fixed mismatch seeds and write sizing/match_windows.txt.
 
 With the argument try, print the spread for the phase generator parameters given instead.
+A variant's word only=STAGE keeps the kit's mismatch in that stage's devices alone, so that
+the table shows where the spread sits.
 """
 
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,26 +32,75 @@ VARIANTS = [
     "close_wp=6 register_s=2 hold_w=2.66 hold_l=1.2 hold_s=1",
 ]
 
+# the devices of each stage on the edge chain, by instance name in the phase generator
+STAGES = {
+    "register": r"xclkn|xwin\d",
+    "ring": r"xn\d",
+    "drivers": r"xwa\d|xwc\d|xw\d|xw\db",
+    "hold": r"xe\d|xd\d|xd\db",
+}
+FBPATH = "fbpath"
+
 # two frames after the counter and register have settled
 START = 25e-9
 STOP = 65e-9
 
 
-def deck(seed, bit, parameters):
+def split(parameters):
+    """The phase generator's parameters, and the stage that alone keeps its mismatch, or None."""
+    words = parameters.split()
+    stages = [word.split("=", 1)[1] for word in words if word.startswith("only=")]
+    if len(stages) > 1 or (stages and stages[0] not in (*STAGES, FBPATH)):
+        sys.exit(f"only= takes one of {', '.join((*STAGES, FBPATH))}")
+    return " ".join(word for word in words if not word.startswith("only=")), stages[0] if stages else None
+
+
+def staged_phasegen(stage):
+    """A copy of the phase generator whose devices outside stage draw no mismatch."""
+    keep = re.compile(rf"({STAGES[stage]})$") if stage in STAGES else None
+    lines = []
+    inside = False
+    for line in (ROOT / "cells" / "phasegen.spice").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] == "phasegen"
+            if words[1].startswith("pg_"):
+                line += " mismatch_factor=1"
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x") and "pg_" in line:
+            line += f" mismatch_factor={1 if keep and keep.match(words[0]) else 0}"
+        lines.append(line)
+    # both workers write the same copy, so it is replaced whole
+    path = WORK / f"phasegen_{stage}.spice"
+    draft = path.with_suffix(f".{threading.get_ident()}")
+    draft.write_text("\n".join(lines) + "\n")
+    os.replace(draft, path)
+    return path
+
+
+def deck(seed, bit, variant):
+    parameters, stage = split(variant)
+    body = BODY.read_text().splitlines()[1:]
+    if stage:
+        body = [f".include {staged_phasegen(stage).name}" if line.endswith("cells/phasegen.spice")
+                else line + " mismatch_factor=1" if line.startswith(".subckt match_path") else line
+                for line in body]
     lines = [
-        f"* window charges, seed {seed}, bit {bit}, {parameters}",
+        f"* window charges, seed {seed}, bit {bit}, {variant}",
         f".lib {LIB} tt_mm",
         f".option seed={seed}",
         ".temp 27",
         ".param vdd=1.8",
         f".param qlevel={1.8 if bit else 0}",
-    ] + BODY.read_text().splitlines()[1:]
+    ] + body
     lines.append("xphase clk200 ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda 0 phasegen"
                  f" {parameters}")
     for path in range(PATHS):
         lines.append(f"vp{path} vrefp vrefp{path} 0")
         lines.append(f"vn{path} vrefn vrefn{path} 0")
-        lines.append(f"xpath{path} w{path} w{path}b d{path} d{path}b vrefp{path} vrefn{path} vcm q qb sum vdda 0 match_path")
+        lines.append(f"xpath{path} w{path} w{path}b d{path} d{path}b vrefp{path} vrefn{path} vcm q qb sum vdda 0 match_path"
+                     + (f" mismatch_factor={int(stage == FBPATH)}" if stage else ""))
     lines += [".options klu method=gear", f".tran 10p {STOP * 1e9 + 1:g}n", ".control", "set num_threads=1", "run"]
     for path in range(PATHS):
         lines.append(f"meas tran q{path} integ i(v.xpath{path}.vtap) from={START} to={STOP}")
