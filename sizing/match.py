@@ -38,6 +38,11 @@ STAGES = {
     "ring": r"xn\d",
     "drivers": r"xwa\d|xwc\d|xw\d|xw\db",
     "hold": r"xe\d|xd\d|xd\db",
+    "ring_stack": (r"xn\d", {"xn1", "xn2", "xn3"}),
+    "ring_close": (r"xn\d", {"xp2"}),
+    "hold_pull_down": (r"xe\d", {"xn"}),
+    "hold_pull_up": (r"xe\d", {"xp"}),
+    "hold_sense": r"xd\d|xd\db",
 }
 FBPATH = "fbpath"
 
@@ -56,21 +61,48 @@ def split(parameters):
 
 
 def staged_phasegen(stage):
-    """A copy of the phase generator whose devices outside stage draw no mismatch."""
-    keep = re.compile(rf"({STAGES[stage]})$") if stage in STAGES else None
-    lines = []
-    inside = False
-    for line in (ROOT / "cells" / "phasegen.spice").read_text().splitlines():
+    """A copy of the phase generator whose devices outside stage draw no mismatch.
+
+    A stage given as (instances, devices) keeps the mismatch of those devices of its gates alone,
+    through a wrapper of each device that takes its own factor.
+    """
+    pattern, chosen = STAGES[stage] if isinstance(STAGES.get(stage), tuple) else (STAGES.get(stage), None)
+    keep = re.compile(rf"({pattern})$") if pattern else None
+    source = (ROOT / "cells" / "phasegen.spice").read_text().splitlines()
+    devices = {}
+    current = None
+    for line in source:
         words = line.split()
         if words[:1] == [".subckt"]:
-            inside = words[1] == "phasegen"
-            if words[1].startswith("pg_"):
-                line += " mismatch_factor=1"
+            current = words[1]
+            devices[current] = []
         elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x") and "pg_" in line:
-            line += f" mismatch_factor={1 if keep and keep.match(words[0]) else 0}"
+            current = None
+        elif current and current.startswith("pg_") and words and "sky130_fd_pr__" in line:
+            devices[current].append(words[0])
+    lines = []
+    current = None
+    for line in source:
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1]
+            if current.startswith("pg_"):
+                line += " mismatch_factor=1" + "".join(f" mm_{device}=1" for device in devices[current])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current and current.startswith("pg_") and words and "sky130_fd_pr__" in line:
+            line = re.sub(r"sky130_fd_pr__(\w+)", r"mm_\1", line) + f" mismatch_factor={{mismatch_factor*mm_{words[0]}}}"
+        elif current == "phasegen" and words and words[0].startswith("x") and "pg_" in line:
+            chosen_here = keep is not None and keep.match(words[0])
+            line += f" mismatch_factor={int(bool(chosen_here))}"
+            if chosen_here and chosen:
+                gate = next(word for word in words if word.startswith("pg_"))
+                line += "".join(f" mm_{device}=0" for device in devices[gate] if device not in chosen)
         lines.append(line)
+    for kind in ("nfet_01v8", "pfet_01v8"):
+        lines += [f".subckt mm_{kind} d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0 mismatch_factor=1",
+                  f"xdevice d g s b sky130_fd_pr__{kind} w={{w}} l={{l}} ad={{ad}} as={{as}} pd={{pd}} ps={{ps}}",
+                  ".ends"]
     # both workers write the same copy, so it is replaced whole
     path = WORK / f"phasegen_{stage}.spice"
     draft = path.with_suffix(f".{threading.get_ident()}")
