@@ -60,7 +60,7 @@ xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s}
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
 .ends
 
-.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 ring_s=1 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=9.0 close_l=0.15 register_s=3 driver_s=1
+.subckt phasegen clk ck0 ck1 ck2 ck3 w0 w1 w2 w3 w0b w1b w2b w3b d0 d1 d2 d3 d0b d1b d2b d3b clk50 vdda vssa ring_l=0.6 ring_s=1 hold_w=1.33 hold_l=0.6 hold_s=1 close_wp=6.0 close_l=0.15 register_s=2 driver_s=1
 
 * clock, the counter takes the pin and the window register its inverse
 * the inverter is sized for the widened window register
@@ -84,7 +84,6 @@ xq2 q2b q2 vdda vssa pg_inv wn=0.5 wp=1.0
 * window register, the counter state half a clock later
 * one flop for each literal, so that every window closes on the falling edge of a flop output
 * these flops time both edges of every window, so they are widened by register_s against mismatch
-* at register_s = 3 and close_wp = 9 the window matching table reads 0.063 % rms against 0.069 % at 2 and 6
 xwin1 q1 clkn p1b vdda vssa pg_tspc s={register_s}
 xwin2 q1b clkn p1 vdda vssa pg_tspc s={register_s}
 xwin3 q2b clkn p2 vdda vssa pg_tspc s={register_s}

@@ -208,6 +208,20 @@ Path spread from the hold's start
    cells keep the old sizes. A skewed inverter four times the area at the same W/L raised
    the table to 0.089 %.
 
+Ring stack widened for matching
+   The window matching table, with the kit's mismatch kept in one stage at a time, put
+   0.043 % of its 0.069 % rms in the ring NAND3s, 0.032 % of it in their stacks. The stacks
+   twice as wide and twice as long raised the table to 0.078 %, because their gates load the
+   window register's literals and the ring's pass gates, and the slower edges carry more of
+   the other stages' threshold mismatch. The register and the closing pull-up were widened
+   together instead (Path spread attempts, attempt 7).
+
+Droop step after a wider window register
+   A window register three times as wide with 9 um closing pull-ups read 0.063 % rms on the
+   window matching table against 0.069 %, but on the model bench the charge part did not
+   fall, the gap at tt grew by 4.7 ps, and the model's droop step at ss read 10.11 mV
+   against 7.91 mV at the old sizes. The old sizes were kept.
+
 Modulator
 ---------
 

@@ -26,10 +26,13 @@ PATHS = 4
 
 # phase generator parameters of each size tried
 VARIANTS = [
-    "close_wp=6 register_s=2 hold_w=1.33 hold_s=1",
-    "close_wp=6 register_s=2 hold_w=1.33 hold_s=2",
-    "close_wp=6 register_s=2 hold_w=1.6 hold_s=2",
-    "close_wp=6 register_s=2 hold_w=2.66 hold_l=1.2 hold_s=1",
+    "close_wp=6 register_s=2",
+    "close_wp=9 register_s=3",
+    "close_wp=6 register_s=2 only=register",
+    "close_wp=6 register_s=2 only=ring",
+    "close_wp=6 register_s=2 only=drivers",
+    "close_wp=6 register_s=2 only=hold",
+    "close_wp=6 register_s=2 only=fbpath",
 ]
 
 # the devices of each stage on the edge chain, by instance name in the phase generator

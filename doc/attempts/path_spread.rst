@@ -641,3 +641,198 @@ at ff, where every path's hold now overlaps its reference gate by 46 to 47 ps wi
 deliver 2.1 % apart at tt, a difference that the error at 1.80 V follows (dc_track was not
 run). The cells are not kept. The next attempt must add the hold inverter's area without
 moving the hold's start at any corner.
+
+Attempt 7
+---------
+
+Cells: those of 50fe4b8 with wire estimates on the phase generator's ring nets (0.9 fF on
+each of wa0 to wa3 and n0 to n3, a ring drawn as a closed loop) and on the window
+register's literals (5 fF each), as phasegen8 carries them, with the window register three
+times as wide (register_s = 3, from 2) and the closing pull-up of each ring NAND3 9 um wide
+(close_wp, from 6 um), commit 335d36c.
+
+The window matching table (``python3 sizing/match.py``, ideal Rf, six seeds) can now keep
+the kit's mismatch in one stage alone (``only=STAGE``), through the kit's mismatch factor
+given to each gate. On the cells with the wire estimates and the old sizes it read 0.069 %
+rms with every stage, and 0.023 % for the window register, 0.043 % for the ring NAND3s,
+0.034 % for the drivers, 0.044 % for the hold (skewed inverter and hold inverter) and
+0.028 % for the feedback paths alone (runs of ``match.py try`` on 53b0d97). Split by device,
+the ring's stack read 0.032 % and its closing pull-up 0.027 %, the skewed inverter's
+pull-down 0.031 % and the hold inverter 0.039 %. Sizes tried on the same table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase generator, against close_wp = 6, register_s = 2
+     - rms over six seeds (%)
+     - worst seed (%)
+     - mean charge, VREFP and VREFN runs (%)
+   * - as today
+     - 0.069
+     - 0.096
+     - 0, 0
+   * - ring stack twice in W and L (ring_s = 2)
+     - 0.078
+     - 0.105
+     -
+   * - closing pull-up 12 x 0.3 um
+     - 0.070
+     - 0.094
+     -
+   * - drivers twice as wide (driver_s = 2)
+     - 0.066
+     - 0.088
+     - -0.52, -2.70
+   * - close_wp = 9, register_s = 3
+     - 0.063
+     - 0.086
+     - -0.26, -0.18
+   * - close_wp = 12, register_s = 4
+     - 0.062
+     - 0.082
+     - -0.52, -0.40
+   * - close_wp = 9, register_s = 3, ring_s = 1.41
+     - 0.063
+     - 0.085
+     - -0.42, -0.52
+   * - close_wp = 12, register_s = 4, hold_s = 1.41, hold_w = 1.6
+     - 0.065
+     - 0.097
+     - -1.16, -0.70
+   * - close_wp = 12, register_s = 4, hold_s = 2, hold_w = 2.2
+     - 0.069
+     - 0.104
+     - -2.19, -2.10
+
+Widening a stage loads the stage before it and slows the edges that the other stages sense,
+so the ring stack and the hold gave nothing, and only the register with the closing
+pull-up, which drives it, gained. close_wp = 9 with register_s = 3 was taken for its small
+change of D. Model bench, ``signoff sim signoff/core_droop.toml model --corner tt_1v80_27c
+--samples 10`` on 335d36c, extracted quantizer and schematic phase generator, run
+edges_tt (about 16 minutes on two cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - nominal
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - rms
+   * - path_spread_pct
+     - 0.027
+     - 0.046
+     - 0.034
+     - 0.138
+     - 0.030
+     - 0.096
+     - 0.031
+     - 0.017
+     - 0.083
+     - 0.175
+     - 0.153
+     - 0.097
+   * - path_spread_charge_pct
+     - 0.028
+     - 0.089
+     - 0.065
+     - 0.090
+     - 0.031
+     - 0.062
+     - 0.084
+     - 0.056
+     - 0.116
+     - 0.142
+     - 0.166
+     - 0.098
+   * - charge part in ps of the 5 ns period
+     - 1.4
+     - 4.4
+     - 3.2
+     - 4.5
+     - 1.6
+     - 3.1
+     - 4.2
+     - 2.8
+     - 5.8
+     - 7.1
+     - 8.3
+     - 4.9
+   * - path_spread_rf_pct
+     - 0.006
+     - 0.064
+     - 0.050
+     - 0.053
+     - 0.040
+     - 0.037
+     - 0.068
+     - 0.057
+     - 0.074
+     - 0.034
+     - 0.040
+     - 0.053
+   * - sndr_db
+     - 58.98
+     - 58.72
+     - 59.23
+     - 58.61
+     - 59.01
+     - 59.47
+     - 59.42
+     - 59.10
+     - 58.01
+     - 57.57
+     - 58.38
+     -
+
+Three of the ten samples miss the row and the worst is 0.175 %, against 0.184 % with three
+missing on 50fe4b8, and the charge part reads 0.098 % rms against 0.101 %, so the table's
+gain of 9 % does not reach the bench. The samples are not paired with those of 50fe4b8.
+
+The same bench on the wire estimates alone at the old sizes (53b0d97, run wire_tt, stopped
+after three samples to run the corners) pairs with it, as the Rf parts show, and reads the
+charge part at 0.084, 0.062 and 0.095 % in samples 1 to 3 against 0.089, 0.065 and 0.090 %
+with the wider register. Nominal runs of both, the same bench with ``--samples 0`` (runs
+edges_ssff and wire_ssff at ss and ff, the tt figures from the runs above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nominal run
+     - gap_ps tt, ss, ff
+     - d_vrefp tt, ss, ff
+     - d_vrefn tt, ss, ff
+     - hold_overlap_ps, worst path, tt, ss, ff
+     - sndr_db tt, ss, ff
+     - droop_worst_mv tt, ss, ff
+   * - 335d36c, wider register
+     - 233.3, 283.9, 205.7
+     - 0.9646, 0.9595, 0.9658
+     - 0.9732, 0.9752, 0.9701
+     - 9, 0, 39
+     - 58.98, 59.62, 58.86
+     - 5.71, 10.11, 7.18
+   * - 53b0d97, wire estimates alone
+     - 228.6, 280.6, 200.0
+     - 0.9671, 0.9622, 0.9683
+     - 0.9753, 0.9775, 0.9722
+     - 10, 0, 39
+     - 59.46, 59.65, 59.50
+     - 5.47, 7.91, 7.18
+
+The wider register misses droop_model at ss (10.11 mV against 10), costs 0.48 dB of SNDR
+at tt and 27 uA of the phase generator's current in the matching deck (183 to 210 uA), and
+gains nothing on the bench, so the cells are not kept. The wire estimates alone move the
+gap at tt from 215.7 to 228.6 ps, and its rise at ss stays at about 52 ps as on 50fe4b8
+(51.6 ps). The edge part stays near 5 ps rms against the 2 ps that the row needs, and the
+table of single stages shows no stage that holds most of it: the ring, the hold and the
+drivers each give 0.034 to 0.044 %. Retiming both edges of each window by one stage sized
+for matching is the lever left.
