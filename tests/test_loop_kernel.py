@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import choose  # noqa: E402
 import eight_path  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
@@ -114,14 +115,7 @@ def python_simulate(loop, rail, samples, start=None, forced=None, sampled=None, 
 
 def real_loop(noise=False, **values):
     """The loop of a model bench run at tt, with OTA1's branches and the assistant."""
-    figures = {}
-    for line in (ROOT / "tests" / "cases" / "model_figures_tt.log").read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
+    figures = choose.read_figures(ROOT / "tests" / "cases" / "model_figures_tt.log")
     loop = blocks.loop_from_figures(model_bench.printed(figures), noise=noise)
     return loop.with_values(**values)
 
