@@ -249,7 +249,7 @@ The ratio trades the word's rate against its noise. The table gives the model's 
 mean at a 1.80 V rail, and the latency of a 100 mV droop step: the time from the start of
 its 50 ns edge until every later word is within 10 mV of the new rail, the longest of eight
 step times across one word period. All three come from the model with each corner's block
-figures and the .noise estimate (model bench, whole run of 6f30960).
+figures and the .noise estimate (model bench, whole run of 912275f).
 
 .. list-table::
    :header-rows: 1
@@ -261,23 +261,23 @@ figures and the .noise estimate (model bench, whole run of 6f30960).
      - Droop latency, tt / ss / ff (ns)
    * - 8
      - 32
-     - 44.98 / 45.57 / 44.82
-     - 15.0 / 11.3 / 13.3
-     - none, the word's own noise exceeds 10 mV
+     - 47.00 / 46.49 / 46.95
+     - 9.61 / 10.13 / 9.23
+     - none, the word's own noise of about 10 mV rms keeps it from staying within 10 mV
    * - 16
      - 64
-     - 59.21 / 59.61 / 59.19
-     - 2.20 / 1.62 / 1.90
-     - 287.5 / 297.5 / 287.5
+     - 61.15 / 60.69 / 61.05
+     - 1.47 / 1.91 / 1.44
+     - 287.5 / 297.5 / 297.5
    * - 32
      - 128
-     - 69.92 / 69.97 / 69.03
-     - 0.43 / 0.38 / 0.31
+     - 70.19 / 70.56 / 70.00
+     - 0.28 / 0.36 / 0.23
      - 527.5 / 527.5 / 547.5
 
 On transistors at tt and ratio 16 the word is within 10 mV of the new rail 239 ns after the
 step's edge starts (droop bench of the same run, Curves), inside the model's 287.5 to
-297.5 ns over step times. The droop row's 3.19 mV is read from 1.5 us after the step.
+297.5 ns over step times. The droop row's 4.17 mV is read from 1.5 us after the step.
 
 Power-up order
 --------------
@@ -358,7 +358,7 @@ settled word 12 edges (240 ns) after tuned.
 Electrical characteristics
 --------------------------
 
-Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 6f30960 held
+Every figure is from the whole run of ``.ci/run`` on a clean clone of commit 912275f held
 to two cores, except where its row names another run, at the corners tt_1v80_27c, ss_1v71_0c (slow process,
 1.71 V, 0 C) and ff_1v89_100c (fast process, 1.89 V, 100 C). Minimum and maximum are over
 the three corners. The source column says what was simulated.
@@ -374,20 +374,20 @@ the three corners. The source column says what was simulated.
      - Unit
      - Source and conditions
    * - DC tracking error, worst of 1.65, 1.80 and 1.95 V
-     - 0.80
-     - 0.80
-     - 2.37
+     - 0.99
+     - 1.14
+     - 3.16
      - mV
      - whole modulator, extracted quantizer, the agreement bench's runs over 200 samples; limit 9
    * - DC tracking error, worst of 1.50 and 2.10 V
-     - 0.55
-     - 0.55
-     - 2.22
+     - 1.07
+     - 1.07
+     - 3.36
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples; limit 15
    * - Droop step, worst word error from 1.5 us after a 100 mV step
      -
-     - 3.19
+     - 4.17
      -
      - mV
      - whole modulator powered up through the tuner (code 13) with the co-simulated logic, extracted quantizer, tt only; limit 10
@@ -398,81 +398,81 @@ the three corners. The source column says what was simulated.
      - uV rms
      - .noise estimate, quantizer resistors and both integrators at 1.80 V; limit 100, project budget 60
    * - SNDR at OSR 64, 200 mV-peak 100 kHz tone about 1.80 V
-     - 59.19
-     - 59.21
-     - 59.61
+     - 60.69
+     - 61.15
+     - 61.15
      - dB
      - model from each corner's block simulations at the tuned code, .noise estimate added; limit 58, project margin 60, stretch 62
    * - SNDR over 10 mismatch samples at tt
-     - 57.16
+     - 58.78
      -
-     - 59.71
+     - 61.35
      - dB
      - model, block simulations of each sample at its own tuned code; project margin 60, not met (below)
    * - SQNR at OSR 64, same tone, noise estimate off
-     - 59.92
-     - 60.80
-     - 60.80
+     - 61.40
+     - 61.72
+     - 61.82
      - dB
      - model
    * - Model against transistors, DC error at 1.65, 1.80 and 1.95 V
-     - 0.59
-     - 0.59
-     - 1.03
+     - 0.54
+     - 0.54
+     - 0.62
      - mV
      - model and whole modulator with the extracted quantizer, each from its own simulations; limit 4
    * - Replay of the transistors' bits through the model, out2 difference, worst rail
-     - 6.4
-     - 8.4
-     - 9.5
+     - 7.0
+     - 7.0
+     - 9.0
      - % of rms
      - agreement bench (below); project aim 10
    * - Paths' decision thresholds on out2, largest departure from their mean
-     - 0.00
-     - 0.00
-     - 1.03
+     - 0.48
+     - 0.48
+     - 0.85
      - mV
      - agreement bench's whole-modulator runs at 1.65, 1.80 and 1.95 V pooled, out2 read 0.3 ns ahead of each clock; project limit 3
    * - Decimated word rms, transistors over model, pooled over 1.65, 1.80 and 1.95 V
-     - 0.69
-     - 0.69
-     - 1.23
+     - 0.79
+     - 1.01
+     - 1.16
      -
      - same runs, model over 4096 samples a rail without the noise estimate (table below); project limit 1.3
    * - Droop step in the model, worst of five words over 40 step times
-     - 7.18
-     - 7.18
+     - 4.30
+     - 5.71
      - 7.91
      - mV
      - model with the .noise estimate added, steps 2 ns apart across one word period; project limit 10
    * - DC tracking error at 1.70 V, where the droop step ends
      -
-     - 0.76
+     - 0.92
      -
      - mV
      - whole modulator, extracted quantizer, dc_track over 140 samples, tt only; project limit 2
    * - VDDA power, rail at 1.80 V
      -
-     - 4.40
+     - 4.41
      -
      - mW
      - whole modulator, extracted quantizer, the agreement bench's run at 1.80 V, tt only; limit 7.5, project budget 5.0
    * - First integrator phase margin
-     - 63.9
-     - 67.9
-     - 80.6
+     - 64.1
+     - 68.3
+     - 80.4
      - degree
      - amplifier schematic with the extracted quantizer as load, holds on; limit 55
    * - Second integrator phase margin
-     - 65.5
-     - 66.0
-     - 68.8
+     - 66.3
+     - 67.2
+     - 69.9
      - degree
      - same; limit 55
    * - Amplifier fit, worst gain and phase error, 10 kHz to 1 GHz
      -
      -
-     - 0.86, 4.31
+     - 0.78, 4.25
      - dB, degree
      - fits of real poles and zeros to both loaded responses; project limits 1 and 5
    * - OTA1 offset, sigma of 30 samples
@@ -488,37 +488,37 @@ the three corners. The source column says what was simulated.
      - mV
      - same; project limit 3
    * - Window charge D, VREFP
-     - 0.965
-     - 0.969
-     - 0.970
+     - 0.962
+     - 0.967
+     - 0.968
      -
      - windows deck of the model bench, extracted quantizer
    * - Window charge D, VREFN
-     - 0.974
+     - 0.972
+     - 0.975
      - 0.977
-     - 0.980
      -
      - windows deck of the model bench, extracted quantizer
    * - Least gap between windows, on the reference gates' conduction
-     - 190.2
-     - 215.7
-     - 267.3
+     - 200.0
+     - 228.6
+     - 280.6
      - ps
      - windows deck of the model bench, extracted quantizer; limit 0
    * - Largest gap between windows
-     - 426
-     - 496
-     - 598
+     - 435
+     - 505
+     - 612
      - ps
      - same
    * - Pin-coupled charge, each window's pin current outside it
-     - 0.035
-     - 0.042
-     - 0.051
+     - 0.033
+     - 0.040
+     - 0.050
      - unit charge
      - same, over the four paths
    * - Tail charge at S after each window
-     - 0.122
+     - 0.121
      - 0.146
      - 0.183
      - unit charge
@@ -528,22 +528,22 @@ the three corners. The source column says what was simulated.
      - 10
      - 39
      - ps
-     - same; largest current in it 0, 0.62 and 3.69 uA
+     - same; largest current in it 0, 0.83 and 3.99 uA
    * - Neighbour-bit spread of the window charge
      - 0.074
-     - 0.082
-     - 0.118
+     - 0.083
+     - 0.121
      - %
      - same
    * - Path spread, rms of the four paths' charges, worst of 10 samples
      -
-     - 0.184
+     - 0.185
      -
      - %
      - windows deck of the model bench over its 10 mismatch samples, extracted quantizer, tt only; project limit 0.1, not met (below)
    * - Path spread's parts, rms over the 10 samples: charge over the replica, Rf
      -
-     - 0.101, 0.053
+     - 0.102, 0.053
      -
      - %
      - same
@@ -554,9 +554,9 @@ the three corners. The source column says what was simulated.
      - ns, ps
      - windows deck of the model bench at half VDDA; project limits 0.4 ns and 25 ps
    * - Previous comparator clock's fall ahead of each rise, least of four, and spread
-     - 2491, 1.17
-     - 2494, 1.17
-     - 2498, 1.33
+     - 2489, 1.12
+     - 2492, 1.15
+     - 2497, 1.20
      - ps
      - same; project limits at least 0 and 25 ps
    * - Comparator delay at 100 mV overdrive, fastest and slowest path and bit
@@ -588,7 +588,7 @@ the three corners. The source column says what was simulated.
      - 0.00
      - 1.38
      - %
-     - same, from the loop's own passives at the code; 0.57 % worst of 10 mismatch samples at tt; at ss one of 10 samples finds code 0 and reads 3.21 % (a project run, design review R48)
+     - same, from the loop's own passives at the code; 0.67 % worst of 10 mismatch samples at tt; at ss one of 10 samples finds code 0 and reads 3.21 % (a project run, design review R48)
    * - Logic bench mismatches and unknown outputs after reset
      -
      - 0, 0
@@ -602,7 +602,7 @@ the three corners. The source column says what was simulated.
      - ns
      - stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5 % derate, input delays of 19 and 1 ns on the bits and 11 and 1 ns on cmp and cmpb, ratio on a false path
 
-The model's SNDR is 59.21, 59.61 and 59.19 dB and its SQNR 60.80, 59.92 and 60.08 dB at
+The model's SNDR is 61.15, 60.69 and 61.05 dB and its SQNR 61.72, 61.40 and 61.82 dB at
 tt, ss and ff (model bench, same run). The noise estimate's shares, in uV rms over 10 kHz
 to 1.56 MHz (noise bench, same run):
 
@@ -862,19 +862,20 @@ the attempts are recorded in Path spread attempts, Margin and budget attempts, D
 attempts, Tune residual attempts, Tone record attempts, Step agreement attempts, Variant
 mismatch attempts and Run-time attempts. Every row of the specification is met.
 
-The path spread reads up to 0.184 % over 10 mismatch samples at tt against the project's
-limit of 0.1 %, three samples above it. Its charge part follows the window widths and the
-far ends' tail charge, whose start the phase generator's hold inverter sets. The windows
+The path spread reads up to 0.185 % over 10 mismatch samples at tt against the project's
+limit of 0.1 %, four samples above it. Its window part reads 1.3 to 8.3 ps of edge (5.1 ps
+rms) against about 2 ps, and its Rf part 0.035 to 0.074 % (0.053 % rms) against about
+0.04 %. No single stage of the chain that times the window edges holds most of the window
+part (Path spread attempts, attempt 7). The windows
 deck takes every path over one window of each of its four counted frames (Design failures,
 Path spread over unequal frames).
 
-The model's SNDR is 59.21, 59.61 and 59.19 dB at tt, ss and ff, so the project's margin of
-60 dB is missed at every corner, and over the ten mismatch samples at tt it reads 57.16 to
-59.71 dB. The model now carries OTA1 as its two branches and the assistant through out1's
-measured impedance, and on the step bench its assisted S reads 4.7 to 19.1 % above the
-transistors' on the peak (step_peak) and 13.6 to 57.0 % off on the area (step_area), both
-against 10 %, so the model is the pessimistic side. The stretch of 62 dB is not reached at
-any corner.
+The model's SNDR is 61.15, 60.69 and 61.05 dB at tt, ss and ff, so the project's margin of
+60 dB is met at every corner, but over the ten mismatch samples at tt it reads 58.78 to
+61.35 dB, and the two samples with the largest window parts (7.6 and 8.3 ps) read 58.78 and
+59.90 dB against the project's 60 dB. On the step bench the model's assisted S reads 2.0 to
+15.9 % from the transistors' on the peak (step_peak) and 14.3 to 70.2 % on the area
+(step_area), both against 10 %. The stretch of 62 dB is not reached at any corner.
 
 The variant's path spread reads 0.235 to 0.252 % over its three mismatch samples at tt
 against the project's 0.043 %, the spread at which its model loses 1 dB at OSR 128, and one
@@ -885,8 +886,8 @@ mismatch attempts.
 The SNDR rows are judged on the model. On transistors, 2048-sample tone records carry no
 device noise, so each is held against the model's records of the same length without the
 noise estimate, and its SNDR is that SQNR with the corner's .noise estimate added. Three
-records a corner at 0, 90 and 180 degrees of tone phase, on the cells of cbe1b56 with the
-model of d1d24bf (Project runs, Tone records with the assistant), read as follows.
+records a corner at 0, 90 and 180 degrees of tone phase, on the cells of 912275f with its
+model (Project runs, Tone records on the new zeros), read as follows.
 
 .. list-table:: Tone records on transistors beside the model
    :header-rows: 1
@@ -898,32 +899,31 @@ model of d1d24bf (Project runs, Tone records with the assistant), read as follow
      - Model SQNR, least to largest of 8 (dB)
      - Noise over the model's, and third harmonic, averaged in power
    * - tt_1v80_27c
-     - 58.51 / 57.25 / 59.79
-     - 58.17 / 57.00 / 59.35
-     - -90.5 / -73.5 / -82.7
-     - 57.11 to 62.05
-     - +0.76 dB, -77.7 dBc
+     - 64.75 / 62.33 / 62.84
+     - 63.49 / 61.57 / 61.99
+     - -79.3 / -82.0 / -83.8
+     - 57.86 to 63.91
+     - -2.70 dB, -81.3 dBc
    * - ss_1v71_0c
-     - 57.12 / 57.78 / 61.12
-     - 56.88 / 57.50 / 60.55
-     - -79.1 / -84.0 / -88.0
-     - 56.00 to 59.46
-     - -0.51 dB, -82.2 dBc
+     - 64.12 / 62.86 / 61.36
+     - 63.05 / 62.03 / 60.76
+     - -77.5 / -84.7 / -79.9
+     - 57.83 to 63.61
+     - -2.42 dB, -79.8 dBc
    * - ff_1v89_100c
-     - 59.17 / 57.88 / 57.96
-     - 58.70 / 57.52 / 57.60
-     - -81.8 / -79.9 / -83.2
-     - 56.08 to 64.37
-     - +2.33 dB, -81.4 dBc
+     - 63.55 / 59.47 / 61.22
+     - 62.37 / 58.97 / 60.49
+     - -79.1 / -81.7 / -76.4
+     - 58.16 to 66.12
+     - +0.01 dB, -78.5 dBc
 
-Eight of the nine records lie within the noiseless model's spread and the ninth above it.
-The assistant took the third harmonic from -63.9 to -75.8 dBc in eight of nine records on
-the earlier cells to -79.1 to -90.5 dBc in eight, and the tt record at 90 degrees still reads
--73.5 dBc, so tt's average misses the target of -80 dBc. At ff the transistors carry 2.3 dB
-more in-band noise than the model, against a target of 1.5 dB. A single 2048-sample record
-scatters by several dB, so five of the nine records with the noise estimate read below
-the specification's 58 dB while the model's 65536-sample figures, on which the SNDR rows
-are judged, read 59.19 to 59.61 dB.
+Seven of the nine records lie within the noiseless model's spread and two above it. At tt
+and ss the transistors carry 2.7 and 2.4 dB less in-band noise than the model, so the model
+is the pessimistic side there, and the target of 1.5 dB is missed in that direction. The
+third harmonic averaged in power meets the target of -80 dBc at tt and misses it by 0.2 dB
+at ss and 1.5 dB at ff, where the record at 180 degrees reads -76.4 dBc. Every record reads
+above the specification's 58 dB with the noise estimate (58.97 to 63.49 dB), and the model's
+65536-sample figures, on which the SNDR rows are judged, read 60.69 to 61.15 dB.
 
 Curves
 ------

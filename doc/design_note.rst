@@ -265,6 +265,40 @@ model carries OTA1 as its two branches, the direct one and the mirrored one thro
 mirror pole, each clipped at its cascode's current, and the assistant with its lag, and the
 step bench holds the model's S after a bit change against the transistors'.
 
+Loop coefficients on the real blocks
+------------------------------------
+
+With OTA1 carried as its two branches and the assistant, the model follows the transistors
+on a tone, so its SNDR is the circuit's, and on the cells of 50fe4b8 it read 59.21, 59.61
+and 59.19 dB at tt, ss and ff. A study on that run's tt figures found that the zeros chosen
+for the earlier blocks cost about 2 dB, while the amplifiers' finite bandwidth costs about
+5 dB that only four times their bandwidth recovers, which the power budget does not carry.
+
+The zeros and both leads were therefore chosen again on the model with every corner's block
+figures at once, four 65536-sample records a point with the tone centre 0.3 mV apart
+(model/choose.py). The sweep was bounded by the model's swings at x = 0.8 and its droop
+statistic, and the candidate was run on transistors in the droop bench at tt before it was
+taken, because lower zeros had broken the droop step on earlier loops. R2 C1 is now 1.5 T
+and R4 C2 0.9 T at the tuner's code (R2 of w 2 and l 10.4 um, R4 of l 26.7 um), with leads
+of 12 and 11 units that keep R2's lead time constant at 0.45 ns and put R4's at 0.99 ns.
+The tuner's code law is unchanged, since R2 and R4 are fixed and C1 and C2 carry the
+corner, and the tune bench's R4 C2 target follows the new R4.
+
+In the whole run of RUN_COMMIT the model's SNDR reads 61.15, 60.69 and 61.05 dB at tt, ss
+and ff, against 59.21, 59.61 and 59.19 dB on the cells of 50fe4b8, its swings at x = 0.8
+0.29 V on out1 and 0.07 V on out2, and droop_model 5.71, 7.91 and 4.30 mV. On transistors
+the droop step reads 4.17 mV at tt, pm1 at least 62.3 degrees (ss, code 31) and pm2 at
+least 65.7 degrees over the corners and code ends, and s_edge at most 10.5 mV (ff). The
+mismatch samples at tt read 58.78 to 61.35 dB, two below 60 dB, and they follow the path
+spread: the two below 60 dB carry 0.185 and 0.154 %, with 7.6 and 8.3 ps of window edge.
+
+The window edges set most of the path spread, and no single stage of the chain that times
+them dominates (sizing/match.py, one stage with mismatch at a time). A window register
+three times as large with a closing pull-up of 9 um gained nothing on the model bench and
+took droop_model at ss to 10.11 mV, so it was not kept (Path spread attempts, attempt 7).
+The phase generator's ring outputs, NAND3 outputs and window register literals carry wire
+estimates equal on every path, for a ring drawn as a closed loop.
+
 Eight-path variant
 ------------------
 

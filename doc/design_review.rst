@@ -24,7 +24,9 @@ variant, its locked rows and the study's cells and benches, by hand calculation 
 simulation, after a whole run of 326446b. R68 comes from a whole run of 326446b held to two
 cores by taskset. R69 to R73 come from a reading of the revised plan for the first
 integrator's window current and the variant's second step, and of the cells it names, by
-hand calculation and without simulation, after a whole run of 0463760.
+hand calculation and without simulation, after a whole run of 0463760. R74 to R78 come from
+a reading of the plan revised for the SNDR's margin over mismatch, with the specification and a
+model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
 
 .. list-table::
    :header-rows: 1
@@ -757,9 +759,11 @@ hand calculation and without simulation, after a whole run of 0463760.
        outputs and the NAND3 outputs, the estimate of one path pitch of wire (about 10 um at
        0.09 fF/um) for a ring closed as a loop, every link alike. The variant's windows deck
        prints each path's gap and hold overlap at every corner, and the project row
-       hold_overlap8 holds the worst path's overlap to 10 ps (README, Results). The four-path
-       schematic carries no such estimate yet, neither phase generator is drawn, and phasegen
-       and phasegen8 stand in signoff/pending. Open.
+       hold_overlap8 holds the worst path's overlap to 10 ps (README, Results).
+       cells/phasegen.spice carries the same 0.9 fF on each of its eight ring nets and 5 fF on
+       each of the window register's four literals, equal on every path, and the model
+       bench's windows deck prints each path's gap and hold overlap at every corner. Neither
+       phase generator is drawn, and phasegen and phasegen8 stand in signoff/pending. Open.
    * - R72
      - The variant's ten mismatch samples alone cost about 100 CPU-minutes, before the
        extracted quantizer8 in every variant bench and a windows8_drawn configuration at three
@@ -792,3 +796,71 @@ hand calculation and without simulation, after a whole run of 0463760.
        tt read 0.093 to 0.205 % with edges of 2.3 to 4.5 ps, so path_spread8 and
        sndr8_mismatch stand in signoff/pending (Variant mismatch attempts). The edge path's
        gates are not enlarged yet. Open.
+   * - R74
+     - The run of 50fe4b8 is 0.2 minutes over the eight-core bound and about 99 minutes held
+       to two cores, and bringing back the 37 deck runs that benches read from each other adds
+       about 10 CPU-minutes, which would put a two-core machine 1.2 times slower past CI's two
+       hours. Moving a row that a planted fault targets into a model bench would make its fault
+       rerun that bench at every corner.
+     - major
+     - The read-back goes only together with levers measured at 12 CPU-minutes or more beside
+       50fe4b8, and every row that a planted fault targets stays in its own short bench.
+     - Every bench runs the decks that its figures come from, and benches/decks.py neither
+       reads a run back nor waits for another bench's run. The levers: the model's event loop
+       in C (model/loop.c), which takes the four-path model bench's own time outside its decks
+       from 43.3 to 11.2 CPU-seconds at tt, and the model, agreement and step benches' copies
+       of the loop deck at their own code alone, 20.5 to 6.9 CPU-seconds a run. The loop,
+       offset, startup and step rows keep their own benches. RUNTIME_STATE
+   * - R75
+     - sndr_margin at 60 dB and path_spread at 0.1 % can both pass while a sample misses 60 dB,
+       since one sample's figure scatters by about 0.8 dB and a 0.1 % spread costs 0.5 to 1.1 dB,
+       so every sample at 60 dB needs 61.0 to 61.6 dB nominal at tt, which only lower zeros reach,
+       and lower zeros broke the droop step on earlier loops.
+     - major
+     - A nominal aim of 61.0 to 61.6 dB at tt, the path spread aimed at what costs at most
+       0.3 dB, and zeros below today's taken only after a transistor droop run at tt at the
+       candidate values reads at most 8 mV.
+     - The zeros were chosen again over the three corners' block figures at once, four records
+       a point (model/choose.py, SNDR margin attempt 7): R2 C1 = 1.5 T and R4 C2 = 0.9 T with
+       leads of 12 and 11 units. The droop bench on transistors read 2.70 mV at tt on the
+       candidate before it was taken. In the whole run of RUN_COMMIT sndr_margin reads 61.15, 60.69 and 61.05 dB at
+       tt, ss and ff, tt inside the aim, and the droop step 4.17 mV at tt on the final cells
+       with the phase generator's wire estimates. The ten samples at tt read 58.78 to 61.35 dB,
+       two below 60 dB at path spreads of 0.185 and 0.154 %, so sndr_mismatch and path_spread
+       stand in signoff/pending. The model sweep that would set the four-path spread's aim at
+       0.3 dB of loss was not made. Open.
+   * - R76
+     - Units of twice the width at 28 um halve every resistance, so a bit change steps about
+       206 uA against OTA1's 80 uA direct branch, VREFN carries about 230 uA, and the noise line
+       needs the pair doubled, about 5.2 mW against 5.0. Area gains only as its square root.
+     - major
+     - More Rf area at the same impedance, or an impedance step costed as a whole before it is
+       taken.
+     - The model bench prints the path spread's Rf part beside its window part in % and in ps.
+       Over the ten samples at tt (whole run of RUN_COMMIT) the Rf part reads 0.035
+       to 0.074 %, 0.053 % rms against its line of 0.04 %, and the window part 1.3 to 8.3 ps,
+       5.1 ps rms against about 2 ps, so the edges are the larger share. No array step was
+       taken: more area at the same impedance is a redrawn array, and neither it nor an
+       impedance step has been costed in this tree. Open.
+   * - R77
+     - The variant's extraction raised D by 2.3 %, which neither the unit counts nor more gap
+       can correct within 0.3 % at tt and 1 % over the corners, and a correction of either kind
+       moves the model and the transistors alike.
+     - major
+     - Remove the added charge at its source or correct it by a means that does not move with
+       the corner, with D within 1 % of tt over the corners, and give agreement8 its own action
+       in the model's charge.
+     - Not built yet: the variant's D, function8, dc_model8 and agreement8 are as in the whole
+       run of 6f30960 (README, Results). Open.
+   * - R78
+     - The plan gave OTA1's mirror pole as 45 MHz, 20 MHz and a doublet, and a mirror shortened
+       for bandwidth carries about the square of its shortening in flicker power, which could
+       move the ff noise estimate from 63.5 to about 83 uV.
+     - minor
+     - One set of figures from the run, the fits named as fits, and a shorter mirror's flicker
+       costed in the ff noise estimate on both cores before its length is chosen.
+     - The architecture gives the branch deck's mirror pole, 41.5, 48.3 and 23.9 MHz at tt, ss
+       and ff, and names the loop deck's poles as fits. No mirror was shortened, because the
+       amplifiers' bandwidth gains nothing short of about four times today's, beyond the power
+       budget, so there is no flicker to cost. The model bench prints ota1_mirror_pole_mhz at
+       every corner. Fixed in the plan; no circuit change.

@@ -884,6 +884,119 @@ dB against the model's mean spectrum). With the noise estimate the records read 
 SNDR rows take (59.12, 59.57 and 59.52 dB). Only ff at 0 degrees puts the model's third
 harmonic within 3 dB of the transistors' record at the same phase.
 
+Tone records on the new zeros
+-----------------------------
+
+``make run-tones RUN_JOBS=4`` was run on the cells of 912275f (R2 C1 at 1.5 T, R4 C2 at
+0.9 T, leads of 12 and 11 units, and the phase generator's ring nets with their wire
+estimates), held to four cores beside the two whole runs of the run-time table. Its model
+benches ran on the same tree. Each transistor record took 19.5 to 23.5 CPU-minutes of
+ngspice with the machine busy.
+
+.. list-table:: Transistors' 2048-sample tone records on the new zeros
+   :header-rows: 1
+
+   * - Corner
+     - Phase (deg)
+     - SQNR (dB)
+     - With the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Model at the same phase, SQNR (dB) and third harmonic (dBc)
+     - Within the noiseless model
+   * - tt_1v80_27c
+     - 0
+     - 64.75
+     - 63.49
+     - -79.3
+     - 63.31, -85.5
+     - no, above it
+   * - tt_1v80_27c
+     - 90
+     - 62.33
+     - 61.57
+     - -82.0
+     - 60.65, -80.9
+     - yes
+   * - tt_1v80_27c
+     - 180
+     - 62.84
+     - 61.99
+     - -83.8
+     - 59.94, -92.6
+     - yes
+   * - ss_1v71_0c
+     - 0
+     - 64.12
+     - 63.05
+     - -77.5
+     - 62.77, -89.1
+     - no, above it
+   * - ss_1v71_0c
+     - 90
+     - 62.86
+     - 62.03
+     - -84.7
+     - 62.12, -82.0
+     - yes
+   * - ss_1v71_0c
+     - 180
+     - 61.36
+     - 60.76
+     - -79.9
+     - 58.27, -85.7
+     - yes
+   * - ff_1v89_100c
+     - 0
+     - 63.55
+     - 62.37
+     - -79.1
+     - 66.12, -89.3
+     - yes
+   * - ff_1v89_100c
+     - 90
+     - 59.47
+     - 58.97
+     - -81.7
+     - 58.45, -90.8
+     - yes
+   * - ff_1v89_100c
+     - 180
+     - 61.22
+     - 60.49
+     - -76.4
+     - 63.28, -93.0
+     - yes
+
+.. list-table:: Averages in power over the records, against the targets
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' in-band noise over the noiseless model's (dB, target within 1.5)
+     - Transistors' third harmonic (dBc, target at most -80)
+     - Model's eight records without and with the noise estimate, least to largest (dB)
+   * - tt_1v80_27c
+     - -2.70
+     - -81.3
+     - 57.86 to 63.91; 58.67 to 62.46
+   * - ss_1v71_0c
+     - -2.42
+     - -79.8
+     - 57.83 to 63.61; 58.90 to 63.97
+   * - ff_1v89_100c
+     - +0.01
+     - -78.5
+     - 58.16 to 66.12; 57.25 to 62.79
+
+With the new zeros the transistors gain more than the model. At tt and ss they carry 2.7
+and 2.4 dB less in-band noise than the noiseless model, and their records at 0 degrees lie
+above the model's largest, so the model is the pessimistic side there and the noise target
+is missed in that direction. At ff the noise matches to 0.01 dB. The third harmonic,
+averaged in power, reads -81.3 dBc at tt and misses -80 dBc by 0.2 dB at ss and 1.5 dB at
+ff, where the record at 180 degrees reads -76.4 dBc. The records read 58.97 to 63.49 dB with
+the noise estimate, against 56.88 to 60.55 dB on the cells of cbe1b56. The model's own third
+harmonic lies within 3 dB of the transistors' record at the same phase at tt and ss at
+90 degrees (1.1 and 2.7 dB), and 6 to 17 dB below it in the other seven.
+
 Variant over mismatch samples
 -----------------------------
 

@@ -826,3 +826,16 @@ and at the swing rails of both variants (8000 samples) were compared too. The ng
 own CPU time moved by up to a third between runs of the same deck on this loaded machine
 (the variant's decks took 700.4 CPU-s in one tree and 724.0 in the other), so the time
 outside them is the loop's figure, and the variant's bench is bound by its decks.
+
+The same tree takes the read-back of attempt 14 out. In the whole run of 50fe4b8, 37 deck
+runs had been read back from build/deck_runs in place of a bench's own run (the loop, noise,
+branch and tuner decks of the agreement, noise and loop benches and of the mismatch
+samples), about 10 CPU-minutes, and a bench that held no run of its own waited for
+another's. Every bench now runs its own decks again. The loop deck's code ends (codes 0 and
+31) are printed by the loop bench, and nothing else reads them, so the copies that the
+model, agreement and step benches run stop after the bench's own code
+(``.param code_ends = 0``): 6.9 CPU-seconds a run in place of 20.5 at tt, with the same
+figures, in 22 runs of the four-path benches and their faults and 6 of the variant's model
+bench.
+
+WHOLE_RUNS

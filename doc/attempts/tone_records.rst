@@ -270,6 +270,20 @@ DC error at 1.80 V 0.84 mV. The 512-sample tones at 180 degrees read 53.64 dB an
 at tt, 55.38 dB and -59.7 dBc at ss and 63.85 dB and -66.1 dBc at ff, and at tt at 0 and 90
 degrees 58.89 and 57.22 dB, within the several dB by which such records scatter. Kept.
 
+Attempt 6
+---------
+
+The loop's zeros chosen again on the real blocks, R2 C1 at 1.5 T and R4 C2 at 0.9 T with
+leads of 12 and 11 units (Margin and budget attempts, SNDR margin attempt 7), and the phase
+generator's ring nets with their wire estimates, on the cells of 912275f (Project runs, Tone
+records on the new zeros). The transistors' records read 61.36 to 64.75 dB of SQNR against
+57.12 to 61.12 dB before. Averaged in power over the three phases, the third harmonic reads
+-81.3, -79.8 and -78.5 dBc at tt, ss and ff, and the in-band noise -2.70, -2.42 and +0.01 dB
+against the noiseless model's. The harmonic target is now met at tt and missed at ss by
+0.2 dB and at ff by 1.5 dB, where the record at 180 degrees reads -76.4 dBc. The noise
+target is met at ff and missed at tt and ss with the transistors quieter than the model, so
+on these cells the model's SNDR is the pessimistic figure.
+
 State
 -----
 
@@ -282,3 +296,8 @@ dBc at tt, ss and ff, so the -80 dBc target is met at ss and ff and missed at tt
 the noiseless model's, within the 1.5 dB target at tt and ss and not at ff. tone_records stays
 in signoff/pending with these figures. The levers left are the tt record at 90 degrees, which
 the 512-sample decks could not resolve, and the excess in the lower half of the band at ff.
+
+On the cells of attempt 6 the harmonic reads -81.3, -79.8 and -78.5 dBc and the in-band
+noise -2.70, -2.42 and +0.01 dB against the model's, so tone_records stays pending with those
+figures. The records now miss on the other side at tt and ss, where the model carries more
+in-band noise than the transistors.

@@ -24,7 +24,7 @@ comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is no
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 6f30960
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 912275f
 with an empty HOME, held to two cores (`taskset -c 0,1`), which ran `signoff run` on
 signoff/core_droop.toml, signoff/core_droop8.toml, signoff/quantizer.toml and
 signoff/quantizer8.toml side by side. core_droop and core_droop8 ended SIGNOFF OPEN on
@@ -44,57 +44,58 @@ path spread from the model bench's windows deck, and dc_track runs only where it
 need it, at 1.50 and 2.10 V at every corner and at 1.70 V at tt, over 140 samples after its
 settling in place of 200. Every whole-modulator deck settles for 123.5 ns before its
 samples, and the windows deck takes each path over one window of each of its four counted
-frames. A deck that another bench of the tree has already run with the same files is read
-back from that run in place of a second copy of it.
+frames. Every bench runs the decks that its own figures come from, and no bench reads
+another bench's run back or waits for it. The model, agreement and step benches run the loop
+deck at their own code alone, and the loop bench at both code ends as well.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.55 |  |  | extracted quantizer | met |
-| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 0.55 | 2.22 | 1.19 | extracted quantizer | met |
-| dc_error, agreement.transistor_error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 0.80 | 2.37 | 1.35 | extracted quantizer, agreement bench's runs | met |
-| power, agreement.vdda_mw at 1.80 V | at most 7.5 mW | 4.40 |  |  | extracted quantizer, agreement bench's run | met |
-| droop_step, droop.track_error_mv | at most 10 mV | 3.19 |  |  | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
+| function_tt, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.07 | | | extracted quantizer | met |
+| function, dc_track.error_mv at 1.50 and 2.10 V | at most 15 mV | 1.07 | 3.36 | 1.11 | extracted quantizer | met |
+| dc_error, agreement.transistor_error_mv at 1.65, 1.80 and 1.95 V | at most 9 mV | 1.14 | 3.16 | 0.99 | extracted quantizer, agreement bench's runs | met |
+| power, agreement.vdda_mw at 1.80 V | at most 7.5 mW | 4.41 | | | extracted quantizer, agreement bench's run | met |
+| droop_step, droop.track_error_mv | at most 10 mV | 4.17 | | | extracted quantizer, tuner and decimator in Verilator, code 13 found at power-up | met |
 | noise, noise.vn_uv (.noise estimate) | at most 100 uV | 50.7 | 49.8 | 56.1 | extracted quantizer | met |
-| pm_int1, loop.pm1_deg | at least 55 deg | 67.9 | 63.9 | 80.6 | extracted quantizer as load, tuned code | met |
-| pm_int2, loop.pm2_deg | at least 55 deg | 66.0 | 65.5 | 68.8 | extracted quantizer as load, tuned code | met |
-| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.11 |  |  | schematic | met |
-| sndr, model.sndr_db | at least 58 dB | 59.21 | 59.61 | 59.19 | model, extracted quantizer | met |
-| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 59.21 | 59.61 | 59.19 | model, extracted quantizer | printed |
-| agreement, agreement.delta_mv | at most 4 mV | 0.59 | 0.91 | 1.03 | model and extracted quantizer | met |
+| pm_int1, loop.pm1_deg | at least 55 deg | 68.3 | 64.1 | 80.4 | extracted quantizer as load, tuned code | met |
+| pm_int2, loop.pm2_deg | at least 55 deg | 67.2 | 66.3 | 69.9 | extracted quantizer as load, tuned code | met |
+| offset_sigma, offset.vos_mv, 30 samples | at most 3 mV | 1.11 | | | schematic | met |
+| sndr, model.sndr_db | at least 58 dB | 61.15 | 60.69 | 61.05 | model, extracted quantizer | met |
+| sndr_stretch, model.sndr_db | at least 62 dB, stretch | 61.15 | 60.69 | 61.05 | model, extracted quantizer | printed |
+| agreement, agreement.delta_mv | at most 4 mV | 0.54 | 0.62 | 0.59 | model and extracted quantizer | met |
 | logic_bench, logic.failures | 0 | 0 | | | RTL of the decimator at every ratio, the tuner's logic and the logic top, Icarus and Verilator | met |
 | logic_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus, every ratio code | met |
 | flow_drc, flow.violations | 0 | 0 | | | OpenROAD on the logic top, sky130_fd_sc_hd | met |
 | flow_setup, flow.setup_slack_ns | at least 0 ns | 0.098 | | | OpenROAD, slow and fast corners, 5 % derate, ratio on a false path | met |
 | flow_hold, flow.hold_slack_ns | at least 0 ns | 0.128 | | | OpenROAD, slow and fast corners, 5 % derate | met |
-| windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, model bench's windows deck | met |
-| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 215.7 | 267.3 | 190.2 | extracted quantizer, quantizer configuration | met |
-| path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.184 |  |  | extracted quantizer, model bench's windows deck | pending |
-| sndr_typical, model.sndr_db | at least 58 dB | 59.21 |  |  | model, extracted quantizer | met |
-| sndr_margin, model.sndr_db | at least 60 dB | 59.21 | 59.61 | 59.19 | model, extracted quantizer | pending |
-| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 57.16 |  |  | model, extracted quantizer, each sample at its own code | pending |
+| windows, model.gap_ps on the reference gates' conduction | at least 0 ps | 228.6 | 280.6 | 200.0 | extracted quantizer, model bench's windows deck | met |
+| windows_drawn, windows.gap_ps on the reference gates' conduction | at least 0 ps | 228.6 | 280.6 | 200.0 | extracted quantizer, quantizer configuration | met |
+| path_spread, model.path_spread_pct, worst of 10 samples | at most 0.1 % | 0.185 | | | extracted quantizer, model bench's windows deck | pending |
+| sndr_typical, model.sndr_db | at least 58 dB | 61.15 | | | model, extracted quantizer | met |
+| sndr_margin, model.sndr_db | at least 60 dB | 61.15 | 60.69 | 61.05 | model, extracted quantizer | met |
+| sndr_mismatch, model.sndr_db, worst of 10 samples | at least 60 dB | 58.78 | | | model, extracted quantizer, each sample at its own code | pending |
 | noise_budget, noise.vn_uv | at most 60 uV | 50.7 | 49.8 | 56.1 | extracted quantizer | met |
-| power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 4.40 |  |  | extracted quantizer, agreement bench's run | met |
-| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.76 |  |  | extracted quantizer | met |
-| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 7.18 | 7.91 | 7.47 | model with the .noise estimate, extracted quantizer | met |
+| power_budget, agreement.vdda_mw at 1.80 V | at most 5.0 mW | 4.41 | | | extracted quantizer, agreement bench's run | met |
+| droop_systematic, dc_track.error_mv at 1.70 V | at most 2 mV | 0.92 | | | extracted quantizer | met |
+| droop_model, model.droop_worst_mv over 40 step times | at most 10 mV | 5.71 | 7.91 | 4.30 | model with the .noise estimate, extracted quantizer | met |
 | comparator_delay, model.decision_1mv_ns | at most 0.8 ns | 0.48 | 0.69 | 0.37 | extracted quantizer, in2 driven through 5 Ohm as VCM is | met |
 | clock_rise, model.clock_rise_max_ns | at most 0.4 ns | 0.185 | 0.238 | 0.152 | schematic phase generator, extracted quantizer | met |
 | clock_rise_spread, model.clock_rise_spread_ps | at most 25 ps | 1.12 | 1.23 | 0.94 | same | met |
-| clock_handover, model.handover_min_ps | at least 0 ps | 2494 | 2498 | 2491 | same | met |
-| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.17 | 1.33 | 1.19 | same | met |
-| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.00 | 0.59 | 1.03 | extracted quantizer | met |
-| word_noise, agreement.word_ratio | at most 1.3 | 0.69 | 1.23 | 1.07 | model and extracted quantizer | met |
-| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 |  |  | schematic | met |
-| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.75, 4.31; 0.45, 2.14 | 0.32, 1.85; 0.86, 3.92 | 0.47, 2.14; 0.61, 2.88 | model from the loop deck | met |
-| replay, agreement.replay_error_pct | at most 10 % | 8.4 | 9.5 | 6.4 | model and extracted quantizer | met |
+| clock_handover, model.handover_min_ps | at least 0 ps | 2492 | 2497 | 2489 | same | met |
+| clock_handover_spread, model.handover_spread_ps | at most 25 ps | 1.15 | 1.20 | 1.12 | same | met |
+| path_threshold, agreement.threshold_spread_mv | at most 3 mV | 0.48 | 0.85 | 0.67 | extracted quantizer | met |
+| word_noise, agreement.word_ratio | at most 1.3 | 1.01 | 0.79 | 1.16 | model and extracted quantizer | met |
+| offset2_sigma, offset.vos2_mv, 30 samples | at most 3 mV | 2.01 | | | schematic | met |
+| amplifier fits, model.fit1_db, fit1_deg; fit2_db, fit2_deg | at most 1 dB, 5 deg | 0.45, 1.61; 0.78, 4.07 | 0.35, 1.87; 0.77, 4.25 | 0.50, 2.18; 0.64, 3.01 | model from the loop deck | met |
+| replay, agreement.replay_error_pct | at most 10 % | 7.0 | 8.1 | 9.0 | model and extracted quantizer | met |
 | tune_residual, tune.residual_pct | at most 3 % | 0.00 | 0.89 | 1.38 | tuner's schematic, then the loop's passives at the code | met |
-| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.57 |  |  | tuner's schematic, then the loop's passives at the code | met |
-| s_edge, step.s_largest_mv | at most 15 mV | 8.34 | 7.64 | 9.77 | step bench, extracted quantizer, phase generator, both integrators and the assistant | met |
-| step_peak, step.peak_error_pct | at most 10 % | 4.6 | 10.5 | 19.1 | model and step bench | pending |
-| step_area, step.area_error_pct | at most 10 % | 14.3 | 57.0 | 13.6 | model and step bench | pending |
-| s_shift, agreement.s_shift_mv | at most 0.1 mV | 0.0024 | 0.0025 | 0.0076 | extracted quantizer, agreement bench's runs | met |
+| tune_residual_mismatch, tune.residual_pct, worst of 10 samples | at most 3 % | 0.67 | | | tuner's schematic, then the loop's passives at the code | met |
+| s_edge, step.s_largest_mv | at most 15 mV | 8.15 | 7.11 | 10.52 | step bench, extracted quantizer, phase generator, both integrators and the assistant | met |
+| step_peak, step.peak_error_pct | at most 10 % | 2.0 | 5.3 | 15.9 | model and step bench | pending |
+| step_area, step.area_error_pct | at most 10 % | 19.2 | 70.2 | 14.3 | model and step bench | pending |
+| s_shift, agreement.s_shift_mv | at most 0.1 mV | 0.0021 | 0.0030 | 0.0086 | extracted quantizer, agreement bench's runs | met |
 
 The eight-path variant, signoff/core_droop8.toml, ends SIGNOFF OPEN on exactly its
-pending rows in the whole run of 6f30960 held to two cores, and quantizer8.toml SIGNOFF PASS.
+pending rows in the whole run of 912275f held to two cores, and quantizer8.toml SIGNOFF PASS.
 Every variant bench simulates the extracted quantizer8, and its other cells are schematics
 with junction areas and estimated wire loads, phasegen8's ring nets those of a ring closed as
 a loop. Its SNDR and its model's DC error come from its model at each corner's block
@@ -138,18 +139,22 @@ the decimator by logic8_bench, and a dummy of quantizer8's array strapped to a f
 LVS.
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. The four-path cells are those of the whole
-run of d1d24bf, and every transistor figure above is the same to the printed digits. OTA1's
-branch deck now ramps its input in a transient in place of a DC sweep, which moved its branch
-curves by at most 0.27 uA of 161 uA, and the model's figures with them: SNDR 59.21, 59.61
-and 59.19 dB at tt, ss and ff against 59.12, 59.57 and 59.52 dB, so sndr_margin is still
-missed at every corner, and 57.16 to 59.71 dB over the ten mismatch samples against 57.81 to
-59.36 dB. The model's assisted step still reads S's peak 4.7 to 19.1 % above the
-transistors', so the model is the pessimistic side (Step agreement attempts).
+datasheet. Every row of the specification is met. The variant's cells and benches are those
+of 6f30960, and every figure of its table is the same to the printed digits. The four-path
+loop's zeros were chosen again on the model with every corner's block figures at once:
+R2 C1 is 1.5 T and R4 C2 0.9 T at the tuner's code, with leads of 12 and 11 units (design
+note, Loop coefficients on the real blocks). The model's SNDR reads 61.15, 60.69 and
+61.05 dB at tt, ss and ff against 59.21, 59.61 and 59.19 dB in the run of 6f30960, so
+sndr_margin is met at every corner, and 58.78 to 61.35 dB over the ten mismatch samples,
+where the two samples below 60 dB carry the largest window parts of the path spread (7.6 and
+8.3 ps). The transistors' droop step reads 4.17 mV at tt against 3.19 mV. The phase
+generator's ring nets carry wire estimates equal on every path. The model's assisted step
+reads S's peak 2.0 to 15.9 % and its area 14.3 to 70.2 % from the transistors', both
+pending (Step agreement attempts).
 
 The model bench also prints the SNDR at the OSR of each decimator ratio, the word's rms
 noise at each ratio and the time the word takes to come within 10 mV of the rail after the
-droop step (datasheet, Decimator ratios). At tt it reads 44.98, 59.21 and 69.92 dB at OSR
+droop step (datasheet, Decimator ratios). At tt it reads 47.00, 61.15 and 70.19 dB at OSR
 32, 64 and 128, and the model's worst of eight step phases is 287.5 ns at ratio 16. The
 transistors' droop step is shown in the plot below.
 
@@ -157,23 +162,24 @@ The SNDR rows are judged on the model. `make run-tones` holds 2048-sample tone r
 transistors, at 0, 90 and 180 degrees of tone phase a corner, against the model's eight
 records of the same length without the noise estimate, because ngspice's devices are silent
 in a transient, and gives each record's SNDR as that SQNR with the corner's .noise estimate
-added. Its two steps were run by hand on the cells of cbe1b56, which the whole run above
-keeps, with the model of d1d24bf (Project runs, Tone records with the assistant):
+added. It was run on the cells of 912275f, the tree of the whole run above (Project runs,
+Tone records on the new zeros):
 
 | Corner | Transistors' SQNR at 0 / 90 / 180 degrees (dB) | With the noise estimate (dB) | Third harmonic (dBc) | Model without the noise estimate, least / median / largest (dB) | Noise over the model's, third harmonic, averaged in power |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 58.51 / 57.25 / 59.79 | 58.17 / 57.00 / 59.35 | -90.5 / -73.5 / -82.7 | 57.11 / 59.58 / 62.05 | +0.76 dB, -77.7 dBc |
-| ss_1v71_0c | 57.12 / 57.78 / 61.12 | 56.88 / 57.50 / 60.55 | -79.1 / -84.0 / -88.0 | 56.00 / 58.10 / 59.46 | -0.51 dB, -82.2 dBc |
-| ff_1v89_100c | 59.17 / 57.88 / 57.96 | 58.70 / 57.52 / 57.60 | -81.8 / -79.9 / -83.2 | 56.08 / 62.34 / 64.37 | +2.33 dB, -81.4 dBc |
+| tt_1v80_27c | 64.75 / 62.33 / 62.84 | 63.49 / 61.57 / 61.99 | -79.3 / -82.0 / -83.8 | 57.86 / 60.42 / 63.91 | -2.70 dB, -81.3 dBc |
+| ss_1v71_0c | 64.12 / 62.86 / 61.36 | 63.05 / 62.03 / 60.76 | -77.5 / -84.7 / -79.9 | 57.83 / 60.81 / 63.61 | -2.42 dB, -79.8 dBc |
+| ff_1v89_100c | 63.55 / 59.47 / 61.22 | 62.37 / 58.97 / 60.49 | -79.1 / -81.7 / -76.4 | 58.16 / 62.20 / 66.12 | +0.01 dB, -78.5 dBc |
 
-Eight of the nine records lie within the noiseless model's spread and the ninth above it.
-Before the assistant the third harmonic read -63.9 to -75.8 dBc in eight of nine records
-(c7fc7ab), and it now reads -79.1 to -90.5 dBc in eight. The targets are the transistors'
-third harmonic averaged in power at most -80 dBc and their in-band noise within 1.5 dB of the
-model's. tt misses the first, because its record at 90 degrees reads -73.5 dBc, and ff the
-second by 0.8 dB, so tone_records stays pending with five attempts in Tone record attempts.
-The model's own third harmonic reads -94.0 to -104.3 dBc, and its row waits as model_hd3
-until it follows the transistors' records (design review R70).
+Seven of the nine records lie within the noiseless model's spread and two above it, so on
+the new zeros the model is the pessimistic side at tt and ss. The targets are the
+transistors' third harmonic averaged in power at most -80 dBc and their in-band noise within
+1.5 dB of the model's. tt meets the first and ss and ff miss it by 0.2 and 1.5 dB, and tt
+and ss miss the second with the transistors 2.4 to 2.7 dB quieter than the model, so
+tone_records stays pending with six attempts in Tone record attempts. On the cells of
+cbe1b56 the records read -77.7, -82.2 and -81.4 dBc and +0.76, -0.51 and +2.33 dB. The
+model's own third harmonic reads -90.6 to -99.5 dBc, and its row waits as model_hd3 until it
+follows the transistors' records (design review R70).
 
 The tuner finds codes 13, 1 and 30 at tt, ss and ff. The logic and flow rows run at one
 corner because the flow times its own slow and fast corners. The quantizer passes DRC and
@@ -235,70 +241,68 @@ tolerance).
 
 Two whole runs of `.ci/run` were made side by side on one machine, 8 cores of an AMD EPYC,
 each on a clean clone with an empty HOME and CI=true, held to two cores of its own, counting
-the run and every process under it, and one whole run on all eight cores before them:
+the run and every process under it, with `make run-tones` held to four other cores for their
+first 70 minutes, and one whole run on all eight cores after them with nothing else running:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
-| 6f30960 (`taskset -c 0,1`) | 2 | 195.8 | 99.0 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS |
-| 512a354 (`taskset -c 2,3`), started with it | 2 | 199.5 | 101.2 | exit 0; core_droop SIGNOFF OPEN on exactly its pending rows, core_droop8 and quantizer SIGNOFF PASS |
-| ce8151b, all 8 cores, nothing else running | 8 | 223.3 | 30.05 | exit 2; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, and both quantizer configurations SIGNOFF FAIL on their window rows, which that tree measured with undrawn cells in the bench |
+| 912275f (`taskset -c 0,1`) | 2 | 194.6 | 98.4 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS |
+| 50fe4b8 (`taskset -c 2,3`), started with it | 2 | 200.1 | 101.6 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly its pending rows, quantizer and quantizer8 SIGNOFF PASS |
+EIGHT_CORE_ROW
 
-6f30960 adds the drawn quantizer8 in every variant bench, the quantizer8 configuration, three
-of the variant's mismatch samples, OTA2_8's new pair and the phase generator's new drivers to
-the tree of 512a354, the tree before it, with three levers: OTA1's branch deck as a transient
-ramp in place of a DC sweep, the model's branch sub-steps in C, and decks that another bench
-of the tree has run read back in place of a second copy (Run-time attempts, attempt 14). It
-passed 692 tests (632 in 512a354) and caught every planted fault. Held to
-two cores it took 99.0 minutes, 2.2 fewer than 512a354 beside it, which
-is within the project's bound of 100 minutes on two cores by 1.0 minute, so a machine
-slower than this one would miss it. 512a354, whose benches are those of d1d24bf, took 101.2
-minutes here against 99.7 for d1d24bf in the earlier pair of runs. ce8151b differs from
-6f30960 in the quantizer configurations, which in 6f30960 list their drawn cell alone again
-and run their windows deck themselves, and in documents and make targets outside CI. On eight cores its run was bound by CPU
-time, 223.3 CPU-minutes over eight cores being 27.9 minutes, and took 30.05 minutes,
-so the specification's 30 minutes on eight cores is missed by 3 s there. No
-eight-core run was made on 6f30960.
+912275f takes out the read-back of 50fe4b8, in which 37 deck runs were read back from
+another bench's run in place of a bench's own (about 10 CPU-minutes), and every bench runs
+its own decks again. It comes with two levers (Run-time attempts, attempt 15): the model's
+event loop in C, which takes a 65536-sample tone record from about 8 to 0.64 CPU-seconds,
+and the model, agreement and step benches' copies of the loop deck at their own code alone,
+6.9 CPU-seconds in place of 20.5. It also carries the new zeros, the phase generator's wire
+estimates and a test of the C loop against the Python loop. It passed 700 tests (692 in
+50fe4b8) and caught every planted fault. Held to two cores it took 98.4 minutes and 5.5
+fewer CPU-minutes than 50fe4b8 beside it, so the bound of 100 minutes on two cores is met by
+1.6 minutes, and a machine 1.2 times slower would still land inside CI's two hours.
+EIGHT_CORE_TEXT
 
 The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
-decks' own CPU times where a bench runs its decks side by side, a deck read back counting
-none, and its span elsewhere, which leaves out the Python model's own time.
+decks' own CPU times where a bench runs its decks side by side, and its span elsewhere, which
+leaves out the Python model's own time. 50fe4b8's loop and noise benches read their decks
+back, so they count none.
 
-| Bench | Configuration | Planted fault | Runs | 6f30960, two cores: minutes, CPU-minutes | 512a354, two cores: minutes, CPU-minutes |
+| Bench | Configuration | Planted fault | Runs | 912275f, two cores: minutes, CPU-minutes | 50fe4b8, two cores: minutes, CPU-minutes |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 29.9, 21.8 | 48.3, 36.7 |
-| dc_track | core_droop | - | 7 | 55.0, 13.1 | 34.7, 12.5 |
-| droop | core_droop | - | 1 | 18.4, 18.4 | 11.4, 11.4 |
-| flow | core_droop | - | 1 | 7.0, 7.0 | 4.7, 4.7 |
-| logic | core_droop | - | 1 | 1.0, 1.0 | 0.5, 0.5 |
-| logic | core_droop | comb_order | 1 | 0.7, 0.7 | 0.7, 0.7 |
-| loop | core_droop | - | 3 | 0.0, 0.0 | 1.0, 1.0 |
-| model | core_droop | - | 13 | 66.9, 26.3 | 71.9, 40.0 |
-| model | core_droop | window_ring_length | 1 | 2.1, 2.0 | 4.8, 3.0 |
-| noise | core_droop | - | 3 | 0.0, 0.0 | 0.3, 0.3 |
-| offset | core_droop | - | 30 | 0.3, 0.3 | 0.1, 0.1 |
-| offset | core_droop | input_pair_width | 30 | 0.3, 0.3 | 0.3, 0.3 |
-| step | core_droop | - | 3 | 2.5, 2.6 | 6.9, 6.9 |
-| step | core_droop | assist_references_swapped | 3 | 3.8, 3.6 | 8.9, 7.2 |
-| tune | core_droop | - | 13 | 5.0, 4.8 | 4.7, 4.6 |
-| tune | core_droop | replica_bits_swapped | 3 | 2.7, 1.1 | 2.6, 1.1 |
-| flow | core_droop8 | - | 1 | 5.9, 5.9 | 7.1, 7.1 |
-| logic | core_droop8 | - | 1 | 1.2, 1.2 | 1.0, 1.0 |
-| logic | core_droop8 | retime_halves_swapped | 1 | 1.2, 1.2 | 1.0, 1.0 |
-| loop | core_droop8 | - | 3 | 0.5, 0.4 | 5.0, 1.3 |
-| loop | core_droop8 | amp8 | 3 | 9.8, 2.4 | 5.7, 1.6 |
-| model | core_droop8 | - | 6 | 104.4, 60.8 | 44.1, 27.5 |
-| noise | core_droop8 | - | 3 | 1.8, 0.1 | 11.5, 0.4 |
+| agreement | core_droop | - | 3 | 31.2, 23.9 | 39.5, 21.5 |
+| dc_track | core_droop | - | 7 | 69.2, 13.8 | 56.5, 14.6 |
+| droop | core_droop | - | 1 | 10.8, 10.8 | 15.1, 15.1 |
+| flow | core_droop | - | 1 | 4.7, 4.7 | 6.9, 6.9 |
+| logic | core_droop | - | 1 | 1.0, 1.0 | 1.1, 1.1 |
+| logic | core_droop | comb_order | 1 | 0.7, 0.7 | 0.9, 0.9 |
+| loop | core_droop | - | 3 | 2.4, 1.2 | 0.0, 0.0 |
+| model | core_droop | - | 13 | 53.8, 25.1 | 60.5, 29.0 |
+| model | core_droop | window_ring_length | 1 | 1.8, 2.3 | 2.4, 2.3 |
+| noise | core_droop | - | 3 | 0.6, 0.3 | 0.0, 0.0 |
+| offset | core_droop | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
+| offset | core_droop | input_pair_width | 30 | 0.4, 0.4 | 0.3, 0.3 |
+| step | core_droop | - | 3 | 4.4, 4.9 | 3.3, 3.1 |
+| step | core_droop | assist_references_swapped | 3 | 3.9, 3.9 | 4.6, 4.4 |
+| tune | core_droop | - | 13 | 5.6, 5.5 | 6.2, 6.1 |
+| tune | core_droop | replica_bits_swapped | 3 | 3.3, 1.3 | 3.0, 1.3 |
+| flow | core_droop8 | - | 1 | 5.2, 5.2 | 5.6, 5.6 |
+| logic | core_droop8 | - | 1 | 1.0, 1.0 | 0.8, 0.8 |
+| logic | core_droop8 | retime_halves_swapped | 1 | 0.9, 0.9 | 1.4, 1.4 |
+| loop | core_droop8 | - | 3 | 5.4, 1.9 | 3.5, 0.5 |
+| loop | core_droop8 | amp8 | 3 | 7.1, 2.3 | 11.1, 2.6 |
+| model | core_droop8 | - | 6 | 94.8, 57.8 | 115.8, 58.0 |
+| noise | core_droop8 | - | 3 | 3.9, 0.5 | 2.2, 0.1 |
 | offset | core_droop8 | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
-| startup | core_droop8 | - | 3 | 10.3, 10.3 | 9.2, 9.2 |
-| startup | core_droop8 | counter_feedback8 | 3 | 18.0, 18.0 | 12.2, 12.2 |
-| windows | quantizer | - | 3 | 8.5, 3.3 | 25.4, 2.9 |
-| windows | quantizer8 | - | 3 | 21.5, 8.2 | - |
-| all | | | 176 (170 for 512a354) | 379.0, 215.1 | 324.4, 195.6 |
+| startup | core_droop8 | - | 3 | 10.1, 10.1 | 7.2, 7.2 |
+| startup | core_droop8 | counter_feedback8 | 3 | 15.0, 15.0 | 16.2, 16.2 |
+| windows | quantizer | - | 3 | 23.9, 3.1 | 13.0, 3.4 |
+| windows | quantizer8 | - | 3 | 84.6, 10.3 | 26.2, 9.5 |
+| all |  |  | 176 (176 for 50fe4b8) | 446.6, 208.7 | 403.9, 212.4 |
 
-On the same machine, `make run-tones` took 25 to 28 CPU-minutes a transistor record on the
-cells of c7fc7ab with the machine busy. On the earlier machine it took 54 to
-57 minutes of analysis a record on the cells of 59461c9 and about 8 minutes a corner for
+On the same machine `make run-tones` took 19.5 to 23.5 CPU-minutes a transistor record on the
+cells of 912275f, held to four cores beside the two-core runs. On the earlier machine it took
+54 to 57 minutes of analysis a record on the cells of 59461c9 and about 8 minutes a corner for
 the model bench where MODEL_RUN does not name one, and `make run-droop-worst` took about
 8 minutes for the model bench and 20 minutes of analysis for the droop deck on the cells of
 cf82677.
