@@ -8,8 +8,8 @@ xnet out mid s code0 code1 code2 code3 code4 vdda vssa integrator1_network
 
 .subckt integrator1_network out mid s code0 code1 code2 code3 code4 vdda vssa
 * r2 = 1.89 kOhm, r2 c1 = 1.5 T at code 13, chosen with r4 c2 and both leads over the three corners at once
-* (model bench 60.95, 60.60 and 61.09 dB at tt, ss and ff, against 59.21, 59.61 and 59.19 at 1.8 T and 1.2 T);
-* lower zeros broke the droop step on earlier loops (design review R38), and here it reads 2.70 mV at tt
+* (model bench 61.15, 60.69 and 61.05 dB at tt, ss and ff, against 59.21, 59.61 and 59.19 at 1.8 T and 1.2 T);
+* lower zeros broke the droop step on earlier loops (design review R38), and here it reads 4.17 mV at tt
 xr2 out mid vssa sky130_fd_pr__res_high_po w=2 l=10.4
 
 * c1 = 4 x (37 + code) units of 3 x 3 um, 3.97 pF at code 13 at tt

@@ -284,7 +284,7 @@ of 12 and 11 units that keep R2's lead time constant at 0.45 ns and put R4's at 
 The tuner's code law is unchanged, since R2 and R4 are fixed and C1 and C2 carry the
 corner, and the tune bench's R4 C2 target follows the new R4.
 
-In the whole run of RUN_COMMIT the model's SNDR reads 61.15, 60.69 and 61.05 dB at tt, ss
+In the whole run of 912275f the model's SNDR reads 61.15, 60.69 and 61.05 dB at tt, ss
 and ff, against 59.21, 59.61 and 59.19 dB on the cells of 50fe4b8, its swings at x = 0.8
 0.29 V on out1 and 0.07 V on out2, and droop_model 5.71, 7.91 and 4.30 mV. On transistors
 the droop step reads 4.17 mV at tt, pm1 at least 62.3 degrees (ss, code 31) and pm2 at

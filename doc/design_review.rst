@@ -810,7 +810,10 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        in C (model/loop.c), which takes the four-path model bench's own time outside its decks
        from 43.3 to 11.2 CPU-seconds at tt, and the model, agreement and step benches' copies
        of the loop deck at their own code alone, 20.5 to 6.9 CPU-seconds a run. The loop,
-       offset, startup and step rows keep their own benches. RUNTIME_STATE
+       offset, startup and step rows keep their own benches. Held to two cores side by
+       side, the whole run of 912275f took 98.4 minutes and 194.6 CPU-minutes against 101.6
+       and 200.1 for 50fe4b8, and on eight cores 29.4 minutes (README, Run time). Both bounds
+       hold, by 1.6 and 0.6 minutes. Fixed.
    * - R75
      - sndr_margin at 60 dB and path_spread at 0.1 % can both pass while a sample misses 60 dB,
        since one sample's figure scatters by about 0.8 dB and a 0.1 % spread costs 0.5 to 1.1 dB,
@@ -823,7 +826,7 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
      - The zeros were chosen again over the three corners' block figures at once, four records
        a point (model/choose.py, SNDR margin attempt 7): R2 C1 = 1.5 T and R4 C2 = 0.9 T with
        leads of 12 and 11 units. The droop bench on transistors read 2.70 mV at tt on the
-       candidate before it was taken. In the whole run of RUN_COMMIT sndr_margin reads 61.15, 60.69 and 61.05 dB at
+       candidate before it was taken. In the whole run of 912275f sndr_margin reads 61.15, 60.69 and 61.05 dB at
        tt, ss and ff, tt inside the aim, and the droop step 4.17 mV at tt on the final cells
        with the phase generator's wire estimates. The ten samples at tt read 58.78 to 61.35 dB,
        two below 60 dB at path spreads of 0.185 and 0.154 %, so sndr_mismatch and path_spread
@@ -837,7 +840,7 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
      - More Rf area at the same impedance, or an impedance step costed as a whole before it is
        taken.
      - The model bench prints the path spread's Rf part beside its window part in % and in ps.
-       Over the ten samples at tt (whole run of RUN_COMMIT) the Rf part reads 0.035
+       Over the ten samples at tt (whole run of 912275f) the Rf part reads 0.035
        to 0.074 %, 0.053 % rms against its line of 0.04 %, and the window part 1.3 to 8.3 ps,
        5.1 ps rms against about 2 ps, so the edges are the larger share. No array step was
        taken: more area at the same impedance is a redrawn array, and neither it nor an
@@ -863,4 +866,5 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        and ff, and names the loop deck's poles as fits. No mirror was shortened, because the
        amplifiers' bandwidth gains nothing short of about four times today's, beyond the power
        budget, so there is no flicker to cost. The model bench prints ota1_mirror_pole_mhz at
-       every corner. Fixed in the plan; no circuit change.
+       every corner, 39.5, 45.9 and 25.1 MHz in the whole run of 912275f with R2's new load.
+       Fixed in the plan; no circuit change.

@@ -332,7 +332,7 @@ with 10 samples on 80bb10a). Two miss 60 dB: sample 9 at 59.27 dB with a path sp
 
 With the phase generator's wire estimates added to those cells (Path spread attempts,
 attempt 7) the nominal run reads 61.15 dB and the ten samples 58.78 to 61.35 dB (whole run
-of RUN_COMMIT). Two still miss 60 dB, sample 9 at 58.78 dB (path spread 0.185 %, its window
+of 912275f). Two still miss 60 dB, sample 9 at 58.78 dB (path spread 0.185 %, its window
 part 7.6 ps) and sample 10 at 59.90 dB (0.154 %, 8.3 ps). The other eight read 60.10 to
 61.35 dB, sample 3 among them at 60.59 dB with a spread of 0.144 % and a window part of
 4.8 ps. The two samples with the largest window parts read lowest, so the window edges are

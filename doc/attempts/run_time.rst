@@ -838,4 +838,13 @@ model, agreement and step benches run stop after the bench's own code
 figures, in 22 runs of the four-path benches and their faults and 6 of the variant's model
 bench.
 
-WHOLE_RUNS
+Whole runs of ``.ci/run`` on clean clones with an empty HOME, one 8-core AMD EPYC (README,
+Run time): held to two cores side by side, 912275f took 98.4 minutes and 194.6 CPU-minutes
+and 50fe4b8 101.6 minutes and 200.1 CPU-minutes, with ``make run-tones`` on four other cores
+for the first 70 minutes of both. So the bench's own runs and their levers together cost
+5.5 CPU-minutes less than the read-back did, and with the read-back's 10 CPU-minutes the
+levers come to about 15 CPU-minutes, an estimate, since the read-back's own cost was not
+measured apart in this run. The two-core bound is met by 1.6 minutes. On all eight cores,
+with nothing else running, 912275f took 29.4 minutes and 215.7 CPU-minutes, every row's
+figure the same as in its two-core run, so the eight-core bound is met by 0.6 minutes. No
+eight-core run of 50fe4b8 was made on this machine.

@@ -139,8 +139,8 @@ the decimator by logic8_bench, and a dummy of quantizer8's array strapped to a f
 LVS.
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. The variant's cells and benches are those
-of 6f30960, and every figure of its table is the same to the printed digits. The four-path
+datasheet. Every row of the specification is met. The variant's cells are those of
+6f30960, and every figure of its table is the same to the printed digits. The four-path
 loop's zeros were chosen again on the model with every corner's block figures at once:
 R2 C1 is 1.5 T and R4 C2 0.9 T at the tuner's code, with leads of 12 and 11 units (design
 note, Loop coefficients on the real blocks). The model's SNDR reads 61.15, 60.69 and
@@ -248,7 +248,7 @@ first 70 minutes, and one whole run on all eight cores after them with nothing e
 |---|---|---|---|---|
 | 912275f (`taskset -c 0,1`) | 2 | 194.6 | 98.4 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS |
 | 50fe4b8 (`taskset -c 2,3`), started with it | 2 | 200.1 | 101.6 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly its pending rows, quantizer and quantizer8 SIGNOFF PASS |
-EIGHT_CORE_ROW
+| 912275f, all 8 cores, nothing else running, after the pair | 8 | 215.7 | 29.4 | exit 0; the same verdicts, and every row's figure at every corner and sample the same as in its two-core run |
 
 912275f takes out the read-back of 50fe4b8, in which 37 deck runs were read back from
 another bench's run in place of a bench's own (about 10 CPU-minutes), and every bench runs
@@ -260,7 +260,10 @@ estimates and a test of the C loop against the Python loop. It passed 700 tests 
 50fe4b8) and caught every planted fault. Held to two cores it took 98.4 minutes and 5.5
 fewer CPU-minutes than 50fe4b8 beside it, so the bound of 100 minutes on two cores is met by
 1.6 minutes, and a machine 1.2 times slower would still land inside CI's two hours.
-EIGHT_CORE_TEXT
+On all eight cores the same tree took 29.4 minutes and 215.7 CPU-minutes, so the
+specification's 30 minutes is met by 0.6 minutes. No eight-core run of 50fe4b8 was made on
+this machine. The review machine's run of 50fe4b8, of the same kind, took 30.2 minutes and
+225 CPU-minutes.
 
 The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
