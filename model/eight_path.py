@@ -104,9 +104,9 @@ def alternating(loop, shift=DUTY_SHIFT):
         depth=depth)
 
 
-def variant(base, scale1, scale2, lead_scale2):
-    """R2 and R4 scaled with their lead time constants kept, the R4 lead scaled apart."""
-    return base.with_values(r2=base.r2 * scale1, clead1=base.clead1 / scale1, r4=base.r4 * scale2,
+def variant(base, scale1, scale2, lead_scale2, lead_scale1=1.0):
+    """R2 and R4 scaled with their lead time constants kept, each lead's time constant scaled apart."""
+    return base.with_values(r2=base.r2 * scale1, clead1=base.clead1 * lead_scale1 / scale1, r4=base.r4 * scale2,
                             clead2=base.clead2 * lead_scale2 / scale2)
 
 
@@ -151,13 +151,14 @@ def best(rows):
 def swept(pool, case, cases, grid, label=""):
     """The best row of the grid, each row's corners run as case on the arguments that cases gives, printed."""
     rows = []
-    for zeros in itertools.product(grid["zero1"], grid["zero2"], grid["lead2"]):
+    names = [name for name in ("zero1", "zero2", "lead1", "lead2") if name in grid]
+    for zeros in itertools.product(*(grid[name] for name in names)):
         results = list(pool.map(case, cases(zeros)))
         worst = min(result[0] for result in results)
         out1 = max(result[1] for result in results)
         out2 = max(result[2] for result in results)
         rows.append((zeros, worst, out1, out2))
-        print(f"  {label}r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  "
+        print(f"  {label}" + "  ".join(f"{LABELS[name]} {value:.2f}" for name, value in zip(names, zeros)) + "  "
               + "  ".join(f"{result[0]:6.2f}" for result in results)
               + f"  worst {worst:6.2f} dB  out1 {out1:.3f} V  out2 {out2:.3f} V", flush=True)
     return best(rows)
@@ -242,11 +243,12 @@ def own_loops(logs):
 
 
 def scaled(loop, first, zeros):
-    """R2 and R4 scaled so that the first corner's products are the zeros, with the R4 lead in ns."""
-    zero1, zero2, lead2 = zeros
+    """R2 and R4 scaled so that the first corner's products are the zeros, with both leads in ns there."""
+    zero1, zero2, lead1, lead2 = zeros
     scale1 = zero1 * PERIOD / (first.r2 * first.c1)
     scale2 = zero2 * PERIOD / (first.r4 * first.c2)
-    return variant(loop, scale1, scale2, lead2 * 1e-9 / (first.r4 * first.clead2))
+    return variant(loop, scale1, scale2, lead2 * 1e-9 / (first.r4 * first.clead2),
+                   lead1 * 1e-9 / (first.r2 * first.clead1))
 
 
 def own_case(arguments):
@@ -264,7 +266,9 @@ def choose_own(loops, grid, pool):
 
 
 # the R4 lead about the 0.97 ns (16 units) that pm8_int2 needs at ss on the loop deck
-OWN_GRID = {"zero1": (1.6, 1.8, 2.0, 2.2, 2.4), "zero2": (1.0, 1.2, 1.4), "lead2": (0.73, 0.97, 1.21)}
+OWN_GRID = {"zero1": (1.6, 1.8, 2.0, 2.2, 2.4), "zero2": (1.0, 1.2, 1.4), "lead1": (0.25,),
+            "lead2": (0.73, 0.97, 1.21)}
+LABELS = {"zero1": "r2c1 T", "zero2": "r4c2 T", "lead1": "lead1 ns", "lead2": "lead2 ns"}
 
 
 def main(arguments=None):
@@ -286,8 +290,8 @@ def main(arguments=None):
         except (OSError, blocks.FigureError, kd1s.ModelError) as error:
             print(f"eight_path: {error}", file=sys.stderr)
             return 1
-        print(f"chosen: r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead2 {zeros[2]:.2f} ns  worst {worst:.2f} dB  "
-              f"out1 {out1:.3f} V  out2 {out2:.3f} V")
+        print(f"chosen: r2c1 {zeros[0]:.2f} T  r4c2 {zeros[1]:.2f} T  lead1 {zeros[2]:.2f} ns  lead2 {zeros[3]:.2f} ns  "
+              f"worst {worst:.2f} dB  out1 {out1:.3f} V  out2 {out2:.3f} V")
         return 0
     try:
         figures = [choose.read_figures(path) for path in options.logs]

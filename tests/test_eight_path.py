@@ -171,17 +171,22 @@ def test_corner_figures_at_both_osrs(monkeypatch):
 def test_own_zeros_scale_every_corner_as_the_drawn_values():
     first = kd1s.nominal(8, 2.5e-9)
     other = first.with_values(c1=1.1 * first.c1, c2=0.9 * first.c2)
-    chosen = eight_path.scaled(first, first, (2.0, 1.2, 0.48))
+    chosen = eight_path.scaled(first, first, (2.0, 1.2, 0.25, 0.48))
     assert chosen.r2 * chosen.c1 == pytest.approx(2.0 * 2.5e-9)
     assert chosen.r4 * chosen.c2 == pytest.approx(1.2 * 2.5e-9)
     assert chosen.r4 * chosen.clead2 == pytest.approx(0.48e-9)
+    assert chosen.r2 * chosen.clead1 == pytest.approx(0.25e-9)
+    # each lead follows its own figure, not the other's
+    longer = eight_path.scaled(first, first, (2.0, 1.2, 0.50, 0.48))
+    assert longer.r2 * longer.clead1 == pytest.approx(0.50e-9)
+    assert longer.r4 * longer.clead2 == pytest.approx(0.48e-9)
     # another corner keeps its own residual products
-    moved = eight_path.scaled(other, first, (2.0, 1.2, 0.48))
+    moved = eight_path.scaled(other, first, (2.0, 1.2, 0.25, 0.48))
     assert moved.r2 * moved.c1 == pytest.approx(1.1 * 2.0 * 2.5e-9)
     assert moved.r4 * moved.c2 == pytest.approx(0.9 * 1.2 * 2.5e-9)
     # and the larger zero gives the larger R2 in both orders
-    assert eight_path.scaled(first, first, (2.4, 1.2, 0.48)).r2 > chosen.r2 > eight_path.scaled(
-        first, first, (1.6, 1.2, 0.48)).r2
+    assert eight_path.scaled(first, first, (2.4, 1.2, 0.25, 0.48)).r2 > chosen.r2 > eight_path.scaled(
+        first, first, (1.6, 1.2, 0.25, 0.48)).r2
 
 
 def test_own_logs_missing_fail(tmp_path):
