@@ -3,6 +3,7 @@ PYDEPS := $(BUILD)/pydeps
 RTL := rtl/decimator.sv rtl/decimator_cosim.sv
 TUNER_RTL := rtl/rctune.sv rtl/rctune_cosim.sv
 TOP_RTL := rtl/decimator.sv rtl/rctune.sv rtl/core_logic.sv rtl/core_logic_cosim.sv
+TOP8_RTL := rtl/decimator8.sv rtl/rctune.sv rtl/core_logic8.sv rtl/core_logic8_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_PACKAGES := pytest matplotlib gdstk
 
@@ -28,7 +29,7 @@ $(BUILD)/model/substep.so: model/substep.c model/loop.c
 	cc -O2 -std=c99 -Wall -fPIC -shared -ffp-contract=off -o $@ $^ -lm
 
 # d_cosim libraries, built by ngspice's vlnggen script
-cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_cosim.so
+cosim: $(BUILD)/decimator_cosim.so $(BUILD)/rctune_cosim.so $(BUILD)/core_logic_cosim.so $(BUILD)/core_logic8_cosim.so
 
 # vlnggen names its library after the first .v source, so with .sv sources it writes ".so";
 # ngspice exits 0 even when verilator fails, which the mv then catches
@@ -48,6 +49,9 @@ $(BUILD)/rctune_cosim.so: $(TUNER_RTL)
 
 $(BUILD)/core_logic_cosim.so: $(TOP_RTL)
 	$(call vlnggen,core_logic_cosim,$(TOP_RTL))
+
+$(BUILD)/core_logic8_cosim.so: $(TOP8_RTL)
+	$(call vlnggen,core_logic8_cosim,$(TOP8_RTL))
 
 # drawn quantizers of four and eight paths, devices from the kit's magic generators, gds in build/layout
 .PHONY: layout
@@ -116,7 +120,7 @@ SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
 project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch \
-	run-droop-worst run-tones run-mismatch8
+	run-droop-worst run-tones run-mismatch8 run-droop8
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -204,6 +208,39 @@ run-tones: all
 		python3 scripts/tone_records.py $(RUNS)/tones/spec/tone/$${corner}_* \
 			$(or $(MODEL_RUN),$(RUNS)/tone_models)/spec/model/$$corner || exit 1; \
 	done
+
+# the variant's droop at ratio 16 on transistors at tt, one run with core_logic8 in verilator;
+# R2_8_L=LENGTH and R4_8_L=LENGTH set the zeros' drawn lengths in um on a copy of the tree in
+# build/runs/droop8_tree, because --at cannot reach a .param of an included cell, and
+# DROOP8_STEP_NS moves the step; signoff sim exits 1 when a row misses, so the log must hold the figure
+.PHONY: run-droop8
+R2_8_L ?=
+R4_8_L ?=
+DROOP8_STEP_NS ?= 800
+DROOP8_TREE := $(RUNS)/droop8_tree
+
+run-droop8: all
+	mkdir -p $(RUNS)
+	rm -rf $(DROOP8_TREE) $(RUNS)/droop8
+	set -e; tree=.; \
+	if [ -n "$(R2_8_L)$(R4_8_L)" ]; then \
+		tree=$(DROOP8_TREE); \
+		mkdir -p $$tree/build; \
+		git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $$tree; \
+		cp -r $(BUILD)/layout $(BUILD)/core_logic8_cosim.so $$tree/build/; \
+		if [ -n "$(R2_8_L)" ]; then \
+			sed -i 's/^\.param r2_8_l = [0-9.]*/.param r2_8_l = $(R2_8_L)/' $$tree/cells/integrator1_8.spice; \
+			grep -q '^\.param r2_8_l = $(R2_8_L) ' $$tree/cells/integrator1_8.spice; \
+		fi; \
+		if [ -n "$(R4_8_L)" ]; then \
+			sed -i 's/^\.param r4_8_l = [0-9.]*/.param r4_8_l = $(R4_8_L)/' $$tree/cells/integrator2_8.spice; \
+			grep -q '^\.param r4_8_l = $(R4_8_L) ' $$tree/cells/integrator2_8.spice; \
+		fi; \
+	fi; \
+	cd $$tree && (signoff sim signoff/core_droop8.toml $(RUN_FLAGS) droop $(TYPICAL) --samples 0 -j 1 \
+		--at step_at=$(DROOP8_STEP_NS)n --out $(abspath $(RUNS))/droop8 > $(abspath $(RUNS))/droop8.log 2>&1 || true)
+	grep "^code \|^tuned_ns \|^r2_8_l \|^r4_8_l " $(RUNS)/droop8/spec/droop/tt_1v80_27c_*/run.log
+	grep "step_at_ns\|words_checked\|first_word_ns\|track_error_mv" $(RUNS)/droop8/spec/droop/tt_1v80_27c_*/post.log
 
 # sizing tables, committed with their generators
 tables: gmid delay match switch

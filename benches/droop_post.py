@@ -1,5 +1,6 @@
-"""Worst word error after the droop step, for the droop bench."""
+"""Worst word error after the droop step, for the droop benches of four and eight paths."""
 
+import argparse
 import os
 import sys
 
@@ -14,17 +15,22 @@ WORD_BITS = 16
 STEP_EDGE = 50e-9
 STEP_SLACK = 5e-9
 SETTLE = 1.5e-6
-PATHS = 4
 BOX = 16
-COLUMNS = (["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
-           + [f"b{path}" for path in range(PATHS)])
+PATH_COUNTS = (4, 8)
 
 
-def rising_edges(columns):
-    clock = columns["clk50"] > columns["vdda"] / 2
+def column_names(paths):
+    """words.txt's columns; eight paths add the two retiming strobes."""
+    names = (["clk50", "valid"] + [f"w{bit}" for bit in range(WORD_BITS - 1, -1, -1)] + ["vrail", "vdda"]
+             + [f"b{path}" for path in range(paths)])
+    return names + (["retime0", "retime1"] if paths == 8 else [])
+
+
+def rising_edges(columns, name="clk50"):
+    clock = columns[name] > columns["vdda"] / 2
     rises = np.flatnonzero(clock[1:] & ~clock[:-1]) + 1
     if len(rises) < 2:
-        raise BenchError("clk50 has fewer than two rising edges")
+        raise BenchError(f"{name} has fewer than two rising edges")
     return rises
 
 
@@ -77,18 +83,40 @@ def sinc3_taps():
     return np.convolve(np.convolve(box, box), box)
 
 
-def check_words(columns, found):
+def held_bits(columns, paths, strobe, at):
+    """The path bits that the flops on strobe hold at each index of at, 0 before its first edge."""
+    half = columns["vdda"] / 2
+    edges = rising_edges(columns, strobe)
+    latest = np.searchsorted(edges, at, side="left") - 1
+    sampled = np.stack([columns[f"b{path}"][edges] > half[edges] for path in paths], axis=1)
+    return np.where((latest >= 0)[:, None], sampled[np.maximum(latest, 0)], False)
+
+
+def clocked_samples(columns, paths):
+    """Path bits in the order the decimator takes them, path 0 first, a group of paths a clk50 edge.
+
+    Four paths go straight into the decimator's flops, and eight reach them through the
+    retiming flops, paths 0 to 3 on retime0 and 4 to 7 on retime1.
+    """
+    half = columns["vdda"] / 2
+    rises = rising_edges(columns)
+    if paths == 4:
+        return np.stack([columns[f"b{path}"][rises] > half[rises] for path in range(paths)], axis=1).ravel()
+    first = held_bits(columns, range(0, 4), "retime0", rises)
+    second = held_bits(columns, range(4, 8), "retime1", rises)
+    return np.concatenate([first, second], axis=1).ravel()
+
+
+def check_words(columns, found, paths=4):
     """Compare each word with the sum of the path bits sampled at the clk50 edges before its own.
 
     The co-simulated decimator cannot step back when ngspice rejects a time point, so a
     clk50 edge that it took twice shows up here as a wrong word.
     """
-    half = columns["vdda"] / 2
-    rises = rising_edges(columns)
-    samples = np.stack([columns[f"b{path}"][rises] > half[rises] for path in range(PATHS)], axis=1).ravel()
+    samples = clocked_samples(columns, paths)
     taps = sinc3_taps()
     for middle, value, _, edge in found:
-        last = PATHS * edge - 1
+        last = paths * edge - 1
         if last + 1 < len(taps):
             raise BenchError(f"word at {middle * 1e9:.1f} ns has too few bits before it to check")
         expected = int(np.dot(taps, samples[last::-1][:len(taps)])) % (1 << WORD_BITS)
@@ -102,13 +130,16 @@ def worst_error_mv(found):
     return max(errors), len(errors)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--paths", type=int, choices=PATH_COUNTS, default=4)
+    paths = parser.parse_args(argv).paths
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         step_at = step_time(folder)
-        columns = read_wrdata(os.path.join(folder, "words.txt"), COLUMNS)
+        columns = read_wrdata(os.path.join(folder, "words.txt"), column_names(paths))
         check_step(columns, step_at)
-        checked = check_words(columns, words(columns, step_at))
+        checked = check_words(columns, words(columns, step_at), paths)
         found = words(columns, step_at + SETTLE)
     except BenchError as error:
         print(f"droop_post: {error}", file=sys.stderr)

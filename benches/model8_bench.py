@@ -7,6 +7,8 @@ windows deck's figures and the model's SNDR of that sample alone.
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -17,6 +19,7 @@ import bitmean  # noqa: E402
 import block_figures  # noqa: E402
 import blocks  # noqa: E402
 import decks  # noqa: E402
+import droop  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
 import windows_gates  # noqa: E402
@@ -38,6 +41,9 @@ SAMPLES = 1 << 16
 NOISE_SEEDS = (1, 2, 3)
 # ratio 32 and 16 at 400 MS/s
 OSRS = (128, 64)
+# the droop at ratio 16, step times 1 ns apart over one 40 ns word period about the droop8 deck's 800 ns
+DROOP_STEPS = 800e-9 + 1e-9 * np.arange(-20, 20)
+DROOP_SEEDS = range(1, 41)
 WINDOW_FIGURES = ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct", "path_spread_charge_pct",
                   "path_spread_rf_pct", "hold_overlap_ps"]
 
@@ -173,7 +179,10 @@ def main():
         report(sndr_figures(figures))
         if not sample:
             report(error_figures(model_errors(figures), transistor_errors))
-    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, OSError) as error:
+            report(model_bench.droop_figures(figures, folder, loop(figures), droop.EIGHT_PATHS, DROOP_STEPS,
+                                             DROOP_SEEDS))
+    except (BenchError, blocks.FigureError, amplifier.FitError, kd1s.ModelError, droop.DroopError,
+            OSError) as error:
         print(f"model8_bench: model side: {error}", file=sys.stderr)
         # a sample has no transistor figures, so without its windows figures it has none
         return 0 if not sample or "path_spread_pct" in report.shown else 1

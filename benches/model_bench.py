@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -279,19 +280,26 @@ def latency_figures(figures):
     return result
 
 
-def droop_figures(figures, folder):
-    """The model's worst word after the droop step over DROOP_STEPS, in the droop deck's time.
+def droop_figures(figures, folder, loop=None, timing=droop.FOUR_PATHS, steps=DROOP_STEPS, seeds=DROOP_SEEDS):
+    """The model's worst word after the droop step over steps, in the droop deck's time.
 
     The deck's words start at tuned, so its word phase comes from this bench's clock
-    frame and its own tuner deck's count of clk50 cycles.
+    frame and its own tuner deck's count of clk50 cycles.  loop is the four-path loop
+    of these figures with the noise estimate unless given, and timing is its core's.
+    The CPU time of the statistic and the samples it simulated are printed beside it.
     """
+    began = time.process_time()
     figures = printed(figures)
     _, tuned_ns = bank_code.read_tune(os.path.join(folder, bank_code.TUNE_FOLDER, "tune.log"))
-    origin, start = droop.deck_frame(1e-9 * figures["frame_start_ns"], DROOP_RELEASE, droop.tuner_cycles(tuned_ns))
-    loop = blocks.loop_from_figures(figures)
-    worst, step_at, first = droop.worst_error(loop, DROOP_STEPS - origin, start, DROOP_SEEDS)
+    origin, start = droop.deck_frame(1e-9 * figures["frame_start_ns"], DROOP_RELEASE,
+                                     droop.tuner_cycles(tuned_ns, timing.frame), timing)
+    loop = blocks.loop_from_figures(figures) if loop is None else loop
+    steps = np.asarray(steps) - origin
+    worst, step_at, first = droop.worst_error(loop, steps, start, seeds, timing)
+    samples = sum(droop.simulated_samples(step, start, timing=timing) for step in steps)
     return {"droop_worst_mv": worst, "droop_worst_step_ns": 1e9 * (step_at + origin),
-            "droop_first_word_ns": 1e9 * (first + origin)}
+            "droop_first_word_ns": 1e9 * (first + origin), "droop_samples": samples,
+            "droop_cpu_s": time.process_time() - began}
 
 
 class Report:

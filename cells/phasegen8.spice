@@ -70,26 +70,10 @@ xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s}
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w={2.0*s} l=0.15 ad={0.58*s} as={0.58*s} pd={2*(2.0*s+0.29)} ps={2*(2.0*s+0.29)}
 .ends
 
-.subckt phasegen8 clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
-+ w0b w1b w2b w3b w4b w5b w6b w7b d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ clk50 retime0 retime1 vdda vssa ring_l=0.3 hold_w=1.5 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
-
-* clock, the counter takes the pin and the window register its inverse
-* eight register flops of s = 2 are about 90 um of gate, twice today's four, so the inverter is twice today's
-xclkn clk400 clkn vdda vssa pg8_inv wn={3.0*register_s} wp={6.0*register_s}
-
-* the comparator clocks take an inverse of their own, so that the window register's clock keeps its load
-* x8 into the eight clock gates and wire, about 60 fF
-xclkc clk400 clkc vdda vssa pg8_inv wn=4.0 wp=8.0
-
-* wire estimates
-cw_clk clk400 vssa 10f
-cw_clkn clkn vssa 10f
-cw_clkc clkc vssa 10f
-
 * johnson counter, state k = 0 to 7 is q1 q2 q3 q4 = 0000 1000 1100 1110 1111 0111 0011 0001
 * the third stage takes q2 (q1 + q3) in place of q2, which is q2 in every legal state and breaks
 * the cycle of the eight illegal states, every one of which then reaches the legal cycle within five clocks
+.subckt pg8_counter clk400 q1 q2 q3 q4 q1b q2b q3b q4b vdda vssa
 xcnt1 q4 clk400 q1 vdda vssa pg8_tspc
 xcnt2 q1b clk400 q2 vdda vssa pg8_tspc
 xcnt3 fix clk400 q3 vdda vssa pg8_tspc
@@ -99,10 +83,21 @@ xq1b q1 q1b vdda vssa pg8_inv wn=0.5 wp=1.0
 xq2b q2 q2b vdda vssa pg8_inv wn=0.5 wp=1.0
 xq3b q3 q3b vdda vssa pg8_inv wn=0.5 wp=1.0
 xq4b q4 q4b vdda vssa pg8_inv wn=0.5 wp=1.0
+.ends
+
+* the window register's clock, the inverse of the pin
+* eight register flops of s = 2 are about 90 um of gate, twice today's four, so the inverter is twice today's
+.subckt pg8_register_clock clk400 clkn vdda vssa register_s=2
+xclkn clk400 clkn vdda vssa pg8_inv wn={3.0*register_s} wp={6.0*register_s}
+
+* wire estimate
+cw_clkn clkn vssa 10f
+.ends
 
 * window register, the counter state half a clock later
 * one flop for each literal, so that every window closes on the falling edge of a flop output
 * these flops time both edges of every window, so they are widened by register_s against mismatch
+.subckt pg8_register clkn q1 q2 q3 q4 q1b q2b q3b q4b p1 p2 p3 p4 p1b p2b p3b p4b vdda vssa register_s=2
 xwin1 q1b clkn p1 vdda vssa pg8_tspc s={register_s}
 xwin2 q1 clkn p1b vdda vssa pg8_tspc s={register_s}
 xwin3 q2b clkn p2 vdda vssa pg8_tspc s={register_s}
@@ -121,6 +116,26 @@ cw_p3 p3 vssa 5f
 cw_p3b p3b vssa 5f
 cw_p4 p4 vssa 5f
 cw_p4b p4b vssa 5f
+.ends
+
+.subckt phasegen8 clk400 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
++ w0b w1b w2b w3b w4b w5b w6b w7b d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
++ clk50 retime0 retime1 vdda vssa ring_l=0.3 hold_w=1.5 hold_l=0.6 hold_s=1 close_wp=6.0 register_s=2
+
+* the counter, its register and the register's clock are subcircuits that the startup8 deck takes alone;
+* they stay in this order, which is the order in which the devices draw their mismatch
+xregister_clock clk400 clkn vdda vssa pg8_register_clock register_s={register_s}
+
+* the comparator clocks take an inverse of their own, so that the window register's clock keeps its load
+* x8 into the eight clock gates and wire, about 60 fF
+xclkc clk400 clkc vdda vssa pg8_inv wn=4.0 wp=8.0
+
+* wire estimates
+cw_clk clk400 vssa 10f
+cw_clkc clkc vssa 10f
+
+xcounter clk400 q1 q2 q3 q4 q1b q2b q3b q4b vdda vssa pg8_counter
+xregister clkn q1 q2 q3 q4 q1b q2b q3b q4b p1 p2 p3 p4 p1b p2b p3b p4b vdda vssa pg8_register register_s={register_s}
 
 * window ring, window k waits for window k-1 to close
 * the ring input at l = 0.3, half today's, gives a gap of about 170 ps and a window charge D of 0.972 at tt,

@@ -26,7 +26,7 @@ def settled_word(found, step_at, step_rail, tolerance_mv=TOLERANCE_MV):
 
 
 def main(run_folder, output):
-    columns = read_wrdata(os.path.join(run_folder, "words.txt"), droop_post.COLUMNS)
+    columns = read_wrdata(os.path.join(run_folder, "words.txt"), droop_post.column_names(4))
     found = droop_post.words(columns, start=0.0)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(columns["time"] * 1e6, columns["vrail"], color="tab:gray", label="vrail pin")

@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -222,3 +224,115 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "step.txt").write_text("step_at_ns = 800\n")
     (tmp_path / "words.txt").write_text(open(os.path.join(CASES, "words_garbled.txt")).read())
     assert run(tmp_path)[0] != 0
+
+
+# eight paths through the retiming flops, a word every second clk50 edge
+def write_run8(folder, pattern, rails, vdda=1.8, step=-0.10, step_at=STEP_AT, shift=0, first=114,
+               clock_at=25e-9, swap_halves=False, strobes=True):
+    """clk50 rising at clock_at + 20 ns k, retime1 5 ns and retime0 15 ns ahead of each of its edges,
+    edge first (2305 ns) the first word read after the settling.
+
+    pattern(k) gives the eight path bits that edge k takes from the retiming flops, paths 0
+    to 3 held across the retime0 edge before it and 4 to 7 across the retime1 edge.  The
+    word that edge k registers, every second edge, holds the bits of the edges before it.
+    swap_halves makes the words from the two halves swapped, and strobes=False leaves
+    the strobe columns out.
+    """
+    (folder / "step.txt").write_text(f"step_at_ns = {step_at * 1e9:.6e}\n")
+    cycles = first + 2 * len(rails) - 1
+    time = np.arange(0, clock_at + 20e-9 * cycles, 1e-9)
+    phase = (time - clock_at) % 20e-9
+    edge = np.floor((time - clock_at) / 20e-9).astype(int)
+    clock = np.where((time >= clock_at) & (phase < 10e-9), vdda, 0.0)
+    retime1 = np.where((phase >= 15e-9) & (phase < 25e-9 - 1e-12), vdda, 0.0)
+    retime0 = np.where((phase >= 5e-9) & (phase < 15e-9), vdda, 0.0)
+    table = np.array([pattern(k) for k in range(cycles + 2)])
+    # paths 0 to 3 hold pattern(k) from 25 to 5 ns ahead of edge k, 4 to 7 from 15 ns ahead to 5 ns after
+    low = np.clip(np.floor((time - clock_at + 25e-9) / 20e-9).astype(int), 0, cycles + 1)
+    high = np.clip(np.floor((time - clock_at + 15e-9) / 20e-9).astype(int), 0, cycles + 1)
+    path_bits = [table[low, path] * vdda for path in range(4)] + [table[high, path] * vdda for path in range(4, 8)]
+    ordered = [list(table[k + shift][4:]) + list(table[k + shift][:4]) if swap_halves else list(table[k + shift])
+               for k in range(cycles)]
+    made = decimate([bit for bits in ordered for bit in bits])
+    valid = np.zeros_like(time)
+    word_bits = np.zeros((16, len(time)))
+    rail = rails[0] - step + step * np.clip((time - step_at) / 50e-9, 0, 1)
+    for k in range(2, cycles, 2):
+        value = made[k // 2 - 1]
+        now = (edge >= k) & (edge < k + 2)
+        valid[edge == k] = 1.0
+        for bit in range(16):
+            word_bits[15 - bit, now] = (value >> bit) & 1
+        if k >= first:
+            rail[now] = rails[(k - first) // 2]
+    columns = [clock, valid] + list(word_bits) + [rail, np.full_like(time, vdda)] + path_bits
+    if strobes:
+        columns += [retime0, retime1]
+    rows = [" ".join(f"{t:.6e} {column[i]:.6e}" for column in columns) for i, t in enumerate(time)]
+    (folder / "words.txt").write_text("\n".join(rows) + "\n")
+
+
+def steady8(ones):
+    return lambda cycle: [1 if path < ones else 0 for path in range(8)]
+
+
+def random_bits8(seed=5):
+    table = np.random.default_rng(seed).integers(0, 2, size=(400, 8))
+    return lambda cycle: list(table[cycle % 400])
+
+
+def run8(folder):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "droop_post.py"), "--paths", "8"],
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def test_eight_paths_half_scale_reads_1v80_exactly(tmp_path):
+    # four ones in eight is word 2048 at 16, 1.30 V + 0.50 V
+    write_run8(tmp_path, steady8(4), [1.80] * 5)
+    code, figures = run8(tmp_path)
+    assert code == 0
+    assert figures["words_read"] == 5
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_eight_paths_error_is_taken_against_the_rail_pin(tmp_path):
+    # two ones in eight read 1.55 V against a rail of 1.45 V
+    write_run8(tmp_path, steady8(2), [1.45] * 5)
+    assert run8(tmp_path)[1]["track_error_mv"] == pytest.approx(100, abs=0.05)
+
+
+def test_eight_paths_worst_word_is_found_in_either_order(tmp_path):
+    for rails in ([1.79, 1.80, 1.80, 1.80, 1.80], [1.80, 1.80, 1.80, 1.80, 1.815]):
+        write_run8(tmp_path, steady8(4), rails)
+        code, figures = run8(tmp_path)
+        assert code == 0
+        assert figures["track_error_mv"] == pytest.approx(10 if rails[0] < 1.80 else 15, abs=0.05)
+
+
+def test_eight_paths_varying_bits_give_the_words_that_were_written(tmp_path):
+    write_run8(tmp_path, random_bits8(), [1.80] * 5)
+    code, figures = run8(tmp_path)
+    assert code == 0
+    assert figures["words_checked"] >= 40
+
+
+@pytest.mark.parametrize("fault", [dict(swap_halves=True), dict(shift=1), dict(shift=-1)])
+def test_eight_path_words_that_disagree_with_the_retimed_bits_fail(tmp_path, fault):
+    write_run8(tmp_path, random_bits8(), [1.80] * 5, **fault)
+    assert run8(tmp_path)[0] != 0
+
+
+def test_eight_path_run_read_as_four_paths_fails(tmp_path):
+    # the four-path reading takes b0 to b3 at clk50 and finds the words of other bits
+    write_run8(tmp_path, random_bits8(), [1.80] * 5)
+    assert run(tmp_path)[0] != 0
+
+
+def test_eight_path_run_without_its_strobes_fails(tmp_path):
+    write_run8(tmp_path, random_bits8(), [1.80] * 5, strobes=False)
+    assert run8(tmp_path)[0] != 0

@@ -167,3 +167,33 @@ def test_window_report_without_a_hold_figure_fails():
     del windows["hold_current7_ua"]
     with pytest.raises(BenchError):
         model8_bench.window_report(windows)
+
+
+def test_droop_at_ratio_16_in_the_droop8_deck_time(tmp_path):
+    import shutil
+    import droop
+    import model_bench
+    os.makedirs(tmp_path / "tune")
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "tune_known.log"), tmp_path / "tune" / "tune.log")
+    figures = {**eight_path_figures(), "frame_start_ns": 8.6}
+    steps = model8_bench.DROOP_STEPS
+    assert len(steps) == 40 and steps[-1] - steps[0] == pytest.approx(39e-9)
+    result = model_bench.droop_figures(figures, str(tmp_path), model8_bench.loop(figures), droop.EIGHT_PATHS,
+                                       steps, model8_bench.DROOP_SEEDS)
+    # tuned 295.1 ns after the release is 14 clk50 edges on, so the decimator starts at sample 144
+    assert np.min(np.abs(1e9 * steps - result["droop_worst_step_ns"])) < 1e-6
+    assert 1500 <= result["droop_first_word_ns"] - result["droop_worst_step_ns"] < 1540
+    assert result["droop_samples"] == sum(droop.simulated_samples(step - 8.6e-9, 144, timing=droop.EIGHT_PATHS)
+                                          for step in steps)
+    assert 0 < result["droop_worst_mv"] < 50 and result["droop_cpu_s"] > 0
+
+
+def test_droop_at_ratio_16_with_the_four_path_timing_fails(tmp_path):
+    import shutil
+    import droop
+    import model_bench
+    os.makedirs(tmp_path / "tune")
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "tune_known.log"), tmp_path / "tune" / "tune.log")
+    figures = {**eight_path_figures(), "frame_start_ns": 8.6}
+    with pytest.raises(droop.DroopError):
+        model_bench.droop_figures(figures, str(tmp_path), model8_bench.loop(figures))

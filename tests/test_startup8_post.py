@@ -153,3 +153,57 @@ def test_missing_counter_fails(tmp_path):
 def test_garbled_counter_fails(tmp_path):
     (tmp_path / "counter.txt").write_text(open(os.path.join(CASES, "counter_garbled.txt")).read())
     assert run(tmp_path)[0] != 0
+
+
+def subcircuits(text):
+    """Each subcircuit's header words and instance lines, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = {"header": words[2:], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            found[current]["lines"].append(words)
+    return found
+
+
+def instances(lines, cell):
+    return [words for words in lines if cell in words]
+
+
+def test_startup_deck_takes_the_counter_devices_of_phasegen8():
+    # the deck must simulate phasegen8's own counter, register and register clock, at the parameters
+    # phasegen8 gives them, so that a change in the cell reaches the bench
+    with open(os.path.join(ROOT, "cells", "phasegen8.spice")) as handle:
+        cells = subcircuits(handle.read())
+    with open(os.path.join(ROOT, "benches", "startup8.sp")) as handle:
+        deck = handle.read()
+    assert ".include $ROOT/cells/phasegen8.spice" in deck
+    deck_lines = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    generator = cells["phasegen8"]
+    defaults = dict(word.split("=") for word in generator["header"] if "=" in word)
+    for cell in ("pg8_counter", "pg8_register_clock", "pg8_register"):
+        placed = instances(generator["lines"], cell)
+        used = instances(deck_lines, cell)
+        assert len(placed) == 1 and len(used) == 1, cell
+        given = dict(word.split("=") for word in placed[0] if "=" in word)
+        own = dict(word.split("=") for word in cells[cell]["header"] if "=" in word)
+        # phasegen8 passes its own parameters on, whose defaults must be the subcircuit's own
+        for name, value in given.items():
+            assert value == "{" + name + "}" and defaults[name] == own[name], (cell, name)
+        assert not [word for word in used[0] if "=" in word]
+        pins = len([word for word in cells[cell]["header"] if "=" not in word])
+        assert len(placed[0]) - 2 - len(given) == pins == len(used[0]) - 2, cell
+    # the counter's and the register's devices stay inside their subcircuits, not in phasegen8's body
+    assert not [words for words in generator["lines"] if words[0].startswith(("xcnt", "xwin", "xfix", "xclkn"))]
+    assert [words[0] for words in cells["pg8_counter"]["lines"]] == \
+        ["xcnt1", "xcnt2", "xcnt3", "xcnt4", "xfix", "xq1b", "xq2b", "xq3b", "xq4b"]
