@@ -240,7 +240,7 @@ run-droop8: all
 	cd $$tree && (signoff sim signoff/core_droop8.toml $(RUN_FLAGS) droop $(TYPICAL) --samples 0 -j 1 \
 		--at step_at=$(DROOP8_STEP_NS)n --out $(abspath $(RUNS))/droop8 > $(abspath $(RUNS))/droop8.log 2>&1 || true)
 	grep "^code \|^tuned_ns \|^r2_8_l \|^r4_8_l " $(RUNS)/droop8/spec/droop/tt_1v80_27c_*/run.log
-	grep "step_at_ns\|words_checked\|first_word_ns\|track_error_mv" $(RUNS)/droop8/spec/droop/tt_1v80_27c_*/post.log
+	grep "step_at_ns\|words_checked\|first_word_ns\|track_error" $(RUNS)/droop8/spec/droop/tt_1v80_27c_*/post.log
 
 # sizing tables, committed with their generators
 tables: gmid delay match switch

@@ -133,7 +133,12 @@ def worst_error_mv(found):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", type=int, choices=PATH_COUNTS, default=4)
-    paths = parser.parse_args(argv).paths
+    parser.add_argument("--words", type=int, help="take track_error_mv over the first WORDS words alone, "
+                        "as the model's droop statistic does, and print every word's as track_error_all_mv")
+    arguments = parser.parse_args(argv)
+    paths, counted = arguments.paths, arguments.words
+    if counted is not None and counted < 1:
+        parser.error(f"--words {counted} counts no word")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         step_at = step_time(folder)
@@ -144,12 +149,17 @@ def main(argv=None):
     except BenchError as error:
         print(f"droop_post: {error}", file=sys.stderr)
         return 1
-    worst, count = worst_error_mv(found)
+    if counted is not None and len(found) < counted:
+        print(f"droop_post: {len(found)} words after the settling, not {counted}", file=sys.stderr)
+        return 1
+    worst, count = worst_error_mv(found if counted is None else found[:counted])
     print(f"step_at_ns = {step_at * 1e9:.3f}")
     print(f"words_checked = {checked}")
     print(f"words_read = {count}")
     print(f"first_word_ns = {found[0][0] * 1e9:.3f}")
     print(f"track_error_mv = {worst:.3f}")
+    if counted is not None:
+        print(f"track_error_all_mv = {worst_error_mv(found)[0]:.3f}")
     return 0
 
 

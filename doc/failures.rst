@@ -884,6 +884,20 @@ Model charge without the path's own Rf (open)
    worst (signoff run of core_droop on 83304db). A settled reading of each path's Rf must come
    first.
 
+Zeros of the droop8 deck beyond --at
+   ``signoff sim --at r2_8_l=...`` writes its .param ahead of the cells, and the integrator
+   cells' own .param of the same name comes later and wins, so a first droop8 run at given
+   zeros would have run at the cells' own. The deck prints the lengths in force, and
+   ``make run-droop8`` with R2_8_L or R4_8_L writes them into a copy of the tree.
+
+Word noise of the variant at ratio 16 (open)
+   The variant's model reads a worst word of WORST_TT mV after the droop step at ratio 16 at
+   tt against droop8_model's 10 mV. The words scatter by about 4.6 mV rms about the rail with
+   or without the noise estimate, the shaped quantization noise that the sinc-cubed filter
+   passes at OSR 64 (SNDR 52.9 dB there), so the worst of 200 words lies near three and a
+   half times that. The mean error is 0.4 mV. The lever is the loop's in-band noise at OSR 64,
+   not the statistic.
+
 First integrator's assistant
 ----------------------------
 

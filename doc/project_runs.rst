@@ -47,6 +47,11 @@ folder under build/runs/.
      - the variant's model bench over ten mismatch samples at tt (R72, R73), about 3.4
        CPU-minutes a sample on an 8-core AMD EPYC
      - build/runs/mismatch8.md
+   * - ``make run-droop8``
+     - the variant's droop deck at ratio 16 with core_logic8 in Verilator, at the cells' own
+       zeros, or with R2_8_L and R4_8_L (drawn lengths in um) on a copy of the tree, and
+       DROOP8_STEP_NS for the step time
+     - build/runs/droop8.log and the printed figures
    * - ``make project-runs``
      - all of the above
      -
@@ -1011,3 +1016,20 @@ the worst 59.75 dB. The variant's model leaves out each path's own Rf in its cha
 failures, Model charge without the path's own Rf). CI runs samples 1 to 3 of the same seeds
 on today's cells.
 
+
+Variant droop at ratio 16
+-------------------------
+
+``make run-droop8`` runs the droop8 deck, the droop deck of the eight-path variant. The
+whole core_droop8 with the extracted quantizer8 converts a rail that steps from 1.80 to
+1.70 V with a 50 ns edge, and core_logic8 (the retiming flops, the tuner and decimator8 at
+ratio 16) is co-simulated in Verilator. rst_n is released at 100 ns, after the references
+and the phase generator have settled, the tuner sets the code and the decimator starts at
+tuned, as in the four-path droop deck. ``droop_post.py --paths 8`` checks every word after
+the step against the path bits taken through retime0 and retime1, and reads the worst of the
+five words from 1.5 us after the step against the rail pin. The deck prints the zeros'
+lengths in force (r2_8_l, r4_8_l), because ``--at`` cannot set them (Design failures, Zeros
+of the droop8 deck beyond --at). The words come every 40 ns at 25 MS/s, so the deck runs
+1.76 us past the step against the four-path deck's 1.92 us.
+
+DROOP8_RESULT

@@ -336,3 +336,30 @@ def test_eight_path_run_read_as_four_paths_fails(tmp_path):
 def test_eight_path_run_without_its_strobes_fails(tmp_path):
     write_run8(tmp_path, random_bits8(), [1.80] * 5, strobes=False)
     assert run8(tmp_path)[0] != 0
+
+
+def run8_words(folder, words):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "droop_post.py"), "--paths", "8",
+                             "--words", str(words)],
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return result.returncode, {line.partition(" = ")[0]: float(line.partition(" = ")[2])
+                               for line in result.stdout.splitlines()}
+
+
+def test_five_words_leave_a_sixth_to_the_whole_figure(tmp_path):
+    # a 15 mV sixth word counts in track_error_all_mv alone, and a 10 mV first word in both
+    write_run8(tmp_path, steady8(4), [1.80, 1.80, 1.80, 1.80, 1.80, 1.815])
+    code, figures = run8_words(tmp_path, 5)
+    assert code == 0
+    assert figures["words_read"] == 5
+    assert figures["track_error_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["track_error_all_mv"] == pytest.approx(15, abs=0.05)
+    write_run8(tmp_path, steady8(4), [1.79, 1.80, 1.80, 1.80, 1.80, 1.80])
+    code, figures = run8_words(tmp_path, 5)
+    assert figures["track_error_mv"] == pytest.approx(10, abs=0.05) == figures["track_error_all_mv"]
+
+
+def test_fewer_words_than_counted_fail(tmp_path):
+    write_run8(tmp_path, steady8(4), [1.80] * 4)
+    assert run8_words(tmp_path, 5)[0] != 0
+    assert run8_words(tmp_path, 0)[0] != 0
