@@ -1025,11 +1025,45 @@ whole core_droop8 with the extracted quantizer8 converts a rail that steps from 
 1.70 V with a 50 ns edge, and core_logic8 (the retiming flops, the tuner and decimator8 at
 ratio 16) is co-simulated in Verilator. rst_n is released at 100 ns, after the references
 and the phase generator have settled, the tuner sets the code and the decimator starts at
-tuned, as in the four-path droop deck. ``droop_post.py --paths 8`` checks every word after
-the step against the path bits taken through retime0 and retime1, and reads the worst of the
-five words from 1.5 us after the step against the rail pin. The deck prints the zeros'
+tuned, as in the four-path droop deck. ``droop_post.py --paths 8 --words 5`` checks every
+word after the step against the path bits taken through retime0 and retime1. Against the rail
+pin it reads the worst of the first five words from 1.5 us after the step as track_error_mv,
+the count of the model's statistic, and the worst of every word to the end of the run as
+track_error_all_mv. The deck prints the zeros'
 lengths in force (r2_8_l, r4_8_l), because ``--at`` cannot set them (Design failures, Zeros
 of the droop8 deck beyond --at). The words come every 40 ns at 25 MS/s, so the deck runs
 1.76 us past the step against the four-path deck's 1.92 us.
 
-DROOP8_RESULT
+The first run was made through ``signoff sim`` at tt on the cells of 01dd1f0 with the step at
+800 ns and the cells' own zeros (r2_8_l 14.3 um, r4_8_l 17.5 um, set through ``--at`` to
+the same values), before the target existed, and its post script was run again by hand with
+``--words 5``. It took 1289 s of analysis (92,260 time points, 14,298 rejected) on one core
+of an 8-core AMD EPYC beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, extracted quantizer8
+     - Model at the same corner
+   * - code, tuned after the release
+     - 13, 297.75 ns
+     - 13, 295.10 ns (the model bench's tuner deck)
+   * - words checked against the retimed path bits
+     - 44
+     -
+   * - first word counted
+     - 2327.73 ns
+     - 2327.37 ns for the step at 811 ns
+   * - worst of the five words from 1.5 us
+     - 6.82 mV
+     - 15.48 mV, worst of 40 step times
+   * - worst of every word to the end of the run (six)
+     - 11.00 mV
+     -
+
+The five words read -0.26, +4.13, -4.17, -0.99 and +6.82 mV, and the sixth -11.00 mV. The
+31 words from 0.5 us after the step scatter by 3.56 mV rms about the rail with a mean of
++0.06 mV, against 4.6 mV rms in the model's 200 words (Design failures, Word noise of the
+variant at ratio 16). The model's first word falls 0.36 ns from the deck's, so the retimed
+frame that the model's word timing counts is the deck's.

@@ -320,3 +320,38 @@ tree, extracted quantizer.
 The banks are kept. The fixed loop read 4.13 to 8.77 mV with the step moved from 430 to
 470 ns and its words 4.1 mV rms, so the banked loop meets the row with less margin.
 
+
+Variant at ratio 16
+-------------------
+
+droop8_model holds the eight-path variant's model to the droop row's 10 mV at ratio 16
+(25 MS/s), the worst of five words from 1.5 us after the step over 40 step times 1 ns apart
+across the 40 ns word period. Its first reading, on the cells of 01dd1f0 with the extracted
+quantizer8 and no change made for it, is the starting point (model bench through ``signoff
+sim`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - droop_worst_mv
+     - Worst step time
+     - SNDR at OSR 64 (dB)
+   * - tt_1v80_27c
+     - 15.48
+     - 811 ns
+     - 52.90
+   * - ss_1v71_0c
+     - SS_FIG
+     - SS_STEP
+     - SS_SNDR
+   * - ff_1v89_100c
+     - FF_FIG
+     - FF_STEP
+     - FF_SNDR
+
+At tt the 200 words scatter by 4.6 mV rms with a mean of -0.4 mV, and by 4.9 mV without the
+noise estimate, so the figure is the word's own quantization noise at OSR 64. One transistor
+droop run at tt (Project runs, Variant droop at ratio 16) reads 3.56 mV rms over 31 words and
+6.82 mV over the five words, so the transistors sit below the model here as in the tone
+records. No attempt at the loop has been made for this row.
