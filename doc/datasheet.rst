@@ -780,9 +780,9 @@ codes, and code 3 is refused as there.
      - 4 clk50 cycles
 
 At ratio 16 the word follows a droop twice as fast, and carries more of the shaped noise. After
-a 100 mV step with a 50 ns edge the variant's model reads a worst word of 15.48 mV at tt over
-the five words from 1.5 us and 40 step times (model bench on 01dd1f0), and one transistor run
-at tt 6.82 mV (Project runs, Variant droop at ratio 16), against the 10 mV that the
+a 100 mV step with a 50 ns edge the variant's model reads a worst word of 15.48, 16.94 and 18.21 mV
+at tt, ss and ff over the five words from 1.5 us and 40 step times (model bench on 01dd1f0 and
+cb4c34a), and one transistor run at tt 6.82 mV (Project runs, Variant droop at ratio 16), against the 10 mV that the
 four-path core holds.
 
 The variant's quantizer is drawn and every figure below comes from benches that simulate it

@@ -891,12 +891,12 @@ Zeros of the droop8 deck beyond --at
    ``make run-droop8`` with R2_8_L or R4_8_L writes them into a copy of the tree.
 
 Word noise of the variant at ratio 16 (open)
-   The variant's model reads a worst word of WORST_TT mV after the droop step at ratio 16 at
-   tt against droop8_model's 10 mV. The words scatter by about 4.6 mV rms about the rail with
-   or without the noise estimate, the shaped quantization noise that the sinc-cubed filter
-   passes at OSR 64 (SNDR 52.9 dB there), so the worst of 200 words lies near three and a
-   half times that. The mean error is 0.4 mV. The lever is the loop's in-band noise at OSR 64,
-   not the statistic.
+   The variant's model reads a worst word of 15.48, 16.94 and 18.21 mV after the droop step
+   at ratio 16 at tt, ss and ff against droop8_model's 10 mV. At tt its words scatter by
+   4.6 mV rms about the rail with the noise estimate and 4.9 mV without it, the shaped
+   quantization noise that the sinc-cubed filter passes at OSR 64 (SNDR 52.9 dB there), so
+   the worst of 200 words lies near three and a half times that. The mean error is -0.4 mV.
+   The lever is the loop's in-band noise at OSR 64, not the statistic.
 
 First integrator's assistant
 ----------------------------

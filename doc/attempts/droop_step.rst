@@ -328,7 +328,7 @@ droop8_model holds the eight-path variant's model to the droop row's 10 mV at ra
 (25 MS/s), the worst of five words from 1.5 us after the step over 40 step times 1 ns apart
 across the 40 ns word period. Its first reading, on the cells of 01dd1f0 with the extracted
 quantizer8 and no change made for it, is the starting point (model bench through ``signoff
-sim`` at each corner).
+sim`` at tt on 01dd1f0 and at ss and ff on cb4c34a, whose cells and model are the same).
 
 .. list-table::
    :header-rows: 1
@@ -342,13 +342,13 @@ sim`` at each corner).
      - 811 ns
      - 52.90
    * - ss_1v71_0c
-     - SS_FIG
-     - SS_STEP
-     - SS_SNDR
+     - 16.94
+     - 781 ns
+     - 51.00
    * - ff_1v89_100c
-     - FF_FIG
-     - FF_STEP
-     - FF_SNDR
+     - 18.21
+     - 805 ns
+     - 51.59
 
 At tt the 200 words scatter by 4.6 mV rms with a mean of -0.4 mV, and by 4.9 mV without the
 noise estimate, so the figure is the word's own quantization noise at OSR 64. One transistor

@@ -126,7 +126,7 @@ figures, and every bench that holds C1 and C2 runs at its own tuner deck's code 
 | hold_overlap8, model.hold_overlap_ps, worst path (project) | at most 10 ps | 0 | 0 | 0 | extracted quantizer8, windows deck | met |
 | sndr8_mismatch, model.sndr_db at OSR 128, 3 samples (project) | at least 62 dB | 61.9986 to 63.24 | | | model, extracted quantizer8 | pending |
 | path_spread8, model.path_spread_pct, 3 samples (project) | at most 0.043 % | 0.235 to 0.252 | | | extracted quantizer8, windows deck | pending |
-| droop8_model, model.droop_worst_mv at ratio 16 over 40 step times (project) | at most 10 mV | 15.48 | SS_FIG | FF_FIG | model with the .noise estimate, extracted quantizer8 | pending |
+| droop8_model, model.droop_worst_mv at ratio 16 over 40 step times (project) | at most 10 mV | 15.48 | 16.94 | 18.21 | model with the .noise estimate, extracted quantizer8 | pending |
 
 Its model reads SNDR 52.90, 51.00 and 51.59 dB at OSR 64 (ratio 16, 25 MS/s) at tt, ss and
 ff. Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984
@@ -146,9 +146,10 @@ reads the same figures at 18.3 s of analysis at tt against 60.9 s for the whole 
 (signoff sim of startup at tt, ss and ff on 01dd1f0, and at tt on both cells with the old
 deck).
 
-At ratio 16 (25 MS/s) the variant's model reads a worst word of 15.48 mV after the droop step
-over 40 step times at tt, against droop8_model's 10 mV, because its words scatter by about
-4.6 mV rms at OSR 64. One droop run on transistors at tt reads 6.82 mV over the same five
+At ratio 16 (25 MS/s) the variant's model reads a worst word of 15.48, 16.94 and 18.21 mV
+after the droop step over 40 step times at tt, ss and ff, against droop8_model's 10 mV,
+because its words scatter by about 4.6 mV rms at OSR 64 at tt. The statistic takes
+0.37 to 0.38 CPU-seconds of the model bench a corner, 38,912 samples of the C event loop. One droop run on transistors at tt reads 6.82 mV over the same five
 words and 11.00 mV over all six to the end of the run (Project runs, Variant droop at
 ratio 16).
 
