@@ -848,3 +848,36 @@ measured apart in this run. The two-core bound is met by 1.6 minutes. On all eig
 with nothing else running, 912275f took 29.4 minutes and 215.7 CPU-minutes, every row's
 figure the same as in its two-core run, so the eight-core bound is met by 0.6 minutes. No
 eight-core run of 50fe4b8 was made on this machine.
+
+Attempt 16: the variant's start-up bench on its counter
+-------------------------------------------------------
+
+The startup8 deck started the whole phasegen8 with every path's load in each of its sixteen
+counter states, and its planted fault reruns it at every corner (10.1 and 15.0 minutes in
+the whole run of 912275f held to two cores). The counter's next state depends on nothing
+else in the generator, so cells/phasegen8.spice now holds the counter, the window register
+and the register's clock inverter as subcircuits, placed in phasegen8 in the order of their
+devices, and the deck simulates those three alone. The old deck's counter table on the split
+cell is the same to every digit as on the cell before it, and the flattened device list of
+phasegen8 keeps its order, so the mismatch draws are those of before.
+
+``signoff sim`` of the startup bench, one core of an 8-core AMD EPYC beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (5151088), CPU-s
+     - After (01dd1f0), CPU-s
+   * - bench at tt, ss and ff
+     - 248.9 (analysis 60.8, 59.4 and 42.1 s)
+     - 74.9 (analysis 18.3, 22.5 and 15.4 s)
+   * - planted fault at tt, on a copy of the tree
+     - 85.4 (analysis 61.5 s), 8 stuck states
+     - 26.2 (analysis 17.0 s), 8 stuck states
+
+Both read 0 stuck states and an entry within 5 clocks at every corner. The same old deck took
+60.9 and 83.2 s of analysis at tt in two runs, so single runs here move by about a third.
+The fault was run at tt alone, so its three corners after the change are an estimate of
+about 80 CPU-s, and bench and fault together come to about 2.6 CPU-minutes against about
+8.3 before.
