@@ -1062,7 +1062,10 @@ of an 8-core AMD EPYC beside other runs.
      - 11.00 mV
      -
 
-The five words read -0.26, +4.13, -4.17, -0.99 and +6.82 mV, and the sixth -11.00 mV. The
+``make run-droop8 R2_8_L=14.3 R4_8_L=17.5`` on 30e040a, the same zeros written into a copy of
+the tree, read the same figures to every printed digit (1095 s of analysis, the same 92,260
+time points), so the copy carries the cells unchanged. The five words read -0.26, +4.13,
+-4.17, -0.99 and +6.82 mV, and the sixth -11.00 mV. The
 31 words from 0.5 us after the step scatter by 3.56 mV rms about the rail with a mean of
 +0.06 mV, against 4.6 mV rms in the model's 200 words (Design failures, Word noise of the
 variant at ratio 16). The model's first word falls 0.36 ns from the deck's, so the retimed
