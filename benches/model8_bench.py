@@ -24,6 +24,8 @@ from wrdata import BenchError  # noqa: E402
 
 PATHS = 8
 PERIOD = 2.5e-9
+# reference step across a path's Rf in the passives deck's held windows
+VOLTS = 0.6
 # a decision after the comparator clock falls is lost, and the latch keeps the path's last bit
 CLOCK_HIGH = 1.25e-9
 TOP = "quantizer8"
@@ -98,7 +100,28 @@ def window_report(windows):
 
 
 def loop(figures, noise=True):
-    return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH)
+    return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH, own_rf=True)
+
+
+def settled_rf(log, unit_kohm, paths=PATHS):
+    """Each path's Rf over the replica's seven units, from the passives deck's windows held open.
+
+    The windows deck's own reading has not settled within a 2.5 ns window, so the model
+    takes this one.  A pin current under half of 0.6 V over the path's Rf is a window that
+    did not open, and fails.
+    """
+    names = [f"rf{path}_kohm" for path in range(paths)] + [f"pin{path}_ua" for path in range(paths)]
+    printed = block_figures.read_printed(log, names)
+    if not unit_kohm > 0:
+        raise BenchError(f"the unit resistance is {unit_kohm} kOhm")
+    result = {}
+    for path in range(paths):
+        ohm = 1e3 * printed[f"rf{path}_kohm"]
+        current = 1e-6 * printed[f"pin{path}_ua"]
+        if not ohm > 0 or not 0.5 * VOLTS / ohm < current < VOLTS / ohm:
+            raise BenchError(f"path {path}'s held window reads {ohm:.6g} Ohm at {current * 1e6:.6g} uA")
+        result[f"rf{path}"] = ohm / (kd1s.Loop.rf_units * 1e3 * unit_kohm)
+    return result
 
 
 def sndr_figures(figures):
@@ -169,6 +192,7 @@ def main():
         report(clocks)
         decks.finish_all(started[1:])
         figures = model_bench.read_block_figures(folder, windows, clocks, PATHS, PERIOD, "8")
+        figures.update(settled_rf(os.path.join(folder, "passives8.log"), figures["unit_kohm"]))
         report(figures)
         report(sndr_figures(figures))
         if not sample:

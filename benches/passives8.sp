@@ -55,6 +55,38 @@ xrin_3 rin_3 rin_4 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_4 rin_4 rin_5 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_5 rin_5 rin_end 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
+* each path's own rf, far end above s over its pin current, every window held open on vrefp
+* for 27 ns, long after the chain has settled, once the comparators have taken bit 0 on one clock
+xquant qrail qroff qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qn qn qn qn qn qn qn qn qcm qs qin2
++ qck qck qck qck qck qck qck qck qopen qopen qopen qopen qopen qopen qopen qopen
++ qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose
++ qopen qopen qopen qopen qopen qopen qopen qopen qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdda 0 quantizer8
+vqrail qrail 0 1.8
+vqroff qroff 0 0.3
+vqcm qcm 0 0.9
+vqs qs 0 0.9
+vqin2 qin2 0 0.8
+vqp0 qp0 0 1.5
+vqp1 qp1 0 1.5
+vqp2 qp2 0 1.5
+vqp3 qp3 0 1.5
+vqp4 qp4 0 1.5
+vqp5 qp5 0 1.5
+vqp6 qp6 0 1.5
+vqp7 qp7 0 1.5
+vqn qn 0 0.3
+vqck qck 0 pulse(0 {vdd} 1n 50p 50p 1n 100n)
+vqopen qopen 0 pwl(0 0 3n 0 3.05n {vdd})
+vqclose qclose 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+cqb0 qb0 0 8f
+cqb1 qb1 0 8f
+cqb2 qb2 0 8f
+cqb3 qb3 0 8f
+cqb4 qb4 0 8f
+cqb5 qb5 0 8f
+cqb6 qb6 0 8f
+cqb7 qb7 0 8f
+
 .control
 set num_threads=1
 ac lin 1 10meg 10meg
@@ -81,5 +113,27 @@ let bank_s1_ff = 1e15 * imag(-i(vbs1b) - i(vbmid1b)) / omega
 let bank_mid2_ff = 1e15 * imag(-i(vbmid2) - i(vbs2)) / omega
 let bank_s2_ff = 1e15 * imag(-i(vbs2b) - i(vbmid2b)) / omega
 print bank_mid1_ff bank_s1_ff bank_mid2_ff bank_s2_ff
+
+* each path's rf in kOhm at the end of the held windows, and its pin current, which shows the window open
+tran 20p 30n 0 20p
+let rf_end = length(time) - 1
+let rf0_kohm = 1e-3 * (v(xquant.far0)[rf_end] - v(qs)[rf_end]) / -i(vqp0)[rf_end]
+let rf1_kohm = 1e-3 * (v(xquant.far1)[rf_end] - v(qs)[rf_end]) / -i(vqp1)[rf_end]
+let rf2_kohm = 1e-3 * (v(xquant.far2)[rf_end] - v(qs)[rf_end]) / -i(vqp2)[rf_end]
+let rf3_kohm = 1e-3 * (v(xquant.far3)[rf_end] - v(qs)[rf_end]) / -i(vqp3)[rf_end]
+let rf4_kohm = 1e-3 * (v(xquant.far4)[rf_end] - v(qs)[rf_end]) / -i(vqp4)[rf_end]
+let rf5_kohm = 1e-3 * (v(xquant.far5)[rf_end] - v(qs)[rf_end]) / -i(vqp5)[rf_end]
+let rf6_kohm = 1e-3 * (v(xquant.far6)[rf_end] - v(qs)[rf_end]) / -i(vqp6)[rf_end]
+let rf7_kohm = 1e-3 * (v(xquant.far7)[rf_end] - v(qs)[rf_end]) / -i(vqp7)[rf_end]
+print rf0_kohm rf1_kohm rf2_kohm rf3_kohm rf4_kohm rf5_kohm rf6_kohm rf7_kohm
+let pin0_ua = -1e6 * i(vqp0)[rf_end]
+let pin1_ua = -1e6 * i(vqp1)[rf_end]
+let pin2_ua = -1e6 * i(vqp2)[rf_end]
+let pin3_ua = -1e6 * i(vqp3)[rf_end]
+let pin4_ua = -1e6 * i(vqp4)[rf_end]
+let pin5_ua = -1e6 * i(vqp5)[rf_end]
+let pin6_ua = -1e6 * i(vqp6)[rf_end]
+let pin7_ua = -1e6 * i(vqp7)[rf_end]
+print pin0_ua pin1_ua pin2_ua pin3_ua pin4_ua pin5_ua pin6_ua pin7_ua
 .endc
 .end

@@ -123,9 +123,30 @@ RF8 = {
     7: (34, 16, 14, -1, -16, -19, -28),
 }
 
+# second row of the eight-path array, each rf's seventh of a unit as seven units in parallel.  Every
+# bundle has its centroid on the centre slot and a mean square offset of 370 slots squared, and
+# bundles k and 7-k are mirror images; the slots that this leaves over hold the dummies
+BUNDLE_SLOTS8 = 32
+BUNDLE_DUMMIES8 = {slot: ("vssa", "vssa") for slot in (-32, -6, -4, -2, 0, 2, 4, 6, 32)}
+BUNDLES8 = {
+    0: (-31, -17, -5, -1, 3, 24, 27),
+    1: (-29, -25, -7, 8, 11, 19, 23),
+    2: (-28, -26, -9, 10, 15, 18, 20),
+    3: (-30, -22, -12, 13, 14, 16, 21),
+    4: (-21, -16, -14, -13, 12, 22, 30),
+    5: (-20, -18, -15, -10, 9, 26, 28),
+    6: (-23, -19, -11, -8, 7, 25, 29),
+    7: (-27, -24, -3, 1, 5, 17, 31),
+}
+# space between the rows' vssa tracks, and the offset from a unit of the risers that join the rows
+ROW_SPACE = 2.0
+RISER_OFFSET = 0.5 * UNIT_PITCH
+
 ARRAYS = {
     4: {"slots": SLOTS, "dummies": DUMMIES, "rin": RIN, "roff": ROFF, "rf": RF},
-    8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8},
+    8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8,
+        "bundles": {"slots": BUNDLE_SLOTS8, "dummies": BUNDLE_DUMMIES8,
+                    "placement": {f"rfb{k}": units for k, units in BUNDLES8.items()}}},
 }
 
 
@@ -480,8 +501,9 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
         if len(chain) != len(positions):
             raise SystemExit(f"{group}: {len(chain)} units in the schematic, {len(positions)} placed")
         start_top = len(chain) % 2 == 0
+        parallel = len({tuple(nodes) for nodes in chain}) == 1
         for index, (slot, nodes) in enumerate(zip(positions, chain)):
-            first_top = start_top == (index % 2 == 0)
+            first_top = parallel or start_top == (index % 2 == 0)
             slots[slot] = (nodes[0], nodes[1]) if first_top else (nodes[1], nodes[0])
     slots.update(resistors["dummies"])
     if sorted(slots) != list(range(-count, count + 1)):
@@ -567,6 +589,25 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
     return ys, spans, (left, y_bottom - TRACK_SPACE, x1 + 3.0, y_top)
 
 
+def bundle_risers(array, row_chains, bundle_chains):
+    """x of the riser that joins each bundle's two nets from the first row to the second.
+
+    Each riser stands half a pitch beside the first-row unit on that net, which lies in the
+    bundle's chain, so that no two risers share a place.
+    """
+    groups = array_groups(array)
+    risers = {}
+    for chain in bundle_chains.values():
+        for net in chain[0]:
+            owners = [(group, index) for group, units in row_chains.items()
+                      for index, nodes in enumerate(units) if net in nodes]
+            if len(owners) != 1:
+                raise SystemExit(f"bundle net {net} is on {len(owners)} units of the first row, not one")
+            group, index = owners[0]
+            risers[net] = groups[group][index] * UNIT_PITCH + RISER_OFFSET
+    return risers
+
+
 def array_groups(array):
     return {"rin": array["rin"], "roff": array["roff"], **{f"rf{k}": units for k, units in array["rf"].items()}}
 
@@ -581,7 +622,21 @@ def array_moments(array):
             for group, units in groups.items()}
 
 
+def bundle_moments(bundles):
+    """Centroid and mean square offset in slots of every bundle of a second row, as fractions."""
+    groups = bundles["placement"]
+    used = sorted([slot for units in groups.values() for slot in units] + list(bundles["dummies"]))
+    if used != list(range(-bundles["slots"], bundles["slots"] + 1)):
+        raise SystemExit("bundle slots are not filled exactly once")
+    return {group: (Fraction(sum(units), len(units)), Fraction(sum(slot * slot for slot in units), len(units)))
+            for group, units in groups.items()}
+
+
 def check_moments(array):
+    if "bundles" in array:
+        moments = bundle_moments(array["bundles"])
+        if len(set(moments.values())) != 1 or next(iter(moments.values()))[0] != 0:
+            raise SystemExit(f"the bundles differ in centroid or mean square offset: {moments}")
     moments = array_moments(array)
     if len(set(moments.values())) != 1:
         listing = ", ".join(f"{group} {float(centroid):g} {float(square):g}"
@@ -735,10 +790,29 @@ def draw(paths, cells, comparator, fbpath):
                 straps.setdefault((index, net), [xs, width, []])[2].append(ys)
 
     far_landings = {net: xs for (_, net), (xs, *_) in straps.items() if net.startswith("far")}
+    chains = read_resistors(schematic, top_name)
+    bundles = array.get("bundles")
+    bundled = set(bundles["placement"]) if bundles else set()
+    if set(chains) - set(array_groups(array)) != bundled:
+        raise SystemExit(f"{top_name}: the schematic's resistors {sorted(chains)} are not the array's")
+    row_chains = {group: chain for group, chain in chains.items() if group not in bundled}
+    risers = bundle_risers(array, row_chains, {group: chains[group] for group in bundled}) if bundles else {}
     ys_array, spans, array_box = draw_array(
-        top, {"unit": cells[unit_name], "chains": read_resistors(schematic, top_name),
+        top, {"unit": cells[unit_name], "chains": row_chains,
               "slots": array["slots"], "dummies": array["dummies"], "placement": array_groups(array)},
-        0.0, y, far_landings)
+        0.0, y, {**far_landings, **risers})
+    if bundles:
+        ys_bundle, _, bundle_box = draw_array(
+            top, {"unit": cells[unit_name], "chains": {group: chains[group] for group in bundled},
+                  "slots": bundles["slots"], "dummies": bundles["dummies"], "placement": bundles["placement"]},
+            0.0, array_box[3] + ROW_SPACE, risers)
+        for net, x in risers.items():
+            low = ys_array[("bottom", net)] if ("bottom", net) in ys_array else ys_array[("top", net)]
+            high = ys_bundle[("bottom", net)] if ("bottom", net) in ys_bundle else ys_bundle[("top", net)]
+            rect(top, MET3, x - STRAP_WIDTH / 2, low - 0.165, x + STRAP_WIDTH / 2, high + 0.165)
+            via2(top, x, low)
+            via2(top, x, high)
+        array_box = (min(array_box[0], bundle_box[0]), array_box[1], max(array_box[2], bundle_box[2]), bundle_box[3])
 
     port_set = set(quantizer_ports)
     for (index, net), (xs, width, ys) in straps.items():

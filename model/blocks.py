@@ -115,8 +115,12 @@ def branches_from_figures(figures):
         raise FigureError(f"OTA1's branch figures: {error}") from error
 
 
-def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, clock_high=np.inf):
+def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, clock_high=np.inf, own_rf=False):
     """The model's loop at the blocks' figures, with the .noise estimate or without it.
+
+    The windows deck takes a window's charge as the far end's drive over the replica's Rf.
+    With own_rf each path's own Rf (rf{k}, a settled reading) divides it, and otherwise the
+    charge is delivered as measured whatever rf{k} says.
 
     A decision later than clock_high after its sample is lost, as in the eight-path
     variant, whose comparator clock falls 1.25 ns into its state.  OTA1 is carried as
@@ -131,7 +135,7 @@ def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, cloc
     # a window's charge over 0.6 V x T / Rf of the replica, for each reference, about the path's mean
     skew = 0.5 * (value["d_vrefn"] - value["d_vrefp"])
     charge = np.array([[value[f"charge{k}"] - skew, value[f"charge{k}"] + skew] for k in path])
-    depth = charge * rf[:, None]
+    depth = charge if own_rf else charge * rf[:, None]
     width = depth.mean(axis=1) * period
 
     # the rectangle sits so that, through its lag, its charge reaches S at the measured centroid

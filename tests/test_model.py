@@ -125,6 +125,21 @@ def test_block_figures_give_the_corner_loop():
     assert blocks.loop_from_figures(FIGURES, noise=False).noise_rms == 0.0
 
 
+def test_own_rf_divides_each_path_charge():
+    # path 1 reads 1.0015 of the replica and path 0 1.00121, so with own_rf their charges fall by as much
+    measured = blocks.loop_from_figures(FIGURES)
+    own = blocks.loop_from_figures(FIGURES, own_rf=True)
+    for path, rf in ((0, 1.00121), (1, 1.0015)):
+        ratio = own.drive(path, 0) * own.window_width[path] / (measured.drive(path, 0) * measured.window_width[path])
+        assert ratio == pytest.approx(1 / rf, rel=1e-9)
+    assert own.rf(1) == pytest.approx(measured.rf(1))
+    # a path 2 % above the replica delivers 2 % less, the other paths as they were
+    figures = dict(FIGURES, rf2=1.02 * FIGURES["rf2"])
+    raised = blocks.loop_from_figures(figures, own_rf=True)
+    assert raised.drive(2, 1) * raised.window_width[2] == pytest.approx(own.drive(2, 1) * own.window_width[2] / 1.02)
+    assert raised.drive(3, 1) * raised.window_width[3] == pytest.approx(own.drive(3, 1) * own.window_width[3])
+
+
 def test_dc_error_from_block_figures_follows_the_conversion_law():
     loop = blocks.loop_from_figures(FIGURES, noise=False)
     low, high = kd1s.ideal_rail(loop, 0.0), kd1s.ideal_rail(loop, 1.0)

@@ -167,3 +167,47 @@ def test_window_report_without_a_hold_figure_fails():
     del windows["hold_current7_ua"]
     with pytest.raises(BenchError):
         model8_bench.window_report(windows)
+
+
+def write_passives(folder, ohms, currents):
+    os.makedirs(folder, exist_ok=True)
+    lines = [f"rf{path}_kohm = {1e-3 * ohm:.6e}" for path, ohm in enumerate(ohms)]
+    lines += [f"pin{path}_ua = {1e6 * current:.6e}" for path, current in enumerate(currents)]
+    log = os.path.join(folder, "passives8.log")
+    with open(log, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return log
+
+
+def test_settled_rf_over_the_replica(tmp_path):
+    # a seventh of a unit more on path 3 reads 50/49 of the seven units, the others exactly seven
+    unit = 1658.7
+    ohms = [7 * unit] * 8
+    ohms[3] = (7 + 1 / 7) * unit
+    log = write_passives(tmp_path, ohms, [0.6 / (ohm + 300) for ohm in ohms])
+    result = model8_bench.settled_rf(log, unit * 1e-3)
+    assert result["rf3"] == pytest.approx(50 / 49, rel=1e-6)
+    assert result["rf0"] == pytest.approx(1.0, rel=1e-6)
+    assert sorted(result) == sorted(f"rf{path}" for path in range(8))
+
+
+def test_settled_rf_fails_on_a_closed_window_or_a_garbled_log(tmp_path):
+    unit = 1658.7
+    ohms = [7 * unit] * 8
+    currents = [0.6 / (ohm + 300) for ohm in ohms]
+    currents[5] = 1e-9
+    with pytest.raises(BenchError):
+        model8_bench.settled_rf(write_passives(tmp_path / "closed", ohms, currents), unit * 1e-3)
+    log = write_passives(tmp_path / "garbled", ohms, [0.6 / (ohm + 300) for ohm in ohms])
+    with open(log) as handle:
+        text = handle.read().replace("rf6_kohm = ", "rf6_kohm = nan")
+    with open(log, "w") as handle:
+        handle.write(text)
+    with pytest.raises(BenchError):
+        model8_bench.settled_rf(log, unit * 1e-3)
+    with open(log, "w") as handle:
+        handle.write("rf0_kohm = 11.6\n")
+    with pytest.raises(BenchError):
+        model8_bench.settled_rf(log, unit * 1e-3)
+    with pytest.raises(BenchError):
+        model8_bench.settled_rf(str(tmp_path / "none.log"), unit * 1e-3)
