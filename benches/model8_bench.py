@@ -100,21 +100,28 @@ def window_report(windows):
 
 
 def loop(figures, noise=True):
-    return blocks.loop_from_figures(model_bench.printed(figures), noise, PATHS, PERIOD, CLOCK_HIGH, own_rf=True)
+    values = model_bench.printed(figures)
+    return blocks.loop_from_figures(values, noise, PATHS, PERIOD, CLOCK_HIGH, own_rf=True).with_values(
+        rin_units=blocks.number(values, "rin_units", 5, 7), roff_units=blocks.number(values, "roff_units", 3, 5))
 
 
-def settled_rf(log, unit_kohm, paths=PATHS):
-    """Each path's Rf over the replica's seven units, from the passives deck's windows held open.
+def settled_resistors(log, unit_kohm, paths=PATHS):
+    """Each path's Rf over the replica's seven units, and Rin and Roff in units, from the passives deck.
 
-    The windows deck's own reading has not settled within a 2.5 ns window, so the model
-    takes this one.  A pin current under half of 0.6 V over the path's Rf is a window that
-    did not open, and fails.
+    The deck holds every window open on VREFP for 27 ns, and the windows deck's own reading
+    of Rf has not settled within a 2.5 ns window, so the model takes this one.  A pin current
+    under half of 0.6 V over the path's Rf is a window that did not open, and fails, and so
+    do Rin and Roff outside 5 to 7 and 3 to 5 units.
     """
-    names = [f"rf{path}_kohm" for path in range(paths)] + [f"pin{path}_ua" for path in range(paths)]
+    names = ([f"rf{path}_kohm" for path in range(paths)] + [f"pin{path}_ua" for path in range(paths)]
+             + ["rin_cell_kohm", "roff_cell_kohm"])
     printed = block_figures.read_printed(log, names)
     if not unit_kohm > 0:
         raise BenchError(f"the unit resistance is {unit_kohm} kOhm")
-    result = {}
+    result = {"rin_units": printed["rin_cell_kohm"] / unit_kohm, "roff_units": printed["roff_cell_kohm"] / unit_kohm}
+    for name, (low, high) in (("rin_units", (5, 7)), ("roff_units", (3, 5))):
+        if not low < result[name] < high:
+            raise BenchError(f"{name} reads {result[name]:.6g}, outside {low} to {high}")
     for path in range(paths):
         ohm = 1e3 * printed[f"rf{path}_kohm"]
         current = 1e-6 * printed[f"pin{path}_ua"]
@@ -192,7 +199,7 @@ def main():
         report(clocks)
         decks.finish_all(started[1:])
         figures = model_bench.read_block_figures(folder, windows, clocks, PATHS, PERIOD, "8")
-        figures.update(settled_rf(os.path.join(folder, "passives8.log"), figures["unit_kohm"]))
+        figures.update(settled_resistors(os.path.join(folder, "passives8.log"), figures["unit_kohm"]))
         report(figures)
         report(sndr_figures(figures))
         if not sample:

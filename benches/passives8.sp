@@ -56,7 +56,8 @@ xrin_4 rin_4 rin_5 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_5 rin_5 rin_end 0 sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * each path's own rf, far end above s over its pin current, every window held open on vrefp
-* for 27 ns, long after the chain has settled, once the comparators have taken bit 0 on one clock
+* for 27 ns, long after the chain has settled, once the comparators have taken bit 0 on one clock;
+* rin and roff as drawn from the currents of their sources
 xquant qrail qroff qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qn qn qn qn qn qn qn qn qcm qs qin2
 + qck qck qck qck qck qck qck qck qopen qopen qopen qopen qopen qopen qopen qopen
 + qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose qclose
@@ -135,5 +136,10 @@ let pin5_ua = -1e6 * i(vqp5)[rf_end]
 let pin6_ua = -1e6 * i(vqp6)[rf_end]
 let pin7_ua = -1e6 * i(vqp7)[rf_end]
 print pin0_ua pin1_ua pin2_ua pin3_ua pin4_ua pin5_ua pin6_ua pin7_ua
+
+* rin and roff as drawn, from the rail and roff sources into s held at vcm
+let rin_cell_kohm = 1e-3 * (v(qrail)[rf_end] - v(qs)[rf_end]) / -i(vqrail)[rf_end]
+let roff_cell_kohm = 1e-3 * (v(qs)[rf_end] - v(qroff)[rf_end]) / i(vqroff)[rf_end]
+print rin_cell_kohm roff_cell_kohm
 .endc
 .end

@@ -30,150 +30,112 @@ xfb7 b7 bb7 w7 w7b d7 d7b vrefp7 vrefn7 vcm far7 vdda vssa fbpath
 
 * resistor units, res_high_po w 5.73 l 28.0 as in the four-path array, 1.67 kOhm with its heads at tt
 * every unit is its own instance, for a common-centroid placement
-* each rf carries seven units in parallel one unit from s, 1/7 of a unit, so rin / rf = 0.84 in place of
-* 6/7: the extracted array delivers D = 0.991 of the far end's swing, and D rin / rf must be 5/6.  The
-* bundle sits where the chain swings least short of s, to keep its capacitance off the far end
+* rin and roff each carry a unit in parallel with a chain, so rin / rf = 47/56 in place of 6/7: the
+* extracted array delivers D = 0.991 of the far end's swing, and D rin / rf must be 5/6.  Rf keeps its
+* seven units, and with them its lag
 
-* rin, 6 units
+* rin, 5 units and a sixth in parallel with 7 in series, 5 7/8 units
 xrin_0 vrail rin_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_1 rin_1 rin_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_2 rin_2 rin_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_3 rin_3 rin_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_4 rin_4 rin_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_5 rin_5 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_0 rin_5 rinp_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_1 rinp_1 rinp_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_2 rinp_2 rinp_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_3 rinp_3 rinp_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_4 rinp_4 rinp_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_5 rinp_5 rinp_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrinp_6 rinp_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* roff, 4 units
+* roff, 3 units and a fourth in parallel with 11 in series, 3 11/12 units, rin / roff still exactly 1.5
 xroff_0 vroff roff_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_1 roff_1 roff_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_2 roff_2 roff_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_3 roff_3 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_0 roff_3 roffp_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_1 roffp_1 roffp_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_2 roffp_2 roffp_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_3 roffp_3 roffp_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_4 roffp_4 roffp_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_5 roffp_5 roffp_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_6 roffp_6 roffp_7 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_7 roffp_7 roffp_8 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_8 roffp_8 roffp_9 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_9 roffp_9 roffp_10 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xroffp_10 roffp_10 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf0, 7 units and a seventh of a unit
+* rf0, 7 units
 xrf0_0 far0 rf0_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf0_1 rf0_1 rf0_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf0_2 rf0_2 rf0_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf0_3 rf0_3 rf0_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf0_4 rf0_4 rf0_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf0_5 rf0_5 rf0_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_0 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_1 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_2 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_3 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_4 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_5 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb0_6 rf0_b rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf0_5 rf0_5 rf0_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf0_6 rf0_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf1, 7 units and a seventh of a unit
+* rf1, 7 units
 xrf1_0 far1 rf1_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf1_1 rf1_1 rf1_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf1_2 rf1_2 rf1_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf1_3 rf1_3 rf1_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf1_4 rf1_4 rf1_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf1_5 rf1_5 rf1_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_0 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_1 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_2 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_3 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_4 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_5 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb1_6 rf1_b rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf1_5 rf1_5 rf1_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf1_6 rf1_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf2, 7 units and a seventh of a unit
+* rf2, 7 units
 xrf2_0 far2 rf2_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf2_1 rf2_1 rf2_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf2_2 rf2_2 rf2_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf2_3 rf2_3 rf2_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf2_4 rf2_4 rf2_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf2_5 rf2_5 rf2_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_0 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_1 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_2 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_3 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_4 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_5 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb2_6 rf2_b rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf2_5 rf2_5 rf2_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf2_6 rf2_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf3, 7 units and a seventh of a unit
+* rf3, 7 units
 xrf3_0 far3 rf3_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf3_1 rf3_1 rf3_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf3_2 rf3_2 rf3_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf3_3 rf3_3 rf3_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf3_4 rf3_4 rf3_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf3_5 rf3_5 rf3_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_0 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_1 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_2 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_3 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_4 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_5 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb3_6 rf3_b rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf3_5 rf3_5 rf3_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf3_6 rf3_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf4, 7 units and a seventh of a unit
+* rf4, 7 units
 xrf4_0 far4 rf4_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf4_1 rf4_1 rf4_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf4_2 rf4_2 rf4_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf4_3 rf4_3 rf4_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf4_4 rf4_4 rf4_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf4_5 rf4_5 rf4_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_0 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_1 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_2 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_3 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_4 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_5 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb4_6 rf4_b rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf4_5 rf4_5 rf4_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf4_6 rf4_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf5, 7 units and a seventh of a unit
+* rf5, 7 units
 xrf5_0 far5 rf5_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf5_1 rf5_1 rf5_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf5_2 rf5_2 rf5_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf5_3 rf5_3 rf5_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf5_4 rf5_4 rf5_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf5_5 rf5_5 rf5_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_0 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_1 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_2 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_3 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_4 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_5 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb5_6 rf5_b rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf5_5 rf5_5 rf5_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf5_6 rf5_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf6, 7 units and a seventh of a unit
+* rf6, 7 units
 xrf6_0 far6 rf6_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf6_1 rf6_1 rf6_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf6_2 rf6_2 rf6_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf6_3 rf6_3 rf6_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf6_4 rf6_4 rf6_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf6_5 rf6_5 rf6_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_0 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_1 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_2 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_3 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_4 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_5 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb6_6 rf6_b rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf6_5 rf6_5 rf6_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf6_6 rf6_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* rf7, 7 units and a seventh of a unit
+* rf7, 7 units
 xrf7_0 far7 rf7_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf7_1 rf7_1 rf7_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf7_2 rf7_2 rf7_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf7_3 rf7_3 rf7_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf7_4 rf7_4 rf7_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrf7_5 rf7_5 rf7_b vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_0 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_1 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_2 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_3 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_4 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_5 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrfb7_6 rf7_b rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
+xrf7_5 rf7_5 rf7_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrf7_6 rf7_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 .ends quantizer8

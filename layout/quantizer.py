@@ -123,20 +123,14 @@ RF8 = {
     7: (34, 16, 14, -1, -16, -19, -28),
 }
 
-# second row of the eight-path array, each rf's seventh of a unit as seven units in parallel.  Every
-# bundle has its centroid on the centre slot and a mean square offset of 370 slots squared, and
-# bundles k and 7-k are mirror images; the slots that this leaves over hold the dummies
-BUNDLE_SLOTS8 = 32
-BUNDLE_DUMMIES8 = {slot: ("vssa", "vssa") for slot in (-32, -6, -4, -2, 0, 2, 4, 6, 32)}
-BUNDLES8 = {
-    0: (-31, -17, -5, -1, 3, 24, 27),
-    1: (-29, -25, -7, 8, 11, 19, 23),
-    2: (-28, -26, -9, 10, 15, 18, 20),
-    3: (-30, -22, -12, 13, 14, 16, 21),
-    4: (-21, -16, -14, -13, 12, 22, 30),
-    5: (-20, -18, -15, -10, 9, 26, 28),
-    6: (-23, -19, -11, -8, 7, 25, 29),
-    7: (-27, -24, -3, 1, 5, 17, 31),
+# second row of the eight-path array: the chains that lie in parallel with rin's last unit and with
+# roff's, 7 and 11 units.  Both have their centroid on the centre slot and a mean square offset of
+# 40 slots squared, and each runs in slot order
+SECOND_SLOTS8 = 11
+SECOND_DUMMIES8 = {slot: ("vssa", "vssa") for slot in (-11, -5, 0, 5, 11)}
+SECOND8 = {
+    "rinp": (-10, -9, 1, 2, 3, 6, 7),
+    "roffp": (-8, -7, -6, -4, -3, -2, -1, 4, 8, 9, 10),
 }
 # space between the rows' vssa tracks, and the offset from a unit of the risers that join the rows
 ROW_SPACE = 2.0
@@ -145,8 +139,7 @@ RISER_OFFSET = 0.5 * UNIT_PITCH
 ARRAYS = {
     4: {"slots": SLOTS, "dummies": DUMMIES, "rin": RIN, "roff": ROFF, "rf": RF},
     8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8,
-        "bundles": {"slots": BUNDLE_SLOTS8, "dummies": BUNDLE_DUMMIES8,
-                    "placement": {f"rfb{k}": units for k, units in BUNDLES8.items()}}},
+        "second": {"slots": SECOND_SLOTS8, "dummies": SECOND_DUMMIES8, "placement": SECOND8}},
 }
 
 
@@ -501,9 +494,8 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
         if len(chain) != len(positions):
             raise SystemExit(f"{group}: {len(chain)} units in the schematic, {len(positions)} placed")
         start_top = len(chain) % 2 == 0
-        parallel = len({tuple(nodes) for nodes in chain}) == 1
         for index, (slot, nodes) in enumerate(zip(positions, chain)):
-            first_top = parallel or start_top == (index % 2 == 0)
+            first_top = start_top == (index % 2 == 0)
             slots[slot] = (nodes[0], nodes[1]) if first_top else (nodes[1], nodes[0])
     slots.update(resistors["dummies"])
     if sorted(slots) != list(range(-count, count + 1)):
@@ -589,22 +581,25 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
     return ys, spans, (left, y_bottom - TRACK_SPACE, x1 + 3.0, y_top)
 
 
-def bundle_risers(array, row_chains, bundle_chains):
-    """x of the riser that joins each bundle's two nets from the first row to the second.
+def row_risers(array, row_chains, second_chains):
+    """x of the riser that joins each net of a second-row chain's ends to the first row.
 
-    Each riser stands half a pitch beside the first-row unit on that net, which lies in the
-    bundle's chain, so that no two risers share a place.
+    Each riser stands half a pitch beside a first-row unit on its net, the one nearest the
+    centre whose place no other riser takes.
     """
     groups = array_groups(array)
     risers = {}
-    for chain in bundle_chains.values():
-        for net in chain[0]:
-            owners = [(group, index) for group, units in row_chains.items()
-                      for index, nodes in enumerate(units) if net in nodes]
-            if len(owners) != 1:
-                raise SystemExit(f"bundle net {net} is on {len(owners)} units of the first row, not one")
-            group, index = owners[0]
-            risers[net] = groups[group][index] * UNIT_PITCH + RISER_OFFSET
+    for chain in second_chains.values():
+        for net in (chain[0][0], chain[-1][1]):
+            if net in risers:
+                continue
+            slots = sorted((groups[group][index] for group, units in row_chains.items()
+                            for index, nodes in enumerate(units) if net in nodes), key=abs)
+            places = [slot * UNIT_PITCH + RISER_OFFSET for slot in slots]
+            free = [x for x in places if all(abs(x - other) > 2 * STRAP_SPACE for other in risers.values())]
+            if not free:
+                raise SystemExit(f"no first-row unit on {net} leaves room for its riser")
+            risers[net] = free[0]
     return risers
 
 
@@ -622,21 +617,21 @@ def array_moments(array):
             for group, units in groups.items()}
 
 
-def bundle_moments(bundles):
-    """Centroid and mean square offset in slots of every bundle of a second row, as fractions."""
-    groups = bundles["placement"]
-    used = sorted([slot for units in groups.values() for slot in units] + list(bundles["dummies"]))
-    if used != list(range(-bundles["slots"], bundles["slots"] + 1)):
-        raise SystemExit("bundle slots are not filled exactly once")
+def second_moments(second):
+    """Centroid and mean square offset in slots of every chain of a second row, as fractions."""
+    groups = second["placement"]
+    used = sorted([slot for units in groups.values() for slot in units] + list(second["dummies"]))
+    if used != list(range(-second["slots"], second["slots"] + 1)):
+        raise SystemExit("second-row slots are not filled exactly once")
     return {group: (Fraction(sum(units), len(units)), Fraction(sum(slot * slot for slot in units), len(units)))
             for group, units in groups.items()}
 
 
 def check_moments(array):
-    if "bundles" in array:
-        moments = bundle_moments(array["bundles"])
+    if "second" in array:
+        moments = second_moments(array["second"])
         if len(set(moments.values())) != 1 or next(iter(moments.values()))[0] != 0:
-            raise SystemExit(f"the bundles differ in centroid or mean square offset: {moments}")
+            raise SystemExit(f"the second row's chains differ in centroid or mean square offset: {moments}")
     moments = array_moments(array)
     if len(set(moments.values())) != 1:
         listing = ", ".join(f"{group} {float(centroid):g} {float(square):g}"
@@ -791,28 +786,28 @@ def draw(paths, cells, comparator, fbpath):
 
     far_landings = {net: xs for (_, net), (xs, *_) in straps.items() if net.startswith("far")}
     chains = read_resistors(schematic, top_name)
-    bundles = array.get("bundles")
-    bundled = set(bundles["placement"]) if bundles else set()
-    if set(chains) - set(array_groups(array)) != bundled:
+    second = array.get("second")
+    upper = set(second["placement"]) if second else set()
+    if set(chains) - set(array_groups(array)) != upper:
         raise SystemExit(f"{top_name}: the schematic's resistors {sorted(chains)} are not the array's")
-    row_chains = {group: chain for group, chain in chains.items() if group not in bundled}
-    risers = bundle_risers(array, row_chains, {group: chains[group] for group in bundled}) if bundles else {}
+    row_chains = {group: chain for group, chain in chains.items() if group not in upper}
+    risers = row_risers(array, row_chains, {group: chains[group] for group in upper}) if second else {}
     ys_array, spans, array_box = draw_array(
         top, {"unit": cells[unit_name], "chains": row_chains,
               "slots": array["slots"], "dummies": array["dummies"], "placement": array_groups(array)},
         0.0, y, {**far_landings, **risers})
-    if bundles:
-        ys_bundle, _, bundle_box = draw_array(
-            top, {"unit": cells[unit_name], "chains": {group: chains[group] for group in bundled},
-                  "slots": bundles["slots"], "dummies": bundles["dummies"], "placement": bundles["placement"]},
+    if second:
+        ys_second, _, second_box = draw_array(
+            top, {"unit": cells[unit_name], "chains": {group: chains[group] for group in upper},
+                  "slots": second["slots"], "dummies": second["dummies"], "placement": second["placement"]},
             0.0, array_box[3] + ROW_SPACE, risers)
         for net, x in risers.items():
             low = ys_array[("bottom", net)] if ("bottom", net) in ys_array else ys_array[("top", net)]
-            high = ys_bundle[("bottom", net)] if ("bottom", net) in ys_bundle else ys_bundle[("top", net)]
+            high = ys_second[("bottom", net)] if ("bottom", net) in ys_second else ys_second[("top", net)]
             rect(top, MET3, x - STRAP_WIDTH / 2, low - 0.165, x + STRAP_WIDTH / 2, high + 0.165)
             via2(top, x, low)
             via2(top, x, high)
-        array_box = (min(array_box[0], bundle_box[0]), array_box[1], max(array_box[2], bundle_box[2]), bundle_box[3])
+        array_box = (min(array_box[0], second_box[0]), array_box[1], max(array_box[2], second_box[2]), second_box[3])
 
     port_set = set(quantizer_ports)
     for (index, net), (xs, width, ys) in straps.items():

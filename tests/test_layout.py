@@ -28,37 +28,36 @@ def test_tables_hold_the_schematic_units(paths):
     name = quantizer.cell_name(paths)
     chains = quantizer.read_resistors(ROOT / "cells" / f"{name}.spice", name)
     groups = quantizer.array_groups(quantizer.ARRAYS[paths])
-    bundles = quantizer.ARRAYS[paths].get("bundles", {"placement": {}})["placement"]
-    assert sorted(chains) == sorted(list(groups) + list(bundles))
-    for group, units in list(groups.items()) + list(bundles.items()):
+    second = quantizer.ARRAYS[paths].get("second", {"placement": {}})["placement"]
+    assert sorted(chains) == sorted(list(groups) + list(second))
+    for group, units in list(groups.items()) + list(second.items()):
         assert len(chains[group]) == len(units), group
     assert len(groups["rin"]) == 6 and len(groups["roff"]) == 4
     assert all(len(groups[f"rf{k}"]) == 7 for k in range(paths))
 
 
-def test_eight_path_bundles_share_centroid_and_second_moment_and_mirror():
-    bundles = quantizer.ARRAYS[8]["bundles"]
-    moments = quantizer.bundle_moments(bundles)
-    assert len(moments) == 8
-    assert set(moments.values()) == {(0, 370)}
-    for k in range(8):
-        assert sorted(quantizer.BUNDLES8[7 - k]) == sorted(-slot for slot in quantizer.BUNDLES8[k])
+def test_eight_path_second_row_shares_centroid_and_second_moment():
+    second = quantizer.ARRAYS[8]["second"]
+    moments = quantizer.second_moments(second)
+    assert sorted(moments) == ["rinp", "roffp"]
+    assert set(moments.values()) == {(0, 40)}
     name = quantizer.cell_name(8)
     chains = quantizer.read_resistors(ROOT / "cells" / f"{name}.spice", name)
-    for k in range(8):
-        assert {tuple(nodes) for nodes in chains[f"rfb{k}"]} == {(f"rf{k}_b", f"rf{k}_6")}
+    assert chains["rinp"][0][0] == "rin_5" and chains["rinp"][-1][1] == "s"
+    assert chains["roffp"][0][0] == "roff_3" and chains["roffp"][-1][1] == "s"
+    assert len(chains["rinp"]) == 7 and len(chains["roffp"]) == 11
 
 
-@pytest.mark.parametrize("first,second", [(2, 5), (5, 2)])
-def test_unequal_bundles_fail(first, second):
+@pytest.mark.parametrize("first,second", [("rinp", "roffp"), ("roffp", "rinp")])
+def test_unequal_second_row_fails(first, second):
     array = copy.deepcopy(quantizer.ARRAYS[8])
-    placement = array["bundles"]["placement"]
-    a, b = list(placement[f"rfb{first}"]), list(placement[f"rfb{second}"])
+    placement = array["second"]["placement"]
+    a, b = list(placement[first]), list(placement[second])
     a[0], b[0] = b[0], a[0]
-    placement[f"rfb{first}"], placement[f"rfb{second}"] = tuple(a), tuple(b)
-    with pytest.raises(SystemExit, match="bundles differ"):
+    placement[first], placement[second] = tuple(a), tuple(b)
+    with pytest.raises(SystemExit, match="differ"):
         quantizer.check_moments(array)
-    del array["bundles"]["dummies"][0]
+    del array["second"]["dummies"][0]
     with pytest.raises(SystemExit, match="exactly once"):
         quantizer.check_moments(array)
 

@@ -109,6 +109,7 @@ def eight_path_figures():
                         f"start{path}_ns": (1.6 + 2.5 * path) % 20, f"width{path}_ns": 2.4,
                         f"sample{path}_ns": 0.3, f"open{path}_ns": 1.5, f"delay{path}_bit0_ns": 0.5,
                         f"delay{path}_bit1_ns": 0.45, f"regeneration{path}_ps": 60.0})
+    figures.update({"rin_units": 5.875, "roff_units": 47 / 12})
     return figures
 
 
@@ -116,8 +117,18 @@ def test_eight_path_loop_from_its_figures():
     loop = model8_bench.loop(eight_path_figures())
     assert loop.paths == 8 and loop.period == pytest.approx(2.5e-9)
     assert loop.clock_high == pytest.approx(1.25e-9)
-    assert loop.depth[5].mean() == pytest.approx(0.96 * 1.001, rel=1e-3)
-    assert loop.window_width[0] == pytest.approx(0.95 * 1.001 * 2.5e-9, rel=1e-3)
+    # each path's own Rf divides its charge: 0.96 of the replica's unit charge over 1.001
+    assert loop.depth[5].mean() == pytest.approx(0.96, rel=1e-3)
+    assert loop.window_width[0] == pytest.approx(0.95 * 2.5e-9, rel=1e-3)
+    charge = loop.depth[5, 0] * (loop.vrefp - loop.vcm) * loop.period / loop.rf(5)
+    assert charge == pytest.approx(0.96 / 1.001 * 0.6 * loop.period / (7 * loop.unit), rel=1e-3)
+    assert loop.rin == pytest.approx(5.875 * loop.unit) and loop.roff == pytest.approx(47 / 12 * loop.unit)
+    figures = eight_path_figures()
+    del figures["rin_units"]
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import blocks
+    with pytest.raises(blocks.FigureError, match="rin_units"):
+        model8_bench.loop(figures)
 
 
 def test_eight_path_windows_outside_their_period_fail():
@@ -169,9 +180,10 @@ def test_window_report_without_a_hold_figure_fails():
         model8_bench.window_report(windows)
 
 
-def write_passives(folder, ohms, currents):
+def write_passives(folder, ohms, currents, rin=5.875 * 1658.7, roff=47 / 12 * 1658.7):
     os.makedirs(folder, exist_ok=True)
     lines = [f"rf{path}_kohm = {1e-3 * ohm:.6e}" for path, ohm in enumerate(ohms)]
+    lines += [f"rin_cell_kohm = {1e-3 * rin:.6e}", f"roff_cell_kohm = {1e-3 * roff:.6e}"]
     lines += [f"pin{path}_ua = {1e6 * current:.6e}" for path, current in enumerate(currents)]
     log = os.path.join(folder, "passives8.log")
     with open(log, "w") as handle:
@@ -179,35 +191,42 @@ def write_passives(folder, ohms, currents):
     return log
 
 
-def test_settled_rf_over_the_replica(tmp_path):
+def test_settled_resistors_over_the_unit(tmp_path):
     # a seventh of a unit more on path 3 reads 50/49 of the seven units, the others exactly seven
     unit = 1658.7
     ohms = [7 * unit] * 8
     ohms[3] = (7 + 1 / 7) * unit
     log = write_passives(tmp_path, ohms, [0.6 / (ohm + 300) for ohm in ohms])
-    result = model8_bench.settled_rf(log, unit * 1e-3)
+    result = model8_bench.settled_resistors(log, unit * 1e-3)
     assert result["rf3"] == pytest.approx(50 / 49, rel=1e-6)
     assert result["rf0"] == pytest.approx(1.0, rel=1e-6)
-    assert sorted(result) == sorted(f"rf{path}" for path in range(8))
+    assert result["rin_units"] == pytest.approx(5.875, rel=1e-6)
+    assert result["roff_units"] == pytest.approx(47 / 12, rel=1e-6)
+    assert sorted(result) == sorted([f"rf{path}" for path in range(8)] + ["rin_units", "roff_units"])
+    # rin and roff swapped in the log read outside their ranges
+    log = write_passives(tmp_path / "swapped", ohms, [0.6 / (ohm + 300) for ohm in ohms],
+                         rin=47 / 12 * unit, roff=5.875 * unit)
+    with pytest.raises(BenchError):
+        model8_bench.settled_resistors(log, unit * 1e-3)
 
 
-def test_settled_rf_fails_on_a_closed_window_or_a_garbled_log(tmp_path):
+def test_settled_resistors_fail_on_a_closed_window_or_a_garbled_log(tmp_path):
     unit = 1658.7
     ohms = [7 * unit] * 8
     currents = [0.6 / (ohm + 300) for ohm in ohms]
     currents[5] = 1e-9
     with pytest.raises(BenchError):
-        model8_bench.settled_rf(write_passives(tmp_path / "closed", ohms, currents), unit * 1e-3)
+        model8_bench.settled_resistors(write_passives(tmp_path / "closed", ohms, currents), unit * 1e-3)
     log = write_passives(tmp_path / "garbled", ohms, [0.6 / (ohm + 300) for ohm in ohms])
     with open(log) as handle:
         text = handle.read().replace("rf6_kohm = ", "rf6_kohm = nan")
     with open(log, "w") as handle:
         handle.write(text)
     with pytest.raises(BenchError):
-        model8_bench.settled_rf(log, unit * 1e-3)
+        model8_bench.settled_resistors(log, unit * 1e-3)
     with open(log, "w") as handle:
         handle.write("rf0_kohm = 11.6\n")
     with pytest.raises(BenchError):
-        model8_bench.settled_rf(log, unit * 1e-3)
+        model8_bench.settled_resistors(log, unit * 1e-3)
     with pytest.raises(BenchError):
-        model8_bench.settled_rf(str(tmp_path / "none.log"), unit * 1e-3)
+        model8_bench.settled_resistors(str(tmp_path / "none.log"), unit * 1e-3)
