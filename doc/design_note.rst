@@ -590,22 +590,31 @@ cancel in every ratio. The interior dummies are forced: with units on the slots 
 side, the sum of squares is not a multiple of 66, and seven units that sum to zero hold an
 even number of odd slots. With these dummies no table makes Rf k and Rf 7-k mirror images.
 Each chain runs in slot order from its outer unit, which keeps the tracks on its inner nodes
-short. The eight comparators and fbpaths sit above the array in four mirrored pairs, every
-port labelled in the top cell. The block is 579.4 x 172.5 um and passes DRC and LVS with 521
-devices (signoff run of quantizer8.toml).
+short. A second row of 23 slots above the first holds the two chains that lie in parallel
+with Rin's and Roff's last units, 7 and 11 units, each with its centroid on the centre slot
+and a mean square offset of 40 slots squared, joined to the first row by three risers on
+metal 3. The eight comparators and fbpaths sit below the array in four mirrored pairs, every
+port labelled in the top cell. The block is 579.4 x 225.9 um and passes DRC and LVS with 525
+devices in netgen's count (signoff run of quantizer8.toml on 3c81967).
 
 .. figure:: quantizer8_layout.png
 
    quantizer8 as drawn, from build/layout/quantizer8.gds by
    ``python3 layout/plot_layout.py build/layout/quantizer8.gds doc/quantizer8_layout.png``.
 
-Extracted, a window delivers about 2.3 % more charge than on the schematic, from the charge
-on the chains' tracks and far ends that reaches S after the window (D of 0.984 and 0.998 at
-tt against 0.966 and 0.969), and the transistors read a gain error of about -20 mV/V. The
-model bench takes D from the extracted windows deck, so the model follows it. The Rf that the
-windows deck reads as the far end's voltage over the pin current has not settled in a 2.5 ns
-window on the extracted chain (0.992 of the replica at tt, 0.962 at ss), so the model keeps
-each window's measured charge and does not divide it by that reading (Design failures).
+Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984 and
+0.998 at tt against 0.961 and 0.975). The added charge comes from the phase lines' load inside
+the quantizer and the far ends' wiring, which make the hold later and the far end float
+longer after each window, and not from the chains' tracks (Variant window charge attempts).
+Rin and Roff therefore carry a unit each in parallel with a chain, 5 7/8 and 3 11/12 units,
+which keeps Rin / Roff at exactly 1.5 and gives Rin / Rf = 47/56, so that D Rin / Rf = 5/6
+needs D = 0.9929. The extracted windows bench reads a mean D of 0.9910 at tt, 0.9870 at ss and
+0.9929 at ff, D Rin / Rf within 0.19 % of 5/6 at tt (signoff run of quantizer8.toml on
+3c81967). VREFP and VREFN still differ by 1.4 % at tt, as on the schematic. The Rf that the
+windows deck reads in a 2.5 ns window has not settled on the extracted chain (0.990 of the
+replica at tt, 0.959 at ss), so the passives deck reads each path's Rf with its window held
+open for 27 ns, and Rin and Roff as drawn, and the variant's model divides each path's charge
+by that Rf (Design failures).
 
 Holds, OTA2_8 and mismatch
 --------------------------

@@ -853,8 +853,15 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
      - Remove the added charge at its source or correct it by a means that does not move with
        the corner, with D within 1 % of tt over the corners, and give agreement8 its own action
        in the model's charge.
-     - Not built yet: the variant's D, function8, dc_model8 and agreement8 are as in the whole
-       run of 6f30960 (README, Results). Open.
+     - Built on 3c81967: Rin and Roff each carry a unit in parallel with a chain of the same
+       units (5 7/8 and 3 11/12 units, Rin / Roff exactly 1.5), and the model divides each
+       path's charge by its Rf read with the window held open in the passives deck. The
+       extracted windows bench reads D Rin / Rf within 0.19 % of 5/6 at tt for the mean of
+       both references and mean D within -0.40 and +0.19 % of tt at ss and ff (VREFP and
+       VREFN alone 0.9 and 0.5 % from 5/6). The model bench reads function8 3.02 and
+       12.99 mV, dc_model8 2.53 and 4.97 mV, agreement8 1.91 and 7.34 mV and sndr8 63.49 and
+       63.21 dB at tt and ss. agreement8 at ss is missed, and follows the scatter of the
+       transistors' 140-sample mean (Variant window charge attempts). Open.
    * - R78
      - The plan gave OTA1's mirror pole as 45 MHz, 20 MHz and a doublet, and a mirror shortened
        for bandwidth carries about the square of its shortening in flicker power, which could

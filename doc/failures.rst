@@ -850,14 +850,18 @@ Resistor chains started next to their column
    because the tracks couple between chains.
 
 Window charge raised by the extracted array
-   Extracted, quantizer8 delivers about 2.3 % more charge a window than its schematic (D of
-   0.988 and 1.000 against 0.966 and 0.973 at tt), from the charge stored on the chains'
-   tracks and far ends that reaches S after the window. The variant's transistors then read
-   a gain error of about -20 mV/V at tt, +4.63 and -7.59 mV at 1.50 and 2.10 V against -1.78
-   and +1.03 mV on the schematic (model bench at tt with and without the layout key). The
-   model bench takes D from the extracted windows deck, so the model follows it, and function8
-   stays within its 15 mV. Setting the Rin and Rf counts, or the gap and hold timing, from
-   the extracted D is left open.
+   Extracted, quantizer8 delivered about 2.3 % more charge a window than its schematic (D of
+   0.984 and 0.998 against 0.961 and 0.975 at tt), and the variant's transistors read a gain
+   error of about -20 mV/V. The chains' own tracks are not the cause: deleting their 619 fF
+   from the extracted netlist moved D by 0.3 % at most. The charge comes from the load on
+   the phase lines inside the quantizer (about 20 fF on each of w, wb, d and db) and from the
+   far end's 45 fF, through the hold's later make and the far end's float after the close.
+   Neither can be removed without moving the hold's timing with the corner, and the far end's
+   11.2 fF to its own VREFP pin is the reference gate's stripes. Rin and Roff now each carry a
+   unit in parallel with a chain of the same units, 5 7/8 and 3 11/12 units, so Rin / Roff
+   stays 1.5 and D Rin / Rf reads 5/6 within 0.2 % at tt. A seventh of a unit added to each Rf
+   did the same but took the lag from 0.67 to 1.16 ns and the model's SNDR from 63.87 to
+   60.71 dB (Variant window charge attempts).
 
 Tuner cell missing from the quantizer8 configuration
    The first windows runs of quantizer8.toml failed because the tuner deck instantiates
@@ -870,19 +874,17 @@ Path spread of the variant (open)
    the edge part is at least as large as the Rf part in every sample (Variant mismatch
    attempts).
 
-Model charge without the path's own Rf (open)
+Model charge without the path's own Rf
    The windows deck takes a window's charge as the far end's drive over the replica's Rf,
-   and the path spread divides it by the path's own Rf, while the model delivers the charge
-   as measured whatever the path's own Rf, so its SNDR over mismatch samples does not see the
-   Rf part. Dividing the model's charge by the path's Rf was tried and taken back. The deck
-   reads Rf as the far end's voltage over the pin current in the window's second half, and
-   on the extracted quantizer8 the chain has not settled there in a 2.5 ns window: Rf read
-   0.992 of the replica at tt and 0.962 at ss, so the model's gain moved by 0.8 and 3.8 % and
-   agreement8 read 3.62 mV at tt and 12.8 mV at ss against 0.57 mV at tt without the change
-   (model bench of core_droop8 with the extracted quantizer8). The four-path Rf reads within
-   0.05 % of the replica, where the change moved sndr_mismatch from 57.81 to 56.57 dB at
-   worst (signoff run of core_droop on 83304db). A settled reading of each path's Rf must come
-   first.
+   while the charge that reaches S is that drive over the path's own Rf. The deck reads Rf as
+   the far end's voltage over the pin current in the window's second half, and on the
+   extracted quantizer8 the chain has not settled there in a 2.5 ns window (0.992 of the
+   replica at tt and 0.962 at ss), so dividing the model's charge by that reading moved the
+   model's gain by 0.8 and 3.8 % and agreement8 read 12.8 mV at ss. The passives deck now
+   holds every window of the extracted quantizer8 open on VREFP for 27 ns and reads each
+   path's Rf as the far end above S over its pin current, and Rin and Roff from their sources'
+   currents. The variant's model divides each path's charge by that Rf and takes Rin and Roff
+   as read. The four-path model keeps each window's measured charge.
 
 First integrator's assistant
 ----------------------------

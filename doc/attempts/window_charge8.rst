@@ -64,14 +64,12 @@ Attempt 1
 
 Each Rf carries a seventh of a unit in series, seven units in parallel between the chain's
 sixth unit and the node one unit from S, so that Rf is 50/7 units and Rin / Rf = 0.84. D must
-then be 0.99206. The units are the array's own, so the ratio is exact with the heads included.
-The bundles are drawn on a second row of 65 slots above the first, each with its centroid on
-the centre slot and a mean square offset of 370 slots squared, bundles k and 7-k mirror images,
-and dummies at the row's ends, its centre and 2, 4 and 6 slots either side. The far ends are
-unchanged at 45 fF. quantizer8 is 579.4 x 230.0 um and passes DRC and LVS (signoff run of
+then be 0.99206. The bundles are drawn on a second row of 65 slots above the first, each with
+its centroid on the centre slot and a mean square offset of 370 slots squared, bundles k and
+7-k mirror images. quantizer8 was 579.4 x 230.0 um and passed DRC and LVS (signoff run of
 quantizer8.toml on 296623d).
 
-.. list-table:: Extracted quantizer8 with the bundles, windows bench of quantizer8.toml on 296623d
+.. list-table:: Extracted quantizer8 with the Rf bundles, windows bench of quantizer8.toml on 296623d
    :header-rows: 1
 
    * - Figure
@@ -82,10 +80,6 @@ quantizer8.toml on 296623d).
      - 0.9849, 0.9987
      - 0.9773, 0.9989
      - 0.9880, 0.9994
-   * - mean D against tt
-     - 0.99183
-     - -0.37 %
-     - +0.19 %
    * - D Rin / Rf against 5/6, mean of both references
      - -0.02 %
      - -0.39 %
@@ -99,13 +93,81 @@ quantizer8.toml on 296623d).
      - 1.418
      - 0.954
 
-Before the bundles the same bench read a lag of 0.666 ns at tt, 0.833 ns at ss and
-0.551 ns at ff. Each bundle node carries 80 to 94 fF of track (20 to 25 fF of it to the
-neighbouring path's bundle track) besides the units' own body capacitance, at about a
-seventh of the far end's swing. A trial on the extracted netlist of the first array, with
-the bundles added as a netlist edit and 8 fF on each node, read a lag of 0.904 ns and D
-of 0.9849 and 0.9988, so the drawn tracks add about 0.25 ns.
+The gain error was gone: the model bench at tt read 3.02 mV at the span ends on the
+transistors (-3.02 and -0.84 mV at 1.50 and 2.10 V), 2.26 mV for the model between them and
+1.21 mV between model and transistors. But the lag rose from 0.666 to 1.156 ns at tt, and the
+model's SNDR at OSR 128 fell from 63.87 to 60.71 dB. Each bundle node carried 80 to 94 fF of
+track, 20 to 25 fF of it to the neighbouring path's bundle track, besides the units' own body
+capacitance, at about a seventh of the far end's swing. A trial on the first array's
+extracted netlist, with the bundles added as a netlist edit and 8 fF on each node, read a
+lag of 0.904 ns, so the bundles' own bodies cost about 0.24 ns of it and the tracks the rest.
+A bundle next to S would have put about 1.2 pF on S beside C1's 2 pF.
 
-The two references still differ by 1.4 % at tt (1.5 % on the schematic), so each one alone
-is 0.7 % from 5/6, outside the 0.3 % of the budget, while their mean, which sets the gain,
-is within it.
+Attempt 2
+---------
+
+Rf keeps its seven units, and Rin and Roff each carry one unit in parallel with a chain:
+Rin is 5 units and a sixth in parallel with 7 in series, 5 7/8 units, and Roff is 3 units and
+a fourth in parallel with 11 in series, 3 11/12 units, so Rin / Roff stays exactly 1.5 and
+Rin / Rf is 47/56. D must then be 0.99291. The first row is unchanged, and the two chains lie
+on a second row of 23 slots, each with its centroid on the centre slot and a mean square
+offset of 40 slots squared, with dummies at the ends, the centre and 5 slots either side.
+Three risers on metal 3 join the rows on rin_5, roff_3 and s. quantizer8 is 579.4 x 225.9 um
+and passes DRC and LVS (signoff run of quantizer8.toml on 3c81967).
+
+.. list-table:: Extracted quantizer8 with the parallel chains in Rin and Roff, 3c81967
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - D at VREFP, VREFN
+     - 0.9840, 0.9980
+     - 0.9762, 0.9979
+     - 0.9870, 0.9987
+   * - mean D against tt
+     - 0.99101
+     - -0.40 %
+     - +0.19 %
+   * - D Rin / Rf against 5/6, mean of both references
+     - -0.19 %
+     - -0.59 %
+     - -0.01 %
+   * - least gap (ps)
+     - 152.8
+     - 198.7
+     - 120.6
+   * - lag of path 0 (ns)
+     - 0.669
+     - 0.836
+     - 0.554
+   * - transistors at 1.50 and 2.10 V (mV)
+     - -3.02, +0.36
+     - -12.99, +0.43
+     - see below
+   * - model at 1.65, 1.80 and 1.95 V (mV)
+     - -2.53, -2.20, -1.88
+     - -4.97, -4.29, -3.61
+     - see below
+   * - model against transistors (mV)
+     - 1.91
+     - 7.34
+     - see below
+   * - SNDR at OSR 128, model (dB)
+     - 63.49
+     - 63.21
+     - see below
+
+D and the gap come from the windows bench of quantizer8.toml, the rest from the model bench
+of core_droop8.toml through signoff sim at each corner, both on 3c81967. The passives deck
+reads Rin as 5.875 and Roff as 3.917 units at tt and each path's Rf at 0.9999 of the replica
+(0.9983 at ss). The model's error now has a slope of +2.2 mV/V at tt and +4.5 mV/V at ss in
+place of -18.6 and -14.7 mV/V.
+
+At ss the transistors' error at 1.50 V moved by -12.7 mV, twice the -6.2 mV that the gain
+step predicts, while the point at 2.10 V moved by the predicted +5.6 mV. The transistor
+figure is a sinc-cubed mean over the run's 140 samples, and the same mean over 96 to 120
+samples at shifted starts in that run spans -22.6 to -1.7 mV at 1.50 V (-2.6 to +2.8 mV at
+2.10 V, and -6.8 to +0.4 and -2.8 to +4.7 mV at tt), so agreement8 at ss follows the record's
+own scatter more than the model. agreement8 is missed at ss (7.34 mV against 4).
