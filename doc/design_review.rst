@@ -858,10 +858,11 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        path's charge by its Rf read with the window held open in the passives deck. The
        extracted windows bench reads D Rin / Rf within 0.19 % of 5/6 at tt for the mean of
        both references and mean D within -0.40 and +0.19 % of tt at ss and ff (VREFP and
-       VREFN alone 0.9 and 0.5 % from 5/6). The model bench reads function8 3.02 and
-       12.99 mV, dc_model8 2.53 and 4.97 mV, agreement8 1.91 and 7.34 mV and sndr8 63.49 and
-       63.21 dB at tt and ss. agreement8 at ss is missed, and follows the scatter of the
-       transistors' 140-sample mean (Variant window charge attempts). Open.
+       VREFN alone 0.9 and 0.5 % from 5/6). The model bench reads function8 3.02, 12.99 and
+       0.67 mV, dc_model8 2.53, 4.97 and 1.10 mV, agreement8 1.91, 7.34 and 1.18 mV and sndr8
+       63.49, 63.21 and 62.59 dB at tt, ss and ff. agreement8 at ss is missed, and follows the
+       scatter of the transistors' 140-sample mean, which a 420-sample run of the same deck put
+       at -2.49 mV in place of -12.99 mV at 1.50 V (Variant window charge attempts). Open.
    * - R78
      - The plan gave OTA1's mirror pole as 45 MHz, 20 MHz and a doublet, and a mirror shortened
        for bandwidth carries about the square of its shortening in flicker power, which could

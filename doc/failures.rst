@@ -863,6 +863,13 @@ Window charge raised by the extracted array
    did the same but took the lag from 0.67 to 1.16 ns and the model's SNDR from 63.87 to
    60.71 dB (Variant window charge attempts).
 
+Short transistor records at ss (open)
+   The variant's whole-modulator runs read their DC error as a sinc-cubed mean over 140
+   samples. On 3c81967 the run at 1.50 V at ss read -12.99 mV, and the same deck with 420
+   samples read -3.11 mV over its first 140 and -2.49 mV over all of them, so agreement8 at ss
+   (7.34 mV) follows the record's scatter. Longer records in the model bench are the lever,
+   at about 2.7 times the runs' CPU time (488 s for 420 samples at ss against 172 s for 140).
+
 Tuner cell missing from the quantizer8 configuration
    The first windows runs of quantizer8.toml failed because the tuner deck instantiates
    rctune, which that configuration did not list. It lists rctune with the amplifier cells.

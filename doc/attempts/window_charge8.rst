@@ -145,19 +145,19 @@ and passes DRC and LVS (signoff run of quantizer8.toml on 3c81967).
    * - transistors at 1.50 and 2.10 V (mV)
      - -3.02, +0.36
      - -12.99, +0.43
-     - see below
+     - +0.42, -0.67
    * - model at 1.65, 1.80 and 1.95 V (mV)
      - -2.53, -2.20, -1.88
      - -4.97, -4.29, -3.61
-     - see below
+     - -0.87, -0.98, -1.10
    * - model against transistors (mV)
      - 1.91
      - 7.34
-     - see below
+     - 1.18
    * - SNDR at OSR 128, model (dB)
      - 63.49
      - 63.21
-     - see below
+     - 62.59
 
 D and the gap come from the windows bench of quantizer8.toml, the rest from the model bench
 of core_droop8.toml through signoff sim at each corner, both on 3c81967. The passives deck
@@ -167,7 +167,9 @@ place of -18.6 and -14.7 mV/V.
 
 At ss the transistors' error at 1.50 V moved by -12.7 mV, twice the -6.2 mV that the gain
 step predicts, while the point at 2.10 V moved by the predicted +5.6 mV. The transistor
-figure is a sinc-cubed mean over the run's 140 samples, and the same mean over 96 to 120
-samples at shifted starts in that run spans -22.6 to -1.7 mV at 1.50 V (-2.6 to +2.8 mV at
-2.10 V, and -6.8 to +0.4 and -2.8 to +4.7 mV at tt), so agreement8 at ss follows the record's
-own scatter more than the model. agreement8 is missed at ss (7.34 mV against 4).
+figure is a sinc-cubed mean over the run's 140 samples. The same deck run again with 420
+samples, in a folder of its own, read -3.11 mV over its first 140 samples and -2.49 mV over
+all 420 (-2.24 and -2.40 mV over the first and last 280), so the 140-sample figure at ss
+scatters by about 10 mV between two runs of one deck whose time steps differ, and agreement8
+at ss follows that scatter more than the model. Against the 420-sample figure the model is
+3.2 mV off at 1.50 V. agreement8 is missed at ss (7.34 mV against 4).
