@@ -116,7 +116,7 @@ SIM := signoff sim signoff/core_droop.toml $(RUN_FLAGS)
 TYPICAL := --corner tt_1v80_27c
 
 project-runs: run-droop-budget run-reference run-startup run-reltol run-temperature run-drift run-tune-mismatch \
-	run-droop-worst run-tones run-mismatch8
+	run-droop-worst run-tones run-mismatch8 run-tones8 run-step8
 
 # dc_track runs into build/runs/NAME, then their table: $(call dc_runs,NAME,SWEEP)
 # signoff sim exits 1 when a row misses at these rails, so its status is left to dc_runs.py
@@ -203,6 +203,41 @@ run-tones: all
 		echo "$$corner"; \
 		python3 scripts/tone_records.py $(RUNS)/tones/spec/tone/$${corner}_* \
 			$(or $(MODEL_RUN),$(RUNS)/tone_models)/spec/model/$$corner || exit 1; \
+	done
+
+# the variant's tone records on transistors, as run-tones, held against its model bench's records
+.PHONY: run-tones8
+TONE8_CORNERS ?= tt_1v80_27c
+TONE8_PHASES ?= 0 90 180
+TONE8_SAMPLES ?= 2048
+MODEL8_RUN ?=
+SIM8 := signoff sim signoff/core_droop8.toml $(RUN_FLAGS)
+tone8_corners := $(subst $(space),$(comma),$(strip $(TONE8_CORNERS)))
+tone8_phases := $(subst $(space),$(comma),$(strip $(TONE8_PHASES)))
+
+run-tones8: all
+	mkdir -p $(RUNS)
+	-$(SIM8) tone --corner $(tone8_corners) --at tone_samples=$(TONE8_SAMPLES) --at tone_phase=$(tone8_phases) \
+		--samples 0 -j $(RUN_JOBS) --out $(RUNS)/tones8 > $(RUNS)/tones8.log 2>&1
+	$(if $(MODEL8_RUN),,-$(SIM8) model --corner $(tone8_corners) --samples 0 -j $(RUN_JOBS) --out $(RUNS)/tone8_models > $(RUNS)/tone8_models.log 2>&1)
+	@for corner in $(TONE8_CORNERS); do \
+		echo "$$corner"; \
+		python3 scripts/tone_records.py $(RUNS)/tones8/spec/tone/$${corner}_* \
+			$(or $(MODEL8_RUN),$(RUNS)/tone8_models)/spec/model/$$corner --paths 8 || exit 1; \
+	done
+
+# the variant's step bench at each corner; signoff sim exits 1 where the bench fails, so the
+# figures are read from each corner's log
+.PHONY: run-step8
+STEP8_CORNERS ?= tt_1v80_27c ss_1v71_0c ff_1v89_100c
+step8_corners := $(subst $(space),$(comma),$(strip $(STEP8_CORNERS)))
+
+run-step8: all
+	mkdir -p $(RUNS)
+	-$(SIM8) step --corner $(step8_corners) --samples 0 -j $(RUN_JOBS) --out $(RUNS)/step8 > $(RUNS)/step8.log 2>&1
+	@for corner in $(STEP8_CORNERS); do \
+		echo "$$corner"; \
+		grep "s_peak\|s_area\|error_pct\|assisted" $(RUNS)/step8/spec/step/$$corner/command.log || exit 1; \
 	done
 
 # sizing tables, committed with their generators

@@ -18,9 +18,10 @@ NODE_SPREAD = 0.25
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-ASSIST_SUBCKT = re.compile(r"^\.subckt\s+assist\s.*?^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+# the four-path assistant, or the variant's assist8
+ASSIST_SUBCKT = re.compile(r"^\.subckt\s+assist8?\s.*?^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 # ra is drawn in the resistor unit of rin, roff and rf, and ca in the 3 x 3 um capacitor unit of C1,
-# which holds 4 x (37 + code) of them
+# which holds 4 x (37 + code) of them (2 x (37 + code) in the variant)
 ASSIST_RESISTOR = re.compile(r"sky130_fd_pr__res_high_po\s+w=5\.73\s+l=28(\.0)?\s*$", re.IGNORECASE)
 ASSIST_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_1\s+w=3\s+l=3\s+m=(\d+)\s+mult=\1\s*$", re.IGNORECASE)
 
@@ -54,10 +55,13 @@ def assist_units(block):
     return resistors, capacitors
 
 
-def assist_figures(passives, code, block):
-    """The assistant's ra and ca at the corner, from the unit resistor and C1's unit at the code."""
+def assist_figures(passives, code, block, c1_units=4):
+    """The assistant's ra and ca at the corner, from the unit resistor and C1's unit at the code.
+
+    C1 holds c1_units x (37 + code) capacitor units.
+    """
     resistors, capacitors = assist_units(block)
-    unit_pf = passives["c1_pf"] / (4 * (37 + code))
+    unit_pf = passives["c1_pf"] / (c1_units * (37 + code))
     return {"assist_kohm": resistors * passives["unit_kohm"], "assist_pf": capacitors * unit_pf}
 
 

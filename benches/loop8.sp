@@ -44,6 +44,10 @@ iinjs1 0 s dc 0 ac 0
 iinjs2 0 s2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 code0 code1 code2 code3 code4 vdda 0 integrator2_8_network
 
+* assistant on out1 with every window closed, as the quantizer's paths, so that x floats on its switches
+xassist b0 b1 b2 b3 b4 b5 b6 b7 low low low low low low low low high high high high high high high high
++ vrefp vrefn out1 vdda 0 assist8
+
 * bench only: dc paths across c1 and c2 so that the operating point exists; the one across c2 is
 * a quarter, as r3 is half of integrator2's, to keep out2's dc gain from out1's offset
 xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995
@@ -175,6 +179,10 @@ foreach case 1 2 3
     print pm1_deg pm2_deg fc1_mhz fc2_mhz gbw1_mhz gbw2_mhz gain1_db gain2_db
     * loaded responses for the model's amplifier fits and each network's transfer to its summing node
     wrdata amplifiers.txt a1 a2 h1 h2
+    * out1 and s for a current into out1, with the loop closed
+    let z1 = {$plot_iinj1}.v(out1)
+    let zs1 = {$plot_iinj1}.v(s) - {$plot_iinj1}.v(vcm)
+    wrdata out1.txt z1 zs1
     let bank1 = imag(-{$plot_vinj1}.i(vbmid1) - {$plot_vinj1}.i(vbs1)) / (2 * pi * frequency)
     let bank2 = imag(-{$plot_vinj1}.i(vbmid2) - {$plot_vinj1}.i(vbs2)) / (2 * pi * frequency)
     let bank3 = imag(-{$plot_vinj1}.i(vbs2b) - {$plot_vinj1}.i(vbmid2b)) / (2 * pi * frequency)

@@ -19,6 +19,7 @@ import blocks  # noqa: E402
 import decks  # noqa: E402
 import kd1s  # noqa: E402
 import model_bench  # noqa: E402
+import ota1_branches  # noqa: E402
 import windows_gates  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
@@ -29,7 +30,7 @@ CLOCK_HIGH = 1.25e-9
 TOP = "quantizer8"
 CLOCK_SAVE = "save v(clk400) " + " ".join(f"v(ck{k})" for k in range(PATHS)) + " v(vdda)"
 CLOCK_WRITE = "wrdata clocks.txt v(clk400) " + " ".join(f"v(ck{k})" for k in range(PATHS)) + " v(vdda)"
-DECKS = ("windows8", "delay8", "passives8", "loop8", "noise8")
+DECKS = ("windows8", "delay8", "passives8", "loop8", "noise8", "ota1_branches8")
 # the span ends on transistors; the model's error is also taken between them (design review R66)
 RAILS = (1.50, 2.10)
 MODEL_RAILS = (1.50, 1.65, 1.80, 1.95, 2.10)
@@ -38,6 +39,8 @@ SAMPLES = 1 << 16
 NOISE_SEEDS = (1, 2, 3)
 # ratio 32 and 16 at 400 MS/s
 OSRS = (128, 64)
+# C1 holds 2 x (37 + code) capacitor units
+C1_UNITS = 2
 WINDOW_FIGURES = ["gap_ps", "gap_max_ps", "d_vrefp", "d_vrefn", "path_spread_pct", "path_spread_charge_pct",
                   "path_spread_rf_pct", "hold_overlap_ps"]
 
@@ -82,6 +85,7 @@ def write_block_decks(folder, header, netlist, parameters):
     decks.write_deck("loop8.sp", folder, "loop8", nominal, netlist,
                      parameters=list(parameters) + [model_bench.CODE_ALONE])
     decks.write_deck("noise8.sp", folder, "noise8", nominal, netlist, parameters=parameters)
+    decks.write_deck("ota1_branches8.sp", folder, "ota1_branches8", nominal, netlist, parameters=parameters)
 
 
 def window_report(windows):
@@ -95,6 +99,19 @@ def window_report(windows):
         raise BenchError(f"the windows figures have no {error.args[0]}") from None
     result["path_spread_edge_ps"] = model_bench.edge_spread_ps(windows, PERIOD)
     return result
+
+
+def branch_figures(folder, netlist, code, passives):
+    """OTA1's two branches from the branch deck, and the assistant with out1's impedance where the netlist holds it.
+
+    passives gives the unit resistor and C1 at this corner and code.
+    """
+    figures = ota1_branches.figures(folder)
+    assist = block_figures.assist_block(netlist)
+    if assist is not None:
+        figures.update(block_figures.assist_figures(passives, code, assist, C1_UNITS))
+        figures.update(model_bench.out1_figures(folder))
+    return figures
 
 
 def loop(figures, noise=True):
@@ -169,6 +186,7 @@ def main():
         report(clocks)
         decks.finish_all(started[1:])
         figures = model_bench.read_block_figures(folder, windows, clocks, PATHS, PERIOD, "8")
+        figures.update(branch_figures(folder, netlist, code, figures))
         report(figures)
         report(sndr_figures(figures))
         if not sample:

@@ -1,5 +1,9 @@
-"""Step bench: a bit change's step into S on transistors and on the model, at the code of its own tuner deck."""
+"""Step bench: a bit change's step into S on transistors and on the model, at the code of its own tuner deck.
 
+Usage: python3 benches/step_bench.py [--paths 8]
+"""
+
+import argparse
 import os
 import sys
 
@@ -21,6 +25,16 @@ import step_post  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 DECKS = ("step", "step_alone", "ota1_branches", "loop", "passives")
+# each configuration's deck templates by the names that its run folder gives them, its paths and
+# period, C1's units a code step, and the span over which a window's lag is read
+CONFIGURATIONS = {
+    4: {"templates": {"step": "step.sp", "ota1_branches": "ota1_branches.sp", "loop": "loop.sp",
+                      "passives": "passives.sp"},
+        "period": 5e-9, "c1_units": 4, "lag_window": step_post.LAG_WINDOW},
+    8: {"templates": {"step": "step8.sp", "ota1_branches": "ota1_branches8.sp", "loop": "loop8.sp",
+                      "passives": "passives8.sp"},
+        "period": 2.5e-9, "c1_units": 2, "lag_window": step_post.LAG_WINDOW8},
+}
 PASSIVES = ["r2_kohm", "clead1_pf", "c1_pf", "r3_kohm", "r4_kohm", "clead2_pf", "c2_pf", "unit_kohm",
             "cmid1_ff", "cmid2_ff"]
 
@@ -40,7 +54,7 @@ def without_assist(path, name):
     lines = []
     for statement in statements:
         words = " ".join(part.lstrip("+") for part in statement).split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == "assist":
+        if words and words[0].lower().startswith("x") and words[-1].lower() in ("assist", "assist8"):
             continue
         if words and words[0].lower() == ".ic" and "xassist." in " ".join(words).lower():
             continue
@@ -52,25 +66,25 @@ def without_assist(path, name):
     return copy
 
 
-def run_decks(folder, header, netlist, parameters, assisted):
+def run_decks(folder, header, netlist, parameters, assisted, templates=CONFIGURATIONS[4]["templates"]):
     """The step decks with and without the assistant, and the branch, loop and passives decks, side by side.
 
     The loop and branch decks run without mismatch.  A netlist without the assistant
     gives both step decks without it.
     """
     nominal = decks.without_mismatch(folder, header)
-    path = decks.write_deck("step.sp", folder, "step", header, netlist, parameters=parameters)
+    path = decks.write_deck(templates["step"], folder, "step", header, netlist, parameters=parameters)
     without_assist(path, "step_alone")
     if not assisted:
         without_assist(path, "step")
-    decks.write_deck("ota1_branches.sp", folder, "ota1_branches", nominal, netlist, parameters=parameters)
-    decks.write_deck("loop.sp", folder, "loop", nominal, netlist,
+    decks.write_deck(templates["ota1_branches"], folder, "ota1_branches", nominal, netlist, parameters=parameters)
+    decks.write_deck(templates["loop"], folder, "loop", nominal, netlist,
                      parameters=list(parameters) + [model_bench.CODE_ALONE])
-    decks.write_deck("passives.sp", folder, "passives", header, netlist, parameters=parameters)
+    decks.write_deck(templates["passives"], folder, "passives", header, netlist, parameters=parameters)
     decks.finish_all([decks.start(folder, name) for name in DECKS])
 
 
-def model_loop(folder, figures, code, assist):
+def model_loop(folder, figures, code, assist, paths=kd1s.PATHS, period=kd1s.PERIOD, c1_units=4):
     """The model's loop at the step deck's network: both amplifiers fitted, OTA1 as its branches.
 
     Every far end loads S through the deck's Rf and lags as the deck measured.  Ra is
@@ -84,7 +98,7 @@ def model_loop(folder, figures, code, assist):
     figures.update(ota1_branches.figures(folder))
     assisted = assist is not None
     if assisted:
-        figures.update(block_figures.assist_figures(figures, code, assist))
+        figures.update(block_figures.assist_figures(figures, code, assist, c1_units))
         figures.update(model_bench.out1_figures(folder))
     figures = model_bench.printed(figures)
     lag = max(0.0, 1e-9 * figures["lag_ns"])
@@ -93,7 +107,8 @@ def model_loop(folder, figures, code, assist):
     if network["branches"] is None:
         raise BenchError("the branch sweep gave no branch figures")
     rf_error = rf / (kd1s.Loop.rf_units * network["unit"]) - 1
-    return kd1s.Loop(rf_error=np.full(kd1s.PATHS, rf_error), lag=np.full(kd1s.PATHS, lag), **network), figures
+    base = kd1s.nominal(paths, period)
+    return base.with_values(rf_error=np.full(paths, rf_error), lag=np.full(paths, lag), **network), figures
 
 
 def model_figures(loop, changes, edges, stop):
@@ -102,7 +117,12 @@ def model_figures(loop, changes, edges, stop):
     return step_post.edge_figures(time, deviation, edges)
 
 
-def main():
+def main(arguments=()):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--paths", type=int, choices=sorted(CONFIGURATIONS), default=kd1s.PATHS)
+    options = parser.parse_args(list(arguments))
+    configuration = CONFIGURATIONS[options.paths]
+    paths = options.paths
     shown = set()
 
     def report(values):
@@ -115,10 +135,12 @@ def main():
         folder, header, netlist = decks.signoff_files()
         code = bank_code.bench_code()
         assist = block_figures.assist_block(netlist)
-        run_decks(folder, header, netlist, bank_code.code_parameters(code), assist is not None)
+        run_decks(folder, header, netlist, bank_code.code_parameters(code), assist is not None,
+                  configuration["templates"])
         results = {}
         for name, prefix in (("step", ""), ("step_alone", "alone_")):
-            transistors, changes, edges = step_post.transistor_figures(folder, name)
+            transistors, changes, edges = step_post.transistor_figures(folder, name, paths,
+                                                                       configuration["lag_window"])
             report({f"{prefix}{figure}": value for figure, value in transistors.items()})
             report(step_post.summary(transistors, prefix))
             results[name] = (transistors, changes, edges)
@@ -126,7 +148,8 @@ def main():
         if assist is not None and not results["step"][1]["assist"]:
             raise BenchError("the assistant's x never swings between the references")
         transistors = results["step"][0]
-        loop, figures = model_loop(folder, transistors, code, assist)
+        loop, figures = model_loop(folder, transistors, code, assist, paths, configuration["period"],
+                                   configuration["c1_units"])
         report({name: figures[name] for name in ("ota1_direct_ms", "ota1_mirror_ms", "ota1_direct_clip_ua",
                                                   "ota1_mirror_clip_ua", "ota1_mirror_pole_mhz", "fit1_db",
                                                   "fit1_deg")})
@@ -139,8 +162,8 @@ def main():
         for name, prefix, used in (("step", "", loop),
                                    ("step_alone", "alone_", loop.with_values(
                                        assist_ohm=0.0, assist_farad=0.0,
-                                       rf_error=np.full(kd1s.PATHS, 1e3 * alone["path_kohm"] / unit - 1),
-                                       lag=np.full(kd1s.PATHS, max(0.0, 1e-9 * alone["lag_ns"]))))):
+                                       rf_error=np.full(paths, 1e3 * alone["path_kohm"] / unit - 1),
+                                       lag=np.full(paths, max(0.0, 1e-9 * alone["lag_ns"]))))):
             transistors, changes, edges = results[name]
             stop = max(until for _, until in edges.values())
             model = model_figures(used, changes, edges, stop)
@@ -156,4 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

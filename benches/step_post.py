@@ -9,8 +9,13 @@ import numpy as np
 from wrdata import BenchError, read_wrdata
 
 PATHS = 4
-COLUMNS = (["s", "vcm", "out1"] + [f"far{k}" for k in range(PATHS)] + [f"near{k}" for k in range(PATHS)]
-           + ["x"])
+
+
+def columns_for(paths):
+    return ["s", "vcm", "out1"] + [f"far{k}" for k in range(paths)] + [f"near{k}" for k in range(paths)] + ["x"]
+
+
+COLUMNS = columns_for(PATHS)
 VCM = 0.9
 RF_UNITS = 7
 # a far end is at a reference beyond this about VCM and held at VCM inside it
@@ -20,13 +25,15 @@ X_HYSTERESIS = 0.3
 LEAST_RUN = 50e-12
 SETTLE_BEFORE_LEVEL = 0.5e-9
 LEAST_SETTLE = 3e-9
-# a window stays open 4.8 ns, and the lag must have settled within the span it is read over
+# a window stays open 4.8 ns, and the lag must have settled within the span it is read over;
+# the variant's windows stay open 2.3 ns
 LAG_WINDOW = 4e-9
+LAG_WINDOW8 = 2e-9
 DIRECTIONS = ("fall", "rise")
 
 
-def read_step(path):
-    columns = read_wrdata(path, COLUMNS, least_rows=100)
+def read_step(path, paths=PATHS):
+    columns = read_wrdata(path, columns_for(paths), least_rows=100)
     if np.any(np.diff(columns["time"]) <= 0):
         raise BenchError(f"{path} does not rise in time")
     return columns
@@ -167,7 +174,7 @@ def edge_figures(time, deviation, edges):
     return figures
 
 
-def path_lag(columns, changes):
+def path_lag(columns, changes, lag_window=LAG_WINDOW):
     """The mean lag of every path's current at S behind its far end over its window openings.
 
     The current is read across the last unit of Rf, times the number of units, and taken
@@ -180,9 +187,9 @@ def path_lag(columns, changes):
         far = columns[f"far{path}"] - columns["vcm"]
         line = RF_UNITS * (columns[f"near{path}"] - columns["s"]) + deviation
         for when, _, kind in moves:
-            if kind == 0 or when - 0.5e-9 < time[0] or when + LAG_WINDOW > time[-1]:
+            if kind == 0 or when - 0.5e-9 < time[0] or when + lag_window > time[-1]:
                 continue
-            window = (time >= when - 0.5e-9) & (time <= when + LAG_WINDOW)
+            window = (time >= when - 0.5e-9) & (time <= when + lag_window)
             t = time[window]
             share_line = (line[window] - line[window][-1]) / (line[window][0] - line[window][-1])
             share_far = (far[window] - far[window][-1]) / (far[window][0] - far[window][-1])
@@ -222,16 +229,16 @@ def read_rf_kohm(path):
     return value
 
 
-def transistor_figures(folder, name="step"):
+def transistor_figures(folder, name="step", paths=PATHS, lag_window=LAG_WINDOW):
     """The step deck's figures, the far ends' and x's changes for the model, and the measured edges."""
-    columns = read_step(os.path.join(folder, f"{name}.txt"))
+    columns = read_step(os.path.join(folder, f"{name}.txt"), paths)
     time = columns["time"]
-    changes = {path: far_changes(time, columns[f"far{path}"] - columns["vcm"]) for path in range(PATHS)}
+    changes = {path: far_changes(time, columns[f"far{path}"] - columns["vcm"]) for path in range(paths)}
     assist = x_changes(time, columns["x"] - columns["vcm"])
     edges = window_edges(changes, float(time[-1]))
     figures = edge_figures(time, columns["s"] - columns["vcm"], edges)
     figures["path_kohm"] = read_rf_kohm(os.path.join(folder, f"{name}.log"))
-    figures["lag_ns"] = 1e9 * path_lag(columns, changes)
+    figures["lag_ns"] = 1e9 * path_lag(columns, changes, lag_window)
     if assist:
         figures["assist_delay_ns"] = 1e9 * assist_delay(changes, [when for when, _ in assist])
     steps = sorted((when, path, level) for path, moves in changes.items() for when, level, _ in moves)

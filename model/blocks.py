@@ -121,7 +121,7 @@ def loop_from_figures(figures, noise=True, paths=PATHS, period=kd1s.PERIOD, cloc
     A decision later than clock_high after its sample is lost, as in the eight-path
     variant, whose comparator clock falls 1.25 ns into its state.  OTA1 is carried as
     its two branches where the figures hold the branch sweep's, and as its fitted
-    response alone where they hold none (the eight-path variant).
+    response alone where they hold none.
     """
     value = checked(figures, paths, period)
     path = range(paths)

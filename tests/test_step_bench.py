@@ -41,7 +41,7 @@ def test_a_still_assistant_leaves_the_transistors_figures_and_no_model(tmp_path,
     still = {"paths": [(1e-9, 0, 0.6)], "assist": []}
     tables = {"step": ({"s_peak_fall_mv": -41.0, "s_peak_rise_mv": 44.0}, still, {}),
               "step_alone": ({"s_peak_fall_mv": -40.0, "s_peak_rise_mv": 45.0}, moved, {})}
-    monkeypatch.setattr(step_bench.step_post, "transistor_figures", lambda folder, name: tables[name])
+    monkeypatch.setattr(step_bench.step_post, "transistor_figures", lambda folder, name, *shape: tables[name])
     monkeypatch.setattr(step_bench.step_post, "summary", lambda figures, prefix: {})
     assert step_bench.main() == 0
     captured = capsys.readouterr()
@@ -49,7 +49,7 @@ def test_a_still_assistant_leaves_the_transistors_figures_and_no_model(tmp_path,
     assert "model_" not in captured.out and "never swings" in captured.err
 
     # with nothing printed the bench fails
-    def broken(folder, name):
+    def broken(folder, name, *shape):
         raise BenchError("step.txt is missing")
 
     monkeypatch.setattr(step_bench.step_post, "transistor_figures", broken)

@@ -184,3 +184,22 @@ def test_assistant_figures_follow_the_unit_and_the_code(tmp_path):
         block_figures.assist_units(block.replace("w=5.73 l=28.0", "w=2.85 l=28.0"))
     with pytest.raises(BenchError):
         block_figures.assist_units(block.replace("m=128 mult=128", "m=128 mult=64"))
+
+
+def test_variant_assistant_is_found_beside_its_window_cell_and_takes_half_c1s_units(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    # the window cell comes first and holds a resistor of another size, which must not be counted
+    netlist.write_text(".subckt assist8_window b w wb x vdda vssa\n"
+                       "xr9 a b vssa sky130_fd_pr__res_high_po w=1 l=92\n.ends assist8_window\n"
+                       ".subckt assist8 b0 out vdda vssa\n"
+                       + "".join(f"xra{k} a{k} a{k + 1} vssa sky130_fd_pr__res_high_po w=5.73 l=28.0\n" for k in range(5))
+                       + "xca top x sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=64 mult=64\n.ends assist8\n")
+    block = block_figures.assist_block(netlist)
+    assert block.lower().startswith(".subckt assist8 ")
+    assert block_figures.assist_units(block) == (5, 64)
+    # at code 13 the variant's C1 is 2 x 50 units, so a unit is c1 / 100
+    figures = block_figures.assist_figures({"unit_kohm": 1.66, "c1_pf": 1.99}, 13, block, 2)
+    assert figures["assist_kohm"] == pytest.approx(8.30)
+    assert figures["assist_pf"] == pytest.approx(64 * 1.99 / 100)
+    netlist.write_text(".subckt assist8_window b w wb x vdda vssa\n.ends assist8_window\n")
+    assert block_figures.assist_block(netlist) is None

@@ -224,3 +224,68 @@ def test_records_without_a_model_run_fail(tmp_path):
     (tmp_path / "model").mkdir()
     (tmp_path / "model" / "command.log").write_text("model_bench: loop.sp failed\n")
     assert tone_records.main([str(tmp_path), str(tmp_path / "model")]) == 1
+
+
+def write_tone8(folder, samples, frequency=None, phase=0.0):
+    frequency = 400e6 / samples if frequency is None else frequency
+    (folder / "tone.txt").write_text(f"record_samples = {samples:e}\ntone_frequency_hz = {frequency:e}\n"
+                                     f"tone_phase_deg = {phase:e}\n")
+
+
+def write_bits8(folder, bits, vdda=1.8):
+    rows = []
+    for n, bit in enumerate(bits):
+        clocks = [vdda if k == n % 8 else 0.0 for k in range(8)]
+        held = [0.0] * 8
+        held[n % 8] = vdda * bit
+        rows.append(" ".join(f"{103.5e-9 + 2.5e-9 * n:.6e} {value:.6e}" for value in clocks + held + [1.8, vdda]))
+    (folder / "bits.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_eight_path_post_script_reads_eight_paths_at_osr_128(tmp_path):
+    bits = first_order_bits(tone(2048, 30.0))
+    write_tone8(tmp_path, 2048, phase=30.0)
+    write_bits8(tmp_path, list(bits) + [0])
+    code, figures = run_post("tone8_post.py", tmp_path)
+    assert code == 0
+    assert figures["tone_khz"] == pytest.approx(195.3125, abs=1e-3)
+    # OSR 128 on 2048 samples ends the band at bin 8, half of OSR 64's
+    assert figures["sqnr_db"] == pytest.approx(tone_post.sndr_db(bits, 128), abs=1e-3)
+    assert figures["sqnr_db"] != pytest.approx(tone_post.sndr_db(bits), abs=0.5)
+
+
+def test_eight_path_post_script_refuses_four_path_records(tmp_path):
+    bits = first_order_bits(tone(2048))
+    write_tone(tmp_path, 2048)
+    write_bits8(tmp_path, bits)
+    assert run_post("tone8_post.py", tmp_path)[0] != 0
+    write_tone8(tmp_path, 2048)
+    write_bits(tmp_path, bits)
+    assert run_post("tone8_post.py", tmp_path)[0] != 0
+
+
+def test_osr_128_band_on_2048_samples_has_six_noise_bins():
+    samples = 2048
+    n = np.arange(samples)
+    # a bin-6 spur 50 dB under the tone is in band at OSR 128, and a bin-12 one is not
+    inside = tone(samples) + AMPLITUDE * 10 ** (-50 / 20) * np.sin(2 * np.pi * 6 * n / samples)
+    outside = tone(samples) + AMPLITUDE * 10 ** (-50 / 20) * np.sin(2 * np.pi * 12 * n / samples)
+    assert tone_post.sndr_db(inside, 128) == pytest.approx(50.0, abs=0.3)
+    assert tone_post.sndr_db(outside, 128) > 90
+    assert tone_post.sndr_db(outside) == pytest.approx(50.0, abs=0.3)
+
+
+def test_eight_path_transistor_records_take_the_variant_shape(tmp_path):
+    folders = []
+    for phase in (90.0, 0.0):
+        folder = tmp_path / f"phase{phase:.0f}"
+        folder.mkdir()
+        write_tone8(folder, 2048, phase=phase)
+        bits = first_order_bits(tone(2048, phase))
+        write_bits8(folder, bits)
+        folders.append(folder)
+    records, samples = tone_records.transistor_records(folders, tone_records.SHAPES[8])
+    assert samples == 2048 and [phase for phase, _, _ in records] == [0.0, 90.0]
+    assert records[0][2]["sndr_db"] == pytest.approx(tone_post.sndr_db(first_order_bits(tone(2048, 0.0)), 128))
+    with pytest.raises(BenchError):
+        tone_records.transistor_records(folders)
