@@ -207,7 +207,7 @@ run-tones: all
 
 # the variant's tone records on transistors, as run-tones, held against its model bench's records
 .PHONY: run-tones8
-TONE8_CORNERS ?= tt_1v80_27c
+TONE8_CORNERS ?= tt_1v80_27c ss_1v71_0c ff_1v89_100c
 TONE8_PHASES ?= 0 90 180
 TONE8_SAMPLES ?= 2048
 MODEL8_RUN ?=

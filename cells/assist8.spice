@@ -12,7 +12,8 @@ xw6 b6 w6 w6b vrefp vrefn x vdda vssa assist8_window
 xw7 b7 w7 w7b vrefp vrefn x vdda vssa assist8_window
 
 * ra = 6 units of rf's 5.73 x 28 um, 10.0 kOhm at tt. rf less r2_8 (2.52 kOhm) less the switch is 8.8 kOhm,
-* and the four-path sweep put its best about 1.4 kOhm above that figure, so 6 units again.
+* and the four-path sweep put its best about 1.4 kOhm above that figure, so 6 units again. On the windows
+* deck at tt s swings -9.9 to +12.4 mV (5.5 mV rms) with it, against -22.9 to +22.4 mV (11.7) without.
 * Units of rf's width give ra a distributed lag of the same order as rf's, so the copy does not lead
 xra0 out ra1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xra1 ra1 ra2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0

@@ -167,3 +167,21 @@ def test_window_report_without_a_hold_figure_fails():
     del windows["hold_current7_ua"]
     with pytest.raises(BenchError):
         model8_bench.window_report(windows)
+
+
+def test_branch_figures_take_the_assistant_on_half_c1s_units(tmp_path, monkeypatch):
+    monkeypatch.setattr(model8_bench.ota1_branches, "figures", lambda folder: {"ota1_direct_ms": 4.0})
+    monkeypatch.setattr(model8_bench.model_bench, "out1_figures", lambda folder: {"zout1_gain_db": 80.0})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt assist8 b0 out vdda vssa\n"
+                       + "".join(f"xra{k} a{k} a{k + 1} vssa sky130_fd_pr__res_high_po w=5.73 l=28.0\n" for k in range(6))
+                       + "xca top x sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=128 mult=128\n.ends assist8\n")
+    passives = {"unit_kohm": 1.67, "c1_pf": 2.0}
+    figures = model8_bench.branch_figures(str(tmp_path), str(netlist), 13, passives)
+    assert figures["ota1_direct_ms"] == 4.0 and figures["zout1_gain_db"] == 80.0
+    assert figures["assist_kohm"] == pytest.approx(6 * 1.67)
+    # 2 x (37 + 13) units of C1 at code 13, so 128 units are 1.28 times C1
+    assert figures["assist_pf"] == pytest.approx(2.56)
+    netlist.write_text(".subckt ota8 inp inn out ib vdda vssa\n.ends ota8\n")
+    figures = model8_bench.branch_figures(str(tmp_path), str(netlist), 13, passives)
+    assert figures == {"ota1_direct_ms": 4.0}

@@ -323,7 +323,10 @@ quantizer into build/layout/, and `make project-runs` repeats the project runs r
 in doc/, which are not part of CI. `make run-tones` records the 2048-sample tone on
 transistors at each corner and at 0, 90 and 180 degrees of tone phase (TONE_PHASES) beside
 eight model records of the same length with and without the noise estimate, and
-`make run-droop-worst` runs the droop deck at the step time that the model finds worst. The datasheet's curves are drawn from the folders of a
+`make run-droop-worst` runs the droop deck at the step time that the model finds worst.
+`make run-tones8` records the eight-path variant's 2048-sample tones in the same way
+(TONE8_CORNERS, TONE8_PHASES) beside its model's records, and `make run-step8` runs the variant's step bench
+at every corner. The datasheet's curves are drawn from the folders of a
 whole run by scripts/plot_datasheet.py, scripts/plot_droop.py and layout/plot_layout.py,
 with the command for each under its figure.
 
@@ -390,7 +393,7 @@ and `make run-mismatch8` runs ten and writes their table to build/runs/mismatch8
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, assist8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
 | layout/ | the quantizers' layout script, which draws the four-path and the eight-path array from the path count, the kit-generator script for their devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
