@@ -479,6 +479,19 @@ Tone record at bin 1
    on the model's records at tt). The tone post script takes bin 0 as the mirror of bin 2,
    so the figure no longer depends on the phase.
 
+Short records of the variant
+   A 256-sample record of the variant's tone ends the OSR 128 band at bin 1, so it holds no
+   noise bin and benches/tone8_post.py refuses it. That record served only to time the deck
+   (384 CPU-seconds for 0.74 us, so about 45 CPU-minutes for 2048 samples). The shortest
+   record that the post script reads at OSR 128 is 1024 samples, with noise bins 3 and 4.
+
+Deck slots of runs held to one core each
+   Two signoff runs of the variant's tone bench, one held to core 2 and one to core 3 by
+   taskset, each counted one deck slot from its own affinity and both took the first lock
+   file under build/deck_slots, so the second waited for the first without running. Runs of
+   one clone that share cores are held to the same set of cores (taskset -c 2,3), which
+   gives every run two slots of the same two lock files.
+
 Tone frequency in six digits
    ngspice passes a deck's parameters on in six digits, so a 1024-sample record's tone
    read 195312 Hz in place of 195312.5 Hz and the tone post script, which wanted one cycle

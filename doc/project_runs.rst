@@ -47,6 +47,14 @@ folder under build/runs/.
      - the variant's model bench over ten mismatch samples at tt (R72, R73), about 3.4
        CPU-minutes a sample on an 8-core AMD EPYC
      - build/runs/mismatch8.md
+   * - ``make run-tones8``
+     - the variant's 2048-sample tone records on transistors at each corner of TONE8_CORNERS and
+       phase of TONE8_PHASES, beside its model's eight records of the same length, about 45
+       CPU-minutes a record on an 8-core AMD EPYC
+     - printed table
+   * - ``make run-step8``
+     - the variant's step bench at tt, ss and ff, about 2.1 CPU-minutes of decks a corner
+     - build/runs/step8.log and each corner's command.log
    * - ``make project-runs``
      - all of the above
      -
@@ -1011,3 +1019,110 @@ the worst 59.75 dB. The variant's model leaves out each path's own Rf in its cha
 failures, Model charge without the path's own Rf). CI runs samples 1 to 3 of the same seeds
 on today's cells.
 
+
+Variant's first integrator with the assistant
+---------------------------------------------
+
+The variant's first integrator carries the assistant (cells/assist8.spice) on the cells of
+3052028, and its model carries ota8 as its two branches from its own branch sweep
+(benches/ota1_branches8.sp) with the assistant's current. Each bench below ran through
+``signoff sim signoff/core_droop8.toml BENCH --samples 0`` held to two cores, with the
+extracted quantizer8 and the other cells as schematics, at the code of its own tuner deck
+(13, 1 and 30 at tt, ss and ff).
+
+The windows deck was run at tt as two copies of the model bench's windows8 deck, one with the
+assistant and one without it, with S read over the counted frames (after 40 ns). S swings
+-22.9 to +22.4 mV about VCM (11.7 mV rms) without the assistant and -9.9 to +12.4 mV
+(5.5 mV rms) with it.
+
+.. list-table:: Loop and model benches with the assistant
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_100c
+   * - pm8_int1, loop.pm1_deg (deg)
+     - 70.59
+     - 67.80
+     - 82.39
+   * - pm8_int2, loop.pm2_deg (deg)
+     - 57.95
+     - 59.06
+     - 59.18
+   * - OTA1's loaded DC gain, loop.gain1_db (dB)
+     - 45.06
+     - 45.91
+     - 42.67
+   * - sndr8, model.sndr_db at OSR 128 (dB)
+     - 64.42
+     -
+     -
+   * - model.sndr_osr64_db (dB)
+     - 55.60
+     -
+     -
+   * - function8, model.transistor_error_mv (mV)
+     - 6.73
+     -
+     -
+   * - agreement8, model.delta_mv (mV)
+     - 1.26
+     -
+     -
+   * - power8, model.vdda_mw (mW)
+     - 6.20
+     -
+     -
+   * - dc_model8, model.model_error_middle_mv (mV)
+     - 5.41
+     -
+     -
+   * - .noise estimate, model.noise_estimate_uv (uV)
+     - 70.34
+     -
+     -
+
+The model bench's branch sweep at tt gives the direct branch 3.68 mS and the mirrored
+branch 3.76 mS, each clipping near 283 uA, with the mirror pole at 72.3 MHz, and the
+assistant's Ra and Ca at 9.95 kOhm and 2.54 pF. Its decks took 11.4 CPU-minutes at tt
+(both dc_track8 runs 7.4, windows8 2.2, delay8 1.4, the branch sweep 0.1). The loop bench
+took 31, 23 and 43 s of ngspice at tt, ss and ff.
+
+``make run-step8`` runs the variant's step bench (benches/step8.sp through
+benches/step_bench.py with ``--paths 8``), whose comparators decide a 00110011 pattern so
+that each bit change settles for two 2.5 ns windows. Its steps were run by hand at the three
+corners. Its decks took 124, 138 and 120 s of CPU at tt, ss and ff, 6.4 CPU-minutes in all,
+so the bench is a make target and not part of CI.
+
+.. list-table:: The variant's step bench, S about VCM after a bit change (mV, mV ns)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' peak, fall and rise
+     - Model's peak, fall and rise
+     - Transistors' area, fall and rise
+     - Model's area, fall and rise
+     - Peak and area error, worst direction (%)
+     - Without the assistant: transistors' and model's peak, peak and area error (%)
+   * - tt_1v80_27c
+     - -5.89, +6.48
+     - -7.03, +7.30
+     - -14.33, +16.13
+     - -17.26, +18.53
+     - 19.4, 20.4
+     - 20.48, 21.98; 9.0, 11.7
+   * - ss_1v71_0c
+     - -4.50, +5.93
+     - -6.47, +6.74
+     - -10.30, +15.16
+     - -15.84, +16.71
+     - 43.7, 53.7
+     - 17.42, 19.22; 16.4, 20.1
+   * - ff_1v89_100c
+     - -7.82, +8.33
+     - -9.16, +9.38
+     - -21.44, +25.09
+     - -25.29, +26.38
+     - 17.1, 17.9
+     - 26.47, 28.19; 6.5, 9.8

@@ -123,3 +123,18 @@ State
 step_peak and step_area stand in signoff/pending with the figures of the whole run. The
 levers left are OTA1's branch model at ss (the clip acting after the fold node's pole) and
 the assisted area's antisymmetric part.
+
+Eight-path variant
+------------------
+
+The variant's step bench (``make run-step8``) runs the same procedure on its own network,
+ota8 as its two branches from its own branch sweep and the assistant of cells/assist8.spice,
+with a 00110011 pattern so that each bit change settles for 5 ns. No row holds it yet, and
+the 10 % of the four-path rows is the aim. On the cells of 3052028 (Project runs, Variant's
+first integrator with the assistant) the assisted step reads S's peak 19.4, 43.7 and 17.1 %
+and its area 20.4, 53.7 and 17.9 % from the transistors' at tt, ss and ff, the model above
+the transistors in every case. Without the assistant the model reads 9.0, 16.4 and 6.5 % on
+the peak and 11.7, 20.1 and 9.8 % on the area. The assisted error is thus mostly the
+assistant's part, as in the four-path core before attempt 3, and at ss it is the largest
+there as well, where the fall's area on transistors (-10.3 mV ns) is about two thirds of the
+model's (-15.8 mV ns).

@@ -138,6 +138,16 @@ startup8, OTA2's pair drawn ten times wide by pm8_int2, the two retimed halves s
 the decimator by logic8_bench, and a dummy of quantizer8's array strapped to a far end by
 LVS.
 
+The variant's first integrator carries its own assistant (cells/assist8.spice), the
+four-path one with a window cell for each of the eight paths and the same Ra (6 units,
+10.0 kOhm) and Ca (128 units, 2.54 pF), and the variant's model carries ota8 as its two
+branches from its own branch sweep with the assistant's current. On the windows deck at tt
+it takes S from -22.9 to +22.4 mV about VCM to -9.9 to +12.4 mV. Its bench runs on 3052028
+(Project runs, Variant's first integrator with the assistant) read pm8_int1 70.6, 67.8 and
+82.4 degrees and OTA1's loaded gain 45.1, 45.9 and 42.7 dB at tt, ss and ff, and at tt
+sndr8 64.42 dB, function8 6.73 mV, agreement8 1.26 mV and power8 6.20 mW. The table above
+holds the whole run of 912275f without it.
+
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
 datasheet. Every row of the specification is met. The variant's cells are those of
 6f30960, and every figure of its table is the same to the printed digits. The four-path
