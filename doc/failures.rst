@@ -913,6 +913,14 @@ S at ff with the assistant
    window current that the high-pass no longer carries is over OTA1's gm, which is lowest at
    100 C. Ca at 192 and 256 units read 17.8 and 16.9 mV, so Ca alone is a slow lever.
 
+Variant's assistant on the references
+   On the variant, the assistant of cells/assist8.spice took S's swing at the window edges
+   from about 23 to 12 mV, but its tone records at tt read -68.4 and -69.9 dBc of third
+   harmonic against -78.0 to -79.8 dBc without it, while S's own bin 3 stays near -86 dBc
+   referred to the rail. x draws its charge through the VREFP and VREFN sources, and Roff
+   stays on VREFN, so the reference's drop follows the bit pattern. A copy with x on VDDA
+   and VSSA read -76.9 dBc at 0 degrees. Open (Tone record attempts, Eight-path variant).
+
 Assistant in the noise deck
    The noise deck opens two windows, one to each reference. The assistant's switches of both
    paths then joined VREFP to VREFN through x, which the running loop never does. The deck

@@ -1126,3 +1126,36 @@ so the bench is a make target and not part of CI.
      - -25.29, +26.38
      - 17.1, 17.9
      - 26.47, 28.19; 6.5, 9.8
+
+The tone bench of the variant (the first step of ``make run-tones8``) ran at tt at 0 and
+90 degrees through ``signoff sim signoff/core_droop8.toml tone --at tone_samples=2048`` on the
+same cells, and scripts/tone_records.py with ``--paths 8`` read them against the model bench
+run above. The record at 180 degrees was stopped after 6 minutes. Each record took 2619 and
+2391 CPU-seconds of ngspice (44 and 40 CPU-minutes).
+
+.. list-table:: The variant's 2048-sample tone records at tt with the assistant, OSR 128
+   :header-rows: 1
+
+   * - Phase (deg)
+     - SQNR (dB)
+     - With the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Lower and upper half over the model (dB)
+     - Model at the same phase, SQNR (dB) and third harmonic (dBc)
+   * - 0
+     - 68.24
+     - 64.74
+     - -68.4
+     - +5.2, -3.0
+     - 67.91, -85.5
+   * - 90
+     - 66.45
+     - 63.85
+     - -69.9
+     - +7.0, -1.1
+     - 72.69, -80.5
+
+The noiseless model's eight records read 66.39 to 72.69 dB (median 69.63 dB) and 64.39 to
+68.03 dB with the noise estimate, with a mean third harmonic of -79.9 dBc. Averaged in power
+over the two records, the transistors' in-band noise is +1.89 dB over the model's and their
+third harmonic -69.1 dBc.

@@ -301,3 +301,34 @@ On the cells of attempt 6 the harmonic reads -81.3, -79.8 and -78.5 dBc and the 
 noise -2.70, -2.42 and +0.01 dB against the model's, so tone_records stays pending with those
 figures. The records now miss on the other side at tt and ss, where the model carries more
 in-band noise than the transistors.
+
+Eight-path variant
+------------------
+
+The variant's records are made by ``make run-tones8`` on the tone8 deck, 2048 samples of
+2.5 ns (one cycle of 195.3 kHz) read at OSR 128, so the band ends at bin 8 and the third
+harmonic sits on bin 3. The targets are those above, averaged in power over three phases a
+corner. Without an assistant the variant's records at tt read 66.39, 71.48 and 66.16 dB of
+SQNR at 0, 90 and 180 degrees and -78.0, -79.8 and -74.5 dBc.
+
+Attempt 1
+   The assistant of cells/assist8.spice (Ra 6 units, Ca 128 units, x on VREFP and VREFN) on
+   the cells of 3052028 (Project runs, Variant's first integrator with the assistant). The
+   records at 0 and 90 degrees read 68.24 and 66.45 dB of SQNR, both within the noiseless
+   model's 66.39 to 72.69 dB, and -68.4 and -69.9 dBc. Averaged in power over these two the
+   in-band noise is +1.89 dB over the model's and the harmonic -69.1 dBc, so both targets
+   are missed. The record at 180 degrees was stopped for the trial below. S stays within -7.3
+   to +7.8 mV about VCM over the 0-degree record, and S's mean over each sample carries
+   1.07 uV at bin 3, about -86 dBc once referred to the rail, so the harmonic does not pass
+   through S's voltage. The model at the same phases reads -85.5 and -80.5 dBc.
+
+Trial 1a
+   A copy of the cells in a work folder with x driven to VDDA and VSSA in place of the
+   references, Ra 9 units and Ca 85 units to keep the step's current and Ra Ca, tested
+   whether the assistant's charge through the reference pins is the cause: Roff stays on
+   VREFN, so the assistant's current through the 5 Ohm source moves Roff's current with the
+   bit pattern. Its 0-degree record read 66.01 dB and -76.9 dBc, 8.5 dB below attempt 1's
+   harmonic at the same phase, with the lower half of the band 2.4 dB lower and the upper
+   half 5.7 dB higher. The reference path carries most of the harmonic, and the supply-fed
+   copy's upper half is not explained yet. It is not a design until its loop, windows and
+   model benches are run.

@@ -146,7 +146,9 @@ it takes S from -22.9 to +22.4 mV about VCM to -9.9 to +12.4 mV. Its bench runs 
 (Project runs, Variant's first integrator with the assistant) read pm8_int1 70.6, 67.8 and
 82.4 degrees and OTA1's loaded gain 45.1, 45.9 and 42.7 dB at tt, ss and ff, and at tt
 sndr8 64.42 dB, function8 6.73 mV, agreement8 1.26 mV and power8 6.20 mW. The table above
-holds the whole run of 912275f without it.
+holds the whole run of 912275f without it. Its 2048-sample tone records at tt read 68.24 and
+66.45 dB of SQNR and -68.4 and -69.9 dBc at 0 and 90 degrees, against -78.0 to -79.8 dBc
+without the assistant, so tone_records8 is pending (Tone record attempts, Eight-path variant).
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
 datasheet. Every row of the specification is met. The variant's cells are those of
