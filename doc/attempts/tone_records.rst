@@ -330,5 +330,6 @@ Trial 1a
    bit pattern. Its 0-degree record read 66.01 dB and -76.9 dBc, 8.5 dB below attempt 1's
    harmonic at the same phase, with the lower half of the band 2.4 dB lower and the upper
    half 5.7 dB higher. The reference path carries most of the harmonic, and the supply-fed
-   copy's upper half is not explained yet. It is not a design until its loop, windows and
-   model benches are run.
+   copy's upper half is not explained yet. On the windows deck at tt the copy swings S from
+   -13.2 to +10.7 mV (5.8 mV rms), against -9.9 to +12.4 mV (5.5 mV rms) for attempt 1. It
+   is not a design until its loop and model benches are run.
