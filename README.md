@@ -153,6 +153,18 @@ because its words scatter by about 4.6 mV rms at OSR 64 at tt. The statistic tak
 words and 11.00 mV over all six to the end of the run (Project runs, Variant droop at
 ratio 16).
 
+The variant's first integrator carries its own assistant (cells/assist8.spice), the
+four-path one with a window cell for each of the eight paths and the same Ra (6 units,
+10.0 kOhm) and Ca (128 units, 2.54 pF), and the variant's model carries ota8 as its two
+branches from its own branch sweep with the assistant's current. On the windows deck at tt
+it takes S from -22.9 to +22.4 mV about VCM to -9.9 to +12.4 mV. Its bench runs on 3052028
+(Project runs, Variant's first integrator with the assistant) read pm8_int1 70.6, 67.8 and
+82.4 degrees and OTA1's loaded gain 45.1, 45.9 and 42.7 dB at tt, ss and ff, and at tt
+sndr8 64.42 dB, function8 6.73 mV, agreement8 1.26 mV and power8 6.20 mW. The table above
+holds the whole run of 912275f without it. Its 2048-sample tone records at tt read 68.24 and
+66.45 dB of SQNR and -68.4 and -69.9 dBc at 0 and 90 degrees, against -78.0 to -79.8 dBc
+without the assistant, so tone_records8 is pending (Tone record attempts, Eight-path variant).
+
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
 datasheet. Every row of the specification is met. The variant's cells are those of
 6f30960, and every figure of its table is the same to the printed digits. The four-path
@@ -338,7 +350,10 @@ quantizer into build/layout/, and `make project-runs` repeats the project runs r
 in doc/, which are not part of CI. `make run-tones` records the 2048-sample tone on
 transistors at each corner and at 0, 90 and 180 degrees of tone phase (TONE_PHASES) beside
 eight model records of the same length with and without the noise estimate, and
-`make run-droop-worst` runs the droop deck at the step time that the model finds worst. The datasheet's curves are drawn from the folders of a
+`make run-droop-worst` runs the droop deck at the step time that the model finds worst.
+`make run-tones8` records the eight-path variant's 2048-sample tones in the same way
+(TONE8_CORNERS, TONE8_PHASES) beside its model's records, and `make run-step8` runs the variant's step bench
+at every corner. The datasheet's curves are drawn from the folders of a
 whole run by scripts/plot_datasheet.py, scripts/plot_droop.py and layout/plot_layout.py,
 with the command for each under its figure.
 
@@ -405,7 +420,7 @@ and `make run-mismatch8` runs ten and writes their table to build/runs/mismatch8
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, assist8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
 | layout/ | the quantizers' layout script, which draws the four-path and the eight-path array from the path count, the kit-generator script for their devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
