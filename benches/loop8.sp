@@ -44,10 +44,6 @@ iinjs1 0 s dc 0 ac 0
 iinjs2 0 s2 dc 0 ac 0
 xnet2 out1 out2 mid2 s2 code0 code1 code2 code3 code4 vdda 0 integrator2_8_network
 
-* assistant on out1 with every window closed, as the quantizer's paths, so that x floats on its switches
-xassist b0 b1 b2 b3 b4 b5 b6 b7 low low low low low low low low high high high high high high high high
-+ vrefp vrefn out1 vdda 0 assist8
-
 * bench only: dc paths across c1 and c2 so that the operating point exists; the one across c2 is
 * a quarter, as r3 is half of integrator2's, to keep out2's dc gain from out1's offset
 xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995

@@ -40,10 +40,6 @@ xnet1 out1 mid1 s code0 code1 code2 code3 code4 vdda 0 integrator1_8_network
 xota2 vcm s2 out2 ib2 vdda 0 ota2_8
 xnet2 out1 out2 mid2 s2 code0 code1 code2 code3 code4 vdda 0 integrator2_8_network
 
-* assistant with path 0's window alone open, because two open windows would join vrefp to vrefn
-xassist b0 b1 b2 b3 b4 b5 b6 b7 high low low low low low low low low high high high high high high high
-+ vrefp vrefn out1 vdda 0 assist8
-
 * bench only: dc paths across c1 and c2 so that the operating point exists; the one across c2 is
 * a quarter, as r3 is half of integrator2's, to keep out2's dc gain from out1's offset
 xrdc1 mid1 dc1 0 sky130_fd_pr__res_high_po w=0.35 l=995

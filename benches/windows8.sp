@@ -36,10 +36,6 @@ xquant vrail vrefn vrefp0 vrefp1 vrefp2 vrefp3 vrefp4 vrefp5 vrefp6 vrefp7 vrefn
 + w0b w1b w2b w3b w4b w5b w6b w7b d0 d1 d2 d3 d4 d5 d6 d7
 + d0b d1b d2b d3b d4b d5b d6b d7b b0 b1 b2 b3 b4 b5 b6 b7 vdda 0 quantizer8
 
-* assistant on the quantizer's bits, its references outside the ammeters as roff's
-xassist b0 b1 b2 b3 b4 b5 b6 b7 w0 w1 w2 w3 w4 w5 w6 w7 w0b w1b w2b w3b w4b w5b w6b w7b vrefp vrefn out1
-+ vdda 0 assist8
-
 * second integrator input, its r3 to its virtual ground
 xr3 out1 vcm 0 sky130_fd_pr__res_high_po w={r3_8_w} l={r3_8_l}
 

@@ -1,5 +1,7 @@
-* first integrator's assistant of the eight-path variant, as the four-path one: x follows the reference
-* opposite the active path's, and ra in series with ca draws each bit change's step from out1
+* trial assistant for the eight-path variant's first integrator, as the four-path one: x follows the
+* reference opposite the active path's, and ra in series with ca draws each bit change's step from out1
+* it is not placed in core_droop8, because with it the transistors' tone records read a third harmonic
+* about 10 dB higher; the step deck alone carries it, beside the loop without it
 .subckt assist8 b0 b1 b2 b3 b4 b5 b6 b7 w0 w1 w2 w3 w4 w5 w6 w7 w0b w1b w2b w3b w4b w5b w6b w7b
 + vrefp vrefn out vdda vssa
 xw0 b0 w0 w0b vrefp vrefn x vdda vssa assist8_window
