@@ -9,9 +9,8 @@ dc_track8: core_droop8 converting a DC rail
 .param vrail = 1.8
 .param samples = 140
 * settling before the first sample row, whole 20 ns frames after the row at 2.25 ns; from vcm
-* both integrators enter the range that they keep by 32 ns, but at ss and 1.50 v the bit density
-* takes 30 to 40 samples more to settle, so five frames are added to the 62.25 ns that sufficed before
-.param settle = 162.25n
+* both integrators enter the range that they keep by 32 ns at every corner and at both rails
+.param settle = 62.25n
 
 xsrc vrail vcm vrefp vrefn ibias clk400 vdda 0 bench_sources8 rail={vrail}
 xcode code0 code1 code2 code3 code4 0 static_code code={code}

@@ -9,7 +9,7 @@ tone8: core_droop8 converting a 200 mV-peak sine about 1.80 V, one cycle a recor
 * record length in samples, and the tone's phase in degrees 1.75 ns ahead of the record's first row
 .param tone_samples = 2048
 .param tone_phase = 0
-* settling before the first row, 62.25 ns and two frames since the tone swings
+* settling before the first row, two frames more than dc_track8's 62.25 ns since the tone swings
 .param settle = 102.25n
 .param tone_hz = {400e6 / tone_samples}
 .csparam tone_samples = {tone_samples}
