@@ -30,41 +30,20 @@ xfb7 b7 bb7 w7 w7b d7 d7b vrefp7 vrefn7 vcm far7 vdda vssa fbpath
 
 * resistor units, res_high_po w 5.73 l 28.0 as in the four-path array, 1.67 kOhm with its heads at tt
 * every unit is its own instance, for a common-centroid placement
-* rin and roff each carry a unit in parallel with a chain, so rin / rf = 47/56 in place of 6/7: the
-* extracted array delivers D = 0.991 of the far end's swing, and D rin / rf must be 5/6.  Rf keeps its
-* seven units, and with them its lag
 
-* rin, 5 units and a sixth in parallel with 7 in series, 5 7/8 units
+* rin, 6 units
 xrin_0 vrail rin_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_1 rin_1 rin_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_2 rin_2 rin_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_3 rin_3 rin_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_4 rin_4 rin_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xrin_5 rin_5 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_0 rin_5 rinp_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_1 rinp_1 rinp_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_2 rinp_2 rinp_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_3 rinp_3 rinp_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_4 rinp_4 rinp_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_5 rinp_5 rinp_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xrinp_6 rinp_6 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
-* roff, 3 units and a fourth in parallel with 11 in series, 3 11/12 units, rin / roff still exactly 1.5
+* roff, 4 units
 xroff_0 vroff roff_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_1 roff_1 roff_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_2 roff_2 roff_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 xroff_3 roff_3 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_0 roff_3 roffp_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_1 roffp_1 roffp_2 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_2 roffp_2 roffp_3 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_3 roffp_3 roffp_4 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_4 roffp_4 roffp_5 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_5 roffp_5 roffp_6 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_6 roffp_6 roffp_7 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_7 roffp_7 roffp_8 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_8 roffp_8 roffp_9 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_9 roffp_9 roffp_10 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
-xroffp_10 roffp_10 s vssa sky130_fd_pr__res_high_po w=5.73 l=28.0
 
 * rf0, 7 units
 xrf0_0 far0 rf0_1 vssa sky130_fd_pr__res_high_po w=5.73 l=28.0

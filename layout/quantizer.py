@@ -123,23 +123,9 @@ RF8 = {
     7: (34, 16, 14, -1, -16, -19, -28),
 }
 
-# second row of the eight-path array: the chains that lie in parallel with rin's last unit and with
-# roff's, 7 and 11 units.  Both have their centroid on the centre slot and a mean square offset of
-# 40 slots squared, and each runs in slot order
-SECOND_SLOTS8 = 11
-SECOND_DUMMIES8 = {slot: ("vssa", "vssa") for slot in (-11, -5, 0, 5, 11)}
-SECOND8 = {
-    "rinp": (-10, -9, 1, 2, 3, 6, 7),
-    "roffp": (-8, -7, -6, -4, -3, -2, -1, 4, 8, 9, 10),
-}
-# space between the rows' vssa tracks, and the offset from a unit of the risers that join the rows
-ROW_SPACE = 2.0
-RISER_OFFSET = 0.5 * UNIT_PITCH
-
 ARRAYS = {
     4: {"slots": SLOTS, "dummies": DUMMIES, "rin": RIN, "roff": ROFF, "rf": RF},
-    8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8,
-        "second": {"slots": SECOND_SLOTS8, "dummies": SECOND_DUMMIES8, "placement": SECOND8}},
+    8: {"slots": SLOTS8, "dummies": DUMMIES8, "rin": RIN8, "roff": ROFF8, "rf": RF8},
 }
 
 
@@ -581,28 +567,6 @@ def draw_array(top, resistors, x_centre, y_bottom, landings):
     return ys, spans, (left, y_bottom - TRACK_SPACE, x1 + 3.0, y_top)
 
 
-def row_risers(array, row_chains, second_chains):
-    """x of the riser that joins each net of a second-row chain's ends to the first row.
-
-    Each riser stands half a pitch beside a first-row unit on its net, the one nearest the
-    centre whose place no other riser takes.
-    """
-    groups = array_groups(array)
-    risers = {}
-    for chain in second_chains.values():
-        for net in (chain[0][0], chain[-1][1]):
-            if net in risers:
-                continue
-            slots = sorted((groups[group][index] for group, units in row_chains.items()
-                            for index, nodes in enumerate(units) if net in nodes), key=abs)
-            places = [slot * UNIT_PITCH + RISER_OFFSET for slot in slots]
-            free = [x for x in places if all(abs(x - other) > 2 * STRAP_SPACE for other in risers.values())]
-            if not free:
-                raise SystemExit(f"no first-row unit on {net} leaves room for its riser")
-            risers[net] = free[0]
-    return risers
-
-
 def array_groups(array):
     return {"rin": array["rin"], "roff": array["roff"], **{f"rf{k}": units for k, units in array["rf"].items()}}
 
@@ -617,21 +581,7 @@ def array_moments(array):
             for group, units in groups.items()}
 
 
-def second_moments(second):
-    """Centroid and mean square offset in slots of every chain of a second row, as fractions."""
-    groups = second["placement"]
-    used = sorted([slot for units in groups.values() for slot in units] + list(second["dummies"]))
-    if used != list(range(-second["slots"], second["slots"] + 1)):
-        raise SystemExit("second-row slots are not filled exactly once")
-    return {group: (Fraction(sum(units), len(units)), Fraction(sum(slot * slot for slot in units), len(units)))
-            for group, units in groups.items()}
-
-
 def check_moments(array):
-    if "second" in array:
-        moments = second_moments(array["second"])
-        if len(set(moments.values())) != 1 or next(iter(moments.values()))[0] != 0:
-            raise SystemExit(f"the second row's chains differ in centroid or mean square offset: {moments}")
     moments = array_moments(array)
     if len(set(moments.values())) != 1:
         listing = ", ".join(f"{group} {float(centroid):g} {float(square):g}"
@@ -785,29 +735,10 @@ def draw(paths, cells, comparator, fbpath):
                 straps.setdefault((index, net), [xs, width, []])[2].append(ys)
 
     far_landings = {net: xs for (_, net), (xs, *_) in straps.items() if net.startswith("far")}
-    chains = read_resistors(schematic, top_name)
-    second = array.get("second")
-    upper = set(second["placement"]) if second else set()
-    if set(chains) - set(array_groups(array)) != upper:
-        raise SystemExit(f"{top_name}: the schematic's resistors {sorted(chains)} are not the array's")
-    row_chains = {group: chain for group, chain in chains.items() if group not in upper}
-    risers = row_risers(array, row_chains, {group: chains[group] for group in upper}) if second else {}
     ys_array, spans, array_box = draw_array(
-        top, {"unit": cells[unit_name], "chains": row_chains,
+        top, {"unit": cells[unit_name], "chains": read_resistors(schematic, top_name),
               "slots": array["slots"], "dummies": array["dummies"], "placement": array_groups(array)},
-        0.0, y, {**far_landings, **risers})
-    if second:
-        ys_second, _, second_box = draw_array(
-            top, {"unit": cells[unit_name], "chains": {group: chains[group] for group in upper},
-                  "slots": second["slots"], "dummies": second["dummies"], "placement": second["placement"]},
-            0.0, array_box[3] + ROW_SPACE, risers)
-        for net, x in risers.items():
-            low = ys_array[("bottom", net)] if ("bottom", net) in ys_array else ys_array[("top", net)]
-            high = ys_second[("bottom", net)] if ("bottom", net) in ys_second else ys_second[("top", net)]
-            rect(top, MET3, x - STRAP_WIDTH / 2, low - 0.165, x + STRAP_WIDTH / 2, high + 0.165)
-            via2(top, x, low)
-            via2(top, x, high)
-        array_box = (min(array_box[0], second_box[0]), array_box[1], max(array_box[2], second_box[2]), second_box[3])
+        0.0, y, far_landings)
 
     port_set = set(quantizer_ports)
     for (index, net), (xs, width, ys) in straps.items():

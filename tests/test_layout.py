@@ -28,38 +28,11 @@ def test_tables_hold_the_schematic_units(paths):
     name = quantizer.cell_name(paths)
     chains = quantizer.read_resistors(ROOT / "cells" / f"{name}.spice", name)
     groups = quantizer.array_groups(quantizer.ARRAYS[paths])
-    second = quantizer.ARRAYS[paths].get("second", {"placement": {}})["placement"]
-    assert sorted(chains) == sorted(list(groups) + list(second))
-    for group, units in list(groups.items()) + list(second.items()):
+    assert sorted(chains) == sorted(groups)
+    for group, units in groups.items():
         assert len(chains[group]) == len(units), group
     assert len(groups["rin"]) == 6 and len(groups["roff"]) == 4
     assert all(len(groups[f"rf{k}"]) == 7 for k in range(paths))
-
-
-def test_eight_path_second_row_shares_centroid_and_second_moment():
-    second = quantizer.ARRAYS[8]["second"]
-    moments = quantizer.second_moments(second)
-    assert sorted(moments) == ["rinp", "roffp"]
-    assert set(moments.values()) == {(0, 40)}
-    name = quantizer.cell_name(8)
-    chains = quantizer.read_resistors(ROOT / "cells" / f"{name}.spice", name)
-    assert chains["rinp"][0][0] == "rin_5" and chains["rinp"][-1][1] == "s"
-    assert chains["roffp"][0][0] == "roff_3" and chains["roffp"][-1][1] == "s"
-    assert len(chains["rinp"]) == 7 and len(chains["roffp"]) == 11
-
-
-@pytest.mark.parametrize("first,second", [("rinp", "roffp"), ("roffp", "rinp")])
-def test_unequal_second_row_fails(first, second):
-    array = copy.deepcopy(quantizer.ARRAYS[8])
-    placement = array["second"]["placement"]
-    a, b = list(placement[first]), list(placement[second])
-    a[0], b[0] = b[0], a[0]
-    placement[first], placement[second] = tuple(a), tuple(b)
-    with pytest.raises(SystemExit, match="differ"):
-        quantizer.check_moments(array)
-    del array["second"]["dummies"][0]
-    with pytest.raises(SystemExit, match="exactly once"):
-        quantizer.check_moments(array)
 
 
 def test_eight_path_chains_run_in_slot_order_from_their_outer_unit():
