@@ -793,7 +793,7 @@ corner's block figures.
 
 .. figure:: quantizer8_layout.png
 
-   quantizer8 layout, 579.4 x 225.9 um, drawn by layout/quantizer.py with the path count 8.
+   quantizer8 layout, 579.4 x 172.5 um, drawn by layout/quantizer.py with the path count 8.
    Drawn by ``python3 layout/plot_layout.py build/layout/quantizer8.gds doc/quantizer8_layout.png``.
 
 .. list-table::

@@ -590,12 +590,9 @@ cancel in every ratio. The interior dummies are forced: with units on the slots 
 side, the sum of squares is not a multiple of 66, and seven units that sum to zero hold an
 even number of odd slots. With these dummies no table makes Rf k and Rf 7-k mirror images.
 Each chain runs in slot order from its outer unit, which keeps the tracks on its inner nodes
-short. A second row of 23 slots above the first holds the two chains that lie in parallel
-with Rin's and Roff's last units, 7 and 11 units, each with its centroid on the centre slot
-and a mean square offset of 40 slots squared, joined to the first row by three risers on
-metal 3. The eight comparators and fbpaths sit below the array in four mirrored pairs, every
-port labelled in the top cell. The block is 579.4 x 225.9 um and passes DRC and LVS with 525
-devices in netgen's count (signoff run of quantizer8.toml on 3c81967).
+short. The eight comparators and fbpaths sit above the array in four mirrored pairs, every
+port labelled in the top cell. The block is 579.4 x 172.5 um and passes DRC and LVS with 521
+devices (signoff run of quantizer8.toml).
 
 .. figure:: quantizer8_layout.png
 
@@ -603,18 +600,18 @@ devices in netgen's count (signoff run of quantizer8.toml on 3c81967).
    ``python3 layout/plot_layout.py build/layout/quantizer8.gds doc/quantizer8_layout.png``.
 
 Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984 and
-0.998 at tt against 0.961 and 0.975). The added charge comes from the phase lines' load inside
-the quantizer and the far ends' wiring, which make the hold later and the far end float
-longer after each window, and not from the chains' tracks (Variant window charge attempts).
-Rin and Roff therefore carry a unit each in parallel with a chain, 5 7/8 and 3 11/12 units,
-which keeps Rin / Roff at exactly 1.5 and gives Rin / Rf = 47/56, so that D Rin / Rf = 5/6
-needs D = 0.9929. The extracted windows bench reads a mean D of 0.9910 at tt, 0.9870 at ss and
-0.9929 at ff, D Rin / Rf within 0.19 % of 5/6 at tt (signoff run of quantizer8.toml on
-3c81967). VREFP and VREFN still differ by 1.4 % at tt, as on the schematic. The Rf that the
-windows deck reads in a 2.5 ns window has not settled on the extracted chain (0.990 of the
-replica at tt, 0.959 at ss), so the passives deck reads each path's Rf with its window held
-open for 27 ns, and Rin and Roff as drawn, and the variant's model divides each path's charge
-by that Rf (Design failures).
+0.998 at tt against 0.961 and 0.975), and the transistors read a gain error of about
+-17 mV/V at tt. The added charge comes from the phase lines' load inside the quantizer and
+the far ends' wiring, which make the hold later and the far end float longer after each
+window, and not from the chains' tracks (Variant window charge attempts). A part of a unit in
+parallel with Rin and Roff (5 7/8 and 3 11/12 units) restores the full scale within 0.19 % at
+tt, but at ss the transistors then settle within the whole-modulator deck's record only after
+160 to 410 ns, and a record long enough costs more than the run-time bounds carry, so Rin and
+Roff keep their whole units and D stays pending. The Rf that the windows deck reads in a
+2.5 ns window has not settled on the extracted chain (0.990 of the replica at tt, 0.959 at
+ss), so the passives deck reads each path's Rf with its window held open for 27 ns, and Rin
+and Roff as drawn, and the variant's model divides each path's charge by that Rf (Design
+failures).
 
 Holds, OTA2_8 and mismatch
 --------------------------
@@ -641,3 +638,29 @@ and sndr8_mismatch are met.
 The variant's OTA1 (ota8) keeps its gain within 6 dB of its peak from 0.55 to 1.08 V at ss,
 against 0.56 to 1.15 V for today's cell, and once settled out1 swings from 0.62 to 1.09 V at
 2.10 V at ss, so its margin is small.
+Eight-path loop coefficients
+----------------------------
+
+The variant's zeros and leads were swept again on its own block figures of the three
+corners at once (``python3 model/eight_path.py --own``, which takes both leads in ns), each
+case the SQNR at OSR 128 over three tones averaged in power and bounded by out1 within
+0.35 V at 2.10 V. With each corner's window depths at the full-scale D the worst corner rises
+from 65.6 dB at R4 C2 = 1.2 T to a plateau of 68.5 to 69.5 dB for R4 C2 of 1.6 to 2.2 T, while
+R2 C1 of 1.6 to 2.0 T reads alike. R2 C1 stays at 2.0 T, so that no zero falls below the one
+whose droop run was made, and R4 C2 is 1.77 T (R4 of w 2 and l 26.25 um, 4.46 kOhm at tt).
+Its lead is 14 units (1.24 ns with R4), because 11 units (0.97 ns) left pm8_int2 at 56.8
+degrees at tt, and 14 read 58.8, 60.0 and 59.4 degrees at tt, ss and ff with the tuned code.
+The model bench reads sndr8 64.63, 64.40 and 63.57 dB at tt, ss and ff on the final cells,
+against 63.87, 63.30 and 62.91 dB at 1.2 T, and 56 to 57 dB at OSR 64 against 51 to 53 dB
+(signoff sim of the model bench at each corner on 210c9a4).
+
+An assistant on the variant's first integrator, the four-path one with a window cell for
+each of eight paths (cells/assist8.spice), halved S's swing at the window edges on the
+windows deck, but the transistors' tone records at tt read a third harmonic of -68.4 and
+-69.9 dBc with it against -78.0 to -79.8 dBc without it, and the model, which carries ota8
+as its two branches from its own branch sweep, has no such mechanism. The assistant is
+therefore not placed in core_droop8, and only the step deck carries it beside the loop
+without it (Tone record attempts, Eight-path variant). The variant's droop at ratio 16 is
+held by droop8_model on the model's worst of five words after the step, and at 1.77 T it
+reads 7.67, 15.72 and 9.13 mV at tt, ss and ff against 10 mV, set by the words' spread at
+OSR 64 (Droop step attempts, Variant at ratio 16).

@@ -853,16 +853,19 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
      - Remove the added charge at its source or correct it by a means that does not move with
        the corner, with D within 1 % of tt over the corners, and give agreement8 its own action
        in the model's charge.
-     - Built on 3c81967: Rin and Roff each carry a unit in parallel with a chain of the same
-       units (5 7/8 and 3 11/12 units, Rin / Roff exactly 1.5), and the model divides each
-       path's charge by its Rf read with the window held open in the passives deck. The
-       extracted windows bench reads D Rin / Rf within 0.19 % of 5/6 at tt for the mean of
-       both references and mean D within -0.40 and +0.19 % of tt at ss and ff (VREFP and
-       VREFN alone 0.9 and 0.5 % from 5/6). The model bench reads function8 3.02, 12.99 and
-       0.67 mV, dc_model8 2.53, 4.97 and 1.10 mV, agreement8 1.91, 7.34 and 1.18 mV and sndr8
-       63.49, 63.21 and 62.59 dB at tt, ss and ff. agreement8 at ss is missed, and follows the
-       scatter of the transistors' 140-sample mean, which a 420-sample run of the same deck put
-       at -2.49 mV in place of -12.99 mV at 1.50 V (Variant window charge attempts). Open.
+     - Two corrections were built and taken back (Variant window charge attempts). A seventh
+       of a unit on each Rf restored the full scale but raised the lag from 0.67 to 1.16 ns and
+       took sndr8 to 60.71 dB. A unit in parallel with a chain in Rin and in Roff (5 7/8 and
+       3 11/12 units, Rin / Roff exactly 1.5) put D Rin / Rf within 0.19 % of 5/6 at tt and mean
+       D within -0.40 and +0.19 % of tt at ss and ff, and function8 at 2.35 mV at tt, but at ss
+       the transistors settle within the whole-modulator deck's record only after 160 to
+       410 ns, so agreement8 read 6.7 to 7.8 mV there, and a record that settles costs about
+       15 CPU-minutes a whole run. The model's own action is kept: the passives deck reads each
+       path's Rf with its window held open for 27 ns, and the model divides each path's charge
+       by it. With Rin and Roff of whole units the model bench reads agreement8 0.97, 2.98 and
+       1.07 mV, function8 7.01, 6.36 and 6.65 mV and dc_model8 5.16, 6.87 and 4.48 mV at tt, ss
+       and ff (signoff sim on 210c9a4), and D stays at 0.984 and 0.998 at tt, as window_charge8
+       in signoff/pending says. Open.
    * - R78
      - The plan gave OTA1's mirror pole as 45 MHz, 20 MHz and a doublet, and a mirror shortened
        for bandwidth carries about the square of its shortening in flicker power, which could
@@ -875,4 +878,8 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        amplifiers' bandwidth gains nothing short of about four times today's, beyond the power
        budget, so there is no flicker to cost. The model bench prints ota1_mirror_pole_mhz at
        every corner, 39.5, 45.9 and 25.1 MHz in the whole run of 912275f with R2's new load.
-       Fixed in the plan; no circuit change.
+       On the variant no mirror of ota8 was shortened either: its model bench now runs ota8's
+       own branch sweep, whose mirror pole reads 72.3, 79.9 and 45.9 MHz at tt, ss and ff, a
+       fit named as such, and the zeros were chosen again at today's amplifiers (signoff sim of
+       the variant's model bench at each corner on 210c9a4). Fixed in the plan; no circuit
+       change.

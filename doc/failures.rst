@@ -862,7 +862,7 @@ Resistor chains started next to their column
    correlation of 0.95, and reordering the chains further was predicted to gain little,
    because the tracks couple between chains.
 
-Window charge raised by the extracted array
+Window charge raised by the extracted array (open)
    Extracted, quantizer8 delivered about 2.3 % more charge a window than its schematic (D of
    0.984 and 0.998 against 0.961 and 0.975 at tt), and the variant's transistors read a gain
    error of about -20 mV/V. The chains' own tracks are not the cause: deleting their 619 fF
@@ -870,18 +870,23 @@ Window charge raised by the extracted array
    the phase lines inside the quantizer (about 20 fF on each of w, wb, d and db) and from the
    far end's 45 fF, through the hold's later make and the far end's float after the close.
    Neither can be removed without moving the hold's timing with the corner, and the far end's
-   11.2 fF to its own VREFP pin is the reference gate's stripes. Rin and Roff now each carry a
-   unit in parallel with a chain of the same units, 5 7/8 and 3 11/12 units, so Rin / Roff
-   stays 1.5 and D Rin / Rf reads 5/6 within 0.2 % at tt. A seventh of a unit added to each Rf
-   did the same but took the lag from 0.67 to 1.16 ns and the model's SNDR from 63.87 to
-   60.71 dB (Variant window charge attempts).
+   11.2 fF to its own VREFP pin is the reference gate's stripes. Rin and Roff each carrying a
+   unit in parallel with a chain of the same units, 5 7/8 and 3 11/12 units, kept Rin / Roff
+   at 1.5 and put D Rin / Rf within 0.2 % of 5/6 at tt, and a seventh of a unit added to each
+   Rf did the same but took the lag from 0.67 to 1.16 ns and the model's SNDR from 63.87 to
+   60.71 dB. Neither is kept (next note, and Variant window charge attempts).
 
-Short transistor records at ss (open)
-   The variant's whole-modulator runs read their DC error as a sinc-cubed mean over 140
-   samples. On 3c81967 the run at 1.50 V at ss read -12.99 mV, and the same deck with 420
-   samples read -3.11 mV over its first 140 and -2.49 mV over all of them, so agreement8 at ss
-   (7.34 mV) follows the record's scatter. Longer records in the model bench are the lever,
-   at about 2.7 times the runs' CPU time (488 s for 420 samples at ss against 172 s for 140).
+Slow start of the variant at ss (open)
+   With Rin and Roff corrected, agreement8 read 6.7 to 7.8 mV at ss. The whole-modulator deck
+   starts both integrators at VCM and takes 140 samples from 62.25 ns. At ss the transistors'
+   140-sample mean at 1.50 V settles only 30 to 40 samples later (-12.8 mV from 62.25 ns,
+   -5.4 mV from 162.25 ns, against the model's -5.6 mV), and at 2.10 V it makes an excursion of
+   up to 17 mV between about 160 and 410 ns. The model, started the same way, makes neither.
+   A deck that starts its samples at about 412 ns settles at both rails, but it costs about
+   15 CPU-minutes a whole run, which neither run-time bound carries, so the correction of Rin
+   and Roff was taken back and the deck keeps its 62.25 ns. A run of the same deck without
+   signoff's .spiceinit read -2.98 mV in place of -12.32 mV at 1.50 V, so such a run is no
+   check of a bench's figure.
 
 Tuner cell missing from the quantizer8 configuration
    The first windows runs of quantizer8.toml failed because the tuner deck instantiates
@@ -913,8 +918,9 @@ Zeros of the droop8 deck beyond --at
    ``make run-droop8`` with R2_8_L or R4_8_L writes them into a copy of the tree.
 
 Word noise of the variant at ratio 16 (open)
-   The variant's model reads a worst word of 15.48, 16.94 and 18.21 mV after the droop step
-   at ratio 16 at tt, ss and ff against droop8_model's 10 mV. At tt its words scatter by
+   With R4 C2 at 1.2 T the variant's model read a worst word of 15.48, 16.94 and 18.21 mV after
+   the droop step at ratio 16 at tt, ss and ff against droop8_model's 10 mV, and at 1.77 T it
+   reads 7.67, 15.72 and 9.13 mV (model bench through signoff sim on 210c9a4). At tt its words scatter by
    4.6 mV rms about the rail with the noise estimate and 4.9 mV without it, the shaped
    quantization noise that the sinc-cubed filter passes at OSR 64 (SNDR 52.9 dB there), so
    the worst of 200 words lies near three and a half times that. The mean error is -0.4 mV.
@@ -936,13 +942,15 @@ S at ff with the assistant
    window current that the high-pass no longer carries is over OTA1's gm, which is lowest at
    100 C. Ca at 192 and 256 units read 17.8 and 16.9 mV, so Ca alone is a slow lever.
 
-Variant's assistant on the references
-   On the variant, the assistant of cells/assist8.spice took S's swing at the window edges
+Variant's assistant on the references (open)
+   On the variant, the trial assistant of cells/assist8.spice took S's swing at the window edges
    from about 23 to 12 mV, but its tone records at tt read -68.4 and -69.9 dBc of third
    harmonic against -78.0 to -79.8 dBc without it, while S's own bin 3 stays near -86 dBc
    referred to the rail. x draws its charge through the VREFP and VREFN sources, and Roff
    stays on VREFN, so the reference's drop follows the bit pattern. A copy with x on VDDA
-   and VSSA read -76.9 dBc at 0 degrees. Open (Tone record attempts, Eight-path variant).
+   and VSSA read -76.9 dBc at 0 degrees. The assistant is therefore not placed in core_droop8
+   or in the model bench's decks, and only the step deck carries it (Tone record attempts,
+   Eight-path variant).
 
 Assistant in the noise deck
    The noise deck opens two windows, one to each reference. The assistant's switches of both

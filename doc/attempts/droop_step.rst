@@ -354,4 +354,15 @@ At tt the 200 words scatter by 4.6 mV rms with a mean of -0.4 mV, and by 4.9 mV 
 noise estimate, so the figure is the word's own quantization noise at OSR 64. One transistor
 droop run at tt (Project runs, Variant droop at ratio 16) reads 3.56 mV rms over 31 words and
 6.82 mV over the five words, so the transistors sit below the model here as in the tone
-records. No attempt at the loop has been made for this row.
+records.
+
+Attempt 1. R4 C2 was raised from 1.2 to 1.77 T with a 14-unit lead for the SNDR at OSR 128
+(Margin and budget attempts, Variant SNDR at OSR 128), which raised the SNDR at OSR 64 by 2.3
+to 3.5 dB. On the final cells (210c9a4) the row reads 7.67, 15.72 and 9.13 mV at tt, ss and ff
+(model bench through signoff sim at each corner). The statistic was also taken on the
+block figures of 9514220, whose Rin and Roff carried the corrected parts, at ten pairs of zeros and leads, R2 C1 of 1.8 to 2.2 T and R4 C2 of
+1.77 to 2.5 T with R4 leads of 0.97 and 1.24 ns: the worst corner read 13.04 to 17.68 mV, and no
+pair held 10 mV at every corner. The worst of 200 words moves by 3 to 5 mV between pairs whose
+SQNR at OSR 64 differs by less than the sweep's scatter, so the row follows the words' spread,
+about 4.6 mV rms at tt, and 10 mV needs about 4 dB more SQNR at OSR 64 at ss. The transistor
+run at the new zeros is made by ``make run-droop8`` and recorded in Project runs.

@@ -301,6 +301,34 @@ responses. Eight units across R4 raised the worst corner from 61.33 to 61.61 dB,
 the scatter of four records, while tt fell from 62.01 to 61.61 dB, and tt is the corner
 whose samples need the margin, so no second candidate was built.
 
+Variant SNDR at OSR 128
+-----------------------
+
+The variant aims at 64 dB of model SNDR at OSR 128 at every corner, against the locked sndr8
+row's 58 dB. The whole run of 912275f read 63.87, 63.30 and 62.91 dB at tt, ss and ff with
+R2 C1 at 2.0 T and R4 C2 at 1.2 T (T = 2.5 ns) and leads of 0.25 and 0.97 ns.
+
+Attempt 1. The zeros and both leads were swept on the variant's own block figures of the
+three corners at once (``python3 model/eight_path.py --own`` on the model bench logs of
+5151088 through signoff sim, and the same sweep with each corner's window depths scaled to
+the full-scale D as a restored D would give), each case the SQNR at OSR 128 over tones of 85,
+100 and 115 kHz averaged in power, bounded by out1 within 0.35 V at 2.10 V. At today's
+depths only one case of 240 held the swing, 66.65 dB at 1.8 T and 1.4 T against 65.74 dB at
+today's zeros, whose out1 reads 0.397 V. With the depths at full scale the worst corner rises
+to a plateau of 68.5 to 69.5 dB for R4 C2 of 1.6 to 2.2 T at any R2 C1 of 1.6 to 2.0 T, against
+65.6 dB at today's 1.2 T, with out1 at 0.33 to 0.36 V. R2 C1 was kept, so that no zero falls
+below today's, and R4 C2 raised to 1.77 T (R4 of l 26.25 um), where 14 lead units (1.24 ns)
+hold pm8_int2 at 58.8, 60.0 and 59.4 degrees at tt, ss and ff and 11 units read 56.8 at tt
+(loop bench through signoff sim on a copy of 5151088). The model bench then read 64.50,
+64.68 and 63.49 dB at tt, ss and ff at today's D, and at OSR 64 56.39, 53.87 and 55.67 dB
+against 52.90, 51.00 and 51.59.
+
+On the final cells (210c9a4, Rin and Roff of whole units, each path's charge over its own
+settled Rf) the model bench reads 64.63, 64.40 and 63.57 dB at tt, ss and ff. The .noise
+estimate of 77.9 uV at ff caps the SNDR there at 65.2 dB, so 64 dB asks about 70 dB of SQNR at
+ff, above the sweep's plateau. The aim is missed at ff by 0.43 dB, and the levers left are
+the noise at ff and the loop's bandwidth.
+
 SNDR over mismatch samples
 --------------------------
 

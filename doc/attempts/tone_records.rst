@@ -333,3 +333,9 @@ Trial 1a
    copy's upper half is not explained yet. On the windows deck at tt the copy swings S from
    -13.2 to +10.7 mV (5.8 mV rms), against -9.9 to +12.4 mV (5.5 mV rms) for attempt 1. It
    is not a design until its loop and model benches are run.
+
+After attempt 1 the assistant is not placed in core_droop8 or in the model bench's decks,
+since it raised the third harmonic by about 10 dB at both phases that were run, and the
+model, which carries ota8 as its two branches, holds no such mechanism. The step deck alone
+keeps the cell, beside the loop without it. The records on the cells without the assistant
+and with R4 C2 at 1.77 T are made by ``make run-tones8`` and recorded in Project runs.

@@ -169,7 +169,61 @@ At ss the transistors' error at 1.50 V moved by -12.7 mV, twice the -6.2 mV that
 step predicts, while the point at 2.10 V moved by the predicted +5.6 mV. The transistor
 figure is a sinc-cubed mean over the run's 140 samples. The same deck run again with 420
 samples, in a folder of its own, read -3.11 mV over its first 140 samples and -2.49 mV over
-all 420 (-2.24 and -2.40 mV over the first and last 280), so the 140-sample figure at ss
-scatters by about 10 mV between two runs of one deck whose time steps differ, and agreement8
-at ss follows that scatter more than the model. Against the 420-sample figure the model is
-3.2 mV off at 1.50 V. agreement8 is missed at ss (7.34 mV against 4).
+all 420 (-2.24 and -2.40 mV over the first and last 280), but that run did not read the .spiceinit that
+signoff gives its runs (ngbehavior hsa among others), so it is not the same circuit. Run with
+that .spiceinit the deck is repeatable: 140 samples read -12.32 mV again, and the same deck
+with 280 samples reads -12.81 mV over its first 140 samples and -5.38 mV over its last 140
+(the cells of 0f76fa4 with R4 C2 at 1.77 T, ss, 1.50 V). agreement8 is missed at ss
+(7.34 mV against 4).
+
+Attempt 2 at ss
+---------------
+
+The transistors at ss settle more slowly than the 62.25 ns before the deck's samples. A run
+of 620 samples from 62.25 ns at each span end (ss_1v71_0c, code 1, the cells of 9514220 with
+the deck's settling set back to 62.25 ns, the model bench's own deck with signoff's .spiceinit) gives the 140-sample
+mean at each start:
+
+.. list-table:: 140-sample means at ss against the model, attempt 2
+   :header-rows: 1
+
+   * - Rail
+     - From sample 0
+     - From 40
+     - From 80
+     - From 140 on
+     - All 621
+     - Model
+   * - 1.50 V (mV)
+     - -12.8
+     - -5.4
+     - -6.2
+     - -7.2 to -4.5
+     - -5.93
+     - -5.63
+   * - 2.10 V (mV)
+     - -0.4
+     - +3.9
+     - +17.2
+     - -1.6 to +1.7
+     - +1.64
+     - -3.01
+
+At 1.50 V the mean settles 30 to 40 samples after 62.25 ns and then follows the model. At 2.10 V
+it makes an excursion of up to 17 mV between about 160 and 410 ns and settles about 3.5 mV
+above the model. The model does not make either excursion: started from VCM, its 140-sample
+means read -4.7 to -6.8 mV at 1.50 V from every start. With 162.25 ns of settling the bench read
+-5.54 mV at 1.50 V and +4.81 mV at 2.10 V, and agreement8 7.82 mV (model bench at ss on
+9514220). The record that settles at both rails starts at about 412 ns, which raises the six
+whole-modulator runs of the variant's model bench from about 180 to 333 CPU-seconds each,
+about 15 CPU-minutes a whole run and about 2.5 minutes on the eight-core run's longest chain,
+against bounds that 912275f met by 1.6 and 0.6 minutes. Attempt 2 was therefore taken back
+(210c9a4): quantizer8 keeps Rin and Roff of 6 and 4 whole units, and the model keeps each path's
+settled Rf and Rin and Roff as drawn from the passives deck. On that tree agreement8 reads
+0.97, 2.98 and 1.07 mV at tt, ss and ff (model bench through signoff sim at each corner).
+
+The lever left is the start-up itself. The variant's loop at ss leaves its start from VCM
+through a slow mode that the model lacks, and the same mode takes the 140-sample mean at
+2.10 V about 3.5 mV from the model once it has settled. A start from the integrators' settled
+levels, or a loop that does not leave it, lets the deck keep its 140 samples; D can then be
+restored as in attempt 2.

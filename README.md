@@ -24,11 +24,12 @@ comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is no
 
 ## Results
 
-Every figure below is from the whole run of `.ci/run` on a clean clone of commit 912275f
-with an empty HOME, held to two cores (`taskset -c 0,1`), which ran `signoff run` on
+Every figure below is from the whole run of `.ci/run` on a clean clone of commit 9e3f4f2
+with an empty HOME on eight cores, which ran `signoff run` on
 signoff/core_droop.toml, signoff/core_droop8.toml, signoff/quantizer.toml and
 signoff/quantizer8.toml side by side. core_droop and core_droop8 ended SIGNOFF OPEN on
-exactly the pending rows, and quantizer and quantizer8 SIGNOFF PASS. The quantizer is
+exactly the pending rows, and quantizer and quantizer8 SIGNOFF PASS. Every figure of the
+four-path table is the same as in the whole run of 912275f held to two cores. The quantizer is
 simulated from its extracted layout (Magic, capacitance only)
 in every bench that instantiates it, and the amplifiers, the first integrator's assistant,
 bias, phase generator and tuner from their schematics with junction areas and estimated wire
@@ -95,79 +96,79 @@ deck at their own code alone, and the loop bench at both code ends as well.
 | s_shift, agreement.s_shift_mv | at most 0.1 mV | 0.0021 | 0.0030 | 0.0086 | extracted quantizer, agreement bench's runs | met |
 
 The eight-path variant, signoff/core_droop8.toml, ends SIGNOFF OPEN on exactly its
-pending rows in the whole run of 912275f held to two cores, and quantizer8.toml SIGNOFF PASS.
-Every variant bench simulates the extracted quantizer8, and its other cells are schematics
-with junction areas and estimated wire loads, phasegen8's ring nets those of a ring closed as
-a loop. Its SNDR and its model's DC error come from its model at each corner's block
-figures, and every bench that holds C1 and C2 runs at its own tuner deck's code (13, 1 and
-30).
+pending rows in the same whole run of 9e3f4f2, and quantizer8.toml SIGNOFF PASS. Every
+variant bench simulates the extracted quantizer8, and its other cells are schematics with
+junction areas and estimated wire loads, phasegen8's ring nets those of a ring closed as a
+loop. Its SNDR and its model's DC error come from its model at each corner's block figures,
+which carries ota8 as its two branches from its own branch sweep and divides each path's
+charge by that path's own Rf, and every bench that holds C1 and C2 runs at its own tuner
+deck's code (13, 1 and 30).
 
 | Row | Limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_100c | Source | State |
 |---|---|---|---|---|---|---|
-| function8_tt, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 6.75 | | | extracted quantizer8, model bench's runs | met |
-| function8, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 6.75 | 5.20 | 5.76 | extracted quantizer8, model bench's runs | met |
-| agreement8, model.delta_mv | at most 4 mV | 1.08 | 3.52 | 1.40 | model and extracted quantizer8 | met |
+| function8_tt, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 7.01 | | | extracted quantizer8, model bench's runs | met |
+| function8, model.transistor_error_mv at 1.50 and 2.10 V | at most 15 mV | 7.01 | 6.36 | 6.65 | extracted quantizer8, model bench's runs | met |
+| agreement8, model.delta_mv | at most 4 mV | 0.97 | 2.98 | 1.07 | model and extracted quantizer8 | met |
 | windows8, model.gap_ps | at least 0 ps | 152.8 | 198.7 | 120.6 | extracted quantizer8, windows deck | met |
 | windows8_drawn, windows.gap_ps (quantizer8.toml) | at least 0 ps | 152.8 | 198.7 | 120.6 | extracted quantizer8, windows bench | met |
-| power8, model.vdda_mw, larger of 1.50 and 2.10 V | at most 7.5 mW | 6.18 | | | extracted quantizer8 | met |
-| sndr8, model.sndr_db at OSR 128 | at least 58 dB | 63.87 | 63.30 | 62.91 | model, extracted quantizer8 | met |
+| power8, model.vdda_mw, larger of 1.50 and 2.10 V | at most 7.5 mW | 6.17 | | | extracted quantizer8 | met |
+| sndr8, model.sndr_db at OSR 128 | at least 58 dB | 64.63 | 64.40 | 63.57 | model, extracted quantizer8 | met |
 | noise8, noise.vn_uv (.noise estimate) | at most 100 uV | 70.2 | 68.3 | 77.9 | extracted quantizer8 | met |
 | pm8_int1, loop.pm1_deg | at least 55 deg | 66.9 | 63.3 | 80.3 | extracted quantizer8, tuned code | met |
-| pm8_int2, loop.pm2_deg | at least 55 deg | 57.9 | 59.0 | 59.2 | extracted quantizer8, tuned code | met |
+| pm8_int2, loop.pm2_deg | at least 55 deg | 58.8 | 60.0 | 59.4 | extracted quantizer8, tuned code | met |
 | offset8_sigma, offset.vos_mv, 30 samples | at most 3 mV | 0.93 | | | schematic | met |
-| startup8, startup.stuck_states | 0 | 0 | 0 | 0 | schematic | met |
+| startup8, startup.stuck_states | 0 | 0 | 0 | 0 | schematic counter and window register | met |
 | logic8_bench, logic.failures | 0 | 0 | | | RTL, Icarus and Verilator | met |
 | logic8_reset, logic.reset_unknown | 0 | 0 | | | RTL, Icarus | met |
 | flow8_drc, flow.violations | 0 | 0 | | | OpenROAD on sky130_fd_sc_hd | met |
 | flow8_setup, flow.setup_slack_ns | at least 0 ns | 0.107 | | | OpenROAD, slow and fast corners | met |
 | flow8_hold, flow.hold_slack_ns | at least 0 ns | 0.177 | | | OpenROAD, slow and fast corners | met |
-| dc_model8, model.model_error_middle_mv at 1.65, 1.80 and 1.95 V (project) | at most 9 mV | 5.04 | 6.52 | 4.10 | model, extracted quantizer8 | met |
+| dc_model8, model.model_error_middle_mv at 1.65, 1.80 and 1.95 V (project) | at most 9 mV | 5.16 | 6.87 | 4.48 | model, extracted quantizer8 | met |
 | offset2_8_sigma, offset.vos2_mv, 30 samples (project) | at most 3 mV | 2.74 | | | schematic | met |
 | hold_overlap8, model.hold_overlap_ps, worst path (project) | at most 10 ps | 0 | 0 | 0 | extracted quantizer8, windows deck | met |
-| sndr8_mismatch, model.sndr_db at OSR 128, 3 samples (project) | at least 62 dB | 61.9986 to 63.24 | | | model, extracted quantizer8 | pending |
+| droop8_model, model.droop_worst_mv at ratio 16 over 40 step times (project) | at most 10 mV | 7.67 | 15.72 | 9.13 | model with the .noise estimate, extracted quantizer8 | pending |
+| sndr8_mismatch, model.sndr_db at OSR 128, 3 samples (project) | at least 62 dB | 59.55 to 63.19 | | | model, extracted quantizer8 | pending |
 | path_spread8, model.path_spread_pct, 3 samples (project) | at most 0.043 % | 0.235 to 0.252 | | | extracted quantizer8, windows deck | pending |
-| droop8_model, model.droop_worst_mv at ratio 16 over 40 step times (project) | at most 10 mV | 15.48 | 16.94 | 18.21 | model with the .noise estimate, extracted quantizer8 | pending |
 
-Its model reads SNDR 52.90, 51.00 and 51.59 dB at OSR 64 (ratio 16, 25 MS/s) at tt, ss and
-ff. Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984
-and 0.998 at tt), and the transistors read a gain error of about -20 mV/V (+3.65 and
--6.75 mV at 1.50 and 2.10 V at tt). The three mismatch samples read a path spread of 0.235
-to 0.252 %, of which the edge part is 4.0 to 6.2 ps of window width and the Rf part 0.10 to
-0.13 %, against the 0.043 % at which the variant model loses 1 dB (Variant mismatch attempts).
+The variant's second zero was chosen again on its own block figures of the three corners at
+once: R4 C2 is 1.77 T (T = 2.5 ns) with a lead of 14 units in place of 1.2 T with 16 units,
+and R2 C1 stays at 2.0 T (design note, Eight-path loop coefficients). sndr8 rose from 63.87,
+63.30 and 62.91 dB to 64.63, 64.40 and 63.57 dB at tt, ss and ff, short of the 64 dB aim at ff
+(sndr8_margin in signoff/pending), and the SNDR at OSR 64 (ratio 16, 25 MS/s) from 52.90,
+51.00 and 51.59 dB to 56.22, 54.29 and 55.48 dB. The model now divides each path's charge by
+its own Rf, which the passives deck reads with the window held open, so the mismatch samples
+see the Rf part of the path spread and read 59.55, 63.19 and 62.86 dB at OSR 128 against
+62.02, 63.24 and 61.9986 dB before. The three samples read a path spread of 0.235 to 0.252 %,
+of which the edge part is 4.0 to 6.2 ps of window width and the Rf part 0.10 to 0.13 %,
+against the 0.043 % at which the variant model loses 1 dB (Variant mismatch attempts).
+
+Extracted, a window delivers about 2.3 % more charge than on the schematic (D of 0.984 and
+0.998 at tt), so the transistors read a gain error of about -17 mV/V (+3.71 and -7.01 mV at
+1.50 and 2.10 V at tt). A part of a unit in parallel with Rin and Roff restored the full scale
+within 0.19 % at tt, but at ss the transistors then settled within the whole-modulator deck's
+record only after 160 to 410 ns and agreement8 read 6.7 to 7.8 mV, so it was taken back and D
+stays pending as window_charge8 (Variant window charge attempts). An assistant on the first
+integrator, as the four-path core has, halved S's swing at the window edges but raised the
+transistors' third harmonic at tt from about -79 to -69 dBc, so it is not placed in core_droop8
+(Tone record attempts, Eight-path variant).
+
+At ratio 16 the variant's model reads a worst word of 7.67, 15.72 and 9.13 mV after the droop
+step over 40 step times at tt, ss and ff, against droop8_model's 10 mV, because its words
+scatter by about 4.6 mV rms at OSR 64. The statistic takes about 0.4 CPU-seconds of the model
+bench a corner. `make run-droop8` runs the droop deck of the whole variant on transistors
+with core_logic8 co-simulated in Verilator at ratio 16 (Project runs, Variant droop at ratio
+16). The startup8 deck simulates phasegen8's own counter, window register and register clock,
+which cells/phasegen8.spice holds as subcircuits in its devices' order, in place of the whole
+generator with its path loads, because the counter's next state depends on nothing else; it
+reads the same figures in about a third of the time.
+
 The planted faults of the variant are caught: the counter's correcting term left out by
 startup8, OTA2's pair drawn ten times wide by pm8_int2, the two retimed halves swapped into
 the decimator by logic8_bench, and a dummy of quantizer8's array strapped to a far end by
 LVS.
-The startup8 deck simulates phasegen8's own counter, window register and register clock,
-which cells/phasegen8.spice holds as subcircuits in its devices' order, in place of the whole
-generator with its path loads, because the counter's next state depends on nothing else. It
-reads the same figures at 18.3 s of analysis at tt against 60.9 s for the whole generator on
-5151088, and the old deck's counter nodes are the same to every digit on the split cell
-(signoff sim of startup at tt, ss and ff on 01dd1f0, and at tt on both cells with the old
-deck).
-
-At ratio 16 (25 MS/s) the variant's model reads a worst word of 15.48, 16.94 and 18.21 mV
-after the droop step over 40 step times at tt, ss and ff, against droop8_model's 10 mV,
-because its words scatter by about 4.6 mV rms at OSR 64 at tt. The statistic takes
-0.37 to 0.38 CPU-seconds of the model bench a corner, 38,912 samples of the C event loop. One droop run on transistors at tt reads 6.82 mV over the same five
-words and 11.00 mV over all six to the end of the run (Project runs, Variant droop at
-ratio 16).
-
-The variant's first integrator carries its own assistant (cells/assist8.spice), the
-four-path one with a window cell for each of the eight paths and the same Ra (6 units,
-10.0 kOhm) and Ca (128 units, 2.54 pF), and the variant's model carries ota8 as its two
-branches from its own branch sweep with the assistant's current. On the windows deck at tt
-it takes S from -22.9 to +22.4 mV about VCM to -9.9 to +12.4 mV. Its bench runs on 3052028
-(Project runs, Variant's first integrator with the assistant) read pm8_int1 70.6, 67.8 and
-82.4 degrees and OTA1's loaded gain 45.1, 45.9 and 42.7 dB at tt, ss and ff, and at tt
-sndr8 64.42 dB, function8 6.73 mV, agreement8 1.26 mV and power8 6.20 mW. The table above
-holds the whole run of 912275f without it. Its 2048-sample tone records at tt read 68.24 and
-66.45 dB of SQNR and -68.4 and -69.9 dBc at 0 and 90 degrees, against -78.0 to -79.8 dBc
-without the assistant, so tone_records8 is pending (Tone record attempts, Eight-path variant).
 
 The rows in the pending state, and why they are not met, are in signoff/pending and in the
-datasheet. Every row of the specification is met. The variant's cells are those of
-6f30960, and every figure of its table is the same to the printed digits. The four-path
+datasheet. Every row of the specification is met. The four-path
 loop's zeros were chosen again on the model with every corner's block figures at once:
 R2 C1 is 1.5 T and R4 C2 0.9 T at the tuner's code, with leads of 12 and 11 units (design
 note, Loop coefficients on the real blocks). The model's SNDR reads 61.15, 60.69 and
@@ -353,7 +354,8 @@ eight model records of the same length with and without the noise estimate, and
 `make run-droop-worst` runs the droop deck at the step time that the model finds worst.
 `make run-tones8` records the eight-path variant's 2048-sample tones in the same way
 (TONE8_CORNERS, TONE8_PHASES) beside its model's records, and `make run-step8` runs the variant's step bench
-at every corner. The datasheet's curves are drawn from the folders of a
+at every corner, with the trial assistant and without it. `make run-droop8` runs the variant's droop deck on
+transistors at tt (R2_8_L and R4_8_L set the zeros' drawn lengths on a copy of the tree). The datasheet's curves are drawn from the folders of a
 whole run by scripts/plot_datasheet.py, scripts/plot_droop.py and layout/plot_layout.py,
 with the command for each under its figure.
 
@@ -420,7 +422,7 @@ and `make run-mismatch8` runs ten and writes their table to build/runs/mismatch8
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, assist8, quantizer8, integrator1_8, integrator2_8 and core_droop8 |
+| cells/ | one subcircuit a file: leaves ota, ota2, bias, phasegen, rctune, assist and the drawn quantizer (with comparator and fbpath); levels integrator1, integrator2, core_droop; the eight-path variant's ota8, ota2_8, bias8, phasegen8, quantizer8, integrator1_8, integrator2_8 and core_droop8, and assist8, a trial assistant that only the variant's step deck places |
 | layout/ | the quantizers' layout script, which draws the four-path and the eight-path array from the path count, the kit-generator script for their devices, and the plot script |
 | benches/ | ngspice decks and their measurement scripts, the tuner-only deck and the tune bench, the step bench and OTA1's branch sweep, the eight-path variant's decks, the logic testbenches (benches/logic/) and the flow and logic commands |
 | rtl/ | sinc-cubed decimator, the tuner's successive-approximation logic, the logic top that holds both, and their d_cosim wrappers; the variant's decimator8 and core_logic8 |
