@@ -780,14 +780,13 @@ codes, and code 3 is refused as there.
      - 4 clk50 cycles
 
 At ratio 16 the word follows a droop twice as fast, and carries more of the shaped noise. After
-a 100 mV step with a 50 ns edge the variant's model reads a worst word of 15.48, 16.94 and 18.21 mV
-at tt, ss and ff over the five words from 1.5 us and 40 step times (model bench on 01dd1f0 and
-cb4c34a), and one transistor run at tt 6.82 mV (Project runs, Variant droop at ratio 16), against the 10 mV that the
-four-path core holds.
+a 100 mV step with a 50 ns edge the variant's model reads a worst word of 7.67, 15.72 and
+9.13 mV at tt, ss and ff over the five words from 1.5 us and 40 step times (whole run of
+9e3f4f2), against the 10 mV that the four-path core holds.
 
 The variant's quantizer is drawn and every figure below comes from benches that simulate it
 extracted, with its other cells as schematics with junction areas and estimated wire loads
-(whole run of 6f30960 held to two cores, signoff/core_droop8.toml and
+(whole run of 9e3f4f2 on eight cores, signoff/core_droop8.toml and
 signoff/quantizer8.toml). Its SNDR and its model's DC error come from its model on each
 corner's block figures.
 
@@ -805,24 +804,24 @@ corner's block figures.
      - ff_1v89_100c
      - Limit
    * - DC error at 1.50 and 2.10 V, transistors (mV)
-     - 3.65, -6.75
-     - -0.31, -5.20
-     - 5.47, -5.76
+     - 3.71, -7.01
+     - 0.51, -6.36
+     - 6.04, -6.65
      - 15
    * - DC error at 1.65, 1.80 and 1.95 V, model (mV)
-     - 0.54, -2.24, -5.04
-     - -2.12, -4.32, -6.52
-     - 2.03, -1.04, -4.10
+     - 0.56, -2.31, -5.16
+     - -1.88, -4.38, -6.87
+     - 2.21, -1.14, -4.48
      - 9
    * - model against transistors at 1.50 and 2.10 V (mV)
-     - 1.08
-     - 3.52
-     - 1.40
+     - 0.97
+     - 2.98
+     - 1.07
      - 4
    * - SNDR at OSR 128 and 64, model (dB)
-     - 63.87, 52.90
-     - 63.30, 51.00
-     - 62.91, 51.59
+     - 64.63, 56.22
+     - 64.40, 54.29
+     - 63.57, 55.48
      - 58 at OSR 128
    * - noise, 10 kHz to 1.56 MHz, .noise estimate (uV)
      - 70.2
@@ -830,8 +829,8 @@ corner's block figures.
      - 77.9
      - 100
    * - VDDA power, larger of 1.50 and 2.10 V (mW)
-     - 6.18
-     - 5.67
+     - 6.17
+     - 5.66
      - 6.79
      - 7.5 at tt
    * - window gap (ps), window charge D at VREFP and VREFN
@@ -845,9 +844,9 @@ corner's block figures.
      - 0
      - 10 (project)
    * - phase margins pm1, pm2 (degrees)
-     - 66.9, 57.9
-     - 63.3, 59.0
-     - 80.3, 59.2
+     - 66.9, 58.8
+     - 63.3, 60.0
+     - 80.3, 59.4
      - 55
    * - comparator decision at 1 mV after its clock (ns)
      - 0.48
@@ -857,8 +856,8 @@ corner's block figures.
 
 OTA1's and OTA2's input offsets read 0.93 and 2.74 mV sigma over 30 samples at tt. Over
 three mismatch samples at tt, each at its own tuner code (13 in each), the model's SNDR at
-OSR 128 reads 62.02, 63.24 and 61.9986 dB against the project's 62 dB, and the path spread
-0.235 to 0.252 % against 0.043 %. ``make run-mismatch8`` runs ten samples.
+OSR 128 reads 59.55, 63.19 and 62.86 dB against the project's 62 dB, with each path's charge
+over its own Rf, and the path spread 0.235 to 0.252 % against 0.043 %. ``make run-mismatch8`` runs ten samples.
 
 Not met
 -------
@@ -885,9 +884,13 @@ The model's SNDR is 61.15, 60.69 and 61.05 dB at tt, ss and ff, so the project's
 
 The variant's path spread reads 0.235 to 0.252 % over its three mismatch samples at tt
 against the project's 0.043 %, the spread at which its model loses 1 dB at OSR 128, and one
-of the three samples reads its SNDR at OSR 128 0.0014 dB under the project's 62 dB. Its
-edges differ by 4.0 to 6.2 ps of window width, and the attempt is recorded in Variant
-mismatch attempts.
+of the three samples reads its SNDR at OSR 128 at 59.55 dB against the project's 62 dB. Its
+edges differ by 4.0 to 6.2 ps of window width and its Rf part is 0.10 to 0.13 % (Variant
+mismatch attempts). Its model's worst word after the droop step at ratio 16 reads 15.72 mV at
+ss against 10 mV (Droop step attempts, Variant at ratio 16), and its SNDR at OSR 128 63.57 dB
+at ff against the aim of 64 dB. Its window charge D reads 0.984 and 0.998 at tt, about 1.2
+and 2.7 % above the value that sets the 1.00 V full scale, so its transistors read a gain
+error of about -17 mV/V (Variant window charge attempts).
 
 The SNDR rows are judged on the model. On transistors, 2048-sample tone records carry no
 device noise, so each is held against the model's records of the same length without the
