@@ -865,7 +865,7 @@ Not met
 Every figure that is not met stays in the project's pending list with its reason, and
 the attempts are recorded in Path spread attempts, Margin and budget attempts, Droop step
 attempts, Tune residual attempts, Tone record attempts, Step agreement attempts, Variant
-mismatch attempts and Run-time attempts. Every row of the specification is met.
+mismatch attempts, Variant window charge attempts and Run-time attempts. Every row of the specification is met.
 
 The path spread reads up to 0.185 % over 10 mismatch samples at tt against the project's
 limit of 0.1 %, four samples above it. Its window part reads 1.3 to 8.3 ps of edge (5.1 ps

@@ -1083,6 +1083,8 @@ frame that the model's word timing counts is the deck's.
 Variant's first integrator with the assistant
 ---------------------------------------------
 
+These runs tried an assistant on the variant's first integrator, which is not kept in
+core_droop8 because of the third harmonic below (Tone record attempts, Eight-path variant).
 The variant's first integrator carries the assistant (cells/assist8.spice) on the cells of
 3052028, and its model carries ota8 as its two branches from its own branch sweep
 (benches/ota1_branches8.sp) with the assistant's current. Each bench below ran through
