@@ -11,7 +11,7 @@ SPICE on the kit's devices, the quantizer (comparators, feedback paths and resis
 is drawn by a script, the decimator is SystemVerilog, and a Python model in model/
 simulates the loop between events. An eight-path variant, core_droop8, interleaves eight
 paths 2.5 ns apart on a 400 MHz bench clock, so its loop samples at 400 MS/s and its word
-comes at 12.5 MS/s with OSR 128 at ratio 32. It is built on schematics and is not drawn.
+comes at 12.5 MS/s with OSR 128 at ratio 32. Its quantizer is drawn by the same script.
 
 ```
  vrail ─ Rin ─┐               ┌─ R2 ─ C1 ─┐         ┌─ R4 ─ C2 ─┐
