@@ -1221,3 +1221,50 @@ The noiseless model's eight records read 66.39 to 72.69 dB (median 69.63 dB) and
 68.03 dB with the noise estimate, with a mean third harmonic of -79.9 dBc. Averaged in power
 over the two records, the transistors' in-band noise is +1.89 dB over the model's and their
 third harmonic -69.1 dBc.
+
+Variant at R4 C2 of 1.77 T
+--------------------------
+
+These runs used the cells of 9e3f4f2: R4 C2 at 1.77 T with a 14-unit lead, no assistant, Rin
+and Roff of whole units, and the extracted quantizer8, at tt with code 13. The tone records
+are ``make run-tones8 TONE8_CORNERS=tt_1v80_27c RUN_JOBS=3`` with MODEL8_RUN on the model
+bench's run of 210c9a4 at tt, whose cells are the same, held to three cores beside the
+two-core whole runs (about 42 minutes a record). The droop run is ``make run-droop8`` at the
+cells' own zeros, held to one core (1451 s of analysis).
+
+.. list-table:: Variant tone records at tt, R4 C2 of 1.77 T
+   :header-rows: 1
+
+   * - Tone phase (deg)
+     - Transistors' SQNR (dB)
+     - With the noise estimate (dB)
+     - Third harmonic (dBc)
+     - Lower, upper half over the model (dB)
+   * - 0
+     - 65.37
+     - 63.23
+     - -70.3
+     - +7.6, +2.7
+   * - 90
+     - 64.51
+     - 62.69
+     - -72.4
+     - +6.9, +4.6
+   * - 180
+     - 63.22
+     - 61.79
+     - -64.7
+     - +11.5, +2.1
+
+The noiseless model's eight records of the same length read 65.62 to 77.48 dB (median
+70.44 dB), and its records at the same phases 70.88, 65.62 and 70.59 dB with a third harmonic
+of -76.0, -72.4 and -100.0 dBc. No transistor record lies within the model's spread, the
+in-band noise averaged in power is 5.5 dB over the model's, and the third harmonic averaged in
+power is -67.9 dBc. At R4 C2 of 1.2 T, without the assistant, the records at tt had read
+66.39, 71.48 and 66.16 dB and -78.0, -79.8 and -74.5 dBc, within the model's spread. So the
+higher zero that the model chose costs the transistors about 2 dB of SNDR at tt where the
+model gains 0.8 dB, and R4 C2 was taken back to 1.2 T (Margin and budget attempts, Variant
+SNDR at OSR 128).
+
+The droop run reads 6.09 mV over the five words from 1.5 us after the step and 6.09 mV over
+all 44 words checked, against 6.82 and 11.00 mV at 1.2 T (first word at 2327.7 ns, code 13).
