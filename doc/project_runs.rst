@@ -1267,4 +1267,5 @@ model gains 0.8 dB, and R4 C2 was taken back to 1.2 T (Margin and budget attempt
 SNDR at OSR 128).
 
 The droop run reads 6.09 mV over the five words from 1.5 us after the step and 6.09 mV over
-all 44 words checked, against 6.82 and 11.00 mV at 1.2 T (first word at 2327.7 ns, code 13).
+every word to the end of the run, against 6.82 and 11.00 mV at 1.2 T (first word at
+2327.7 ns, code 13, 44 words checked against the bits).
