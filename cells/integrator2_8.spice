@@ -6,10 +6,10 @@
 * decks load out1 with the same r3
 .param r3_8_w = 0.69 r3_8_l = 52.6
 
-* r4 c2 = 1.2 T (T = 2.5 ns) at code 13 at tt, 3.04 kOhm at w 2, chosen with r2 c1 on the variant's model;
-* the lead is 16 units (0.97 ns with r4), for pm2 of 61.6 degrees at ss at the tuned code (loop bench),
-* where 8 units (0.48 ns) read 53.5
-.param r4_8_l = 17.5 clead2_8_units = 16
+* r4 c2 = 1.77 T (T = 2.5 ns) at code 13 at tt, 4.46 kOhm at w 2, on the plateau of the zero sweep over
+* the three corners, where 1.2 T lost about 3.5 dB; the lead is 14 units (1.24 ns with r4), for pm2 of
+* 58.8, 60.0 and 59.4 degrees at tt, ss and ff at the tuned code (loop bench), where 11 units read 56.8 at tt
+.param r4_8_l = 26.25 clead2_8_units = 14
 
 .subckt integrator2_8 in out vcm ib code0 code1 code2 code3 code4 vdda vssa
 xota vcm s2 out ib vdda vssa ota2_8
