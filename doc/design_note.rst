@@ -646,13 +646,15 @@ corners at once (``python3 model/eight_path.py --own``, which takes both leads i
 case the SQNR at OSR 128 over three tones averaged in power and bounded by out1 within
 0.35 V at 2.10 V. With each corner's window depths at the full-scale D the worst corner rises
 from 65.6 dB at R4 C2 = 1.2 T to a plateau of 68.5 to 69.5 dB for R4 C2 of 1.6 to 2.2 T, while
-R2 C1 of 1.6 to 2.0 T reads alike. R2 C1 stays at 2.0 T, so that no zero falls below the one
-whose droop run was made, and R4 C2 is 1.77 T (R4 of w 2 and l 26.25 um, 4.46 kOhm at tt).
-Its lead is 14 units (1.24 ns with R4), because 11 units (0.97 ns) left pm8_int2 at 56.8
-degrees at tt, and 14 read 58.8, 60.0 and 59.4 degrees at tt, ss and ff with the tuned code.
-The model bench reads sndr8 64.63, 64.40 and 63.57 dB at tt, ss and ff on the final cells,
-against 63.87, 63.30 and 62.91 dB at 1.2 T, and 56 to 57 dB at OSR 64 against 51 to 53 dB
-(signoff sim of the model bench at each corner on 210c9a4).
+R2 C1 of 1.6 to 2.0 T reads alike. R4 C2 of 1.77 T with a 14-unit lead raised the model's SNDR
+at OSR 128 to 64.63, 64.40 and 63.57 dB at tt, ss and ff (whole run of 9e3f4f2), but the
+transistors' tone records at tt read 63.22 to 65.37 dB of SQNR with a third harmonic of
+-64.7 to -72.4 dBc, none within the model's spread and about 2 dB of SNDR below the records
+at 1.2 T (Project runs, Variant at R4 C2 of 1.77 T), so the model does not follow the
+transistors there. R4 C2 taken back to 1.2 T with the model's own Rf reads agreement8 at
+4.13 mV at ss against the specification's 4 mV (model bench through signoff sim on 536fbf6),
+so R4 C2 stays at 1.77 T with R2 C1 at 2.0 T, and the tone records stand in signoff/pending
+until a zero is found that the transistors' records confirm.
 
 An assistant on the variant's first integrator, the four-path one with a window cell for
 each of eight paths (cells/assist8.spice), halved S's swing at the window edges on the

@@ -942,6 +942,15 @@ S at ff with the assistant
    window current that the high-pass no longer carries is over OTA1's gm, which is lowest at
    100 C. Ca at 192 and 256 units read 17.8 and 16.9 mV, so Ca alone is a slow lever.
 
+Variant's second zero on transistors (open)
+   R4 C2 of 1.77 T in place of 1.2 T raised the variant model's SNDR at OSR 128 by 0.8 to 1.1 dB
+   at every corner, but the transistors' tone records at tt read 63.22 to 65.37 dB of SQNR and
+   -64.7 to -72.4 dBc, none within the model's spread and about 2 dB of SNDR below the records
+   at 1.2 T. The zero was chosen on the model alone, before any transistor record at the
+   candidate. It stays, because 1.2 T with the model's own Rf reads agreement8 at 4.13 mV at ss;
+   the next zero is to be taken only once a tone record at the candidate confirms the model
+   (Project runs, Variant at R4 C2 of 1.77 T).
+
 Variant's assistant on the references (open)
    On the variant, the trial assistant of cells/assist8.spice took S's swing at the window edges
    from about 23 to 12 mV, but its tone records at tt read -68.4 and -69.9 dBc of third

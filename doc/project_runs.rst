@@ -1263,8 +1263,8 @@ in-band noise averaged in power is 5.5 dB over the model's, and the third harmon
 power is -67.9 dBc. At R4 C2 of 1.2 T, without the assistant, the records at tt had read
 66.39, 71.48 and 66.16 dB and -78.0, -79.8 and -74.5 dBc, within the model's spread. So the
 higher zero that the model chose costs the transistors about 2 dB of SNDR at tt where the
-model gains 0.8 dB, and R4 C2 was taken back to 1.2 T (Margin and budget attempts, Variant
-SNDR at OSR 128).
+model gains 0.8 dB. It stays, because 1.2 T with the model's own Rf misses agreement8 at ss
+(Margin and budget attempts, Variant SNDR at OSR 128).
 
 The droop run reads 6.09 mV over the five words from 1.5 us after the step and 6.09 mV over
 every word to the end of the run, against 6.82 and 11.00 mV at 1.2 T (first word at

@@ -358,8 +358,10 @@ records.
 
 Attempt 1. R4 C2 was raised from 1.2 to 1.77 T with a 14-unit lead for the SNDR at OSR 128
 (Margin and budget attempts, Variant SNDR at OSR 128), which raised the SNDR at OSR 64 by 2.3
-to 3.5 dB. On the final cells (210c9a4) the row reads 7.67, 15.72 and 9.13 mV at tt, ss and ff
-(model bench through signoff sim at each corner). The statistic was also taken on the
+to 3.5 dB. On the cells of 9e3f4f2 the row read 7.67, 15.72 and 9.13 mV at tt, ss and ff
+(whole run), and one transistor droop run at tt 6.09 mV over the five words (Project runs,
+Variant at R4 C2 of 1.77 T). At 1.2 T with the model's own Rf the row read 12.55 and 20.36 mV
+at tt and ss (model bench through signoff sim on 536fbf6). The statistic was also taken on the
 block figures of 9514220, whose Rin and Roff carried the corrected parts, at ten pairs of zeros and leads, R2 C1 of 1.8 to 2.2 T and R4 C2 of
 1.77 to 2.5 T with R4 leads of 0.97 and 1.24 ns: the worst corner read 13.04 to 17.68 mV, and no
 pair held 10 mV at every corner. The worst of 200 words moves by 3 to 5 mV between pairs whose

@@ -323,11 +323,19 @@ hold pm8_int2 at 58.8, 60.0 and 59.4 degrees at tt, ss and ff and 11 units read 
 64.68 and 63.49 dB at tt, ss and ff at today's D, and at OSR 64 56.39, 53.87 and 55.67 dB
 against 52.90, 51.00 and 51.59.
 
-On the final cells (210c9a4, Rin and Roff of whole units, each path's charge over its own
-settled Rf) the model bench reads 64.63, 64.40 and 63.57 dB at tt, ss and ff. The .noise
-estimate of 77.9 uV at ff caps the SNDR there at 65.2 dB, so 64 dB asks about 70 dB of SQNR at
-ff, above the sweep's plateau. The aim is missed at ff by 0.43 dB, and the levers left are
-the noise at ff and the loop's bandwidth.
+On the cells of 9e3f4f2 (Rin and Roff of whole units, each path's charge over its own settled
+Rf) the whole run read 64.63, 64.40 and 63.57 dB at tt, ss and ff. The .noise estimate of
+77.9 uV at ff caps the SNDR there at 65.2 dB, so 64 dB asks about 70 dB of SQNR at ff, above
+the sweep's plateau. The transistors' tone records at tt on the same cells then read 63.22 to
+65.37 dB of SQNR and -64.7 to -72.4 dBc, none within the noiseless model's 65.62 to 77.48 dB,
+with the in-band noise 5.5 dB over the model's, where at 1.2 T they had lain within the model's
+spread (Project runs, Variant at R4 C2 of 1.77 T). The model's gain at the higher zero is not
+the circuit's. R4 C2 taken back to 1.2 T with the model's own Rf read sndr8 63.71 and 63.36 dB at
+tt and ss and agreement8 4.13 mV at ss against the specification's 4 mV (model bench through
+signoff sim on 536fbf6), so 1.77 T stays. The aim of 64 dB is missed at ff, and the
+transistors' records at the new zero stand in signoff/pending (tone_records8). A zero sweep
+that holds the transistors' records beside the model's, and the noise at ff, are the levers
+left.
 
 SNDR over mismatch samples
 --------------------------
