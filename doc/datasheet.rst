@@ -886,7 +886,9 @@ The variant's path spread reads 0.235 to 0.252 % over its three mismatch samples
 against the project's 0.043 %, the spread at which its model loses 1 dB at OSR 128, and one
 of the three samples reads its SNDR at OSR 128 at 59.55 dB against the project's 62 dB. Its
 edges differ by 4.0 to 6.2 ps of window width and its Rf part is 0.10 to 0.13 % (Variant
-mismatch attempts). Its model's worst word after the droop step at ratio 16 reads 15.72 mV at
+mismatch attempts). Its transistors' tone records at tt read 63.22 to 65.37 dB of SQNR and a
+third harmonic of -64.7 to -72.4 dBc, below its model's spread (Project runs, Variant at R4 C2
+of 1.77 T). Its model's worst word after the droop step at ratio 16 reads 15.72 mV at
 ss against 10 mV (Droop step attempts, Variant at ratio 16), and its SNDR at OSR 128 63.57 dB
 at ff against the aim of 64 dB. Its window charge D reads 0.984 and 0.998 at tt, about 1.2
 and 2.7 % above the value that sets the 1.00 V full scale, so its transistors read a gain

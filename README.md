@@ -135,7 +135,11 @@ once: R4 C2 is 1.77 T (T = 2.5 ns) with a lead of 14 units in place of 1.2 T wit
 and R2 C1 stays at 2.0 T (design note, Eight-path loop coefficients). sndr8 rose from 63.87,
 63.30 and 62.91 dB to 64.63, 64.40 and 63.57 dB at tt, ss and ff, short of the 64 dB aim at ff
 (sndr8_margin in signoff/pending), and the SNDR at OSR 64 (ratio 16, 25 MS/s) from 52.90,
-51.00 and 51.59 dB to 56.22, 54.29 and 55.48 dB. The model now divides each path's charge by
+51.00 and 51.59 dB to 56.22, 54.29 and 55.48 dB. On transistors the new zero did not pay:
+three 2048-sample tone records at tt read 63.22 to 65.37 dB of SQNR and -64.7 to -72.4 dBc,
+none within the noiseless model's spread and about 2 dB of SNDR below the records at 1.2 T, so
+tone_records8 is pending. The zero stays because 1.2 T with the model's own Rf reads agreement8
+at 4.13 mV at ss (Project runs, Variant at R4 C2 of 1.77 T). The model now divides each path's charge by
 its own Rf, which the passives deck reads with the window held open, so the mismatch samples
 see the Rf part of the path spread and read 59.55, 63.19 and 62.86 dB at OSR 128 against
 62.02, 63.24 and 61.9986 dB before. The three samples read a path spread of 0.235 to 0.252 %,
