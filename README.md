@@ -273,69 +273,67 @@ tolerance).
 
 Two whole runs of `.ci/run` were made side by side on one machine, 8 cores of an AMD EPYC,
 each on a clean clone with an empty HOME and CI=true, held to two cores of its own, counting
-the run and every process under it, with `make run-tones` held to four other cores for their
-first 70 minutes, and one whole run on all eight cores after them with nothing else running:
+the run and every process under it, with `make run-tones8` held to three other cores and
+`make run-droop8` to one more for their first 50 minutes, and one whole run on all eight
+cores before them with nothing else running:
 
 | Whole run | Cores | CPU-minutes | Wall minutes | Verdict |
 |---|---|---|---|---|
-| 912275f (`taskset -c 0,1`) | 2 | 194.6 | 98.4 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS |
-| 50fe4b8 (`taskset -c 2,3`), started with it | 2 | 200.1 | 101.6 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly its pending rows, quantizer and quantizer8 SIGNOFF PASS |
-| 912275f, all 8 cores, nothing else running, after the pair | 8 | 215.7 | 29.4 | exit 0; the same verdicts, and every row's figure at every corner and sample the same as in its two-core run |
+| 9e3f4f2 (`taskset -c 0,1`) | 2 | 159.5 | 80.7 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS; 739 tests |
+| 5151088 (`taskset -c 2,3`), started with it | 2 | 163.1 | 82.4 | exit 0; the same verdicts on its own pending rows; 700 tests |
+| 9e3f4f2, all 8 cores, nothing else running, before the pair | 8 | 161.9 | 22.4 | exit 0; the same verdicts, every planted fault caught |
 
-912275f takes out the read-back of 50fe4b8, in which 37 deck runs were read back from
-another bench's run in place of a bench's own (about 10 CPU-minutes), and every bench runs
-its own decks again. It comes with two levers (Run-time attempts, attempt 15): the model's
-event loop in C, which takes a 65536-sample tone record from about 8 to 0.64 CPU-seconds,
-and the model, agreement and step benches' copies of the loop deck at their own code alone,
-6.9 CPU-seconds in place of 20.5. It also carries the new zeros, the phase generator's wire
-estimates and a test of the C loop against the Python loop. It passed 700 tests (692 in
-50fe4b8) and caught every planted fault. Held to two cores it took 98.4 minutes and 5.5
-fewer CPU-minutes than 50fe4b8 beside it, so the bound of 100 minutes on two cores is met by
-1.6 minutes, and a machine 1.2 times slower would still land inside CI's two hours.
-On all eight cores the same tree took 29.4 minutes and 215.7 CPU-minutes, so the
-specification's 30 minutes is met by 0.6 minutes. No eight-core run of 50fe4b8 was made on
-this machine. The review machine's run of 50fe4b8, of the same kind, took 30.2 minutes and
-225 CPU-minutes.
+9e3f4f2 adds to the variant's model bench its own branch sweep of ota8, a passives deck that
+reads each path's Rf with the window held open (about 11 CPU-seconds a run) and the droop
+statistic at ratio 16 (about 0.4 CPU-seconds a corner). It pays for them with the startup8
+deck on the counter alone, whose bench and planted fault took 7.9 CPU-minutes together in place
+of 18.7 beside it (Run-time attempts, attempt 16). Held to two cores it took 80.7 minutes and
+3.6 fewer CPU-minutes than 5151088 beside it, so the bound of 100 minutes on two cores is met by
+19.3 minutes, and on eight cores it took 22.4 minutes against the specification's 30. No
+eight-core run of 5151088 was made on this machine today. This machine ran faster than in the
+runs of 912275f, whose two-core run took 98.4 minutes and 194.6 CPU-minutes, so runs are
+compared only side by side.
 
 The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
 decks' own CPU times where a bench runs its decks side by side, and its span elsewhere, which
-leaves out the Python model's own time. 50fe4b8's loop and noise benches read their decks
-back, so they count none.
+leaves out the Python model's own time.
 
-| Bench | Configuration | Planted fault | Runs | 912275f, two cores: minutes, CPU-minutes | 50fe4b8, two cores: minutes, CPU-minutes |
+| Bench | Configuration | Planted fault | Runs | 9e3f4f2, two cores: minutes, CPU-minutes | 5151088, two cores: minutes, CPU-minutes |
 |---|---|---|---|---|---|
-| agreement | core_droop | - | 3 | 31.2, 23.9 | 39.5, 21.5 |
-| dc_track | core_droop | - | 7 | 69.2, 13.8 | 56.5, 14.6 |
-| droop | core_droop | - | 1 | 10.8, 10.8 | 15.1, 15.1 |
-| flow | core_droop | - | 1 | 4.7, 4.7 | 6.9, 6.9 |
-| logic | core_droop | - | 1 | 1.0, 1.0 | 1.1, 1.1 |
-| logic | core_droop | comb_order | 1 | 0.7, 0.7 | 0.9, 0.9 |
-| loop | core_droop | - | 3 | 2.4, 1.2 | 0.0, 0.0 |
-| model | core_droop | - | 13 | 53.8, 25.1 | 60.5, 29.0 |
-| model | core_droop | window_ring_length | 1 | 1.8, 2.3 | 2.4, 2.3 |
-| noise | core_droop | - | 3 | 0.6, 0.3 | 0.0, 0.0 |
-| offset | core_droop | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
-| offset | core_droop | input_pair_width | 30 | 0.4, 0.4 | 0.3, 0.3 |
-| step | core_droop | - | 3 | 4.4, 4.9 | 3.3, 3.1 |
-| step | core_droop | assist_references_swapped | 3 | 3.9, 3.9 | 4.6, 4.4 |
-| tune | core_droop | - | 13 | 5.6, 5.5 | 6.2, 6.1 |
-| tune | core_droop | replica_bits_swapped | 3 | 3.3, 1.3 | 3.0, 1.3 |
-| flow | core_droop8 | - | 1 | 5.2, 5.2 | 5.6, 5.6 |
-| logic | core_droop8 | - | 1 | 1.0, 1.0 | 0.8, 0.8 |
-| logic | core_droop8 | retime_halves_swapped | 1 | 0.9, 0.9 | 1.4, 1.4 |
-| loop | core_droop8 | - | 3 | 5.4, 1.9 | 3.5, 0.5 |
-| loop | core_droop8 | amp8 | 3 | 7.1, 2.3 | 11.1, 2.6 |
-| model | core_droop8 | - | 6 | 94.8, 57.8 | 115.8, 58.0 |
-| noise | core_droop8 | - | 3 | 3.9, 0.5 | 2.2, 0.1 |
-| offset | core_droop8 | - | 30 | 0.3, 0.3 | 0.3, 0.3 |
-| startup | core_droop8 | - | 3 | 10.1, 10.1 | 7.2, 7.2 |
-| startup | core_droop8 | counter_feedback8 | 3 | 15.0, 15.0 | 16.2, 16.2 |
-| windows | quantizer | - | 3 | 23.9, 3.1 | 13.0, 3.4 |
-| windows | quantizer8 | - | 3 | 84.6, 10.3 | 26.2, 9.5 |
-| all |  |  | 176 (176 for 50fe4b8) | 446.6, 208.7 | 403.9, 212.4 |
+| agreement | core_droop | - | 3 | 41.8, 24.2 | 37.3, 22.6 |
+| dc_track | core_droop | - | 7 | 48.7, 11.0 | 34.9, 11.6 |
+| droop | core_droop | - | 1 | 13.4, 13.4 | 12.5, 12.5 |
+| flow | core_droop | - | 1 | 4.3, 4.3 | 5.1, 5.1 |
+| logic | core_droop | - | 1 | 0.4, 0.4 | 1.0, 1.0 |
+| logic | core_droop | comb_order | 1 | 0.5, 0.5 | 0.6, 0.6 |
+| loop | core_droop | - | 3 | 1.1, 1.0 | 2.2, 1.2 |
+| model | core_droop | - | 13 | 33.8, 20.3 | 53.9, 20.3 |
+| model | core_droop | window_ring_length | 1 | 1.4, 1.6 | 1.4, 1.6 |
+| noise | core_droop | - | 3 | 0.6, 0.3 | 0.6, 0.3 |
+| offset | core_droop | - | 30 | 0.1, 0.1 | 0.3, 0.3 |
+| offset | core_droop | input_pair_width | 30 | 0.3, 0.3 | 0.3, 0.3 |
+| step | core_droop | - | 3 | 2.9, 3.1 | 3.1, 3.2 |
+| step | core_droop | assist_references_swapped | 3 | 3.1, 3.0 | 3.1, 2.9 |
+| tune | core_droop | - | 13 | 4.5, 4.4 | 4.6, 4.6 |
+| tune | core_droop | replica_bits_swapped | 3 | 2.9, 1.1 | 2.5, 1.1 |
+| flow | core_droop8 | - | 1 | 4.7, 4.7 | 4.8, 4.8 |
+| logic | core_droop8 | - | 1 | 0.8, 0.8 | 0.6, 0.6 |
+| logic | core_droop8 | retime_halves_swapped | 1 | 1.0, 1.0 | 1.0, 1.0 |
+| loop | core_droop8 | - | 3 | 8.5, 1.4 | 10.6, 1.6 |
+| loop | core_droop8 | amp8 | 3 | 10.0, 2.2 | 7.8, 2.2 |
+| model | core_droop8 | - | 6 | 87.7, 48.2 | 80.1, 46.2 |
+| noise | core_droop8 | - | 3 | 3.9, 0.4 | 1.0, 0.4 |
+| offset | core_droop8 | - | 30 | 0.2, 0.2 | 0.2, 0.2 |
+| startup | core_droop8 | - | 3 | 2.2, 2.2 | 6.4, 6.4 |
+| startup | core_droop8 | counter_feedback8 | 3 | 5.7, 5.7 | 12.3, 12.3 |
+| windows | quantizer | - | 3 | 31.4, 2.9 | 43.8, 2.6 |
+| windows | quantizer8 | - | 3 | 29.7, 8.0 | 49.1, 8.5 |
+| all |  | - | 176 | 345.6, 166.8 | 381.0, 175.8 |
 
-On the same machine `make run-tones` took 19.5 to 23.5 CPU-minutes a transistor record on the
+Beside the two-core runs of 9e3f4f2 a 2048-sample transistor record of the variant (`make
+run-tones8`) took about 42 minutes on one core, and its droop run (`make run-droop8`) 24 minutes.
+On the machine of 912275f `make run-tones` took 19.5 to 23.5 CPU-minutes a transistor record on the
 cells of 912275f, held to four cores beside the two-core runs. On the earlier machine it took
 54 to 57 minutes of analysis a record on the cells of 59461c9 and about 8 minutes a corner for
 the model bench where MODEL_RUN does not name one, and `make run-droop-worst` took about
