@@ -813,7 +813,12 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        offset, startup and step rows keep their own benches. Held to two cores side by
        side, the whole run of 912275f took 98.4 minutes and 194.6 CPU-minutes against 101.6
        and 200.1 for 50fe4b8, and on eight cores 29.4 minutes (README, Run time). Both bounds
-       hold, by 1.6 and 0.6 minutes. Fixed.
+       hold, by 1.6 and 0.6 minutes. On the variant, its model bench runs its own branch sweep
+       of ota8 and a passives deck that reads each path's Rf with the window held open, and the
+       startup8 deck simulates the counter alone, so its bench and planted fault take 7.9 in
+       place of 18.7 CPU-minutes. Held to two cores side by side the whole run of 9e3f4f2 took
+       80.7 minutes and 159.5 CPU-minutes against 82.4 and 163.1 for 5151088, and on eight
+       cores 22.4 minutes (README, Run time). Fixed.
    * - R75
      - sndr_margin at 60 dB and path_spread at 0.1 % can both pass while a sample misses 60 dB,
        since one sample's figure scatters by about 0.8 dB and a 0.1 % spread costs 0.5 to 1.1 dB,

@@ -881,3 +881,34 @@ Both read 0 stuck states and an entry within 5 clocks at every corner. The same 
 The fault was run at tt alone, so its three corners after the change are an estimate of
 about 80 CPU-s, and bench and fault together come to about 2.6 CPU-minutes against about
 8.3 before.
+
+Attempt 17: the whole runs of 9e3f4f2
+-------------------------------------
+
+9e3f4f2 carries the startup8 deck of attempt 16, and adds to the variant's model bench the
+branch sweep of ota8, the passives deck with each path's window held open for 27 ns and the
+droop statistic at ratio 16. Two whole runs of ``.ci/run`` on clean clones with an empty HOME,
+held to two cores each and started together on one 8-core AMD EPYC, with the variant's tone
+records and droop run on the other four cores for their first 50 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run
+     - CPU-minutes
+     - Wall minutes
+   * - 9e3f4f2, two cores
+     - 159.5
+     - 80.7
+   * - 5151088, two cores
+     - 163.1
+     - 82.4
+   * - 9e3f4f2, eight cores, alone, before the pair
+     - 161.9
+     - 22.4
+
+By the run-time table the variant's startup bench and its planted fault took 2.2 and
+5.7 CPU-minutes against 6.4 and 12.3, and its model bench 48.2 against 46.2. Both bounds hold.
+The same machine ran 912275f in 98.4 minutes held to two cores in an earlier session, so the
+machine's speed moves by more than a change of this size, and only the side-by-side pair
+compares the trees.
