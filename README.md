@@ -281,7 +281,7 @@ cores before them with nothing else running:
 |---|---|---|---|---|
 | 9e3f4f2 (`taskset -c 0,1`) | 2 | 159.5 | 80.7 | exit 0; core_droop and core_droop8 SIGNOFF OPEN on exactly the pending rows, quantizer and quantizer8 SIGNOFF PASS; 739 tests |
 | 5151088 (`taskset -c 2,3`), started with it | 2 | 163.1 | 82.4 | exit 0; the same verdicts on its own pending rows; 700 tests |
-| 9e3f4f2, all 8 cores, nothing else running, before the pair | 8 | 161.9 | 22.4 | exit 0; the same verdicts, every planted fault caught |
+| 9e3f4f2, all 8 cores, nothing else running, before the pair | 8 | 161.9 | 22.4 | exit 0; the same verdicts, every planted fault caught, and every row's figure at every corner and sample the same as in its two-core run |
 
 9e3f4f2 adds to the variant's model bench its own branch sweep of ota8, a passives deck that
 reads each path's Rf with the window held open (about 11 CPU-seconds a run) and the droop
