@@ -888,3 +888,28 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        fit named as such, and the zeros were chosen again at today's amplifiers (signoff sim of
        the variant's model bench at each corner on 210c9a4). Fixed in the plan; no circuit
        change.
+   * - R79
+     - The path-spread rows cannot close on the window edges alone, so edge lines taken from them do not show whether every mismatch sample holds its SNDR row.
+     - major
+     - The edge lines come from a model sweep of per-path charge errors at the measured Rf part, on each core's tt figures, at which every sample holds sndr_mismatch and sndr8_mismatch.
+     - Not built yet; the sweep comes with the retimed phase generators. Open.
+   * - R80
+     - phasegen8's wb waits for the hold's drive, so its make edge runs through gates that its break edge does not, and a retimed window would still carry that chain.
+     - major
+     - The hold is released from the ring ahead of the clock, so that the clocked edge arrives last at every gate up to the reference gates, and the added float is costed in the window charge.
+     - Not built yet. Open.
+   * - R81
+     - The gap sets D (0.2 % for 10 ps on four paths, 0.41 % on eight), so a retimed gap that moves with the corner moves the full scale.
+     - major
+     - D is held from the windows deck within 0.3 % of D Rin / Rf = 5/6 at tt and within 1 % of it over the corners.
+     - Not built yet for the retimed generators; the variant's D stands in signoff/pending as window_charge8. Open.
+   * - R82
+     - A layout slip ahead of the retiming stage moves a window without changing its width, so a fault planted there is caught by no width row.
+     - minor
+     - The planted layout fault lies after the retiming stage and is caught by the systematic width row of the drawn generator.
+     - Not built yet; the generators are not drawn. Open.
+   * - R83
+     - At a fixed R and a fixed lag an Rf's body area is fixed, so more Rf area costs lag or impedance, and the two mismatch coefficients ask very different areas.
+     - major
+     - Any Rf area is costed with the body lag alone under both coefficients, and only if the samples still miss their row once the edges are retimed.
+     - Not costed; no Rf area was changed. Open.
