@@ -208,7 +208,7 @@ reset. A code of 0 gives the division by 16 of the conversion law above.
      - Word rate
      - Word bits
      - Full scale
-     - First word, settled word after tuned
+     - First word after tuned, and settled word from a loop that has settled before tuned
    * - 0
      - 16
      - 64
@@ -285,11 +285,14 @@ Power-up order
 VDDA must come up before VREFP, VREFN and VCM, and rst_n is released after all of them and
 the clock have settled. VDDA comes first because VREFP sits on the p+ drain of the
 VREFP gates, whose n-well is VDDA. In the start-up run (design review R11) VDDA ramps in
-200 ns with the clock running and the references follow between 250 and 450 ns. On the
-cells of 27a4c77 (project run, extracted quantizer, tt_1v80_27c) no reference rises above
-VDDA, the largest 20 ns mean of a reference-pin current before the references are up is
-72 uA (the rail's current through Rin and Roff into VREFN), and the bits settle at 920 ns,
-470 ns after the references are up.
+200 ns with the clock running, the references follow between 250 and 450 ns and rst_n is
+released at 500 ns. On the cells of 38eab85 (project run ``make run-startup``, extracted
+quantizer, tt_1v80_27c alone) no reference rises above VDDA, and the largest 20 ns mean of
+a reference-pin current before the references are up is 277 uA, into VREFN. tuned rises at
+799 ns with code 13. The sliding sinc-cubed mean of the bits over 46 samples, the
+decimator's filter at ratio 0 taken at every sample, stays within 30 mV of the rail from
+978.5 ns on, 530.5 ns after the references are up and 179.5 ns after tuned. ss_1v71_0c and
+ff_1v89_100c were not run.
 
 RC tuner
 --------
@@ -353,7 +356,11 @@ frames. rst_n must be released after VDDA, the clock and the references have set
 the power-up order states, because a top bit decided while VREFP rises caps the code until
 the next release. The logic top (rtl/core_logic.sv) holds the decimator in reset until
 tuned, so its first valid word comes 4 clk50 edges (80 ns) after tuned and its first
-settled word 12 edges (240 ns) after tuned.
+settled word 12 edges (240 ns) after tuned, once the loop itself has settled. tuned marks
+the end of the search and not the loop's settling. After a power-up in the order above, with
+rst_n released once the references have settled, the loop can still be settling from
+power-up when tuned rises, and the words 12 edges after tuned are then not within 10 mV of
+the rail. No start-up time is specified, and the power-up order gives the one start-up run.
 
 Electrical characteristics
 --------------------------

@@ -299,6 +299,31 @@ took droop_model at ss to 10.11 mV, so it was not kept (Path spread attempts, at
 The phase generator's ring outputs, NAND3 outputs and window register literals carry wire
 estimates equal on every path, for a ring drawn as a closed loop.
 
+Start-up and the first settled word
+-----------------------------------
+
+The decimator's latency, 12 clk50 edges from tuned to the first settled word at ratio 0, is
+the length of the sinc-cubed filter (46 samples), and it holds only for a loop that has
+settled before tuned. The datasheet had given it as the time after tuned at which the words
+can be trusted, and had given the bits' settling at 920 ns from a start-up run on the cells
+of 27a4c77. The droop bench does not test either: its supplies are up from the start, .ic sets
+the integrators to VCM and rst_n is released at 100 ns, so its loop is near its state when
+tuned rises. tuned marks the end of the tuner's search, 15 clk50 edges after the release
+when no comparison is repeated, and not the end of the loop's own settling from power-up.
+
+A deck outside the tree, written for a filed fault, powered the whole modulator up in the
+datasheet's order (tt_1v80_27c, extracted quantizer, logic top co-simulated, the bits into
+standard-cell flops on clk50) and read its words within 10 mV of the rail only 720 ns after
+tuned with rst_n released at 500 ns, and 640 ns after tuned with a release at 605 ns, where
+the words after tuned were off by up to 301 mV. The project's start-up deck in the same order
+on the cells of 38eab85 reads the sliding mean of the bits within 30 mV of the rail from
+978.5 ns, 179.5 ns after tuned, and a copy of it that also saves the words reads the word
+12 edges after tuned at +2.4 mV (Project runs, Start-up on the cells of 38eab85). The loop's settling from power-up therefore moves by hundreds of nanoseconds with
+the details of its start, and one run at one corner does not bound it. No row of the
+specification sets a start-up time, so the datasheet now states the 12 edges for a loop that
+has settled, says that after a power-up the words 12 edges after tuned can miss 10 mV, and
+gives the start-up run's figure with its criterion.
+
 Eight-path variant
 ------------------
 

@@ -139,7 +139,10 @@ model study of the SQNR's loss on the tt figures, after a whole run of 50fe4b8.
        datasheet states the order. On the banked loop with the tuner (cells of 7fd0fa0) no
        reference rises above VDDA either, and the largest 20 ns mean before the references
        are up is 250 uA into VREFP. The tuner's divider lies across the references, and the
-       run does not separate its share (Project runs, Start-up on the banked loop).
+       run does not separate its share (Project runs, Start-up on the banked loop). On the
+       cells of 38eab85 no reference rises above VDDA, the largest 20 ns mean before the
+       references are up is 277 uA into VREFN, and the bits' sliding mean is within 30 mV
+       of the rail from 978.5 ns (Project runs, Start-up on the cells of 38eab85).
    * - R12
      - The windows bench took a window from the Rf current at S. S moves by -47 to +36 mV
        at each window edge, so a dumped far end keeps every Rf above 1 % of its

@@ -480,6 +480,62 @@ The fixed loop in the run above peaked at 83, 119 and 190 uA over 1 ns, with at 
 and VREFN and draws about 175 uA while the tuner runs (datasheet, RC tuner); this run does
 not separate its share from the loop's. No reference rises above VDDA in this order. The run took 20 minutes on one thread.
 
+Start-up on the cells of 38eab85
+--------------------------------
+
+``make run-startup`` on the tree of 38eab85, extracted quantizer, tt_1v80_27c, the
+tuner with the logic top (its logic and the decimator) in Verilator at ratio 0, rst_n
+released at 500 ns. The run took
+9.2 minutes of analysis on one thread while nothing else ran.
+
+- The references are up at 448 ns. No reference rises above VDDA: read from the run's
+  pins.txt, each reference source stays at least 31 mV below VDDA from the first saved
+  point at 3.5 ns, more than the largest drop of 23 mV across its 5 Ohm at any time point.
+- The tuner reports tuned at 799 ns, 299.0 ns after the release, with code 13.
+- The sliding mean of 46 samples stays within 30 mV of the rail from 978.5 ns on, 530.5 ns
+  after the references and 179.5 ns after tuned.
+
+Reference pin currents, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - 1 ns peak, whole run
+     - 1 ns peak before the references are up
+     - 20 ns mean before then
+   * - VREFP
+     - 762
+     - 230
+     - 205
+   * - VREFN
+     - 875
+     - 351
+     - 277
+   * - VCM
+     - 348
+     - 348
+     - 132
+
+Two copies of the tree, each with one change to the start-up deck and nothing else, ran
+beside each other on the same machine:
+
+- rst_n released at 605 ns: tuned at 899 ns with code 13, and the sliding mean within
+  30 mV from 993.5 ns on, 94.5 ns after tuned.
+- rst_n at 500 ns with the decimator's valid and word saved: the same tuned time, code and
+  settling time as above. The first three words, 4, 8 and 12 clk50 edges (80, 160 and
+  240 ns) after tuned, read -365.7, -10.3 and +2.4 mV from the rail, and every later word
+  to the end of the run at 2.5 us is within 4.4 mV, so the word 12 edges after tuned is
+  within 10 mV in this run.
+
+A deck outside the tree, written for a filed fault with the same order and release
+(tt_1v80_27c, extracted quantizer, the bits into standard-cell flops on clk50 where this
+deck has 8 fF pin loads), read its words within 10 mV only 720 ns after tuned, and 640 ns
+after tuned with rst_n released at 605 ns. That deck is not in the tree, and what else in it
+differs from this one was not read. The loop's settling from power-up thus moves by hundreds
+of nanoseconds with its start, and the one run here does not bound it (Design note,
+Start-up and the first settled word).
+
 DC error over temperature
 -------------------------
 
