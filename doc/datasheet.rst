@@ -287,7 +287,7 @@ the clock have settled. VDDA comes first because VREFP sits on the p+ drain of t
 VREFP gates, whose n-well is VDDA. In the start-up run (design review R11) VDDA ramps in
 200 ns with the clock running, the references follow between 250 and 450 ns and rst_n is
 released at 500 ns. On the cells of 38eab85 (project run ``make run-startup``, extracted
-quantizer, tt_1v80_27c alone) no reference rises above VDDA, and the largest 20 ns mean of
+quantizer, tt_1v80_27c) no reference rises above VDDA, and the largest 20 ns mean of
 a reference-pin current before the references are up is 277 uA, into VREFN. tuned rises at
 799 ns with code 13. The sliding sinc-cubed mean of the bits over 46 samples, the
 decimator's filter at ratio 0 taken at every sample, stays within 30 mV of the rail from

@@ -313,13 +313,14 @@ when no comparison is repeated, and not the end of the loop's own settling from 
 
 A deck outside the tree, written for a filed fault, powered the whole modulator up in the
 datasheet's order (tt_1v80_27c, extracted quantizer, logic top co-simulated, the bits into
-standard-cell flops on clk50) and read its words within 10 mV of the rail only 720 ns after
-tuned with rst_n released at 500 ns, and 640 ns after tuned with a release at 605 ns, where
-the words after tuned were off by up to 301 mV. The project's start-up deck in the same order
-on the cells of 38eab85 reads the sliding mean of the bits within 30 mV of the rail from
-978.5 ns, 179.5 ns after tuned, and a copy of it that also saves the words reads the word
-12 edges after tuned at +2.4 mV (Project runs, Start-up on the cells of 38eab85). The loop's settling from power-up therefore moves by hundreds of nanoseconds with
-the details of its start, and one run at one corner does not bound it. No row of the
+standard-cell flops on clk50 where the project's deck has 8 fF pin loads) and read its words
+within 10 mV of the rail only 720 ns after tuned with rst_n released at 500 ns, and 640 ns
+after tuned with a release at 605 ns, where the words after tuned were off by up to 301 mV.
+That deck is not in the tree, and what else in it differs was not read. The project's
+start-up deck on the cells of 38eab85, and a copy of it that saves the words, read the word
+12 edges after tuned within 10 mV (Project runs, Start-up on the cells of 38eab85). The
+loop's settling from power-up therefore moves by hundreds of nanoseconds with the details of
+its start, and one run at one corner does not bound it. No row of the
 specification sets a start-up time, so the datasheet now states the 12 edges for a loop that
 has settled, says that after a power-up the words 12 edges after tuned can miss 10 mV, and
 gives the start-up run's figure with its criterion.

@@ -485,8 +485,8 @@ Start-up on the cells of 38eab85
 
 ``make run-startup`` on the tree of 38eab85, extracted quantizer, tt_1v80_27c, the
 tuner with the logic top (its logic and the decimator) in Verilator at ratio 0, rst_n
-released at 500 ns. The run took
-9.2 minutes of analysis on one thread while nothing else ran.
+released at 500 ns. The run took 9.2 minutes of analysis on one thread while nothing else
+ran.
 
 - The references are up at 448 ns. No reference rises above VDDA: read from the run's
   pins.txt, each reference source stays at least 31 mV below VDDA from the first saved
@@ -528,13 +528,8 @@ beside each other on the same machine:
   to the end of the run at 2.5 us is within 4.4 mV, so the word 12 edges after tuned is
   within 10 mV in this run.
 
-A deck outside the tree, written for a filed fault with the same order and release
-(tt_1v80_27c, extracted quantizer, the bits into standard-cell flops on clk50 where this
-deck has 8 fF pin loads), read its words within 10 mV only 720 ns after tuned, and 640 ns
-after tuned with rst_n released at 605 ns. That deck is not in the tree, and what else in it
-differs from this one was not read. The loop's settling from power-up thus moves by hundreds
-of nanoseconds with its start, and the one run here does not bound it (Design note,
-Start-up and the first settled word).
+A deck outside the tree with the same power-up read its words settled much later
+(Design note, Start-up and the first settled word).
 
 DC error over temperature
 -------------------------
