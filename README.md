@@ -294,6 +294,15 @@ eight-core run of 5151088 was made on this machine today. This machine ran faste
 runs of 912275f, whose two-core run took 98.4 minutes and 194.6 CPU-minutes, so runs are
 compared only side by side.
 
+On 2026-12-24 two more whole runs were made side by side on an 8-core AMD EPYC, each on a
+clean clone with an empty HOME and CI=true, held to two cores of its own, with nothing else
+running: ecf17a5 (`taskset -c 0,1`), whose code is that of 9e3f4f2, took 141.7 wall minutes
+and 281.1 CPU-minutes, and 38eab85 (`taskset -c 2,3`), the tree before it, took 142.5 and
+282.6. Both exited 0 with the verdicts of the table above, and every entry of their sign-off
+reports but the checks' seconds and the drawn GDS files' hashes is the same. On that day's
+machine both miss the 100-minute bound and CI's two hours alike: most benches took 1.4 to 2.2
+times their CPU time in the runs above. No eight-core run was made that day.
+
 The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
 decks' own CPU times where a bench runs its decks side by side, and its span elsewhere, which
