@@ -301,7 +301,9 @@ and 281.1 CPU-minutes, and 38eab85 (`taskset -c 2,3`), the tree before it, took 
 282.6. Both exited 0 with the verdicts of the table above, and every entry of their sign-off
 reports but the checks' seconds and the drawn GDS files' hashes is the same. On that day's
 machine both miss the 100-minute bound and CI's two hours alike: most benches took 1.4 to 2.2
-times their CPU time in the runs above. No eight-core run was made that day.
+times their CPU time in the runs above. Afterwards 9902391, with the same code, took 44.0 wall
+minutes and 313.6 CPU-minutes on all eight cores with nothing else running (exit 0, the same
+verdicts), over the specification's 30; no eight-core run of 38eab85 was made that day.
 
 The table below is drawn from the folders of both two-core runs by `scripts/run_times.py`.
 A run's minutes are the span of its folder's file times. Its CPU-minutes are the sum of its
